@@ -1,0 +1,102 @@
+"""Template numbers, kit paths and lab descriptions, read from tech/template.toml and lab.toml."""
+from __future__ import annotations
+
+import os
+import shutil
+import tomllib
+from dataclasses import dataclass
+from functools import cache
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+LABS = ROOT / "labs"
+BUILD = ROOT / "build"
+TEMPLATE_FILE = ROOT / "tech" / "template.toml"
+
+
+class EcdoraError(Exception):
+    """A user-facing error: printed as one line, exit status non-zero."""
+
+
+@cache
+def template() -> dict:
+    """The template and technology numbers (tech/template.toml)."""
+    with open(TEMPLATE_FILE, "rb") as f:
+        return tomllib.load(f)
+
+
+def pdk_root() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise EcdoraError("PDK_ROOT is not set: point it at the folder that holds sky130A")
+    path = Path(root)
+    if not (path / "sky130A").is_dir():
+        raise EcdoraError(f"PDK_ROOT={root} has no sky130A folder")
+    return path
+
+
+def kit_file(key: str) -> Path:
+    """A kit file named in [kit] of the template, resolved under $PDK_ROOT; it must exist."""
+    path = pdk_root() / template()["kit"][key]
+    if not path.exists():
+        raise EcdoraError(f"kit file missing: {path}")
+    return path
+
+
+def require_tool(name: str) -> str:
+    exe = shutil.which(name)
+    if exe is None:
+        raise EcdoraError(f"tool '{name}' is not on PATH")
+    return exe
+
+
+@dataclass(frozen=True)
+class Lab:
+    """One lab folder, described by its lab.toml."""
+
+    name: str
+    folder: Path
+    data: dict
+
+    @property
+    def pins(self) -> list[str]:
+        """Subcircuit port order, as the kit orders its cells."""
+        return self.data["cell"]["pins"]
+
+    @property
+    def inputs(self) -> list[str]:
+        return self.data["cell"]["inputs"]
+
+    @property
+    def outputs(self) -> list[str]:
+        return self.data["cell"]["outputs"]
+
+    @property
+    def schematic(self) -> Path:
+        return self.folder / f"{self.name}.sch"
+
+    @property
+    def cdl(self) -> Path:
+        return self.folder / f"{self.name}.cdl"
+
+    @property
+    def build(self) -> Path:
+        return BUILD / self.name
+
+
+def lab_names() -> list[str]:
+    return sorted(p.parent.name for p in LABS.glob("*/lab.toml"))
+
+
+def load_lab(name: str) -> Lab:
+    folder = LABS / name
+    toml = folder / "lab.toml"
+    if not toml.is_file():
+        known = ", ".join(lab_names()) or "none"
+        raise EcdoraError(f"unknown cell '{name}': no labs/{name}/lab.toml (labs: {known})")
+    with open(toml, "rb") as f:
+        data = tomllib.load(f)
+    lab = Lab(name, folder, data)
+    if not lab.schematic.is_file():
+        raise EcdoraError(f"lab {name} has no schematic: {lab.schematic.relative_to(ROOT)} is missing")
+    return lab
