@@ -1,0 +1,100 @@
+"""Design-rule checks with Magic and KLayout on a GDS, counted over the whole flattened layout."""
+from __future__ import annotations
+
+import os
+import xml.etree.ElementTree as ET
+from collections import Counter
+from pathlib import Path
+
+from .arrange import build_arrangements
+from .config import EcdoraError, kit_file
+from .tools import run, run_magic
+
+_ITEM, _DONE = "ECDORA_DRC_ITEM", "ECDORA_DRC_DONE"
+
+# Magic checks a subcell alone, out of its context (a cell without its taps shows nwell.4 and
+# LU.2/LU.3 inside the subcell, and those are not listed at the top), so the check runs on a
+# flattened copy: one cell, every shape in its real context, every error listed.
+_MAGIC_SCRIPT = """\
+drc style drc(full)
+gds read {{{gds}}}
+if {{[lsearch -exact [cellname list allcells] {{{top}}}] < 0}} {{
+    puts "ECDORA_DRC_NOTOP"
+    quit -noprompt
+}}
+load {{{top}}}
+flatten {{{top}_drcflat}}
+load {{{top}_drcflat}}
+select top cell
+drc check
+drc catchup
+set scale [cif scale out]
+foreach {{rule boxes}} [drc listall why] {{
+    foreach b $boxes {{
+        puts "{item}\\t$rule\\t[join [lmap v $b {{expr {{$v * $scale}}}}] {{ }}]"
+    }}
+}}
+puts "{done}\\t[drc listall count total]\\t[join [box values] {{ }}]"
+"""
+
+
+def magic_drc(gds: Path, top: str, workdir: Path) -> dict:
+    """Magic drc(full) on the flattened top: {"errors": n, "items": [(rule, (x0, y0, x1, y1) um)]}."""
+    gds = Path(gds).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    script = _MAGIC_SCRIPT.format(gds=gds, top=top, item=_ITEM, done=_DONE)
+    out = run_magic(script, workdir, f"drc_{top}")
+    log = workdir / f"drc_{top}.log"
+    if "ECDORA_DRC_NOTOP" in out:
+        raise EcdoraError(f"Magic DRC: cell '{top}' is not in {gds}")
+    items, done = [], None
+    for line in out.splitlines():
+        fields = line.split("\t")
+        if fields[0] == _ITEM:
+            items.append((fields[1], tuple(round(float(v), 4) for v in fields[2].split())))
+        elif fields[0] == _DONE:
+            done = fields
+    if done is None:
+        raise EcdoraError(f"Magic DRC did not finish on {top}, see {log}")
+    count = int(done[1].strip() or 0)
+    x0, y0, x1, y1 = (int(v) for v in done[2].split())
+    if x1 <= x0 or y1 <= y0:
+        raise EcdoraError(f"Magic DRC: cell '{top}' is empty after reading {gds}, see {log}")
+    if count and not items:
+        raise EcdoraError(f"Magic DRC counted {count} errors but listed none on {top}, see {log}")
+    return {"errors": len(items), "items": items}
+
+
+def klayout_drc(gds: Path, top: str, workdir: Path) -> dict:
+    """The kit's KLayout deck (FEOL, BEOL, off-grid): {"errors": n, "rules": {rule: n}}."""
+    gds, workdir = Path(gds).resolve(), Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    report = workdir / f"{top}.lyrdb"
+    report.unlink(missing_ok=True)
+    log = workdir / f"klayout_{top}.log"
+    cmd = ["klayout", "-b", "-r", str(kit_file("klayout_drc")),
+           "-rd", f"input={gds}", "-rd", f"top_cell={top}", "-rd", f"report={report}",
+           "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1",
+           "-rd", f"thr={min(4, os.cpu_count() or 1)}"]
+    out = run(cmd, workdir, log)
+    if "release " not in out or not report.is_file():
+        raise EcdoraError(f"KLayout DRC deck did not run to its end on {top}, see {log}")
+    try:
+        root = ET.parse(report).getroot()
+    except ET.ParseError:
+        raise EcdoraError(f"KLayout DRC report {report} is not readable XML") from None
+    if root.findtext("top-cell") != top or root.find("categories") is None:
+        raise EcdoraError(f"KLayout DRC report {report} is not for top cell '{top}', see {log}")
+    rules = Counter(item.findtext("category", "").strip("'") for item in root.iter("item"))
+    return {"errors": sum(rules.values()), "rules": dict(rules)}
+
+
+def check_drc(cell_gds: Path, cell: str, workdir: Path) -> dict:
+    """Both tools on both arrangements: per-arrangement results and the total error count."""
+    results = {}
+    for key, gds in build_arrangements(cell_gds, cell, workdir).items():
+        top = gds.stem
+        results[key] = {"magic": magic_drc(gds, top, workdir / key),
+                        "klayout": klayout_drc(gds, top, workdir / key)}
+    total = sum(r[tool]["errors"] for r in results.values() for tool in ("magic", "klayout"))
+    return {"total": total, "arrangements": results}
