@@ -1,0 +1,178 @@
+"""Drawing primitives for template cells, and the step that builds a lab's reference layout.
+
+A cell is one 2.72 um row: an nfet strip low, a pfet strip high, poly-contact rows L/M/H between
+them, and met1 tracks N1 (over the nfets), T1/T2/T3 (on the poly-contact rows) and P1 (over the
+pfets). The numbers live in tech/template.toml; a lab's layout.py places gates, contacts and wires
+on this plan explicitly, in the manner of a hand layout.
+"""
+from __future__ import annotations
+
+import importlib.util
+from pathlib import Path
+
+import gdstk
+
+from .config import EcdoraError, Lab, template
+
+
+def _snap(v: float) -> float:
+    return round(v / 0.005) * 0.005
+
+
+class Cell:
+    """A template cell under construction: one gdstk cell plus the template's vertical plan."""
+
+    def __init__(self, name: str, sites: int):
+        t = template()
+        self.row, self.plan, self.rules, self.layers = t["row"], t["layout"], t["rules"], t["layers"]
+        self.name = name
+        self.sites = sites
+        self.width = _snap(sites * self.row["site_um"])
+        self.height = self.row["height_um"]
+        self.gds = gdstk.Cell(name)
+        self._frame()
+
+    # -- basic shapes -------------------------------------------------------------------------
+    def rect(self, layer: str, x0: float, y0: float, x1: float, y1: float) -> None:
+        lay, dt = self.layers[layer]
+        x0, x1 = sorted((x0, x1))
+        y0, y1 = sorted((y0, y1))
+        self.gds.add(gdstk.rectangle((_snap(x0), _snap(y0)), (_snap(x1), _snap(y1)), layer=lay, datatype=dt))
+
+    def box(self, layer: str, x: float, y: float, w: float, h: float) -> None:
+        """A rectangle of size w x h centred on (x, y)."""
+        self.rect(layer, x - w / 2, y - h / 2, x + w / 2, y + h / 2)
+
+    def li(self, x0, y0, x1, y1):
+        self.rect("li1", x0, y0, x1, y1)
+
+    def met1(self, x0, y0, x1, y1):
+        self.rect("met1", x0, y0, x1, y1)
+
+    def poly(self, x0, y0, x1, y1):
+        self.rect("poly", x0, y0, x1, y1)
+
+    def label(self, text: str, layer: str, x: float, y: float) -> None:
+        lay, tt = self.layers[layer]
+        self.gds.add(gdstk.Label(text, (_snap(x), _snap(y)), layer=lay, texttype=tt))
+
+    # -- the template frame -------------------------------------------------------------------
+    def _frame(self) -> None:
+        w, h, p = self.width, self.height, self.plan
+        rail = self.row["rail_width_um"] / 2
+        for y in (0.0, h):
+            self.met1(0, y - rail, w, y + rail)
+            self.li(0, y - p["li_rail"] / 2, w, y + p["li_rail"] / 2)
+            for k in range(self.sites):
+                self.box("mcon", (k + 0.5) * self.row["site_um"], y, self.rules["mcon"], self.rules["mcon"])
+        self.rect("nwell", -0.19, self.row["nwell_bottom_um"], w + 0.19, self.row["nwell_top_um"])
+        self.rect("nsdm", 0, p["nsdm"][0], w, p["nsdm"][1])
+        self.rect("psdm", 0, p["psdm"][0], w, p["psdm"][1])
+        self.rect("hvtp", 0, p["hvtp"][0], w, p["hvtp"][1])
+        self.rect("npc", 0, p["npc"][0], w, p["npc"][1])
+        self.rect("areaid_sc", 0, 0, w, h)
+        for net, layer, y in (("VGND", "met1", 0.0), ("VPWR", "met1", h)):
+            self.rect(layer + "_pin", 0, y - rail, w, y + rail)
+            self.label(net, layer + "_label", self.row["site_um"] / 2, y)
+        x = self.row["site_um"] / 2
+        self.rect("pwell_pin", x - 0.085, -0.085, x + 0.085, 0.085)
+        self.label("VNB", "pwell_label", x, 0.0)
+        self.rect("nwell_pin", x - 0.085, h - 0.085, x + 0.085, h + 0.085)
+        self.label("VPB", "nwell_label", x, h)
+
+    # -- devices ------------------------------------------------------------------------------
+    def strip(self, kind: str, x0: float, x1: float) -> None:
+        """A diffusion strip of the nfet ('n') or pfet ('p') row from x0 to x1."""
+        y0, y1 = self.plan["ndiff" if kind == "n" else "pdiff"]
+        self.rect("diff", x0, y0, x1, y1)
+
+    def gate(self, x: float) -> None:
+        """A poly gate line at x crossing both strips (shared nfet/pfet gate)."""
+        ext = self.rules["poly_ext"]
+        half = self.rules["poly_w"] / 2
+        self.poly(x - half, self.plan["ndiff"][0] - ext, x + half, self.plan["pdiff"][1] + ext)
+
+    def sd(self, kind: str, x: float, to: str | None = None, li_top: float | None = None,
+           li_bottom: float | None = None) -> None:
+        """A source/drain contact at x on strip kind; to='rail' ties it to its supply rail,
+        to='N1'/'P1' lands an mcon on that met1 track. li_top/li_bottom stretch its li1."""
+        c, enc = self.rules["licon"], self.rules["li_enc_licon"]
+        y0, y1 = self.plan["nlicon" if kind == "n" else "plicon"]
+        self.box("licon1", x, (y0 + y1) / 2, c, c)
+        lo, hi = y0 - enc, y1 + enc
+        if to == "rail":
+            lo, hi = (0.0, hi) if kind == "n" else (lo, self.height)
+        elif to in ("N1", "P1"):
+            y = self.plan["tracks"][to]
+            lo, hi = min(lo, y - c / 2), max(hi, y + c / 2)
+            self.via(x, y)
+        self.li(x - self.rules["li_w"] / 2, li_bottom if li_bottom is not None else lo,
+                x + self.rules["li_w"] / 2, li_top if li_top is not None else hi)
+
+    def poly_contact(self, x: float, row: str | float, gate_x: float | None = None,
+                     mcon: bool = True) -> tuple[float, float]:
+        """A poly pad with licon and li1 pad at (x, row); joined by poly to a gate at gate_x.
+        With mcon it also lands on met1 at the same point. Returns the contact centre."""
+        y = self.plan["poly_rows"][row] if isinstance(row, str) else row
+        c = self.rules["licon"]
+        ex, ey = self.rules["poly_enc_licon"]
+        self.box("poly", x, y, c + 2 * ex, c + 2 * ey)
+        if gate_x is not None and abs(gate_x - x) > 1e-6:
+            half = self.rules["poly_w"] / 2
+            self.poly(min(x, gate_x), y - half, max(x, gate_x), y + half)
+        self.box("licon1", x, y, c, c)
+        self.box("li1", x, y, self.rules["li_w"], c + 2 * self.rules["li_enc_licon"])
+        if mcon:
+            self.via(x, y)
+        return x, y
+
+    def via(self, x: float, y: float) -> None:
+        """mcon from li1 to met1 with the met1 landing around it."""
+        c = self.rules["mcon"]
+        ex, ey = self.rules["m1_enc_mcon"]
+        self.box("mcon", x, y, c, c)
+        self.box("met1", x, y, c + 2 * ex, c + 2 * ey)
+
+    # -- routing ------------------------------------------------------------------------------
+    def track(self, name: str, x0: float, x1: float) -> None:
+        """A met1 wire along the named track from x0 to x1."""
+        y = self.plan["tracks"][name]
+        half = self.rules["m1_w"] / 2
+        self.met1(x0, y - half, x1, y + half)
+
+    def li_wire(self, x0: float, y0: float, x1: float, y1: float) -> None:
+        """An li1 wire of minimum width between two points on one axis."""
+        half = self.rules["li_w"] / 2
+        self.li(min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
+
+    def met1_wire(self, x0: float, y0: float, x1: float, y1: float) -> None:
+        half = self.rules["m1_w"] / 2
+        self.met1(min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
+
+    def pin(self, net: str, x0: float, y0: float, x1: float, y1: float) -> None:
+        """An li1 pin: a pin shape over li1 already drawn there, and its label."""
+        self.rect("li1_pin", x0, y0, x1, y1)
+        self.label(net, "li1_label", (x0 + x1) / 2, (y0 + y1) / 2)
+
+    def site_x(self, k: int) -> float:
+        """Centre of site k: the x positions where pins sit."""
+        return (k + 0.5) * self.row["site_um"]
+
+    def write(self, path: Path) -> Path:
+        lib = gdstk.Library(unit=1e-6, precision=1e-9)
+        lib.add(self.gds)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        lib.write_gds(str(path))
+        return path
+
+
+def build(lab: Lab) -> Path:
+    """Run the lab's layout.py (its create_layout(Cell)) and write build/<cell>/<cell>.gds."""
+    script = lab.folder / "layout.py"
+    if not script.is_file():
+        raise EcdoraError(f"lab {lab.name} has no layout generator: {script} is missing")
+    spec = importlib.util.spec_from_file_location(f"ecdora_lab_{lab.name}", script)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    cell = module.create_layout(Cell, lab.name)
+    return cell.write(lab.build / f"{lab.name}.gds")
