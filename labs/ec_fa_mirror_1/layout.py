@@ -16,6 +16,8 @@ PITCH_LH = 0.46   # neighbouring pads on rows L and H clear each other verticall
 PITCH_M = 0.48    # a pad on row M beside one on L or H needs the full poly space
 CONTACT = 0.215   # gate centre to diffusion-contact centre
 EDGE_LI = 0.34    # gate centre to an li1 column that passes its neighbour's pad
+SUM_N_TOP = 0.965     # SUM inverter nfet W 0.73: 0.34 below the nwell
+SUM_P_BOTTOM = 1.485  # SUM inverter pfet W 1.00: 0.18 inside the nwell
 
 
 def mid(a, b):
@@ -45,8 +47,8 @@ def create_layout(Cell, name):
     c.sd("n", d3, to="N1"); c.sd("p", d3, to="P1")        # COB
     c.sd("n", d5, to="rail"); c.sd("p", d5, to="rail")
     c.sd("n", d6); c.sd("p", d6)                          # COUT column
-    c.li(2.95, 0.255, d6 + 0.085, 2.25)
-    c.pin("COUT", 2.95, 0.255, d6 + 0.085, 2.25)
+    c.li(2.905, 0.255, d6 + 0.085, 2.25)
+    c.pin("COUT", 2.905, 0.255, d6 + 0.085, 2.25)
     c.track("N1", d0, d2); c.track("P1", d0, d2)
 
     # ---- hub: COB joins its drains, the inverter gate and the sum-network gate ---------------
@@ -90,17 +92,18 @@ def create_layout(Cell, name):
     c.track("N1", s0, s7)
 
     # ---- chain 3: SUM inverter, its gate bridged back to the SB column ------------------------
-    pc = g13 + 0.42
+    pc = g13 + PITCH_M           # row-M poly contact, clear of the row-L pad of g13
     t0 = s7 + 0.145 + 0.27 + 0.145
     g14 = t0 + CONTACT
     t1 = g14 + CONTACT
-    for kind in "np":
-        c.strip(kind, t0 - 0.145, t1 + 0.145)
+    c.strip("n", t0 - 0.145, t1 + 0.145, inner=SUM_N_TOP)
+    c.strip("p", t0 - 0.145, t1 + 0.145, inner=SUM_P_BOTTOM)
     c.gate(g14)
-    c.poly_contact(pc, "H", gate_x=g14, mcon=False)
-    c.li(s7 - 0.085, 1.415, pc + 0.085, 1.745)
-    c.sd("n", t0, to="rail"); c.sd("p", t0, to="rail")
-    c.sd("n", t1); c.sd("p", t1)
+    c.no_npc(t0 - 0.175, c.width)
+    c.poly_contact(pc, "M", gate_x=g14, mcon=False)
+    c.li(s7 - 0.085, 1.09, pc + 0.085, 1.42)
+    c.sd("n", t0, to="rail", licons=2); c.sd("p", t0, to="rail", licons=2)
+    c.sd("n", t1, licons=2); c.sd("p", t1, licons=2)
     sum_right = c.width - 0.085
     c.li(t1 - 0.085, 0.255, sum_right, 2.25)
     c.pin("SUM", t1 - 0.085, 0.255, sum_right, 2.25)

@@ -90,3 +90,14 @@ def build_arrangements(cell_gds: Path, cell: str, workdir: Path) -> dict[str, Pa
         lib.write_gds(str(path))
         out[key] = path
     return out
+
+
+def kit_cell_gds(name: str, workdir: Path) -> Path:
+    """Write one kit cell (with its dependencies) from $PDK_ROOT into workdir/<name>.gds."""
+    cells = _with_dependencies(_kit_library(), name, kit_file("gds"))
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    lib.add(*cells.values())
+    workdir.mkdir(parents=True, exist_ok=True)
+    path = workdir / f"{name}.gds"
+    lib.write_gds(str(path))
+    return path

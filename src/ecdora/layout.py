@@ -30,6 +30,7 @@ class Cell:
         self.width = _snap(sites * self.row["site_um"])
         self.height = self.row["height_um"]
         self.gds = gdstk.Cell(name)
+        self.npc_gaps: list[tuple[float, float]] = []
         self._frame()
 
     # -- basic shapes -------------------------------------------------------------------------
@@ -69,7 +70,6 @@ class Cell:
         self.rect("nsdm", 0, p["nsdm"][0], w, p["nsdm"][1])
         self.rect("psdm", 0, p["psdm"][0], w, p["psdm"][1])
         self.rect("hvtp", 0, p["hvtp"][0], w, p["hvtp"][1])
-        self.rect("npc", 0, p["npc"][0], w, p["npc"][1])
         self.rect("areaid_sc", 0, 0, w, h)
         for net, layer, y in (("VGND", "met1", 0.0), ("VPWR", "met1", h)):
             self.rect(layer + "_pin", 0, y - rail, w, y + rail)
@@ -81,9 +81,12 @@ class Cell:
         self.label("VPB", "nwell_label", x, h)
 
     # -- devices ------------------------------------------------------------------------------
-    def strip(self, kind: str, x0: float, x1: float) -> None:
-        """A diffusion strip of the nfet ('n') or pfet ('p') row from x0 to x1."""
+    def strip(self, kind: str, x0: float, x1: float, inner: float | None = None) -> None:
+        """A diffusion strip of the nfet ('n') or pfet ('p') row from x0 to x1; inner moves its
+        edge towards the middle of the row (a wider device)."""
         y0, y1 = self.plan["ndiff" if kind == "n" else "pdiff"]
+        if inner is not None:
+            y0, y1 = (y0, inner) if kind == "n" else (inner, y1)
         self.rect("diff", x0, y0, x1, y1)
 
     def gate(self, x: float) -> None:
@@ -93,12 +96,17 @@ class Cell:
         self.poly(x - half, self.plan["ndiff"][0] - ext, x + half, self.plan["pdiff"][1] + ext)
 
     def sd(self, kind: str, x: float, to: str | None = None, li_top: float | None = None,
-           li_bottom: float | None = None) -> None:
+           li_bottom: float | None = None, licons: int = 1) -> None:
         """A source/drain contact at x on strip kind; to='rail' ties it to its supply rail,
-        to='N1'/'P1' lands an mcon on that met1 track. li_top/li_bottom stretch its li1."""
+        to='N1'/'P1' lands an mcon on that met1 track. li_top/li_bottom stretch its li1;
+        licons > 1 stacks more contacts towards the middle of the row (wider devices)."""
         c, enc = self.rules["licon"], self.rules["li_enc_licon"]
         y0, y1 = self.plan["nlicon" if kind == "n" else "plicon"]
-        self.box("licon1", x, (y0 + y1) / 2, c, c)
+        step = 2 * c if kind == "n" else -2 * c
+        for k in range(licons):
+            self.box("licon1", x, (y0 + y1) / 2 + k * step, c, c)
+        if licons > 1:
+            y0, y1 = (y0, y1 + (licons - 1) * step) if kind == "n" else (y0 + (licons - 1) * step, y1)
         lo, hi = y0 - enc, y1 + enc
         if to == "rail":
             lo, hi = (0.0, hi) if kind == "n" else (lo, self.height)
@@ -158,7 +166,23 @@ class Cell:
         """Centre of site k: the x positions where pins sit."""
         return (k + 0.5) * self.row["site_um"]
 
+    def no_npc(self, x0: float, x1: float) -> None:
+        """Keep the npc band (which every poly licon sits in) off x0..x1, e.g. over tall diffusion
+        whose licons must stay 0.09 from npc (licon.4)."""
+        self.npc_gaps.append((x0, x1))
+
+    def _npc(self) -> None:
+        y0, y1 = self.plan["npc"]
+        x = 0.0
+        for g0, g1 in sorted(self.npc_gaps):
+            if g0 > x:
+                self.rect("npc", x, y0, g0, y1)
+            x = max(x, g1)
+        if x < self.width:
+            self.rect("npc", x, y0, self.width, y1)
+
     def write(self, path: Path) -> Path:
+        self._npc()
         lib = gdstk.Library(unit=1e-6, precision=1e-9)
         lib.add(self.gds)
         path.parent.mkdir(parents=True, exist_ok=True)
@@ -166,8 +190,8 @@ class Cell:
         return path
 
 
-def build(lab: Lab) -> Path:
-    """Run the lab's layout.py (its create_layout(Cell)) and write build/<cell>/<cell>.gds."""
+def build(lab: Lab, out: Path | None = None) -> Path:
+    """Run the lab's layout.py (its create_layout(Cell, name)); write out (build/<cell>/<cell>.gds)."""
     script = lab.folder / "layout.py"
     if not script.is_file():
         raise EcdoraError(f"lab {lab.name} has no layout generator: {script} is missing")
@@ -175,4 +199,17 @@ def build(lab: Lab) -> Path:
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     cell = module.create_layout(Cell, lab.name)
-    return cell.write(lab.build / f"{lab.name}.gds")
+    return cell.write(out or lab.build / f"{lab.name}.gds")
+
+
+def cell_width(gds: Path, cell: str) -> float:
+    """Width of cell's areaid.standardc box in a GDS."""
+    lay, dt = template()["layers"]["areaid_sc"]
+    lib = gdstk.read_gds(str(gds), unit=1e-6)
+    cells = {c.name: c for c in lib.cells}
+    if cell not in cells:
+        raise EcdoraError(f"cell '{cell}' is not in {gds}")
+    boxes = [p.bounding_box() for p in cells[cell].get_polygons(layer=lay, datatype=dt, depth=0)]
+    if not boxes:
+        raise EcdoraError(f"cell '{cell}' in {gds} has no areaid.standardc ({lay}/{dt})")
+    return max(b[1][0] for b in boxes) - min(b[0][0] for b in boxes)

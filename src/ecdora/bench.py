@@ -1,0 +1,270 @@
+"""Cascaded transient bench: the cell driven by and loading copies of itself, checked against its Verilog model.
+
+Environment: each DUT input is the output of a driver copy of the subcircuit, wired so that one of
+its outputs follows one of its inputs (for a full adder: SUM follows A with B = CIN = 0), that input
+fed by a PWL source with 100 ps edges.  Each DUT output drives that same input of LOADS load copies,
+whose other inputs sit at the driver's static values.  The DUT has its own supply (Vdut); drivers
+and loads share another (Vaux).  Bodies: VNB = VGND = 0, VPB = VPWR.
+"""
+from __future__ import annotations
+
+import itertools
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .config import EcdoraError, Lab, kit_file, template
+from .tools import run
+
+LOADS = 2
+GROUND_PINS = ("VGND", "VNB")
+SUPPLY_PINS = ("VPWR", "VPB")
+HIGH, LOW = 0.9, 0.1  # settled logic levels, as fractions of VDD
+
+
+@dataclass(frozen=True)
+class Sim:
+    """Transient settings: vector period, source edge, maximum step, relative and truncation tolerances."""
+
+    period_ns: float = 4.0
+    edge_ps: float = 100.0
+    tmax_ps: float = 50.0
+    reltol: float = 1e-3
+    trtol: float = 7.0
+
+
+DEFAULT_SIM = Sim()
+FINE_SIM = Sim(tmax_ps=1.0, reltol=1e-4)
+
+
+def gray_vectors(n: int) -> list[tuple[int, ...]]:
+    """All 2**n input combinations in Gray order (first input is the MSB), back to the start."""
+    codes = [k ^ (k >> 1) for k in range(2**n)] + [0]
+    return [tuple((c >> (n - 1 - i)) & 1 for i in range(n)) for c in codes]
+
+
+def model_outputs(lab: Lab, vectors: list[tuple[int, ...]], workdir: Path) -> list[dict[str, int]]:
+    """Outputs of the lab's Verilog model (labs/<cell>/<cell>.v) for each input vector, from Icarus."""
+    model = lab.folder / f"{lab.name}.v"
+    if not model.is_file():
+        raise EcdoraError(f"lab {lab.name} has no Verilog model: {model} is missing")
+    ports = ", ".join(f".{p}({p})" for p in lab.inputs + lab.outputs)
+    fmt = " ".join("%b" for _ in lab.outputs)
+    steps = "\n".join(
+        "  " + " ".join(f"{p} = {v};" for p, v in zip(lab.inputs, vec))
+        + f' #10 $display("ECDORA {fmt}", {", ".join(lab.outputs)});'
+        for vec in vectors
+    )
+    tb = (
+        "`timescale 1ns / 1ps\nmodule ecdora_tb;\n"
+        f"reg {', '.join(lab.inputs)};\nwire {', '.join(lab.outputs)};\n"
+        f"{lab.name} dut ({ports});\ninitial begin\n{steps}\n  $finish;\nend\nendmodule\n"
+    )
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / "model_tb.v").write_text(tb)
+    run(["iverilog", "-g2012", "-o", "model_tb.vvp", "model_tb.v", str(model)], workdir, workdir / "iverilog.log")
+    out = run(["vvp", "-n", "model_tb.vvp"], workdir, workdir / "vvp.log")
+    rows = [line.split()[1:] for line in out.splitlines() if line.startswith("ECDORA ")]
+    if len(rows) != len(vectors) or any(v not in ("0", "1") for row in rows for v in row):
+        raise EcdoraError(f"Verilog model {model.name} gave no clean 0/1 outputs; see {workdir / 'vvp.log'}")
+    return [{o: int(v) for o, v in zip(lab.outputs, row)} for row in rows]
+
+
+def subckt_ports(netlist: Path, subckt: str) -> list[str]:
+    """Port names of a .subckt in a SPICE file (continuation lines joined)."""
+    text = Path(netlist).read_text().replace("\n+", " ")
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == subckt:
+            return [w for w in words[2:] if "=" not in w]
+    raise EcdoraError(f"no subcircuit {subckt} in {netlist}")
+
+
+def _driver(lab: Lab, table: dict[tuple[int, ...], dict[str, int]]) -> tuple[int, dict[str, int], str, bool]:
+    """(driven input index, static input values, following output, inverting) for driver and load copies."""
+    n = len(lab.inputs)
+    for invert, i in itertools.product((False, True), range(n)):
+        for rest in itertools.product((0, 1), repeat=n - 1):
+            lo, hi = (rest[:i] + (b,) + rest[i:] for b in (0, 1))
+            for out in lab.outputs:
+                if table[lo][out] == int(invert) and table[hi][out] == int(not invert):
+                    static = {p: v for j, (p, v) in enumerate(zip(lab.inputs, lo)) if j != i}
+                    return i, static, out, invert
+    raise EcdoraError(f"{lab.name}: no output follows an input, cannot build the cascaded bench")
+
+
+def _crossings(t: np.ndarray, v: np.ndarray, level: float, rising: bool, t0: float, t1: float) -> list[float]:
+    """Times in [t0, t1] where v crosses level in the given direction (linear interpolation)."""
+    a, b = (v[:-1], v[1:]) if rising else (-v[:-1], -v[1:])
+    lv = level if rising else -level
+    idx = np.nonzero((a < lv) & (b >= lv))[0]
+    times = t[idx] + (lv - a[idx]) / (b[idx] - a[idx]) * (t[idx + 1] - t[idx])
+    return [float(x) for x in times if t0 <= x <= t1]
+
+
+def _deck(lab: Lab, netlist: Path, subckt: str, dut_subckt: str, corner: dict, sim: Sim,
+          vectors: list[tuple[int, ...]], drv: tuple) -> tuple[str, float]:
+    """The ngspice deck and its stop time (s)."""
+    i_drv, static, out_drv, invert = drv
+    vdd = corner["vdd_v"]
+    ports = {s: subckt_ports(netlist, s) for s in {subckt, dut_subckt}}
+    for s, p in ports.items():
+        if sorted(p) != sorted(lab.pins):
+            raise EcdoraError(f"subcircuit {s} has ports {p}, lab {lab.name} expects {lab.pins}")
+    extra = set(lab.pins) - set(lab.inputs) - set(lab.outputs) - set(GROUND_PINS) - set(SUPPLY_PINS)
+    if extra:
+        raise EcdoraError(f"lab {lab.name}: pins {sorted(extra)} are neither signals nor supplies")
+
+    def inst(name: str, sub: str, supply: str, conn: dict[str, str]) -> str:
+        conn = {**{p: "0" for p in GROUND_PINS}, **{p: supply for p in SUPPLY_PINS}, **conn}
+        return f"X{name} " + " ".join(conn[p] for p in ports[sub]) + f" {sub}"
+
+    def copy(name: str, inp: str, **outs: str) -> str:
+        conn = {p: ("vaux" if v else "0") for p, v in static.items()}
+        conn[lab.inputs[i_drv]] = inp
+        conn.update({o: outs.get(o, f"{name}_{o}") for o in lab.outputs})
+        return inst(name, subckt, "vaux", conn)
+
+    period, edge = sim.period_ns * 1e-9, sim.edge_ps * 1e-12
+    stop = len(vectors) * period
+    lines = [
+        f"* ecdora bench: {dut_subckt} in {subckt} environment",
+        f'.lib "{kit_file("spice_lib")}" {corner["lib"]}',
+        f'.include "{Path(netlist).resolve()}"',
+        f".temp {corner['temp_c']}",
+        f".options klu reltol={sim.reltol} trtol={sim.trtol}",
+        f"Vdut vdut 0 {vdd}",
+        f"Vaux vaux 0 {vdd}",
+    ]
+    for j, pin in enumerate(lab.inputs):
+        level = [vdd * (bit ^ invert) for bit in (v[j] for v in vectors)]
+        pwl = [(0.0, level[0])]
+        for k in range(1, len(vectors)):
+            pwl += [(k * period, level[k - 1]), (k * period + edge, level[k])]
+        lines.append(f"Vin_{pin} drv_{pin}_in 0 PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in pwl) + ")")
+        lines.append(copy(f"drv_{pin}", f"drv_{pin}_in", **{out_drv: pin}))
+    lines.append(inst("dut", dut_subckt, "vdut", {p: p for p in lab.inputs + lab.outputs}))
+    for o in lab.outputs:
+        lines += [copy(f"load_{o}_{n}", o) for n in range(LOADS)]
+    probes = " ".join(f"v({p})" for p in lab.inputs + lab.outputs) + " i(vdut)"
+    lines += [
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+        f"tran {sim.tmax_ps}p {stop:.6g} 0 {sim.tmax_ps}p",
+        f"wrdata bench.dat {probes}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", stop
+
+
+def run_bench(lab: Lab, netlist: Path, subckt: str, corner: str, workdir: Path,
+              sim: Sim = DEFAULT_SIM, dut_subckt: str | None = None) -> dict:
+    """Simulate subckt (from netlist) in the cascaded bench at a template corner; figures and pass/fail.
+
+    dut_subckt, if given, replaces only the DUT instance (the environment stays subckt).
+    """
+    start = time.monotonic()
+    dut_subckt = dut_subckt or subckt
+    if corner not in template()["corners"]:
+        raise EcdoraError(f"unknown corner '{corner}' (template has {', '.join(template()['corners'])})")
+    corner_data = template()["corners"][corner]
+    vdd = corner_data["vdd_v"]
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    vectors = gray_vectors(len(lab.inputs))
+    table = dict(zip(vectors, model_outputs(lab, vectors, workdir)))
+    drv = _driver(lab, table)
+    deck, stop = _deck(lab, netlist, subckt, dut_subckt, corner_data, sim, vectors, drv)
+    (workdir / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    (workdir / "bench.sp").write_text(deck)
+    data_file = workdir / "bench.dat"
+    data_file.unlink(missing_ok=True)
+    run(["ngspice", "-b", "bench.sp"], workdir, workdir / "ngspice.log")
+    if not data_file.is_file():
+        raise EcdoraError(f"ngspice wrote no results; see {workdir / 'ngspice.log'}")
+    names = data_file.read_text().split("\n", 1)[0].split()
+    data = np.loadtxt(data_file, skiprows=1, ndmin=2)
+    signals = lab.inputs + lab.outputs
+    want = ["time"] + [f"v({p.lower()})" for p in signals] + ["i(vdut)"]
+    if [n.lower() for n in names] != want or data.shape[1] != len(want) or not np.isfinite(data).all():
+        raise EcdoraError(f"unexpected ngspice results in {data_file}: columns {names}")
+    t = data[:, 0]
+    if t[-1] < stop * (1 - 1e-6):
+        raise EcdoraError(f"ngspice stopped at {t[-1]:.3g} s of {stop:.3g} s; see {workdir / 'ngspice.log'}")
+    wave = dict(zip(signals, data[:, 1:-1].T))
+    power = -data[:, -1] * vdd
+    energy = float(np.sum((power[1:] + power[:-1]) / 2 * np.diff(t)))
+
+    period = sim.period_ns * 1e-9
+    rows, arcs, ok = [], {}, True
+    highs, lows = [], []
+    for k, vec in enumerate(vectors):
+        t_end = (k + 1) * period
+        expected = table[vec]
+        levels = {o: float(np.interp(t_end, t, wave[o])) for o in lab.outputs}
+        got = {o: 1 if v >= HIGH * vdd else 0 if v <= LOW * vdd else "x" for o, v in levels.items()}
+        highs += [v for o, v in levels.items() if got[o] == 1]
+        lows += [v for o, v in levels.items() if got[o] == 0]
+        row = {"inputs": dict(zip(lab.inputs, vec)), "expected": expected, "got": got,
+               "levels_v": levels, "delays_ps": {}}
+        ok &= got == expected
+        if k:
+            prev = vectors[k - 1]
+            pin = lab.inputs[[a != b for a, b in zip(prev, vec)].index(True)]
+            rising = vec[lab.inputs.index(pin)] == 1
+            t_in = _crossings(t, wave[pin], vdd / 2, rising, k * period, t_end)
+            if not t_in:
+                raise EcdoraError(f"DUT input {pin} did not switch in vector {k}; see {workdir}")
+            for o in lab.outputs:
+                if table[prev][o] == expected[o]:
+                    continue
+                t_out = _crossings(t, wave[o], vdd / 2, expected[o] == 1, t_in[-1], t_end)
+                delay = (t_out[-1] - t_in[-1]) * 1e12 if t_out else None
+                row["delays_ps"][f"{pin}->{o}"] = delay
+                arc = arcs.setdefault(f"{pin}->{o}", [])
+                arc.append(delay)
+        rows.append(row)
+    delays = {a: max(d) if None not in d else None for a, d in arcs.items()}
+    if ok and None in delays.values():
+        raise EcdoraError(f"outputs match the model but a delay was not measured: {delays}")
+    if not delays or not highs or not lows:
+        raise EcdoraError(f"bench exercised no output transition or level; see {workdir}")
+    measured = [d for d in delays.values() if d is not None]
+    return {
+        "cell": dut_subckt,
+        "corner": corner,
+        "pass": bool(ok),
+        "worst_delay_ps": max(measured) if measured else None,
+        "delays_ps": delays,
+        "energy_fj": energy / (len(vectors) - 1) * 1e15,
+        "voh_min_v": min(highs),
+        "vol_max_v": max(lows),
+        "vectors": rows,
+        "runtime_s": time.monotonic() - start,
+    }
+
+
+def run_corners(lab: Lab, netlist: Path, subckt: str, workdir: Path,
+                corners: tuple[str, ...] = ("tt", "ss"), **kw) -> dict[str, dict]:
+    """run_bench at several corners in parallel ngspice processes; workdir/<corner> each."""
+    with ThreadPoolExecutor(len(corners)) as pool:
+        jobs = {c: pool.submit(run_bench, lab, netlist, subckt, c, Path(workdir) / c, **kw) for c in corners}
+        return {c: j.result() for c, j in jobs.items()}
+
+
+def step_study(lab: Lab, netlist: Path, subckt: str, corner: str, workdir: Path) -> dict:
+    """Delays with DEFAULT_SIM against a fine fixed-step run (FINE_SIM); max relative difference."""
+    base = run_bench(lab, netlist, subckt, corner, Path(workdir) / "default", DEFAULT_SIM)
+    fine = run_bench(lab, netlist, subckt, corner, Path(workdir) / "fine", FINE_SIM)
+    rel = {a: abs(base["delays_ps"][a] - d) / d for a, d in fine["delays_ps"].items()}
+    return {
+        "default": DEFAULT_SIM, "fine": FINE_SIM, "max_rel_diff": max(rel.values()), "rel_diff": rel,
+        "energy_rel_diff": abs(base["energy_fj"] - fine["energy_fj"]) / fine["energy_fj"],
+        "runtime_s": {"default": base["runtime_s"], "fine": fine["runtime_s"]},
+    }

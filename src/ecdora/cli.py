@@ -1,0 +1,80 @@
+"""Command line: `ecdora check CELL...`, `ecdora all`; one clear line and exit 2 on bad input."""
+from __future__ import annotations
+
+import argparse
+import sys
+
+from .config import EcdoraError, lab_names, load_lab, pdk_root, require_tool
+
+TOOLS = ("magic", "netgen", "klayout", "ngspice", "xschem", "iverilog", "vvp")
+
+
+def _fmt(v, spec=".0f"):
+    return "-" if v is None else format(v, spec)
+
+
+def table(rows: list[dict]) -> str:
+    """Summary table: one line per cell and one per kit reference it was measured beside."""
+    head = (f"{'cell':<24}{'sites':>6}{'um2':>8}{'DRC m/k':>9}{'LVS':>6}"
+            f"{'tt':>5}{'ps':>6}{'fJ':>6}{'ss':>5}{'ps':>6}{'fJ':>6}{'VOHmin':>8}{'VOLmax':>8}")
+    lines = [head, "-" * len(head)]
+
+    def line(name, sites, area, drc, lvs, sim):
+        tt, ss = sim.get("tt", {}), sim.get("ss", {})
+        ok = lambda r: "-" if not r else ("ok" if r["pass"] else "FAIL")
+        voh = min(r["voh_min_v"] for r in sim.values()) if sim else None
+        vol = max(r["vol_max_v"] for r in sim.values()) if sim else None
+        return (f"{name:<24}{sites:>6}{area:>8}{drc:>9}{lvs:>6}"
+                f"{ok(tt):>5}{_fmt(tt.get('worst_delay_ps')):>6}{_fmt(tt.get('energy_fj'), '.1f'):>6}"
+                f"{ok(ss):>5}{_fmt(ss.get('worst_delay_ps')):>6}{_fmt(ss.get('energy_fj'), '.1f'):>6}"
+                f"{_fmt(voh, '.3f'):>8}{_fmt(vol, '.3f'):>8}")
+
+    seen = set()
+    for r in rows:
+        lines.append(line(r["cell"], r["width_sites"], f"{r['area_um2']:.2f}",
+                          f"{r['drc']['magic']}/{r['drc']['klayout']}",
+                          "ok" if r["lvs"]["match"] else "FAIL", r["sim"]))
+    for r in rows:
+        ref = r.get("reference")
+        if ref and ref["cell"] not in seen:
+            seen.add(ref["cell"])
+            lines.append(line(ref["cell"] + " (kit)", "", "", "", "", ref["sim"]))
+    return "\n".join(lines)
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="ecdora", description=__doc__)
+    sub = parser.add_subparsers(dest="command", required=True)
+    p_check = sub.add_parser("check", help="rebuild and sign off cells")
+    p_check.add_argument("cells", nargs="+", metavar="CELL")
+    sub.add_parser("all", help="rebuild and sign off every lab")
+    sub.add_parser("labs", help="list the labs")
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "labs":
+            print("\n".join(lab_names()))
+            return 0
+        names = lab_names() if args.command == "all" else args.cells
+        labs = [load_lab(n) for n in names]
+        pdk_root()
+        for tool in TOOLS:
+            require_tool(tool)
+        from .check import check
+        reports = []
+        for lab in labs:
+            print(f"[{lab.name}] checking ...", flush=True)
+            reports.append(check(lab))
+            print(f"[{lab.name}] report: {lab.build / 'report.json'}", flush=True)
+        print(table(reports))
+        failed = [r["cell"] for r in reports if not r["signed_off"]]
+        if failed:
+            print(f"not signed off: {', '.join(failed)}")
+            return 1
+        return 0
+    except EcdoraError as err:
+        print(f"ecdora: error: {err}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,47 @@
+import shutil
+
+import pytest
+
+from ecdora import schematic
+from ecdora.config import BUILD, load_lab, template
+
+LAB = load_lab("ec_fa_mirror_1")
+LCLAYOUT_SP = LAB.folder / f"{LAB.name}.lclayout.sp"
+
+
+@pytest.mark.skipif(shutil.which("xschem") is None, reason="xschem not on PATH")
+def test_committed_cdl_matches_schematic():
+    schematic.check_cdl(LAB, BUILD / LAB.name / "schematic")
+
+
+def test_transistor_count():
+    assert schematic.transistor_count(LAB.cdl) == 28
+
+
+def test_device_types_and_sizes():
+    dev = template()["devices"]
+    table = schematic.device_table(LAB.cdl)
+    assert {t for _, t, _, _ in table} == {dev["nfet"], dev["pfet"]}
+    assert sum(t == dev["nfet"] for _, t, _, _ in table) == 14
+    assert all(length == dev["gate_length_um"] for _, _, _, length in table)
+    assert all(d.b == ("VNB" if d.is_nfet else "VPB") for d in schematic.devices(LAB.cdl))
+
+
+def test_port_order():
+    line = next(ln for ln in LAB.cdl.read_text().splitlines() if ln.lower().startswith(".subckt"))
+    assert line.split()[2:] == LAB.pins
+
+
+def test_lclayout_netlist_is_generated():
+    assert LCLAYOUT_SP.read_text() == schematic.lclayout_netlist(LAB.cdl, LAB.name)
+    cards = schematic.devices(LCLAYOUT_SP)
+    assert len(cards) == 28 and {d.type for d in cards} == {"NMOS", "PMOS"}
+
+
+@pytest.mark.skipif(shutil.which("xschem") is None, reason="xschem not on PATH")
+def test_check_cdl_catches_a_stale_cdl(tmp_path):
+    shutil.copy(LAB.schematic, tmp_path)
+    (tmp_path / LAB.cdl.name).write_text(LAB.cdl.read_text().replace("W=0.42", "W=0.5", 1))
+    stale = type(LAB)(LAB.name, tmp_path, LAB.data)
+    with pytest.raises(schematic.EcdoraError, match="differs"):
+        schematic.check_cdl(stale, tmp_path / "build")

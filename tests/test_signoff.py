@@ -1,0 +1,125 @@
+"""The sign-off path on every lab: the clean cell passes, damaged copies made here fail the right check."""
+from __future__ import annotations
+
+import json
+
+import gdstk
+import pytest
+
+from ecdora import bench, drc, extract, layout, lvs
+from ecdora.check import CORNERS, check
+from ecdora.config import lab_names, load_lab, template
+
+LABS = lab_names()
+
+
+def _layer(key):
+    return tuple(template()["layers"][key])
+
+
+def _copy(gds, cell, path, edit):
+    """Write a damaged copy of cell: edit(cell) changes it in place."""
+    lib = gdstk.read_gds(str(gds), unit=1e-6)
+    top = next(c for c in lib.cells if c.name == cell)
+    edit(top)
+    out = gdstk.Library(unit=1e-6, precision=1e-9)
+    out.add(top)
+    out.write_gds(str(path))
+    return path
+
+
+@pytest.fixture(scope="module", params=LABS)
+def signed(request):
+    """The lab checked end to end (build/<cell>/report.json) and its GDS."""
+    lab = load_lab(request.param)
+    report = check(lab)
+    return lab, report, lab.build / f"{lab.name}.gds"
+
+
+def test_clean_cell_signs_off(signed):
+    lab, report, _ = signed
+    assert json.loads((lab.build / "report.json").read_text())["cell"] == lab.name
+    assert report["drc"]["magic"] == 0 and report["drc"]["klayout"] == 0
+    assert report["lvs"]["match"], report["lvs"]["summary"]
+    for corner in CORNERS:
+        sim = report["sim"][corner]
+        assert sim["pass"], (corner, sim)
+        assert 0 < sim["worst_delay_ps"] < 5000 and sim["energy_fj"] > 0
+    assert report["reference"]["sim"]["tt"]["pass"]
+    assert report["signed_off"]
+    assert report["width_sites"] <= lab.data["limits"]["max_sites"]
+
+
+def test_spacing_cut_below_rule_fails_drc(signed, tmp_path):
+    """A met1 box 0.07 um (rule m1.2: 0.14) under the top rail: both DRC tools must count it."""
+    lab, _, gds = signed
+    y = template()["row"]["height_um"] - template()["row"]["rail_width_um"] / 2 - 0.07
+
+    def cut(cell):
+        lay, dt = _layer("met1")
+        x = template()["row"]["site_um"]
+        cell.add(gdstk.rectangle((x, y - 0.2), (x + 0.3, y), layer=lay, datatype=dt))
+
+    damaged = _copy(gds, lab.name, tmp_path / f"{lab.name}.gds", cut)
+    result = drc.check_drc(damaged, lab.name, tmp_path / "drc")
+    for arrangement in result["arrangements"].values():
+        assert arrangement["magic"]["errors"] > 0
+        assert arrangement["klayout"]["errors"] > 0
+
+
+def _only_contact_removed(cell):
+    """Delete the licon of a diffusion node that has a single one (first found, left to right)."""
+    licons = [p for p in cell.polygons if (p.layer, p.datatype) == _layer("licon1")]
+    diffs = [p for p in cell.polygons if (p.layer, p.datatype) == _layer("diff")]
+    on_diff = [p for p in licons
+               if any(gdstk.inside(p.points, d).all() for d in diffs)]
+    assert on_diff
+    cell.remove(on_diff[0])
+
+
+def test_only_contact_removed_fails_lvs(signed, tmp_path):
+    lab, _, gds = signed
+    damaged = _copy(gds, lab.name, tmp_path / f"{lab.name}.gds", _only_contact_removed)
+    spice = extract.extract_lvs(damaged, lab.name, tmp_path / "lvs")
+    assert not lvs.lvs(spice, lab.name, lab.cdl, tmp_path / "lvs")["match"]
+
+
+def test_two_inputs_swapped_fails(signed, tmp_path):
+    """Swap the labels of the first two inputs: LVS or the vector check must fail."""
+    lab, _, gds = signed
+    a, b = lab.inputs[:2]
+
+    def swap(cell):
+        for label in cell.labels:
+            if label.text in (a, b):
+                label.text = b if label.text == a else a
+
+    damaged = _copy(gds, lab.name, tmp_path / f"{lab.name}.gds", swap)
+    spice = extract.extract_lvs(damaged, lab.name, tmp_path / "lvs")
+    lvs_match = lvs.lvs(spice, lab.name, lab.cdl, tmp_path / "lvs")["match"]
+    netlist = extract.extract_rc(damaged, lab.name, tmp_path / "rc")
+    sim = bench.run_bench(lab, netlist, lab.name, "tt", tmp_path / "bench")
+    assert not (lvs_match and sim["pass"])
+
+
+def test_layout_is_on_template(signed):
+    lab, report, gds = signed
+    site = template()["row"]["site_um"]
+    width = layout.cell_width(gds, lab.name)
+    assert abs(width / site - round(width / site)) < 1e-6
+    assert report["width_sites"] == round(width / site)
+
+
+def test_signal_pins_on_li1_at_site_pitch(signed):
+    """Every signal pin is an li1 pin shape, labelled, spanning a site-centre x position."""
+    lab, _, gds = signed
+    site = template()["row"]["site_um"]
+    cell = next(c for c in gdstk.read_gds(str(gds), unit=1e-6).cells if c.name == lab.name)
+    pins = [p for p in cell.polygons if (p.layer, p.datatype) == _layer("li1_pin")]
+    labels = {l.text: l.origin for l in cell.labels if (l.layer, l.texttype) == _layer("li1_label")}
+    assert set(labels) == set(lab.inputs + lab.outputs)
+    for name, (x, y) in labels.items():
+        shape = next(p for p in pins if gdstk.inside([(x, y)], p)[0])
+        (x0, _), (x1, _) = shape.bounding_box()
+        centres = [(k + 0.5) * site for k in range(round(x1 / site) + 1)]
+        assert any(x0 + 0.085 - 1e-6 <= c <= x1 - 0.085 + 1e-6 for c in centres), name
