@@ -22,7 +22,6 @@ from .tools import run
 LOADS = 2
 GROUND_PINS = ("VGND", "VNB")
 SUPPLY_PINS = ("VPWR", "VPB")
-HIGH, LOW = 0.9, 0.1  # settled logic levels, as fractions of VDD
 
 
 @dataclass(frozen=True)
@@ -202,13 +201,14 @@ def run_bench(lab: Lab, netlist: Path, subckt: str, corner: str, workdir: Path,
     energy = float(np.sum((power[1:] + power[:-1]) / 2 * np.diff(t)))
 
     period = sim.period_ns * 1e-9
+    high, low = lab.swing
     rows, arcs, ok = [], {}, True
     highs, lows = [], []
     for k, vec in enumerate(vectors):
         t_end = (k + 1) * period
         expected = table[vec]
         levels = {o: float(np.interp(t_end, t, wave[o])) for o in lab.outputs}
-        got = {o: 1 if v >= HIGH * vdd else 0 if v <= LOW * vdd else "x" for o, v in levels.items()}
+        got = {o: 1 if v >= high * vdd else 0 if v <= low * vdd else "x" for o, v in levels.items()}
         highs += [v for o, v in levels.items() if got[o] == 1]
         lows += [v for o, v in levels.items() if got[o] == 0]
         row = {"inputs": dict(zip(lab.inputs, vec)), "expected": expected, "got": got,

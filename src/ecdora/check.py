@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import bench, drc, extract, layout, lvs, schematic
 from .arrange import kit_cell_gds
-from .config import BUILD, Lab, template
+from .config import Lab, template
 
 CORNERS = tuple(template()["corners"])
 
@@ -34,7 +34,7 @@ def _summary(sim: dict) -> dict:
 def reference_sim(lab: Lab) -> dict:
     """The bench on the lab's kit reference cell, extracted from $PDK_ROOT at run time."""
     name = lab.data["cell"]["reference"]
-    work = BUILD / "reference" / name
+    work = lab.build / "reference"
     gds = kit_cell_gds(name, work)
     return _summary(_sim(lab, gds, name, work))
 

@@ -72,6 +72,13 @@ class Lab:
         return self.data["cell"]["outputs"]
 
     @property
+    def swing(self) -> tuple[float, float]:
+        """(lowest high, highest low) output level as fractions of VDD that the bench accepts:
+        the lab's [swing] if it states one (reduced-swing cells), else the template's."""
+        s = {**template()["bench"]["swing"], **self.data.get("swing", {})}
+        return s["high"], s["low"]
+
+    @property
     def schematic(self) -> Path:
         return self.folder / f"{self.name}.sch"
 

@@ -89,11 +89,19 @@ class Cell:
             y0, y1 = (y0, inner) if kind == "n" else (inner, y1)
         self.rect("diff", x0, y0, x1, y1)
 
-    def gate(self, x: float) -> None:
-        """A poly gate line at x crossing both strips (shared nfet/pfet gate)."""
+    def gate(self, x: float, part: str = "np") -> None:
+        """A poly gate line at x: 'np' crosses both strips (one net on the nfet and the pfet);
+        'n' or 'p' is a split gate on one strip, reaching the row-L (nfet) or row-H (pfet)
+        poly-contact row, so that the two halves of a column can carry different nets."""
         ext = self.rules["poly_ext"]
         half = self.rules["poly_w"] / 2
-        self.poly(x - half, self.plan["ndiff"][0] - ext, x + half, self.plan["pdiff"][1] + ext)
+        bottom, top = self.plan["ndiff"][0] - ext, self.plan["pdiff"][1] + ext
+        pad = self.rules["licon"] / 2 + self.rules["poly_enc_licon"][1]
+        if part == "n":
+            top = self.plan["poly_rows"]["L"] + pad
+        elif part == "p":
+            bottom = self.plan["poly_rows"]["H"] - pad
+        self.poly(x - half, bottom, x + half, top)
 
     def sd(self, kind: str, x: float, to: str | None = None, li_top: float | None = None,
            li_bottom: float | None = None, licons: int = 1) -> None:
