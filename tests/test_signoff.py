@@ -72,7 +72,7 @@ def _only_contact_removed(cell):
     licons = [p for p in cell.polygons if (p.layer, p.datatype) == _layer("licon1")]
     diffs = [p for p in cell.polygons if (p.layer, p.datatype) == _layer("diff")]
     on_diff = [p for p in licons
-               if any(gdstk.inside(p.points, d).all() for d in diffs)]
+               if any(all(gdstk.inside(p.points, d)) for d in diffs)]
     assert on_diff
     cell.remove(on_diff[0])
 

@@ -26,13 +26,12 @@ SUPPLY_PINS = ("VPWR", "VPB")
 
 @dataclass(frozen=True)
 class Sim:
-    """Transient settings: vector period, source edge, maximum step, relative and truncation tolerances."""
+    """Transient settings: vector period, source edge, maximum step, relative tolerance."""
 
     period_ns: float = 4.0
     edge_ps: float = 100.0
     tmax_ps: float = 50.0
     reltol: float = 1e-3
-    trtol: float = 7.0
 
 
 DEFAULT_SIM = Sim()
@@ -134,7 +133,7 @@ def _deck(lab: Lab, netlist: Path, subckt: str, dut_subckt: str, corner: dict, s
         f'.lib "{kit_file("spice_lib")}" {corner["lib"]}',
         f'.include "{Path(netlist).resolve()}"',
         f".temp {corner['temp_c']}",
-        f".options klu reltol={sim.reltol} trtol={sim.trtol}",
+        f".options klu reltol={sim.reltol}",
         f"Vdut vdut 0 {vdd}",
         f"Vaux vaux 0 {vdd}",
     ]

@@ -1,0 +1,631 @@
+"""NLDM characterisation of a lab cell with ngspice on its Magic RC-extracted netlist; Liberty writer.
+
+Arcs come from lab.toml [logic]: for every input pin and output, every combination of the other
+inputs under which the output follows the pin is one timing arc (with `when` = that combination,
+timing_sense positive or negative unate), as the kit's full adders do.
+
+One ngspice process per arc: it holds one DUT copy per output load (each with its own supply
+source, so energy is measured per copy), driven by one ideal ramp (Liberty slew = 20-80 % time,
+so the ramp's 0-100 % time is slew / 0.6); the side inputs sit at DC levels. For each input slew the
+control block re-evaluates the ramp (alterparam + reset) and runs one transient with a rising and
+a falling input edge; waveforms are written with wrdata and measured here with numpy:
+
+  delay       50 % input to the last 50 % output crossing in the edge's window
+  transition  the last 20 % -> 80 % (or 80 -> 20 %) output crossing pair in the window
+  energy      supply energy over the window, less static power x window, less 0.5 C V^2 of the
+              external load (the part an STA tool counts as switching power); pJ = pF V^2
+  input cap   input source charge over the window / (copies x VDD), averaged over edges and slews
+
+Every output must settle to the lab's swing levels at the end of each window, else it is an error.
+"""
+from __future__ import annotations
+
+import datetime
+import itertools
+import os
+import re
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from .config import EcdoraError, Lab, kit_file, template
+from .tools import run
+
+GROUND_PINS = ("VGND", "VNB")
+SUPPLY_PINS = ("VPWR", "VPB")
+
+# Index values in the manner of the kit's hd library for x1 cells: 7 input slews from 10 ps to
+# 1.5 ns and 7 loads from 0.5 fF to the x1 full adder's max_capacitance (0.1566 pF), each
+# geometrically spaced (ns, pF).
+SLEWS_NS = tuple(float(f"{v:.7g}") for v in np.geomspace(0.01, 1.5, 7))
+LOADS_PF = tuple(float(f"{v:.7g}") for v in np.geomspace(0.0005, 0.1565651, 7))
+MAX_TRANSITION_NS = 1.5
+SLEW_LOW, SLEW_HIGH = 0.2, 0.8      # slew thresholds (fractions of VDD)
+
+
+@dataclass(frozen=True)
+class Corner:
+    """A Liberty corner: the kit's naming (process_TTTC_VvVV), simulated at exactly that point."""
+
+    key: str          # template corner key (tt, ss)
+    lib: str          # model section of the kit's spice lib
+    temp_c: float
+    vdd_v: float
+
+    @property
+    def name(self) -> str:
+        t = int(round(self.temp_c))
+        temp = f"n{-t:02d}C" if t < 0 else f"{t:03d}C"
+        return f"{self.lib}_{temp}_{self.vdd_v:.2f}".replace(".", "v")
+
+
+def corners() -> list[Corner]:
+    """tt at 25 C (the kit's tt_025C_1v80; the template's bench runs tt at 27 C) and the template's ss."""
+    out = []
+    for key, c in template()["corners"].items():
+        temp = 25.0 if key == "tt" else float(c["temp_c"])
+        out.append(Corner(key, c["lib"], temp, float(c["vdd_v"])))
+    return out
+
+
+def corner(name: str) -> Corner:
+    for c in corners():
+        if name in (c.key, c.name):
+            return c
+    raise EcdoraError(f"unknown corner {name}")
+
+
+# ---------------------------------------------------------------------------------------------
+# Logic and arcs
+# ---------------------------------------------------------------------------------------------
+def truth_table(lab: Lab) -> dict[tuple[int, ...], dict[str, int]]:
+    """Outputs for every input combination, from the lab's [logic] Python expressions."""
+    table = {}
+    for vec in itertools.product((0, 1), repeat=len(lab.inputs)):
+        env = dict(zip(lab.inputs, vec))
+        row = {}
+        for out in lab.outputs:
+            expr = lab.data["logic"][out]
+            v = eval(compile(expr, f"{lab.name}:{out}", "eval"), {"__builtins__": {}}, dict(env))
+            row[out] = int(bool(v)) if isinstance(v, bool) else int(v) & 1
+        table[vec] = row
+    return table
+
+
+@dataclass(frozen=True)
+class Arc:
+    pin: str
+    out: str
+    side: tuple[tuple[str, int], ...]   # the other inputs' values
+    positive: bool                       # output follows the pin (positive unate) or inverts it
+
+    @property
+    def when(self) -> str:
+        """Liberty condition of the side inputs, e.g. "!B&CIN"."""
+        return "&".join(("" if v else "!") + p for p, v in self.side)
+
+    @property
+    def sense(self) -> str:
+        return "positive_unate" if self.positive else "negative_unate"
+
+    @property
+    def label(self) -> str:
+        side = "".join(f"{p}{v}" for p, v in self.side)
+        return f"{self.pin}-{self.out}-{side or 'x'}"
+
+
+def arcs(lab: Lab) -> list[Arc]:
+    """Every sensitised (pin, output, side-input condition), in lab order."""
+    table = truth_table(lab)
+    out = []
+    for o in lab.outputs:
+        for i, pin in enumerate(lab.inputs):
+            others = [p for p in lab.inputs if p != pin]
+            for rest in itertools.product((0, 1), repeat=len(others)):
+                lo = rest[:i] + (0,) + rest[i:]
+                hi = rest[:i] + (1,) + rest[i:]
+                if table[lo][o] != table[hi][o]:
+                    out.append(Arc(pin, o, tuple(zip(others, rest)), positive=table[hi][o] == 1))
+    if not out:
+        raise EcdoraError(f"{lab.name}: no output depends on any input")
+    return out
+
+
+# ---------------------------------------------------------------------------------------------
+# Simulation
+# ---------------------------------------------------------------------------------------------
+@dataclass(frozen=True)
+class SimSettings:
+    window_ns: float = 6.0     # settle time after each input ramp ends
+    tmax_ps: float = 5.0
+    reltol: float = 1e-4
+
+
+SETTINGS = SimSettings()
+
+
+def _ports(netlist: Path, subckt: str) -> list[str]:
+    text = Path(netlist).read_text().replace("\n+", " ")
+    for line in text.splitlines():
+        w = line.split()
+        if len(w) > 1 and w[0].lower() == ".subckt" and w[1] == subckt:
+            return [x for x in w[2:] if "=" not in x]
+    raise EcdoraError(f"no subcircuit {subckt} in {netlist}")
+
+
+def _window(slew_ns: float, s: SimSettings) -> float:
+    """Length (ns) of one edge window: the ramp plus the settle time."""
+    return slew_ns / (SLEW_HIGH - SLEW_LOW) + s.window_ns
+
+
+T0_NS = 0.2  # first edge starts here
+
+
+def arc_deck(lab: Lab, netlist: Path, arc: Arc, c: Corner, slews: tuple[float, ...],
+             loads: tuple[float, ...], s: SimSettings = SETTINGS) -> str:
+    """The ngspice deck of one arc: one DUT per load, one transient per slew, wrdata per slew."""
+    ports = _ports(netlist, lab.name)
+    vdd = c.vdd_v
+    side = dict(arc.side)
+    lines = [
+        f"* ecdora characterisation: {lab.name} arc {arc.label} at {c.name}",
+        f'.lib "{kit_file("spice_lib")}" {c.lib}',
+        f'.include "{Path(netlist).resolve()}"',
+        f".temp {c.temp_c}",
+        f".options klu reltol={s.reltol}",
+        f".param tr={slews[0] / (SLEW_HIGH - SLEW_LOW)}n tw={_window(slews[0], s)}n",
+        "Vhi vhi 0 " + f"{vdd}",
+        f"Vin in 0 PWL(0 0 {T0_NS}n 0 {{{T0_NS}n+tr}} {vdd} {{{T0_NS}n+tw}} {vdd} "
+        f"{{{T0_NS}n+tw+tr}} 0)",
+    ]
+    for k, load in enumerate(loads):
+        conn = {p: "0" for p in GROUND_PINS}
+        conn.update({p: f"vdd{k}" for p in SUPPLY_PINS})
+        conn.update({p: ("vhi" if v else "0") for p, v in side.items()})
+        conn[arc.pin] = "in"
+        conn.update({o: f"o{k}_{o}" for o in lab.outputs})
+        missing = [p for p in ports if p not in conn]
+        if missing:
+            raise EcdoraError(f"{lab.name}: cannot connect subcircuit ports {missing}")
+        lines.append(f"Vdd{k} vdd{k} 0 {vdd}")
+        lines.append(f"Xdut{k} " + " ".join(conn[p] for p in ports) + f" {lab.name}")
+        lines.append(f"Cl{k} o{k}_{arc.out} 0 {load}p")
+    probes = "v(in) i(vin) " + " ".join(f"v(o{k}_{arc.out}) i(vdd{k})" for k in range(len(loads)))
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
+    for j, slew in enumerate(slews):
+        stop = T0_NS + 2 * _window(slew, s)
+        lines += [
+            f"alterparam tr={slew / (SLEW_HIGH - SLEW_LOW)}n",
+            f"alterparam tw={_window(slew, s)}n",
+            "reset",
+            f"tran {s.tmax_ps / 5}p {stop}n 0 {s.tmax_ps}p",
+            f"wrdata s{j}.dat {probes}",
+            "destroy all",
+        ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def _crossings(t, v, level, rising, t0, t1):
+    a, b = (v[:-1], v[1:]) if rising else (-v[:-1], -v[1:])
+    lv = level if rising else -level
+    idx = np.nonzero((a < lv) & (b >= lv))[0]
+    x = t[idx] + (lv - a[idx]) / (b[idx] - a[idx]) * (t[idx + 1] - t[idx])
+    return x[(x >= t0) & (x <= t1)]
+
+
+def _integ(t, y, t0, t1):
+    m = (t >= t0) & (t <= t1)
+    tt, yy = t[m], y[m]
+    # add interpolated end points
+    tt = np.concatenate(([t0], tt, [t1]))
+    yy = np.concatenate(([np.interp(t0, t, y)], yy, [np.interp(t1, t, y)]))
+    return float(np.sum((yy[1:] + yy[:-1]) / 2 * np.diff(tt)))
+
+
+@dataclass
+class ArcResult:
+    arc: Arc
+    corner: str
+    slews: tuple[float, ...]
+    loads: tuple[float, ...]
+    # tables [slew][load], ns / pJ; keys cell_rise, cell_fall, rise_transition, fall_transition,
+    # rise_power, fall_power (rise/fall of the OUTPUT)
+    tables: dict[str, list[list[float]]] = field(default_factory=dict)
+    pin_cap_pf: dict[str, float] = field(default_factory=dict)   # rise / fall (of the input)
+    runtime_s: float = 0.0
+
+
+def _measure(lab: Lab, arc: Arc, c: Corner, data: Path, slew: float, loads, s: SimSettings,
+             ncopies: int) -> dict:
+    names = data.read_text().split("\n", 1)[0].split()
+    d = np.loadtxt(data, skiprows=1, ndmin=2)
+    if not np.isfinite(d).all():
+        raise EcdoraError(f"non-finite results in {data}")
+    col = {n.lower(): d[:, i] for i, n in enumerate(names)}
+    t = col["time"] * 1e9
+    vdd = c.vdd_v
+    high, low = lab.swing
+    win = _window(slew, s)
+    tr = slew / (SLEW_HIGH - SLEW_LOW)
+    edges = [(True, T0_NS, T0_NS + win), (False, T0_NS + win, T0_NS + 2 * win)]
+    if t[-1] < edges[-1][2] * (1 - 1e-6):
+        raise EcdoraError(f"ngspice stopped early in {data}")
+    out = {k: [] for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                           "rise_power", "fall_power")}
+    caps = {}
+    for in_rise, t0, t1 in edges:
+        out_rise = in_rise == arc.positive
+        edge = "rise" if out_rise else "fall"
+        t_in = _crossings(t, col["v(in)"], vdd / 2, in_rise, t0, t1)
+        if len(t_in) != 1:
+            raise EcdoraError(f"{arc.label}: input crossed {len(t_in)} times in {data}")
+        q_in = _integ(t, -col["i(vin)"], t0, t1) * 1e-9     # C (t in ns)
+        caps["rise" if in_rise else "fall"] = abs(q_in) / (ncopies * vdd) * 1e12
+        for k, load in enumerate(loads):
+            v = col[f"v(o{k}_{arc.out.lower()})"]
+            final = float(np.interp(t1, t, v))
+            if (out_rise and final < high * vdd) or (not out_rise and final > low * vdd):
+                raise EcdoraError(
+                    f"{lab.name} {arc.label} at {c.name}: output did not settle ({final:.3f} V) "
+                    f"within {win:.2f} ns at slew {slew} ns, load {load} pF; see {data}")
+            t_out = _crossings(t, v, vdd / 2, out_rise, t_in[0], t1)
+            lo_x = _crossings(t, v, SLEW_LOW * vdd, out_rise, t0, t1)
+            hi_x = _crossings(t, v, SLEW_HIGH * vdd, out_rise, t0, t1)
+            if not len(t_out) or not len(lo_x) or not len(hi_x):
+                raise EcdoraError(f"{lab.name} {arc.label}: no output transition in {data} (load {k})")
+            delay = t_out[-1] - t_in[0]
+            trans = (hi_x[-1] - lo_x[-1]) if out_rise else (lo_x[-1] - hi_x[-1])
+            i_sup = -col[f"i(vdd{k})"]
+            e_sup = _integ(t, i_sup, t0, t1) * 1e-9 * vdd          # J
+            # static power: supply current at the end of the window (settled state)
+            e_static = float(np.interp(t1, t, i_sup)) * vdd * (t1 - t0) * 1e-9
+            e_int = (e_sup - e_static) * 1e12 - 0.5 * load * vdd ** 2   # pJ
+            out[f"cell_{edge}"].append(delay)
+            out[f"{edge}_transition"].append(trans)
+            out[f"{edge}_power"].append(e_int)
+    return out, caps
+
+
+def characterize_arc(lab: Lab, netlist: Path, arc: Arc, c: Corner, workdir: Path,
+                     slews=SLEWS_NS, loads=LOADS_PF, s: SimSettings = SETTINGS) -> ArcResult:
+    start = time.monotonic()
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    for f in workdir.glob("s*.dat"):
+        f.unlink()
+    (workdir / "arc.sp").write_text(arc_deck(lab, netlist, arc, c, tuple(slews), tuple(loads), s))
+    run(["ngspice", "-b", "arc.sp"], workdir, workdir / "ngspice.log", timeout=1800)
+    res = ArcResult(arc, c.name, tuple(slews), tuple(loads))
+    keys = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
+    res.tables = {k: [] for k in keys}
+    caps = {"rise": [], "fall": []}
+    for j, slew in enumerate(slews):
+        data = workdir / f"s{j}.dat"
+        if not data.is_file():
+            raise EcdoraError(f"ngspice wrote no {data.name}; see {workdir / 'ngspice.log'}")
+        row, cap = _measure(lab, arc, c, data, slew, loads, s, len(loads))
+        for k in keys:
+            res.tables[k].append(row[k])
+        for e in caps:
+            caps[e].append(cap[e])
+    res.pin_cap_pf = {e: float(np.mean(v)) for e, v in caps.items()}
+    res.runtime_s = time.monotonic() - start
+    return res
+
+
+def leakage(lab: Lab, netlist: Path, c: Corner, workdir: Path) -> dict[tuple[int, ...], float]:
+    """Static supply power (nW) for every input combination: one operating point, one copy each."""
+    ports = _ports(netlist, lab.name)
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    vecs = list(itertools.product((0, 1), repeat=len(lab.inputs)))
+    lines = [f"* ecdora leakage {lab.name} {c.name}", f'.lib "{kit_file("spice_lib")}" {c.lib}',
+             f'.include "{Path(netlist).resolve()}"', f".temp {c.temp_c}", f"Vhi vhi 0 {c.vdd_v}"]
+    for k, vec in enumerate(vecs):
+        conn = {p: "0" for p in GROUND_PINS}
+        conn.update({p: f"vdd{k}" for p in SUPPLY_PINS})
+        conn.update({p: ("vhi" if v else "0") for p, v in zip(lab.inputs, vec)})
+        conn.update({o: f"o{k}_{o}" for o in lab.outputs})
+        lines += [f"Vdd{k} vdd{k} 0 {c.vdd_v}", f"X{k} " + " ".join(conn[p] for p in ports) + f" {lab.name}"]
+    lines += [".control", "op", "print " + " ".join(f"i(vdd{k})" for k in range(len(vecs))), ".endc", ".end"]
+    (workdir / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    (workdir / "leak.sp").write_text("\n".join(lines) + "\n")
+    out = run(["ngspice", "-b", "leak.sp"], workdir, workdir / "ngspice.log")
+    vals = {}
+    for m in re.finditer(r"i\(vdd(\d+)\)\s*=\s*(\S+)", out):
+        vals[int(m.group(1))] = -float(m.group(2)) * c.vdd_v * 1e9
+    if len(vals) != len(vecs):
+        raise EcdoraError(f"leakage: ngspice printed {len(vals)} of {len(vecs)} currents; see {workdir}")
+    return {vec: vals[k] for k, vec in enumerate(vecs)}
+
+
+def jobs() -> int:
+    return int(os.environ.get("ECDORA_JOBS", os.cpu_count() or 2))
+
+
+@dataclass
+class CellChar:
+    lab: Lab
+    corner: Corner
+    results: list[ArcResult]
+    leakage_nw: dict
+    runtime_s: float
+
+
+def characterize(lab: Lab, netlist: Path, c: Corner, workdir: Path,
+                 slews=SLEWS_NS, loads=LOADS_PF) -> CellChar:
+    """Every arc of the cell at one corner, arcs in parallel ngspice processes."""
+    start = time.monotonic()
+    workdir = Path(workdir)
+    all_arcs = arcs(lab)
+    with ThreadPoolExecutor(min(jobs(), len(all_arcs) + 1)) as pool:
+        leak_job = pool.submit(leakage, lab, netlist, c, workdir / "leakage")
+        futs = [pool.submit(characterize_arc, lab, netlist, a, c, workdir / a.label, slews, loads)
+                for a in all_arcs]
+        results = [f.result() for f in futs]
+        leak = leak_job.result()
+    return CellChar(lab, c, results, leak, time.monotonic() - start)
+
+
+# ---------------------------------------------------------------------------------------------
+# Liberty
+# ---------------------------------------------------------------------------------------------
+def _num(v: float) -> str:
+    return f"{v:.6g}" if v != 0 else "0"
+
+
+def _table(name: str, template_name: str, rows, slews, loads, indent: str) -> list[str]:
+    vals = ", \\\n".join(f'{indent}    "' + ", ".join(_num(x) for x in r) + '"' for r in rows)
+    return [f"{indent}{name} (\"{template_name}\") {{",
+            f'{indent}  index_1 ("' + ", ".join(_num(x) for x in slews) + '");',
+            f'{indent}  index_2 ("' + ", ".join(_num(x) for x in loads) + '");',
+            f"{indent}  values ( \\\n{vals});",
+            f"{indent}}}"]
+
+
+def liberty_function(lab: Lab, out: str) -> str:
+    """Sum of products of the output's on-set (Liberty syntax)."""
+    terms = []
+    for vec, row in truth_table(lab).items():
+        if row[out]:
+            terms.append("(" + "&".join(("" if v else "!") + p for p, v in zip(lab.inputs, vec)) + ")")
+    return " | ".join(terms) if terms else "0"
+
+
+def lib_name(lab: Lab, c: Corner) -> str:
+    return f"{lab.name}__{c.name}"
+
+
+def lib_path(lab: Lab, c: Corner) -> Path:
+    return lab.folder / f"{lib_name(lab, c)}.lib"
+
+
+def write_liberty(ch: CellChar, path: Path, area_um2: float) -> Path:
+    lab, c = ch.lab, ch.corner
+    slews, loads = ch.results[0].slews, ch.results[0].loads
+    n = len(slews)
+    tmpl = f"ecdora_del_{n}_{len(loads)}"
+    ptmpl = f"ecdora_pwr_{n}_{len(loads)}"
+    today = datetime.date.today().isoformat()
+    L = [
+        f"/* {lib_name(lab, c)}: Liberty of the Ecdora lab cell {lab.name}, generated by ecdora.characterize",
+        f"   on {today} from ngspice {c.lib} models at {c.temp_c:g} C, {c.vdd_v:g} V, on the Magic",
+        "   RC-extracted netlist of our layout (build/<cell>/<cell>.gds). Ideal ramp inputs; slew 20-80 %,",
+        "   delay 50-50 %. internal_power = supply energy per edge - static - 0.5 C V^2 of the load (pJ). */",
+        f"library (\"{lib_name(lab, c)}\") {{",
+        '  technology ("cmos");',
+        '  delay_model : "table_lookup";',
+        '  time_unit : "1ns";',
+        '  voltage_unit : "1V";',
+        '  current_unit : "1mA";',
+        '  leakage_power_unit : "1nW";',
+        '  pulling_resistance_unit : "1kohm";',
+        '  capacitive_load_unit (1, "pf");',
+        f"  nom_process : 1;",
+        f"  nom_temperature : {c.temp_c:g};",
+        f"  nom_voltage : {c.vdd_v:g};",
+        f'  default_operating_conditions : "{c.name}";',
+        f'  operating_conditions ("{c.name}") {{',
+        f"    process : 1; temperature : {c.temp_c:g}; voltage : {c.vdd_v:g};",
+        "  }",
+        "  input_threshold_pct_rise : 50; input_threshold_pct_fall : 50;",
+        "  output_threshold_pct_rise : 50; output_threshold_pct_fall : 50;",
+        f"  slew_lower_threshold_pct_rise : {SLEW_LOW * 100:g}; slew_lower_threshold_pct_fall : {SLEW_LOW * 100:g};",
+        f"  slew_upper_threshold_pct_rise : {SLEW_HIGH * 100:g}; slew_upper_threshold_pct_fall : {SLEW_HIGH * 100:g};",
+        "  slew_derate_from_library : 1;",
+        f"  default_max_transition : {MAX_TRANSITION_NS:g};",
+        "  default_cell_leakage_power : 0;",
+        "  default_input_pin_cap : 0; default_output_pin_cap : 0; default_inout_pin_cap : 0;",
+        "  default_fanout_load : 1;",
+        f'  voltage_map ("VPWR", {c.vdd_v:g});',
+        f'  voltage_map ("VPB", {c.vdd_v:g});',
+        '  voltage_map ("VGND", 0);',
+        '  voltage_map ("VNB", 0);',
+        f'  lu_table_template ("{tmpl}") {{',
+        '    variable_1 : input_net_transition;',
+        '    variable_2 : total_output_net_capacitance;',
+        '    index_1 ("' + ", ".join(_num(x) for x in slews) + '");',
+        '    index_2 ("' + ", ".join(_num(x) for x in loads) + '");',
+        "  }",
+        f'  power_lut_template ("{ptmpl}") {{',
+        '    variable_1 : input_transition_time;',
+        '    variable_2 : total_output_net_capacitance;',
+        '    index_1 ("' + ", ".join(_num(x) for x in slews) + '");',
+        '    index_2 ("' + ", ".join(_num(x) for x in loads) + '");',
+        "  }",
+        f'  cell ("{lab.name}") {{',
+        f"    area : {area_um2:.4f};",
+    ]
+    leak = ch.leakage_nw
+    L.append(f"    cell_leakage_power : {_num(float(np.mean(list(leak.values()))))};")
+    for vec, p in leak.items():
+        when = "&".join(("" if v else "!") + q for q, v in zip(lab.inputs, vec))
+        L += ["    leakage_power () {", f"      value : {_num(p)};", f'      when : "{when}";', "    }"]
+    for pg, typ in (("VPWR", "primary_power"), ("VGND", "primary_ground"), ("VPB", "nwell"), ("VNB", "pwell")):
+        L += [f'    pg_pin ("{pg}") {{', f'      voltage_name : "{pg}";', f'      pg_type : "{typ}";', "    }"]
+    for pin in lab.inputs:
+        rs = [r for r in ch.results if r.arc.pin == pin]
+        rise = float(np.mean([r.pin_cap_pf["rise"] for r in rs]))
+        fall = float(np.mean([r.pin_cap_pf["fall"] for r in rs]))
+        L += [f'    pin ("{pin}") {{', '      direction : "input";',
+              f"      capacitance : {_num((rise + fall) / 2)};",
+              f"      rise_capacitance : {_num(rise)};", f"      fall_capacitance : {_num(fall)};",
+              f"      max_transition : {MAX_TRANSITION_NS:g};",
+              '      related_power_pin : "VPWR";', '      related_ground_pin : "VGND";', "    }"]
+    for out in lab.outputs:
+        L += [f'    pin ("{out}") {{', '      direction : "output";',
+              f'      function : "{liberty_function(lab, out)}";',
+              f"      max_capacitance : {_num(loads[-1])};",
+              f"      max_transition : {MAX_TRANSITION_NS:g};",
+              '      related_power_pin : "VPWR";', '      related_ground_pin : "VGND";']
+        for r in ch.results:
+            if r.arc.out != out:
+                continue
+            a = r.arc
+            L += ["      timing () {", f'        related_pin : "{a.pin}";',
+                  f'        timing_sense : "{a.sense}";', '        timing_type : "combinational";']
+            if a.side:
+                L += [f'        when : "{a.when}";', f'        sdf_cond : "{sdf_cond(a)}";']
+            for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                L += _table(k, tmpl, r.tables[k], slews, loads, "        ")
+            L.append("      }")
+            L += ["      internal_power () {", f'        related_pin : "{a.pin}";']
+            if a.side:
+                L.append(f'        when : "{a.when}";')
+            L += _table("rise_power", ptmpl, r.tables["rise_power"], slews, loads, "        ")
+            L += _table("fall_power", ptmpl, r.tables["fall_power"], slews, loads, "        ")
+            L.append("      }")
+        L.append("    }")
+    L += ["  }", "}"]
+    path.write_text("\n".join(L) + "\n")
+    return path
+
+
+def sdf_cond(a: Arc) -> str:
+    """Verilog-syntax condition matching the specify block's `if`."""
+    return "&".join(("" if v else "!") + p for p, v in a.side)
+
+
+# ---------------------------------------------------------------------------------------------
+# Liberty reading (for checks)
+# ---------------------------------------------------------------------------------------------
+_TOKEN = re.compile(r'\s*(?:(/\*.*?\*/)|("(?:[^"\\]|\\.)*")|([{}();:,])|(\\\n)|([^\s{}();:,"]+))', re.S)
+
+
+def parse_liberty(text: str) -> dict:
+    """A small Liberty reader: groups become {"_type", "_args", "_attrs", "_groups"} dicts."""
+    toks = []
+    pos = 0
+    while pos < len(text):
+        m = _TOKEN.match(text, pos)
+        if not m or m.end() == pos:
+            if text[pos:].strip() == "":
+                break
+            raise EcdoraError(f"liberty: cannot read at {text[pos:pos + 40]!r}")
+        pos = m.end()
+        if m.group(1) or m.group(4):
+            continue
+        tok = m.group(2) or m.group(3) or m.group(5)
+        if tok:
+            toks.append(tok)
+    i = 0
+
+    def val(t):
+        return t[1:-1] if t.startswith('"') else t
+
+    def group(gtype, args):
+        nonlocal i
+        g = {"_type": gtype, "_args": args, "_attrs": {}, "_groups": []}
+        while i < len(toks):
+            t = toks[i]
+            if t == "}":
+                i += 1
+                return g
+            name = t
+            i += 1
+            if toks[i] == ":":
+                g["_attrs"][name] = val(toks[i + 1])
+                i += 2
+                if i < len(toks) and toks[i] == ";":
+                    i += 1
+            elif toks[i] == "(":
+                i += 1
+                a = []
+                while toks[i] != ")":
+                    if toks[i] != ",":
+                        a.append(val(toks[i]))
+                    i += 1
+                i += 1
+                if i < len(toks) and toks[i] == "{":
+                    i += 1
+                    g["_groups"].append(group(name, a))
+                else:
+                    g["_attrs"].setdefault(name, a)
+                    if name in ("values", "index_1", "index_2"):
+                        g["_attrs"][name] = a
+                    if i < len(toks) and toks[i] == ";":
+                        i += 1
+            else:
+                raise EcdoraError(f"liberty: unexpected {toks[i]!r} after {name}")
+        return g
+
+    # top: library ( name ) {
+    while toks[i] != "library":
+        i += 1
+    i += 1
+    assert toks[i] == "("
+    name = toks[i + 1]
+    i += 3
+    assert toks[i] == "{"
+    i += 1
+    return group("library", [val(name)])
+
+
+def lib_tables(lib: dict, cell: str) -> dict:
+    """{(out, pin, when): {table_name: (index_1, index_2, 2-D array)}} of a parsed Liberty cell."""
+    out = {}
+    for c in lib["_groups"]:
+        if c["_type"] != "cell" or c["_args"][0] != cell:
+            continue
+        for p in c["_groups"]:
+            if p["_type"] != "pin":
+                continue
+            for t in p["_groups"]:
+                if t["_type"] != "timing":
+                    continue
+                key = (p["_args"][0], t["_attrs"]["related_pin"], t["_attrs"].get("when", ""))
+                tabs = {}
+                for tb in t["_groups"]:
+                    i1 = [float(x) for x in ",".join(tb["_attrs"]["index_1"]).split(",")]
+                    i2 = [float(x) for x in ",".join(tb["_attrs"]["index_2"]).split(",")]
+                    rows = [[float(x) for x in r.split(",")] for r in tb["_attrs"]["values"]]
+                    tabs[tb["_type"]] = (i1, i2, np.array(rows))
+                tabs["timing_sense"] = t["_attrs"].get("timing_sense")
+                out[key] = tabs
+    return out
+
+
+def check_point(lab: Lab, netlist: Path, lib: Path, c: Corner, arc: Arc, i_slew: int, i_load: int,
+                workdir: Path, tol: float = 0.10) -> dict:
+    """Re-simulate one arc at one table point (a fresh single-slew, single-load deck) and compare
+    cell_rise, cell_fall and both transitions with the Liberty table; returns the figures and ok."""
+    tabs = lib_tables(parse_liberty(Path(lib).read_text()), lab.name)
+    key = (arc.out, arc.pin, arc.when)
+    if key not in tabs:
+        raise EcdoraError(f"{lib} has no timing arc {key}")
+    t = tabs[key]
+    slew, load = t["cell_rise"][0][i_slew], t["cell_rise"][1][i_load]
+    r = characterize_arc(lab, netlist, arc, c, workdir, slews=(slew,), loads=(load,))
+    rows = {}
+    ok = True
+    for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        sim, table = r.tables[k][0][0], float(t[k][2][i_slew][i_load])
+        rel = abs(table - sim) / sim
+        rows[k] = {"sim_ns": sim, "lib_ns": table, "rel": rel}
+        ok &= rel <= tol
+    return {"ok": bool(ok), "slew_ns": slew, "load_pf": load, "figures": rows}
