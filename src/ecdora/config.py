@@ -91,6 +91,11 @@ class Lab:
         return BUILD / self.name
 
 
+def shown(path: Path) -> Path:
+    """A path as the user should read it: relative to the repository when inside it."""
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
 def lab_names() -> list[str]:
     return sorted(p.parent.name for p in LABS.glob("*/lab.toml"))
 
@@ -105,5 +110,5 @@ def load_lab(name: str) -> Lab:
         data = tomllib.load(f)
     lab = Lab(name, folder, data)
     if not lab.schematic.is_file():
-        raise EcdoraError(f"lab {name} has no schematic: {lab.schematic.relative_to(ROOT)} is missing")
+        raise EcdoraError(f"lab {name} has no schematic: {shown(lab.schematic)} is missing")
     return lab

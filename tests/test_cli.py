@@ -1,0 +1,45 @@
+"""Bad requests get one clear line and a non-zero exit, before any work is done."""
+from __future__ import annotations
+
+import shutil
+import subprocess
+
+import ecdora.config as config
+from ecdora.cli import main
+
+
+def _run(capsys, *args):
+    code = main(list(args))
+    err = capsys.readouterr().err.strip().splitlines()
+    return code, err
+
+
+def test_unknown_cell(capsys):
+    code, err = _run(capsys, "check", "ec_no_such_cell")
+    assert code == 2 and len(err) == 1 and "unknown cell 'ec_no_such_cell'" in err[0]
+
+
+def test_lab_without_schematic(capsys, tmp_path, monkeypatch):
+    lab = tmp_path / "ec_fa_mirror_1"
+    shutil.copytree(config.LABS / "ec_fa_mirror_1", lab)
+    (lab / "ec_fa_mirror_1.sch").unlink()
+    monkeypatch.setattr(config, "LABS", tmp_path)
+    code, err = _run(capsys, "check", "ec_fa_mirror_1")
+    assert code == 2 and len(err) == 1 and "has no schematic" in err[0]
+
+
+def test_tool_missing_from_path(capsys, monkeypatch):
+    monkeypatch.setenv("PATH", "/nonexistent")
+    code, err = _run(capsys, "check", "ec_fa_mirror_1")
+    assert code == 2 and len(err) == 1 and "is not on PATH" in err[0]
+
+
+def test_pdk_root_unset(capsys, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    code, err = _run(capsys, "check", "ec_fa_mirror_1")
+    assert code == 2 and len(err) == 1 and "PDK_ROOT is not set" in err[0]
+
+
+def test_make_check_needs_cell():
+    proc = subprocess.run(["make", "-s", "check"], cwd=config.ROOT, capture_output=True, text=True)
+    assert proc.returncode != 0 and "CELL=" in proc.stdout + proc.stderr

@@ -1,0 +1,79 @@
+# Ecdora
+
+Graded layout labs for SkyWater SKY130 adder and domino standard cells, for course staff who run a
+one-term custom layout course. Each lab is one cell: a hand-written xschem schematic, a reference
+layout, and the sign-off path that a student's layout of the same cell must pass.
+
+## Set-up: two commands
+
+```
+make        # creates .venv, installs the Python packages, rebuilds and checks every lab, prints a table
+make test   # runs the test suite (pytest); .ci/run calls this
+```
+
+Both need `PDK_ROOT` pointing at the folder holding `sky130A` (here `/opt/pdk`) and the tools on
+PATH: magic, netgen, klayout, ngspice, xschem, iverilog. Python 3.11 or newer as `python3`
+(`make PYTHON=python3.11` otherwise). Other targets:
+
+```
+make check CELL=ec_fa_mirror_1   # one lab into build/<cell>/, report.json and a short table
+make labs                        # list the labs
+make clean                       # remove build/
+```
+
+A bad request gets one line and a non-zero exit: an unknown CELL, a lab folder without its
+schematic, a tool missing from PATH, PDK_ROOT unset.
+
+## What `make check` does for a lab
+`src/ecdora/` holds one module per step; a lab is data (`labs/<cell>/lab.toml`) plus its sources.
+
+| step | module | what it checks |
+|---|---|---|
+| schematic | `schematic.py` | the committed CDL equals what `xschem -n -s -q -x` makes of the `.sch` now |
+| layout | `layout.py` | runs the lab's `layout.py` (drawing primitives over the template) into `build/<cell>/<cell>.gds` |
+| drc | `arrange.py`, `drc.py` | Magic `drc(full)` and the kit's KLayout deck (`feol`, `beol`, `offgrid` on) on the cell between two `sky130_fd_sc_hd__tapvpwrvgnd_1` and in a 2x3 abutment array (second row flipped, kit taps and `inv_1` at the ends); both must be 0 |
+| lvs | `extract.py`, `lvs.py` | Magic extraction against the lab CDL in netgen with the kit's setup: unique match, equal pins, no property errors |
+| extract, bench | `extract.py`, `bench.py` | Magic extraction with R and C (extresist), then the cascaded ngspice bench at tt and ss |
+| report | `check.py` | `build/<cell>/report.json` and the table; the kit's reference cell is extracted from `$PDK_ROOT` and benched beside ours |
+
+Magic runs with `$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc`; every Magic script prints the
+loaded technology name and the run fails unless it is `sky130A` (a wrong rc silently loads no
+technology and would report 0 errors). Magic DRC runs on a flattened copy of each arrangement,
+because Magic checks subcells out of context and does not list their errors at the top.
+
+### The cascaded bench
+Each DUT input is driven by a copy of the same cell (wired so that one output follows one input,
+found from the Verilog model), each DUT output drives input A of two more copies. The DUT has its
+own supply source; energy is what that source delivers over the run divided by the number of input
+transitions. Eight Gray-order vectors cover all input combinations, one input toggling at a time,
+4 ns each, and return to the start so every input both rises and falls. Each vector's settled
+outputs must equal the lab's Verilog model (`labs/<cell>/<cell>.v`, run in Icarus): an output
+counts as 1 at or above 0.9 VDD and as 0 at or below 0.1 VDD (a reduced-swing lab states its own
+levels in `lab.toml`). Delays are 50 % to 50 % from the DUT input pin; the report keeps the worst
+per arc. Corners (`tech/template.toml`): tt 27 C 1.80 V, ss 100 C 1.60 V.
+
+Step and tolerance: maximum step 50 ps, reltol 1e-3, KLU. Against a fine fixed-step run (1 ps,
+reltol 1e-4) on the kit's fa_1 the delays differ by at most 0.76 % at tt (CIN→SUM) and 0.36 % at
+ss, energy by 0.06 %; a 100 ps step would already be 2.8 % off. `bench.step_study()` repeats the
+comparison. One corner takes 6–9 s, about 3.5 s of it ngspice loading
+`libs.tech/combined/sky130.lib.spice`; tt and ss run in parallel.
+
+## Template
+All numbers live in `tech/template.toml`: row 2.72 um, site 0.46 um (`unithd`), met1 rails 0.48 um
+centred on y = 0 and y = 2.72, nwell from 1.305 um, `areaid.standardc` over the cell, pins on li1
+spanning site-centre x positions, `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8_hvt`. The
+[layout] section is the vertical plan every generator shares: nfet strip, pfet strip, three
+poly-contact rows (L, M, H) with met1 tracks on them, and a met1 track over each strip.
+
+## Labs
+| lab | style | status |
+|---|---|---|
+| `ec_fa_mirror_1` | 28T mirror (C-CMOS) adder | signs off: 19 sites, DRC 0/0, LVS match, tt and ss pass |
+
+Measured figures per lab are in its README and in `build/<cell>/report.json` after `make`.
+
+## Notes
+- Python packages come from PyPI (`pyproject.toml`): gdstk, numpy, jinja2, pytest. The KLayout
+  DRC deck runs in the `klayout` binary on PATH.
+- Test inputs we write live in `tests/cases/`; kit files are referenced by `$PDK_ROOT` path at run
+  time and never copied into git. Everything built goes to the git-ignored `build/`.

@@ -1,0 +1,73 @@
+# ec_fa_mirror_1 — 28-transistor mirror full adder
+
+SUM = A ^ B ^ CIN, COUT = AB + CIN(A + B). Pins in the kit's order: A B CIN VGND VNB VPB VPWR COUT SUM.
+
+## Where the schematic comes from
+The complementary static (C-CMOS) 28T adder: 14 pull-up and 14 pull-down transistors
+(`../shared/references/001_abef21dbf89e72b4.txt`, section "B) 28T STATIC LOGIC"; C-CMOS in
+`000_b58e40885b9a0854.txt` section 1), drawn as the mirror form that
+`002_8ee2eef47dd5d76a.txt` cites (Rabaey): the pull-up network is the same series/parallel graph as
+the pull-down one instead of its dual, which keeps at most three devices in series and lets each
+nfet share its gate column with a pfet. The figures are missing from the papers; the schematic is
+derived from the text and the truth table:
+
+- COB = !(A·B + CIN·(A + B)): A–B in series, CIN in series with A‖B (5 + 5 devices);
+- SB = !(A·B·CIN + COB·(A + B + CIN)): A–B–CIN in series, COB in series with A‖B‖CIN (7 + 7);
+- COUT = !COB and SUM = !SB (2 + 2). 28 devices; the paper's count stands.
+
+SKY130 forces nothing in the topology: it is bulk CMOS, so every nfet body is on VNB (VGND) and
+every pfet body on VPB (VPWR), as the papers' schematic already has them. Devices are the
+template's `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8_hvt`.
+
+## Sizes (L = 0.15 um for all)
+| devices | role | W nfet | W pfet |
+|---|---|---|---|
+| MN1–MN12 / MP1–MP12 | carry and sum networks | 0.42 | 0.58 |
+| MN13 / MP13 | COUT inverter | 0.42 | 0.58 |
+| MN14 / MP14 | SUM inverter | 0.73 | 1.00 |
+
+The row sets them: the nfet strip is 0.42 um (0.235–0.655) and the pfet strip 0.58 um
+(1.905–2.485) so that three poly-contact rows and their met1 tracks fit between them
+(`tech/template.toml` [layout]); the pfet strip must stay 0.235 um above a poly licon
+(licon.9 + psdm.5a) and its poly 0.105 um below the row edge for the mirrored row above. The
+series stacks are three high at most, so unit widths keep SUM within the kit's delay. The SUM
+inverter sits alone at the right edge, where its strips can grow towards the middle of the row
+(W 0.73 / 1.00, 0.34 um from the nwell, 0.18 um inside it). The COUT inverter shares a strip
+with the carry network and keeps the unit sizes.
+
+## Template numbers used
+Row 2.72 um, site 0.46 um, width 19 sites (8.74 um, 23.77 um²); met1 rails 0.48 um centred on
+y = 0 and 2.72; nwell 1.305–2.91; `areaid.standardc` over the cell; pins on li1 spanning site
+centres (A at x 0.69, B at 2.53, CIN at 4.37, COUT at 2.99, SUM at 8.51).
+
+## Layout path
+lclayout was tried first on this 28T netlist (see the project README, "lclayout"): it did not
+give a clean, repeatable placement, so the shipped layout is our own generator `layout.py`,
+explicit placement and routing over the shared primitives in `src/ecdora/layout.py`:
+
+```
+chain 1  n2 [B] gnd [A] n2 [CIN] COB [A] n1 [B] gnd [COB] COUT   carry network + COUT inverter
+hub      poly bridge COB(inverter) -- COB(sum gate); li1 column joins COB's N1/P1 wires
+chain 2  SB [COB] n5 [CIN] gnd [B] n5 [A] gnd [CIN] n4 [B] n3 [A] SB   sum network
+chain 3  gnd [SB] SUM                                                  SUM inverter
+```
+
+A runs on met1 track T1 (poly contacts on row L), CIN on T2 (row M), B on T3 (row H). The local
+nets n2/p2, p5, COB and SB use the tracks N1 (over the nfets) and P1 (over the pfets); n5 hops over
+its ground contact on li1. COB and SB reach the gates they drive through poly bridges in the gaps
+between chains, so no li1 column has to cross the poly-contact rows between two gates.
+
+What limits the width: the two diffusion breaks (the COB hub and the SUM inverter) and the 0.48 um
+pitch wherever a row-M pad neighbours a row-L or row-H pad.
+
+## Measured (build/ec_fa_mirror_1/report.json, cascaded bench, beside the kit's fa_1)
+| | ec_fa_mirror_1 | sky130_fd_sc_hd__fa_1 |
+|---|---|---|
+| width / area | 19 sites, 23.77 um² | 16 sites, 20.02 um² |
+| worst delay tt 27 C 1.80 V | 598 ps (CIN→SUM) | 672 ps (CIN→SUM) |
+| worst delay ss 100 C 1.60 V | 923 ps | 1101 ps |
+| energy per transition tt / ss | 66.1 / 51.9 fJ | 62.0 / 48.4 fJ |
+| lowest high / highest low, tt | 1.800 V / 0.00003 V | 1.800 V / 0.00003 V |
+
+Magic DRC (full) and the KLayout deck: 0 and 0 between taps and in the abutment array; LVS:
+unique match.
