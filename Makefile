@@ -2,6 +2,7 @@
 #   make                 set up the venv, rebuild and sign off every lab, print the summary table
 #   make test            run the test suite (pytest)
 #   make check CELL=...  rebuild and sign off one lab into build/<cell>/report.json
+#   make reports         write reports/fa_comparison.md from the labs' build/<cell>/report.json
 #   make labs            list the labs
 #   make clean           remove build/
 
@@ -10,7 +11,7 @@ VENV   := .venv
 BIN    := $(VENV)/bin
 STAMP  := $(VENV)/.installed
 
-.PHONY: all check test labs clean
+.PHONY: all check test labs reports clean
 
 all: $(STAMP)
 	$(BIN)/ecdora all
@@ -21,6 +22,9 @@ check: $(STAMP)
 
 test: $(STAMP)
 	$(BIN)/python -m pytest -q
+
+reports: $(STAMP)
+	$(BIN)/ecdora reports
 
 labs: $(STAMP)
 	@$(BIN)/ecdora labs

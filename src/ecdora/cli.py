@@ -49,10 +49,15 @@ def main(argv: list[str] | None = None) -> int:
     p_check.add_argument("cells", nargs="+", metavar="CELL")
     sub.add_parser("all", help="rebuild and sign off every lab")
     sub.add_parser("labs", help="list the labs")
+    sub.add_parser("reports", help="write reports/fa_comparison.md from the labs' report.json")
     args = parser.parse_args(argv)
     try:
         if args.command == "labs":
             print("\n".join(lab_names()))
+            return 0
+        if args.command == "reports":
+            from .report import fa_comparison
+            print(fa_comparison())
             return 0
         names = lab_names() if args.command == "all" else args.cells
         labs = [load_lab(n) for n in names]
