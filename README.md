@@ -72,6 +72,25 @@ poly-contact rows (L, M, H) with met1 tracks on them, and a met1 track over each
 
 Measured figures per lab are in its README and in `build/<cell>/report.json` after `make`.
 
+## lclayout
+LibreCell `lclayout` 0.0.18 is tried first on every lab; it runs from its own venv
+(`build/lcvenv`, `pip install 'lclayout==0.0.18' 'klayout<0.29'`: it crashes in its notch filling
+with KLayout 0.30, and 0.28.17 was the only release below 0.29 that installed here) with our
+technology file `tech/lclayout_sky130.py`, which reads the template numbers and layers from
+`tech/template.toml`. lclayout's metal1/via1/metal2 are li1/mcon/met1; gate pitch 0.69 um (0.46
+was unroutable); its writer adds what lclayout does not draw (met1 rails and mcons, nsdm/psdm,
+hvtp, npc, `areaid.standardc`, well labels) and rounds the width up to whole sites. Two workarounds
+are in the tech file: KLayout 0.28 drops labels in boolean operations, so the diffusion nets are
+re-labelled before lclayout's own LVS; and lclayout's min-area step never solved, so the writer
+grows li1/met1 pads for li.5, li.6 and met1.6 itself, checking spacing first.
+`src/ecdora/lclayout_run.py` runs it on a lab's `<cell>.lclayout.sp`.
+
+Measured here: an inverter places in about 1 s, 3 sites, clean in Magic (full) and the KLayout
+deck, and its LVS matches. The 28T mirror adder placed in 1 s at 16 columns (26 sites, wider than
+the 20-site goal) and then failed routing at lclayout's 1000-iteration limit after 10 min 4 s,
+writing no GDS. Where lclayout does not give a clean cell, the lab ships our own generator
+(`labs/<cell>/layout.py`); each lab README says which path made its layout.
+
 ## Notes
 - Python packages come from PyPI (`pyproject.toml`): gdstk, numpy, jinja2, pytest. The KLayout
   DRC deck runs in the `klayout` binary on PATH.

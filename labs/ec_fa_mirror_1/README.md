@@ -41,8 +41,9 @@ y = 0 and 2.72; nwell 1.305–2.91; `areaid.standardc` over the cell; pins on li
 centres (A at x 0.69, B at 2.53, CIN at 4.37, COUT at 2.99, SUM at 8.51).
 
 ## Layout path
-lclayout was tried first on this 28T netlist (see the project README, "lclayout"): it did not
-give a clean, repeatable placement, so the shipped layout is our own generator `layout.py`,
+lclayout was tried first on `ec_fa_mirror_1.lclayout.sp` (project README, "lclayout"): it placed
+16 columns (26 sites) in 1 s and then failed routing at its 1000-iteration limit after 10 min,
+writing no GDS. The shipped layout is our own generator `layout.py`,
 explicit placement and routing over the shared primitives in `src/ecdora/layout.py`:
 
 ```
