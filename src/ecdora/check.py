@@ -31,12 +31,21 @@ def _summary(sim: dict) -> dict:
     return {corner: {k: r[k] for k in keys} for corner, r in sim.items()}
 
 
+_reference_runs: dict[tuple, dict] = {}
+
+
 def reference_sim(lab: Lab) -> dict:
-    """The bench on the lab's kit reference cell, extracted from $PDK_ROOT at run time."""
+    """The bench on the lab's kit reference cell, extracted from $PDK_ROOT at run time; labs with
+    the same reference, pins and Verilog model share one run per process."""
     name = lab.data["cell"]["reference"]
-    work = lab.build / "reference"
-    gds = kit_cell_gds(name, work)
-    return _summary(_sim(lab, gds, name, work))
+    model = lab.folder / f"{lab.name}.v"
+    key = (name, tuple(lab.pins), tuple(lab.inputs), tuple(lab.outputs), lab.swing,
+           model.read_text().replace(lab.name, "<cell>") if model.is_file() else "")
+    if key not in _reference_runs:
+        work = lab.build / "reference"
+        gds = kit_cell_gds(name, work)
+        _reference_runs[key] = _summary(_sim(lab, gds, name, work))
+    return _reference_runs[key]
 
 
 def check(lab: Lab, with_reference: bool = True) -> dict:

@@ -4,7 +4,7 @@ from __future__ import annotations
 import argparse
 import sys
 
-from .config import EcdoraError, lab_names, load_lab, pdk_root, require_tool
+from .config import EcdoraError, lab_names, load_lab, pdk_root, require_tool, template
 
 TOOLS = ("magic", "netgen", "klayout", "ngspice", "xschem", "iverilog", "vvp")
 
@@ -14,20 +14,22 @@ def _fmt(v, spec=".0f"):
 
 
 def table(rows: list[dict]) -> str:
-    """Summary table: one line per cell and one per kit reference it was measured beside."""
+    """Summary table: one line per cell and one per kit reference it was measured beside; levels
+    are the lowest high and highest low output over both corners, in % of that corner's VDD."""
     head = (f"{'cell':<24}{'sites':>6}{'um2':>8}{'DRC m/k':>9}{'LVS':>6}"
-            f"{'tt':>5}{'ps':>6}{'fJ':>6}{'ss':>5}{'ps':>6}{'fJ':>6}{'VOHmin':>8}{'VOLmax':>8}")
+            f"{'tt':>5}{'ps':>6}{'fJ':>6}{'ss':>5}{'ps':>6}{'fJ':>6}{'VOH%':>7}{'VOL%':>7}")
     lines = [head, "-" * len(head)]
 
     def line(name, sites, area, drc, lvs, sim):
         tt, ss = sim.get("tt", {}), sim.get("ss", {})
         ok = lambda r: "-" if not r else ("ok" if r["pass"] else "FAIL")
-        voh = min(r["voh_min_v"] for r in sim.values()) if sim else None
-        vol = max(r["vol_max_v"] for r in sim.values()) if sim else None
+        vdd = {c: template()["corners"][c]["vdd_v"] for c in sim}
+        voh = min(100 * r["voh_min_v"] / vdd[c] for c, r in sim.items()) if sim else None
+        vol = max(100 * r["vol_max_v"] / vdd[c] for c, r in sim.items()) if sim else None
         return (f"{name:<24}{sites:>6}{area:>8}{drc:>9}{lvs:>6}"
                 f"{ok(tt):>5}{_fmt(tt.get('worst_delay_ps')):>6}{_fmt(tt.get('energy_fj'), '.1f'):>6}"
                 f"{ok(ss):>5}{_fmt(ss.get('worst_delay_ps')):>6}{_fmt(ss.get('energy_fj'), '.1f'):>6}"
-                f"{_fmt(voh, '.3f'):>8}{_fmt(vol, '.3f'):>8}")
+                f"{_fmt(voh, '.1f'):>7}{_fmt(vol, '.1f'):>7}")
 
     seen = set()
     for r in rows:
@@ -49,6 +51,12 @@ def main(argv: list[str] | None = None) -> int:
     p_check.add_argument("cells", nargs="+", metavar="CELL")
     sub.add_parser("all", help="rebuild and sign off every lab")
     sub.add_parser("labs", help="list the labs")
+    p_grade = sub.add_parser("grade", help="grade a submission (.gds or .mag) of a lab; none: its reference layout")
+    p_grade.add_argument("cell", metavar="CELL")
+    p_grade.add_argument("submission", nargs="?", default=None, metavar="FILE")
+    p_grade.add_argument("--out", default=None, help="sheet folder (default build/grades/CELL)")
+    p_stub = sub.add_parser("stub", help="write labs/CELL/stub/ (.mag, HANDOUT.md) and build/stubs/CELL.gds")
+    p_stub.add_argument("cells", nargs="*", metavar="CELL")
     sub.add_parser("reports", help="write reports/fa_comparison.md from the labs' report.json")
     args = parser.parse_args(argv)
     try:
@@ -58,6 +66,16 @@ def main(argv: list[str] | None = None) -> int:
         if args.command == "reports":
             from .report import fa_comparison
             print(fa_comparison())
+            return 0
+        if args.command == "grade":
+            from .grade import main_grade
+            return main_grade(args.cell, args.submission, args.out)
+        if args.command == "stub":
+            from .stub import write_stub
+            names = args.cells or [n for n in lab_names() if (load_lab(n).folder / "layout.py").is_file()]
+            for lab in [load_lab(n) for n in names]:
+                for path in write_stub(lab):
+                    print(path)
             return 0
         names = lab_names() if args.command == "all" else args.cells
         labs = [load_lab(n) for n in names]
