@@ -4,6 +4,10 @@
 #   make check CELL=...  rebuild and sign off one lab into build/<cell>/report.json
 #   make reports         write reports/fa_comparison.md from the labs' build/<cell>/report.json
 #   make labs            list the labs
+#   make grade CELL=... [SUBMISSION=file.gds|file.mag]
+#                        grade a submission (default: the lab's reference layout) into build/grades/<cell>/
+#   make stubs [CELL=...] write labs/<cell>/stub/ (.mag, HANDOUT.md) and build/stubs/<cell>.gds
+#   make originality [CELL=...] XOR the labs' layouts against same-width kit cells (exit 1 on a copy)
 #   make clean           remove build/
 
 PYTHON ?= python3
@@ -11,7 +15,7 @@ VENV   := .venv
 BIN    := $(VENV)/bin
 STAMP  := $(VENV)/.installed
 
-.PHONY: all check test labs reports clean
+.PHONY: all check test labs reports clean grade stubs originality
 
 all: $(STAMP)
 	$(BIN)/ecdora all
@@ -22,6 +26,16 @@ check: $(STAMP)
 
 test: $(STAMP)
 	$(BIN)/python -m pytest -q
+
+grade: $(STAMP)
+	@test -n "$(CELL)" || { echo "make grade: set CELL=<cell> (see 'make labs') and SUBMISSION=<file.gds|file.mag>"; exit 2; }
+	$(BIN)/ecdora grade $(CELL) $(SUBMISSION)
+
+stubs: $(STAMP)
+	$(BIN)/ecdora stub $(CELL)
+
+originality: $(STAMP)
+	$(BIN)/ecdora originality $(CELL)
 
 reports: $(STAMP)
 	$(BIN)/ecdora reports

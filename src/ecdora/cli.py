@@ -58,11 +58,16 @@ def main(argv: list[str] | None = None) -> int:
     p_stub = sub.add_parser("stub", help="write labs/CELL/stub/ (.mag, HANDOUT.md) and build/stubs/CELL.gds")
     p_stub.add_argument("cells", nargs="*", metavar="CELL")
     sub.add_parser("reports", help="write reports/fa_comparison.md from the labs' report.json")
+    p_orig = sub.add_parser("originality", help="XOR cells against same-width kit cells; exit 1 on a copy")
+    p_orig.add_argument("cells", nargs="*", metavar="CELL")
     args = parser.parse_args(argv)
     try:
         if args.command == "labs":
             print("\n".join(lab_names()))
             return 0
+        if args.command == "originality":
+            from .originality import main_originality
+            return main_originality(args.cells)
         if args.command == "reports":
             from .report import fa_comparison
             print(fa_comparison())
