@@ -10,7 +10,7 @@ from . import bench, drc, extract, layout, lvs, schematic
 from .arrange import kit_cell_gds
 from .config import Lab, template
 
-CORNERS = tuple(template()["corners"])
+CORNERS = tuple(template()["bench"]["signoff_corners"])
 
 
 def _timed(stages: dict, name: str, fn, *args):
