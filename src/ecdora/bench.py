@@ -81,15 +81,18 @@ def subckt_ports(netlist: Path, subckt: str) -> list[str]:
     raise EcdoraError(f"no subcircuit {subckt} in {netlist}")
 
 
-def _driver(lab: Lab, table: dict[tuple[int, ...], dict[str, int]]) -> tuple[int, dict[str, int], str, bool]:
-    """(driven input index, static input values, following output, inverting) for driver and load copies."""
-    n = len(lab.inputs)
+def _driver(lab: Lab, table: dict[tuple[int, ...], dict[str, int]],
+            inputs: list[str] | None = None) -> tuple[int, dict[str, int], str, bool]:
+    """(driven input index, static input values, following output, inverting) for driver and load copies;
+    inputs (default: all of the lab's) are the ones table's keys are ordered by."""
+    inputs = lab.inputs if inputs is None else inputs
+    n = len(inputs)
     for invert, i in itertools.product((False, True), range(n)):
         for rest in itertools.product((0, 1), repeat=n - 1):
             lo, hi = (rest[:i] + (b,) + rest[i:] for b in (0, 1))
             for out in lab.outputs:
                 if table[lo][out] == int(invert) and table[hi][out] == int(not invert):
-                    static = {p: v for j, (p, v) in enumerate(zip(lab.inputs, lo)) if j != i}
+                    static = {p: v for j, (p, v) in enumerate(zip(inputs, lo)) if j != i}
                     return i, static, out, invert
     raise EcdoraError(f"{lab.name}: no output follows an input, cannot build the cascaded bench")
 
@@ -166,7 +169,10 @@ def run_bench(lab: Lab, netlist: Path, subckt: str, corner: str, workdir: Path,
     """Simulate subckt (from netlist) in the cascaded bench at a template corner; figures and pass/fail.
 
     dut_subckt, if given, replaces only the DUT instance (the environment stays subckt).
+    A clocked lab ([clock] in lab.toml) runs the clocked bench instead (run_clocked_bench).
     """
+    if lab.clock:
+        return run_clocked_bench(lab, netlist, subckt, corner, workdir, sim, dut_subckt)
     start = time.monotonic()
     dut_subckt = dut_subckt or subckt
     if corner not in template()["corners"]:
@@ -266,4 +272,199 @@ def step_study(lab: Lab, netlist: Path, subckt: str, corner: str, workdir: Path)
         "default": DEFAULT_SIM, "fine": FINE_SIM, "max_rel_diff": max(rel.values()), "rel_diff": rel,
         "energy_rel_diff": abs(base["energy_fj"] - fine["energy_fj"]) / fine["energy_fj"],
         "runtime_s": {"default": base["runtime_s"], "fine": fine["runtime_s"]},
+    }
+
+
+# ---- clocked labs -------------------------------------------------------------------------------
+# A clocked lab (lab.toml [clock] pin = "CLK", optional period_ns) precharges while its clock is low
+# and evaluates while it is high.  Its bench runs every data-input combination (Gray order) in two
+# clock cycles of period_ns (precharge half, evaluate half):
+#   "setup": the driver copies are clocked a quarter period early, so the DUT inputs have settled
+#            before the DUT clock rises: the CLK->output delay;
+#   "race":  the driver copies share the DUT clock, so the inputs rise during the DUT's evaluate
+#            phase, as in a domino chain: the input->output delay (from the last input to rise).
+# Drivers and loads are copies of the cell as in the combinational bench (a driver's output follows
+# one input; a domino output never inverts).  The DUT clock comes from its own ideal source.
+# Each cycle's outputs must equal the Verilog model at the end of the precharge half (clock low)
+# and at the end of the evaluate half (clock high).  Energy: what Vdut delivers, per cycle.
+
+CLOCK_PERIOD_NS = 2.0
+
+
+def clock_period_ns(lab: Lab) -> float:
+    return float(lab.data.get("clock", {}).get("period_ns", CLOCK_PERIOD_NS))
+
+
+def clocked_table(lab: Lab, workdir: Path) -> dict[tuple[int, ...], dict[str, dict[str, int]]]:
+    """Model outputs per data-input vector: {"precharge": {out: bit}, "evaluate": {out: bit}}."""
+    data = lab.data_inputs
+    k = lab.inputs.index(lab.clock)
+    vecs = list(itertools.product((0, 1), repeat=len(data)))
+    full = [v[:k] + (clk,) + v[k:] for v in vecs for clk in (0, 1)]
+    outs = model_outputs(lab, full, workdir)
+    return {v: {"precharge": outs[2 * i], "evaluate": outs[2 * i + 1]} for i, v in enumerate(vecs)}
+
+
+def clock_pwl(rises: list[float], period: float, edge: float, vdd: float) -> str:
+    """PWL text of a clock that is low from the start of each cycle and rises at rises[c]."""
+    pts = [(0.0, 0.0)]
+    for c, tr in enumerate(rises):
+        if c:
+            pts += [(c * period, vdd), (c * period + edge, 0.0)]
+        pts += [(tr, 0.0), (tr + edge, vdd)]
+    return "PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in pts) + ")"
+
+
+def run_clocked_bench(lab: Lab, netlist: Path, subckt: str, corner: str, workdir: Path,
+                      sim: Sim = DEFAULT_SIM, dut_subckt: str | None = None) -> dict:
+    """The clocked bench (see above); the same result keys as run_bench, delays per evaluate arc."""
+    start = time.monotonic()
+    dut_subckt = dut_subckt or subckt
+    if corner not in template()["corners"]:
+        raise EcdoraError(f"unknown corner '{corner}' (template has {', '.join(template()['corners'])})")
+    cd = template()["corners"][corner]
+    vdd = cd["vdd_v"]
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    clk, data = lab.clock, lab.data_inputs
+    table = clocked_table(lab, workdir)
+    i_drv, static, out_drv, invert = _driver(lab, {v: r["evaluate"] for v, r in table.items()}, data)
+    if invert:
+        raise EcdoraError(f"{lab.name}: no output follows an input without inverting; a clocked "
+                          "bench needs non-inverting driver copies")
+    ports = {s: subckt_ports(netlist, s) for s in {subckt, dut_subckt}}
+    for s, p in ports.items():
+        if sorted(p) != sorted(lab.pins):
+            raise EcdoraError(f"subcircuit {s} has ports {p}, lab {lab.name} expects {lab.pins}")
+
+    vectors = gray_vectors(len(data))[:-1]
+    cycles = [(v, kind) for v in vectors for kind in ("setup", "race")]
+    period, edge = clock_period_ns(lab) * 1e-9, sim.edge_ps * 1e-12
+    stop = len(cycles) * period
+
+    def inst(name, sub, supply, conn):
+        conn = {**{p: "0" for p in GROUND_PINS}, **{p: supply for p in SUPPLY_PINS}, **conn}
+        return f"X{name} " + " ".join(conn[p] for p in ports[sub]) + f" {sub}"
+
+    def copy(name, inp, clock, **outs):
+        conn = {p: ("vaux" if v else "0") for p, v in static.items()}
+        conn.update({data[i_drv]: inp, clk: clock})
+        conn.update({o: outs.get(o, f"{name}_{o}") for o in lab.outputs})
+        return inst(name, subckt, "vaux", conn)
+
+    rises = [c * period + period / 2 for c in range(len(cycles))]
+    early = [c * period + (period / 4 if kind == "setup" else period / 2) for c, (_, kind) in enumerate(cycles)]
+    lines = [
+        f"* ecdora clocked bench: {dut_subckt} in {subckt} environment",
+        f'.lib "{kit_file("spice_lib")}" {cd["lib"]}',
+        f'.include "{Path(netlist).resolve()}"',
+        f".temp {cd['temp_c']}",
+        f".options klu reltol={sim.reltol}",
+        f"Vdut vdut 0 {vdd}",
+        f"Vaux vaux 0 {vdd}",
+        f"Vclkdut clkdut 0 {clock_pwl(rises, period, edge, vdd)}",
+        f"Vclk clk 0 {clock_pwl(rises, period, edge, vdd)}",
+        f"Vclkd clkd 0 {clock_pwl(early, period, edge, vdd)}",
+    ]
+    for j, pin in enumerate(data):
+        pwl = [(0.0, vdd * cycles[0][0][j])]
+        for c in range(1, len(cycles)):
+            t = c * period + edge
+            pwl += [(t, vdd * cycles[c - 1][0][j]), (t + edge, vdd * cycles[c][0][j])]
+        lines.append(f"Vin_{pin} drv_{pin}_in 0 PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in pwl) + ")")
+        lines.append(copy(f"drv_{pin}", f"drv_{pin}_in", "clkd", **{out_drv: pin}))
+    lines.append(inst("dut", dut_subckt, "vdut", {**{p: p for p in data + lab.outputs}, clk: "clkdut"}))
+    for o in lab.outputs:
+        lines += [copy(f"load_{o}_{n}", o, "clk") for n in range(LOADS)]
+    probes = " ".join(f"v({p})" for p in data + lab.outputs) + " v(clkdut) i(vdut) i(vclkdut)"
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+              f"tran {sim.tmax_ps}p {stop:.6g} 0 {sim.tmax_ps}p", f"wrdata bench.dat {probes}", ".endc", ".end"]
+    (workdir / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    (workdir / "bench.sp").write_text("\n".join(lines) + "\n")
+    data_file = workdir / "bench.dat"
+    data_file.unlink(missing_ok=True)
+    run(["ngspice", "-b", "bench.sp"], workdir, workdir / "ngspice.log")
+    if not data_file.is_file():
+        raise EcdoraError(f"ngspice wrote no results; see {workdir / 'ngspice.log'}")
+    names = data_file.read_text().split("\n", 1)[0].split()
+    arr = np.loadtxt(data_file, skiprows=1, ndmin=2)
+    signals = data + lab.outputs + ["clkdut"]
+    want = ["time"] + [f"v({p.lower()})" for p in signals] + ["i(vdut)", "i(vclkdut)"]
+    if [n.lower() for n in names] != want or arr.shape[1] != len(want) or not np.isfinite(arr).all():
+        raise EcdoraError(f"unexpected ngspice results in {data_file}: columns {names}")
+    t = arr[:, 0]
+    if t[-1] < stop * (1 - 1e-6):
+        raise EcdoraError(f"ngspice stopped at {t[-1]:.3g} s of {stop:.3g} s; see {workdir / 'ngspice.log'}")
+    wave = dict(zip(signals, arr[:, 1:-2].T))
+
+    def integral(p):
+        return float(np.sum((p[1:] + p[:-1]) / 2 * np.diff(t)))
+
+    energy = integral(-arr[:, -2] * vdd)
+    clock_energy = integral(-arr[:, -1] * wave["clkdut"])
+
+    high, low = lab.swing
+
+    def level(v):
+        return 1 if v >= high * vdd else 0 if v <= low * vdd else "x"
+
+    rows, arcs, pre_delays, ok, highs, lows = [], {}, [], True, [], []
+    for c, (vec, kind) in enumerate(cycles):
+        t0, tr, t_end = c * period, rises[c], (c + 1) * period
+        exp = table[vec]
+        pre = {o: float(np.interp(tr, t, wave[o])) for o in lab.outputs}
+        ev = {o: float(np.interp(t_end, t, wave[o])) for o in lab.outputs}
+        got_pre, got_ev = {o: level(v) for o, v in pre.items()}, {o: level(v) for o, v in ev.items()}
+        ok &= got_pre == exp["precharge"] and got_ev == exp["evaluate"]
+        for lv, got in ((pre, got_pre), (ev, got_ev)):
+            highs += [v for o, v in lv.items() if got[o] == 1]
+            lows += [v for o, v in lv.items() if got[o] == 0]
+        row = {"inputs": {**dict(zip(data, vec)), clk: 1}, "kind": kind, "expected": exp["evaluate"],
+               "got": got_ev, "levels_v": ev, "precharge_expected": exp["precharge"],
+               "precharge_got": got_pre, "precharge_levels_v": pre, "delays_ps": {}}
+        t_clk = _crossings(t, wave["clkdut"], vdd / 2, True, tr, t_end)
+        if not t_clk:
+            raise EcdoraError(f"DUT clock did not rise in cycle {c}; see {workdir}")
+        for o in lab.outputs:
+            if c and table[cycles[c - 1][0]]["evaluate"][o] == 1 and exp["precharge"][o] == 0:
+                t_fall = _crossings(t, wave["clkdut"], vdd / 2, False, t0, tr)
+                t_out = _crossings(t, wave[o], vdd / 2, False, t0, tr)
+                pre_delays.append((t_out[0] - t_fall[0]) * 1e12 if t_fall and t_out else None)
+            if exp["evaluate"][o] != 1 or exp["precharge"][o] != 0:
+                continue
+            t_out = _crossings(t, wave[o], vdd / 2, True, t_clk[0], t_end)
+            if kind == "setup":
+                arc, t_from = f"{clk}->{o}", t_clk[0]
+            else:
+                arrivals = [(x[-1], p) for p, b in zip(data, vec) if b
+                            for x in [_crossings(t, wave[p], vdd / 2, True, t0, t_out[0] if t_out else t_end)] if x]
+                # no input rose before the output did: a wrong cell, counted as a failed arc
+                t_from, pin = max(arrivals) if arrivals else (None, "input")
+                arc = f"{pin}->{o}"
+                ok &= bool(arrivals)
+            delay = (t_out[0] - t_from) * 1e12 if t_out and t_from is not None else None
+            row["delays_ps"][arc] = delay
+            arcs.setdefault(arc, []).append(delay)
+        rows.append(row)
+    delays = {a: max(d) if None not in d else None for a, d in arcs.items()}
+    if ok and (None in delays.values() or None in pre_delays):
+        raise EcdoraError(f"outputs match the model but a delay was not measured: {delays}")
+    if not delays or not highs or not lows:
+        raise EcdoraError(f"bench exercised no output transition or level; see {workdir}")
+    measured = [d for d in delays.values() if d is not None]
+    return {
+        "cell": dut_subckt,
+        "corner": corner,
+        "pass": bool(ok),
+        "worst_delay_ps": max(measured) if measured else None,
+        "delays_ps": delays,
+        "precharge_delay_ps": max((d for d in pre_delays if d is not None), default=None),
+        "energy_fj": energy / len(cycles) * 1e15,
+        "clock_energy_fj": clock_energy / len(cycles) * 1e15,
+        "voh_min_v": min(highs),
+        "vol_max_v": max(lows),
+        "cycles": len(cycles),
+        "period_ns": period * 1e9,
+        "vectors": rows,
+        "runtime_s": time.monotonic() - start,
     }

@@ -6,9 +6,11 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import bench, drc, extract, layout, lvs, schematic
+import re
+
+from . import bench, domino, drc, extract, layout, lvs, schematic
 from .arrange import kit_cell_gds
-from .config import Lab, template
+from .config import EcdoraError, Lab, template
 
 CORNERS = tuple(template()["bench"]["signoff_corners"])
 
@@ -26,9 +28,59 @@ def _sim(lab: Lab, gds: Path, cell: str, workdir: Path) -> dict:
     return bench.run_corners(lab, netlist, cell, workdir / "bench", CORNERS)
 
 
+def _sim_domino(lab: Lab, gds: Path, workdir: Path) -> tuple[dict, dict | None]:
+    """The bench at the sign-off corners and, for a lab with [domino], the domino tests, side by side
+    on one extracted netlist."""
+    netlist = extract.extract_rc(gds, lab.name, workdir / "rc")
+    if "domino" not in lab.data:
+        return bench.run_corners(lab, netlist, lab.name, workdir / "bench", CORNERS), None
+    with ThreadPoolExecutor(1) as pool:
+        dom = pool.submit(domino.run_tests, lab, netlist, workdir / "domino")
+        sim = bench.run_corners(lab, netlist, lab.name, workdir / "bench", CORNERS)
+        return sim, dom.result()
+
+
+def reference_lab(lab: Lab) -> Lab:
+    """The lab as its kit reference cell is benched: the lab itself for a combinational lab.
+
+    A clocked lab's reference is a combinational kit cell: it is benched with the lab's data inputs
+    renamed by lab.toml [reference] pins = {OURS = "KITS"} and a Verilog model made from [logic]
+    (build/<cell>/reference/model/<kit cell>.v); the clock pin has no counterpart."""
+    if not lab.clock:
+        return lab
+    name = lab.data["cell"]["reference"]
+    ren = lab.data.get("reference", {}).get("pins", {})
+
+    def r(p: str) -> str:
+        return ren.get(p, p)
+
+    logic = lab.data.get("logic", {})
+    if set(logic) != set(lab.outputs):
+        raise EcdoraError(f"lab {lab.name}: [logic] must give every output for the reference bench")
+    exprs = {}
+    for out, expr in logic.items():
+        if not re.fullmatch(r"[A-Za-z0-9_&|^~() ]+", expr):
+            raise EcdoraError(f"lab {lab.name}: [logic] {out} uses more than & | ^ ~ ( ) and pin names")
+        exprs[r(out)] = re.sub(r"[A-Za-z_][A-Za-z0-9_]*", lambda m: r(m.group(0)), expr)
+    inputs = [r(p) for p in lab.data_inputs]
+    outputs = [r(p) for p in lab.outputs]
+    folder = lab.build / "reference" / "model"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.v").write_text(
+        f"// combinational model of {name} for the {lab.name} reference bench, from its [logic]\n"
+        f"module {name} ({', '.join(outputs + inputs)});\n"
+        f"    output {', '.join(outputs)};\n    input {', '.join(inputs)};\n"
+        + "".join(f"    assign {o} = {e};\n" for o, e in exprs.items()) + "endmodule\n")
+    data = {"cell": {"name": name, "pins": [r(p) for p in lab.pins if p != lab.clock],
+                     "inputs": inputs, "outputs": outputs, "reference": name},
+            "logic": exprs, **({"swing": lab.data["swing"]} if "swing" in lab.data else {})}
+    return Lab(name, folder, data)
+
+
 def _summary(sim: dict) -> dict:
     keys = ("pass", "worst_delay_ps", "delays_ps", "energy_fj", "voh_min_v", "vol_max_v", "runtime_s")
-    return {corner: {k: r[k] for k in keys} for corner, r in sim.items()}
+    clocked = ("precharge_delay_ps", "clock_energy_fj", "period_ns")   # the clocked bench's extras
+    return {corner: {k: r[k] for k in keys + clocked if k in keys or k in r} for corner, r in sim.items()}
 
 
 _reference_runs: dict[tuple, dict] = {}
@@ -38,13 +90,14 @@ def reference_sim(lab: Lab) -> dict:
     """The bench on the lab's kit reference cell, extracted from $PDK_ROOT at run time; labs with
     the same reference, pins and Verilog model share one run per process."""
     name = lab.data["cell"]["reference"]
-    model = lab.folder / f"{lab.name}.v"
-    key = (name, tuple(lab.pins), tuple(lab.inputs), tuple(lab.outputs), lab.swing,
-           model.read_text().replace(lab.name, "<cell>") if model.is_file() else "")
+    rlab = reference_lab(lab)
+    model = rlab.folder / f"{rlab.name}.v"
+    key = (name, tuple(rlab.pins), tuple(rlab.inputs), tuple(rlab.outputs), rlab.swing,
+           model.read_text().replace(rlab.name, "<cell>") if model.is_file() else "")
     if key not in _reference_runs:
         work = lab.build / "reference"
         gds = kit_cell_gds(name, work)
-        _reference_runs[key] = _summary(_sim(lab, gds, name, work))
+        _reference_runs[key] = _summary(_sim(rlab, gds, name, work))
     return _reference_runs[key]
 
 
@@ -61,7 +114,7 @@ def check(lab: Lab, with_reference: bool = True) -> dict:
         ref_job = pool.submit(_timed, stages, "reference", reference_sim, lab) if with_reference else None
         spice = _timed(stages, "extract_lvs", extract.extract_lvs, gds, lab.name, work / "lvs")
         lvs_result = _timed(stages, "lvs", lvs.lvs, spice, lab.name, lab.cdl, work / "lvs")
-        sim = _timed(stages, "bench", _sim, lab, gds, lab.name, work)
+        sim, dom = _timed(stages, "bench", _sim_domino, lab, gds, work)
         drc_result = drc_job.result()
         reference = ref_job.result() if ref_job else None
     width = layout.cell_width(gds, lab.name)
@@ -85,6 +138,8 @@ def check(lab: Lab, with_reference: bool = True) -> dict:
         "stages_s": stages,
         "total_s": round(time.monotonic() - start, 2),
     }
+    if dom is not None:
+        report["domino"] = dom
     report["signed_off"] = passed(report)
     (work / "report.json").write_text(json.dumps(report, indent=2) + "\n")
     return report
@@ -94,4 +149,5 @@ def passed(report: dict) -> bool:
     """A cell counts only when every check holds."""
     return (report["drc"]["magic"] == 0 and report["drc"]["klayout"] == 0 and report["lvs"]["match"]
             and all(report["sim"][c]["pass"] for c in CORNERS)
+            and (report.get("domino") is None or report["domino"]["pass"])
             and abs(report["width_sites"] - report["width_um"] / template()["row"]["site_um"]) < 1e-6)

@@ -72,6 +72,21 @@ class Lab:
         return self.data["cell"]["outputs"]
 
     @property
+    def clock(self) -> str | None:
+        """The clock pin of a clocked lab ([clock] pin = "CLK" in lab.toml), else None."""
+        clock = self.data.get("clock")
+        if clock is None:
+            return None
+        if clock.get("pin") not in self.inputs:
+            raise EcdoraError(f"lab {self.name}: [clock] pin must be one of the inputs {self.inputs}")
+        return clock["pin"]
+
+    @property
+    def data_inputs(self) -> list[str]:
+        """The inputs without the clock pin (all inputs for a combinational lab)."""
+        return [p for p in self.inputs if p != self.clock]
+
+    @property
     def swing(self) -> tuple[float, float]:
         """(lowest high, highest low) output level as fractions of VDD that the bench accepts:
         the lab's [swing] if it states one (reduced-swing cells), else the template's."""

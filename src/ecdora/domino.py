@@ -1,0 +1,403 @@
+"""The four domino tests of a clocked lab with a keeper, on its extracted netlist with parasitics.
+
+A domino lab declares itself in lab.toml with [clock] pin = "CLK" and states its numbers in
+[domino] (fractions are of the corner's VDD; every number is the lab's own, chosen from measurement):
+
+    [domino]
+    input_low = 0.1          # (a) the data inputs' "low" during the hold: the bench's highest 0
+    hold_ns = 1000.0         # (a) length of the evaluate phase with all inputs low
+    hold_corner = "ff"
+    dyn_min = 0.9            # (a), (c): the dynamic node stays at or above this
+    eval_window_ps = 400.0   # (b) CLK->out and input->out must both be within this
+    eval_corner = "ss_cold"
+    noise_amplitude = 0.3    # (c) pulse height on every data input at once
+    noise_width_ps = 200.0   # (c) pulse width at half height (edges noise_edge_ps, default 50)
+    noise_corner = "ff"
+    share_droop_max = 0.15   # (d) largest allowed droop VDD - min(dynamic node)
+    share_corner = "ff"
+    period_ns = 2.5          # optional: the tests' clock period (default: [clock] period_ns)
+    keeper_box = [x0, y0, x1, y1]          # um in the lab's layout: the keeper device (fault test)
+    footer_contact_box = [x0, y0, x1, y1]  # um: the footer's contact(s) (fault test)
+
+(a) keeper_hold: precharge, then one evaluate phase of hold_ns with every data input at input_low:
+    the dynamic node stays >= dyn_min and the outputs stay at or below the lab's low level.
+(b) evaluate: every input pattern that evaluates to 1, once with the inputs settled before the
+    clock rises (CLK->out) and once with the inputs rising a period/8 after it (input->out, from the
+    last input to rise): every output rises through VDD/2 within eval_window_ps.
+(c) noise: in an evaluate phase with all data inputs at 0, a pulse of noise_amplitude and
+    noise_width_ps on every data input at once: the outputs stay low, the dynamic node >= dyn_min.
+(d) charge_share: a sequence of cycles in which every (previous pattern, pattern) pair with a
+    pattern that evaluates to 0 occurs; the inputs are 0 while the clock is low and take their
+    pattern as it rises (domino inputs), so internal nodes discharged by the previous pattern are
+    at their worst; the droop of the dynamic node stays <= share_droop_max, the outputs low.
+The dynamic nodes are found in the netlist: drains of the pfets gated by the clock pin whose other
+terminal is VPWR.  Each DUT output drives LOADS copies of the cell, as in the bench.  Tests at one
+corner share one ngspice run; the corners run in parallel.
+"""
+from __future__ import annotations
+
+import re
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import gdstk
+import numpy as np
+
+from . import bench
+from .config import EcdoraError, Lab, kit_file, template
+from .tools import run
+
+TESTS = ("keeper_hold", "evaluate", "noise", "charge_share")
+CORNER_KEY = {"keeper_hold": "hold_corner", "evaluate": "eval_corner", "noise": "noise_corner",
+              "charge_share": "share_corner"}
+REQUIRED = ("input_low", "hold_ns", "hold_corner", "dyn_min", "eval_window_ps", "eval_corner",
+            "noise_amplitude", "noise_width_ps", "noise_corner", "share_droop_max", "share_corner")
+EDGE_PS = 100.0
+FAST_TMAX_PS = 20.0     # maximum step of the evaluate, noise and charge-sharing runs
+HOLD_STEPS = 2000       # the hold run's maximum step is hold_ns / HOLD_STEPS (0.5 ns for 1 us)
+
+
+def spec(lab: Lab) -> dict:
+    """The lab's [domino] numbers; every one is required."""
+    d = lab.data.get("domino")
+    if d is None or not lab.clock:
+        raise EcdoraError(f"lab {lab.name} is not a domino lab: it needs [clock] and [domino] in lab.toml")
+    missing = [k for k in REQUIRED if k not in d]
+    if missing:
+        raise EcdoraError(f"lab {lab.name}: [domino] lacks {', '.join(missing)}")
+    for k in REQUIRED:
+        if k.endswith("_corner") and d[k] not in template()["corners"]:
+            raise EcdoraError(f"lab {lab.name}: [domino] {k} = '{d[k]}' is not a template corner")
+    return {"noise_edge_ps": 50.0, **d}
+
+
+def _base(node: str) -> str:
+    """A net name without Magic's extresist suffix: 'CLK.t3' -> 'CLK'."""
+    return re.sub(r"\.t\d+$", "", node)
+
+
+def dynamic_nodes(netlist: Path, subckt: str, lab: Lab) -> list[str]:
+    """Nodes of subckt (as named inside it) that a clock-gated pfet ties to VPWR: the dynamic nodes."""
+    text = Path(netlist).read_text().replace("\n+", " ")
+    body = re.search(rf"^\.subckt\s+{re.escape(subckt)}\s.*?^\.ends", text, flags=re.M | re.S | re.I)
+    if not body:
+        raise EcdoraError(f"no subcircuit {subckt} in {netlist}")
+    pfet = template()["devices"]["pfet"]
+    nodes = []
+    for line in body.group(0).splitlines():
+        f = line.split()
+        if len(f) > 5 and f[0][0] in "Xx" and f[5] == pfet and _base(f[2]) == lab.clock:
+            d, s = f[1], f[3]
+            if _base(s) == "VPWR" and _base(d) != "VPWR":
+                nodes.append(d)
+            elif _base(d) == "VPWR" and _base(s) != "VPWR":
+                nodes.append(s)
+    if not nodes:
+        raise EcdoraError(f"{subckt}: no pfet gated by {lab.clock} with one terminal on VPWR (precharge device)")
+    return sorted(set(nodes))
+
+
+def _pwl(points: list[tuple[float, float]]) -> str:
+    return "PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+
+def _pattern_order(lab: Lab, table: dict) -> list[tuple[int, ...]]:
+    """Vectors so that every (previous, v) pair with v evaluating to 0 occurs once at least."""
+    vecs = sorted(table)
+    zeros = [v for v in vecs if not any(table[v]["evaluate"].values())]
+    todo = {(p, v) for p in vecs for v in zeros}
+    seq = [vecs[0]]
+    while todo:
+        u = seq[-1]
+        nxt = next((v for v in zeros if (u, v) in todo), None)
+        if nxt is None:
+            nxt = next(p for p in vecs if any((p, v) in todo for v in zeros))
+        todo.discard((u, nxt))
+        seq.append(nxt)
+    return seq
+
+
+class _Deck:
+    """One ngspice run at one corner holding several independent test instances."""
+
+    def __init__(self, lab: Lab, netlist: Path, subckt: str, corner: str, table: dict):
+        self.lab, self.netlist, self.subckt, self.corner = lab, Path(netlist), subckt, corner
+        self.cd = template()["corners"][corner]
+        self.vdd = self.cd["vdd_v"]
+        self.ports = bench.subckt_ports(netlist, subckt)
+        if sorted(self.ports) != sorted(lab.pins):
+            raise EcdoraError(f"subcircuit {subckt} has ports {self.ports}, lab {lab.name} expects {lab.pins}")
+        self.table = table
+        self.drv = bench._driver(lab, {v: r["evaluate"] for v, r in table.items()}, lab.data_inputs)
+        self.lines: list[str] = []
+        self.probes: list[str] = []
+        self.stop = 0.0
+
+    def inst(self, name: str, conn: dict[str, str]) -> None:
+        conn = {**{p: "0" for p in bench.GROUND_PINS}, **{p: "vdd" for p in bench.SUPPLY_PINS}, **conn}
+        self.lines.append(f"X{name} " + " ".join(conn[p] for p in self.ports) + f" {self.subckt}")
+
+    def dut(self, tag: str, clock: list, inputs: dict[str, list]) -> None:
+        """A DUT instance tag_dut with PWL clock and data inputs, its outputs loaded by copies."""
+        lab = self.lab
+        self.lines.append(f"V{tag}_clk {tag}_clk 0 {_pwl(clock)}")
+        for p in lab.data_inputs:
+            self.lines.append(f"V{tag}_{p} {tag}_{p} 0 {_pwl(inputs[p])}")
+        conn = {p: f"{tag}_{p}" for p in lab.data_inputs + lab.outputs}
+        conn[lab.clock] = f"{tag}_clk"
+        self.inst(f"{tag}_dut", conn)
+        i_drv, static, _, _ = self.drv
+        for o in lab.outputs:
+            for n in range(bench.LOADS):
+                c = {p: ("vdd" if v else "0") for p, v in static.items()}
+                c.update({lab.data_inputs[i_drv]: f"{tag}_{o}", lab.clock: f"{tag}_clk"})
+                c.update({q: f"{tag}_load{o}{n}_{q}" for q in lab.outputs})
+                self.inst(f"{tag}_load_{o}_{n}", c)
+        self.probes += [f"{tag}_{p}" for p in lab.data_inputs + lab.outputs] + [f"{tag}_clk"]
+
+    def simulate(self, workdir: Path, dyn: list[str], tags: list[str], tmax_ps: float = 20.0) -> dict:
+        workdir.mkdir(parents=True, exist_ok=True)
+        probes = self.probes + [f"x{t}_dut.{n}" for t in tags for n in dyn]
+        lines = [f"* ecdora domino tests, corner {self.corner}",
+                 f'.lib "{kit_file("spice_lib")}" {self.cd["lib"]}',
+                 f'.include "{self.netlist.resolve()}"',
+                 f".temp {self.cd['temp_c']}",
+                 ".options klu reltol=1e-3",
+                 f"Vdd vdd 0 {self.vdd}", *self.lines,
+                 ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+                 f"tran {tmax_ps}p {self.stop:.6g} 0 {tmax_ps}p",
+                 "wrdata domino.dat " + " ".join(f"v({p})" for p in probes), ".endc", ".end"]
+        (workdir / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+        (workdir / "domino.sp").write_text("\n".join(lines) + "\n")
+        out = workdir / "domino.dat"
+        out.unlink(missing_ok=True)
+        run(["ngspice", "-b", "domino.sp"], workdir, workdir / "ngspice.log")
+        if not out.is_file():
+            raise EcdoraError(f"ngspice wrote no results; see {workdir / 'ngspice.log'}")
+        arr = np.loadtxt(out, skiprows=1, ndmin=2)
+        if arr.shape[1] != len(probes) + 1 or not np.isfinite(arr).all() or arr[-1, 0] < self.stop * (1 - 1e-6):
+            raise EcdoraError(f"unexpected or short ngspice results in {out}; see {workdir / 'ngspice.log'}")
+        return {"time": arr[:, 0], **{p: arr[:, k + 1] for k, p in enumerate(probes)}}
+
+
+def _window(t: np.ndarray, v: np.ndarray, t0: float, t1: float) -> np.ndarray:
+    """Samples of v in [t0, t1] plus the interpolated end points."""
+    inside = v[(t >= t0) & (t <= t1)]
+    return np.concatenate([inside, np.interp([t0, t1], t, v)])
+
+
+# ---- the four tests: each adds its instance to a deck and returns how to judge the waves ----------
+
+def _keeper_hold(deck: _Deck, s: dict, period: float):
+    lab, vdd, e = deck.lab, deck.vdd, EDGE_PS * 1e-12
+    tr, stop = period / 2, period / 2 + s["hold_ns"] * 1e-9
+    low_in = s["input_low"] * vdd
+    deck.dut("a", [(0, 0), (tr, 0), (tr + e, vdd)], {p: [(0, low_in)] for p in lab.data_inputs})
+    deck.stop = max(deck.stop, stop)
+
+    def judge(w, dyn):
+        t = w["time"]
+        dmin = min(float(_window(t, w[f"xa_dut.{n}"], tr + e, stop).min()) for n in dyn)
+        xmax = max(float(_window(t, w[f"a_{o}"], tr + e, stop).max()) for o in lab.outputs)
+        ok = dmin >= s["dyn_min"] * vdd and xmax <= lab.swing[1] * vdd
+        return {"pass": ok, "corner": deck.corner, "hold_ns": s["hold_ns"], "input_v": low_in,
+                "dyn_min_v": dmin, "dyn_limit_v": s["dyn_min"] * vdd, "out_max_v": xmax,
+                "out_limit_v": lab.swing[1] * vdd}
+    return "a", judge
+
+
+def _evaluate(deck: _Deck, s: dict, period: float):
+    lab, vdd, e = deck.lab, deck.vdd, EDGE_PS * 1e-12
+    ones = [v for v, r in sorted(deck.table.items()) if any(r["evaluate"].values())]
+    cycles = [(v, kind) for v in ones for kind in ("setup", "late")]
+    clock, inputs = [(0.0, 0.0)], {p: [(0.0, 0.0)] for p in lab.data_inputs}
+    for c, (v, kind) in enumerate(cycles):
+        t0, tr = c * period, c * period + period / 2
+        if c:
+            clock += [(t0, vdd), (t0 + e, 0.0)]
+        clock += [(tr, 0.0), (tr + e, vdd)]
+        t_in = t0 + period / 8 if kind == "setup" else tr + period / 8
+        for p, b in zip(lab.data_inputs, v):
+            if c:
+                inputs[p] += [(t0, inputs[p][-1][1]), (t0 + e, 0.0)]
+            inputs[p] += [(t_in, 0.0), (t_in + e, vdd * b)]
+    deck.dut("b", clock, inputs)
+    deck.stop = max(deck.stop, len(cycles) * period)
+
+    def judge(w, dyn):
+        t = w["time"]
+        rows, worst, ok = [], 0.0, True
+        for c, (v, kind) in enumerate(cycles):
+            t0, tr, t1 = c * period, c * period + period / 2, (c + 1) * period
+            t_clk = bench._crossings(t, w["b_clk"], vdd / 2, True, tr, t1)[0]
+            if kind == "setup":
+                t_from, arc_from = t_clk, lab.clock
+            else:
+                arrivals = [(bench._crossings(t, w[f"b_{p}"], vdd / 2, True, tr, t1)[0], p)
+                            for p, b in zip(lab.data_inputs, v) if b]
+                t_from, arc_from = max(arrivals)
+            for o in lab.outputs:
+                if not deck.table[v]["evaluate"][o]:
+                    continue
+                t_out = bench._crossings(t, w[f"b_{o}"], vdd / 2, True, tr, t1)
+                d = (t_out[0] - t_from) * 1e12 if t_out else None
+                good = d is not None and d <= s["eval_window_ps"]
+                ok &= good
+                worst = max(worst, d if d is not None else float("inf"))
+                rows.append({"inputs": dict(zip(lab.data_inputs, v)), "arc": f"{arc_from}->{o}",
+                             "delay_ps": d, "pass": good})
+        return {"pass": bool(ok), "corner": deck.corner, "window_ps": s["eval_window_ps"],
+                "worst_ps": worst, "cases": rows}
+    return "b", judge
+
+
+def _noise(deck: _Deck, s: dict, period: float):
+    lab, vdd, e = deck.lab, deck.vdd, EDGE_PS * 1e-12
+    amp, width, ne = s["noise_amplitude"] * vdd, s["noise_width_ps"] * 1e-12, s["noise_edge_ps"] * 1e-12
+    tr = period / 2
+    tp = tr + period / 4                                  # pulse half-height rise, mid-evaluate
+    stop = tr + period                                    # evaluate long enough to see it recover
+    pulse = [(0, 0), (tp - ne / 2, 0), (tp + ne / 2, amp), (tp + width - ne / 2, amp), (tp + width + ne / 2, 0)]
+    deck.dut("c", [(0, 0), (tr, 0), (tr + e, vdd)], {p: pulse for p in lab.data_inputs})
+    deck.stop = max(deck.stop, stop)
+
+    def judge(w, dyn):
+        t = w["time"]
+        dmin = min(float(_window(t, w[f"xc_dut.{n}"], tr + e, stop).min()) for n in dyn)
+        xmax = max(float(_window(t, w[f"c_{o}"], tr + e, stop).max()) for o in lab.outputs)
+        ok = dmin >= s["dyn_min"] * vdd and xmax <= lab.swing[1] * vdd
+        return {"pass": ok, "corner": deck.corner, "amplitude_v": amp, "width_ps": s["noise_width_ps"],
+                "edge_ps": s["noise_edge_ps"], "dyn_min_v": dmin, "dyn_limit_v": s["dyn_min"] * vdd,
+                "out_max_v": xmax, "out_limit_v": lab.swing[1] * vdd}
+    return "c", judge
+
+
+def _charge_share(deck: _Deck, s: dict, period: float):
+    lab, vdd, e = deck.lab, deck.vdd, EDGE_PS * 1e-12
+    seq = _pattern_order(lab, deck.table)
+    clock, inputs = [(0.0, 0.0)], {p: [(0.0, 0.0)] for p in lab.data_inputs}
+    for c, v in enumerate(seq):
+        t0, tr = c * period, c * period + period / 2
+        if c:
+            clock += [(t0, vdd), (t0 + e, 0.0)]
+        clock += [(tr, 0.0), (tr + e, vdd)]
+        for p, b in zip(lab.data_inputs, v):
+            if c:
+                inputs[p] += [(t0, inputs[p][-1][1]), (t0 + e, 0.0)]
+            inputs[p] += [(tr, 0.0), (tr + e, vdd * b)]
+    deck.dut("d", clock, inputs)
+    deck.stop = max(deck.stop, len(seq) * period)
+
+    def judge(w, dyn):
+        t = w["time"]
+        worst, where, xmax = 0.0, None, 0.0
+        for c, v in enumerate(seq):
+            if c == 0 or any(deck.table[v]["evaluate"].values()):
+                continue
+            tr, t1 = c * period + period / 2, (c + 1) * period
+            droop = max(vdd - float(_window(t, w[f"xd_dut.{n}"], tr, t1).min()) for n in dyn)
+            xmax = max(xmax, max(float(_window(t, w[f"d_{o}"], tr, t1).max()) for o in lab.outputs))
+            if droop > worst:
+                worst, where = droop, {"previous": dict(zip(lab.data_inputs, seq[c - 1])),
+                                       "pattern": dict(zip(lab.data_inputs, v))}
+        ok = worst <= s["share_droop_max"] * vdd and xmax <= lab.swing[1] * vdd
+        return {"pass": ok, "corner": deck.corner, "cycles": len(seq), "droop_max_v": worst,
+                "droop_limit_v": s["share_droop_max"] * vdd, "worst_case": where, "out_max_v": xmax,
+                "out_limit_v": lab.swing[1] * vdd}
+    return "d", judge
+
+
+BUILDERS = {"keeper_hold": _keeper_hold, "evaluate": _evaluate, "noise": _noise, "charge_share": _charge_share}
+
+
+def run_tests(lab: Lab, netlist: Path, workdir: Path, subckt: str | None = None,
+              tests: tuple[str, ...] = TESTS, overrides: dict | None = None) -> dict:
+    """Run the domino tests on subckt (default: the lab's cell) from an extracted netlist.
+
+    overrides replace [domino] numbers (measurement sweeps; sign-off uses none)."""
+    start = time.monotonic()
+    s = {**spec(lab), **(overrides or {})}
+    subckt = subckt or lab.name
+    workdir = Path(workdir)
+    table = bench.clocked_table(lab, workdir / "model")
+    dyn = dynamic_nodes(netlist, subckt, lab)
+    period = float(s.get("period_ns", bench.clock_period_ns(lab))) * 1e-9
+    # one run per corner; the long hold runs on its own with a coarser maximum step
+    groups: dict[tuple[str, str], list[str]] = {}
+    for name in tests:
+        groups.setdefault((s[CORNER_KEY[name]], "hold" if name == "keeper_hold" else "fast"), []).append(name)
+
+    def one(key: tuple[str, str]) -> dict:
+        corner, kind = key
+        deck = _Deck(lab, netlist, subckt, corner, table)
+        judges = {name: BUILDERS[name](deck, s, period) for name in groups[key]}
+        tmax = max(FAST_TMAX_PS, s["hold_ns"] * 1e3 / HOLD_STEPS) if kind == "hold" else FAST_TMAX_PS
+        waves = deck.simulate(workdir / f"{corner}_{kind}", dyn, [tag for tag, _ in judges.values()], tmax)
+        return {name: judge(waves, dyn) for name, (_, judge) in judges.items()}
+
+    with ThreadPoolExecutor(min(2, len(groups))) as pool:
+        results = {}
+        for r in pool.map(one, sorted(groups, key=lambda k: k[1] != "hold")):
+            results.update(r)
+    results = {name: results[name] for name in tests}
+    return {"pass": all(r["pass"] for r in results.values()), "dynamic_nodes": dyn,
+            "tests": results, "runtime_s": round(time.monotonic() - start, 2)}
+
+
+# ---- faults made on a copy of the layout --------------------------------------------------------
+
+def _edit_copy(gds: Path, cell: str, out: Path, edit) -> Path:
+    lib = gdstk.read_gds(str(gds), unit=1e-6)
+    top = next(c for c in lib.cells if c.name == cell)
+    edit(top)
+    new = gdstk.Library(unit=1e-6, precision=1e-9)
+    new.add(top)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    new.write_gds(str(out))
+    return out
+
+
+def _layer(key: str) -> tuple[int, int]:
+    return tuple(template()["layers"][key])
+
+
+def _inside(poly: gdstk.Polygon, box: list[float]) -> bool:
+    (x0, y0), (x1, y1) = poly.bounding_box()
+    return x0 >= box[0] - 1e-6 and y0 >= box[1] - 1e-6 and x1 <= box[2] + 1e-6 and y1 <= box[3] + 1e-6
+
+
+def without_keeper(lab: Lab, gds: Path, out: Path) -> Path:
+    """A copy of the layout with the keeper deleted: no diffusion and no licon in [domino] keeper_box
+    (its gate poly stays as a wire)."""
+    box = lab.data["domino"].get("keeper_box")
+    if box is None:
+        raise EcdoraError(f"lab {lab.name}: [domino] keeper_box is not stated")
+
+    def edit(cell):
+        cut = gdstk.rectangle(box[:2], box[2:])
+        diff = [p for p in cell.polygons if (p.layer, p.datatype) == _layer("diff")]
+        licon = [p for p in cell.polygons if (p.layer, p.datatype) == _layer("licon1") and _inside(p, box)]
+        if not any(gdstk.boolean(p, cut, "and") for p in diff):
+            raise EcdoraError(f"lab {lab.name}: keeper_box {box} holds no diffusion")
+        lay, dt = _layer("diff")
+        for p in diff + licon:
+            cell.remove(p)
+        for p in diff:
+            cell.add(*gdstk.boolean(p, cut, "not", layer=lay, datatype=dt))
+    return _edit_copy(gds, lab.name, out, edit)
+
+
+def without_footer_contact(lab: Lab, gds: Path, out: Path) -> Path:
+    """A copy of the layout without the licons in [domino] footer_contact_box."""
+    box = lab.data["domino"].get("footer_contact_box")
+    if box is None:
+        raise EcdoraError(f"lab {lab.name}: [domino] footer_contact_box is not stated")
+
+    def edit(cell):
+        licon = [p for p in cell.polygons if (p.layer, p.datatype) == _layer("licon1") and _inside(p, box)]
+        if not licon:
+            raise EcdoraError(f"lab {lab.name}: footer_contact_box {box} holds no licon")
+        for p in licon:
+            cell.remove(p)
+    return _edit_copy(gds, lab.name, out, edit)
