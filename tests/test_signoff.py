@@ -85,20 +85,28 @@ def test_only_contact_removed_fails_lvs(signed, tmp_path):
 
 
 def test_two_inputs_swapped_fails(signed, tmp_path):
-    """Swap the labels of the first two inputs: LVS or the vector check must fail."""
+    """Swap the labels of the first two inputs: LVS or the vector check must fail. The vector check
+    runs the damaged copy as the DUT among clean copies, as a student's cell would sit in a row."""
     lab, _, gds = signed
     a, b = lab.inputs[:2]
+    damaged_name = f"{lab.name}_damaged"
 
     def swap(cell):
         for label in cell.labels:
             if label.text in (a, b):
                 label.text = b if label.text == a else a
+        cell.name = damaged_name
 
-    damaged = _copy(gds, lab.name, tmp_path / f"{lab.name}.gds", swap)
-    spice = extract.extract_lvs(damaged, lab.name, tmp_path / "lvs")
-    lvs_match = lvs.lvs(spice, lab.name, lab.cdl, tmp_path / "lvs")["match"]
-    netlist = extract.extract_rc(damaged, lab.name, tmp_path / "rc")
-    sim = bench.run_bench(lab, netlist, lab.name, "tt", tmp_path / "bench")
+    damaged = _copy(gds, lab.name, tmp_path / f"{damaged_name}.gds", swap)
+    spice = extract.extract_lvs(damaged, damaged_name, tmp_path / "lvs")
+    renamed = tmp_path / f"{lab.name}.lvs.spice"
+    renamed.write_text(spice.read_text().replace(damaged_name, lab.name))
+    lvs_match = lvs.lvs(renamed, lab.name, lab.cdl, tmp_path / "lvs")["match"]
+    clean_rc = extract.extract_rc(gds, lab.name, tmp_path / "rc_clean")
+    damaged_rc = extract.extract_rc(damaged, damaged_name, tmp_path / "rc")
+    netlist = tmp_path / "clean_and_damaged.spice"
+    netlist.write_text(clean_rc.read_text() + "\n" + damaged_rc.read_text())
+    sim = bench.run_bench(lab, netlist, lab.name, "tt", tmp_path / "bench", dut_subckt=damaged_name)
     assert not (lvs_match and sim["pass"])
 
 
