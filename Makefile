@@ -2,12 +2,17 @@
 #   make                 set up the venv, rebuild and sign off every lab, print the summary table
 #   make test            run the test suite (pytest)
 #   make check CELL=...  rebuild and sign off one lab into build/<cell>/report.json
-#   make reports         write reports/fa_comparison.md from the labs' build/<cell>/report.json
+#   make reports         write reports/<name>.md for the labs that name a comparison (lab.toml compare)
 #   make labs            list the labs
 #   make grade CELL=... [SUBMISSION=file.gds|file.mag]
 #                        grade a submission (default: the lab's reference layout) into build/grades/<cell>/
 #   make stubs [CELL=...] write labs/<cell>/stub/ (.mag, HANDOUT.md) and build/stubs/<cell>.gds
 #   make originality [CELL=...] XOR the labs' layouts against same-width kit cells (exit 1 on a copy)
+#   make views [CELL=...] write labs/<cell>/<cell>.lef, <cell>__tt_025C_1v80.lib, <cell>__ss_100C_1v60.lib
+#                        and datasheet.md for every signed-off lab (Liberty from ngspice: minutes per cell)
+#   make datasheets [CELL=...] labs/<cell>/datasheet.md and a KLayout picture build/<cell>/<cell>.png
+#   make block           place and route the ready labs with ORFS (sky130hd) and sign the block off
+#                        (router DRC, Magic DRC, LVS, STA tt/ss, picture) into build/block/
 #   make clean           remove build/
 
 PYTHON ?= python3
@@ -15,7 +20,7 @@ VENV   := .venv
 BIN    := $(VENV)/bin
 STAMP  := $(VENV)/.installed
 
-.PHONY: all check test labs reports clean grade stubs originality
+.PHONY: all check test labs reports clean grade stubs originality views datasheets block
 
 all: $(STAMP)
 	$(BIN)/ecdora all
@@ -36,6 +41,15 @@ stubs: $(STAMP)
 
 originality: $(STAMP)
 	$(BIN)/ecdora originality $(CELL)
+
+views: $(STAMP)
+	$(BIN)/ecdora views $(CELL)
+
+datasheets: $(STAMP)
+	$(BIN)/ecdora datasheets $(CELL)
+
+block: $(STAMP)
+	$(BIN)/ecdora block
 
 reports: $(STAMP)
 	$(BIN)/ecdora reports

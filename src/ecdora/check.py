@@ -134,7 +134,7 @@ def check(lab: Lab, with_reference: bool = True) -> dict:
         },
         "lvs": lvs_result,
         "sim": _summary(sim),
-        "reference": {"cell": lab.data["cell"]["reference"], "sim": reference} if reference else None,
+        "reference": _reference_entry(lab, reference) if reference else None,
         "stages_s": stages,
         "total_s": round(time.monotonic() - start, 2),
     }
@@ -143,6 +143,14 @@ def check(lab: Lab, with_reference: bool = True) -> dict:
     report["signed_off"] = passed(report)
     (work / "report.json").write_text(json.dumps(report, indent=2) + "\n")
     return report
+
+
+def _reference_entry(lab: Lab, sim: dict) -> dict:
+    """The kit reference cell's bench figures with its size, measured from the kit GDS."""
+    name = lab.data["cell"]["reference"]
+    width = layout.cell_width(kit_cell_gds(name, lab.build / "reference"), name)
+    return {"cell": name, "width_sites": round(width / template()["row"]["site_um"]),
+            "area_um2": round(width * template()["row"]["height_um"], 4), "sim": sim}
 
 
 def passed(report: dict) -> bool:

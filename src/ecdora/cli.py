@@ -16,7 +16,7 @@ def _fmt(v, spec=".0f"):
 def table(rows: list[dict]) -> str:
     """Summary table: one line per cell and one per kit reference it was measured beside; levels
     are the lowest high and highest low output over both corners, in % of that corner's VDD."""
-    head = (f"{'cell':<24}{'sites':>6}{'um2':>8}{'DRC m/k':>9}{'LVS':>6}"
+    head = (f"{'cell':<30}{'sites':>6}{'um2':>8}{'DRC m/k':>9}{'LVS':>6}"
             f"{'tt':>5}{'ps':>6}{'fJ':>6}{'ss':>5}{'ps':>6}{'fJ':>6}{'VOH%':>7}{'VOL%':>7}")
     lines = [head, "-" * len(head)]
 
@@ -26,7 +26,7 @@ def table(rows: list[dict]) -> str:
         vdd = {c: template()["corners"][c]["vdd_v"] for c in sim}
         voh = min(100 * r["voh_min_v"] / vdd[c] for c, r in sim.items()) if sim else None
         vol = max(100 * r["vol_max_v"] / vdd[c] for c, r in sim.items()) if sim else None
-        return (f"{name:<24}{sites:>6}{area:>8}{drc:>9}{lvs:>6}"
+        return (f"{name:<30}{sites:>6}{area:>8}{drc:>9}{lvs:>6}"
                 f"{ok(tt):>5}{_fmt(tt.get('worst_delay_ps')):>6}{_fmt(tt.get('energy_fj'), '.1f'):>6}"
                 f"{ok(ss):>5}{_fmt(ss.get('worst_delay_ps')):>6}{_fmt(ss.get('energy_fj'), '.1f'):>6}"
                 f"{_fmt(voh, '.1f'):>7}{_fmt(vol, '.1f'):>7}")
@@ -40,7 +40,7 @@ def table(rows: list[dict]) -> str:
         ref = r.get("reference")
         if ref and ref["cell"] not in seen:
             seen.add(ref["cell"])
-            lines.append(line(ref["cell"] + " (kit)", "", "", "", "", ref["sim"]))
+            lines.append(line(ref["cell"] + " (kit)", ref.get("width_sites", ""), f"{ref['area_um2']:.2f}" if "area_um2" in ref else "", "", "", ref["sim"]))
     return "\n".join(lines)
 
 
@@ -57,9 +57,19 @@ def main(argv: list[str] | None = None) -> int:
     p_grade.add_argument("--out", default=None, help="sheet folder (default build/grades/CELL)")
     p_stub = sub.add_parser("stub", help="write labs/CELL/stub/ (.mag, HANDOUT.md) and build/stubs/CELL.gds")
     p_stub.add_argument("cells", nargs="*", metavar="CELL")
-    sub.add_parser("reports", help="write reports/fa_comparison.md from the labs' report.json")
+    sub.add_parser("reports", help="write reports/<compare>.md from the labs' report.json")
     p_orig = sub.add_parser("originality", help="XOR cells against same-width kit cells; exit 1 on a copy")
     p_orig.add_argument("cells", nargs="*", metavar="CELL")
+    p_views = sub.add_parser("views", help="write LEF, Liberty (tt, ss) and datasheet.md into labs/CELL/")
+    p_views.add_argument("cells", nargs="*", metavar="CELL")
+    p_views.add_argument("--no-liberty", action="store_true", help="LEF and datasheet only")
+    p_sheets = sub.add_parser("datasheets", help="write labs/CELL/datasheet.md and build/CELL/CELL.png")
+    p_sheets.add_argument("cells", nargs="*", metavar="CELL")
+    p_spec = sub.add_parser("specify", help="rewrite the specify block of labs/CELL/CELL.v from lab.toml")
+    p_spec.add_argument("cells", nargs="+", metavar="CELL")
+    p_block = sub.add_parser("block", help="place and route a block of the ready labs (ORFS) and sign it off into build/block/")
+    p_block.add_argument("--until", choices=("route", "all"), default="all",
+                         help="stop after detailed routing (route) or sign off the merged GDS (all)")
     args = parser.parse_args(argv)
     try:
         if args.command == "labs":
@@ -69,16 +79,40 @@ def main(argv: list[str] | None = None) -> int:
             from .originality import main_originality
             return main_originality(args.cells)
         if args.command == "reports":
-            from .report import fa_comparison
-            print(fa_comparison())
+            from .report import all_comparisons
+            for path in all_comparisons():
+                print(path)
             return 0
+        if args.command == "block":
+            from .block import main_block
+            return main_block(args.until)
+        if args.command in ("views", "datasheets", "specify"):
+            from . import views
+            if args.command == "views":
+                return views.main_views(args.cells, liberty=not args.no_liberty)
+            if args.command == "datasheets":
+                return views.main_datasheets(args.cells)
+            return views.main_specify(args.cells)
         if args.command == "grade":
             from .grade import main_grade
             return main_grade(args.cell, args.submission, args.out)
         if args.command == "stub":
             from .stub import write_stub
-            names = args.cells or [n for n in lab_names() if (load_lab(n).folder / "layout.py").is_file()]
-            for lab in [load_lab(n) for n in names]:
+            if args.cells:
+                labs = [load_lab(n) for n in args.cells]
+            else:   # every lab that loads and has a reference layout; others are named and passed over
+                labs = []
+                for n in lab_names():
+                    try:
+                        lab = load_lab(n)
+                    except EcdoraError as err:
+                        print(f"[{n}] no stub: {err}")
+                        continue
+                    if (lab.folder / "layout.py").is_file():
+                        labs.append(lab)
+                    else:
+                        print(f"[{n}] no stub: no layout.py (reference layout) yet")
+            for lab in labs:
                 for path in write_stub(lab):
                     print(path)
             return 0
