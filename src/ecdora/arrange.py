@@ -61,8 +61,27 @@ def _row(top: gdstk.Cell, cells: list[tuple[gdstk.Cell, tuple[float, float, floa
         x += width
 
 
+def _with_taps(cells: list, tap) -> list:
+    """Kit taps at both row ends, and between two cells wherever the run between taps would be
+    wider than twice the kit's latch-up distance (LU.2/LU.3: diffusion within 15 um of a tap), as
+    a placer's tapcell step does. Cells up to 19 sites keep all three copies between the end taps;
+    a wider cell (the kit's own fa_4, 22 sites, among them) gets a tap between its second and
+    third copy instead of failing latch-up by the arrangement's making."""
+    limit = 2 * template()["kit"]["latchup_um"]
+    row, run = [tap], 0.0
+    for item in cells:
+        width = item[1][2]
+        if run and run + width > limit:
+            row.append(tap)
+            run = 0.0
+        row.append(item)
+        run += width
+    return row + [tap]
+
+
 def build_arrangements(cell_gds: Path, cell: str, workdir: Path) -> dict[str, Path]:
-    """Write <cell>_taps.gds (tap|cell|tap) and <cell>_array.gds (2 rows: tap inv cell*3 inv tap)."""
+    """Write <cell>_taps.gds (tap|cell|tap) and <cell>_array.gds (2 rows: tap inv cell*3 inv tap,
+    with a tap between copies only where latch-up distance needs one)."""
     ours = _with_dependencies(_read(cell_gds), cell, cell_gds)
     kit = template()["kit"]
     kit_cells: dict[str, gdstk.Cell] = {}
@@ -80,7 +99,7 @@ def build_arrangements(cell_gds: Path, cell: str, workdir: Path) -> dict[str, Pa
     taps = gdstk.Cell(f"{cell}_taps")
     _row(taps, [tap, dut, tap], 0.0, False)
     array = gdstk.Cell(f"{cell}_array")
-    row = [tap, inv, dut, dut, dut, inv, tap]
+    row = _with_taps([inv, dut, dut, dut, inv], tap)
     _row(array, row, 0.0, False)
     _row(array, row, 2 * height, True)
     for key, top in (("taps", taps), ("array", array)):
