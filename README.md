@@ -31,7 +31,7 @@ schematic, a tool missing from PATH, PDK_ROOT unset.
 |---|---|---|
 | schematic | `schematic.py` | the committed CDL equals what `xschem -n -s -q -x` makes of the `.sch` now |
 | layout | `layout.py` | runs the lab's `layout.py` (drawing primitives over the template) into `build/<cell>/<cell>.gds` |
-| drc | `arrange.py`, `drc.py` | Magic `drc(full)` and the kit's KLayout deck (`feol`, `beol`, `offgrid` on) on the cell between two `sky130_fd_sc_hd__tapvpwrvgnd_1` and in a 2x3 abutment array (second row flipped, kit taps and `inv_1` at the ends); both must be 0 |
+| drc | `arrange.py`, `drc.py` | Magic `drc(full)` and the kit's KLayout deck (`feol`, `beol`, `offgrid` on) on the cell between two `sky130_fd_sc_hd__tapvpwrvgnd_1` and in a 2x3 abutment array (second row flipped, kit taps and `inv_1` at the ends); both must be 0 (see "The abutment array") |
 | lvs | `extract.py`, `lvs.py` | Magic extraction against the lab CDL in netgen with the kit's setup: unique match, equal pins, no property errors |
 | extract, bench | `extract.py`, `bench.py` | Magic extraction with R and C (extresist), then the cascaded ngspice bench at tt and ss |
 | report | `check.py` | `build/<cell>/report.json` and the table; the kit's reference cell is extracted from `$PDK_ROOT` and benched beside ours |
@@ -40,6 +40,15 @@ Magic runs with `$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc`; every Magic
 loaded technology name and the run fails unless it is `sky130A` (a wrong rc silently loads no
 technology and would report 0 errors). Magic DRC runs on a flattened copy of each arrangement,
 because Magic checks subcells out of context and does not list their errors at the top.
+
+### The abutment array
+Two rows of three copies, the second row flipped about the shared VPWR rail, `inv_1` abutting each
+side, kit taps at both row ends. Three abutting copies of a cell wider than 19 sites put the middle
+copy more than 15 um from a tap, and Magic's LU.2/LU.3 fire: the kit's own `fa_4` (22 sites) gets
+34 such errors there. So the array puts a kit tap between two copies wherever the run between taps
+would exceed twice the latch-up distance (`tech/template.toml` [kit] latchup_um), as a placer's
+tapcell step does; cells up to 19 sites keep three abutting copies between the end taps
+(`tests/test_arrange.py`). No rule is switched off: LU.2/LU.3 run on every arrangement.
 
 ### The cascaded bench
 Each DUT input is driven by a copy of the same cell (wired so that one output follows one input,
