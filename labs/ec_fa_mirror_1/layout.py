@@ -3,13 +3,13 @@
 Three diffusion chains share one nfet strip and one pfet strip (x in um, left to right):
 
   chain 1  n2 [B] gnd [A] n2 [CIN] COB [A] n1 [B] gnd [COB] COUT   carry network + COUT inverter
-  hub      poly bridge COB(inverter) -- COB(sum gate), li1 column tying COB's N1/P1 wires
+  hub      poly bridge COB(inverter) -- COB(sum gate), reached from COB's column on N1
   chain 2  SB [COB] n5 [CIN] gnd [B] n5 [A] gnd [CIN] n4 [B] n3 [A] SB   sum network
   chain 3  gnd [SB] SUM                                                  SUM inverter
 
 Inputs run on met1 tracks over their poly-contact rows: A on T1 (row L), CIN on T2 (row M),
 B on T3 (row H). N1/P1 carry the local nets n2/p2, p5, COB and SB; n5 hops over its ground
-contact on li1.
+contact on li1. P1 stays free over the COUT column so that a router reaches COUT on met1 there.
 """
 
 PITCH_LH = 0.46   # neighbouring pads on rows L and H clear each other vertically
@@ -25,14 +25,14 @@ def mid(a, b):
 
 
 def create_layout(Cell, name):
-    c = Cell(name, sites=19)
+    c = Cell(name, sites=20)
 
     # ---- chain 1: carry network and COUT inverter -------------------------------------------
     d0 = 0.30
     g1 = d0 + CONTACT            # B
     g2 = g1 + PITCH_LH           # A
     g3 = g2 + PITCH_M            # CIN
-    g4 = g3 + PITCH_M            # A
+    g4 = g3 + 2 * EDGE_LI        # A: the COB column between CIN and A clears both pads
     g5 = g4 + PITCH_LH           # B
     g6 = g5 + PITCH_LH           # COB (COUT inverter, no contact of its own)
     d1, d2, d3, d4, d5 = mid(g1, g2), mid(g2, g3), mid(g3, g4), mid(g4, g5), mid(g5, g6)
@@ -44,11 +44,13 @@ def create_layout(Cell, name):
     c.sd("n", d0, to="N1"); c.sd("p", d0, to="P1")        # n2 / p2
     c.sd("n", d1, to="rail"); c.sd("p", d1, to="rail")
     c.sd("n", d2, to="N1"); c.sd("p", d2, to="P1")        # n2 / p2
-    c.sd("n", d3, to="N1"); c.sd("p", d3, to="P1")        # COB
+    c.sd("n", d3, to="N1"); c.sd("p", d3)                 # COB
+    c.li_wire(d3, 0.34, d3, 2.165)                          # COB column: nfet and pfet drains
     c.sd("n", d5, to="rail"); c.sd("p", d5, to="rail")
     c.sd("n", d6); c.sd("p", d6)                          # COUT column
-    c.li(2.905, 0.255, d6 + 0.085, 2.25)
-    c.pin("COUT", 2.905, 0.255, d6 + 0.085, 2.25)
+    c.li_wire(d6, 0.34, d6, 2.165)                          # COUT column
+    c.li(d6, 1.59, 3.535, 2.25)                              # reaches site 7 above the hub's li1
+    c.pin("COUT", d6 - 0.085, 1.59, 3.535, 2.25)
     c.track("N1", d0, d2); c.track("P1", d0, d2)
 
     # ---- hub: COB joins its drains, the inverter gate and the sum-network gate ---------------
@@ -57,9 +59,11 @@ def create_layout(Cell, name):
     g7 = s0 + CONTACT            # COB gate of the sum network
     c.poly_contact(hub, "M", mcon=False)
     c.poly(g6, c.plan["poly_rows"]["M"] - 0.075, g7, c.plan["poly_rows"]["M"] + 0.075)
-    c.via(hub, c.plan["tracks"]["N1"]); c.via(hub, c.plan["tracks"]["P1"])
-    c.li_wire(hub, c.plan["tracks"]["N1"], hub, c.plan["tracks"]["P1"])
-    c.track("N1", d3, hub); c.track("P1", d3, hub)
+    c.via(hub, c.plan["tracks"]["N1"])
+    c.li_wire(hub, c.plan["tracks"]["N1"], hub, c.plan["poly_rows"]["M"])
+    c.track("N1", d3, hub)
+    c.via(d6, c.plan["tracks"]["P1"])                       # COUT reachable on met1: P1 is free here
+    c.met1(d6 - 0.2, c.plan["tracks"]["P1"] - 0.115, d6 + 0.2, c.plan["tracks"]["P1"] + 0.115)  # met1.6 area
 
     # ---- chain 2: sum network -----------------------------------------------------------------
     g8 = g7 + PITCH_LH           # CIN
@@ -120,8 +124,8 @@ def create_layout(Cell, name):
     y = c.plan["poly_rows"]
     c.li(0.605, y["L"] - 0.165, g2 + 0.085, y["L"] + 0.165)           # A pin reaches site 1
     c.pin("A", 0.605, y["L"] - 0.165, g2 + 0.085, y["L"] + 0.165)
-    c.li(g5 - 0.085, y["H"] - 0.165, 2.615, y["H"] + 0.165)           # B pin reaches site 5
-    c.pin("B", g5 - 0.085, y["H"] - 0.165, 2.615, y["H"] + 0.165)
-    c.li(4.285, y["M"] - 0.165, g8 + 0.085, y["M"] + 0.165)           # CIN pin reaches site 9
-    c.pin("CIN", 4.285, y["M"] - 0.165, g8 + 0.085, y["M"] + 0.165)
+    c.li(2.445, y["H"] - 0.165, g5 + 0.085, y["H"] + 0.165)           # B pin reaches site 5
+    c.pin("B", 2.445, y["H"] - 0.165, g5 + 0.085, y["H"] + 0.165)
+    c.li(g8 - 0.085, y["M"] - 0.165, 4.915, y["M"] + 0.165)           # CIN pin reaches site 10
+    c.pin("CIN", g8 - 0.085, y["M"] - 0.165, 4.915, y["M"] + 0.165)
     return c
