@@ -23,6 +23,8 @@ track; a pad may also stretch its li1 down to N1 or up to P1.  Tracks (met1):
   P1  B    B column to the XOR gate (pad raised to P1)
       CIN  K2 gate (pad raised to P1) to the CIN column
       CB   mux output (pfet contact); a met1 riser at the COUT inverter gate joins N1 and P1
+SUM has its own met1 pad (mcon on an li1 stub right of the SUM column, between N1 and T2) so
+a router can reach the pin; every other pin has met1 room of its own.
 A met1 landing on T2 keeps 0.43 from landings on T1/T3 (met1 spacing between landings).
 The first mux gate (nfet HN, pfet H) is where H and HN swap rows: its nfet pad stays at the gate
 with li1 up to T3, its pfet pad sits 0.34 to the right with li1 down to T1, so T1 and T3 run
@@ -154,6 +156,15 @@ def create_layout(Cell, name):
     c.gate(c3, "n"); c.gate(c3, "p")
     pad(c3, "L"); pad(c3, "H")
     column(t2)
+    # SUM reachable on met1: between N1 and T2 the SUM column has met1 room once clear of the
+    # T1 landing at c3 (x <= c3 + 0.145).  An li1 stub runs right from the column (under the
+    # c2 gate, 0.17 below its row-M pad li); an mcon on it and a met1 pad 0.37 x 0.23 (m1.6)
+    # keep 0.14 from that landing, from N1 (CB) and from T2 (SB).
+    ym = 0.835                     # mcon centre: pad 0.72..0.95 (N1 top 0.58, T2 bottom 1.185)
+    xm = t2 + 0.09                 # mcon 0.06 inside the pad's left edge, 0.14 from the landing
+    c.li(t2 - half_li, ym - 0.085, xm + 0.085, ym + 0.085)
+    c.box("mcon", xm, ym, 0.17, 0.17)
+    c.met1(xm - 0.145, ym - 0.115, xm - 0.145 + 0.37, ym + 0.115)
     c.gate(c2)
     pad(c2, "M")
     c.sd("n", e1, to="rail"); c.sd("p", e1, to="rail")

@@ -80,6 +80,15 @@ N1 0.51, T1 0.93, T2 1.255, T3 1.58, P1 2.085. Column spacings (layout.py):
   row-swap pads, a poly fill that removes the notch between a gate and its offset pad (poly.2),
   and the N1–P1 met1 riser.
 
+  *Pin access.* The pins are li1, so a router must drop an mcon and a met1 pad on each. SUM
+  was unreachable at first (OpenROAD DRT-0073, "No access point"): N1 and P1 (CB), T2 (SB) and
+  the T1/T3 landings at the last mux gate cover the SUM column, and the largest met1 gap over it
+  was 0.28 µm. Between N1 and T2, met1 is free once it is 0.14 clear of the T1 landing. So a
+  short li1 stub now runs right from the SUM column at y 0.75–0.92, under the SUM inverter gate
+  and 0.17 below that gate's row-M pad. It carries an mcon and a 0.37 × 0.23 µm met1 pad
+  (0.085 µm², m1.6), and the LEF lists that pad as a SUM port on met1. The width is unchanged.
+  `block.pin_access` reports every signal pin (A, B, CIN, COUT, SUM) reachable.
+
 **What limits the width.** The cell is 19 sites (8.74 µm); fa_1 is 16 sites (kit LEF). The
 lab's `max_sites = 24` is not the binding limit. The first hand layout was 20 sites. It had
 4 Magic LU.2/LU.3 errors in the checker's array arrangement (tap, inv, three cells, inv, tap):
@@ -98,11 +107,11 @@ same bench):
 | DRC Magic / KLayout (both arrangements) | 0 / 0 | – |
 | LVS | unique match | – |
 | area | 23.77 µm² (19 sites) | 20.02 µm² (16 sites, LEF) |
-| worst delay tt (1.80 V, 27 °C) | 697 ps (B→COUT) | 672 ps (CIN→SUM) |
-| worst delay ss (1.60 V, 100 °C) | 1248 ps (B→COUT) | 1101 ps (CIN→SUM) |
-| energy per vector tt / ss | 70.5 / 56.8 fJ | 62.0 / 48.4 fJ |
-| VOH min tt / ss | 1.7999 / 1.5869 V | 1.8000 / 1.6000 V |
-| VOL max tt / ss | 0.006 / 0.088 mV | 0.029 / 0.044 mV |
+| worst delay tt (1.80 V, 27 °C) | 699 ps (B→COUT) | 672 ps (CIN→SUM) |
+| worst delay ss (1.60 V, 100 °C) | 1255 ps (B→COUT) | 1101 ps (CIN→SUM) |
+| energy per vector tt / ss | 70.7 / 57.0 fJ | 62.0 / 48.4 fJ |
+| VOH min tt / ss | 1.7999 / 1.5864 V | 1.8000 / 1.6000 V |
+| VOL max tt / ss | 0.013 / 0.093 mV | 0.029 / 0.044 mV |
 
 Every device is at minimum size. The COUT path through SUM makes B→COUT the worst arc. It is
-faster than fa_1 on CIN→SUM: 305 ps against 672 ps at tt.
+faster than fa_1 on CIN→SUM: 307 ps against 672 ps at tt.
