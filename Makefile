@@ -13,6 +13,8 @@
 #   make datasheets [CELL=...] labs/<cell>/datasheet.md and a KLayout picture build/<cell>/<cell>.png
 #   make block           place and route the ready labs with ORFS (sky130hd) and sign the block off
 #                        (router DRC, Magic DRC, LVS, STA tt/ss, picture) into build/block/
+#   make temps [CELL=...] the signed-off labs at -40/27/125 C (tt, 1.80 V) against labs/<cell>/datasheet.toml
+#                        [temps] bands into build/temps/report.md and reports/temps.md (exit 1 out of band)
 #   make clean           remove build/
 
 PYTHON ?= python3
@@ -20,7 +22,7 @@ VENV   := .venv
 BIN    := $(VENV)/bin
 STAMP  := $(VENV)/.installed
 
-.PHONY: all check test labs reports clean grade stubs originality views datasheets block
+.PHONY: all check test labs reports clean grade stubs originality views datasheets block temps
 
 all: $(STAMP)
 	$(BIN)/ecdora all
@@ -50,6 +52,9 @@ datasheets: $(STAMP)
 
 block: $(STAMP)
 	$(BIN)/ecdora block
+
+temps: $(STAMP)
+	$(BIN)/ecdora temps $(CELL)
 
 reports: $(STAMP)
 	$(BIN)/ecdora reports

@@ -106,8 +106,35 @@ def _crossings(t: np.ndarray, v: np.ndarray, level: float, rising: bool, t0: flo
     return [float(x) for x in times if t0 <= x <= t1]
 
 
+NGSPICE_TIMEOUT_S = 600    # per transient run of a deck
+
+
+def data_files(temps: tuple[float, ...] | None) -> list[tuple[float | None, str]]:
+    """(temperature, data file) of each transient run in a bench session: one run at the corner's
+    own temperature (None: bench.dat), or one run per temperature in temps (bench_t<k>.dat)."""
+    if temps is None:
+        return [(None, "bench.dat")]
+    return [(float(t), f"bench_t{k}.dat") for k, t in enumerate(temps)]
+
+
+def control(sim: Sim, stop: float, probes: str, runs: list[tuple[float | None, str]],
+            extra: tuple[str, ...] = ()) -> list[str]:
+    """The deck's .control section: a transient per run, each at its temperature if one is given
+    ('option temp' before each 'tran', in the same session, overriding the deck's .temp), then the
+    extra commands (more analyses in the same ngspice session)."""
+    lines = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
+    for temp, name in runs:
+        if temp is not None:
+            lines.append(f"option temp={temp:g}")
+        lines += [f"tran {sim.tmax_ps}p {stop:.6g} 0 {sim.tmax_ps}p", f"wrdata {name} {probes}"]
+        if temp is not None:
+            lines.append("destroy all")
+    return lines + list(extra) + [".endc", ".end"]
+
+
 def _deck(lab: Lab, netlist: Path, subckt: str, dut_subckt: str, corner: dict, sim: Sim,
-          vectors: list[tuple[int, ...]], drv: tuple) -> tuple[str, float]:
+          vectors: list[tuple[int, ...]], drv: tuple,
+          runs: list[tuple[float | None, str]] | None = None, extra: tuple[str, ...] = ()) -> tuple[str, float]:
     """The ngspice deck and its stop time (s)."""
     i_drv, static, out_drv, invert = drv
     vdd = corner["vdd_v"]
@@ -151,28 +178,23 @@ def _deck(lab: Lab, netlist: Path, subckt: str, dut_subckt: str, corner: dict, s
     for o in lab.outputs:
         lines += [copy(f"load_{o}_{n}", o) for n in range(LOADS)]
     probes = " ".join(f"v({p})" for p in lab.inputs + lab.outputs) + " i(vdut)"
-    lines += [
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=9",
-        f"tran {sim.tmax_ps}p {stop:.6g} 0 {sim.tmax_ps}p",
-        f"wrdata bench.dat {probes}",
-        ".endc",
-        ".end",
-    ]
+    lines += control(sim, stop, probes, runs or data_files(None), extra)
     return "\n".join(lines) + "\n", stop
 
 
 def run_bench(lab: Lab, netlist: Path, subckt: str, corner: str, workdir: Path,
-              sim: Sim = DEFAULT_SIM, dut_subckt: str | None = None) -> dict:
+              sim: Sim = DEFAULT_SIM, dut_subckt: str | None = None,
+              temps: tuple[float, ...] | None = None, extra_control: tuple[str, ...] = ()) -> dict:
     """Simulate subckt (from netlist) in the cascaded bench at a template corner; figures and pass/fail.
 
     dut_subckt, if given, replaces only the DUT instance (the environment stays subckt).
     A clocked lab ([clock] in lab.toml) runs the clocked bench instead (run_clocked_bench).
+    temps, if given, runs the bench once per temperature (C) at the corner's models and VDD in one
+    ngspice session and returns {temperature: figures}; extra_control are more ngspice commands run
+    after the bench in that same session (e.g. 'source' of another circuit and its analyses).
     """
     if lab.clock:
-        return run_clocked_bench(lab, netlist, subckt, corner, workdir, sim, dut_subckt)
+        return run_clocked_bench(lab, netlist, subckt, corner, workdir, sim, dut_subckt, temps, extra_control)
     start = time.monotonic()
     dut_subckt = dut_subckt or subckt
     if corner not in template()["corners"]:
@@ -184,75 +206,82 @@ def run_bench(lab: Lab, netlist: Path, subckt: str, corner: str, workdir: Path,
     vectors = gray_vectors(len(lab.inputs))
     table = dict(zip(vectors, model_outputs(lab, vectors, workdir)))
     drv = _driver(lab, table)
-    deck, stop = _deck(lab, netlist, subckt, dut_subckt, corner_data, sim, vectors, drv)
+
+    def _figures(data_file: Path) -> dict:
+        """The figures of one transient run, from its data file."""
+        if not data_file.is_file():
+            raise EcdoraError(f"ngspice wrote no results; see {workdir / 'ngspice.log'}")
+        names = data_file.read_text().split("\n", 1)[0].split()
+        data = np.loadtxt(data_file, skiprows=1, ndmin=2)
+        signals = lab.inputs + lab.outputs
+        want = ["time"] + [f"v({p.lower()})" for p in signals] + ["i(vdut)"]
+        if [n.lower() for n in names] != want or data.shape[1] != len(want) or not np.isfinite(data).all():
+            raise EcdoraError(f"unexpected ngspice results in {data_file}: columns {names}")
+        t = data[:, 0]
+        if t[-1] < stop * (1 - 1e-6):
+            raise EcdoraError(f"ngspice stopped at {t[-1]:.3g} s of {stop:.3g} s; see {workdir / 'ngspice.log'}")
+        wave = dict(zip(signals, data[:, 1:-1].T))
+        power = -data[:, -1] * vdd
+        energy = float(np.sum((power[1:] + power[:-1]) / 2 * np.diff(t)))
+
+        period = sim.period_ns * 1e-9
+        high, low = lab.swing
+        rows, arcs, ok = [], {}, True
+        highs, lows = [], []
+        for k, vec in enumerate(vectors):
+            t_end = (k + 1) * period
+            expected = table[vec]
+            levels = {o: float(np.interp(t_end, t, wave[o])) for o in lab.outputs}
+            got = {o: 1 if v >= high * vdd else 0 if v <= low * vdd else "x" for o, v in levels.items()}
+            highs += [v for o, v in levels.items() if got[o] == 1]
+            lows += [v for o, v in levels.items() if got[o] == 0]
+            row = {"inputs": dict(zip(lab.inputs, vec)), "expected": expected, "got": got,
+                   "levels_v": levels, "delays_ps": {}}
+            ok &= got == expected
+            if k:
+                prev = vectors[k - 1]
+                pin = lab.inputs[[a != b for a, b in zip(prev, vec)].index(True)]
+                rising = vec[lab.inputs.index(pin)] == 1
+                t_in = _crossings(t, wave[pin], vdd / 2, rising, k * period, t_end)
+                if not t_in:
+                    raise EcdoraError(f"DUT input {pin} did not switch in vector {k}; see {workdir}")
+                for o in lab.outputs:
+                    if table[prev][o] == expected[o]:
+                        continue
+                    t_out = _crossings(t, wave[o], vdd / 2, expected[o] == 1, t_in[-1], t_end)
+                    delay = (t_out[-1] - t_in[-1]) * 1e12 if t_out else None
+                    row["delays_ps"][f"{pin}->{o}"] = delay
+                    arc = arcs.setdefault(f"{pin}->{o}", [])
+                    arc.append(delay)
+            rows.append(row)
+        delays = {a: max(d) if None not in d else None for a, d in arcs.items()}
+        if ok and None in delays.values():
+            raise EcdoraError(f"outputs match the model but a delay was not measured: {delays}")
+        if not delays or not highs or not lows:
+            raise EcdoraError(f"bench exercised no output transition or level; see {workdir}")
+        measured = [d for d in delays.values() if d is not None]
+        return {
+            "cell": dut_subckt,
+            "corner": corner,
+            "pass": bool(ok),
+            "worst_delay_ps": max(measured) if measured else None,
+            "delays_ps": delays,
+            "energy_fj": energy / (len(vectors) - 1) * 1e15,
+            "voh_min_v": min(highs),
+            "vol_max_v": max(lows),
+            "vectors": rows,
+            "runtime_s": time.monotonic() - start,
+        }
+
+    runs = data_files(temps)
+    deck, stop = _deck(lab, netlist, subckt, dut_subckt, corner_data, sim, vectors, drv, runs, extra_control)
     (workdir / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     (workdir / "bench.sp").write_text(deck)
-    data_file = workdir / "bench.dat"
-    data_file.unlink(missing_ok=True)
-    run(["ngspice", "-b", "bench.sp"], workdir, workdir / "ngspice.log")
-    if not data_file.is_file():
-        raise EcdoraError(f"ngspice wrote no results; see {workdir / 'ngspice.log'}")
-    names = data_file.read_text().split("\n", 1)[0].split()
-    data = np.loadtxt(data_file, skiprows=1, ndmin=2)
-    signals = lab.inputs + lab.outputs
-    want = ["time"] + [f"v({p.lower()})" for p in signals] + ["i(vdut)"]
-    if [n.lower() for n in names] != want or data.shape[1] != len(want) or not np.isfinite(data).all():
-        raise EcdoraError(f"unexpected ngspice results in {data_file}: columns {names}")
-    t = data[:, 0]
-    if t[-1] < stop * (1 - 1e-6):
-        raise EcdoraError(f"ngspice stopped at {t[-1]:.3g} s of {stop:.3g} s; see {workdir / 'ngspice.log'}")
-    wave = dict(zip(signals, data[:, 1:-1].T))
-    power = -data[:, -1] * vdd
-    energy = float(np.sum((power[1:] + power[:-1]) / 2 * np.diff(t)))
-
-    period = sim.period_ns * 1e-9
-    high, low = lab.swing
-    rows, arcs, ok = [], {}, True
-    highs, lows = [], []
-    for k, vec in enumerate(vectors):
-        t_end = (k + 1) * period
-        expected = table[vec]
-        levels = {o: float(np.interp(t_end, t, wave[o])) for o in lab.outputs}
-        got = {o: 1 if v >= high * vdd else 0 if v <= low * vdd else "x" for o, v in levels.items()}
-        highs += [v for o, v in levels.items() if got[o] == 1]
-        lows += [v for o, v in levels.items() if got[o] == 0]
-        row = {"inputs": dict(zip(lab.inputs, vec)), "expected": expected, "got": got,
-               "levels_v": levels, "delays_ps": {}}
-        ok &= got == expected
-        if k:
-            prev = vectors[k - 1]
-            pin = lab.inputs[[a != b for a, b in zip(prev, vec)].index(True)]
-            rising = vec[lab.inputs.index(pin)] == 1
-            t_in = _crossings(t, wave[pin], vdd / 2, rising, k * period, t_end)
-            if not t_in:
-                raise EcdoraError(f"DUT input {pin} did not switch in vector {k}; see {workdir}")
-            for o in lab.outputs:
-                if table[prev][o] == expected[o]:
-                    continue
-                t_out = _crossings(t, wave[o], vdd / 2, expected[o] == 1, t_in[-1], t_end)
-                delay = (t_out[-1] - t_in[-1]) * 1e12 if t_out else None
-                row["delays_ps"][f"{pin}->{o}"] = delay
-                arc = arcs.setdefault(f"{pin}->{o}", [])
-                arc.append(delay)
-        rows.append(row)
-    delays = {a: max(d) if None not in d else None for a, d in arcs.items()}
-    if ok and None in delays.values():
-        raise EcdoraError(f"outputs match the model but a delay was not measured: {delays}")
-    if not delays or not highs or not lows:
-        raise EcdoraError(f"bench exercised no output transition or level; see {workdir}")
-    measured = [d for d in delays.values() if d is not None]
-    return {
-        "cell": dut_subckt,
-        "corner": corner,
-        "pass": bool(ok),
-        "worst_delay_ps": max(measured) if measured else None,
-        "delays_ps": delays,
-        "energy_fj": energy / (len(vectors) - 1) * 1e15,
-        "voh_min_v": min(highs),
-        "vol_max_v": max(lows),
-        "vectors": rows,
-        "runtime_s": time.monotonic() - start,
-    }
+    for _, name in runs:
+        (workdir / name).unlink(missing_ok=True)
+    run(["ngspice", "-b", "bench.sp"], workdir, workdir / "ngspice.log", timeout=NGSPICE_TIMEOUT_S * len(runs))
+    results = {temp: _figures(workdir / name) for temp, name in runs}
+    return results[None] if temps is None else {t: {**r, "temp_c": t} for t, r in results.items()}
 
 
 def run_corners(lab: Lab, netlist: Path, subckt: str, workdir: Path,
@@ -316,8 +345,10 @@ def clock_pwl(rises: list[float], period: float, edge: float, vdd: float) -> str
 
 
 def run_clocked_bench(lab: Lab, netlist: Path, subckt: str, corner: str, workdir: Path,
-                      sim: Sim = DEFAULT_SIM, dut_subckt: str | None = None) -> dict:
-    """The clocked bench (see above); the same result keys as run_bench, delays per evaluate arc."""
+                      sim: Sim = DEFAULT_SIM, dut_subckt: str | None = None,
+                      temps: tuple[float, ...] | None = None, extra_control: tuple[str, ...] = ()) -> dict:
+    """The clocked bench (see above); the same result keys as run_bench, delays per evaluate arc;
+    temps and extra_control as in run_bench."""
     start = time.monotonic()
     dut_subckt = dut_subckt or subckt
     if corner not in template()["corners"]:
@@ -377,94 +408,100 @@ def run_clocked_bench(lab: Lab, netlist: Path, subckt: str, corner: str, workdir
     for o in lab.outputs:
         lines += [copy(f"load_{o}_{n}", o, "clk") for n in range(LOADS)]
     probes = " ".join(f"v({p})" for p in data + lab.outputs) + " v(clkdut) i(vdut) i(vclkdut)"
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-              f"tran {sim.tmax_ps}p {stop:.6g} 0 {sim.tmax_ps}p", f"wrdata bench.dat {probes}", ".endc", ".end"]
+    runs = data_files(temps)
+    lines += control(sim, stop, probes, runs, extra_control)
     (workdir / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     (workdir / "bench.sp").write_text("\n".join(lines) + "\n")
-    data_file = workdir / "bench.dat"
-    data_file.unlink(missing_ok=True)
-    run(["ngspice", "-b", "bench.sp"], workdir, workdir / "ngspice.log")
-    if not data_file.is_file():
-        raise EcdoraError(f"ngspice wrote no results; see {workdir / 'ngspice.log'}")
-    names = data_file.read_text().split("\n", 1)[0].split()
-    arr = np.loadtxt(data_file, skiprows=1, ndmin=2)
-    signals = data + lab.outputs + ["clkdut"]
-    want = ["time"] + [f"v({p.lower()})" for p in signals] + ["i(vdut)", "i(vclkdut)"]
-    if [n.lower() for n in names] != want or arr.shape[1] != len(want) or not np.isfinite(arr).all():
-        raise EcdoraError(f"unexpected ngspice results in {data_file}: columns {names}")
-    t = arr[:, 0]
-    if t[-1] < stop * (1 - 1e-6):
-        raise EcdoraError(f"ngspice stopped at {t[-1]:.3g} s of {stop:.3g} s; see {workdir / 'ngspice.log'}")
-    wave = dict(zip(signals, arr[:, 1:-2].T))
+    for _, name in runs:
+        (workdir / name).unlink(missing_ok=True)
+    run(["ngspice", "-b", "bench.sp"], workdir, workdir / "ngspice.log", timeout=NGSPICE_TIMEOUT_S * len(runs))
 
-    def integral(p):
-        return float(np.sum((p[1:] + p[:-1]) / 2 * np.diff(t)))
+    def _figures(data_file: Path) -> dict:
+        """The figures of one transient run, from its data file."""
+        if not data_file.is_file():
+            raise EcdoraError(f"ngspice wrote no results; see {workdir / 'ngspice.log'}")
+        names = data_file.read_text().split("\n", 1)[0].split()
+        arr = np.loadtxt(data_file, skiprows=1, ndmin=2)
+        signals = data + lab.outputs + ["clkdut"]
+        want = ["time"] + [f"v({p.lower()})" for p in signals] + ["i(vdut)", "i(vclkdut)"]
+        if [n.lower() for n in names] != want or arr.shape[1] != len(want) or not np.isfinite(arr).all():
+            raise EcdoraError(f"unexpected ngspice results in {data_file}: columns {names}")
+        t = arr[:, 0]
+        if t[-1] < stop * (1 - 1e-6):
+            raise EcdoraError(f"ngspice stopped at {t[-1]:.3g} s of {stop:.3g} s; see {workdir / 'ngspice.log'}")
+        wave = dict(zip(signals, arr[:, 1:-2].T))
 
-    energy = integral(-arr[:, -2] * vdd)
-    clock_energy = integral(-arr[:, -1] * wave["clkdut"])
+        def integral(p):
+            return float(np.sum((p[1:] + p[:-1]) / 2 * np.diff(t)))
 
-    high, low = lab.swing
+        energy = integral(-arr[:, -2] * vdd)
+        clock_energy = integral(-arr[:, -1] * wave["clkdut"])
 
-    def level(v):
-        return 1 if v >= high * vdd else 0 if v <= low * vdd else "x"
+        high, low = lab.swing
 
-    rows, arcs, pre_delays, ok, highs, lows = [], {}, [], True, [], []
-    for c, (vec, kind) in enumerate(cycles):
-        t0, tr, t_end = c * period, rises[c], (c + 1) * period
-        exp = table[vec]
-        pre = {o: float(np.interp(tr, t, wave[o])) for o in lab.outputs}
-        ev = {o: float(np.interp(t_end, t, wave[o])) for o in lab.outputs}
-        got_pre, got_ev = {o: level(v) for o, v in pre.items()}, {o: level(v) for o, v in ev.items()}
-        ok &= got_pre == exp["precharge"] and got_ev == exp["evaluate"]
-        for lv, got in ((pre, got_pre), (ev, got_ev)):
-            highs += [v for o, v in lv.items() if got[o] == 1]
-            lows += [v for o, v in lv.items() if got[o] == 0]
-        row = {"inputs": {**dict(zip(data, vec)), clk: 1}, "kind": kind, "expected": exp["evaluate"],
-               "got": got_ev, "levels_v": ev, "precharge_expected": exp["precharge"],
-               "precharge_got": got_pre, "precharge_levels_v": pre, "delays_ps": {}}
-        t_clk = _crossings(t, wave["clkdut"], vdd / 2, True, tr, t_end)
-        if not t_clk:
-            raise EcdoraError(f"DUT clock did not rise in cycle {c}; see {workdir}")
-        for o in lab.outputs:
-            if c and table[cycles[c - 1][0]]["evaluate"][o] == 1 and exp["precharge"][o] == 0:
-                t_fall = _crossings(t, wave["clkdut"], vdd / 2, False, t0, tr)
-                t_out = _crossings(t, wave[o], vdd / 2, False, t0, tr)
-                pre_delays.append((t_out[0] - t_fall[0]) * 1e12 if t_fall and t_out else None)
-            if exp["evaluate"][o] != 1 or exp["precharge"][o] != 0:
-                continue
-            t_out = _crossings(t, wave[o], vdd / 2, True, t_clk[0], t_end)
-            if kind == "setup":
-                arc, t_from = f"{clk}->{o}", t_clk[0]
-            else:
-                arrivals = [(x[-1], p) for p, b in zip(data, vec) if b
-                            for x in [_crossings(t, wave[p], vdd / 2, True, t0, t_out[0] if t_out else t_end)] if x]
-                # no input rose before the output did: a wrong cell, counted as a failed arc
-                t_from, pin = max(arrivals) if arrivals else (None, "input")
-                arc = f"{pin}->{o}"
-                ok &= bool(arrivals)
-            delay = (t_out[0] - t_from) * 1e12 if t_out and t_from is not None else None
-            row["delays_ps"][arc] = delay
-            arcs.setdefault(arc, []).append(delay)
-        rows.append(row)
-    delays = {a: max(d) if None not in d else None for a, d in arcs.items()}
-    if ok and (None in delays.values() or None in pre_delays):
-        raise EcdoraError(f"outputs match the model but a delay was not measured: {delays}")
-    if not delays or not highs or not lows:
-        raise EcdoraError(f"bench exercised no output transition or level; see {workdir}")
-    measured = [d for d in delays.values() if d is not None]
-    return {
-        "cell": dut_subckt,
-        "corner": corner,
-        "pass": bool(ok),
-        "worst_delay_ps": max(measured) if measured else None,
-        "delays_ps": delays,
-        "precharge_delay_ps": max((d for d in pre_delays if d is not None), default=None),
-        "energy_fj": energy / len(cycles) * 1e15,
-        "clock_energy_fj": clock_energy / len(cycles) * 1e15,
-        "voh_min_v": min(highs),
-        "vol_max_v": max(lows),
-        "cycles": len(cycles),
-        "period_ns": period * 1e9,
-        "vectors": rows,
-        "runtime_s": time.monotonic() - start,
-    }
+        def level(v):
+            return 1 if v >= high * vdd else 0 if v <= low * vdd else "x"
+
+        rows, arcs, pre_delays, ok, highs, lows = [], {}, [], True, [], []
+        for c, (vec, kind) in enumerate(cycles):
+            t0, tr, t_end = c * period, rises[c], (c + 1) * period
+            exp = table[vec]
+            pre = {o: float(np.interp(tr, t, wave[o])) for o in lab.outputs}
+            ev = {o: float(np.interp(t_end, t, wave[o])) for o in lab.outputs}
+            got_pre, got_ev = {o: level(v) for o, v in pre.items()}, {o: level(v) for o, v in ev.items()}
+            ok &= got_pre == exp["precharge"] and got_ev == exp["evaluate"]
+            for lv, got in ((pre, got_pre), (ev, got_ev)):
+                highs += [v for o, v in lv.items() if got[o] == 1]
+                lows += [v for o, v in lv.items() if got[o] == 0]
+            row = {"inputs": {**dict(zip(data, vec)), clk: 1}, "kind": kind, "expected": exp["evaluate"],
+                   "got": got_ev, "levels_v": ev, "precharge_expected": exp["precharge"],
+                   "precharge_got": got_pre, "precharge_levels_v": pre, "delays_ps": {}}
+            t_clk = _crossings(t, wave["clkdut"], vdd / 2, True, tr, t_end)
+            if not t_clk:
+                raise EcdoraError(f"DUT clock did not rise in cycle {c}; see {workdir}")
+            for o in lab.outputs:
+                if c and table[cycles[c - 1][0]]["evaluate"][o] == 1 and exp["precharge"][o] == 0:
+                    t_fall = _crossings(t, wave["clkdut"], vdd / 2, False, t0, tr)
+                    t_out = _crossings(t, wave[o], vdd / 2, False, t0, tr)
+                    pre_delays.append((t_out[0] - t_fall[0]) * 1e12 if t_fall and t_out else None)
+                if exp["evaluate"][o] != 1 or exp["precharge"][o] != 0:
+                    continue
+                t_out = _crossings(t, wave[o], vdd / 2, True, t_clk[0], t_end)
+                if kind == "setup":
+                    arc, t_from = f"{clk}->{o}", t_clk[0]
+                else:
+                    arrivals = [(x[-1], p) for p, b in zip(data, vec) if b
+                                for x in [_crossings(t, wave[p], vdd / 2, True, t0, t_out[0] if t_out else t_end)] if x]
+                    # no input rose before the output did: a wrong cell, counted as a failed arc
+                    t_from, pin = max(arrivals) if arrivals else (None, "input")
+                    arc = f"{pin}->{o}"
+                    ok &= bool(arrivals)
+                delay = (t_out[0] - t_from) * 1e12 if t_out and t_from is not None else None
+                row["delays_ps"][arc] = delay
+                arcs.setdefault(arc, []).append(delay)
+            rows.append(row)
+        delays = {a: max(d) if None not in d else None for a, d in arcs.items()}
+        if ok and (None in delays.values() or None in pre_delays):
+            raise EcdoraError(f"outputs match the model but a delay was not measured: {delays}")
+        if not delays or not highs or not lows:
+            raise EcdoraError(f"bench exercised no output transition or level; see {workdir}")
+        measured = [d for d in delays.values() if d is not None]
+        return {
+            "cell": dut_subckt,
+            "corner": corner,
+            "pass": bool(ok),
+            "worst_delay_ps": max(measured) if measured else None,
+            "delays_ps": delays,
+            "precharge_delay_ps": max((d for d in pre_delays if d is not None), default=None),
+            "energy_fj": energy / len(cycles) * 1e15,
+            "clock_energy_fj": clock_energy / len(cycles) * 1e15,
+            "voh_min_v": min(highs),
+            "vol_max_v": max(lows),
+            "cycles": len(cycles),
+            "period_ns": period * 1e9,
+            "vectors": rows,
+            "runtime_s": time.monotonic() - start,
+        }
+
+    results = {temp: _figures(workdir / name) for temp, name in runs}
+    return results[None] if temps is None else {t: {**r, "temp_c": t} for t, r in results.items()}

@@ -54,6 +54,9 @@ def reference_lab(lab: Lab) -> Lab:
     def r(p: str) -> str:
         return ren.get(p, p)
 
+    own = lab.data.get("reference", {}).get("logic")
+    if own:
+        return _reference_lab_own(lab, name, own)
     logic = lab.data.get("logic", {})
     if set(logic) != set(lab.outputs):
         raise EcdoraError(f"lab {lab.name}: [logic] must give every output for the reference bench")
@@ -74,6 +77,31 @@ def reference_lab(lab: Lab) -> Lab:
     data = {"cell": {"name": name, "pins": [r(p) for p in lab.pins if p != lab.clock],
                      "inputs": inputs, "outputs": outputs, "reference": name},
             "logic": exprs, **({"swing": lab.data["swing"]} if "swing" in lab.data else {})}
+    return Lab(name, folder, data)
+
+
+def _reference_lab_own(lab: Lab, name: str, logic: dict) -> Lab:
+    """The reference lab of a clocked lab whose kit cell does not share its pins (dual-rail inputs,
+    extra outputs, a wider cell compared per bit): lab.toml [reference] logic = {KIT_OUT = "expr"}
+    gives the kit cell's outputs and functions over the kit's input names (inputs in order of first
+    appearance, or [reference] inputs = [...])."""
+    names = []
+    for out, expr in logic.items():
+        if not re.fullmatch(r"[A-Za-z0-9_&|^~() ]+", expr):
+            raise EcdoraError(f"lab {lab.name}: [reference] logic {out} uses more than & | ^ ~ ( ) and pin names")
+        names += [n for n in re.findall(r"[A-Za-z_][A-Za-z0-9_]*", expr) if n not in names]
+    inputs = list(lab.data["reference"].get("inputs", names))
+    outputs = list(logic)
+    folder = lab.build / "reference" / "model"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.v").write_text(
+        f"// combinational model of {name} for the {lab.name} reference bench, from its [reference] logic\n"
+        f"module {name} ({', '.join(outputs + inputs)});\n"
+        f"    output {', '.join(outputs)};\n    input {', '.join(inputs)};\n"
+        + "".join(f"    assign {o} = {e};\n" for o, e in logic.items()) + "endmodule\n")
+    pins = inputs + ["VGND", "VNB", "VPB", "VPWR"] + outputs
+    data = {"cell": {"name": name, "pins": pins, "inputs": inputs, "outputs": outputs, "reference": name},
+            "logic": dict(logic)}
     return Lab(name, folder, data)
 
 

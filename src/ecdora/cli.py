@@ -70,6 +70,15 @@ def main(argv: list[str] | None = None) -> int:
     p_block = sub.add_parser("block", help="place and route a block of the ready labs (ORFS) and sign it off into build/block/")
     p_block.add_argument("--until", choices=("route", "all"), default="all",
                          help="stop after detailed routing (route) or sign off the merged GDS (all)")
+    p_temps = sub.add_parser("temps", help="signed-off cells at -40/27/125 C (tt, 1.80 V) against their "
+                             "labs/CELL/datasheet.toml [temps] bands; exit 1 when a figure leaves its band")
+    p_temps.add_argument("cells", nargs="*", metavar="CELL")
+    p_temps.add_argument("--set-bands", action="store_true", help="write the [temps] bands from this measurement")
+    p_temps.add_argument("--report-only", action="store_true", help="exit 0 even when a cell leaves its band")
+    p_temps.add_argument("--bands", default=None, metavar="DIR", help="read bands from DIR/CELL/datasheet.toml")
+    p_temps.add_argument("--out", default=None, metavar="DIR", help="work and report folder (default build/temps)")
+    p_temps.add_argument("--jobs", type=int, default=None, help="parallel cells (default: the usable cores)")
+    p_temps.add_argument("--reuse", action="store_true", help="use OUT/CELL/figures.json where present")
     args = parser.parse_args(argv)
     try:
         if args.command == "labs":
@@ -83,6 +92,12 @@ def main(argv: list[str] | None = None) -> int:
             for path in all_comparisons():
                 print(path)
             return 0
+        if args.command == "temps":
+            from .temps import main_temps
+            pdk_root()
+            require_tool("ngspice")
+            return main_temps(args.cells, args.set_bands, args.report_only, args.bands, args.out,
+                              args.jobs, args.reuse)
         if args.command == "block":
             from .block import main_block
             return main_block(args.until)

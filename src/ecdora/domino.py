@@ -15,6 +15,7 @@ A domino lab declares itself in lab.toml with [clock] pin = "CLK" and states its
     noise_corner = "ff"
     share_droop_max = 0.15   # (d) largest allowed droop VDD - min(dynamic node)
     share_corner = "ff"
+    share_previous = "all"   # optional (d): "all" pairs, or "ones": every pattern after all-ones
     period_ns = 2.5          # optional: the tests' clock period (default: [clock] period_ns)
     keeper_box = [x0, y0, x1, y1]          # um in the lab's layout: the keeper device (fault test)
     footer_contact_box = [x0, y0, x1, y1]  # um: the footer's contact(s) (fault test)
@@ -27,11 +28,17 @@ A domino lab declares itself in lab.toml with [clock] pin = "CLK" and states its
 (c) noise: in an evaluate phase with all data inputs at 0, a pulse of noise_amplitude and
     noise_width_ps on every data input at once: the outputs stay low, the dynamic node >= dyn_min.
 (d) charge_share: a sequence of cycles in which every (previous pattern, pattern) pair with a
-    pattern that evaluates to 0 occurs; the inputs are 0 while the clock is low and take their
-    pattern as it rises (domino inputs), so internal nodes discharged by the previous pattern are
-    at their worst; the droop of the dynamic node stays <= share_droop_max, the outputs low.
+    pattern that evaluates an output to 0 occurs (share_previous = "all"), or every such pattern
+    after the all-ones pattern, which leaves every internal node of a footed pull-down discharged
+    (share_previous = "ones": for cells with many inputs); the inputs are 0 while the clock is low
+    and take their pattern as it rises (domino inputs), so internal nodes discharged by the previous
+    pattern are at their worst; the droop of each dynamic node whose outputs stay 0 in the pattern
+    stays <= share_droop_max, and those outputs stay low.
 The dynamic nodes are found in the netlist: drains of the pfets gated by the clock pin whose other
-terminal is VPWR.  Each DUT output drives LOADS copies of the cell, as in the bench.  Tests at one
+terminal is VPWR and which gate an output's driver (internal nodes precharged against charge
+sharing are left out; if no precharged node drives an output, all are taken); each node's outputs are the outputs driven by devices it gates (its output
+inverter; every output if none is found).  Tests (a), (c), (d) apply to every dynamic node and
+report each node's figure as well as the worst.  Each DUT output drives LOADS copies of the cell, as in the bench.  Tests at one
 corner share one ngspice run; the corners run in parallel.
 """
 from __future__ import annotations
@@ -95,17 +102,41 @@ def dynamic_nodes(netlist: Path, subckt: str, lab: Lab) -> list[str]:
                 nodes.append(s)
     if not nodes:
         raise EcdoraError(f"{subckt}: no pfet gated by {lab.clock} with one terminal on VPWR (precharge device)")
-    return sorted(set(nodes))
+    # a precharged node that drives no output (an internal node precharged against charge sharing)
+    # is not a dynamic output node: it has no keeper and is not held
+    drives = {_base(n) for n in nodes for line in body.group(0).splitlines() for f in [line.split()]
+              if len(f) > 5 and f[0][0] in "Xx" and _base(f[2]) == _base(n)
+              and (_base(f[1]) in lab.outputs or _base(f[3]) in lab.outputs)}
+    return sorted({n for n in nodes if _base(n) in drives} or set(nodes))
+
+
+def dynamic_outputs(netlist: Path, subckt: str, lab: Lab, dyn: list[str]) -> dict[str, list[str]]:
+    """For each dynamic node, the outputs whose driving device (drain or source) it gates."""
+    text = Path(netlist).read_text().replace("\n+", " ")
+    body = re.search(rf"^\.subckt\s+{re.escape(subckt)}\s.*?^\.ends", text, flags=re.M | re.S | re.I)
+    lines = [ln.split() for ln in body.group(0).splitlines()] if body else []
+    found = {}
+    for n in dyn:
+        outs = {_base(t) for f in lines if len(f) > 5 and f[0][0] in "Xx" and _base(f[2]) == _base(n)
+                for t in (f[1], f[3]) if _base(t) in lab.outputs}
+        found[n] = sorted(outs) or list(lab.outputs)
+    return found
 
 
 def _pwl(points: list[tuple[float, float]]) -> str:
     return "PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
 
 
-def _pattern_order(lab: Lab, table: dict) -> list[tuple[int, ...]]:
-    """Vectors so that every (previous, v) pair with v evaluating to 0 occurs once at least."""
+def _pattern_order(lab: Lab, table: dict, previous: str = "all") -> list[tuple[int, ...]]:
+    """Vectors so that every (previous, v) pair with v evaluating an output to 0 occurs once at
+    least; with previous = "ones", the all-ones vector before each such v instead."""
     vecs = sorted(table)
-    zeros = [v for v in vecs if not any(table[v]["evaluate"].values())]
+    zeros = [v for v in vecs if not all(table[v]["evaluate"].values())]
+    if previous == "ones":
+        ones = tuple(1 for _ in lab.data_inputs)
+        return [x for v in zeros for x in (ones, v)]
+    if previous != "all":
+        raise EcdoraError(f"lab {lab.name}: [domino] share_previous must be 'all' or 'ones'")
     todo = {(p, v) for p in vecs for v in zeros}
     seq = [vecs[0]]
     while todo:
@@ -133,6 +164,7 @@ class _Deck:
         self.lines: list[str] = []
         self.probes: list[str] = []
         self.stop = 0.0
+        self.dynmap: dict[str, list[str]] = {}
 
     def inst(self, name: str, conn: dict[str, str]) -> None:
         conn = {**{p: "0" for p in bench.GROUND_PINS}, **{p: "vdd" for p in bench.SUPPLY_PINS}, **conn}
@@ -198,11 +230,12 @@ def _keeper_hold(deck: _Deck, s: dict, period: float):
 
     def judge(w, dyn):
         t = w["time"]
-        dmin = min(float(_window(t, w[f"xa_dut.{n}"], tr + e, stop).min()) for n in dyn)
+        each = {n: float(_window(t, w[f"xa_dut.{n}"], tr + e, stop).min()) for n in dyn}
+        dmin = min(each.values())
         xmax = max(float(_window(t, w[f"a_{o}"], tr + e, stop).max()) for o in lab.outputs)
         ok = dmin >= s["dyn_min"] * vdd and xmax <= lab.swing[1] * vdd
         return {"pass": ok, "corner": deck.corner, "hold_ns": s["hold_ns"], "input_v": low_in,
-                "dyn_min_v": dmin, "dyn_limit_v": s["dyn_min"] * vdd, "out_max_v": xmax,
+                "dyn_min_v": dmin, "dyn_min_by_node_v": each, "dyn_limit_v": s["dyn_min"] * vdd, "out_max_v": xmax,
                 "out_limit_v": lab.swing[1] * vdd}
     return "a", judge
 
@@ -264,18 +297,19 @@ def _noise(deck: _Deck, s: dict, period: float):
 
     def judge(w, dyn):
         t = w["time"]
-        dmin = min(float(_window(t, w[f"xc_dut.{n}"], tr + e, stop).min()) for n in dyn)
+        each = {n: float(_window(t, w[f"xc_dut.{n}"], tr + e, stop).min()) for n in dyn}
+        dmin = min(each.values())
         xmax = max(float(_window(t, w[f"c_{o}"], tr + e, stop).max()) for o in lab.outputs)
         ok = dmin >= s["dyn_min"] * vdd and xmax <= lab.swing[1] * vdd
         return {"pass": ok, "corner": deck.corner, "amplitude_v": amp, "width_ps": s["noise_width_ps"],
-                "edge_ps": s["noise_edge_ps"], "dyn_min_v": dmin, "dyn_limit_v": s["dyn_min"] * vdd,
+                "edge_ps": s["noise_edge_ps"], "dyn_min_v": dmin, "dyn_min_by_node_v": each, "dyn_limit_v": s["dyn_min"] * vdd,
                 "out_max_v": xmax, "out_limit_v": lab.swing[1] * vdd}
     return "c", judge
 
 
 def _charge_share(deck: _Deck, s: dict, period: float):
     lab, vdd, e = deck.lab, deck.vdd, EDGE_PS * 1e-12
-    seq = _pattern_order(lab, deck.table)
+    seq = _pattern_order(lab, deck.table, s.get("share_previous", "all"))
     clock, inputs = [(0.0, 0.0)], {p: [(0.0, 0.0)] for p in lab.data_inputs}
     for c, v in enumerate(seq):
         t0, tr = c * period, c * period + period / 2
@@ -292,17 +326,24 @@ def _charge_share(deck: _Deck, s: dict, period: float):
     def judge(w, dyn):
         t = w["time"]
         worst, where, xmax = 0.0, None, 0.0
+        each = {n: 0.0 for n in dyn}
         for c, v in enumerate(seq):
-            if c == 0 or any(deck.table[v]["evaluate"].values()):
+            low = [o for o in lab.outputs if not deck.table[v]["evaluate"][o]]
+            nodes = [n for n in dyn if all(o in low for o in deck.dynmap[n])]
+            if c == 0 or not low:
                 continue
             tr, t1 = c * period + period / 2, (c + 1) * period
-            droop = max(vdd - float(_window(t, w[f"xd_dut.{n}"], tr, t1).min()) for n in dyn)
-            xmax = max(xmax, max(float(_window(t, w[f"d_{o}"], tr, t1).max()) for o in lab.outputs))
+            droops = {n: vdd - float(_window(t, w[f"xd_dut.{n}"], tr, t1).min()) for n in nodes}
+            for n, d in droops.items():
+                each[n] = max(each[n], d)
+            droop = max(droops.values(), default=0.0)
+            xmax = max(xmax, max(float(_window(t, w[f"d_{o}"], tr, t1).max()) for o in low))
             if droop > worst:
                 worst, where = droop, {"previous": dict(zip(lab.data_inputs, seq[c - 1])),
                                        "pattern": dict(zip(lab.data_inputs, v))}
         ok = worst <= s["share_droop_max"] * vdd and xmax <= lab.swing[1] * vdd
         return {"pass": ok, "corner": deck.corner, "cycles": len(seq), "droop_max_v": worst,
+                "droop_by_node_v": each, "previous": s.get("share_previous", "all"),
                 "droop_limit_v": s["share_droop_max"] * vdd, "worst_case": where, "out_max_v": xmax,
                 "out_limit_v": lab.swing[1] * vdd}
     return "d", judge
@@ -322,6 +363,7 @@ def run_tests(lab: Lab, netlist: Path, workdir: Path, subckt: str | None = None,
     workdir = Path(workdir)
     table = bench.clocked_table(lab, workdir / "model")
     dyn = dynamic_nodes(netlist, subckt, lab)
+    dynmap = dynamic_outputs(netlist, subckt, lab, dyn)
     period = float(s.get("period_ns", bench.clock_period_ns(lab))) * 1e-9
     # one run per corner; the long hold runs on its own with a coarser maximum step
     groups: dict[tuple[str, str], list[str]] = {}
@@ -331,6 +373,7 @@ def run_tests(lab: Lab, netlist: Path, workdir: Path, subckt: str | None = None,
     def one(key: tuple[str, str]) -> dict:
         corner, kind = key
         deck = _Deck(lab, netlist, subckt, corner, table)
+        deck.dynmap = dynmap
         judges = {name: BUILDERS[name](deck, s, period) for name in groups[key]}
         tmax = max(FAST_TMAX_PS, s["hold_ns"] * 1e3 / HOLD_STEPS) if kind == "hold" else FAST_TMAX_PS
         waves = deck.simulate(workdir / f"{corner}_{kind}", dyn, [tag for tag, _ in judges.values()], tmax)
@@ -341,7 +384,7 @@ def run_tests(lab: Lab, netlist: Path, workdir: Path, subckt: str | None = None,
         for r in pool.map(one, sorted(groups, key=lambda k: k[1] != "hold")):
             results.update(r)
     results = {name: results[name] for name in tests}
-    return {"pass": all(r["pass"] for r in results.values()), "dynamic_nodes": dyn,
+    return {"pass": all(r["pass"] for r in results.values()), "dynamic_nodes": dyn, "node_outputs": dynmap,
             "tests": results, "runtime_s": round(time.monotonic() - start, 2)}
 
 
