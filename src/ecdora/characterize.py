@@ -4,26 +4,32 @@ Arcs come from lab.toml [logic]: for every input pin and output, every combinati
 inputs under which the output follows the pin is one timing arc (with `when` = that combination,
 timing_sense positive or negative unate), as the kit's full adders do.
 
-One ngspice process per arc: it holds one DUT copy per output load (each with its own supply
-source, so energy is measured per copy), driven by one ideal ramp (Liberty slew = 20-80 % time,
-so the ramp's 0-100 % time is slew / 0.6); the side inputs sit at DC levels. For each input slew the
-control block re-evaluates the ramp (alterparam + reset) and runs one transient with a rising and
-a falling input edge; waveforms are written with wrdata and measured here with numpy:
+One ngspice process per arc holds one DUT (the ports of the extracted subcircuit; VPWR = VPB on one
+supply source, VGND = VNB = 0), an ideal input ramp (Liberty slew = 20-80 % time, so the ramp's
+0-100 % time is slew / 0.6), the side inputs at DC levels and a load capacitor on the arc's output.
+Its control block runs one transient per (slew, load) point (alterparam + reset): the input rises,
+then falls, each edge followed by a settle window that grows with the load; the largest time step
+is a tenth of a rough output transition time at that load. Waveforms are written with wrdata and
+measured here with numpy:
 
   delay       50 % input to the last 50 % output crossing in the edge's window
   transition  the last 20 % -> 80 % (or 80 -> 20 %) output crossing pair in the window
   energy      supply energy over the window, less static power x window, less 0.5 C V^2 of the
               external load (the part an STA tool counts as switching power); pJ = pF V^2
-  input cap   input source charge over the window / (copies x VDD), averaged over edges and slews
+  input cap   input source charge over an edge window / VDD at the smallest load, averaged
+              over slews, then over the pin's arcs
 
 Every output must settle to the lab's swing levels at the end of each window, else it is an error.
 """
 from __future__ import annotations
 
+import dataclasses
 import datetime
+import hashlib
 import itertools
 import os
 import re
+import resource
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -63,9 +69,11 @@ class Corner:
 
 
 def corners() -> list[Corner]:
-    """tt at 25 C (the kit's tt_025C_1v80; the template's bench runs tt at 27 C) and the template's ss."""
+    """The template's sign-off corners, tt at 25 C (the kit's tt_025C_1v80; the template's bench
+    runs tt at 27 C), the others at the template's temperature (ss: ss_100C_1v60)."""
     out = []
-    for key, c in template()["corners"].items():
+    for key in template()["bench"]["signoff_corners"]:
+        c = template()["corners"][key]
         temp = 25.0 if key == "tt" else float(c["temp_c"])
         out.append(Corner(key, c["lib"], temp, float(c["vdd_v"])))
     return out
@@ -139,12 +147,18 @@ def arcs(lab: Lab) -> list[Arc]:
 # ---------------------------------------------------------------------------------------------
 @dataclass(frozen=True)
 class SimSettings:
-    window_ns: float = 6.0     # settle time after each input ramp ends
-    tmax_ps: float = 5.0
+    settle_ns: float = 1.0            # settle time after each input ramp ends ...
+    settle_ns_per_pf: float = 120.0   # ... plus this much per pF of load
+    tmax_ps: float = 50.0             # cap of the largest time step, which grows with the load
+    step_ps_per_pf: float = 20000.0
+    steps_per_edge: float = 10.0
     reltol: float = 1e-4
+    trtol: float = 1.0
 
 
 SETTINGS = SimSettings()
+# An independent, finer run for spot checks of the tables: 1 ps largest step everywhere.
+FINE = SimSettings(tmax_ps=1.0)
 
 
 def _ports(netlist: Path, subckt: str) -> list[str]:
@@ -156,55 +170,63 @@ def _ports(netlist: Path, subckt: str) -> list[str]:
     raise EcdoraError(f"no subcircuit {subckt} in {netlist}")
 
 
-def _window(slew_ns: float, s: SimSettings) -> float:
-    """Length (ns) of one edge window: the ramp plus the settle time."""
-    return slew_ns / (SLEW_HIGH - SLEW_LOW) + s.window_ns
+def _window(slew_ns: float, load_pf: float, s: SimSettings) -> float:
+    """Length (ns) of one edge window: the input ramp, then a settle time that grows with the load."""
+    return slew_ns / (SLEW_HIGH - SLEW_LOW) + s.settle_ns + s.settle_ns_per_pf * load_pf
 
 
 T0_NS = 0.2  # first edge starts here
 
 
+def _tmax_ps(load_pf: float, s: SimSettings) -> float:
+    """Largest time step: a twentieth of a rough output transition time at this load."""
+    return min(s.tmax_ps, max(1.0, (40.0 + s.step_ps_per_pf * load_pf) / s.steps_per_edge))
+
+
 def arc_deck(lab: Lab, netlist: Path, arc: Arc, c: Corner, slews: tuple[float, ...],
              loads: tuple[float, ...], s: SimSettings = SETTINGS) -> str:
-    """The ngspice deck of one arc: one DUT per load, one transient per slew, wrdata per slew."""
+    """The ngspice deck of one arc: one DUT, one transient (input rise, then fall) per
+    (slew, load) point, each written to s<j>_<k>.dat."""
     ports = _ports(netlist, lab.name)
     vdd = c.vdd_v
-    side = dict(arc.side)
+    conn = {p: "0" for p in GROUND_PINS}
+    conn.update({p: "vdd" for p in SUPPLY_PINS})
+    conn.update({p: ("vhi" if v else "0") for p, v in arc.side})
+    conn[arc.pin] = "in"
+    conn.update({o: f"o_{o}" for o in lab.outputs})
+    missing = [p for p in ports if p not in conn]
+    if missing:
+        raise EcdoraError(f"{lab.name}: cannot connect subcircuit ports {missing}")
+    ramp = SLEW_HIGH - SLEW_LOW
     lines = [
         f"* ecdora characterisation: {lab.name} arc {arc.label} at {c.name}",
         f'.lib "{kit_file("spice_lib")}" {c.lib}',
         f'.include "{Path(netlist).resolve()}"',
         f".temp {c.temp_c}",
-        f".options klu reltol={s.reltol}",
-        f".param tr={slews[0] / (SLEW_HIGH - SLEW_LOW)}n tw={_window(slews[0], s)}n",
-        "Vhi vhi 0 " + f"{vdd}",
+        f".options klu reltol={s.reltol} trtol={s.trtol}",
+        f".param tr={slews[0] / ramp}n tw={_window(slews[0], loads[0], s)}n cl={loads[0]}p",
+        f"Vhi vhi 0 {vdd}",
+        f"Vdd vdd 0 {vdd}",
         f"Vin in 0 PWL(0 0 {T0_NS}n 0 {{{T0_NS}n+tr}} {vdd} {{{T0_NS}n+tw}} {vdd} "
         f"{{{T0_NS}n+tw+tr}} 0)",
+        "Xdut " + " ".join(conn[p] for p in ports) + f" {lab.name}",
+        f"Cl o_{arc.out} 0 {{cl}}",
+        ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
     ]
-    for k, load in enumerate(loads):
-        conn = {p: "0" for p in GROUND_PINS}
-        conn.update({p: f"vdd{k}" for p in SUPPLY_PINS})
-        conn.update({p: ("vhi" if v else "0") for p, v in side.items()})
-        conn[arc.pin] = "in"
-        conn.update({o: f"o{k}_{o}" for o in lab.outputs})
-        missing = [p for p in ports if p not in conn]
-        if missing:
-            raise EcdoraError(f"{lab.name}: cannot connect subcircuit ports {missing}")
-        lines.append(f"Vdd{k} vdd{k} 0 {vdd}")
-        lines.append(f"Xdut{k} " + " ".join(conn[p] for p in ports) + f" {lab.name}")
-        lines.append(f"Cl{k} o{k}_{arc.out} 0 {load}p")
-    probes = "v(in) i(vin) " + " ".join(f"v(o{k}_{arc.out}) i(vdd{k})" for k in range(len(loads)))
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
+    probes = f"v(in) i(vin) v(o_{arc.out}) i(vdd)"
     for j, slew in enumerate(slews):
-        stop = T0_NS + 2 * _window(slew, s)
-        lines += [
-            f"alterparam tr={slew / (SLEW_HIGH - SLEW_LOW)}n",
-            f"alterparam tw={_window(slew, s)}n",
-            "reset",
-            f"tran {s.tmax_ps / 5}p {stop}n 0 {s.tmax_ps}p",
-            f"wrdata s{j}.dat {probes}",
-            "destroy all",
-        ]
+        for k, load in enumerate(loads):
+            win = _window(slew, load, s)
+            tmax = _tmax_ps(load, s)
+            lines += [
+                f"alterparam tr={slew / ramp}n",
+                f"alterparam tw={win}n",
+                f"alterparam cl={load}p",
+                "reset",
+                f"tran {tmax / 10:.4g}p {T0_NS + 2 * win:.10g}n 0 {tmax:.4g}p",
+                f"wrdata s{j}_{k}.dat {probes}",
+                "destroy all",
+            ]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -239,8 +261,16 @@ class ArcResult:
     runtime_s: float = 0.0
 
 
-def _measure(lab: Lab, arc: Arc, c: Corner, data: Path, slew: float, loads, s: SimSettings,
-             ncopies: int) -> dict:
+KEYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
+
+
+class NotSettled(EcdoraError):
+    """An output was still moving at the end of its window."""
+
+
+def _measure(lab: Lab, arc: Arc, c: Corner, data: Path, slew: float, load: float,
+             s: SimSettings) -> tuple[dict, dict]:
+    """Figures of one (slew, load) point: {table key: value}, {input edge: pin cap pF}."""
     names = data.read_text().split("\n", 1)[0].split()
     d = np.loadtxt(data, skiprows=1, ndmin=2)
     if not np.isfinite(d).all():
@@ -249,70 +279,74 @@ def _measure(lab: Lab, arc: Arc, c: Corner, data: Path, slew: float, loads, s: S
     t = col["time"] * 1e9
     vdd = c.vdd_v
     high, low = lab.swing
-    win = _window(slew, s)
-    tr = slew / (SLEW_HIGH - SLEW_LOW)
+    win = _window(slew, load, s)
     edges = [(True, T0_NS, T0_NS + win), (False, T0_NS + win, T0_NS + 2 * win)]
     if t[-1] < edges[-1][2] * (1 - 1e-6):
         raise EcdoraError(f"ngspice stopped early in {data}")
-    out = {k: [] for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
-                           "rise_power", "fall_power")}
-    caps = {}
+    v = col[f"v(o_{arc.out.lower()})"]
+    i_sup = -col["i(vdd)"]
+    out, caps = {}, {}
     for in_rise, t0, t1 in edges:
         out_rise = in_rise == arc.positive
         edge = "rise" if out_rise else "fall"
         t_in = _crossings(t, col["v(in)"], vdd / 2, in_rise, t0, t1)
         if len(t_in) != 1:
             raise EcdoraError(f"{arc.label}: input crossed {len(t_in)} times in {data}")
-        q_in = _integ(t, -col["i(vin)"], t0, t1) * 1e-9     # C (t in ns)
-        caps["rise" if in_rise else "fall"] = abs(q_in) / (ncopies * vdd) * 1e12
-        for k, load in enumerate(loads):
-            v = col[f"v(o{k}_{arc.out.lower()})"]
-            final = float(np.interp(t1, t, v))
-            if (out_rise and final < high * vdd) or (not out_rise and final > low * vdd):
-                raise EcdoraError(
-                    f"{lab.name} {arc.label} at {c.name}: output did not settle ({final:.3f} V) "
-                    f"within {win:.2f} ns at slew {slew} ns, load {load} pF; see {data}")
-            t_out = _crossings(t, v, vdd / 2, out_rise, t_in[0], t1)
-            lo_x = _crossings(t, v, SLEW_LOW * vdd, out_rise, t0, t1)
-            hi_x = _crossings(t, v, SLEW_HIGH * vdd, out_rise, t0, t1)
-            if not len(t_out) or not len(lo_x) or not len(hi_x):
-                raise EcdoraError(f"{lab.name} {arc.label}: no output transition in {data} (load {k})")
-            delay = t_out[-1] - t_in[0]
-            trans = (hi_x[-1] - lo_x[-1]) if out_rise else (lo_x[-1] - hi_x[-1])
-            i_sup = -col[f"i(vdd{k})"]
-            e_sup = _integ(t, i_sup, t0, t1) * 1e-9 * vdd          # J
-            # static power: supply current at the end of the window (settled state)
-            e_static = float(np.interp(t1, t, i_sup)) * vdd * (t1 - t0) * 1e-9
-            e_int = (e_sup - e_static) * 1e12 - 0.5 * load * vdd ** 2   # pJ
-            out[f"cell_{edge}"].append(delay)
-            out[f"{edge}_transition"].append(trans)
-            out[f"{edge}_power"].append(e_int)
+        q_in = _integ(t, -col["i(vin)"], t0, t1) * 1e-9               # C (t in ns)
+        caps["rise" if in_rise else "fall"] = abs(q_in) / vdd * 1e12    # pF
+        final = float(np.interp(t1, t, v))
+        before = float(np.interp(t1 - 0.1 * (t1 - t0), t, v))
+        if (out_rise and final < high * vdd) or (not out_rise and final > low * vdd) \
+                or abs(final - before) > 0.01 * vdd:
+            raise NotSettled(f"{lab.name} {arc.label} at {c.name}: output not settled ({final:.3f} V) "
+                             f"{win:.2f} ns after the edge at slew {slew} ns, load {load} pF; see {data}")
+        t_out = _crossings(t, v, vdd / 2, out_rise, t_in[0], t1)
+        lo_x = _crossings(t, v, SLEW_LOW * vdd, out_rise, t0, t1)
+        hi_x = _crossings(t, v, SLEW_HIGH * vdd, out_rise, t0, t1)
+        if not len(t_out) or not len(lo_x) or not len(hi_x):
+            raise EcdoraError(f"{lab.name} {arc.label}: no full output transition in {data}")
+        out[f"cell_{edge}"] = float(t_out[-1] - t_in[0])
+        out[f"{edge}_transition"] = float((hi_x[-1] - lo_x[-1]) if out_rise else (lo_x[-1] - hi_x[-1]))
+        e_sup = _integ(t, i_sup, t0, t1) * 1e-9 * vdd                   # J
+        e_static = float(np.interp(t1, t, i_sup)) * vdd * (t1 - t0) * 1e-9
+        out[f"{edge}_power"] = (e_sup - e_static) * 1e12 - 0.5 * load * vdd ** 2   # pJ
     return out, caps
 
 
 def characterize_arc(lab: Lab, netlist: Path, arc: Arc, c: Corner, workdir: Path,
                      slews=SLEWS_NS, loads=LOADS_PF, s: SimSettings = SETTINGS) -> ArcResult:
+    """One arc over the slew x load grid in one ngspice process; windows doubled (up to twice)
+    if an output has not settled."""
     start = time.monotonic()
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    for f in workdir.glob("s*.dat"):
-        f.unlink()
-    (workdir / "arc.sp").write_text(arc_deck(lab, netlist, arc, c, tuple(slews), tuple(loads), s))
-    run(["ngspice", "-b", "arc.sp"], workdir, workdir / "ngspice.log", timeout=1800)
-    res = ArcResult(arc, c.name, tuple(slews), tuple(loads))
-    keys = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
-    res.tables = {k: [] for k in keys}
-    caps = {"rise": [], "fall": []}
-    for j, slew in enumerate(slews):
-        data = workdir / f"s{j}.dat"
-        if not data.is_file():
-            raise EcdoraError(f"ngspice wrote no {data.name}; see {workdir / 'ngspice.log'}")
-        row, cap = _measure(lab, arc, c, data, slew, loads, s, len(loads))
-        for k in keys:
-            res.tables[k].append(row[k])
-        for e in caps:
-            caps[e].append(cap[e])
+    for attempt in range(3):
+        for f in workdir.glob("s*.dat"):
+            f.unlink()
+        (workdir / "arc.sp").write_text(arc_deck(lab, netlist, arc, c, tuple(slews), tuple(loads), s))
+        run(["ngspice", "-b", "arc.sp"], workdir, workdir / "ngspice.log", timeout=3600)
+        res = ArcResult(arc, c.name, tuple(slews), tuple(loads))
+        res.tables = {k: [[0.0] * len(loads) for _ in slews] for k in KEYS}
+        caps = {"rise": [], "fall": []}
+        try:
+            for j, slew in enumerate(slews):
+                for k, load in enumerate(loads):
+                    data = workdir / f"s{j}_{k}.dat"
+                    if not data.is_file():
+                        raise EcdoraError(f"ngspice wrote no {data.name}; see {workdir / 'ngspice.log'}")
+                    point, cap = _measure(lab, arc, c, data, slew, load, s)
+                    for key in KEYS:
+                        res.tables[key][j][k] = point[key]
+                    if k == 0:   # input charge with the smallest load (least Miller feedback)
+                        for e in caps:
+                            caps[e].append(cap[e])
+        except NotSettled:
+            if attempt == 2:
+                raise
+            s = dataclasses.replace(s, settle_ns=s.settle_ns * 2, settle_ns_per_pf=s.settle_ns_per_pf * 2)
+            continue
+        break
     res.pin_cap_pf = {e: float(np.mean(v)) for e, v in caps.items()}
     res.runtime_s = time.monotonic() - start
     return res
@@ -344,8 +378,51 @@ def leakage(lab: Lab, netlist: Path, c: Corner, workdir: Path) -> dict[tuple[int
     return {vec: vals[k] for k, vec in enumerate(vecs)}
 
 
+def canonical_netlist(netlist: Path, out: Path) -> Path:
+    """The extracted netlist with its element lines sorted and renumbered: Magic writes the same
+    parasitics in a different order from run to run, which moves ngspice's results in the last
+    digits; a canonical order makes the characterisation reproducible."""
+    text = Path(netlist).read_text().replace("\n+", " ")
+    head, body, tail, inside = [], [], [], False
+    for line in text.splitlines():
+        w = line.split()
+        if w and w[0].lower() == ".subckt":
+            inside = True
+            head.append(line)
+        elif w and w[0].lower() == ".ends":
+            inside = False
+            tail.append(line)
+        elif inside and w and not line.startswith("*"):
+            body.append(w)
+        elif not inside and not tail:
+            head.append(line)
+        else:
+            tail.append(line)
+    body.sort(key=lambda w: (w[0][0].upper(), w[1:]))
+    count: dict[str, int] = {}
+    lines = []
+    for w in body:
+        k = w[0][0].upper()
+        count[k] = count.get(k, -1) + 1
+        lines.append(" ".join([f"{k}{count[k]}"] + w[1:]))
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join([h for h in head if not h.startswith("* NGSPICE")] + lines + tail) + "\n")
+    return out
+
+
 def jobs() -> int:
     return int(os.environ.get("ECDORA_JOBS", os.cpu_count() or 2))
+
+
+def inputs_sha256(lab: Lab, canonical: Path, c: Corner, slews=SLEWS_NS, loads=LOADS_PF) -> str:
+    """Fingerprint of everything a Liberty file is made from: the canonical extracted netlist, the
+    lab's pins and logic, the corner, the table indices and this characteriser's own source. A
+    committed Liberty whose fingerprint differs from a fresh one is stale."""
+    h = hashlib.sha256()
+    for part in (Path(canonical).read_text(), repr(lab.pins), repr(sorted(lab.data.get("logic", {}).items())),
+                 repr(c), repr(list(slews)), repr(list(loads)), Path(__file__).read_text()):
+        h.update(part.encode())
+    return h.hexdigest()
 
 
 @dataclass
@@ -355,13 +432,18 @@ class CellChar:
     results: list[ArcResult]
     leakage_nw: dict
     runtime_s: float
+    cpu_s: float = 0.0      # ngspice CPU time (all processes) of this corner
+    inputs: str = ""        # inputs_sha256 of this characterisation
 
 
 def characterize(lab: Lab, netlist: Path, c: Corner, workdir: Path,
                  slews=SLEWS_NS, loads=LOADS_PF) -> CellChar:
     """Every arc of the cell at one corner, arcs in parallel ngspice processes."""
     start = time.monotonic()
+    cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     workdir = Path(workdir)
+    netlist = canonical_netlist(netlist, workdir / f"{lab.name}.canonical.spice")
+    fingerprint = inputs_sha256(lab, netlist, c, slews, loads)
     all_arcs = arcs(lab)
     with ThreadPoolExecutor(min(jobs(), len(all_arcs) + 1)) as pool:
         leak_job = pool.submit(leakage, lab, netlist, c, workdir / "leakage")
@@ -369,7 +451,9 @@ def characterize(lab: Lab, netlist: Path, c: Corner, workdir: Path,
                 for a in all_arcs]
         results = [f.result() for f in futs]
         leak = leak_job.result()
-    return CellChar(lab, c, results, leak, time.monotonic() - start)
+    cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (cpu1.ru_utime + cpu1.ru_stime) - (cpu0.ru_utime + cpu0.ru_stime)
+    return CellChar(lab, c, results, leak, time.monotonic() - start, cpu, fingerprint)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -416,7 +500,8 @@ def write_liberty(ch: CellChar, path: Path, area_um2: float) -> Path:
         f"/* {lib_name(lab, c)}: Liberty of the Ecdora lab cell {lab.name}, generated by ecdora.characterize",
         f"   on {today} from ngspice {c.lib} models at {c.temp_c:g} C, {c.vdd_v:g} V, on the Magic",
         "   RC-extracted netlist of our layout (build/<cell>/<cell>.gds). Ideal ramp inputs; slew 20-80 %,",
-        "   delay 50-50 %. internal_power = supply energy per edge - static - 0.5 C V^2 of the load (pJ). */",
+        "   delay 50-50 %. internal_power = supply energy per edge - static - 0.5 C V^2 of the load (pJ).",
+        f"   inputs sha256 {ch.inputs} */",
         f"library (\"{lib_name(lab, c)}\") {{",
         '  technology ("cmos");',
         '  delay_model : "table_lookup";',
@@ -611,16 +696,18 @@ def lib_tables(lib: dict, cell: str) -> dict:
 
 
 def check_point(lab: Lab, netlist: Path, lib: Path, c: Corner, arc: Arc, i_slew: int, i_load: int,
-                workdir: Path, tol: float = 0.10) -> dict:
-    """Re-simulate one arc at one table point (a fresh single-slew, single-load deck) and compare
-    cell_rise, cell_fall and both transitions with the Liberty table; returns the figures and ok."""
+                workdir: Path, tol: float = 0.10, settings: SimSettings = FINE) -> dict:
+    """Re-simulate one arc at one table point (a fresh single-point deck, by default with a 1 ps
+    largest step) and compare cell_rise, cell_fall and both transitions with the Liberty table;
+    returns the figures and ok."""
     tabs = lib_tables(parse_liberty(Path(lib).read_text()), lab.name)
+    netlist = canonical_netlist(netlist, Path(workdir) / f"{lab.name}.canonical.spice")
     key = (arc.out, arc.pin, arc.when)
     if key not in tabs:
         raise EcdoraError(f"{lib} has no timing arc {key}")
     t = tabs[key]
     slew, load = t["cell_rise"][0][i_slew], t["cell_rise"][1][i_load]
-    r = characterize_arc(lab, netlist, arc, c, workdir, slews=(slew,), loads=(load,))
+    r = characterize_arc(lab, netlist, arc, c, workdir, slews=(slew,), loads=(load,), s=settings)
     rows = {}
     ok = True
     for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):

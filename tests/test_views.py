@@ -1,0 +1,296 @@
+"""Views of the labs (issue 4): Verilog models, LEF, Liberty, and the checks that catch damaged copies.
+
+Every lab with a Verilog model is checked against its lab.toml [logic]; every lab with a committed
+LEF / Liberty is checked against a regeneration from its layout (the Liberty regeneration runs once
+per test session: minutes per cell) and read by OpenROAD / OpenSTA.
+"""
+from __future__ import annotations
+
+import itertools
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from ecdora import bench, characterize as ch, views
+from ecdora.config import LABS, Lab, lab_names, load_lab
+
+FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+TECH_LEF = FLOW_HOME / "platforms" / "sky130hd" / "lef" / "sky130_fd_sc_hd.tlef"
+
+
+def _raw_lab(name: str) -> Lab:
+    """A lab from its lab.toml alone (labs still under construction may lack a schematic)."""
+    folder = LABS / name
+    with open(folder / "lab.toml", "rb") as f:
+        return Lab(name, folder, tomllib.load(f))
+
+
+MODEL_LABS = [n for n in lab_names() if (LABS / n / f"{n}.v").is_file() and "logic" in _raw_lab(n).data]
+LEF_LABS = [n for n in lab_names() if (LABS / n / f"{n}.lef").is_file()]
+LIB_LABS = [n for n in lab_names() if all(p.is_file() for p in views.lib_paths(_raw_lab(n)).values())]
+
+
+# -- Verilog ------------------------------------------------------------------------------------
+def _clocked_outputs(lab: Lab, workdir: Path) -> dict[tuple[int, ...], dict[str, int]]:
+    """Outputs of a clocked (domino) model in evaluate: for each combination of the data inputs,
+    clock low (precharge), inputs set, clock high, outputs read."""
+    clk = lab.data["clock"]["pin"]
+    data = [p for p in lab.inputs if p != clk]
+    steps = []
+    vectors = list(itertools.product((0, 1), repeat=len(data)))
+    for vec in vectors:
+        sets = " ".join(f"{p} = {v};" for p, v in zip(data, vec))
+        steps.append(f"  {clk} = 0; #10 {sets} #10 {clk} = 1; #10 "
+                     f'$display("ECDORA {" ".join("%b" for _ in lab.outputs)}", {", ".join(lab.outputs)});')
+    ports = ", ".join(f".{p}({p})" for p in lab.inputs + lab.outputs)
+    tb = ("`timescale 1ns / 1ps\nmodule tb;\n" f"reg {', '.join(lab.inputs)};\nwire {', '.join(lab.outputs)};\n"
+          f"{lab.name} dut ({ports});\ninitial begin\n" + "\n".join(steps) + "\n  $finish;\nend\nendmodule\n")
+    (workdir / "tb.v").write_text(tb)
+    subprocess.run(["iverilog", "-g2012", "-o", "tb.vvp", "tb.v", str(lab.folder / f"{lab.name}.v")],
+                   cwd=workdir, check=True, capture_output=True, text=True)
+    out = subprocess.run(["vvp", "-n", "tb.vvp"], cwd=workdir, check=True, capture_output=True, text=True).stdout
+    rows = [line.split()[1:] for line in out.splitlines() if line.startswith("ECDORA ")]
+    assert len(rows) == len(vectors), out
+    return {vec: {o: int(v) for o, v in zip(lab.outputs, row)} for vec, row in zip(vectors, rows)}
+
+
+@pytest.mark.parametrize("name", MODEL_LABS)
+def test_model_matches_logic_exhaustively(name, tmp_path):
+    """Icarus compiles the model; its outputs equal lab.toml [logic] for every input combination
+    (a clocked lab's in evaluate, after a precharge)."""
+    lab = _raw_lab(name)
+    if "clock" in lab.data:
+        clk = lab.data["clock"]["pin"]
+        got = _clocked_outputs(lab, tmp_path)
+        for vec, outs in got.items():
+            env = dict(zip([p for p in lab.inputs if p != clk], vec))
+            want = {o: int(eval(lab.data["logic"][o], {"__builtins__": {}}, dict(env))) & 1 for o in lab.outputs}
+            assert outs == want, (vec, outs, want)
+        return
+    vectors = list(itertools.product((0, 1), repeat=len(lab.inputs)))
+    got = bench.model_outputs(lab, vectors, tmp_path)
+    want = ch.truth_table(lab)
+    assert [want[v] for v in vectors] == got
+
+
+@pytest.mark.parametrize("name", LIB_LABS)
+def test_specify_arcs_match_liberty_arcs(name):
+    lab = _raw_lab(name)
+    arcs = views.verilog_arcs((lab.folder / f"{name}.v").read_text())
+    assert arcs, f"{name}.v has no specify block (run: ecdora specify {name})"
+    for path in views.lib_paths(lab).values():
+        assert views.liberty_arcs(path.read_text(), name) == arcs, path.name
+
+
+def test_specify_block_follows_logic():
+    """The generator gives the kit's full-adder convention: 18 conditional arcs, SUM arcs of both senses."""
+    lab = load_lab("ec_fa_mirror_1")
+    block = views.specify_block(lab)
+    assert block.count("=>") == 18
+    assert "if ((!B&CIN)) (A -=> SUM)" in block and "if ((B&CIN)) (A +=> SUM)" in block
+    assert "if ((A&!B)) (CIN +=> COUT)" in block
+
+
+# -- LEF ----------------------------------------------------------------------------------------
+@pytest.fixture(scope="module", params=LEF_LABS)
+def lef_lab(request):
+    lab = load_lab(request.param)
+    prep = views.prepare(lab)
+    return lab, prep
+
+
+def test_committed_lef_is_regenerated_lef(lef_lab):
+    lab, prep = lef_lab
+    fresh = views.lef_text(lab, prep["gds"], prep["lvs"])
+    assert views.normalise(views.lef_path(lab).read_text()) == views.normalise(fresh), \
+        f"labs/{lab.name}/{lab.name}.lef is stale: run make views"
+
+
+def test_lef_pins_on_gds_pin_shapes(lef_lab):
+    lab, prep = lef_lab
+    assert views.check_lef(lab, prep["gds"], views.lef_path(lab)) == []
+    pins = views.parse_lef_pins(views.lef_path(lab).read_text())
+    for pin in lab.inputs + lab.outputs:
+        assert pins[pin]["li1"], pin
+    for pin, layer in (("VPWR", "met1"), ("VGND", "met1"), ("VPB", "nwell"), ("VNB", "pwell")):
+        assert pins[pin][layer], pin
+    assert pins["OBS"]["li1"] and pins["OBS"]["met1"]
+
+
+def test_moved_lef_pin_is_caught(lef_lab, tmp_path):
+    """A copy with one pin's li1 RECT moved 0.5 um to the right fails the checker."""
+    lab, prep = lef_lab
+    text = views.lef_path(lab).read_text()
+    pin = lab.inputs[0]
+    block = re.search(rf"  PIN {pin}\n.*?  END {pin}\n", text, re.S).group(0)
+    m = re.search(r"LAYER li1 ;\n\s+RECT (\S+) (\S+) (\S+) (\S+) ;", block)
+    x0, y0, x1, y1 = (float(v) for v in m.groups())
+    moved = block.replace(m.group(0), m.group(0).replace(
+        " ".join(m.groups()), f"{x0 + 0.5:.3f} {y0:.3f} {x1 + 0.5:.3f} {y1:.3f}"))
+    damaged = tmp_path / f"{lab.name}.lef"
+    damaged.write_text(text.replace(block, moved))
+    problems = views.check_lef(lab, prep["gds"], damaged)
+    assert any(p.startswith(pin) for p in problems), problems
+
+
+def test_openroad_reads_lefs_cleanly(tmp_path):
+    if not LEF_LABS:
+        pytest.skip("no committed LEF yet")
+    assert TECH_LEF.is_file(), TECH_LEF
+    lines = [f"read_lef {TECH_LEF}"] + [f"read_lef {views.lef_path(_raw_lab(n))}" for n in LEF_LABS]
+    for n in LEF_LABS:
+        lines.append(f'set m [[ord::get_db] findMaster {n}]; '
+                     f'puts "ECDORA {n} [$m getWidth] [$m getHeight] [[$m getSite] getName] [llength [$m getMTerms]]"')
+    script = tmp_path / "read.tcl"
+    script.write_text("\n".join(lines) + "\nexit\n")
+    out = subprocess.run(["openroad", "-no_init", "-exit", str(script)], capture_output=True, text=True,
+                         timeout=300)
+    text = out.stdout + out.stderr
+    assert out.returncode == 0, text
+    assert not re.search(r"\[(WARNING|ERROR)", text), text
+    for n in LEF_LABS:
+        lab = _raw_lab(n)
+        m = re.search(rf"ECDORA {n} (\d+) (\d+) (\S+) (\d+)", text)
+        assert m, text
+        assert int(m.group(2)) == 2720 and m.group(3) == "unithd" and int(m.group(4)) == len(lab.pins)
+
+
+# -- Liberty ------------------------------------------------------------------------------------
+def test_liberty_naming_and_corners():
+    names = [c.name for c in ch.corners()]
+    assert names == ["tt_025C_1v80", "ss_100C_1v60"]
+    assert ch.corner("tt").temp_c == 25
+
+
+@pytest.fixture(scope="session")
+def regenerated(tmp_path_factory):
+    """Liberty of one lab (the first with committed Liberty), regenerated in full from its layout:
+    equal inputs must give an equal file. The other labs are compared by their inputs' fingerprint
+    (test_committed_liberty_is_current), which costs an extraction instead of minutes of ngspice."""
+    n = LIB_LABS[0]
+    lab = load_lab(n)
+    folder = tmp_path_factory.mktemp(n)
+    prep = views.prepare(lab, folder / "work")
+    libs = views.write_libs(lab, folder, prep)
+    return n, {c: r["path"] for c, r in libs.items()}
+
+
+def test_committed_liberty_is_regenerated_liberty(regenerated):
+    name, fresh = regenerated
+    for corner, path in views.lib_paths(load_lab(name)).items():
+        assert views.normalise(path.read_text()) == views.normalise(fresh[corner].read_text()), \
+            f"{path.name} is stale: run make views"
+
+
+@pytest.mark.parametrize("name", LIB_LABS)
+def test_committed_liberty_is_current(name, tmp_path):
+    """The committed Liberty was made from the layout and characteriser as they are now."""
+    lab = load_lab(name)
+    for corner, (committed, fresh) in views.liberty_inputs(lab, views.prepare(lab, tmp_path)).items():
+        assert committed == fresh, f"{lab.name} {corner} Liberty is stale: run make views CELL={lab.name}"
+
+
+@pytest.mark.parametrize("name", LIB_LABS)
+def test_liberty_tables_complete(name):
+    lab = _raw_lab(name)
+    arcs = ch.arcs(lab)
+    for path in views.lib_paths(lab).values():
+        tabs = ch.lib_tables(ch.parse_liberty(path.read_text()), name)
+        assert len(tabs) == len(arcs)
+        for key, t in tabs.items():
+            for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                i1, i2, v = t[k]
+                assert len(i1) >= 5 and len(i2) >= 5 and v.shape == (len(i1), len(i2)), (key, k)
+                assert (v > 0).all(), (key, k)
+                if k.startswith("cell_"):   # delay grows with load along every row
+                    assert (v[:, 1:] > v[:, :-1]).all(), (key, k)
+        text = path.read_text()
+        assert "cell_leakage_power" in text and "internal_power" in text
+        for pin in lab.inputs:
+            assert re.search(rf'pin \("{pin}"\) {{\s*direction : "input";\s*capacitance : [0-9.e-]+;', text)
+
+
+def _point_arc(lab):
+    """The arc and table point the re-simulation test uses: the first SUM-like arc, mid table."""
+    arcs = ch.arcs(lab)
+    return arcs[len(arcs) // 2], 3, 3
+
+
+@pytest.mark.parametrize("name", LIB_LABS)
+def test_resimulated_point_within_10_percent(name, tmp_path):
+    lab = load_lab(name)
+    prep = views.prepare(lab, tmp_path / "prep")
+    arc, i, j = _point_arc(lab)
+    lib = views.lib_paths(lab)["tt_025C_1v80"]
+    res = ch.check_point(lab, prep["rc"], lib, ch.corner("tt"), arc, i, j, tmp_path / "point")
+    assert res["ok"], res
+
+
+@pytest.mark.parametrize("name", LIB_LABS)
+def test_halved_delay_is_caught(name, tmp_path):
+    """A Liberty copy with one cell_rise table halved fails the re-simulation check."""
+    lab = load_lab(name)
+    prep = views.prepare(lab, tmp_path / "prep")
+    arc, i, j = _point_arc(lab)
+    lib = views.lib_paths(lab)["tt_025C_1v80"]
+    text = lib.read_text()
+    # the timing group of that arc, then its cell_rise values
+    head = (f'related_pin : "{arc.pin}";\n        timing_sense : "{arc.sense}";\n'
+            f'        timing_type : "combinational";\n')
+    start = text.index(head + (f'        when : "{arc.when}";' if arc.side else ""))
+    pin_start = text.rindex(f'pin ("{arc.out}")', 0, start)
+    assert pin_start >= 0
+    cr = text.index("cell_rise", start)
+    vs = text.index("values (", cr)
+    ve = text.index(");", vs)
+    halved = re.sub(r"[0-9.eE+-]+(?=[,\"])", lambda m: f"{float(m.group(0)) / 2:.6g}", text[vs:ve])
+    damaged = tmp_path / lib.name
+    damaged.write_text(text[:vs] + halved + text[ve:])
+    res = ch.check_point(lab, prep["rc"], damaged, ch.corner("tt"), arc, i, j, tmp_path / "point")
+    assert not res["ok"]
+    assert res["figures"]["cell_rise"]["rel"] > 0.4, res
+
+
+# -- OpenSTA ------------------------------------------------------------------------------------
+@pytest.mark.parametrize("corner", ["tt_025C_1v80", "ss_100C_1v60"])
+def test_opensta_reports_a_path_through_each_cell(corner, tmp_path):
+    if not LIB_LABS:
+        pytest.skip("no committed Liberty yet")
+    assert shutil.which("sta")
+    labs = [_raw_lab(n) for n in LIB_LABS]
+    ports, body = [], []
+    for k, lab in enumerate(labs):
+        conn = []
+        for p in lab.inputs + lab.outputs:
+            ports.append((f"u{k}_{p}", "input" if p in lab.inputs else "output"))
+            conn.append(f".{p}(u{k}_{p})")
+        body.append(f"  {lab.name} u{k} ({', '.join(conn)});")
+    netlist = tmp_path / "top.v"
+    netlist.write_text("module top (" + ", ".join(p for p, _ in ports) + ");\n"
+                       + "".join(f"  {d} {p};\n" for p, d in ports) + "\n".join(body) + "\nendmodule\n")
+    lines = [f"read_liberty {views.lib_paths(lab)[corner]}" for lab in labs]
+    lines += [f"read_verilog {netlist}", "link_design top",
+              "set_input_transition 0.05 [all_inputs]", "set_load 0.005 [all_outputs]"]
+    for k, lab in enumerate(labs):
+        for p in lab.inputs:
+            for o in lab.outputs:
+                lines.append(f'puts "ECDORA {lab.name} {p} {o}"')
+                lines.append(f"report_checks -unconstrained -from [get_ports u{k}_{p}] -to [get_ports u{k}_{o}]")
+    script = tmp_path / "sta.tcl"
+    script.write_text("\n".join(lines) + "\nexit\n")
+    out = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=300)
+    text = out.stdout + out.stderr
+    assert out.returncode == 0, text
+    assert not re.search(r"(?i)\b(warning|error)\b", text), text
+    chunks = text.split("ECDORA ")[1:]
+    assert len(chunks) == sum(len(lab.inputs) * len(lab.outputs) for lab in labs)
+    for chunk in chunks:
+        cell, p, o = chunk.split()[:3]
+        assert f"({cell})" in chunk and "data arrival time" in chunk, chunk
+        arrival = float(re.search(r"([0-9.]+)\s+data arrival time", chunk).group(1))
+        assert 0.01 < arrival < 10, chunk
