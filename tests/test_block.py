@@ -1,0 +1,166 @@
+"""The routed block (issue 9): the netlist made from lab data, router access to our cells' pins,
+and the whole flow end to end (ORFS place and route, router DRC, Magic DRC, LVS, STA at tt and ss).
+
+The end-to-end test takes minutes (see README / the block report for measured times); it runs
+on whatever labs are ready (LEF, both Liberty files, a passing check) and is skipped, naming the
+reasons, while none is.
+"""
+from __future__ import annotations
+
+import os
+import shutil
+from pathlib import Path
+
+import pytest
+
+from ecdora import block, views
+from ecdora.config import Lab, lab_names, load_lab
+
+
+def _lab(name: str, inputs: list[str], outputs: list[str], function: str, clock: str | None = None) -> Lab:
+    pins = inputs + ["VGND", "VNB", "VPB", "VPWR"] + outputs
+    data = {"cell": {"name": name, "function": function, "pins": pins, "inputs": inputs, "outputs": outputs}}
+    if clock:
+        data["clock"] = {"pin": clock, "period_ns": 5.0}
+    return Lab(name, Path("/nonexistent") / name, data)
+
+
+# -- the netlist -------------------------------------------------------------------------------
+def test_plan_ripple_domino_and_singles():
+    fa = _lab("ec_fa_x_1", ["A", "B", "CIN"], ["COUT", "SUM"], "full adder")
+    dom = _lab("ec_maj3_x_1", ["CLK", "A", "B", "CIN"], ["X"], "majority", clock="CLK")
+    xor = _lab("ec_xor2_x_1", ["A", "B"], ["X"], "xor2")
+    d = block.plan([fa, dom, xor])
+    by = {i.name: i for i in d.insts}
+    # ripple: each COUT feeds the next CIN, cin in, co out
+    assert [by[f"fa{i}_ec_fa_x_1"].pins["CIN"] for i in range(4)] == \
+        ["cin", "c1_ec_fa_x_1", "c2_ec_fa_x_1", "c3_ec_fa_x_1"]
+    assert by["fa3_ec_fa_x_1"].pins["COUT"] == "co_ec_fa_x_1"
+    # domino chain: X feeds the next CIN, every stage on the block clock
+    assert [by[f"dom{i}_ec_maj3_x_1"].pins["CIN"] for i in range(4)] == \
+        ["cin", "c1_ec_maj3_x_1", "c2_ec_maj3_x_1", "c3_ec_maj3_x_1"]
+    assert {by[f"dom{i}_ec_maj3_x_1"].pins["CLK"] for i in range(4)} == {"clk"}
+    assert d.clock == "clk" and d.period_ns == 5.0 and "clk" in d.inputs
+    # other cells once, inputs from block inputs, outputs to block outputs
+    assert set(by["u_ec_xor2_x_1"].pins.values()) <= set(d.inputs) | set(d.outputs)
+    assert by["u_ec_xor2_x_1"].pins["X"] in d.outputs
+    # every net is driven once and read, every output is a block output
+    assert len(set(d.outputs)) == len(d.outputs) == 4 + 1 + 1 + 1
+    text = block.verilog(d)
+    assert text.count("ec_fa_x_1 fa") == 4 and text.count("ec_maj3_x_1 dom") == 4
+    assert "create_clock -name clk -period 5 [get_ports clk]" in block.sdc(d)
+
+
+def test_plan_needs_a_lab():
+    with pytest.raises(block.EcdoraError, match="no lab is ready"):
+        block.plan([])
+
+
+def test_verilog_to_spice_orders_pins_and_opens():
+    v = """module top (VDD, VSS, a, y);
+ inout VDD; inout VSS; input a; output y;
+ wire n1;
+ cellA \\u1[0]  (.VGND(VSS), .VPWR(VDD), .A(a), .X(n1));
+ cellB u2 (.Y(y), .A(n1), .VPWR(VDD), .VGND(VSS), .Z());
+endmodule
+"""
+    pins = {"cellA": ["A", "VGND", "VPWR", "X"], "cellB": ["A", "VGND", "VPWR", "Y", "Z"]}
+    sp = block.verilog_to_spice(v, "top", pins).splitlines()
+    assert sp[0] == ".subckt top VDD VSS a y"
+    assert sp[1] == "Xu1[0] a VSS VDD n1 cellA"
+    assert sp[2] == "Xu2 n1 VSS VDD y ecdora_open_1 cellB"
+    with pytest.raises(block.EcdoraError, match="does not connect pin"):
+        block.verilog_to_spice(v, "top", {**pins, "cellA": ["A", "B", "VGND", "VPWR", "X"]})
+
+
+# -- pin access --------------------------------------------------------------------------------
+_LEF = """MACRO c
+  PIN Y
+    PORT
+      LAYER li1 ;
+        RECT 1.000 0.300 1.170 2.200 ;
+    END
+  END Y
+  OBS
+      LAYER met1 ;
+{obs}
+  END
+END c
+"""
+
+
+def test_pin_access_free_and_blocked():
+    free = _LEF.format(obs="        RECT 0.000 0.440 3.000 0.580 ;")
+    assert block.pin_access(free, ["Y"]) == {"Y": True}
+    # met1 bands every 0.45 um over the pin's whole height: no room for an L1M1 landing
+    bands = "\n".join(f"        RECT 0.000 {y:.3f} 3.000 {y + 0.14:.3f} ;" for y in
+                      [0.2 + 0.45 * k for k in range(6)])
+    assert block.pin_access(_LEF.format(obs=bands), ["Y"]) == {"Y": False}
+
+
+def _views_labs() -> list[str]:
+    out = []
+    for n in lab_names():
+        try:
+            lab = load_lab(n)
+        except block.EcdoraError:
+            continue
+        if views.lef_path(lab).is_file():
+            out.append(n)
+    return out
+
+
+@pytest.mark.parametrize("cell", _views_labs())
+def test_lab_pins_reachable_by_router(cell):
+    """A lab's LEF must let the router (lowest routing layer met1) reach every signal pin: the
+    block flow cannot use a cell whose li1-only pin has no room for an mcon and its met1."""
+    lab = load_lab(cell)
+    access = block.pin_access(views.lef_path(lab).read_text(), lab.inputs + lab.outputs)
+    assert all(access.values()), f"{cell}: router cannot reach {[p for p, ok in access.items() if not ok]}"
+
+
+# -- end to end --------------------------------------------------------------------------------
+@pytest.fixture(scope="module")
+def flow():
+    for tool in ("openroad", "yosys", "sta", "magic", "netgen", "klayout", "make"):
+        if shutil.which(tool) is None:
+            pytest.skip(f"{tool} not on PATH")
+    if not os.environ.get("FLOW_HOME"):
+        pytest.skip("FLOW_HOME is not set")
+    labs, skipped = block.ready_labs()
+    if not labs:
+        pytest.skip("no lab is ready for the block: " + "; ".join(f"{k}: {v}" for k, v in skipped.items()))
+    return block.run_block("all")
+
+
+def test_block_every_ready_cell_placed_and_routed(flow):
+    s = flow["survival"]
+    assert s["ok"], s
+    assert s["ours"] == flow["instances"] > 0
+
+
+def test_block_router_drc_clean(flow):
+    assert flow["router_drc"]["violations"] == 0, flow["router_drc"]
+
+
+def test_block_magic_drc_clean(flow):
+    assert flow["magic_drc"]["errors"] == 0, flow["magic_drc"]["items"][:10]
+
+
+def test_block_lvs_unique_match(flow):
+    assert flow["lvs"]["match"], flow["lvs"]["summary"]
+
+
+def test_block_sta_reads_our_libs(flow):
+    sta = flow["sta"]
+    assert set(sta["corners"]) == {"tt", "ss"}
+    for corner, r in sta["corners"].items():
+        assert r["our_libs_ok"], (corner, r["our_libs"])
+        assert r["setup_ns"] is not None and r["hold_ns"] is not None
+        assert r["spef"]
+
+
+def test_block_picture_and_times(flow):
+    assert (block.BLOCK / f"{block.TOP}.png").stat().st_size > 10_000
+    assert flow["passed"]
+    assert flow["times_s"]["total"] > 0
