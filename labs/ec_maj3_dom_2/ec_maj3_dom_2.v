@@ -1,0 +1,28 @@
+// Functional model of the ec_maj3_dom_2 footed domino majority gate, drive 2
+// (two-finger output inverter; supply pins left out).
+// CLK low: precharge, X is 0.  CLK high: evaluate; X rises when the majority of A, B, CIN is 1
+// and then holds 1 until CLK falls, whatever the inputs do (the dynamic node cannot recharge
+// during evaluate).
+`timescale 1ns / 1ps
+`celldefine
+module ec_maj3_dom_2 (X, CLK, A, B, CIN);
+    output X;
+    input CLK, A, B, CIN;
+    reg x_q;
+
+    wire maj = (A & B) | (CIN & (A | B));
+    always @(CLK or maj)
+        if (!CLK)
+            x_q = 1'b0;
+        else if (maj)
+            x_q = 1'b1;
+    assign X = x_q;
+
+    specify
+        (CLK => X) = 0;
+        (A => X) = 0;
+        (B => X) = 0;
+        (CIN => X) = 0;
+    endspecify
+endmodule
+`endcelldefine
