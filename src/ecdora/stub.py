@@ -15,7 +15,8 @@ from . import layout
 from .config import BUILD, ROOT, EcdoraError, Lab, template
 from .tools import run_magic
 
-PIN_W, PIN_H = 0.17, 0.34   # li1 pin under each signal label: min width, and li.6 min area 0.0561 um2
+PIN_W, PIN_H = 0.17, 0.34   # li1 pin under each signal label: li.1 min width, area above li.6
+LI_MIN_AREA = 0.0561        # li.6 (um2)
 
 
 def reference_gds(lab: Lab, workdir: Path) -> Path:
@@ -38,17 +39,71 @@ def reference_pins(lab: Lab, gds: Path) -> dict[str, tuple[float, float]]:
     return {p: found[p] for p in signals}
 
 
+def reference_pin_boxes(lab: Lab, gds: Path) -> dict[str, tuple[tuple, gdstk.Polygon]]:
+    """{signal pin: (bounding box of the reference's li1 pin shape under its label, the merged
+    li1 of the reference under the label)}."""
+    pins = reference_pins(lab, gds)
+    layers = template()["layers"]
+    cell = next(c for c in gdstk.read_gds(str(gds), unit=1e-6).cells if c.name == lab.name)
+    shapes = cell.get_polygons(depth=None, layer=layers["li1_pin"][0], datatype=layers["li1_pin"][1])
+    li1 = gdstk.boolean(cell.get_polygons(depth=None, layer=layers["li1"][0], datatype=layers["li1"][1]),
+                        [], "or", precision=1e-4)
+    boxes = {}
+    for net, xy in pins.items():
+        under = [p for p in shapes if gdstk.inside([xy], p)[0]]
+        island = [p for p in li1 if gdstk.inside([xy], p)[0]]
+        if not under or not island:
+            raise EcdoraError(f"reference layout of {lab.name}: label {net} is on no li1 pin shape")
+        (x0, y0), (x1, y1) = under[0].bounding_box()
+        boxes[net] = ((x0, y0, x1, y1), island[0])
+    return boxes
+
+
+def _inside(box, island) -> bool:
+    rect = gdstk.rectangle(box[:2], box[2:])
+    return not gdstk.boolean(rect, island, "not", precision=1e-4)
+
+
+def _stub_pin(xy, ref) -> tuple[float, float, float, float] | None:
+    """A small pin around the label: the part of the reference's pin shape near it (so it keeps
+    that shape's clearances to the rails and the other pins), grown inside the reference's li1
+    under the label until it has the li1 minimum area; None if no rectangle there has it."""
+    (x, y), ((bx0, by0, bx1, by1), island) = xy, ref
+    snap = lambda v: round(v / 0.005) * 0.005
+    box = [snap(max(bx0, x - PIN_W / 2)), snap(max(by0, y - PIN_H / 2)),
+           snap(min(bx1, x + PIN_W / 2)), snap(min(by1, y + PIN_H / 2))]
+    area = lambda b: (b[2] - b[0]) * (b[3] - b[1])
+    while area(box) < LI_MIN_AREA - 1e-9:
+        grown = False
+        for side, step in ((1, -0.005), (3, 0.005), (0, -0.005), (2, 0.005)):
+            trial = list(box)
+            trial[side] = round(trial[side] + step, 4)
+            if _inside(trial, island):
+                box, grown = trial, True
+                if area(box) >= LI_MIN_AREA - 1e-9:
+                    break
+        if not grown:
+            return None
+    return tuple(box)
+
+
 def reference_sites(lab: Lab, gds: Path) -> int:
     return round(layout.cell_width(gds, lab.name) / template()["row"]["site_um"])
 
 
-def stub_cell(lab: Lab, sites: int, pins: dict[str, tuple[float, float]]) -> layout.Cell:
-    """The frame only, plus a minimum li1 pin with its label at each signal pin position."""
+def stub_cell(lab: Lab, sites: int, pins: dict[str, tuple[float, float]],
+              boxes: dict[str, tuple]) -> layout.Cell:
+    """The frame only, plus a small li1 pin with its label at each signal pin position."""
     cell = layout.Cell(lab.name, sites)
-    for net, (x, y) in pins.items():
-        x0, y0, x1, y1 = x - PIN_W / 2, y - PIN_H / 2, x + PIN_W / 2, y + PIN_H / 2
-        cell.li(x0, y0, x1, y1)
-        cell.pin(net, x0, y0, x1, y1)
+    li1 = template()["layers"]["li1"]
+    for net, xy in pins.items():
+        box = _stub_pin(xy, boxes[net])
+        if box is None:     # the reference's li1 under the label, whole, with its pin shape
+            box, island = boxes[net]
+            cell.gds.add(gdstk.Polygon(island.points, layer=li1[0], datatype=li1[1]))
+        else:
+            cell.li(*box)
+        cell.pin(net, *box)
     return cell
 
 
@@ -73,7 +128,7 @@ def build_stub_gds(lab: Lab, out: Path | None = None) -> tuple[Path, int, dict]:
     ref = reference_gds(lab, work)
     pins = reference_pins(lab, ref)
     sites = reference_sites(lab, ref)
-    path = stub_cell(lab, sites, pins).write(out or BUILD / "stubs" / f"{lab.name}.gds")
+    path = stub_cell(lab, sites, pins, reference_pin_boxes(lab, ref)).write(out or BUILD / "stubs" / f"{lab.name}.gds")
     return path, sites, pins
 
 
@@ -112,6 +167,19 @@ def handout_text(lab: Lab, sites: int, pins: dict[str, tuple[float, float]]) -> 
         "met1 and li1 rails with their labels, nwell, nsdm/psdm/hvtp, npc band, areaid.standardc "
         "and a small li1 pin under each signal label. Add the devices and wiring; keep the frame and "
         "the pins where they are (you may grow a pin shape, not move it).",
+        "",
+        "In Magic: the .mag holds no implants and no areaid.standardc, because Magic derives them when "
+        "it writes GDS: nsdm/psdm/hvtp from the diffusion and device types, and areaid.standardc "
+        "(81/4) over the cell's FIXED_BBOX property (keep it; change it with `property FIXED_BBOX` "
+        "if you widen the cell) **only when the cell holds standard-cell transistors**. Draw them "
+        "with the types `scnfet` and `scpfethvt`, as the kit's own .mag cells do; Magic locks these "
+        "types, so type `tech unlock *` once per session. A cell drawn with plain `nfet`/`pfethvt` "
+        "comes out without areaid.standardc and loses the lines that need it (see Points). "
+        "Magic's derived implants also end short of the cell edges where no device is near: the "
+        "KLayout deck then reports narrow nsdm/psdm/hvtp pieces (nsdm.1, psdm.1, hvtp.2) between "
+        "your cell and its neighbours; measured: the lab's reference layout passed through Magic "
+        "loses both KLayout DRC lines this way while Magic's own DRC stays clean. Check the "
+        "KLayout lines on your sheet early.",
         "",
         "## Template numbers (tech/template.toml)",
         "",
@@ -153,7 +221,7 @@ def handout_text(lab: Lab, sites: int, pins: dict[str, tuple[float, float]]) -> 
         "| check | points |",
         "|---|---|",
         *[f"| {c.section}: {c.title.format(cell=name, max_sites=max_sites, site=site, height=row['height_um'])} "
-          f"| {c.points if c.points else 'info'} |" for c in CHECKS],
+          f"| {c.points if c.points else 'info, no points'} |" for c in CHECKS if c.key != "swing" or "swing" in lab.data],
         f"| **total** | **{sum(c.points for c in CHECKS)}** |",
         "",
         f"Performance band: worst tt delay, tt energy per vector and area each earn their points when "

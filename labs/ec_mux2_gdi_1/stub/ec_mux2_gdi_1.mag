@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797392845
+timestamp 1797395299
 << checkpaint >>
 rect -1298 -1308 2402 1852
 << nwell >>

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797392848
+timestamp 1797395300
 << checkpaint >>
 rect -1298 -1308 2126 1852
 << nwell >>

@@ -1,0 +1,616 @@
+"""Grading a student's layout of a lab: intake, every check once, and the grade sheet.
+
+`grade(lab, submission)` runs pytest (in a child process) over ecdora.grade_checks, one test per
+line of the sheet; this module is also the pytest plugin (-p ecdora.grade) that collects each
+test's points and writes build/grades/<cell>/<name>.md, .json and (via --junitxml) .xml.
+
+The tools run once per submission, in parallel, in the session fixture of grade_checks
+(`evaluate`): DRC with Magic and KLayout on the taps and array arrangements, LVS, RC extraction
+and the bench at tt and ss, the lab's reference figures, and the pictures with DRC markers.
+"""
+from __future__ import annotations
+
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+import traceback
+import xml.etree.ElementTree as ET
+from concurrent.futures import Future, ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from .config import BUILD, EcdoraError, Lab, kit_file, load_lab, template
+
+MAX_BYTES = 20 * 2**20      # larger files are refused before they are read
+PERF_BAND = 1.25            # delay, energy and area earn their points within this factor of the lab reference
+EPS = 5e-4                  # half a GDS grid step (um): geometry comparisons
+MAGIC_HEADER = b"magic"
+GDS_HEADER = b"\x00\x06\x00\x02"
+
+
+@dataclass(frozen=True)
+class Check:
+    key: str
+    section: str
+    title: str
+    points: int
+    needs: tuple[str, ...] = ()     # what it is computed from, for the dependency notes
+
+
+CHECKS = (
+    Check("top_cell", "Template", "one top cell, named {cell}", 2),
+    Check("areaid", "Template", "areaid.standardc boundary present, from (0, 0)", 2),
+    Check("height", "Template", "cell height {height} um", 2, ("areaid",)),
+    Check("width", "Template", "width a whole number of {site} um sites, at most {max_sites}", 2, ("areaid",)),
+    Check("rails", "Template", "met1 and li1 rails across the width, VGND/VPWR labels on them", 2),
+    Check("pins", "Template", "signal pin labels on li1 pins at the template positions", 2),
+    Check("drc_magic_taps", "DRC", "Magic drc(full), cell between taps", 6, ("areaid",)),
+    Check("drc_klayout_taps", "DRC", "KLayout deck, cell between taps", 6, ("areaid",)),
+    Check("drc_magic_array", "DRC", "Magic drc(full), abutment array", 6, ("areaid",)),
+    Check("drc_klayout_array", "DRC", "KLayout deck, abutment array", 6, ("areaid",)),
+    Check("lvs", "LVS", "netgen LVS against the lab CDL", 25),
+    Check("vectors_tt", "Function", "cascaded vectors on the RC extraction, tt", 15),
+    Check("vectors_ss", "Function", "cascaded vectors on the RC extraction, ss", 15),
+    Check("swing", "Function", "output levels against the lab's reduced swing", 0, ("vectors_tt", "vectors_ss")),
+    Check("delay", "Performance", "worst tt delay within the band of the lab reference", 3, ("vectors_tt",)),
+    Check("energy", "Performance", "tt energy per vector within the band of the lab reference", 3, ("vectors_tt",)),
+    Check("area", "Performance", "area within the band of the lab reference", 3, ("areaid",)),
+)
+BY_KEY = {c.key: c for c in CHECKS}
+TOTAL = sum(c.points for c in CHECKS)
+
+
+def dependencies_text() -> list[str]:
+    return [
+        "height, width, area and the four DRC lines are measured on the areaid.standardc box: "
+        "without it they fail (the cell cannot be placed between taps or abutted).",
+        "the vector lines need a netlist Magic can extract with the lab's pins as ports; "
+        "DRC and LVS results do not enter them (a DRC error costs DRC points only).",
+        "delay and energy need the tt vector line to pass (figures of a wrong circuit are not graded); "
+        "the swing line (reduced-swing labs only, no points) reads the tt and ss benches.",
+        "LVS, DRC and the template lines are independent of each other and of the benches.",
+    ]
+
+
+class Refused(Exception):
+    """The submission cannot be graded at all: one clear reason."""
+
+
+def sheet_name(submission: Path | None) -> str:
+    if submission is None:
+        return "reference"
+    return re.sub(r"[^A-Za-z0-9._-]+", "_", Path(submission).stem) or "submission"
+
+
+def _layer(key: str) -> tuple[int, int]:
+    lay, dt = template()["layers"][key]
+    return lay, dt
+
+
+def _boxes(polys) -> list[tuple[float, float, float, float]]:
+    out = []
+    for p in polys:
+        (x0, y0), (x1, y1) = p.bounding_box()
+        out.append((x0, y0, x1, y1))
+    return out
+
+
+# ---- intake -----------------------------------------------------------------------------------
+
+def mag_to_gds(mag: Path, cell: str, out: Path, workdir: Path) -> Path:
+    """Magic loads mag (its folder on the search path) and writes the cell as GDS to out."""
+    from .tools import run_magic
+    mag = Path(mag).resolve()
+    out = Path(out).resolve()
+    out.unlink(missing_ok=True)
+    script = (f"addpath {{{mag.parent}}}\n"
+              f"load {{{mag.with_suffix('')}}} -silent\n"
+              f"if {{[cellname list exists {{{cell}}}] == 0}} {{puts ECDORA_NO_CELL; quit -noprompt}}\n"
+              f"select top cell\n"
+              f"gds write {{{out}}}\n")
+    log_out = run_magic(script, Path(workdir), "mag2gds")
+    if "ECDORA_NO_CELL" in log_out or not out.is_file():
+        raise Refused(f"Magic could not read {mag.name} as cell {cell}")
+    return out
+
+
+def intake(lab: Lab, submission: Path | None, work: Path) -> tuple[Path, dict]:
+    """The submission as a GDS holding one top cell lab.name; raises Refused with the reason."""
+    work.mkdir(parents=True, exist_ok=True)
+    if submission is None:
+        from . import layout
+        return layout.build(lab, work / "submission" / f"{lab.name}.gds"), {"source": "lab reference layout"}
+    path = Path(submission)
+    if not path.is_file():
+        raise Refused(f"no such file: {path}")
+    size = path.stat().st_size
+    if size > MAX_BYTES:
+        raise Refused(f"file is {size / 2**20:.0f} MB; the limit is {MAX_BYTES // 2**20} MB (not read)")
+    with open(path, "rb") as f:
+        head = f.read(8)
+    if head.startswith(GDS_HEADER):
+        gds = path
+    elif head.startswith(MAGIC_HEADER) and path.suffix == ".mag":
+        if path.stem != lab.name:
+            raise Refused(f"Magic names the cell after its file: the top cell would be '{path.stem}', "
+                          f"expected '{lab.name}' (name the file {lab.name}.mag)")
+        gds = mag_to_gds(path, lab.name, work / "submission" / f"{lab.name}.gds", work / "submission")
+    else:
+        raise Refused(f"{path.name} is neither a GDS-II file nor a Magic .mag file")
+    try:
+        lib = gdstk.read_gds(str(gds), unit=1e-6)
+    except Exception as err:  # gdstk raises several kinds on a damaged stream
+        raise Refused(f"{path.name} is not a readable GDS-II file ({err})") from None
+    tops = lib.top_level()
+    if not tops:
+        raise Refused("the file holds no cell")
+    if len(tops) > 1:
+        names = ", ".join(sorted(c.name for c in tops))
+        raise Refused(f"several top cells ({names}); submit exactly one, named {lab.name}")
+    top = tops[0]
+    if top.name != lab.name:
+        raise Refused(f"the top cell is '{top.name}', expected '{lab.name}'")
+    if not top.get_polygons(depth=None):
+        raise Refused(f"cell {lab.name} is empty")
+    area = top.get_polygons(depth=None, layer=_layer("areaid_sc")[0], datatype=_layer("areaid_sc")[1])
+    height = template()["row"]["height_um"]
+    if area:
+        bb = _boxes(area)
+        h = max(b[3] for b in bb) - min(b[1] for b in bb)
+        if abs(h - height) > EPS:
+            raise Refused(f"the cell is {h:.3f} um high (areaid.standardc); the row is {height} um")
+    texts = {l.text for l in top.get_labels(depth=None)}
+    missing = [p for p in lab.pins if p not in texts]
+    if missing:
+        raise Refused(f"missing pin label{'s' if len(missing) > 1 else ''}: {', '.join(missing)}")
+    dest = work / "submission" / f"{lab.name}.gds"
+    if Path(gds).resolve() != dest.resolve():
+        dest.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(gds, dest)
+    return dest, {"source": str(path), "bytes": size}
+
+
+# ---- template ---------------------------------------------------------------------------------
+
+def _covered(box, polys) -> bool:
+    """Whether the union of polys covers the rectangle box."""
+    rect = gdstk.rectangle(box[:2], box[2:])
+    return not gdstk.boolean(rect, list(polys), "not", precision=1e-4) if polys else False
+
+
+def template_checks(lab: Lab, gds: Path, ref_pins: dict[str, tuple[float, float]]) -> dict[str, tuple[bool, str]]:
+    """{check key: (passed, detail)} for the template lines."""
+    t = template()
+    row, site, height = t["row"], t["row"]["site_um"], t["row"]["height_um"]
+    top = gdstk.read_gds(str(gds), unit=1e-6).top_level()[0]
+
+    def polys(key):
+        lay, dt = _layer(key)
+        return top.get_polygons(depth=None, layer=lay, datatype=dt)
+
+    def labels(key):
+        lay, tt = _layer(key)
+        return [l for l in top.get_labels(depth=None) if (l.layer, l.texttype) == (lay, tt)]
+
+    out: dict[str, tuple[bool, str]] = {"top_cell": (True, f"top cell {top.name}")}
+    area = _boxes(polys("areaid_sc"))
+    if not area:
+        msg = "no areaid.standardc (81/4) shape"
+        out["areaid"] = (False, msg)
+        out["height"] = (False, msg + ": height not measurable")
+        out["width"] = (False, msg + ": width not measurable")
+        width = None
+    else:
+        x0, y0 = min(b[0] for b in area), min(b[1] for b in area)
+        x1, y1 = max(b[2] for b in area), max(b[3] for b in area)
+        width = x1 - x0
+        at_origin = abs(x0) < EPS and abs(y0) < EPS
+        out["areaid"] = (at_origin, f"areaid.standardc ({x0:.3f}, {y0:.3f}) - ({x1:.3f}, {y1:.3f})"
+                         + ("" if at_origin else ": it must start at (0, 0)"))
+        out["height"] = (abs(y1 - y0 - height) < EPS, f"height {y1 - y0:.3f} um")
+        sites = width / site
+        whole = abs(sites - round(sites)) * site < EPS
+        max_sites = lab.data.get("limits", {}).get("max_sites")
+        within = max_sites is None or round(sites) <= max_sites
+        detail = f"width {width:.3f} um = {sites:.3f} sites" + ("" if whole else " (not whole)")
+        if not within:
+            detail += f", more than {max_sites}"
+        out["width"] = (whole and within, detail)
+
+    # rails: met1 rail_width and li1 li_rail bands across the width, power labels on the met1 rails
+    # the width to cover: areaid.standardc, else the prBoundary Magic writes, else the met1 extent
+    other = _boxes(polys("prbndry")) or _boxes(polys("met1"))
+    w = width if width else max((b[2] for b in other), default=0.0)
+    half_m1, half_li = row["rail_width_um"] / 2, t["layout"]["li_rail"] / 2
+    problems = []
+    met1, li1 = polys("met1"), polys("li1")
+    for net, y in (("VGND", 0.0), ("VPWR", height)):
+        if not _covered((0.0, y - half_m1, w, y + half_m1), met1):
+            problems.append(f"met1 {net} rail does not cover {row['rail_width_um']} um x {w:.2f} um at y = {y}")
+        if not _covered((0.0, y - half_li, w, y + half_li), li1):
+            problems.append(f"li1 rail under {net} does not cover the width")
+        if not any(l.text == net and y - half_m1 - EPS <= l.origin[1] <= y + half_m1 + EPS for l in labels("met1_label")):
+            problems.append(f"no met1 label {net} on its rail")
+    out["rails"] = (not problems, "; ".join(problems) or "VGND and VPWR rails and labels in place")
+
+    # pins: each signal label on an li1 pin shape (with li1) that covers the template position
+    pin_polys, problems = polys("li1_pin"), []
+    for net, (x, y) in ref_pins.items():
+        mine = [l for l in labels("li1_label") if l.text == net]
+        if not mine:
+            problems.append(f"{net}: no label on li1 ({'/'.join(map(str, _layer('li1_label')))})")
+            continue
+        ok = False
+        for l in mine:
+            shapes = [p for p in pin_polys if gdstk.inside([l.origin], p)[0]]
+            if any(gdstk.inside([(x, y)], p)[0] for p in shapes) and any(gdstk.inside([(x, y)], p)[0] for p in li1):
+                ok = True
+        if not ok:
+            lx, ly = mine[0].origin
+            problems.append(f"{net}: label at ({lx:.3f}, {ly:.3f}); its li1 pin does not cover "
+                            f"the template position ({x:.3f}, {y:.3f})")
+    out["pins"] = (not problems, "; ".join(problems) or "all signal pins at their template positions")
+    return out
+
+
+# ---- DRC details ------------------------------------------------------------------------------
+
+_TRANS = {"r0": lambda x, y: (x, y), "r90": lambda x, y: (-y, x), "r180": lambda x, y: (-x, -y),
+          "r270": lambda x, y: (y, -x), "m0": lambda x, y: (x, -y), "m45": lambda x, y: (y, x),
+          "m90": lambda x, y: (-x, y), "m135": lambda x, y: (-y, -x)}
+
+
+def _trans(text: str):
+    """A KLayout simple transformation 'r0 *1 1.84,0' as a function of a point."""
+    m = re.match(r"\s*(\w+)\s+\*([\d.eE+-]+)\s+([-\d.eE+]+),([-\d.eE+]+)", text or "")
+    if not m or m.group(1) not in _TRANS:
+        return None
+    rot, mag, dx, dy = _TRANS[m.group(1)], float(m.group(2)), float(m.group(3)), float(m.group(4))
+    return lambda x, y: tuple(v * mag + d for v, d in zip(rot(x, y), (dx, dy)))
+
+
+def klayout_items(lyrdb: Path, top: str) -> list[dict]:
+    """Every item of a KLayout report: rule, cell, box in that cell, box in the top cell."""
+    root = ET.parse(lyrdb).getroot()
+    where = {}
+    for c in root.iter("cell"):
+        name = c.findtext("name")
+        refs = [r.findtext("trans") for r in c.iter("ref")]
+        if name:
+            where[name] = _trans(refs[0]) if refs else (lambda x, y: (x, y))
+    items = []
+    for item in root.iter("item"):
+        rule = item.findtext("category", "").strip("'")
+        cell = item.findtext("cell", top)
+        nums = [float(v) for value in item.iter("value")
+                for v in re.findall(r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?", (value.text or "").split(":", 1)[-1])]
+        pts = list(zip(nums[0::2], nums[1::2]))
+        if not pts:
+            continue
+        box = (min(p[0] for p in pts), min(p[1] for p in pts), max(p[0] for p in pts), max(p[1] for p in pts))
+        f = where.get(cell) if cell != top else (lambda x, y: (x, y))
+        top_box = None
+        if f is not None:
+            a, b = f(box[0], box[1]), f(box[2], box[3])
+            top_box = (min(a[0], b[0]), min(a[1], b[1]), max(a[0], b[0]), max(a[1], b[1]))
+        items.append({"rule": rule, "cell": cell, "box": box, "top_box": top_box})
+    return items
+
+
+def _dut_origin(arrangement_gds: Path, cell: str) -> tuple[float, float]:
+    top = gdstk.read_gds(str(arrangement_gds), unit=1e-6).top_level()[0]
+    ref = next(r for r in top.references if (r.cell.name if hasattr(r.cell, "name") else r.cell) == cell)
+    return float(ref.origin[0]), float(ref.origin[1])
+
+
+_RENDER = r'''
+import json, pya
+spec = json.load(open(SPEC))
+lv = pya.LayoutView()
+lv.load_layout(spec["gds"], True)
+lv.load_layer_props(spec["lyp"])
+lv.max_hier()
+cv = lv.cellview(0)
+ly, top = cv.layout(), cv.cell
+for n, (tool, colour) in enumerate((("magic", 0xff2020), ("klayout", 0xffff00))):
+    li = ly.layer(1000 + n, 0)
+    for rule, (x0, y0, x1, y1) in spec[tool]:
+        top.shapes(li).insert(pya.DBox(x0 - 0.02, y0 - 0.02, x1 + 0.02, y1 + 0.02))
+    p = pya.LayerPropertiesNode()
+    p.source = "%d/0@1" % (1000 + n)
+    p.name = tool + " DRC"
+    p.fill_color = p.frame_color = colour
+    p.width = 3
+    p.dither_pattern = 1
+    lv.insert_layer(lv.end_layers(), p)
+lv.zoom_fit()
+lv.save_image(spec["png"], spec["w"], spec["h"])
+'''
+
+
+def render(gds: Path, magic: list, klayout: list, png: Path, workdir: Path) -> Path:
+    """Picture of gds with the DRC boxes (top-cell coordinates) drawn over it (KLayout -zz)."""
+    from .tools import run
+    workdir.mkdir(parents=True, exist_ok=True)
+    bbox = gdstk.read_gds(str(gds), unit=1e-6).top_level()[0].bounding_box()
+    (x0, y0), (x1, y1) = bbox if bbox is not None else ((0, 0), (1, 1))
+    w = 1800
+    h = max(300, min(1800, int(w * (y1 - y0) / max(x1 - x0, 1e-3)) + 60))
+    spec = workdir / f"{png.stem}.json"
+    spec.write_text(json.dumps({"gds": str(Path(gds).resolve()), "png": str(Path(png).resolve()),
+                                "lyp": str(kit_file("klayout_drc").parents[1] / "tech" / "sky130A.lyp"),
+                                "magic": magic, "klayout": klayout, "w": w, "h": h}))
+    script = workdir / f"{png.stem}_render.py"
+    script.write_text(f"SPEC = {str(spec)!r}\n" + _RENDER)
+    run(["klayout", "-zz", "-r", str(script)], workdir, workdir / f"{png.stem}.log")
+    if not Path(png).is_file():
+        raise EcdoraError(f"KLayout wrote no picture {png}")
+    return png
+
+
+# ---- evaluation -------------------------------------------------------------------------------
+
+@dataclass
+class Outcome:
+    ok: bool
+    value: object = None
+    error: str = ""
+    internal: bool = False   # a grader fault, not the submission's
+    seconds: float = 0.0     # wall time of the job (with its waits for upstream jobs)
+
+
+def _attempt(fn, *args) -> Outcome:
+    start = time.monotonic()
+    try:
+        out = Outcome(True, fn(*args))
+    except (EcdoraError, Refused) as err:
+        out = Outcome(False, error=str(err))
+    except Exception as err:
+        out = Outcome(False, error=f"grader error: {type(err).__name__}: {err}\n{traceback.format_exc()}",
+                      internal=True)
+    out.seconds = round(time.monotonic() - start, 2)
+    return out
+
+
+def _value(job: Future) -> object:
+    """Result of an upstream job, or EcdoraError carrying its reason."""
+    out: Outcome = job.result()
+    if not out.ok:
+        raise EcdoraError(out.error.splitlines()[0])
+    return out.value
+
+
+def lab_reference(lab: Lab, work: Path) -> dict:
+    """Figures of the lab's reference layout (build/<cell>/report.json, made by the check if missing;
+    `make check` refreshes it) and of the kit cell (its reference bench, its area from the kit GDS)."""
+    from . import check as signoff
+    from . import layout
+    from .arrange import kit_cell_gds
+    path = lab.build / "report.json"
+    report = json.loads(path.read_text()) if path.is_file() else signoff.check(lab)
+    kit = report.get("reference")
+    if not kit:
+        kit = {"cell": lab.data["cell"]["reference"], "sim": signoff.reference_sim(lab)}
+    kit_gds = kit_cell_gds(kit["cell"], work / "kit")
+    kit_area = layout.cell_width(kit_gds, kit["cell"]) * template()["row"]["height_um"]
+    when = time.strftime("%Y-%m-%d %H:%M", time.localtime(path.stat().st_mtime))
+    return {"lab": {"area_um2": report["area_um2"], "sim": report["sim"], "signed_off": report.get("signed_off"),
+                    "report": f"build/{lab.name}/report.json of {when}"},
+            "kit": {"cell": kit["cell"], "area_um2": round(kit_area, 4), "sim": kit["sim"]}}
+
+
+def evaluate(lab: Lab, submission: Path | None, work: Path) -> dict:
+    """Run every tool once on the submission, in parallel; {name: Outcome}, plus the intake."""
+    from . import bench, drc, extract, lvs, stub
+    from .arrange import build_arrangements
+
+    work.mkdir(parents=True, exist_ok=True)
+    start = time.monotonic()
+    res: dict[str, object] = {"intake": _attempt(intake, lab, submission, work)}
+    if not res["intake"].ok:
+        res["seconds"] = round(time.monotonic() - start, 2)
+        return res
+    gds, info = res["intake"].value
+    corners = ("tt", "ss")
+    with ThreadPoolExecutor(16) as pool:
+        jobs: dict[str, Future] = {}
+        sub = lambda key, fn, *a: jobs.__setitem__(key, pool.submit(_attempt, fn, *a))
+
+        sub("reference", lab_reference, lab, work)
+        sub("arrange", build_arrangements, gds, lab.name, work / "drc")
+        for key in ("taps", "array"):
+            top = f"{lab.name}_{key}"
+            sub(f"magic_{key}", lambda k=key, t=top: drc.magic_drc(_value(jobs["arrange"])[k], t, work / "drc" / k))
+            sub(f"klayout_{key}", lambda k=key, t=top: _klayout(drc, _value(jobs["arrange"])[k], t, work / "drc" / k))
+        sub("lvs", lambda: lvs.lvs(extract.extract_lvs(gds, lab.name, work / "lvs"), lab.name, lab.cdl, work / "lvs"))
+        sub("rc", extract.extract_rc, gds, lab.name, work / "rc")
+        for c in corners:
+            sub(f"bench_{c}", lambda c=c: bench.run_bench(lab, _value(jobs["rc"]), lab.name, c, work / "bench" / c))
+
+        def ref_pins():
+            ref = stub.reference_gds(lab, work / "reference")
+            return stub.reference_pins(lab, ref)
+        sub("ref_pins", ref_pins)
+        sub("template", lambda: template_checks(lab, gds, _value(jobs["ref_pins"])))
+        for key in ("taps", "array"):
+            sub(f"png_{key}", lambda k=key: _picture(lab, jobs, k, gds, work))
+        for k, j in jobs.items():
+            res[k] = j.result()
+    res["gds"] = str(gds)
+    res["seconds"] = round(time.monotonic() - start, 2)
+    return res
+
+
+def _klayout(drc_mod, gds: Path, top: str, workdir: Path) -> dict:
+    result = drc_mod.klayout_drc(gds, top, workdir)
+    result["items"] = klayout_items(workdir / f"{top}.lyrdb", top)
+    return result
+
+
+def _picture(lab: Lab, jobs: dict, key: str, gds: Path, work: Path) -> Path:
+    """<png dir>/<name>_<key>.png: the arrangement with both tools' boxes; the bare cell if the
+    arrangement could not be made (taps only)."""
+    png = work / f"{key}.png"
+    arr = jobs["arrange"].result()
+    if not arr.ok:
+        if key != "taps":
+            raise EcdoraError("no arrangement to draw")
+        return render(gds, [], [], png, work / "render")
+    mg, kl = jobs[f"magic_{key}"].result(), jobs[f"klayout_{key}"].result()
+    magic = [(r, b) for r, b in mg.value["items"]] if mg.ok else []
+    klay = [(i["rule"], i["top_box"]) for i in kl.value["items"] if i["top_box"]] if kl.ok else []
+    return render(arr.value[key], magic, klay, png, work / "render")
+
+
+# ---- the pytest plugin: points per test, and the sheet ----------------------------------------
+
+STATE: dict = {}   # filled by grade_checks' session fixture: lab, evaluation, out paths
+
+
+def pytest_configure(config):
+    config.addinivalue_line("markers", "check(key): the grade-sheet line this test decides")
+    config._ecdora_lines = {}
+
+
+def _line_of(item):
+    m = item.get_closest_marker("check")
+    return BY_KEY[m.args[0]] if m else None
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_makereport(item, call):
+    """Points and outcome of each check, for the sheet and the JUnit properties."""
+    outcome = yield
+    rep = outcome.get_result()
+    check = _line_of(item)
+    if check is None:
+        return
+    lines = item.config._ecdora_lines
+    if rep.when == "setup" and rep.outcome != "passed" or rep.when == "call":
+        if rep.skipped:
+            status, reason = "n/a", (rep.longrepr[2] if isinstance(rep.longrepr, tuple) else str(rep.longrepr))
+            reason = reason.removeprefix("Skipped: ")
+        elif rep.passed:
+            status, reason = "pass", ""
+        else:
+            internal = any(k == "internal" for k, _ in item.user_properties)
+            status = "error" if internal or rep.when == "setup" else "fail"
+            reason = getattr(rep.longrepr, "reprcrash", None)
+            reason = reason.message if reason else str(rep.longrepr)
+            reason = reason.removeprefix("Failed: ")
+        got = check.points if status == "pass" else 0
+        detail = [v for k, v in item.user_properties if k == "detail"]
+        lines[check.key] = {"key": check.key, "section": check.section, "points": got, "max": check.points,
+                            "status": status, "reason": reason.strip(), "detail": detail}
+        # junitxml writes the item's properties with the teardown report
+        item.user_properties.append(("points", got))
+        item.user_properties.append(("max_points", check.points))
+
+
+def pytest_sessionfinish(session, exitstatus):
+    if not STATE:
+        return
+    lines = session.config._ecdora_lines
+    STATE["out_md"].write_text(sheet(STATE, lines))
+    summary = {"cell": STATE["lab"].name, "submission": STATE["source"], "lines": lines,
+               "score": sum(l["points"] for l in lines.values()), "max": TOTAL,
+               "refused": STATE["evaluation"]["intake"].error if not STATE["evaluation"]["intake"].ok else None,
+               "seconds": STATE["evaluation"].get("seconds"),
+               "stages_s": {k: v.seconds for k, v in STATE["evaluation"].items() if isinstance(v, Outcome)}}
+    STATE["out_json"].write_text(json.dumps(summary, indent=2) + "\n")
+
+
+def _f(v, spec=".0f"):
+    return "-" if v is None else format(v, spec)
+
+
+def sheet(state: dict, lines: dict) -> str:
+    lab, ev = state["lab"], state["evaluation"]
+    score = sum(l["points"] for l in lines.values())
+    t = template()
+    fmt = dict(cell=lab.name, height=t["row"]["height_um"], site=t["row"]["site_um"],
+               max_sites=lab.data.get("limits", {}).get("max_sites", "any"))
+    out = [f"# Grade sheet: {lab.name}", "",
+           f"- submission: `{state['source']}`",
+           f"- score: **{score} / {TOTAL}**"]
+    intake_res = ev["intake"]
+    if not intake_res.ok:
+        out += [f"- **REFUSED: {intake_res.error}**", "",
+                "Nothing was graded. Fix the reason above and run the grader again.", ""]
+    out += [f"- grading time: {ev.get('seconds', 0):.1f} s", "",
+            "| # | section | check | points | result | reason |", "|---|---|---|---|---|---|"]
+    for n, c in enumerate(CHECKS, 1):
+        l = lines.get(c.key, {"points": 0, "status": "missing", "reason": "not run"})
+        pts = f"{l['points']} / {c.points}" if c.points else "info"
+        out.append(f"| {n} | {c.section} | {c.title.format(**fmt)} | {pts} | {l['status']} | "
+                   f"{l['reason'].splitlines()[0] if l['reason'] else ''} |".replace("\n", " "))
+    if not intake_res.ok:
+        return "\n".join(out) + "\n"
+    for c in CHECKS:
+        l = lines.get(c.key)
+        if l and l["detail"]:
+            out += ["", f"## {c.section}: {c.title.format(**fmt)}", ""]
+            for d in l["detail"]:
+                out += [d, ""]
+    pngs = [p for p in state.get("pngs", []) if p.is_file()]
+    if pngs:
+        out += ["", "## Pictures", ""] + [f"![{p.stem}]({p.name})" for p in pngs]
+    return "\n".join(out) + "\n"
+
+
+# ---- running it -------------------------------------------------------------------------------
+
+def grade(lab: Lab, submission: Path | None = None, outdir: Path | None = None,
+          name: str | None = None) -> dict:
+    """Grade submission (None: the lab's reference layout) into outdir (build/grades/<cell>/):
+    <name>.md, <name>.xml (JUnit), <name>.json, <name>_taps.png, <name>_array.png; returns the summary."""
+    outdir = Path(outdir or BUILD / "grades" / lab.name).resolve()
+    name = name or sheet_name(submission)
+    work = outdir / f"{name}.work"
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+    for suffix in (".md", ".xml", ".json", "_taps.png", "_array.png"):
+        (outdir / f"{name}{suffix}").unlink(missing_ok=True)
+    env = {**os.environ,
+           "ECDORA_GRADE_CELL": lab.name,
+           "ECDORA_GRADE_SUBMISSION": str(Path(submission).resolve()) if submission else "",
+           "ECDORA_GRADE_OUT": str(outdir),
+           "ECDORA_GRADE_NAME": name,
+           "PYTHONDONTWRITEBYTECODE": "1"}
+    cmd = [sys.executable, "-m", "pytest", "-p", "ecdora.grade", "-p", "no:cacheprovider",
+           "--pyargs", "ecdora.grade_checks", "-q", "--tb=no", "-rN", "--no-header",
+           "--rootdir", str(work), "-c", os.devnull,
+           f"--junitxml={outdir / f'{name}.xml'}", "-o", "junit_suite_name=" + lab.name,
+           "-o", "junit_logging=no", "-o", "junit_family=xunit1"]
+    proc = subprocess.run(cmd, cwd=work, env=env, capture_output=True, text=True)
+    (work / "pytest.log").write_text(proc.stdout + proc.stderr)
+    summary_file = outdir / f"{name}.json"
+    if not summary_file.is_file():
+        raise EcdoraError(f"the grader did not finish; see {work / 'pytest.log'}")
+    summary = json.loads(summary_file.read_text())
+    summary["sheet"] = str(outdir / f"{name}.md")
+    summary["junit"] = str(outdir / f"{name}.xml")
+    return summary
+
+
+def main_grade(cell: str, submission: str | None, outdir: str | None = None) -> int:
+    lab = load_lab(cell)
+    sub = Path(submission) if submission else None
+    result = grade(lab, sub, Path(outdir) if outdir else None)
+    print(f"[{cell}] {result['submission']}: {result['score']} / {result['max']}"
+          + (f"  REFUSED: {result['refused']}" if result["refused"] else ""))
+    for key, l in result["lines"].items():
+        if l["status"] not in ("pass", "n/a") and l["max"]:
+            print(f"  lost {l['max']:>2}  {key}: {l['reason'].splitlines()[0] if l['reason'] else ''}")
+    print(f"sheet: {result['sheet']}\njunit: {result['junit']}")
+    if result["refused"]:
+        return 2
+    return 0 if result["score"] == result["max"] else 1

@@ -1,0 +1,362 @@
+"""The grader on every lab: its reference layout gets full marks, damaged copies lose the right
+points and no others, bad files are refused with one reason.
+
+A fault is a small function edit(cell, lab) that damages the reference top cell in place, listed in
+FAULTS with the sheet lines it must lose and those it may also lose (checks that depend on them).
+Add a lab-specific fault by appending a Fault with labs=("<cell>",).
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from ecdora import grade as G
+from ecdora import layout, stub
+from ecdora.config import lab_names, load_lab, template
+
+
+
+def _gradable() -> list[str]:
+    """Labs that load (lab.toml, schematic) and have a reference layout."""
+    names = []
+    for n in lab_names():
+        try:
+            if (load_lab(n).folder / "layout.py").is_file():
+                names.append(n)
+        except Exception:
+            pass    # a lab still being written
+    return names
+
+
+LABS = _gradable()
+FA_LABS = [n for n in LABS if load_lab(n).data["cell"].get("function") == "full adder"]
+DRC = {"drc_magic_taps", "drc_klayout_taps", "drc_magic_array", "drc_klayout_array"}
+FUNCTION = {"vectors_tt", "vectors_ss", "swing", "delay", "energy"}   # a broken circuit may fail these
+ALL = {c.key for c in G.CHECKS}
+
+
+def _layer(key):
+    return tuple(template()["layers"][key])
+
+
+def _of(cell, key):
+    return [p for p in cell.polygons if (p.layer, p.datatype) == _layer(key)]
+
+
+def _box(p):
+    (x0, y0), (x1, y1) = p.bounding_box()
+    return x0, y0, x1, y1
+
+
+def _touch(a, b, eps=1e-6):
+    return a[0] <= b[2] + eps and b[0] <= a[2] + eps and a[1] <= b[3] + eps and b[1] <= a[3] + eps
+
+
+# ---- connectivity of a flat reference cell (rectangles), for choosing where to damage it -----------
+
+CONDUCTORS = ("poly", "licon1", "li1", "mcon", "met1")
+JOINS = {("poly", "poly"), ("li1", "li1"), ("met1", "met1"), ("licon1", "poly"), ("licon1", "li1"),
+         ("mcon", "li1"), ("mcon", "met1")}
+
+
+def nets(cell) -> tuple[list, list[int], dict[int, set[str]]]:
+    """(shapes [(layer key, polygon)], net id per shape, labels per net id)."""
+    shapes = [(k, p) for k in CONDUCTORS for p in _of(cell, k)]
+    boxes = [_box(p) for _, p in shapes]
+    parent = list(range(len(shapes)))
+
+    def find(i):
+        while parent[i] != i:
+            parent[i] = parent[parent[i]]
+            i = parent[i]
+        return i
+
+    for i in range(len(shapes)):
+        for j in range(i + 1, len(shapes)):
+            pair = (shapes[i][0], shapes[j][0])
+            if (pair in JOINS or pair[::-1] in JOINS) and _touch(boxes[i], boxes[j]):
+                parent[find(i)] = find(j)
+    ids = [find(i) for i in range(len(shapes))]
+    labels: dict[int, set[str]] = {}
+    for label in cell.labels:
+        key = {_layer("li1_label"): "li1", _layer("met1_label"): "met1"}.get((label.layer, label.texttype))
+        for (k, p), n in zip(shapes, ids):
+            if k == key and gdstk.inside([label.origin], p)[0]:
+                labels.setdefault(n, set()).add(label.text)
+    return shapes, ids, labels
+
+
+def _net_count(cell) -> int:
+    return len(set(nets(cell)[1]))
+
+
+# ---- faults ---------------------------------------------------------------------------------------
+
+def spacing_cut(cell, lab):
+    """A met1 box 0.07 um under the VPWR rail (met1.2 asks 0.14), clear of other met1 by more
+    than the rule (so the DRC lines fail and nothing else)."""
+    row = template()["row"]
+    y = row["height_um"] - row["rail_width_um"] / 2 - 0.07
+    met1 = [_box(p) for p in _of(cell, "met1")]
+    width = max(_box(p)[2] for p in _of(cell, "areaid_sc"))
+    for k in range(int(width / 0.05)):
+        x = 0.2 + 0.05 * k
+        box = (x, y - 0.3, x + 0.3, y)      # 0.09 um2: above the met1.6 area
+        halo = (box[0] - 0.15, box[1] - 0.15, box[2] + 0.15, box[3] - 0.01)
+        if x + 0.3 < width - 0.2 and not any(_touch(halo, b) for b in met1):
+            cell.add(gdstk.rectangle(box[:2], box[2:], *_layer("met1")))
+            return
+    pytest.skip("no room for a met1 box under the rail")
+
+
+def only_contact_removed(cell, lab):
+    """Remove the licon of the leftmost source/drain region that has exactly one."""
+    diff = _of(cell, "diff")
+    regions = gdstk.boolean(diff, _of(cell, "poly"), "not")
+    licons = [p for p in _of(cell, "licon1") if any(all(gdstk.inside(p.points, d)) for d in diff)]
+    singles = []
+    for r in regions:
+        inside = [p for p in licons if all(gdstk.inside(p.points, r))]
+        if len(inside) == 1:
+            singles.append(inside[0])
+    assert singles, "no source/drain region with a single contact"
+    cell.remove(min(singles, key=lambda p: _box(p)[0]))
+
+
+def inputs_swapped(cell, lab):
+    """Swap the pin labels of the first two inputs."""
+    a, b = lab.inputs[:2]
+    for label in cell.labels:
+        if label.text in (a, b):
+            label.text = b if label.text == a else a
+
+
+def inner_node_cut(cell, lab):
+    """Cut a gap (the layer's spacing rule) into the longest met1 (else li1) wire of an unlabelled
+    net where the gap splits that net; the two ends stay long, so no width/area rule is broken."""
+    shapes, ids, labels = nets(cell)
+    before = _net_count(cell)
+    for key, gap in (("met1", 0.14), ("li1", 0.17)):
+        cands = [(p, n) for (k, p), n in zip(shapes, ids) if k == key and n not in labels]
+        for p, _ in sorted(cands, key=lambda c: -max(_box(c[0])[2] - _box(c[0])[0], _box(c[0])[3] - _box(c[0])[1])):
+            x0, y0, x1, y1 = _box(p)
+            horizontal = x1 - x0 >= y1 - y0
+            lo, hi = (x0, x1) if horizontal else (y0, y1)
+            others = [_box(q) for (k, q) in shapes if k == key and q is not p and _touch(_box(q), (x0, y0, x1, y1))]
+            covered = sorted((b[0], b[2]) if horizontal else (b[1], b[3]) for b in others)
+            # free stretches along the wire, away from every shape that lands on it
+            free, start = [], lo
+            for a, b in covered:
+                if a > start:
+                    free.append((start, a))
+                start = max(start, b)
+            if start < hi:
+                free.append((start, hi))
+            for a, b in sorted(free, key=lambda f: f[0] - f[1]):
+                if b - a < gap + 0.6:
+                    continue
+                m = round((a + b) / 2 / 0.005) * 0.005     # on the 5 nm grid
+                cut = [(x0, y0, m - gap / 2, y1), (m + gap / 2, y0, x1, y1)] if horizontal else \
+                      [(x0, y0, x1, m - gap / 2), (x0, m + gap / 2, x1, y1)]
+                cell.remove(p)
+                pieces = [gdstk.rectangle(c[:2], c[2:], *_layer(key)) for c in cut]
+                cell.add(*pieces)
+                if _net_count(cell) > before:
+                    return
+                cell.remove(*pieces)
+                cell.add(p)
+    pytest.skip("no internal wire whose cut splits its net")
+
+
+@dataclass(frozen=True)
+class Fault:
+    name: str
+    edit: object
+    must: frozenset
+    may: frozenset = frozenset()
+    labs: tuple = ()          # empty: every full-adder lab
+
+
+FAULTS = [
+    Fault("spacing_cut", spacing_cut, frozenset(DRC)),
+    Fault("only_contact_removed", only_contact_removed, frozenset({"lvs"}), frozenset(FUNCTION)),
+    # the swapped labels sit at each other's template positions, so the pin line fails too
+    Fault("inputs_swapped", inputs_swapped, frozenset({"lvs", "pins"}), frozenset(FUNCTION)),
+    Fault("inner_node_cut", inner_node_cut, frozenset({"lvs"}), frozenset(FUNCTION)),
+]
+CASES = [(lab, f) for lab in FA_LABS for f in FAULTS if not f.labs or lab in f.labs]
+
+
+# ---- fixtures ---------------------------------------------------------------------------------------
+
+@pytest.fixture(scope="session")
+def graded_reference(tmp_path_factory):
+    """A function of a lab name: (lab, its reference layout GDS, its grade), made once per lab."""
+    cache = {}
+
+    def get(name):
+        if name not in cache:
+            lab = load_lab(name)
+            folder = tmp_path_factory.mktemp(f"ref_{lab.name}")
+            gds = layout.build(lab, folder / f"{lab.name}.gds")
+            cache[name] = lab, gds, G.grade(lab, None, folder / "grades")
+        return cache[name]
+    return get
+
+
+@pytest.fixture(params=LABS)
+def reference(request, graded_reference):
+    return graded_reference(request.param)
+
+
+def _damaged(lab, gds: Path, out: Path, edit) -> Path:
+    lib = gdstk.read_gds(str(gds), unit=1e-6)
+    top = next(c for c in lib.cells if c.name == lab.name)
+    edit(top, lab)
+    new = gdstk.Library(unit=1e-6, precision=1e-9)
+    new.add(top, *top.dependencies(True))
+    new.write_gds(str(out))
+    return out
+
+
+def _lost(summary) -> set[str]:
+    return {k for k, l in summary["lines"].items() if l["status"] not in ("pass", "n/a")}
+
+
+# ---- tests ------------------------------------------------------------------------------------------
+
+def test_reference_full_marks(reference):
+    lab, _, summary = reference
+    assert summary["refused"] is None
+    assert not _lost(summary), {k: summary["lines"][k]["reason"] for k in _lost(summary)}
+    assert summary["score"] == summary["max"] == G.TOTAL == 100
+    sheet = Path(summary["sheet"])
+    assert "**100 / 100**" in sheet.read_text()
+    junit = Path(summary["junit"]).read_text()
+    assert junit.count("<testcase") == len(G.CHECKS) and 'name="points"' in junit
+    assert (sheet.parent / "reference_taps.png").stat().st_size > 1000
+
+
+@pytest.mark.parametrize("lab_name,fault", CASES, ids=[f"{l}-{f.name}" for l, f in CASES])
+def test_fault_loses_its_points(lab_name, fault, graded_reference, tmp_path):
+    lab, gds, _ = graded_reference(lab_name)
+    damaged = _damaged(lab, gds, tmp_path / f"{fault.name}.gds", fault.edit)
+    summary = G.grade(lab, damaged, tmp_path / "grades")
+    lost = _lost(summary)
+    reasons = {k: summary["lines"][k]["reason"] for k in lost}
+    assert fault.must <= lost, reasons
+    assert lost <= fault.must | fault.may, reasons
+    assert summary["score"] == G.TOTAL - sum(G.BY_KEY[k].points for k in lost)
+    if fault.must & DRC:
+        text = Path(summary["sheet"]).read_text()
+        assert "met1.2" in text and " at (" in text      # rule and coordinates listed
+
+
+def _top(lab, gds):
+    return next(c for c in gdstk.read_gds(str(gds), unit=1e-6).cells if c.name == lab.name)
+
+
+def _write(path, *cells):
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    lib.add(*cells)
+    lib.write_gds(str(path))
+    return path
+
+
+def _bad_files(lab, gds, d: Path) -> dict[str, tuple[Path, str]]:
+    """{case: (file, words the refusal must contain)}"""
+    out = {}
+    text = d / "notes.gds"
+    text.write_text("this is not a layout\n")
+    out["not_gds"] = (text, "neither a GDS")
+    garbage = d / "garbage.gds"
+    garbage.write_bytes(G.GDS_HEADER + b"\x02\x58" + bytes(range(256)) * 4)
+    out["garbage"] = (garbage, "not a readable GDS")
+    huge = d / "huge.gds"
+    with open(huge, "wb") as f:
+        f.write(G.GDS_HEADER)
+        f.truncate(300 * 2**20)         # sparse: 300 MB
+    out["huge"] = (huge, "limit")
+    extra = gdstk.Cell("extra_top")
+    extra.add(gdstk.rectangle((0, 0), (1, 1), *_layer("met1")))
+    out["two_tops"] = (_write(d / "two.gds", _top(lab, gds), extra), "several top cells")
+    wrong = _top(lab, gds)
+    wrong.name = "my_adder"
+    out["wrong_name"] = (_write(d / "wrong.gds", wrong), "expected")
+    out["empty"] = (_write(d / "empty.gds", gdstk.Cell(lab.name)), "empty")
+    tall = _top(lab, gds)
+    area = _of(tall, "areaid_sc")
+    tall.remove(*area)
+    x1 = max(_box(p)[2] for p in area)
+    tall.add(gdstk.rectangle((0, 0), (x1, 3.2), *_layer("areaid_sc")))
+    out["tall"] = (_write(d / "tall.gds", tall), "high")
+    unlabelled = _top(lab, gds)
+    unlabelled.remove(*[l for l in unlabelled.labels if l.text == lab.outputs[0]])
+    out["no_pin"] = (_write(d / "nopin.gds", unlabelled), f"missing pin label: {lab.outputs[0]}")
+    mag = d / "other_name.mag"
+    mag.write_text("magic\ntech sky130A\n<< end >>\n")
+    out["mag_wrong_name"] = (mag, f"{lab.name}.mag")
+    return out
+
+
+def test_bad_submissions_refused(reference, tmp_path):
+    lab, gds, _ = reference
+    for case, (path, words) in _bad_files(lab, gds, tmp_path).items():
+        summary = G.grade(lab, path, tmp_path / "grades", name=case)
+        assert summary["refused"] and words in summary["refused"], (case, summary["refused"])
+        assert summary["score"] == 0, case
+        sheet = Path(summary["sheet"]).read_text()
+        assert "REFUSED" in sheet and "Traceback" not in sheet, case
+        assert "Traceback" not in (tmp_path / "grades" / f"{case}.work" / "pytest.log").read_text(), case
+        junit = Path(summary["junit"]).read_text()
+        assert "<failure" in junit, case
+
+
+def test_reference_as_mag(reference, tmp_path):
+    """The reference layout handed in as Magic (.mag via Magic's own GDS reader) keeps every line
+    but possibly the KLayout DRC ones: Magic writes nsdm/psdm/hvtp derived from the devices, not
+    the full-width implant bands of the template, and the kit deck flags the narrow implant pieces
+    this leaves at the cell edges (nsdm.1, psdm.1, hvtp.2) between taps and in the array. The conversion writes nothing beside the submission."""
+    lab, gds, _ = reference
+    src = tmp_path / "hand_in"
+    mag = stub.gds_to_mag(gds, lab.name, src, tmp_path / "convert")
+    before = sorted(p.name for p in src.iterdir())
+    summary = G.grade(lab, mag, tmp_path / "grades")
+    lost = _lost(summary)
+    reasons = {k: summary["lines"][k]["reason"] for k in lost}
+    assert lost <= {"drc_klayout_taps", "drc_klayout_array"}, reasons
+    assert all(any(w in r for w in ("hvtp", "nsdm", "psdm")) for r in reasons.values()), reasons
+    assert sorted(p.name for p in src.iterdir()) == before == [mag.name]
+
+
+def test_stub_gds_grades_template_only(reference, tmp_path):
+    """The empty stub (as GDS): every template line and every DRC line passes, LVS and vectors fail."""
+    lab, _, _ = reference
+    gds, _, _ = stub.build_stub_gds(lab, tmp_path / f"{lab.name}.gds")
+    summary = G.grade(lab, gds, tmp_path / "grades")
+    lost = _lost(summary)
+    reasons = {k: summary["lines"][k]["reason"] for k in lost}
+    assert summary["refused"] is None
+    assert not lost & ({c.key for c in G.CHECKS if c.section == "Template"} | DRC | {"area"}), reasons
+    assert {"lvs", "vectors_tt", "vectors_ss", "delay", "energy"} <= lost, reasons
+
+
+def test_stub_mag_keeps_frame_and_pins(reference, tmp_path):
+    """The committed stub .mag reads back with its rails, labels and pins at the template positions
+    (no areaid.standardc: Magic writes it only for a cell with standard-cell transistors)."""
+    lab, gds, _ = reference
+    mag = lab.folder / "stub" / f"{lab.name}.mag"
+    if not mag.is_file():
+        pytest.skip("no stub yet: make stubs")
+    (tmp_path / "in").mkdir()
+    mine = tmp_path / "in" / mag.name
+    mine.write_bytes(mag.read_bytes())
+    sub, _ = G.intake(lab, mine, tmp_path / "work")
+    result = G.template_checks(lab, sub, stub.reference_pins(lab, gds))
+    for key in ("top_cell", "rails", "pins"):
+        assert result[key][0], result[key]
+    assert not result["areaid"][0]
+    assert (lab.folder / "stub" / "HANDOUT.md").is_file()
