@@ -75,11 +75,48 @@ spanning site-centre x positions, `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__p
 poly-contact rows (L, M, H) with met1 tracks on them, and a met1 track over each strip.
 
 ## Labs
-| lab | style | status |
-|---|---|---|
-| `ec_fa_mirror_1` | 28T mirror (C-CMOS) adder | signs off: 19 sites, DRC 0/0, LVS match, tt and ss pass |
+Each lab folder holds `lab.toml` (pins, function, reference kit cell, limits, swing), the
+hand-written xschem schematic and its CDL, the lclayout netlist, the Verilog model, the layout
+generator `layout.py`, the views (LEF, Liberty, datasheet) where made, the student stub and a
+README that says which paper section the schematic follows and where SKY130 forces a change.
+Figures measured by `make check` on this machine (cascaded bench, worst delay, energy per
+transition, per clock cycle for domino cells):
 
-Measured figures per lab are in its README and in `build/<cell>/report.json` after `make`.
+| lab | style | sites | tt ps | ss ps | tt fJ | kit reference (tt ps / fJ) |
+|---|---|---|---|---|---|---|
+| `ec_fa_mirror_1` | 28T mirror (C-CMOS) adder | 20 | 595 | 920 | 66.7 | fa_1: 672 / 62.0 |
+| `ec_fa_tfa_1` | 16T transmission-function adder + output inverters | 19 | 699 | 1255 | 70.7 | fa_1 |
+| `ec_fa_hyb_1` | hybrid SEMI XOR/XNOR adder, static restoring SUM, static carry | 24 | 817 | 2085 | 73.9 | fa_1 |
+| `ec_xor2_gdi_1` | GDI XOR + restorer + output inverter | 9 | 608 | 786 | 51.1 | xor2_1: 303 / 25.9 |
+| `ec_mux2_gdi_1` | dual-rail GDI mux + restorer | 12 | 568 | 718 | 43.0 | mux2_1: 330 / 15.9 |
+| `ec_xnor3_hyb_1` | hybrid XNOR3 | 18 | 828 | 1144 | 47.4 | xnor3_1: 432 / 36.9 |
+| `ec_maj3_dom_1` | footed domino majority, keeper | 10 | 456 | 864 | 34.2 | maj3_1: 411 / 12.0 |
+| `ec_maj3_dom_2` | footed domino majority, stronger output | 12 | 421 | 853 | 41.0 | maj3_2 |
+
+Every lab above signs off: Magic full DRC and the KLayout deck 0 in both arrangements, unique LVS
+match, vectors at tt and ss. Comparisons: `reports/fa_comparison.md`, `reports/gdi_comparison.md`
+(`make reports`); temperatures: `reports/temps.md` (`make temps`).
+
+## Other targets
+- `make views [CELL=...]`: LEF from our layout (pins with their li1/met1, OBS for li1, met1 and
+  mcon), Verilog `specify` blocks, Liberty (7x7 NLDM, tt_025C_1v80 and ss_100C_1v60) from our own
+  ngspice runs on the RC-extracted layout (`src/ecdora/characterize.py`; lctime was refused by the
+  package registry, 403), and `datasheet.md`; `make datasheets` also renders build/<cell>/<cell>.png.
+  Each Liberty records a fingerprint of what it was made from (extracted netlist, logic, corner,
+  indices, characteriser); the tests regenerate one lab in full and compare every other lab's
+  fingerprint, so a stale view fails. Clocked (domino) labs have LEF and datasheet, no Liberty yet.
+- `make grade CELL=<cell> SUBMISSION=file.gds|file.mag`: a student's grade sheet from pytest in
+  build/grades/<cell>/ (markdown, JUnit XML, PNGs with DRC markers); without SUBMISSION it grades
+  the lab's reference layout, which gets 100/100. Points: template 12, DRC 24, LVS 25, vectors
+  30, performance 9 (see each lab's `stub/HANDOUT.md`). 15–33 s per submission on 2 cores.
+- `make stubs`: the student's starting `.mag` and handout per lab.
+- `make temps`: every signed-off lab at -40, 27 and 125 C in one ngspice session per cell,
+  against the bands in `labs/<cell>/datasheet.toml`; 213 s on 2 cores for eight labs.
+- `make block`: a routed block (ORFS, sky130hd) with a 4-bit ripple adder per full-adder style and
+  every other lab cell that has views; router DRC, Magic DRC on the merged GDS, netgen LVS against
+  the powered netlist, OpenSTA at tt and ss, a picture in build/block/.
+- `make originality`: KLayout XOR of diff, poly, li1 and met1 against every kit cell of the same
+  width, as drawn and mirrored; it fires on a renamed kit cell (tests).
 
 ## lclayout
 LibreCell `lclayout` 0.0.18 is tried first on every lab; it runs from its own venv
