@@ -244,6 +244,8 @@ def lef_text(lab: Lab, gds: Path, lvs_spice: Path | None = None) -> str:
         rest = gdstk.boolean(_merge(_polys(cell, layer)), _merge(used[layer]), "not") if used[layer] \
             else _merge(_polys(cell, layer))
         obs += _layer_block(layer, rects(rest), "      ")
+    # the cell's own li1-met1 vias: a router placing its mcon beside one must keep mcon.2
+    obs += _layer_block("mcon", rects(_merge(_polys(cell, "mcon"))), "      ")
     if obs:
         L += ["  OBS"] + obs + ["  END"]
     L.append(f"END {lab.name}")
