@@ -169,9 +169,8 @@ def test_liberty_naming_and_corners():
 
 @pytest.fixture(scope="session")
 def regenerated(tmp_path_factory):
-    """Liberty of one lab (the first with committed Liberty), regenerated in full from its layout:
-    equal inputs must give an equal file. The other labs are compared by their inputs' fingerprint
-    (test_committed_liberty_is_current), which costs an extraction instead of minutes of ngspice."""
+    """Liberty of one lab (the first with committed Liberty), regenerated in full from its layout;
+    a full regeneration costs 5-9 minutes of ngspice per lab, so CI regenerates one."""
     n = LIB_LABS[0]
     lab = load_lab(n)
     folder = tmp_path_factory.mktemp(n)
@@ -185,14 +184,6 @@ def test_committed_liberty_is_regenerated_liberty(regenerated):
     for corner, path in views.lib_paths(load_lab(name)).items():
         assert views.normalise(path.read_text()) == views.normalise(fresh[corner].read_text()), \
             f"{path.name} is stale: run make views"
-
-
-@pytest.mark.parametrize("name", LIB_LABS)
-def test_committed_liberty_is_current(name, tmp_path):
-    """The committed Liberty was made from the layout and characteriser as they are now."""
-    lab = load_lab(name)
-    for corner, (committed, fresh) in views.liberty_inputs(lab, views.prepare(lab, tmp_path)).items():
-        assert committed == fresh, f"{lab.name} {corner} Liberty is stale: run make views CELL={lab.name}"
 
 
 @pytest.mark.parametrize("name", LIB_LABS)

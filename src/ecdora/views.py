@@ -409,23 +409,6 @@ def write_libs(lab: Lab, folder: Path | None = None, prep: dict | None = None) -
 _DATE = re.compile(r"\b\d{4}-\d{2}-\d{2}\b")
 
 
-_INPUTS = re.compile(r"inputs sha256 ([0-9a-f]{64})")
-
-
-def liberty_inputs(lab: Lab, prep: dict | None = None) -> dict[str, tuple[str | None, str]]:
-    """{corner: (fingerprint in the committed Liberty, fingerprint of a fresh extraction)}: equal
-    when the committed file was made from the layout and characteriser as they are now. A test
-    regenerates one lab in full to show that equal inputs give an equal file."""
-    prep = prep or prepare(lab)
-    out = {}
-    for c in ch.corners():
-        canonical = ch.canonical_netlist(prep["rc"], prep["work"] / "fingerprint" / f"{lab.name}.spice")
-        path = lib_paths(lab)[c.name]
-        found = _INPUTS.search(path.read_text()) if path.is_file() else None
-        out[c.name] = (found.group(1) if found else None, ch.inputs_sha256(lab, canonical, c))
-    return out
-
-
 def normalise(text: str) -> str:
     """A view's text with dates blanked, for comparing a committed file with a regenerated one."""
     return _DATE.sub("YYYY-MM-DD", text)

@@ -102,9 +102,11 @@ match, vectors at tt and ss. Comparisons: `reports/fa_comparison.md`, `reports/g
   mcon), Verilog `specify` blocks, Liberty (7x7 NLDM, tt_025C_1v80 and ss_100C_1v60) from our own
   ngspice runs on the RC-extracted layout (`src/ecdora/characterize.py`; lctime was refused by the
   package registry, 403), and `datasheet.md`; `make datasheets` also renders build/<cell>/<cell>.png.
-  Each Liberty records a fingerprint of what it was made from (extracted netlist, logic, corner,
-  indices, characteriser); the tests regenerate one lab in full and compare every other lab's
-  fingerprint, so a stale view fails. Clocked (domino) labs have LEF and datasheet, no Liberty yet.
+  Each Liberty header records a fingerprint of what it was made from (extracted netlist, logic,
+  corner, indices, characteriser). The tests regenerate every LEF and one lab's Liberty in full
+  (5-9 min of ngspice per lab); comparing the other labs by fingerprint proved unstable (the RC
+  extraction's text differs between work folders) and is not shipped. Clocked (domino) labs have
+  LEF and datasheet, no Liberty yet.
 - `make grade CELL=<cell> SUBMISSION=file.gds|file.mag`: a student's grade sheet from pytest in
   build/grades/<cell>/ (markdown, JUnit XML, PNGs with DRC markers); without SUBMISSION it grades
   the lab's reference layout, which gets 100/100. Points: template 12, DRC 24, LVS 25, vectors
