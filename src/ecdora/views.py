@@ -407,11 +407,13 @@ def write_libs(lab: Lab, folder: Path | None = None, prep: dict | None = None) -
 
 
 _DATE = re.compile(r"\b\d{4}-\d{2}-\d{2}\b")
+_FINGERPRINT = re.compile(r"inputs sha256 [0-9a-f]{64}")
 
 
 def normalise(text: str) -> str:
-    """A view's text with dates blanked, for comparing a committed file with a regenerated one."""
-    return _DATE.sub("YYYY-MM-DD", text)
+    """A view's text with dates and the inputs fingerprint blanked (the extracted netlist's text
+    depends on the work folder), for comparing a committed file with a regenerated one."""
+    return _FINGERPRINT.sub("inputs sha256 -", _DATE.sub("YYYY-MM-DD", text))
 
 
 # ---------------------------------------------------------------------------------------------
