@@ -124,12 +124,12 @@ def test_lab_pins_reachable_by_router(cell):
 def flow():
     for tool in ("openroad", "yosys", "sta", "magic", "netgen", "klayout", "make"):
         if shutil.which(tool) is None:
-            pytest.skip(f"{tool} not on PATH")
+            pytest.fail(f"{tool} not on PATH")
     if not os.environ.get("FLOW_HOME"):
-        pytest.skip("FLOW_HOME is not set")
+        pytest.fail("FLOW_HOME is not set")
     labs, skipped = block.ready_labs()
     if not labs:
-        pytest.skip("no lab is ready for the block: " + "; ".join(f"{k}: {v}" for k, v in skipped.items()))
+        pytest.fail("no lab is ready for the block: " + "; ".join(f"{k}: {v}" for k, v in skipped.items()))
     return block.run_block("all")
 
 

@@ -109,7 +109,7 @@ def spacing_cut(cell, lab):
         if x + 0.3 < width - 0.2 and not any(_touch(halo, b) for b in met1):
             cell.add(gdstk.rectangle(box[:2], box[2:], *_layer("met1")))
             return
-    pytest.skip("no room for a met1 box under the rail")
+    pytest.fail("no room for a met1 box under the rail: the spacing-cut fault cannot be made")
 
 
 def only_contact_removed(cell, lab):
