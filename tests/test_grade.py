@@ -168,7 +168,7 @@ def inner_node_cut(cell, lab):
                     return
                 cell.remove(*pieces)
                 cell.add(p)
-    pytest.skip("no internal wire whose cut splits its net")
+    pytest.fail("no internal wire whose cut splits its net")
 
 
 @dataclass(frozen=True)
@@ -350,7 +350,7 @@ def test_stub_mag_keeps_frame_and_pins(reference, tmp_path):
     lab, gds, _ = reference
     mag = lab.folder / "stub" / f"{lab.name}.mag"
     if not mag.is_file():
-        pytest.skip("no stub yet: make stubs")
+        pytest.fail("no stub yet: make stubs")
     (tmp_path / "in").mkdir()
     mine = tmp_path / "in" / mag.name
     mine.write_bytes(mag.read_bytes())

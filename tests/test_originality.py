@@ -13,9 +13,6 @@ import ecdora.config as config
 from ecdora.config import EcdoraError, lab_names, load_lab
 from ecdora.originality import LAYERS, originality
 
-pytestmark = pytest.mark.skipif(
-    not os.environ.get("PDK_ROOT") or shutil.which("klayout") is None,
-    reason="needs PDK_ROOT and klayout")
 
 KIT_CELL = "sky130_fd_sc_hd__fa_1"
 

@@ -9,7 +9,6 @@ LAB = load_lab("ec_fa_mirror_1")
 LCLAYOUT_SP = LAB.folder / f"{LAB.name}.lclayout.sp"
 
 
-@pytest.mark.skipif(shutil.which("xschem") is None, reason="xschem not on PATH")
 def test_committed_cdl_matches_schematic():
     schematic.check_cdl(LAB, BUILD / LAB.name / "schematic")
 
@@ -38,7 +37,6 @@ def test_lclayout_netlist_is_generated():
     assert len(cards) == 28 and {d.type for d in cards} == {"NMOS", "PMOS"}
 
 
-@pytest.mark.skipif(shutil.which("xschem") is None, reason="xschem not on PATH")
 def test_check_cdl_catches_a_stale_cdl(tmp_path):
     shutil.copy(LAB.schematic, tmp_path)
     (tmp_path / LAB.cdl.name).write_text(LAB.cdl.read_text().replace("W=0.42", "W=0.5", 1))

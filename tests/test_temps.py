@@ -22,7 +22,8 @@ def _with_bands() -> list[str]:
 # the quickest lab with bands: combinational, fewest inputs
 CELL = min((n for n in _with_bands() if not load_lab(n).clock),
            key=lambda n: (len(load_lab(n).inputs), n), default=None)
-pytestmark = pytest.mark.skipif(CELL is None, reason="no lab has [temps] bands yet (ecdora temps --set-bands)")
+if CELL is None:
+    raise RuntimeError("no lab has [temps] bands (ecdora temps --set-bands): the temps tests cannot run")
 
 
 @pytest.fixture(scope="module")

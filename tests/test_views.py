@@ -140,7 +140,7 @@ def test_moved_lef_pin_is_caught(lef_lab, tmp_path):
 
 def test_openroad_reads_lefs_cleanly(tmp_path):
     if not LEF_LABS:
-        pytest.skip("no committed LEF yet")
+        pytest.fail("no committed LEF yet")
     assert TECH_LEF.is_file(), TECH_LEF
     lines = [f"read_lef {TECH_LEF}"] + [f"read_lef {views.lef_path(_raw_lab(n))}" for n in LEF_LABS]
     for n in LEF_LABS:
@@ -251,7 +251,7 @@ def test_halved_delay_is_caught(name, tmp_path):
 @pytest.mark.parametrize("corner", ["tt_025C_1v80", "ss_100C_1v60"])
 def test_opensta_reports_a_path_through_each_cell(corner, tmp_path):
     if not LIB_LABS:
-        pytest.skip("no committed Liberty yet")
+        pytest.fail("no committed Liberty yet")
     assert shutil.which("sta")
     labs = [_raw_lab(n) for n in LIB_LABS]
     ports, body = [], []
