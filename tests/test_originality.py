@@ -3,8 +3,6 @@
 The positive control copies a kit cell under a lab's name into pytest's tmp_path only."""
 from __future__ import annotations
 
-import os
-import shutil
 
 import gdstk
 import pytest
