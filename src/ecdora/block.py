@@ -137,10 +137,9 @@ def _ready(name: str) -> tuple[Lab | None, str]:
         return None, (f"no router access to pin(s) {', '.join(blocked)} in {shown(views.lef_path(lab))}: "
                       "li1 only, and no room for an mcon with its met1 landing between the cell's met1")
     report = lab.build / "report.json"
-    if not report.is_file():
-        return None, f"not checked ({shown(report)} missing: make check CELL={name})"
-    if report.stat().st_mtime < script.stat().st_mtime:
-        return None, f"{shown(report)} is older than layout.py: make check CELL={name}"
+    if not report.is_file() or report.stat().st_mtime < script.stat().st_mtime:
+        from .check import check          # a cell goes into the block only after its own sign-off
+        check(lab)
     try:
         signed = json.loads(report.read_text()).get("signed_off")
     except json.JSONDecodeError:
