@@ -9,6 +9,7 @@ and loads share another (Vaux).  Bodies: VNB = VGND = 0, VPB = VPWR.
 from __future__ import annotations
 
 import itertools
+import re
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -91,6 +92,8 @@ def _driver(lab: Lab, table: dict[tuple[int, ...], dict[str, int]],
         for rest in itertools.product((0, 1), repeat=n - 1):
             lo, hi = (rest[:i] + (b,) + rest[i:] for b in (0, 1))
             for out in lab.outputs:
+                if lo not in table or hi not in table:       # outside a clocked lab's valid inputs
+                    continue
                 if table[lo][out] == int(invert) and table[hi][out] == int(not invert):
                     static = {p: v for j, (p, v) in enumerate(zip(inputs, lo)) if j != i}
                     return i, static, out, invert
@@ -306,8 +309,9 @@ def step_study(lab: Lab, netlist: Path, subckt: str, corner: str, workdir: Path)
 
 # ---- clocked labs -------------------------------------------------------------------------------
 # A clocked lab (lab.toml [clock] pin = "CLK", optional period_ns) precharges while its clock is low
-# and evaluates while it is high.  Its bench runs every data-input combination (Gray order) in two
-# clock cycles of period_ns (precharge half, evaluate half):
+# and evaluates while it is high.  Its bench runs every valid data-input combination, or the
+# sensitizing set (bench_vectors), in Gray order, each in two clock cycles of period_ns (precharge
+# half, evaluate half):
 #   "setup": the driver copies are clocked a quarter period early, so the DUT inputs have settled
 #            before the DUT clock rises: the CLK->output delay;
 #   "race":  the driver copies share the DUT clock, so the inputs rise during the DUT's evaluate
@@ -324,14 +328,81 @@ def clock_period_ns(lab: Lab) -> float:
     return float(lab.data.get("clock", {}).get("period_ns", CLOCK_PERIOD_NS))
 
 
+def complements(lab: Lab) -> dict[str, str]:
+    """Dual-rail data inputs, lab.toml [cell] complements = {AN = "A", ...}: each complement pin
+    carries the inverse of its true pin while the clock is high and is low with it while the clock
+    is low (domino inputs); vectors then range over the true pins only (vector_inputs)."""
+    comp = dict(lab.data["cell"].get("complements", {}))
+    for c, p in comp.items():
+        if c not in lab.data_inputs or p not in lab.data_inputs or p in comp:
+            raise EcdoraError(f"lab {lab.name}: [cell] complements {c} = '{p}' must pair a data input "
+                              "with another (true) data input")
+    return comp
+
+
+def vector_inputs(lab: Lab) -> list[str]:
+    """The data inputs a vector sets: all of them, less the complement pins of dual-rail inputs."""
+    comp = complements(lab)
+    return [p for p in lab.data_inputs if p not in comp]
+
+
+def expand(lab: Lab, vec: tuple[int, ...]) -> dict[str, int]:
+    """Every data input's bit for a vector over vector_inputs (complement pins inverted)."""
+    bits = dict(zip(vector_inputs(lab), vec))
+    bits.update({c: 1 - bits[p] for c, p in complements(lab).items()})
+    return {p: bits[p] for p in lab.data_inputs}
+
+
+def valid_vector(lab: Lab, vec: tuple[int, ...]) -> bool:
+    """lab.toml [cell] valid = "<expression>" (& | ^ ~ ( ) and pin names) limits a clocked lab's
+    vectors to the input codes its environment can produce (e.g. propagate and generate of one bit
+    never both 1); without it every vector is valid."""
+    expr = lab.data["cell"].get("valid")
+    if expr is None:
+        return True
+    if not re.fullmatch(r"[A-Za-z0-9_&|^~() ]+", expr):
+        raise EcdoraError(f"lab {lab.name}: [cell] valid uses more than & | ^ ~ ( ) and pin names")
+    return bool(eval(expr, {"__builtins__": {}}, expand(lab, vec)) & 1)
+
+
 def clocked_table(lab: Lab, workdir: Path) -> dict[tuple[int, ...], dict[str, dict[str, int]]]:
-    """Model outputs per data-input vector: {"precharge": {out: bit}, "evaluate": {out: bit}}."""
-    data = lab.data_inputs
-    k = lab.inputs.index(lab.clock)
-    vecs = list(itertools.product((0, 1), repeat=len(data)))
-    full = [v[:k] + (clk,) + v[k:] for v in vecs for clk in (0, 1)]
+    """Model outputs per valid data-input vector (over vector_inputs): {"precharge": {out: bit},
+    "evaluate": {out: bit}}."""
+    vecs = [v for v in itertools.product((0, 1), repeat=len(vector_inputs(lab))) if valid_vector(lab, v)]
+    full = [tuple(clk if p == lab.clock else expand(lab, v)[p] for p in lab.inputs)
+            for v in vecs for clk in (0, 1)]
     outs = model_outputs(lab, full, workdir)
     return {v: {"precharge": outs[2 * i], "evaluate": outs[2 * i + 1]} for i, v in enumerate(vecs)}
+
+
+def sensitizing(table: dict[tuple[int, ...], dict[str, dict[str, int]]], outputs: list[str]) -> set[tuple[int, ...]]:
+    """A reduced set of the vectors in table (clocked_table): the valid codes with fewest and most
+    1s; for every input and output, a pair of codes differing in that input alone that evaluate the
+    output differently (the one sharing most codes already chosen); then, for an output still
+    evaluating one way only, a code that evaluates it the other way."""
+    vecs = sorted(table)
+    ev = {v: table[v]["evaluate"] for v in vecs}
+    chosen = {min(vecs, key=sum), max(vecs, key=sum)}
+    for i, o in itertools.product(range(len(vecs[0])), outputs):
+        pairs = [(lo, hi) for lo in vecs if not lo[i]
+                 for hi in [lo[:i] + (1,) + lo[i + 1:]] if hi in ev and ev[lo][o] != ev[hi][o]]
+        if pairs:
+            chosen.update(min(pairs, key=lambda pr: (pr[0] not in chosen) + (pr[1] not in chosen)))
+    for o, b in itertools.product(outputs, (0, 1)):
+        if all(ev[v][o] != b for v in chosen):
+            chosen.update(next(([v] for v in vecs if ev[v][o] == b), []))
+    return chosen
+
+
+def bench_vectors(lab: Lab, table: dict[tuple[int, ...], dict[str, dict[str, int]]]) -> list[tuple[int, ...]]:
+    """The vectors of table a clocked lab's bench and domino tests apply, in Gray order: all of them,
+    or with lab.toml [bench] vectors = "sensitizing" (for cells with many inputs) only those of
+    sensitizing()."""
+    mode = lab.data.get("bench", {}).get("vectors", "all")
+    if mode not in ("all", "sensitizing"):
+        raise EcdoraError(f"lab {lab.name}: [bench] vectors must be 'all' or 'sensitizing', not '{mode}'")
+    keep = set(table) if mode == "all" else sensitizing(table, lab.outputs)
+    return [v for v in gray_vectors(len(vector_inputs(lab)))[:-1] if v in keep]
 
 
 def clock_pwl(rises: list[float], period: float, edge: float, vdd: float) -> str:
@@ -358,8 +429,9 @@ def run_clocked_bench(lab: Lab, netlist: Path, subckt: str, corner: str, workdir
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     clk, data = lab.clock, lab.data_inputs
+    vin, comp = vector_inputs(lab), complements(lab)
     table = clocked_table(lab, workdir)
-    i_drv, static, out_drv, invert = _driver(lab, {v: r["evaluate"] for v, r in table.items()}, data)
+    i_drv, static, out_drv, invert = _driver(lab, {v: r["evaluate"] for v, r in table.items()}, vin)
     if invert:
         raise EcdoraError(f"{lab.name}: no output follows an input without inverting; a clocked "
                           "bench needs non-inverting driver copies")
@@ -368,7 +440,7 @@ def run_clocked_bench(lab: Lab, netlist: Path, subckt: str, corner: str, workdir
         if sorted(p) != sorted(lab.pins):
             raise EcdoraError(f"subcircuit {s} has ports {p}, lab {lab.name} expects {lab.pins}")
 
-    vectors = gray_vectors(len(data))[:-1]
+    vectors = bench_vectors(lab, table)
     cycles = [(v, kind) for v in vectors for kind in ("setup", "race")]
     period, edge = clock_period_ns(lab) * 1e-9, sim.edge_ps * 1e-12
     stop = len(cycles) * period
@@ -377,9 +449,12 @@ def run_clocked_bench(lab: Lab, netlist: Path, subckt: str, corner: str, workdir
         conn = {**{p: "0" for p in GROUND_PINS}, **{p: supply for p in SUPPLY_PINS}, **conn}
         return f"X{name} " + " ".join(conn[p] for p in ports[sub]) + f" {sub}"
 
-    def copy(name, inp, clock, **outs):
+    def copy(name, inp, clock, inp_b="0", **outs):
+        """A driver or load copy; inp_b feeds the complement of the driven input, if it has one."""
         conn = {p: ("vaux" if v else "0") for p, v in static.items()}
-        conn.update({data[i_drv]: inp, clk: clock})
+        conn.update({c: ("0" if static[p] else "vaux") for c, p in comp.items() if p in static})
+        conn.update({c: inp_b for c, p in comp.items() if p == vin[i_drv]})
+        conn.update({vin[i_drv]: inp, clk: clock})
         conn.update({o: outs.get(o, f"{name}_{o}") for o in lab.outputs})
         return inst(name, subckt, "vaux", conn)
 
@@ -397,13 +472,17 @@ def run_clocked_bench(lab: Lab, netlist: Path, subckt: str, corner: str, workdir
         f"Vclk clk 0 {clock_pwl(rises, period, edge, vdd)}",
         f"Vclkd clkd 0 {clock_pwl(early, period, edge, vdd)}",
     ]
-    for j, pin in enumerate(data):
-        pwl = [(0.0, vdd * cycles[0][0][j])]
-        for c in range(1, len(cycles)):
-            t = c * period + edge
-            pwl += [(t, vdd * cycles[c - 1][0][j]), (t + edge, vdd * cycles[c][0][j])]
-        lines.append(f"Vin_{pin} drv_{pin}_in 0 PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in pwl) + ")")
-        lines.append(copy(f"drv_{pin}", f"drv_{pin}_in", "clkd", **{out_drv: pin}))
+    bits = [expand(lab, v) for v, _ in cycles]
+    for pin in data:
+        for inv, node in ((0, f"drv_{pin}_in"), (1, f"drv_{pin}_inb")):
+            if inv and vin[i_drv] not in comp.values():
+                continue
+            pwl = [(0.0, vdd * (bits[0][pin] ^ inv))]
+            for c in range(1, len(cycles)):
+                t = c * period + edge
+                pwl += [(t, vdd * (bits[c - 1][pin] ^ inv)), (t + edge, vdd * (bits[c][pin] ^ inv))]
+            lines.append(f"Vin{'b' * inv}_{pin} {node} 0 PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in pwl) + ")")
+        lines.append(copy(f"drv_{pin}", f"drv_{pin}_in", "clkd", f"drv_{pin}_inb", **{out_drv: pin}))
     lines.append(inst("dut", dut_subckt, "vdut", {**{p: p for p in data + lab.outputs}, clk: "clkdut"}))
     for o in lab.outputs:
         lines += [copy(f"load_{o}_{n}", o, "clk") for n in range(LOADS)]
@@ -453,7 +532,7 @@ def run_clocked_bench(lab: Lab, netlist: Path, subckt: str, corner: str, workdir
             for lv, got in ((pre, got_pre), (ev, got_ev)):
                 highs += [v for o, v in lv.items() if got[o] == 1]
                 lows += [v for o, v in lv.items() if got[o] == 0]
-            row = {"inputs": {**dict(zip(data, vec)), clk: 1}, "kind": kind, "expected": exp["evaluate"],
+            row = {"inputs": {**expand(lab, vec), clk: 1}, "kind": kind, "expected": exp["evaluate"],
                    "got": got_ev, "levels_v": ev, "precharge_expected": exp["precharge"],
                    "precharge_got": got_pre, "precharge_levels_v": pre, "delays_ps": {}}
             t_clk = _crossings(t, wave["clkdut"], vdd / 2, True, tr, t_end)
@@ -470,7 +549,7 @@ def run_clocked_bench(lab: Lab, netlist: Path, subckt: str, corner: str, workdir
                 if kind == "setup":
                     arc, t_from = f"{clk}->{o}", t_clk[0]
                 else:
-                    arrivals = [(x[-1], p) for p, b in zip(data, vec) if b
+                    arrivals = [(x[-1], p) for p, b in expand(lab, vec).items() if b
                                 for x in [_crossings(t, wave[p], vdd / 2, True, t0, t_out[0] if t_out else t_end)] if x]
                     # no input rose before the output did: a wrong cell, counted as a failed arc
                     t_from, pin = max(arrivals) if arrivals else (None, "input")

@@ -22,17 +22,18 @@ A domino lab declares itself in lab.toml with [clock] pin = "CLK" and states its
 
 (a) keeper_hold: precharge, then one evaluate phase of hold_ns with every data input at input_low:
     the dynamic node stays >= dyn_min and the outputs stay at or below the lab's low level.
-(b) evaluate: every input pattern that evaluates to 1, once with the inputs settled before the
-    clock rises (CLK->out) and once with the inputs rising a period/8 after it (input->out, from the
-    last input to rise): every output rises through VDD/2 within eval_window_ps.
+(b) evaluate: every input pattern that evaluates to 1 (of the lab's bench vectors,
+    bench.bench_vectors), once with the inputs settled before the clock rises (CLK->out) and once
+    with the inputs rising a period/8 after it (input->out, from the last input to rise): every
+    output rises through VDD/2 within eval_window_ps.
 (c) noise: in an evaluate phase with all data inputs at 0, a pulse of noise_amplitude and
     noise_width_ps on every data input at once: the outputs stay low, the dynamic node >= dyn_min.
-(d) charge_share: a sequence of cycles in which every (previous pattern, pattern) pair with a
-    pattern that evaluates an output to 0 occurs (share_previous = "all"), or every such pattern
-    after the all-ones pattern, which leaves every internal node of a footed pull-down discharged
-    (share_previous = "ones": for cells with many inputs); the inputs are 0 while the clock is low
-    and take their pattern as it rises (domino inputs), so internal nodes discharged by the previous
-    pattern are at their worst; the droop of each dynamic node whose outputs stay 0 in the pattern
+(d) charge_share: a sequence of cycles in which every (previous pattern, pattern) pair of bench
+    vectors with a pattern that evaluates an output to 0 occurs (share_previous = "all"), or every
+    such pattern after the all-ones pattern, which leaves every internal node of a footed pull-down
+    discharged (share_previous = "ones": for cells with many inputs); the inputs are 0 while the
+    clock is low and take their pattern as it rises (domino inputs), so internal nodes discharged by
+    the previous pattern are at their worst; the droop of each dynamic node whose outputs stay 0 in the pattern
     stays <= share_droop_max, and those outputs stay low.
 The dynamic nodes are found in the netlist: drains of the pfets gated by the clock pin whose other
 terminal is VPWR and which gate an output's driver (internal nodes precharged against charge
@@ -128,12 +129,14 @@ def _pwl(points: list[tuple[float, float]]) -> str:
 
 
 def _pattern_order(lab: Lab, table: dict, previous: str = "all") -> list[tuple[int, ...]]:
-    """Vectors so that every (previous, v) pair with v evaluating an output to 0 occurs once at
-    least; with previous = "ones", the all-ones vector before each such v instead."""
-    vecs = sorted(table)
+    """Vectors (of bench.bench_vectors) so that every (previous, v) pair with v evaluating an output
+    to 0 occurs once at least; with previous = "ones", the all-ones vector before each such v instead."""
+    vecs = sorted(bench.bench_vectors(lab, table))
     zeros = [v for v in vecs if not all(table[v]["evaluate"].values())]
     if previous == "ones":
-        ones = tuple(1 for _ in lab.data_inputs)
+        ones = tuple(1 for _ in bench.vector_inputs(lab))
+        if ones not in table:                   # outside [cell] valid: the valid vector with most 1s
+            ones = max(vecs, key=sum)
         return [x for v in zeros for x in (ones, v)]
     if previous != "all":
         raise EcdoraError(f"lab {lab.name}: [domino] share_previous must be 'all' or 'ones'")
@@ -160,7 +163,7 @@ class _Deck:
         if sorted(self.ports) != sorted(lab.pins):
             raise EcdoraError(f"subcircuit {subckt} has ports {self.ports}, lab {lab.name} expects {lab.pins}")
         self.table = table
-        self.drv = bench._driver(lab, {v: r["evaluate"] for v, r in table.items()}, lab.data_inputs)
+        self.drv = bench._driver(lab, {v: r["evaluate"] for v, r in table.items()}, bench.vector_inputs(lab))
         self.lines: list[str] = []
         self.probes: list[str] = []
         self.stop = 0.0
@@ -183,7 +186,10 @@ class _Deck:
         for o in lab.outputs:
             for n in range(bench.LOADS):
                 c = {p: ("vdd" if v else "0") for p, v in static.items()}
-                c.update({lab.data_inputs[i_drv]: f"{tag}_{o}", lab.clock: f"{tag}_clk"})
+                comp = bench.complements(lab)
+                c.update({q: ("0" if static[p] else "vdd") for q, p in comp.items() if p in static})
+                c.update({q: "0" for q, p in comp.items() if p not in static})   # the driven input's
+                c.update({bench.vector_inputs(lab)[i_drv]: f"{tag}_{o}", lab.clock: f"{tag}_clk"})
                 c.update({q: f"{tag}_load{o}{n}_{q}" for q in lab.outputs})
                 self.inst(f"{tag}_load_{o}_{n}", c)
         self.probes += [f"{tag}_{p}" for p in lab.data_inputs + lab.outputs] + [f"{tag}_clk"]
@@ -242,7 +248,7 @@ def _keeper_hold(deck: _Deck, s: dict, period: float):
 
 def _evaluate(deck: _Deck, s: dict, period: float):
     lab, vdd, e = deck.lab, deck.vdd, EDGE_PS * 1e-12
-    ones = [v for v, r in sorted(deck.table.items()) if any(r["evaluate"].values())]
+    ones = [v for v in sorted(bench.bench_vectors(lab, deck.table)) if any(deck.table[v]["evaluate"].values())]
     cycles = [(v, kind) for v in ones for kind in ("setup", "late")]
     clock, inputs = [(0.0, 0.0)], {p: [(0.0, 0.0)] for p in lab.data_inputs}
     for c, (v, kind) in enumerate(cycles):
@@ -251,7 +257,7 @@ def _evaluate(deck: _Deck, s: dict, period: float):
             clock += [(t0, vdd), (t0 + e, 0.0)]
         clock += [(tr, 0.0), (tr + e, vdd)]
         t_in = t0 + period / 8 if kind == "setup" else tr + period / 8
-        for p, b in zip(lab.data_inputs, v):
+        for p, b in bench.expand(lab, v).items():
             if c:
                 inputs[p] += [(t0, inputs[p][-1][1]), (t0 + e, 0.0)]
             inputs[p] += [(t_in, 0.0), (t_in + e, vdd * b)]
@@ -268,7 +274,7 @@ def _evaluate(deck: _Deck, s: dict, period: float):
                 t_from, arc_from = t_clk, lab.clock
             else:
                 arrivals = [(bench._crossings(t, w[f"b_{p}"], vdd / 2, True, tr, t1)[0], p)
-                            for p, b in zip(lab.data_inputs, v) if b]
+                            for p, b in bench.expand(lab, v).items() if b]
                 t_from, arc_from = max(arrivals)
             for o in lab.outputs:
                 if not deck.table[v]["evaluate"][o]:
@@ -278,7 +284,7 @@ def _evaluate(deck: _Deck, s: dict, period: float):
                 good = d is not None and d <= s["eval_window_ps"]
                 ok &= good
                 worst = max(worst, d if d is not None else float("inf"))
-                rows.append({"inputs": dict(zip(lab.data_inputs, v)), "arc": f"{arc_from}->{o}",
+                rows.append({"inputs": bench.expand(lab, v), "arc": f"{arc_from}->{o}",
                              "delay_ps": d, "pass": good})
         return {"pass": bool(ok), "corner": deck.corner, "window_ps": s["eval_window_ps"],
                 "worst_ps": worst, "cases": rows}
@@ -316,7 +322,7 @@ def _charge_share(deck: _Deck, s: dict, period: float):
         if c:
             clock += [(t0, vdd), (t0 + e, 0.0)]
         clock += [(tr, 0.0), (tr + e, vdd)]
-        for p, b in zip(lab.data_inputs, v):
+        for p, b in bench.expand(lab, v).items():
             if c:
                 inputs[p] += [(t0, inputs[p][-1][1]), (t0 + e, 0.0)]
             inputs[p] += [(tr, 0.0), (tr + e, vdd * b)]
@@ -339,8 +345,8 @@ def _charge_share(deck: _Deck, s: dict, period: float):
             droop = max(droops.values(), default=0.0)
             xmax = max(xmax, max(float(_window(t, w[f"d_{o}"], tr, t1).max()) for o in low))
             if droop > worst:
-                worst, where = droop, {"previous": dict(zip(lab.data_inputs, seq[c - 1])),
-                                       "pattern": dict(zip(lab.data_inputs, v))}
+                worst, where = droop, {"previous": bench.expand(lab, seq[c - 1]),
+                                       "pattern": bench.expand(lab, v)}
         ok = worst <= s["share_droop_max"] * vdd and xmax <= lab.swing[1] * vdd
         return {"pass": ok, "corner": deck.corner, "cycles": len(seq), "droop_max_v": worst,
                 "droop_by_node_v": each, "previous": s.get("share_previous", "all"),

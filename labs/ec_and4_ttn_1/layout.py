@@ -1,0 +1,142 @@
+"""Reference layout of ec_and4_ttn_1: noise-tolerant footed domino AND4, placed by hand.
+
+Two nfet pieces and two pfet pieces, left to right:
+
+  nfet  X [DYN] GND [CLK] F [D] N3 [C] N2 [B] N1 [A] DYN  |  N1 [DYN] VPWR
+  pfet  X [DYN] VPWR [CLK] DYN                             |  DYN [X] VPWR
+
+  - the output inverter and the footer share the GND contact; the CLK column is the footer below
+    and the precharge pfet above (the narrow, top-aligned W 0.42 part of the pfet strip);
+  - F, N3 and N2 are plain diffusion between series gates (no contact); the stack and the footer
+    grow to W 0.64 towards the middle (their pads are on rows M and H);
+  - the right piece is the source-raising nfet MN6 (gate DYN, VPWR to N1) below and the keeper
+    (gate X, L 0.25) above: one split column, MN6's pad on row L, the keeper's on row H; its
+    VPWR contacts, nfet and pfet, share one li1 column to the top rail.
+
+Tracks: DYN on T1 (inverter pad, row L; precharge drain column; stack top contact; keeper drain
+column; MN6 pad, row L), X on T3 (X column to the keeper pad, row H), N1 on track N1 (stack
+contact between B and A to MN6's contact).  Input pads: CLK, D, C, B on row M, A on row H; each carries an li1 flag
+upwards (the pin), placed so a site centre falls inside it.
+"""
+
+SITE = 0.46
+C = 0.215           # gate centre to contact centre
+G = 0.34            # gate (pad) centre to a contact whose li1 column passes the pad
+NARROW_W = 0.42     # precharge and keeper pfets: the top 0.42 um of the pfet strip
+STACK_TOP = 0.875   # the stack and the footer: nfet strip grown to W 0.64
+FLAG_TOP = 1.94     # input flags rise to here (0.17 below the pfet contacts' li1)
+
+
+def window(x, lo, hi):
+    """Smallest x' >= x with a site centre in [x' + lo, x' + hi]."""
+    k = 0
+    while (k + 0.5) * SITE < x + lo - 1e-9:
+        k += 1
+    sc = (k + 0.5) * SITE
+    return round(x if sc <= x + hi + 1e-9 else sc - hi, 3)
+
+
+def create_layout(Cell, name):
+    x = {}
+    x["e0"] = 0.30                                 # X
+    x["g1"] = x["e0"] + C                          # inverter gate (DYN), pad right of it on row L
+    x["e1"] = x["g1"] + C                          # GND / VPWR
+    x["g2"] = window(x["e1"] + 0.515, -0.17, 0.0)  # 0.25 of wide diffusion left of it (poly.7)  # CLK: footer + precharge, pad row M
+    x["pF"] = x["g2"] + G                          # precharge drain (DYN); F below, no contact
+    x["g3"] = window(x["pF"] + G, 0.0, 0.07)       # D
+    x["g4"] = window(x["g3"] + 0.48, -0.07, 0.07)  # C
+    x["g5"] = window(x["g4"] + 0.48, -0.07, 0.07)  # B
+    x["g6"] = x["g5"] + 0.48                       # A, pad row H
+    x["n1"] = (x["g5"] + x["g6"]) / 2              # N1 contact between B and A
+    x["e3"] = x["g6"] + C                          # DYN: top of the stack
+    x["m0"] = x["e3"] + 0.56                       # N1 again: MN6's source / keeper's drain (DYN)
+    x["g7"] = x["m0"] + 0.37                        # MN6 (n, DYN) / keeper (p, X, L 0.25)
+    x["e5"] = x["g7"] + 0.37                        # VPWR, nfet and pfet
+    sites = int(-(-(x["e5"] + 0.145 + 0.2) // SITE))
+
+    c = Cell(name, sites=sites)
+    c.xplan = x                                    # (read by the notes, not by the checks)
+    y = c.plan["poly_rows"]
+    tr = c.plan["tracks"]
+    ndiff, pdiff = c.plan["ndiff"], c.plan["pdiff"]
+    top = pdiff[1]
+    yn = top - NARROW_W / 2                        # licon row of the narrow pfets
+
+    def column(xc, y0, y1, *tracks):
+        c.li(xc - 0.085, y0, xc + 0.085, y1)
+        for t in tracks:
+            c.via(xc, tr[t])
+
+    def narrow_sd(xc, to):
+        c.box("licon1", xc, yn, 0.17, 0.17)
+        if to == "rail":
+            c.li(xc - 0.085, yn - 0.165, xc + 0.085, c.height)
+        else:
+            column(xc, tr[to] - 0.085, yn + 0.165, to)
+
+    # ---- diffusion ------------------------------------------------------------------------------
+    c.strip("n", x["e0"] - 0.145, x["e3"] + 0.145)
+    step_n = x["e1"] + 0.19                        # 0.19 from the inverter's row-L pad licon
+    c.rect("diff", step_n, ndiff[0], x["e3"] + 0.145, STACK_TOP)
+    c.strip("n", x["m0"] - 0.145, x["e5"] + 0.145)
+    step_p = x["g1"] + 0.15
+    c.rect("diff", x["e0"] - 0.145, pdiff[0], step_p, top)            # inverter pfet, W 0.58
+    c.rect("diff", step_p, top - NARROW_W, x["pF"] + 0.145, top)      # precharge, W 0.42
+    c.rect("diff", x["m0"] - 0.145, top - NARROW_W, x["e5"] + 0.145, top)   # keeper, W 0.42
+
+    # ---- gates ----------------------------------------------------------------------------------
+    nb = ndiff[0] - c.rules["poly_ext"]
+    c.gate(x["g1"])
+    c.gate(x["g2"])
+    for g in ("g3", "g4", "g5"):
+        c.poly(x[g] - 0.075, nb, x[g] + 0.075, y["M"])
+    c.poly(x["g6"] - 0.075, nb, x["g6"] + 0.075, y["H"])
+    c.gate(x["g7"], part="n")
+    c.poly(x["g7"] - 0.125, y["H"] - 0.165, x["g7"] + 0.125, top + c.rules["poly_ext"])
+
+    # ---- contacts -------------------------------------------------------------------------------
+    c.sd("n", x["e0"])
+    c.sd("p", x["e0"])
+    xl = (0.085, 0.255, x["e0"] + 0.085, 2.25)     # X: left-edge column
+    c.li(*xl)
+    c.pin("X", *xl)
+    c.via(x["e0"], tr["T3"])
+    c.sd("n", x["e1"], to="rail")                  # GND of the inverter and the footer
+    narrow_sd(x["e1"], "rail")                     # VPWR, licon on the pfet strip's step
+    narrow_sd(x["pF"], "T1")                       # DYN: precharge drain
+    c.sd("n", x["n1"], to="N1")                    # N1
+    c.sd("n", x["e3"])                             # DYN: top of the stack
+    column(x["e3"], 0.255, tr["T1"] + 0.085, "T1")
+    c.sd("n", x["m0"], to="N1")                    # N1 at MN6
+    c.track("N1", x["n1"], x["m0"])
+    narrow_sd(x["m0"], "T1")                       # DYN: keeper drain
+    c.sd("n", x["e5"])                             # VPWR: MN6's drain ...
+    narrow_sd(x["e5"], "rail")                     # ... and the keeper's source, one column
+    c.li(x["e5"] - 0.085, 0.255, x["e5"] + 0.085, c.height)
+
+    # ---- DYN and X tracks -------------------------------------------------------------------------
+    pI = x["g1"] + 0.125                           # inverter pad, clear of the X column
+    c.poly_contact(pI, "L", gate_x=x["g1"])
+    c.poly_contact(x["g7"], "L")                   # MN6 gate
+    c.track("T1", pI, x["g7"])
+    c.met1(x["m0"] - 0.145, tr["T1"] - 0.115, x["g7"] + 0.145, tr["T1"] + 0.115)   # one landing
+    c.poly_contact(x["g7"], "H")                   # keeper gate
+    c.track("T3", x["e0"], x["g7"])
+
+    # ---- inputs: pads and their flags (the pins) --------------------------------------------------
+    c.poly_contact(x["g2"], "M", mcon=False)       # CLK
+    clk = (x["g2"] - 0.255, y["M"] + 0.165, x["g2"] + 0.085, FLAG_TOP)
+    c.li(*clk)
+    c.pin("CLK", *clk)
+    flags = {"g3": ("D", x["g3"] - 0.085, x["g3"] + 0.155),
+             "g4": ("C", x["g4"] - 0.155, x["g4"] + 0.155),
+             "g5": ("B", x["g5"] - 0.155, x["g5"] + 0.155)}
+    for g, (net, x0, x1) in flags.items():
+        c.poly_contact(x[g], "M", mcon=False)
+        c.li(x0, y["M"] + 0.165, x1, FLAG_TOP)
+        c.pin(net, x0, y["M"] + 0.165, x1, FLAG_TOP)
+    c.poly_contact(x["g6"], "H", mcon=False)       # A
+    a = (x["g6"] - 0.155, y["H"] + 0.165, x["e3"] + 0.3, FLAG_TOP)
+    c.li(*a)
+    c.pin("A", *a)
+    return c

@@ -1,0 +1,267 @@
+"""Reference layout of ec_xor3_ddom_1: dual-rail footed domino XOR3 / XNOR3, placed by hand.
+
+One nfet strip (three pieces) and two pfet pieces, left to right:
+
+  nfet  NC0 [BN] NS0 [AN] DXN [A] NS1 [AN] DX [A] NS0 [B] NC1 [BN] NS1 [B] NC0 [CINN] F2 [CLK] GND
+        [CLK] F1 [CIN] NC1  |  GND [DX] X  |  XN [DXN] GND
+  pfet                                          DXN [CLK] VPWR [CLK] DX [X] VPWR ... [DX] X
+                                                |  XN [DXN] VPWR [XN] DXN
+
+The tree strip is one Euler path through the shared A/B/CIN network (two footers, so F1 and F2
+are plain diffusion without contacts); the two CLK columns are footer below and precharge above;
+the keepers (L 0.25) are the p halves of the CIN column and a p-only gate at the right end.
+
+Every gate of the tree is 0.34 from its contacts (0.43 between the AN pad at g3 and the DX
+contact), so an li1 column can rise from any contact past the pads of its neighbours; li1 runs
+vertically, met1 horizontally on six tracks where no pfet is above (N1, T1, T2, T3 and U1 = 1.905,
+U2 = 2.23; pitch 0.325 so that mcon landings clear the next track):
+
+  N1  NS0 (c1..c5), NC1 (c6..c12)          T1  DXN (c2 .. precharge drain .. inverter pad .. keeper drain)
+  T2  AN (g1..g3 pads, row M), DX (c4 .. precharge drain .. inverter pad, row M)
+  T3  NS1 (c3..c7); X (keeper pad, row H .. X column); XN (XN column .. keeper pad, row H)
+  U1  BN (pads on row H with li1 up to U1)  U2  NC0 (c0..c8)
+
+A and B need no metal: their two gates each reach y 2.30 and are joined by a poly bar over the
+short gate between them (AN's pad is on row M, BN's on row H); each bar carries the pin's poly
+contact (rotated li1 pad, its own npc). Pins: A, B on the bars; AN and BN as li1 flags above
+their pads; CIN, CINN, CLK on their pads; X and XN flags into the break between the two output
+columns. Gates that carry a pin are shifted onto the site grid (the spacing before them grows).
+"""
+
+SITE = 0.46
+G = 0.34            # gate (pad) centre to a contact whose li1 column passes the pad
+D = 0.395           # the same where mcon landings on neighbouring tracks meet diagonally
+C = 0.215           # gate centre to contact centre, minimum
+NARROW_W = 0.42     # precharge and keeper pfets: the top 0.42 um of the pfet strip
+INV_W = 0.90        # output inverter pfets
+TREE_TOP = 0.885    # the tree's nfet strip grows to W 0.65 (no row-L pads above it)
+CLK_BAR = 1.745     # the clock's poly bar between row H and the narrow precharge pfets
+U1, U2 = 1.905, 2.23
+U2_MCON = 2.225     # U2's mcons sit 0.005 low: their landing stays 0.14 from the VPWR rail
+BAR_Y = 2.10        # poly bars of A and B
+CLK_Y = 2.53        # the clock's poly line over the tree, to the internal precharge pfets
+
+
+def on_site(x, lo, hi):
+    """Smallest x' >= x such that a site centre lies in [x' + lo, x' + hi]."""
+    k = 0
+    while True:
+        sc = (k + 0.5) * SITE
+        if sc >= x + lo - 1e-9:
+            if sc <= x + hi + 1e-9:
+                return round(x, 3)
+            return round(sc - hi, 3)
+        k += 1
+
+
+def site_in(x0, x1):
+    """A site centre with the 0.085 margins inside [x0, x1]."""
+    k = 0
+    while (k + 0.5) * SITE < x0 + 0.085 - 1e-9:
+        k += 1
+    sc = (k + 0.5) * SITE
+    assert sc <= x1 - 0.085 + 1e-9, (x0, x1)
+    return sc
+
+
+def create_layout(Cell, name):
+    # ---- x plan ---------------------------------------------------------------------------------
+    x = {}
+    x["c0"] = 0.34
+    x["g0"] = on_site(x["c0"] + D, 0.0, 0.34)              # BN flag right of its pad
+    x["c1"] = x["g0"] + G
+    x["g1"] = x["c1"] + G
+    x["c2"] = x["g1"] + D
+    x["g2"] = x["c2"] + G
+    x["c3"] = x["g2"] + G
+    x["g3"] = x["c3"] + D
+    x["c4"] = x["g3"] + 0.43
+    x["g4"] = on_site(x["c4"] + G, 0.0, 0.0)               # A pad exactly on a site centre
+    x["c5"] = x["g4"] + G                                  # NS0, the precharge patch above it
+    x["g5"] = x["c5"] + 1.16
+    x["c6"] = x["g5"] + G
+    x["g6"] = x["c6"] + G
+    x["c7"] = x["g6"] + D
+    x["g7"] = on_site(x["c7"] + G, 0.0, 0.0)               # B pad exactly on a site centre
+    x["c8"] = x["g7"] + G
+    x["g8"] = on_site(x["c8"] + G, 0, 0)                  # CINN pad exactly on a site centre
+    x["q9"] = x["g8"] + G                                  # DXN precharge drain
+    x["c10"] = on_site(x["q9"] + C + C, -0.08, 0.08)        # CLK pad, nearly on a site centre
+    x["g9"] = x["c10"] - C
+    x["g10"] = x["c10"] + C
+    x["q11"] = x["g10"] + C                                # DX precharge drain
+    x["g11"] = on_site(x["q11"] + G, 0, 0)                 # CIN (n only), pad exactly on a site centre
+    x["c12"] = x["g11"] + G                                # NC1
+    x["qa"] = x["c12"]                                     # DX: the X keeper's drain
+    x["kx"] = x["qa"] + D                                  # X keeper (L 0.25), p only
+    x["o1"] = x["kx"] + 0.265                              # GND / VPWR of the X inverter
+    x["h0"] = x["o1"] + C                                  # X inverter gate (DX)
+    x["o2"] = on_site(x["h0"] + D, 0.0, 0.13)             # X column
+    x["o3"] = on_site(x["o2"] + 0.60, -0.13, 0.0)           # XN column
+    x["h1"] = x["o3"] + G                                  # XN inverter gate (DXN)
+    x["o4"] = x["h1"] + C                                  # GND / VPWR
+    x["k2"] = x["o4"] + 0.265                              # XN keeper (L 0.25), p only
+    x["q16"] = x["k2"] + G                                 # its drain, DXN
+    width_um = x["q16"] + 0.145 + 0.2
+    sites = int(-(-width_um // SITE))
+
+    c = Cell(name, sites=sites)
+    c.xplan = x                                            # (read by the notes, not by the checks)
+    y = c.plan["poly_rows"]
+    tr = dict(c.plan["tracks"], U1=U1, U2=U2)
+    ndiff, pdiff = c.plan["ndiff"], c.plan["pdiff"]
+    top = pdiff[1]
+
+    def track(name_, x0, x1):
+        yy = tr[name_]
+        c.met1(min(x0, x1), yy - 0.07, max(x0, x1), yy + 0.07)
+
+    def column(xc, y0, y1, vias=()):
+        """An li1 column from y0 to y1 at xc with mcons on the named tracks."""
+        c.li(xc - 0.085, y0, xc + 0.085, y1)
+        for t in vias:
+            c.via(xc, tr[t])
+
+    # ---- diffusion ----------------------------------------------------------------------------------
+    c.strip("n", x["c0"] - 0.145, x["c12"] + 0.145, inner=TREE_TOP)   # the tree, W 0.65
+    c.strip("n", x["o1"] - 0.145, x["o2"] + 0.145)
+    c.strip("n", x["o3"] - 0.145, x["o4"] + 0.145)
+    c.rect("diff", x["q9"] - 0.145, top - NARROW_W, x["q11"] + 0.145, top)   # precharge pfets
+    step1 = x["kx"] + 0.125 + 0.075                       # narrow -> full width after the keeper
+    c.rect("diff", x["qa"] - 0.145, top - NARROW_W, step1, top)
+    c.rect("diff", step1, pdiff[0], x["o2"] + 0.145, top)
+    step2 = x["h1"] + 0.15
+    c.rect("diff", x["o3"] - 0.145, pdiff[0], step2, top)
+    # the output inverters' pfets grow to W 0.90 towards the middle (clear of their pads)
+    c.rect("diff", x["kx"] + 0.32, top - INV_W, x["o2"] + 0.145, top)
+    c.rect("diff", x["o3"] - 0.145, top - INV_W, step2, top)
+    c.rect("diff", step2, top - NARROW_W, x["q16"] + 0.145, top)
+
+    # ---- gates ----------------------------------------------------------------------------------
+    nb = ndiff[0] - c.rules["poly_ext"]
+    for g in ("g2", "g4", "g5", "g7"):                     # A and B: up to their bars
+        c.poly(x[g] - 0.075, nb, x[g] + 0.075, BAR_Y + 0.075)
+    for a, b in (("g2", "g4"), ("g5", "g7")):
+        c.poly(x[a] - 0.075, BAR_Y - 0.075, x[b] + 0.075, BAR_Y + 0.075)
+    c.poly(x["g0"] - 0.075, nb, x["g0"] + 0.075, y["H"])     # BN (pad row H)
+    c.poly(x["g6"] - 0.075, nb, x["g6"] + 0.075, y["H"])
+    c.poly(x["g1"] - 0.075, nb, x["g1"] + 0.075, y["M"])     # AN (pad row M)
+    c.poly(x["g3"] - 0.075, nb, x["g3"] + 0.075, y["M"])
+    c.poly(x["g8"] - 0.075, nb, x["g8"] + 0.075, y["M"])    # CINN (pad row M)
+    c.poly(x["g11"] - 0.075, nb, x["g11"] + 0.075, y["M"])  # CIN (pad row M)
+    c.gate(x["g9"])                                          # CLK: footer + precharge
+    c.gate(x["g10"])
+    c.gate(x["h0"])
+    c.gate(x["h1"])
+    pad_bottom = y["H"] - 0.165
+    for k in ("kx", "k2"):                                   # keepers, L 0.25, p only
+        c.poly(x[k] - 0.125, pad_bottom, x[k] + 0.125, top + c.rules["poly_ext"])
+
+    # ---- internal precharge patch above c5: NS0 [CLK] VPWR [CLK] NS1 ------------------------------
+    pa, pv, pb, pn = x["c5"] + C, x["c5"] + 2 * C, x["c5"] + 3 * C, x["c5"] + 4 * C
+    patch = (1.905, 2.325)
+    c.rect("diff", x["c5"] - 0.145, patch[0], pn + 0.145, patch[1])
+    pyc = sum(patch) / 2
+    for xc in (x["c5"], pv, pn):
+        c.box("licon1", xc, pyc, 0.17, 0.17)
+    for g in (pa, pb):
+        c.poly(g - 0.075, patch[0] - 0.13, g + 0.075, CLK_Y + 0.075)
+    c.poly(pa - 0.075, CLK_Y - 0.075, x["g8"] + 0.075, CLK_Y + 0.075)      # CLK line
+    c.poly(x["g8"] - 0.075, CLK_BAR - 0.075, x["g8"] + 0.075, CLK_Y + 0.075)  # down to the bar
+    c.li(pv - 0.085, pyc - 0.165, pv + 0.085, c.height)                      # VPWR
+    column(pn, tr["T3"] - 0.085, pyc + 0.165, ("T3",))                       # NS1
+
+    # ---- tree contacts --------------------------------------------------------------------------
+    c.sd("n", x["c1"], to="N1")                             # NS0
+    c.sd("n", x["c5"], to="N1", li_top=pyc + 0.165)        # NS0, up to the patch
+    track("N1", x["c1"], x["c5"])
+    c.sd("n", x["c6"], to="N1")                             # NC1
+    c.sd("n", x["c12"], to="N1")
+    track("N1", x["c6"], x["c12"])
+    for k in ("c0", "c8"):                                   # NC0 on U2
+        c.sd("n", x[k])
+        column(x[k], 0.255, U2_MCON + 0.085)
+        c.via(x[k], U2_MCON)
+    track("U2", x["c0"], x["c8"])
+    for k in ("c3", "c7"):                                   # NS1 on T3
+        c.sd("n", x[k])
+        column(x[k], 0.255, tr["T3"] + 0.085, ("T3",))
+    track("T3", x["c3"], x["c7"])                           # (passes the patch's NS1 contact)
+    c.sd("n", x["c2"])                                       # DXN on T1
+    column(x["c2"], 0.255, tr["T1"] + 0.085, ("T1",))
+    c.sd("n", x["c4"])                                       # DX on T2
+    column(x["c4"], 0.255, tr["T2"] + 0.085, ("T2",))
+
+    # ---- inputs ---------------------------------------------------------------------------------
+    for g in ("g1", "g3"):                                   # AN, row M on T2
+        c.poly_contact(x[g], "M")
+    track("T2", x["g1"], x["g3"])
+    for g in ("g0", "g6"):                                   # BN, row H with li1 up to U1
+        c.poly_contact(x[g], "H", mcon=False)
+        column(x[g], y["H"], U1 + 0.085, ("U1",))
+    track("U1", x["g0"], x["g6"])
+    sc = site_in(x["g1"] - 0.085, x["g1"] + 0.765)        # AN flag above its pad
+    an = (x["g1"] - 0.085, y["M"], max(x["g1"] + 0.085, sc + 0.085), 1.95)
+    c.li(*an)
+    c.pin("AN", *an)
+    bn = (x["g0"] - 0.085, y["H"] - 0.165, x["g1"] - 0.255, U1 + 0.085)   # BN flag right of its column
+    c.li(*bn)
+    c.pin("BN", *bn)
+    for g, net in (("g4", "A"), ("g7", "B")):               # A and B pads on site centres, row M
+        c.poly_contact(x[g], "M", mcon=False)
+        c.pin(net, x[g] - 0.085, y["M"] - 0.165, x[g] + 0.085, y["M"] + 0.165)
+
+    for g, net in (("g8", "CINN"), ("g11", "CIN")):         # pads on site centres, row M
+        c.poly_contact(x[g], "M", mcon=False)
+        c.pin(net, x[g] - 0.085, y["M"] - 0.165, x[g] + 0.085, y["M"] + 0.165)
+    # CLK: a poly bar above row H from the CINN column to the second CLK gate, 0.27 tall between
+    # the two CLK gates, with its contact (rotated pad, own npc) there
+    c.poly(x["g8"] - 0.075, CLK_BAR - 0.075, x["g10"] + 0.075, CLK_BAR + 0.075)
+    c.poly(x["g9"] - 0.075, CLK_BAR - 0.135, x["g10"] + 0.075, CLK_BAR + 0.135)
+    c.box("licon1", x["c10"], CLK_BAR, 0.17, 0.17)
+    c.box("npc", x["c10"], CLK_BAR, 0.37, 0.37)
+    clk = (x["c10"] - 0.165, CLK_BAR - 0.085, x["c10"] + 0.165, CLK_BAR + 0.085)
+    c.li(*clk)
+    c.pin("CLK", *clk)
+
+    # ---- clocked part: footers' source, precharge and keeper pfets -------------------------------
+    c.sd("n", x["c10"], to="rail")                           # GND of both footers
+
+    def narrow_sd(xc, to):
+        yc = top - NARROW_W / 2
+        c.box("licon1", xc, yc, 0.17, 0.17)
+        if to == "rail":
+            c.li(xc - 0.085, yc - 0.165, xc + 0.085, c.height)
+        else:
+            column(xc, tr[to] - 0.085, yc + 0.165, (to,))
+
+    narrow_sd(x["q9"], "T1")                                 # DXN
+    narrow_sd(x["c10"], "rail")                              # VPWR
+    narrow_sd(x["q11"], "T2")                                # DX
+    narrow_sd(x["qa"], "T2")                                 # DX, the X keeper's drain
+    c.poly_contact(x["kx"], "H")                             # X keeper pad on T3
+    narrow_sd(x["o1"], "rail")                               # VPWR, licon on the step
+
+    # ---- output inverters ---------------------------------------------------------------------------
+    c.sd("n", x["o1"], to="rail")
+    c.poly_contact(x["h0"], "M")                             # DX on T2
+    track("T2", x["c4"], x["h0"])
+    for k in ("o2", "o3"):                                   # X and XN columns
+        c.sd("n", x[k])
+        c.sd("p", x[k])
+        column(x[k], 0.255, 2.25, ("T3",))
+    track("T3", x["kx"], x["o2"])
+    x_flag = (x["o2"] - 0.085, 0.255, x["o2"] + 0.215, 2.25)
+    xn_flag = (x["o3"] - 0.215, 0.255, x["o3"] + 0.085, 2.25)
+    c.li(*x_flag)
+    c.li(*xn_flag)
+    c.pin("X", *x_flag)
+    c.pin("XN", *xn_flag)
+    c.poly_contact(x["h1"], "L")                             # DXN on T1
+    c.sd("n", x["o4"], to="rail")
+    narrow_sd(x["o4"], "rail")                               # VPWR, licon on the step
+    c.poly_contact(x["k2"], "H")                             # XN keeper pad on T3
+    track("T3", x["o3"], x["k2"])
+    narrow_sd(x["q16"], "T1")                                # DXN
+    track("T1", x["c2"], x["q16"])
+    return c
