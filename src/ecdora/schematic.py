@@ -5,7 +5,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from .config import ROOT, EcdoraError, Lab, kit_file, template
+from .config import ROOT, EcdoraError, Lab, kit_file
 from .tools import run
 
 # xschem batch netlisting; lvs_netlist gives a top-level .subckt with the kit's lvs_format lines.
@@ -25,7 +25,8 @@ class Device:
 
     @property
     def is_nfet(self) -> bool:
-        return self.type == template()["devices"]["nfet"]
+        """Any kit nfet flavour (nfet_01v8, nfet_01v8_lvt, ...)."""
+        return self.type.split("__")[-1].startswith("nfet")
 
 
 def _shown(path: Path) -> Path:
