@@ -33,6 +33,7 @@ def _raw_lab(name: str) -> Lab:
 MODEL_LABS = [n for n in lab_names() if (LABS / n / f"{n}.v").is_file() and "logic" in _raw_lab(n).data]
 LEF_LABS = [n for n in lab_names() if (LABS / n / f"{n}.lef").is_file()]
 LIB_LABS = [n for n in lab_names() if all(p.is_file() for p in views.lib_paths(_raw_lab(n)).values())]
+CLOCKED_LIB_LABS = [n for n in LIB_LABS if "clock" in _raw_lab(n).data]
 
 
 # -- Verilog ------------------------------------------------------------------------------------
@@ -85,6 +86,24 @@ def test_specify_arcs_match_liberty_arcs(name):
     assert arcs, f"{name}.v has no specify block (run: ecdora specify {name})"
     for path in views.lib_paths(lab).values():
         assert views.liberty_arcs(path.read_text(), name) == arcs, path.name
+
+
+@pytest.mark.parametrize("name", CLOCKED_LIB_LABS)
+def test_specify_of_clocked_lab_has_edges_and_checks(name):
+    """A clocked lab's specify block holds both clock edges per data condition and the three timing
+    checks per data input; a copy without one $hold or one negedge path no longer matches the Liberty."""
+    lab = _raw_lab(name)
+    text = (lab.folder / f"{name}.v").read_text()
+    arcs = views.verilog_arcs(text)
+    kinds = [k for *_, k in arcs]
+    assert kinds.count("rising_edge:rise") == kinds.count("falling_edge:fall") > 0
+    for check in ("setup_rising:fall", "hold_rising:fall", "setup_falling:rise"):
+        assert kinds.count(check) == len(lab.data["cell"]["inputs"]) - 1, check
+    lib = views.lib_paths(lab)["tt_025C_1v80"].read_text()
+    for pattern in (r"^\s*\$hold\(.*\n", r"^\s*if \(\([^)]*\)\) \(negedge .*\n"):
+        damaged = re.sub(pattern, "", text, count=1, flags=re.M)
+        assert damaged != text
+        assert views.verilog_arcs(damaged) != views.liberty_arcs(lib, name), pattern
 
 
 def test_specify_block_follows_logic():
@@ -167,11 +186,15 @@ def test_liberty_naming_and_corners():
     assert ch.corner("tt").temp_c == 25
 
 
-@pytest.fixture(scope="session")
-def regenerated(tmp_path_factory):
-    """Liberty of one lab (the first with committed Liberty), regenerated in full from its layout;
-    a full regeneration costs 5-9 minutes of ngspice per lab, so CI regenerates one."""
-    n = LIB_LABS[0]
+REGENERATED = [n for n in LIB_LABS if n not in CLOCKED_LIB_LABS][:1] + CLOCKED_LIB_LABS[:1]
+
+
+@pytest.fixture(scope="session", params=REGENERATED)
+def regenerated(request, tmp_path_factory):
+    """Liberty of one combinational and one clocked lab (the first of each with committed Liberty),
+    regenerated in full from its layout; a full regeneration costs minutes of ngspice per lab, so CI
+    regenerates these two."""
+    n = request.param
     lab = load_lab(n)
     folder = tmp_path_factory.mktemp(n)
     prep = views.prepare(lab, folder / "work")
@@ -188,13 +211,18 @@ def test_committed_liberty_is_regenerated_liberty(regenerated):
 
 @pytest.mark.parametrize("name", LIB_LABS)
 def test_liberty_tables_complete(name):
+    """Every arc's delay tables (a clocked lab's eval arcs: their one output edge) are full and
+    positive, delay grows with load; a clocked lab's clock pin is marked and every data input that
+    evaluates the output has its three constraints."""
     lab = _raw_lab(name)
-    arcs = ch.arcs(lab)
+    arcs = {(a.out, a.pin, a.when): a for a in ch.arcs(lab)}
     for path in views.lib_paths(lab).values():
-        tabs = ch.lib_tables(ch.parse_liberty(path.read_text()), name)
-        assert len(tabs) == len(arcs)
+        parsed = ch.parse_liberty(path.read_text())
+        tabs = ch.lib_tables(parsed, name)
+        assert set(tabs) == set(arcs)
         for key, t in tabs.items():
-            for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            for k in [k for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+                      if k in arcs[key].keys]:
                 i1, i2, v = t[k]
                 assert len(i1) >= 5 and len(i2) >= 5 and v.shape == (len(i1), len(i2)), (key, k)
                 assert (v > 0).all(), (key, k)
@@ -204,6 +232,14 @@ def test_liberty_tables_complete(name):
         assert "cell_leakage_power" in text and "internal_power" in text
         for pin in lab.inputs:
             assert re.search(rf'pin \("{pin}"\) {{\s*direction : "input";\s*capacitance : [0-9.e-]+;', text)
+        if "clock" in lab.data:
+            clk = lab.data["clock"]["pin"]
+            assert re.search(rf'pin \("{clk}"\) {{[^}}]*clock : true;', text)
+            cons = ch.lib_constraints(parsed, name)
+            pins = {a.pin for a in arcs.values() if a.kind == "eval"}
+            assert set(cons) == {(p, clk, typ, edge) for p in pins for typ, edge in ch.CHECKS}
+            for p in pins:   # a falling input may not come between the setup and hold edges
+                assert -cons[(p, clk, "setup_rising", "fall")] < cons[(p, clk, "hold_rising", "fall")], p
 
 
 def _point_arc(lab):
@@ -214,12 +250,47 @@ def _point_arc(lab):
 
 @pytest.mark.parametrize("name", LIB_LABS)
 def test_resimulated_point_within_10_percent(name, tmp_path):
+    """The mid-table point of one arc (of a clocked lab also its first clock arc) re-simulated with
+    a 1 ps step."""
     lab = load_lab(name)
     prep = views.prepare(lab, tmp_path / "prep")
     arc, i, j = _point_arc(lab)
     lib = views.lib_paths(lab)["tt_025C_1v80"]
-    res = ch.check_point(lab, prep["rc"], lib, ch.corner("tt"), arc, i, j, tmp_path / "point")
-    assert res["ok"], res
+    more = [a for a in ch.arcs(lab) if a.kind == "clock"][:1]
+    for a in [arc] + more:
+        res = ch.check_point(lab, prep["rc"], lib, ch.corner("tt"), a, i, j, tmp_path / a.label)
+        assert res["ok"], (a.label, res)
+
+
+@pytest.fixture(scope="module", params=CLOCKED_LIB_LABS)
+def constraint_check(request, tmp_path_factory):
+    """A clocked lab's tt Liberty, its RC netlist and its first data input's re-measured constraints."""
+    lab = load_lab(request.param)
+    tmp = tmp_path_factory.mktemp(lab.name)
+    prep = views.prepare(lab, tmp / "prep")
+    lib = views.lib_paths(lab)["tt_025C_1v80"]
+    pin = lab.data_inputs[0]
+    res = ch.check_constraints(lab, prep["rc"], lib, ch.corner("tt"), pin, tmp / "cons")
+    return lab, lib, pin, res
+
+
+def test_resimulated_constraints_match(constraint_check):
+    lab, lib, pin, res = constraint_check
+    assert res["ok"] and len(res["figures"]) == len(ch.CHECKS), res
+
+
+def test_shifted_constraint_is_caught(constraint_check, tmp_path):
+    """A Liberty copy with one setup value 0.1 ns earlier fails the constraint check."""
+    lab, lib, pin, res = constraint_check
+    text = lib.read_text()
+    start = text.index(f'pin ("{pin}")')
+    m = re.compile(r'timing_type : "setup_rising";\s*fall_constraint \("scalar"\) \{\s*values \("([^"]+)"\)').search(text, start)
+    damaged = tmp_path / lib.name
+    damaged.write_text(text[:m.start(1)] + f"{float(m.group(1)) - 0.1:.6g}" + text[m.end(1):])
+    have = ch.lib_constraints(ch.parse_liberty(damaged.read_text()), lab.name)
+    fresh = res["figures"]["setup_rising/fall"]["sim_ns"]
+    assert abs(have[(pin, lab.clock, "setup_rising", "fall")] - fresh) > 0.02
+    assert not ch.compare_constraints(lab, damaged, pin, {k: v["sim_ns"] for k, v in res["figures"].items()})["ok"]
 
 
 @pytest.mark.parametrize("name", LIB_LABS)
@@ -250,28 +321,61 @@ def test_halved_delay_is_caught(name, tmp_path):
 # -- OpenSTA ------------------------------------------------------------------------------------
 @pytest.mark.parametrize("corner", ["tt_025C_1v80", "ss_100C_1v60"])
 def test_opensta_reports_a_path_through_each_cell(corner, tmp_path):
+    """OpenSTA reads every Liberty and times a path from each input to each output of each cell,
+    unconstrained for a combinational cell. A clocked cell u<k> gets a clock of its lab's period on
+    its CLK port, a second copy u<k>n fed by its output (a domino chain), and must show: the
+    evaluate (rise) and precharge (fall) paths from CLK, a path from each data input, and at the
+    second copy's data pin a setup check (the setup_falling evaluate deadline) and a hold check."""
     if not LIB_LABS:
         pytest.fail("no committed Liberty yet")
     assert shutil.which("sta")
     labs = [_raw_lab(n) for n in LIB_LABS]
-    ports, body = [], []
+    ports, body, checks = [], [], []
+    lines = [f"read_liberty {views.lib_paths(lab)[corner]}" for lab in labs]
     for k, lab in enumerate(labs):
         conn = []
         for p in lab.inputs + lab.outputs:
             ports.append((f"u{k}_{p}", "input" if p in lab.inputs else "output"))
             conn.append(f".{p}(u{k}_{p})")
         body.append(f"  {lab.name} u{k} ({', '.join(conn)});")
+        if "clock" not in lab.data:
+            for p in lab.inputs:
+                for o in lab.outputs:
+                    checks.append((f"{lab.name} {p} {o} path",
+                                   f"report_checks -unconstrained -from [get_ports u{k}_{p}] -to [get_ports u{k}_{o}]"))
+            continue
+        clk, out = lab.data["clock"]["pin"], lab.outputs[0]
+        data = [p for p in lab.inputs if p != clk]
+        # the chain's second copy: first data input from u<k>'s output, the others from ports
+        conn = [f".{clk}(u{k}_{clk})", f".{data[0]}(u{k}_{out})"]
+        for p in data[1:] + lab.outputs:
+            ports.append((f"u{k}n_{p}", "input" if p in lab.inputs else "output"))
+            conn.append(f".{p}(u{k}n_{p})")
+        body.append(f"  {lab.name} u{k}n ({', '.join(conn)});")
+        period = float(lab.data["clock"].get("period_ns", 2.0))
+        data_ports = " ".join([f"u{k}_{p}" for p in data] + [f"u{k}n_{p}" for p in data[1:]])
+        outs = " ".join(f"u{k}{s}_{o}" for s in ("", "n") for o in lab.outputs)
+        lines += [f"create_clock -name c{k} -period {period} [get_ports u{k}_{clk}]",
+                  f"set_input_delay 0.1 -clock c{k} [get_ports {{{data_ports}}}]",
+                  f"set_output_delay 0 -clock c{k} [get_ports {{{outs}}}]"]
+        for o in lab.outputs:
+            for edge in ("rise", "fall"):
+                checks.append((f"{lab.name} {clk} {o} {edge}",
+                               f"report_checks -from [get_pins u{k}/{clk}] -{edge}_to [get_ports u{k}_{o}]"))
+            for p in data:
+                checks.append((f"{lab.name} {p} {o} path",
+                               f"report_checks -from [get_ports u{k}_{p}] -to [get_ports u{k}_{o}]"))
+        for delay, what in (("max", "setup"), ("min", "hold")):
+            checks.append((f"{lab.name} {clk} {data[0]} {what}",
+                           f"report_checks -path_delay {delay} -through [get_pins u{k}/{out}] "
+                           f"-to [get_pins u{k}n/{data[0]}]"))
     netlist = tmp_path / "top.v"
     netlist.write_text("module top (" + ", ".join(p for p, _ in ports) + ");\n"
                        + "".join(f"  {d} {p};\n" for p, d in ports) + "\n".join(body) + "\nendmodule\n")
-    lines = [f"read_liberty {views.lib_paths(lab)[corner]}" for lab in labs]
-    lines += [f"read_verilog {netlist}", "link_design top",
-              "set_input_transition 0.05 [all_inputs]", "set_load 0.005 [all_outputs]"]
-    for k, lab in enumerate(labs):
-        for p in lab.inputs:
-            for o in lab.outputs:
-                lines.append(f'puts "ECDORA {lab.name} {p} {o}"')
-                lines.append(f"report_checks -unconstrained -from [get_ports u{k}_{p}] -to [get_ports u{k}_{o}]")
+    lines[len(labs):len(labs)] = [f"read_verilog {netlist}", "link_design top"]
+    lines += ["set_input_transition 0.05 [all_inputs]", "set_load 0.005 [all_outputs]"]
+    for tag, cmd in checks:
+        lines += [f'puts "ECDORA {tag}"', cmd]
     script = tmp_path / "sta.tcl"
     script.write_text("\n".join(lines) + "\nexit\n")
     out = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=300)
@@ -279,9 +383,16 @@ def test_opensta_reports_a_path_through_each_cell(corner, tmp_path):
     assert out.returncode == 0, text
     assert not re.search(r"(?i)\b(warning|error)\b", text), text
     chunks = text.split("ECDORA ")[1:]
-    assert len(chunks) == sum(len(lab.inputs) * len(lab.outputs) for lab in labs)
+    assert len(chunks) == len(checks)
     for chunk in chunks:
-        cell, p, o = chunk.split()[:3]
+        cell, p, o, what = chunk.split()[:4]
         assert f"({cell})" in chunk and "data arrival time" in chunk, chunk
         arrival = float(re.search(r"([0-9.]+)\s+data arrival time", chunk).group(1))
         assert 0.01 < arrival < 10, chunk
+        if what in ("rise", "fall"):   # the evaluate / precharge edge of the clock, to that output edge
+            mark = re.escape("^" if what == "rise" else "v")
+            assert re.search(rf"{mark} u\d+/{o} \({cell}\)", chunk), chunk
+            assert f"({what} edge)" in chunk, chunk
+        if what in ("setup", "hold"):   # the checks are made (a two-stage chain at ss may miss setup)
+            assert f"library {what} time" in chunk and re.search(r"slack \((MET|VIOLATED)\)", chunk), chunk
+            assert f"edge-triggered flip-flop clocked by c" in chunk, chunk

@@ -4,7 +4,7 @@ Chains on the nfet (n) and pfet (p) strips, left to right; [g] is a gate, a bare
 
   carry  n: n2 [B] gnd [A] n2 [CIN] COB [A] n1 [B] gnd [COB] COUT      mirror carry + COUT inverter
          p: p2 [B] vdd [A] p2 [CIN] COB [A] p1 [B] vdd [COB] COUT
-  hub    COB: N1/P1 from the carry meet an li column; a row-M poly bar brings the COUT gate.
+  hub    COB: N1 from the carry's COB column meets the hub; a row-M poly bar brings the COUT gate.
   main   n: CB [CIN] gnd [CIN] r2 [COB] SB [XN] CB'~~~~~~CB' | SB' [CB] XN [A] Bd
          p: CB [CIN] vdd [CIN] r1 [COB] SB [B]  r3 [A] CB' [X] SB' [CB] X  [A] Bd
   mini   n: XN' [B] Ad      p: X' [B] Ad                                 the second SEMI device
@@ -14,14 +14,16 @@ In main, column c1 is a split gate (XN on the nfet, B on the pfet), c2 (A) and c
 pfet-only gates: under c2 the nfet CB' diffusion runs on, under c3 the nfet strip has a gap.
 
 Tracks (met1):  N1: n2 | COB (carry -> hub -> COB gate) | XN (c1 -> XN -> XN')
-                P1: p2 | COB (carry -> hub) | CB (CB -> CB') | X (c3 -> X -> X')
+                P1: p2 | CB (CB -> CB') | X (c3 -> X -> X')
+COB's n and p drains meet in an li column in the carry, so P1 stays free over the COUT column: a
+router reaches the li1-only COUT pin there with an mcon and a met1 pad between T3 and VPWR.
                 T1: A everywhere   T2: CIN (carry -> CIN pad) | SB (SB -> SB' -> inverter pad)
                 T3: B everywhere
 Poly bars: COB from the COUT gate to the hub (row M); CB from the CB' column to the mux gate
-c4 (low, y 1.035, under the pfet-only gate c3).  li columns join the n and p contacts of CB,
-SB, CB', SB', Bd, Ad, COUT and SUM; XN, X and COB gates reach N1/P1 by li over their own gate.
+c4 (low, y 1.035, under the pfet-only gate c3).  li columns join the n and p contacts of COB,
+CB, SB, CB', SB', Bd, Ad, COUT and SUM; XN, X and COB gates reach N1/P1 by li over their own gate.
 Sizes: all W 0.42 / 0.58 except MN11 (W 0.53: its strip grows under the raised XN pad) and the
-SUM inverter pfet (W 1.00, strip grown down, npc kept off it; its pad sits in the gap before it).  24 sites: 16 gate columns, 3 diffusion breaks and 8 li columns that cross the middle.
+SUM inverter pfet (W 1.00, strip grown down, npc kept off it; its pad sits in the gap before it).  24 sites: 16 gate columns, 3 diffusion breaks and 9 li columns that cross the middle.
 """
 
 PITCH_LH = 0.46   # neighbouring pads on rows L and H
@@ -32,7 +34,8 @@ SUM_P_BOTTOM = 1.485  # SUM inverter pfet W 1.00 (its nfet stays W 0.42: a high 
                       # the slow falling SUM' of state 111)
 MN11_TOP = 0.765      # MN11 (CB'-passing nfet) W 0.53: its strip stops 0.19 below the licon of...
 XN_PAD_Y = 1.04       # ...the XN pad, raised to 0.21 below the row-H pad of the same column
-GAP = 0.56        # contact to contact across a diffusion break (0.145 + 0.27 + 0.145)
+END = 0.125       # contact centre to the end of its strip (licon 0.085 + diff enclosure 0.04)
+GAP = 0.52        # contact to contact across a diffusion break (END + 0.27 + END)
 CB_BAR_Y = 1.035  # the low CB poly bar: its pad stays 0.21 below the row-H pad of c3
 
 
@@ -57,27 +60,33 @@ def create_layout(Cell, name):
         c.sd("p", x, to=p_to)
 
     # ---- carry: mirror network and COUT inverter (6 gates) ---------------------------------
-    d0 = 0.30
+    d0 = 0.26                    # strip 0.135 from the cell edge
     g1 = d0 + CONTACT            # B
     g2 = g1 + PITCH_LH           # A
     g3 = g2 + PITCH_M            # CIN
-    g4 = g3 + PITCH_M            # A
+    g4 = g3 + 2 * EDGE_LI        # A: the COB column between CIN and A clears both pads
     g5 = g4 + PITCH_LH           # B
     g6 = g5 + PITCH_LH           # COB (COUT inverter, driven by the bar from the hub)
     d1, d2, d3, d5 = mid(g1, g2), mid(g2, g3), mid(g3, g4), mid(g5, g6)
     d6 = g6 + CONTACT            # COUT
     for kind in "np":
-        c.strip(kind, d0 - 0.145, d6 + 0.145)
+        c.strip(kind, d0 - END, d6 + END)
     for g in (g1, g2, g3, g4, g5, g6):
         c.gate(g)
     contacts(d0, "N1", "P1")                  # n2 / p2
     contacts(d1, "rail", "rail")
     contacts(d2, "N1", "P1")                  # n2 / p2
-    contacts(d3, "N1", "P1")                  # COB
+    contacts(d3, "N1")                        # COB: its drains meet in this column
+    column(d3)
     contacts(d5, "rail", "rail")
     contacts(d6)                              # COUT
-    c.li(2.905, 0.255, d6 + 0.085, 2.25)
-    c.pin("COUT", 2.905, 0.255, d6 + 0.085, 2.25)
+    column(d6)
+    # COUT reaches site 6 over its own gate, between the rail contacts' li at d5 (0.17 clear)
+    cout_left = c.site_x(6) - 0.085
+    cout_y = (c.plan["nlicon"][1] + c.rules["li_enc_licon"] + 0.17,
+              c.plan["plicon"][0] - c.rules["li_enc_licon"] - 0.17)
+    c.li(cout_left, cout_y[0], d6 + 0.085, cout_y[1])
+    c.pin("COUT", cout_left, cout_y[0], d6 + 0.085, cout_y[1])
     c.track("N1", d0, d2)
     c.track("P1", d0, d2)
 
@@ -86,9 +95,7 @@ def create_layout(Cell, name):
     c.poly_contact(hub, "M", mcon=False)
     c.poly(g6, M - 0.075, hub, M + 0.075)
     c.via(hub, n1)
-    c.via(hub, p1)
-    c.li_wire(hub, n1, hub, p1)
-    c.track("P1", d3, hub)
+    c.li_wire(hub, n1, hub, M)
 
     # ---- main chain ---------------------------------------------------------------------------
     cb = hub + 0.43              # CB column (P1 via 0.43 from the hub's)
@@ -106,9 +113,9 @@ def create_layout(Cell, name):
     xx = c4 + CONTACT            # X / XN
     c5 = xx + CONTACT            # A (SEMI)
     bd = c5 + EDGE_LI            # Bd column
-    c.strip("p", cb - 0.145, bd + 0.145)
-    c.strip("n", cb - 0.145, cbx + 0.145)
-    c.strip("n", sbx - 0.145, bd + 0.145)
+    c.strip("p", cb - END, bd + END)
+    c.strip("n", cb - END, cbx + END)
+    c.strip("n", sbx - END, bd + END)
     for g in (cin1, cin2, cob, c4, c5):
         c.gate(g)
     c.gate(c1, "n")
@@ -155,7 +162,7 @@ def create_layout(Cell, name):
     c6 = xm + CONTACT
     ad = c6 + CONTACT
     for kind in "np":
-        c.strip(kind, xm - 0.145, ad + 0.145)
+        c.strip(kind, xm - END, ad + END)
     c.gate(c6)
     contacts(xm, "N1", "P1")                   # XN' / X'
     c.poly_contact(c6 - 0.125, "H", gate_x=c6)  # B pad moved left, clear of the Ad column
@@ -167,11 +174,11 @@ def create_layout(Cell, name):
 
     # ---- SUM inverter: nfet W 0.42, pfet W 1.00 (strip grown down) --------------------------------
     pad7 = ad + 0.40             # row-M pad in the gap: its T2 via clears the Ad column's T1 via
-    r0 = pad7 + 0.135 + 0.14 + 0.145
+    r0 = pad7 + 0.135 + 0.14 + END   # pad licon 0.19 from the strip (licon.14)
     g7 = r0 + CONTACT
     s1 = g7 + CONTACT
-    c.strip("n", r0 - 0.145, s1 + 0.145)
-    c.strip("p", r0 - 0.145, s1 + 0.145, inner=SUM_P_BOTTOM)
+    c.strip("n", r0 - END, s1 + END)
+    c.strip("p", r0 - END, s1 + END, inner=SUM_P_BOTTOM)
     c.gate(g7)
     c.no_npc(r0 - 0.175, c.width)
     c.poly_contact(pad7, "M", gate_x=g7)
@@ -201,7 +208,7 @@ def create_layout(Cell, name):
     c.pin("A", 0.605, L - 0.165, g2 + 0.085, L + 0.165)
     c.li(g5 - 0.085, H - 0.165, 2.615, H + 0.165)           # B pin reaches site 5
     c.pin("B", g5 - 0.085, H - 0.165, 2.615, H + 0.165)
-    cin_right = c.site_x(9) + 0.085                          # CIN pin reaches site 9
-    c.li(rail - 0.085, M - 0.165, cin_right, M + 0.165)
-    c.pin("CIN", rail - 0.085, M - 0.165, cin_right, M + 0.165)
+    cin_x = sorted((rail, c.site_x(9)))                     # CIN pin reaches site 9
+    c.li(cin_x[0] - 0.085, M - 0.165, cin_x[1] + 0.085, M + 0.165)
+    c.pin("CIN", cin_x[0] - 0.085, M - 0.165, cin_x[1] + 0.085, M + 0.165)
     return c

@@ -12,12 +12,24 @@ module ec_fa_tga_1 (COUT, SUM, A, B, CIN);
     assign COUT = H ? CIN : A;
 
     specify
-        (A *> SUM) = 0;
-        (B *> SUM) = 0;
-        (CIN *> SUM) = 0;
-        (A *> COUT) = 0;
-        (B *> COUT) = 0;
-        (CIN *> COUT) = 0;
+        if ((!B&CIN)) (A +=> COUT) = (0, 0);
+        if ((B&!CIN)) (A +=> COUT) = (0, 0);
+        if ((!A&CIN)) (B +=> COUT) = (0, 0);
+        if ((A&!CIN)) (B +=> COUT) = (0, 0);
+        if ((!A&B)) (CIN +=> COUT) = (0, 0);
+        if ((A&!B)) (CIN +=> COUT) = (0, 0);
+        if ((!B&!CIN)) (A +=> SUM) = (0, 0);
+        if ((!B&CIN)) (A -=> SUM) = (0, 0);
+        if ((B&!CIN)) (A -=> SUM) = (0, 0);
+        if ((B&CIN)) (A +=> SUM) = (0, 0);
+        if ((!A&!CIN)) (B +=> SUM) = (0, 0);
+        if ((!A&CIN)) (B -=> SUM) = (0, 0);
+        if ((A&!CIN)) (B -=> SUM) = (0, 0);
+        if ((A&CIN)) (B +=> SUM) = (0, 0);
+        if ((!A&!B)) (CIN +=> SUM) = (0, 0);
+        if ((!A&B)) (CIN -=> SUM) = (0, 0);
+        if ((A&!B)) (CIN -=> SUM) = (0, 0);
+        if ((A&B)) (CIN +=> SUM) = (0, 0);
     endspecify
 endmodule
 `endcelldefine

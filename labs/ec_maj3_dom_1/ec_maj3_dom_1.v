@@ -18,10 +18,29 @@ module ec_maj3_dom_1 (X, CLK, A, B, CIN);
     assign X = x_q;
 
     specify
-        (CLK => X) = 0;
-        (A => X) = 0;
-        (B => X) = 0;
-        (CIN => X) = 0;
+        if ((!A&B&CIN)) (posedge CLK => (X : 1'b1)) = (0, 0);
+        if ((!A&B&CIN)) (negedge CLK => (X : 1'b0)) = (0, 0);
+        if ((A&!B&CIN)) (posedge CLK => (X : 1'b1)) = (0, 0);
+        if ((A&!B&CIN)) (negedge CLK => (X : 1'b0)) = (0, 0);
+        if ((A&B&!CIN)) (posedge CLK => (X : 1'b1)) = (0, 0);
+        if ((A&B&!CIN)) (negedge CLK => (X : 1'b0)) = (0, 0);
+        if ((A&B&CIN)) (posedge CLK => (X : 1'b1)) = (0, 0);
+        if ((A&B&CIN)) (negedge CLK => (X : 1'b0)) = (0, 0);
+        if ((CLK&!B&CIN)) (A +=> X) = (0, 0);
+        if ((CLK&B&!CIN)) (A +=> X) = (0, 0);
+        if ((CLK&!A&CIN)) (B +=> X) = (0, 0);
+        if ((CLK&A&!CIN)) (B +=> X) = (0, 0);
+        if ((CLK&!A&B)) (CIN +=> X) = (0, 0);
+        if ((CLK&A&!B)) (CIN +=> X) = (0, 0);
+        $setup(negedge A, posedge CLK, 0);
+        $hold(posedge CLK, negedge A, 0);
+        $setup(posedge A, negedge CLK, 0);
+        $setup(negedge B, posedge CLK, 0);
+        $hold(posedge CLK, negedge B, 0);
+        $setup(posedge B, negedge CLK, 0);
+        $setup(negedge CIN, posedge CLK, 0);
+        $hold(posedge CLK, negedge CIN, 0);
+        $setup(posedge CIN, negedge CLK, 0);
     endspecify
 endmodule
 `endcelldefine

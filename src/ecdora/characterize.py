@@ -20,6 +20,22 @@ measured here with numpy:
               over slews, then over the pin's arcs
 
 Every output must settle to the lab's swing levels at the end of each window, else it is an error.
+
+Clocked (domino) labs (lab.toml [clock]): the outputs come from the Verilog model for every input
+vector with the clock low (precharge) and high (evaluate) (bench.clocked_table). Three kinds of arc:
+
+  clock  CLK -> output for each data vector whose evaluated output differs from the precharged one:
+         CLK rises (evaluate) then falls (precharge) with the data inputs at DC; Liberty
+         rising_edge (the evaluate edge) and falling_edge (the precharge edge) groups
+  eval   a data input -> output during evaluate (CLK high), one output edge (combinational, the
+         other edge's tables absent): the clock rises first, then the input rises (measured) and
+         falls (the output must hold its evaluated level: it may not recharge in evaluate)
+
+and three constraints of each data input against CLK, by bisection in one ngspice process per eval
+arc (constraint_deck), the worst over the input's eval arcs: setup_rising (fall: a falling input must settle before evaluate, else
+the dynamic node discharges and the output glitches), hold_rising (fall: an input that evaluates
+the output must stay until the node has discharged) and setup_falling (rise: a late-rising input must
+arrive early enough in evaluate for the output to reach its high level before precharge).
 """
 from __future__ import annotations
 
@@ -30,6 +46,7 @@ import itertools
 import os
 import re
 import resource
+import tempfile
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -109,6 +126,7 @@ class Arc:
     out: str
     side: tuple[tuple[str, int], ...]   # the other inputs' values
     positive: bool                       # output follows the pin (positive unate) or inverts it
+    kind: str = "combinational"          # or, for clocked labs: "clock", "eval"
 
     @property
     def when(self) -> str:
@@ -122,11 +140,70 @@ class Arc:
     @property
     def label(self) -> str:
         side = "".join(f"{p}{v}" for p, v in self.side)
-        return f"{self.pin}-{self.out}-{side or 'x'}"
+        prefix = "" if self.kind == "combinational" else f"{self.kind}-"
+        return f"{prefix}{self.pin}-{self.out}-{side or 'x'}"
+
+    @property
+    def keys(self) -> tuple[str, ...]:
+        """The table keys this arc has: an eval arc only its one output edge."""
+        if self.kind == "eval":
+            e = "rise" if self.positive else "fall"
+            return (f"cell_{e}", f"{e}_transition", f"{e}_power")
+        return KEYS
+
+
+_CLOCKED: dict = {}
+
+
+def clocked_truth(lab: Lab) -> dict[tuple[int, ...], dict[str, int]]:
+    """Outputs of a clocked lab for every valid input vector over lab.inputs (clock included), from
+    its Verilog model: clock low gives the precharge value, clock high the evaluated one."""
+    from . import bench
+    model = lab.folder / f"{lab.name}.v"
+    key = (lab.name, model.read_text() if model.is_file() else "", repr(lab.data))
+    if key not in _CLOCKED:
+        with tempfile.TemporaryDirectory() as tmp:
+            table = bench.clocked_table(lab, Path(tmp))
+        out = {}
+        for vec, phases in table.items():
+            bits = bench.expand(lab, vec)
+            for clk, phase in ((0, "precharge"), (1, "evaluate")):
+                bits[lab.clock] = clk
+                out[tuple(bits[p] for p in lab.inputs)] = phases[phase]
+        _CLOCKED[key] = out
+    return _CLOCKED[key]
+
+
+def clocked_arcs(lab: Lab) -> list[Arc]:
+    """The clock arcs (per data vector), then the eval arcs (per data input and side vector) of a
+    clocked lab, in lab order; see the module docstring."""
+    table = clocked_truth(lab)
+    clk = lab.clock
+    data = lab.data_inputs
+    out = []
+    for o in lab.outputs:
+        for vec in itertools.product((0, 1), repeat=len(data)):
+            env = dict(zip(data, vec))
+            lo, hi = (tuple({**env, clk: c}[p] for p in lab.inputs) for c in (0, 1))
+            if lo in table and hi in table and table[lo][o] != table[hi][o]:
+                out.append(Arc(clk, o, tuple(zip(data, vec)), table[hi][o] == 1, "clock"))
+        for pin in data:
+            others = [p for p in lab.inputs if p != pin]
+            for rest in itertools.product((0, 1), repeat=len(others) - 1):
+                env = dict(zip([p for p in others if p != clk], rest), **{clk: 1})
+                lo, hi = (tuple({**env, pin: v}[p] for p in lab.inputs) for v in (0, 1))
+                if lo in table and hi in table and table[lo][o] != table[hi][o]:
+                    out.append(Arc(pin, o, tuple((p, env[p]) for p in others), table[hi][o] == 1, "eval"))
+    if not out:
+        raise EcdoraError(f"{lab.name}: no output depends on any input")
+    return out
 
 
 def arcs(lab: Lab) -> list[Arc]:
-    """Every sensitised (pin, output, side-input condition), in lab order."""
+    """Every sensitised (pin, output, side-input condition), in lab order (clocked_arcs for a
+    clocked lab)."""
+    if lab.clock:
+        return clocked_arcs(lab)
     table = truth_table(lab)
     out = []
     for o in lab.outputs:
@@ -176,6 +253,15 @@ def _window(slew_ns: float, load_pf: float, s: SimSettings) -> float:
 
 
 T0_NS = 0.2  # first edge starts here
+CLK_RISE_NS = (0.02, 0.07)   # an eval arc's clock edge (0-100 %), before T0_NS
+
+
+def _edges(arc: Arc, slew_ns: float, load_pf: float, s: SimSettings) -> list[tuple[bool, float, float]]:
+    """(input rises, start, end) of the two edge windows; an eval arc's second (the input falls, the
+    output holds) lasts the ramp and the load-free settle time."""
+    win = _window(slew_ns, load_pf, s)
+    win2 = slew_ns / (SLEW_HIGH - SLEW_LOW) + s.settle_ns if arc.kind == "eval" else win
+    return [(True, T0_NS, T0_NS + win), (False, T0_NS + win, T0_NS + win + win2)]
 
 
 def _tmax_ps(load_pf: float, s: SimSettings) -> float:
@@ -192,6 +278,8 @@ def arc_deck(lab: Lab, netlist: Path, arc: Arc, c: Corner, slews: tuple[float, .
     conn = {p: "0" for p in GROUND_PINS}
     conn.update({p: "vdd" for p in SUPPLY_PINS})
     conn.update({p: ("vhi" if v else "0") for p, v in arc.side})
+    if arc.kind == "eval":
+        conn[lab.clock] = "clk"
     conn[arc.pin] = "in"
     conn.update({o: f"o_{o}" for o in lab.outputs})
     missing = [p for p in ports if p not in conn]
@@ -210,20 +298,23 @@ def arc_deck(lab: Lab, netlist: Path, arc: Arc, c: Corner, slews: tuple[float, .
         f"Vin in 0 PWL(0 0 {T0_NS}n 0 {{{T0_NS}n+tr}} {vdd} {{{T0_NS}n+tw}} {vdd} "
         f"{{{T0_NS}n+tw+tr}} 0)",
         "Xdut " + " ".join(conn[p] for p in ports) + f" {lab.name}",
-        f"Cl o_{arc.out} 0 {{cl}}",
-        ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
     ]
+    if arc.kind == "eval":
+        lines.append(f"Vclk clk 0 PWL(0 0 {CLK_RISE_NS[0]}n 0 {CLK_RISE_NS[1]}n {vdd})")
+    lines += [f"Cl o_{arc.out} 0 {{cl}}",
+              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
     probes = f"v(in) i(vin) v(o_{arc.out}) i(vdd)"
     for j, slew in enumerate(slews):
         for k, load in enumerate(loads):
             win = _window(slew, load, s)
+            stop = _edges(arc, slew, load, s)[-1][2]
             tmax = _tmax_ps(load, s)
             lines += [
                 f"alterparam tr={slew / ramp}n",
                 f"alterparam tw={win}n",
                 f"alterparam cl={load}p",
                 "reset",
-                f"tran {tmax / 10:.4g}p {T0_NS + 2 * win:.10g}n 0 {tmax:.4g}p",
+                f"tran {tmax / 10:.4g}p {stop:.10g}n 0 {tmax:.4g}p",
                 f"wrdata s{j}_{k}.dat {probes}",
                 "destroy all",
             ]
@@ -280,10 +371,9 @@ def _measure(lab: Lab, arc: Arc, c: Corner, data: Path, slew: float, load: float
     vdd = c.vdd_v
     high, low = lab.swing
     win = _window(slew, load, s)
-    edges = [(True, T0_NS, T0_NS + win), (False, T0_NS + win, T0_NS + 2 * win)]
+    edges = _edges(arc, slew, load, s)
     if t[-1] < edges[-1][2] * (1 - 1e-6):
         raise EcdoraError(f"ngspice stopped early in {data}")
-    v = col[f"v(o_{arc.out.lower()})"]
     i_sup = -col["i(vdd)"]
     out, caps = {}, {}
     for in_rise, t0, t1 in edges:
@@ -294,6 +384,16 @@ def _measure(lab: Lab, arc: Arc, c: Corner, data: Path, slew: float, load: float
             raise EcdoraError(f"{arc.label}: input crossed {len(t_in)} times in {data}")
         q_in = _integ(t, -col["i(vin)"], t0, t1) * 1e-9               # C (t in ns)
         caps["rise" if in_rise else "fall"] = abs(q_in) / vdd * 1e12    # pF
+        e_sup = _integ(t, i_sup, t0, t1) * 1e-9 * vdd                   # J
+        e_static = float(np.interp(t1, t, i_sup)) * vdd * (t1 - t0) * 1e-9
+        v = col[f"v(o_{arc.out.lower()})"]
+        if arc.kind == "eval" and not in_rise:   # evaluated: the output must hold through the fall
+            m = (t >= t0) & (t <= t1)
+            worst = float(v[m].min() if arc.positive else v[m].max())
+            if (arc.positive and worst < high * vdd) or (not arc.positive and worst > low * vdd):
+                raise EcdoraError(f"{lab.name} {arc.label} at {c.name}: the output left its evaluated "
+                                  f"level ({worst:.3f} V) when the input fell in evaluate; see {data}")
+            continue
         final = float(np.interp(t1, t, v))
         before = float(np.interp(t1 - 0.1 * (t1 - t0), t, v))
         if (out_rise and final < high * vdd) or (not out_rise and final > low * vdd) \
@@ -307,8 +407,6 @@ def _measure(lab: Lab, arc: Arc, c: Corner, data: Path, slew: float, load: float
             raise EcdoraError(f"{lab.name} {arc.label}: no full output transition in {data}")
         out[f"cell_{edge}"] = float(t_out[-1] - t_in[0])
         out[f"{edge}_transition"] = float((hi_x[-1] - lo_x[-1]) if out_rise else (lo_x[-1] - hi_x[-1]))
-        e_sup = _integ(t, i_sup, t0, t1) * 1e-9 * vdd                   # J
-        e_static = float(np.interp(t1, t, i_sup)) * vdd * (t1 - t0) * 1e-9
         out[f"{edge}_power"] = (e_sup - e_static) * 1e12 - 0.5 * load * vdd ** 2   # pJ
     return out, caps
 
@@ -327,7 +425,7 @@ def characterize_arc(lab: Lab, netlist: Path, arc: Arc, c: Corner, workdir: Path
         (workdir / "arc.sp").write_text(arc_deck(lab, netlist, arc, c, tuple(slews), tuple(loads), s))
         run(["ngspice", "-b", "arc.sp"], workdir, workdir / "ngspice.log", timeout=3600)
         res = ArcResult(arc, c.name, tuple(slews), tuple(loads))
-        res.tables = {k: [[0.0] * len(loads) for _ in slews] for k in KEYS}
+        res.tables = {k: [[0.0] * len(loads) for _ in slews] for k in arc.keys}
         caps = {"rise": [], "fall": []}
         try:
             for j, slew in enumerate(slews):
@@ -336,7 +434,7 @@ def characterize_arc(lab: Lab, netlist: Path, arc: Arc, c: Corner, workdir: Path
                     if not data.is_file():
                         raise EcdoraError(f"ngspice wrote no {data.name}; see {workdir / 'ngspice.log'}")
                     point, cap = _measure(lab, arc, c, data, slew, load, s)
-                    for key in KEYS:
+                    for key in arc.keys:
                         res.tables[key][j][k] = point[key]
                     if k == 0:   # input charge with the smallest load (least Miller feedback)
                         for e in caps:
@@ -352,12 +450,104 @@ def characterize_arc(lab: Lab, netlist: Path, arc: Arc, c: Corner, workdir: Path
     return res
 
 
+# ---------------------------------------------------------------------------------------------
+# Constraints of a clocked lab's data inputs against its clock
+# ---------------------------------------------------------------------------------------------
+# (Liberty timing_type, edge of the data input). Offsets are 50 % data to 50 % clock, positive when
+# the data edge comes first (setup) or after the clock edge (hold).
+CHECKS = (("setup_rising", "fall"), ("hold_rising", "fall"), ("setup_falling", "rise"))
+CONSTRAINT_SLEW_NS = SLEWS_NS[3]       # data and clock slew of the constraint runs
+CONSTRAINT_LOAD_PF = LOADS_PF[3]
+OFFSET_RANGE_NS = (-1.6, 1.6)           # the search range: its low end must fail, its high end pass
+BISECTIONS = 10                         # 3.2 ns / 2**10: 3.1 ps resolution
+CLK_RISE_AT_NS = 2.5                    # the clock rises (50 %) here, after a precharge
+
+
+def constraint_deck(lab: Lab, netlist: Path, arc: Arc, c: Corner, s: SimSettings = SETTINGS) -> str:
+    """One DUT with an eval arc's side inputs at DC, a clock (precharge, evaluate for half the lab's
+    clock period, precharge), CONSTRAINT_LOAD_PF on the output and one edge on the data input; the
+    control block bisects, for each check, the offset between OFFSET_RANGE_NS (both ends run
+    first) and echoes "ECDORA <check> <failing> <passing> <low end passes> <high end passes>".
+    Pass: setup_rising: the output stays at or below the low level through evaluate; hold_rising:
+    it is at or above the high level when the clock starts to fall; setup_falling: it reaches the
+    high level."""
+    from .bench import clock_period_ns
+    ports = _ports(netlist, lab.name)
+    vdd = c.vdd_v
+    high, low = lab.swing
+    tr = CONSTRAINT_SLEW_NS / (SLEW_HIGH - SLEW_LOW)
+    t_c = CLK_RISE_AT_NS
+    t_f = t_c + clock_period_ns(lab) / 2
+    conn = {p: "0" for p in GROUND_PINS}
+    conn.update({p: "vdd" for p in SUPPLY_PINS})
+    conn.update({p: ("vhi" if v else "0") for p, v in arc.side})
+    conn[lab.clock] = "clk"
+    conn[arc.pin] = "d"
+    conn.update({o: f"o_{o}" for o in lab.outputs})
+    tmax = _tmax_ps(CONSTRAINT_LOAD_PF, s)
+    lines = [f"* ecdora constraints: {lab.name} {arc.label} at {c.name}",
+             f'.lib "{kit_file("spice_lib")}" {c.lib}', f'.include "{Path(netlist).resolve()}"',
+             f".temp {c.temp_c}", f".options klu reltol={s.reltol} trtol={s.trtol}",
+             f".param tdat={t_c} v0=0 v1={vdd}",
+             f"Vhi vhi 0 {vdd}", f"Vdd vdd 0 {vdd}",
+             f"Vclk clk 0 PWL(0 0 {t_c - tr / 2:.6g}n 0 {t_c + tr / 2:.6g}n {vdd} "
+             f"{t_f - tr / 2:.6g}n {vdd} {t_f + tr / 2:.6g}n 0)",
+             f"Vd d 0 PWL(0 {{v0}} {{tdat*1n-{tr / 2:.6g}n}} {{v0}} {{tdat*1n+{tr / 2:.6g}n}} {{v1}})",
+             "Xdut " + " ".join(conn[p] for p in ports) + f" {lab.name}",
+             f"Cl o_{arc.out} 0 {CONSTRAINT_LOAD_PF}p", ".control"]
+    lo, hi = OFFSET_RANGE_NS
+    for check, edge in CHECKS:
+        v0, v1 = (vdd, 0) if edge == "fall" else (0, vdd)
+        t50 = {"setup_rising": f"{t_c} - mid", "hold_rising": f"{t_c} + mid",
+               "setup_falling": f"{t_f} - mid"}[check]
+        stop = t_f if check != "setup_falling" else t_f + max(OFFSET_RANGE_NS) + 1.0
+        meas, ok = {
+            "setup_rising": (f"MAX v(o_{arc.out}) from={t_c}n to={t_f}n", f"vx <= {low * vdd:.6g}"),
+            "hold_rising": (f"FIND v(o_{arc.out}) AT={t_f - tr / 2:.6g}n", f"vx >= {high * vdd:.6g}"),
+            "setup_falling": (f"MAX v(o_{arc.out}) from={t_c}n to={stop:.6g}n", f"vx >= {high * vdd:.6g}"),
+        }[check]
+        run_lines = [f"  let td = {t50}", "  alterparam tdat = $&td", "  reset",
+                     f"  tran {tmax / 10:.4g}p {stop:.6g}n 0 {tmax:.4g}p", f"  meas tran vx {meas}"]
+        lines += [f"alterparam v0 = {v0}", f"alterparam v1 = {v1}"]
+        for end in ("lo", "hi"):
+            lines += [f"let mid = {lo if end == 'lo' else hi}"] + run_lines                 + [f"  if {ok}", f"    set ok{end} = 1", "  else", f"    set ok{end} = 0", "  end", "  destroy all"]
+        lines += [f"set lo = {lo}", f"set hi = {hi}", f"repeat {BISECTIONS}", "  let mid = ($lo + $hi) / 2"]             + run_lines + [f"  if {ok}", '    set hi = "$&mid"', "  else", '    set lo = "$&mid"', "  end",
+                           "  destroy all", "end", f"echo ECDORA {check} $lo $hi $oklo $okhi"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def constraint_arc(lab: Lab, netlist: Path, arc: Arc, c: Corner, workdir: Path) -> dict[tuple[str, str], float]:
+    """The three constraints (ns) of an eval arc's data input under its side condition: the
+    passing end of each bisection (constraint_deck)."""
+    if not arc.positive:
+        raise EcdoraError(f"{lab.name} {arc.label}: constraints are for outputs that rise in evaluate")
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    (workdir / "constraints.sp").write_text(constraint_deck(lab, netlist, arc, c))
+    text = run(["ngspice", "-b", "constraints.sp"], workdir, workdir / "ngspice.log", timeout=3600)
+    out = {}
+    for check, edge in CHECKS:
+        m = re.search(rf"^ECDORA {check} (\S+) (\S+) (\S+) (\S+)\s*$", text, re.M)
+        if not m:
+            raise EcdoraError(f"{lab.name} {arc.label} at {c.name}: no {check} result; see {workdir}")
+        if m.group(3) != "0" or m.group(4) != "1":
+            raise EcdoraError(f"{lab.name} {arc.label} at {c.name}: {check} does not fail at "
+                              f"{OFFSET_RANGE_NS[0]} ns and pass at {OFFSET_RANGE_NS[1]} ns; see {workdir}")
+        out[(check, edge)] = float(m.group(2))
+    return out
+
+
 def leakage(lab: Lab, netlist: Path, c: Corner, workdir: Path) -> dict[tuple[int, ...], float]:
-    """Static supply power (nW) for every input combination: one operating point, one copy each."""
+    """Static supply power (nW) for every input combination: one operating point, one copy each.
+    A clocked lab: its valid vectors (clocked_truth), and each copy's outputs must be at the model's
+    levels (a dynamic node held by its keeper has two operating points)."""
     ports = _ports(netlist, lab.name)
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    vecs = list(itertools.product((0, 1), repeat=len(lab.inputs)))
+    table = clocked_truth(lab) if lab.clock else None
+    vecs = sorted(table) if table else list(itertools.product((0, 1), repeat=len(lab.inputs)))
     lines = [f"* ecdora leakage {lab.name} {c.name}", f'.lib "{kit_file("spice_lib")}" {c.lib}',
              f'.include "{Path(netlist).resolve()}"', f".temp {c.temp_c}", f"Vhi vhi 0 {c.vdd_v}"]
     for k, vec in enumerate(vecs):
@@ -366,7 +556,12 @@ def leakage(lab: Lab, netlist: Path, c: Corner, workdir: Path) -> dict[tuple[int
         conn.update({p: ("vhi" if v else "0") for p, v in zip(lab.inputs, vec)})
         conn.update({o: f"o{k}_{o}" for o in lab.outputs})
         lines += [f"Vdd{k} vdd{k} 0 {c.vdd_v}", f"X{k} " + " ".join(conn[p] for p in ports) + f" {lab.name}"]
-    lines += [".control", "op", "print " + " ".join(f"i(vdd{k})" for k in range(len(vecs))), ".endc", ".end"]
+        if table:   # start the keeper loop from the model's state
+            lines += [f".nodeset v(o{k}_{o})={c.vdd_v if table[vec][o] else 0}" for o in lab.outputs]
+    lines += [".control", "op", "print " + " ".join(f"i(vdd{k})" for k in range(len(vecs)))]
+    if table:
+        lines.append("print " + " ".join(f"v(o{k}_{o})" for k in range(len(vecs)) for o in lab.outputs))
+    lines += [".endc", ".end"]
     (workdir / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
     (workdir / "leak.sp").write_text("\n".join(lines) + "\n")
     out = run(["ngspice", "-b", "leak.sp"], workdir, workdir / "ngspice.log")
@@ -375,6 +570,16 @@ def leakage(lab: Lab, netlist: Path, c: Corner, workdir: Path) -> dict[tuple[int
         vals[int(m.group(1))] = -float(m.group(2)) * c.vdd_v * 1e9
     if len(vals) != len(vecs):
         raise EcdoraError(f"leakage: ngspice printed {len(vals)} of {len(vecs)} currents; see {workdir}")
+    if table:
+        high, low = lab.swing
+        for k, vec in enumerate(vecs):
+            for o in lab.outputs:
+                m = re.search(rf"v\(o{k}_{o.lower()}\)\s*=\s*(\S+)", out, re.I)
+                want = table[vec][o]
+                if not m or (want and float(m.group(1)) < high * c.vdd_v) or \
+                        (not want and float(m.group(1)) > low * c.vdd_v):
+                    raise EcdoraError(f"leakage: {lab.name} {o} at {vec} is not at the model's level {want} "
+                                      f"in the operating point; see {workdir}")
     return {vec: vals[k] for k, vec in enumerate(vecs)}
 
 
@@ -434,6 +639,7 @@ class CellChar:
     runtime_s: float
     cpu_s: float = 0.0      # ngspice CPU time (all processes) of this corner
     inputs: str = ""        # inputs_sha256 of this characterisation
+    constraints: dict[str, dict[tuple[str, str], float]] = field(default_factory=dict)  # pin: {(type, edge): ns}
 
 
 def characterize(lab: Lab, netlist: Path, c: Corner, workdir: Path,
@@ -445,15 +651,25 @@ def characterize(lab: Lab, netlist: Path, c: Corner, workdir: Path,
     netlist = canonical_netlist(netlist, workdir / f"{lab.name}.canonical.spice")
     fingerprint = inputs_sha256(lab, netlist, c, slews, loads)
     all_arcs = arcs(lab)
+    evals = [a for a in all_arcs if a.kind == "eval"]
     with ThreadPoolExecutor(min(jobs(), len(all_arcs) + 1)) as pool:
+        # the longest jobs (clock arcs, then constraint bisections) first
+        futs = {a.label: pool.submit(characterize_arc, lab, netlist, a, c, workdir / a.label, slews, loads)
+                for a in all_arcs if a.kind != "eval"}
+        cons = [pool.submit(constraint_arc, lab, netlist, a, c, workdir / f"constraints-{a.label}") for a in evals]
+        futs.update({a.label: pool.submit(characterize_arc, lab, netlist, a, c, workdir / a.label, slews, loads)
+                     for a in evals})
         leak_job = pool.submit(leakage, lab, netlist, c, workdir / "leakage")
-        futs = [pool.submit(characterize_arc, lab, netlist, a, c, workdir / a.label, slews, loads)
-                for a in all_arcs]
-        results = [f.result() for f in futs]
+        results = [futs[a.label].result() for a in all_arcs]
+        constraints: dict[str, dict[tuple[str, str], float]] = {}
+        for a, f in zip(evals, cons):     # the worst over the pin's side conditions
+            for key, v in f.result().items():
+                pin = constraints.setdefault(a.pin, {})
+                pin[key] = max(pin.get(key, v), v)
         leak = leak_job.result()
     cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (cpu1.ru_utime + cpu1.ru_stime) - (cpu0.ru_utime + cpu0.ru_stime)
-    return CellChar(lab, c, results, leak, time.monotonic() - start, cpu, fingerprint)
+    return CellChar(lab, c, results, leak, time.monotonic() - start, cpu, fingerprint, constraints)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -475,7 +691,7 @@ def _table(name: str, template_name: str, rows, slews, loads, indent: str) -> li
 def liberty_function(lab: Lab, out: str) -> str:
     """Sum of products of the output's on-set (Liberty syntax)."""
     terms = []
-    for vec, row in truth_table(lab).items():
+    for vec, row in sorted((clocked_truth(lab) if lab.clock else truth_table(lab)).items()):
         if row[out]:
             terms.append("(" + "&".join(("" if v else "!") + p for p, v in zip(lab.inputs, vec)) + ")")
     return " | ".join(terms) if terms else "0"
@@ -501,6 +717,20 @@ def write_liberty(ch: CellChar, path: Path, area_um2: float) -> Path:
         f"   on {today} from ngspice {c.lib} models at {c.temp_c:g} C, {c.vdd_v:g} V, on the Magic",
         "   RC-extracted netlist of our layout (build/<cell>/<cell>.gds). Ideal ramp inputs; slew 20-80 %,",
         "   delay 50-50 %. internal_power = supply energy per edge - static - 0.5 C V^2 of the load (pJ).",
+    ]
+    if lab.clock:
+        L += [
+            f"   Clocked (domino): {lab.clock} low precharges, high evaluates. {lab.clock} -> output: rising_edge",
+            "   (evaluate) and falling_edge (precharge) arcs per data condition; data -> output: the evaluate",
+            f"   edge only, with {lab.clock} high. Constraints against the clock, measured by bisection "
+            f"({(OFFSET_RANGE_NS[1] - OFFSET_RANGE_NS[0]) / 2 ** BISECTIONS * 1000:.1f} ps) at",
+            f"   {CONSTRAINT_SLEW_NS:g} ns data and clock slew, {CONSTRAINT_LOAD_PF:g} pF load, evaluate = half the",
+            "   lab's clock period, worst over the pin's side conditions: setup_rising (a falling input; the",
+            "   output must stay at or below the low level), hold_rising (a falling input that evaluates",
+            "   the output; it must reach the high level before the clock falls), setup_falling (a rising",
+            "   input; the output must reach the high level).",
+        ]
+    L += [
         f"   inputs sha256 {ch.inputs} */",
         f"library (\"{lib_name(lab, c)}\") {{",
         '  technology ("cmos");',
@@ -543,6 +773,8 @@ def write_liberty(ch: CellChar, path: Path, area_um2: float) -> Path:
         '    index_1 ("' + ", ".join(_num(x) for x in slews) + '");',
         '    index_2 ("' + ", ".join(_num(x) for x in loads) + '");',
         "  }",
+    ]
+    L += [
         f'  cell ("{lab.name}") {{',
         f"    area : {area_um2:.4f};",
     ]
@@ -561,7 +793,13 @@ def write_liberty(ch: CellChar, path: Path, area_um2: float) -> Path:
               f"      capacitance : {_num((rise + fall) / 2)};",
               f"      rise_capacitance : {_num(rise)};", f"      fall_capacitance : {_num(fall)};",
               f"      max_transition : {MAX_TRANSITION_NS:g};",
-              '      related_power_pin : "VPWR";', '      related_ground_pin : "VGND";', "    }"]
+              '      related_power_pin : "VPWR";', '      related_ground_pin : "VGND";']
+        if pin == lab.clock:
+            L.append("      clock : true;")
+        for (typ, edge), v in sorted(ch.constraints.get(pin, {}).items()):
+            L += ["      timing () {", f'        related_pin : "{lab.clock}";', f'        timing_type : "{typ}";',
+                  f'        {edge}_constraint ("scalar") {{', f'          values ("{_num(v)}");', "        }", "      }"]
+        L.append("    }")
     for out in lab.outputs:
         L += [f'    pin ("{out}") {{', '      direction : "output";',
               f'      function : "{liberty_function(lab, out)}";',
@@ -572,23 +810,38 @@ def write_liberty(ch: CellChar, path: Path, area_um2: float) -> Path:
             if r.arc.out != out:
                 continue
             a = r.arc
-            L += ["      timing () {", f'        related_pin : "{a.pin}";',
-                  f'        timing_sense : "{a.sense}";', '        timing_type : "combinational";']
-            if a.side:
-                L += [f'        when : "{a.when}";', f'        sdf_cond : "{sdf_cond(a)}";']
-            for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                L += _table(k, tmpl, r.tables[k], slews, loads, "        ")
-            L.append("      }")
+            for typ, keys in timing_groups(a):
+                L += ["      timing () {", f'        related_pin : "{a.pin}";']
+                if typ == "combinational":
+                    L.append(f'        timing_sense : "{a.sense}";')
+                L.append(f'        timing_type : "{typ}";')
+                if a.side:
+                    L += [f'        when : "{a.when}";', f'        sdf_cond : "{sdf_cond(a)}";']
+                for k in keys:
+                    L += _table(k, tmpl, r.tables[k], slews, loads, "        ")
+                L.append("      }")
             L += ["      internal_power () {", f'        related_pin : "{a.pin}";']
             if a.side:
                 L.append(f'        when : "{a.when}";')
-            L += _table("rise_power", ptmpl, r.tables["rise_power"], slews, loads, "        ")
-            L += _table("fall_power", ptmpl, r.tables["fall_power"], slews, loads, "        ")
+            for k in ("rise_power", "fall_power"):
+                if k in r.tables:
+                    L += _table(k, ptmpl, r.tables[k], slews, loads, "        ")
             L.append("      }")
         L.append("    }")
     L += ["  }", "}"]
     path.write_text("\n".join(L) + "\n")
     return path
+
+
+def timing_groups(a: Arc) -> list[tuple[str, tuple[str, ...]]]:
+    """(Liberty timing_type, tables) of an arc's timing groups: a clock arc has an evaluate group
+    (rising_edge) and a precharge group (falling_edge), an eval arc its one output edge."""
+    rise, fall = ("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")
+    if a.kind == "clock":
+        return [("rising_edge", rise if a.positive else fall), ("falling_edge", fall if a.positive else rise)]
+    if a.kind == "eval":
+        return [("combinational", rise if a.positive else fall)]
+    return [("combinational", rise + fall)]
 
 
 def sdf_cond(a: Arc) -> str:
@@ -672,7 +925,8 @@ def parse_liberty(text: str) -> dict:
 
 
 def lib_tables(lib: dict, cell: str) -> dict:
-    """{(out, pin, when): {table_name: (index_1, index_2, 2-D array)}} of a parsed Liberty cell."""
+    """{(out, pin, when): {table_name: (index_1, index_2, 2-D array)}} of a parsed Liberty cell's
+    delay arcs (a clock arc's rising_edge and falling_edge groups merged; "timing_types" lists them)."""
     out = {}
     for c in lib["_groups"]:
         if c["_type"] != "cell" or c["_args"][0] != cell:
@@ -681,17 +935,35 @@ def lib_tables(lib: dict, cell: str) -> dict:
             if p["_type"] != "pin":
                 continue
             for t in p["_groups"]:
-                if t["_type"] != "timing":
+                typ = t["_attrs"].get("timing_type", "combinational")
+                if t["_type"] != "timing" or typ not in ("combinational", "rising_edge", "falling_edge"):
                     continue
                 key = (p["_args"][0], t["_attrs"]["related_pin"], t["_attrs"].get("when", ""))
-                tabs = {}
+                tabs = out.setdefault(key, {"timing_types": []})
+                tabs["timing_types"].append(typ)
                 for tb in t["_groups"]:
                     i1 = [float(x) for x in ",".join(tb["_attrs"]["index_1"]).split(",")]
                     i2 = [float(x) for x in ",".join(tb["_attrs"]["index_2"]).split(",")]
                     rows = [[float(x) for x in r.split(",")] for r in tb["_attrs"]["values"]]
                     tabs[tb["_type"]] = (i1, i2, np.array(rows))
-                tabs["timing_sense"] = t["_attrs"].get("timing_sense")
-                out[key] = tabs
+                tabs["timing_sense"] = t["_attrs"].get("timing_sense", tabs.get("timing_sense"))
+    return out
+
+
+def lib_constraints(lib: dict, cell: str) -> dict[tuple[str, str, str, str], float]:
+    """{(pin, related pin, timing_type, edge): value} of a parsed Liberty cell's scalar constraints."""
+    out = {}
+    for c in lib["_groups"]:
+        if c["_type"] != "cell" or c["_args"][0] != cell:
+            continue
+        for p in c["_groups"]:
+            for t in p["_groups"] if p["_type"] == "pin" else []:
+                typ = t["_attrs"].get("timing_type", "")
+                if t["_type"] != "timing" or not typ.startswith(("setup_", "hold_")):
+                    continue
+                for g in t["_groups"]:
+                    edge = g["_type"].split("_")[0]
+                    out[(p["_args"][0], t["_attrs"]["related_pin"], typ, edge)] = float(g["_attrs"]["values"][0])
     return out
 
 
@@ -706,13 +978,42 @@ def check_point(lab: Lab, netlist: Path, lib: Path, c: Corner, arc: Arc, i_slew:
     if key not in tabs:
         raise EcdoraError(f"{lib} has no timing arc {key}")
     t = tabs[key]
-    slew, load = t["cell_rise"][0][i_slew], t["cell_rise"][1][i_load]
+    first = next(k for k in ("cell_rise", "cell_fall") if k in t)
+    slew, load = t[first][0][i_slew], t[first][1][i_load]
     r = characterize_arc(lab, netlist, arc, c, workdir, slews=(slew,), loads=(load,), s=settings)
     rows = {}
     ok = True
-    for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+    for k in [k for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition") if k in arc.keys]:
         sim, table = r.tables[k][0][0], float(t[k][2][i_slew][i_load])
         rel = abs(table - sim) / sim
         rows[k] = {"sim_ns": sim, "lib_ns": table, "rel": rel}
         ok &= rel <= tol
     return {"ok": bool(ok), "slew_ns": slew, "load_pf": load, "figures": rows}
+
+
+def measure_constraints(lab: Lab, netlist: Path, c: Corner, pin: str, workdir: Path) -> dict[str, float]:
+    """A data input's constraints afresh ({"type/edge": ns}): constraint_arc over its eval arcs, the worst."""
+    netlist = canonical_netlist(netlist, Path(workdir) / f"{lab.name}.canonical.spice")
+    fresh: dict[str, float] = {}
+    for a in [a for a in arcs(lab) if a.kind == "eval" and a.pin == pin]:
+        for (typ, edge), v in constraint_arc(lab, netlist, a, c, Path(workdir) / a.label).items():
+            fresh[f"{typ}/{edge}"] = max(fresh.get(f"{typ}/{edge}", v), v)
+    return fresh
+
+
+def compare_constraints(lab: Lab, lib: Path, pin: str, fresh: dict[str, float], tol_ns: float = 0.02) -> dict:
+    """Fresh constraints (measure_constraints) against the Liberty file's; ok if each is within tol_ns."""
+    have = lib_constraints(parse_liberty(Path(lib).read_text()), lab.name)
+    rows, ok = {}, bool(fresh)
+    for key, v in fresh.items():
+        typ, edge = key.split("/")
+        lib_v = have.get((pin, lab.clock, typ, edge))
+        rows[key] = {"sim_ns": v, "lib_ns": lib_v}
+        ok &= lib_v is not None and abs(lib_v - v) <= tol_ns
+    return {"ok": bool(ok), "figures": rows}
+
+
+def check_constraints(lab: Lab, netlist: Path, lib: Path, c: Corner, pin: str, workdir: Path,
+                      tol_ns: float = 0.02) -> dict:
+    """Re-measure a data input's constraints and compare them with the Liberty file's."""
+    return compare_constraints(lab, lib, pin, measure_constraints(lab, netlist, c, pin, workdir), tol_ns)

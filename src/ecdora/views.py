@@ -313,12 +313,31 @@ def check_lef(lab: Lab, gds: Path, lef: Path) -> list[str]:
 # ---------------------------------------------------------------------------------------------
 # Verilog specify block
 # ---------------------------------------------------------------------------------------------
+_EDGE = {"rising_edge": "posedge", "falling_edge": "negedge"}
+
+
 def specify_block(lab: Lab) -> str:
-    """Conditional path delays, one per Liberty timing arc (same pin, output, condition, sense)."""
+    """Conditional path delays, one per Liberty timing group (same pin, output, condition, sense;
+    a clock arc's rising_edge / falling_edge groups as edge-sensitive paths with the value the
+    output takes), and a clocked lab's timing checks, one per Liberty constraint."""
     lines = ["    specify"]
     for a in ch.arcs(lab):
         cond = f"if (({ch.sdf_cond(a)})) " if a.side else ""
-        lines.append(f"        {cond}({a.pin} {'+' if a.positive else '-'}=> {a.out}) = (0, 0);")
+        for typ, keys in ch.timing_groups(a):
+            if typ in _EDGE:
+                value = "1'b1" if keys[0] == "cell_rise" else "1'b0"
+                lines.append(f"        {cond}({_EDGE[typ]} {a.pin} => ({a.out} : {value})) = (0, 0);")
+            else:
+                lines.append(f"        {cond}({a.pin} {'+' if a.positive else '-'}=> {a.out}) = (0, 0);")
+    if lab.clock:
+        for pin in lab.data_inputs:
+            if not any(a.kind == "eval" and a.pin == pin for a in ch.arcs(lab)):
+                continue
+            for typ, edge in ch.CHECKS:
+                d = f"{'posedge' if edge == 'rise' else 'negedge'} {pin}"
+                k = f"{'posedge' if typ.endswith('rising') else 'negedge'} {lab.clock}"
+                check = f"$setup({d}, {k}, 0);" if typ.startswith("setup") else f"$hold({k}, {d}, 0);"
+                lines.append(f"        {check}")
     lines.append("    endspecify")
     return "\n".join(lines)
 
@@ -345,8 +364,16 @@ def patch_specify(lab: Lab, path: Path | None = None) -> Path:
 _ARC = re.compile(r"(?:if\s*\(\((?P<cond>[^)]*)\)\)\s*)?\(\s*(?P<pin>\w+)\s*(?P<sign>[+-]?)=>\s*(?P<out>\w+)\s*\)")
 
 
+_EDGE_ARC = re.compile(r"(?:if\s*\(\((?P<cond>[^)]*)\)\)\s*)?\(\s*(?P<edge>posedge|negedge)\s+(?P<pin>\w+)\s*=>"
+                       r"\s*\(\s*(?P<out>\w+)\s*:\s*1'b(?P<value>[01])\s*\)\s*\)")
+_CHECK = re.compile(r"\$(?P<kind>setup|hold)\s*\(\s*(?P<e1>posedge|negedge)\s+(?P<p1>\w+)\s*,"
+                    r"\s*(?P<e2>posedge|negedge)\s+(?P<p2>\w+)\s*,")
+
+
 def verilog_arcs(text: str) -> set[tuple[str, str, str, str]]:
-    """{(pin, out, condition, sense)} of the specify block of a Verilog model."""
+    """{(pin, out, condition, sense or rising_edge/falling_edge + ":" output edge)} of the path
+    delays of a Verilog model's specify block, and {(clock, data pin, "", check + ":" data edge)}
+    of its timing checks ($setup(data, clock), $hold(clock, data))."""
     m = _SPECIFY.search(text)
     if not m:
         return set()
@@ -354,12 +381,42 @@ def verilog_arcs(text: str) -> set[tuple[str, str, str, str]]:
     for a in _ARC.finditer(m.group(0)):
         sense = {"+": "positive_unate", "-": "negative_unate", "": "non_unate"}[a.group("sign")]
         out.add((a.group("pin"), a.group("out"), (a.group("cond") or "").replace(" ", ""), sense))
+    for a in _EDGE_ARC.finditer(m.group(0)):
+        typ = "rising_edge" if a.group("edge") == "posedge" else "falling_edge"
+        edge = "rise" if a.group("value") == "1" else "fall"
+        out.add((a.group("pin"), a.group("out"), (a.group("cond") or "").replace(" ", ""), f"{typ}:{edge}"))
+    for c in _CHECK.finditer(m.group(0)):
+        (de, d), (ke, k) = ((c["e1"], c["p1"]), (c["e2"], c["p2"]))[::1 if c["kind"] == "setup" else -1]
+        typ = f"{c['kind']}_{'rising' if ke == 'posedge' else 'falling'}"
+        out.add((k, d, "", f"{typ}:{'rise' if de == 'posedge' else 'fall'}"))
     return out
 
 
 def liberty_arcs(lib_text: str, cell: str) -> set[tuple[str, str, str, str]]:
-    tabs = ch.lib_tables(ch.parse_liberty(lib_text), cell)
-    return {(pin, out, when.replace(" ", ""), t["timing_sense"]) for (out, pin, when), t in tabs.items()}
+    """The arcs of a Liberty cell in verilog_arcs' terms: combinational groups by sense, edge groups
+    by type and output edge (the table they hold), constraints by type and constrained edge."""
+    lib = ch.parse_liberty(lib_text)
+    out = set()
+    for c in lib["_groups"]:
+        if c["_type"] != "cell" or c["_args"][0] != cell:
+            continue
+        for p in c["_groups"]:
+            for t in p["_groups"] if p["_type"] == "pin" else []:
+                if t["_type"] != "timing":
+                    continue
+                a = t["_attrs"]
+                typ = a.get("timing_type", "combinational")
+                when = a.get("when", "").replace(" ", "")
+                tables = [g["_type"] for g in t["_groups"]]
+                if typ == "combinational":
+                    out.add((a["related_pin"], p["_args"][0], when, a.get("timing_sense")))
+                elif typ in _EDGE:
+                    edge = "rise" if "cell_rise" in tables else "fall"
+                    out.add((a["related_pin"], p["_args"][0], when, f"{typ}:{edge}"))
+                else:
+                    for g in tables:
+                        out.add((a["related_pin"], p["_args"][0], "", f"{typ}:{g.split('_')[0]}"))
+    return out
 
 
 # ---------------------------------------------------------------------------------------------
@@ -437,7 +494,8 @@ def signed_off_report(lab: Lab, rerun: bool = True) -> dict | None:
 def _truth_rows(lab: Lab) -> list[str]:
     head = "| " + " | ".join(lab.inputs + lab.outputs) + " |"
     rows = [head, "|" + "---|" * (len(lab.inputs) + len(lab.outputs))]
-    for vec, outs in ch.truth_table(lab).items():
+    table = ch.clocked_truth(lab) if lab.clock else ch.truth_table(lab)   # clocked: the precharge rows too
+    for vec, outs in sorted(table.items()):
         rows.append("| " + " | ".join(str(v) for v in vec) + " | " + " | ".join(str(outs[o]) for o in lab.outputs) + " |")
     return rows
 
@@ -532,12 +590,24 @@ def datasheet(lab: Lab, report: dict, lef: Path | None = None, libs: dict | None
                         if not ts:
                             cells.append("-")
                             continue
-                        i = int(np.argmin(np.abs(np.array(ts[0]["cell_rise"][0]) - 0.1225)))
-                        j = int(np.argmin(np.abs(np.array(ts[0]["cell_rise"][1]) - 0.0088)))
-                        r = max(v["cell_rise"][2][i][j] for v in ts) * 1000
-                        f = max(v["cell_fall"][2][i][j] for v in ts) * 1000
-                        cells.append(f"{r:.0f} / {f:.0f}")
+                        first = next(k for k in ("cell_rise", "cell_fall") if k in ts[0])
+                        i = int(np.argmin(np.abs(np.array(ts[0][first][0]) - 0.1225)))
+                        j = int(np.argmin(np.abs(np.array(ts[0][first][1]) - 0.0088)))
+                        cells.append(" / ".join(
+                            f"{max(v[k][2][i][j] for v in ts if k in v) * 1000:.0f}"
+                            if any(k in v for v in ts) else "-" for k in ("cell_rise", "cell_fall")))
                     L.append(f"| {pin} -> {out} | " + " | ".join(cells) + " |")
+            if lab.clock:
+                L += ["", f"Clocked: {lab.clock} -> output rise is the evaluate edge, fall the precharge "
+                      "edge; a data input -> output has the evaluate edge only. Constraints against "
+                      f"{lab.clock} (ps; see the Liberty header for how they are measured):", "",
+                      "| input | " + " | ".join(f"{k} {typ} ({edge})" for k in libs for typ, edge in ch.CHECKS)
+                      + " |", "|---|" + "---|" * (len(libs) * len(ch.CHECKS))]
+                cons = {k: ch.lib_constraints(ch.parse_liberty(Path(p).read_text()), lab.name) for k, p in libs.items()}
+                for pin in lab.data_inputs:
+                    vals = [cons[k].get((pin, lab.clock, typ, edge)) for k in libs for typ, edge in ch.CHECKS]
+                    if any(v is not None for v in vals):
+                        L.append(f"| {pin} | " + " | ".join("-" if v is None else f"{v * 1000:.0f}" for v in vals) + " |")
         L.append("")
     return "\n".join(L)
 
@@ -600,10 +670,7 @@ def make_views(lab: Lab, liberty: bool = True) -> dict:
     problems = check_lef(lab, prep["gds"], out["lef"])
     if problems:
         raise EcdoraError(f"{lab.name}: generated LEF disagrees with the GDS: {problems}")
-    if liberty and "clock" in lab.data:
-        print(f"[{lab.name}] clocked (domino) lab: no Liberty; ecdora.characterize handles combinational "
-              "cells only (no precharge/evaluate arcs yet)")
-    elif liberty:
+    if liberty:
         out["liberty"] = write_libs(lab, prep=prep)
     out["datasheet"] = write_datasheet(lab, report, prep["gds"], png=False)
     out["runtime_s"] = round(time.monotonic() - start, 1)

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797395295
+timestamp 1797405649
 << checkpaint >>
 rect -1298 -1308 3506 1852
 << nwell >>
@@ -34,11 +34,11 @@ rect 1903 527 1961 561
 rect 1995 527 2053 561
 rect 2087 527 2145 561
 rect 2179 527 2208 561
-rect 476 283 510 349
-rect 149 153 183 219
-rect 589 216 623 284
-rect 847 218 881 284
-rect 2135 216 2169 284
+rect 494 283 528 349
+rect 145 153 179 219
+rect 605 216 639 284
+rect 863 218 897 284
+rect 2145 216 2179 284
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -177,15 +177,15 @@ flabel pwell s 29 -17 63 17 0 FreeSans 1600 0 0 0 VNB
 port 4 nsew
 flabel nwell s 29 527 63 561 0 FreeSans 1344 0 0 0 VPB
 port 5 nsew
-flabel locali s 149 153 183 219 0 FreeSans 272 0 0 0 A
+flabel locali s 145 153 179 219 0 FreeSans 272 0 0 0 A
 port 6 nsew
-flabel locali s 476 283 510 349 0 FreeSans 272 0 0 0 B
+flabel locali s 494 283 528 349 0 FreeSans 272 0 0 0 B
 port 7 nsew
-flabel locali s 847 218 881 284 0 FreeSans 272 0 0 0 CIN
+flabel locali s 863 218 897 284 0 FreeSans 272 0 0 0 CIN
 port 8 nsew
-flabel locali s 589 216 623 284 0 FreeSans 272 0 0 0 COUT
+flabel locali s 605 216 639 284 0 FreeSans 272 0 0 0 COUT
 port 9 nsew
-flabel locali s 2135 216 2169 284 0 FreeSans 272 0 0 0 SUM
+flabel locali s 2145 216 2179 284 0 FreeSans 272 0 0 0 SUM
 port 10 nsew
 << properties >>
 string FIXED_BBOX 0 0 2208 544

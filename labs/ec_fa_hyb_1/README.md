@@ -96,7 +96,9 @@ no GDS.
 
 The shipped layout is drawn by hand in `layout.py`, whose docstring lists every chain and track:
 
-* The mirror carry with a hub, as in `ec_fa_mirror_1`.
+* The mirror carry with a hub, as in `ec_fa_mirror_1`. COB's nfet and pfet drains meet in an li1
+  column inside the carry (its A gate sits 0.68 from the CIN gate, so the column clears both pads),
+  and only N1 runs on to the hub.
 * One main chain: CIN inverter, restorer stack, SB, then:
   * a split gate (XN on the nfet, B on the pfet);
   * two pfet-only gates, A and X;
@@ -106,13 +108,23 @@ The shipped layout is drawn by hand in `layout.py`, whose docstring lists every 
 * The SUM inverter.
 
 Inputs stay on T1 (A), T2 (CIN) and T3 (B). T2 then carries SB to the inverter. N1 carries COB,
-then XN. P1 carries COB, then CB, then X.
+then XN. P1 carries CB, then X.
+
+*Pin access.* The pins are li1, so a router must drop an mcon and a met1 pad on each. In the first
+version P1 carried COB from the carry to the hub right over the COUT column, so met1 lay on all
+five tracks there; the largest met1 gap over COUT was 0.365 µm (between T3 and P1), less than a
+0.23 µm pad with 0.14 spacing on both sides, and the cell was left out of the routed block. With
+COB joined in its own li1 column, P1 is free over COUT, and a pad fits between T3 and VPWR. The
+COUT pin shape reaches site 6 over the COUT inverter gate, 0.17 clear of the rail contacts' li1.
+SUM has met1 room of its own right of the inverter pad. `block.pin_access` reports A, B, CIN,
+COUT and SUM reachable, and the block routes them (see the top-level README).
 
 **Width limits.** The cell is 24 sites, 11.04 µm. What sets it:
 
 * 16 gate columns: the pfet side has two more gates than the nfet side.
-* 3 diffusion breaks.
-* 8 li columns that cross the middle, each 0.34 from a neighbouring pad.
+* 3 diffusion breaks (0.52, contact to contact; every strip ends 0.125 beyond its last contact).
+* 9 li columns that cross the middle, each 0.34 from a neighbouring pad; the COB column costs
+  0.20 µm, paid for by the shorter strip ends.
 * MN11's taller strip, which pushes the next gate 0.11 further away.
 * The SUM inverter's pad, which needs room in front of the tall pfet.
 
@@ -123,15 +135,15 @@ The routing is full: all five tracks are in use over the SEMI/select region.
 | | ec_fa_hyb_1 | sky130_fd_sc_hd__fa_1 |
 |---|---|---|
 | sites / area | 24 / 30.03 µm² | 16 / 20.02 µm² |
-| worst delay tt | 817 ps (CIN→SUM) | 672 ps (CIN→SUM) |
-| worst delay ss | 2085 ps (CIN→SUM) | 1101 ps (CIN→SUM) |
-| energy per vector tt / ss | 73.9 / 58.6 fJ | 62.0 / 48.4 fJ |
-| VOH min tt / ss | 1.79999 / 1.59955 V | 1.79998 / 1.59998 V |
-| VOL max tt / ss | 0.20 / 1.46 mV | 0.03 / 0.04 mV |
+| worst delay tt | 815 ps (CIN→SUM) | 672 ps (CIN→SUM) |
+| worst delay ss | 2077 ps (CIN→SUM) | 1101 ps (CIN→SUM) |
+| energy per vector tt / ss | 73.7 / 58.5 fJ | 62.0 / 48.4 fJ |
+| VOH min tt / ss | 1.79999 / 1.59959 V | 1.79998 / 1.59998 V |
+| VOL max tt / ss | 0.20 / 1.41 mV | 0.03 / 0.04 mV |
 
 The worst arc is 110 → 111. There SUM′ must fall through MN11, whose gate XN reaches only
 VDD − Vt. On the way it also has to discharge the floating X node through MP10. This is where the
-missing depletion restorer costs most. COUT arcs are 476–522 ps at tt (fa_1: 333–505 ps).
+missing depletion restorer costs most. COUT arcs are 474–516 ps at tt (fa_1: 333–505 ps).
 
 **Checks.**
 

@@ -6,8 +6,10 @@ SUM = A ^ B ^ CIN, COUT = AB + CIN(A + B). Pins in the kit's order: A B CIN VGND
 taps and in the abutment array, LVS unique match, all eight vectors at tt and ss. The array puts a
 kit tap between the second and third copy, as a placer's tapcell step does for any cell wider than
 19 sites (the kit's 22-site fa_4 among them), so the latch-up items of the earlier three-abutting
-arrangement (42 LU.2/LU.3) no longer arise. LEF, Liberty (tt, ss) and datasheet are in this folder;
-every signal pin has met1 room of its own for the router (`block.pin_access`).
+arrangement (42 LU.2/LU.3) no longer arise. LEF, Liberty (tt, ss) and datasheet are in this folder.
+Every signal pin has met1 room of its own for the router (`block.pin_access`), and the routed block
+(`ecdora block`, a 4-bit ripple adder of this cell) routes with 0 router DRC, Magic DRC 0, a unique
+LVS match and its carry and sum outputs meeting the 4 ns period at tt and ss.
 
 ## Where the schematic comes from
 The schematic is the conventional 20-transistor transmission-gate adder that

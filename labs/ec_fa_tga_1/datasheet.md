@@ -25,9 +25,9 @@ this folder; do not edit by hand.
 
 | pin | direction | use | LEF layers | cap tt (fF) |
 |---|---|---|---|---|
-| A | input | signal | li1, met1 | - |
-| B | input | signal | li1, met1 | - |
-| CIN | input | signal | li1, met1 | - |
+| A | input | signal | li1, met1 | 7.59 |
+| B | input | signal | li1, met1 | 3.90 |
+| CIN | input | signal | li1, met1 | 6.31 |
 | VGND | inout | ground | met1 | - |
 | VNB | inout | ground (pwell) | pwell | - |
 | VPB | inout | power (nwell) | nwell | - |
@@ -59,3 +59,16 @@ Measured by `ecdora check` (src/ecdora/bench.py: the cell driven by and loading 
 | delay CIN->SUM (ps) | 458.7 | 696.5 | +-15 % |
 
 Corners: tt = tt models, 27 C, 1.8 V; ss = ss models, 100 C, 1.6 V.
+
+## Liberty
+
+NLDM tables from ngspice on the RC-extracted layout (`make views`), one timing arc per input, output and side-input condition (`when`). Worst delay over conditions at input slew 0.122 ns, load 8.8 fF:
+
+| arc | tt_025C_1v80 rise / fall (ps) | ss_100C_1v60 rise / fall (ps) |
+|---|---|---|
+| A -> COUT | 513 / 568 | 813 / 935 |
+| B -> COUT | 471 / 434 | 739 / 671 |
+| CIN -> COUT | 306 / 347 | 467 / 545 |
+| A -> SUM | 601 / 583 | 933 / 922 |
+| B -> SUM | 487 / 420 | 733 / 694 |
+| CIN -> SUM | 304 / 336 | 468 / 534 |

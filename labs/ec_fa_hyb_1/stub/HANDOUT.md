@@ -18,11 +18,11 @@ In Magic: the .mag holds no implants and no areaid.standardc, because Magic deri
 
 | pin | x (um) | y (um) |
 |---|---|---|
-| A | 0.830 | 0.930 |
-| B | 2.465 | 1.580 |
-| CIN | 4.320 | 1.255 |
-| COUT | 3.030 | 1.250 |
-| SUM | 10.760 | 1.250 |
+| A | 0.810 | 0.930 |
+| B | 2.545 | 1.580 |
+| CIN | 4.400 | 1.255 |
+| COUT | 3.110 | 1.250 |
+| SUM | 10.810 | 1.250 |
 
 - power labels: VGND and VPWR on met1 (68/5), VNB on pwell (64/59), VPB on nwell (64/5), as in the stub.
 
