@@ -31,6 +31,7 @@ class Cell:
         self.height = self.row["height_um"]
         self.gds = gdstk.Cell(name)
         self.npc_gaps: list[tuple[float, float]] = []
+        self.hvtp_gaps: list[tuple[float, float]] = []
         self._frame()
 
     # -- basic shapes -------------------------------------------------------------------------
@@ -70,6 +71,7 @@ class Cell:
         self.rect("nsdm", 0, p["nsdm"][0], w, p["nsdm"][1])
         self.rect("psdm", 0, p["psdm"][0], w, p["psdm"][1])
         self.rect("hvtp", 0, p["hvtp"][0], w, p["hvtp"][1])
+        self._hvtp_band = self.gds.polygons[-1]
         self.rect("areaid_sc", 0, 0, w, h)
         for net, layer, y in (("VGND", "met1", 0.0), ("VPWR", "met1", h)):
             self.rect(layer + "_pin", 0, y - rail, w, y + rail)
@@ -179,6 +181,48 @@ class Cell:
         whose licons must stay 0.09 from npc (licon.4)."""
         self.npc_gaps.append((x0, x1))
 
+    # -- device flavours (threshold implants) ---------------------------------------------------
+    def lvt_nfets(self, x0: float, x1: float, top: float | None = None) -> None:
+        """lvtn over the nfet gates whose poly lies within x0..x1 (their outer gate edges): the
+        nfets there extract as the kit's lvt nfet. top: the strip's inner edge if it was grown.
+        A standard-Vt gate on the same strip must stay 0.235 beyond the box (lvtn.3b; not checked here)."""
+        r, enc = self.rules, self.rules["vt_enc_gate"]
+        y0, y1 = self.plan["ndiff"][0] - enc, (top if top is not None else self.plan["ndiff"][1]) + enc
+        x0, x1 = x0 - enc, x1 + enc
+        if min(x1 - x0, y1 - y0) < r["vt_w"] - 1e-9 or (x1 - x0) * (y1 - y0) < r["vt_area"] - 1e-9:
+            raise EcdoraError(f"{self.name}: lvtn box {x0:.3f}..{x1:.3f} is below lvtn.1a/lvtn.13")
+        if y1 + r["lvtn_hvtp"] > self.plan["hvtp"][0] + 1e-9:
+            raise EcdoraError(f"{self.name}: lvtn top {y1:.3f} is within lvtn.9 of the hvtp band")
+        self.rect("lvtn", x0, y0, x1, y1)
+
+    def std_pfets(self, x0: float, x1: float) -> None:
+        """Keep the hvtp band off the pfet gates within x0..x1 (their outer gate edges), so that they
+        extract as the kit's standard-Vt pfet; the band is cut vt_enc_gate beyond them (hvtp.4)."""
+        enc = self.rules["vt_enc_gate"]
+        self.hvtp_gaps.append((x0 - enc, x1 + enc))
+
+    def _hvtp(self) -> None:
+        """Redraw the hvtp band without its gaps; a piece narrower than hvtp.1 at a cell edge is
+        dropped, which needs the gap's gates vt_enc_gate inside the edge (a neighbour's band)."""
+        if not self.hvtp_gaps:
+            return
+        r, (y0, y1) = self.rules, self.plan["hvtp"]
+        self.gds.remove(self._hvtp_band)
+        pieces, x = [], 0.0
+        for g0, g1 in sorted(self.hvtp_gaps):
+            pieces.append((x, g0))
+            x = max(x, g1)
+        pieces.append((x, self.width))
+        for g0, g1 in sorted(self.hvtp_gaps):
+            if g0 < -1e-9 or g1 > self.width + 1e-9:
+                raise EcdoraError(f"{self.name}: standard pfet gates within hvtp.4 of the cell edge")
+        for a, b in pieces:
+            if b - a < r["vt_w"] - 1e-9:
+                if a > 1e-9 and b < self.width - 1e-9 and b > a:
+                    raise EcdoraError(f"{self.name}: hvtp piece {a:.3f}..{b:.3f} is below hvtp.1")
+                continue
+            self.rect("hvtp", a, y0, b, y1)
+
     def _npc(self) -> None:
         y0, y1 = self.plan["npc"]
         x = 0.0
@@ -191,6 +235,7 @@ class Cell:
 
     def write(self, path: Path) -> Path:
         self._npc()
+        self._hvtp()
         lib = gdstk.Library(unit=1e-6, precision=1e-9)
         lib.add(self.gds)
         path.parent.mkdir(parents=True, exist_ok=True)

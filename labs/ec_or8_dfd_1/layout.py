@@ -1,0 +1,169 @@
+"""Reference layout of ec_or8_dfd_1: diode-footed domino eight-input OR (16T), placed by hand.
+
+One nfet strip and one pfet strip (x before the offset DX); * marks lvt nfets, ! the standard pfets:
+
+  nfet  NF [X*] F [A*] D [B*] F ... D [H*] F [FOOT] NF [FOOT] D [FOOT] NF [FOOT] D [FOOT] NF [CLK] GND [DYN] X
+  pfet                                 VPWR [X, L 2.0, W 0.42] DYN [CLK] VPWR [DYN!] X [DYN!] VPWR
+
+  - the diffusion is one Euler path: the bypass MN13 (gate X) opens the strip from an NF contact, the
+    eight inputs share five F and four D contacts, the diode MN9 (gate FOOT) follows the last F
+    contact 0.565 from H (lvtn.3b), then the mirror's four fingers (W 4 x 0.42), the footer and
+    the output nfet; lvtn covers MN13 and the inputs only (Cell.lvt_nfets);
+  - the CLK column is a full gate (footer, precharge); the keeper (W 0.42 on a narrowed strip,
+    L 2.0) lies above the mirror; the output pfet's two standard-Vt fingers share the X contact,
+    the first a full gate with the output nfet, the second joined to it by poly below the strip;
+    the hvtp band stops short of them (Cell.std_pfets).
+
+Nets: FOOT on N1 over the F contacts, and by li1 from the last F contact to the poly pad of the diode
+gate, which a poly bar above the strip joins to the mirror gates. NF on N1 over the mirror's NF
+contacts, up at the last one to T2 and along it to the first contact (its li1 column, mcon at 1.2).
+DYN: li1 hop (0.765..0.935) over the input D contacts, met1 bridge (y 0.9) over the FOOT pad to a
+second hop over the mirror's D contacts, into the inverter's row-L pad and up the precharge/keeper
+drain column. X on T3 from the bypass pad (row H, right of the first contact) over the keeper pad
+to the X column at the right. Inputs: pads alternate rows M (1.28) and H at a 0.48 pitch, pin
+columns widened at the top over a site centre (H, under the keeper's VPWR contact, to the right
+below y 1.75). CLK: row-H pad right of the CLK gate, widened over a site centre.
+"""
+
+DX = 0.10          # whole-cell offset: puts a site centre inside the CLK pad's free span
+CONTACT = 0.215    # gate centre to diffusion-contact centre
+PITCH = 0.48       # input gates (row-H pad beside a row-M pad)
+FINGER = 0.43      # mirror gates
+LVT_STD = 0.565    # lvt gate to standard gate along the strip (Magic lvtn.3b: 0.415 edge to edge)
+SITE = 0.46
+ROW_M = 1.28       # the middle pads, 0.025 above row M: their li1 clears the DYN hop by 0.18
+HOP = (0.765, 0.935)
+BRIDGE = 0.9       # DYN met1 bridge and its mcons
+NF_VIA = 1.2       # NF mcon on the first contact, below the bypass pad's li1 (row H)
+KEEPER_L = 2.0
+KEEPER_TOP = 2.325  # keeper strip W 0.42 (the pfet strip is W 0.58)
+INPUTS = "ABCDEFGH"
+
+
+def create_layout(Cell, name):
+    c = Cell(name, sites=19)
+    y = c.plan["poly_rows"]
+    tr = c.plan["tracks"]
+    nbottom = c.plan["ndiff"][0] - c.rules["poly_ext"]
+    pbottom, ptop = c.plan["pdiff"]
+
+    def site_centre(x, right=False):
+        return (int(x / SITE) + (1.5 if right else 0.5)) * SITE
+
+    # ---- columns (x) --------------------------------------------------------------------------
+    nf0 = 0.30 + DX                                   # NF, MN13's source
+    gX = nf0 + CONTACT                                # MN13, gate X (lvt)
+    e = [gX + 0.305]                                  # F D F D ... F: the input contacts
+    g = []
+    for k in range(8):
+        g.append(e[0] + PITCH / 2 + k * PITCH)
+        e.append(g[-1] + PITCH / 2)
+    gD = g[7] + LVT_STD                               # diode MN9, gate FOOT
+    nf = [gD + CONTACT + k * 2 * FINGER for k in range(3)]       # NF contacts of the mirror
+    dm = [n + FINGER for n in nf[:2]]                 # its D contacts
+    gm = [nf[0] + CONTACT + k * FINGER for k in range(4)]         # mirror gates
+    gCLK = nf[2] + CONTACT                            # footer + precharge
+    eV = gCLK + 0.275                                 # GND / VPWR
+    gI = gCLK + 0.55                                  # output nfet + first output pfet (DYN)
+    eX = gI + CONTACT                                 # X
+    gP = eX + CONTACT                                 # second output pfet finger, p only
+    eP = gP + CONTACT                                 # VPWR
+    eK = nf[2] - 2 * (CONTACT - 0.075) - KEEPER_L     # keeper source (VPWR)
+    kx0, kx1 = eK + 0.14, nf[2] - 0.14                # keeper gate
+    kpad = nf[2] - 0.9
+
+    # ---- diffusion, implants and gates -------------------------------------------------------------
+    c.strip("n", nf0 - 0.145, eX + 0.145)
+    c.rect("diff", eK - 0.145, pbottom, nf[2], KEEPER_TOP)
+    c.strip("p", nf[2], eP + 0.145)
+    c.lvt_nfets(gX - 0.075, g[7] + 0.075)
+    c.std_pfets(gI - 0.075, gP + 0.075)
+    rows = ["M", "H"] * 4
+    ypad = {"H": y["H"], "M": ROW_M}
+    c.poly(gX - 0.075, nbottom, gX + 0.075, y["H"])
+    for x, row in zip(g, rows):
+        c.poly(x - 0.075, nbottom, x + 0.075, ypad[row])
+    c.poly(gD - 0.075, nbottom, gD + 0.075, y["L"])
+    for x in gm:
+        c.poly(x - 0.075, nbottom, x + 0.075, HOP[0] + 0.115)
+    c.poly(gD, HOP[0] - 0.035, gm[-1] + 0.075, HOP[0] + 0.115)   # FOOT bar, 0.075 above the strip
+    c.gate(gCLK)
+    c.gate(gI)
+    c.poly(gP - 0.075, pbottom - 0.225, gP + 0.075, ptop + c.rules["poly_ext"])
+    c.poly(gI, pbottom - 0.225, gP + 0.075, pbottom - 0.075)      # DYN bar below the pfet strip
+    c.poly(kx0, pbottom - c.rules["poly_ext"], kx1, KEEPER_TOP + c.rules["poly_ext"])
+    c.poly(kpad - 0.135, y["H"], kpad + 0.135, pbottom)           # pad up into the keeper gate
+
+    # ---- pull-down contacts: F on N1, D up to the hop; NF on N1 and T2 -------------------------------
+    for k, x in enumerate(e):
+        if k % 2 == 0:
+            c.sd("n", x, to="N1")
+        else:
+            c.sd("n", x, li_top=HOP[1])
+    c.track("N1", e[0], e[8])
+    c.li(e[1] - 0.085, HOP[0], e[7] + 0.185, HOP[1])              # DYN hop over the inputs
+    c.li(e[7] + 0.015, HOP[0], e[7] + 0.185, BRIDGE + 0.1)
+    c.via(e[7] + 0.1, BRIDGE)
+    c.met1_wire(e[7] + 0.1, BRIDGE, dm[0], BRIDGE)                  # DYN bridge over the FOOT pad
+    c.via(dm[0], BRIDGE)
+    c.li(dm[0] - 0.085, HOP[0], dm[0] + 0.085, BRIDGE + 0.1)
+    pI = gI - 0.125                                               # inverter's row-L pad
+    c.li(dm[0] - 0.085, HOP[0], pI + 0.085, HOP[1])               # DYN hop over the mirror
+    c.poly_contact(pI, "L", gate_x=gI, mcon=False)
+    for x in dm:
+        c.sd("n", x, li_top=HOP[1])
+    for x in nf:
+        c.sd("n", x, to="N1")
+    c.track("N1", nf[0], nf[2])
+    c.sd("n", nf0, li_top=NF_VIA + 0.085)
+    c.via(nf0, NF_VIA)
+    c.track("T2", nf0, nf[2])
+    c.met1_wire(nf[2], tr["N1"], nf[2], tr["T2"])
+
+    # ---- FOOT: last F contact to the diode's pad ----------------------------------------------------
+    c.poly_contact(gD, "L", mcon=False)
+    c.li(e[8] - 0.085, HOP[0], gD, HOP[1])
+    c.li(e[8] - 0.085, c.plan["nlicon"][1], e[8] + 0.085, HOP[1])
+
+    # ---- footer, keeper, output stage ------------------------------------------------------------
+    c.sd("n", eV, to="rail")
+    c.sd("p", eV, to="rail")
+    c.sd("p", eK, to="rail")
+    c.sd("p", eP, to="rail")
+    c.sd("p", nf[2], li_bottom=HOP[0])                # DYN column from the hop to the pfet drain
+    c.sd("n", eX)
+    c.sd("p", eX)
+    right = c.width - 0.085
+    c.li(eX - 0.085, 0.255, eX + 0.085, 2.25)
+    c.li(eX - 0.085, 0.255, right, 1.5)
+    c.pin("X", eX - 0.085, 0.255, right, 1.5)
+
+    # ---- X: T3 from the bypass pad over the keeper pad to the X column -----------------------------
+    xpad = nf0 + 0.28                                 # 0.21 of poly from A's pad
+    c.poly_contact(xpad, "H", gate_x=gX)
+    c.poly_contact(kpad, "H")
+    c.via(eX, tr["T3"])
+    c.track("T3", xpad, eX)
+
+    # ---- inputs: pads and pin columns -------------------------------------------------------------
+    for x, row, pin in zip(g, rows, INPUTS):
+        c.poly_contact(x, ypad[row], mcon=False)
+        if pin == "H":                               # below the keeper's VPWR contact
+            sc = site_centre(x, right=True)
+            top, low = 1.75, ypad[row] - 0.165
+        else:
+            sc = site_centre(x)
+            top, low = 2.3, 1.9
+        c.li(x - 0.085, ypad[row], x + 0.085, top)
+        flag = (min(x, sc) - 0.085, low, max(x, sc) + 0.085, top)
+        c.li(*flag)
+        c.pin(pin, *flag)
+
+    # ---- CLK: row-H pad right of the gate, widened over a site centre ------------------------------
+    cx = gCLK + 0.13
+    c.poly_contact(cx, "H", gate_x=gCLK, mcon=False)
+    sc = site_centre(cx)
+    clk = (min(sc, cx) - 0.085, y["H"] - 0.165, max(sc, cx) + 0.085, y["H"] + 0.165)
+    c.li(*clk)
+    c.pin("CLK", *clk)
+    return c
