@@ -186,12 +186,17 @@ def test_liberty_naming_and_corners():
     assert ch.corner("tt").temp_c == 25
 
 
-REGENERATED = [n for n in LIB_LABS if n not in CLOCKED_LIB_LABS][:1] + CLOCKED_LIB_LABS[:1]
+def _fewest_arcs(names: list[str]) -> list[str]:
+    """The lab with the fewest inputs (then by name): its regeneration costs the least ngspice."""
+    return sorted(names, key=lambda n: (len(_raw_lab(n).inputs), n))[:1]
+
+
+REGENERATED = _fewest_arcs([n for n in LIB_LABS if n not in CLOCKED_LIB_LABS]) + _fewest_arcs(CLOCKED_LIB_LABS)
 
 
 @pytest.fixture(scope="session", params=REGENERATED)
 def regenerated(request, tmp_path_factory):
-    """Liberty of one combinational and one clocked lab (the first of each with committed Liberty),
+    """Liberty of one combinational and one clocked lab (the cheapest of each with committed Liberty),
     regenerated in full from its layout; a full regeneration costs minutes of ngspice per lab, so CI
     regenerates these two."""
     n = request.param
