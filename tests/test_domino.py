@@ -3,14 +3,17 @@ extracted cell, and two faults made on copies of the layout (keeper deleted, foo
 from __future__ import annotations
 
 import itertools
+import re
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from ecdora import domino, extract, layout, lvs
+from ecdora import bench, domino, extract, layout, lvs
 from ecdora.config import lab_names, load_lab
 from ecdora.tools import run
 
 DOMINO = [n for n in lab_names() if "domino" in load_lab(n).data]
+SENSITIZING = [n for n in DOMINO if load_lab(n).data.get("bench", {}).get("vectors") == "sensitizing"]
 
 
 @pytest.fixture(scope="module", params=DOMINO)
@@ -75,3 +78,89 @@ def test_footer_contact_removed_fails_lvs(built):
     damaged = domino.without_footer_contact(lab, gds, work / "nofooter" / f"{lab.name}.gds")
     spice = extract.extract_lvs(damaged, lab.name, work / "nofooter" / "lvs")
     assert not lvs.lvs(spice, lab.name, lab.cdl, work / "nofooter" / "lvs")["match"]
+
+
+def _terms(expr: str) -> list[str]:
+    """The top-level OR terms of a [logic] expression."""
+    terms, depth, cur = [], 0, ""
+    for ch in expr:
+        depth += (ch == "(") - (ch == ")")
+        if ch == "|" and depth == 0:
+            terms.append(cur)
+            cur = ""
+        else:
+            cur += ch
+    return [t.strip() for t in terms + [cur]]
+
+
+def _value(expr: str, env: dict[str, int]) -> int:
+    return int(eval(expr, {"__builtins__": {}}, env)) & 1
+
+
+@pytest.mark.parametrize("name", DOMINO)
+def test_bench_vectors(name, tmp_path):
+    """Without [bench] vectors every valid code is benched; the sensitizing set holds the codes with
+    fewest and most 1s, every output both ways, and for every (input, output) that any pair of valid
+    codes differing in that input alone sensitizes, such a pair."""
+    lab = load_lab(name)
+    table = bench.clocked_table(lab, tmp_path)
+    chosen = bench.bench_vectors(lab, table)
+    assert len(set(chosen)) == len(chosen) and set(chosen) <= set(table)
+    if name not in SENSITIZING:
+        assert set(chosen) == set(table)
+        return
+    assert len(chosen) < len(table)
+    ev = {v: table[v]["evaluate"] for v in table}
+    assert min(table, key=sum) in chosen and max(table, key=sum) in chosen
+    for o in lab.outputs:
+        assert {ev[v][o] for v in chosen} == {ev[v][o] for v in table}
+    for i, o in itertools.product(range(len(bench.vector_inputs(lab))), lab.outputs):
+        flip = [(v, v[:i] + (1,) + v[i + 1:]) for v in table if not v[i]]
+        sens = [(a, b) for a, b in flip if b in table and ev[a][o] != ev[b][o]]
+        assert not sens or any(a in chosen and b in chosen for a, b in sens), (i, o)
+
+
+@pytest.mark.parametrize("name", SENSITIZING)
+def test_sensitizing_set_catches_model_faults(name, tmp_path):
+    """Every wrong function made from the lab's [logic] by dropping one OR term of an output or by
+    holding one data input at 0 or 1 inside the cell, which differs from the Verilog model on any
+    valid code, differs on one of the sensitizing vectors too."""
+    lab = load_lab(name)
+    table = bench.clocked_table(lab, tmp_path)
+    chosen = bench.bench_vectors(lab, table)
+    logic = lab.data["logic"]
+    envs = {v: bench.expand(lab, v) for v in table}
+    assert all(_value(logic[o], envs[v]) == table[v]["evaluate"][o] for v in table for o in lab.outputs)
+    # a fault: the cell's [logic] with one output's expression replaced, and inputs held inside it
+    faults = [({**logic, o: " | ".join(t for k, t in enumerate(_terms(logic[o])) if k != j)}, {})
+              for o in lab.outputs for j in range(len(_terms(logic[o])))]
+    faults += [(logic, {p: b}) for p in lab.data_inputs for b in (0, 1)]
+    caught = 0
+    for exprs, stuck in faults:
+        wrong = {v for v in table for o in lab.outputs
+                 if _value(exprs[o], {**envs[v], **stuck}) != table[v]["evaluate"][o]}
+        if wrong:
+            assert wrong & set(chosen), (exprs, stuck)
+            caught += 1
+    assert caught >= len(lab.outputs)
+
+
+@pytest.mark.parametrize("name", SENSITIZING)
+def test_sensitizing_bench_fails_a_cell_without_one_pulldown(name, tmp_path):
+    """The clocked bench on the schematic (CDL) with the nfet of the last data input removed from
+    the DUT copy: the sensitizing vectors find the wrong output; the intact DUT passes."""
+    lab = load_lab(name)
+    text = lab.cdl.read_text()
+    body = re.search(rf"^\.subckt {lab.name}\b.*?^\.ends", text, flags=re.M | re.S).group(0)
+    last = bench.vector_inputs(lab)[-1]
+    nfet = next(ln for ln in body.splitlines() for f in [ln.split()]
+                if len(f) > 5 and f[5].startswith("sky130_fd_pr__nfet") and f[2] == last)
+    damaged = body.replace(nfet + "\n", "").replace(f".subckt {lab.name} ", ".subckt damaged ", 1)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text + "\n" + damaged + "\n")
+    with ThreadPoolExecutor(2) as pool:
+        good, bad = pool.map(lambda dut: bench.run_clocked_bench(lab, netlist, lab.name, "tt", tmp_path / dut,
+                                                                 dut_subckt=dut), [lab.name, "damaged"])
+    assert good["pass"], [r for r in good["vectors"] if r["got"] != r["expected"]]
+    assert not bad["pass"]
+    assert any(r["got"] != r["expected"] for r in bad["vectors"])

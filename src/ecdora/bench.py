@@ -377,17 +377,23 @@ def clocked_table(lab: Lab, workdir: Path) -> dict[tuple[int, ...], dict[str, di
 
 def sensitizing(table: dict[tuple[int, ...], dict[str, dict[str, int]]], outputs: list[str]) -> set[tuple[int, ...]]:
     """A reduced set of the vectors in table (clocked_table): the valid codes with fewest and most
-    1s; for every input and output, a pair of codes differing in that input alone that evaluate the
-    output differently (the one sharing most codes already chosen); then, for an output still
-    evaluating one way only, a code that evaluates it the other way."""
+    1s, and for every (input, output) that some pair of codes differing in that input alone
+    evaluates both ways, such a pair (greedy cover: the pair deciding most (input, output) not yet
+    covered per code it adds); then, for an output still evaluating one way only, a code that
+    evaluates it the other way."""
     vecs = sorted(table)
     ev = {v: table[v]["evaluate"] for v in vecs}
+    pairs = {}
+    for i, lo in itertools.product(range(len(vecs[0])), vecs):
+        hi = lo[:i] + (1,) + lo[i + 1:]
+        if not lo[i] and hi in ev and any(ev[lo][o] != ev[hi][o] for o in outputs):
+            pairs[lo, hi] = {(i, o) for o in outputs if ev[lo][o] != ev[hi][o]}
     chosen = {min(vecs, key=sum), max(vecs, key=sum)}
-    for i, o in itertools.product(range(len(vecs[0])), outputs):
-        pairs = [(lo, hi) for lo in vecs if not lo[i]
-                 for hi in [lo[:i] + (1,) + lo[i + 1:]] if hi in ev and ev[lo][o] != ev[hi][o]]
-        if pairs:
-            chosen.update(min(pairs, key=lambda pr: (pr[0] not in chosen) + (pr[1] not in chosen)))
+    covered = set().union(*(c for pr, c in pairs.items() if set(pr) <= chosen))
+    while any(c - covered for c in pairs.values()):
+        pr = max(pairs, key=lambda q: len(pairs[q] - covered) / max(1, len(set(q) - chosen)))
+        chosen.update(pr)
+        covered = set().union(*(c for q, c in pairs.items() if set(q) <= chosen))
     for o, b in itertools.product(outputs, (0, 1)):
         if all(ev[v][o] != b for v in chosen):
             chosen.update(next(([v] for v in vecs if ev[v][o] == b), []))

@@ -89,7 +89,7 @@ def _reference_lab_own(lab: Lab, name: str, logic: dict) -> Lab:
     for out, expr in logic.items():
         if not re.fullmatch(r"[A-Za-z0-9_&|^~() ]+", expr):
             raise EcdoraError(f"lab {lab.name}: [reference] logic {out} uses more than & | ^ ~ ( ) and pin names")
-        names += [n for n in re.findall(r"[A-Za-z_][A-Za-z0-9_]*", expr) if n not in names]
+        names += [n for n in dict.fromkeys(re.findall(r"[A-Za-z_][A-Za-z0-9_]*", expr)) if n not in names]
     inputs = list(lab.data["reference"].get("inputs", names))
     outputs = list(logic)
     folder = lab.build / "reference" / "model"

@@ -1,0 +1,215 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 100 -400 0 0 {name=MP1
+L=0.15
+W=0.58
+nf=1
+mult=1
+model=pfet_01v8_hvt
+spiceprefix=X}
+N 60 -400 80 -400 {lab=CLK}
+C {lab_pin.sym} 60 -400 0 0 {name=l1 sig_type=std_logic lab=CLK}
+N 120 -400 140 -400 {lab=VPB}
+C {lab_pin.sym} 140 -400 2 0 {name=l2 sig_type=std_logic lab=VPB}
+N 120 -450 120 -430 {lab=VPWR}
+C {lab_pin.sym} 120 -450 2 0 {name=l3 sig_type=std_logic lab=VPWR}
+N 120 -370 120 -350 {lab=DYN}
+C {lab_pin.sym} 120 -350 2 0 {name=l4 sig_type=std_logic lab=DYN}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 -400 0 0 {name=MP2
+L=0.15
+W=0.58
+nf=1
+mult=1
+model=pfet_01v8_hvt
+spiceprefix=X}
+N 260 -400 280 -400 {lab=X}
+C {lab_pin.sym} 260 -400 0 0 {name=l5 sig_type=std_logic lab=X}
+N 320 -400 340 -400 {lab=VPB}
+C {lab_pin.sym} 340 -400 2 0 {name=l6 sig_type=std_logic lab=VPB}
+N 320 -450 320 -430 {lab=VPWR}
+C {lab_pin.sym} 320 -450 2 0 {name=l7 sig_type=std_logic lab=VPWR}
+N 320 -370 320 -350 {lab=DYN}
+C {lab_pin.sym} 320 -350 2 0 {name=l8 sig_type=std_logic lab=DYN}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -400 0 0 {name=MN1
+L=0.15
+W=0.42
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+N 460 -400 480 -400 {lab=A}
+C {lab_pin.sym} 460 -400 0 0 {name=l9 sig_type=std_logic lab=A}
+N 520 -400 540 -400 {lab=VNB}
+C {lab_pin.sym} 540 -400 2 0 {name=l10 sig_type=std_logic lab=VNB}
+N 520 -450 520 -430 {lab=DYN}
+C {lab_pin.sym} 520 -450 2 0 {name=l11 sig_type=std_logic lab=DYN}
+N 520 -370 520 -350 {lab=FOOT}
+C {lab_pin.sym} 520 -350 2 0 {name=l12 sig_type=std_logic lab=FOOT}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -400 0 0 {name=MN2
+L=0.15
+W=0.42
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+N 660 -400 680 -400 {lab=B}
+C {lab_pin.sym} 660 -400 0 0 {name=l13 sig_type=std_logic lab=B}
+N 720 -400 740 -400 {lab=VNB}
+C {lab_pin.sym} 740 -400 2 0 {name=l14 sig_type=std_logic lab=VNB}
+N 720 -450 720 -430 {lab=DYN}
+C {lab_pin.sym} 720 -450 2 0 {name=l15 sig_type=std_logic lab=DYN}
+N 720 -370 720 -350 {lab=FOOT}
+C {lab_pin.sym} 720 -350 2 0 {name=l16 sig_type=std_logic lab=FOOT}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -400 0 0 {name=MN3
+L=0.15
+W=0.42
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+N 860 -400 880 -400 {lab=C}
+C {lab_pin.sym} 860 -400 0 0 {name=l17 sig_type=std_logic lab=C}
+N 920 -400 940 -400 {lab=VNB}
+C {lab_pin.sym} 940 -400 2 0 {name=l18 sig_type=std_logic lab=VNB}
+N 920 -450 920 -430 {lab=DYN}
+C {lab_pin.sym} 920 -450 2 0 {name=l19 sig_type=std_logic lab=DYN}
+N 920 -370 920 -350 {lab=FOOT}
+C {lab_pin.sym} 920 -350 2 0 {name=l20 sig_type=std_logic lab=FOOT}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -400 0 0 {name=MN4
+L=0.15
+W=0.42
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+N 1060 -400 1080 -400 {lab=D}
+C {lab_pin.sym} 1060 -400 0 0 {name=l21 sig_type=std_logic lab=D}
+N 1120 -400 1140 -400 {lab=VNB}
+C {lab_pin.sym} 1140 -400 2 0 {name=l22 sig_type=std_logic lab=VNB}
+N 1120 -450 1120 -430 {lab=DYN}
+C {lab_pin.sym} 1120 -450 2 0 {name=l23 sig_type=std_logic lab=DYN}
+N 1120 -370 1120 -350 {lab=FOOT}
+C {lab_pin.sym} 1120 -350 2 0 {name=l24 sig_type=std_logic lab=FOOT}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -220 0 0 {name=MN5
+L=0.15
+W=0.42
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+N 60 -220 80 -220 {lab=E}
+C {lab_pin.sym} 60 -220 0 0 {name=l25 sig_type=std_logic lab=E}
+N 120 -220 140 -220 {lab=VNB}
+C {lab_pin.sym} 140 -220 2 0 {name=l26 sig_type=std_logic lab=VNB}
+N 120 -270 120 -250 {lab=DYN}
+C {lab_pin.sym} 120 -270 2 0 {name=l27 sig_type=std_logic lab=DYN}
+N 120 -190 120 -170 {lab=FOOT}
+C {lab_pin.sym} 120 -170 2 0 {name=l28 sig_type=std_logic lab=FOOT}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -220 0 0 {name=MN6
+L=0.15
+W=0.42
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+N 260 -220 280 -220 {lab=F}
+C {lab_pin.sym} 260 -220 0 0 {name=l29 sig_type=std_logic lab=F}
+N 320 -220 340 -220 {lab=VNB}
+C {lab_pin.sym} 340 -220 2 0 {name=l30 sig_type=std_logic lab=VNB}
+N 320 -270 320 -250 {lab=DYN}
+C {lab_pin.sym} 320 -270 2 0 {name=l31 sig_type=std_logic lab=DYN}
+N 320 -190 320 -170 {lab=FOOT}
+C {lab_pin.sym} 320 -170 2 0 {name=l32 sig_type=std_logic lab=FOOT}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -220 0 0 {name=MN7
+L=0.15
+W=0.42
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+N 460 -220 480 -220 {lab=G}
+C {lab_pin.sym} 460 -220 0 0 {name=l33 sig_type=std_logic lab=G}
+N 520 -220 540 -220 {lab=VNB}
+C {lab_pin.sym} 540 -220 2 0 {name=l34 sig_type=std_logic lab=VNB}
+N 520 -270 520 -250 {lab=DYN}
+C {lab_pin.sym} 520 -270 2 0 {name=l35 sig_type=std_logic lab=DYN}
+N 520 -190 520 -170 {lab=FOOT}
+C {lab_pin.sym} 520 -170 2 0 {name=l36 sig_type=std_logic lab=FOOT}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -220 0 0 {name=MN8
+L=0.15
+W=0.42
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+N 660 -220 680 -220 {lab=H}
+C {lab_pin.sym} 660 -220 0 0 {name=l37 sig_type=std_logic lab=H}
+N 720 -220 740 -220 {lab=VNB}
+C {lab_pin.sym} 740 -220 2 0 {name=l38 sig_type=std_logic lab=VNB}
+N 720 -270 720 -250 {lab=DYN}
+C {lab_pin.sym} 720 -270 2 0 {name=l39 sig_type=std_logic lab=DYN}
+N 720 -190 720 -170 {lab=FOOT}
+C {lab_pin.sym} 720 -170 2 0 {name=l40 sig_type=std_logic lab=FOOT}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -220 0 0 {name=MN9
+L=0.15
+W=0.42
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+N 860 -220 880 -220 {lab=CLK}
+C {lab_pin.sym} 860 -220 0 0 {name=l41 sig_type=std_logic lab=CLK}
+N 920 -220 940 -220 {lab=VNB}
+C {lab_pin.sym} 940 -220 2 0 {name=l42 sig_type=std_logic lab=VNB}
+N 920 -270 920 -250 {lab=FOOT}
+C {lab_pin.sym} 920 -270 2 0 {name=l43 sig_type=std_logic lab=FOOT}
+N 920 -190 920 -170 {lab=VGND}
+C {lab_pin.sym} 920 -170 2 0 {name=l44 sig_type=std_logic lab=VGND}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1100 -220 0 0 {name=MP3
+L=0.15
+W=0.58
+nf=1
+mult=1
+model=pfet_01v8_hvt
+spiceprefix=X}
+N 1060 -220 1080 -220 {lab=DYN}
+C {lab_pin.sym} 1060 -220 0 0 {name=l45 sig_type=std_logic lab=DYN}
+N 1120 -220 1140 -220 {lab=VPB}
+C {lab_pin.sym} 1140 -220 2 0 {name=l46 sig_type=std_logic lab=VPB}
+N 1120 -270 1120 -250 {lab=VPWR}
+C {lab_pin.sym} 1120 -270 2 0 {name=l47 sig_type=std_logic lab=VPWR}
+N 1120 -190 1120 -170 {lab=X}
+C {lab_pin.sym} 1120 -170 2 0 {name=l48 sig_type=std_logic lab=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -40 0 0 {name=MN10
+L=0.15
+W=0.42
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+N 60 -40 80 -40 {lab=DYN}
+C {lab_pin.sym} 60 -40 0 0 {name=l49 sig_type=std_logic lab=DYN}
+N 120 -40 140 -40 {lab=VNB}
+C {lab_pin.sym} 140 -40 2 0 {name=l50 sig_type=std_logic lab=VNB}
+N 120 -90 120 -70 {lab=X}
+C {lab_pin.sym} 120 -90 2 0 {name=l51 sig_type=std_logic lab=X}
+N 120 -10 120 10 {lab=VGND}
+C {lab_pin.sym} 120 10 2 0 {name=l52 sig_type=std_logic lab=VGND}
+C {ipin.sym} -200 -400 0 0 {name=pCLK lab=CLK sim_pinnumber=1}
+C {ipin.sym} -200 -360 0 0 {name=pA lab=A sim_pinnumber=2}
+C {ipin.sym} -200 -320 0 0 {name=pB lab=B sim_pinnumber=3}
+C {ipin.sym} -200 -280 0 0 {name=pC lab=C sim_pinnumber=4}
+C {ipin.sym} -200 -240 0 0 {name=pD lab=D sim_pinnumber=5}
+C {ipin.sym} -200 -200 0 0 {name=pE lab=E sim_pinnumber=6}
+C {ipin.sym} -200 -160 0 0 {name=pF lab=F sim_pinnumber=7}
+C {ipin.sym} -200 -120 0 0 {name=pG lab=G sim_pinnumber=8}
+C {ipin.sym} -200 -80 0 0 {name=pH lab=H sim_pinnumber=9}
+C {iopin.sym} -200 -40 2 0 {name=pVGND lab=VGND sim_pinnumber=10}
+C {iopin.sym} -200 0 2 0 {name=pVNB lab=VNB sim_pinnumber=11}
+C {iopin.sym} -200 40 2 0 {name=pVPB lab=VPB sim_pinnumber=12}
+C {iopin.sym} -200 80 2 0 {name=pVPWR lab=VPWR sim_pinnumber=13}
+C {opin.sym} -200 120 0 0 {name=pX lab=X sim_pinnumber=14}

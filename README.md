@@ -61,6 +61,18 @@ counts as 1 at or above 0.9 VDD and as 0 at or below 0.1 VDD (a reduced-swing la
 levels in `lab.toml`). Delays are 50 % to 50 % from the DUT input pin; the report keeps the worst
 per arc. Corners (`tech/template.toml`): tt 27 C 1.80 V, ss 100 C 1.60 V.
 
+A clocked (domino) lab runs each input code in two clock cycles (inputs settled before the clock,
+and rising during evaluate), over every valid code by default. A lab with many inputs states
+`[bench] vectors = "sensitizing"` in `lab.toml` (`ec_or8_dom_1`: 10 of 256 codes, `ec_manch4_1`:
+11 of 162): the valid codes with fewest and with most 1s, and, for every data input and output
+where some pair of valid codes differing in that input alone evaluates the output both ways, such
+a pair (greedy: the pair deciding most pairs not yet covered per code it adds), then, for an output
+still evaluating one way only, a code that evaluates it the other way. Every code is still checked
+against the Verilog model; the domino tests' evaluate and charge-sharing patterns are drawn from the
+same set (`bench.bench_vectors`). `tests/test_domino.py` shows that every one-term-dropped or
+stuck-input variant of the lab's `[logic]` that differs on any valid code differs on the set too,
+and that a DUT missing one pull-down nfet fails the reduced bench.
+
 Step and tolerance: maximum step 50 ps, reltol 1e-3, KLU. Against a fine fixed-step run (1 ps,
 reltol 1e-4) on the kit's fa_1 the delays differ by at most 0.76 % at tt (CIN→SUM) and 0.36 % at
 ss, energy by 0.06 %; a 100 ps step would already be 2.8 % off. `bench.step_study()` repeats the
