@@ -98,16 +98,27 @@ transition, per clock cycle for domino cells):
 |---|---|---|---|---|---|---|
 | `ec_fa_mirror_1` | 28T mirror (C-CMOS) adder | 20 | 595 | 920 | 66.7 | fa_1: 672 / 62.0 |
 | `ec_fa_tfa_1` | 16T transmission-function adder + output inverters | 19 | 699 | 1255 | 70.7 | fa_1 |
-| `ec_fa_hyb_1` | hybrid SEMI XOR/XNOR adder, static restoring SUM, static carry | 24 | 817 | 2085 | 73.9 | fa_1 |
+| `ec_fa_hyb_1` | hybrid SEMI XOR/XNOR adder, static restoring SUM, static carry | 24 | 815 | 2077 | 73.7 | fa_1 |
+| `ec_fa_tga_1` | 20T transmission-gate adder + output inverters | 24 | 680 | 1050 | 79.4 | fa_1 |
+| `ec_fa_gdimux_1` | GDI-MUX adder (modified GDI, 29T, output inverters) | 24 | 663 | 1104 | 38.0 | fa_1 |
 | `ec_xor2_gdi_1` | GDI XOR + restorer + output inverter | 9 | 608 | 786 | 51.1 | xor2_1: 303 / 25.9 |
 | `ec_mux2_gdi_1` | dual-rail GDI mux + restorer | 12 | 568 | 718 | 43.0 | mux2_1: 330 / 15.9 |
 | `ec_xnor3_hyb_1` | hybrid XNOR3 | 18 | 828 | 1144 | 47.4 | xnor3_1: 432 / 36.9 |
 | `ec_maj3_dom_1` | footed domino majority, keeper | 10 | 456 | 864 | 34.2 | maj3_1: 411 / 12.0 |
 | `ec_maj3_dom_2` | footed domino majority, stronger output | 12 | 421 | 853 | 41.0 | maj3_2 |
+| `ec_xor3_ddom_1` | dual-rail domino XOR3/XNOR3 (dual-rail inputs) | 30 | 426 | 693 | 81.5 | xor3_1: 420 / 37.4 |
+| `ec_and4_ttn_1` | noise-tolerant footed domino AND4 | 12 | 411 | 682 | 16.7 | and4_1: 218 / 2.6 |
+| `ec_or8_dom_1` | footed domino OR8 (sensitizing vectors) | 14 | 339 | 689 | 55.1 | or4_1: 544 / 2.1 |
+| `ec_manch4_1` | 4-bit Manchester carry chain, domino (sensitizing vectors) | 32 | 1028 | 2061 | 116.3 | maj3_1 per bit: 411 / 12.0 |
 
 Every lab above signs off: Magic full DRC and the KLayout deck 0 in both arrangements, unique LVS
 match, vectors at tt and ss. Comparisons: `reports/fa_comparison.md`, `reports/gdi_comparison.md`
 (`make reports`); temperatures: `reports/temps.md` (`make temps`).
+
+Not signed off: `ec_or8_dfd_1` (diode-footed domino OR8, lvt pull-down) is drawn (19 sites, DRC and
+LVS clean, bench passes at tt and ss with a 10 ns clock) but its evaluate test at ss -40 C fails:
+the mirror drawn as 0.42 um fingers is too weak (its README has the measurements). Its description
+is `proposed.lab.toml`, so the suites and `make` leave it out until it passes.
 
 ## Other targets
 - `make views [CELL=...]`: LEF from our layout (pins with their li1/met1, OBS for li1, met1 and
@@ -115,10 +126,16 @@ match, vectors at tt and ss. Comparisons: `reports/fa_comparison.md`, `reports/g
   ngspice runs on the RC-extracted layout (`src/ecdora/characterize.py`; lctime was refused by the
   package registry, 403), and `datasheet.md`; `make datasheets` also renders build/<cell>/<cell>.png.
   Each Liberty header records a fingerprint of what it was made from (extracted netlist, logic,
-  corner, indices, characteriser). The tests regenerate every LEF and one lab's Liberty in full
-  (5-9 min of ngspice per lab); comparing the other labs by fingerprint proved unstable (the RC
-  extraction's text differs between work folders) and is not shipped. Clocked (domino) labs have
-  LEF and datasheet, no Liberty yet.
+  corner, indices, characteriser). The tests regenerate every LEF, and the Liberty in full of the
+  combinational and of the clocked lab with the fewest inputs (ec_xor2_gdi_1: 70 s; ec_maj3_dom_1:
+  about 3.5 min); comparing the other labs by fingerprint proved unstable (the RC extraction's text
+  differs between work folders) and is not shipped. Clocked (domino) labs get `clock : true` on CLK,
+  `rising_edge` (evaluate) and `falling_edge` (precharge) arcs from CLK, data-to-output arcs in
+  evaluate, and `setup_rising` / `hold_rising` / `setup_falling` constraints as single measured
+  values; the `specify` blocks carry the same arcs and checks. Views exist for the FA labs, the GDI
+  primitives and ec_maj3_dom_1/2. Not yet for ec_xor3_ddom_1 (the characteriser has no dual-rail
+  input arcs), ec_or8_dom_1, ec_manch4_1, and ec_and4_ttn_1 (its leakage step finds X = 1 in the
+  operating point of CLK = A = 1, B = C = D = 0, where the model says 0: a finding to chase).
 - `make grade CELL=<cell> SUBMISSION=file.gds|file.mag`: a student's grade sheet from pytest in
   build/grades/<cell>/ (markdown, JUnit XML, PNGs with DRC markers); without SUBMISSION it grades
   the lab's reference layout, which gets 100/100. Points: template 12, DRC 24, LVS 25, vectors
