@@ -121,12 +121,14 @@ def test_lab_pins_reachable_by_router(cell):
 
 # -- end to end --------------------------------------------------------------------------------
 @pytest.fixture(scope="module")
-def flow():
+def flow(checked):
     for tool in ("openroad", "yosys", "sta", "magic", "netgen", "klayout", "make"):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} not on PATH")
     if not os.environ.get("FLOW_HOME"):
         pytest.fail("FLOW_HOME is not set")
+    for name in lab_names():       # the session's sign-off of each lab, which the block then reuses
+        checked(name)
     labs, skipped = block.ready_labs()
     if not labs:
         pytest.fail("no lab is ready for the block: " + "; ".join(f"{k}: {v}" for k, v in skipped.items()))

@@ -18,11 +18,10 @@ SENSITIZING = [n for n in DOMINO if load_lab(n).data.get("bench", {}).get("vecto
 
 @pytest.fixture(scope="module", params=DOMINO)
 def built(request, tmp_path_factory):
-    """The lab's layout and its RC-extracted netlist."""
+    """The lab's reference layout in a work folder of its own."""
     lab = load_lab(request.param)
     work = tmp_path_factory.mktemp(lab.name)
-    gds = layout.build(lab, work / f"{lab.name}.gds")
-    return lab, gds, extract.extract_rc(gds, lab.name, work / "rc"), work
+    return lab, layout.build(lab, work / f"{lab.name}.gds"), work
 
 
 def _model_run(lab, steps: list[dict[str, int]], workdir) -> list[dict[str, int]]:
@@ -56,16 +55,18 @@ def test_model_precharges_and_evaluates(name, tmp_path):
     assert _model_run(lab, steps, tmp_path) == want
 
 
-def test_domino_tests_pass(built):
-    lab, _, netlist, work = built
-    r = domino.run_tests(lab, netlist, work / "domino")
+@pytest.mark.parametrize("name", DOMINO)
+def test_domino_tests_pass(name, checked):
+    """The four tests as the lab's sign-off ran them on its RC-extracted layout."""
+    _, report = checked(name)
+    r = report["domino"]
     assert r["pass"], r["tests"]
     assert set(r["tests"]) == set(domino.TESTS)
 
 
 def test_keeper_removed_fails_hold(built):
     """Without its keeper the dynamic node leaks away at the hold corner: test (a) must fail."""
-    lab, gds, _, work = built
+    lab, gds, work = built
     damaged = domino.without_keeper(lab, gds, work / "nokeeper" / f"{lab.name}.gds")
     netlist = extract.extract_rc(damaged, lab.name, work / "nokeeper" / "rc")
     r = domino.run_tests(lab, netlist, work / "nokeeper" / "domino", tests=("keeper_hold",))
@@ -74,7 +75,7 @@ def test_keeper_removed_fails_hold(built):
 
 
 def test_footer_contact_removed_fails_lvs(built):
-    lab, gds, _, work = built
+    lab, gds, work = built
     damaged = domino.without_footer_contact(lab, gds, work / "nofooter" / f"{lab.name}.gds")
     spice = extract.extract_lvs(damaged, lab.name, work / "nofooter" / "lvs")
     assert not lvs.lvs(spice, lab.name, lab.cdl, work / "nofooter" / "lvs")["match"]

@@ -315,12 +315,18 @@ def test_bad_submissions_refused(reference, tmp_path):
         assert "<failure" in junit, case
 
 
-def test_reference_as_mag(reference, tmp_path):
+MAG_LABS = ([n for n in LABS if "clock" not in load_lab(n).data][:1]
+            + [n for n in LABS if "clock" in load_lab(n).data][:1])
+
+
+@pytest.mark.parametrize("name", MAG_LABS)
+def test_reference_as_mag(name, graded_reference, tmp_path):
     """The reference layout handed in as Magic (.mag via Magic's own GDS reader) keeps every line
     but possibly the KLayout DRC ones: Magic writes nsdm/psdm/hvtp derived from the devices, not
     the full-width implant bands of the template, and the kit deck flags the narrow implant pieces
-    this leaves at the cell edges (nsdm.1, psdm.1, hvtp.2) between taps and in the array. The conversion writes nothing beside the submission."""
-    lab, gds, _ = reference
+    this leaves at the cell edges (nsdm.1, psdm.1, hvtp.2) between taps and in the array. The conversion writes nothing beside the submission.
+    The .mag intake is the same for every lab: one combinational and one clocked lab are graded."""
+    lab, gds, _ = graded_reference(name)
     src = tmp_path / "hand_in"
     mag = stub.gds_to_mag(gds, lab.name, src, tmp_path / "convert")
     before = sorted(p.name for p in src.iterdir())

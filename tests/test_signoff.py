@@ -7,7 +7,7 @@ import gdstk
 import pytest
 
 from ecdora import bench, drc, extract, layout, lvs
-from ecdora.check import CORNERS, check
+from ecdora.check import CORNERS
 from ecdora.config import lab_names, load_lab, template
 
 LABS = lab_names()
@@ -29,10 +29,9 @@ def _copy(gds, cell, path, edit):
 
 
 @pytest.fixture(scope="module", params=LABS)
-def signed(request):
+def signed(request, checked):
     """The lab checked end to end (build/<cell>/report.json) and its GDS."""
-    lab = load_lab(request.param)
-    report = check(lab)
+    lab, report = checked(request.param)
     return lab, report, lab.build / f"{lab.name}.gds"
 
 
