@@ -338,9 +338,12 @@ def test_reference_as_mag(name, graded_reference, tmp_path):
     assert sorted(p.name for p in src.iterdir()) == before == [mag.name]
 
 
-def test_stub_gds_grades_template_only(reference, tmp_path):
-    """The empty stub (as GDS): every template line and every DRC line passes, LVS and vectors fail."""
-    lab, _, _ = reference
+@pytest.mark.parametrize("name", MAG_LABS)
+def test_stub_gds_grades_template_only(name, graded_reference, tmp_path):
+    """The empty stub (as GDS): every template line and every DRC line passes, LVS and vectors fail.
+    The stub builder is the same for every lab (each lab's committed stub is read back in
+    test_stub_mag_keeps_frame_and_pins): one combinational and one clocked lab are graded."""
+    lab, _, _ = graded_reference(name)
     gds, _, _ = stub.build_stub_gds(lab, tmp_path / f"{lab.name}.gds")
     summary = G.grade(lab, gds, tmp_path / "grades")
     lost = _lost(summary)

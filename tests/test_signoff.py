@@ -28,11 +28,26 @@ def _copy(gds, cell, path, edit):
     return path
 
 
+# The full-adder labs get these same three faults, and an inner node cut, through the grader
+# (tests/test_grade.py FAULTS, which also checks the points lost); here the other labs get them.
+FAULT_LABS = [n for n in LABS if load_lab(n).data["cell"].get("function") != "full adder"]
+
+
+def _signed(checked, name):
+    lab, report = checked(name)
+    return lab, report, lab.build / f"{lab.name}.gds"
+
+
 @pytest.fixture(scope="module", params=LABS)
 def signed(request, checked):
     """The lab checked end to end (build/<cell>/report.json) and its GDS."""
-    lab, report = checked(request.param)
-    return lab, report, lab.build / f"{lab.name}.gds"
+    return _signed(checked, request.param)
+
+
+@pytest.fixture(scope="module", params=FAULT_LABS)
+def faultable(request, checked):
+    """As signed, for the labs whose faults are made here rather than in the grader's tests."""
+    return _signed(checked, request.param)
 
 
 def test_clean_cell_signs_off(signed):
@@ -49,9 +64,9 @@ def test_clean_cell_signs_off(signed):
     assert report["width_sites"] <= lab.data["limits"]["max_sites"]
 
 
-def test_spacing_cut_below_rule_fails_drc(signed, tmp_path):
+def test_spacing_cut_below_rule_fails_drc(faultable, tmp_path):
     """A met1 box 0.07 um (rule m1.2: 0.14) under the top rail: both DRC tools must count it."""
-    lab, _, gds = signed
+    lab, _, gds = faultable
     y = template()["row"]["height_um"] - template()["row"]["rail_width_um"] / 2 - 0.07
 
     def cut(cell):
@@ -76,17 +91,17 @@ def _only_contact_removed(cell):
     cell.remove(on_diff[0])
 
 
-def test_only_contact_removed_fails_lvs(signed, tmp_path):
-    lab, _, gds = signed
+def test_only_contact_removed_fails_lvs(faultable, tmp_path):
+    lab, _, gds = faultable
     damaged = _copy(gds, lab.name, tmp_path / f"{lab.name}.gds", _only_contact_removed)
     spice = extract.extract_lvs(damaged, lab.name, tmp_path / "lvs")
     assert not lvs.lvs(spice, lab.name, lab.cdl, tmp_path / "lvs")["match"]
 
 
-def test_two_inputs_swapped_fails(signed, tmp_path):
+def test_two_inputs_swapped_fails(faultable, tmp_path):
     """Swap the labels of the first two inputs: LVS or the vector check must fail. The vector check
     runs the damaged copy as the DUT among clean copies, as a student's cell would sit in a row."""
-    lab, _, gds = signed
+    lab, _, gds = faultable
     a, b = lab.inputs[:2]
     damaged_name = f"{lab.name}_damaged"
 
