@@ -9,12 +9,24 @@ module ec_fa_gdimux_1 (COUT, SUM, A, B, CIN);
     assign COUT = (A & B) | (CIN & (A | B));
 
     specify
-        (A *> SUM) = 0;
-        (B *> SUM) = 0;
-        (CIN *> SUM) = 0;
-        (A *> COUT) = 0;
-        (B *> COUT) = 0;
-        (CIN *> COUT) = 0;
+        if ((!B&CIN)) (A +=> COUT) = (0, 0);
+        if ((B&!CIN)) (A +=> COUT) = (0, 0);
+        if ((!A&CIN)) (B +=> COUT) = (0, 0);
+        if ((A&!CIN)) (B +=> COUT) = (0, 0);
+        if ((!A&B)) (CIN +=> COUT) = (0, 0);
+        if ((A&!B)) (CIN +=> COUT) = (0, 0);
+        if ((!B&!CIN)) (A +=> SUM) = (0, 0);
+        if ((!B&CIN)) (A -=> SUM) = (0, 0);
+        if ((B&!CIN)) (A -=> SUM) = (0, 0);
+        if ((B&CIN)) (A +=> SUM) = (0, 0);
+        if ((!A&!CIN)) (B +=> SUM) = (0, 0);
+        if ((!A&CIN)) (B -=> SUM) = (0, 0);
+        if ((A&!CIN)) (B -=> SUM) = (0, 0);
+        if ((A&CIN)) (B +=> SUM) = (0, 0);
+        if ((!A&!B)) (CIN +=> SUM) = (0, 0);
+        if ((!A&B)) (CIN -=> SUM) = (0, 0);
+        if ((A&!B)) (CIN -=> SUM) = (0, 0);
+        if ((A&B)) (CIN +=> SUM) = (0, 0);
     endspecify
 endmodule
 `endcelldefine
