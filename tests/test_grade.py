@@ -207,9 +207,23 @@ def graded_reference(tmp_path_factory):
     return get
 
 
-@pytest.fixture(params=LABS)
+# Full reference grades: every full-adder lab (its faults are graded against it) and one lab of each
+# other kind; each lab's own sign-off (tests/test_signoff.py) runs the same checks on every lab.
+OTHER_KINDS = ([n for n in LABS if n not in FA_LABS and "clock" not in load_lab(n).data][:1]
+               + [n for n in LABS if "clock" in load_lab(n).data][:1])
+FULL_MARKS_LABS = FA_LABS + OTHER_KINDS
+
+
+@pytest.fixture(params=FULL_MARKS_LABS)
 def reference(request, graded_reference):
     return graded_reference(request.param)
+
+
+@pytest.fixture(scope="module", params=LABS)
+def reference_layout(request, tmp_path_factory):
+    """(lab, its reference layout GDS), built without grading it."""
+    lab = load_lab(request.param)
+    return lab, layout.build(lab, tmp_path_factory.mktemp(f"layout_{lab.name}") / f"{lab.name}.gds")
 
 
 def _damaged(lab, gds: Path, out: Path, edit) -> Path:
@@ -302,8 +316,8 @@ def _bad_files(lab, gds, d: Path) -> dict[str, tuple[Path, str]]:
     return out
 
 
-def test_bad_submissions_refused(reference, tmp_path):
-    lab, gds, _ = reference
+def test_bad_submissions_refused(reference_layout, tmp_path):
+    lab, gds = reference_layout
     for case, (path, words) in _bad_files(lab, gds, tmp_path).items():
         summary = G.grade(lab, path, tmp_path / "grades", name=case)
         assert summary["refused"] and words in summary["refused"], (case, summary["refused"])
@@ -353,10 +367,10 @@ def test_stub_gds_grades_template_only(name, graded_reference, tmp_path):
     assert {"lvs", "vectors_tt", "vectors_ss", "delay", "energy"} <= lost, reasons
 
 
-def test_stub_mag_keeps_frame_and_pins(reference, tmp_path):
+def test_stub_mag_keeps_frame_and_pins(reference_layout, tmp_path):
     """The committed stub .mag reads back with its rails, labels and pins at the template positions
     (no areaid.standardc: Magic writes it only for a cell with standard-cell transistors)."""
-    lab, gds, _ = reference
+    lab, gds = reference_layout
     mag = lab.folder / "stub" / f"{lab.name}.mag"
     if not mag.is_file():
         pytest.fail("no stub yet: make stubs")
