@@ -19,7 +19,9 @@ contact between B and A to MN6's contact).  Input pads: CLK, D, C, B on row M, A
 upwards (the pin), placed so a site centre falls inside it.
 """
 
-SITE = 0.46
+from ecdora.config import template
+
+SITE = template()["row"]["site_um"]
 C = 0.215           # gate centre to contact centre
 G = 0.34            # gate (pad) centre to a contact whose li1 column passes the pad
 NARROW_W = 0.42     # precharge and keeper pfets: the top 0.42 um of the pfet strip

@@ -118,7 +118,8 @@ def create_layout(Cell, name):
     c.sd("p", xX, licons=2)
     c.li(xX - 0.085, 0.255, xX + 0.085, 2.25)
     # pin flag between the rail contacts' li1 (they end at 0.925 and 1.58), over a site centre
-    site = int(xX / 0.46 - 0.5) * 0.46 + 0.23
+    pitch = c.row["site_um"]
+    site = int(xX / pitch - 0.5) * pitch + pitch / 2
     flag = (min(site - 0.085, xX - 0.085), 1.095, xX + 0.085, 1.41)
     c.li(*flag)
     c.pin("X", *flag)

@@ -21,7 +21,10 @@ column.  Landings on neighbouring tracks are kept 0.395 apart in x.  Pins: Gk pa
 centres, Pk, CIN and CLK with li1 flags above their pads, Ck flags into the break after the column.
 """
 
-SITE = 0.46
+from ecdora.config import template
+from ecdora.layout import site_centre_in
+
+SITE = template()["row"]["site_um"]
 C = 0.215
 G = 0.34
 D = 0.395           # neighbouring-track landings, diagonally
@@ -38,14 +41,6 @@ def on_site(x, lo, hi):
     sc = (k + 0.5) * SITE
     return round(x if sc <= x + hi + 1e-9 else sc - hi, 3)
 
-
-def site_in(x0, x1):
-    k = 0
-    while (k + 0.5) * SITE < x0 + 0.085 - 1e-9:
-        k += 1
-    sc = (k + 0.5) * SITE
-    assert sc <= x1 - 0.085 + 1e-9, (x0, x1)
-    return sc
 
 
 def create_layout(Cell, name):
@@ -142,7 +137,7 @@ def create_layout(Cell, name):
         # pads
         c.poly_contact(b["a1"], "H", mcon=False)                         # Pk and its flag
         left = x["b3"] + 0.255 if k == 0 else b["a1"] - 0.405
-        sc = site_in(left, b["a1"] + 0.345)
+        sc = site_centre_in(left, b["a1"] + 0.345)
         pf = (max(left, min(sc - 0.1, b["a1"] - 0.085)), y["H"] + 0.165,
               min(b["a1"] + 0.345, max(sc + 0.1, b["a1"] + 0.085)), FLAG_TOP)
         c.li(*pf)

@@ -25,12 +25,14 @@ columns widened at the top over a site centre (H, under the keeper's VPWR contac
 below y 1.75). CLK: row-H pad right of the CLK gate, widened over a site centre.
 """
 
+from ecdora.config import template
+
 DX = 0.10          # whole-cell offset: puts a site centre inside the CLK pad's free span
 CONTACT = 0.215    # gate centre to diffusion-contact centre
 PITCH = 0.48       # input gates (row-H pad beside a row-M pad)
 FINGER = 0.43      # mirror gates
 LVT_STD = 0.565    # lvt gate to standard gate along the strip (Magic lvtn.3b: 0.415 edge to edge)
-SITE = 0.46
+SITE = template()["row"]["site_um"]
 ROW_M = 1.28       # the middle pads, 0.025 above row M: their li1 clears the DYN hop by 0.18
 HOP = (0.765, 0.935)
 BRIDGE = 0.9       # DYN met1 bridge and its mcons

@@ -22,11 +22,13 @@ at the top over its site centre (H, next to the precharge pfet, keeps its pin be
 CLK: row-M pad widened left over a site centre. X: the right-edge column.
 """
 
+from ecdora.config import template
+
 DX = 0.09          # whole-cell offset: spreads the gates' offsets from the site centres to +-0.075
 CONTACT = 0.215    # gate centre to diffusion-contact centre
 EDGE_LI = 0.34     # pad centre to a neighbouring li1 column
 PITCH = 0.48       # row-H pad beside a row-M pad
-SITE = 0.46
+SITE = template()["row"]["site_um"]
 ROW_M = 1.28       # the middle pads, 0.025 above row M: their li1 clears the DYN hop by 0.18
 INPUTS = "ABCDEFGH"
 

@@ -28,7 +28,10 @@ their pads; CIN, CINN, CLK on their pads; X and XN flags into the break between 
 columns. Gates that carry a pin are shifted onto the site grid (the spacing before them grows).
 """
 
-SITE = 0.46
+from ecdora.config import template
+from ecdora.layout import site_centre_in
+
+SITE = template()["row"]["site_um"]
 G = 0.34            # gate (pad) centre to a contact whose li1 column passes the pad
 D = 0.395           # the same where mcon landings on neighbouring tracks meet diagonally
 C = 0.215           # gate centre to contact centre, minimum
@@ -53,15 +56,6 @@ def on_site(x, lo, hi):
             return round(sc - hi, 3)
         k += 1
 
-
-def site_in(x0, x1):
-    """A site centre with the 0.085 margins inside [x0, x1]."""
-    k = 0
-    while (k + 0.5) * SITE < x0 + 0.085 - 1e-9:
-        k += 1
-    sc = (k + 0.5) * SITE
-    assert sc <= x1 - 0.085 + 1e-9, (x0, x1)
-    return sc
 
 
 def create_layout(Cell, name):
@@ -200,7 +194,7 @@ def create_layout(Cell, name):
         c.poly_contact(x[g], "H", mcon=False)
         column(x[g], y["H"], U1 + 0.085, ("U1",))
     track("U1", x["g0"], x["g6"])
-    sc = site_in(x["g1"] - 0.085, x["g1"] + 0.765)        # AN flag above its pad
+    sc = site_centre_in(x["g1"] - 0.085, x["g1"] + 0.765)        # AN flag above its pad
     an = (x["g1"] - 0.085, y["M"], max(x["g1"] + 0.085, sc + 0.085), 1.95)
     c.li(*an)
     c.pin("AN", *an)

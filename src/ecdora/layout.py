@@ -19,6 +19,18 @@ def _snap(v: float) -> float:
     return round(v / 0.005) * 0.005
 
 
+def site_centre_in(x0: float, x1: float, margin: float = 0.085) -> float:
+    """The first site centre (pin position) at least margin inside [x0, x1]."""
+    site = template()["row"]["site_um"]
+    k = 0
+    while (k + 0.5) * site < x0 + margin - 1e-9:
+        k += 1
+    centre = (k + 0.5) * site
+    if centre > x1 - margin + 1e-9:
+        raise EcdoraError(f"no site centre {margin} um inside [{x0:.3f}, {x1:.3f}]")
+    return centre
+
+
 class Cell:
     """A template cell under construction: one gdstk cell plus the template's vertical plan."""
 
