@@ -247,9 +247,54 @@ def test_liberty_tables_complete(name):
                 assert -cons[(p, clk, "setup_rising", "fall")] < cons[(p, clk, "hold_rising", "fall")], p
 
 
+@pytest.mark.parametrize("name", CLOCKED_LIB_LABS)
+def test_clocked_arcs_follow_selection_and_rails(name):
+    """A clocked lab's arcs lie in its characterised vectors (all valid ones, or the bench's
+    sensitizing set); an eval arc of a dual-rail input holds the other rail low and raises the output."""
+    lab = _raw_lab(name)
+    sel = ch.clocked_selection(lab)
+    table = ch.clocked_truth(lab)
+    mode = lab.data.get("bench", {}).get("vectors", "all")
+    assert sel == set(table) if mode == "all" else sel < set(table)
+    partner = {**bench.complements(lab), **{p: c for c, p in bench.complements(lab).items()}}
+    for a in ch.arcs(lab):
+        env = dict(a.side)
+        hi = tuple(1 if p == a.pin else env.get(p, 1) for p in lab.inputs)
+        assert hi in sel, a.label
+        if a.kind == "eval" and a.pin in partner:
+            assert env[partner[a.pin]] == 0 and a.positive, a.label
+
+
+@pytest.mark.parametrize("name", CLOCKED_LIB_LABS)
+def test_leakage_keeps_the_model_state(name, tmp_path):
+    """Leakage of every characterised vector, each copy's outputs at the model's levels (a dynamic
+    node held by its keeper has more than one operating point)."""
+    lab = load_lab(name)
+    prep = views.prepare(lab, tmp_path / "prep")
+    leak = ch.leakage(lab, prep["rc"], ch.corner("tt"), tmp_path / "leak")
+    assert set(leak) == ch.clocked_selection(lab) and all(v > 0 for v in leak.values())
+
+
+@pytest.mark.parametrize("name, iterations, error", [
+    ("ec_xor3_ddom_1", ch.OP_ITERATIONS, "not at the model's level"),
+    ("ec_and4_ttn_1", 100, "gmin or source stepping")])
+def test_leakage_without_history_is_caught(name, iterations, error, tmp_path, monkeypatch):
+    """Seeded from precharge alone (the history's clock edge moved past its end), the operating
+    point of ec_xor3_ddom_1 settles with a dynamic node near its output inverter's trip point (X
+    about 1.4 V where the model says 0), and with ngspice's default 100 iterations that of
+    ec_and4_ttn_1 falls back to gmin stepping, which drops the nodesets: errors, not wrong tables."""
+    lab = load_lab(name)
+    prep = views.prepare(lab, tmp_path / "prep")
+    monkeypatch.setattr(ch, "HISTORY_NS", (30.0, 20.0))
+    monkeypatch.setattr(ch, "OP_ITERATIONS", iterations)
+    with pytest.raises(ch.EcdoraError, match=error):
+        ch.leakage(lab, prep["rc"], ch.corner("tt"), tmp_path / "leak")
+
+
 def _point_arc(lab):
-    """The arc and table point the re-simulation test uses: the first SUM-like arc, mid table."""
-    arcs = ch.arcs(lab)
+    """The arc and table point the re-simulation test uses: the middle data arc (not a clock arc:
+    those time from an edge), mid table."""
+    arcs = [a for a in ch.arcs(lab) if a.kind != "clock"]
     return arcs[len(arcs) // 2], 3, 3
 
 

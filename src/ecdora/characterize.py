@@ -31,7 +31,10 @@ vector with the clock low (precharge) and high (evaluate) (bench.clocked_table).
          other edge's tables absent): the clock rises first, then the input rises (measured) and
          falls (the output must hold its evaluated level: it may not recharge in evaluate)
 
-and three constraints of each data input against CLK, by bisection in one ngspice process per eval
+A dual-rail data input (lab.toml [cell] complements) has eval arcs from each rail: from both rails
+low, that rail rises while the other stays low (domino inputs are monotonic). A lab with [bench]
+vectors = "sensitizing" gets the arcs and leakage of the bench's sensitizing set only
+(clocked_selection). Three constraints of each data input against CLK, by bisection in one ngspice process per eval
 arc (constraint_deck), the worst over the input's eval arcs: setup_rising (fall: a falling input must settle before evaluate, else
 the dynamic node discharges and the output glitches), hold_rising (fall: an input that evaluates
 the output must stay until the node has discharged) and setup_falling (rise: a late-rising input must
@@ -155,29 +158,52 @@ class Arc:
 _CLOCKED: dict = {}
 
 
-def clocked_truth(lab: Lab) -> dict[tuple[int, ...], dict[str, int]]:
-    """Outputs of a clocked lab for every valid input vector over lab.inputs (clock included), from
-    its Verilog model: clock low gives the precharge value, clock high the evaluated one."""
+def _clocked(lab: Lab) -> tuple[dict, set]:
+    """(clocked_truth, clocked_selection) of a clocked lab, from one run of its Verilog model."""
     from . import bench
     model = lab.folder / f"{lab.name}.v"
     key = (lab.name, model.read_text() if model.is_file() else "", repr(lab.data))
     if key not in _CLOCKED:
         with tempfile.TemporaryDirectory() as tmp:
             table = bench.clocked_table(lab, Path(tmp))
-        out = {}
+        bench.bench_vectors(lab, table)    # checks [bench] vectors
+        sens = lab.data.get("bench", {}).get("vectors", "all") == "sensitizing"
+        keep = bench.sensitizing(table, lab.outputs) if sens else set(table)
+        out, sel = {}, set()
         for vec, phases in table.items():
             bits = bench.expand(lab, vec)
             for clk, phase in ((0, "precharge"), (1, "evaluate")):
                 bits[lab.clock] = clk
-                out[tuple(bits[p] for p in lab.inputs)] = phases[phase]
-        _CLOCKED[key] = out
+                full = tuple(bits[p] for p in lab.inputs)
+                out[full] = phases[phase]
+                if vec in keep:
+                    sel.add(full)
+        _CLOCKED[key] = (out, sel)
     return _CLOCKED[key]
+
+
+def clocked_truth(lab: Lab) -> dict[tuple[int, ...], dict[str, int]]:
+    """Outputs of a clocked lab for every valid input vector over lab.inputs (clock included), from
+    its Verilog model: clock low gives the precharge value, clock high the evaluated one."""
+    return _clocked(lab)[0]
+
+
+def clocked_selection(lab: Lab) -> set[tuple[int, ...]]:
+    """The vectors of clocked_truth whose arcs and leakage are characterised, clock low and high:
+    every valid one, or with lab.toml [bench] vectors = "sensitizing" (as the bench) only the
+    sensitizing set (bench.sensitizing)."""
+    return _clocked(lab)[1]
 
 
 def clocked_arcs(lab: Lab) -> list[Arc]:
     """The clock arcs (per data vector), then the eval arcs (per data input and side vector) of a
-    clocked lab, in lab order; see the module docstring."""
+    clocked lab, in lab order, over clocked_selection; see the module docstring. A dual-rail input
+    (bench.complements) evaluates monotonically: its eval arcs start from both rails low (the
+    precharged outputs) and raise one rail, the other held low."""
+    from .bench import complements
     table = clocked_truth(lab)
+    sel = clocked_selection(lab)
+    partner = {**complements(lab), **{p: c for c, p in complements(lab).items()}}
     clk = lab.clock
     data = lab.data_inputs
     out = []
@@ -185,14 +211,18 @@ def clocked_arcs(lab: Lab) -> list[Arc]:
         for vec in itertools.product((0, 1), repeat=len(data)):
             env = dict(zip(data, vec))
             lo, hi = (tuple({**env, clk: c}[p] for p in lab.inputs) for c in (0, 1))
-            if lo in table and hi in table and table[lo][o] != table[hi][o]:
+            if lo in sel and hi in sel and table[lo][o] != table[hi][o]:
                 out.append(Arc(clk, o, tuple(zip(data, vec)), table[hi][o] == 1, "clock"))
         for pin in data:
             others = [p for p in lab.inputs if p != pin]
             for rest in itertools.product((0, 1), repeat=len(others) - 1):
                 env = dict(zip([p for p in others if p != clk], rest), **{clk: 1})
                 lo, hi = (tuple({**env, pin: v}[p] for p in lab.inputs) for v in (0, 1))
-                if lo in table and hi in table and table[lo][o] != table[hi][o]:
+                if pin in partner:   # dual rail: from both rails low, the pin's rail rises
+                    if env[partner[pin]]:
+                        continue
+                    lo = tuple({**env, pin: 1, clk: 0}[p] for p in lab.inputs)
+                if lo in sel and hi in sel and table[lo][o] != table[hi][o]:
                     out.append(Arc(pin, o, tuple((p, env[p]) for p in others), table[hi][o] == 1, "eval"))
     if not out:
         raise EcdoraError(f"{lab.name}: no output depends on any input")
@@ -539,32 +569,86 @@ def constraint_arc(lab: Lab, netlist: Path, arc: Arc, c: Corner, workdir: Path) 
     return out
 
 
-def leakage(lab: Lab, netlist: Path, c: Corner, workdir: Path) -> dict[tuple[int, ...], float]:
-    """Static supply power (nW) for every input combination: one operating point, one copy each.
-    A clocked lab: its valid vectors (clocked_truth), and each copy's outputs must be at the model's
-    levels (a dynamic node held by its keeper has two operating points)."""
+# Newton iterations of the operating point before ngspice falls back to gmin stepping (default 100):
+# many copies in one deck need more, and gmin stepping drops the nodesets.
+OP_ITERATIONS = 1000
+HISTORY_NS = (1.0, 20.0)   # leakage history: the clock rises at 1 ns, the state is read at 20 ns
+
+
+def _op_deck(lab: Lab, netlist: Path, c: Corner, vecs: list, nodesets: dict[str, float] | None) -> str:
+    """One DUT copy per input vector (copy k: supply vdd<k>, outputs o<k>_<pin>) and one operating
+    point, or (nodesets None, a clocked lab) the history transient: every copy starts in precharge
+    (clock low: one state), the copies whose vector has the clock high see it rise; the node
+    voltages at the end go to history.raw."""
     ports = _ports(netlist, lab.name)
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    table = clocked_truth(lab) if lab.clock else None
-    vecs = sorted(table) if table else list(itertools.product((0, 1), repeat=len(lab.inputs)))
     lines = [f"* ecdora leakage {lab.name} {c.name}", f'.lib "{kit_file("spice_lib")}" {c.lib}',
-             f'.include "{Path(netlist).resolve()}"', f".temp {c.temp_c}", f"Vhi vhi 0 {c.vdd_v}"]
+             f'.include "{Path(netlist).resolve()}"', f".temp {c.temp_c}", f"Vhi vhi 0 {c.vdd_v}",
+             f".options itl1={OP_ITERATIONS}"]
+    t_c, t_end = HISTORY_NS
+    if nodesets is None:
+        lines.append(f"Vclk clk 0 PWL(0 0 {t_c}n 0 {t_c + 0.05}n {c.vdd_v})")
     for k, vec in enumerate(vecs):
         conn = {p: "0" for p in GROUND_PINS}
         conn.update({p: f"vdd{k}" for p in SUPPLY_PINS})
         conn.update({p: ("vhi" if v else "0") for p, v in zip(lab.inputs, vec)})
+        if nodesets is None and conn[lab.clock] == "vhi":
+            conn[lab.clock] = "clk"
         conn.update({o: f"o{k}_{o}" for o in lab.outputs})
         lines += [f"Vdd{k} vdd{k} 0 {c.vdd_v}", f"X{k} " + " ".join(conn[p] for p in ports) + f" {lab.name}"]
-        if table:   # start the keeper loop from the model's state
-            lines += [f".nodeset v(o{k}_{o})={c.vdd_v if table[vec][o] else 0}" for o in lab.outputs]
-    lines += [".control", "op", "print " + " ".join(f"i(vdd{k})" for k in range(len(vecs)))]
-    if table:
-        lines.append("print " + " ".join(f"v(o{k}_{o})" for k in range(len(vecs)) for o in lab.outputs))
-    lines += [".endc", ".end"]
+    if nodesets is None:
+        lines += [".control", f"tran {t_end / 2:g}n {t_end:g}n 0 20p", "linearize", "set filetype=ascii",
+                  "write history.raw all"]
+    else:
+        lines += [f".nodeset v({n})={v:.6g}" for n, v in nodesets.items()]
+        lines += [".control", "op", "print " + " ".join(f"i(vdd{k})" for k in range(len(vecs))),
+                  "print " + " ".join(f"v(o{k}_{o})" for k in range(len(vecs)) for o in lab.outputs)]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def _run_op(workdir: Path, name: str, deck: str) -> str:
+    """Run a leakage deck; an operating point that needed gmin or source stepping is an error when
+    it must hold a state (ngspice drops the nodesets in those steps)."""
+    (workdir / f"{name}.sp").write_text(deck)
+    out = run(["ngspice", "-b", f"{name}.sp"], workdir, workdir / f"{name}.log")
+    if ".nodeset" in deck and re.search(r"(?i)(gmin|source) stepping", out):
+        raise EcdoraError(f"leakage: the operating point of {workdir / name}.sp needed gmin or source "
+                          "stepping, which drops the nodesets that set the dynamic nodes' state")
+    return out
+
+
+def _last_point(raw: Path) -> dict[str, float]:
+    """{node: voltage} of the last point of an ASCII raw file's voltages."""
+    text = raw.read_text()
+    head, values = text.split("\nValues:\n", 1)
+    names = [ln.split()[1] for ln in head.split("\nVariables:\n", 1)[1].splitlines()
+             if len(ln.split()) >= 3]
+    nums = values.split()
+    per = len(names) + 1       # the point index, then one value per variable
+    last = nums[len(nums) - per:]
+    return {n.lower(): float(v) for n, v in zip(names, last[1:])
+            if not n.lower().startswith(("i(", "time")) and "#branch" not in n.lower()}
+
+
+def leakage(lab: Lab, netlist: Path, c: Corner, workdir: Path) -> dict[tuple[int, ...], float]:
+    """Static supply power (nW) for every input combination: one operating point, one copy each.
+    A clocked lab: its characterised vectors (clocked_selection). A dynamic node held by its keeper
+    (or left floating) has more than one operating point, among them an unstable one with the
+    output inverter at its trip point, so the state comes from the history: a transient from
+    precharge (clock low: one state) through the clock edge (HISTORY_NS) gives every node of each
+    copy, which seeds (.nodeset) the operating point; each copy's outputs must then be at the
+    model's levels."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
-    (workdir / "leak.sp").write_text("\n".join(lines) + "\n")
-    out = run(["ngspice", "-b", "leak.sp"], workdir, workdir / "ngspice.log")
+    table = clocked_truth(lab) if lab.clock else None
+    vecs = sorted(clocked_selection(lab)) if table else list(itertools.product((0, 1), repeat=len(lab.inputs)))
+    nodesets: dict[str, float] = {}
+    if table:
+        _run_op(workdir, "history", _op_deck(lab, netlist, c, vecs, None))
+        nodesets = {n: v for n, v in _last_point(workdir / "history.raw").items()
+                    if re.match(r"(v\()?(x\d+\.|o\d+_)", n)}
+        nodesets = {n[2:-1] if n.startswith("v(") else n: v for n, v in nodesets.items()}
+    out = _run_op(workdir, "leak", _op_deck(lab, netlist, c, vecs, nodesets))
     vals = {}
     for m in re.finditer(r"i\(vdd(\d+)\)\s*=\s*(\S+)", out):
         vals[int(m.group(1))] = -float(m.group(2)) * c.vdd_v * 1e9
@@ -653,13 +737,13 @@ def characterize(lab: Lab, netlist: Path, c: Corner, workdir: Path,
     all_arcs = arcs(lab)
     evals = [a for a in all_arcs if a.kind == "eval"]
     with ThreadPoolExecutor(min(jobs(), len(all_arcs) + 1)) as pool:
-        # the longest jobs (clock arcs, then constraint bisections) first
+        leak_job = pool.submit(leakage, lab, netlist, c, workdir / "leakage")   # quick: fails early
+        # then the longest jobs (clock arcs, then constraint bisections)
         futs = {a.label: pool.submit(characterize_arc, lab, netlist, a, c, workdir / a.label, slews, loads)
                 for a in all_arcs if a.kind != "eval"}
         cons = [pool.submit(constraint_arc, lab, netlist, a, c, workdir / f"constraints-{a.label}") for a in evals]
         futs.update({a.label: pool.submit(characterize_arc, lab, netlist, a, c, workdir / a.label, slews, loads)
                      for a in evals})
-        leak_job = pool.submit(leakage, lab, netlist, c, workdir / "leakage")
         results = [futs[a.label].result() for a in all_arcs]
         constraints: dict[str, dict[tuple[str, str], float]] = {}
         for a, f in zip(evals, cons):     # the worst over the pin's side conditions

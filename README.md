@@ -132,10 +132,26 @@ is `proposed.lab.toml`, so the suites and `make` leave it out until it passes.
   differs between work folders) and is not shipped. Clocked (domino) labs get `clock : true` on CLK,
   `rising_edge` (evaluate) and `falling_edge` (precharge) arcs from CLK, data-to-output arcs in
   evaluate, and `setup_rising` / `hold_rising` / `setup_falling` constraints as single measured
-  values; the `specify` blocks carry the same arcs and checks. Views exist for the FA labs, the GDI
-  primitives and ec_maj3_dom_1/2. Not yet for ec_xor3_ddom_1 (the characteriser has no dual-rail
-  input arcs), ec_or8_dom_1, ec_manch4_1, and ec_and4_ttn_1 (its leakage step finds X = 1 in the
-  operating point of CLK = A = 1, B = C = D = 0, where the model says 0: a finding to chase).
+  values; the `specify` blocks carry the same arcs and checks. A dual-rail input (lab.toml [cell]
+  complements, ec_xor3_ddom_1) has eval arcs from each rail: from both rails low, that rail rises
+  while the other stays low, as a domino driver does. A lab with [bench] vectors = "sensitizing"
+  (ec_or8_dom_1, ec_manch4_1) is characterised on the bench's sensitizing set only (arcs,
+  constraints and leakage; `characterize.clocked_selection`): ec_or8_dom_1 10 of its 256 data codes,
+  9 clock and 8 eval arcs (of 255 and 8); ec_manch4_1 11 of its 162 valid codes, 26 clock and 24
+  eval arcs (of 324 and 466); the Liberty `function` still covers every valid code. Leakage of a
+  clocked lab starts each copy from its history: a transient from precharge (clock low, one state)
+  through the clock edge gives every node, which seeds (.nodeset) the operating point at the vector;
+  that operating point may not fall back to gmin stepping (which drops the nodesets). A dynamic node
+  held by its keeper has a second, unstable operating point with its output inverter near the trip
+  point: ec_and4_ttn_1 settled there (X = 1.48 V where the model says 0) when gmin stepping had
+  dropped the nodesets, ec_xor3_ddom_1 (X = 1.43 V) when seeded from precharge alone. ec_and4_ttn_1
+  draws 61 uA at tt (110 uW) in evaluate with A = 0, B = C = D = 1: its source-raising nfet (VPWR to
+  N1, gate DYN) and the B-C-D-footer stack form a DC path. Views exist for the FA labs, the GDI
+  primitives and ec_maj3_dom_1/2. ec_or8_dom_1's views are made (`ecdora views`: 384 s on 2 cores;
+  its view tests pass) but not shipped: with it in the block, CTS adds a clock dummy load (clkload0,
+  output X unconnected) that `block.verilog_to_spice` rejects. ec_and4_ttn_1 (CLK, A),
+  ec_xor3_ddom_1 (A, B, CIN, CINN) and ec_manch4_1 (G0..G3) have pins without router access in their
+  LEF (`block.pin_access`), so they get no Liberty until their layouts change.
 - `make grade CELL=<cell> SUBMISSION=file.gds|file.mag`: a student's grade sheet from pytest in
   build/grades/<cell>/ (markdown, JUnit XML, PNGs with DRC markers); without SUBMISSION it grades
   the lab's reference layout, which gets 100/100. Points: template 12, DRC 24, LVS 25, vectors
