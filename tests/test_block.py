@@ -69,8 +69,10 @@ endmodule
     assert sp[0] == ".subckt top VDD VSS a y"
     assert sp[1] == "Xu1[0] a VSS VDD n1 cellA"
     assert sp[2] == "Xu2 n1 VSS VDD y ecdora_open_1 cellB"
-    with pytest.raises(block.EcdoraError, match="does not connect pin"):
-        block.verilog_to_spice(v, "top", {**pins, "cellA": ["A", "B", "VGND", "VPWR", "X"]})
+    # a pin left out of the instance is open too (CTS leaves a dummy clock load's output out)
+    sp = block.verilog_to_spice(v, "top", {**pins, "cellA": ["A", "B", "VGND", "VPWR", "X"]}).splitlines()
+    assert sp[1] == "Xu1[0] a ecdora_open_1 VSS VDD n1 cellA"
+    assert sp[2] == "Xu2 n1 VSS VDD y ecdora_open_2 cellB"
 
 
 # -- pin access --------------------------------------------------------------------------------

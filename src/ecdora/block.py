@@ -487,7 +487,8 @@ def _subckt_pins(text: str) -> dict[str, list[str]]:
 
 def verilog_to_spice(netlist: str, top: str, subckt_pins: dict[str, list[str]]) -> str:
     """A flat structural Verilog module as a SPICE subcircuit of X cards, pins in each
-    subcircuit's order; an unconnected pin gets a net of its own."""
+    subcircuit's order; an unconnected pin, empty or left out of the instance (Verilog leaves it
+    open, as CTS does for a dummy clock load's output), gets a net of its own."""
     text = re.sub(r"//[^\n]*|/\*.*?\*/", " ", netlist, flags=re.S)
     m = re.search(rf"\bmodule\s+{re.escape(top)}\s*\((.*?)\)\s*;(.*?)\bendmodule", text, re.S)
     if not m:
@@ -513,9 +514,7 @@ def verilog_to_spice(netlist: str, top: str, subckt_pins: dict[str, list[str]]) 
             raise EcdoraError(f"no subcircuit for {master} (instance {inst})")
         nets = []
         for pin in subckt_pins[master]:
-            if pin not in conn:
-                raise EcdoraError(f"instance {inst} ({master}) does not connect pin {pin}")
-            if not conn[pin]:
+            if not conn.get(pin):
                 n_open += 1
                 conn[pin] = f"ecdora_open_{n_open}"
             nets.append(conn[pin])

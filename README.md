@@ -147,9 +147,9 @@ is `proposed.lab.toml`, so the suites and `make` leave it out until it passes.
   dropped the nodesets, ec_xor3_ddom_1 (X = 1.43 V) when seeded from precharge alone. ec_and4_ttn_1
   draws 61 uA at tt (110 uW) in evaluate with A = 0, B = C = D = 1: its source-raising nfet (VPWR to
   N1, gate DYN) and the B-C-D-footer stack form a DC path. Views exist for the FA labs, the GDI
-  primitives and ec_maj3_dom_1/2. ec_or8_dom_1's views are made (`ecdora views`: 384 s on 2 cores;
-  its view tests pass) but not shipped: with it in the block, CTS adds a clock dummy load (clkload0,
-  output X unconnected) that `block.verilog_to_spice` rejects. ec_and4_ttn_1 (CLK, A),
+  primitives, ec_maj3_dom_1/2 and ec_or8_dom_1 (`ecdora views`: 384 s on 2 cores). A
+  dummy clock load that CTS adds leaves its output out of the instance; the block's netlist takes
+  a left-out pin as open. ec_and4_ttn_1 (CLK, A),
   ec_xor3_ddom_1 (A, B, CIN, CINN) and ec_manch4_1 (G0..G3) have pins without router access in their
   LEF (`block.pin_access`), so they get no Liberty until their layouts change.
 - `make grade CELL=<cell> SUBMISSION=file.gds|file.mag`: a student's grade sheet from pytest in
