@@ -64,17 +64,12 @@ def create_layout(Cell, name):
     top = pdiff[1]
     yn = top - NARROW_W / 2                        # licon row of the narrow pfets
 
-    def column(xc, y0, y1, *tracks):
-        c.li(xc - 0.085, y0, xc + 0.085, y1)
-        for t in tracks:
-            c.via(xc, tr[t])
-
     def narrow_sd(xc, to):
         c.box("licon1", xc, yn, 0.17, 0.17)
         if to == "rail":
             c.li(xc - 0.085, yn - 0.165, xc + 0.085, c.height)
         else:
-            column(xc, tr[to] - 0.085, yn + 0.165, to)
+            c.li_column(xc, tr[to] - 0.085, yn + 0.165, (tr[to],))
 
     # ---- diffusion ------------------------------------------------------------------------------
     c.strip("n", x["e0"] - 0.145, x["e3"] + 0.145)
@@ -108,7 +103,7 @@ def create_layout(Cell, name):
     narrow_sd(x["pF"], "T1")                       # DYN: precharge drain
     c.sd("n", x["n1"], to="N1")                    # N1
     c.sd("n", x["e3"])                             # DYN: top of the stack
-    column(x["e3"], 0.255, tr["T1"] + 0.085, "T1")
+    c.li_column(x["e3"], 0.255, tr["T1"] + 0.085, (tr["T1"],))
     c.sd("n", x["m0"], to="N1")                    # N1 at MN6
     c.track("N1", x["n1"], x["m0"])
     narrow_sd(x["m0"], "T1")                       # DYN: keeper drain

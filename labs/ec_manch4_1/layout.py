@@ -74,17 +74,12 @@ def create_layout(Cell, name):
     yn = top - NARROW_W / 2
     nb = ndiff[0] - c.rules["poly_ext"]
 
-    def column(xc, y0, y1, *tracks):
-        c.li(xc - 0.085, y0, xc + 0.085, y1)
-        for t in tracks:
-            c.via(xc, tr[t])
-
     def narrow_sd(xc, to):
         c.box("licon1", xc, yn, 0.17, 0.17)
         if to == "rail":
             c.li(xc - 0.085, yn - 0.165, xc + 0.085, c.height)
         else:
-            column(xc, tr[to] - 0.085, yn + 0.165, to)
+            c.li_column(xc, tr[to] - 0.085, yn + 0.165, (tr[to],))
 
     # ---- carry-in block -------------------------------------------------------------------------
     c.strip("n", x["b0"] - 0.145, blocks[0]["a8"] + 0.145)
@@ -121,16 +116,16 @@ def create_layout(Cell, name):
         c.gate(b["a7"])                                                  # inverter
         # contacts
         c.sd("n", b["a0"])
-        column(b["a0"], 0.255, tr["T1"] + 0.085, "T1")                   # X0 / NC(k)
+        c.li_column(b["a0"], 0.255, tr["T1"] + 0.085, (tr["T1"],))                   # X0 / NC(k)
         c.sd("n", b["a2"])
-        column(b["a2"], 0.255, tr["T1"] + 0.085, "T1")                   # NC(k+1)
+        c.li_column(b["a2"], 0.255, tr["T1"] + 0.085, (tr["T1"],))                   # NC(k+1)
         narrow_sd(b["a2"], "rail")                                       # VPWR (keeper source)
         narrow_sd(b["a4"], "T1")                                         # NC(k+1): precharge/keeper drain
         c.sd("n", b["a6"], to="rail")
         c.sd("p", b["a6"], to="rail")
         c.sd("n", b["a8"])
         c.sd("p", b["a8"])
-        column(b["a8"], 0.255, 2.25, "T3")                               # C(k+1)
+        c.li_column(b["a8"], 0.255, 2.25, (tr["T3"],))                               # C(k+1)
         flag = (b["a8"] - 0.085, 0.255, b["a8"] + 0.2, 2.25)
         c.li(*flag)
         c.pin(cout, *flag)

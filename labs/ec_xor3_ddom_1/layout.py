@@ -110,12 +110,6 @@ def create_layout(Cell, name):
         yy = tr[name_]
         c.met1(min(x0, x1), yy - 0.07, max(x0, x1), yy + 0.07)
 
-    def column(xc, y0, y1, vias=()):
-        """An li1 column from y0 to y1 at xc with mcons on the named tracks."""
-        c.li(xc - 0.085, y0, xc + 0.085, y1)
-        for t in vias:
-            c.via(xc, tr[t])
-
     # ---- diffusion ----------------------------------------------------------------------------------
     c.strip("n", x["c0"] - 0.145, x["c12"] + 0.145, inner=TREE_TOP)   # the tree, W 0.65
     c.strip("n", x["o1"] - 0.145, x["o2"] + 0.145)
@@ -163,7 +157,7 @@ def create_layout(Cell, name):
     c.poly(pa - 0.075, CLK_Y - 0.075, x["g8"] + 0.075, CLK_Y + 0.075)      # CLK line
     c.poly(x["g8"] - 0.075, CLK_BAR - 0.075, x["g8"] + 0.075, CLK_Y + 0.075)  # down to the bar
     c.li(pv - 0.085, pyc - 0.165, pv + 0.085, c.height)                      # VPWR
-    column(pn, tr["T3"] - 0.085, pyc + 0.165, ("T3",))                       # NS1
+    c.li_column(pn, tr["T3"] - 0.085, pyc + 0.165, (tr["T3"],))                       # NS1
 
     # ---- tree contacts --------------------------------------------------------------------------
     c.sd("n", x["c1"], to="N1")                             # NS0
@@ -174,17 +168,17 @@ def create_layout(Cell, name):
     track("N1", x["c6"], x["c12"])
     for k in ("c0", "c8"):                                   # NC0 on U2
         c.sd("n", x[k])
-        column(x[k], 0.255, U2_MCON + 0.085)
+        c.li_column(x[k], 0.255, U2_MCON + 0.085)
         c.via(x[k], U2_MCON)
     track("U2", x["c0"], x["c8"])
     for k in ("c3", "c7"):                                   # NS1 on T3
         c.sd("n", x[k])
-        column(x[k], 0.255, tr["T3"] + 0.085, ("T3",))
+        c.li_column(x[k], 0.255, tr["T3"] + 0.085, (tr["T3"],))
     track("T3", x["c3"], x["c7"])                           # (passes the patch's NS1 contact)
     c.sd("n", x["c2"])                                       # DXN on T1
-    column(x["c2"], 0.255, tr["T1"] + 0.085, ("T1",))
+    c.li_column(x["c2"], 0.255, tr["T1"] + 0.085, (tr["T1"],))
     c.sd("n", x["c4"])                                       # DX on T2
-    column(x["c4"], 0.255, tr["T2"] + 0.085, ("T2",))
+    c.li_column(x["c4"], 0.255, tr["T2"] + 0.085, (tr["T2"],))
 
     # ---- inputs ---------------------------------------------------------------------------------
     for g in ("g1", "g3"):                                   # AN, row M on T2
@@ -192,7 +186,7 @@ def create_layout(Cell, name):
     track("T2", x["g1"], x["g3"])
     for g in ("g0", "g6"):                                   # BN, row H with li1 up to U1
         c.poly_contact(x[g], "H", mcon=False)
-        column(x[g], y["H"], U1 + 0.085, ("U1",))
+        c.li_column(x[g], y["H"], U1 + 0.085, (tr["U1"],))
     track("U1", x["g0"], x["g6"])
     sc = site_centre_in(x["g1"] - 0.085, x["g1"] + 0.765)        # AN flag above its pad
     an = (x["g1"] - 0.085, y["M"], max(x["g1"] + 0.085, sc + 0.085), 1.95)
@@ -227,7 +221,7 @@ def create_layout(Cell, name):
         if to == "rail":
             c.li(xc - 0.085, yc - 0.165, xc + 0.085, c.height)
         else:
-            column(xc, tr[to] - 0.085, yc + 0.165, (to,))
+            c.li_column(xc, tr[to] - 0.085, yc + 0.165, (tr[to],))
 
     narrow_sd(x["q9"], "T1")                                 # DXN
     narrow_sd(x["c10"], "rail")                              # VPWR
@@ -243,7 +237,7 @@ def create_layout(Cell, name):
     for k in ("o2", "o3"):                                   # X and XN columns
         c.sd("n", x[k])
         c.sd("p", x[k])
-        column(x[k], 0.255, 2.25, ("T3",))
+        c.li_column(x[k], 0.255, 2.25, (tr["T3"],))
     track("T3", x["kx"], x["o2"])
     x_flag = (x["o2"] - 0.085, 0.255, x["o2"] + 0.215, 2.25)
     xn_flag = (x["o3"] - 0.215, 0.255, x["o3"] + 0.085, 2.25)

@@ -164,6 +164,13 @@ class Cell:
         self.box("met1", x, y, c + 2 * ex, c + 2 * ey)
 
     # -- routing ------------------------------------------------------------------------------
+    def li_column(self, x: float, y0: float, y1: float, vias_at=()) -> None:
+        """A minimum-width li1 column at x from y0 to y1, with an mcon to met1 at each y of vias_at."""
+        half = self.rules["li_w"] / 2
+        self.li(x - half, y0, x + half, y1)
+        for y in vias_at:
+            self.via(x, y)
+
     def track(self, name: str, x0: float, x1: float) -> None:
         """A met1 wire along the named track from x0 to x1."""
         y = self.plan["tracks"][name]
