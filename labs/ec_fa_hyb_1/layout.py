@@ -206,8 +206,9 @@ def create_layout(Cell, name):
     c.track("T3", g1, c6 - 0.125)
     c.li(0.605, L - 0.165, g2 + 0.085, L + 0.165)           # A pin reaches site 1
     c.pin("A", 0.605, L - 0.165, g2 + 0.085, L + 0.165)
-    c.li(g5 - 0.085, H - 0.165, 2.615, H + 0.165)           # B pin reaches site 5
-    c.pin("B", g5 - 0.085, H - 0.165, 2.615, H + 0.165)
+    b_x = sorted((g5, c.site_x(5)))                         # B pin reaches site 5
+    c.li(b_x[0] - 0.085, H - 0.165, b_x[1] + 0.085, H + 0.165)
+    c.pin("B", b_x[0] - 0.085, H - 0.165, b_x[1] + 0.085, H + 0.165)
     cin_x = sorted((rail, c.site_x(9)))                     # CIN pin reaches site 9
     c.li(cin_x[0] - 0.085, M - 0.165, cin_x[1] + 0.085, M + 0.165)
     c.pin("CIN", cin_x[0] - 0.085, M - 0.165, cin_x[1] + 0.085, M + 0.165)

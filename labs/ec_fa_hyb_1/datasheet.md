@@ -51,10 +51,10 @@ Measured by `ecdora check` (src/ecdora/bench.py: the cell driven by and loading 
 | energy / vector (fJ) | 73.74 | 58.48 | +-15 % of each measured value: tt 62.7 .. 84.8; ss 49.7 .. 67.3 |
 | lowest high level (V) | 1.800 | 1.600 | >= 0.9 VDD: tt >= 1.620; ss >= 1.440 |
 | highest low level (V) | 0.0002 | 0.0014 | <= 0.1 VDD: tt <= 0.180; ss <= 0.160 |
-| delay A->COUT (ps) | 490.4 | 762.0 | +-15 % |
+| delay A->COUT (ps) | 490.4 | 762.1 | +-15 % |
 | delay A->SUM (ps) | 770.9 | 1242.4 | +-15 % |
 | delay B->COUT (ps) | 474.0 | 744.1 | +-15 % |
-| delay B->SUM (ps) | 664.0 | 1073.6 | +-15 % |
+| delay B->SUM (ps) | 663.9 | 1073.6 | +-15 % |
 | delay CIN->COUT (ps) | 515.9 | 824.2 | +-15 % |
 | delay CIN->SUM (ps) | 815.2 | 2077.5 | +-15 % |
 
@@ -81,5 +81,5 @@ NLDM tables from ngspice on the RC-extracted layout (`make views`), one timing a
 | B -> COUT | 313 / 434 | 489 / 661 |
 | CIN -> COUT | 309 / 405 | 472 / 619 |
 | A -> SUM | 685 / 634 | 1947 / 1001 |
-| B -> SUM | 708 / 592 | 2009 / 938 |
+| B -> SUM | 707 / 592 | 2009 / 938 |
 | CIN -> SUM | 547 / 512 | 1007 / 805 |
