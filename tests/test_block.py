@@ -21,7 +21,7 @@ def _lab(name: str, inputs: list[str], outputs: list[str], function: str, clock:
     pins = inputs + ["VGND", "VNB", "VPB", "VPWR"] + outputs
     data = {"cell": {"name": name, "function": function, "pins": pins, "inputs": inputs, "outputs": outputs}}
     if clock:
-        data["clock"] = {"pin": clock, "period_ns": 5.0}
+        data["clock"] = {"pin": clock, "period_ns": 12.5}
     return Lab(name, Path("/nonexistent") / name, data)
 
 
@@ -40,7 +40,7 @@ def test_plan_ripple_domino_and_singles():
     assert [by[f"dom{i}_ec_maj3_x_1"].pins["CIN"] for i in range(4)] == \
         ["cin", "c1_ec_maj3_x_1", "c2_ec_maj3_x_1", "c3_ec_maj3_x_1"]
     assert {by[f"dom{i}_ec_maj3_x_1"].pins["CLK"] for i in range(4)} == {"clk"}
-    assert d.clock == "clk" and d.period_ns == 5.0 and "clk" in d.inputs
+    assert d.clock == "clk" and d.period_ns == 12.5 and "clk" in d.inputs
     # other cells once, inputs from block inputs, outputs to block outputs
     assert set(by["u_ec_xor2_x_1"].pins.values()) <= set(d.inputs) | set(d.outputs)
     assert by["u_ec_xor2_x_1"].pins["X"] in d.outputs
@@ -48,7 +48,8 @@ def test_plan_ripple_domino_and_singles():
     assert len(set(d.outputs)) == len(d.outputs) == 4 + 1 + 1 + 1
     text = block.verilog(d)
     assert text.count("ec_fa_x_1 fa") == 4 and text.count("ec_maj3_x_1 dom") == 4
-    assert "create_clock -name clk -period 5 [get_ports clk]" in block.sdc(d)
+    assert "create_clock -name clk -period 12.5 [get_ports clk]" in block.sdc(d)
+    assert block.plan([fa, xor]).period_ns == block.PERIOD_NS
 
 
 def test_plan_needs_a_lab():
@@ -164,7 +165,24 @@ def test_block_sta_reads_our_libs(flow):
         assert r["spef"]
 
 
+def test_block_meets_timing(flow):
+    """Setup and hold slack >= 0 at tt and ss, data ports on the precharge (falling) edge."""
+    for corner, r in flow["sta"]["corners"].items():
+        assert r["setup_ns"] >= 0 and r["hold_ns"] >= 0, (corner, r)
+    assert "-clock_fall" in (block.BLOCK / f"{block.TOP}.sdc").read_text()
+
+
 def test_block_picture_and_times(flow):
     assert (block.BLOCK / f"{block.TOP}.png").stat().st_size > 10_000
     assert flow["passed"]
     assert flow["times_s"]["total"] > 0
+
+
+def test_negative_slack_fails_the_block():
+    """meets_timing / passed refuse a block report with a negative hold slack at one corner."""
+    corners = {"tt": {"setup_ns": 3.0, "hold_ns": 0.1}, "ss": {"setup_ns": 1.2, "hold_ns": -0.7}}
+    report = {"router_drc": {"violations": 0}, "survival": {"ok": True}, "magic_drc": {"errors": 0},
+              "lvs": {"match": True}, "sta": {"our_libs_ok": True, "corners": corners}}
+    assert not block.meets_timing(report) and not block.passed(report)
+    corners["ss"]["hold_ns"] = 0.2
+    assert block.meets_timing(report) and block.passed(report)

@@ -16,7 +16,7 @@ Figures (per temperature):
                                test (evaluate phase of hold_ns, data inputs at input_low)
   noise_margin_v               (domino) the noise pulse height (noise_width_ps wide, on every data
                                input at once, as in the [domino] noise test) the cell withstands:
-                               one pulse per clock cycle, heights 0.025 .. 1.0 VDD in 0.025 VDD
+                               one pulse per clock cycle, heights 0.05 .. 1.0 VDD in 0.05 VDD
                                steps; a cycle fails when the dynamic node leaves dyn_min x VDD or an
                                output rises above the lab's low level; the margin is interpolated
                                linearly between the last passing and the first failing height.
@@ -47,7 +47,7 @@ TEMPS = (-40.0, 27.0, 125.0)
 CORNER = "tt"                       # models and VDD; the temperature is swept
 MARGIN = 0.20                       # band: measured extremes widened by 20 % of the value
 SIG_DIGITS = 3
-NOISE_STEP = 0.025                  # noise staircase step, fraction of VDD
+NOISE_STEP = 0.05                   # noise staircase step, fraction of VDD (the margin is interpolated)
 NOISE_TOP = 1.0
 OUT = BUILD / "temps"
 SUMMARY = ROOT / "reports" / "temps.md"
