@@ -18,11 +18,24 @@ module ec_and4_ttn_1 (X, CLK, A, B, C, D);
     assign X = x_q;
 
     specify
-        (CLK => X) = 0;
-        (A => X) = 0;
-        (B => X) = 0;
-        (C => X) = 0;
-        (D => X) = 0;
+        if ((A&B&C&D)) (posedge CLK => (X : 1'b1)) = (0, 0);
+        if ((A&B&C&D)) (negedge CLK => (X : 1'b0)) = (0, 0);
+        if ((CLK&B&C&D)) (A +=> X) = (0, 0);
+        if ((CLK&A&C&D)) (B +=> X) = (0, 0);
+        if ((CLK&A&B&D)) (C +=> X) = (0, 0);
+        if ((CLK&A&B&C)) (D +=> X) = (0, 0);
+        $setup(negedge A, posedge CLK, 0);
+        $hold(posedge CLK, negedge A, 0);
+        $setup(posedge A, negedge CLK, 0);
+        $setup(negedge B, posedge CLK, 0);
+        $hold(posedge CLK, negedge B, 0);
+        $setup(posedge B, negedge CLK, 0);
+        $setup(negedge C, posedge CLK, 0);
+        $hold(posedge CLK, negedge C, 0);
+        $setup(posedge C, negedge CLK, 0);
+        $setup(negedge D, posedge CLK, 0);
+        $hold(posedge CLK, negedge D, 0);
+        $setup(posedge D, negedge CLK, 0);
     endspecify
 endmodule
 `endcelldefine

@@ -18,7 +18,8 @@ Tracks: CLK on T2 (every CLK pad, row M); each carry node on T1: its contact aft
 precharge/keeper drain column, the inverter pad (row L), and the next block's first contact (X0:
 the precharge drain column and its contact); C(k+1) on T3 from the keeper pad (row H) to the output
 column.  Landings on neighbouring tracks are kept 0.395 apart in x.  Pins: Gk pads exactly on site
-centres, Pk, CIN and CLK with li1 flags above their pads, Ck flags into the break after the column.
+centres, their li1 run down over the gate to 0.255 (T1 covers the pad; the router lands below
+it), Pk, CIN and CLK with li1 flags above their pads, Ck flags into the break after the column.
 """
 
 from ecdora.config import template
@@ -137,8 +138,10 @@ def create_layout(Cell, name):
               min(b["a1"] + 0.345, max(sc + 0.1, b["a1"] + 0.085)), FLAG_TOP)
         c.li(*pf)
         c.pin(f"P{k}", *pf)
-        c.poly_contact(b["a3"], "L", mcon=False)                         # Gk
-        c.pin(f"G{k}", b["a3"] - 0.085, y["L"] - 0.165, b["a3"] + 0.085, y["L"] + 0.165)
+        c.poly_contact(b["a3"], "L", mcon=False)                         # Gk, li1 down over its gate
+        gk = (b["a3"] - 0.085, 0.255, b["a3"] + 0.085, y["L"] + 0.165)  # (T1's met1 covers the pad)
+        c.li(*gk)
+        c.pin(f"G{k}", *gk)
         c.poly_contact(b["a3"], "H")                                     # keeper, C(k+1) on T3
         c.track("T3", b["a3"], b["a8"])
         c.poly_contact(b["a5"], "M")                                     # CLK on T2

@@ -21,11 +21,13 @@ U2 = 2.23; pitch 0.325 so that mcon landings clear the next track):
   T3  NS1 (c3..c7); X (keeper pad, row H .. X column); XN (XN column .. keeper pad, row H)
   U1  BN (pads on row H with li1 up to U1)  U2  NC0 (c0..c8)
 
-A and B need no metal: their two gates each reach y 2.30 and are joined by a poly bar over the
-short gate between them (AN's pad is on row M, BN's on row H); each bar carries the pin's poly
-contact (rotated li1 pad, its own npc). Pins: A, B on the bars; AN and BN as li1 flags above
-their pads; CIN, CINN, CLK on their pads; X and XN flags into the break between the two output
-columns. Gates that carry a pin are shifted onto the site grid (the spacing before them grows).
+A and B need no metal: their two gates each reach y 2.175 and are joined by a poly bar at y 2.10
+over the short gate between them (AN's pad is on row M, BN's on row H). Pins: A on a row-H pad of
+g2 with li1 left to a site centre (T3 is free there); B, CINN, CIN on row-M pads with li1 flags
+up to PIN_TOP, so that a router's mcon landing fits above T2 (no U1/U2/T3 over them); AN and BN
+as li1 flags above their pads; CLK on its bar's contact; X and XN flags into the break between
+the two output columns. Gates that carry a pin are shifted onto the site grid (the spacing before
+them grows).
 """
 
 from ecdora.config import template
@@ -43,6 +45,7 @@ U1, U2 = 1.905, 2.23
 U2_MCON = 2.225     # U2's mcons sit 0.005 low: their landing stays 0.14 from the VPWR rail
 BAR_Y = 2.10        # poly bars of A and B
 CLK_Y = 2.53        # the clock's poly line over the tree, to the internal precharge pfets
+PIN_TOP = 1.79      # top of the B, CINN, CIN pin flags: an mcon landing fits 0.14 above T2
 
 
 def on_site(x, lo, hi):
@@ -70,7 +73,7 @@ def create_layout(Cell, name):
     x["c3"] = x["g2"] + G
     x["g3"] = x["c3"] + D
     x["c4"] = x["g3"] + 0.43
-    x["g4"] = on_site(x["c4"] + G, 0.0, 0.0)               # A pad exactly on a site centre
+    x["g4"] = on_site(x["c4"] + G, 0.0, 0.0)               # on a site: keeps B's pin landing clear of c7's
     x["c5"] = x["g4"] + G                                  # NS0, the precharge patch above it
     x["g5"] = x["c5"] + 1.16
     x["c6"] = x["g5"] + G
@@ -195,13 +198,20 @@ def create_layout(Cell, name):
     bn = (x["g0"] - 0.085, y["H"] - 0.165, x["g1"] - 0.255, U1 + 0.085)   # BN flag right of its column
     c.li(*bn)
     c.pin("BN", *bn)
-    for g, net in (("g4", "A"), ("g7", "B")):               # A and B pads on site centres, row M
+    # A: pad on row H of g2, where T3 is free (NS1 starts at c3); its li1 reaches left past a
+    # site centre, so a router's mcon landing fits between T2 and U1 clear of c3's landing
+    c.poly_contact(x["g2"], "H", mcon=False)
+    a_pin = (x["c2"] - 0.02, y["H"] - 0.165, x["g2"] + 0.085, y["H"] + 0.165)
+    site_centre_in(a_pin[0], a_pin[2])
+    c.li(*a_pin)
+    c.pin("A", *a_pin)
+    # B, CINN, CIN: pads on site centres, row M, with li1 up to PIN_TOP past T2 (no met1 above
+    # them up to U2 / the rail there), room for a router's mcon landing
+    for g, net in (("g7", "B"), ("g8", "CINN"), ("g11", "CIN")):
         c.poly_contact(x[g], "M", mcon=False)
-        c.pin(net, x[g] - 0.085, y["M"] - 0.165, x[g] + 0.085, y["M"] + 0.165)
-
-    for g, net in (("g8", "CINN"), ("g11", "CIN")):         # pads on site centres, row M
-        c.poly_contact(x[g], "M", mcon=False)
-        c.pin(net, x[g] - 0.085, y["M"] - 0.165, x[g] + 0.085, y["M"] + 0.165)
+        flag = (x[g] - 0.085, y["M"] - 0.165, x[g] + 0.085, PIN_TOP)
+        c.li(*flag)
+        c.pin(net, *flag)
     # CLK: a poly bar above row H from the CINN column to the second CLK gate, 0.27 tall between
     # the two CLK gates, with its contact (rotated pad, own npc) there
     c.poly(x["g8"] - 0.075, CLK_BAR - 0.075, x["g10"] + 0.075, CLK_BAR + 0.075)

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797404403
+timestamp 1797415535
 << checkpaint >>
 rect -1298 -1308 4242 1852
 << nwell >>
@@ -49,14 +49,14 @@ rect 1047 349 1105 388
 rect 1691 349 1749 388
 rect 2336 349 2394 388
 rect 401 283 435 349
-rect 581 153 615 219
 rect 937 216 971 284
-rect 1225 153 1259 219
 rect 1581 216 1615 284
-rect 1869 153 1903 219
 rect 2225 216 2259 284
-rect 2513 153 2547 219
 rect 2869 216 2903 284
+rect 581 101 615 169
+rect 1225 101 1259 169
+rect 1869 101 1903 169
+rect 2513 101 2547 169
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -241,19 +241,19 @@ flabel locali s 305 322 339 388 0 FreeSans 272 0 0 0 CIN
 port 7 nsew
 flabel locali s 394 349 435 388 0 FreeSans 272 0 0 0 P0
 port 8 nsew
-flabel locali s 581 153 615 219 0 FreeSans 272 0 0 0 G0
+flabel locali s 581 101 615 169 0 FreeSans 272 0 0 0 G0
 port 9 nsew
 flabel locali s 1047 349 1105 388 0 FreeSans 272 0 0 0 P1
 port 10 nsew
-flabel locali s 1225 153 1259 219 0 FreeSans 272 0 0 0 G1
+flabel locali s 1225 101 1259 169 0 FreeSans 272 0 0 0 G1
 port 11 nsew
 flabel locali s 1691 349 1749 388 0 FreeSans 272 0 0 0 P2
 port 12 nsew
-flabel locali s 1869 153 1903 219 0 FreeSans 272 0 0 0 G2
+flabel locali s 1869 101 1903 169 0 FreeSans 272 0 0 0 G2
 port 13 nsew
 flabel locali s 2336 349 2394 388 0 FreeSans 272 0 0 0 P3
 port 14 nsew
-flabel locali s 2513 153 2547 219 0 FreeSans 272 0 0 0 G3
+flabel locali s 2513 101 2547 169 0 FreeSans 272 0 0 0 G3
 port 15 nsew
 flabel locali s 937 216 971 284 0 FreeSans 272 0 0 0 C1
 port 16 nsew

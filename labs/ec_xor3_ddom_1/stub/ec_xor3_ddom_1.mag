@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797403694
+timestamp 1797415618
 << checkpaint >>
 rect -1298 -1308 4058 1852
 << nwell >>
@@ -42,11 +42,11 @@ rect 2639 527 2697 561
 rect 2731 527 2760 561
 rect 179 306 213 374
 rect 293 286 327 354
+rect 401 283 435 349
 rect 1745 332 1811 366
-rect 765 218 799 284
-rect 1409 218 1443 284
-rect 1593 218 1627 284
-rect 1961 218 1995 284
+rect 1409 254 1443 322
+rect 1593 254 1627 322
+rect 1961 254 1995 322
 rect 2316 216 2350 284
 rect 2410 216 2444 284
 rect 0 -17 29 17
@@ -219,17 +219,17 @@ flabel nwell s 29 527 63 561 0 FreeSans 1344 0 0 0 VPB
 port 5 nsew
 flabel locali s 1745 332 1811 366 0 FreeSans 272 0 0 0 CLK
 port 6 nsew
-flabel locali s 765 218 799 284 0 FreeSans 272 0 0 0 A
+flabel locali s 401 283 435 349 0 FreeSans 272 0 0 0 A
 port 7 nsew
 flabel locali s 293 286 327 354 0 FreeSans 272 0 0 0 AN
 port 8 nsew
-flabel locali s 1409 218 1443 284 0 FreeSans 272 0 0 0 B
+flabel locali s 1409 254 1443 322 0 FreeSans 272 0 0 0 B
 port 9 nsew
 flabel locali s 179 306 213 374 0 FreeSans 272 0 0 0 BN
 port 10 nsew
-flabel locali s 1961 218 1995 284 0 FreeSans 272 0 0 0 CIN
+flabel locali s 1961 254 1995 322 0 FreeSans 272 0 0 0 CIN
 port 11 nsew
-flabel locali s 1593 218 1627 284 0 FreeSans 272 0 0 0 CINN
+flabel locali s 1593 254 1627 322 0 FreeSans 272 0 0 0 CINN
 port 12 nsew
 flabel locali s 2316 216 2350 284 0 FreeSans 272 0 0 0 X
 port 13 nsew

@@ -161,7 +161,12 @@ is `proposed.lab.toml`, so the suites and `make` leave it out until it passes.
   against the bands in `labs/<cell>/datasheet.toml`; 213 s on 2 cores for eight labs.
 - `make block`: a routed block (ORFS, sky130hd) with a 4-bit ripple adder per full-adder style and
   every other lab cell that has views; router DRC, Magic DRC on the merged GDS, netgen LVS against
-  the powered netlist, OpenSTA at tt and ss, a picture in build/block/.
+  the powered netlist, OpenSTA at tt and ss, a picture in build/block/. The block clock is 10 ns
+  (`block.PERIOD_NS`: a 4-bit GDI-MUX ripple takes 8.0 ns at ss) and the data ports change and are
+  sampled on its falling (precharge) edge, so domino inputs settle during precharge; the block
+  passes only with setup and hold slack >= 0 at both corners. With ports on the rising edge and a
+  4 ns clock (before) it failed: ss setup -3.95 ns (the ripple), hold -1.38 ns (cin straight into a
+  domino stage as its evaluate began).
 - `make originality`: KLayout XOR of diff, poly, li1 and met1 against every kit cell of the same
   width, as drawn and mirrored; it fires on a renamed kit cell (tests).
 

@@ -67,6 +67,16 @@ pfet  X [DYN] VPWR [CLK] DYN                             |  DYN [X] VPWR
   keeper's row H), their VPWR contacts on one li1 column;
 - DYN on T1, X on T3, N1 on track N1 (stack contact to MN6). Pins: li1 flags above the input
   pads, placed so a site centre falls inside; X is the left-edge column.
+- router access (`block.pin_access`: room on the pin's li1 for an mcon whose met1 landing keeps
+  0.14 from the cell's met1): B, C and D on their row-M pads, between T1 and T3; CLK's flag
+  reaches down over its row-M pad, 0.17 left of the pad column, so the mcon sits clear of the
+  precharge drain's T1 landing; A's pad is under the X track (T3), so its flag rises to 2.04,
+  above T3. All six signal pins are reachable.
+
+## Views
+`ecdora views ec_and4_ttn_1` writes the LEF, the tt and ss Liberty (clocked arcs, setup/hold
+against CLK) and `datasheet.md`: 131 s with `taskset -c 0,1` (tt 71 s, ss 59 s). The specify
+block of `ec_and4_ttn_1.v` is generated (`ecdora specify`) and matches the Liberty arcs.
 
 What limits the width: the 0.48 µm pitch of neighbouring row-M/H pads on the stack, the 0.25 µm of
 wide diffusion the footer needs beside the narrower inverter nfet (poly.7), and the separate
@@ -81,9 +91,9 @@ energy per input transition. "Plain" is this extracted cell with MN6 deleted fro
 | | ec_and4_ttn_1 | plain (MN6 deleted) | sky130_fd_sc_hd__and4_1 |
 |---|---|---|---|
 | width / area | 12 sites, 15.01 µm² | — | 7 sites, 8.76 µm² |
-| worst delay tt 27 °C 1.80 V | 411 ps (A→X); CLK→X 355 | 371 ps; CLK→X 339 | 218 ps (C→X) |
-| worst delay ss 100 °C 1.60 V | 682 ps (A→X); CLK→X 587 | 619 ps; CLK→X 560 | 378 ps (C→X) |
-| precharge CLK↓→X↓ tt / ss | 314 / 505 ps | 303 / 485 ps | — |
+| worst delay tt 27 °C 1.80 V | 413 ps (A→X); CLK→X 357 | 371 ps; CLK→X 339 | 218 ps (C→X) |
+| worst delay ss 100 °C 1.60 V | 685 ps (A→X); CLK→X 590 | 619 ps; CLK→X 560 | 378 ps (C→X) |
+| precharge CLK↓→X↓ tt / ss | 315 / 506 ps | 303 / 485 ps | — |
 | energy tt / ss | 16.7 / 8.5 fJ per cycle | 4.0 / 3.1 fJ | 2.6 / 2.1 fJ per transition |
 | lowest high / highest low tt | 1.7999 / 0.0133 V | — | 1.8000 / 0.0000 V |
 
@@ -95,7 +105,7 @@ the A = 0, B = C = D = 1 cycles.
 | test | stated number | corner | measured | plain (MN6 deleted) |
 |---|---|---|---|---|
 | (a) keeper hold | DYN ≥ 0.9 VDD for **2 µs** with A–D at **0.65 VDD** | ff 125 °C 1.95 V | 1.946 V, X 11 mV | keeper removed: fails (−0.1 V) |
-| (b) evaluate window | CLK→X, input→X **≤ 700 ps** | ss −40 °C 1.60 V | 554 ps | 535 ps |
+| (b) evaluate window | CLK→X, input→X **≤ 700 ps** | ss −40 °C 1.60 V | 558 ps | 535 ps |
 | (c) noise pulse | **0.7 VDD (1.365 V), 200 ps**, 50 ps edges, on A–D at once | ff | DYN 1.912 V, X 15 mV | DYN 1.477 V: fails |
 | (d) charge sharing | droop **≤ 0.06 VDD** over all (previous, pattern) pairs | ss −40 °C | 0.046 V (0.029 VDD) | 0.235 V (0.147 VDD) |
 
@@ -108,7 +118,7 @@ How the others were chosen: (a) at the bench's 0.1 VDD the keeper-less copy hold
 cell (1.965 V after 2 µs at 0.1, 0.3 and 0.5 VDD: MN6 keeps N1 up, so A has no drain–source
 voltage and DYN loses nothing); the keeper matters against a DC level on the inputs: keeper-less
 DYN holds up to 0.55 VDD and collapses from 0.6 VDD, the cell holds 1.944–1.947 V up to 0.7 VDD.
-0.65 VDD is stated (both sides ≥ 0.05 VDD away). (b) measured 554 ps; (d) measured 0.029 VDD —
+0.65 VDD is stated (both sides ≥ 0.05 VDD away). (b) measured 558 ps (CLK→X); (d) measured 0.029 VDD —
 MN6 also precharges N1, which is why the plain cell shares 5× more.
 Faults (tests/test_domino.py): the keeper deleted (`keeper_box`) fails (a); the VGND contact of
 the footer and inverter removed (`footer_contact_box`) fails LVS.

@@ -64,7 +64,7 @@ How the sizes came from measurement:
   NC0 after all of them were discharged): junction capacitance dominates (scaling the internal
   nodes' wiring capacitance to 20 % still left 0.42 V). Adding the two precharge pfets to that
   extracted netlist cut it to 0.011 V — the A-level nfet isolates DX until a precharged NS node
-  has fallen a threshold. The shipped layout measures 0.0038 V.
+  has fallen a threshold. The shipped layout measures 0.0040 V.
 
 ## Layout
 **lclayout** (tech/lclayout_sky130.py, 10-minute cap) was tried on the 20T netlist: it placed
@@ -84,8 +84,13 @@ pfet        (patch above NS0: NS0 [CLK] VPWR [CLK] NS1)          DXN [CLK] VPWR 
 - A and B need no metal: their gates run up to poly bars at y 2.10 over the short AN/BN gates.
 - CLK reaches the internal precharge patch by a poly line at y 2.53 over the tree, joined to the
   clock bar (y 1.745, between row H and the precharge pfets) by a vertical above the CINN pad.
-- Pins: A, B, AN, BN, CIN, CINN on their pads or flags, CLK on its bar's contact (rotated pad,
-  own npc), X and XN flags into the break between the output columns.
+- Pins: AN, BN, CLK, X, XN on their pads or flags (CLK on its bar's contact, rotated pad with
+  its own npc; X and XN flags into the break between the output columns). Every signal pin is
+  li1 with room for a router's mcon and met1 landing 0.14 clear of the cell's met1
+  (`block.pin_access`): A sits on a row-H pad of its gate left of the NS1 contact (T3 is free
+  there; NS0, DXN, DX, NS1, BN and NC0 all cross its old pad on g4), its li1 reaching left to a
+  site centre; B, CINN and CIN keep their row-M pads with li1 flags up to y 1.79, above T2 where
+  no U1/U2/T3 met1 passes.
 
 What limits the width: the 0.34/0.395 pitch that lets an li1 column pass every neighbouring pad
 in the tree (four nets each need two contacts), the 1.16 µm room for the internal precharge patch
@@ -103,11 +108,11 @@ per input transition.
 | | ec_xor3_ddom_1 | sky130_fd_sc_hd__xor3_1 |
 |---|---|---|
 | width / area | 30 sites, 37.54 µm² | 19 sites, 23.77 µm² |
-| worst delay tt 27 °C 1.80 V | 426 ps (BN→XN); CLK→X 414, CLK→XN 411 | 420 ps (A→X) |
-| worst delay ss 100 °C 1.60 V | 693 ps (BN→XN); CLK→X 671 | 707 ps (A→X) |
-| precharge CLK↓→out↓ tt / ss | 295 / 481 ps | — |
-| energy tt / ss | 81.5 / 65.3 fJ per cycle (+ 2.3 / 1.8 fJ clock pin) | 37.4 / 30.0 fJ per transition |
-| lowest high / highest low | 1.7999 / 0.00002 V (tt), 1.5897 / 0.00015 V (ss) | 1.7998 / 0.00007 V (tt) |
+| worst delay tt 27 °C 1.80 V | 430 ps (BN→XN); CLK→X 419, CLK→XN 415 | 420 ps (A→X) |
+| worst delay ss 100 °C 1.60 V | 700 ps (BN→XN); CLK→X 678 | 707 ps (A→X) |
+| precharge CLK↓→out↓ tt / ss | 297 / 485 ps | — |
+| energy tt / ss | 82.6 / 66.1 fJ per cycle (+ 2.3 / 1.8 fJ clock pin) | 37.4 / 30.0 fJ per transition |
+| lowest high / highest low | 1.7999 / 0.00003 V (tt), 1.5885 / 0.00015 V (ss) | 1.7998 / 0.00007 V (tt) |
 
 DRC: Magic (full) and the KLayout deck 0/0 between taps and in the abutment array; LVS unique match.
 Both outputs together are as fast as the kit's xor3 A→X, and XN comes for free; the cost is
@@ -120,14 +125,14 @@ not dynamic output nodes — a general rule added to `domino.dynamic_nodes`).
 | test | stated number | corner | measured | margin |
 |---|---|---|---|---|
 | (a) keeper hold | DX, DXN ≥ 0.9 VDD for a **2 µs** evaluate phase with every rail at **0.2 VDD** | ff 125 °C 1.95 V | 1.9498 V both; X, XN ≤ 1 mV | keeper removed: 0.26 V |
-| (b) evaluate window | CLK→out and input→out **≤ 800 ps** for every code | ss −40 °C 1.60 V | worst 632 ps | 21 % |
+| (b) evaluate window | CLK→out and input→out **≤ 800 ps** for every code | ss −40 °C 1.60 V | worst 639 ps | 20 % |
 | (c) noise pulse | **0.5 VDD (0.975 V), 200 ps**, 50 ps edges, on all six rails at once | ff | DX/DXN ≥ 1.896 V, X/XN ≤ 6 mV | the nodes leave 0.9 VDD near 0.63 VDD |
-| (d) charge sharing | droop **≤ 0.05 VDD** over every (previous, code) pair of the 8 codes | ss −40 °C | 0.0038 V (0.0024 VDD) | 0.30 VDD without MP7/MP8 |
+| (d) charge sharing | droop **≤ 0.05 VDD** over every (previous, code) pair of the 8 codes | ss −40 °C | 0.0040 V (0.0025 VDD) | 0.30 VDD without MP7/MP8 |
 
 How each was chosen: (a) at the bench's 0.1 VDD even the keeper-less copy holds (1.936 V after
 10 µs: with NS0/NS1 precharged the A-level nfets have almost no drain–source voltage), so the
 hold is run with the rails at a DC-noise level, 0.2 VDD, where the keeper is what holds the node
-(keeper-less 0.26 V; 0.15 VDD: both hold). (b) 632 ps measured. (c) sweep at 200 ps: 0.4–0.6 VDD →
-1.905, 1.900, 1.896, 1.891, 1.849 V; 0.7 VDD → 1.507 V. (d) measured 0.0038 V.
+(keeper-less 0.26 V; 0.15 VDD: both hold). (b) 639 ps measured. (c) sweep at 200 ps: 0.4–0.6 VDD →
+1.905, 1.900, 1.896, 1.891, 1.849 V; 0.7 VDD → 1.507 V. (d) measured 0.0040 V.
 Faults (tests/test_domino.py): the X keeper deleted (`keeper_box`) fails (a); the footers' shared
 VGND contact removed (`footer_contact_box`) fails LVS.

@@ -18,8 +18,8 @@ In Magic: the .mag holds no implants and no areaid.standardc, because Magic deri
 
 | pin | x (um) | y (um) |
 |---|---|---|
-| CLK | 1.160 | 1.680 |
-| A | 3.620 | 1.840 |
+| CLK | 1.160 | 1.515 |
+| A | 3.620 | 1.890 |
 | B | 2.960 | 1.680 |
 | C | 2.480 | 1.680 |
 | D | 2.035 | 1.680 |

@@ -19,12 +19,12 @@ In Magic: the .mag holds no implants and no areaid.standardc, because Magic deri
 | pin | x (um) | y (um) |
 |---|---|---|
 | CLK | 8.890 | 1.745 |
-| A | 3.910 | 1.255 |
+| A | 2.090 | 1.580 |
 | AN | 1.550 | 1.600 |
-| B | 7.130 | 1.255 |
+| B | 7.130 | 1.440 |
 | BN | 0.980 | 1.700 |
-| CIN | 9.890 | 1.255 |
-| CINN | 8.050 | 1.255 |
+| CIN | 9.890 | 1.440 |
+| CINN | 8.050 | 1.440 |
 | X | 11.665 | 1.250 |
 | XN | 12.135 | 1.250 |
 
