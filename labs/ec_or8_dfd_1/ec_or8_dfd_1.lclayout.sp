@@ -11,9 +11,15 @@ MN6 DYN F FOOT VGND NMOS W=0.42u L=0.15u
 MN7 DYN G FOOT VGND NMOS W=0.42u L=0.15u
 MN8 DYN H FOOT VGND NMOS W=0.42u L=0.15u
 MN9 FOOT FOOT NF VGND NMOS W=0.42u L=0.15u
-MN10 DYN FOOT NF VGND NMOS W=1.68u L=0.15u
+MN10a DYN FOOT NF VGND NMOS W=0.73u L=0.15u
+MN10b DYN FOOT NF VGND NMOS W=0.73u L=0.15u
+MN10c DYN FOOT NF VGND NMOS W=0.73u L=0.15u
+MN10d DYN FOOT NF VGND NMOS W=0.73u L=0.15u
 MN11 NF CLK VGND VGND NMOS W=0.42u L=0.15u
-MP3 X DYN VPWR VPWR PMOS W=1.16u L=0.15u
+MP3a X DYN VPWR VPWR PMOS W=0.58u L=0.15u
+MP3b X DYN VPWR VPWR PMOS W=0.58u L=0.15u
+MP3c X DYN VPWR VPWR PMOS W=0.58u L=0.15u
+MP3d X DYN VPWR VPWR PMOS W=0.58u L=0.15u
 MN12 X DYN VGND VGND NMOS W=0.42u L=0.15u
 MN13 FOOT X NF VGND NMOS W=0.42u L=0.15u
 .ends

@@ -169,21 +169,66 @@ N 920 -270 920 -250 {lab=FOOT}
 C {lab_pin.sym} 920 -270 2 0 {name=l43 sig_type=std_logic lab=FOOT}
 N 920 -190 920 -170 {lab=NF}
 C {lab_pin.sym} 920 -170 2 0 {name=l44 sig_type=std_logic lab=NF}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -220 0 0 {name=MN10
+C {sky130_fd_pr/nfet_01v8.sym} 100 180 0 0 {name=MN10a
 L=0.15
-W=1.68
+W=0.73
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-N 1060 -220 1080 -220 {lab=FOOT}
-C {lab_pin.sym} 1060 -220 0 0 {name=l45 sig_type=std_logic lab=FOOT}
-N 1120 -220 1140 -220 {lab=VNB}
-C {lab_pin.sym} 1140 -220 2 0 {name=l46 sig_type=std_logic lab=VNB}
-N 1120 -270 1120 -250 {lab=DYN}
-C {lab_pin.sym} 1120 -270 2 0 {name=l47 sig_type=std_logic lab=DYN}
-N 1120 -190 1120 -170 {lab=NF}
-C {lab_pin.sym} 1120 -170 2 0 {name=l48 sig_type=std_logic lab=NF}
+N 60 180 80 180 {lab=FOOT}
+C {lab_pin.sym} 60 180 0 0 {name=l45 sig_type=std_logic lab=FOOT}
+N 120 180 140 180 {lab=VNB}
+C {lab_pin.sym} 140 180 2 0 {name=l46 sig_type=std_logic lab=VNB}
+N 120 130 120 150 {lab=DYN}
+C {lab_pin.sym} 120 130 2 0 {name=l47 sig_type=std_logic lab=DYN}
+N 120 210 120 230 {lab=NF}
+C {lab_pin.sym} 120 230 2 0 {name=l48 sig_type=std_logic lab=NF}
+C {sky130_fd_pr/nfet_01v8.sym} 300 180 0 0 {name=MN10b
+L=0.15
+W=0.73
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+N 260 180 280 180 {lab=FOOT}
+C {lab_pin.sym} 260 180 0 0 {name=l45b sig_type=std_logic lab=FOOT}
+N 320 180 340 180 {lab=VNB}
+C {lab_pin.sym} 340 180 2 0 {name=l46b sig_type=std_logic lab=VNB}
+N 320 130 320 150 {lab=DYN}
+C {lab_pin.sym} 320 130 2 0 {name=l47b sig_type=std_logic lab=DYN}
+N 320 210 320 230 {lab=NF}
+C {lab_pin.sym} 320 230 2 0 {name=l48b sig_type=std_logic lab=NF}
+C {sky130_fd_pr/nfet_01v8.sym} 500 180 0 0 {name=MN10c
+L=0.15
+W=0.73
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+N 460 180 480 180 {lab=FOOT}
+C {lab_pin.sym} 460 180 0 0 {name=l45c sig_type=std_logic lab=FOOT}
+N 520 180 540 180 {lab=VNB}
+C {lab_pin.sym} 540 180 2 0 {name=l46c sig_type=std_logic lab=VNB}
+N 520 130 520 150 {lab=DYN}
+C {lab_pin.sym} 520 130 2 0 {name=l47c sig_type=std_logic lab=DYN}
+N 520 210 520 230 {lab=NF}
+C {lab_pin.sym} 520 230 2 0 {name=l48c sig_type=std_logic lab=NF}
+C {sky130_fd_pr/nfet_01v8.sym} 700 180 0 0 {name=MN10d
+L=0.15
+W=0.73
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+N 660 180 680 180 {lab=FOOT}
+C {lab_pin.sym} 660 180 0 0 {name=l45d sig_type=std_logic lab=FOOT}
+N 720 180 740 180 {lab=VNB}
+C {lab_pin.sym} 740 180 2 0 {name=l46d sig_type=std_logic lab=VNB}
+N 720 130 720 150 {lab=DYN}
+C {lab_pin.sym} 720 130 2 0 {name=l47d sig_type=std_logic lab=DYN}
+N 720 210 720 230 {lab=NF}
+C {lab_pin.sym} 720 230 2 0 {name=l48d sig_type=std_logic lab=NF}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -40 0 0 {name=MN11
 L=0.15
 W=0.42
@@ -199,21 +244,66 @@ N 120 -90 120 -70 {lab=NF}
 C {lab_pin.sym} 120 -90 2 0 {name=l51 sig_type=std_logic lab=NF}
 N 120 -10 120 10 {lab=VGND}
 C {lab_pin.sym} 120 10 2 0 {name=l52 sig_type=std_logic lab=VGND}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -40 0 0 {name=MP3
+C {sky130_fd_pr/pfet_01v8.sym} 100 360 0 0 {name=MP3a
 L=0.15
-W=1.16
-nf=2
+W=0.58
+nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-N 260 -40 280 -40 {lab=DYN}
-C {lab_pin.sym} 260 -40 0 0 {name=l53 sig_type=std_logic lab=DYN}
-N 320 -40 340 -40 {lab=VPB}
-C {lab_pin.sym} 340 -40 2 0 {name=l54 sig_type=std_logic lab=VPB}
-N 320 -90 320 -70 {lab=VPWR}
-C {lab_pin.sym} 320 -90 2 0 {name=l55 sig_type=std_logic lab=VPWR}
-N 320 -10 320 10 {lab=X}
-C {lab_pin.sym} 320 10 2 0 {name=l56 sig_type=std_logic lab=X}
+N 60 360 80 360 {lab=DYN}
+C {lab_pin.sym} 60 360 0 0 {name=l53 sig_type=std_logic lab=DYN}
+N 120 360 140 360 {lab=VPB}
+C {lab_pin.sym} 140 360 2 0 {name=l54 sig_type=std_logic lab=VPB}
+N 120 310 120 330 {lab=VPWR}
+C {lab_pin.sym} 120 310 2 0 {name=l55 sig_type=std_logic lab=VPWR}
+N 120 390 120 410 {lab=X}
+C {lab_pin.sym} 120 410 2 0 {name=l56 sig_type=std_logic lab=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 360 0 0 {name=MP3b
+L=0.15
+W=0.58
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+N 260 360 280 360 {lab=DYN}
+C {lab_pin.sym} 260 360 0 0 {name=l53b sig_type=std_logic lab=DYN}
+N 320 360 340 360 {lab=VPB}
+C {lab_pin.sym} 340 360 2 0 {name=l54b sig_type=std_logic lab=VPB}
+N 320 310 320 330 {lab=VPWR}
+C {lab_pin.sym} 320 310 2 0 {name=l55b sig_type=std_logic lab=VPWR}
+N 320 390 320 410 {lab=X}
+C {lab_pin.sym} 320 410 2 0 {name=l56b sig_type=std_logic lab=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 360 0 0 {name=MP3c
+L=0.15
+W=0.58
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+N 460 360 480 360 {lab=DYN}
+C {lab_pin.sym} 460 360 0 0 {name=l53c sig_type=std_logic lab=DYN}
+N 520 360 540 360 {lab=VPB}
+C {lab_pin.sym} 540 360 2 0 {name=l54c sig_type=std_logic lab=VPB}
+N 520 310 520 330 {lab=VPWR}
+C {lab_pin.sym} 520 310 2 0 {name=l55c sig_type=std_logic lab=VPWR}
+N 520 390 520 410 {lab=X}
+C {lab_pin.sym} 520 410 2 0 {name=l56c sig_type=std_logic lab=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 360 0 0 {name=MP3d
+L=0.15
+W=0.58
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+N 660 360 680 360 {lab=DYN}
+C {lab_pin.sym} 660 360 0 0 {name=l53d sig_type=std_logic lab=DYN}
+N 720 360 740 360 {lab=VPB}
+C {lab_pin.sym} 740 360 2 0 {name=l54d sig_type=std_logic lab=VPB}
+N 720 310 720 330 {lab=VPWR}
+C {lab_pin.sym} 720 310 2 0 {name=l55d sig_type=std_logic lab=VPWR}
+N 720 390 720 410 {lab=X}
+C {lab_pin.sym} 720 410 2 0 {name=l56d sig_type=std_logic lab=X}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -40 0 0 {name=MN12
 L=0.15
 W=0.42

@@ -3,19 +3,19 @@
 One nfet strip and one pfet strip (x before the offset DX); * marks lvt nfets, ! the standard pfets:
 
   nfet  NF [X*] F [A*] D [B*] F ... D [H*] F [FOOT] NF [FOOT] D [FOOT] NF [FOOT] D [FOOT] NF [CLK] GND [DYN] X
-  pfet                                 VPWR [X, L 2.0, W 0.42] DYN [CLK] VPWR [DYN!] X [DYN!] VPWR
+  pfet                                 VPWR [X, L 2.0, W 0.42] DYN [CLK] VPWR [DYN!] X [DYN!] VPWR [DYN!] X [DYN!] VPWR
 
   - the diffusion is one Euler path: the bypass MN13 (gate X) opens the strip from an NF contact, the
     eight inputs share five F and four D contacts, the diode MN9 (gate FOOT) follows the last F
-    contact 0.565 from H (lvtn.3b), then the mirror's four fingers (W 4 x 0.42), the footer and
-    the output nfet; lvtn covers MN13 and the inputs only (Cell.lvt_nfets);
+    contact 0.565 from H (lvtn.3b), then the mirror's four fingers (W 4 x 0.73, on a taller piece of the strip), the footer
+    and the output nfet; lvtn covers MN13 and the inputs only (Cell.lvt_nfets);
   - the CLK column is a full gate (footer, precharge); the keeper (W 0.42 on a narrowed strip,
-    L 2.0) lies above the mirror; the output pfet's two standard-Vt fingers share the X contact,
-    the first a full gate with the output nfet, the second joined to it by poly below the strip;
+    L 2.0) lies above the mirror; the output pfet's four standard-Vt fingers (X, VPWR, X, VPWR contacts),
+    the first a full gate with the output nfet, the others joined to it by poly below the strip;
     the hvtp band stops short of them (Cell.std_pfets).
 
 Nets: FOOT on N1 over the F contacts, and by li1 from the last F contact to the poly pad of the diode
-gate, which a poly bar above the strip joins to the mirror gates. NF on N1 over the mirror's NF
+gate, which a poly bar above the mirror's tall diffusion joins to the mirror gates. NF on N1 over the mirror's NF
 contacts, up at the last one to T2 and along it to the first contact (its li1 column, mcon at 1.2).
 DYN: li1 hop (0.765..0.935) over the input D contacts, met1 bridge (y 0.9) over the FOOT pad to a
 second hop over the mirror's D contacts, into the inverter's row-L pad and up the precharge/keeper
@@ -31,6 +31,10 @@ DX = 0.10          # whole-cell offset: puts a site centre inside the CLK pad's 
 CONTACT = 0.215    # gate centre to diffusion-contact centre
 PITCH = 0.48       # input gates (row-H pad beside a row-M pad)
 FINGER = 0.43      # mirror gates
+MIRROR_TOP = 0.965  # the mirror's diffusion grows to W 0.73 (as ec_maj3_dom_2's output nfets)
+LICON_NDIFF = 0.19  # poly licon to n-diffusion (licon.14): the diode's row-L pad to the tall diffusion
+POLY_DIFF = 0.075   # poly to diffusion (poly.4)
+SD_EXT = 0.25       # diffusion beyond a gate (poly.7): the tall diffusion's steps
 LVT_STD = 0.565    # lvt gate to standard gate along the strip (Magic lvtn.3b: 0.415 edge to edge)
 SITE = template()["row"]["site_um"]
 ROW_M = 1.28       # the middle pads, 0.025 above row M: their li1 clears the DYN hop by 0.18
@@ -43,7 +47,7 @@ INPUTS = "ABCDEFGH"
 
 
 def create_layout(Cell, name):
-    c = Cell(name, sites=19)
+    c = Cell(name, sites=22)
     y = c.plan["poly_rows"]
     tr = c.plan["tracks"]
     nbottom = c.plan["ndiff"][0] - c.rules["poly_ext"]
@@ -61,38 +65,48 @@ def create_layout(Cell, name):
         g.append(e[0] + PITCH / 2 + k * PITCH)
         e.append(g[-1] + PITCH / 2)
     gD = g[7] + LVT_STD                               # diode MN9, gate FOOT
-    nf = [gD + CONTACT + k * 2 * FINGER for k in range(3)]       # NF contacts of the mirror
+    step0 = gD + 0.085 + LICON_NDIFF                  # the tall diffusion starts here (diode pad)
+    nf0m = step0 + SD_EXT + 0.075 - CONTACT           # first mirror contact: poly.7 from the step
+    nf = [nf0m + k * 2 * FINGER for k in range(3)]    # NF contacts of the mirror
     dm = [n + FINGER for n in nf[:2]]                 # its D contacts
     gm = [nf[0] + CONTACT + k * FINGER for k in range(4)]         # mirror gates
-    gCLK = nf[2] + CONTACT                            # footer + precharge
+    step1 = nf[2] - CONTACT + 0.075 + SD_EXT          # the tall diffusion ends here
+    gCLK = step1 + POLY_DIFF + 0.075                  # footer + precharge
     eV = gCLK + 0.275                                 # GND / VPWR
     gI = gCLK + 0.55                                  # output nfet + first output pfet (DYN)
     eX = gI + CONTACT                                 # X
-    gP = eX + CONTACT                                 # second output pfet finger, p only
+    gP = eX + CONTACT                                 # output pfet fingers 2..4, p only
     eP = gP + CONTACT                                 # VPWR
+    gP2 = eP + CONTACT
+    eX2 = gP2 + CONTACT                               # X
+    gP3 = eX2 + CONTACT
+    eP2 = gP3 + CONTACT                               # VPWR
     eK = nf[2] - 2 * (CONTACT - 0.075) - KEEPER_L     # keeper source (VPWR)
     kx0, kx1 = eK + 0.14, nf[2] - 0.14                # keeper gate
     kpad = nf[2] - 0.9
 
     # ---- diffusion, implants and gates -------------------------------------------------------------
     c.strip("n", nf0 - 0.145, eX + 0.145)
+    c.strip("n", step0, step1, inner=MIRROR_TOP)
     c.rect("diff", eK - 0.145, pbottom, nf[2], KEEPER_TOP)
-    c.strip("p", nf[2], eP + 0.145)
+    c.strip("p", nf[2], eP2 + 0.145)
     c.lvt_nfets(gX - 0.075, g[7] + 0.075)
-    c.std_pfets(gI - 0.075, gP + 0.075)
+    c.std_pfets(gI - 0.075, gP3 + 0.075)
     rows = ["M", "H"] * 4
     ypad = {"H": y["H"], "M": ROW_M}
     c.poly(gX - 0.075, nbottom, gX + 0.075, y["H"])
     for x, row in zip(g, rows):
         c.poly(x - 0.075, nbottom, x + 0.075, ypad[row])
     c.poly(gD - 0.075, nbottom, gD + 0.075, y["L"])
+    bar = MIRROR_TOP + POLY_DIFF
     for x in gm:
-        c.poly(x - 0.075, nbottom, x + 0.075, HOP[0] + 0.115)
-    c.poly(gD, HOP[0] - 0.035, gm[-1] + 0.075, HOP[0] + 0.115)   # FOOT bar, 0.075 above the strip
+        c.poly(x - 0.075, nbottom, x + 0.075, bar + 0.15)
+    c.poly(gD - 0.135, bar, gm[-1] + 0.075, bar + 0.15)   # FOOT bar from the pad's edge, 0.075 above the tall diffusion
     c.gate(gCLK)
     c.gate(gI)
-    c.poly(gP - 0.075, pbottom - 0.225, gP + 0.075, ptop + c.rules["poly_ext"])
-    c.poly(gI, pbottom - 0.225, gP + 0.075, pbottom - 0.075)      # DYN bar below the pfet strip
+    for x in (gP, gP2, gP3):
+        c.poly(x - 0.075, pbottom - 0.225, x + 0.075, ptop + c.rules["poly_ext"])
+    c.poly(gI, pbottom - 0.225, gP3 + 0.075, pbottom - 0.075)     # DYN bar below the pfet strip
     c.poly(kx0, pbottom - c.rules["poly_ext"], kx1, KEEPER_TOP + c.rules["poly_ext"])
     c.poly(kpad - 0.135, y["H"], kpad + 0.135, pbottom)           # pad up into the keeper gate
 
@@ -132,9 +146,11 @@ def create_layout(Cell, name):
     c.sd("p", eV, to="rail")
     c.sd("p", eK, to="rail")
     c.sd("p", eP, to="rail")
+    c.sd("p", eP2, to="rail")
     c.sd("p", nf[2], li_bottom=HOP[0])                # DYN column from the hop to the pfet drain
     c.sd("n", eX)
     c.sd("p", eX)
+    c.sd("p", eX2, li_bottom=1.4)
     right = c.width - 0.085
     c.li(eX - 0.085, 0.255, eX + 0.085, 2.25)
     c.li(eX - 0.085, 0.255, right, 1.5)

@@ -12,7 +12,8 @@ from pathlib import Path
 import gdstk
 
 from . import layout
-from .config import BUILD, ROOT, EcdoraError, Lab, template
+from .config import BUILD, ROOT, EcdoraError, Lab, kit_file, template
+from .schematic import devices
 from .tools import run_magic
 
 PIN_W, PIN_H = 0.17, 0.34   # li1 pin under each signal label: li.1 min width, area above li.6
@@ -142,6 +143,22 @@ def write_stub(lab: Lab) -> list[Path]:
     return [gds, mag, handout]
 
 
+def magic_types(models: list[str]) -> dict[str, str]:
+    """For each kit device model, the Magic type to draw it with: the standard-cell type (sc...)
+    where the kit's Magic technology has one, else its first type."""
+    tech = Path(kit_file("magicrc")).with_suffix(".tech")
+    found = {}
+    for line in tech.read_text().splitlines():
+        f = line.split()
+        if len(f) > 3 and f[:2] == ["device", "msubcircuit"] and f[2] in models and f[2] not in found:
+            types = f[3].split(",")
+            found[f[2]] = next((t for t in types if t.startswith("sc")), types[0])
+    missing = [m for m in models if m not in found]
+    if missing:
+        raise EcdoraError(f"no Magic device type for {', '.join(missing)} in {tech}")
+    return found
+
+
 def handout_text(lab: Lab, sites: int, pins: dict[str, tuple[float, float]]) -> str:
     from .grade import CHECKS, MAX_BYTES, PERF_BAND, dependencies_text
 
@@ -152,6 +169,10 @@ def handout_text(lab: Lab, sites: int, pins: dict[str, tuple[float, float]]) -> 
     high, low = lab.swing
     cell = lab.data["cell"]
     L = lambda k: f"{lay[k][0]}/{lay[k][1]}"
+    models = sorted({d.type for d in devices(lab.cdl)})
+    types = magic_types(models)
+    both = lambda xs: ", ".join(xs[:-1]) + " and " + xs[-1] if len(xs) > 1 else xs[0]
+    drawn = both([f"`{types[m]}`" for m in models])
     lines = [
         f"# {name}: student handout",
         "",
@@ -172,7 +193,7 @@ def handout_text(lab: Lab, sites: int, pins: dict[str, tuple[float, float]]) -> 
         "it writes GDS: nsdm/psdm/hvtp from the diffusion and device types, and areaid.standardc "
         "(81/4) over the cell's FIXED_BBOX property (keep it; change it with `property FIXED_BBOX` "
         "if you widen the cell) **only when the cell holds standard-cell transistors**. Draw them "
-        "with the types `scnfet` and `scpfethvt`, as the kit's own .mag cells do; Magic locks these "
+        f"with the types {drawn}, as the kit's own .mag cells do; Magic locks these "
         "types, so type `tech unlock *` once per session. A cell drawn with plain `nfet`/`pfethvt` "
         "comes out without areaid.standardc and loses the lines that need it (see Points). "
         "Magic's derived implants also end short of the cell edges where no device is near: the "
@@ -191,7 +212,7 @@ def handout_text(lab: Lab, sites: int, pins: dict[str, tuple[float, float]]) -> 
         f"across the full width; li1 rails {t['layout']['li_rail']} um under them.",
         f"- nwell from y = {row['nwell_bottom_um']} to {row['nwell_top_um']}; nsdm {t['layout']['nsdm']}, "
         f"psdm {t['layout']['psdm']}, hvtp {t['layout']['hvtp']}.",
-        f"- devices: `{dev['nfet']}` and `{dev['pfet']}`, L = {dev['gate_length_um']} um, "
+        f"- devices: {both([f'`{m}`' for m in models])}, L = {dev['gate_length_um']} um, "
         f"nfet W >= {dev['min_nfet_w_um']} um (widths as in the CDL).",
         f"- signal pins on {row['pin_layer']} (drawing {L('li1')}, pin {L('li1_pin')}, label {L('li1_label')}); "
         "the label of each pin must sit on a pin shape that covers the template position:",

@@ -1,0 +1,195 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 1797416602
+<< checkpaint >>
+rect -1298 -1308 3322 1852
+<< nwell >>
+rect -38 261 2062 582
+<< pwell >>
+rect 29 -17 63 17
+<< locali >>
+rect 0 527 29 561
+rect 63 527 121 561
+rect 155 527 213 561
+rect 247 527 305 561
+rect 339 527 397 561
+rect 431 527 489 561
+rect 523 527 581 561
+rect 615 527 673 561
+rect 707 527 765 561
+rect 799 527 857 561
+rect 891 527 949 561
+rect 983 527 1041 561
+rect 1075 527 1133 561
+rect 1167 527 1225 561
+rect 1259 527 1317 561
+rect 1351 527 1409 561
+rect 1443 527 1501 561
+rect 1535 527 1593 561
+rect 1627 527 1685 561
+rect 1719 527 1777 561
+rect 1811 527 1869 561
+rect 1903 527 1961 561
+rect 1995 527 2024 561
+rect 214 386 248 454
+rect 308 386 342 454
+rect 402 386 436 454
+rect 496 386 530 454
+rect 590 386 624 454
+rect 684 386 718 454
+rect 778 386 812 454
+rect 918 283 952 350
+rect 1500 283 1534 349
+rect 1799 141 1833 209
+rect 0 -17 29 17
+rect 63 -17 121 17
+rect 155 -17 213 17
+rect 247 -17 305 17
+rect 339 -17 397 17
+rect 431 -17 489 17
+rect 523 -17 581 17
+rect 615 -17 673 17
+rect 707 -17 765 17
+rect 799 -17 857 17
+rect 891 -17 949 17
+rect 983 -17 1041 17
+rect 1075 -17 1133 17
+rect 1167 -17 1225 17
+rect 1259 -17 1317 17
+rect 1351 -17 1409 17
+rect 1443 -17 1501 17
+rect 1535 -17 1593 17
+rect 1627 -17 1685 17
+rect 1719 -17 1777 17
+rect 1811 -17 1869 17
+rect 1903 -17 1961 17
+rect 1995 -17 2024 17
+<< viali >>
+rect 29 527 63 561
+rect 121 527 155 561
+rect 213 527 247 561
+rect 305 527 339 561
+rect 397 527 431 561
+rect 489 527 523 561
+rect 581 527 615 561
+rect 673 527 707 561
+rect 765 527 799 561
+rect 857 527 891 561
+rect 949 527 983 561
+rect 1041 527 1075 561
+rect 1133 527 1167 561
+rect 1225 527 1259 561
+rect 1317 527 1351 561
+rect 1409 527 1443 561
+rect 1501 527 1535 561
+rect 1593 527 1627 561
+rect 1685 527 1719 561
+rect 1777 527 1811 561
+rect 1869 527 1903 561
+rect 1961 527 1995 561
+rect 29 -17 63 17
+rect 121 -17 155 17
+rect 213 -17 247 17
+rect 305 -17 339 17
+rect 397 -17 431 17
+rect 489 -17 523 17
+rect 581 -17 615 17
+rect 673 -17 707 17
+rect 765 -17 799 17
+rect 857 -17 891 17
+rect 949 -17 983 17
+rect 1041 -17 1075 17
+rect 1133 -17 1167 17
+rect 1225 -17 1259 17
+rect 1317 -17 1351 17
+rect 1409 -17 1443 17
+rect 1501 -17 1535 17
+rect 1593 -17 1627 17
+rect 1685 -17 1719 17
+rect 1777 -17 1811 17
+rect 1869 -17 1903 17
+rect 1961 -17 1995 17
+<< metal1 >>
+rect 0 561 2024 592
+rect 0 527 29 561
+rect 63 527 121 561
+rect 155 527 213 561
+rect 247 527 305 561
+rect 339 527 397 561
+rect 431 527 489 561
+rect 523 527 581 561
+rect 615 527 673 561
+rect 707 527 765 561
+rect 799 527 857 561
+rect 891 527 949 561
+rect 983 527 1041 561
+rect 1075 527 1133 561
+rect 1167 527 1225 561
+rect 1259 527 1317 561
+rect 1351 527 1409 561
+rect 1443 527 1501 561
+rect 1535 527 1593 561
+rect 1627 527 1685 561
+rect 1719 527 1777 561
+rect 1811 527 1869 561
+rect 1903 527 1961 561
+rect 1995 527 2024 561
+rect 0 496 2024 527
+rect 0 17 2024 48
+rect 0 -17 29 17
+rect 63 -17 121 17
+rect 155 -17 213 17
+rect 247 -17 305 17
+rect 339 -17 397 17
+rect 431 -17 489 17
+rect 523 -17 581 17
+rect 615 -17 673 17
+rect 707 -17 765 17
+rect 799 -17 857 17
+rect 891 -17 949 17
+rect 983 -17 1041 17
+rect 1075 -17 1133 17
+rect 1167 -17 1225 17
+rect 1259 -17 1317 17
+rect 1351 -17 1409 17
+rect 1443 -17 1501 17
+rect 1535 -17 1593 17
+rect 1627 -17 1685 17
+rect 1719 -17 1777 17
+rect 1811 -17 1869 17
+rect 1903 -17 1961 17
+rect 1995 -17 2024 17
+rect 0 -48 2024 -17
+<< labels >>
+flabel metal1 s 0 -48 2024 48 0 FreeSans 224 0 0 0 VGND
+port 2 nsew
+flabel metal1 s 0 496 2024 592 0 FreeSans 224 0 0 0 VPWR
+port 3 nsew
+flabel pwell s 29 -17 63 17 0 FreeSans 1600 0 0 0 VNB
+port 4 nsew
+flabel nwell s 29 527 63 561 0 FreeSans 1344 0 0 0 VPB
+port 5 nsew
+flabel locali s 1500 283 1534 349 0 FreeSans 272 0 0 0 CLK
+port 6 nsew
+flabel locali s 214 386 248 454 0 FreeSans 272 0 0 0 A
+port 7 nsew
+flabel locali s 308 386 342 454 0 FreeSans 272 0 0 0 B
+port 8 nsew
+flabel locali s 402 386 436 454 0 FreeSans 272 0 0 0 C
+port 9 nsew
+flabel locali s 496 386 530 454 0 FreeSans 272 0 0 0 D
+port 10 nsew
+flabel locali s 590 386 624 454 0 FreeSans 272 0 0 0 E
+port 11 nsew
+flabel locali s 684 386 718 454 0 FreeSans 272 0 0 0 F
+port 12 nsew
+flabel locali s 778 386 812 454 0 FreeSans 272 0 0 0 G
+port 13 nsew
+flabel locali s 918 283 952 350 0 FreeSans 272 0 0 0 H
+port 14 nsew
+flabel locali s 1799 141 1833 209 0 FreeSans 272 0 0 0 X
+port 15 nsew
+<< properties >>
+string FIXED_BBOX 0 0 2024 544
+<< end >>

@@ -1,0 +1,73 @@
+# ec_or8_dfd_1: student handout
+
+Draw a **eight-input OR, diode-footed domino** in the style *diode-footed domino with clocked footer, current mirror, output-fed diode bypass and keeper (16T)* as one SKY130 standard cell named `ec_or8_dfd_1`, on the course template. Its transistor netlist is `labs/ec_or8_dfd_1/ec_or8_dfd_1.cdl` (schematic `ec_or8_dfd_1.sch`); your layout must match it device for device (LVS) and compute `X = A | B | C | D | E | F | G | H`.
+
+## Start from the stub
+
+`labs/ec_or8_dfd_1/stub/ec_or8_dfd_1.mag` (Magic) is the empty template cell; `make stubs` also writes the same cell as GDS to `build/stubs/ec_or8_dfd_1.gds` for KLayout. It holds the frame only: met1 and li1 rails with their labels, nwell, nsdm/psdm/hvtp, npc band, areaid.standardc and a small li1 pin under each signal label. Add the devices and wiring; keep the frame and the pins where they are (you may grow a pin shape, not move it).
+
+In Magic: the .mag holds no implants and no areaid.standardc, because Magic derives them when it writes GDS: nsdm/psdm/hvtp from the diffusion and device types, and areaid.standardc (81/4) over the cell's FIXED_BBOX property (keep it; change it with `property FIXED_BBOX` if you widen the cell) **only when the cell holds standard-cell transistors**. Draw them with the types `scnfet`, `nfetlvt`, `scpfet` and `scpfethvt`, as the kit's own .mag cells do; Magic locks these types, so type `tech unlock *` once per session. A cell drawn with plain `nfet`/`pfethvt` comes out without areaid.standardc and loses the lines that need it (see Points). Magic's derived implants also end short of the cell edges where no device is near: the KLayout deck then reports narrow nsdm/psdm/hvtp pieces (nsdm.1, psdm.1, hvtp.2) between your cell and its neighbours; measured: the lab's reference layout passed through Magic loses both KLayout DRC lines this way while Magic's own DRC stays clean. Check the KLayout lines on your sheet early.
+
+## Template numbers (tech/template.toml)
+
+- row height 2.72 um (areaid.standardc 81/4 from y = 0 to 2.72); width a whole number of 0.46 um `unithd` sites, at most 22 sites (10.12 um); the stub is 22 sites (10.12 um), the width of the lab's reference layout.
+- met1 rails 0.48 um wide centred on y = 0 (VGND) and y = 2.72 (VPWR), across the full width; li1 rails 0.17 um under them.
+- nwell from y = 1.305 to 2.91; nsdm [-0.19, 1.015], psdm [1.355, 2.91], hvtp [1.25, 2.72].
+- devices: `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__nfet_01v8_lvt`, `sky130_fd_pr__pfet_01v8` and `sky130_fd_pr__pfet_01v8_hvt`, L = 0.15 um, nfet W >= 0.36 um (widths as in the CDL).
+- signal pins on li1 (drawing 67/20, pin 67/16, label 67/5); the label of each pin must sit on a pin shape that covers the template position:
+
+| pin | x (um) | y (um) |
+|---|---|---|
+| CLK | 7.585 | 1.580 |
+| A | 1.155 | 2.100 |
+| B | 1.625 | 2.100 |
+| C | 2.095 | 2.100 |
+| D | 2.565 | 2.100 |
+| E | 3.035 | 2.100 |
+| F | 3.505 | 2.100 |
+| G | 3.975 | 2.100 |
+| H | 4.675 | 1.580 |
+| X | 9.080 | 0.875 |
+
+- power labels: VGND and VPWR on met1 (68/5), VNB on pwell (64/59), VPB on nwell (64/5), as in the stub.
+
+## Run the grader on your file
+
+```
+make grade CELL=ec_or8_dfd_1 SUBMISSION=path/to/ec_or8_dfd_1.mag   # or path/to/ec_or8_dfd_1.gds
+```
+
+A `.mag` file must be named `ec_or8_dfd_1.mag` (Magic names the cell after the file); subcells it uses must sit beside it. A GDS must hold exactly one top cell, named `ec_or8_dfd_1`. Files over 20 MB are refused unread. The grader writes only under `build/`: the grade sheet `build/grades/ec_or8_dfd_1/<file name>.md`, JUnit XML `<file name>.xml` and pictures `<file name>_taps.png` / `<file name>_array.png` with the DRC error boxes drawn on the layout. `make grade CELL=... ` without SUBMISSION grades the lab's reference layout (full marks).
+
+## Points
+
+| check | points |
+|---|---|
+| Template: one top cell, named ec_or8_dfd_1 | 2 |
+| Template: areaid.standardc boundary present, from (0, 0) | 2 |
+| Template: cell height 2.72 um | 2 |
+| Template: width a whole number of 0.46 um sites, at most 22 | 2 |
+| Template: met1 and li1 rails across the width, VGND/VPWR labels on them | 2 |
+| Template: signal pin labels on li1 pins at the template positions | 2 |
+| DRC: Magic drc(full), cell between taps | 6 |
+| DRC: KLayout deck, cell between taps | 6 |
+| DRC: Magic drc(full), abutment array | 6 |
+| DRC: KLayout deck, abutment array | 6 |
+| LVS: netgen LVS against the lab CDL | 25 |
+| Function: cascaded vectors on the RC extraction, tt | 15 |
+| Function: cascaded vectors on the RC extraction, ss | 15 |
+| Performance: worst tt delay within the band of the lab reference | 3 |
+| Performance: tt energy per vector within the band of the lab reference | 3 |
+| Performance: area within the band of the lab reference | 3 |
+| **total** | **100** |
+
+Performance band: worst tt delay, tt energy per vector and area each earn their points when within 1.25 x the lab's reference layout; the kit cell `sky130_fd_sc_hd__or4_1` is shown beside for information. Output levels count as 1 at or above 0.9 x VDD and as 0 at or below 0.1 x VDD.
+
+Each check loses only its own points, except where one check needs another's result:
+
+- height, width, area and the four DRC lines are measured on the areaid.standardc box: without it they fail (the cell cannot be placed between taps or abutted).
+- the vector lines need a netlist Magic can extract with the lab's pins as ports; DRC and LVS results do not enter them (a DRC error costs DRC points only).
+- delay and energy need the tt vector line to pass (figures of a wrong circuit are not graded); the swing line (reduced-swing labs only, no points) reads the tt and ss benches.
+- LVS, DRC and the template lines are independent of each other and of the benches.
+
+Refused outright (0 points, one reason on the sheet): not a GDS or Magic file, a file over the size limit, several top cells or a top cell not named `ec_or8_dfd_1`, an empty cell, a cell whose areaid.standardc is not 2.72 um high, a missing pin label (any of CLK, A, B, C, D, E, F, G, H, VGND, VNB, VPB, VPWR, X).
