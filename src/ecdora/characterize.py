@@ -635,8 +635,8 @@ def leakage(lab: Lab, netlist: Path, c: Corner, workdir: Path) -> dict[tuple[int
     (or left floating) has more than one operating point, among them an unstable one with the
     output inverter at its trip point, so the state comes from the history: a transient from
     precharge (clock low: one state) through the clock edge (HISTORY_NS) gives every node of each
-    copy, which seeds (.nodeset) the operating point; each copy's outputs must then be at the
-    model's levels."""
+    copy, which, clamped to the rails, seeds (.nodeset) the operating point; each copy's outputs
+    must then be at the model's levels."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
@@ -647,7 +647,9 @@ def leakage(lab: Lab, netlist: Path, c: Corner, workdir: Path) -> dict[tuple[int
         _run_op(workdir, "history", _op_deck(lab, netlist, c, vecs, None))
         nodesets = {n: v for n, v in _last_point(workdir / "history.raw").items()
                     if re.match(r"(v\()?(x\d+\.|o\d+_)", n)}
-        nodesets = {n[2:-1] if n.startswith("v(") else n: v for n, v in nodesets.items()}
+        # a floating node the clock edge couples past a rail (ec_xor3_ddom_1 at ss: 1.666 V on a
+        # 1.60 V supply) is a poor Newton start: both outputs settled high from it
+        nodesets = {n[2:-1] if n.startswith("v(") else n: min(max(v, 0.0), c.vdd_v) for n, v in nodesets.items()}
     out = _run_op(workdir, "leak", _op_deck(lab, netlist, c, vecs, nodesets))
     vals = {}
     for m in re.finditer(r"i\(vdd(\d+)\)\s*=\s*(\S+)", out):

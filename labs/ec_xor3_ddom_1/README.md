@@ -136,3 +136,13 @@ hold is run with the rails at a DC-noise level, 0.2 VDD, where the keeper is wha
 1.905, 1.900, 1.896, 1.891, 1.849 V; 0.7 VDD → 1.507 V. (d) measured 0.0040 V.
 Faults (tests/test_domino.py): the X keeper deleted (`keeper_box`) fails (a); the footers' shared
 VGND contact removed (`footer_contact_box`) fails LVS.
+
+## Views
+`ecdora views ec_xor3_ddom_1` writes the LEF and the tt Liberty (`ec_xor3_ddom_1__tt_025C_1v80.lib`,
+6.5 min on two cores); the ss Liberty is still missing. Its leakage step stops: in the ss
+operating point the copies for A = B = CIN = 0 and A = 1, B = CIN = 0 come out with X and XN both
+high (DX lost to the state with its keeper off), although the history transient has X = 0. The
+history seeds NS0/NS1 at 1.666 V, above the 1.60 V supply (clock feed-through onto the precharged
+floating nodes); with those nodesets clamped to 0..VDD the same operating point holds X = 0. The
+layout before the pin-access change fails the same way, so the fix belongs in
+`characterize.leakage` (shared), not in this lab.
