@@ -10,7 +10,7 @@ MN5 DYN E FOOT VGND NMOS W=0.42u L=0.15u
 MN6 DYN F FOOT VGND NMOS W=0.42u L=0.15u
 MN7 DYN G FOOT VGND NMOS W=0.42u L=0.15u
 MN8 DYN H FOOT VGND NMOS W=0.42u L=0.15u
-MN9 FOOT FOOT NF VGND NMOS W=0.42u L=0.15u
+MN9 FOOT FOOT VGND VGND NMOS W=0.42u L=0.15u
 MN10a DYN FOOT NF VGND NMOS W=0.73u L=0.15u
 MN10b DYN FOOT NF VGND NMOS W=0.73u L=0.15u
 MN10c DYN FOOT NF VGND NMOS W=0.73u L=0.15u

@@ -167,8 +167,8 @@ N 920 -220 940 -220 {lab=VNB}
 C {lab_pin.sym} 940 -220 2 0 {name=l42 sig_type=std_logic lab=VNB}
 N 920 -270 920 -250 {lab=FOOT}
 C {lab_pin.sym} 920 -270 2 0 {name=l43 sig_type=std_logic lab=FOOT}
-N 920 -190 920 -170 {lab=NF}
-C {lab_pin.sym} 920 -170 2 0 {name=l44 sig_type=std_logic lab=NF}
+N 920 -190 920 -170 {lab=VGND}
+C {lab_pin.sym} 920 -170 2 0 {name=l44 sig_type=std_logic lab=VGND}
 C {sky130_fd_pr/nfet_01v8.sym} 100 180 0 0 {name=MN10a
 L=0.15
 W=0.73

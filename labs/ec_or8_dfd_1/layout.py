@@ -2,13 +2,14 @@
 
 One nfet strip and one pfet strip (x before the offset DX); * marks lvt nfets, ! the standard pfets:
 
-  nfet  NF [X*] F [A*] D [B*] F ... D [H*] F [FOOT] NF [FOOT] D [FOOT] NF [FOOT] D [FOOT] NF [CLK] GND [DYN] X
+  nfet  NF [X*] F [A*] D [B*] F ... D [H*] F [FOOT] GND | NF [FOOT] D [FOOT] NF [FOOT] D [FOOT] NF [CLK] GND [DYN] X
   pfet                                 VPWR [X, L 2.0, W 0.42] DYN [CLK] VPWR [DYN!] X [DYN!] VPWR [DYN!] X [DYN!] VPWR
 
-  - the diffusion is one Euler path: the bypass MN13 (gate X) opens the strip from an NF contact, the
+  - the diffusion is an Euler path in two pieces: the bypass MN13 (gate X) opens the strip from an NF contact, the
     eight inputs share five F and four D contacts, the diode MN9 (gate FOOT) follows the last F
-    contact 0.565 from H (lvtn.3b), then the mirror's four fingers (W 4 x 0.73, on a taller piece of the strip), the footer
-    and the output nfet; lvtn covers MN13 and the inputs only (Cell.lvt_nfets);
+    contact 0.565 from H (lvtn.3b) and ends the first piece on a VGND contact (it empties FOOT
+    while CLK is low); the second piece (from 0.27 on, difftap.3) holds the mirror's four fingers
+    (W 4 x 0.73, taller), the footer and the output nfet; lvtn covers MN13 and the inputs only (Cell.lvt_nfets);
   - the CLK column is a full gate (footer, precharge); the keeper (W 0.42 on a narrowed strip,
     L 2.0) lies above the mirror; the output pfet's four standard-Vt fingers (X, VPWR, X, VPWR contacts),
     the first a full gate with the output nfet, the others joined to it by poly below the strip;
@@ -32,10 +33,11 @@ CONTACT = 0.215    # gate centre to diffusion-contact centre
 PITCH = 0.48       # input gates (row-H pad beside a row-M pad)
 FINGER = 0.43      # mirror gates
 MIRROR_TOP = 0.965  # the mirror's diffusion grows to W 0.73 (as ec_maj3_dom_2's output nfets)
-LICON_NDIFF = 0.19  # poly licon to n-diffusion (licon.14): the diode's row-L pad to the tall diffusion
 POLY_DIFF = 0.075   # poly to diffusion (poly.4)
 SD_EXT = 0.25       # diffusion beyond a gate (poly.7): the tall diffusion's steps
 LVT_STD = 0.565    # lvt gate to standard gate along the strip (Magic lvtn.3b: 0.415 edge to edge)
+DIFF_GAP = 0.27    # diffusion to diffusion (difftap.3): the break after the diode's VGND contact
+SD_END = 0.145     # contact centre to the end of its diffusion
 SITE = template()["row"]["site_um"]
 ROW_M = 1.28       # the middle pads, 0.025 above row M: their li1 clears the DYN hop by 0.18
 HOP = (0.765, 0.935)
@@ -47,7 +49,7 @@ INPUTS = "ABCDEFGH"
 
 
 def create_layout(Cell, name):
-    c = Cell(name, sites=22)
+    c = Cell(name, sites=23)
     y = c.plan["poly_rows"]
     tr = c.plan["tracks"]
     nbottom = c.plan["ndiff"][0] - c.rules["poly_ext"]
@@ -65,8 +67,9 @@ def create_layout(Cell, name):
         g.append(e[0] + PITCH / 2 + k * PITCH)
         e.append(g[-1] + PITCH / 2)
     gD = g[7] + LVT_STD                               # diode MN9, gate FOOT
-    step0 = gD + 0.085 + LICON_NDIFF                  # the tall diffusion starts here (diode pad)
-    nf0m = step0 + SD_EXT + 0.075 - CONTACT           # first mirror contact: poly.7 from the step
+    eG = gD + CONTACT                                 # the diode's source: VGND, where the strip breaks
+    step0 = eG + SD_END + DIFF_GAP                    # the mirror's tall diffusion starts the second piece
+    nf0m = step0 + SD_END                             # first mirror contact
     nf = [nf0m + k * 2 * FINGER for k in range(3)]    # NF contacts of the mirror
     dm = [n + FINGER for n in nf[:2]]                 # its D contacts
     gm = [nf[0] + CONTACT + k * FINGER for k in range(4)]         # mirror gates
@@ -86,7 +89,8 @@ def create_layout(Cell, name):
     kpad = nf[2] - 0.9
 
     # ---- diffusion, implants and gates -------------------------------------------------------------
-    c.strip("n", nf0 - 0.145, eX + 0.145)
+    c.strip("n", nf0 - SD_END, eG + SD_END)
+    c.strip("n", step0, eX + SD_END)
     c.strip("n", step0, step1, inner=MIRROR_TOP)
     c.rect("diff", eK - 0.145, pbottom, nf[2], KEEPER_TOP)
     c.strip("p", nf[2], eP2 + 0.145)
@@ -143,6 +147,7 @@ def create_layout(Cell, name):
 
     # ---- footer, keeper, output stage ------------------------------------------------------------
     c.sd("n", eV, to="rail")
+    c.sd("n", eG, to="rail")                          # the diode's source
     c.sd("p", eV, to="rail")
     c.sd("p", eK, to="rail")
     c.sd("p", eP, to="rail")

@@ -1,11 +1,11 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797416602
+timestamp 1797418270
 << checkpaint >>
-rect -1298 -1308 3322 1852
+rect -1298 -1308 3414 1852
 << nwell >>
-rect -38 261 2062 582
+rect -38 261 2154 582
 << pwell >>
 rect 29 -17 63 17
 << locali >>
@@ -31,7 +31,8 @@ rect 1627 527 1685 561
 rect 1719 527 1777 561
 rect 1811 527 1869 561
 rect 1903 527 1961 561
-rect 1995 527 2024 561
+rect 1995 527 2053 561
+rect 2087 527 2116 561
 rect 214 386 248 454
 rect 308 386 342 454
 rect 402 386 436 454
@@ -40,8 +41,8 @@ rect 590 386 624 454
 rect 684 386 718 454
 rect 778 386 812 454
 rect 918 283 952 350
-rect 1500 283 1534 349
-rect 1799 141 1833 209
+rect 1585 283 1619 349
+rect 1884 141 1918 209
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -64,7 +65,8 @@ rect 1627 -17 1685 17
 rect 1719 -17 1777 17
 rect 1811 -17 1869 17
 rect 1903 -17 1961 17
-rect 1995 -17 2024 17
+rect 1995 -17 2053 17
+rect 2087 -17 2116 17
 << viali >>
 rect 29 527 63 561
 rect 121 527 155 561
@@ -88,6 +90,7 @@ rect 1685 527 1719 561
 rect 1777 527 1811 561
 rect 1869 527 1903 561
 rect 1961 527 1995 561
+rect 2053 527 2087 561
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -110,8 +113,9 @@ rect 1685 -17 1719 17
 rect 1777 -17 1811 17
 rect 1869 -17 1903 17
 rect 1961 -17 1995 17
+rect 2053 -17 2087 17
 << metal1 >>
-rect 0 561 2024 592
+rect 0 561 2116 592
 rect 0 527 29 561
 rect 63 527 121 561
 rect 155 527 213 561
@@ -134,9 +138,10 @@ rect 1627 527 1685 561
 rect 1719 527 1777 561
 rect 1811 527 1869 561
 rect 1903 527 1961 561
-rect 1995 527 2024 561
-rect 0 496 2024 527
-rect 0 17 2024 48
+rect 1995 527 2053 561
+rect 2087 527 2116 561
+rect 0 496 2116 527
+rect 0 17 2116 48
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -159,18 +164,19 @@ rect 1627 -17 1685 17
 rect 1719 -17 1777 17
 rect 1811 -17 1869 17
 rect 1903 -17 1961 17
-rect 1995 -17 2024 17
-rect 0 -48 2024 -17
+rect 1995 -17 2053 17
+rect 2087 -17 2116 17
+rect 0 -48 2116 -17
 << labels >>
-flabel metal1 s 0 -48 2024 48 0 FreeSans 224 0 0 0 VGND
+flabel metal1 s 0 -48 2116 48 0 FreeSans 224 0 0 0 VGND
 port 2 nsew
-flabel metal1 s 0 496 2024 592 0 FreeSans 224 0 0 0 VPWR
+flabel metal1 s 0 496 2116 592 0 FreeSans 224 0 0 0 VPWR
 port 3 nsew
 flabel pwell s 29 -17 63 17 0 FreeSans 1600 0 0 0 VNB
 port 4 nsew
 flabel nwell s 29 527 63 561 0 FreeSans 1344 0 0 0 VPB
 port 5 nsew
-flabel locali s 1500 283 1534 349 0 FreeSans 272 0 0 0 CLK
+flabel locali s 1585 283 1619 349 0 FreeSans 272 0 0 0 CLK
 port 6 nsew
 flabel locali s 214 386 248 454 0 FreeSans 272 0 0 0 A
 port 7 nsew
@@ -188,8 +194,8 @@ flabel locali s 778 386 812 454 0 FreeSans 272 0 0 0 G
 port 13 nsew
 flabel locali s 918 283 952 350 0 FreeSans 272 0 0 0 H
 port 14 nsew
-flabel locali s 1799 141 1833 209 0 FreeSans 272 0 0 0 X
+flabel locali s 1884 141 1918 209 0 FreeSans 272 0 0 0 X
 port 15 nsew
 << properties >>
-string FIXED_BBOX 0 0 2024 544
+string FIXED_BBOX 0 0 2116 544
 << end >>

@@ -3,12 +3,59 @@
 X = A + B + … + H, as `../ec_or8_dom_1`, in diode-footed domino (DFD). DFD trades evaluation speed
 for noise margin and leakage: this lab uses a 10 ns bench clock and, for the domino tests, a 16 ns
 test clock with a 6 ns evaluate window (the plain footed ec_or8_dom_1 uses 2.5 ns). Status: signed
-off by `ecdora check` (fourth pass, below); `lab.toml` replaces `proposed.lab.toml`. Files:
-`ec_or8_dfd_1.sch` (xschem), the CDL netlisted from it, `ec_or8_dfd_1.v`, the lclayout netlist,
-`layout.py`, `stub/`. Later sections record the earlier passes (their figures are of the earlier
-devices).
+off by `ecdora check` (fifth pass, below), views written. Files: `ec_or8_dfd_1.sch` (xschem), the
+CDL netlisted from it, `ec_or8_dfd_1.v`, the lclayout netlist, `layout.py`, `stub/`, the LEF, the
+Liberty files (tt, ss) and `datasheet.md`. Later sections record the earlier passes (their figures
+are of the earlier devices).
 
-## Fourth pass: what changed and why (measured)
+## Fifth pass: the diode's source on VGND (a false evaluation fixed)
+The fourth pass's circuit evaluated falsely: with an input high while CLK is low, FOOT charges from
+the precharged DYN through that input (and NF through the diode and the mirror); the footer is off,
+so nothing empties FOOT when the input falls. At the clock edge NF goes to ground and the mirror
+(gate FOOT) discharges DYN although every input is low. Measured on the fourth pass's extraction
+(tt 25 C, A high from t = 0, falling s before the clock edge, all other inputs low): X rises to
+1.80 V for every s tried (0.2 ns to 20 us); FOOT at the edge 1.44 V (s = 0.2 ns) and still 1.40 V at
+s = 20 us, so no setup time exists. The schematic does the same at ff 125 C (s = 2 ns: X 1.80 V) and
+at ss −40 C DYN falls to 1.02 V (X stays low). `ecdora views` found it (`setup_rising does not fail
+at -1.6 ns and pass at 1.6 ns`); none of the four domino tests holds an input high through
+precharge and lets it fall before evaluate.
+
+Fix, no new device: the diode MN9's source goes to **VGND** instead of NF, so the diode empties
+FOOT while CLK is low (to about its threshold, then below). While CLK is high NF is within the
+footer's drop of VGND, so the evaluation and the standby leakage hardly change. The cost: with an
+input high during precharge a current flows through it and the diode against the precharge pfet
+(bench energy per cycle tt 105.1 fJ against 83.5 fJ in the fourth pass; not split by cause), and the pull-down now leaks through the
+diode during precharge as it does during evaluate.
+
+Measured on this pass's RC extraction (same deck, clock edge 5 ns after A rose): X max at the
+edge + 6 ns, for s = 0.05 / 0.1 / 0.2 / 0.5 / 1.6 ns: tt 4.7 / 5.0 / 4.7 / 4.4 / 4.1 mV (DYN min
+1.630 V at 0.05 ns, 1.766 V at 1.6 ns); ss −40 C 1.6 / 1.8 / 2.4 / 2.5 / 3.0 mV (DYN min 1.464 to
+1.520 V); ss 100 C 1.5 to 3.9 mV (DYN min 1.371 V at 0.05 ns, 1.502 V at 1.6 ns); ff 125 C 15.4 /
+11.5 / 8.2 / 6.9 / 6.5 mV (DYN min 1.759 to 1.918 V). The views' constraint now measures
+setup_rising (A falling) −219 ps at tt and −384 ps at ss 100 C (A may fall that late after the
+edge), hold_rising 247 / 447 ps.
+
+Pull-down leakage (ff 125 C, as in the fourth pass): **27.76 nA** (27.77 nA before; ec_or8_dom_1
+23.28 nA, both measured now with `build/ec_or8_dfd_1/sweep/leak.py`).
+
+Schematic (`domino.run_tests` on the CDL): hold DYN min 1.948 V; evaluate ss −40 C worst 2995 ps;
+noise DYN min 1.907 V; charge sharing droop 0 V.
+
+Layout: the nfet strip breaks after the diode: its source contact goes to the VGND rail, the
+mirror's piece starts 0.27 further on (difftap.3); the cell grows from 22 to **23 sites**
+(10.58 um; `[limits] max_sites = 23`); everything from the mirror on moves 0.39 right, and so do
+the fault boxes (keeper_box, footer_contact_box) in `lab.toml`. CLK's pin moved, so the stub was
+made again; `ecdora specify` wrote the `.v` specify block for the views.
+
+`ecdora check ec_or8_dfd_1`: Magic DRC 0, KLayout 0; LVS match; bench tt pass, worst 584 ps,
+105.1 fJ; ss pass, worst 1272 ps, 68.7 fJ; 28.78 um2. Domino tests on the extraction: hold (ff
+125 C) DYN min 1.948 V; evaluate (ss −40 C) worst **5227 ps** in the 6000 ps window (4815 ps in the
+fourth pass: FOOT no longer starts the evaluation precharged); noise DYN min 1.913 V; charge
+sharing droop 0.2 uV. `pytest tests/test_domino.py tests/test_signoff.py tests/test_grade.py -k
+or8_dfd`: 15 passed; `ecdora views ec_or8_dfd_1`: 918.6 s (LEF; tt Liberty 334.7 s, ss 582.3 s);
+`pytest tests/test_views.py -k or8_dfd`: 13 passed. Still missing: `ecdora temps --set-bands`.
+
+## Fourth pass: what changed and why (measured; its circuit evaluated falsely, see the fifth pass)
 Evaluate at ss −40 C failed because the W 1.68 mirror was drawn as four W 0.42 fingers (the kit's
 models are binned by width: at ss −40 C, Vgs = Vds = 0.8–0.9 V, a std nfet gives 38 uA/um at
 W 0.42, 53 at W 0.73, 70 at W 1.68). Measured on the third pass's RC extraction with device lines

@@ -10,7 +10,7 @@ In Magic: the .mag holds no implants and no areaid.standardc, because Magic deri
 
 ## Template numbers (tech/template.toml)
 
-- row height 2.72 um (areaid.standardc 81/4 from y = 0 to 2.72); width a whole number of 0.46 um `unithd` sites, at most 22 sites (10.12 um); the stub is 22 sites (10.12 um), the width of the lab's reference layout.
+- row height 2.72 um (areaid.standardc 81/4 from y = 0 to 2.72); width a whole number of 0.46 um `unithd` sites, at most 23 sites (10.58 um); the stub is 23 sites (10.58 um), the width of the lab's reference layout.
 - met1 rails 0.48 um wide centred on y = 0 (VGND) and y = 2.72 (VPWR), across the full width; li1 rails 0.17 um under them.
 - nwell from y = 1.305 to 2.91; nsdm [-0.19, 1.015], psdm [1.355, 2.91], hvtp [1.25, 2.72].
 - devices: `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__nfet_01v8_lvt`, `sky130_fd_pr__pfet_01v8` and `sky130_fd_pr__pfet_01v8_hvt`, L = 0.15 um, nfet W >= 0.36 um (widths as in the CDL).
@@ -18,7 +18,7 @@ In Magic: the .mag holds no implants and no areaid.standardc, because Magic deri
 
 | pin | x (um) | y (um) |
 |---|---|---|
-| CLK | 7.585 | 1.580 |
+| CLK | 8.010 | 1.580 |
 | A | 1.155 | 2.100 |
 | B | 1.625 | 2.100 |
 | C | 2.095 | 2.100 |
@@ -27,7 +27,7 @@ In Magic: the .mag holds no implants and no areaid.standardc, because Magic deri
 | F | 3.505 | 2.100 |
 | G | 3.975 | 2.100 |
 | H | 4.675 | 1.580 |
-| X | 9.080 | 0.875 |
+| X | 9.505 | 0.875 |
 
 - power labels: VGND and VPWR on met1 (68/5), VNB on pwell (64/59), VPB on nwell (64/5), as in the stub.
 
@@ -46,7 +46,7 @@ A `.mag` file must be named `ec_or8_dfd_1.mag` (Magic names the cell after the f
 | Template: one top cell, named ec_or8_dfd_1 | 2 |
 | Template: areaid.standardc boundary present, from (0, 0) | 2 |
 | Template: cell height 2.72 um | 2 |
-| Template: width a whole number of 0.46 um sites, at most 22 | 2 |
+| Template: width a whole number of 0.46 um sites, at most 23 | 2 |
 | Template: met1 and li1 rails across the width, VGND/VPWR labels on them | 2 |
 | Template: signal pin labels on li1 pins at the template positions | 2 |
 | DRC: Magic drc(full), cell between taps | 6 |
