@@ -77,28 +77,43 @@ endmodule
 
 
 # -- pin access --------------------------------------------------------------------------------
-_LEF = """MACRO c
+_LEF = """VERSION 5.8 ;
+MACRO ec_probe_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  SIZE 1.840 BY 2.720 ;
+  SYMMETRY X Y R90 ;
+  SITE unithd ;
   PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.000 0.300 1.170 2.200 ;
+        RECT 0.600 0.300 0.770 2.200 ;
     END
   END Y
   OBS
       LAYER met1 ;
 {obs}
   END
-END c
+END ec_probe_1
+END LIBRARY
 """
 
 
-def test_pin_access_free_and_blocked():
-    free = _LEF.format(obs="        RECT 0.000 0.440 3.000 0.580 ;")
-    assert block.pin_access(free, ["Y"]) == {"Y": True}
-    # met1 bands every 0.45 um over the pin's whole height: no room for an L1M1 landing
-    bands = "\n".join(f"        RECT 0.000 {y:.3f} 3.000 {y + 0.14:.3f} ;" for y in
+def _probe_access(tmp_path, obs: str) -> dict[str, bool]:
+    lef = tmp_path / "ec_probe_1.lef"
+    lef.write_text(_LEF.format(obs=obs))
+    return block.router_access(lef, "ec_probe_1", ["Y"], tmp_path / "pa")
+
+
+def test_router_access_free_and_blocked(tmp_path):
+    """OpenROAD's pin_access finds the li1 pin beside one met1 band, and none when met1 bands
+    every 0.45 um cover the pin's whole height (no room for an mcon and its met1)."""
+    assert _probe_access(tmp_path, "        RECT 0.000 0.440 1.840 0.580 ;") == {"Y": True}
+    bands = "\n".join(f"        RECT 0.000 {y:.3f} 1.840 {y + 0.14:.3f} ;" for y in
                       [0.2 + 0.45 * k for k in range(6)])
-    assert block.pin_access(_LEF.format(obs=bands), ["Y"]) == {"Y": False}
+    assert _probe_access(tmp_path, bands) == {"Y": False}
 
 
 def _views_labs() -> list[str]:
@@ -114,11 +129,11 @@ def _views_labs() -> list[str]:
 
 
 @pytest.mark.parametrize("cell", _views_labs())
-def test_lab_pins_reachable_by_router(cell):
-    """A lab's LEF must let the router (lowest routing layer met1) reach every signal pin: the
-    block flow cannot use a cell whose li1-only pin has no room for an mcon and its met1."""
+def test_lab_pins_reachable_by_router(cell, tmp_path):
+    """OpenROAD's detailed router finds an access point on every signal pin of the lab's LEF, the
+    cell placed as on both row orientations."""
     lab = load_lab(cell)
-    access = block.pin_access(views.lef_path(lab).read_text(), lab.inputs + lab.outputs)
+    access = block.router_access(views.lef_path(lab), lab.name, lab.inputs + lab.outputs, tmp_path)
     assert all(access.values()), f"{cell}: router cannot reach {[p for p, ok in access.items() if not ok]}"
 
 

@@ -1,10 +1,12 @@
-"""Domino labs (lab.toml [clock] and [domino]): the Verilog model, the four keeper tests on the
+"""Domino labs (lab.toml [clock] and [domino]): the Verilog model, the domino tests on the
 extracted cell, and two faults made on copies of the layout (keeper deleted, footer contact removed)."""
 from __future__ import annotations
 
 import itertools
 import re
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import pytest
 
@@ -57,7 +59,7 @@ def test_model_precharges_and_evaluates(name, tmp_path):
 
 @pytest.mark.parametrize("name", DOMINO)
 def test_domino_tests_pass(name, checked):
-    """The four tests as the lab's sign-off ran them on its RC-extracted layout."""
+    """The domino tests as the lab's sign-off ran them on its RC-extracted layout."""
     _, report = checked(name)
     r = report["domino"]
     assert r["pass"], r["tests"]
@@ -165,3 +167,22 @@ def test_sensitizing_bench_fails_a_cell_without_one_pulldown(name, tmp_path):
     assert good["pass"], [r for r in good["vectors"] if r["got"] != r["expected"]]
     assert not bad["pass"]
     assert any(r["got"] != r["expected"] for r in bad["vectors"])
+
+
+RELEASE_FAULTS = tomllib.loads((Path(__file__).parent / "cases" / "release_faults.toml").read_text())
+
+
+@pytest.mark.parametrize("name", sorted(RELEASE_FAULTS))
+def test_release_catches_a_charged_foot(name, tmp_path):
+    """Test (e) passes on the lab's schematic and fails on the schematic fault of tests/cases/
+    release_faults.toml (a node that keeps the charge an input left on it in precharge)."""
+    lab = load_lab(name)
+    fault = RELEASE_FAULTS[name]
+    text = lab.cdl.read_text()
+    assert text.count(fault["line"]) == 1, f"{lab.cdl} no longer holds the line the fault edits"
+    damaged = tmp_path / f"{name}_fault.cdl"
+    damaged.write_text(text.replace(fault["line"], fault["replacement"]))
+    good = domino.run_tests(lab, lab.cdl, tmp_path / "good", tests=("release",))["tests"]["release"]
+    bad = domino.run_tests(lab, damaged, tmp_path / "bad", tests=("release",))["tests"]["release"]
+    assert good["pass"], good
+    assert not bad["pass"], bad

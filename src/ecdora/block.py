@@ -7,7 +7,7 @@ The block is generated from lab data: a 4-bit ripple adder per full-adder lab (l
 function = "full adder"), a 4-bit domino carry chain per clocked carry lab ([clock], data inputs
 A B CIN), and one instance of every other lab. A lab takes part when it has a layout generator,
 its LEF and both Liberty files (views), router access to every signal pin in its LEF
-(pin_access), and a signed-off check (build/<cell>/report.json newer than its layout.py); the
+(router_access: OpenROAD's own pin_access), and a signed-off check (build/<cell>/report.json newer than its layout.py); the
 others are named with the reason and left out.
 
 Everything goes to build/block/: the Verilog, SDC and ORFS config.mk, ORFS's work folders under
@@ -30,7 +30,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import drc, extract, layout, lvs, views
-from .config import BUILD, EcdoraError, Lab, lab_names, load_lab, pdk_root, require_tool, shown
+from .config import BUILD, EcdoraError, Lab, lab_names, load_lab, pdk_root, require_tool, shown, template
 
 BLOCK = BUILD / "block"
 TOP = "ecdora_block"
@@ -75,48 +75,55 @@ class Design:
     roles: dict[str, str] = field(default_factory=dict)   # cell -> what it does in the block
 
 
-# Pin access from the router's lowest routing layer (met1): an li1-only pin needs an mcon with
-# its met1 landing (L1M1 via: mcon 0.17, met1 enclosure 0.06 one way and 0.03 the other) that
-# keeps met1 spacing (0.14) to every other met1 shape of the cell.
-MCON, M1_ENC, M1_SPACE, STEP = 0.17, (0.06, 0.03), 0.14, 0.005
+PIN_ACCESS_TCL = """\
+read_lef {tlef}
+read_lef {lef}
+read_verilog top.v
+link_design top
+initialize_floorplan -die_area {{0 0 {die_w:.2f} {die_h:.2f}}} -core_area {{{core}}} -site unithd
+source {tracks}
+place_pins -hor_layers met3 -ver_layers met2
+set_routing_layers -signal met1-met5
+place_inst -name u_r0 -origin {{{x0:.2f} {y0:.2f}}} -orientation R0 -status FIRM
+place_inst -name u_mx -origin {{{x0:.2f} {y1:.2f}}} -orientation MX -status FIRM
+pin_access
+puts ECDORA_PIN_ACCESS_DONE
+"""
 
 
-def _gap(a, b) -> float:
-    dx = max(0.0, a[0] - b[2], b[0] - a[2])
-    dy = max(0.0, a[1] - b[3], b[1] - a[3])
-    return (dx * dx + dy * dy) ** 0.5
-
-
-def pin_access(lef_text: str, inputs_outputs: list[str]) -> dict[str, bool]:
-    """{pin: whether the router can reach it on met1}: a pin with met1 shapes can be reached
-    there; an li1-only pin needs a place for an L1M1 via whose met1 keeps its spacing."""
-    shapes = views.parse_lef_pins(lef_text)
-    others = lambda pin: [r for owner, layers in shapes.items() if owner != pin
-                          for r in layers.get("met1", [])]
-    result = {}
-    for pin in inputs_outputs:
-        layers = shapes.get(pin, {})
-        if layers.get("met1"):
-            result[pin] = True
-            continue
-        blockers, ok = others(pin), False
-        for x0, y0, x1, y1 in layers.get("li1", []):
-            nx, ny = int((x1 - x0 - MCON) / STEP + 1e-6), int((y1 - y0 - MCON) / STEP + 1e-6)
-            for i in range(max(nx + 1, 0)):
-                for j in range(max(ny + 1, 0)):
-                    cx, cy = x0 + MCON / 2 + i * STEP, y0 + MCON / 2 + j * STEP
-                    for ex, ey in (M1_ENC, M1_ENC[::-1]):
-                        pad = (cx - MCON / 2 - ex, cy - MCON / 2 - ey, cx + MCON / 2 + ex, cy + MCON / 2 + ey)
-                        if all(_gap(pad, r) >= M1_SPACE - 1e-6 for r in blockers):
-                            ok = True
-                            break
-                    if ok:
-                        break
-                if ok:
-                    break
-            if ok:
-                break
-        result[pin] = ok
+def router_access(lef: Path, cell: str, pins: list[str], work: Path) -> dict[str, bool]:
+    """{pin: whether OpenROAD's detailed router finds an access point}: the cell placed alone
+    twice (R0 and MX, as on alternate rows) with the platform's tracks, and the router's own
+    pin_access run on the connected pins; a pin it reports with no access point is left
+    unconnected and the run repeated, until the rest pass."""
+    home = _flow_home() / "platforms" / PLATFORM
+    w, _ = _lef_size(lef)
+    row, site = template()["row"]["height_um"], template()["row"]["site_um"]
+    m = (6 * site, row)
+    die_w, die_h = w + 2 * m[0], 2 * row + 2 * m[1]
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "pa.tcl").write_text(PIN_ACCESS_TCL.format(
+        tlef=home / "lef" / "sky130_fd_sc_hd.tlef", lef=Path(lef).resolve(),
+        die_w=die_w, die_h=die_h, core=f"{m[0]:.2f} {m[1]:.2f} {die_w - m[0]:.2f} {die_h - m[1]:.2f}",
+        tracks=home / "make_tracks.tcl", x0=m[0], y0=m[1], y1=m[1] + 2 * row))
+    result, connected = {p: True for p in pins}, list(pins)
+    while connected:
+        ports = ", ".join(connected)
+        conns = lambda: ", ".join(f".{p}({p})" for p in connected)
+        (work / "top.v").write_text(f"module top ({ports});\n  inout {ports};\n"
+                                    f"  {cell} u_r0 ({conns()});\n  {cell} u_mx ({conns()});\nendmodule\n")
+        require_tool("openroad")
+        proc = subprocess.run(["openroad", "-no_init", "-exit", "pa.tcl"], cwd=work,
+                              capture_output=True, text=True, timeout=600)
+        out = proc.stdout + proc.stderr
+        (work / "pa.log").write_text(out)
+        if "ECDORA_PIN_ACCESS_DONE" in out:
+            return result
+        miss = re.search(r"No access point for u_\w+/(\S+) ", out)
+        if not miss or miss.group(1) not in connected:
+            raise EcdoraError(f"OpenROAD pin access failed without naming a pin, see {shown(work / 'pa.log')}")
+        result[miss.group(1)] = False
+        connected.remove(miss.group(1))
     return result
 
 
@@ -135,11 +142,11 @@ def _ready(name: str) -> tuple[Lab | None, str]:
     libs = views.lib_paths(lab)
     if {k[:2] for k in libs} != set(STA_CORNERS):
         return None, f"Liberty corners {sorted(libs)} are not tt and ss"
-    access = pin_access(views.lef_path(lab).read_text(), lab.inputs + lab.outputs)
+    access = router_access(views.lef_path(lab), lab.name, lab.inputs + lab.outputs, BLOCK / "pin_access" / lab.name)
     blocked = [p for p, ok in access.items() if not ok]
     if blocked:
         return None, (f"no router access to pin(s) {', '.join(blocked)} in {shown(views.lef_path(lab))}: "
-                      "li1 only, and no room for an mcon with its met1 landing between the cell's met1")
+                      "OpenROAD's pin_access finds no access point")
     report = lab.build / "report.json"
     if not report.is_file() or report.stat().st_mtime < script.stat().st_mtime:
         from .check import check          # a cell goes into the block only after its own sign-off
@@ -273,16 +280,16 @@ PDN_PITCH_UM = 10.88   # four rows
 PDN_OFFSET_UM = 2.72
 
 
-def _lef_size(lab: Lab) -> tuple[float, float]:
-    m = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", views.lef_path(lab).read_text(), re.M)
+def _lef_size(lef: Path) -> tuple[float, float]:
+    m = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", Path(lef).read_text(), re.M)
     if not m:
-        raise EcdoraError(f"no SIZE in {shown(views.lef_path(lab))}")
+        raise EcdoraError(f"no SIZE in {shown(lef)}")
     return float(m.group(1)), float(m.group(2))
 
 
 def floorplan(d: Design) -> tuple[tuple[float, ...], tuple[float, ...]]:
     """(die, core) boxes in um: square core of our cells' area / CORE_UTILIZATION."""
-    sizes = {lab.name: _lef_size(lab) for lab in d.labs}
+    sizes = {lab.name: _lef_size(views.lef_path(lab)) for lab in d.labs}
     area = sum(sizes[i.master][0] * sizes[i.master][1] for i in d.insts)
     side = max(math.sqrt(area / CORE_UTILIZATION), MIN_CORE_UM)
     site, row = 0.46, 2.72

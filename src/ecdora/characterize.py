@@ -421,7 +421,9 @@ def _measure(lab: Lab, arc: Arc, c: Corner, data: Path, slew: float, load: float
             m = (t >= t0) & (t <= t1)
             worst = float(v[m].min() if arc.positive else v[m].max())
             if (arc.positive and worst < high * vdd) or (not arc.positive and worst > low * vdd):
-                raise EcdoraError(f"{lab.name} {arc.label} at {c.name}: the output left its evaluated "
+                # the input may have fallen before the rest of the cell finished evaluating (a
+                # carry chain's later nodes recharge the arc's node): a longer window decides
+                raise NotSettled(f"{lab.name} {arc.label} at {c.name}: the output left its evaluated "
                                   f"level ({worst:.3f} V) when the input fell in evaluate; see {data}")
             continue
         final = float(np.interp(t1, t, v))
@@ -444,7 +446,7 @@ def _measure(lab: Lab, arc: Arc, c: Corner, data: Path, slew: float, load: float
 def characterize_arc(lab: Lab, netlist: Path, arc: Arc, c: Corner, workdir: Path,
                      slews=SLEWS_NS, loads=LOADS_PF, s: SimSettings = SETTINGS) -> ArcResult:
     """One arc over the slew x load grid in one ngspice process; windows doubled (up to twice)
-    if an output has not settled."""
+    if an output has not settled, or an eval arc's output did not hold when its input fell."""
     start = time.monotonic()
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)

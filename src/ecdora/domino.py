@@ -1,4 +1,4 @@
-"""The four domino tests of a clocked lab with a keeper, on its extracted netlist with parasitics.
+"""The domino tests of a clocked lab with a keeper, on its extracted netlist with parasitics.
 
 A domino lab declares itself in lab.toml with [clock] pin = "CLK" and states its numbers in
 [domino] (fractions are of the corner's VDD; every number is the lab's own, chosen from measurement):
@@ -35,6 +35,11 @@ A domino lab declares itself in lab.toml with [clock] pin = "CLK" and states its
     clock is low and take their pattern as it rises (domino inputs), so internal nodes discharged by
     the previous pattern are at their worst; the droop of each dynamic node whose outputs stay 0 in the pattern
     stays <= share_droop_max, and those outputs stay low.
+(e) release, at the noise corner: each evaluating pattern is applied during precharge and
+    withdrawn (every data input back to 0) a period/8 before the clock rises; through the evaluate
+    phase that follows the dynamic node stays >= dyn_min and the outputs stay low. Charge that a
+    pattern left on internal nodes in precharge must not discharge the dynamic node (a diode footer
+    whose node keeps its charge did, with its current mirror).
 The dynamic nodes are found in the netlist: drains of the pfets gated by the clock pin whose other
 terminal is VPWR and which gate an output's driver (internal nodes precharged against charge
 sharing are left out; if no precharged node drives an output, all are taken); each node's outputs are the outputs driven by devices it gates (its output
@@ -56,9 +61,9 @@ from . import bench
 from .config import EcdoraError, Lab, kit_file, template
 from .tools import run
 
-TESTS = ("keeper_hold", "evaluate", "noise", "charge_share")
+TESTS = ("keeper_hold", "evaluate", "noise", "charge_share", "release")
 CORNER_KEY = {"keeper_hold": "hold_corner", "evaluate": "eval_corner", "noise": "noise_corner",
-              "charge_share": "share_corner"}
+              "charge_share": "share_corner", "release": "noise_corner"}
 REQUIRED = ("input_low", "hold_ns", "hold_corner", "dyn_min", "eval_window_ps", "eval_corner",
             "noise_amplitude", "noise_width_ps", "noise_corner", "share_droop_max", "share_corner")
 EDGE_PS = 100.0
@@ -225,7 +230,7 @@ def _window(t: np.ndarray, v: np.ndarray, t0: float, t1: float) -> np.ndarray:
     return np.concatenate([inside, np.interp([t0, t1], t, v)])
 
 
-# ---- the four tests: each adds its instance to a deck and returns how to judge the waves ----------
+# ---- the tests: each adds its instance to a deck and returns how to judge the waves ----------
 
 def _keeper_hold(deck: _Deck, s: dict, period: float):
     lab, vdd, e = deck.lab, deck.vdd, EDGE_PS * 1e-12
@@ -355,7 +360,42 @@ def _charge_share(deck: _Deck, s: dict, period: float):
     return "d", judge
 
 
-BUILDERS = {"keeper_hold": _keeper_hold, "evaluate": _evaluate, "noise": _noise, "charge_share": _charge_share}
+def _release(deck: _Deck, s: dict, period: float):
+    lab, vdd, e = deck.lab, deck.vdd, EDGE_PS * 1e-12
+    ones = [v for v in sorted(bench.bench_vectors(lab, deck.table)) if any(deck.table[v]["evaluate"].values())]
+    clock, inputs = [(0.0, 0.0)], {p: [(0.0, 0.0)] for p in lab.data_inputs}
+    for c, v in enumerate(ones):
+        t0, tr = c * period, c * period + period / 2
+        if c:
+            clock += [(t0, vdd), (t0 + e, 0.0)]
+        clock += [(tr, 0.0), (tr + e, vdd)]
+        for p, b in bench.expand(lab, v).items():
+            on, off = t0 + period / 8, tr - period / 8
+            inputs[p] += [(on, 0.0), (on + e, vdd * b), (off, vdd * b), (off + e, 0.0)]
+    deck.dut("e", clock, inputs)
+    deck.stop = max(deck.stop, len(ones) * period)
+
+    def judge(w, dyn):
+        t = w["time"]
+        each = {n: vdd for n in dyn}
+        xmax, worst = 0.0, None
+        for c, v in enumerate(ones):
+            tr, t1 = c * period + period / 2 + e, (c + 1) * period
+            for n in dyn:
+                each[n] = min(each[n], float(_window(t, w[f"xe_dut.{n}"], tr, t1).min()))
+            out = max(float(_window(t, w[f"e_{o}"], tr, t1).max()) for o in lab.outputs)
+            if worst is None or out > xmax:
+                xmax, worst = out, bench.expand(lab, v)
+        dmin = min(each.values())
+        ok = dmin >= s["dyn_min"] * vdd and xmax <= lab.swing[1] * vdd
+        return {"pass": ok, "corner": deck.corner, "patterns": len(ones), "dyn_min_v": dmin,
+                "dyn_min_by_node_v": each, "dyn_limit_v": s["dyn_min"] * vdd, "out_max_v": xmax,
+                "out_limit_v": lab.swing[1] * vdd, "worst_pattern": worst}
+    return "e", judge
+
+
+BUILDERS = {"keeper_hold": _keeper_hold, "evaluate": _evaluate, "noise": _noise, "charge_share": _charge_share,
+            "release": _release}
 
 
 def run_tests(lab: Lab, netlist: Path, workdir: Path, subckt: str | None = None,
