@@ -16,10 +16,9 @@ Two nfet pieces and two pfet pieces, left to right:
 Tracks: DYN on T1 (inverter pad, row L; precharge drain column; stack top contact; keeper drain
 column; MN6 pad, row L), X on T3 (X column to the keeper pad, row H), N1 on track N1 (stack
 contact between B and A to MN6's contact).  Input pads: CLK, D, C, B on row M, A on row H; each carries an li1 flag
-upwards (the pin), placed so a site centre falls inside it.  Router access (an mcon with its met1
-landing 0.14 from the cell's met1): B, C, D on their row-M pads between T1 and T3; CLK's flag
-reaches down over its pad and widens left, clear of the precharge drain's T1 landing; A's flag
-rises above the X track (T3) to A_TOP.
+upwards (the pin), placed so a site centre falls inside it.  Router access (OpenROAD's pin_access
+on the LEF): every flag rises above the X track (T3) to FLAG_TOP, where an mcon and its met1 fit;
+between T1 and T3 the router found no access point.
 """
 
 from ecdora.config import template
@@ -29,8 +28,7 @@ C = 0.215           # gate centre to contact centre
 G = 0.34            # gate (pad) centre to a contact whose li1 column passes the pad
 NARROW_W = 0.42     # precharge and keeper pfets: the top 0.42 um of the pfet strip
 STACK_TOP = 0.875   # the stack and the footer: nfet strip grown to W 0.64
-FLAG_TOP = 1.94     # input flags rise to here (0.17 below the pfet contacts' li1)
-A_TOP = 2.04        # A's flag (pad on row H, under the X track) rises clear of T3 for a router mcon
+FLAG_TOP = 2.04     # input flags rise clear of the X track (T3): room for a router mcon and its met1
 
 
 def window(x, lo, hi):
@@ -137,7 +135,7 @@ def create_layout(Cell, name):
         c.li(x0, y["M"] + 0.165, x1, FLAG_TOP)
         c.pin(net, x0, y["M"] + 0.165, x1, FLAG_TOP)
     c.poly_contact(x["g6"], "H", mcon=False)       # A
-    a = (x["g6"] - 0.155, y["H"] + 0.165, x["e3"] + 0.3, A_TOP)
+    a = (x["g6"] - 0.155, y["H"] + 0.165, x["e3"] + 0.3, FLAG_TOP)
     c.li(*a)
     c.pin("A", *a)
     return c

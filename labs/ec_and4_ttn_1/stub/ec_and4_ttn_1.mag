@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797415311
+timestamp 1797420043
 << checkpaint >>
 rect -1298 -1308 2402 1852
 << nwell >>
@@ -23,10 +23,10 @@ rect 891 527 949 561
 rect 983 527 1041 561
 rect 1075 527 1104 561
 rect 30 216 64 284
-rect 215 269 249 337
-rect 390 302 424 370
-rect 479 302 513 370
-rect 575 302 609 370
+rect 215 279 249 347
+rect 390 312 424 380
+rect 479 312 513 380
+rect 575 312 609 380
 rect 704 349 743 408
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -106,15 +106,15 @@ flabel pwell s 29 -17 63 17 0 FreeSans 1600 0 0 0 VNB
 port 4 nsew
 flabel nwell s 29 527 63 561 0 FreeSans 1344 0 0 0 VPB
 port 5 nsew
-flabel locali s 215 269 249 337 0 FreeSans 272 0 0 0 CLK
+flabel locali s 215 279 249 347 0 FreeSans 272 0 0 0 CLK
 port 6 nsew
 flabel locali s 704 349 743 408 0 FreeSans 272 0 0 0 A
 port 7 nsew
-flabel locali s 575 302 609 370 0 FreeSans 272 0 0 0 B
+flabel locali s 575 312 609 380 0 FreeSans 272 0 0 0 B
 port 8 nsew
-flabel locali s 479 302 513 370 0 FreeSans 272 0 0 0 C
+flabel locali s 479 312 513 380 0 FreeSans 272 0 0 0 C
 port 9 nsew
-flabel locali s 390 302 424 370 0 FreeSans 272 0 0 0 D
+flabel locali s 390 312 424 380 0 FreeSans 272 0 0 0 D
 port 10 nsew
 flabel locali s 30 216 64 284 0 FreeSans 272 0 0 0 X
 port 11 nsew

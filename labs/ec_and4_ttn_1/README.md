@@ -67,11 +67,11 @@ pfet  X [DYN] VPWR [CLK] DYN                             |  DYN [X] VPWR
   keeper's row H), their VPWR contacts on one li1 column;
 - DYN on T1, X on T3, N1 on track N1 (stack contact to MN6). Pins: li1 flags above the input
   pads, placed so a site centre falls inside; X is the left-edge column.
-- router access (`block.pin_access`: room on the pin's li1 for an mcon whose met1 landing keeps
-  0.14 from the cell's met1): B, C and D on their row-M pads, between T1 and T3; CLK's flag
-  reaches down over its row-M pad, 0.17 left of the pad column, so the mcon sits clear of the
-  precharge drain's T1 landing; A's pad is under the X track (T3), so its flag rises to 2.04,
-  above T3. All six signal pins are reachable.
+- router access (`block.router_access`, OpenROAD's own `pin_access` on the LEF, the cell in both
+  row orientations): every input flag rises above the X track (T3) to y 2.04, where an mcon and
+  its met1 fit. Between T1 and T3 (0.51 um of met1-free height at CLK) the router found no
+  access point, although an mcon landing alone fits there: it needs room for its via to met2 too.
+  All six signal pins are reachable.
 
 ## Views
 `ecdora views ec_and4_ttn_1` writes the LEF, the tt and ss Liberty (clocked arcs, setup/hold

@@ -48,11 +48,11 @@ this folder; do not edit by hand.
 
 | pin | direction | use | LEF layers | cap tt (fF) |
 |---|---|---|---|---|
-| CLK | input | signal | li1 | 2.02 |
-| A | input | signal | li1 | 1.54 |
-| B | input | signal | li1 | 1.48 |
-| C | input | signal | li1 | 1.52 |
-| D | input | signal | li1 | 1.40 |
+| CLK | input | signal | li1 | 2.04 |
+| A | input | signal | li1 | 1.55 |
+| B | input | signal | li1 | 1.53 |
+| C | input | signal | li1 | 1.56 |
+| D | input | signal | li1 | 1.43 |
 | VGND | inout | ground | met1 | - |
 | VNB | inout | ground (pwell) | pwell | - |
 | VPB | inout | power (nwell) | nwell | - |
@@ -71,12 +71,12 @@ Measured by `ecdora check` (src/ecdora/bench.py: the cell driven by and loading 
 
 | figure | tt | ss | band (must stay in) |
 |---|---|---|---|
-| worst delay (ps) | 412.8 | 685.4 | +-15 % of each measured value: tt 350.9 .. 474.7; ss 582.6 .. 788.2 |
-| energy / vector (fJ) | 16.74 | 8.54 | +-15 % of each measured value: tt 14.2 .. 19.3; ss 7.3 .. 9.8 |
+| worst delay (ps) | 414.5 | 688.3 | +-15 % of each measured value: tt 352.3 .. 476.7; ss 585.1 .. 791.6 |
+| energy / vector (fJ) | 16.75 | 8.54 | +-15 % of each measured value: tt 14.2 .. 19.3; ss 7.3 .. 9.8 |
 | lowest high level (V) | 1.800 | 1.585 | >= 0.9 VDD: tt >= 1.620; ss >= 1.440 |
 | highest low level (V) | 0.0133 | 0.0067 | <= 0.1 VDD: tt <= 0.180; ss <= 0.160 |
-| delay A->X (ps) | 412.8 | 685.4 | +-15 % |
-| delay CLK->X (ps) | 357.1 | 590.4 | +-15 % |
+| delay A->X (ps) | 414.5 | 688.3 | +-15 % |
+| delay CLK->X (ps) | 358.1 | 591.9 | +-15 % |
 
 Corners: tt = tt models, 27 C, 1.8 V; ss = ss models, 100 C, 1.6 V.
 
@@ -99,17 +99,17 @@ NLDM tables from ngspice on the RC-extracted layout (`make views`), one timing a
 
 | arc | tt_025C_1v80 rise / fall (ps) | ss_100C_1v60 rise / fall (ps) |
 |---|---|---|
-| CLK -> X | 507 / 386 | 833 / 604 |
-| A -> X | 499 / - | 777 / - |
-| B -> X | 479 / - | 775 / - |
-| C -> X | 492 / - | 802 / - |
-| D -> X | 500 / - | 820 / - |
+| CLK -> X | 507 / 386 | 834 / 604 |
+| A -> X | 500 / - | 778 / - |
+| B -> X | 480 / - | 776 / - |
+| C -> X | 492 / - | 803 / - |
+| D -> X | 500 / - | 821 / - |
 
 Clocked: CLK -> output rise is the evaluate edge, fall the precharge edge; a data input -> output has the evaluate edge only. Constraints against CLK (ps; see the Liberty header for how they are measured):
 
 | input | tt_025C_1v80 setup_rising (fall) | tt_025C_1v80 hold_rising (fall) | tt_025C_1v80 setup_falling (rise) | ss_100C_1v60 setup_rising (fall) | ss_100C_1v60 hold_rising (fall) | ss_100C_1v60 setup_falling (rise) |
 |---|---|---|---|---|---|---|
-| A | -319 | 384 | 578 | -525 | 647 | 891 |
-| B | -297 | 366 | 559 | -497 | 622 | 888 |
-| C | -284 | 350 | 572 | -478 | 603 | 916 |
-| D | -272 | 338 | 578 | -459 | 584 | 934 |
+| A | -319 | 388 | 578 | -525 | 650 | 894 |
+| B | -300 | 366 | 559 | -497 | 622 | 891 |
+| C | -284 | 350 | 572 | -478 | 603 | 919 |
+| D | -272 | 338 | 581 | -459 | 588 | 934 |

@@ -18,11 +18,11 @@ In Magic: the .mag holds no implants and no areaid.standardc, because Magic deri
 
 | pin | x (um) | y (um) |
 |---|---|---|
-| CLK | 1.160 | 1.515 |
+| CLK | 1.160 | 1.565 |
 | A | 3.620 | 1.890 |
-| B | 2.960 | 1.680 |
-| C | 2.480 | 1.680 |
-| D | 2.035 | 1.680 |
+| B | 2.960 | 1.730 |
+| C | 2.480 | 1.730 |
+| D | 2.035 | 1.730 |
 | X | 0.235 | 1.250 |
 
 - power labels: VGND and VPWR on met1 (68/5), VNB on pwell (64/59), VPB on nwell (64/5), as in the stub.
