@@ -20,10 +20,12 @@ gate, which a poly bar above the mirror's tall diffusion joins to the mirror gat
 contacts, up at the last one to T2 and along it to the first contact (its li1 column, mcon at 1.2).
 DYN: li1 hop (0.765..0.935) over the input D contacts, met1 bridge (y 0.9) over the FOOT pad to a
 second hop over the mirror's D contacts, into the inverter's row-L pad and up the precharge/keeper
-drain column. X on T3 from the bypass pad (row H, right of the first contact) over the keeper pad
-to the X column at the right. Inputs: pads alternate rows M (1.28) and H at a 0.48 pitch, pin
-columns widened at the top over a site centre (H, under the keeper's VPWR contact, to the right
-below y 1.75). CLK: row-H pad right of the CLK gate, widened over a site centre.
+drain column. X on T3 from the bypass pad (row H, right of the first contact) over the keeper pad,
+then up to X_JOG, above CLK's pin, to the X column at the right. Inputs: pads alternate rows M
+(1.28) and H at a 0.48 pitch, pin columns widened at the top over a site centre (H to the right,
+from its pad). CLK: row-H pad right of the CLK gate, widened over a site centre.
+Router access (OpenROAD's pin_access on the LEF): every input column rises above T3 to FLAG_TOP, and
+no met1 crosses CLK's pin: a pin under T3 (CLK, and H ending at y 1.75) got no access point.
 """
 
 from ecdora.config import template
@@ -45,6 +47,8 @@ BRIDGE = 0.9       # DYN met1 bridge and its mcons
 NF_VIA = 1.2       # NF mcon on the first contact, below the bypass pad's li1 (row H)
 KEEPER_L = 2.0
 KEEPER_TOP = 2.325  # keeper strip W 0.42 (the pfet strip is W 0.58)
+X_JOG = 2.1        # X's met1 leaves T3 before CLK and runs at this height to the X column
+FLAG_TOP = 2.3     # input flags rise clear of T3 (X): room for a router mcon, met1 and via1
 INPUTS = "ABCDEFGH"
 
 
@@ -165,18 +169,22 @@ def create_layout(Cell, name):
     xpad = nf0 + 0.28                                 # 0.21 of poly from A's pad
     c.poly_contact(xpad, "H", gate_x=gX)
     c.poly_contact(kpad, "H")
-    c.via(eX, tr["T3"])
-    c.track("T3", xpad, eX)
+    xj = (kpad + gCLK) / 2                            # between the keeper pad and CLK's pin
+    c.track("T3", xpad, xj)
+    c.met1_wire(xj, tr["T3"], xj, X_JOG)
+    c.met1_wire(xj, X_JOG, eX, X_JOG)                # above CLK's pin, clear of its access
+    c.via(eX, X_JOG)
 
     # ---- inputs: pads and pin columns -------------------------------------------------------------
     for x, row, pin in zip(g, rows, INPUTS):
         c.poly_contact(x, ypad[row], mcon=False)
-        if pin == "H":                               # below the keeper's VPWR contact
+        if pin == "H":                               # left of the keeper's VPWR contact
             sc = site_centre(x, right=True)
-            top, low = 1.75, ypad[row] - 0.165
+            low = ypad[row] - 0.165
         else:
             sc = site_centre(x)
-            top, low = 2.3, 1.9
+            low = 1.9
+        top = FLAG_TOP
         c.li(x - 0.085, ypad[row], x + 0.085, top)
         flag = (min(x, sc) - 0.085, low, max(x, sc) + 0.085, top)
         c.li(*flag)

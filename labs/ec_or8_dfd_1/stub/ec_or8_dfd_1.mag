@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797418270
+timestamp 1797420899
 << checkpaint >>
 rect -1298 -1308 3414 1852
 << nwell >>
@@ -40,7 +40,7 @@ rect 496 386 530 454
 rect 590 386 624 454
 rect 684 386 718 454
 rect 778 386 812 454
-rect 918 283 952 350
+rect 918 338 952 406
 rect 1585 283 1619 349
 rect 1884 141 1918 209
 rect 0 -17 29 17
@@ -192,7 +192,7 @@ flabel locali s 684 386 718 454 0 FreeSans 272 0 0 0 F
 port 12 nsew
 flabel locali s 778 386 812 454 0 FreeSans 272 0 0 0 G
 port 13 nsew
-flabel locali s 918 283 952 350 0 FreeSans 272 0 0 0 H
+flabel locali s 918 338 952 406 0 FreeSans 272 0 0 0 H
 port 14 nsew
 flabel locali s 1884 141 1918 209 0 FreeSans 272 0 0 0 X
 port 15 nsew

@@ -3,10 +3,33 @@
 X = A + B + … + H, as `../ec_or8_dom_1`, in diode-footed domino (DFD). DFD trades evaluation speed
 for noise margin and leakage: this lab uses a 10 ns bench clock and, for the domino tests, a 16 ns
 test clock with a 6 ns evaluate window (the plain footed ec_or8_dom_1 uses 2.5 ns). Status: signed
-off by `ecdora check` (fifth pass, below), views written. Files: `ec_or8_dfd_1.sch` (xschem), the
+off by `ecdora check` (sixth pass, below), views written. Files: `ec_or8_dfd_1.sch` (xschem), the
 CDL netlisted from it, `ec_or8_dfd_1.v`, the lclayout netlist, `layout.py`, `stub/`, the LEF, the
 Liberty files (tt, ss) and `datasheet.md`. Later sections record the earlier passes (their figures
 are of the earlier devices).
+
+## Sixth pass: router access to CLK and H
+`block.router_access` (OpenROAD's own detailed-router `pin_access` on the LEF, the cell placed R0
+and MX) found no access point for **CLK** and **H**: both pins lay under X's met1 on T3 (y 1.51–1.65),
+CLK at y 1.415–1.745 with li1 on both sides above it (DYN and VPWR columns) and H stopping at
+y 1.75. Fix (`layout.py`, wiring only, devices and fault boxes unchanged):
+- X's met1 leaves T3 midway between the keeper pad and the CLK gate, rises to y 2.1 (`X_JOG`) and
+  runs there, above CLK's pin (top y 1.745), to an mcon on the X column; CLK's pin keeps its
+  place, with no met1 over it (T2 and N1 end left of it);
+- H's li1 column rises, like the other inputs, to y 2.3 (`FLAG_TOP`), above T3, where an mcon, its
+  met1 and a via1 fit (the lesson of ec_and4_ttn_1).
+
+Measured: router access all ten signal pins True (before: CLK, H False). `ecdora check
+ec_or8_dfd_1`: Magic DRC 0, KLayout 0; LVS match; bench tt pass, worst 587 ps, 105.6 fJ; ss pass,
+worst 1277 ps, 69.1 fJ; 28.78 um2, 23 sites. Domino tests on the extraction: hold (ff 125 C) DYN
+min 1.948 V; evaluate (ss −40 C) worst 5259 ps in the 6000 ps window; noise DYN min 1.913 V; charge
+sharing droop 0.2 uV; release (ff, 9 patterns) DYN min 1.907 V, X max 9.8 mV. H's pin moved (label
+y 1.58 → 1.86), so the stub was made again. `ecdora views`: 612 s (tt Liberty 198.6 s, ss
+412.2 s); datasheet: input caps CLK 1.75, G 1.29, H 1.31 (were 1.76, 1.26, 1.09); setup/hold
+unchanged except ss setup_falling 1284–1288 ps (was 1278–1281). `ecdora specify` left the `.v`
+unchanged. Tests: `pytest tests/test_domino.py tests/test_signoff.py tests/test_grade.py -k
+or8_dfd` 16 passed; `tests/test_views.py -k or8_dfd` 13 passed; `tests/test_block.py -k
+"reachable and or8_dfd"` 1 passed. Still missing: `ecdora temps --set-bands`.
 
 ## Fifth pass: the diode's source on VGND (a false evaluation fixed)
 The fourth pass's circuit evaluated falsely: with an input high while CLK is low, FOOT charges from

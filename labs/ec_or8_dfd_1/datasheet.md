@@ -528,15 +528,15 @@ this folder; do not edit by hand.
 
 | pin | direction | use | LEF layers | cap tt (fF) |
 |---|---|---|---|---|
-| CLK | input | signal | li1 | 1.76 |
+| CLK | input | signal | li1 | 1.75 |
 | A | input | signal | li1 | 1.15 |
 | B | input | signal | li1 | 1.28 |
 | C | input | signal | li1 | 1.27 |
 | D | input | signal | li1 | 1.30 |
 | E | input | signal | li1 | 1.29 |
 | F | input | signal | li1 | 1.33 |
-| G | input | signal | li1 | 1.26 |
-| H | input | signal | li1 | 1.09 |
+| G | input | signal | li1 | 1.29 |
+| H | input | signal | li1 | 1.31 |
 | VGND | inout | ground | met1 | - |
 | VNB | inout | ground (pwell) | pwell | - |
 | VPB | inout | power (nwell) | nwell | - |
@@ -555,19 +555,19 @@ Measured by `ecdora check` (src/ecdora/bench.py: the cell driven by and loading 
 
 | figure | tt | ss | band (must stay in) |
 |---|---|---|---|
-| worst delay (ps) | 583.6 | 1271.7 | +-15 % of each measured value: tt 496.1 .. 671.2; ss 1080.9 .. 1462.5 |
-| energy / vector (fJ) | 105.13 | 68.75 | +-15 % of each measured value: tt 89.4 .. 120.9; ss 58.4 .. 79.1 |
+| worst delay (ps) | 586.9 | 1277.4 | +-15 % of each measured value: tt 498.8 .. 674.9; ss 1085.8 .. 1469.0 |
+| energy / vector (fJ) | 105.55 | 69.11 | +-15 % of each measured value: tt 89.7 .. 121.4; ss 58.7 .. 79.5 |
 | lowest high level (V) | 1.800 | 1.600 | >= 0.9 VDD: tt >= 1.620; ss >= 1.440 |
 | highest low level (V) | 0.0001 | 0.0002 | <= 0.1 VDD: tt <= 0.180; ss <= 0.160 |
-| delay A->X (ps) | 582.9 | 1269.3 | +-15 % |
-| delay B->X (ps) | 583.6 | 1270.8 | +-15 % |
-| delay C->X (ps) | 583.4 | 1270.7 | +-15 % |
-| delay CLK->X (ps) | 478.5 | 1112.5 | +-15 % |
-| delay D->X (ps) | 583.6 | 1271.3 | +-15 % |
-| delay E->X (ps) | 583.4 | 1271.2 | +-15 % |
-| delay F->X (ps) | 583.6 | 1271.7 | +-15 % |
-| delay G->X (ps) | 583.1 | 1271.0 | +-15 % |
-| delay H->X (ps) | 580.3 | 1267.7 | +-15 % |
+| delay A->X (ps) | 586.1 | 1275.0 | +-15 % |
+| delay B->X (ps) | 586.9 | 1276.5 | +-15 % |
+| delay C->X (ps) | 586.6 | 1276.4 | +-15 % |
+| delay CLK->X (ps) | 480.5 | 1116.4 | +-15 % |
+| delay D->X (ps) | 586.8 | 1277.0 | +-15 % |
+| delay E->X (ps) | 586.6 | 1276.9 | +-15 % |
+| delay F->X (ps) | 586.8 | 1277.4 | +-15 % |
+| delay G->X (ps) | 586.5 | 1277.0 | +-15 % |
+| delay H->X (ps) | 584.7 | 1276.0 | +-15 % |
 
 Corners: tt = tt models, 27 C, 1.8 V; ss = ss models, 100 C, 1.6 V.
 
@@ -577,25 +577,25 @@ NLDM tables from ngspice on the RC-extracted layout (`make views`), one timing a
 
 | arc | tt_025C_1v80 rise / fall (ps) | ss_100C_1v60 rise / fall (ps) |
 |---|---|---|
-| CLK -> X | 581 / 624 | 1277 / 866 |
-| A -> X | 574 / - | 1127 / - |
-| B -> X | 574 / - | 1127 / - |
-| C -> X | 574 / - | 1127 / - |
-| D -> X | 573 / - | 1127 / - |
-| E -> X | 573 / - | 1127 / - |
-| F -> X | 573 / - | 1126 / - |
-| G -> X | 573 / - | 1126 / - |
-| H -> X | 571 / - | 1125 / - |
+| CLK -> X | 583 / 625 | 1281 / 867 |
+| A -> X | 576 / - | 1131 / - |
+| B -> X | 576 / - | 1131 / - |
+| C -> X | 576 / - | 1131 / - |
+| D -> X | 576 / - | 1131 / - |
+| E -> X | 575 / - | 1130 / - |
+| F -> X | 575 / - | 1130 / - |
+| G -> X | 575 / - | 1130 / - |
+| H -> X | 573 / - | 1128 / - |
 
 Clocked: CLK -> output rise is the evaluate edge, fall the precharge edge; a data input -> output has the evaluate edge only. Constraints against CLK (ps; see the Liberty header for how they are measured):
 
 | input | tt_025C_1v80 setup_rising (fall) | tt_025C_1v80 hold_rising (fall) | tt_025C_1v80 setup_falling (rise) | ss_100C_1v60 setup_rising (fall) | ss_100C_1v60 hold_rising (fall) | ss_100C_1v60 setup_falling (rise) |
 |---|---|---|---|---|---|---|
-| A | -219 | 247 | 644 | -384 | 447 | 1281 |
-| B | -219 | 247 | 647 | -384 | 447 | 1281 |
-| C | -219 | 247 | 644 | -384 | 447 | 1281 |
-| D | -219 | 247 | 644 | -388 | 450 | 1281 |
-| E | -219 | 247 | 644 | -388 | 450 | 1281 |
-| F | -219 | 247 | 644 | -388 | 450 | 1281 |
-| G | -219 | 250 | 644 | -388 | 453 | 1281 |
-| H | -219 | 247 | 644 | -388 | 450 | 1278 |
+| A | -219 | 247 | 647 | -384 | 447 | 1288 |
+| B | -219 | 247 | 647 | -384 | 447 | 1288 |
+| C | -219 | 247 | 647 | -384 | 450 | 1288 |
+| D | -219 | 247 | 647 | -388 | 450 | 1288 |
+| E | -219 | 247 | 647 | -388 | 450 | 1288 |
+| F | -219 | 247 | 647 | -388 | 450 | 1284 |
+| G | -219 | 250 | 647 | -388 | 453 | 1284 |
+| H | -219 | 247 | 644 | -388 | 453 | 1284 |

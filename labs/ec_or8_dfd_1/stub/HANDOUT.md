@@ -26,7 +26,7 @@ In Magic: the .mag holds no implants and no areaid.standardc, because Magic deri
 | E | 3.035 | 2.100 |
 | F | 3.505 | 2.100 |
 | G | 3.975 | 2.100 |
-| H | 4.675 | 1.580 |
+| H | 4.675 | 1.860 |
 | X | 9.505 | 0.875 |
 
 - power labels: VGND and VPWR on met1 (68/5), VNB on pwell (64/59), VPB on nwell (64/5), as in the stub.
