@@ -490,15 +490,17 @@ def characterize_arc(lab: Lab, netlist: Path, arc: Arc, c: Corner, workdir: Path
 CHECKS = (("setup_rising", "fall"), ("hold_rising", "fall"), ("setup_falling", "rise"))
 CONSTRAINT_SLEW_NS = SLEWS_NS[3]       # data and clock slew of the constraint runs
 CONSTRAINT_LOAD_PF = LOADS_PF[3]
-OFFSET_RANGE_NS = (-1.6, 1.6)           # the search range: its low end must fail, its high end pass
+OFFSET_RANGE_NS = (-1.6, 1.6)           # the search range: its low end must fail, its high end pass;
+                                        # doubled while they do not, up to half the clock period
 BISECTIONS = 10                         # 3.2 ns / 2**10: 3.1 ps resolution
 CLK_RISE_AT_NS = 2.5                    # the clock rises (50 %) here, after a precharge
 
 
-def constraint_deck(lab: Lab, netlist: Path, arc: Arc, c: Corner, s: SimSettings = SETTINGS) -> str:
+def constraint_deck(lab: Lab, netlist: Path, arc: Arc, c: Corner, s: SimSettings = SETTINGS,
+                    span: tuple[float, float] = OFFSET_RANGE_NS) -> str:
     """One DUT with an eval arc's side inputs at DC, a clock (precharge, evaluate for half the lab's
     clock period, precharge), CONSTRAINT_LOAD_PF on the output and one edge on the data input; the
-    control block bisects, for each check, the offset between OFFSET_RANGE_NS (both ends run
+    control block bisects, for each check, the offset between span (both ends run
     first) and echoes "ECDORA <check> <failing> <passing> <low end passes> <high end passes>".
     Pass: setup_rising: the output stays at or below the low level through evaluate; hold_rising:
     it is at or above the high level when the clock starts to fall; setup_falling: it reaches the
@@ -508,7 +510,7 @@ def constraint_deck(lab: Lab, netlist: Path, arc: Arc, c: Corner, s: SimSettings
     vdd = c.vdd_v
     high, low = lab.swing
     tr = CONSTRAINT_SLEW_NS / (SLEW_HIGH - SLEW_LOW)
-    t_c = CLK_RISE_AT_NS
+    t_c = max(CLK_RISE_AT_NS, span[1] + 0.9)   # the earliest data edge comes after a precharge
     t_f = t_c + clock_period_ns(lab) / 2
     conn = {p: "0" for p in GROUND_PINS}
     conn.update({p: "vdd" for p in SUPPLY_PINS})
@@ -527,12 +529,12 @@ def constraint_deck(lab: Lab, netlist: Path, arc: Arc, c: Corner, s: SimSettings
              f"Vd d 0 PWL(0 {{v0}} {{tdat*1n-{tr / 2:.6g}n}} {{v0}} {{tdat*1n+{tr / 2:.6g}n}} {{v1}})",
              "Xdut " + " ".join(conn[p] for p in ports) + f" {lab.name}",
              f"Cl o_{arc.out} 0 {CONSTRAINT_LOAD_PF}p", ".control"]
-    lo, hi = OFFSET_RANGE_NS
+    lo, hi = span
     for check, edge in CHECKS:
         v0, v1 = (vdd, 0) if edge == "fall" else (0, vdd)
         t50 = {"setup_rising": f"{t_c} - mid", "hold_rising": f"{t_c} + mid",
                "setup_falling": f"{t_f} - mid"}[check]
-        stop = t_f if check != "setup_falling" else t_f + max(OFFSET_RANGE_NS) + 1.0
+        stop = t_f if check != "setup_falling" else t_f + hi + 1.0
         meas, ok = {
             "setup_rising": (f"MAX v(o_{arc.out}) from={t_c}n to={t_f}n", f"vx <= {low * vdd:.6g}"),
             "hold_rising": (f"FIND v(o_{arc.out}) AT={t_f - tr / 2:.6g}n", f"vx >= {high * vdd:.6g}"),
@@ -557,18 +559,26 @@ def constraint_arc(lab: Lab, netlist: Path, arc: Arc, c: Corner, workdir: Path) 
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    (workdir / "constraints.sp").write_text(constraint_deck(lab, netlist, arc, c))
-    text = run(["ngspice", "-b", "constraints.sp"], workdir, workdir / "ngspice.log", timeout=3600)
-    out = {}
-    for check, edge in CHECKS:
-        m = re.search(rf"^ECDORA {check} (\S+) (\S+) (\S+) (\S+)\s*$", text, re.M)
-        if not m:
-            raise EcdoraError(f"{lab.name} {arc.label} at {c.name}: no {check} result; see {workdir}")
-        if m.group(3) != "0" or m.group(4) != "1":
-            raise EcdoraError(f"{lab.name} {arc.label} at {c.name}: {check} does not fail at "
-                              f"{OFFSET_RANGE_NS[0]} ns and pass at {OFFSET_RANGE_NS[1]} ns; see {workdir}")
-        out[(check, edge)] = float(m.group(2))
-    return out
+    from .bench import clock_period_ns
+    span = OFFSET_RANGE_NS
+    while True:
+        (workdir / "constraints.sp").write_text(constraint_deck(lab, netlist, arc, c, span=span))
+        text = run(["ngspice", "-b", "constraints.sp"], workdir, workdir / "ngspice.log", timeout=3600)
+        out, unbracketed = {}, []
+        for check, edge in CHECKS:
+            m = re.search(rf"^ECDORA {check} (\S+) (\S+) (\S+) (\S+)\s*$", text, re.M)
+            if not m:
+                raise EcdoraError(f"{lab.name} {arc.label} at {c.name}: no {check} result; see {workdir}")
+            if m.group(3) != "0" or m.group(4) != "1":
+                unbracketed.append(check)
+            out[(check, edge)] = float(m.group(2))
+        if not unbracketed:
+            return out
+        widest = clock_period_ns(lab) / 2
+        if span[1] >= widest - 1e-9:
+            raise EcdoraError(f"{lab.name} {arc.label} at {c.name}: {', '.join(unbracketed)} does not fail at "
+                              f"{span[0]:g} ns and pass at {span[1]:g} ns; see {workdir}")
+        span = (-min(2 * span[1], widest), min(2 * span[1], widest))
 
 
 # Newton iterations of the operating point before ngspice falls back to gmin stepping (default 100):
@@ -811,7 +821,7 @@ def write_liberty(ch: CellChar, path: Path, area_um2: float) -> Path:
             f"   Clocked (domino): {lab.clock} low precharges, high evaluates. {lab.clock} -> output: rising_edge",
             "   (evaluate) and falling_edge (precharge) arcs per data condition; data -> output: the evaluate",
             f"   edge only, with {lab.clock} high. Constraints against the clock, measured by bisection "
-            f"({(OFFSET_RANGE_NS[1] - OFFSET_RANGE_NS[0]) / 2 ** BISECTIONS * 1000:.1f} ps) at",
+            f"({(OFFSET_RANGE_NS[1] - OFFSET_RANGE_NS[0]) / 2 ** BISECTIONS * 1000:.1f} ps; coarser where the range had to grow) at",
             f"   {CONSTRAINT_SLEW_NS:g} ns data and clock slew, {CONSTRAINT_LOAD_PF:g} pF load, evaluate = half the",
             "   lab's clock period, worst over the pin's side conditions: setup_rising (a falling input; the",
             "   output must stay at or below the low level), hold_rising (a falling input that evaluates",

@@ -73,6 +73,16 @@ same set (`bench.bench_vectors`). `tests/test_domino.py` shows that every one-te
 stuck-input variant of the lab's `[logic]` that differs on any valid code differs on the set too,
 and that a DUT missing one pull-down nfet fails the reduced bench.
 
+A lab with `[domino]` in `lab.toml` also runs five transient tests on its extraction
+(`src/ecdora/domino.py`), each with the lab's own numbers: (a) keeper hold with the inputs at a
+stated low level through a long evaluate phase (ff 125 C); (b) evaluate within a stated window
+(ss -40 C); (c) a noise pulse on every data input (ff); (d) charge-sharing droop over pattern
+pairs; (e) release: each evaluating pattern applied in precharge and withdrawn a period/8 before
+the clock rises must not discharge the dynamic node. (e) was added after `ec_or8_dfd_1`'s diode
+footer kept the charge an input left on FOOT and its current mirror discharged DYN with every
+input low (X 1.32 V at ff on the schematic; `tests/cases/release_faults.toml` keeps that fault and
+`tests/test_domino.py` shows (e) fails on it).
+
 Step and tolerance: maximum step 50 ps, reltol 1e-3, KLU. Against a fine fixed-step run (1 ps,
 reltol 1e-4) on the kit's fa_1 the delays differ by at most 0.76 % at tt (CIN→SUM) and 0.36 % at
 ss, energy by 0.06 %; a 100 ps step would already be 2.8 % off. `bench.step_study()` repeats the
@@ -114,11 +124,6 @@ transition, per clock cycle for domino cells):
 Every lab above signs off: Magic full DRC and the KLayout deck 0 in both arrangements, unique LVS
 match, vectors at tt and ss. Comparisons: `reports/fa_comparison.md`, `reports/gdi_comparison.md`
 (`make reports`); temperatures: `reports/temps.md` (`make temps`).
-
-Not signed off: `ec_or8_dfd_1` (diode-footed domino OR8, lvt pull-down) is drawn (19 sites, DRC and
-LVS clean, bench passes at tt and ss with a 10 ns clock) but its evaluate test at ss -40 C fails:
-the mirror drawn as 0.42 um fingers is too weak (its README has the measurements). Its description
-is `proposed.lab.toml`, so the suites and `make` leave it out until it passes.
 
 ## Other targets
 - `make views [CELL=...]`: LEF from our layout (pins with their li1/met1, OBS for li1, met1 and
