@@ -354,9 +354,8 @@ def test_halved_delay_is_caught(name, tmp_path):
     # the timing group of that arc, then its cell_rise values
     head = (f'related_pin : "{arc.pin}";\n        timing_sense : "{arc.sense}";\n'
             f'        timing_type : "combinational";\n')
-    start = text.index(head + (f'        when : "{arc.when}";' if arc.side else ""))
-    pin_start = text.rindex(f'pin ("{arc.out}")', 0, start)
-    assert pin_start >= 0
+    pin_start = text.index(f'pin ("{arc.out}")')       # the arc's timing group inside its output pin
+    start = text.index(head + (f'        when : "{arc.when}";' if arc.side else ""), pin_start)
     cr = text.index("cell_rise", start)
     vs = text.index("values (", cr)
     ve = text.index(");", vs)

@@ -63,6 +63,16 @@ pfet  VPWR [CLK] X0         |      VPWR [C1] NC1 [CLK] VPWR [NC1] C1 |      VPWR
   keeper drain, the inverter pad, the next block's first contact); C(k+1) on T3 from the keeper pad
   to the output column. Pins: Gk pads on site centres, Pk, CIN, CLK with li1 flags above their
   pads, Ck columns at each block's right end.
+- Router access: the row-L pad of Gk lies under NC(k+1)'s T1 met1, so each Gk pin's li1 runs down
+  from the pad over the Gk gate to y = 0.255; an mcon with its met1 landing fits there between T1
+  and the VGND rail (`block.pin_access`: every signal pin reachable).
+
+## Views
+`ec_manch4_1.lef` and `datasheet.md` are generated (`ecdora views --no-liberty`). The Liberty
+files are not: `ecdora views` (2 jobs) characterised tt in 12.7 min (26 clock arcs 6.1 min,
+24 constraint bisections 2.5 min, 24 eval arcs 4.2 min), but at ss the eval arc G0 -> C1 (CIN = 1,
+P0 = 0, P1 = P2 = P3 = 1, G1..G3 = 0) fails: G0 falls again 1.08 ns into evaluate, and C1 sags to
+1.42 V (below 0.9 VDD) after it, at the smallest slew and load. Not yet explained or fixed.
 
 ## Sign-off (build/ec_manch4_1/report.json)
 Clocked bench, 6 ns cycles (3 ns precharge / 3 ns evaluate, lab.toml `[clock] period_ns`), on the
