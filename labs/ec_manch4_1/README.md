@@ -68,11 +68,16 @@ pfet  VPWR [CLK] X0         |      VPWR [C1] NC1 [CLK] VPWR [NC1] C1 |      VPWR
   and the VGND rail (`block.pin_access`: every signal pin reachable).
 
 ## Views
-`ec_manch4_1.lef` and `datasheet.md` are generated (`ecdora views --no-liberty`). The Liberty
-files are not: `ecdora views` (2 jobs) characterised tt in 12.7 min (26 clock arcs 6.1 min,
-24 constraint bisections 2.5 min, 24 eval arcs 4.2 min), but at ss the eval arc G0 -> C1 (CIN = 1,
-P0 = 0, P1 = P2 = P3 = 1, G1..G3 = 0) fails: G0 falls again 1.08 ns into evaluate, and C1 sags to
-1.42 V (below 0.9 VDD) after it, at the smallest slew and load. Not yet explained or fixed.
+`ecdora views ec_manch4_1` writes the LEF, the tt and ss Liberty (26 clock arcs, 24 eval arcs, 24
+constraint bisections per corner) and `datasheet.md`: tt 20 min, ss 11.8 min on a loaded machine
+(8 jobs on 2 to 4 cores). Two things the characteriser learnt from this cell, both generic:
+- an eval arc's input falls once its window has passed; at ss, G0 fell 1.08 ns into evaluate,
+  before NC2..NC4 had discharged through P1..P3, and their keepers (outputs still low) pulled NC1
+  back up (C1 sagged to 1.42 V). Such an arc now retries with longer windows, as an output that
+  has not settled does; with them C1 holds;
+- CIN -> C2's setup_falling at ss (a late-rising CIN must still carry through P0, P1 before the
+  clock falls) needs more than the bisection's first 1.6 ns range; the range now doubles, up to
+  half the clock period, until its ends bracket the constraint.
 
 ## Sign-off (build/ec_manch4_1/report.json)
 Clocked bench, 6 ns cycles (3 ns precharge / 3 ns evaluate, lab.toml `[clock] period_ns`), on the
