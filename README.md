@@ -116,10 +116,11 @@ transition, per clock cycle for domino cells):
 | `ec_xnor3_hyb_1` | hybrid XNOR3 | 18 | 828 | 1144 | 47.4 | xnor3_1: 432 / 36.9 |
 | `ec_maj3_dom_1` | footed domino majority, keeper | 10 | 456 | 864 | 34.2 | maj3_1: 411 / 12.0 |
 | `ec_maj3_dom_2` | footed domino majority, stronger output | 12 | 421 | 853 | 41.0 | maj3_2 |
-| `ec_xor3_ddom_1` | dual-rail domino XOR3/XNOR3 (dual-rail inputs) | 30 | 426 | 693 | 81.5 | xor3_1: 420 / 37.4 |
-| `ec_and4_ttn_1` | noise-tolerant footed domino AND4 | 12 | 411 | 682 | 16.7 | and4_1: 218 / 2.6 |
+| `ec_xor3_ddom_1` | dual-rail domino XOR3/XNOR3 (dual-rail inputs) | 30 | 430 | 700 | 82.6 | xor3_1: 420 / 37.4 |
+| `ec_and4_ttn_1` | noise-tolerant footed domino AND4 | 12 | 415 | 688 | 16.7 | and4_1: 218 / 2.6 |
 | `ec_or8_dom_1` | footed domino OR8 (sensitizing vectors) | 14 | 339 | 689 | 55.1 | or4_1: 544 / 2.1 |
-| `ec_manch4_1` | 4-bit Manchester carry chain, domino (sensitizing vectors) | 32 | 1028 | 2061 | 116.3 | maj3_1 per bit: 411 / 12.0 |
+| `ec_manch4_1` | 4-bit Manchester carry chain, domino (sensitizing vectors) | 32 | 1033 | 2069 | 116.5 | maj3_1 per bit: 411 / 12.0 |
+| `ec_or8_dfd_1` | diode-footed domino OR8, lvt pull-down, 10 ns test clock | 23 | 587 | 1277 | 105.6 | or4_1: 544 / 2.1 |
 
 Every lab above signs off: Magic full DRC and the KLayout deck 0 in both arrangements, unique LVS
 match, vectors at tt and ss. Comparisons: `reports/fa_comparison.md`, `reports/gdi_comparison.md`
@@ -151,19 +152,23 @@ match, vectors at tt and ss. Comparisons: `reports/fa_comparison.md`, `reports/g
   point: ec_and4_ttn_1 settled there (X = 1.48 V where the model says 0) when gmin stepping had
   dropped the nodesets, ec_xor3_ddom_1 (X = 1.43 V) when seeded from precharge alone. ec_and4_ttn_1
   draws 61 uA at tt (110 uW) in evaluate with A = 0, B = C = D = 1: its source-raising nfet (VPWR to
-  N1, gate DYN) and the B-C-D-footer stack form a DC path. Views exist for the FA labs, the GDI
-  primitives, ec_maj3_dom_1/2 and ec_or8_dom_1 (`ecdora views`: 384 s on 2 cores). A
-  dummy clock load that CTS adds leaves its output out of the instance; the block's netlist takes
-  a left-out pin as open. ec_and4_ttn_1 (CLK, A),
-  ec_xor3_ddom_1 (A, B, CIN, CINN) and ec_manch4_1 (G0..G3) have pins without router access in their
-  LEF (`block.pin_access`), so they get no Liberty until their layouts change.
+  N1, gate DYN) and the B-C-D-footer stack form a DC path. Views exist for every lab (`ecdora views`: 2–4 min for a
+  combinational lab, 10–15 min for ec_xor3_ddom_1 and ec_or8_dfd_1, about 32 min for ec_manch4_1,
+  on 2 cores). A dummy clock load that CTS adds leaves its output out of the instance; the block's
+  netlist takes a left-out pin as open. Router access to every signal pin is judged by OpenROAD's
+  own `pin_access` on the LEF, the cell placed in both row orientations (`block.router_access`):
+  an earlier geometric estimate (room for an mcon and its met1) passed pins the router could not
+  reach.
 - `make grade CELL=<cell> SUBMISSION=file.gds|file.mag`: a student's grade sheet from pytest in
   build/grades/<cell>/ (markdown, JUnit XML, PNGs with DRC markers); without SUBMISSION it grades
   the lab's reference layout, which gets 100/100. Points: template 12, DRC 24, LVS 25, vectors
   30, performance 9 (see each lab's `stub/HANDOUT.md`). 15–33 s per submission on 2 cores.
 - `make stubs`: the student's starting `.mag` and handout per lab.
 - `make temps`: every signed-off lab at -40, 27 and 125 C in one ngspice session per cell,
-  against the bands in `labs/<cell>/datasheet.toml`; 213 s on 2 cores for eight labs.
+  against the bands in `labs/<cell>/datasheet.toml`; measured per cell on 2 cores of a busy
+  machine: 9–100 s for the combinational and small domino labs, ec_xor3_ddom_1 186 s,
+  ec_or8_dfd_1 369 s, ec_manch4_1 1395 s (its noise staircase, 20 heights of 12 ns cycles at each
+  temperature), about 23 min in all on 2 cores, the Manchester chain setting the pace.
 - `make block`: a routed block (ORFS, sky130hd) with a 4-bit ripple adder per full-adder style and
   every other lab cell that has views; router DRC, Magic DRC on the merged GDS, netgen LVS against
   the powered netlist, OpenSTA at tt and ss, a picture in build/block/. The block clock is 10 ns
@@ -172,6 +177,8 @@ match, vectors at tt and ss. Comparisons: `reports/fa_comparison.md`, `reports/g
   passes only with setup and hold slack >= 0 at both corners. With ports on the rising edge and a
   4 ns clock (before) it failed: ss setup -3.95 ns (the ripple), hold -1.38 ns (cin straight into a
   domino stage as its evaluate began).
+  Measured (6 cores, 232 s): 36 of our instances of all 15 labs, router DRC 0, Magic DRC 0 on the
+  merged GDS, LVS unique match; slack setup / hold tt 3.08 / 0.14 ns, ss 1.29 / 0.21 ns.
 - `make originality`: KLayout XOR of diff, poly, li1 and met1 against every kit cell of the same
   width, as drawn and mirrored; it fires on a renamed kit cell (tests).
 
