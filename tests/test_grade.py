@@ -14,7 +14,7 @@ import gdstk
 import pytest
 
 from ecdora import grade as G
-from ecdora import layout, stub
+from ecdora import domino, layout, stub
 from ecdora.config import lab_names, load_lab, template
 
 
@@ -267,6 +267,28 @@ def test_fault_loses_its_points(lab_name, fault, graded_reference, tmp_path):
     if fault.must & DRC:
         text = Path(summary["sheet"]).read_text()
         assert "met1.2" in text and " at (" in text      # rule and coordinates listed
+
+
+CLOCKED = [n for n in OTHER_KINDS if "domino" in load_lab(n).data]
+# a deleted device fails LVS too; its gate poly, left as a wire, may end too near the diffusion
+DOMINO_FAULTS = [("keeper_removed", domino.without_keeper, {"domino", "lvs"}, DRC | FUNCTION),
+                 ("footer_contact_removed", domino.without_footer_contact, {"lvs"}, FUNCTION | {"domino"})]
+
+
+@pytest.mark.parametrize("lab_name", CLOCKED)
+@pytest.mark.parametrize("fault,make,must,may", DOMINO_FAULTS, ids=[f[0] for f in DOMINO_FAULTS])
+def test_domino_fault_loses_its_points(lab_name, fault, make, must, may, graded_reference, tmp_path):
+    """A clocked lab's reference with its keeper deleted loses the domino line (the hold fails at
+    125 C) and LVS; with its footer contact removed it loses LVS."""
+    lab, gds, _ = graded_reference(lab_name)
+    damaged = make(lab, gds, tmp_path / f"{fault}.gds")
+    summary = G.grade(lab, damaged, tmp_path / "grades")
+    lost = _lost(summary)
+    reasons = {k: summary["lines"][k]["reason"] for k in lost}
+    assert must <= lost <= must | may, reasons
+    assert summary["score"] == G.TOTAL - sum(G.BY_KEY[k].points for k in lost)
+    if fault == "keeper_removed":
+        assert "keeper_hold" in summary["lines"]["domino"]["reason"]
 
 
 def _top(lab, gds):

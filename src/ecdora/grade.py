@@ -56,8 +56,10 @@ CHECKS = (
     Check("drc_magic_array", "DRC", "Magic drc(full), abutment array", 6, ("areaid",)),
     Check("drc_klayout_array", "DRC", "KLayout deck, abutment array", 6, ("areaid",)),
     Check("lvs", "LVS", "netgen LVS against the lab CDL", 25),
-    Check("vectors_tt", "Function", "cascaded vectors on the RC extraction, tt", 15),
-    Check("vectors_ss", "Function", "cascaded vectors on the RC extraction, ss", 15),
+    Check("vectors_tt", "Function", "cascaded vectors on the RC extraction, tt", 10),
+    Check("vectors_ss", "Function", "cascaded vectors on the RC extraction, ss", 10),
+    Check("domino", "Function", "domino tests on the RC extraction (keeper hold, evaluate, noise, "
+          "charge sharing, release)", 10),
     Check("swing", "Function", "output levels against the lab's reduced swing", 0, ("vectors_tt", "vectors_ss")),
     Check("delay", "Performance", "worst tt delay within the band of the lab reference", 3, ("vectors_tt",)),
     Check("energy", "Performance", "tt energy per vector within the band of the lab reference", 3, ("vectors_tt",)),
@@ -408,7 +410,7 @@ def lab_reference(lab: Lab, work: Path) -> dict:
 
 def evaluate(lab: Lab, submission: Path | None, work: Path) -> dict:
     """Run every tool once on the submission, in parallel; {name: Outcome}, plus the intake."""
-    from . import bench, drc, extract, lvs, stub
+    from . import bench, domino, drc, extract, lvs, stub
     from .arrange import build_arrangements
 
     work.mkdir(parents=True, exist_ok=True)
@@ -433,6 +435,8 @@ def evaluate(lab: Lab, submission: Path | None, work: Path) -> dict:
         sub("rc", extract.extract_rc, gds, lab.name, work / "rc")
         for c in corners:
             sub(f"bench_{c}", lambda c=c: bench.run_bench(lab, _value(jobs["rc"]), lab.name, c, work / "bench" / c))
+        if "domino" in lab.data:
+            sub("domino", lambda: domino.run_tests(lab, _value(jobs["rc"]), work / "domino"))
 
         def ref_pins():
             ref = stub.reference_gds(lab, work / "reference")
@@ -505,7 +509,7 @@ def pytest_runtest_makereport(item, call):
             reason = getattr(rep.longrepr, "reprcrash", None)
             reason = reason.message if reason else str(rep.longrepr)
             reason = reason.removeprefix("Failed: ")
-        got = check.points if status == "pass" else 0
+        got = check.points if status in ("pass", "n/a") else 0   # n/a: the line does not apply to the lab
         detail = [v for k, v in item.user_properties if k == "detail"]
         lines[check.key] = {"key": check.key, "section": check.section, "points": got, "max": check.points,
                             "status": status, "reason": reason.strip(), "detail": detail}

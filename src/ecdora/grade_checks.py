@@ -190,6 +190,28 @@ def test_vectors_ss(ev, record_property):
     _vectors(ev, "ss", record_property)
 
 
+@pytest.mark.check("domino")
+def test_domino(ev, record_property):
+    lab = ev["lab"]
+    if not ev["intake"].ok:
+        pytest.fail("not graded: the submission was refused", pytrace=False)
+    if "domino" not in lab.data:
+        pytest.skip("not a domino lab")
+    result = _need(ev, "domino", record_property)
+    rows = ["| test | corner | pass | figure |", "|---|---|---|---|"]
+    figure = {"keeper_hold": lambda t: f"dynamic node min {t['dyn_min_v']:.3f} V (limit {t['dyn_limit_v']:.3f})",
+              "evaluate": lambda t: f"worst {G._f(t['worst_ps'])} ps (window {t['window_ps']:g})",
+              "noise": lambda t: f"dynamic node min {t['dyn_min_v']:.3f} V (limit {t['dyn_limit_v']:.3f})",
+              "charge_share": lambda t: f"droop {t['droop_max_v'] * 1e3:.1f} mV (limit {t['droop_limit_v'] * 1e3:.1f})",
+              "release": lambda t: f"dynamic node min {t['dyn_min_v']:.3f} V, output max {t['out_max_v']:.3f} V"}
+    for name, t in result["tests"].items():
+        rows.append(f"| {name} | {t['corner']} | {'yes' if t['pass'] else '**no**'} | {figure[name](t)} |")
+    record_property("detail", "\n".join(rows))
+    failed = [name for name, t in result["tests"].items() if not t["pass"]]
+    if failed:
+        pytest.fail(f"failed: {', '.join(failed)}", pytrace=False)
+
+
 @pytest.mark.check("swing")
 def test_swing(ev, record_property):
     lab = ev["lab"]

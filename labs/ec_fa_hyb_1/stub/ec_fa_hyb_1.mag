@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797405649
+timestamp 1797424998
 << checkpaint >>
 rect -1298 -1308 3506 1852
 << nwell >>
@@ -34,7 +34,7 @@ rect 1903 527 1961 561
 rect 1995 527 2053 561
 rect 2087 527 2145 561
 rect 2179 527 2208 561
-rect 494 283 528 349
+rect 492 283 526 349
 rect 145 153 179 219
 rect 605 216 639 284
 rect 863 218 897 284
@@ -179,7 +179,7 @@ flabel nwell s 29 527 63 561 0 FreeSans 1344 0 0 0 VPB
 port 5 nsew
 flabel locali s 145 153 179 219 0 FreeSans 272 0 0 0 A
 port 6 nsew
-flabel locali s 494 283 528 349 0 FreeSans 272 0 0 0 B
+flabel locali s 492 283 526 349 0 FreeSans 272 0 0 0 B
 port 7 nsew
 flabel locali s 863 218 897 284 0 FreeSans 272 0 0 0 CIN
 port 8 nsew

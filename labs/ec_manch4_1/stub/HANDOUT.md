@@ -58,8 +58,9 @@ A `.mag` file must be named `ec_manch4_1.mag` (Magic names the cell after the fi
 | DRC: Magic drc(full), abutment array | 6 |
 | DRC: KLayout deck, abutment array | 6 |
 | LVS: netgen LVS against the lab CDL | 25 |
-| Function: cascaded vectors on the RC extraction, tt | 15 |
-| Function: cascaded vectors on the RC extraction, ss | 15 |
+| Function: cascaded vectors on the RC extraction, tt | 10 |
+| Function: cascaded vectors on the RC extraction, ss | 10 |
+| Function: domino tests on the RC extraction (keeper hold, evaluate, noise, charge sharing, release) | 10 |
 | Performance: worst tt delay within the band of the lab reference | 3 |
 | Performance: tt energy per vector within the band of the lab reference | 3 |
 | Performance: area within the band of the lab reference | 3 |
