@@ -162,7 +162,10 @@ match, vectors at tt and ss. Comparisons: `reports/fa_comparison.md`, `reports/g
 - `make grade CELL=<cell> SUBMISSION=file.gds|file.mag`: a student's grade sheet from pytest in
   build/grades/<cell>/ (markdown, JUnit XML, PNGs with DRC markers); without SUBMISSION it grades
   the lab's reference layout, which gets 100/100. Points: template 12, DRC 24, LVS 25, vectors
-  20, domino tests 10 (given to a lab without [domino]), performance 9 (see each lab's `stub/HANDOUT.md`). 15–33 s per submission on 2 cores.
+  20, domino tests 10 (given to a lab without [domino]), performance 9 (see each lab's `stub/HANDOUT.md`). Per submission on 2 cores (the reference, measured):
+  15–33 s for the combinational labs, ec_maj3_dom_1 32 s, ec_or8_dom_1 45 s; over the 60 s goal:
+  ec_and4_ttn_1 61 s, ec_or8_dfd_1 115 s, ec_xor3_ddom_1 118 s, ec_manch4_1 260 s (its clocked
+  bench takes 180 s per corner and the domino tests 259 s, side by side).
 - `make stubs`: the student's starting `.mag` and handout per lab.
 - `make temps`: every signed-off lab at -40, 27 and 125 C in one ngspice session per cell,
   against the bands in `labs/<cell>/datasheet.toml`; measured per cell on 2 cores of a busy
