@@ -407,11 +407,14 @@ def test_opensta_reports_a_path_through_each_cell(corner, tmp_path):
         lines += [f"create_clock -name c{k} -period {period} [get_ports u{k}_{clk}]",
                   f"set_input_delay 0.1 -clock c{k} [get_ports {{{data_ports}}}]",
                   f"set_output_delay 0 -clock c{k} [get_ports {{{outs}}}]"]
+        timed = {(a.pin, a.out) for a in ch.arcs(lab) if a.kind == "eval"}
         for o in lab.outputs:
             for edge in ("rise", "fall"):
                 checks.append((f"{lab.name} {clk} {o} {edge}",
                                f"report_checks -from [get_pins u{k}/{clk}] -{edge}_to [get_ports u{k}_{o}]"))
             for p in data:
+                if (p, o) not in timed:     # no valid pair of codes makes p decide o: no arc
+                    continue
                 checks.append((f"{lab.name} {p} {o} path",
                                f"report_checks -from [get_ports u{k}_{p}] -to [get_ports u{k}_{o}]"))
         for delay, what in (("max", "setup"), ("min", "hold")):

@@ -551,9 +551,10 @@ def constraint_deck(lab: Lab, netlist: Path, arc: Arc, c: Corner, s: SimSettings
     return "\n".join(lines) + "\n"
 
 
-def constraint_arc(lab: Lab, netlist: Path, arc: Arc, c: Corner, workdir: Path) -> dict[tuple[str, str], float]:
+def constraint_arc(lab: Lab, netlist: Path, arc: Arc, c: Corner,
+                   workdir: Path) -> tuple[dict[tuple[str, str], float], float]:
     """The three constraints (ns) of an eval arc's data input under its side condition: the
-    passing end of each bisection (constraint_deck)."""
+    passing end of each bisection (constraint_deck); and the half-width (ns) of the range searched."""
     if not arc.positive:
         raise EcdoraError(f"{lab.name} {arc.label}: constraints are for outputs that rise in evaluate")
     workdir = Path(workdir)
@@ -573,7 +574,7 @@ def constraint_arc(lab: Lab, netlist: Path, arc: Arc, c: Corner, workdir: Path) 
                 unbracketed.append(check)
             out[(check, edge)] = float(m.group(2))
         if not unbracketed:
-            return out
+            return out, span[1]
         widest = clock_period_ns(lab) / 2
         if span[1] >= widest - 1e-9:
             raise EcdoraError(f"{lab.name} {arc.label} at {c.name}: {', '.join(unbracketed)} does not fail at "
@@ -738,6 +739,16 @@ class CellChar:
     cpu_s: float = 0.0      # ngspice CPU time (all processes) of this corner
     inputs: str = ""        # inputs_sha256 of this characterisation
     constraints: dict[str, dict[tuple[str, str], float]] = field(default_factory=dict)  # pin: {(type, edge): ns}
+    widest_span_ns: float = OFFSET_RANGE_NS[1]   # the widest constraint search range's half-width
+
+
+def _resolution_text(widest_ns: float) -> str:
+    """The bisection's resolution, and the coarser one where a search range had to grow."""
+    step = lambda half: 2 * half / 2 ** BISECTIONS * 1000
+    text = f"{step(OFFSET_RANGE_NS[1]):.1f} ps"
+    if widest_ns > OFFSET_RANGE_NS[1] + 1e-9:
+        text += f", {step(widest_ns):.1f} ps where the range had to grow"
+    return text
 
 
 def characterize(lab: Lab, netlist: Path, c: Corner, workdir: Path,
@@ -760,14 +771,17 @@ def characterize(lab: Lab, netlist: Path, c: Corner, workdir: Path,
                      for a in evals})
         results = [futs[a.label].result() for a in all_arcs]
         constraints: dict[str, dict[tuple[str, str], float]] = {}
+        widest = OFFSET_RANGE_NS[1]
         for a, f in zip(evals, cons):     # the worst over the pin's side conditions
-            for key, v in f.result().items():
+            found, span = f.result()
+            widest = max(widest, span)
+            for key, v in found.items():
                 pin = constraints.setdefault(a.pin, {})
                 pin[key] = max(pin.get(key, v), v)
         leak = leak_job.result()
     cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (cpu1.ru_utime + cpu1.ru_stime) - (cpu0.ru_utime + cpu0.ru_stime)
-    return CellChar(lab, c, results, leak, time.monotonic() - start, cpu, fingerprint, constraints)
+    return CellChar(lab, c, results, leak, time.monotonic() - start, cpu, fingerprint, constraints, widest)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -821,7 +835,7 @@ def write_liberty(ch: CellChar, path: Path, area_um2: float) -> Path:
             f"   Clocked (domino): {lab.clock} low precharges, high evaluates. {lab.clock} -> output: rising_edge",
             "   (evaluate) and falling_edge (precharge) arcs per data condition; data -> output: the evaluate",
             f"   edge only, with {lab.clock} high. Constraints against the clock, measured by bisection "
-            f"({(OFFSET_RANGE_NS[1] - OFFSET_RANGE_NS[0]) / 2 ** BISECTIONS * 1000:.1f} ps; coarser where the range had to grow) at",
+            f"({_resolution_text(ch.widest_span_ns)}) at",
             f"   {CONSTRAINT_SLEW_NS:g} ns data and clock slew, {CONSTRAINT_LOAD_PF:g} pF load, evaluate = half the",
             "   lab's clock period, worst over the pin's side conditions: setup_rising (a falling input; the",
             "   output must stay at or below the low level), hold_rising (a falling input that evaluates",
@@ -1094,7 +1108,7 @@ def measure_constraints(lab: Lab, netlist: Path, c: Corner, pin: str, workdir: P
     netlist = canonical_netlist(netlist, Path(workdir) / f"{lab.name}.canonical.spice")
     fresh: dict[str, float] = {}
     for a in [a for a in arcs(lab) if a.kind == "eval" and a.pin == pin]:
-        for (typ, edge), v in constraint_arc(lab, netlist, a, c, Path(workdir) / a.label).items():
+        for (typ, edge), v in constraint_arc(lab, netlist, a, c, Path(workdir) / a.label)[0].items():
             fresh[f"{typ}/{edge}"] = max(fresh.get(f"{typ}/{edge}", v), v)
     return fresh
 
