@@ -230,6 +230,17 @@ def _window(t: np.ndarray, v: np.ndarray, t0: float, t1: float) -> np.ndarray:
     return np.concatenate([inside, np.interp([t0, t1], t, v)])
 
 
+def _clock(cycles: int, period: float, vdd: float, e: float) -> list[tuple[float, float]]:
+    """A PWL clock of cycles cycles: low (precharge) for the first half of each, high after."""
+    clock = [(0.0, 0.0)]
+    for c in range(cycles):
+        t0, tr = c * period, c * period + period / 2
+        if c:
+            clock += [(t0, vdd), (t0 + e, 0.0)]
+        clock += [(tr, 0.0), (tr + e, vdd)]
+    return clock
+
+
 # ---- the tests: each adds its instance to a deck and returns how to judge the waves ----------
 
 def _keeper_hold(deck: _Deck, s: dict, period: float):
@@ -255,12 +266,9 @@ def _evaluate(deck: _Deck, s: dict, period: float):
     lab, vdd, e = deck.lab, deck.vdd, EDGE_PS * 1e-12
     ones = [v for v in sorted(bench.bench_vectors(lab, deck.table)) if any(deck.table[v]["evaluate"].values())]
     cycles = [(v, kind) for v in ones for kind in ("setup", "late")]
-    clock, inputs = [(0.0, 0.0)], {p: [(0.0, 0.0)] for p in lab.data_inputs}
+    clock, inputs = _clock(len(cycles), period, vdd, e), {p: [(0.0, 0.0)] for p in lab.data_inputs}
     for c, (v, kind) in enumerate(cycles):
         t0, tr = c * period, c * period + period / 2
-        if c:
-            clock += [(t0, vdd), (t0 + e, 0.0)]
-        clock += [(tr, 0.0), (tr + e, vdd)]
         t_in = t0 + period / 8 if kind == "setup" else tr + period / 8
         for p, b in bench.expand(lab, v).items():
             if c:
@@ -321,12 +329,9 @@ def _noise(deck: _Deck, s: dict, period: float):
 def _charge_share(deck: _Deck, s: dict, period: float):
     lab, vdd, e = deck.lab, deck.vdd, EDGE_PS * 1e-12
     seq = _pattern_order(lab, deck.table, s.get("share_previous", "all"))
-    clock, inputs = [(0.0, 0.0)], {p: [(0.0, 0.0)] for p in lab.data_inputs}
+    clock, inputs = _clock(len(seq), period, vdd, e), {p: [(0.0, 0.0)] for p in lab.data_inputs}
     for c, v in enumerate(seq):
         t0, tr = c * period, c * period + period / 2
-        if c:
-            clock += [(t0, vdd), (t0 + e, 0.0)]
-        clock += [(tr, 0.0), (tr + e, vdd)]
         for p, b in bench.expand(lab, v).items():
             if c:
                 inputs[p] += [(t0, inputs[p][-1][1]), (t0 + e, 0.0)]
@@ -363,12 +368,9 @@ def _charge_share(deck: _Deck, s: dict, period: float):
 def _release(deck: _Deck, s: dict, period: float):
     lab, vdd, e = deck.lab, deck.vdd, EDGE_PS * 1e-12
     ones = [v for v in sorted(bench.bench_vectors(lab, deck.table)) if any(deck.table[v]["evaluate"].values())]
-    clock, inputs = [(0.0, 0.0)], {p: [(0.0, 0.0)] for p in lab.data_inputs}
+    clock, inputs = _clock(len(ones), period, vdd, e), {p: [(0.0, 0.0)] for p in lab.data_inputs}
     for c, v in enumerate(ones):
         t0, tr = c * period, c * period + period / 2
-        if c:
-            clock += [(t0, vdd), (t0 + e, 0.0)]
-        clock += [(tr, 0.0), (tr + e, vdd)]
         for p, b in bench.expand(lab, v).items():
             on, off = t0 + period / 8, tr - period / 8
             inputs[p] += [(on, 0.0), (on + e, vdd * b), (off, vdd * b), (off + e, 0.0)]

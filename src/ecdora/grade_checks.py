@@ -196,6 +196,8 @@ def test_domino(ev, record_property):
     if not ev["intake"].ok:
         pytest.fail("not graded: the submission was refused", pytrace=False)
     if "domino" not in lab.data:
+        # honest n/a, not a waiver: a lab without [domino] has no keeper or clock to test; the
+        # line's points are given to it so that every lab's sheet totals 100 (grade.CHECKS)
         pytest.skip("not a domino lab")
     result = _need(ev, "domino", record_property)
     rows = ["| test | corner | pass | figure |", "|---|---|---|---|"]
