@@ -1,21 +1,75 @@
-"""Fixtures shared by the test files."""
+"""Fixtures shared by the test files, and the wall-time budget printed at the end of a run."""
 from __future__ import annotations
+
+import os
+import threading
+import time
+from collections import defaultdict
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
 from ecdora.check import check
 from ecdora.config import load_lab
 
+# labs signed off at once: each check already runs its corners side by side, but its Magic,
+# netgen and xschem steps are serial, so two labs together keep two cores busy
+PARALLEL_LABS = int(os.environ.get("ECDORA_PARALLEL_LABS", "2"))
+
+_signoff_s: dict[str, float] = {}
+_signoff_wall = {"start": None, "end": None}
+
 
 @pytest.fixture(scope="session")
 def checked():
     """checked(name) -> (lab, report): the lab's full sign-off (`ecdora check`), run once per test
-    session and shared by every test that needs it (sign-off, domino tests, block)."""
-    cache = {}
+    session and shared by every test that needs it (sign-off, domino tests, block).
+    checked.submit(name) starts it in the background (PARALLEL_LABS at a time)."""
+    pool = ThreadPoolExecutor(PARALLEL_LABS)
+    jobs = {}
+    lock = threading.Lock()
+
+    def run(name: str):
+        start = time.monotonic()
+        _signoff_wall["start"] = _signoff_wall["start"] or start
+        lab = load_lab(name)
+        try:
+            return lab, check(lab)
+        finally:
+            _signoff_s[name] = time.monotonic() - start
+            _signoff_wall["end"] = time.monotonic()
+
+    def submit(name: str):
+        with lock:
+            if name not in jobs:
+                jobs[name] = pool.submit(run, name)
+            return jobs[name]
 
     def get(name: str):
-        if name not in cache:
-            lab = load_lab(name)
-            cache[name] = lab, check(lab)
-        return cache[name]
-    return get
+        return submit(name).result()
+
+    get.submit = submit
+    yield get
+    pool.shutdown(cancel_futures=True)
+
+
+def pytest_terminal_summary(terminalreporter):
+    """Wall time per test file (the stages of the CI run) and of the labs' sign-off inside them."""
+    per_file: dict[str, float] = defaultdict(float)
+    for reports in terminalreporter.stats.values():
+        for rep in reports:
+            if hasattr(rep, "duration") and hasattr(rep, "nodeid"):
+                per_file[rep.nodeid.split("::")[0]] += rep.duration
+    if not per_file:
+        return
+    tr = terminalreporter
+    tr.section("wall time per stage")
+    for name, secs in sorted(per_file.items(), key=lambda kv: -kv[1]):
+        tr.write_line(f"{secs:8.0f} s  {name}")
+    tr.write_line(f"{sum(per_file.values()):8.0f} s  all tests")
+    if _signoff_s:
+        wall = _signoff_wall["end"] - _signoff_wall["start"]
+        tr.write_line(f"sign-off of {len(_signoff_s)} labs, {PARALLEL_LABS} at a time: {wall:.0f} s wall "
+                      f"(inside the files above); per lab:")
+        for name, secs in sorted(_signoff_s.items(), key=lambda kv: -kv[1]):
+            tr.write_line(f"{secs:8.0f} s  {name}")

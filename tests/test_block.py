@@ -146,6 +146,8 @@ def flow(checked):
     if not os.environ.get("FLOW_HOME"):
         pytest.fail("FLOW_HOME is not set")
     for name in lab_names():       # the session's sign-off of each lab, which the block then reuses
+        checked.submit(name)
+    for name in lab_names():
         checked(name)
     labs, skipped = block.ready_labs()
     if not labs:

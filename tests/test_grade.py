@@ -7,7 +7,9 @@ Add a lab-specific fault by appending a Fault with labs=("<cell>",).
 """
 from __future__ import annotations
 
-from dataclasses import dataclass, field
+import threading
+from concurrent.futures import Future, ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import gdstk
@@ -192,31 +194,82 @@ CASES = [(lab, f) for lab in FA_LABS for f in FAULTS if not f.labs or lab in f.l
 
 # ---- fixtures ---------------------------------------------------------------------------------------
 
-@pytest.fixture(scope="session")
-def graded_reference(tmp_path_factory):
-    """A function of a lab name: (lab, its reference layout GDS, its grade), made once per lab."""
-    cache = {}
-
-    def get(name):
-        if name not in cache:
-            lab = load_lab(name)
-            folder = tmp_path_factory.mktemp(f"ref_{lab.name}")
-            gds = layout.build(lab, folder / f"{lab.name}.gds")
-            cache[name] = lab, gds, G.grade(lab, None, folder / "grades")
-        return cache[name]
-    return get
-
-
 # Full reference grades: every full-adder lab (its faults are graded against it) and one lab of each
 # other kind; each lab's own sign-off (tests/test_signoff.py) runs the same checks on every lab.
 OTHER_KINDS = ([n for n in LABS if n not in FA_LABS and "clock" not in load_lab(n).data][:1]
                + [n for n in LABS if "clock" in load_lab(n).data][:1])
 FULL_MARKS_LABS = FA_LABS + OTHER_KINDS
+PARALLEL_GRADES = 2   # a grading leaves a core idle in its serial steps; two at a time fill it
+
+
+class Gradings:
+    """Reference layouts built once per lab, and gradings run PARALLEL_GRADES at a time in the
+    background: every grading the session's selected tests ask for starts when the first of them
+    runs, and each test waits for its own."""
+
+    def __init__(self, tmp_path_factory):
+        self.tmp = tmp_path_factory
+        self.pool = ThreadPoolExecutor(PARALLEL_GRADES)
+        self.lock = threading.Lock()
+        self.layouts: dict[str, tuple] = {}
+        self.jobs: dict[tuple[str, str], Future] = {}
+
+    def layout(self, name: str):
+        """(lab, its reference layout GDS)."""
+        with self.lock:
+            if name not in self.layouts:
+                lab = load_lab(name)
+                self.layouts[name] = lab, layout.build(lab, self.tmp.mktemp(f"ref_{name}") / f"{name}.gds")
+            return self.layouts[name]
+
+    def submit(self, name: str, case: str, damage=None) -> Future:
+        """Grade lab name's reference (damage None) or a copy made by damage(lab, gds, out)."""
+        with self.lock:
+            key = (name, case)
+            if key not in self.jobs:
+                self.jobs[key] = self.pool.submit(self._grade, name, case, damage)
+            return self.jobs[key]
+
+    def _grade(self, name, case, damage):
+        lab, gds = self.layout(name)
+        folder = self.tmp.mktemp(f"{case}_{name}")
+        sub = None if damage is None else damage(lab, gds, folder / f"{case}.gds")
+        return lab, sub, G.grade(lab, sub, folder / "grades")
+
+    def result(self, name: str, case: str = "reference", damage=None):
+        return self.submit(name, case, damage).result()
+
+
+def _job(item) -> tuple | None:
+    """(lab, case, damage) of the grading a selected test of this file waits for, or None."""
+    p = getattr(item, "callspec", None)
+    p = p.params if p else {}
+    if "reference" in p:
+        return p["reference"], "reference", None
+    if "fault" in p and isinstance(p["fault"], Fault):
+        return p["lab_name"], p["fault"].name, _fault_damage(p["fault"])
+    if "make" in p:
+        return p["lab_name"], p["fault"], p["make"]
+    return None
+
+
+def _fault_damage(fault):
+    return lambda lab, gds, out: _damaged(lab, gds, out, fault.edit)
+
+
+@pytest.fixture(scope="session")
+def gradings(request, tmp_path_factory):
+    g = Gradings(tmp_path_factory)
+    for item in request.session.items:
+        if item.module.__name__ == __name__ and (job := _job(item)):
+            g.submit(*job)
+    yield g
+    g.pool.shutdown(cancel_futures=True)
 
 
 @pytest.fixture(params=FULL_MARKS_LABS)
-def reference(request, graded_reference):
-    return graded_reference(request.param)
+def reference(request, gradings):
+    return gradings.result(request.param)
 
 
 @pytest.fixture(scope="module", params=LABS)
@@ -255,10 +308,8 @@ def test_reference_full_marks(reference):
 
 
 @pytest.mark.parametrize("lab_name,fault", CASES, ids=[f"{l}-{f.name}" for l, f in CASES])
-def test_fault_loses_its_points(lab_name, fault, graded_reference, tmp_path):
-    lab, gds, _ = graded_reference(lab_name)
-    damaged = _damaged(lab, gds, tmp_path / f"{fault.name}.gds", fault.edit)
-    summary = G.grade(lab, damaged, tmp_path / "grades")
+def test_fault_loses_its_points(lab_name, fault, gradings):
+    _, _, summary = gradings.result(lab_name, fault.name, _fault_damage(fault))
     lost = _lost(summary)
     reasons = {k: summary["lines"][k]["reason"] for k in lost}
     assert fault.must <= lost, reasons
@@ -277,12 +328,10 @@ DOMINO_FAULTS = [("keeper_removed", domino.without_keeper, {"domino", "lvs"}, DR
 
 @pytest.mark.parametrize("lab_name", CLOCKED)
 @pytest.mark.parametrize("fault,make,must,may", DOMINO_FAULTS, ids=[f[0] for f in DOMINO_FAULTS])
-def test_domino_fault_loses_its_points(lab_name, fault, make, must, may, graded_reference, tmp_path):
+def test_domino_fault_loses_its_points(lab_name, fault, make, must, may, gradings):
     """A clocked lab's reference with its keeper deleted loses the domino line (the hold fails at
     125 C) and LVS; with its footer contact removed it loses LVS."""
-    lab, gds, _ = graded_reference(lab_name)
-    damaged = make(lab, gds, tmp_path / f"{fault}.gds")
-    summary = G.grade(lab, damaged, tmp_path / "grades")
+    _, _, summary = gradings.result(lab_name, fault, make)
     lost = _lost(summary)
     reasons = {k: summary["lines"][k]["reason"] for k in lost}
     assert must <= lost <= must | may, reasons
@@ -356,13 +405,13 @@ MAG_LABS = ([n for n in LABS if "clock" not in load_lab(n).data][:1]
 
 
 @pytest.mark.parametrize("name", MAG_LABS)
-def test_reference_as_mag(name, graded_reference, tmp_path):
+def test_reference_as_mag(name, gradings, tmp_path):
     """The reference layout handed in as Magic (.mag via Magic's own GDS reader) keeps every line
     but possibly the KLayout DRC ones: Magic writes nsdm/psdm/hvtp derived from the devices, not
     the full-width implant bands of the template, and the kit deck flags the narrow implant pieces
     this leaves at the cell edges (nsdm.1, psdm.1, hvtp.2) between taps and in the array. The conversion writes nothing beside the submission.
     The .mag intake is the same for every lab: one combinational and one clocked lab are graded."""
-    lab, gds, _ = graded_reference(name)
+    lab, gds = gradings.layout(name)
     src = tmp_path / "hand_in"
     mag = stub.gds_to_mag(gds, lab.name, src, tmp_path / "convert")
     before = sorted(p.name for p in src.iterdir())
@@ -375,11 +424,11 @@ def test_reference_as_mag(name, graded_reference, tmp_path):
 
 
 @pytest.mark.parametrize("name", MAG_LABS)
-def test_stub_gds_grades_template_only(name, graded_reference, tmp_path):
+def test_stub_gds_grades_template_only(name, gradings, tmp_path):
     """The empty stub (as GDS): every template line and every DRC line passes, LVS and vectors fail.
     The stub builder is the same for every lab (each lab's committed stub is read back in
     test_stub_mag_keeps_frame_and_pins): one combinational and one clocked lab are graded."""
-    lab, _, _ = graded_reference(name)
+    lab, _ = gradings.layout(name)
     gds, _, _ = stub.build_stub_gds(lab, tmp_path / f"{lab.name}.gds")
     summary = G.grade(lab, gds, tmp_path / "grades")
     lost = _lost(summary)

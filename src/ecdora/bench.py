@@ -17,8 +17,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .config import EcdoraError, Lab, kit_file, template
-from .tools import run
+from .config import EcdoraError, Lab, template
+from .tools import run, spice_models
 
 LOADS = 2
 GROUND_PINS = ("VGND", "VNB")
@@ -163,7 +163,7 @@ def _deck(lab: Lab, netlist: Path, subckt: str, dut_subckt: str, corner: dict, s
     stop = len(vectors) * period
     lines = [
         f"* ecdora bench: {dut_subckt} in {subckt} environment",
-        f'.lib "{kit_file("spice_lib")}" {corner["lib"]}',
+        spice_models(corner["lib"], netlist),
         f'.include "{Path(netlist).resolve()}"',
         f".temp {corner['temp_c']}",
         f".options klu reltol={sim.reltol}",
@@ -468,7 +468,7 @@ def run_clocked_bench(lab: Lab, netlist: Path, subckt: str, corner: str, workdir
     early = [c * period + (period / 4 if kind == "setup" else period / 2) for c, (_, kind) in enumerate(cycles)]
     lines = [
         f"* ecdora clocked bench: {dut_subckt} in {subckt} environment",
-        f'.lib "{kit_file("spice_lib")}" {cd["lib"]}',
+        spice_models(cd["lib"], netlist),
         f'.include "{Path(netlist).resolve()}"',
         f".temp {cd['temp_c']}",
         f".options klu reltol={sim.reltol}",

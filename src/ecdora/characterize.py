@@ -57,8 +57,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .config import EcdoraError, Lab, kit_file, template
-from .tools import run
+from .config import EcdoraError, Lab, template
+from .tools import run, spice_models
 
 GROUND_PINS = ("VGND", "VNB")
 SUPPLY_PINS = ("VPWR", "VPB")
@@ -318,7 +318,7 @@ def arc_deck(lab: Lab, netlist: Path, arc: Arc, c: Corner, slews: tuple[float, .
     ramp = SLEW_HIGH - SLEW_LOW
     lines = [
         f"* ecdora characterisation: {lab.name} arc {arc.label} at {c.name}",
-        f'.lib "{kit_file("spice_lib")}" {c.lib}',
+        spice_models(c.lib, netlist),
         f'.include "{Path(netlist).resolve()}"',
         f".temp {c.temp_c}",
         f".options klu reltol={s.reltol} trtol={s.trtol}",
@@ -520,7 +520,7 @@ def constraint_deck(lab: Lab, netlist: Path, arc: Arc, c: Corner, s: SimSettings
     conn.update({o: f"o_{o}" for o in lab.outputs})
     tmax = _tmax_ps(CONSTRAINT_LOAD_PF, s)
     lines = [f"* ecdora constraints: {lab.name} {arc.label} at {c.name}",
-             f'.lib "{kit_file("spice_lib")}" {c.lib}', f'.include "{Path(netlist).resolve()}"',
+             spice_models(c.lib, netlist), f'.include "{Path(netlist).resolve()}"',
              f".temp {c.temp_c}", f".options klu reltol={s.reltol} trtol={s.trtol}",
              f".param tdat={t_c} v0=0 v1={vdd}",
              f"Vhi vhi 0 {vdd}", f"Vdd vdd 0 {vdd}",
@@ -594,7 +594,7 @@ def _op_deck(lab: Lab, netlist: Path, c: Corner, vecs: list, nodesets: dict[str,
     (clock low: one state), the copies whose vector has the clock high see it rise; the node
     voltages at the end go to history.raw."""
     ports = _ports(netlist, lab.name)
-    lines = [f"* ecdora leakage {lab.name} {c.name}", f'.lib "{kit_file("spice_lib")}" {c.lib}',
+    lines = [f"* ecdora leakage {lab.name} {c.name}", spice_models(c.lib, netlist),
              f'.include "{Path(netlist).resolve()}"', f".temp {c.temp_c}", f"Vhi vhi 0 {c.vdd_v}",
              f".options itl1={OP_ITERATIONS}"]
     t_c, t_end = HISTORY_NS

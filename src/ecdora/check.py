@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import json
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -112,20 +113,23 @@ def _summary(sim: dict) -> dict:
 
 
 _reference_runs: dict[tuple, dict] = {}
+_reference_locks: dict[tuple, threading.Lock] = {}
 
 
 def reference_sim(lab: Lab) -> dict:
     """The bench on the lab's kit reference cell, extracted from $PDK_ROOT at run time; labs with
-    the same reference, pins and Verilog model share one run per process."""
+    the same reference, pins and Verilog model share one run per process (labs checked in
+    parallel threads wait for it)."""
     name = lab.data["cell"]["reference"]
     rlab = reference_lab(lab)
     model = rlab.folder / f"{rlab.name}.v"
     key = (name, tuple(rlab.pins), tuple(rlab.inputs), tuple(rlab.outputs), rlab.swing,
            model.read_text().replace(rlab.name, "<cell>") if model.is_file() else "")
-    if key not in _reference_runs:
-        work = lab.build / "reference"
-        gds = kit_cell_gds(name, work)
-        _reference_runs[key] = _summary(_sim(rlab, gds, name, work))
+    with _reference_locks.setdefault(key, threading.Lock()):
+        if key not in _reference_runs:
+            work = lab.build / "reference"
+            gds = kit_cell_gds(name, work)
+            _reference_runs[key] = _summary(_sim(rlab, gds, name, work))
     return _reference_runs[key]
 
 

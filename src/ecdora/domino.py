@@ -44,8 +44,9 @@ The dynamic nodes are found in the netlist: drains of the pfets gated by the clo
 terminal is VPWR and which gate an output's driver (internal nodes precharged against charge
 sharing are left out; if no precharged node drives an output, all are taken); each node's outputs are the outputs driven by devices it gates (its output
 inverter; every output if none is found).  Tests (a), (c), (d) apply to every dynamic node and
-report each node's figure as well as the worst.  Each DUT output drives LOADS copies of the cell, as in the bench.  Tests at one
-corner share one ngspice run; the corners run in parallel.
+report each node's figure as well as the worst.  Each DUT output drives LOADS copies of the cell, as in the bench.  Each test is one ngspice
+run as long as the test itself (a short test sharing a run with the charge-sharing sequence
+would be simulated for the whole sequence); PARALLEL_RUNS run at a time, the longest first.
 """
 from __future__ import annotations
 
@@ -58,8 +59,8 @@ import gdstk
 import numpy as np
 
 from . import bench
-from .config import EcdoraError, Lab, kit_file, template
-from .tools import run
+from .config import EcdoraError, Lab, template
+from .tools import run, spice_models
 
 TESTS = ("keeper_hold", "evaluate", "noise", "charge_share", "release")
 CORNER_KEY = {"keeper_hold": "hold_corner", "evaluate": "eval_corner", "noise": "noise_corner",
@@ -69,6 +70,7 @@ REQUIRED = ("input_low", "hold_ns", "hold_corner", "dyn_min", "eval_window_ps", 
 EDGE_PS = 100.0
 FAST_TMAX_PS = 20.0     # maximum step of the evaluate, noise and charge-sharing runs
 HOLD_STEPS = 2000       # the hold run's maximum step is hold_ns / HOLD_STEPS (0.5 ns for 1 us)
+PARALLEL_RUNS = 2       # ngspice runs of one lab's tests at a time
 
 
 def spec(lab: Lab) -> dict:
@@ -203,7 +205,7 @@ class _Deck:
         workdir.mkdir(parents=True, exist_ok=True)
         probes = self.probes + [f"x{t}_dut.{n}" for t in tags for n in dyn]
         lines = [f"* ecdora domino tests, corner {self.corner}",
-                 f'.lib "{kit_file("spice_lib")}" {self.cd["lib"]}',
+                 spice_models(self.cd["lib"], self.netlist),
                  f'.include "{self.netlist.resolve()}"',
                  f".temp {self.cd['temp_c']}",
                  ".options klu reltol=1e-3",
@@ -413,24 +415,25 @@ def run_tests(lab: Lab, netlist: Path, workdir: Path, subckt: str | None = None,
     dyn = dynamic_nodes(netlist, subckt, lab)
     dynmap = dynamic_outputs(netlist, subckt, lab, dyn)
     period = float(s.get("period_ns", bench.clock_period_ns(lab))) * 1e-9
-    # one run per corner; the long hold runs on its own with a coarser maximum step
-    groups: dict[tuple[str, str], list[str]] = {}
-    for name in tests:
-        groups.setdefault((s[CORNER_KEY[name]], "hold" if name == "keeper_hold" else "fast"), []).append(name)
 
-    def one(key: tuple[str, str]) -> dict:
-        corner, kind = key
-        deck = _Deck(lab, netlist, subckt, corner, table)
+    def build(name: str) -> tuple[_Deck, str, object, float]:
+        deck = _Deck(lab, netlist, subckt, s[CORNER_KEY[name]], table)
         deck.dynmap = dynmap
-        judges = {name: BUILDERS[name](deck, s, period) for name in groups[key]}
-        tmax = max(FAST_TMAX_PS, s["hold_ns"] * 1e3 / HOLD_STEPS) if kind == "hold" else FAST_TMAX_PS
-        waves = deck.simulate(workdir / f"{corner}_{kind}", dyn, [tag for tag, _ in judges.values()], tmax)
-        return {name: judge(waves, dyn) for name, (_, judge) in judges.items()}
+        tag, judge = BUILDERS[name](deck, s, period)
+        # the long hold takes a coarser maximum step
+        tmax = max(FAST_TMAX_PS, s["hold_ns"] * 1e3 / HOLD_STEPS) if name == "keeper_hold" else FAST_TMAX_PS
+        return deck, tag, judge, tmax
 
-    with ThreadPoolExecutor(min(2, len(groups))) as pool:
-        results = {}
-        for r in pool.map(one, sorted(groups, key=lambda k: k[1] != "hold")):
-            results.update(r)
+    runs = {name: build(name) for name in tests}
+
+    def one(name: str) -> tuple[str, dict]:
+        deck, tag, judge, tmax = runs[name]
+        return name, judge(deck.simulate(workdir / name, dyn, [tag], tmax), dyn)
+
+    # one ngspice run per test, each as long as that test, the longest (most time steps) first
+    longest_first = sorted(tests, key=lambda n: -runs[n][0].stop / runs[n][3])
+    with ThreadPoolExecutor(min(PARALLEL_RUNS, len(tests))) as pool:
+        results = dict(pool.map(one, longest_first))
     results = {name: results[name] for name in tests}
     return {"pass": all(r["pass"] for r in results.values()), "dynamic_nodes": dyn, "node_outputs": dynmap,
             "tests": results, "runtime_s": round(time.monotonic() - start, 2)}

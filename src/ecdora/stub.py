@@ -12,7 +12,7 @@ from pathlib import Path
 import gdstk
 
 from . import layout
-from .config import BUILD, ROOT, EcdoraError, Lab, kit_file, template
+from .config import BUILD, EcdoraError, Lab, kit_file, template
 from .schematic import devices
 from .tools import run_magic
 

@@ -41,7 +41,8 @@ from pathlib import Path
 import numpy as np
 
 from . import bench, domino, extract
-from .config import BUILD, LABS, ROOT, EcdoraError, Lab, kit_file, lab_names, load_lab, shown, template
+from .tools import spice_models
+from .config import BUILD, LABS, ROOT, EcdoraError, Lab, lab_names, load_lab, shown, template
 
 TEMPS = (-40.0, 27.0, 125.0)
 CORNER = "tt"                       # models and VDD; the temperature is swept
@@ -97,7 +98,7 @@ class DominoTemps:
         self.cir.parent.mkdir(parents=True, exist_ok=True)
         self.cir.write_text("\n".join([
             f"* ecdora temps: {lab.name} keeper hold and noise staircase, {CORNER} models",
-            f'.lib "{kit_file("spice_lib")}" {deck.cd["lib"]}',
+            spice_models(deck.cd["lib"], netlist),
             f'.include "{Path(netlist).resolve()}"',
             f".temp {deck.cd['temp_c']}",
             ".options klu reltol=1e-3",
