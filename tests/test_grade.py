@@ -17,6 +17,7 @@ import pytest
 
 from ecdora import grade as G
 from ecdora import domino, layout, stub
+from ecdora.check import check
 from ecdora.config import lab_names, load_lab, template
 
 
@@ -213,6 +214,7 @@ class Gradings:
         self.lock = threading.Lock()
         self.layouts: dict[str, tuple] = {}
         self.jobs: dict[tuple[str, str], Future] = {}
+        self.signoff: dict[str, threading.Lock] = {}
 
     def layout(self, name: str):
         """(lab, its reference layout GDS)."""
@@ -232,6 +234,11 @@ class Gradings:
 
     def _grade(self, name, case, damage):
         lab, gds = self.layout(name)
+        with self.lock:     # the sheet's lab reference figures; made here once, not by two gradings at once
+            lock = self.signoff.setdefault(name, threading.Lock())
+        with lock:
+            if not (lab.build / "report.json").is_file():
+                check(lab)
         folder = self.tmp.mktemp(f"{case}_{name}")
         sub = None if damage is None else damage(lab, gds, folder / f"{case}.gds")
         return lab, sub, G.grade(lab, sub, folder / "grades")

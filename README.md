@@ -24,6 +24,11 @@ make clean                       # remove build/
 A bad request gets one line and a non-zero exit: an unknown CELL, a lab folder without its
 schematic, a tool missing from PATH, PDK_ROOT unset.
 
+`make test` signs every lab off once (two labs at a time, `ECDORA_PARALLEL_LABS` to change it: one
+lab's Magic, netgen and xschem steps are serial and leave a core idle), grades the damaged copies
+two at a time, and ends with the wall time of each test file and of each lab's sign-off, so that
+the CI budget is visible.
+
 ## What `make check` does for a lab
 `src/ecdora/` holds one module per step; a lab is data (`labs/<cell>/lab.toml`) plus its sources.
 
@@ -81,13 +86,27 @@ pairs; (e) release: each evaluating pattern applied in precharge and withdrawn a
 the clock rises must not discharge the dynamic node. (e) was added after `ec_or8_dfd_1`'s diode
 footer kept the charge an input left on FOOT and its current mirror discharged DYN with every
 input low (X 1.32 V at ff on the schematic; `tests/cases/release_faults.toml` keeps that fault and
-`tests/test_domino.py` shows (e) fails on it).
+`tests/test_domino.py` shows (e) fails on it). Each test is its own ngspice run, as long as the
+test itself, two at a time, the one with most time steps first. The tests of one corner used to
+share a run, so a short test was simulated for the whole of a long one: on `ec_and4_ttn_1`
+(charge sharing 675 ns beside a two-cycle evaluate test) that took 58 s of CPU, now 42 s, with the
+same figures (evaluate delay equal to 1e-4 ps, the others to every digit).
 
 Step and tolerance: maximum step 50 ps, reltol 1e-3, KLU. Against a fine fixed-step run (1 ps,
 reltol 1e-4) on the kit's fa_1 the delays differ by at most 0.76 % at tt (CIN→SUM) and 0.36 % at
 ss, energy by 0.06 %; a 100 ps step would already be 2.8 % off. `bench.step_study()` repeats the
-comparison. One corner takes 6–9 s, about 3.5 s of it ngspice loading
-`libs.tech/combined/sky130.lib.spice`; tt and ss run in parallel.
+comparison. tt and ss run in parallel.
+
+### Models: only the devices used
+ngspice spends 5.7 s (measured here) reading `libs.tech/combined/sky130.lib.spice` for every run,
+whatever the circuit, and a lab's sign-off, grading and views make tens of runs. Every deck
+therefore loads a copy of the corner's section from `build/models/` (`tools.spice_models`) whose
+include files keep only the device subcircuits the netlist names (with those they instantiate);
+every other line, parameter and nested include of the kit stays as it is. It loads in 0.2 s.
+The waves are the same to the last printed digit: the clocked bench of `ec_or8_dfd_1` at tt and
+ss gave byte-identical data files (tt 29.0 s -> 23.1 s), and `tests/test_models.py` compares an
+inverter chain at tt and ss against the full library and shows that a device the netlist does not
+name is an ngspice error, not a silent default.
 
 ## Template
 All numbers live in `tech/template.toml`: row 2.72 um, site 0.46 um (`unithd`), met1 rails 0.48 um
