@@ -181,10 +181,17 @@ match, vectors at tt and ss. Comparisons: `reports/fa_comparison.md`, `reports/g
 - `make grade CELL=<cell> SUBMISSION=file.gds|file.mag`: a student's grade sheet from pytest in
   build/grades/<cell>/ (markdown, JUnit XML, PNGs with DRC markers); without SUBMISSION it grades
   the lab's reference layout, which gets 100/100. Points: template 12, DRC 24, LVS 25, vectors
-  20, domino tests 10 (given to a lab without [domino]), performance 9 (see each lab's `stub/HANDOUT.md`). Per submission on 2 cores (the reference, measured):
-  15–33 s for the combinational labs, ec_maj3_dom_1 32 s, ec_or8_dom_1 45 s; over the 60 s goal:
-  ec_and4_ttn_1 61 s, ec_or8_dfd_1 115 s, ec_xor3_ddom_1 118 s, ec_manch4_1 260 s (its clocked
-  bench takes 180 s per corner and the domino tests 259 s, side by side).
+  20, domino tests 10 (given to a lab without [domino]), performance 9 (see each lab's `stub/HANDOUT.md`). Per submission on 2 cores (the reference, `time make grade`, measured
+  with the lab's report.json present, while another 2-core test run shared the machine):
+  ec_xor2_gdi_1 11 s, ec_xnor3_hyb_1 13 s, ec_mux2_gdi_1 15 s, the full adders 17–22 s, ec_maj3_dom_1
+  17 s, ec_maj3_dom_2 19 s, ec_or8_dom_1 22 s, ec_and4_ttn_1 26 s, ec_xor3_ddom_1 49 s, ec_or8_dfd_1
+  58 s (before the model subsets and one run per domino test: 61, 118 and 115 s for the last
+  three). Over the 60 s goal: ec_manch4_1 204 s. Its bench has 18 copies of the 31-transistor
+  chain (9 drivers, 8 loads) over 22 cycles at each corner, and each of its five domino tests 9
+  copies; each bench corner takes 80–100 s of CPU and the five domino runs 280 s (run side by side on
+  separate cores of this machine), so the
+  sheet cannot come under 60 s on 2 cores without a smaller bench, which would no longer be the
+  one its reference was signed off with.
 - `make stubs`: the student's starting `.mag` and handout per lab.
 - `make temps`: every signed-off lab at -40, 27 and 125 C in one ngspice session per cell,
   against the bands in `labs/<cell>/datasheet.toml`; measured per cell on 2 cores of a busy
