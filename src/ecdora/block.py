@@ -30,7 +30,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import drc, extract, layout, lvs, views
-from .config import BUILD, EcdoraError, Lab, lab_names, load_lab, pdk_root, require_tool, shown, template
+from .config import BUILD, EcdoraError, cores, Lab, lab_names, load_lab, pdk_root, require_tool, shown, template
 
 BLOCK = BUILD / "block"
 TOP = "ecdora_block"
@@ -333,10 +333,6 @@ def config_mk(d: Design, gds: dict[str, Path], cores: int) -> str:
 # ---------------------------------------------------------------------------------------------
 # Running
 # ---------------------------------------------------------------------------------------------
-def _cores() -> int:
-    return len(os.sched_getaffinity(0))
-
-
 def orfs_paths() -> dict[str, Path]:
     work = BLOCK / "orfs"
     sub = Path(PLATFORM) / TOP / "base"
@@ -632,7 +628,7 @@ def run_block(until: str = "all") -> dict:
         (BLOCK / f"{TOP}.v").write_text(verilog(d))
         (BLOCK / f"{TOP}.sdc").write_text(sdc(d))
         (BLOCK / "pdn.tcl").write_text(PDN_TCL.format(top=TOP, pitch=PDN_PITCH_UM, offset=PDN_OFFSET_UM))
-        (BLOCK / "config.mk").write_text(config_mk(d, gds, _cores()))
+        (BLOCK / "config.mk").write_text(config_mk(d, gds, cores()))
         return d, skipped
 
     d, skipped = timed("prepare", prepare)
@@ -640,7 +636,7 @@ def run_block(until: str = "all") -> dict:
     paths = orfs_paths()
     for target in ORFS_STAGES if until == "all" else ORFS_STAGES[:-1]:
         timed(f"orfs {target}", _orfs, target, config)
-    report = {"top": TOP, "cores": _cores(), "cells": [lab.name for lab in d.labs], "roles": d.roles,
+    report = {"top": TOP, "cores": cores(), "cells": [lab.name for lab in d.labs], "roles": d.roles,
               "skipped": skipped, "instances": len(d.insts), "clock": d.clock, "period_ns": d.period_ns}
     report["router_drc"] = router_drc(paths)
     final_v = paths["results"] / ("6_final.v" if until == "all" else "5_route.v")

@@ -57,7 +57,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .config import EcdoraError, Lab, template
+from .config import EcdoraError, Lab, cores, template
 from .tools import run, spice_models
 
 GROUND_PINS = ("VGND", "VNB")
@@ -715,7 +715,7 @@ def canonical_netlist(netlist: Path, out: Path) -> Path:
 
 
 def jobs() -> int:
-    return int(os.environ.get("ECDORA_JOBS", os.cpu_count() or 2))
+    return int(os.environ.get("ECDORA_JOBS", cores()))
 
 
 def inputs_sha256(lab: Lab, canonical: Path, c: Corner, slews=SLEWS_NS, loads=LOADS_PF) -> str:

@@ -43,6 +43,12 @@ def kit_file(key: str) -> Path:
     return path
 
 
+def cores() -> int:
+    """CPUs this process may run on (its affinity, which a container or taskset may narrow;
+    os.cpu_count() counts the whole machine)."""
+    return len(os.sched_getaffinity(0))
+
+
 def require_tool(name: str) -> str:
     exe = shutil.which(name)
     if exe is None:

@@ -1,13 +1,12 @@
 """Design-rule checks with Magic and KLayout on a GDS, counted over the whole flattened layout."""
 from __future__ import annotations
 
-import os
 import xml.etree.ElementTree as ET
 from collections import Counter
 from pathlib import Path
 
 from .arrange import build_arrangements
-from .config import EcdoraError, kit_file
+from .config import EcdoraError, cores, kit_file
 from .tools import run, run_magic
 
 _ITEM, _DONE = "ECDORA_DRC_ITEM", "ECDORA_DRC_DONE"
@@ -75,7 +74,7 @@ def klayout_drc(gds: Path, top: str, workdir: Path) -> dict:
     cmd = ["klayout", "-b", "-r", str(kit_file("klayout_drc")),
            "-rd", f"input={gds}", "-rd", f"top_cell={top}", "-rd", f"report={report}",
            "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1",
-           "-rd", f"thr={min(4, os.cpu_count() or 1)}"]
+           "-rd", f"thr={min(4, cores())}"]
     out = run(cmd, workdir, log)
     if "release " not in out or not report.is_file():
         raise EcdoraError(f"KLayout DRC deck did not run to its end on {top}, see {log}")

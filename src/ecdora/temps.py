@@ -30,7 +30,6 @@ from __future__ import annotations
 
 import json
 import math
-import os
 import re
 import sys
 import time
@@ -42,7 +41,7 @@ import numpy as np
 
 from . import bench, domino, extract
 from .tools import spice_models
-from .config import BUILD, LABS, ROOT, EcdoraError, Lab, lab_names, load_lab, shown, template
+from .config import BUILD, LABS, ROOT, EcdoraError, Lab, cores, lab_names, load_lab, shown, template
 
 TEMPS = (-40.0, 27.0, 125.0)
 CORNER = "tt"                       # models and VDD; the temperature is swept
@@ -395,11 +394,7 @@ def datasheet_section(name: str, out: Path = OUT, bands_dir: Path = LABS) -> lis
 # ---- command line ------------------------------------------------------------------------------
 
 def _workers(n: int) -> int:
-    try:
-        cores = len(os.sched_getaffinity(0))
-    except AttributeError:
-        cores = os.cpu_count() or 1
-    return max(1, min(cores, n))
+    return max(1, min(cores(), n))
 
 
 def main_temps(cells: list[str], set_bands: bool = False, report_only: bool = False,
