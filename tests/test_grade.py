@@ -41,6 +41,9 @@ FUNCTION = {"vectors_tt", "vectors_ss", "swing", "delay", "energy"}   # a broken
 ALL = {c.key for c in G.CHECKS}
 
 
+DIFF_W = 0.15      # difftap.1
+
+
 def _layer(key):
     return tuple(template()["layers"][key])
 
@@ -174,6 +177,42 @@ def inner_node_cut(cell, lab):
     pytest.fail("no internal wire whose cut splits its net")
 
 
+def cin_passing_nfet_deleted(cell, lab):
+    """ec_fa_hyb_1: delete MN11 (gate XN, between SUM' and CIN'), the one device that pulls SUM'
+    low at A = B = CIN = 1, where the SEMI XOR output floats and the SEMI XNOR output only reaches
+    VDD - Vt. MN11 has the cell's only nfet-only gate; its diffusion is removed between the
+    contacts either side (keeping their enclosure) and what is left narrower than difftap.1 goes
+    too, so the copy stays DRC clean."""
+    lay, rules = template()["layout"], template()["rules"]
+    strip_top = lay["poly_rows"]["L"]
+    bottom = lay["ndiff"][0] - rules["poly_ext"]
+    gates = [(x0 + x1) / 2 for x0, y0, x1, y1 in map(_box, _of(cell, "poly"))
+             if abs((x1 - x0) - rules["poly_w"]) < 1e-6 and abs(y0 - bottom) < 1e-6 and y1 < lay["poly_rows"]["M"]]
+    assert len(gates) == 1, f"expected one nfet-only gate, found {gates}"
+    x = gates[0]
+    diffs = [p for p in _of(cell, "diff") if _box(p)[3] <= strip_top]
+    contacts = [b for b in map(_box, _of(cell, "licon1")) if b[3] <= strip_top
+                and any(gdstk.inside([((b[0] + b[2]) / 2, (b[1] + b[3]) / 2)], d)[0] for d in diffs)]
+    left = max(b[2] for b in contacts if b[2] < x) + rules["diff_enc_licon"]
+    right = min(b[0] for b in contacts if b[0] > x) - rules["diff_enc_licon"]
+    window = gdstk.rectangle((left, -1), (right, strip_top))
+    hit = [p for p in diffs if gdstk.boolean(p, window, "and")]
+    cell.remove(*hit)
+    rest = gdstk.boolean(hit, window, "not")
+    half = DIFF_W / 2 - 1e-4       # opening: slivers under difftap.1 go, wider shapes keep their corners
+    opened = gdstk.offset(gdstk.offset(rest, -half, join="miter"), half, join="miter", layer=_layer("diff")[0],
+                          datatype=_layer("diff")[1])
+    cell.add(*opened)
+
+
+def select_and_data_swapped(cell, lab):
+    """ec_mux2_gdi_1: exchange the S and A0 pin labels (S now sits on the A0 wiring)."""
+    swapped = [l for l in cell.labels if l.text in ("S", "A0")]
+    assert sorted({l.text for l in swapped}) == ["A0", "S"]
+    for label in swapped:
+        label.text = "A0" if label.text == "S" else "S"
+
+
 @dataclass(frozen=True)
 class Fault:
     name: str
@@ -181,6 +220,7 @@ class Fault:
     must: frozenset
     may: frozenset = frozenset()
     labs: tuple = ()          # empty: every full-adder lab
+    wrong_vector: dict | None = None     # {input: level}: a vector the tt sheet must mark wrong
 
 
 FAULTS = [
@@ -189,8 +229,14 @@ FAULTS = [
     # the swapped labels sit at each other's template positions, so the pin line fails too
     Fault("inputs_swapped", inputs_swapped, frozenset({"lvs", "pins"}), frozenset(FUNCTION)),
     Fault("inner_node_cut", inner_node_cut, frozenset({"lvs"}), frozenset(FUNCTION)),
+    # the vector check must notice, not only LVS
+    Fault("cin_passing_nfet_deleted", cin_passing_nfet_deleted, frozenset({"lvs", "vectors_tt"}),
+          frozenset(FUNCTION), labs=("ec_fa_hyb_1",), wrong_vector={"A": 1, "B": 1, "CIN": 1}),
+    Fault("select_and_data_swapped", select_and_data_swapped,
+          frozenset({"lvs", "pins", "vectors_tt", "vectors_ss"}), frozenset(FUNCTION), labs=("ec_mux2_gdi_1",)),
 ]
-CASES = [(lab, f) for lab in FA_LABS for f in FAULTS if not f.labs or lab in f.labs]
+CASES = [(lab, f) for lab in LABS for f in FAULTS
+         if (lab in f.labs if f.labs else lab in FA_LABS)]
 
 
 # ---- fixtures ---------------------------------------------------------------------------------------
@@ -325,6 +371,12 @@ def test_fault_loses_its_points(lab_name, fault, gradings):
     if fault.must & DRC:
         text = Path(summary["sheet"]).read_text()
         assert "met1.2" in text and " at (" in text      # rule and coordinates listed
+    if fault.wrong_vector:
+        lab = load_lab(lab_name)
+        levels = [str(fault.wrong_vector[p]) for p in lab.inputs]
+        rows = [r for d in summary["lines"]["vectors_tt"]["detail"] for r in d.splitlines()
+                if r.startswith("| ") and r.split(" | ")[:len(levels)] == ["| " + levels[0]] + levels[1:]]
+        assert rows and "**wrong**" in rows[0], summary["lines"]["vectors_tt"]["detail"]
 
 
 CLOCKED = [n for n in OTHER_KINDS if "domino" in load_lab(n).data]

@@ -41,8 +41,8 @@ adder"). The figures are missing, so the schematic was rebuilt from the text and
    With the pair fitted, `MP11` does nothing measurable. At schematic level, in the cell's own
    cascade, the schematic with `MP11` measures 374 ps (tt) and 1008 ps (ss); with `MP11` taken out
    it still passes, at 366 ps and 964 ps. It is kept because the paper's cell has it. `MN11` is
-   essential: `tests/test_fault_hyb.py` deletes it from the layout, and the vector check then
-   fails at A = B = CIN = 1.
+   essential: the grader test `cin_passing_nfet_deleted` (`tests/test_grade.py`) deletes it from
+   a copy of the layout, and that copy's tt vector check fails at A = B = CIN = 1.
 4. COUT. The paper's COUT circuit (a CIN-controlled SEMI mux, two fix devices and a ULPD) has the
    same weak levels. It is replaced by a static mirror carry with an output inverter.
 
@@ -152,5 +152,6 @@ missing depletion restorer costs most. COUT arcs are 474–516 ps at tt (fa_1: 3
   abutting copies would put the middle one more than 15 um from a tap (LU.2/LU.3, 46 items), as
   they do for the kit's own 22-site fa_4; the array therefore places a kit tap between the second
   and third copy, as a placer's tapcell step would (`src/ecdora/arrange.py`).
-* `tests/test_fault_hyb.py`: the clean layout passes the tt bench. The layout with MN11's diffusion
-  cut fails LVS, and it fails the vector check at A = B = CIN = 1.
+* Grader fault `cin_passing_nfet_deleted` (`tests/test_grade.py`): a copy with MN11's diffusion
+  removed between its contacts (DRC still clean) is graded; it loses LVS and the tt vector line
+  (A = B = CIN = 1 wrong) and may lose only the other function lines; the reference gets 100.

@@ -90,6 +90,6 @@ second rail contact (0.48 um apart on rows M and L).
 | VOH min / VOL max tt | 1.7999 / 0.0025 V | 1.7999 / 0.0000 V |
 
 Magic DRC (full) and the KLayout deck: 0 and 0 between taps and in the abutment array; LVS:
-unique match. `tests/test_fault_mux2.py` swaps the S and A0 labels of a copy: LVS fails (S and
-A0 find no matching pin) and the vector check, with the damaged cell as DUT among clean copies,
-gets X = A0 ? A1 : S on every vector; the clean copy passes both.
+unique match. The grader fault `select_and_data_swapped` (`tests/test_grade.py`) swaps the S and
+A0 labels of a copy and grades it: it loses LVS, the pin-position line and the vectors at tt and
+ss (the copy drives and loads itself in the cascade), and may lose only delay and energy.
