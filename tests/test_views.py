@@ -14,10 +14,11 @@ import subprocess
 import tomllib
 from pathlib import Path
 
+import gdstk
 import pytest
 
-from ecdora import bench, characterize as ch, views
-from ecdora.config import LABS, Lab, lab_names, load_lab
+from ecdora import bench, characterize as ch, extract, views
+from ecdora.config import LABS, Lab, lab_names, load_lab, template
 
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 TECH_LEF = FLOW_HOME / "platforms" / "sky130hd" / "lef" / "sky130_fd_sc_hd.tlef"
@@ -214,6 +215,59 @@ def test_committed_liberty_is_regenerated_liberty(regenerated):
             f"{path.name} is stale: run make views"
 
 
+@pytest.fixture(scope="module")
+def prepared(tmp_path_factory):
+    """prepared(name) -> views.prepare of the lab (layout, LVS and RC extraction), made once per lab."""
+    cache = {}
+
+    def get(name: str) -> dict:
+        if name not in cache:
+            cache[name] = views.prepare(load_lab(name), tmp_path_factory.mktemp(f"prep_{name}"))
+        return cache[name]
+    return get
+
+
+@pytest.mark.parametrize("name", LIB_LABS)
+def test_committed_liberty_is_current(name, prepared):
+    """Every committed Liberty file was made by this characteriser, for the lab's present pins,
+    logic, corners and indices, from our layout as extracted now: what `make views` would
+    characterise. (The ngspice runs are repeated in full for REGENERATED, and at one table point of
+    every lab in test_resimulated_point_within_10_percent.)"""
+    stale = views.liberty_staleness(load_lab(name), prepared(name)["rc"])
+    assert not any(stale.values()), f"{stale}: run make views CELL={name}"
+
+
+def _widen_a_wire(gds: Path, cell: str, out: Path) -> Path:
+    """A copy of the layout whose widest signal met1 wire (not a rail) is 0.03 um wider each side,
+    as a layout edited after `make views` would be."""
+    lib = gdstk.read_gds(str(gds), unit=1e-6)
+    top = next(c for c in lib.cells if c.name == cell)
+    met1 = tuple(template()["layers"]["met1"])
+    width = max(x1 for (_, _), (x1, _) in (p.bounding_box() for p in top.polygons))
+    wires = [p for p in top.polygons if (p.layer, p.datatype) == met1 and
+             p.bounding_box()[1][0] - p.bounding_box()[0][0] < width - 0.1]
+    wire = max(wires, key=lambda p: p.bounding_box()[1][0] - p.bounding_box()[0][0])
+    (x0, y0), (x1, y1) = wire.bounding_box()
+    top.add(gdstk.rectangle((x0, y0 - 0.03), (x1, y1 + 0.03), *met1))
+    lib.write_gds(str(out))
+    return out
+
+
+def test_stale_liberty_is_caught(prepared, tmp_path):
+    """The committed Liberty of a lab is reported stale against a layout with one wire widened, and
+    against the lab with one output's logic changed."""
+    name = REGENERATED[0]
+    lab = load_lab(name)
+    edited = _widen_a_wire(prepared(name)["gds"], name, tmp_path / f"{name}.gds")
+    stale = views.liberty_staleness(lab, extract.extract_rc(edited, name, tmp_path / "rc"))
+    assert all(any("layout extraction changed" in r for r in reasons) for reasons in stale.values()), stale
+    out = lab.outputs[0]
+    logic = {**lab.data["logic"], out: f"not ({lab.data['logic'][out]})"}
+    changed = Lab(lab.name, lab.folder, {**lab.data, "logic": logic})
+    stale = views.liberty_staleness(changed, prepared(name)["rc"])
+    assert all(any("another characteriser or lab setup" in r for r in reasons) for reasons in stale.values()), stale
+
+
 @pytest.mark.parametrize("name", LIB_LABS)
 def test_liberty_tables_complete(name):
     """Every arc's delay tables (a clocked lab's eval arcs: their one output edge) are full and
@@ -299,11 +353,11 @@ def _point_arc(lab):
 
 
 @pytest.mark.parametrize("name", LIB_LABS)
-def test_resimulated_point_within_10_percent(name, tmp_path):
+def test_resimulated_point_within_10_percent(name, prepared, tmp_path):
     """The mid-table point of one arc (of a clocked lab also its first clock arc) re-simulated with
     a 1 ps step."""
     lab = load_lab(name)
-    prep = views.prepare(lab, tmp_path / "prep")
+    prep = prepared(name)
     arc, i, j = _point_arc(lab)
     lib = views.lib_paths(lab)["tt_025C_1v80"]
     more = [a for a in ch.arcs(lab) if a.kind == "clock"][:1]
@@ -313,11 +367,11 @@ def test_resimulated_point_within_10_percent(name, tmp_path):
 
 
 @pytest.fixture(scope="module", params=CLOCKED_LIB_LABS)
-def constraint_check(request, tmp_path_factory):
+def constraint_check(request, prepared, tmp_path_factory):
     """A clocked lab's tt Liberty, its RC netlist and its first data input's re-measured constraints."""
     lab = load_lab(request.param)
     tmp = tmp_path_factory.mktemp(lab.name)
-    prep = views.prepare(lab, tmp / "prep")
+    prep = prepared(lab.name)
     lib = views.lib_paths(lab)["tt_025C_1v80"]
     pin = lab.data_inputs[0]
     res = ch.check_constraints(lab, prep["rc"], lib, ch.corner("tt"), pin, tmp / "cons")
@@ -344,10 +398,10 @@ def test_shifted_constraint_is_caught(constraint_check, tmp_path):
 
 
 @pytest.mark.parametrize("name", LIB_LABS)
-def test_halved_delay_is_caught(name, tmp_path):
+def test_halved_delay_is_caught(name, prepared, tmp_path):
     """A Liberty copy with one cell_rise table halved fails the re-simulation check."""
     lab = load_lab(name)
-    prep = views.prepare(lab, tmp_path / "prep")
+    prep = prepared(name)
     arc, i, j = _point_arc(lab)
     lib = views.lib_paths(lab)["tt_025C_1v80"]
     text = lib.read_text()

@@ -718,15 +718,67 @@ def jobs() -> int:
     return int(os.environ.get("ECDORA_JOBS", cores()))
 
 
-def inputs_sha256(lab: Lab, canonical: Path, c: Corner, slews=SLEWS_NS, loads=LOADS_PF) -> str:
-    """Fingerprint of everything a Liberty file is made from: the canonical extracted netlist, the
-    lab's pins and logic, the corner, the table indices and this characteriser's own source. A
-    committed Liberty whose fingerprint differs from a fresh one is stale."""
+def setup_sha256(lab: Lab, c: Corner, slews=SLEWS_NS, loads=LOADS_PF) -> str:
+    """Fingerprint of how a Liberty file is made, apart from the layout: the lab's pins and logic,
+    the corner, the table indices and this characteriser's own source."""
     h = hashlib.sha256()
-    for part in (Path(canonical).read_text(), repr(lab.pins), repr(sorted(lab.data.get("logic", {}).items())),
+    for part in (repr(lab.pins), repr(sorted(lab.data.get("logic", {}).items())),
                  repr(c), repr(list(slews)), repr(list(loads)), Path(__file__).read_text()):
         h.update(part.encode())
     return h.hexdigest()
+
+
+_SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def _spice_number(text: str) -> float:
+    m = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumkg])?", text.lower())
+    if not m:
+        raise EcdoraError(f"not a SPICE number: {text}")
+    return float(m.group(1)) * _SPICE_SCALE.get(m.group(2) or "", 1.0)
+
+
+@dataclass(frozen=True)
+class ExtractionSignature:
+    """What a Liberty file was characterised from, comparable across extractions: Magic repeats a
+    layout's parasitics only to about the fifth digit (0.36819f one run, 0.3682f the next), so the
+    topology (every device line, and the node pair of every R and C) is hashed exactly and the
+    values enter as sums weighted per node pair, compared within REL_TOL."""
+    structure: str
+    weighted_c_ff: float
+    weighted_r_ohm: float
+
+    REL_TOL = 1e-3
+
+    def differences(self, fresh: "ExtractionSignature") -> list[str]:
+        out = []
+        if self.structure != fresh.structure:
+            out.append("devices or parasitic topology differ")
+        for name, a, b in (("weighted C", self.weighted_c_ff, fresh.weighted_c_ff),
+                           ("weighted R", self.weighted_r_ohm, fresh.weighted_r_ohm)):
+            if abs(a - b) > self.REL_TOL * max(abs(a), abs(b)):
+                out.append(f"{name} {a:.6g} against {b:.6g}")
+        return out
+
+
+def extraction_signature(netlist: Path) -> ExtractionSignature:
+    """The ExtractionSignature of an extracted netlist (raw or canonical)."""
+    text = Path(netlist).read_text().replace("\n+", " ")
+    shape, sums = [], {"C": 0.0, "R": 0.0}
+    for line in text.splitlines():
+        w = line.split()
+        if not w or w[0].startswith(("*", ".")):
+            continue
+        kind = w[0][0].upper()
+        if kind in sums:
+            pair = sorted(w[1:3])
+            weight = 1 + int(hashlib.sha256(" ".join(pair).encode()).hexdigest()[:8], 16) / 2**32
+            sums[kind] += weight * _spice_number(w[3])
+            shape.append(" ".join([kind] + pair))
+        else:
+            shape.append(" ".join([kind] + w[1:]))
+    structure = hashlib.sha256("\n".join(sorted(shape)).encode()).hexdigest()
+    return ExtractionSignature(structure, sums["C"] * 1e15, sums["R"])
 
 
 @dataclass
@@ -737,7 +789,8 @@ class CellChar:
     leakage_nw: dict
     runtime_s: float
     cpu_s: float = 0.0      # ngspice CPU time (all processes) of this corner
-    inputs: str = ""        # inputs_sha256 of this characterisation
+    setup: str = ""         # setup_sha256 of this characterisation
+    extraction: ExtractionSignature | None = None   # of the netlist it was made from
     constraints: dict[str, dict[tuple[str, str], float]] = field(default_factory=dict)  # pin: {(type, edge): ns}
     widest_span_ns: float = OFFSET_RANGE_NS[1]   # the widest constraint search range's half-width
 
@@ -758,7 +811,8 @@ def characterize(lab: Lab, netlist: Path, c: Corner, workdir: Path,
     cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     workdir = Path(workdir)
     netlist = canonical_netlist(netlist, workdir / f"{lab.name}.canonical.spice")
-    fingerprint = inputs_sha256(lab, netlist, c, slews, loads)
+    setup = setup_sha256(lab, c, slews, loads)
+    signature = extraction_signature(netlist)
     all_arcs = arcs(lab)
     evals = [a for a in all_arcs if a.kind == "eval"]
     with ThreadPoolExecutor(min(jobs(), len(all_arcs) + 1)) as pool:
@@ -781,7 +835,7 @@ def characterize(lab: Lab, netlist: Path, c: Corner, workdir: Path,
         leak = leak_job.result()
     cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (cpu1.ru_utime + cpu1.ru_stime) - (cpu0.ru_utime + cpu0.ru_stime)
-    return CellChar(lab, c, results, leak, time.monotonic() - start, cpu, fingerprint, constraints, widest)
+    return CellChar(lab, c, results, leak, time.monotonic() - start, cpu, setup, signature, constraints, widest)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -843,7 +897,9 @@ def write_liberty(ch: CellChar, path: Path, area_um2: float) -> Path:
             "   input; the output must reach the high level).",
         ]
     L += [
-        f"   inputs sha256 {ch.inputs} */",
+        f"   characteriser sha256 {ch.setup}",
+        f"   extraction sha256 {ch.extraction.structure},",
+        f"   weighted C {ch.extraction.weighted_c_ff:.6g} fF, weighted R {ch.extraction.weighted_r_ohm:.6g} ohm */",
         f"library (\"{lib_name(lab, c)}\") {{",
         '  technology ("cmos");',
         '  delay_model : "table_lookup";',

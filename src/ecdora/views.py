@@ -463,13 +463,37 @@ def write_libs(lab: Lab, folder: Path | None = None, prep: dict | None = None) -
 
 
 _DATE = re.compile(r"\b\d{4}-\d{2}-\d{2}\b")
-_FINGERPRINT = re.compile(r"inputs sha256 [0-9a-f]{64}")
+_WEIGHTED = re.compile(r"(weighted [CR]) \S+")
+_PROVENANCE = re.compile(r"characteriser sha256 ([0-9a-f]{64})\s+extraction sha256 ([0-9a-f]{64}),\s+"
+                         r"weighted C (\S+) fF, weighted R (\S+) ohm")
 
 
 def normalise(text: str) -> str:
-    """A view's text with dates and the inputs fingerprint blanked (the extracted netlist's text
-    depends on the work folder), for comparing a committed file with a regenerated one."""
-    return _FINGERPRINT.sub("inputs sha256 -", _DATE.sub("YYYY-MM-DD", text))
+    """A view's text with dates and the extraction's weighted sums blanked (Magic repeats parasitics
+    only to about five digits; liberty_staleness compares the sums within a tolerance), for
+    comparing a committed file with a regenerated one."""
+    return _WEIGHTED.sub(r"\1 -", _DATE.sub("YYYY-MM-DD", text))
+
+
+def liberty_staleness(lab: Lab, rc_netlist: Path, folder: Path | None = None) -> dict[str, list[str]]:
+    """{corner: reasons} why each Liberty file of lab (committed, or in folder) is not what
+    `make views` would characterise now: made by another characteriser or lab setup, or from an
+    extraction other than rc_netlist (our layout's, as extracted now). Empty lists: current."""
+    fresh = ch.extraction_signature(rc_netlist)
+    out = {}
+    for c in ch.corners():
+        path = lib_paths(lab, folder)[c.name]
+        m = _PROVENANCE.search(path.read_text()) if path.is_file() else None
+        if not m:
+            out[c.name] = [f"{path.name}: missing, or no provenance in its header"]
+            continue
+        reasons = []
+        if m.group(1) != ch.setup_sha256(lab, c):
+            reasons.append("made by another characteriser or lab setup (pins, logic, corner, indices)")
+        made_from = ch.ExtractionSignature(m.group(2), float(m.group(3)), float(m.group(4)))
+        reasons += [f"layout extraction changed: {r}" for r in made_from.differences(fresh)]
+        out[c.name] = reasons
+    return out
 
 
 # ---------------------------------------------------------------------------------------------

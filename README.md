@@ -150,11 +150,17 @@ match, vectors at tt and ss. Comparisons: `reports/fa_comparison.md`, `reports/g
   mcon), Verilog `specify` blocks, Liberty (7x7 NLDM, tt_025C_1v80 and ss_100C_1v60) from our own
   ngspice runs on the RC-extracted layout (`src/ecdora/characterize.py`; lctime was refused by the
   package registry, 403), and `datasheet.md`; `make datasheets` also renders build/<cell>/<cell>.png.
-  Each Liberty header records a fingerprint of what it was made from (extracted netlist, logic,
-  corner, indices, characteriser). The tests regenerate every LEF, and the Liberty in full of the
-  combinational and of the clocked lab with the fewest inputs (ec_xor2_gdi_1: 70 s; ec_maj3_dom_1:
-  about 3.5 min); comparing the other labs by fingerprint proved unstable (the RC extraction's text
-  differs between work folders) and is not shipped. Clocked (domino) labs get `clock : true` on CLK,
+  Each Liberty header records what it was made from: a `characteriser sha256` (the lab's pins and
+  logic, the corner, the table indices and `characterize.py` itself) and the extraction's
+  signature (a hash of the topology, every device line and the node pair of every R and C, and
+  the R and C values as sums weighted per node pair). The values enter as sums compared within
+  0.1 % because Magic repeats a layout's parasitics only to about the fifth digit
+  (`ec_xor3_ddom_1`: 0.36819f in one extraction, 0.3682f in the next, everything else equal).
+  The tests check every lab's committed Liberty against our layout as extracted now
+  (`views.liberty_staleness`; caught: a copy with one wire widened, a lab with one output's logic
+  changed), regenerate every LEF, and regenerate the Liberty in full, ngspice and all, of the
+  combinational and of the clocked lab with the fewest inputs (ec_xor2_gdi_1, ec_maj3_dom_1); one
+  arc per lab is re-simulated at a table point within 10 %. Clocked (domino) labs get `clock : true` on CLK,
   `rising_edge` (evaluate) and `falling_edge` (precharge) arcs from CLK, data-to-output arcs in
   evaluate, and `setup_rising` / `hold_rising` / `setup_falling` constraints as single measured
   values; the `specify` blocks carry the same arcs and checks. A dual-rail input (lab.toml [cell]

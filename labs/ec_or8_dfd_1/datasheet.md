@@ -571,6 +571,19 @@ Measured by `ecdora check` (src/ecdora/bench.py: the cell driven by and loading 
 
 Corners: tt = tt models, 27 C, 1.8 V; ss = ss models, 100 C, 1.6 V.
 
+## Temperature bands (datasheet.toml, `ecdora temps`)
+
+At tt models, 1.8 V, -40 C, 27 C, 125 C: each figure must stay in [min, max].
+
+| figure | min | max |
+|---|---|---|
+| worst_delay_ps | 364 | 972 |
+| energy_fj | 77 | 144 |
+| noise_margin_v | 0.923 | 1.67 |
+| voh_min_v | 1.62 | inf |
+| vol_max_v | -inf | 0.18 |
+| keeper_hold_v | 1.62 | inf |
+
 ## Liberty
 
 NLDM tables from ngspice on the RC-extracted layout (`make views`), one timing arc per input, output and side-input condition (`when`). Worst delay over conditions at input slew 0.122 ns, load 8.8 fF:
