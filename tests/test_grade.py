@@ -358,6 +358,10 @@ def test_reference_full_marks(reference):
     junit = Path(summary["junit"]).read_text()
     assert junit.count("<testcase") == len(G.CHECKS) and 'name="points"' in junit
     assert (sheet.parent / "reference_taps.png").stat().st_size > 1000
+    # progress: a line per finished step, as the steps finish
+    steps = [line.split()[0] for line in summary["progress"]]
+    assert {"lvs", "rc", "bench_tt", "bench_ss", "magic_taps", "klayout_array", "png_taps"} <= set(steps), steps
+    assert all(" done in " in line for line in summary["progress"]), summary["progress"]
 
 
 @pytest.mark.parametrize("lab_name,fault", CASES, ids=[f"{l}-{f.name}" for l, f in CASES])

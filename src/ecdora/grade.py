@@ -16,6 +16,7 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
 import time
 import traceback
 import xml.etree.ElementTree as ET
@@ -33,6 +34,7 @@ PERF_BAND = 1.25            # delay, energy and area earn their points within th
 EPS = 5e-4                  # half a GDS grid step (um): geometry comparisons
 MAGIC_HEADER = b"magic"
 GDS_HEADER = b"\x00\x06\x00\x02"
+PROGRESS = "progress.log"    # in the work folder: a line per finished step, for the caller to show
 
 
 @dataclass(frozen=True)
@@ -421,9 +423,21 @@ def evaluate(lab: Lab, submission: Path | None, work: Path) -> dict:
         return res
     gds, info = res["intake"].value
     corners = ("tt", "ss")
+    progress = work / PROGRESS
+    lock = threading.Lock()
+
+    def report(key: str, job: Future) -> None:
+        out: Outcome = job.result()
+        with lock, open(progress, "a") as f:
+            f.write(f"{key} {'done' if out.ok else 'failed'} in {out.seconds:.0f} s "
+                    f"({time.monotonic() - start:.0f} s since the start)\n")
+
     with ThreadPoolExecutor(16) as pool:
         jobs: dict[str, Future] = {}
-        sub = lambda key, fn, *a: jobs.__setitem__(key, pool.submit(_attempt, fn, *a))
+
+        def sub(key, fn, *a):
+            jobs[key] = pool.submit(_attempt, fn, *a)
+            jobs[key].add_done_callback(lambda job, k=key: report(k, job))
 
         sub("reference", lab_reference, lab, work)
         sub("arrange", build_arrangements, gds, lab.name, work / "drc")
@@ -572,9 +586,17 @@ def sheet(state: dict, lines: dict) -> str:
 # ---- running it -------------------------------------------------------------------------------
 
 def grade(lab: Lab, submission: Path | None = None, outdir: Path | None = None,
-          name: str | None = None) -> dict:
+          name: str | None = None, progress=lambda line: None) -> dict:
     """Grade submission (None: the lab's reference layout) into outdir (build/grades/<cell>/):
-    <name>.md, <name>.xml (JUnit), <name>.json, <name>_taps.png, <name>_array.png; returns the summary."""
+    <name>.md, <name>.xml (JUnit), <name>.json, <name>_taps.png, <name>_array.png; returns the summary
+    (with "progress": one line per finished step, each also handed to progress as it comes)."""
+    lines: list[str] = []
+    summary = _grade(lab, submission, outdir, name, lambda line: (lines.append(line), progress(line)))
+    summary["progress"] = lines
+    return summary
+
+
+def _grade(lab: Lab, submission: Path | None, outdir: Path | None, name: str | None, progress) -> dict:
     outdir = Path(outdir or BUILD / "grades" / lab.name).resolve()
     name = name or sheet_name(submission)
     work = outdir / f"{name}.work"
@@ -594,8 +616,18 @@ def grade(lab: Lab, submission: Path | None = None, outdir: Path | None = None,
            "--rootdir", str(work), "-c", os.devnull,
            f"--junitxml={outdir / f'{name}.xml'}", "-o", "junit_suite_name=" + lab.name,
            "-o", "junit_logging=no", "-o", "junit_family=xunit1"]
-    proc = subprocess.run(cmd, cwd=work, env=env, capture_output=True, text=True)
-    (work / "pytest.log").write_text(proc.stdout + proc.stderr)
+    with open(work / "pytest.log", "w") as log:
+        proc = subprocess.Popen(cmd, cwd=work, env=env, stdout=log, stderr=subprocess.STDOUT)
+        seen = 0
+        while True:
+            finished = proc.poll() is not None
+            lines = (work / PROGRESS).read_text().splitlines() if (work / PROGRESS).is_file() else []
+            for line in lines[seen:]:
+                progress(line)
+            seen = len(lines)
+            if finished:
+                break
+            time.sleep(0.5)
     summary_file = outdir / f"{name}.json"
     if not summary_file.is_file():
         raise EcdoraError(f"the grader did not finish; see {work / 'pytest.log'}")
@@ -608,7 +640,9 @@ def grade(lab: Lab, submission: Path | None = None, outdir: Path | None = None,
 def main_grade(cell: str, submission: str | None, outdir: str | None = None) -> int:
     lab = load_lab(cell)
     sub = Path(submission) if submission else None
-    result = grade(lab, sub, Path(outdir) if outdir else None)
+    print(f"[{cell}] grading {submission or 'the reference layout'} ...", file=sys.stderr, flush=True)
+    result = grade(lab, sub, Path(outdir) if outdir else None,
+                   progress=lambda line: print(f"[{cell}]   {line}", file=sys.stderr, flush=True))
     print(f"[{cell}] {result['submission']}: {result['score']} / {result['max']}"
           + (f"  REFUSED: {result['refused']}" if result["refused"] else ""))
     for key, l in result["lines"].items():

@@ -186,7 +186,9 @@ match, vectors at tt and ss. Comparisons: `reports/fa_comparison.md`, `reports/g
   reach.
 - `make grade CELL=<cell> SUBMISSION=file.gds|file.mag`: a student's grade sheet from pytest in
   build/grades/<cell>/ (markdown, JUnit XML, PNGs with DRC markers); without SUBMISSION it grades
-  the lab's reference layout, which gets 100/100. Points: template 12, DRC 24, LVS 25, vectors
+  the lab's reference layout, which gets 100/100. It prints a line as each step finishes (DRC per
+  tool and arrangement, LVS, extraction, bench per corner, domino tests, pictures), so a long
+  grading shows where it is. Points: template 12, DRC 24, LVS 25, vectors
   20, domino tests 10 (given to a lab without [domino]), performance 9 (see each lab's `stub/HANDOUT.md`). Per submission on 2 cores (the reference, `time make grade`, measured
   with the lab's report.json present, while another 2-core test run shared the machine):
   ec_xor2_gdi_1 11 s, ec_xnor3_hyb_1 13 s, ec_mux2_gdi_1 15 s, the full adders 17–22 s, ec_maj3_dom_1
