@@ -469,10 +469,8 @@ MAG_LABS = ([n for n in LABS if "clock" not in load_lab(n).data][:1]
 
 @pytest.mark.parametrize("name", MAG_LABS)
 def test_reference_as_mag(name, gradings, tmp_path):
-    """The reference layout handed in as Magic (.mag via Magic's own GDS reader) keeps every line
-    but possibly the KLayout DRC ones: Magic writes nsdm/psdm/hvtp derived from the devices, not
-    the full-width implant bands of the template, and the kit deck flags the narrow implant pieces
-    this leaves at the cell edges (nsdm.1, psdm.1, hvtp.2) between taps and in the array. The conversion writes nothing beside the submission.
+    """The reference layout handed in as Magic (.mag via Magic's own GDS reader, with the derived
+    layers kept as mask hints) gets full marks; the conversion writes nothing beside the submission.
     The .mag intake is the same for every lab: one combinational and one clocked lab are graded."""
     lab, gds = gradings.layout(name)
     src = tmp_path / "hand_in"
@@ -480,9 +478,8 @@ def test_reference_as_mag(name, gradings, tmp_path):
     before = sorted(p.name for p in src.iterdir())
     summary = G.grade(lab, mag, tmp_path / "grades")
     lost = _lost(summary)
-    reasons = {k: summary["lines"][k]["reason"] for k in lost}
-    assert lost <= {"drc_klayout_taps", "drc_klayout_array"}, reasons
-    assert all(any(w in r for w in ("hvtp", "nsdm", "psdm")) for r in reasons.values()), reasons
+    assert not lost, {k: summary["lines"][k]["reason"] for k in lost}
+    assert summary["score"] == G.TOTAL
     assert sorted(p.name for p in src.iterdir()) == before == [mag.name]
 
 
@@ -502,8 +499,8 @@ def test_stub_gds_grades_template_only(name, gradings, tmp_path):
 
 
 def test_stub_mag_keeps_frame_and_pins(reference_layout, tmp_path):
-    """The committed stub .mag reads back with its rails, labels and pins at the template positions
-    (no areaid.standardc: Magic writes it only for a cell with standard-cell transistors)."""
+    """The committed stub .mag reads back with its areaid.standardc, rails, labels and pins at the
+    template positions."""
     lab, gds = reference_layout
     mag = lab.folder / "stub" / f"{lab.name}.mag"
     if not mag.is_file():
@@ -513,7 +510,6 @@ def test_stub_mag_keeps_frame_and_pins(reference_layout, tmp_path):
     mine.write_bytes(mag.read_bytes())
     sub, _ = G.intake(lab, mine, tmp_path / "work")
     result = G.template_checks(lab, sub, stub.reference_pins(lab, gds))
-    for key in ("top_cell", "rails", "pins"):
+    for key in ("top_cell", "areaid", "rails", "pins"):
         assert result[key][0], result[key]
-    assert not result["areaid"][0]
     assert (lab.folder / "stub" / "HANDOUT.md").is_file()

@@ -109,12 +109,15 @@ def stub_cell(lab: Lab, sites: int, pins: dict[str, tuple[float, float]],
 
 
 def gds_to_mag(gds: Path, cell: str, out_dir: Path, workdir: Path) -> Path:
-    """Magic reads gds and saves cell as out_dir/<cell>.mag."""
+    """Magic reads gds and saves cell as out_dir/<cell>.mag. Layers Magic derives when it writes
+    GDS (areaid.standardc, nsdm, psdm, hvtp, lvtn, npc) are kept as mask hints (MASKHINTS_*
+    properties), so the cell writes back with the template's full-width bands."""
     out_dir = Path(out_dir).resolve()
     out_dir.mkdir(parents=True, exist_ok=True)
     target = out_dir / f"{cell}.mag"
     target.unlink(missing_ok=True)
-    script = (f"gds read {{{Path(gds).resolve()}}}\n"
+    script = ("gds maskhints yes\n"
+              f"gds read {{{Path(gds).resolve()}}}\n"
               f"load {{{cell}}}\n"
               f"save {{{out_dir / cell}}}\n")
     run_magic(script, Path(workdir), f"mag_{cell}")
@@ -196,18 +199,14 @@ def handout_text(lab: Lab, sites: int, pins: dict[str, tuple[float, float]]) -> 
         "and a small li1 pin under each signal label. Add the devices and wiring; keep the frame and "
         "the pins where they are (you may grow a pin shape, not move it).",
         "",
-        "In Magic: the .mag holds no implants and no areaid.standardc, because Magic derives them when "
-        "it writes GDS: nsdm/psdm/hvtp from the diffusion and device types, and areaid.standardc "
-        "(81/4) over the cell's FIXED_BBOX property (keep it; change it with `property FIXED_BBOX` "
-        "if you widen the cell) **only when the cell holds standard-cell transistors**. Draw them "
-        f"with the types {drawn}, as the kit's own .mag cells do; Magic locks these "
-        "types, so type `tech unlock *` once per session. A cell drawn with plain `nfet`/`pfethvt` "
-        "comes out without areaid.standardc and loses the lines that need it (see Points). "
-        "Magic's derived implants also end short of the cell edges where no device is near: the "
-        "KLayout deck then reports narrow nsdm/psdm/hvtp pieces (nsdm.1, psdm.1, hvtp.2) between "
-        "your cell and its neighbours; measured: the lab's reference layout passed through Magic "
-        "loses both KLayout DRC lines this way while Magic's own DRC stays clean. Check the "
-        "KLayout lines on your sheet early.",
+        "In Magic: the implants (nsdm, psdm, hvtp), the npc band and areaid.standardc are not "
+        "drawn layers in Magic; the .mag keeps them as mask hints (properties MASKHINTS_NSDM, "
+        "MASKHINTS_STDCELL, ...), and Magic writes them into the GDS beside what it derives from "
+        "your devices. Keep those properties and FIXED_BBOX. If you widen the cell, widen every one "
+        "of them with `property <name> {x0 y0 x1 y1}` (Magic units: 0.005 um). Measured: the lab's "
+        "reference layout read into Magic this way and handed in as .mag gets full marks. Draw the "
+        f"transistors with the standard-cell types {drawn}, as the kit's own .mag cells do (Magic "
+        "locks these types: type `tech unlock *` once per session).",
         "",
         "## Template numbers (tech/template.toml)",
         "",

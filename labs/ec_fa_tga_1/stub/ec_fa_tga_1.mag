@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797395297
+timestamp 1797442887
 << checkpaint >>
 rect -1298 -1308 3506 1852
 << nwell >>
@@ -189,4 +189,9 @@ flabel locali s 2124 216 2158 284 0 FreeSans 272 0 0 0 SUM
 port 10 nsew
 << properties >>
 string FIXED_BBOX 0 0 2208 544
+string MASKHINTS_HVTP 0 250 2208 544
+string MASKHINTS_NPC 0 149 2208 353
+string MASKHINTS_NSDM 0 -38 2208 203
+string MASKHINTS_PSDM 0 271 2208 582
+string MASKHINTS_STDCELL 0 0 2208 544
 << end >>

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797395297
+timestamp 1797442888
 << checkpaint >>
 rect -1298 -1308 2218 1852
 << nwell >>
@@ -107,4 +107,9 @@ flabel locali s 853 216 887 284 0 FreeSans 272 0 0 0 X
 port 10 nsew
 << properties >>
 string FIXED_BBOX 0 0 920 544
+string MASKHINTS_HVTP 0 250 920 544
+string MASKHINTS_NPC 0 149 920 353
+string MASKHINTS_NSDM 0 -38 920 203
+string MASKHINTS_PSDM 0 271 920 582
+string MASKHINTS_STDCELL 0 0 920 544
 << end >>

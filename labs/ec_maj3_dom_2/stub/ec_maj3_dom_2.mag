@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797395298
+timestamp 1797442888
 << checkpaint >>
 rect -1298 -1308 2402 1852
 << nwell >>
@@ -119,4 +119,9 @@ flabel locali s 868 219 904 282 0 FreeSans 272 0 0 0 X
 port 10 nsew
 << properties >>
 string FIXED_BBOX 0 0 1104 544
+string MASKHINTS_HVTP 0 250 1104 544
+string MASKHINTS_NPC 0 149 1104 353
+string MASKHINTS_NSDM 0 -38 1104 203
+string MASKHINTS_PSDM 0 271 1104 582
+string MASKHINTS_STDCELL 0 0 1104 544
 << end >>

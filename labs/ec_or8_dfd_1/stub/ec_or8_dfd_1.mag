@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797420899
+timestamp 1797442890
 << checkpaint >>
 rect -1298 -1308 3414 1852
 << nwell >>
@@ -198,4 +198,9 @@ flabel locali s 1884 141 1918 209 0 FreeSans 272 0 0 0 X
 port 15 nsew
 << properties >>
 string FIXED_BBOX 0 0 2116 544
+string MASKHINTS_HVTP 0 250 2116 544
+string MASKHINTS_NPC 0 149 2116 353
+string MASKHINTS_NSDM 0 -38 2116 203
+string MASKHINTS_PSDM 0 271 2116 582
+string MASKHINTS_STDCELL 0 0 2116 544
 << end >>

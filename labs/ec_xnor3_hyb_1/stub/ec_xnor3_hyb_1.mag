@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797395300
+timestamp 1797442893
 << checkpaint >>
 rect -1298 -1308 2954 1852
 << nwell >>
@@ -150,4 +150,9 @@ flabel locali s 1584 217 1618 285 0 FreeSans 272 0 0 0 X
 port 9 nsew
 << properties >>
 string FIXED_BBOX 0 0 1656 544
+string MASKHINTS_HVTP 0 250 1656 544
+string MASKHINTS_NPC 0 149 1656 353
+string MASKHINTS_NSDM 0 -38 1656 203
+string MASKHINTS_PSDM 0 271 1656 582
+string MASKHINTS_STDCELL 0 0 1656 544
 << end >>

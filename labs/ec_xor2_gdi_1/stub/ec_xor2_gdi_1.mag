@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797395300
+timestamp 1797442894
 << checkpaint >>
 rect -1298 -1308 2126 1852
 << nwell >>
@@ -93,4 +93,9 @@ flabel locali s 764 217 798 285 0 FreeSans 272 0 0 0 X
 port 8 nsew
 << properties >>
 string FIXED_BBOX 0 0 828 544
+string MASKHINTS_HVTP 0 250 828 544
+string MASKHINTS_NPC 0 149 828 353
+string MASKHINTS_NSDM 0 -38 828 203
+string MASKHINTS_PSDM 0 271 828 582
+string MASKHINTS_STDCELL 0 0 828 544
 << end >>

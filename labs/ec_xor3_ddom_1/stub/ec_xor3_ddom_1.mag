@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797415618
+timestamp 1797442895
 << checkpaint >>
 rect -1298 -1308 4058 1852
 << nwell >>
@@ -237,4 +237,9 @@ flabel locali s 2410 216 2444 284 0 FreeSans 272 0 0 0 XN
 port 14 nsew
 << properties >>
 string FIXED_BBOX 0 0 2760 544
+string MASKHINTS_HVTP 0 250 2760 544
+string MASKHINTS_NPC 0 149 2760 353
+string MASKHINTS_NSDM 0 -38 2760 203
+string MASKHINTS_PSDM 0 271 2760 582
+string MASKHINTS_STDCELL 0 0 2760 544
 << end >>

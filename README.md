@@ -200,7 +200,11 @@ match, vectors at tt and ss. Comparisons: `reports/fa_comparison.md`, `reports/g
   separate cores of this machine), so the
   sheet cannot come under 60 s on 2 cores without a smaller bench, which would no longer be the
   one its reference was signed off with.
-- `make stubs`: the student's starting `.mag` and handout per lab.
+- `make stubs`: the student's starting `.mag` and handout per lab. The `.mag` is the template frame
+  read by Magic with `gds maskhints yes`: areaid.standardc, nsdm, psdm, hvtp and npc, which Magic
+  does not draw, stay in it as mask hints and come back out in its GDS, so a cell drawn in Magic
+  keeps the template's full-width bands (the reference layout handed in as `.mag` gets 100/100;
+  before the hints it lost both KLayout lines to narrow implant pieces at the cell edges).
 - `make temps`: every signed-off lab at -40, 27 and 125 C in one ngspice session per cell,
   against the bands in `labs/<cell>/datasheet.toml`; measured per cell on 2 cores of a busy
   machine: 9–100 s for the combinational and small domino labs, ec_xor3_ddom_1 186 s,

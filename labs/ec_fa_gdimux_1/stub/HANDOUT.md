@@ -6,7 +6,7 @@ Draw a **full adder** in the style *GDI-MUX (modified GDI for bulk SKY130, 29T)*
 
 `labs/ec_fa_gdimux_1/stub/ec_fa_gdimux_1.mag` (Magic) is the empty template cell; `make stubs` also writes the same cell as GDS to `build/stubs/ec_fa_gdimux_1.gds` for KLayout. It holds the frame only: met1 and li1 rails with their labels, nwell, nsdm/psdm/hvtp, npc band, areaid.standardc and a small li1 pin under each signal label. Add the devices and wiring; keep the frame and the pins where they are (you may grow a pin shape, not move it).
 
-In Magic: the .mag holds no implants and no areaid.standardc, because Magic derives them when it writes GDS: nsdm/psdm/hvtp from the diffusion and device types, and areaid.standardc (81/4) over the cell's FIXED_BBOX property (keep it; change it with `property FIXED_BBOX` if you widen the cell) **only when the cell holds standard-cell transistors**. Draw them with the types `scnfet` and `scpfethvt`, as the kit's own .mag cells do; Magic locks these types, so type `tech unlock *` once per session. A cell drawn with plain `nfet`/`pfethvt` comes out without areaid.standardc and loses the lines that need it (see Points). Magic's derived implants also end short of the cell edges where no device is near: the KLayout deck then reports narrow nsdm/psdm/hvtp pieces (nsdm.1, psdm.1, hvtp.2) between your cell and its neighbours; measured: the lab's reference layout passed through Magic loses both KLayout DRC lines this way while Magic's own DRC stays clean. Check the KLayout lines on your sheet early.
+In Magic: the implants (nsdm, psdm, hvtp), the npc band and areaid.standardc are not drawn layers in Magic; the .mag keeps them as mask hints (properties MASKHINTS_NSDM, MASKHINTS_STDCELL, ...), and Magic writes them into the GDS beside what it derives from your devices. Keep those properties and FIXED_BBOX. If you widen the cell, widen every one of them with `property <name> {x0 y0 x1 y1}` (Magic units: 0.005 um). Measured: the lab's reference layout read into Magic this way and handed in as .mag gets full marks. Draw the transistors with the standard-cell types `scnfet` and `scpfethvt`, as the kit's own .mag cells do (Magic locks these types: type `tech unlock *` once per session).
 
 ## Template numbers (tech/template.toml)
 
