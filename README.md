@@ -189,17 +189,21 @@ match, vectors at tt and ss. Comparisons: `reports/fa_comparison.md`, `reports/g
   the lab's reference layout, which gets 100/100. It prints a line as each step finishes (DRC per
   tool and arrangement, LVS, extraction, bench per corner, domino tests, pictures), so a long
   grading shows where it is. Points: template 12, DRC 24, LVS 25, vectors
-  20, domino tests 10 (given to a lab without [domino]), performance 9 (see each lab's `stub/HANDOUT.md`). Per submission on 2 cores (the reference, `time make grade`, measured
-  with the lab's report.json present, while another 2-core test run shared the machine):
-  ec_xor2_gdi_1 11 s, ec_xnor3_hyb_1 13 s, ec_mux2_gdi_1 15 s, the full adders 17–22 s, ec_maj3_dom_1
-  17 s, ec_maj3_dom_2 19 s, ec_or8_dom_1 22 s, ec_and4_ttn_1 26 s, ec_xor3_ddom_1 49 s, ec_or8_dfd_1
-  58 s (before the model subsets and one run per domino test: 61, 118 and 115 s for the last
-  three). Over the 60 s goal: ec_manch4_1 204 s. Its bench has 18 copies of the 31-transistor
-  chain (9 drivers, 8 loads) over 22 cycles at each corner, and each of its five domino tests 9
-  copies; each bench corner takes 80–100 s of CPU and the five domino runs 280 s (run side by side on
-  separate cores of this machine), so the
-  sheet cannot come under 60 s on 2 cores without a smaller bench, which would no longer be the
-  one its reference was signed off with.
+  20, domino tests 10 (given to a lab without [domino]), performance 9 (see each lab's `stub/HANDOUT.md`). Per submission on 2 cores (the
+  reference, `make grade` timed from the shell, lab report.json present, `taskset` to 2 of this
+  machine's 8 cores while two clean-clone test runs held 4 others; 2026-12-16): ec_xor2_gdi_1 10 s,
+  ec_mux2_gdi_1 10 s, ec_xnor3_hyb_1 12 s, ec_fa_mirror_1 14 s, ec_fa_hyb_1 14 s, ec_or8_dom_1 17 s,
+  ec_fa_gdimux_1 18 s, ec_fa_tfa_1 19 s, ec_fa_tga_1 20 s, ec_maj3_dom_1 21 s, ec_maj3_dom_2 23 s,
+  ec_and4_ttn_1 23 s, ec_xor3_ddom_1 42 s, ec_or8_dfd_1 47 s. Over the 60 s goal: ec_manch4_1
+  177 s (the grader's own step times: each bench corner 160 s wall, the domino tests 177 s, both
+  KLayout decks 19 s, both pictures 26 s, all side by side on the 2 cores). Its bench has 18 copies
+  of the 31-transistor chain (9 drivers, 8 loads) over 22 cycles at each corner: alone on a quiet
+  core the tt bench takes 48 s (3035 time points at the 50 ps maximum step, 10269 Newton
+  iterations, 24 s of it device evaluation); each of its five domino tests simulates 9 copies at a
+  20 ps maximum step (the evaluate test 128 ns). The whole grading took 354 s of CPU (`time`: 349 s
+  user, 5 s system), three times what 2 cores give in 60 s, so the sheet cannot come under 60 s on
+  2 cores without a smaller bench, which would no longer be the one its reference was signed off
+  with.
 - `make stubs`: the student's starting `.mag` and handout per lab. The `.mag` is the template frame
   read by Magic with `gds maskhints yes`: areaid.standardc, nsdm, psdm, hvtp and npc, which Magic
   does not draw, stay in it as mask hints and come back out in its GDS, so a cell drawn in Magic
