@@ -621,7 +621,8 @@ def _grade(lab: Lab, submission: Path | None, outdir: Path | None, name: str | N
         seen = 0
         while True:
             finished = proc.poll() is not None
-            lines = (work / PROGRESS).read_text().splitlines() if (work / PROGRESS).is_file() else []
+            text = (work / PROGRESS).read_text() if (work / PROGRESS).is_file() else ""
+            lines = text.split("\n")[:-1]      # whole lines only: the last may be half written
             for line in lines[seen:]:
                 progress(line)
             seen = len(lines)
