@@ -646,7 +646,7 @@ def main_grade(cell: str, submission: str | None, outdir: str | None = None) -> 
                    progress=lambda line: print(f"[{cell}]   {line}", file=sys.stderr, flush=True))
     print(f"[{cell}] {result['submission']}: {result['score']} / {result['max']}"
           + (f"  REFUSED: {result['refused']}" if result["refused"] else ""))
-    for key, l in result["lines"].items():
+    for key, l in ([] if result["refused"] else result["lines"].items()):
         if l["status"] not in ("pass", "n/a") and l["max"]:
             print(f"  lost {l['max']:>2}  {key}: {l['reason'].splitlines()[0] if l['reason'] else ''}")
     print(f"sheet: {result['sheet']}\njunit: {result['junit']}")
