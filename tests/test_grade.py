@@ -513,3 +513,12 @@ def test_stub_mag_keeps_frame_and_pins(reference_layout, tmp_path):
     for key in ("top_cell", "areaid", "rails", "pins"):
         assert result[key][0], result[key]
     assert (lab.folder / "stub" / "HANDOUT.md").is_file()
+
+
+def test_cli_prints_a_refusal_as_one_reason(tmp_path, capsys):
+    """`make grade` on a file that is not a layout: exit 2, the reason, no list of ungraded lines."""
+    notes = tmp_path / "notes.gds"
+    notes.write_text("this is not a layout\n")
+    assert G.main_grade(LABS[0], str(notes), str(tmp_path / "grades")) == 2
+    out = capsys.readouterr().out
+    assert "REFUSED: notes.gds is neither a GDS" in out and "lost" not in out, out
