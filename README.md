@@ -25,7 +25,9 @@ A bad request gets one line and a non-zero exit: an unknown CELL, a lab folder w
 schematic, a tool missing from PATH, PDK_ROOT unset.
 
 Measured from a fresh `git clone` on 2 of this machine's cores (`taskset -c`, 2026-12-16): `make`
-458 s, all 15 labs signed off; `make test` (through `.ci/run`) 448 passed in 45 min 42 s.
+458 s, all 15 labs signed off; `make test` (through `.ci/run`) 449 passed in 51 min 10 s, while a
+second clean run and `make` held 4 other cores (that second run, one commit earlier: 448 passed in
+45 min 42 s).
 
 `make test` signs every lab off once (two labs at a time, `ECDORA_PARALLEL_LABS` to change it: one
 lab's Magic, netgen and xschem steps are serial and leave a core idle), grades the damaged copies
