@@ -352,9 +352,12 @@ def test_reference_full_marks(reference):
     lab, _, summary = reference
     assert summary["refused"] is None
     assert not _lost(summary), {k: summary["lines"][k]["reason"] for k in _lost(summary)}
-    assert summary["score"] == summary["max"] == G.TOTAL == 100
+    assert summary["score"] == summary["max"] == G.max_points(lab)
+    assert summary["max"] == (100 if "domino" in lab.data else 90)
+    assert all((l["status"] == "n/a") == (not G.BY_KEY[k].applies(lab)) for k, l in summary["lines"].items())
+    assert all(l["points"] == l["max"] == 0 for l in summary["lines"].values() if l["status"] == "n/a")
     sheet = Path(summary["sheet"])
-    assert "**100 / 100**" in sheet.read_text()
+    assert f"**{summary['max']} / {summary['max']}**" in sheet.read_text()
     junit = Path(summary["junit"]).read_text()
     assert junit.count("<testcase") == len(G.CHECKS) and 'name="points"' in junit
     assert (sheet.parent / "reference_taps.png").stat().st_size > 1000
@@ -366,17 +369,16 @@ def test_reference_full_marks(reference):
 
 @pytest.mark.parametrize("lab_name,fault", CASES, ids=[f"{l}-{f.name}" for l, f in CASES])
 def test_fault_loses_its_points(lab_name, fault, gradings):
-    _, _, summary = gradings.result(lab_name, fault.name, _fault_damage(fault))
+    lab, _, summary = gradings.result(lab_name, fault.name, _fault_damage(fault))
     lost = _lost(summary)
     reasons = {k: summary["lines"][k]["reason"] for k in lost}
     assert fault.must <= lost, reasons
     assert lost <= fault.must | fault.may, reasons
-    assert summary["score"] == G.TOTAL - sum(G.BY_KEY[k].points for k in lost)
+    assert summary["score"] == G.max_points(lab) - sum(G.BY_KEY[k].points for k in lost)
     if fault.must & DRC:
         text = Path(summary["sheet"]).read_text()
         assert "met1.2" in text and " at (" in text      # rule and coordinates listed
     if fault.wrong_vector:
-        lab = load_lab(lab_name)
         levels = [str(fault.wrong_vector[p]) for p in lab.inputs]
         rows = [r for d in summary["lines"]["vectors_tt"]["detail"] for r in d.splitlines()
                 if r.startswith("| ") and r.split(" | ")[:len(levels)] == ["| " + levels[0]] + levels[1:]]
@@ -394,11 +396,11 @@ DOMINO_FAULTS = [("keeper_removed", domino.without_keeper, {"domino", "lvs"}, DR
 def test_domino_fault_loses_its_points(lab_name, fault, make, must, may, gradings):
     """A clocked lab's reference with its keeper deleted loses the domino line (the hold fails at
     125 C) and LVS; with its footer contact removed it loses LVS."""
-    _, _, summary = gradings.result(lab_name, fault, make)
+    lab, _, summary = gradings.result(lab_name, fault, make)
     lost = _lost(summary)
     reasons = {k: summary["lines"][k]["reason"] for k in lost}
     assert must <= lost <= must | may, reasons
-    assert summary["score"] == G.TOTAL - sum(G.BY_KEY[k].points for k in lost)
+    assert summary["score"] == G.max_points(lab) - sum(G.BY_KEY[k].points for k in lost)
     if fault == "keeper_removed":
         assert "keeper_hold" in summary["lines"]["domino"]["reason"]
 
@@ -479,7 +481,7 @@ def test_reference_as_mag(name, gradings, tmp_path):
     summary = G.grade(lab, mag, tmp_path / "grades")
     lost = _lost(summary)
     assert not lost, {k: summary["lines"][k]["reason"] for k in lost}
-    assert summary["score"] == G.TOTAL
+    assert summary["score"] == summary["max"] == G.max_points(lab)
     assert sorted(p.name for p in src.iterdir()) == before == [mag.name]
 
 

@@ -44,6 +44,10 @@ class Check:
     title: str
     points: int
     needs: tuple[str, ...] = ()     # what it is computed from, for the dependency notes
+    lab_section: str = ""           # the line applies only to labs whose lab.toml has this section
+
+    def applies(self, lab: Lab) -> bool:
+        return not self.lab_section or self.lab_section in lab.data
 
 
 CHECKS = (
@@ -61,14 +65,20 @@ CHECKS = (
     Check("vectors_tt", "Function", "cascaded vectors on the RC extraction, tt", 10),
     Check("vectors_ss", "Function", "cascaded vectors on the RC extraction, ss", 10),
     Check("domino", "Function", "domino tests on the RC extraction (keeper hold, evaluate, noise, "
-          "charge sharing, release)", 10),
-    Check("swing", "Function", "output levels against the lab's reduced swing", 0, ("vectors_tt", "vectors_ss")),
+          "charge sharing, release)", 10, lab_section="domino"),
+    Check("swing", "Function", "output levels against the lab's reduced swing", 0, ("vectors_tt", "vectors_ss"),
+          lab_section="swing"),
     Check("delay", "Performance", "worst tt delay within the band of the lab reference", 3, ("vectors_tt",)),
     Check("energy", "Performance", "tt energy per vector within the band of the lab reference", 3, ("vectors_tt",)),
     Check("area", "Performance", "area within the band of the lab reference", 3, ("areaid",)),
 )
 BY_KEY = {c.key: c for c in CHECKS}
-TOTAL = sum(c.points for c in CHECKS)
+
+
+def max_points(lab: Lab) -> int:
+    """The most a submission of lab can score: the points of the lines that apply to it (a line
+    that does not apply is n/a and carries no points; a domino lab's sheet totals 100)."""
+    return sum(c.points for c in CHECKS if c.applies(lab))
 
 
 def dependencies_text() -> list[str]:
@@ -523,13 +533,14 @@ def pytest_runtest_makereport(item, call):
             reason = getattr(rep.longrepr, "reprcrash", None)
             reason = reason.message if reason else str(rep.longrepr)
             reason = reason.removeprefix("Failed: ")
-        got = check.points if status in ("pass", "n/a") else 0   # n/a: the line does not apply to the lab
+        most = 0 if status == "n/a" else check.points     # n/a: the line does not apply to the lab
+        got = most if status == "pass" else 0
         detail = [v for k, v in item.user_properties if k == "detail"]
-        lines[check.key] = {"key": check.key, "section": check.section, "points": got, "max": check.points,
+        lines[check.key] = {"key": check.key, "section": check.section, "points": got, "max": most,
                             "status": status, "reason": reason.strip(), "detail": detail}
         # junitxml writes the item's properties with the teardown report
         item.user_properties.append(("points", got))
-        item.user_properties.append(("max_points", check.points))
+        item.user_properties.append(("max_points", most))
 
 
 def pytest_sessionfinish(session, exitstatus):
@@ -538,7 +549,7 @@ def pytest_sessionfinish(session, exitstatus):
     lines = session.config._ecdora_lines
     STATE["out_md"].write_text(sheet(STATE, lines))
     summary = {"cell": STATE["lab"].name, "submission": STATE["source"], "lines": lines,
-               "score": sum(l["points"] for l in lines.values()), "max": TOTAL,
+               "score": sum(l["points"] for l in lines.values()), "max": max_points(STATE["lab"]),
                "refused": STATE["evaluation"]["intake"].error if not STATE["evaluation"]["intake"].ok else None,
                "seconds": STATE["evaluation"].get("seconds"),
                "stages_s": {k: v.seconds for k, v in STATE["evaluation"].items() if isinstance(v, Outcome)}}
@@ -557,7 +568,7 @@ def sheet(state: dict, lines: dict) -> str:
                max_sites=lab.data.get("limits", {}).get("max_sites", "any"))
     out = [f"# Grade sheet: {lab.name}", "",
            f"- submission: `{state['source']}`",
-           f"- score: **{score} / {TOTAL}**"]
+           f"- score: **{score} / {max_points(lab)}**"]
     intake_res = ev["intake"]
     if not intake_res.ok:
         out += [f"- **REFUSED: {intake_res.error}**", "",
@@ -566,7 +577,7 @@ def sheet(state: dict, lines: dict) -> str:
             "| # | section | check | points | result | reason |", "|---|---|---|---|---|---|"]
     for n, c in enumerate(CHECKS, 1):
         l = lines.get(c.key, {"points": 0, "status": "missing", "reason": "not run"})
-        pts = f"{l['points']} / {c.points}" if c.points else "info"
+        pts = "n/a" if not c.applies(lab) else f"{l['points']} / {c.points}" if c.points else "info"
         out.append(f"| {n} | {c.section} | {c.title.format(**fmt)} | {pts} | {l['status']} | "
                    f"{l['reason'].splitlines()[0] if l['reason'] else ''} |".replace("\n", " "))
     if not intake_res.ok:

@@ -195,10 +195,9 @@ def test_domino(ev, record_property):
     lab = ev["lab"]
     if not ev["intake"].ok:
         pytest.fail("not graded: the submission was refused", pytrace=False)
-    if "domino" not in lab.data:
-        # honest n/a, not a waiver: a lab without [domino] has no keeper or clock to test; the
-        # line's points are given to it so that every lab's sheet totals 100 (grade.CHECKS)
-        pytest.skip("not a domino lab")
+    if not G.BY_KEY["domino"].applies(lab):
+        # n/a, with no points: a lab without [domino] has no keeper or clock to test
+        pytest.skip("does not apply: not a domino lab (no [domino] in lab.toml)")
     result = _need(ev, "domino", record_property)
     rows = ["| test | corner | pass | figure |", "|---|---|---|---|"]
     figure = {"keeper_hold": lambda t: f"dynamic node min {t['dyn_min_v']:.3f} V (limit {t['dyn_limit_v']:.3f})",
@@ -217,8 +216,8 @@ def test_domino(ev, record_property):
 @pytest.mark.check("swing")
 def test_swing(ev, record_property):
     lab = ev["lab"]
-    if "swing" not in lab.data:
-        pytest.skip("full-swing lab: levels are judged in the vector lines")
+    if not G.BY_KEY["swing"].applies(lab):
+        pytest.skip("does not apply: full-swing lab, levels are judged in the vector lines")
     high, low = lab.swing
     lines, ok = [], True
     for corner in ("tt", "ss"):

@@ -164,13 +164,11 @@ def magic_types(models: list[str]) -> dict[str, str]:
 
 def _points(check, lab: Lab) -> str:
     """A sheet line's points as the handout lists them."""
-    if check.key == "domino" and "domino" not in lab.data:
-        return f"{check.points} (not a domino lab: given)"
     return str(check.points) if check.points else "info, no points"
 
 
 def handout_text(lab: Lab, sites: int, pins: dict[str, tuple[float, float]]) -> str:
-    from .grade import CHECKS, MAX_BYTES, PERF_BAND, dependencies_text
+    from .grade import CHECKS, MAX_BYTES, PERF_BAND, dependencies_text, max_points
 
     t = template()
     row, lay, dev = t["row"], t["layers"], t["devices"]
@@ -248,8 +246,8 @@ def handout_text(lab: Lab, sites: int, pins: dict[str, tuple[float, float]]) -> 
         "| check | points |",
         "|---|---|",
         *[f"| {c.section}: {c.title.format(cell=name, max_sites=max_sites, site=site, height=row['height_um'])} "
-          f"| {_points(c, lab)} |" for c in CHECKS if c.key != "swing" or "swing" in lab.data],
-        f"| **total** | **{sum(c.points for c in CHECKS)}** |",
+          f"| {_points(c, lab)} |" for c in CHECKS if c.applies(lab)],
+        f"| **total** | **{max_points(lab)}** |",
         "",
         f"Performance band: worst tt delay, tt energy per vector and area each earn their points when "
         f"within {PERF_BAND:g} x the lab's reference layout; the kit cell `{cell['reference']}` is shown beside "

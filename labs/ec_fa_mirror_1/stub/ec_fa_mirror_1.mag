@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797442885
+timestamp 1797446657
 << checkpaint >>
 rect -1298 -1308 3138 1852
 << nwell >>

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797442886
+timestamp 1797446658
 << checkpaint >>
 rect -1298 -1308 3046 1852
 << nwell >>

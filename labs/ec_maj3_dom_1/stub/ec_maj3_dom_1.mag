@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797442888
+timestamp 1797446659
 << checkpaint >>
 rect -1298 -1308 2218 1852
 << nwell >>

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797442888
+timestamp 1797446660
 << checkpaint >>
 rect -1298 -1308 2402 1852
 << nwell >>

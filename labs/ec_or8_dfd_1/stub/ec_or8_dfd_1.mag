@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797442890
+timestamp 1797446662
 << checkpaint >>
 rect -1298 -1308 3414 1852
 << nwell >>

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797442891
+timestamp 1797446663
 << checkpaint >>
 rect -1298 -1308 2586 1852
 << nwell >>

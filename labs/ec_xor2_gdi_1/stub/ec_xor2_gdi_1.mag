@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797442894
+timestamp 1797446664
 << checkpaint >>
 rect -1298 -1308 2126 1852
 << nwell >>

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797442895
+timestamp 1797446665
 << checkpaint >>
 rect -1298 -1308 4058 1852
 << nwell >>

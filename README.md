@@ -191,10 +191,11 @@ match, vectors at tt and ss. Comparisons: `reports/fa_comparison.md`, `reports/g
   reach.
 - `make grade CELL=<cell> SUBMISSION=file.gds|file.mag`: a student's grade sheet from pytest in
   build/grades/<cell>/ (markdown, JUnit XML, PNGs with DRC markers); without SUBMISSION it grades
-  the lab's reference layout, which gets 100/100. It prints a line as each step finishes (DRC per
+  the lab's reference layout, which gets full marks. It prints a line as each step finishes (DRC per
   tool and arrangement, LVS, extraction, bench per corner, domino tests, pictures), so a long
   grading shows where it is. Points: template 12, DRC 24, LVS 25, vectors
-  20, domino tests 10 (given to a lab without [domino]), performance 9 (see each lab's `stub/HANDOUT.md`). Per submission on 2 cores (the
+  20, domino tests 10, performance 9: 100 for a domino lab; a lab without [domino] has no domino
+  line (n/a, no points) and is graded out of 90 (see each lab's `stub/HANDOUT.md`). Per submission on 2 cores (the
   reference, `make grade` timed from the shell, lab report.json present, `taskset` to 2 of this
   machine's 8 cores while two clean-clone test runs held 4 others; 2026-12-16): ec_xor2_gdi_1 10 s,
   ec_mux2_gdi_1 10 s, ec_xnor3_hyb_1 12 s, ec_fa_mirror_1 14 s, ec_fa_hyb_1 14 s, ec_or8_dom_1 17 s,
@@ -212,7 +213,7 @@ match, vectors at tt and ss. Comparisons: `reports/fa_comparison.md`, `reports/g
 - `make stubs`: the student's starting `.mag` and handout per lab. The `.mag` is the template frame
   read by Magic with `gds maskhints yes`: areaid.standardc, nsdm, psdm, hvtp and npc, which Magic
   does not draw, stay in it as mask hints and come back out in its GDS, so a cell drawn in Magic
-  keeps the template's full-width bands (the reference layout handed in as `.mag` gets 100/100;
+  keeps the template's full-width bands (the reference layout handed in as `.mag` gets full marks;
   before the hints it lost both KLayout lines to narrow implant pieces at the cell edges).
 - `make temps`: every signed-off lab at -40, 27 and 125 C in one ngspice session per cell,
   against the bands in `labs/<cell>/datasheet.toml`; measured per cell on 2 cores of a busy

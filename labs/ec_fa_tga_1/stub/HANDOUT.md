@@ -51,11 +51,10 @@ A `.mag` file must be named `ec_fa_tga_1.mag` (Magic names the cell after the fi
 | LVS: netgen LVS against the lab CDL | 25 |
 | Function: cascaded vectors on the RC extraction, tt | 10 |
 | Function: cascaded vectors on the RC extraction, ss | 10 |
-| Function: domino tests on the RC extraction (keeper hold, evaluate, noise, charge sharing, release) | 10 (not a domino lab: given) |
 | Performance: worst tt delay within the band of the lab reference | 3 |
 | Performance: tt energy per vector within the band of the lab reference | 3 |
 | Performance: area within the band of the lab reference | 3 |
-| **total** | **100** |
+| **total** | **90** |
 
 Performance band: worst tt delay, tt energy per vector and area each earn their points when within 1.25 x the lab's reference layout; the kit cell `sky130_fd_sc_hd__fa_1` is shown beside for information. Output levels count as 1 at or above 0.9 x VDD and as 0 at or below 0.1 x VDD.
 

@@ -49,12 +49,11 @@ A `.mag` file must be named `ec_xor2_gdi_1.mag` (Magic names the cell after the 
 | LVS: netgen LVS against the lab CDL | 25 |
 | Function: cascaded vectors on the RC extraction, tt | 10 |
 | Function: cascaded vectors on the RC extraction, ss | 10 |
-| Function: domino tests on the RC extraction (keeper hold, evaluate, noise, charge sharing, release) | 10 (not a domino lab: given) |
 | Function: output levels against the lab's reduced swing | info, no points |
 | Performance: worst tt delay within the band of the lab reference | 3 |
 | Performance: tt energy per vector within the band of the lab reference | 3 |
 | Performance: area within the band of the lab reference | 3 |
-| **total** | **100** |
+| **total** | **90** |
 
 Performance band: worst tt delay, tt energy per vector and area each earn their points when within 1.25 x the lab's reference layout; the kit cell `sky130_fd_sc_hd__xor2_1` is shown beside for information. Output levels count as 1 at or above 0.9 x VDD and as 0 at or below 0.1 x VDD.
 
