@@ -41,9 +41,6 @@ FUNCTION = {"vectors_tt", "vectors_ss", "swing", "delay", "energy"}   # a broken
 ALL = {c.key for c in G.CHECKS}
 
 
-DIFF_W = 0.15      # difftap.1
-
-
 def _layer(key):
     return tuple(template()["layers"][key])
 
@@ -199,7 +196,7 @@ def cin_passing_nfet_deleted(cell, lab):
     hit = [p for p in diffs if gdstk.boolean(p, window, "and")]
     cell.remove(*hit)
     rest = gdstk.boolean(hit, window, "not")
-    half = DIFF_W / 2 - 1e-4       # opening: slivers under difftap.1 go, wider shapes keep their corners
+    half = rules["diff_w"] / 2 - 1e-4       # opening: slivers under difftap.1 go, wider shapes keep their corners
     opened = gdstk.offset(gdstk.offset(rest, -half, join="miter"), half, join="miter", layer=_layer("diff")[0],
                           datatype=_layer("diff")[1])
     cell.add(*opened)

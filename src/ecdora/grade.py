@@ -601,13 +601,6 @@ def grade(lab: Lab, submission: Path | None = None, outdir: Path | None = None,
     """Grade submission (None: the lab's reference layout) into outdir (build/grades/<cell>/):
     <name>.md, <name>.xml (JUnit), <name>.json, <name>_taps.png, <name>_array.png; returns the summary
     (with "progress": one line per finished step, each also handed to progress as it comes)."""
-    lines: list[str] = []
-    summary = _grade(lab, submission, outdir, name, lambda line: (lines.append(line), progress(line)))
-    summary["progress"] = lines
-    return summary
-
-
-def _grade(lab: Lab, submission: Path | None, outdir: Path | None, name: str | None, progress) -> dict:
     outdir = Path(outdir or BUILD / "grades" / lab.name).resolve()
     name = name or sheet_name(submission)
     work = outdir / f"{name}.work"
@@ -627,16 +620,16 @@ def _grade(lab: Lab, submission: Path | None, outdir: Path | None, name: str | N
            "--rootdir", str(work), "-c", os.devnull,
            f"--junitxml={outdir / f'{name}.xml'}", "-o", "junit_suite_name=" + lab.name,
            "-o", "junit_logging=no", "-o", "junit_family=xunit1"]
+    steps: list[str] = []
     with open(work / "pytest.log", "w") as log:
         proc = subprocess.Popen(cmd, cwd=work, env=env, stdout=log, stderr=subprocess.STDOUT)
-        seen = 0
         while True:
             finished = proc.poll() is not None
             text = (work / PROGRESS).read_text() if (work / PROGRESS).is_file() else ""
             lines = text.split("\n")[:-1]      # whole lines only: the last may be half written
-            for line in lines[seen:]:
+            for line in lines[len(steps):]:
                 progress(line)
-            seen = len(lines)
+            steps = lines
             if finished:
                 break
             time.sleep(0.5)
@@ -644,6 +637,7 @@ def _grade(lab: Lab, submission: Path | None, outdir: Path | None, name: str | N
     if not summary_file.is_file():
         raise EcdoraError(f"the grader did not finish; see {work / 'pytest.log'}")
     summary = json.loads(summary_file.read_text())
+    summary["progress"] = steps
     summary["sheet"] = str(outdir / f"{name}.md")
     summary["junit"] = str(outdir / f"{name}.xml")
     return summary
