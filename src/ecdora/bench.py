@@ -1,10 +1,15 @@
 """Cascaded transient bench: the cell driven by and loading copies of itself, checked against its Verilog model.
 
-Environment: each DUT input is the output of a driver copy of the subcircuit, wired so that one of
-its outputs follows one of its inputs (for a full adder: SUM follows A with B = CIN = 0), that input
-fed by a PWL source with 100 ps edges.  Each DUT output drives that same input of LOADS load copies,
-whose other inputs sit at the driver's static values.  The DUT has its own supply (Vdut); drivers
-and loads share another (Vaux).  Bodies: VNB = VGND = 0, VPB = VPWR.
+Environment (`environment`): each DUT input is the output of a driver copy of the subcircuit, wired
+so that one of its outputs follows one of its inputs (for a full adder: SUM follows A with
+B = CIN = 0), that input fed by a PWL source with 100 ps edges.  Each DUT output drives that same
+input of LOADS load copies, whose other inputs sit at the driver's static values.  Where a static
+setting lets several outputs each follow an input of their own (ec_manch4_1 with every propagate
+low: C(k+1) follows Gk), one copy drives that many DUT inputs, and each load copy takes that many
+DUT outputs: ec_manch4_1 has 3 drivers and 2 loads for its 9 inputs and 4 outputs, not 9 and 8.
+Every DUT input is still the output of a copy and every DUT output still drives LOADS copy inputs.
+The DUT has its own supply (Vdut); drivers and loads share another (Vaux).  Bodies: VNB = VGND = 0,
+VPB = VPWR.
 """
 from __future__ import annotations
 
@@ -82,11 +87,78 @@ def subckt_ports(netlist: Path, subckt: str) -> list[str]:
     raise EcdoraError(f"no subcircuit {subckt} in {netlist}")
 
 
-def _driver(lab: Lab, table: dict[tuple[int, ...], dict[str, int]],
-            inputs: list[str] | None = None) -> tuple[int, dict[str, int], str, bool]:
-    """(driven input index, static input values, following output, inverting) for driver and load copies;
-    inputs (default: all of the lab's) are the ones table's keys are ordered by."""
+@dataclass(frozen=True)
+class Environment:
+    """How driver and load copies are wired.  Every input not in follows sits at its static value;
+    each (input, output) pair of follows has that output equal to the input (its inverse if invert)
+    whatever the followed inputs are, so one copy drives as many DUT inputs, and loads as many DUT
+    outputs, as it has follows."""
+
+    static: tuple[tuple[str, int], ...]
+    follows: tuple[tuple[str, str], ...]
+    invert: bool
+
+    def groups(self, pins: list[str]) -> list[list[tuple[str, tuple[str, str]]]]:
+        """pins split into the copies that carry them: [(pin, (followed input, its output)), ...]."""
+        k = len(self.follows)
+        return [list(zip(pins[g:g + k], self.follows)) for g in range(0, len(pins), k)]
+
+    def copy_pins(self, lab: Lab, name: str, high: str, ins: dict[str, str],
+                  ins_b: dict[str, str] | None = None, outs: dict[str, str] | None = None) -> dict[str, str]:
+        """Signal pins of a copy: static inputs at high or "0" (a complement pin opposite its true
+        pin), each followed input on its node in ins (or "0"), its complement pin on ins_b (or "0"),
+        outputs on outs or on nodes <name>_<output>."""
+        comp, static = complements(lab), dict(self.static)
+        conn = {p: (high if v else "0") for p, v in static.items()}
+        conn.update({c: ("0" if static[p] else high) for c, p in comp.items() if p in static})
+        for f_in, _ in self.follows:
+            conn[f_in] = ins.get(f_in, "0")
+            conn.update({c: (ins_b or {}).get(f_in, "0") for c, p in comp.items() if p == f_in})
+        conn.update({o: (outs or {}).get(o, f"{name}_{o}") for o in lab.outputs})
+        return conn
+
+
+def _shared_follows(table: dict[tuple[int, ...], dict[str, int]], inputs: list[str],
+                    outputs: list[str]) -> Environment | None:
+    """The static setting under which most inputs (two or more) each have an output of their own
+    that follows them, all in the same sense; None if no setting gives two."""
+    best = None
+    for invert in (False, True):
+        for assign in itertools.product((0, 1, None), repeat=len(inputs)):
+            free = [i for i, a in enumerate(assign) if a is None]
+            if len(free) < 2 or best and len(free) <= len(best.follows):
+                continue
+            codes = []
+            for bits in itertools.product((0, 1), repeat=len(free)):
+                code = list(assign)
+                for i, b in zip(free, bits):
+                    code[i] = b
+                codes.append(tuple(code))
+            if any(c not in table for c in codes):
+                continue
+            follows: list[tuple[str, str]] = []
+            for i in free:
+                o = next((o for o in outputs if o not in (f[1] for f in follows)
+                          and all(table[c][o] == c[i] ^ invert for c in codes)), None)
+                if o is None:
+                    break
+                follows.append((inputs[i], o))
+            if len(follows) == len(free):
+                static = tuple((inputs[i], a) for i, a in enumerate(assign) if a is not None)
+                best = Environment(static, tuple(follows), invert)
+    return best
+
+
+def environment(lab: Lab, table: dict[tuple[int, ...], dict[str, int]],
+                inputs: list[str] | None = None) -> Environment:
+    """The driver and load wiring of lab's copies; inputs (default: all of the lab's) are the ones
+    table's keys are ordered by.  Where a static setting lets several outputs each follow an input
+    (ec_manch4_1 with every propagate low: each carry follows its generate), one copy carries several
+    DUT pins; otherwise one output follows one input (a full adder: SUM follows A, B = CIN = 0)."""
     inputs = lab.inputs if inputs is None else inputs
+    shared = _shared_follows(table, inputs, lab.outputs)
+    if shared:
+        return shared
     n = len(inputs)
     for invert, i in itertools.product((False, True), range(n)):
         for rest in itertools.product((0, 1), repeat=n - 1):
@@ -95,8 +167,8 @@ def _driver(lab: Lab, table: dict[tuple[int, ...], dict[str, int]],
                 if lo not in table or hi not in table:       # outside a clocked lab's valid inputs
                     continue
                 if table[lo][out] == int(invert) and table[hi][out] == int(not invert):
-                    static = {p: v for j, (p, v) in enumerate(zip(inputs, lo)) if j != i}
-                    return i, static, out, invert
+                    static = tuple((p, v) for j, (p, v) in enumerate(zip(inputs, lo)) if j != i)
+                    return Environment(static, ((inputs[i], out),), invert)
     raise EcdoraError(f"{lab.name}: no output follows an input, cannot build the cascaded bench")
 
 
@@ -136,10 +208,9 @@ def control(sim: Sim, stop: float, probes: str, runs: list[tuple[float | None, s
 
 
 def _deck(lab: Lab, netlist: Path, subckt: str, dut_subckt: str, corner: dict, sim: Sim,
-          vectors: list[tuple[int, ...]], drv: tuple,
+          vectors: list[tuple[int, ...]], env: Environment,
           runs: list[tuple[float | None, str]] | None = None, extra: tuple[str, ...] = ()) -> tuple[str, float]:
     """The ngspice deck and its stop time (s)."""
-    i_drv, static, out_drv, invert = drv
     vdd = corner["vdd_v"]
     ports = {s: subckt_ports(netlist, s) for s in {subckt, dut_subckt}}
     for s, p in ports.items():
@@ -153,11 +224,8 @@ def _deck(lab: Lab, netlist: Path, subckt: str, dut_subckt: str, corner: dict, s
         conn = {**{p: "0" for p in GROUND_PINS}, **{p: supply for p in SUPPLY_PINS}, **conn}
         return f"X{name} " + " ".join(conn[p] for p in ports[sub]) + f" {sub}"
 
-    def copy(name: str, inp: str, **outs: str) -> str:
-        conn = {p: ("vaux" if v else "0") for p, v in static.items()}
-        conn[lab.inputs[i_drv]] = inp
-        conn.update({o: outs.get(o, f"{name}_{o}") for o in lab.outputs})
-        return inst(name, subckt, "vaux", conn)
+    def copy(name: str, ins: dict[str, str], outs: dict[str, str] | None = None) -> str:
+        return inst(name, subckt, "vaux", env.copy_pins(lab, name, "vaux", ins, outs=outs))
 
     period, edge = sim.period_ns * 1e-9, sim.edge_ps * 1e-12
     stop = len(vectors) * period
@@ -170,16 +238,19 @@ def _deck(lab: Lab, netlist: Path, subckt: str, dut_subckt: str, corner: dict, s
         f"Vdut vdut 0 {vdd}",
         f"Vaux vaux 0 {vdd}",
     ]
-    for j, pin in enumerate(lab.inputs):
-        level = [vdd * (bit ^ invert) for bit in (v[j] for v in vectors)]
-        pwl = [(0.0, level[0])]
-        for k in range(1, len(vectors)):
-            pwl += [(k * period, level[k - 1]), (k * period + edge, level[k])]
-        lines.append(f"Vin_{pin} drv_{pin}_in 0 PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in pwl) + ")")
-        lines.append(copy(f"drv_{pin}", f"drv_{pin}_in", **{out_drv: pin}))
+    for group in env.groups(lab.inputs):
+        for pin, _ in group:
+            j = lab.inputs.index(pin)
+            level = [vdd * (bit ^ env.invert) for bit in (v[j] for v in vectors)]
+            pwl = [(0.0, level[0])]
+            for k in range(1, len(vectors)):
+                pwl += [(k * period, level[k - 1]), (k * period + edge, level[k])]
+            lines.append(f"Vin_{pin} drv_{pin}_in 0 PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in pwl) + ")")
+        lines.append(copy(f"drv_{group[0][0]}", {f_in: f"drv_{pin}_in" for pin, (f_in, _) in group},
+                          {f_out: pin for pin, (_, f_out) in group}))
     lines.append(inst("dut", dut_subckt, "vdut", {p: p for p in lab.inputs + lab.outputs}))
-    for o in lab.outputs:
-        lines += [copy(f"load_{o}_{n}", o) for n in range(LOADS)]
+    for group in env.groups(lab.outputs):
+        lines += [copy(f"load_{group[0][0]}_{n}", {f_in: o for o, (f_in, _) in group}) for n in range(LOADS)]
     probes = " ".join(f"v({p})" for p in lab.inputs + lab.outputs) + " i(vdut)"
     lines += control(sim, stop, probes, runs or data_files(None), extra)
     return "\n".join(lines) + "\n", stop
@@ -208,7 +279,7 @@ def run_bench(lab: Lab, netlist: Path, subckt: str, corner: str, workdir: Path,
     workdir.mkdir(parents=True, exist_ok=True)
     vectors = gray_vectors(len(lab.inputs))
     table = dict(zip(vectors, model_outputs(lab, vectors, workdir)))
-    drv = _driver(lab, table)
+    env = environment(lab, table)
 
     def _figures(data_file: Path) -> dict:
         """The figures of one transient run, from its data file."""
@@ -277,7 +348,7 @@ def run_bench(lab: Lab, netlist: Path, subckt: str, corner: str, workdir: Path,
         }
 
     runs = data_files(temps)
-    deck, stop = _deck(lab, netlist, subckt, dut_subckt, corner_data, sim, vectors, drv, runs, extra_control)
+    deck, stop = _deck(lab, netlist, subckt, dut_subckt, corner_data, sim, vectors, env, runs, extra_control)
     (workdir / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     (workdir / "bench.sp").write_text(deck)
     for _, name in runs:
@@ -316,8 +387,8 @@ def step_study(lab: Lab, netlist: Path, subckt: str, corner: str, workdir: Path)
 #            before the DUT clock rises: the CLK->output delay;
 #   "race":  the driver copies share the DUT clock, so the inputs rise during the DUT's evaluate
 #            phase, as in a domino chain: the input->output delay (from the last input to rise).
-# Drivers and loads are copies of the cell as in the combinational bench (a driver's output follows
-# one input; a domino output never inverts).  The DUT clock comes from its own ideal source.
+# Drivers and loads are copies of the cell as in the combinational bench (`environment`; a domino
+# output never inverts).  The DUT clock comes from its own ideal source.
 # Each cycle's outputs must equal the Verilog model at the end of the precharge half (clock low)
 # and at the end of the evaluate half (clock high).  Energy: what Vdut delivers, per cycle.
 
@@ -437,8 +508,8 @@ def run_clocked_bench(lab: Lab, netlist: Path, subckt: str, corner: str, workdir
     clk, data = lab.clock, lab.data_inputs
     vin, comp = vector_inputs(lab), complements(lab)
     table = clocked_table(lab, workdir)
-    i_drv, static, out_drv, invert = _driver(lab, {v: r["evaluate"] for v, r in table.items()}, vin)
-    if invert:
+    env = environment(lab, {v: r["evaluate"] for v, r in table.items()}, vin)
+    if env.invert:
         raise EcdoraError(f"{lab.name}: no output follows an input without inverting; a clocked "
                           "bench needs non-inverting driver copies")
     ports = {s: subckt_ports(netlist, s) for s in {subckt, dut_subckt}}
@@ -455,14 +526,9 @@ def run_clocked_bench(lab: Lab, netlist: Path, subckt: str, corner: str, workdir
         conn = {**{p: "0" for p in GROUND_PINS}, **{p: supply for p in SUPPLY_PINS}, **conn}
         return f"X{name} " + " ".join(conn[p] for p in ports[sub]) + f" {sub}"
 
-    def copy(name, inp, clock, inp_b="0", **outs):
-        """A driver or load copy; inp_b feeds the complement of the driven input, if it has one."""
-        conn = {p: ("vaux" if v else "0") for p, v in static.items()}
-        conn.update({c: ("0" if static[p] else "vaux") for c, p in comp.items() if p in static})
-        conn.update({c: inp_b for c, p in comp.items() if p == vin[i_drv]})
-        conn.update({vin[i_drv]: inp, clk: clock})
-        conn.update({o: outs.get(o, f"{name}_{o}") for o in lab.outputs})
-        return inst(name, subckt, "vaux", conn)
+    def copy(name, clock, ins, ins_b=None, outs=None):
+        """A driver or load copy; ins_b feeds the complements of the followed inputs that have one."""
+        return inst(name, subckt, "vaux", {**env.copy_pins(lab, name, "vaux", ins, ins_b, outs), clk: clock})
 
     rises = [c * period + period / 2 for c in range(len(cycles))]
     early = [c * period + (period / 4 if kind == "setup" else period / 2) for c, (_, kind) in enumerate(cycles)]
@@ -479,19 +545,22 @@ def run_clocked_bench(lab: Lab, netlist: Path, subckt: str, corner: str, workdir
         f"Vclkd clkd 0 {clock_pwl(early, period, edge, vdd)}",
     ]
     bits = [expand(lab, v) for v, _ in cycles]
-    for pin in data:
-        for inv, node in ((0, f"drv_{pin}_in"), (1, f"drv_{pin}_inb")):
-            if inv and vin[i_drv] not in comp.values():
-                continue
-            pwl = [(0.0, vdd * (bits[0][pin] ^ inv))]
-            for c in range(1, len(cycles)):
-                t = c * period + edge
-                pwl += [(t, vdd * (bits[c - 1][pin] ^ inv)), (t + edge, vdd * (bits[c][pin] ^ inv))]
-            lines.append(f"Vin{'b' * inv}_{pin} {node} 0 PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in pwl) + ")")
-        lines.append(copy(f"drv_{pin}", f"drv_{pin}_in", "clkd", f"drv_{pin}_inb", **{out_drv: pin}))
+    for group in env.groups(data):
+        for pin, (f_in, _) in group:
+            for inv, node in ((0, f"drv_{pin}_in"), (1, f"drv_{pin}_inb")):
+                if inv and f_in not in comp.values():
+                    continue
+                pwl = [(0.0, vdd * (bits[0][pin] ^ inv))]
+                for c in range(1, len(cycles)):
+                    t = c * period + edge
+                    pwl += [(t, vdd * (bits[c - 1][pin] ^ inv)), (t + edge, vdd * (bits[c][pin] ^ inv))]
+                lines.append(f"Vin{'b' * inv}_{pin} {node} 0 PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in pwl) + ")")
+        lines.append(copy(f"drv_{group[0][0]}", "clkd", {f_in: f"drv_{pin}_in" for pin, (f_in, _) in group},
+                          {f_in: f"drv_{pin}_inb" for pin, (f_in, _) in group},
+                          {f_out: pin for pin, (_, f_out) in group}))
     lines.append(inst("dut", dut_subckt, "vdut", {**{p: p for p in data + lab.outputs}, clk: "clkdut"}))
-    for o in lab.outputs:
-        lines += [copy(f"load_{o}_{n}", o, "clk") for n in range(LOADS)]
+    for group in env.groups(lab.outputs):
+        lines += [copy(f"load_{group[0][0]}_{n}", "clk", {f_in: o for o, (f_in, _) in group}) for n in range(LOADS)]
     probes = " ".join(f"v({p})" for p in data + lab.outputs) + " v(clkdut) i(vdut) i(vclkdut)"
     runs = data_files(temps)
     lines += control(sim, stop, probes, runs, extra_control)

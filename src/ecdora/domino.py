@@ -170,7 +170,7 @@ class _Deck:
         if sorted(self.ports) != sorted(lab.pins):
             raise EcdoraError(f"subcircuit {subckt} has ports {self.ports}, lab {lab.name} expects {lab.pins}")
         self.table = table
-        self.drv = bench._driver(lab, {v: r["evaluate"] for v, r in table.items()}, bench.vector_inputs(lab))
+        self.env = bench.environment(lab, {v: r["evaluate"] for v, r in table.items()}, bench.vector_inputs(lab))
         self.lines: list[str] = []
         self.probes: list[str] = []
         self.stop = 0.0
@@ -189,16 +189,11 @@ class _Deck:
         conn = {p: f"{tag}_{p}" for p in lab.data_inputs + lab.outputs}
         conn[lab.clock] = f"{tag}_clk"
         self.inst(f"{tag}_dut", conn)
-        i_drv, static, _, _ = self.drv
-        for o in lab.outputs:
+        for group in self.env.groups(lab.outputs):
+            o = group[0][0]
             for n in range(bench.LOADS):
-                c = {p: ("vdd" if v else "0") for p, v in static.items()}
-                comp = bench.complements(lab)
-                c.update({q: ("0" if static[p] else "vdd") for q, p in comp.items() if p in static})
-                c.update({q: "0" for q, p in comp.items() if p not in static})   # the driven input's
-                c.update({bench.vector_inputs(lab)[i_drv]: f"{tag}_{o}", lab.clock: f"{tag}_clk"})
-                c.update({q: f"{tag}_load{o}{n}_{q}" for q in lab.outputs})
-                self.inst(f"{tag}_load_{o}_{n}", c)
+                c = self.env.copy_pins(lab, f"{tag}_load{o}{n}", "vdd", {f_in: f"{tag}_{q}" for q, (f_in, _) in group})
+                self.inst(f"{tag}_load_{o}_{n}", {**c, lab.clock: f"{tag}_clk"})
         self.probes += [f"{tag}_{p}" for p in lab.data_inputs + lab.outputs] + [f"{tag}_clk"]
 
     def simulate(self, workdir: Path, dyn: list[str], tags: list[str], tmax_ps: float = 20.0) -> dict:

@@ -555,9 +555,15 @@ def datasheet(lab: Lab, report: dict, lef: Path | None = None, libs: dict | None
           f"{t['row']['site_um']} um ({t['row']['site_name']}), height {t['row']['height_um']} um",
           f"- area {report['area_um2']:.2f} um^2, {report.get('transistors', '-')} transistors",
           f"- layout picture: `build/{lab.name}/{lab.name}.png` (`make datasheets`)", ""]
+    if not lab.clock:
+        vectors = "all input combinations in Gray order"
+    elif lab.data.get("bench", {}).get("vectors") == "sensitizing":
+        vectors = "the sensitizing set of the valid input codes, each in a setup and a race clock cycle"
+    else:
+        vectors = "every valid input code, each in a setup and a race clock cycle"
     L += ["## Cascaded bench (sign-off)", "",
           "Measured by `ecdora check` (src/ecdora/bench.py: the cell driven by and loading copies of "
-          "itself, all input combinations in Gray order).", "",
+          f"itself, {vectors}).", "",
           "| figure | " + " | ".join(report["sim"]) + " | band (must stay in) |",
           "|---|" + "---|" * len(report["sim"]) + "---|"]
     corners = list(report["sim"])

@@ -143,7 +143,7 @@ transition, per clock cycle for domino cells):
 | `ec_xor3_ddom_1` | dual-rail domino XOR3/XNOR3 (dual-rail inputs) | 30 | 430 | 700 | 82.6 | xor3_1: 420 / 37.4 |
 | `ec_and4_ttn_1` | noise-tolerant footed domino AND4 | 12 | 415 | 688 | 16.7 | and4_1: 218 / 2.6 |
 | `ec_or8_dom_1` | footed domino OR8 (sensitizing vectors) | 14 | 339 | 689 | 55.1 | or4_1: 544 / 2.1 |
-| `ec_manch4_1` | 4-bit Manchester carry chain, domino (sensitizing vectors) | 32 | 1033 | 2069 | 116.5 | maj3_1 per bit: 411 / 12.0 |
+| `ec_manch4_1` | 4-bit Manchester carry chain, domino (sensitizing vectors) | 32 | 988 | 1979 | 108.3 | maj3_1 per bit: 411 / 12.0 |
 | `ec_or8_dfd_1` | diode-footed domino OR8, lvt pull-down, 10 ns test clock | 23 | 587 | 1277 | 105.6 | or4_1: 544 / 2.1 |
 
 Every lab above signs off: Magic full DRC and the KLayout deck 0 in both arrangements, unique LVS
@@ -197,19 +197,19 @@ match, vectors at tt and ss. Comparisons: `reports/fa_comparison.md`, `reports/g
   20, domino tests 10, performance 9: 100 for a domino lab; a lab without [domino] has no domino
   line (n/a, no points) and is graded out of 90 (see each lab's `stub/HANDOUT.md`). Per submission on 2 cores (the
   reference, `make grade` timed from the shell, lab report.json present, `taskset` to 2 of this
-  machine's 8 cores while two clean-clone test runs held 4 others; 2026-12-16): ec_xor2_gdi_1 10 s,
-  ec_mux2_gdi_1 10 s, ec_xnor3_hyb_1 12 s, ec_fa_mirror_1 14 s, ec_fa_hyb_1 14 s, ec_or8_dom_1 17 s,
-  ec_fa_gdimux_1 18 s, ec_fa_tfa_1 19 s, ec_fa_tga_1 20 s, ec_maj3_dom_1 21 s, ec_maj3_dom_2 23 s,
-  ec_and4_ttn_1 23 s, ec_xor3_ddom_1 42 s, ec_or8_dfd_1 47 s. Over the 60 s goal: ec_manch4_1
-  177 s (the grader's own step times: each bench corner 160 s wall, the domino tests 177 s, both
-  KLayout decks 19 s, both pictures 26 s, all side by side on the 2 cores). Its bench has 18 copies
-  of the 31-transistor chain (9 drivers, 8 loads) over 22 cycles at each corner: alone on a quiet
-  core the tt bench takes 48 s (3035 time points at the 50 ps maximum step, 10269 Newton
-  iterations, 24 s of it device evaluation); each of its five domino tests simulates 9 copies at a
-  20 ps maximum step (the evaluate test 128 ns). The whole grading took 354 s of CPU (`time`: 349 s
-  user, 5 s system), three times what 2 cores give in 60 s, so the sheet cannot come under 60 s on
-  2 cores without a smaller bench, which would no longer be the one its reference was signed off
-  with.
+  machine's 8 cores while `ecdora temps` held 2 others; 2026-12-16): ec_xor2_gdi_1 7 s,
+  ec_mux2_gdi_1 8 s, ec_fa_tfa_1 8 s, ec_xnor3_hyb_1 9 s, ec_fa_mirror_1 9 s, ec_fa_tga_1 9 s,
+  ec_maj3_dom_2 9 s, ec_fa_hyb_1 10 s, ec_maj3_dom_1 10 s, ec_fa_gdimux_1 11 s, ec_or8_dom_1 13 s,
+  ec_and4_ttn_1 14 s, ec_xor3_ddom_1 23 s, ec_or8_dfd_1 29 s, ec_manch4_1 31 s: every lab under
+  the 60 s goal. ec_manch4_1 took 76 s on 2 cores of the quiet machine (177 s on a busy one) while its
+  bench and domino tests loaded each carry with two copies of the whole chain per output and drove
+  each input from a copy of its own: 18 copies of the 31-transistor chain in the bench, 9 in each
+  domino test. With every propagate low each carry follows its own generate, so one copy now
+  drives four DUT inputs and each load copy takes all four carries (`bench.environment`): 6 copies
+  in the bench (3 drivers, 2 loads), 3 in each domino test, and the grading takes 51 s of CPU
+  instead of 147 s. Every DUT input is still driven by the chain and every carry still drives
+  two chain inputs; the other 14 labs have no such setting and their decks are unchanged to the
+  byte.
 - `make stubs`: the student's starting `.mag` and handout per lab. The `.mag` is the template frame
   read by Magic with `gds maskhints yes`: areaid.standardc, nsdm, psdm, hvtp and npc, which Magic
   does not draw, stay in it as mask hints and come back out in its GDS, so a cell drawn in Magic

@@ -40,7 +40,7 @@ the template's `nfet_01v8` / `pfet_01v8_hvt`.
 
 The chain path (CIN, its footer, the four pass nfets) is W 0.64; the generate nfets and their
 footers stay at 0.42, which makes the generate-then-propagate path the slowest one (measured
-below: G0 through P1..P3 to C4, 2210 ps at ss −40 C, against 1823 ps for CIN through P0..P3). The
+below: G0 through P1..P3 to C4, 2115 ps at ss −40 C, against 1753 ps for CIN through P0..P3). The
 keepers are long (L 0.35) so that four of them along a discharging chain do not hold it up;
 other sizes were not measured for this lab.
 
@@ -89,16 +89,24 @@ majority is a full adder's carry, C(k+1) from Ak, Bk, Ck), benched combinational
 logic`). What is compared: our CLK→C4 and input→C4 (four carries) against one maj3's input→X (one
 carry); energy per clock cycle of the whole chain against maj3's per input transition.
 
+The environment is three driver copies and two load copies of the chain, not nine and eight: with
+every propagate low each carry follows its own generate (C(k+1) = Gk), so one copy drives four of
+the DUT's nine inputs from C1..C4 (`bench.environment`), and each load copy takes C1..C4 on its
+G0..G3. Every DUT input is still the output of a chain and every carry still drives two chain
+inputs; the carries now load generate gates instead of carry-in gates. With 18 copies the bench
+gave 1033 / 2069 ps and 116.5 / 98.5 fJ (tt / ss) and a grading took 76 s on 2 quiet cores; with 6,
+the figures below and 27 s.
+
 | | ec_manch4_1 | sky130_fd_sc_hd__maj3_1 (one bit) |
 |---|---|---|
 | width / area | 32 sites, 40.04 um² | 8 sites, 10.01 um² |
 | transistors | 31 | |
-| worst delay tt 27 C 1.80 V | 1028 ps (CIN→C4); CLK→C4 1019, CLK→C1 371 | 411 ps |
-| worst delay ss 100 C 1.60 V | 2061 ps (CIN→C4); CLK→C4 2034, CLK→C1 631 | 697 ps |
-| precharge CLK↓→C↓ tt / ss | 221 / 362 ps | — |
-| energy tt / ss | 116.3 / 98.4 fJ per cycle (clock pin 2.07 / 1.66 fJ) | 12.0 / 9.4 fJ per transition |
-| lowest high / highest low tt | 1.800 V / 0.02 mV | 1.800 V / 0.0 mV |
-| lowest high / highest low ss | 1.585 V / 0.01 mV | 1.600 V / 0.0 mV |
+| worst delay tt 27 C 1.80 V | 988 ps (CIN→C4); CLK→C4 978, CLK→C1 343 | 411 ps |
+| worst delay ss 100 C 1.60 V | 1979 ps (CIN→C4); CLK→C4 1946, CLK→C1 585 | 697 ps |
+| precharge CLK↓→C↓ tt / ss | 211 / 349 ps | — |
+| energy tt / ss | 108.3 / 92.0 fJ per cycle (clock pin 2.07 / 1.67 fJ) | 12.0 / 9.4 fJ per transition |
+| lowest high / highest low tt | 1.800 V / 0.04 mV | 1.800 V / 0.0 mV |
+| lowest high / highest low ss | 1.598 V / 0.02 mV | 1.600 V / 0.0 mV |
 
 DRC: Magic (full) 0 and KLayout deck 0, between taps and in the abutment array. LVS: unique match.
 
@@ -108,9 +116,9 @@ The tests run at a 8 ns clock (`[domino] period_ns`): 4 ns evaluate phases, so t
 
 | test | stated number | corner | measured | margin / how chosen |
 |---|---|---|---|---|
-| (a) keeper hold | NC1..NC4 ≥ 0.9 VDD (1.755 V) through a **2 us evaluate phase**, every input at 0.1 VDD (0.195 V) | ff 125 C 1.95 V | 1.950 V (all four nodes), outputs ≤ 23 mV | NC1's keeper removed (`keeper_box`): NC1 1.028 V, C1 0.099 V (fails) |
-| (b) evaluate window | CLK→Ck and input→Ck **≤ 2600 ps** | ss −40 C 1.60 V | worst 2210 ps (CLK→C4, CIN = G0 = P1 = P2 = P3 = 1) | 18 %; the path is G0 through P1..P3 |
-| (c) noise pulse | **0.35 VDD (0.68 V), 200 ps** at half height, 50 ps edges, on all nine inputs at once, mid-evaluate: outputs ≤ 0.1 VDD, nodes ≥ 0.9 VDD | ff 125 C 1.95 V | nodes ≥ 1.839 V, outputs ≤ 23 mV | sweep: 0.375 / 0.40 / 0.45 / 0.50 VDD give 1.797 / 1.740 / 1.597 / 1.284 V (min node): the limit is about 0.39 VDD |
+| (a) keeper hold | NC1..NC4 ≥ 0.9 VDD (1.755 V) through a **2 us evaluate phase**, every input at 0.1 VDD (0.195 V) | ff 125 C 1.95 V | 1.950 V (all four nodes), outputs ≤ 21 mV | NC1's keeper removed (`keeper_box`): NC1 1.030 V, C1 0.098 V (fails) |
+| (b) evaluate window | CLK→Ck and input→Ck **≤ 2600 ps** | ss −40 C 1.60 V | worst 2115 ps (P3→C4, P3 rising last, CIN = G0 = P1 = P2 = P3 = 1) | 23 %; the path is G0 through P1..P3 (2210 ps, CLK→C4, with the earlier 9-copy environment) |
+| (c) noise pulse | **0.35 VDD (0.68 V), 200 ps** at half height, 50 ps edges, on all nine inputs at once, mid-evaluate: outputs ≤ 0.1 VDD, nodes ≥ 0.9 VDD | ff 125 C 1.95 V | nodes ≥ 1.839 V, outputs ≤ 21 mV | sweep (earlier 9-copy environment, nodes then 1.839 V at 0.35 VDD as now): 0.375 / 0.40 / 0.45 / 0.50 VDD give 1.797 / 1.740 / 1.597 / 1.284 V (min node): the limit is about 0.39 VDD |
 | (d) charge sharing | droop ≤ **0.05 VDD (80 mV)**, `share_previous = "ones"` | ss −40 C 1.60 V | 15.6 mV (0.010 VDD) on NC4: after CIN = G0..G3 = 1, the pattern with G3 low (NC4 stays high while NC1..NC3 evaluate) | about five times the measured droop (the previous 0.15 VDD left the test without meaning); a run over all 138 valid patterns that evaluate an output to 0 was started and not finished in this session |
 
 Faults (tests/test_domino.py): `keeper_box` [2.79, 2.0, 3.19, 2.5] is NC1's keeper channel

@@ -370,22 +370,22 @@ this folder; do not edit by hand.
 
 ## Cascaded bench (sign-off)
 
-Measured by `ecdora check` (src/ecdora/bench.py: the cell driven by and loading copies of itself, all input combinations in Gray order).
+Measured by `ecdora check` (src/ecdora/bench.py: the cell driven by and loading copies of itself, the sensitizing set of the valid input codes, each in a setup and a race clock cycle).
 
 | figure | tt | ss | band (must stay in) |
 |---|---|---|---|
-| worst delay (ps) | 1033.0 | 2069.1 | +-15 % of each measured value: tt 878.0 .. 1187.9; ss 1758.8 .. 2379.5 |
-| energy / vector (fJ) | 116.48 | 98.51 | +-15 % of each measured value: tt 99.0 .. 134.0; ss 83.7 .. 113.3 |
-| lowest high level (V) | 1.800 | 1.584 | >= 0.9 VDD: tt >= 1.620; ss >= 1.440 |
+| worst delay (ps) | 987.6 | 1978.9 | +-15 % of each measured value: tt 839.5 .. 1135.8; ss 1682.0 .. 2275.7 |
+| energy / vector (fJ) | 108.31 | 91.98 | +-15 % of each measured value: tt 92.1 .. 124.6; ss 78.2 .. 105.8 |
+| lowest high level (V) | 1.800 | 1.598 | >= 0.9 VDD: tt >= 1.620; ss >= 1.440 |
 | highest low level (V) | 0.0000 | 0.0000 | <= 0.1 VDD: tt <= 0.180; ss <= 0.160 |
-| delay CIN->C1 (ps) | 400.0 | 661.6 | +-15 % |
-| delay CIN->C2 (ps) | 626.9 | 1126.5 | +-15 % |
-| delay CIN->C3 (ps) | 923.2 | 1757.0 | +-15 % |
-| delay CIN->C4 (ps) | 1033.0 | 2069.1 | +-15 % |
-| delay CLK->C1 (ps) | 371.5 | 631.9 | +-15 % |
-| delay CLK->C2 (ps) | 611.9 | 1094.1 | +-15 % |
-| delay CLK->C3 (ps) | 910.6 | 1726.0 | +-15 % |
-| delay CLK->C4 (ps) | 1020.7 | 2038.2 | +-15 % |
+| delay CIN->C1 (ps) | 370.8 | 618.3 | +-15 % |
+| delay CIN->C2 (ps) | 583.6 | 1057.8 | +-15 % |
+| delay CIN->C3 (ps) | 873.7 | 1655.8 | +-15 % |
+| delay CIN->C4 (ps) | 987.6 | 1978.9 | +-15 % |
+| delay CLK->C1 (ps) | 343.5 | 584.5 | +-15 % |
+| delay CLK->C2 (ps) | 569.1 | 1023.6 | +-15 % |
+| delay CLK->C3 (ps) | 862.5 | 1623.1 | +-15 % |
+| delay CLK->C4 (ps) | 978.3 | 1945.7 | +-15 % |
 
 Corners: tt = tt models, 27 C, 1.8 V; ss = ss models, 100 C, 1.6 V.
 
@@ -395,8 +395,8 @@ At tt models, 1.8 V, -40 C, 27 C, 125 C: each figure must stay in [min, max].
 
 | figure | min | max |
 |---|---|---|
-| worst_delay_ps | 758 | 1430 |
-| energy_fj | 91.3 | 146 |
+| worst_delay_ps | 725 | 1360 |
+| energy_fj | 84.9 | 136 |
 | noise_margin_v | 0.654 | 1.08 |
 | voh_min_v | 1.62 | inf |
 | vol_max_v | -inf | 0.18 |

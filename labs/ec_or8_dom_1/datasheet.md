@@ -551,7 +551,7 @@ this folder; do not edit by hand.
 
 ## Cascaded bench (sign-off)
 
-Measured by `ecdora check` (src/ecdora/bench.py: the cell driven by and loading copies of itself, all input combinations in Gray order).
+Measured by `ecdora check` (src/ecdora/bench.py: the cell driven by and loading copies of itself, the sensitizing set of the valid input codes, each in a setup and a race clock cycle).
 
 | figure | tt | ss | band (must stay in) |
 |---|---|---|---|
