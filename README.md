@@ -216,10 +216,11 @@ match, vectors at tt and ss. Comparisons: `reports/fa_comparison.md`, `reports/g
   keeps the template's full-width bands (the reference layout handed in as `.mag` gets full marks;
   before the hints it lost both KLayout lines to narrow implant pieces at the cell edges).
 - `make temps`: every signed-off lab at -40, 27 and 125 C in one ngspice session per cell,
-  against the bands in `labs/<cell>/datasheet.toml`; measured per cell on 2 cores of a busy
-  machine: 9–100 s for the combinational and small domino labs, ec_xor3_ddom_1 186 s,
-  ec_or8_dfd_1 369 s, ec_manch4_1 1395 s (its noise staircase, 20 heights of 12 ns cycles at each
-  temperature), about 23 min in all on 2 cores, the Manchester chain setting the pace.
+  against the bands in `labs/<cell>/datasheet.toml`. All 15 cells, six at a time on 6 cores of a
+  quiet machine (2026-12-16): 148 s wall, 451 s of CPU; per cell 1–37 s for the combinational and
+  small domino labs, ec_xor3_ddom_1 71 s, ec_or8_dfd_1 131 s, ec_manch4_1 148 s (its noise
+  staircase, 20 heights of 12 ns cycles at each temperature; 1395 s on a busy machine with the
+  earlier 9-copy environment).
 - `make block`: a routed block (ORFS, sky130hd) with a 4-bit ripple adder per full-adder style and
   every other lab cell that has views; router DRC, Magic DRC on the merged GDS, netgen LVS against
   the powered netlist, OpenSTA at tt and ss, a picture in build/block/. The block clock is 10 ns
