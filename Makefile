@@ -15,6 +15,10 @@
 #                        (router DRC, Magic DRC, LVS, STA tt/ss, picture) into build/block/
 #   make temps [CELL=...] the signed-off labs at -40/27/125 C (tt, 1.80 V) against labs/<cell>/datasheet.toml
 #                        [temps] bands into build/temps/report.md and reports/temps.md (exit 1 out of band)
+#   make status          print the rows of goals.toml not yet met (from the tree, the last run, reports/bench.json)
+#   make bench [PART=--grading|--suite]
+#                        time every lab's grading and the CI suite (fresh clone, empty HOME) on 2 cores
+#                        into reports/bench.json and reports/bench.md
 #   make clean           remove build/
 
 PYTHON ?= python3
@@ -22,7 +26,7 @@ VENV   := .venv
 BIN    := $(VENV)/bin
 STAMP  := $(VENV)/.installed
 
-.PHONY: all check test labs reports clean grade stubs originality views datasheets block temps
+.PHONY: all check test labs reports clean grade stubs originality views datasheets block temps status bench
 
 all: $(STAMP)
 	$(BIN)/ecdora all
@@ -58,6 +62,12 @@ temps: $(STAMP)
 
 reports: $(STAMP)
 	$(BIN)/ecdora reports
+
+status: $(STAMP)
+	@$(BIN)/ecdora status
+
+bench: $(STAMP)
+	$(BIN)/ecdora bench $(PART)
 
 labs: $(STAMP)
 	@$(BIN)/ecdora labs

@@ -1,6 +1,7 @@
 """Fixtures shared by the test files, and the wall-time budget printed at the end of a run."""
 from __future__ import annotations
 
+import json
 import os
 import threading
 import time
@@ -9,6 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
+from ecdora import status
 from ecdora.check import check
 from ecdora.config import load_lab
 
@@ -17,6 +19,7 @@ from ecdora.config import load_lab
 PARALLEL_LABS = int(os.environ.get("ECDORA_PARALLEL_LABS", "2"))
 
 _signoff_s: dict[str, float] = {}
+_outcomes: dict[str, str] = {}      # node id -> passed / failed / skipped, for the unmet list
 _signoff_wall = {"start": None, "end": None}
 
 
@@ -53,6 +56,25 @@ def checked():
     pool.shutdown(cancel_futures=True)
 
 
+def pytest_runtest_logreport(report):
+    """A test's outcome: its call, or the setup or teardown that did not pass."""
+    if report.when == "call" or report.outcome != "passed":
+        if _outcomes.get(report.nodeid, "passed") == "passed":
+            _outcomes[report.nodeid] = report.outcome
+
+
+def _print_unmet(tr) -> None:
+    """The rows of goals.toml not yet met, from this run's outcomes and reports (`make status`
+    prints the same from the files this writes)."""
+    status.TESTS_FILE.parent.mkdir(parents=True, exist_ok=True)
+    status.TESTS_FILE.write_text(json.dumps(_outcomes, indent=0, sort_keys=True) + "\n")
+    rows = status.rows(status.Evidence.from_files(_outcomes))
+    lines = status.unmet_lines(rows)
+    tr.section(f"not yet met: {len(lines)} of {len(rows)} rows of goals.toml")
+    for line in lines:
+        tr.write_line(line)
+
+
 def pytest_terminal_summary(terminalreporter):
     """Wall time per test file (the stages of the CI run) and of the labs' sign-off inside them."""
     per_file: dict[str, float] = defaultdict(float)
@@ -73,3 +95,4 @@ def pytest_terminal_summary(terminalreporter):
                       f"(inside the files above); per lab:")
         for name, secs in sorted(_signoff_s.items(), key=lambda kv: -kv[1]):
             tr.write_line(f"{secs:8.0f} s  {name}")
+    _print_unmet(tr)

@@ -116,19 +116,7 @@ def test_router_access_free_and_blocked(tmp_path):
     assert _probe_access(tmp_path, bands) == {"Y": False}
 
 
-def _views_labs() -> list[str]:
-    out = []
-    for n in lab_names():
-        try:
-            lab = load_lab(n)
-        except block.EcdoraError:
-            continue
-        if views.lef_path(lab).is_file():
-            out.append(n)
-    return out
-
-
-@pytest.mark.parametrize("cell", _views_labs())
+@pytest.mark.parametrize("cell", lab_names())
 def test_lab_pins_reachable_by_router(cell, tmp_path):
     """OpenROAD's detailed router finds an access point on every signal pin of the lab's LEF, the
     cell placed as on both row orientations."""
@@ -150,15 +138,16 @@ def flow(checked):
     for name in lab_names():
         checked(name)
     labs, skipped = block.ready_labs()
-    if not labs:
-        pytest.fail("no lab is ready for the block: " + "; ".join(f"{k}: {v}" for k, v in skipped.items()))
+    if skipped:
+        pytest.fail("labs left out of the block: " + "; ".join(f"{k}: {v}" for k, v in skipped.items()))
     return block.run_block("all")
 
 
-def test_block_every_ready_cell_placed_and_routed(flow):
+def test_block_every_lab_placed_and_routed(flow):
     s = flow["survival"]
     assert s["ok"], s
     assert s["ours"] == flow["instances"] > 0
+    assert flow["skipped"] == {} and set(flow["cells"]) == set(lab_names()), flow["skipped"]
 
 
 def test_block_router_drc_clean(flow):
@@ -199,7 +188,17 @@ def test_negative_slack_fails_the_block():
     """meets_timing / passed refuse a block report with a negative hold slack at one corner."""
     corners = {"tt": {"setup_ns": 3.0, "hold_ns": 0.1}, "ss": {"setup_ns": 1.2, "hold_ns": -0.7}}
     report = {"router_drc": {"violations": 0}, "survival": {"ok": True}, "magic_drc": {"errors": 0},
-              "lvs": {"match": True}, "sta": {"our_libs_ok": True, "corners": corners}}
+              "lvs": {"match": True}, "sta": {"our_libs_ok": True, "corners": corners}, "skipped": {}}
     assert not block.meets_timing(report) and not block.passed(report)
     corners["ss"]["hold_ns"] = 0.2
     assert block.meets_timing(report) and block.passed(report)
+
+
+def test_a_lab_left_out_fails_the_block():
+    """passed refuses a clean block report that left a lab out (every lab must be placed)."""
+    corners = {"tt": {"setup_ns": 3.0, "hold_ns": 0.1}, "ss": {"setup_ns": 1.2, "hold_ns": 0.2}}
+    report = {"router_drc": {"violations": 0}, "survival": {"ok": True}, "magic_drc": {"errors": 0},
+              "lvs": {"match": True}, "sta": {"our_libs_ok": True, "corners": corners}, "skipped": {}}
+    assert block.passed(report)
+    report["skipped"] = {"ec_mux2_gdi_1": "no labs/ec_mux2_gdi_1/ec_mux2_gdi_1.lef"}
+    assert not block.passed(report)

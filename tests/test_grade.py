@@ -22,19 +22,9 @@ from ecdora.config import lab_names, load_lab, template
 
 
 
-def _gradable() -> list[str]:
-    """Labs that load (lab.toml, schematic) and have a reference layout."""
-    names = []
-    for n in lab_names():
-        try:
-            if (load_lab(n).folder / "layout.py").is_file():
-                names.append(n)
-        except Exception:
-            pass    # a lab still being written
-    return names
-
-
-LABS = _gradable()
+# every lab: one that fails to load (no schematic, say) is a collection error naming it, never
+# left out (tests/test_status.py names a missing generator or any other deliverable)
+LABS = lab_names()
 FA_LABS = [n for n in LABS if load_lab(n).data["cell"].get("function") == "full adder"]
 DRC = {"drc_magic_taps", "drc_klayout_taps", "drc_magic_array", "drc_klayout_array"}
 FUNCTION = {"vectors_tt", "vectors_ss", "swing", "delay", "energy"}   # a broken circuit may fail these

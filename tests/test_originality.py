@@ -15,10 +15,6 @@ from ecdora.originality import LAYERS, originality
 KIT_CELL = "sky130_fd_sc_hd__fa_1"
 
 
-def _labs_with_layout() -> list[str]:
-    return [n for n in lab_names() if (config.LABS / n / "layout.py").is_file()]
-
-
 def _kit_copy(tmp_path, name: str, mirror: bool = False, drop_layer=None):
     """KIT_CELL renamed to name (optionally mirrored left-right, optionally without one shape)."""
     kit = gdstk.read_gds(str(config.kit_file("gds")), unit=1e-6)
@@ -37,7 +33,7 @@ def _kit_copy(tmp_path, name: str, mirror: bool = False, drop_layer=None):
     return path
 
 
-@pytest.mark.parametrize("cell", _labs_with_layout())
+@pytest.mark.parametrize("cell", lab_names())
 def test_lab_is_original(cell):
     from ecdora.layout import build
     r = originality(build(load_lab(cell)), cell)

@@ -9,6 +9,7 @@ import pytest
 from ecdora import bench, drc, extract, layout, lvs
 from ecdora.check import CORNERS
 from ecdora.config import lab_names, load_lab, template
+from ecdora.report import README, readme_lab_rows, readme_mismatches
 
 LABS = lab_names()
 
@@ -145,3 +146,32 @@ def test_signal_pins_on_li1_at_site_pitch(signed):
         (x0, _), (x1, _) = shape.bounding_box()
         centres = [(k + 0.5) * site for k in range(round(x1 / site) + 1)]
         assert any(x0 + 0.085 - 1e-6 <= c <= x1 - 0.085 + 1e-6 for c in centres), name
+
+
+def test_readme_labs_table_matches_the_report(signed):
+    """The README's row of the lab (sites, tt / ss worst delay, tt energy, kit reference) equals this
+    run's sign-off report within its printed rounding."""
+    lab, report, _ = signed
+    rows = readme_lab_rows(README.read_text())
+    assert lab.name in rows, f"README's labs table has no row for {lab.name}"
+    assert readme_mismatches(rows[lab.name], report) == [], lab.name
+
+
+def test_readme_check_catches_a_wrong_figure():
+    """A report made from a README row matches it; doubled delay, swapped corners, halved energy,
+    another width or another kit figure do not."""
+    rows = readme_lab_rows(README.read_text())
+    row = rows["ec_fa_mirror_1"]
+    sim = {"tt": {"worst_delay_ps": row["tt_ps"], "energy_fj": row["tt_fj"]}, "ss": {"worst_delay_ps": row["ss_ps"]}}
+    good = {"width_sites": row["sites"], "sim": sim,
+            "reference": {"sim": {"tt": {"worst_delay_ps": row["kit"][0], "energy_fj": row["kit"][1]}}}}
+    assert readme_mismatches(row, good) == []
+    damaged = [
+        {**good, "sim": {**sim, "tt": {**sim["tt"], "worst_delay_ps": 2 * row["tt_ps"]}}},
+        {**good, "sim": {"tt": {**sim["tt"], "worst_delay_ps": row["ss_ps"]}, "ss": {"worst_delay_ps": row["tt_ps"]}}},
+        {**good, "sim": {**sim, "tt": {**sim["tt"], "energy_fj": row["tt_fj"] / 2}}},
+        {**good, "width_sites": row["sites"] + 1},
+        {**good, "reference": {"sim": {"tt": {"worst_delay_ps": row["kit"][0] + 2, "energy_fj": row["kit"][1]}}}},
+    ]
+    for report in damaged:
+        assert readme_mismatches(row, report), report

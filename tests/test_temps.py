@@ -109,3 +109,19 @@ def test_committed_bands_follow_the_rule():
         assert b["vol_max_v"][1] == pytest.approx(lab.swing[1] * b["vdd_v"])
         assert all(b[k][0] < b[k][1] for k in b if k in temps.FIGURES)
         assert (LABS / n / "datasheet.toml").is_file()
+
+
+def test_skipped_or_unjudged_cell_fails_the_run(clean, tmp_path):
+    """A cell that was skipped (here: its figures.json says it was not signed off) or has no bands
+    to be judged against makes `ecdora temps` exit 1, --report-only or not."""
+    _, out, bands = clean
+    skipped = tmp_path / "skipped"
+    (skipped / CELL).mkdir(parents=True)
+    (skipped / CELL / "figures.json").write_text(json.dumps({"cell": CELL, "skipped": "not signed off"}))
+    for extra in ([], ["--report-only"]):
+        assert main(["temps", CELL, "--bands", str(bands), "--out", str(skipped), "--reuse", *extra]) == 1
+    nobands = tmp_path / "nobands"
+    nobands.mkdir()
+    for extra in ([], ["--report-only"]):
+        assert main(["temps", CELL, "--bands", str(nobands), "--out", str(out), "--reuse", *extra]) == 1
+    assert main(["temps", CELL, "--bands", str(bands), "--out", str(out), "--reuse"]) == 0

@@ -31,9 +31,9 @@ def _raw_lab(name: str) -> Lab:
         return Lab(name, folder, tomllib.load(f))
 
 
-MODEL_LABS = [n for n in lab_names() if (LABS / n / f"{n}.v").is_file() and "logic" in _raw_lab(n).data]
-LEF_LABS = [n for n in lab_names() if (LABS / n / f"{n}.lef").is_file()]
-LIB_LABS = [n for n in lab_names() if all(p.is_file() for p in views.lib_paths(_raw_lab(n)).values())]
+# every lab, whatever files it has: a missing view fails its tests here and is named by
+# tests/test_status.py, never left out of the run
+MODEL_LABS = LEF_LABS = LIB_LABS = lab_names()
 CLOCKED_LIB_LABS = [n for n in LIB_LABS if "clock" in _raw_lab(n).data]
 
 

@@ -692,7 +692,9 @@ def _die(paths: dict[str, Path]) -> dict | None:
 
 
 def passed(report: dict) -> bool:
-    ok = report["router_drc"]["violations"] == 0 and report["survival"]["ok"]
+    """Router DRC clean, every instance kept and every lab placed (none left out), then at sign-off
+    Magic DRC, LVS, our Liberty read and timing met at every corner."""
+    ok = report["router_drc"]["violations"] == 0 and report["survival"]["ok"] and not report["skipped"]
     if "sta" in report:
         ok &= (report["magic_drc"]["errors"] == 0 and report["lvs"]["match"]
                and report["sta"]["our_libs_ok"] and meets_timing(report))

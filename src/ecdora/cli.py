@@ -79,8 +79,20 @@ def main(argv: list[str] | None = None) -> int:
     p_temps.add_argument("--out", default=None, metavar="DIR", help="work and report folder (default build/temps)")
     p_temps.add_argument("--jobs", type=int, default=None, help="parallel cells (default: the usable cores)")
     p_temps.add_argument("--reuse", action="store_true", help="use OUT/CELL/figures.json where present")
+    sub.add_parser("status", help="print the rows of goals.toml that are not yet met")
+    p_bench = sub.add_parser("bench", help="time grading and the CI suite on 2 cores into reports/bench.json and .md")
+    p_bench.add_argument("cells", nargs="*", metavar="CELL", help="grade only these (default: every lab)")
+    p_bench.add_argument("--grading", action="store_true", help="time the grading only")
+    p_bench.add_argument("--suite", action="store_true", help="time the CI suite only")
     args = parser.parse_args(argv)
     try:
+        if args.command == "status":
+            from .status import main_status
+            return main_status()
+        if args.command == "bench":
+            from .benchmark import main_bench
+            both = not args.grading and not args.suite
+            return main_bench(grading=both or args.grading, suite=both or args.suite, cells=args.cells)
         if args.command == "labs":
             print("\n".join(lab_names()))
             return 0

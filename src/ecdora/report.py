@@ -3,6 +3,7 @@ lab.toml [cell] compare = "<name>" are tabled together beside their kit referenc
 from __future__ import annotations
 
 import json
+import re
 from pathlib import Path
 
 from .config import EcdoraError, ROOT, lab_names, load_lab, template
@@ -98,3 +99,36 @@ def comparison(name: str) -> Path:
 def all_comparisons() -> list[Path]:
     names = sorted({load_lab(n).data["cell"].get("compare") for n in lab_names()} - {None})
     return [comparison(n) for n in names]
+
+
+# ---- the README's labs table, checked against the run's reports ----------------------------------
+
+README = ROOT / "README.md"
+_README_ROW = re.compile(r"\| `(ec_\w+)` \| [^|]* \| (\d+) \| (\d+) \| (\d+) \| ([\d.]+) \| ([^|]*) \|$")
+
+
+def readme_lab_rows(text: str) -> dict[str, dict]:
+    """The README's labs table: {cell: sites, tt_ps, ss_ps, tt_fj and kit (tt ps, fJ) or None}."""
+    rows = {}
+    for line in text.splitlines():
+        if m := _README_ROW.match(line.strip()):
+            kit = re.search(r"([\d.]+) / ([\d.]+)", m.group(6))
+            rows[m.group(1)] = {"sites": int(m.group(2)), "tt_ps": float(m.group(3)), "ss_ps": float(m.group(4)),
+                                "tt_fj": float(m.group(5)), "kit": tuple(map(float, kit.groups())) if kit else None}
+    return rows
+
+
+def readme_mismatches(row: dict, report: dict) -> list[str]:
+    """Where a README row differs from a sign-off report by more than its printed rounding
+    (1 ps, 0.1 fJ: a factor of 2, a swapped corner or a stale figure all show)."""
+    sim = report["sim"]
+    checks = [("sites", row["sites"], report["width_sites"], 0),
+              ("tt ps", row["tt_ps"], sim["tt"]["worst_delay_ps"], 1.0),
+              ("ss ps", row["ss_ps"], sim["ss"]["worst_delay_ps"], 1.0),
+              ("tt fJ", row["tt_fj"], sim["tt"]["energy_fj"], 0.1)]
+    if row["kit"]:
+        kit = report["reference"]["sim"]["tt"]
+        checks += [("kit tt ps", row["kit"][0], kit["worst_delay_ps"], 1.0),
+                   ("kit tt fJ", row["kit"][1], kit["energy_fj"], 0.1)]
+    return [f"{what}: README {shown:g}, report {measured:.2f}" for what, shown, measured, tol in checks
+            if abs(shown - measured) > tol]

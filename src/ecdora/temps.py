@@ -456,7 +456,12 @@ def main_temps(cells: list[str], set_bands: bool = False, report_only: bool = Fa
     for n in bad:
         for p in verdicts[n]:
             print(f"[{n}] OUT OF BAND {p}")
+    skipped = [r for r in ordered if "skipped" in r]
+    unjudged = [r["cell"] for r in ordered if "skipped" not in r and r["bands"] is None]
+    for r in skipped:
+        print(f"[{r['cell']}] SKIPPED: {r['skipped']}")
     print(f"temps: {len(verdicts)} cell(s) measured, {len(bad)} out of band, "
-          f"{len(ordered) - len(verdicts)} skipped; wall {wall:.0f} s")
+          f"{len(skipped)} skipped, {len(unjudged)} without bands; wall {wall:.0f} s")
     sys.stdout.flush()
-    return 1 if bad and not report_only else 0
+    # a skipped cell or one without bands was not judged: never a pass, --report-only or not
+    return 1 if skipped or unjudged or (bad and not report_only) else 0

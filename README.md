@@ -24,15 +24,39 @@ make clean                       # remove build/
 A bad request gets one line and a non-zero exit: an unknown CELL, a lab folder without its
 schematic, a tool missing from PATH, PDK_ROOT unset.
 
-Measured from a fresh `git clone` on 2 of this machine's cores (`taskset -c`, 2026-12-16): `make`
-458 s, all 15 labs signed off; `make test` (through `.ci/run`) 449 passed in 51 min 10 s, while a
-second clean run and `make` held 4 other cores (that second run, one commit earlier: 448 passed in
-45 min 42 s).
+`make` from a fresh `git clone` took 458 s on 2 of this machine's cores (`taskset -c`, 2026-12-16),
+all 15 labs signed off. The CI suite's time on 2 cores, per test file and per lab, and every lab's
+grading time are in `reports/bench.md`, written by `make bench` (below), not typed here.
 
 `make test` signs every lab off once (two labs at a time, `ECDORA_PARALLEL_LABS` to change it: one
 lab's Magic, netgen and xschem steps are serial and leave a core idle), grades the damaged copies
 two at a time, and ends with the wall time of each test file and of each lab's sign-off, so that
-the CI budget is visible.
+the CI budget is visible, and then with the list of what is not yet met.
+
+## What is not yet met: `goals.toml`, `make status`, `make bench`
+`goals.toml` is the brief as data: every cell (phase 1 and the phase-2 cells of the open issues),
+and for each lab every deliverable (schematic, CDL, lclayout netlist, generator, LEF, Verilog with
+specify, Liberty at every corner, datasheet, stub, handout, the [lclayout] record) and every
+sign-off step (lclayout tried, DRC, LVS, vectors at every sign-off corner, domino tests, signed
+off, placed in the block, graded in under 60 s); the library figures (about 40 cells, the ff
+corner, the lvt option, the 16-bit ripple labs); the use cases; the named grader faults; the checks
+the brief asks for that later issues build; and the speed goals. Each row names the check that
+decides it: a test of the suite, a figure of `reports/bench.json`, or a figure of the tree and of
+the run's reports (`src/ecdora/status.py`). `make test` ends with the rows not met, each with what
+was measured beside its goal; `make status` prints the same from the last run's files
+(`build/<cell>/report.json`, `build/block/report.json`, `build/status/tests.json`) and
+`reports/bench.json`. A cell with no lab folder yet is one row standing for all of its rows.
+
+`make bench` times what no test may: `ecdora grade` of every lab's reference layout and `.ci/run`
+in a fresh clone with an empty HOME, each pinned to 2 of the CPUs the process may use, and writes
+`reports/bench.json` and `reports/bench.md` with the date, the commit and the machine's cores
+(`make bench PART=--grading` or `PART=--suite` runs one part and keeps the other's figures).
+
+Nothing vanishes: every test file runs every lab folder (a lab that cannot load is a collection
+error naming it), `tests/test_status.py` names the lab and the file of every missing deliverable,
+the block fails unless every lab is placed, `ecdora temps` exits 1 when it skips a cell or has no
+bands to judge it by, and the README's labs table is checked against this run's reports
+(`tests/test_signoff.py`).
 
 ## What `make check` does for a lab
 `src/ecdora/` holds one module per step; a lab is data (`labs/<cell>/lab.toml`) plus its sources.
@@ -195,14 +219,10 @@ match, vectors at tt and ss. Comparisons: `reports/fa_comparison.md`, `reports/g
   tool and arrangement, LVS, extraction, bench per corner, domino tests, pictures), so a long
   grading shows where it is. Points: template 12, DRC 24, LVS 25, vectors
   20, domino tests 10, performance 9: 100 for a domino lab; a lab without [domino] has no domino
-  line (n/a, no points) and is graded out of 90 (see each lab's `stub/HANDOUT.md`). Per submission on 2 cores (the
-  reference, `make grade` timed from the shell, lab report.json present, `taskset` to 2 of this
-  machine's 8 cores while `ecdora temps` held 2 others; 2026-12-16): ec_xor2_gdi_1 7 s,
-  ec_mux2_gdi_1 8 s, ec_fa_tfa_1 8 s, ec_xnor3_hyb_1 9 s, ec_fa_mirror_1 9 s, ec_fa_tga_1 9 s,
-  ec_maj3_dom_2 9 s, ec_fa_hyb_1 10 s, ec_maj3_dom_1 10 s, ec_fa_gdimux_1 11 s, ec_or8_dom_1 13 s,
-  ec_and4_ttn_1 14 s, ec_xor3_ddom_1 23 s, ec_or8_dfd_1 29 s, ec_manch4_1 31 s: every lab under
-  the 60 s goal. ec_manch4_1 took 76 s on 2 cores of the quiet machine (177 s on a busy one) while its
-  bench and domino tests loaded each carry with two copies of the whole chain per output and drove
+  line (n/a, no points) and is graded out of 90 (see each lab's `stub/HANDOUT.md`). The time of one
+  submission per lab on 2 cores is in `reports/bench.md` (`make bench`); the goal is 60 s, and
+  `make status` lists any lab over it. ec_manch4_1 took 76 s on 2 cores of the quiet machine
+  (177 s on a busy one) while its bench and domino tests loaded each carry with two copies of the whole chain per output and drove
   each input from a copy of its own: 18 copies of the 31-transistor chain in the bench, 9 in each
   domino test. With every propagate low each carry follows its own generate, so one copy now
   drives four DUT inputs and each load copy takes all four carries (`bench.environment`): 6 copies
