@@ -15,6 +15,7 @@
 #                        (router DRC, Magic DRC, LVS, STA tt/ss, picture) into build/block/
 #   make temps [CELL=...] the signed-off labs at -40/27/125 C (tt, 1.80 V) against labs/<cell>/datasheet.toml
 #                        [temps] bands into build/temps/report.md and reports/temps.md (exit 1 out of band)
+#   make lclayout CELL=... run LibreCell lclayout (build/lcvenv) with tech/lclayout_sky130.py into build/<cell>/lclayout/
 #   make status          print the rows of goals.toml not yet met (from the tree, the last run, reports/bench.json)
 #   make bench [PART=--grading|--suite]
 #                        time every lab's grading and the CI suite (fresh clone, empty HOME) on 2 cores
@@ -26,7 +27,7 @@ VENV   := .venv
 BIN    := $(VENV)/bin
 STAMP  := $(VENV)/.installed
 
-.PHONY: all check test labs reports clean grade stubs originality views datasheets block temps status bench
+.PHONY: all check test labs reports clean grade stubs originality views datasheets block temps status bench lclayout
 
 all: $(STAMP)
 	$(BIN)/ecdora all
@@ -62,6 +63,10 @@ temps: $(STAMP)
 
 reports: $(STAMP)
 	$(BIN)/ecdora reports
+
+lclayout: $(STAMP)
+	@test -n "$(CELL)" || { echo "make lclayout: set CELL=<cell> (see 'make labs')"; exit 2; }
+	$(BIN)/ecdora lclayout $(CELL)
 
 status: $(STAMP)
 	@$(BIN)/ecdora status

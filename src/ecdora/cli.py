@@ -79,6 +79,8 @@ def main(argv: list[str] | None = None) -> int:
     p_temps.add_argument("--out", default=None, metavar="DIR", help="work and report folder (default build/temps)")
     p_temps.add_argument("--jobs", type=int, default=None, help="parallel cells (default: the usable cores)")
     p_temps.add_argument("--reuse", action="store_true", help="use OUT/CELL/figures.json where present")
+    p_lc = sub.add_parser("lclayout", help="run LibreCell lclayout with tech/lclayout_sky130.py on labs/CELL/CELL.lclayout.sp")
+    p_lc.add_argument("cells", nargs="+", metavar="CELL")
     sub.add_parser("status", help="print the rows of goals.toml that are not yet met")
     p_bench = sub.add_parser("bench", help="time grading and the CI suite on 2 cores into reports/bench.json and .md")
     p_bench.add_argument("cells", nargs="*", metavar="CELL", help="grade only these (default: every lab)")
@@ -86,6 +88,16 @@ def main(argv: list[str] | None = None) -> int:
     p_bench.add_argument("--suite", action="store_true", help="time the CI suite only")
     args = parser.parse_args(argv)
     try:
+        if args.command == "lclayout":
+            from .lclayout_run import lclayout
+            for lab in [load_lab(n) for n in args.cells]:
+                out = lab.build / "lclayout"
+                out.mkdir(parents=True, exist_ok=True)
+                try:
+                    print(f"[{lab.name}] lclayout wrote {lclayout(lab.folder / f'{lab.name}.lclayout.sp', lab.name, out)}")
+                except EcdoraError as err:
+                    print(f"[{lab.name}] {err}")
+            return 0
         if args.command == "status":
             from .status import main_status
             return main_status()

@@ -1,6 +1,7 @@
 """Running LibreCell lclayout (its own venv, build/lcvenv) with tech/lclayout_sky130.py."""
 from __future__ import annotations
 
+import subprocess
 from pathlib import Path
 
 from .config import BUILD, ROOT, EcdoraError
@@ -17,7 +18,10 @@ def lclayout(netlist: Path, cell: str, outdir: Path, timeout: float = 900) -> Pa
         raise EcdoraError(f"lclayout is not installed; run: {INSTALL}")
     cmd = [str(LCLAYOUT), "--cell", cell, "--netlist", str(netlist.resolve()), "--tech", str(TECH),
            "--output-dir", "."]
-    run(cmd, outdir, outdir / "lclayout.log", timeout=timeout)
+    try:
+        run(cmd, outdir, outdir / "lclayout.log", timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise EcdoraError(f"lclayout did not finish in {timeout:.0f} s; no GDS") from None
     gds = outdir / f"{cell}.gds"
     if not gds.is_file():
         raise EcdoraError(f"lclayout wrote no {gds}, see {outdir / 'lclayout.log'}")

@@ -265,13 +265,18 @@ hvtp, npc, `areaid.standardc`, well labels) and rounds the width up to whole sit
 are in the tech file: KLayout 0.28 drops labels in boolean operations, so the diffusion nets are
 re-labelled before lclayout's own LVS; and lclayout's min-area step never solved, so the writer
 grows li1/met1 pads for li.5, li.6 and met1.6 itself, checking spacing first.
-`src/ecdora/lclayout_run.py` runs it on a lab's `<cell>.lclayout.sp`.
+`make lclayout CELL=<cell>` (`src/ecdora/lclayout_run.py`) runs it on a lab's `<cell>.lclayout.sp`
+into `build/<cell>/lclayout/`; each lab.toml keeps the result in `[lclayout]` (tried, result,
+shipped), which `make status` reads.
 
 Measured here: an inverter places in about 1 s, 3 sites, clean in Magic (full) and the KLayout
 deck, and its LVS matches. The 28T mirror adder placed in 1 s at 16 columns (26 sites, wider than
 the 20-site goal) and then failed routing at lclayout's 1000-iteration limit after 10 min 4 s,
-writing no GDS. Where lclayout does not give a clean cell, the lab ships our own generator
-(`labs/<cell>/layout.py`); each lab README says which path made its layout.
+writing no GDS. It has been tried on all 15 labs and routed none of them (each lab.toml
+`[lclayout]`): placement in 1-40 s for most, no placement found in 600 s for ec_or8_dfd_1 and
+ec_manch4_1, and no route within its 1000 iterations or the cap. Where lclayout does not give a
+clean cell, the lab ships our own generator (`labs/<cell>/layout.py`); each lab README says which
+path made its layout.
 
 ## Notes
 - Python packages come from PyPI (`pyproject.toml`): gdstk, numpy, jinja2, pytest. The KLayout

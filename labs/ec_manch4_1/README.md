@@ -45,8 +45,9 @@ keepers are long (L 0.35) so that four of them along a discharging chain do not 
 other sizes were not measured for this lab.
 
 ## Layout
-lclayout was not run for this lab in this session (`build/lcvenv` is not installed here; its
-netlist `ec_manch4_1.lclayout.sp` is written). **Shipped: the hand layout `layout.py`**, 32 sites
+lclayout was tried (0.0.18, `tech/lclayout_sky130.py`, on `ec_manch4_1.lclayout.sp`, 2026-12-16,
+a 620 s cap): its transistor placement search for the 31 devices had not finished when the cap
+stopped it; no placement, no GDS (as for ec_or8_dfd_1's 15 devices). **Shipped: the hand layout `layout.py`**, 32 sites
 (14.72 um, 40.04 um²) of 64 allowed: a carry-in block, then one block per bit.
 
 ```
