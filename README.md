@@ -273,7 +273,7 @@ Measured here: an inverter places in about 1 s, 3 sites, clean in Magic (full) a
 deck, and its LVS matches. The 28T mirror adder placed in 1 s at 16 columns (26 sites, wider than
 the 20-site goal) and then failed routing at lclayout's 1000-iteration limit after 10 min 4 s,
 writing no GDS. It has been tried on all 15 labs and routed none of them (each lab.toml
-`[lclayout]`): placement in 1-40 s for most, no placement found in 600 s for ec_or8_dfd_1 and
+`[lclayout]`): placement in 1 s to 6 min, no placement found in 600 s for ec_or8_dfd_1 and
 ec_manch4_1, and no route within its 1000 iterations or the cap. Where lclayout does not give a
 clean cell, the lab ships our own generator (`labs/<cell>/layout.py`); each lab README says which
 path made its layout.
