@@ -37,7 +37,7 @@ check: $(STAMP)
 	$(BIN)/ecdora check $(CELL)
 
 test: $(STAMP)
-	$(BIN)/python -m pytest -q --durations=30
+	$(BIN)/python -m pytest -q --durations=30 --junitxml=build/junit.xml
 
 grade: $(STAMP)
 	@test -n "$(CELL)" || { echo "make grade: set CELL=<cell> (see 'make labs') and SUBMISSION=<file.gds|file.mag>"; exit 2; }

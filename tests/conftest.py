@@ -3,6 +3,7 @@ from __future__ import annotations
 
 import json
 import os
+import shutil
 import threading
 import time
 from collections import defaultdict
@@ -10,9 +11,20 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from ecdora import status
+from ecdora import cache, status
 from ecdora.check import check
-from ecdora.config import load_lab
+from ecdora.config import BUILD, load_lab
+
+# one cache of extraction, DRC, bench and domino results per test session (ecdora.cache): the
+# sign-off, the views, the grading of reference layouts and the block share one of each; a child
+# process (the grader's pytest) inherits it
+_CACHE = BUILD / "cache" / f"session-{os.getpid()}"
+os.environ[cache.ENV] = str(_CACHE)
+
+
+def pytest_sessionfinish(session, exitstatus):
+    shutil.rmtree(_CACHE, ignore_errors=True)
+
 
 # labs signed off at once: each check already runs its corners side by side, but its Magic,
 # netgen and xschem steps are serial, so two labs together keep two cores busy

@@ -122,3 +122,20 @@ def test_bench_figures_and_suite_output():
     parsed = benchmark.parse_suite(text)
     assert parsed == {"counts": {"passed": 449, "failed": 2}, "per_file_s": {"tests/test_block.py": 899},
                       "signoff_s": {"ec_manch4_1": 26}}
+
+
+def test_suite_model_reproduces_its_run_and_scales(tmp_path):
+    """The model fit on a run gives that run's own total back, and grows with labs and corners as
+    its per-lab time and corner share say."""
+    cases = [("test_x[ec_a_1]", 10), ("test_x[ec_b_1]", 30), ("test_block_every_lab_placed_and_routed", 20),
+             ("test_plan", 5)]
+    junit = tmp_path / "junit.xml"
+    junit.write_text("<testsuites><testsuite>" + "".join(
+        f'<testcase classname="tests.t" name="{n}" time="{t}"/>' for n, t in cases) + "</testsuite></testsuites>")
+    for lab, drc in (("ec_a_1", 1.0), ("ec_b_1", 3.0)):
+        (tmp_path / lab).mkdir()
+        (tmp_path / lab / "report.json").write_text(json.dumps({"stages_s": {"drc": drc, "bench": 1.0}}))
+    m = benchmark.suite_model(junit, tmp_path, ["ec_a_1", "ec_b_1"], 2, points=((2, 2), (4, 3)))
+    assert (m["fixed_s"], m["per_lab_s"], m["corner_share"]) == (5, 30.0, 0.375)
+    assert m["predicted_min"]["2 labs, 2 corners"] == round(65 / 60, 3)          # the run itself
+    assert m["predicted_min"]["4 labs, 3 corners"] == round((5 + 4 * 30 * (1 - 0.375 + 0.375 * 1.5)) / 60, 3)

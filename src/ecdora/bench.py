@@ -22,7 +22,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .config import EcdoraError, Lab, template
+from . import cache
+from .config import TEMPLATE_FILE, EcdoraError, Lab, template
 from .tools import run, spice_models
 
 LOADS = 2
@@ -266,9 +267,26 @@ def run_bench(lab: Lab, netlist: Path, subckt: str, corner: str, workdir: Path,
     temps, if given, runs the bench once per temperature (C) at the corner's models and VDD in one
     ngspice session and returns {temperature: figures}; extra_control are more ngspice commands run
     after the bench in that same session (e.g. 'source' of another circuit and its analyses).
+    A plain run (no temps, no extra_control) is kept once per run under its inputs (ecdora.cache).
     """
-    if lab.clock:
-        return run_clocked_bench(lab, netlist, subckt, corner, workdir, sim, dut_subckt, temps, extra_control)
+    def compute() -> dict:
+        if lab.clock:
+            return run_clocked_bench(lab, netlist, subckt, corner, workdir, sim, dut_subckt, temps, extra_control)
+        return _run_bench(lab, netlist, subckt, corner, workdir, sim, dut_subckt, temps, extra_control)
+    if temps is not None or extra_control:
+        return compute()      # figures keyed by temperature, or more analyses: not kept
+    return cache.json_result("bench", (*lab_parts(lab, netlist), subckt, dut_subckt, corner, repr(sim)), compute)
+
+
+def lab_parts(lab: Lab, netlist: Path) -> tuple:
+    """What a simulation of lab's netlist is computed from, apart from its settings: the lab's data
+    and Verilog model, the netlist, the template and the simulation code."""
+    return (lab.name, repr(lab.data), cache.source(lab.folder / f"{lab.name}.v"), cache.source(netlist),
+            cache.source(TEMPLATE_FILE), cache.source(Path(__file__)), cache.source(Path(__file__).with_name("tools.py")))
+
+
+def _run_bench(lab: Lab, netlist: Path, subckt: str, corner: str, workdir: Path, sim: Sim,
+               dut_subckt: str | None, temps: tuple[float, ...] | None, extra_control: tuple[str, ...]) -> dict:
     start = time.monotonic()
     dut_subckt = dut_subckt or subckt
     if corner not in template()["corners"]:

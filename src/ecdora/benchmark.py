@@ -19,7 +19,7 @@ import sys
 import time
 from pathlib import Path
 
-from .config import BUILD, ROOT, EcdoraError, lab_names, shown
+from .config import BUILD, ROOT, EcdoraError, lab_names, shown, template
 
 CORES = 2
 REPORT_JSON = ROOT / "reports" / "bench.json"
@@ -79,6 +79,45 @@ def parse_suite(text: str) -> dict:
     return {"counts": counts, "per_file_s": per_file, "signoff_s": per_lab}
 
 
+# tests whose work grows with the number of labs though their ids name none: the block signs off
+# every lab and routes a block with a few instances of each
+PER_LAB_TESTS = ("test_block_every_lab_placed_and_routed",)
+MODEL_POINTS = ((15, 2), (40, 2), (40, 3))
+
+
+def suite_model(junit: Path, build: Path, labs: list[str], corners: int, points=MODEL_POINTS) -> dict:
+    """A model of the suite's wall time from its own per-test times (JUnit) and the labs' sign-off
+    stages: wall(n, k) = fixed + n * per_lab * (1 - f + f * k / corners), where per_lab is the
+    mean time of the tests a lab's name (or a per-lab fixture) is in, fixed the rest, and f the
+    share of a lab's sign-off stage seconds spent in its per-corner bench (report.json stages_s),
+    the part that grows with the corners."""
+    import xml.etree.ElementTree as ET
+    per_lab, fixed = dict.fromkeys(labs, 0.0), 0.0
+    for case in ET.parse(junit).getroot().iter("testcase"):
+        name, secs = case.get("name", ""), float(case.get("time", 0))
+        lab = next((n for n in sorted(labs, key=len, reverse=True) if n in name), None)
+        if lab:
+            per_lab[lab] += secs
+        elif name.startswith(PER_LAB_TESTS):
+            for n in labs:
+                per_lab[n] += secs / len(labs)
+        else:
+            fixed += secs
+    shares = []
+    for n in labs:
+        stages = json.loads((build / n / "report.json").read_text())["stages_s"]
+        shares.append(stages["bench"] / sum(stages.values()))
+    f = sum(shares) / len(shares)
+    mean = sum(per_lab.values()) / len(labs)
+
+    def wall(n: int, k: int) -> float:
+        return fixed + n * mean * (1 - f + f * k / corners)
+    return {"fixed_s": round(fixed), "per_lab_s": round(mean, 1), "corner_share": round(f, 3),
+            "measured_labs": len(labs), "measured_corners": corners,
+            "per_lab_test_s": {n: round(v) for n, v in sorted(per_lab.items(), key=lambda kv: -kv[1])},
+            "predicted_min": {f"{n} labs, {k} corners": round(wall(n, k) / 60, 3) for n, k in points}}
+
+
 def time_suite(cpus: list[int]) -> dict:
     """`.ci/run` in a fresh clone of HEAD (committed work only) with an empty HOME."""
     clone, home = WORK / "clone", WORK / "home"
@@ -98,6 +137,11 @@ def time_suite(cpus: list[int]) -> dict:
               "commit": subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=clone,
                                        capture_output=True, text=True).stdout.strip(),
               **parse_suite(log.read_text())}
+    junit = clone / "build" / "junit.xml"
+    if junit.is_file():
+        names = sorted(p.parent.name for p in (clone / "labs").glob("*/lab.toml"))
+        corners = len(template()["bench"]["signoff_corners"])
+        result["model"] = suite_model(junit, clone / "build", names, corners)
     print(f"[bench] suite: {secs / 60:.1f} min, exit {proc.returncode}, {result['counts']}", flush=True)
     return result
 
@@ -110,6 +154,8 @@ def figures(report: dict) -> dict:
     suite = report.get("suite")
     if suite and suite.get("exit") == 0:
         out["suite_min"] = round(suite["seconds"] / 60, 1)
+        if "model" in suite:
+            out["model_40_labs_3_corners_min"] = suite["model"]["predicted_min"]["40 labs, 3 corners"]
     return out
 
 
@@ -137,6 +183,19 @@ def markdown(report: dict) -> str:
         if suite.get("signoff_s"):
             lines += ["", "| lab sign-off inside the suite | seconds |", "|---|---|"]
             lines += [f"| {k} | {v} |" for k, v in suite["signoff_s"].items()]
+        model = suite.get("model")
+        if model:
+            lines += ["", "### Model of the suite's wall time", "",
+                      f"wall(n labs, k corners) = {model['fixed_s']} s + n x {model['per_lab_s']} s x "
+                      f"(1 - {model['corner_share']} + {model['corner_share']} x k / {model['measured_corners']}), "
+                      f"fit on this run ({model['measured_labs']} labs, {model['measured_corners']} corners): the "
+                      "fixed part is the tests that name no lab; the per-lab part the mean of the tests that "
+                      "name one (and the block, which signs off and routes every lab); the corner share is "
+                      "the part of a lab's sign-off stage seconds spent in its per-corner bench.", "",
+                      "| labs, corners | predicted minutes |", "|---|---|"]
+            lines += [f"| {k} | {v} |" for k, v in model["predicted_min"].items()]
+            lines += ["", "| lab | its tests' seconds |", "|---|---|"]
+            lines += [f"| {k} | {v} |" for k, v in model["per_lab_test_s"].items()]
         lines.append("")
     return "\n".join(lines)
 

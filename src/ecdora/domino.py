@@ -58,7 +58,7 @@ from pathlib import Path
 import gdstk
 import numpy as np
 
-from . import bench
+from . import bench, cache
 from .config import EcdoraError, Lab, template
 from .tools import run, spice_models
 
@@ -401,7 +401,14 @@ def run_tests(lab: Lab, netlist: Path, workdir: Path, subckt: str | None = None,
               tests: tuple[str, ...] = TESTS, overrides: dict | None = None) -> dict:
     """Run the domino tests on subckt (default: the lab's cell) from an extracted netlist.
 
-    overrides replace [domino] numbers (measurement sweeps; sign-off uses none)."""
+    overrides replace [domino] numbers (measurement sweeps; sign-off uses none). Kept once per run
+    under its inputs (ecdora.cache)."""
+    parts = (*bench.lab_parts(lab, netlist), subckt, tests, repr(overrides), cache.source(Path(__file__)))
+    return cache.json_result("domino", parts, lambda: _run_tests(lab, netlist, workdir, subckt, tests, overrides))
+
+
+def _run_tests(lab: Lab, netlist: Path, workdir: Path, subckt: str | None, tests: tuple[str, ...],
+               overrides: dict | None) -> dict:
     start = time.monotonic()
     s = {**spec(lab), **(overrides or {})}
     subckt = subckt or lab.name

@@ -5,6 +5,7 @@ import xml.etree.ElementTree as ET
 from collections import Counter
 from pathlib import Path
 
+from . import cache
 from .arrange import build_arrangements
 from .config import EcdoraError, cores, kit_file
 from .tools import run, run_magic
@@ -37,8 +38,21 @@ puts "{done}\\t[drc listall count total]\\t[join [box values] {{ }}]"
 """
 
 
+def _parts(gds: Path, top: str, rules: Path) -> tuple:
+    """What a DRC result is computed from: the geometry, the top cell, this code and the rule deck."""
+    return (cache.gds_digest(gds), top, cache.source(Path(__file__)), str(rules), cache.source(rules))
+
+
 def magic_drc(gds: Path, top: str, workdir: Path) -> dict:
-    """Magic drc(full) on the flattened top: {"errors": n, "items": [(rule, (x0, y0, x1, y1) um)]}."""
+    """Magic drc(full) on the flattened top: {"errors": n, "items": [(rule, (x0, y0, x1, y1) um)]},
+    once per geometry in a run (ecdora.cache)."""
+    if not Path(gds).is_file():
+        raise EcdoraError(f"Magic DRC: no file {gds}")
+    return cache.json_result("magic_drc", _parts(gds, top, kit_file("magicrc")),
+                             lambda: _magic_drc(gds, top, workdir))
+
+
+def _magic_drc(gds: Path, top: str, workdir: Path) -> dict:
     gds = Path(gds).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     script = _MAGIC_SCRIPT.format(gds=gds, top=top, item=_ITEM, done=_DONE)
@@ -65,7 +79,16 @@ def magic_drc(gds: Path, top: str, workdir: Path) -> dict:
 
 
 def klayout_drc(gds: Path, top: str, workdir: Path) -> dict:
-    """The kit's KLayout deck (FEOL, BEOL, off-grid): {"errors": n, "rules": {rule: n}}."""
+    """The kit's KLayout deck (FEOL, BEOL, off-grid): {"errors": n, "rules": {rule: n}}, and its
+    report workdir/<top>.lyrdb; once per geometry in a run (ecdora.cache)."""
+    if not Path(gds).is_file():
+        raise EcdoraError(f"KLayout DRC: no file {gds}")
+    report = Path(workdir).resolve() / f"{top}.lyrdb"
+    return cache.file_results("klayout_drc", _parts(gds, top, kit_file("klayout_drc")), [report],
+                              lambda: _klayout_drc(gds, top, workdir))
+
+
+def _klayout_drc(gds: Path, top: str, workdir: Path) -> dict:
     gds, workdir = Path(gds).resolve(), Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     report = workdir / f"{top}.lyrdb"

@@ -3,7 +3,8 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from .config import EcdoraError
+from . import cache
+from .config import EcdoraError, kit_file
 from .tools import run_magic
 
 GDS_HEADER = b"\x00\x06\x00\x02"  # record length 6, HEADER record type
@@ -37,6 +38,14 @@ def _magic(script: str, workdir: Path, name: str, gds: Path, cell: str, spice: P
     return spice
 
 
+def _once(kind: str, gds: Path, cell: str, spice: Path, extract) -> Path:
+    """extract() writes spice from gds, once per layout geometry and cell in a run (ecdora.cache)."""
+    _load(gds, cell)                    # a missing or non-GDS file fails here, before any key is made
+    parts = (cache.gds_digest(gds), cell, cache.source(Path(__file__)), str(kit_file("magicrc")))
+    cache.file_results(kind, parts, [spice], lambda: extract() and None)
+    return spice
+
+
 def extract_lvs(gds: Path, cell: str, workdir: Path) -> Path:
     """Extract cell for LVS (devices and connectivity, no parasitics); returns the .spice path."""
     spice = workdir / f"{cell}.lvs.spice"
@@ -46,11 +55,15 @@ def extract_lvs(gds: Path, cell: str, workdir: Path) -> Path:
         "ext2spice subcircuit top on\n"
         f"ext2spice -o {{{spice.name}}}\n"
     )
-    return _magic(script, workdir, "extract_lvs", gds, cell, spice)
+    return _once("extract_lvs", gds, cell, spice, lambda: _magic(script, workdir, "extract_lvs", gds, cell, spice))
 
 
 def extract_rc(gds: Path, cell: str, workdir: Path) -> Path:
     """Flatten cell and extract it with resistors and capacitors; a .subckt named cell, ports = its pins."""
+    return _once("extract_rc", gds, cell, workdir / f"{cell}.rc.spice", lambda: _extract_rc(gds, cell, workdir))
+
+
+def _extract_rc(gds: Path, cell: str, workdir: Path) -> Path:
     spice = workdir / f"{cell}.rc.spice"
     script = _load(gds, cell) + (
         f"flatten {FLAT}\n"

@@ -1,0 +1,99 @@
+"""The run's cache (ecdora.cache): a result is reused only for the same inputs, a changed input
+(one shape moved, one netlist value, another corner) computes it again."""
+from __future__ import annotations
+
+import gdstk
+import pytest
+
+from ecdora import bench, cache, extract, layout
+from ecdora.config import load_lab
+
+
+@pytest.fixture
+def cache_dir(tmp_path, monkeypatch):
+    monkeypatch.setenv(cache.ENV, str(tmp_path / "cache"))
+    return tmp_path / "cache"
+
+
+def _write(path, dx=0.0):
+    cell = gdstk.Cell("C")
+    cell.add(gdstk.rectangle((0, 0), (1 + dx, 1), layer=68, datatype=20))
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    lib.add(cell)
+    lib.write_gds(str(path), timestamp=None)
+    return path
+
+
+def test_gds_digest_ignores_dates_only(tmp_path):
+    import datetime
+    a = _write(tmp_path / "a.gds")
+    b = tmp_path / "b.gds"
+    lib = gdstk.read_gds(str(a))
+    lib.write_gds(str(b), timestamp=datetime.datetime(2001, 1, 1))
+    assert a.read_bytes() != b.read_bytes() and cache.gds_digest(a) == cache.gds_digest(b)
+    assert cache.gds_digest(_write(tmp_path / "c.gds", dx=0.001)) != cache.gds_digest(a)
+
+
+def test_json_result_once_per_key(cache_dir):
+    calls = []
+
+    def compute(v):
+        calls.append(v)
+        return {"v": v, "t": (1, 2)}
+    assert cache.json_result("k", ("a",), lambda: compute(1)) == {"v": 1, "t": [1, 2]}
+    assert cache.json_result("k", ("a",), lambda: compute(2)) == {"v": 1, "t": [1, 2]}   # kept
+    assert cache.json_result("k", ("b",), lambda: compute(3))["v"] == 3                 # another key
+    assert calls == [1, 3]
+
+    def fail():
+        calls.append("fail")
+        raise ValueError("no")
+    for _ in range(2):
+        with pytest.raises(ValueError):
+            cache.json_result("k", ("c",), fail)
+    assert calls[-2:] == ["fail", "fail"]                                                 # not kept
+
+
+def test_without_the_folder_nothing_is_kept(monkeypatch):
+    monkeypatch.delenv(cache.ENV, raising=False)
+    calls = []
+    for _ in range(2):
+        cache.json_result("k", ("a",), lambda: calls.append(1))
+    assert calls == [1, 1]
+
+
+def test_extraction_reused_for_the_same_geometry_only(cache_dir, tmp_path, monkeypatch):
+    """The lab's layout written twice (two time stamps) is extracted once; the same layout with one
+    shape moved is extracted again; a hit gives the same netlist file."""
+    lab = load_lab("ec_xor2_gdi_1")
+    runs = []
+    real = extract._extract_rc
+    monkeypatch.setattr(extract, "_extract_rc", lambda *a: runs.append(a[0]) or real(*a))
+    first = extract.extract_rc(layout.build(lab, tmp_path / "a" / f"{lab.name}.gds"), lab.name, tmp_path / "a")
+    second = extract.extract_rc(layout.build(lab, tmp_path / "b" / f"{lab.name}.gds"), lab.name, tmp_path / "b")
+    assert len(runs) == 1 and second.read_text() == first.read_text()
+    lib = gdstk.read_gds(str(tmp_path / "a" / f"{lab.name}.gds"))
+    top = lib.top_level()[0]
+    li1 = next(p for p in top.polygons if (p.layer, p.datatype) == (67, 20))
+    li1.translate(0.005, 0)
+    moved = tmp_path / "c" / f"{lab.name}.gds"
+    moved.parent.mkdir()
+    lib.write_gds(str(moved))
+    extract.extract_rc(moved, lab.name, tmp_path / "c")
+    assert len(runs) == 2
+
+
+def test_bench_reused_for_the_same_netlist_and_corner_only(cache_dir, tmp_path, monkeypatch):
+    lab = load_lab("ec_xor2_gdi_1")
+    runs = []
+    real = bench._run_bench
+    monkeypatch.setattr(bench, "_run_bench", lambda *a: runs.append(a[3]) or real(*a))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(lab.cdl.read_text())
+    a = bench.run_bench(lab, netlist, lab.name, "tt", tmp_path / "tt1")
+    b = bench.run_bench(lab, netlist, lab.name, "tt", tmp_path / "tt2")
+    assert runs == ["tt"] and a == b
+    bench.run_bench(lab, netlist, lab.name, "ss", tmp_path / "ss")
+    netlist.write_text(lab.cdl.read_text().replace("W=0.42", "W=0.43", 1))
+    bench.run_bench(lab, netlist, lab.name, "tt", tmp_path / "tt3")
+    assert runs == ["tt", "ss", "tt"]

@@ -50,7 +50,23 @@ was measured beside its goal; `make status` prints the same from the last run's 
 `make bench` times what no test may: `ecdora grade` of every lab's reference layout and `.ci/run`
 in a fresh clone with an empty HOME, each pinned to 2 of the CPUs the process may use, and writes
 `reports/bench.json` and `reports/bench.md` with the date, the commit and the machine's cores
-(`make bench PART=--grading` or `PART=--suite` runs one part and keeps the other's figures).
+(`make bench PART=--grading` or `PART=--suite` runs one part and keeps the other's figures). From
+the suite's own per-test times (`make test` writes `build/junit.xml`) it fits a model of the
+suite's wall time in the number of labs n and sign-off corners k, wall = fixed + n x per-lab x
+(1 - f + f x k / 2): the fixed part is the tests that name no lab, the per-lab part the mean of the
+tests that name one (and the block, which signs off and routes every lab), f the share of a lab's
+sign-off stage seconds spent in its per-corner bench; `reports/bench.md` gives it and its
+prediction for 40 labs at three corners, which `goals.toml` holds to 60 minutes.
+
+Each expensive result is computed once per test run (`src/ecdora/cache.py`): `make test` gives
+the session a cache folder (`ECDORA_CACHE`, under build/, removed at the end), and extraction,
+Magic and KLayout DRC, the bench and the domino tests keep their results there under the sha256 of
+their inputs (the layout's geometry with the GDS dates left out, the netlist, the lab's data and
+Verilog model, the corner, the template and the step's own code). The reference grading then
+reuses the sign-off's work (ec_maj3_dom_1: 2.5 s instead of 10 s), while a damaged copy, whose
+geometry differs, is checked in full; `tests/test_cache.py` shows a moved shape, a changed
+netlist value and another corner each computing again. `make check` and `make grade` run without
+it.
 
 Nothing vanishes: every test file runs every lab folder (a lab that cannot load is a collection
 error naming it), `tests/test_status.py` names the lab and the file of every missing deliverable,
