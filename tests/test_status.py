@@ -121,7 +121,7 @@ def test_bench_figures_and_suite_output():
             "=== not yet met: 3 of 10 rows ===\n=== 449 passed, 2 failed in 2557.10s (0:42:37) ===\n")
     parsed = benchmark.parse_suite(text)
     assert parsed == {"counts": {"passed": 449, "failed": 2}, "per_file_s": {"tests/test_block.py": 899},
-                      "signoff_s": {"ec_manch4_1": 26}}
+                      "signoff_s": {"ec_manch4_1": 26}, "signoff_wall_s": 446}
 
 
 def test_suite_model_reproduces_its_run_and_scales(tmp_path):
@@ -135,7 +135,8 @@ def test_suite_model_reproduces_its_run_and_scales(tmp_path):
     for lab, drc in (("ec_a_1", 1.0), ("ec_b_1", 3.0)):
         (tmp_path / lab).mkdir()
         (tmp_path / lab / "report.json").write_text(json.dumps({"stages_s": {"drc": drc, "bench": 1.0}}))
-    m = benchmark.suite_model(junit, tmp_path, ["ec_a_1", "ec_b_1"], 2, points=((2, 2), (4, 3)))
-    assert (m["fixed_s"], m["per_lab_s"], m["corner_share"]) == (5, 30.0, 0.375)
+    # the block test: 20 s, 8 of them the sign-off wall it waited for (per lab), 12 its routing (fixed)
+    m = benchmark.suite_model(junit, tmp_path, ["ec_a_1", "ec_b_1"], 2, 8.0, points=((2, 2), (4, 3)))
+    assert (m["fixed_s"], m["per_lab_s"], m["corner_share"]) == (17, 24.0, 0.375)
     assert m["predicted_min"]["2 labs, 2 corners"] == round(65 / 60, 3)          # the run itself
-    assert m["predicted_min"]["4 labs, 3 corners"] == round((5 + 4 * 30 * (1 - 0.375 + 0.375 * 1.5)) / 60, 3)
+    assert m["predicted_min"]["4 labs, 3 corners"] == round((17 + 4 * 24 * (1 - 0.375 + 0.375 * 1.5)) / 60, 3)

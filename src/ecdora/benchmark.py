@@ -66,31 +66,35 @@ def parse_suite(text: str) -> dict:
     """Counts, per-file and per-lab sign-off seconds from a suite's pytest output."""
     finals = re.findall(r"^=+ (.*) in [\d.]+s", text, flags=re.M)
     counts = {k: int(v) for v, k in re.findall(r"(\d+) (\w+)", finals[-1])} if finals else {}
-    per_file, per_lab, section = {}, {}, None
+    per_file, per_lab, section, wall = {}, {}, None, 0
     for line in text.splitlines():
         if "wall time per stage" in line:
             section = "file"
         elif line.startswith("sign-off of"):
             section = "lab"
+            if m := re.search(r": (\d+) s wall", line):
+                wall = int(m.group(1))
         elif line.startswith("="):
             section = None
         elif section and (m := re.match(r"\s+(\d+) s\s+(\S+)$", line)):
             (per_file if section == "file" else per_lab)[m.group(2)] = int(m.group(1))
-    return {"counts": counts, "per_file_s": per_file, "signoff_s": per_lab}
+    return {"counts": counts, "per_file_s": per_file, "signoff_s": per_lab, "signoff_wall_s": wall}
 
 
-# tests whose work grows with the number of labs though their ids name none: the block signs off
-# every lab and routes a block with a few instances of each
-PER_LAB_TESTS = ("test_block_every_lab_placed_and_routed",)
+# the test whose setup waits for every lab's sign-off (the suite prints that wall time) and then
+# routes the block: the sign-off part grows with the labs, the routing is counted as fixed (ORFS's
+# stages on a block of tens of instances are dominated by their start-up, not by the instances)
+BLOCK_TEST = "test_block_every_lab_placed_and_routed"
 MODEL_POINTS = ((15, 2), (40, 2), (40, 3))
 
 
-def suite_model(junit: Path, build: Path, labs: list[str], corners: int, points=MODEL_POINTS) -> dict:
+def suite_model(junit: Path, build: Path, labs: list[str], corners: int, signoff_wall_s: float = 0.0,
+                points=MODEL_POINTS) -> dict:
     """A model of the suite's wall time from its own per-test times (JUnit) and the labs' sign-off
     stages: wall(n, k) = fixed + n * per_lab * (1 - f + f * k / corners), where per_lab is the
-    mean time of the tests a lab's name (or a per-lab fixture) is in, fixed the rest, and f the
-    share of a lab's sign-off stage seconds spent in its per-corner bench (report.json stages_s),
-    the part that grows with the corners."""
+    mean time of the tests a lab's name is in (and of its share of the sign-off wall that the
+    block's setup waits for), fixed the rest, and f the share of a lab's sign-off stage seconds
+    spent in its per-corner bench (report.json stages_s), the part that grows with the corners."""
     import xml.etree.ElementTree as ET
     per_lab, fixed = dict.fromkeys(labs, 0.0), 0.0
     for case in ET.parse(junit).getroot().iter("testcase"):
@@ -98,9 +102,11 @@ def suite_model(junit: Path, build: Path, labs: list[str], corners: int, points=
         lab = next((n for n in sorted(labs, key=len, reverse=True) if n in name), None)
         if lab:
             per_lab[lab] += secs
-        elif name.startswith(PER_LAB_TESTS):
+        elif name == BLOCK_TEST:
+            signoff = min(signoff_wall_s, secs)
             for n in labs:
-                per_lab[n] += secs / len(labs)
+                per_lab[n] += signoff / len(labs)
+            fixed += secs - signoff
         else:
             fixed += secs
     shares = []
@@ -141,7 +147,7 @@ def time_suite(cpus: list[int]) -> dict:
     if junit.is_file():
         names = sorted(p.parent.name for p in (clone / "labs").glob("*/lab.toml"))
         corners = len(template()["bench"]["signoff_corners"])
-        result["model"] = suite_model(junit, clone / "build", names, corners)
+        result["model"] = suite_model(junit, clone / "build", names, corners, result.get("signoff_wall_s", 0.0))
     print(f"[bench] suite: {secs / 60:.1f} min, exit {proc.returncode}, {result['counts']}", flush=True)
     return result
 
@@ -189,9 +195,10 @@ def markdown(report: dict) -> str:
                       f"wall(n labs, k corners) = {model['fixed_s']} s + n x {model['per_lab_s']} s x "
                       f"(1 - {model['corner_share']} + {model['corner_share']} x k / {model['measured_corners']}), "
                       f"fit on this run ({model['measured_labs']} labs, {model['measured_corners']} corners): the "
-                      "fixed part is the tests that name no lab; the per-lab part the mean of the tests that "
-                      "name one (and the block, which signs off and routes every lab); the corner share is "
-                      "the part of a lab's sign-off stage seconds spent in its per-corner bench.", "",
+                      "fixed part is the tests that name no lab and the block's routing; the per-lab part "
+                      "the mean of the tests that name one and of the sign-off wall the block waits for; the "
+                      "corner share is the part of a lab's sign-off stage seconds spent in its per-corner "
+                      "bench.", "",
                       "| labs, corners | predicted minutes |", "|---|---|"]
             lines += [f"| {k} | {v} |" for k, v in model["predicted_min"].items()]
             lines += ["", "| lab | its tests' seconds |", "|---|---|"]
