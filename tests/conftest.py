@@ -87,6 +87,7 @@ def _print_unmet(tr) -> None:
         tr.write_line(line)
 
 
+@pytest.hookimpl(trylast=True)     # after the slowest durations: the run ends with the unmet list
 def pytest_terminal_summary(terminalreporter):
     """Wall time per test file (the stages of the CI run) and of the labs' sign-off inside them."""
     per_file: dict[str, float] = defaultdict(float)

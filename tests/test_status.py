@@ -120,6 +120,7 @@ def test_bench_figures_and_suite_output():
             "sign-off of 15 labs, 2 at a time: 446 s wall; per lab:\n     26 s  ec_manch4_1\n"
             "=== not yet met: 3 of 10 rows ===\n=== 449 passed, 2 failed in 2557.10s (0:42:37) ===\n")
     parsed = benchmark.parse_suite(text)
+    assert benchmark.parse_suite("...\n513 passed in 1409.72s (0:23:29)\n")["counts"] == {"passed": 513}   # -q
     assert parsed == {"counts": {"passed": 449, "failed": 2}, "per_file_s": {"tests/test_block.py": 899},
                       "signoff_s": {"ec_manch4_1": 26}, "signoff_wall_s": 446}
 

@@ -64,7 +64,7 @@ def time_grading(cells: list[str], cpus: list[int]) -> dict[str, dict]:
 
 def parse_suite(text: str) -> dict:
     """Counts, per-file and per-lab sign-off seconds from a suite's pytest output."""
-    finals = re.findall(r"^=+ (.*) in [\d.]+s", text, flags=re.M)
+    finals = re.findall(r"^=* ?(\d+ (?:passed|failed|errors?)\b.*) in [\d.]+s", text, flags=re.M)
     counts = {k: int(v) for v, k in re.findall(r"(\d+) (\w+)", finals[-1])} if finals else {}
     per_file, per_lab, section, wall = {}, {}, None, 0
     for line in text.splitlines():
