@@ -141,13 +141,15 @@ def check(lab: Lab, with_reference: bool = True) -> dict:
     start = time.monotonic()
     _timed(stages, "schematic", schematic.check_cdl, lab, work / "xschem")
     gds = _timed(stages, "layout", layout.build, lab)
-    with ThreadPoolExecutor(3) as pool:
+    with ThreadPoolExecutor(4) as pool:
         drc_job = pool.submit(_timed, stages, "drc", drc.check_drc, gds, lab.name, work / "drc")
+        abut_job = pool.submit(_timed, stages, "abutment", drc.check_abutment, gds, lab.name, work / "abut")
         ref_job = pool.submit(_timed, stages, "reference", reference_sim, lab) if with_reference else None
         spice = _timed(stages, "extract_lvs", extract.extract_lvs, gds, lab.name, work / "lvs")
         lvs_result = _timed(stages, "lvs", lvs.lvs, spice, lab.name, lab.cdl, work / "lvs")
         sim, dom = _timed(stages, "bench", _sim_domino, lab, gds, work)
         drc_result = drc_job.result()
+        abutment = abut_job.result()
         reference = ref_job.result() if ref_job else None
     width = layout.cell_width(gds, lab.name)
     sites = width / template()["row"]["site_um"]
@@ -164,6 +166,7 @@ def check(lab: Lab, with_reference: bool = True) -> dict:
                                  "magic_items": a["magic"]["items"][:50], "klayout_rules": a["klayout"]["rules"]}
                              for k, a in drc_result["arrangements"].items()},
         },
+        "abutment": {**abutment, "clean": drc.abutment_clean(abutment)},
         "lvs": lvs_result,
         "sim": _summary(sim),
         "reference": _reference_entry(lab, reference) if reference else None,
@@ -186,7 +189,9 @@ def _reference_entry(lab: Lab, sim: dict) -> dict:
 
 
 def passed(report: dict) -> bool:
-    """A cell counts only when every check holds."""
+    """A cell counts only when every check holds. The abutment beside every kit edge and lab
+    (report["abutment"]) is its own row of goals.toml until every lab passes it (ec_or8_dfd_1
+    does not yet): it is measured here and listed as unmet, not yet part of signed_off."""
     return (report["drc"]["magic"] == 0 and report["drc"]["klayout"] == 0 and report["lvs"]["match"]
             and all(report["sim"][c]["pass"] for c in CORNERS)
             and (report.get("domino") is None or report["domino"]["pass"])

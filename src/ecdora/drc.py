@@ -120,3 +120,21 @@ def check_drc(cell_gds: Path, cell: str, workdir: Path) -> dict:
                         "klayout": klayout_drc(gds, top, workdir / key)}
     total = sum(r[tool]["errors"] for r in results.values() for tool in ("magic", "klayout"))
     return {"total": total, "arrangements": results}
+
+
+def check_abutment(cell_gds: Path, cell: str, workdir: Path) -> dict:
+    """The cell's edges against the template's edge rules (edges.check, no DRC), then both tools on
+    the abutment arrangement (arrange.build_abutment) beside every kit edge and every other lab,
+    whose reference layouts are built here."""
+    from . import edges, layout
+    from .arrange import build_abutment
+    from .config import lab_names, load_lab
+    labs = {n: layout.build(load_lab(n), workdir / "labs" / f"{n}.gds") for n in lab_names() if n != cell}
+    gds = build_abutment(cell_gds, cell, workdir, {**labs, cell: cell_gds})
+    magic, klayout = magic_drc(gds, gds.stem, workdir / "magic"), klayout_drc(gds, gds.stem, workdir / "klayout")
+    return {"edges": edges.check(cell_gds, cell), "magic": magic["errors"], "klayout": klayout["errors"],
+            "magic_items": magic["items"][:50], "klayout_rules": klayout["rules"], "neighbours": len(labs)}
+
+
+def abutment_clean(result: dict) -> bool:
+    return not result["edges"] and result["magic"] == 0 and result["klayout"] == 0

@@ -243,14 +243,18 @@ class Cell:
             self.rect("hvtp", a, y0, b, y1)
 
     def _npc(self) -> None:
+        """The npc band over the poly-contact rows, less the lab's gaps, a full npc.2 spacing short
+        of the left and right edges ([edges] side_setback: a kit neighbour's npc may reach its
+        edge or stop short of it)."""
         y0, y1 = self.plan["npc"]
-        x = 0.0
+        setback = template()["edges"]["side_setback"]["npc"]
+        x, end = setback, self.width - setback
         for g0, g1 in sorted(self.npc_gaps):
             if g0 > x:
-                self.rect("npc", x, y0, g0, y1)
+                self.rect("npc", x, y0, min(g0, end), y1)
             x = max(x, g1)
-        if x < self.width:
-            self.rect("npc", x, y0, self.width, y1)
+        if x < end:
+            self.rect("npc", x, y0, end, y1)
 
     def write(self, path: Path) -> Path:
         self._npc()

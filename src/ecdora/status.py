@@ -208,6 +208,14 @@ def _signoff_problem(ev: Evidence, lab: Lab, step: str, goals: dict) -> str:
     if step == "drc":
         bad = {k: v for k, v in r["drc"].get("arrangements", {}).items() if v["magic"] or v["klayout"]}
         return "" if not bad and not r["drc"]["magic"] and not r["drc"]["klayout"] else f"DRC errors {bad}"
+    if step == "abutment":
+        a = r.get("abutment")
+        if a is None:
+            return "no abutment result in report.json"
+        if a["edges"] or a["magic"] or a["klayout"]:
+            return (f"edges: {'; '.join(a['edges']) or 'clean'}; Magic {a['magic']}, "
+                    f"KLayout {a['klayout']} {a['klayout_rules'] or ''}").strip()
+        return ""
     if step == "lvs":
         return "" if r["lvs"]["match"] else "LVS does not match"
     if step == "vectors":

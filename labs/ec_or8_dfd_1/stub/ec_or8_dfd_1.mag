@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797446662
+timestamp 1797468419
 << checkpaint >>
 rect -1298 -1308 3414 1852
 << nwell >>
@@ -199,7 +199,7 @@ port 15 nsew
 << properties >>
 string FIXED_BBOX 0 0 2116 544
 string MASKHINTS_HVTP 0 250 2116 544
-string MASKHINTS_NPC 0 149 2116 353
+string MASKHINTS_NPC 54 149 2062 353
 string MASKHINTS_NSDM 0 -38 2116 203
 string MASKHINTS_PSDM 0 271 2116 582
 string MASKHINTS_STDCELL 0 0 2116 544

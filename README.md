@@ -82,6 +82,7 @@ bands to judge it by, and the README's labs table is checked against this run's 
 | schematic | `schematic.py` | the committed CDL equals what `xschem -n -s -q -x` makes of the `.sch` now |
 | layout | `layout.py` | runs the lab's `layout.py` (drawing primitives over the template) into `build/<cell>/<cell>.gds` |
 | drc | `arrange.py`, `drc.py` | Magic `drc(full)` and the kit's KLayout deck (`feol`, `beol`, `offgrid` on) on the cell between two `sky130_fd_sc_hd__tapvpwrvgnd_1` and in a 2x3 abutment array (second row flipped, kit taps and `inv_1` at the ends); both must be 0 (see "The abutment array") |
+| abutment | `edges.py`, `arrange.py`, `drc.py` | the cell's edges against `tech/template.toml` [edges] (no DRC), then both tools beside every kit edge and every other lab, rows flipped about VPWR and VGND (see "Beside every kit edge and every lab"); its own row of `goals.toml` |
 | lvs | `extract.py`, `lvs.py` | Magic extraction against the lab CDL in netgen with the kit's setup: unique match, equal pins, no property errors |
 | extract, bench | `extract.py`, `bench.py` | Magic extraction with R and C (extresist), then the cascaded ngspice bench at tt and ss |
 | report | `check.py` | `build/<cell>/report.json` and the table; the kit's reference cell is extracted from `$PDK_ROOT` and benched beside ours |
@@ -99,6 +100,28 @@ copy more than 15 um from a tap, and Magic's LU.2/LU.3 fire: the kit's own `fa_4
 would exceed twice the latch-up distance (`tech/template.toml` [kit] latchup_um), as a placer's
 tapcell step does; cells up to 19 sites keep three abutting copies between the end taps
 (`tests/test_arrange.py`). No rule is switched off: LU.2/LU.3 run on every arrangement.
+
+### Beside every kit edge and every lab
+A placer may put any kit cell or any lab beside a cell, and rows flipped about VPWR or VGND above
+and below it. The kit's one-row cells, grouped by what they draw on npc, nsdm, psdm, hvtp, lvtn
+and nwell within 0.5 um of an edge, show 37 distinct left and right edges between them
+(`arrange.kit_edge_neighbours`, chosen greedily). `arrange.build_abutment` writes one arrangement
+per lab: row 0 the lab between those 37 kit cells (every kit edge on both its sides); rows 1 and -1,
+flipped about the shared VPWR and VGND rails, the lab beside every other lab, over row 0's kit cells
+and copies; then pairs of copies that stand every site offset apart at which the lab's top or bottom
+edge changes; a kit tap at least every latch-up distance (15 um) and kit fill cells for the shifts
+and the row ends, as a placer inserts them. Magic drc(full) and the KLayout deck must both be 0,
+and `edges.check` reads the rules of `tech/template.toml` [edges] off the GDS first: npc keeps a
+full npc.2 spacing (0.27 um) from the left and right edges, and a vt implant either reaches the top
+or bottom edge or keeps half of lvtn.2 / hvtp.2 from it. The npc band every lab drew to its edges
+gave npc.2 beside kit cells whose npc stops short of their edge (`conb_1`, `and2_0`); it now
+stops 0.27 um short and all 14 other labs are clean. `ec_or8_dfd_1` is not: its lvtn starts
+0.055 um above the bottom edge (lvtn.2 against the copy flipped about VGND, 20 markers) and its
+hvtp leaves a 0.04 um neck at some offsets across VPWR (hvtp.1, 2 markers); it needs its lvt
+pull-down and pfets redrawn, so the abutment is its own row of `goals.toml`, not yet part of
+`signed_off`, until every lab passes it. `tests/test_arrange.py` shows the check failing on a
+copy with the npc band at the edges and on one with an lvtn edge 0.055 um above the rail. It takes
+8 to 17 s per lab.
 
 ### The cascaded bench
 Each DUT input is driven by a copy of the same cell (wired so that one output follows one input,
