@@ -17,7 +17,7 @@ import pytest
 
 from ecdora import grade as G
 from ecdora import domino, layout, stub
-from ecdora.check import check
+from ecdora.check import check, current_report
 from ecdora.config import lab_names, load_lab, template
 
 
@@ -270,7 +270,7 @@ class Gradings:
         with self.lock:     # the sheet's lab reference figures; made here once, not by two gradings at once
             lock = self.signoff.setdefault(name, threading.Lock())
         with lock:
-            if not (lab.build / "report.json").is_file():
+            if current_report(lab) is None:
                 check(lab)
         folder = self.tmp.mktemp(f"{case}_{name}")
         sub = None if damage is None else damage(lab, gds, folder / f"{case}.gds")

@@ -7,8 +7,8 @@ import gdstk
 import pytest
 
 from ecdora import bench, drc, extract, layout, lvs
-from ecdora.check import CORNERS
-from ecdora.config import lab_names, load_lab, template
+from ecdora.check import CORNERS, current_report
+from ecdora.config import Lab, lab_names, load_lab, template
 from ecdora.report import README, readme_lab_rows, readme_mismatches
 
 LABS = lab_names()
@@ -175,3 +175,12 @@ def test_readme_check_catches_a_wrong_figure():
     ]
     for report in damaged:
         assert readme_mismatches(row, report), report
+
+
+def test_report_is_reused_only_for_the_same_inputs(signed):
+    """The sign-off report is current for the lab as it is (grading and the block reuse it), and not
+    for the same lab with one number of its data changed."""
+    lab, report, _ = signed
+    assert current_report(lab) == report
+    data = {**lab.data, "limits": {**lab.data.get("limits", {}), "max_sites": 999}}
+    assert current_report(Lab(lab.name, lab.folder, data)) is None

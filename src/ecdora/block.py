@@ -148,8 +148,8 @@ def _ready(name: str) -> tuple[Lab | None, str]:
         return None, (f"no router access to pin(s) {', '.join(blocked)} in {shown(views.lef_path(lab))}: "
                       "OpenROAD's pin_access finds no access point")
     report = lab.build / "report.json"
-    if not report.is_file() or report.stat().st_mtime < script.stat().st_mtime:
-        from .check import check          # a cell goes into the block only after its own sign-off
+    from .check import check, current_report
+    if current_report(lab) is None:       # a cell goes into the block only after its own sign-off
         check(lab)
     try:
         signed = json.loads(report.read_text()).get("signed_off")

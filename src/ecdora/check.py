@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import json
+import tempfile
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -9,9 +10,9 @@ from pathlib import Path
 
 import re
 
-from . import bench, domino, drc, extract, layout, lvs, schematic
+from . import bench, cache, domino, drc, extract, layout, lvs, schematic
 from .arrange import kit_cell_gds
-from .config import EcdoraError, Lab, template
+from .config import TEMPLATE_FILE, EcdoraError, Lab, template
 
 CORNERS = tuple(template()["bench"]["signoff_corners"])
 
@@ -133,6 +134,27 @@ def reference_sim(lab: Lab) -> dict:
     return _reference_runs[key]
 
 
+def signoff_inputs(lab: Lab, gds: Path) -> str:
+    """sha256 of everything a sign-off report is computed from: the layout's geometry, the lab's
+    data, CDL and Verilog model, the template and the package's code; a report whose key differs
+    is not reused (grading, the block)."""
+    code = sorted(Path(__file__).parent.glob("*.py"))
+    return cache.key(cache.gds_digest(gds), repr(lab.data), cache.source(lab.cdl),
+                     cache.source(lab.folder / f"{lab.name}.v"), cache.source(TEMPLATE_FILE),
+                     *(cache.source(p) for p in code))
+
+
+def current_report(lab: Lab) -> dict | None:
+    """build/<cell>/report.json if it was made from the lab and code as they are now, else None."""
+    path = lab.build / "report.json"
+    if not path.is_file():
+        return None
+    report = json.loads(path.read_text())
+    with tempfile.TemporaryDirectory(dir=lab.build) as tmp:     # callers may ask at once
+        key = signoff_inputs(lab, layout.build(lab, Path(tmp) / f"{lab.name}.gds"))
+    return report if report.get("inputs_sha256") == key else None
+
+
 def check(lab: Lab, with_reference: bool = True) -> dict:
     """Run every step for lab into build/<cell>/ and write report.json; returns the report."""
     work = lab.build
@@ -172,6 +194,7 @@ def check(lab: Lab, with_reference: bool = True) -> dict:
         "reference": _reference_entry(lab, reference) if reference else None,
         "stages_s": stages,
         "total_s": round(time.monotonic() - start, 2),
+        "inputs_sha256": signoff_inputs(lab, gds),
     }
     if dom is not None:
         report["domino"] = dom

@@ -402,13 +402,14 @@ def _value(job: Future) -> object:
 
 
 def lab_reference(lab: Lab, work: Path) -> dict:
-    """Figures of the lab's reference layout (build/<cell>/report.json, made by the check if missing;
-    `make check` refreshes it) and of the kit cell (its reference bench, its area from the kit GDS)."""
+    """Figures of the lab's reference layout (build/<cell>/report.json, made by the check where it
+    is missing or was made from another layout, lab or code: check.current_report) and of the kit
+    cell (its reference bench, its area from the kit GDS)."""
     from . import check as signoff
     from . import layout
     from .arrange import kit_cell_gds
     path = lab.build / "report.json"
-    report = json.loads(path.read_text()) if path.is_file() else signoff.check(lab)
+    report = signoff.current_report(lab) or signoff.check(lab)
     kit = report.get("reference")
     if not kit:
         kit = {"cell": lab.data["cell"]["reference"], "sim": signoff.reference_sim(lab)}

@@ -66,7 +66,12 @@ Verilog model, the corner, the template and the step's own code). The reference 
 reuses the sign-off's work (ec_maj3_dom_1: 2.5 s instead of 10 s), while a damaged copy, whose
 geometry differs, is checked in full; `tests/test_cache.py` shows a moved shape, a changed
 netlist value and another corner each computing again. `make check` and `make grade` run without
-it.
+it. Across runs, a sign-off report is reused (by the grader for the lab's reference figures, by
+the block) only while its `inputs_sha256` (the layout's geometry, the lab's data, CDL and model,
+the template and the package's code) matches the lab as it is now (`check.current_report`); else
+the sign-off runs again. The block's routing does not start before the last lab has signed off:
+on 2 cores the sign-offs already keep both cores busy, so overlapping them would not shorten the
+run.
 
 Nothing vanishes: every test file runs every lab folder (a lab that cannot load is a collection
 error naming it), `tests/test_status.py` names the lab and the file of every missing deliverable,
