@@ -125,16 +125,16 @@ def suite_model(junit: Path, build: Path, labs: list[str], corners: int, signoff
 
 
 def time_suite(cpus: list[int]) -> dict:
-    """`.ci/run` in a fresh clone of HEAD (committed work only) with an empty HOME."""
-    clone, home = WORK / "clone", WORK / "home"
-    for d in (clone, home):
-        shutil.rmtree(d, ignore_errors=True)
+    """`.ci/run` in a fresh clone of HEAD (committed work only) with an empty HOME, in a folder of
+    this run's own (removed after a passing run; the log stays as build/bench/suite.log)."""
+    run = WORK / f"suite-{os.getpid()}"
+    clone, home = run / "clone", run / "home"
     home.mkdir(parents=True)
     subprocess.run(["git", "clone", "-q", str(ROOT), str(clone)], check=True)
     env = {k: v for k, v in os.environ.items() if not k.startswith(("VIRTUAL_ENV", "PYTHON"))}
     env.update(HOME=str(home), PATH=os.pathsep.join(p for p in env["PATH"].split(os.pathsep)
                                                      if not p.startswith(str(ROOT))))
-    log = WORK / "suite.log"
+    log = run / "suite.log"
     print(f"[bench] suite: .ci/run in {shown(clone)} on CPUs {cpus} (log {shown(log)})", flush=True)
     with open(log, "w") as f:
         proc, secs = _pinned([str(clone / ".ci" / "run")], cpus, cwd=clone, env=env,
@@ -149,6 +149,9 @@ def time_suite(cpus: list[int]) -> dict:
         corners = len(template()["bench"]["signoff_corners"])
         result["model"] = suite_model(junit, clone / "build", names, corners, result.get("signoff_wall_s", 0.0))
     print(f"[bench] suite: {secs / 60:.1f} min, exit {proc.returncode}, {result['counts']}", flush=True)
+    shutil.copyfile(log, WORK / "suite.log")
+    if proc.returncode == 0:
+        shutil.rmtree(run, ignore_errors=True)
     return result
 
 
