@@ -3,7 +3,7 @@ import shutil
 import pytest
 
 from ecdora import schematic
-from ecdora.config import BUILD, load_lab, template
+from ecdora.config import BUILD, Lab, lab_names, load_lab, template
 
 LAB = load_lab("ec_fa_mirror_1")
 LCLAYOUT_SP = LAB.folder / f"{LAB.name}.lclayout.sp"
@@ -43,3 +43,17 @@ def test_check_cdl_catches_a_stale_cdl(tmp_path):
     stale = type(LAB)(LAB.name, tmp_path, LAB.data)
     with pytest.raises(schematic.EcdoraError, match="differs"):
         schematic.check_cdl(stale, tmp_path / "build")
+
+
+def test_device_beyond_the_template_needs_its_reason():
+    """ec_or8_dfd_1 uses nfet_01v8_lvt and pfet_01v8, each named with its reason in lab.toml
+    [devices]; without them, or naming a device the template does not offer, it does not pass."""
+    lab = load_lab("ec_or8_dfd_1")
+    assert schematic.device_problems(lab) == []
+    bare = Lab(lab.name, lab.folder, {k: v for k, v in lab.data.items() if k != "devices"})
+    problems = schematic.device_problems(bare)
+    assert len(problems) == 2 and any("nfet_01v8_lvt" in p for p in problems) \
+        and any("sky130_fd_pr__pfet_01v8:" in p for p in problems), problems
+    odd = Lab(lab.name, lab.folder, {**lab.data, "devices": {**lab.data["devices"], "sky130_fd_pr__nfet_nokit": "x"}})
+    assert any("nfet_nokit" in p for p in schematic.device_problems(odd))
+    assert all(schematic.device_problems(load_lab(n)) == [] for n in lab_names())

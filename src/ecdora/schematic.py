@@ -5,7 +5,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from .config import ROOT, EcdoraError, Lab, kit_file
+from .config import ROOT, EcdoraError, Lab, kit_file, template
 from .tools import run
 
 # xschem batch netlisting; lvs_netlist gives a top-level .subckt with the kit's lvs_format lines.
@@ -57,8 +57,33 @@ def _body(text: str) -> list[str]:
     return [ln.rstrip() for ln in text.splitlines() if ln.strip() and not ln.startswith("**")]
 
 
+def device_problems(lab: Lab) -> list[str]:
+    """Devices of the lab's CDL that the template does not give every lab: allowed only where the
+    lab's lab.toml [devices] names the kit device with its reason and the template lists it in
+    [devices] by_request."""
+    kit = template()["devices"]
+    everyone = {kit["nfet"], kit["pfet"]}
+    on_request = {kit[k] for k in kit["by_request"]}
+    stated = lab.data.get("devices", {})
+    problems = [f"lab.toml [devices] names {d}, which the template does not offer (by_request: "
+                f"{', '.join(sorted(on_request))})" for d in stated if d not in on_request]
+    unstated: dict[str, list[str]] = {}
+    for d in devices(lab.cdl):
+        if d.type not in everyone and not stated.get(d.type, "").strip():
+            unstated.setdefault(d.type, []).append(d.name)
+    for kind, names in unstated.items():
+        problems.append(f"{', '.join(names)} {'is a' if len(names) == 1 else 'are'} {kind}: the template "
+                        f"gives every lab only {' and '.join(sorted(everyone))}; name it in lab.toml "
+                        "[devices] with the reason")
+    return problems
+
+
 def check_cdl(lab: Lab, workdir: Path) -> None:
-    """Raise if the committed CDL is not what xschem makes of the schematic now."""
+    """Raise if the committed CDL is not what xschem makes of the schematic now, or uses a device
+    the template does not give the lab (device_problems)."""
+    problems = device_problems(lab)
+    if problems:
+        raise EcdoraError(f"{lab.name}: " + "; ".join(problems))
     fresh = netlist(lab, workdir)
     if not lab.cdl.is_file():
         raise EcdoraError(f"{_shown(lab.cdl)} is missing: copy it from {fresh}")

@@ -122,8 +122,11 @@ or bottom edge or keeps half of lvtn.2 / hvtp.2 from it. The npc band every lab 
 gave npc.2 beside kit cells whose npc stops short of their edge (`conb_1`, `and2_0`); it now
 stops 0.27 um short and all 14 other labs are clean. `ec_or8_dfd_1` is not: its lvtn starts
 0.055 um above the bottom edge (lvtn.2 against the copy flipped about VGND, 20 markers) and its
-hvtp leaves a 0.04 um neck at some offsets across VPWR (hvtp.1, 2 markers); it needs its lvt
-pull-down and pfets redrawn, so the abutment is its own row of `goals.toml`, not yet part of
+hvtp leaves a 0.04 um neck at some offsets across VPWR (hvtp.1, 2 markers), where the band stops
+short of its standard-Vt output pfets. Its lvt inputs cannot start 0.19 um above the edge without
+narrowing them (the nfet strip starts 0.235 um up and lvtn encloses a gate by 0.18 um), and a
+full-width lvtn band would make its standard nfets lvt: it needs its pull-down and output stage
+redrawn and re-characterised, so the abutment is its own row of `goals.toml`, not yet part of
 `signed_off`, until every lab passes it. `tests/test_arrange.py` shows the check failing on a
 copy with the npc band at the edges and on one with an lvtn edge 0.055 um above the rail. It takes
 8 to 17 s per lab.
@@ -182,6 +185,11 @@ inverter chain at tt and ss against the full library and shows that a device the
 name is an ngspice error, not a silent default.
 
 ## Template
+A lab uses `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8_hvt`; a device of the template's
+[devices] by_request (`nfet_01v8_lvt`, `pfet_01v8`) only where its lab.toml [devices] names it with
+the reason (`ec_or8_dfd_1`: lvt inputs and a standard-Vt output pfet, measured in its README); the
+sign-off's schematic step refuses any other (`schematic.device_problems`).
+
 All numbers live in `tech/template.toml`: row 2.72 um, site 0.46 um (`unithd`), met1 rails 0.48 um
 centred on y = 0 and y = 2.72, nwell from 1.305 um, `areaid.standardc` over the cell, pins on li1
 spanning site-centre x positions, `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8_hvt`. The
