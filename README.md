@@ -267,19 +267,19 @@ match, vectors at tt and ss. Comparisons: `reports/fa_comparison.md`, `reports/g
   reach.
 - `make grade CELL=<cell> SUBMISSION=file.gds|file.mag`: a student's grade sheet from pytest in
   build/grades/<cell>/ (markdown, JUnit XML, PNGs with DRC markers); without SUBMISSION it grades
-  the lab's reference layout, which gets full marks. It prints a line as each step finishes (DRC per
-  tool and arrangement, LVS, extraction, bench per corner, domino tests, pictures), so a long
-  grading shows where it is. Points: template 12, DRC 24, LVS 25, vectors
-  20, domino tests 10, performance 9: 100 for a domino lab; a lab without [domino] has no domino
-  line (n/a, no points) and is graded out of 90 (see each lab's `stub/HANDOUT.md`). The time of one
-  submission per lab on 2 cores is in `reports/bench.md` (`make bench`); the goal is 60 s, and
-  `make status` lists any lab over it. ec_manch4_1 took 76 s on 2 cores of the quiet machine
-  (177 s on a busy one) while its bench and domino tests loaded each carry with two copies of the whole chain per output and drove
-  each input from a copy of its own: 18 copies of the 31-transistor chain in the bench, 9 in each
-  domino test. With every propagate low each carry follows its own generate, so one copy now
-  drives four DUT inputs and each load copy takes all four carries (`bench.environment`): 6 copies
-  in the bench (3 drivers, 2 loads), 3 in each domino test, and the grading takes 51 s of CPU
-  instead of 147 s. Every DUT input is still driven by the chain and every carry still drives
+  the lab's reference layout, which gets full marks. It prints a line as each step finishes (DRC
+  per tool and arrangement, LVS, extraction, bench per corner, domino tests, pictures), so a long
+  grading shows where it is. Points: template 12, DRC 24, LVS 25, vectors 20, domino tests 10,
+  performance 9: 100 for a domino lab; a lab without [domino] has no domino line (n/a, no points)
+  and is graded out of 90 (see each lab's `stub/HANDOUT.md`). The time of one submission per lab
+  on 2 cores is in `reports/bench.md` (`make bench`); the goal is 60 s, and `make status` lists
+  any lab over it. ec_manch4_1 took 76 s on 2 cores of the quiet machine (177 s on a busy one)
+  while its bench and domino tests loaded each carry with two copies of the whole chain per output
+  and drove each input from a copy of its own: 18 copies of the 31-transistor chain in the bench,
+  9 in each domino test. With every propagate low each carry follows its own generate, so one copy
+  now drives four DUT inputs and each load copy takes all four carries (`bench.environment`): 6
+  copies in the bench (3 drivers, 2 loads), 3 in each domino test, and the grading takes 51 s of
+  CPU instead of 147 s. Every DUT input is still driven by the chain and every carry still drives
   two chain inputs; the other 14 labs have no such setting and their decks are unchanged to the
   byte.
 - `make stubs`: the student's starting `.mag` and handout per lab. The `.mag` is the template frame
