@@ -47,7 +47,12 @@ def check(gds: Path, cell: str) -> list[str]:
         for p in shapes:
             (a0, b0), (a1, b1) = p.bounding_box()
             for side, gap in (("bottom", b0 - y0), ("top", y1 - b1)):
-                if EPS < gap < d - EPS:
+                if gap >= d - EPS:
+                    continue
+                if gap > EPS:
                     problems.append(f"{key} {gap:.3f} um from the {side} edge (x {a0:.3f} to {a1:.3f}); "
-                                    f"it must reach the edge or keep {d} um from it")
+                                    f"it must reach the edge across the whole width or keep {d} um from it")
+                elif not (a0 <= x0 + EPS and a1 >= x1 - EPS):
+                    problems.append(f"{key} reaches the {side} edge over x {a0:.3f} to {a1:.3f} only: a "
+                                    "copy flipped about that rail meets its ends at some site offset")
     return problems

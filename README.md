@@ -118,16 +118,20 @@ edge changes; a kit tap at least every latch-up distance (15 um) and kit fill ce
 and the row ends, as a placer inserts them. Magic drc(full) and the KLayout deck must both be 0,
 and `edges.check` reads the rules of `tech/template.toml` [edges] off the GDS first: npc keeps a
 full npc.2 spacing (0.27 um) from the left and right edges, and a vt implant either reaches the top
-or bottom edge or keeps half of lvtn.2 / hvtp.2 from it. The npc band every lab drew to its edges
+or bottom edge across the whole width or keeps half of lvtn.2 / hvtp.2 from it. The npc band every lab drew to its edges
 gave npc.2 beside kit cells whose npc stops short of their edge (`conb_1`, `and2_0`); it now
 stops 0.27 um short and all 14 other labs are clean. `ec_or8_dfd_1` is not: its lvtn starts
 0.055 um above the bottom edge (lvtn.2 against the copy flipped about VGND, 20 markers) and its
 hvtp leaves a 0.04 um neck at some offsets across VPWR (hvtp.1, 2 markers), where the band stops
-short of its standard-Vt output pfets. Its lvt inputs cannot start 0.19 um above the edge without
-narrowing them (the nfet strip starts 0.235 um up and lvtn encloses a gate by 0.18 um), and a
-full-width lvtn band would make its standard nfets lvt: it needs its pull-down and output stage
-redrawn and re-characterised, so the abutment is its own row of `goals.toml`, not yet part of
-`signed_off`, until every lab passes it. `tests/test_arrange.py` shows the check failing on a
+short of its standard-Vt output pfets. Tried and measured: a piece or a cut that reaches the rail
+a whole number of sites wide removes the neck and the gap, but at the offset equal to its width the
+mirror image's ends touch its own at a corner, which the deck flags too (hvtp.1/.2, lvtn.1a/.2, 20
+markers); so a vt implant at a rail must span the cell or keep 0.19 um away. Its lvt inputs cannot
+start 0.19 um above the edge without narrowing them (the nfet strip starts 0.235 um up and lvtn
+encloses a gate by 0.18 um), a full-width lvtn band would make its standard nfets lvt, and its
+standard-Vt output pfets reach within 0.18 um of the VPWR edge: it needs its pull-down and output
+stage redrawn and re-characterised, so the abutment is its own row of `goals.toml`, not yet part
+of `signed_off`, until every lab passes it. `tests/test_arrange.py` shows the check failing on a
 copy with the npc band at the edges and on one with an lvtn edge 0.055 um above the rail. It takes
 8 to 17 s per lab.
 
