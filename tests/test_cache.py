@@ -2,6 +2,8 @@
 (one shape moved, one netlist value, another corner) computes it again."""
 from __future__ import annotations
 
+from pathlib import Path
+
 import gdstk
 import pytest
 
@@ -68,7 +70,9 @@ def test_extraction_reused_for_the_same_geometry_only(cache_dir, tmp_path, monke
     lab = load_lab("ec_xor2_gdi_1")
     runs = []
     real = extract._extract_rc
-    monkeypatch.setattr(extract, "_extract_rc", lambda *a: runs.append(a[0]) or real(*a))
+    # counted for this test's own layouts only: a sign-off running beside it extracts others
+    monkeypatch.setattr(extract, "_extract_rc",
+                        lambda *a: (runs.append(a[0]) if tmp_path in Path(a[0]).parents else None) or real(*a))
     first = extract.extract_rc(layout.build(lab, tmp_path / "a" / f"{lab.name}.gds"), lab.name, tmp_path / "a")
     second = extract.extract_rc(layout.build(lab, tmp_path / "b" / f"{lab.name}.gds"), lab.name, tmp_path / "b")
     assert len(runs) == 1 and second.read_text() == first.read_text()
@@ -87,7 +91,8 @@ def test_bench_reused_for_the_same_netlist_and_corner_only(cache_dir, tmp_path, 
     lab = load_lab("ec_xor2_gdi_1")
     runs = []
     real = bench._run_bench
-    monkeypatch.setattr(bench, "_run_bench", lambda *a: runs.append(a[3]) or real(*a))
+    monkeypatch.setattr(bench, "_run_bench",
+                        lambda *a: (runs.append(a[3]) if tmp_path in Path(a[4]).parents else None) or real(*a))
     netlist = tmp_path / "cells.spice"
     netlist.write_text(lab.cdl.read_text())
     a = bench.run_bench(lab, netlist, lab.name, "tt", tmp_path / "tt1")

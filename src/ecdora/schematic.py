@@ -9,7 +9,9 @@ from .config import ROOT, EcdoraError, Lab, kit_file, template
 from .tools import run
 
 # xschem batch netlisting; lvs_netlist gives a top-level .subckt with the kit's lvs_format lines.
-XSCHEM_OPTS = ["-n", "-s", "-q", "-x", "--tcl", "set lvs_netlist 1"]
+# undo in memory: several xschem runs started at once otherwise share its undo files on disk and
+# some exit 1 with no netlist
+XSCHEM_OPTS = ["-n", "-s", "-q", "-x", "--tcl", "set lvs_netlist 1; set undo_type memory"]
 
 
 @dataclass(frozen=True)
@@ -44,6 +46,9 @@ def netlist(lab: Lab, workdir: Path) -> Path:
     workdir.mkdir(parents=True, exist_ok=True)
     out = workdir / lab.cdl.name
     out.unlink(missing_ok=True)
+    # xschem makes ~/.xschem on its first run; runs that start together in an empty HOME race to
+    # make it and some exit 1 with no netlist
+    (Path.home() / ".xschem").mkdir(parents=True, exist_ok=True)
     run(xschem_command(lab, workdir), workdir, workdir / "xschem.log")
     if not out.is_file():
         raise EcdoraError(f"xschem wrote no netlist {out}, see {workdir / 'xschem.log'}")
