@@ -141,3 +141,13 @@ def test_suite_model_reproduces_its_run_and_scales(tmp_path):
     assert (m["fixed_s"], m["per_lab_s"], m["corner_share"]) == (17, 24.0, 0.375)
     assert m["predicted_min"]["2 labs, 2 corners"] == round(65 / 60, 3)          # the run itself
     assert m["predicted_min"]["4 labs, 3 corners"] == round((17 + 4 * 24 * (1 - 0.375 + 0.375 * 1.5)) / 60, 3)
+
+
+def test_readme_speed_lines_are_the_bench_report():
+    """The README's speed lines are what reports/bench.json makes of them; a changed figure is not."""
+    report = json.loads(benchmark.REPORT_JSON.read_text())
+    text = benchmark.README.read_text()
+    assert benchmark.readme_with_block(text, report) == text
+    start = text.index(benchmark.README_MARKS[0])
+    damaged = text[:start] + text[start:].replace(" min", "0 min", 1)
+    assert benchmark.readme_with_block(damaged, report) != damaged

@@ -210,6 +210,38 @@ def markdown(report: dict) -> str:
     return "\n".join(lines)
 
 
+README = ROOT / "README.md"
+README_MARKS = ("<!-- bench: written by `make bench` from reports/bench.json -->", "<!-- /bench -->")
+
+
+def readme_block(report: dict) -> str:
+    """The README's speed lines, made from the benchmark report."""
+    lines = [README_MARKS[0]]
+    g = report.get("grading_s")
+    if g:
+        worst = max(g, key=g.get)
+        lines.append(f"- Grading one submission on {report['cores_used']} of {report['machine_cores']} cores "
+                     f"({report.get('grading_date')}, commit {report.get('grading_commit')}): every lab in "
+                     f"{min(g.values()):.1f} to {g[worst]:.1f} s, the slowest {worst}.")
+    suite = report.get("suite")
+    if suite:
+        counts = ", ".join(f"{v} {k}" for k, v in suite["counts"].items())
+        lines.append(f"- `.ci/run` in a fresh clone with an empty HOME on {report['cores_used']} of "
+                     f"{report['machine_cores']} cores ({report.get('suite_date')}, commit {suite['commit']}): "
+                     f"{suite['seconds'] / 60:.1f} min, {counts}.")
+        if "model" in suite:
+            pred = suite["model"]["predicted_min"]
+            lines.append("- Modelled suite time (`reports/bench.md`): " +
+                         "; ".join(f"{k} {v:.0f} min" for k, v in pred.items()) + ".")
+    return "\n".join(lines + [README_MARKS[1]])
+
+
+def readme_with_block(text: str, report: dict) -> str:
+    """text with its bench block replaced by the one made from report."""
+    start, end = text.index(README_MARKS[0]), text.index(README_MARKS[1]) + len(README_MARKS[1])
+    return text[:start] + readme_block(report) + text[end:]
+
+
 def main_bench(grading: bool = True, suite: bool = True, cells: list[str] | None = None) -> int:
     cpus = pinned_cpus()
     report = json.loads(REPORT_JSON.read_text()) if REPORT_JSON.is_file() else {}
@@ -228,6 +260,7 @@ def main_bench(grading: bool = True, suite: bool = True, cells: list[str] | None
     REPORT_JSON.parent.mkdir(exist_ok=True)
     REPORT_JSON.write_text(json.dumps(report, indent=1, sort_keys=True) + "\n")
     REPORT_MD.write_text(markdown(report))
+    README.write_text(readme_with_block(README.read_text(), report))
     print(f"[bench] {shown(REPORT_JSON)}, {shown(REPORT_MD)}: {report['figures']}")
     full = all(v["score"] == v["max"] for v in report.get("grading", {}).values())
     return 0 if full and report.get("suite", {}).get("exit", 0) == 0 else 1

@@ -25,8 +25,14 @@ A bad request gets one line and a non-zero exit: an unknown CELL, a lab folder w
 schematic, a tool missing from PATH, PDK_ROOT unset.
 
 `make` from a fresh `git clone` took 458 s on 2 of this machine's cores (`taskset -c`, 2026-12-16),
-all 15 labs signed off. The CI suite's time on 2 cores, per test file and per lab, and every lab's
-grading time are in `reports/bench.md`, written by `make bench` (below), not typed here.
+all 15 labs signed off. Measured by `make bench` (below; per test file and per lab in
+`reports/bench.md`):
+
+<!-- bench: written by `make bench` from reports/bench.json -->
+- Grading one submission on 2 of 8 cores (2026-12-16, commit 1e68eac): every lab in 7.3 to 31.9 s, the slowest ec_manch4_1.
+- `.ci/run` in a fresh clone with an empty HOME on 2 of 8 cores (2026-12-17, commit ba85bef): 18.8 min, 15 errors, 3 failed, 518 passed.
+- Modelled suite time (`reports/bench.md`): 15 labs, 2 corners 19 min; 40 labs, 2 corners 48 min; 40 labs, 3 corners 52 min.
+<!-- /bench -->
 
 `make test` signs every lab off once (two labs at a time, `ECDORA_PARALLEL_LABS` to change it: one
 lab's Magic, netgen and xschem steps are serial and leave a core idle), grades the damaged copies
