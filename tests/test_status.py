@@ -128,19 +128,25 @@ def test_bench_figures_and_suite_output():
 def test_suite_model_reproduces_its_run_and_scales(tmp_path):
     """The model fit on a run gives that run's own total back, and grows with labs and corners as
     its per-lab time and corner share say."""
-    cases = [("test_x[ec_a_1]", 10), ("test_x[ec_b_1]", 30), ("test_block_every_lab_placed_and_routed", 20),
-             ("test_plan", 5)]
+    cases = [("test_x[ec_a_1]", 10), ("test_x[ec_b_1]", 30), ("test_x[ec_c_1]", 0),
+             ("test_block_every_lab_placed_and_routed", 20), ("test_plan", 5), ("test_sample[ec_a_1]", 7)]
     junit = tmp_path / "junit.xml"
     junit.write_text("<testsuites><testsuite>" + "".join(
         f'<testcase classname="tests.t" name="{n}" time="{t}"/>' for n, t in cases) + "</testsuite></testsuites>")
-    for lab, drc in (("ec_a_1", 1.0), ("ec_b_1", 3.0)):
+    for lab, drc in (("ec_a_1", 1.0), ("ec_b_1", 3.0), ("ec_c_1", 2.0)):
         (tmp_path / lab).mkdir()
         (tmp_path / lab / "report.json").write_text(json.dumps({"stages_s": {"drc": drc, "bench": 1.0}}))
-    # the block test: 20 s, 8 of them the sign-off wall it waited for (per lab), 12 its routing (fixed)
-    m = benchmark.suite_model(junit, tmp_path, ["ec_a_1", "ec_b_1"], 2, 8.0, points=((2, 2), (4, 3)))
-    assert (m["fixed_s"], m["per_lab_s"], m["corner_share"]) == (17, 24.0, 0.375)
-    assert m["predicted_min"]["2 labs, 2 corners"] == round(65 / 60, 3)          # the run itself
-    assert m["predicted_min"]["4 labs, 3 corners"] == round((17 + 4 * 24 * (1 - 0.375 + 0.375 * 1.5)) / 60, 3)
+    # test_x runs for every lab (per lab); test_sample for one (fixed); the block test: 21 s, 9 of
+    # them the sign-off wall it waited for (per lab), 12 its routing (fixed)
+    labs = ["ec_a_1", "ec_b_1", "ec_c_1"]
+    cases[3] = ("test_block_every_lab_placed_and_routed", 21)
+    junit.write_text("<testsuites><testsuite>" + "".join(
+        f'<testcase classname="tests.t" name="{n}" time="{t}"/>' for n, t in cases) + "</testsuite></testsuites>")
+    m = benchmark.suite_model(junit, tmp_path, labs, 2, 9.0, points=((3, 2), (6, 3)))
+    f = round((1 / 2 + 1 / 4 + 1 / 3) / 3, 3)
+    assert (m["fixed_s"], m["per_lab_s"], m["corner_share"]) == (12 + 5 + 7, round(49 / 3, 1), f)
+    assert m["predicted_min"]["3 labs, 2 corners"] == round(73 / 60, 3)          # the run itself
+    assert m["predicted_min"]["6 labs, 3 corners"] == round((24 + 6 * 49 / 3 * (1 - f + f * 1.5)) / 60, 3)
 
 
 def test_readme_speed_lines_are_the_bench_report():

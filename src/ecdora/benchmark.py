@@ -86,21 +86,32 @@ def parse_suite(text: str) -> dict:
 # stages on a block of tens of instances are dominated by their start-up, not by the instances)
 BLOCK_TEST = "test_block_every_lab_placed_and_routed"
 MODEL_POINTS = ((15, 2), (40, 2), (40, 3))
+PER_CLASS = 3      # a test function run for this many labs or more runs for a class that grows
 
 
 def suite_model(junit: Path, build: Path, labs: list[str], corners: int, signoff_wall_s: float = 0.0,
                 points=MODEL_POINTS) -> dict:
     """A model of the suite's wall time from its own per-test times (JUnit) and the labs' sign-off
     stages: wall(n, k) = fixed + n * per_lab * (1 - f + f * k / corners), where per_lab is the
-    mean time of the tests a lab's name is in (and of its share of the sign-off wall that the
-    block's setup waits for), fixed the rest, and f the share of a lab's sign-off stage seconds
-    spent in its per-corner bench (report.json stages_s), the part that grows with the corners."""
+    mean time of the tests that run for a class of labs (a test function whose ids name
+    PER_CLASS or more labs: every lab, every full adder, every domino lab) and of each lab's share
+    of the sign-off wall that the block's setup waits for; fixed is the rest, the tests that name
+    no lab or a fixed sample of them (one lab's Liberty regenerated, one named fault); f is the
+    share of a lab's sign-off stage seconds spent in its per-corner bench (report.json stages_s),
+    the part that grows with the corners."""
     import xml.etree.ElementTree as ET
+    cases = [(c.get("name", ""), float(c.get("time", 0))) for c in ET.parse(junit).getroot().iter("testcase")]
+    by_length = sorted(labs, key=len, reverse=True)
+
+    def lab_of(name: str) -> str | None:
+        return next((n for n in by_length if n in name), None)
+    named: dict[str, set] = {}
+    for name, _ in cases:
+        named.setdefault(name.split("[")[0], set()).add(lab_of(name))
     per_lab, fixed = dict.fromkeys(labs, 0.0), 0.0
-    for case in ET.parse(junit).getroot().iter("testcase"):
-        name, secs = case.get("name", ""), float(case.get("time", 0))
-        lab = next((n for n in sorted(labs, key=len, reverse=True) if n in name), None)
-        if lab:
+    for name, secs in cases:
+        lab = lab_of(name)
+        if lab and len(named[name.split("[")[0]] - {None}) >= PER_CLASS:
             per_lab[lab] += secs
         elif name == BLOCK_TEST:
             signoff = min(signoff_wall_s, secs)
@@ -145,6 +156,7 @@ def time_suite(cpus: list[int]) -> dict:
               **parse_suite(log.read_text())}
     junit = clone / "build" / "junit.xml"
     if junit.is_file():
+        shutil.copyfile(junit, WORK / "junit.xml")
         names = sorted(p.parent.name for p in (clone / "labs").glob("*/lab.toml"))
         corners = len(template()["bench"]["signoff_corners"])
         result["model"] = suite_model(junit, clone / "build", names, corners, result.get("signoff_wall_s", 0.0))

@@ -30,8 +30,8 @@ all 15 labs signed off. Measured by `make bench` (below; per test file and per l
 
 <!-- bench: written by `make bench` from reports/bench.json -->
 - Grading one submission on 2 of 8 cores (2026-12-16, commit 1e68eac): every lab in 7.3 to 31.9 s, the slowest ec_manch4_1.
-- `.ci/run` in a fresh clone with an empty HOME on 2 of 8 cores (2026-12-17, commit ba85bef): 18.8 min, 15 errors, 3 failed, 518 passed.
-- Modelled suite time (`reports/bench.md`): 15 labs, 2 corners 19 min; 40 labs, 2 corners 48 min; 40 labs, 3 corners 52 min.
+- `.ci/run` in a fresh clone with an empty HOME on 2 of 8 cores (2026-12-17, commit b134128): 25.9 min, 537 passed.
+- Modelled suite time (`reports/bench.md`): 15 labs, 2 corners 26 min; 40 labs, 2 corners 59 min; 40 labs, 3 corners 64 min.
 <!-- /bench -->
 
 `make test` signs every lab off once (two labs at a time, `ECDORA_PARALLEL_LABS` to change it: one
