@@ -49,9 +49,17 @@ def _pinned(cmd: list[str], cpus: list[int], **kw) -> tuple[subprocess.Completed
 
 
 def time_grading(cells: list[str], cpus: list[int]) -> dict[str, dict]:
-    """{cell: {seconds, score, max}} of `ecdora grade CELL` (its reference layout), one at a time."""
+    """{cell: {seconds, score, max}} of `ecdora grade CELL` (its reference layout), one at a time,
+    each after the lab's sign-off report is current (`make` has run, as for course staff; a stale
+    report would put a whole sign-off into the grading's time)."""
+    from .check import check, current_report
+    from .config import load_lab
     out = {}
     for cell in cells:
+        lab = load_lab(cell)
+        if current_report(lab) is None:
+            print(f"[bench] {cell}: sign-off report made first (not timed)", flush=True)
+            check(lab)
         proc, secs = _pinned([sys.executable, "-m", "ecdora.cli", "grade", cell], cpus,
                              cwd=ROOT, capture_output=True, text=True)
         m = re.search(r": (\d+) / (\d+)", proc.stdout)

@@ -1,6 +1,7 @@
 """Netlists from a GDS cell with Magic: for LVS, and with R and C parasitics for the bench."""
 from __future__ import annotations
 
+import shutil
 from pathlib import Path
 
 from . import cache
@@ -10,19 +11,30 @@ from .tools import run_magic
 GDS_HEADER = b"\x00\x06\x00\x02"  # record length 6, HEADER record type
 NO_CELL_MARK = "ECDORA_NO_CELL"
 FLAT = "ecdora_flat"
+LOCAL_GDS = "layout.gds"
 
 
-def _load(gds: Path, cell: str) -> str:
-    """Tcl that reads the GDS and loads cell, printing a mark if the cell is absent."""
+def _check_gds(gds: Path) -> Path:
     gds = Path(gds).resolve()
     if not gds.is_file():
         raise EcdoraError(f"GDS file not found: {gds}")
     with open(gds, "rb") as f:
         if f.read(4) != GDS_HEADER:
             raise EcdoraError(f"{gds} is not a GDS file")
+    return gds
+
+
+def _load(gds: Path, cell: str, workdir: Path) -> str:
+    """Tcl that reads the GDS and loads cell, printing a mark if the cell is absent. Magic reads a
+    copy named LOCAL_GDS in its working folder: its extraction of one layout differed with the
+    length of the GDS file's path (ec_fa_mirror_1: one R and C network from paths of 80 to 85
+    characters, another from 60 to 79 and from 100, measured)."""
+    gds = _check_gds(gds)
+    workdir.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(gds, workdir / LOCAL_GDS)
     return (
         "gds readonly true\n"
-        f"gds read {{{gds}}}\n"
+        f"gds read {{{LOCAL_GDS}}}\n"
         f"if {{[lsearch -exact [cellname list allcells] {{{cell}}}] < 0}} "
         f"{{puts {NO_CELL_MARK}; quit -noprompt}}\n"
         f"load {{{cell}}}\n"
@@ -40,7 +52,7 @@ def _magic(script: str, workdir: Path, name: str, gds: Path, cell: str, spice: P
 
 def _once(kind: str, gds: Path, cell: str, spice: Path, extract) -> Path:
     """extract() writes spice from gds, once per layout geometry and cell in a run (ecdora.cache)."""
-    _load(gds, cell)                    # a missing or non-GDS file fails here, before any key is made
+    _check_gds(gds)                     # a missing or non-GDS file fails here, before any key is made
     parts = (cache.gds_digest(gds), cell, cache.source(Path(__file__)), str(kit_file("magicrc")))
     cache.file_results(kind, parts, [spice], lambda: extract() and None)
     return spice
@@ -49,7 +61,7 @@ def _once(kind: str, gds: Path, cell: str, spice: Path, extract) -> Path:
 def extract_lvs(gds: Path, cell: str, workdir: Path) -> Path:
     """Extract cell for LVS (devices and connectivity, no parasitics); returns the .spice path."""
     spice = workdir / f"{cell}.lvs.spice"
-    script = _load(gds, cell) + (
+    script = _load(gds, cell, workdir) + (
         "extract all\n"
         "ext2spice lvs\n"
         "ext2spice subcircuit top on\n"
@@ -65,7 +77,7 @@ def extract_rc(gds: Path, cell: str, workdir: Path) -> Path:
 
 def _extract_rc(gds: Path, cell: str, workdir: Path) -> Path:
     spice = workdir / f"{cell}.rc.spice"
-    script = _load(gds, cell) + (
+    script = _load(gds, cell, workdir) + (
         f"flatten {FLAT}\n"
         f"load {FLAT}\n"
         "select top cell\n"
