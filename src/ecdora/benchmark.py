@@ -218,8 +218,9 @@ def markdown(report: dict) -> str:
                       f"wall(n labs, k corners) = {model['fixed_s']} s + n x {model['per_lab_s']} s x "
                       f"(1 - {model['corner_share']} + {model['corner_share']} x k / {model['measured_corners']}), "
                       f"fit on this run ({model['measured_labs']} labs, {model['measured_corners']} corners): the "
-                      "fixed part is the tests that name no lab and the block's routing; the per-lab part "
-                      "the mean of the tests that name one and of the sign-off wall the block waits for; the "
+                      "fixed part is the tests that name no lab or a fixed sample of labs, and the block's "
+                      "routing; the per-lab part the mean of the tests run for a class of labs (every lab, "
+                      "every full adder, every domino lab) and of the sign-off wall the block waits for; the "
                       "corner share is the part of a lab's sign-off stage seconds spent in its per-corner "
                       "bench.", "",
                       "| labs, corners | predicted minutes |", "|---|---|"]

@@ -29,9 +29,9 @@ all 15 labs signed off. Measured by `make bench` (below; per test file and per l
 `reports/bench.md`):
 
 <!-- bench: written by `make bench` from reports/bench.json -->
-- Grading one submission on 2 of 8 cores (2026-12-16, commit 1e68eac): every lab in 7.3 to 31.9 s, the slowest ec_manch4_1.
-- `.ci/run` in a fresh clone with an empty HOME on 2 of 8 cores (2026-12-17, commit b134128): 25.9 min, 537 passed.
-- Modelled suite time (`reports/bench.md`): 15 labs, 2 corners 26 min; 40 labs, 2 corners 59 min; 40 labs, 3 corners 64 min.
+- Grading one submission on 2 of 8 cores (2026-12-17, commit d1708d4): every lab in 6.8 to 26.8 s, the slowest ec_or8_dfd_1.
+- `.ci/run` in a fresh clone with an empty HOME on 2 of 8 cores (2026-12-17, commit d1708d4): 22.3 min, 538 passed.
+- Modelled suite time (`reports/bench.md`): 15 labs, 2 corners 22 min; 40 labs, 2 corners 47 min; 40 labs, 3 corners 50 min.
 <!-- /bench -->
 
 `make test` signs every lab off once (two labs at a time, `ECDORA_PARALLEL_LABS` to change it: one
@@ -341,6 +341,10 @@ clean cell, the lab ships our own generator (`labs/<cell>/layout.py`); each lab 
 path made its layout.
 
 ## Notes
+- Magic reads every layout it extracts as a copy named `layout.gds` in its working folder
+  (`extract._load`): its RC extraction of one GDS gave another R and C network when the file's path
+  was 80 to 85 characters long (ec_fa_mirror_1, measured; 60 to 79 and 100 gave the usual one), so
+  a clean clone in a deep folder saw four labs' Liberty as stale.
 - Python packages come from PyPI (`pyproject.toml`): gdstk, numpy, jinja2, pytest. The KLayout
   DRC deck runs in the `klayout` binary on PATH.
 - Test inputs we write live in `tests/cases/`; kit files are referenced by `$PDK_ROOT` path at run
