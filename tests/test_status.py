@@ -8,12 +8,12 @@ import shutil
 import pytest
 
 from ecdora import benchmark, status
-from ecdora.config import LABS, lab_names
+from ecdora.config import LABS, lab_names, read_lab
 
 
 @pytest.mark.parametrize("name", lab_names())
 def test_lab_has_every_deliverable(name):
-    lab = status.lab_from(LABS / name)
+    lab = read_lab(LABS / name)
     missing = status.missing_deliverables(lab)
     assert not missing, f"{name}: " + "; ".join(f"{k}: {v}" for k, v in missing.items())
 
@@ -30,11 +30,11 @@ def lab_copy(tmp_path):
     return tmp_path / "labs" / "ec_mux2_gdi_1"
 
 
-@pytest.mark.parametrize("key", list(status.deliverables(status.lab_from(LABS / "ec_mux2_gdi_1"))))
+@pytest.mark.parametrize("key", list(status.deliverables(read_lab(LABS / "ec_mux2_gdi_1"))))
 def test_missing_deliverable_is_named(lab_copy, key):
     """Deleting each deliverable's file from a lab's copy (the specify block, the [lclayout] record
     for the two that live inside a file) makes exactly that deliverable missing, with its lab and file."""
-    lab = status.lab_from(lab_copy)
+    lab = read_lab(lab_copy)
     assert status.missing_deliverables(lab) == {}
     paths = status.deliverables(lab)[key]
     if key == "verilog_specify":
@@ -45,7 +45,7 @@ def test_missing_deliverable_is_named(lab_copy, key):
         paths[0].write_text(text[:text.index("[lclayout]")])
     else:
         paths[-1].unlink()
-    missing = status.missing_deliverables(status.lab_from(lab_copy))
+    missing = status.missing_deliverables(read_lab(lab_copy))
     assert list(missing) == [key]
     assert "ec_mux2_gdi_1" in missing[key] and (paths[-1].name in missing[key] or key == "lclayout_record")
 

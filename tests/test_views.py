@@ -11,30 +11,22 @@ import os
 import re
 import shutil
 import subprocess
-import tomllib
 from pathlib import Path
 
 import gdstk
 import pytest
 
 from ecdora import bench, characterize as ch, extract, views
-from ecdora.config import LABS, Lab, lab_names, load_lab, template
+from ecdora.config import LABS, Lab, lab_names, load_lab, read_lab, template
 
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 TECH_LEF = FLOW_HOME / "platforms" / "sky130hd" / "lef" / "sky130_fd_sc_hd.tlef"
 
 
-def _raw_lab(name: str) -> Lab:
-    """A lab from its lab.toml alone (labs still under construction may lack a schematic)."""
-    folder = LABS / name
-    with open(folder / "lab.toml", "rb") as f:
-        return Lab(name, folder, tomllib.load(f))
-
-
 # every lab, whatever files it has: a missing view fails its tests here and is named by
 # tests/test_status.py, never left out of the run
 MODEL_LABS = LEF_LABS = LIB_LABS = lab_names()
-CLOCKED_LIB_LABS = [n for n in LIB_LABS if "clock" in _raw_lab(n).data]
+CLOCKED_LIB_LABS = [n for n in LIB_LABS if "clock" in read_lab(LABS / n).data]
 
 
 # -- Verilog ------------------------------------------------------------------------------------
@@ -65,7 +57,7 @@ def _clocked_outputs(lab: Lab, workdir: Path) -> dict[tuple[int, ...], dict[str,
 def test_model_matches_logic_exhaustively(name, tmp_path):
     """Icarus compiles the model; its outputs equal lab.toml [logic] for every input combination
     (a clocked lab's in evaluate, after a precharge)."""
-    lab = _raw_lab(name)
+    lab = read_lab(LABS / name)
     if "clock" in lab.data:
         clk = lab.data["clock"]["pin"]
         got = _clocked_outputs(lab, tmp_path)
@@ -82,7 +74,7 @@ def test_model_matches_logic_exhaustively(name, tmp_path):
 
 @pytest.mark.parametrize("name", LIB_LABS)
 def test_specify_arcs_match_liberty_arcs(name):
-    lab = _raw_lab(name)
+    lab = read_lab(LABS / name)
     arcs = views.verilog_arcs((lab.folder / f"{name}.v").read_text())
     assert arcs, f"{name}.v has no specify block (run: ecdora specify {name})"
     for path in views.lib_paths(lab).values():
@@ -93,7 +85,7 @@ def test_specify_arcs_match_liberty_arcs(name):
 def test_specify_of_clocked_lab_has_edges_and_checks(name):
     """A clocked lab's specify block holds both clock edges per data condition and the three timing
     checks per data input; a copy without one $hold or one negedge path no longer matches the Liberty."""
-    lab = _raw_lab(name)
+    lab = read_lab(LABS / name)
     text = (lab.folder / f"{name}.v").read_text()
     arcs = views.verilog_arcs(text)
     kinds = [k for *_, k in arcs]
@@ -162,7 +154,7 @@ def test_openroad_reads_lefs_cleanly(tmp_path):
     if not LEF_LABS:
         pytest.fail("no committed LEF yet")
     assert TECH_LEF.is_file(), TECH_LEF
-    lines = [f"read_lef {TECH_LEF}"] + [f"read_lef {views.lef_path(_raw_lab(n))}" for n in LEF_LABS]
+    lines = [f"read_lef {TECH_LEF}"] + [f"read_lef {views.lef_path(read_lab(LABS / n))}" for n in LEF_LABS]
     for n in LEF_LABS:
         lines.append(f'set m [[ord::get_db] findMaster {n}]; '
                      f'puts "ECDORA {n} [$m getWidth] [$m getHeight] [[$m getSite] getName] [llength [$m getMTerms]]"')
@@ -174,7 +166,7 @@ def test_openroad_reads_lefs_cleanly(tmp_path):
     assert out.returncode == 0, text
     assert not re.search(r"\[(WARNING|ERROR)", text), text
     for n in LEF_LABS:
-        lab = _raw_lab(n)
+        lab = read_lab(LABS / n)
         m = re.search(rf"ECDORA {n} (\d+) (\d+) (\S+) (\d+)", text)
         assert m, text
         assert int(m.group(2)) == 2720 and m.group(3) == "unithd" and int(m.group(4)) == len(lab.pins)
@@ -189,7 +181,7 @@ def test_liberty_naming_and_corners():
 
 def _fewest_arcs(names: list[str]) -> list[str]:
     """The lab with the fewest inputs (then by name): its regeneration costs the least ngspice."""
-    return sorted(names, key=lambda n: (len(_raw_lab(n).inputs), n))[:1]
+    return sorted(names, key=lambda n: (len(read_lab(LABS / n).inputs), n))[:1]
 
 
 REGENERATED = _fewest_arcs([n for n in LIB_LABS if n not in CLOCKED_LIB_LABS]) + _fewest_arcs(CLOCKED_LIB_LABS)
@@ -273,7 +265,7 @@ def test_liberty_tables_complete(name):
     """Every arc's delay tables (a clocked lab's eval arcs: their one output edge) are full and
     positive, delay grows with load; a clocked lab's clock pin is marked and every data input that
     evaluates the output has its three constraints."""
-    lab = _raw_lab(name)
+    lab = read_lab(LABS / name)
     arcs = {(a.out, a.pin, a.when): a for a in ch.arcs(lab)}
     for path in views.lib_paths(lab).values():
         parsed = ch.parse_liberty(path.read_text())
@@ -305,7 +297,7 @@ def test_liberty_tables_complete(name):
 def test_clocked_arcs_follow_selection_and_rails(name):
     """A clocked lab's arcs lie in its characterised vectors (all valid ones, or the bench's
     sensitizing set); an eval arc of a dual-rail input holds the other rail low and raises the output."""
-    lab = _raw_lab(name)
+    lab = read_lab(LABS / name)
     sel = ch.clocked_selection(lab)
     table = ch.clocked_truth(lab)
     mode = lab.data.get("bench", {}).get("vectors", "all")
@@ -432,7 +424,7 @@ def test_opensta_reports_a_path_through_each_cell(corner, tmp_path):
     if not LIB_LABS:
         pytest.fail("no committed Liberty yet")
     assert shutil.which("sta")
-    labs = [_raw_lab(n) for n in LIB_LABS]
+    labs = [read_lab(LABS / n) for n in LIB_LABS]
     ports, body, checks = [], [], []
     lines = [f"read_liberty {views.lib_paths(lab)[corner]}" for lab in labs]
     for k, lab in enumerate(labs):

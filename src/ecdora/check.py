@@ -213,8 +213,8 @@ def _reference_entry(lab: Lab, sim: dict) -> dict:
 
 def passed(report: dict) -> bool:
     """A cell counts only when every check holds. The abutment beside every kit edge and lab
-    (report["abutment"]) is its own row of goals.toml until every lab passes it (ec_or8_dfd_1
-    does not yet): it is measured here and listed as unmet, not yet part of signed_off."""
+    (report["abutment"]) is its own row of goals.toml until every lab passes it: it is measured
+    here and listed as unmet, not yet part of signed_off."""
     return (report["drc"]["magic"] == 0 and report["drc"]["klayout"] == 0 and report["lvs"]["match"]
             and all(report["sim"][c]["pass"] for c in CORNERS)
             and (report.get("domino") is None or report["domino"]["pass"])

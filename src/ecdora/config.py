@@ -117,8 +117,20 @@ def shown(path: Path) -> Path:
     return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
 
 
-def lab_names() -> list[str]:
-    return sorted(p.parent.name for p in LABS.glob("*/lab.toml"))
+def lab_names(labs_dir: Path = LABS) -> list[str]:
+    return sorted(p.parent.name for p in Path(labs_dir).glob("*/lab.toml"))
+
+
+def read_lab(folder: Path) -> Lab:
+    """A lab from its lab.toml alone (a missing schematic is then the finding, not an error)."""
+    with open(Path(folder) / "lab.toml", "rb") as f:
+        return Lab(Path(folder).name, Path(folder), tomllib.load(f))
+
+
+def layer(key: str) -> tuple[int, int]:
+    """(layer, datatype) of a template layer."""
+    lay, datatype = template()["layers"][key]
+    return lay, datatype
 
 
 def load_lab(name: str) -> Lab:

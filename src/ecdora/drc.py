@@ -8,7 +8,7 @@ from pathlib import Path
 from . import cache
 from .arrange import build_arrangements
 from .config import EcdoraError, cores, kit_file
-from .tools import run, run_magic
+from .tools import magic_gds_read, run, run_magic
 
 _ITEM, _DONE = "ECDORA_DRC_ITEM", "ECDORA_DRC_DONE"
 
@@ -17,8 +17,7 @@ _ITEM, _DONE = "ECDORA_DRC_ITEM", "ECDORA_DRC_DONE"
 # flattened copy: one cell, every shape in its real context, every error listed.
 _MAGIC_SCRIPT = """\
 drc style drc(full)
-gds read {{{gds}}}
-if {{[lsearch -exact [cellname list allcells] {{{top}}}] < 0}} {{
+{read}if {{[lsearch -exact [cellname list allcells] {{{top}}}] < 0}} {{
     puts "ECDORA_DRC_NOTOP"
     quit -noprompt
 }}
@@ -55,7 +54,7 @@ def magic_drc(gds: Path, top: str, workdir: Path) -> dict:
 def _magic_drc(gds: Path, top: str, workdir: Path) -> dict:
     gds = Path(gds).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
-    script = _MAGIC_SCRIPT.format(gds=gds, top=top, item=_ITEM, done=_DONE)
+    script = _MAGIC_SCRIPT.format(read=magic_gds_read(gds, workdir), top=top, item=_ITEM, done=_DONE)
     out = run_magic(script, workdir, f"drc_{top}")
     log = workdir / f"drc_{top}.log"
     if "ECDORA_DRC_NOTOP" in out:

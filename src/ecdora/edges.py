@@ -9,13 +9,9 @@ from pathlib import Path
 import gdstk
 
 from .config import EcdoraError, template
+from .config import layer as _layer
 
 EPS = 5e-4
-
-
-def _layer(key: str) -> tuple[int, int]:
-    layer, datatype = template()["layers"][key]
-    return layer, datatype
 
 
 def check(gds: Path, cell: str) -> list[str]:

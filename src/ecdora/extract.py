@@ -1,17 +1,15 @@
 """Netlists from a GDS cell with Magic: for LVS, and with R and C parasitics for the bench."""
 from __future__ import annotations
 
-import shutil
 from pathlib import Path
 
 from . import cache
 from .config import EcdoraError, kit_file
-from .tools import run_magic
+from .tools import magic_gds_read, run_magic
 
 GDS_HEADER = b"\x00\x06\x00\x02"  # record length 6, HEADER record type
 NO_CELL_MARK = "ECDORA_NO_CELL"
 FLAT = "ecdora_flat"
-LOCAL_GDS = "layout.gds"
 
 
 def _check_gds(gds: Path) -> Path:
@@ -25,16 +23,11 @@ def _check_gds(gds: Path) -> Path:
 
 
 def _load(gds: Path, cell: str, workdir: Path) -> str:
-    """Tcl that reads the GDS and loads cell, printing a mark if the cell is absent. Magic reads a
-    copy named LOCAL_GDS in its working folder: its extraction of one layout differed with the
-    length of the GDS file's path (ec_fa_mirror_1: one R and C network from paths of 80 to 85
-    characters, another from 60 to 79 and from 100, measured)."""
-    gds = _check_gds(gds)
-    workdir.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(gds, workdir / LOCAL_GDS)
+    """Tcl that reads the GDS (tools.magic_gds_read) and loads cell, printing a mark if the cell
+    is absent."""
     return (
         "gds readonly true\n"
-        f"gds read {{{LOCAL_GDS}}}\n"
+        + magic_gds_read(_check_gds(gds), workdir) +
         f"if {{[lsearch -exact [cellname list allcells] {{{cell}}}] < 0}} "
         f"{{puts {NO_CELL_MARK}; quit -noprompt}}\n"
         f"load {{{cell}}}\n"

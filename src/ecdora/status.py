@@ -13,7 +13,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .config import BUILD, LABS, ROOT, EcdoraError, Lab, template
+from .config import BUILD, LABS, ROOT, EcdoraError, Lab, lab_names, read_lab, template
 
 GOALS_FILE = ROOT / "goals.toml"
 TESTS_FILE = BUILD / "status" / "tests.json"
@@ -69,12 +69,6 @@ def load_goals(path: Path = GOALS_FILE) -> dict:
         return tomllib.load(f)
 
 
-def lab_from(folder: Path) -> Lab:
-    """A lab from its lab.toml alone (the schematic may be the very file that is missing)."""
-    with open(folder / "lab.toml", "rb") as f:
-        return Lab(folder.name, folder, tomllib.load(f))
-
-
 def deliverables(lab: Lab) -> dict[str, list[Path]]:
     """The files of each deliverable a lab folder holds (status rows and the vanish test)."""
     from . import views
@@ -115,23 +109,13 @@ def missing_deliverables(lab: Lab) -> dict[str, str]:
 # ---- figures of the tree and of the run's reports -------------------------------------------------
 
 def _signed_off_labs(ev: Evidence) -> list[str]:
-    return [n for n in _lab_names(ev) if (r := ev.report(n)) and r.get("signed_off") is True]
-
-
-def _lab_names(ev: Evidence) -> list[str]:
-    return sorted(p.parent.name for p in ev.labs_dir.glob("*/lab.toml"))
-
-
-def _lab_data(ev: Evidence, name: str) -> dict:
-    with open(ev.labs_dir / name / "lab.toml", "rb") as f:
-        return tomllib.load(f)
+    return [n for n in lab_names(ev.labs_dir) if (r := ev.report(n)) and r.get("signed_off") is True]
 
 
 FIGURES = {
     "signed_off_labs": lambda ev: len(_signed_off_labs(ev)),
-    "signed_off_rca16": lambda ev: len([n for n in _signed_off_labs(ev) if n.startswith("ec_rca16_")]),
     "signoff_corners": lambda ev: list(template()["bench"]["signoff_corners"]),
-    "lvt_labs": lambda ev: len([n for n in _lab_names(ev) if _lab_data(ev, n)["cell"].get("pulldown") == "lvt"]),
+    "lvt_labs": lambda ev: len([n for n in lab_names(ev.labs_dir) if read_lab(ev.labs_dir / n).data["cell"].get("pulldown") == "lvt"]),
 }
 
 
@@ -243,7 +227,7 @@ def cell_rows(ev: Evidence, goals: dict) -> list[Row]:
             rows.append(Row(f"cell.{name}", f"{name} (phase {cell['phase']})", "built and signed off",
                             f"not built: no labs/{name}/lab.toml ({len(steps)} rows)", False, issue))
             continue
-        lab = lab_from(folder)
+        lab = read_lab(folder)
         for key in keys["deliverables"]:
             problem = deliverable_problem(lab, key)
             rows.append(Row(f"cell.{name}.{key}", f"{name}: {key}", "present", problem or "present",
@@ -260,7 +244,7 @@ def rows(ev: Evidence | None = None, goals: dict | None = None) -> list[Row]:
     ev = ev or Evidence.from_files()
     goals = goals or load_goals()
     listed = {c["name"] for c in goals["cell"]}
-    unlisted = sorted(set(_lab_names(ev)) - listed)
+    unlisted = sorted(set(lab_names(ev.labs_dir)) - listed)
     out = [Row(f"cell.{n}", f"{n}: a lab folder goals.toml does not list", "listed in goals.toml",
                "not listed", False) for n in unlisted]
     return out + cell_rows(ev, goals) + [goal_row(ev, g) for g in goals.get("goal", [])]

@@ -4,6 +4,7 @@ from __future__ import annotations
 import hashlib
 import os
 import re
+import shutil
 import subprocess
 import threading
 from pathlib import Path
@@ -11,6 +12,17 @@ from pathlib import Path
 from .config import BUILD, EcdoraError, kit_file, require_tool
 
 MAGIC_TECH_MARK = "ECDORA_TECH"
+MAGIC_GDS = "layout.gds"     # the copy of a layout Magic reads, in its working folder
+
+
+def magic_gds_read(gds: Path, workdir: Path) -> str:
+    """Tcl that reads gds as a copy named MAGIC_GDS in workdir, the working folder of the Magic
+    run: Magic's extraction of one layout differed with the length of the GDS file's path
+    (ec_fa_mirror_1: another R and C network from paths of 80 to 85 characters than from 60 to 79
+    and from 100, measured), so every Magic run that reads a layout reads it at one short name."""
+    workdir.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(gds, workdir / MAGIC_GDS)
+    return f"gds read {{{MAGIC_GDS}}}\n"
 
 
 def run(cmd: list[str], cwd: Path, log: Path, timeout: float = 600) -> str:
