@@ -7,14 +7,13 @@ reasons, while none is.
 """
 from __future__ import annotations
 
-import os
 import shutil
 from pathlib import Path
 
 import pytest
 
 from ecdora import block, views
-from ecdora.config import Lab, lab_names, load_lab
+from ecdora.config import Lab, flow_home, lab_names, load_lab
 
 
 def _lab(name: str, inputs: list[str], outputs: list[str], function: str, clock: str | None = None) -> Lab:
@@ -131,8 +130,7 @@ def flow(checked):
     for tool in ("openroad", "yosys", "sta", "magic", "netgen", "klayout", "make"):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} not on PATH")
-    if not os.environ.get("FLOW_HOME"):
-        pytest.fail("FLOW_HOME is not set")
+    flow_home()
     for name in lab_names():       # the session's sign-off of each lab, which the block then reuses
         checked.submit(name)
     for name in lab_names():

@@ -40,6 +40,12 @@ def test_pdk_root_unset(capsys, monkeypatch):
     assert code == 2 and len(err) == 1 and "PDK_ROOT is not set" in err[0]
 
 
+def test_flow_home_unset(capsys, monkeypatch):
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    code, err = _run(capsys, "block")
+    assert code == 2 and len(err) == 1 and "FLOW_HOME is not set" in err[0]
+
+
 def test_make_check_needs_cell():
     proc = subprocess.run(["make", "-s", "check"], cwd=config.ROOT, capture_output=True, text=True)
     assert proc.returncode != 0 and "CELL=" in proc.stdout + proc.stderr

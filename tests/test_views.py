@@ -7,7 +7,6 @@ per test session: minutes per cell) and read by OpenROAD / OpenSTA.
 from __future__ import annotations
 
 import itertools
-import os
 import re
 import shutil
 import subprocess
@@ -17,10 +16,8 @@ import gdstk
 import pytest
 
 from ecdora import bench, characterize as ch, extract, views
-from ecdora.config import LABS, Lab, lab_names, load_lab, read_lab, template
+from ecdora.config import LABS, Lab, flow_home, lab_names, load_lab, read_lab, template
 
-FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
-TECH_LEF = FLOW_HOME / "platforms" / "sky130hd" / "lef" / "sky130_fd_sc_hd.tlef"
 
 
 # every lab, whatever files it has: a missing view fails its tests here and is named by
@@ -153,8 +150,9 @@ def test_moved_lef_pin_is_caught(lef_lab, tmp_path):
 def test_openroad_reads_lefs_cleanly(tmp_path):
     if not LEF_LABS:
         pytest.fail("no committed LEF yet")
-    assert TECH_LEF.is_file(), TECH_LEF
-    lines = [f"read_lef {TECH_LEF}"] + [f"read_lef {views.lef_path(read_lab(LABS / n))}" for n in LEF_LABS]
+    tech_lef = flow_home() / "platforms" / "sky130hd" / "lef" / "sky130_fd_sc_hd.tlef"
+    assert tech_lef.is_file(), tech_lef
+    lines = [f"read_lef {tech_lef}"] + [f"read_lef {views.lef_path(read_lab(LABS / n))}" for n in LEF_LABS]
     for n in LEF_LABS:
         lines.append(f'set m [[ord::get_db] findMaster {n}]; '
                      f'puts "ECDORA {n} [$m getWidth] [$m getHeight] [[$m getSite] getName] [llength [$m getMTerms]]"')

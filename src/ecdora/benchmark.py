@@ -2,7 +2,7 @@
 reports/bench.json and reports/bench.md (with the date, the commit and the cores).
 
 - grading: `ecdora grade CELL` of every lab's reference layout, one after another, each pinned to
-  CORES of the CPUs this process may use (the README's "one submission in under 60 s on 2 cores");
+  CORES of the CPUs this process may use (goals.toml: one submission in under 60 s on 2 cores);
 - suite: `.ci/run` in a fresh `git clone` of HEAD with an empty HOME, pinned the same way (CI's
   wall time), with the suite's own per-file and per-lab times parsed from its output.
 

@@ -20,7 +20,6 @@ from __future__ import annotations
 
 import json
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -30,7 +29,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import drc, extract, layout, lvs, views
-from .config import BUILD, EcdoraError, cores, Lab, lab_names, load_lab, pdk_root, require_tool, shown, template
+from .config import BUILD, EcdoraError, cores, Lab, lab_names, load_lab, flow_home, pdk_root, require_tool, shown, template
 
 BLOCK = BUILD / "block"
 TOP = "ecdora_block"
@@ -96,7 +95,7 @@ def router_access(lef: Path, cell: str, pins: list[str], work: Path) -> dict[str
     twice (R0 and MX, as on alternate rows) with the platform's tracks, and the router's own
     pin_access run on the connected pins; a pin it reports with no access point is left
     unconnected and the run repeated, until the rest pass."""
-    home = _flow_home() / "platforms" / PLATFORM
+    home = flow_home() / "platforms" / PLATFORM
     w, _ = _lef_size(lef)
     row, site = template()["row"]["height_um"], template()["row"]["site_um"]
     m = (6 * site, row)
@@ -339,17 +338,10 @@ def orfs_paths() -> dict[str, Path]:
     return {k: work / k / sub for k in ("results", "reports", "logs", "objects")}
 
 
-def _flow_home() -> Path:
-    home = os.environ.get("FLOW_HOME")
-    if not home or not (Path(home) / "Makefile").is_file():
-        raise EcdoraError("FLOW_HOME is not set to OpenROAD-flow-scripts' flow folder (with its Makefile)")
-    return Path(home)
-
-
 def _orfs(target: str, config: Path) -> None:
     log = BLOCK / "logs" / f"orfs_{target}.log"
     log.parent.mkdir(parents=True, exist_ok=True)
-    cmd = ["make", "-f", str(_flow_home() / "Makefile"), f"DESIGN_CONFIG={config}", target]
+    cmd = ["make", "-f", str(flow_home() / "Makefile"), f"DESIGN_CONFIG={config}", target]
     with open(log, "w") as f:
         proc = subprocess.run(cmd, cwd=BLOCK, stdout=f, stderr=subprocess.STDOUT, timeout=3600)
     if proc.returncode != 0:
@@ -584,7 +576,7 @@ print("ECDORA_PICTURE_DONE")
 
 def picture(gds: Path, png: Path) -> Path:
     script = png.with_suffix(".py")
-    lyp = _flow_home() / "platforms" / PLATFORM / f"{PLATFORM}.lyp"
+    lyp = flow_home() / "platforms" / PLATFORM / f"{PLATFORM}.lyp"
     script.write_text(_PICTURE.format(gds=str(gds), lyp=str(lyp), png=str(png)))
     out = _run(["klayout", "-zz", "-r", str(script)], png.parent, png.with_suffix(".log"))
     if "ECDORA_PICTURE_DONE" not in out or not png.is_file():
@@ -603,7 +595,7 @@ def run_block(until: str = "all") -> dict:
     pdk_root()
     for tool in ("make", "yosys", "openroad", "sta", "magic", "netgen", "klayout"):
         require_tool(tool)
-    _flow_home()
+    flow_home()
     times: dict[str, float] = {}
     start_all = time.monotonic()
 

@@ -35,6 +35,16 @@ def pdk_root() -> Path:
     return path
 
 
+def flow_home() -> Path:
+    """OpenROAD-flow-scripts' flow folder ($FLOW_HOME, with its Makefile)."""
+    home = os.environ.get("FLOW_HOME")
+    if not home:
+        raise EcdoraError("FLOW_HOME is not set: point it at OpenROAD-flow-scripts' flow folder")
+    if not (Path(home) / "Makefile").is_file():
+        raise EcdoraError(f"FLOW_HOME={home} has no Makefile")
+    return Path(home)
+
+
 def kit_file(key: str) -> Path:
     """A kit file named in [kit] of the template, resolved under $PDK_ROOT; it must exist."""
     path = pdk_root() / template()["kit"][key]

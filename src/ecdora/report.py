@@ -42,7 +42,7 @@ def _ranking(labs: dict, reports: dict) -> list[str]:
     if len(claimed) < 2:
         return []
     lines = ["", "## Against the paper", "",
-             "Claims from 000_b58e40885b9a0854.txt Table 4 (0.13 um, 1.2 V, 100 MHz), beside SKY130 post-layout:", "",
+             f"Claims from {'; '.join(sorted({p['source'] for p in claimed.values()}))}, beside SKY130 post-layout:", "",
              "| cell | paper design | paper delay ps | paper PDP 1e-17 J | our delay tt ps | our E x D tt fJ ns |",
              "|---|---|---|---|---|---|"]
     for n, p in claimed.items():

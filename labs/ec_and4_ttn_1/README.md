@@ -4,15 +4,15 @@ X = A·B·C·D, evaluated in footed domino on a clock, with a noise-tolerance de
 Pins in the kit's and4 order with the clock first: `CLK A B C D VGND VNB VPB VPWR X`.
 
 ## The technique: what the literature gives and what is built here
-Reference 000 in `../shared/references/` cites the twin-transistor noise-tolerant dynamic
-circuit technique (Balamurugan & Shanbhag, IEEE JSSC 36(2), 2001, its [28]) only by title; the
-paper itself is not in the repository, so **its exact schematic could not be checked here**. What
-this lab takes from the noise-tolerance literature is the principle shared by that family of
-techniques (the mirror and twin-transistor circuits of Shanbhag's group): while the gate should
-hold, an extra transistor keeps an internal node of the pull-down network near VDD − Vtn, so a
-noise pulse on the inputs meets transistors whose source sits above their gate (negative Vgs,
-and a threshold raised by the body effect); the device is controlled by the gate itself, so
-that a real evaluation turns it off.
+The reference paper *Design of two Low-Power full adder cells using GDI structure and hybrid CMOS
+logic style* cites the twin-transistor noise-tolerant dynamic circuit technique (Balamurugan &
+Shanbhag, IEEE JSSC 36(2), 2001, its [28]) only by title; the paper itself is not in the repository,
+so **its exact schematic could not be checked here**. What this lab takes from the noise-tolerance
+literature is the principle shared by that family of techniques (the mirror and twin-transistor
+circuits of Shanbhag's group): while the gate should hold, an extra transistor keeps an internal
+node of the pull-down network near VDD − Vtn, so a noise pulse on the inputs meets transistors whose
+source sits above their gate (negative Vgs, and a threshold raised by the body effect); the device
+is controlled by the gate itself, so that a real evaluation turns it off.
 
 Built and measured here (schematic level first, then on the extracted cell):
 

@@ -9,8 +9,9 @@ bands (`datasheet.toml`) are made from it, and `lab.toml` names `fa_comparison`.
 section is in `lab.toml`. LEF, Liberty and datasheet are not made yet (`ecdora views`).
 
 ## Where the schematic comes from
-The schematic follows section 3.2 of `../shared/references/000_b58e40885b9a0854.txt`, "GDI-MUX full
-adder". Fig. 12 is missing from the text, so the circuit was rebuilt from the module description:
+The schematic follows section 3.2, "GDI-MUX full adder", of *Design of two Low-Power full adder
+cells using GDI structure and hybrid CMOS logic style*. Fig. 12 is missing from the text, so the
+circuit was rebuilt from the module description:
 
 - Module 1, A OR B: G = A, P = B, N = VDD.
 - Module 2, A AND B: G = A, N = B, P = GND.
@@ -20,7 +21,7 @@ adder". Fig. 12 is missing from the text, so the circuit was rebuilt from the mo
 - Module 6, SUM: a mux with G = COUT, whose P and N take the module 4 and module 5 outputs.
 
 The paper's cell has 20 transistors and uses ULPD level restorers. Its Table 4 row is "GDI-MUX":
-36.724 ps and PDP 3.8186e-17 J, at 0.13 µm, 1.2 V and 100 MHz.
+36.724 ps and PDP 3.8186e-17 J, at the paper's Table 4 conditions (1.2 V, 100 MHz).
 
 ## What SKY130 forces
 1. **Bodies on the rails (modified GDI).** Basic GDI ties each body to its own P or N input, which

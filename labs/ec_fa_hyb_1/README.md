@@ -1,11 +1,12 @@
 # ec_fa_hyb_1 — hybrid full adder (SEMI XOR/XNOR), SKY130 hd template
 
 **Function.** `SUM = A ^ B ^ CIN`, `COUT = MAJ(A, B, CIN)` (`lab.toml` `[logic]`, the Verilog model
-`ec_fa_hyb_1.v`). The truth table is Table 2 of the reference, which also lists the SEMI gate
-outputs for each row.
+`ec_fa_hyb_1.v`). The truth table is Table 2 of the source paper (below), which also lists the SEMI
+gate outputs for each row.
 
-**Source.** Section 3.1 of `/work/shared/references/000_b58e40885b9a0854.txt` ("Hybrid full
-adder"). The figures are missing, so the schematic was rebuilt from the text and from Tables 1 and 2:
+**Source.** Section 3.1 ("Hybrid full adder") of *Design of two Low-Power full adder cells using GDI
+structure and hybrid CMOS logic style*. The figures are missing, so the schematic was rebuilt from
+the text and from Tables 1 and 2:
 
 * SEMI XOR (Fig. 5, node `X`): two pfets. `MP8` (gate A) passes B, and `MP9` (gate B) passes A.
   The output is 0, 1, 1, HZ for AB = 00, 01, 10, 11.
@@ -117,7 +118,7 @@ five tracks there; the largest met1 gap over COUT was 0.365 µm (between T3 and 
 COB joined in its own li1 column, P1 is free over COUT, and a pad fits between T3 and VPWR. The
 COUT pin shape reaches site 6 over the COUT inverter gate, 0.17 clear of the rail contacts' li1.
 SUM has met1 room of its own right of the inverter pad. `block.pin_access` reports A, B, CIN,
-COUT and SUM reachable, and the block routes them (see the top-level README).
+COUT and SUM reachable, and the block routes them (docs/block.md).
 
 **Width limits.** The cell is 24 sites, 11.04 µm. What sets it:
 

@@ -3,13 +3,16 @@
 SUM = A ^ B ^ CIN, COUT = AB + CIN(A + B). Pins in the kit's order: A B CIN VGND VNB VPB VPWR COUT SUM.
 
 ## Where the schematic comes from
-The complementary static (C-CMOS) 28T adder: 14 pull-up and 14 pull-down transistors
-(`../shared/references/001_abef21dbf89e72b4.txt`, section "B) 28T STATIC LOGIC"; C-CMOS in
-`000_b58e40885b9a0854.txt` section 1), drawn as the mirror form that
-`002_8ee2eef47dd5d76a.txt` cites (Rabaey): the pull-up network is the same series/parallel graph as
-the pull-down one instead of its dual, which keeps at most three devices in series and lets each
-nfet share its gate column with a pfet. The figures are missing from the papers; the schematic is
-derived from the text and the truth table:
+The complementary static (C-CMOS) 28T adder: 14 pull-up and 14 pull-down transistors (section
+"B) 28T STATIC LOGIC" of *Performance evaluation of 1-bit full adder for low power in CMOS
+technology using three different topologies as Static or Conventional CMOS, Gate Diffusion Input
+(GDI), and Hybridizing PTL (Pass Transistor Logic) techniques*; C-CMOS in section 1 of *Design of
+two Low-Power full adder cells using GDI structure and hybrid CMOS logic style*), drawn as the
+mirror form that *Performance analysis of a low-power high-speed hybrid 1-bit full adder circuit
+using CMOS technologies using Cadance* cites (Rabaey): the pull-up network is the same
+series/parallel graph as the pull-down one instead of its dual, which keeps at most three devices in
+series and lets each nfet share its gate column with a pfet. The figures are missing from the
+papers; the schematic is derived from the text and the truth table:
 
 - COB = !(A·B + CIN·(A + B)): A–B in series, CIN in series with A‖B (5 + 5 devices);
 - SB = !(A·B·CIN + COB·(A + B + CIN)): A–B–CIN in series, COB in series with A‖B‖CIN (7 + 7);
@@ -41,7 +44,7 @@ y = 0 and 2.72; nwell 1.305–2.91; `areaid.standardc` over the cell; pins on li
 centres (A at x 0.69, B at 2.53, CIN at 4.83, COUT at 3.45, SUM at 8.97).
 
 ## Layout path
-lclayout was tried first on `ec_fa_mirror_1.lclayout.sp` (project README, "lclayout"): it placed
+lclayout was tried first on `ec_fa_mirror_1.lclayout.sp` (docs/lclayout.md): it placed
 16 columns (26 sites) in 1 s and then failed routing at its 1000-iteration limit after 10 min,
 writing no GDS. The shipped layout is our own generator `layout.py`,
 explicit placement and routing over the shared primitives in `src/ecdora/layout.py`:

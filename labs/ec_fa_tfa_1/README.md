@@ -1,15 +1,19 @@
 # ec_fa_tfa_1 — transmission-function full adder (TFA) with output inverters
 
-**Function.** One-bit full adder: SUM = A ⊕ B ⊕ CIN, COUT = AB + CIN(A + B). The truth table is
-the usual one (reference 003, Table 1); `lab.toml [logic]` and `ec_fa_tfa_1.v` state the same
-function, and the bench checks all eight input vectors against the Verilog model.
+**Function.** One-bit full adder: SUM = A ⊕ B ⊕ CIN, COUT = AB + CIN(A + B). The truth table is the
+usual one (Table 1 of *High speed and low power GDI based full adder*); `lab.toml [logic]` and
+`ec_fa_tfa_1.v` state the same function, and the bench checks all eight input vectors against the
+Verilog model.
 
-**Schematic source.** Reference 004, section II, describes the TFA of Zhuang and Wu: the
-20-transistor transmission-gate adder cut down to 16 transistors by transmission-function theory.
-It also says that TGA and TFA cells cannot be cascaded unless the outputs are buffered.
-Reference 000, section 1, and reference 003 ("16 transistors … XOR and XNOR circuits as well as
-transmission gates") describe the same family. The figures did not survive in the text, so the
-circuit here was worked out from the description and the truth table:
+**Schematic source.** Section II of the low-power GDI XOR/XNOR full adder paper (Proceedings of the
+2006 IJME-INTERTECH Conference; its text carries no title line) describes the TFA of Zhuang and Wu:
+the 20-transistor transmission-gate adder cut down to 16 transistors by transmission-function
+theory. It also says that TGA and TFA cells cannot be cascaded unless the outputs are buffered.
+Section 1 of *Design of two Low-Power full adder cells using GDI structure and hybrid CMOS logic
+style* and the "Previous work" section of *High speed and low power GDI based full adder* ("CMOS
+full adder using 16 transistors": "16 transistors … XOR and XNOR circuits as well as transmission
+gate") describe the same family. The figures did not survive in the text, so the circuit here was
+worked out from the description and the truth table:
 
 | stage | devices | function |
 |---|---|---|

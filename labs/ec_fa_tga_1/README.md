@@ -12,12 +12,15 @@ Every signal pin has met1 room of its own for the router (`block.pin_access`), a
 LVS match and its carry and sum outputs meeting the 4 ns period at tt and ss.
 
 ## Where the schematic comes from
-The schematic is the conventional 20-transistor transmission-gate adder that
-`../shared/references/004_dfd15d8c0645d2cd.txt` describes in section II (the "TGA"; 20T is
-also the count in `002_8ee2eef47dd5d76a.txt`). `000_b58e40885b9a0854.txt` section 1 describes the
-style: transmission gates give full swing but drive weakly, so cascaded cells need buffers. The
-figures are missing from the papers, so the circuit comes from the text and the truth table. It
-uses the two-stage split that 004 describes (XOR/XNOR first, then the outputs):
+The schematic is the conventional 20-transistor transmission-gate adder that section II of the
+low-power GDI XOR/XNOR full adder paper (Proceedings of the 2006 IJME-INTERTECH Conference; its text
+carries no title line) describes (the "TGA"; 20T is also the count in *Performance analysis of a
+low-power high-speed hybrid 1-bit full adder circuit using CMOS technologies using Cadance*).
+Section 1 of *Design of two Low-Power full adder cells using GDI structure and hybrid CMOS logic
+style* describes the style: transmission gates give full swing but drive weakly, so cascaded cells
+need buffers. The figures are missing from the papers, so the circuit comes from the text and the
+truth table. It uses the two-stage split that the GDI XOR/XNOR paper describes in section II
+(XOR/XNOR first, then the outputs):
 
 - input inverters: AN = !A, BN = !B, CN = !CIN (6T);
 - H = A xor B from two transmission gates: A passes while B = 0, AN passes while B = 1 (4T);

@@ -4,9 +4,10 @@ X = A·B + CIN·(A + B) (the carry of a full adder), evaluated in domino logic o
 Pins in the kit's order for a clocked cell (clock first, as `dfxtp`): CLK A B CIN VGND VNB VPB VPWR X.
 
 ## Function and clocking
-Issue 7 sets the semantics; none of the papers in `../shared/references/` has a domino section
-(000_… cites a diode-footed domino paper [30] only), so the schematic follows the textbook footed
-domino gate:
+Issue 7 sets the semantics; none of the reference papers (the full-adder papers the adder labs cite)
+has a domino section (*Design of two Low-Power full adder cells using GDI structure and hybrid CMOS
+logic style* only cites a diode-footed domino paper, its [30]), so the schematic follows the
+textbook footed domino gate:
 
 - CLK low, **precharge**: the pfet MP1 pulls the dynamic node DYN to VDD, the footer MN6 is off,
   the output inverter holds X low;

@@ -5,7 +5,7 @@ stage. Pins: CLK A B CIN VGND VNB VPB VPWR X.
 
 ## Function and clocking
 Same gate and semantics as `../ec_maj3_dom_1` (issue 7; textbook footed domino, since none of the
-papers in `../shared/references/` has a domino section): CLK low precharges DYN through MP1 with
+reference papers has a domino section): CLK low precharges DYN through MP1 with
 the footer MN6 off (X = 0); CLK high evaluates through the footed pull-down A·B + CIN·(A + B);
 the keeper MP2 (gate X) holds DYN high while X is low. `ec_maj3_dom_2.v` models it (X = 0 while
 CLK = 0, set when the majority holds while CLK = 1, held until CLK falls); `tests/test_domino.py`

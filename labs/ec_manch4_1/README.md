@@ -5,8 +5,8 @@ propagate Pk (Ak xor Bk) and generate Gk (Ak and Bk), evaluated on one precharge
 Pins: CLK CIN P0 G0 P1 G1 P2 G2 P3 G3 VGND VNB VPB VPWR C1 C2 C3 C4.
 
 ## Function and clocking
-The textbook Manchester carry chain in footed domino (none of the papers in `../shared/references/`
-has a domino section). Five chain nodes, X0 and NC1..NC4, are linked by the pass nfets P0..P3:
+The textbook Manchester carry chain in footed domino (none of the reference papers has a domino
+section). Five chain nodes, X0 and NC1..NC4, are linked by the pass nfets P0..P3:
 
 - CLK low, **precharge**: a pfet per node pulls X0 and NC1..NC4 to VDD; the footers are off and
   the output inverters hold C1..C4 low;

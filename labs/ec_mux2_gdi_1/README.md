@@ -3,9 +3,10 @@
 X = S ? A1 : A0. Pins in the kit's order (sky130_fd_sc_hd__mux2_1): A0 A1 S VGND VNB VPB VPWR X.
 
 ## Where the schematic comes from
-`../shared/references/004_dfd15d8c0645d2cd.txt`, section III, Table 1: one GDI cell (a pfet and
-an nfet with a common gate G, pfet source on P, nfet source on N) computes G'·P + G·N, the 2:1 mux
-(the table's row A'B + AC). With G = S, P = A0, N = A1 it is X's function in two transistors.
+Section III, Table 1 of the low-power GDI XOR/XNOR full adder paper (Proceedings of the 2006
+IJME-INTERTECH Conference; its text carries no title line): one GDI cell (a pfet and an nfet with a
+common gate G, pfet source on P, nfet source on N) computes G'·P + G·N, the 2:1 mux (the table's row
+A'B + AC). With G = S, P = A0, N = A1 it is X's function in two transistors.
 
 What SKY130 forces: the GDI body ties of the paper need twin-well or SOI; here every nfet body is
 on VNB (VGND) and every pfet body on VPB (VPWR) — the "modified GDI" — with the template's

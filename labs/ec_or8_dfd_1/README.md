@@ -163,7 +163,7 @@ models are binned by width and the narrow fingers are weaker. The CDL with only 
 re-fingered (no parasitics), ss −40 C CLK→X: 4 × 0.42: none in 11 ns; 3 × 0.56: 5340 ps;
 2 × 0.84: 4530 ps (not drawable: the strip grows to 0.73 at most); 3 × 0.73 (W 2.19): 3980 ps;
 4 × 0.73 (W 2.92): 3530 ps. No drawable W 1.68 mirror meets 5 ns even before parasitics, which
-double the delay here. What would (for the lead, a schematic and sign-off decision): a wider
+double the delay here. What would (a schematic and sign-off decision, not yet taken): a wider
 mirror drawn as W 0.73 fingers (which raises the pull-down leakage that DFD is meant to cut; the
 second pass measured 26.8 nA at W 2.0 against 23.3 nA for ec_or8_dom_1), a longer evaluate
 window at ss −40 C, or an evaluate corner at ss 100 C. The CDL should then also list the fingers
@@ -231,8 +231,9 @@ ss −40 C has an lvt mirror, and the one measured (W 2.0, 1365 ps) leaks 808 nA
   the lvt nfets as NMOS (it wrote them as PMOS before).
 
 ## The style, derived (first pass)
-Reference `000_…` cites H. Mahmoodi-Meimand and K. Roy, *Diode-footed domino: a leakage-tolerant
-high fan-in dynamic circuit design style* ([30]); its text is not in `../shared/references/`, so the
+The reference paper "Design of two Low-Power full adder cells using GDI structure and hybrid CMOS
+logic style" cites H. Mahmoodi-Meimand and K. Roy, *Diode-footed domino: a leakage-tolerant high
+fan-in dynamic circuit design style* (its [30]); its text is not among the reference papers, so the
 circuit is derived from the principle. In a wide OR the off input nfets all leak from DYN to the
 foot node at once. DFD puts an nfet connected as a diode (gate and drain on FOOT) between the
 pull-down and ground: the leakage current must raise FOOT before it can flow, which gives the off
@@ -292,7 +293,7 @@ the mirror's own leakage undoes the point of the style: without keeper DYN falls
 A std-Vt mirror of W 4.0 (ten fingers, over the 19-site limit) evaluates at ss in 1.19 ns but not
 at −40 C (DYN stops at 0.90 V).
 
-## What would make it possible (for the lead)
+## What would make it possible (a template or sign-off decision)
 The diode drop has to fit between VDD and the output pfet's threshold. In this template that
 means one of: a standard- or low-Vt pfet in the output inverter (the template allows only
 `pfet_01v8_hvt` and draws hvtp over the whole pfet band); an evaluate corner at or above

@@ -4,7 +4,7 @@ X = A + B + C + D + E + F + G + H, evaluated in domino logic on a clock.
 Pins: CLK A B C D E F G H VGND VNB VPB VPWR X.
 
 ## Function and clocking
-Issue 7's domino semantics, as ec_maj3_dom_1 (none of the papers in `../shared/references/` has a
+Issue 7's domino semantics, as ec_maj3_dom_1 (none of the reference papers has a
 domino section; this is the textbook footed domino OR): CLK low precharges DYN through MP1 (the
 footer MN9 is off, X = 0); CLK high evaluates: any input at 1 discharges DYN through its own nfet
 and the footer, and X rises; the keeper MP2 (gate X) holds DYN while X is low. `ec_or8_dom_1.v`

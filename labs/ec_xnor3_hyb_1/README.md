@@ -3,10 +3,11 @@
 X = !(A ^ B ^ C). Pins in the kit's order (sky130_fd_sc_hd__xnor3_1): A B C VGND VNB VPB VPWR X.
 
 ## Where the schematic comes from
-`../shared/references/004_dfd15d8c0645d2cd.txt`: the A/B stage is the GDI XOR/XNOR of section III,
-and the second stage follows the adder of section IV, which uses the complementary XOR/XNOR
-outputs in a transmission-gate (TFA-like) selection and "a single inverter attached at the last
-stage". Derived from the text and the truth table (figures missing):
+The source is the low-power GDI XOR/XNOR full adder paper (Proceedings of the 2006 IJME-INTERTECH
+Conference; its text carries no title line): the A/B stage is the GDI XOR/XNOR of its section III,
+and the second stage follows the adder of section IV, which uses the complementary XOR/XNOR outputs
+in a transmission-gate (TFA-like) selection and "a single inverter attached at the last stage".
+Derived from the text and the truth table (figures missing):
 
 - A/B stage as in `ec_xor2_gdi_1`: AN = !A, XO = GDI(B, A, AN), XN = GDI(B, AN, A), restorer
   XN = !XO (8T), then P = !XN = A ^ B at full swing (2T);

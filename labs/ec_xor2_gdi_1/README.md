@@ -3,9 +3,10 @@
 X = A ^ B. Pins in the kit's order (sky130_fd_sc_hd__xor2_1): A B VGND VNB VPB VPWR X.
 
 ## Where the schematic comes from
-`../shared/references/004_dfd15d8c0645d2cd.txt`, section III: the 6-transistor XOR/XNOR built from
-gate-diffusion-input cells (figures missing; derived from the text, Table 1 and the truth table).
-A GDI cell is one pfet and one nfet with a common gate G, the pfet source on input P and the nfet
+Section III of the low-power GDI XOR/XNOR full adder paper (Proceedings of the 2006 IJME-INTERTECH
+Conference; its text carries no title line): the 6-transistor XOR/XNOR built from
+gate-diffusion-input cells (figures missing; derived from the text, Table 1 and the truth table). A
+GDI cell is one pfet and one nfet with a common gate G, the pfet source on input P and the nfet
 source on input N: out = G'·P + G·N. With one inverter on A (2T):
 
 - XO = GDI(G = B, P = A, N = AN) = A ^ B (2T),
@@ -20,7 +21,7 @@ body-affected threshold: a pfet passing a 0 stalls near 0.8 V, an nfet passing a
 1.1–1.2 V (tt). The paper itself notes the weak 0 of XOR and weak 1 of XNOR (its Fig. 4); by the
 cell equations each GDI output has one weak 0 and one weak 1 (XO at AB = 00 and 01, XN at 10 and 11).
 
-Measured, the brief's 8T (6T GDI + output inverter on XN) does not work as a cascaded cell: a copy
+Measured, the specified 8T (6T GDI + output inverter on XN) does not work as a cascaded cell: a copy
 driving with B = 0 has to pull XN down through a pfet, XN stalls at 0.79 V (tt) / 0.72 V (ss) and X
 crosses 50 % only 5.7 ns (tt) / 4.9 ns (ss) after its input (schematic netlist, a step on A, two
 copies as load); the bench stops with "DUT input B did not switch". So the restoring inverter is fed back:

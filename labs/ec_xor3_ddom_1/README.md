@@ -6,7 +6,7 @@ complement pin, as real dual-rail domino logic delivers it (the previous dual-ra
 outputs). Pins: `CLK A AN B BN CIN CINN VGND VNB VPB VPWR X XN` (XN is the complement output).
 
 ## Function and clocking
-None of the papers in `../shared/references/` has a domino section; the schematic is the textbook
+None of the reference papers has a domino section; the schematic is the textbook
 dual-rail (DCVS-style) domino gate with one shared nfet tree:
 
 - CLK low, **precharge**: MP1/MP4 pull DX/DXN to VDD, the output inverters hold X = XN = 0; MP7/MP8
