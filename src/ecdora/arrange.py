@@ -7,11 +7,7 @@ from pathlib import Path
 import gdstk
 
 from .config import EcdoraError, kit_file, template
-
-
-def _layer(key: str) -> tuple[int, int]:
-    layer, datatype = template()["layers"][key]
-    return layer, datatype
+from .config import layer as _layer
 
 
 def _read(path: Path) -> gdstk.Library:

@@ -60,6 +60,7 @@ import numpy as np
 
 from . import bench, cache
 from .config import EcdoraError, Lab, template
+from .config import layer as _layer
 from .tools import run, spice_models
 
 TESTS = ("keeper_hold", "evaluate", "noise", "charge_share", "release")
@@ -452,10 +453,6 @@ def _edit_copy(gds: Path, cell: str, out: Path, edit) -> Path:
     out.parent.mkdir(parents=True, exist_ok=True)
     new.write_gds(str(out))
     return out
-
-
-def _layer(key: str) -> tuple[int, int]:
-    return tuple(template()["layers"][key])
 
 
 def _inside(poly: gdstk.Polygon, box: list[float]) -> bool:

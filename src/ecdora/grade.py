@@ -28,6 +28,7 @@ import gdstk
 import pytest
 
 from .config import BUILD, EcdoraError, Lab, kit_file, load_lab, template
+from .config import layer as _layer
 
 MAX_BYTES = 20 * 2**20      # larger files are refused before they are read
 PERF_BAND = 1.25            # delay, energy and area earn their points within this factor of the lab reference
@@ -101,11 +102,6 @@ def sheet_name(submission: Path | None) -> str:
     if submission is None:
         return "reference"
     return re.sub(r"[^A-Za-z0-9._-]+", "_", Path(submission).stem) or "submission"
-
-
-def _layer(key: str) -> tuple[int, int]:
-    lay, dt = template()["layers"][key]
-    return lay, dt
 
 
 def _boxes(polys) -> list[tuple[float, float, float, float]]:

@@ -17,9 +17,8 @@ MAGIC_GDS = "layout.gds"     # the copy of a layout Magic reads, in its working 
 
 def magic_gds_read(gds: Path, workdir: Path) -> str:
     """Tcl that reads gds as a copy named MAGIC_GDS in workdir, the working folder of the Magic
-    run: Magic's extraction of one layout differed with the length of the GDS file's path
-    (ec_fa_mirror_1: another R and C network from paths of 80 to 85 characters than from 60 to 79
-    and from 100, measured), so every Magic run that reads a layout reads it at one short name."""
+    run: Magic's RC extraction of a layout depends on the length of the file's path, so every
+    Magic run reads its layout at one short name (docs/signoff.md)."""
     workdir.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(gds, workdir / MAGIC_GDS)
     return f"gds read {{{MAGIC_GDS}}}\n"
