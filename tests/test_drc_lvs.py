@@ -130,3 +130,33 @@ def test_non_gds_and_missing_cell_are_refused(fa1_gds, tmp_path):
 def test_klayout_wrong_top_cell_fails(fa1_gds, tmp_path):
     with pytest.raises(EcdoraError):
         klayout_drc(fa1_gds, "no_such_cell", tmp_path)
+
+
+def test_npc_licon_finds_a_poly_licon_outside_npc(tmp_path):
+    """licon.15 on ec_mux2_gdi_1: its reference encloses every poly licon by npc; the same with the
+    npc cut back to 1 grid step short of the enclosure around its first poly licon is named, and
+    at the enclosure it is not (neither Magic, which makes its own npc, nor the KLayout deck checks
+    this rule)."""
+    from ecdora import layout
+    from ecdora.config import load_lab, template
+    from ecdora.drc import npc_licon
+    lab = load_lab("ec_mux2_gdi_1")
+    gds = layout.build(lab, tmp_path / f"{lab.name}.gds")
+    assert npc_licon(gds, lab.name) == []
+    enclosure = template()["rules"]["npc_enc_poly_licon"]
+    for short, found in ((0.0, False), (0.005, True)):
+        lib = gdstk.read_gds(str(gds), unit=1e-6)
+        top = next(c for c in lib.cells if c.name == lab.name)
+        npc = config.layer("npc")
+        poly = gdstk.boolean(_shapes(top, config.layer("licon1")), _shapes(top, config.layer("poly")), "and")
+        licon = min(gdstk.boolean(poly, _shapes(top, config.layer("diff")), "not"), key=lambda p: p.bounding_box()[0][0])
+        near = gdstk.offset(licon, 0.3, join="miter")
+        kept = gdstk.offset(licon, enclosure - short, join="miter")
+        old = _shapes(top, npc)
+        new = gdstk.boolean(gdstk.boolean(old, near, "not"), gdstk.boolean(old, kept, "and"), "or",
+                            layer=npc[0], datatype=npc[1])
+        top.remove(*old)
+        top.add(*new)
+        out = tmp_path / f"cut_{short}.gds"
+        lib.write_gds(str(out))
+        assert (npc_licon(out, lab.name) != []) == found, short

@@ -452,8 +452,10 @@ def test_bad_submissions_refused(reference_layout, tmp_path):
         assert "<failure" in junit, case
 
 
-MAG_LABS = ([n for n in LABS if "clock" not in load_lab(n).data][:1]
-            + [n for n in LABS if "clock" in load_lab(n).data][:1])
+# one combinational and one clocked lab, and ec_mux2_gdi_1, whose poly licon near the edge grew
+# Magic's npc (made from the contacts on writing) past the npc.2 setback
+MAG_LABS = sorted({*[n for n in LABS if "clock" not in load_lab(n).data][:1],
+                   *[n for n in LABS if "clock" in load_lab(n).data][:1], "ec_mux2_gdi_1"})
 
 
 @pytest.mark.parametrize("name", MAG_LABS)

@@ -29,7 +29,7 @@ def create_layout(Cell, name):
     rows, tr = c.plan["poly_rows"], c.plan["tracks"]
 
     # ---- x plan ---------------------------------------------------------------------------
-    m0 = 0.30                 # pfet A0 / nfet A1 (the data pins)
+    m0 = 0.42                 # pfet A0 / nfet A1 (the data pins); S's pad licon 0.375 from the edge (npc.2 setback + licon.15)
     g_s3 = m0 + CONTACT       # S (MP3 / MN3)
     m1 = g_s3 + CONTACT       # M column
     a1b = m1 + 0.56           # A1B column (chain 2)

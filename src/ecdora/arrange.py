@@ -1,11 +1,16 @@
-"""Placement contexts for checks: the cell between kit taps, and a mirrored 2-row array."""
+"""Placement contexts for checks: the cell between kit taps, a mirrored 2-row array, and the
+abutment floor beside every kit edge and every lab."""
 from __future__ import annotations
 
+import math
+from collections import defaultdict
+from dataclasses import dataclass
 from functools import cache
 from pathlib import Path
 
 import gdstk
 
+from . import edges
 from .config import EcdoraError, kit_file, template
 from .config import layer as _layer
 
@@ -20,9 +25,13 @@ def _read(path: Path) -> gdstk.Library:
 
 
 @cache
-def _kit_library() -> gdstk.Library:
-    """The kit standard-cell GDS, read once per process."""
-    return _read(kit_file("gds"))
+def _library(path: Path) -> gdstk.Library:
+    return _read(path)
+
+
+def _kit_library(kit_gds: Path | None = None) -> gdstk.Library:
+    """The kit standard-cell GDS (or a copy of it), read once per process."""
+    return _library(Path(kit_gds or kit_file("gds")))
 
 
 def _with_dependencies(lib: gdstk.Library, name: str, source: Path) -> dict[str, gdstk.Cell]:
@@ -118,92 +127,222 @@ def kit_cell_gds(name: str, workdir: Path) -> Path:
     return path
 
 
-# ---- abutment with every kit edge and every lab ---------------------------------------------------
+# ---- beside every kit edge and every lab ----------------------------------------------------------
 
-def _edge_band(cell: gdstk.Cell, box: tuple[float, float, float], side: str) -> tuple:
-    """What cell draws on the [edges] profile layers within profile_um of one edge (left, right,
-    bottom, top), in that edge's own coordinates, merged per layer: cells with equal bands
-    present the same edge to a neighbour."""
-    x0, y0, width = box
-    height, depth = template()["row"]["height_um"], template()["edges"]["profile_um"]
-    x1, y1 = x0 + width, y0 + height
-    band = {"left": (x0, y0 - 1, x0 + depth, y1 + 1), "right": (x1 - depth, y0 - 1, x1, y1 + 1),
-            "bottom": (x0 - 1, y0, x1 + 1, y0 + depth), "top": (x0 - 1, y1 - depth, x1 + 1, y1)}[side]
-    rect = gdstk.rectangle(band[:2], band[2:])
+def _edge_profile(cell: gdstk.Cell, box: tuple, side: str, windows: dict[str, float]) -> tuple:
+    """What cell draws on each layer of windows within that distance inside its left or right edge,
+    and everything past the edge, merged per layer, in the edge's own coordinates (depth, height):
+    two cells with equal profiles present the same edge to a neighbour that keeps the [edges]
+    setbacks. Shapes are taken as drawn, overhangs included."""
+    x0, y0, width, rows = box
+    x1, far = x0 + width, 5.0
+    y1 = y0 + rows * template()["row"]["height_um"] + far
     out = []
-    for key in template()["edges"]["profile_layers"]:
+    for key, depth in sorted(windows.items()):
         layer, datatype = _layer(key)
         merged = gdstk.boolean(cell.get_polygons(layer=layer, datatype=datatype), [], "or")
-        for p in gdstk.boolean(merged, rect, "and"):
-            (a0, b0), (a1, b1) = p.bounding_box()
-            rel = {"left": (a0 - x0, b0 - y0, a1 - x0, b1 - y0), "right": (x1 - a1, b0 - y0, x1 - a0, b1 - y0),
-                   "bottom": (a0 - x0, b0 - y0, a1 - x0, b1 - y0), "top": (a0 - x0, y1 - b1, a1 - x0, y1 - b0)}[side]
-            out.append((key, len(p.points), *(round(v, 3) for v in rel)))
-    return tuple(sorted(out))
+        clip = (gdstk.rectangle((x0 - far, y0 - far), (x0 + depth, y1)) if side == "left"
+                else gdstk.rectangle((x1 - depth, y0 - far), (x1 + far, y1)))
+        for p in gdstk.boolean(merged, clip, "and"):
+            out.append((key, tuple(sorted((round(x - x0 if side == "left" else x1 - x, 3), round(y - y0, 3))
+                                          for x, y in p.points))))
+    return rows, tuple(sorted(out))
+
+
+def kit_edge_groups(kit_gds: Path | None = None) -> tuple[str, ...]:
+    """Kit cells (every cell with an areaid.standardc, one or two rows high) that between them show
+    every distinct left and right edge profile of the kit (_edge_profile over edges.windows()),
+    chosen greedily: the cell showing most profiles not yet shown, the narrowest first."""
+    return _edge_groups(Path(kit_gds or kit_file("gds")), tuple(sorted(edges.windows().items())))
 
 
 @cache
-def kit_edge_neighbours() -> tuple[str, ...]:
-    """Kit cells that between them show every distinct left and every distinct right edge of the
-    kit's one-row cells (grouped by _edge_band), chosen greedily, the smallest first."""
-    kit = _kit_library()
-    prefix = template()["kit"]["library"] + "__"
-    height = template()["row"]["height_um"]
-    profiles = {}
-    for c in kit.cells:
-        if not c.name.startswith(prefix):
+def _edge_groups(kit_gds: Path, windows: tuple) -> tuple[str, ...]:
+    lib = _kit_library(kit_gds)
+    layer, datatype = _layer("areaid_sc")
+    windows = dict(windows)
+    profiles, widths = {}, {}
+    for c in lib.cells:
+        if not c.get_polygons(layer=layer, datatype=datatype, depth=0):
             continue
-        layer, datatype = _layer("areaid_sc")
-        boxes = [p.bounding_box() for p in c.get_polygons(layer=layer, datatype=datatype)]
-        if len(boxes) != 1 or abs(boxes[0][1][1] - boxes[0][0][1] - height) > 1e-6:
-            continue                     # not a one-row cell (the spare-cell macro)
-        box = _standardc_box(c, kit_file("gds"))
-        profiles[c.name] = (box[2], {("left", _edge_band(c, box, "left")), ("right", _edge_band(c, box, "right"))})
-    todo = set().union(*(p for _, p in profiles.values()))
+        box = edges.frame(c, kit_gds)
+        profiles[c.name] = {_edge_profile(c, box, side, windows) for side in ("left", "right")}
+        widths[c.name] = box[2]
+    todo = set().union(*profiles.values())
     chosen = []
     while todo:
-        name = max(sorted(profiles), key=lambda n: (len(profiles[n][1] & todo), -profiles[n][0]))
+        name = max(sorted(profiles), key=lambda n: (len(profiles[n] & todo), -widths[n]))
         chosen.append(name)
-        todo -= profiles[name][1]
+        todo -= profiles[name]
     return tuple(chosen)
 
 
-def _site_shifts(cell: gdstk.Cell, box: tuple[float, float, float]) -> list[int]:
-    """Site offsets at which a copy of the cell above or below (sharing a rail) puts a change of
-    its edge band over a change of this one's: the differences, modulo the width, between the
-    x positions (in whole sites) where the bottom or top edge band begins or ends; 0 always."""
-    site = template()["row"]["site_um"]
-    sites = round(box[2] / site)
-    changes = {0}
-    for side in ("bottom", "top"):
-        for item in _edge_band(cell, box, side):
-            changes |= {int(x // site) for x in (item[2], item[4]) if 0 < x < box[2]}
-    return sorted({(a - b) % sites for a in changes for b in changes})
+@dataclass(frozen=True)
+class _Item:
+    """A cell to place: its areaid frame (x0, y0, width um) in whole sites and rows."""
+    cell: gdstk.Cell
+    x0: float
+    y0: float
+    sites: int
+    rows: int
+
+    @classmethod
+    def of(cls, cell: gdstk.Cell, source) -> "_Item":
+        x0, y0, width, rows = edges.frame(cell, source)
+        sites = round(width / template()["row"]["site_um"])
+        if abs(sites * template()["row"]["site_um"] - width) > 1e-6:
+            raise EcdoraError(f"cell '{cell.name}' in {source} is {width:.3f} um wide, not a whole number of sites")
+        return cls(cell, x0, y0, sites, rows)
 
 
-def _fill(sites: int) -> list:
-    """Kit fill cells (fill_8, fill_4, fill_2, fill_1) making up sites sites, for a shifted copy."""
-    out = []
-    for size in (8, 4, 2, 1):
-        name = f"{template()['edges']['fill']}{size}"
-        cell = _with_dependencies(_kit_library(), name, kit_file("gds"))[name]
-        out += [(cell, _standardc_box(cell, kit_file("gds")))] * (sites // size)
-        sites %= size
-    return out
+class _Floor:
+    """Rows as a placer makes them: row k at y = k * height, N for even k and FS for odd k; the kit
+    tap at fixed sites in a checkerboard ([kit] tap_distance_um, as the platform's tapcell step);
+    cells placed around the taps; kit fill cells in every gap and a tap closing every row."""
+
+    def __init__(self, tap: _Item, fills: list[_Item]):
+        t = template()
+        self.site, self.height = t["row"]["site_um"], t["row"]["height_um"]
+        self.distance = t["kit"]["tap_distance_um"]
+        self.tap, self.fills = tap, sorted(fills, key=lambda f: -f.sites)
+        self.used: dict[int, list[tuple[int, int]]] = defaultdict(list)
+        self.placed: list[tuple[_Item, int, int, bool]] = []
+        self.apart: set[str] = set()
+
+    def tap_sites(self, row: int, x0: int, x1: int) -> list[int]:
+        """Sites in [x0, x1) where row's taps begin."""
+        offset, pitch = (row % 2) * self.distance, 2 * self.distance
+        j = max(0, math.floor((x0 * self.site - offset) / pitch) - 1)
+        out = []
+        while True:
+            s = round((offset + j * pitch) / self.site)
+            if s >= x1:
+                return out
+            if s >= x0:
+                out.append(s)
+            j += 1
+
+    def free(self, row: int, x: int, sites: int) -> bool:
+        if x < 0 or self.tap_sites(row, x - self.tap.sites + 1, x + sites):
+            return False
+        return not any(a < x + sites and x < b for a, b in self.used[row])
+
+    def fits(self, item: _Item, row: int, x: int) -> bool:
+        return all(self.free(r, x, item.sites) for r in range(row, row + item.rows))
+
+    def put(self, item: _Item, row: int, x: int, mirrored: bool = False, tap: bool = False) -> int:
+        """Place item with its lowest row at row and its left edge at site x; the site after it."""
+        if not tap and not self.fits(item, row, x):
+            raise EcdoraError(f"{item.cell.name} does not fit at row {row}, site {x}")
+        for r in range(row, row + item.rows):
+            self.used[r].append((x, x + item.sites))
+        self.placed.append((item, row, x, mirrored))
+        return x + item.sites
+
+    def first_fit(self, parts: list[tuple[_Item, int, int]], x: int) -> int | None:
+        """The first site from x at which every part (item, row, offset in sites) fits, or None when
+        none does within four tap periods (the parts are wider than any gap between taps)."""
+        period = 4 * round(2 * self.distance / self.site)
+        for start in range(x, x + period):
+            if all(self.fits(item, row, start + off) for item, row, off in parts):
+                return start
+        return None
+
+    def beside(self, dut: _Item, neighbours: list[tuple[_Item, bool]], row: int, x: int = 0) -> int:
+        """dut abutting both sides of each neighbour (item, mirrored) along row from site x (a
+        two-row neighbour from the even row at or below), as dut, neighbour, dut, the last dut shared
+        with the next neighbour where it fits. Where taps leave no gap for all three, the two sides
+        are placed apart (the right one after the others), so that a neighbour only ever abuts dut;
+        a pair no gap holds is recorded in self.apart. The site after the last."""
+        later, shared = [], False
+        for n, mirrored in neighbours:
+            base = row - row % 2 if n.rows == 2 else row
+            if shared and self.fits(n, base, x) and self.fits(dut, row, x + n.sites):
+                x = self.put(dut, row, self.put(n, base, x, mirrored))
+                continue
+            start = self.first_fit([(dut, row, 0), (n, base, dut.sites), (dut, row, dut.sites + n.sites)], x)
+            if start is not None:
+                x = self.put(dut, row, self.put(n, base, self.put(dut, row, start), mirrored))
+                shared = True
+                continue
+            start = self.first_fit([(dut, row, 0), (n, base, dut.sites)], x)
+            if start is None:
+                self.apart.add(" | ".join(sorted((dut.cell.name, n.cell.name))))
+                continue
+            x = self.put(n, base, self.put(dut, row, start), mirrored)
+            later.append((n, base, mirrored))
+            shared = False
+        for n, base, mirrored in later:
+            start = self.first_fit([(n, base, 0), (dut, row, n.sites)], x)
+            x = self.put(dut, row, self.put(n, base, start, mirrored))
+        return x
+
+    def cell(self, name: str) -> gdstk.Cell:
+        """The floor as one GDS cell: every row closed by a tap at the longest row's end, its taps
+        at their sites, fill in the gaps."""
+        rows = sorted(self.used)
+        end = max(b for r in rows for _, b in self.used[r])
+        for r in rows:
+            for s in self.tap_sites(r, 0, end + 1):
+                self.put(self.tap, r, s, tap=True)
+            if not self.tap_sites(r, end, end + 1):
+                self.put(self.tap, r, end, tap=True)
+            taken = sorted(self.used[r])
+            x = 0
+            for a, b in taken + [(end, end)]:
+                while x < a:
+                    fill = next(f for f in self.fills if f.sites <= a - x)
+                    x = self.put(fill, r, x)
+                x = max(x, b)
+        top = gdstk.Cell(name)
+        for item, row, x, mirrored in self.placed:
+            left, y = x * self.site, row * self.height
+            upright = row % 2 == 0
+            width = item.sites * self.site
+            ox = left + width + item.x0 if mirrored else left - item.x0
+            oy = y - item.y0 if upright else y + item.rows * self.height + item.y0
+            rotation = math.pi if mirrored else 0.0
+            top.add(gdstk.Reference(item.cell, (ox, oy), rotation=rotation, x_reflection=mirrored != (not upright)))
+        return top
 
 
-def build_abutment(cell_gds: Path, cell: str, workdir: Path, labs: dict[str, Path]) -> Path:
-    """<cell>_abut.gds, the cell as a placer may surround it, a tap at least every latch-up
-    distance: row 0, the cell between the kit cells of kit_edge_neighbours() (every kit edge on
-    both its sides); row 1, flipped about the shared VPWR rail, and row -1, flipped about the
-    shared VGND rail: the cell beside every other lab of labs (both sides), over row 0's kit cells
-    and copies; then, in all three rows, pairs of copies that stand each _site_shifts offset apart
-    across the shared rails."""
+def _site_shifts(item: _Item) -> list[int]:
+    """Offsets (sites, either sign) at which a copy flipped about a shared rail puts a change of its
+    top or bottom band over a change of this one's: differences of the sites where a shape of a
+    window or top/bottom rule layer begins or ends within 0.5 um of the top or bottom edge; 0 always."""
+    site, height = template()["row"]["site_um"], template()["row"]["height_um"]
+    keys = set(edges.windows()) | {r["layer"] for e in ("top", "bottom") for r in edges.rules(e).values()}
+    changes = {0, item.sites}
+    top = item.y0 + item.rows * height
+    for key in sorted(keys):
+        layer, datatype = _layer(key)
+        for p in gdstk.boolean(item.cell.get_polygons(layer=layer, datatype=datatype), [], "or"):
+            for x, y in p.points:
+                if min(abs(y - item.y0), abs(y - top)) < 0.5:
+                    s = (x - item.x0) / site
+                    if 0 < s < item.sites:
+                        changes |= {math.floor(s), math.ceil(s)}
+    return sorted({a - b for a in changes for b in changes if abs(a - b) < item.sites})
+
+
+def build_abutment(cell_gds: Path, cell: str, workdir: Path, labs: dict[str, Path],
+                   kit_gds: Path | None = None) -> dict:
+    """<cell>_abut.gds: the cell as a placer may surround it. Row 0 (N): the cell beside one kit
+    cell of every edge group (kit_edge_groups), each upright and mirrored, with a copy of the cell
+    on both sides; rows 1 and -1 (FS, sharing VPWR and VGND with row 0): the cell beside every
+    other lab of labs, upright and mirrored, over row 0; rows 2 and 3: the two-row kit cells with
+    the cell beside them in the lower row, then in the upper row; then a copy over a copy at every
+    offset of _site_shifts across both rails. Kit taps as the placer's tapcell puts them, kit fill
+    in the gaps. Returns {"gds": the file, "kit_cells": the kit cells beside it, "apart": what no gap
+    between taps holds, which a placer cannot make: two cells side by side, a copy over a copy}."""
     ours = _with_dependencies(_read(cell_gds), cell, cell_gds)
-    kit = template()["kit"]
+    kit_path = Path(kit_gds or kit_file("gds"))
+    kit_lib = _kit_library(kit_path)
+    groups = kit_edge_groups(kit_gds)
+    fill_names = [f"{template()['edges']['fill']}{n}" for n in (8, 4, 2, 1)]
     kit_cells: dict[str, gdstk.Cell] = {}
-    for name in (kit["tap"], *kit_edge_neighbours()):
-        kit_cells.update(_with_dependencies(_kit_library(), name, kit_file("gds")))
+    for name in (template()["kit"]["tap"], *fill_names, *groups):
+        kit_cells.update(_with_dependencies(kit_lib, name, kit_path))
     others: dict[str, gdstk.Cell] = {}
     for name, path in labs.items():
         if name != cell:
@@ -211,47 +350,37 @@ def build_abutment(cell_gds: Path, cell: str, workdir: Path, labs: dict[str, Pat
     clash = sorted((ours.keys() & kit_cells.keys()) | (ours.keys() & others.keys()) | (kit_cells.keys() & others.keys()))
     if clash:
         raise EcdoraError(f"cell names clash in the abutment arrangement: {', '.join(clash)}")
-    box = _standardc_box(ours[cell], cell_gds)
-    dut = (ours[cell], box)
-    tap = (kit_cells[kit["tap"]], _standardc_box(kit_cells[kit["tap"]], kit_file("gds")))
-    kit_row = [dut]
-    for name in kit_edge_neighbours():
-        kit_row += [(kit_cells[name], _standardc_box(kit_cells[name], kit_file("gds"))), dut]
-    lab_row = [dut]
-    for name in sorted(labs):
-        if name != cell:
-            lab_row += [(others[name], _standardc_box(others[name], labs[name])), dut]
-    pitch = template()["kit"]["latchup_um"]       # a tap at least every latch-up distance, as a placer's tapcell step
-    site = template()["row"]["site_um"]
+    dut = _Item.of(ours[cell], cell_gds)
+    if dut.rows != 1:
+        raise EcdoraError(f"cell '{cell}' is {dut.rows} rows high; a lab is one row")
+    kit = {n: _Item.of(kit_cells[n], kit_path) for n in groups}
+    floor = _Floor(_Item.of(kit_cells[template()["kit"]["tap"]], kit_path),
+                   [_Item.of(kit_cells[n], kit_path) for n in fill_names])
 
-    def width(row):
-        return sum(w for _, (_, _, w) in row)
-
-    def padded(rows):
-        """Rows filled at their ends to the widest one."""
-        return [r + _fill(round((max(map(width, rows)) - width(r)) / site)) for r in rows]
-    # fill before the taps go in, so a long fill gets its taps as a placer's would; then the few
-    # sites the taps made unequal
-    rows = padded([_with_taps(r, tap, pitch)[:-1] for r in padded([kit_row, lab_row])])
-    rows = padded([r + [tap] for r in rows])
-    # the copy sharing a rail, shifted: row 0 holds tap, cell, cell, tap and the flipped rows
-    # tap, fill(s), cell, fill(w - s), tap, so that copy stands s sites right of the first and
-    # w - s left of the second
-    below, above = list(rows[1]), list(rows[1])
-    row0 = rows[0]
-    sites = round(box[2] / site)
-    for s in _site_shifts(ours[cell], box):
-        row0 += [tap, dut, dut, tap]
-        for r in (below, above):
-            r += [tap, *_fill(s), dut, *_fill(sites - s), tap]
-    height = template()["row"]["height_um"]
-    top = gdstk.Cell(f"{cell}_abut")
-    _row(top, row0, 0.0, False)
-    _row(top, above, 2 * height, True)
-    _row(top, below, 0.0, True)
+    def both_ways(cells: list[_Item]) -> list[tuple[_Item, bool]]:
+        return [(c, False) for c in cells] + [(c, True) for c in cells]
+    one_row = [kit[n] for n in groups if kit[n].rows == 1]
+    two_row = [kit[n] for n in groups if kit[n].rows == 2]
+    floor.beside(dut, both_ways(one_row), 0)
+    lab_row = both_ways([_Item.of(others[n], labs[n]) for n in sorted(labs) if n != cell])
+    floor.beside(dut, lab_row, 1)
+    floor.beside(dut, lab_row, -1)
+    if two_row:
+        floor.beside(dut, both_ways(two_row), 3, floor.beside(dut, both_ways(two_row), 2))
+    x = max(b for r in (-1, 0, 1) for _, b in floor.used[r])
+    for shift in _site_shifts(dut):
+        lo = min(0, shift)
+        start = floor.first_fit([(dut, 0, -lo), (dut, 1, shift - lo), (dut, -1, shift - lo)], x)
+        if start is None:
+            floor.apart.add(f"{cell} over {cell}, {shift} sites along")
+            continue
+        x = floor.put(dut, 0, start - lo)
+        floor.put(dut, 1, start - lo + shift)
+        floor.put(dut, -1, start - lo + shift)
+    top = floor.cell(f"{cell}_abut")
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     lib.add(top, *top.dependencies(True))
     workdir.mkdir(parents=True, exist_ok=True)
     path = workdir / f"{top.name}.gds"
     lib.write_gds(str(path))
-    return path
+    return {"gds": path, "kit_cells": list(groups), "apart": sorted(floor.apart)}

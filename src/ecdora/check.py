@@ -184,6 +184,7 @@ def check(lab: Lab, with_reference: bool = True) -> dict:
         "drc": {
             "magic": sum(a["magic"]["errors"] for a in drc_result["arrangements"].values()),
             "klayout": sum(a["klayout"]["errors"] for a in drc_result["arrangements"].values()),
+            "npc_licon": drc_result["npc_licon"],
             "arrangements": {k: {"magic": a["magic"]["errors"], "klayout": a["klayout"]["errors"],
                                  "magic_items": a["magic"]["items"][:50], "klayout_rules": a["klayout"]["rules"]}
                              for k, a in drc_result["arrangements"].items()},
@@ -212,10 +213,11 @@ def _reference_entry(lab: Lab, sim: dict) -> dict:
 
 
 def passed(report: dict) -> bool:
-    """A cell counts only when every check holds. The abutment beside every kit edge and lab
-    (report["abutment"]) is its own row of goals.toml until every lab passes it: it is measured
-    here and listed as unmet, not yet part of signed_off."""
-    return (report["drc"]["magic"] == 0 and report["drc"]["klayout"] == 0 and report["lvs"]["match"]
+    """A cell counts only when every check holds: DRC between taps and in the array, licon.15, the
+    abutment beside every kit edge group and every lab, LVS, the benches, the domino tests and a
+    whole number of sites."""
+    return (report["drc"]["magic"] == 0 and report["drc"]["klayout"] == 0 and not report["drc"]["npc_licon"]
+            and report["abutment"]["clean"] and report["lvs"]["match"]
             and all(report["sim"][c]["pass"] for c in CORNERS)
             and (report.get("domino") is None or report["domino"]["pass"])
             and abs(report["width_sites"] - report["width_um"] / template()["row"]["site_um"]) < 1e-6)

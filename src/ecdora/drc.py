@@ -5,9 +5,11 @@ import xml.etree.ElementTree as ET
 from collections import Counter
 from pathlib import Path
 
+import gdstk
+
 from . import cache
 from .arrange import build_arrangements
-from .config import EcdoraError, cores, kit_file
+from .config import EcdoraError, cores, kit_file, layer, template
 from .tools import magic_gds_read, run, run_magic
 
 _ITEM, _DONE = "ECDORA_DRC_ITEM", "ECDORA_DRC_DONE"
@@ -110,29 +112,54 @@ def _klayout_drc(gds: Path, top: str, workdir: Path) -> dict:
     return {"errors": sum(rules.values()), "rules": dict(rules)}
 
 
+def npc_licon(gds: Path, cell: str) -> list[list[float]]:
+    """Poly licons (licon1 on poly, off diff and tap) that npc does not enclose by [rules]
+    npc_enc_poly_licon (SKY130 licon.15: the kit's KLayout deck does not check it, and Magic makes
+    its own npc around poly contacts): their boxes (um)."""
+    lib = gdstk.read_gds(str(gds), unit=1e-6)
+    top = next((c for c in lib.cells if c.name == cell), None)
+    if top is None:
+        raise EcdoraError(f"cell '{cell}' is not in {gds}")
+
+    def shapes(key):
+        return top.get_polygons(layer=layer(key)[0], datatype=layer(key)[1])
+    poly_licons = gdstk.boolean(gdstk.boolean(shapes("licon1"), shapes("poly"), "and"),
+                                shapes("diff") + shapes("tap"), "not")
+    enclosure = template()["rules"]["npc_enc_poly_licon"]
+    npc = shapes("npc")
+    return [[round(v, 4) for v in (*p.bounding_box()[0], *p.bounding_box()[1])] for p in poly_licons
+            if gdstk.boolean(gdstk.offset(p, enclosure, join="miter"), npc, "not")]
+
+
 def check_drc(cell_gds: Path, cell: str, workdir: Path) -> dict:
-    """Both tools on both arrangements: per-arrangement results and the total error count."""
+    """Both tools on both arrangements, and licon.15 on the cell: per-arrangement results, the
+    poly licons outside npc and the total error count."""
     results = {}
     for key, gds in build_arrangements(cell_gds, cell, workdir).items():
         top = gds.stem
         results[key] = {"magic": magic_drc(gds, top, workdir / key),
                         "klayout": klayout_drc(gds, top, workdir / key)}
-    total = sum(r[tool]["errors"] for r in results.values() for tool in ("magic", "klayout"))
-    return {"total": total, "arrangements": results}
+    outside = npc_licon(cell_gds, cell)
+    total = sum(r[tool]["errors"] for r in results.values() for tool in ("magic", "klayout")) + len(outside)
+    return {"total": total, "arrangements": results, "npc_licon": outside}
 
 
-def check_abutment(cell_gds: Path, cell: str, workdir: Path) -> dict:
+def check_abutment(cell_gds: Path, cell: str, workdir: Path, labs: dict[str, Path] | None = None,
+                   kit_gds: Path | None = None) -> dict:
     """The cell's edges against the template's edge rules (edges.check, no DRC), then both tools on
-    the abutment arrangement (arrange.build_abutment) beside every kit edge and every other lab,
-    whose reference layouts are built here."""
+    the abutment arrangement (arrange.build_abutment) beside every kit edge group and every other
+    lab (labs: {name: GDS}; by default every lab's reference layout, built here)."""
     from . import edges, layout
     from .arrange import build_abutment
     from .config import lab_names, load_lab
-    labs = {n: layout.build(load_lab(n), workdir / "labs" / f"{n}.gds") for n in lab_names() if n != cell}
-    gds = build_abutment(cell_gds, cell, workdir, {**labs, cell: cell_gds})
+    if labs is None:
+        labs = {n: layout.build(load_lab(n), workdir / "labs" / f"{n}.gds") for n in lab_names() if n != cell}
+    floor = build_abutment(cell_gds, cell, workdir, {**labs, cell: cell_gds}, kit_gds)
+    gds = floor["gds"]
     magic, klayout = magic_drc(gds, gds.stem, workdir / "magic"), klayout_drc(gds, gds.stem, workdir / "klayout")
     return {"edges": edges.check(cell_gds, cell), "magic": magic["errors"], "klayout": klayout["errors"],
-            "magic_items": magic["items"][:50], "klayout_rules": klayout["rules"], "neighbours": len(labs)}
+            "magic_items": magic["items"][:50], "klayout_rules": klayout["rules"],
+            "labs": len([n for n in labs if n != cell]), "kit_cells": floor["kit_cells"], "apart": floor["apart"]}
 
 
 def abutment_clean(result: dict) -> bool:

@@ -12,6 +12,7 @@ from pathlib import Path
 
 import gdstk
 
+from . import edges
 from .config import EcdoraError, Lab, template
 
 
@@ -244,10 +245,10 @@ class Cell:
 
     def _npc(self) -> None:
         """The npc band over the poly-contact rows, less the lab's gaps, a full npc.2 spacing short
-        of the left and right edges ([edges] side_setback: a kit neighbour's npc may reach its
-        edge or stop short of it)."""
+        of the left and right edges (the [edges] setback, which covers the kit's npc reaching past
+        its edge)."""
         y0, y1 = self.plan["npc"]
-        setback = template()["edges"]["side_setback"]["npc"]
+        setback = edges.setback("npc")
         x, end = setback, self.width - setback
         for g0, g1 in sorted(self.npc_gaps):
             if g0 > x:

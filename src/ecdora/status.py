@@ -191,7 +191,10 @@ def _signoff_problem(ev: Evidence, lab: Lab, step: str, goals: dict) -> str:
         return f"no sign-off report (build/{lab.name}/report.json, `make check CELL={lab.name}`)"
     if step == "drc":
         bad = {k: v for k, v in r["drc"].get("arrangements", {}).items() if v["magic"] or v["klayout"]}
-        return "" if not bad and not r["drc"]["magic"] and not r["drc"]["klayout"] else f"DRC errors {bad}"
+        outside = r["drc"].get("npc_licon", ["no licon.15 result"])
+        if bad or r["drc"]["magic"] or r["drc"]["klayout"]:
+            return f"DRC errors {bad}"
+        return f"poly licons outside npc (licon.15): {outside}" if outside else ""
     if step == "abutment":
         a = r.get("abutment")
         if a is None:

@@ -120,7 +120,7 @@ make clean                # remove build/
 | page | what it describes |
 |---|---|
 | [docs/signoff.md](docs/signoff.md) | the steps of `make check`, the template, Magic and KLayout set-up, the models |
-| [docs/abutment.md](docs/abutment.md) | between taps, the abutment array, the edge rules, beside kit cells and every lab |
+| [docs/abutment.md](docs/abutment.md) | between taps, the abutment array, the edge rules and their margins over the kit, beside every kit edge group and every lab |
 | [docs/bench.md](docs/bench.md) | the cascaded bench, clocked vectors, the domino tests, step and tolerance |
 | [docs/characterisation.md](docs/characterisation.md) | LEF, Liberty conventions, datasheets, temperatures |
 | [docs/block.md](docs/block.md) | the routed OpenROAD block and its sign-off |

@@ -7,8 +7,8 @@
 |---|---|---|
 | schematic | `schematic.py` | the committed CDL equals what `xschem -n -s -q -x` makes of the `.sch` now; only the template's devices, or those the lab's `[devices]` names with a reason |
 | layout | `layout.py` | runs the lab's `layout.py` (drawing primitives over the template) into `build/<cell>/<cell>.gds` |
-| drc | `arrange.py`, `drc.py` | Magic `drc(full)` and the kit's KLayout deck (`feol`, `beol`, `offgrid` on) on the cell between two kit taps and in the abutment array; both must report 0 ([abutment.md](abutment.md)) |
-| abutment | `edges.py`, `arrange.py`, `drc.py` | the cell's edges against `tech/template.toml` [edges], then both tools beside kit cells and every other lab ([abutment.md](abutment.md)) |
+| drc | `arrange.py`, `drc.py` | Magic `drc(full)` and the kit's KLayout deck (`feol`, `beol`, `offgrid` on) on the cell between two kit taps and in the abutment array; both must report 0; and licon.15 (npc around every poly licon), which neither tool checks (`drc.npc_licon`) ([abutment.md](abutment.md)) |
+| abutment | `edges.py`, `arrange.py`, `drc.py` | the cell's edges against `tech/template.toml` [edges], whose setbacks cover the kit's own overhangs, then both tools on a floor of rows with the platform's taps: the cell beside one kit cell of every edge group and every other lab, upright and mirrored, and under and over them across both rails ([abutment.md](abutment.md)) |
 | lvs | `extract.py`, `lvs.py` | Magic extraction against the lab CDL in netgen with the kit's setup: unique match, equal pins, no property errors |
 | extract, bench | `extract.py`, `bench.py` | Magic extraction with R and C (extresist), then the cascaded ngspice bench at every sign-off corner ([bench.md](bench.md)) |
 | report | `check.py` | `build/<cell>/report.json`; the lab's kit reference cell is extracted from `$PDK_ROOT` and benched the same way beside ours |
