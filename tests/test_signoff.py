@@ -54,7 +54,10 @@ def faultable(request, checked):
 def test_clean_cell_signs_off(signed):
     lab, report, _ = signed
     assert json.loads((lab.build / "report.json").read_text())["cell"] == lab.name
-    assert report["drc"]["magic"] == 0 and report["drc"]["klayout"] == 0
+    assert report["drc"]["magic"] == 0 and report["drc"]["klayout"] == 0 and report["drc"]["npc_licon"] == []
+    a = report["abutment"]
+    assert a["clean"] and not a["edges"] and a["magic"] == 0 and a["klayout"] == 0, a
+    assert a["labs"] == len(LABS) - 1 and len(a["kit_cells"]) > 10, a
     assert report["lvs"]["match"], report["lvs"]["summary"]
     for corner in CORNERS:
         sim = report["sim"][corner]

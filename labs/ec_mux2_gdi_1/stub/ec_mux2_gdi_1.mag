@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797468418
+timestamp 1797493839
 << checkpaint >>
 rect -1298 -1308 2402 1852
 << nwell >>
@@ -22,10 +22,10 @@ rect 799 527 857 561
 rect 891 527 949 561
 rect 983 527 1041 561
 rect 1075 527 1104 561
-rect 30 383 64 451
-rect 40 283 74 349
-rect 996 217 1030 285
-rect 30 51 64 119
+rect 42 383 76 451
+rect 52 283 86 349
+rect 1008 217 1042 285
+rect 42 51 76 119
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -104,18 +104,18 @@ flabel pwell s 29 -17 63 17 0 FreeSans 1600 0 0 0 VNB
 port 4 nsew
 flabel nwell s 29 527 63 561 0 FreeSans 1344 0 0 0 VPB
 port 5 nsew
-flabel locali s 30 383 64 451 0 FreeSans 272 0 0 0 A0
+flabel locali s 42 383 76 451 0 FreeSans 272 0 0 0 A0
 port 6 nsew
-flabel locali s 30 51 64 119 0 FreeSans 272 0 0 0 A1
+flabel locali s 42 51 76 119 0 FreeSans 272 0 0 0 A1
 port 7 nsew
-flabel locali s 40 283 74 349 0 FreeSans 272 0 0 0 S
+flabel locali s 52 283 86 349 0 FreeSans 272 0 0 0 S
 port 8 nsew
-flabel locali s 996 217 1030 285 0 FreeSans 272 0 0 0 X
+flabel locali s 1008 217 1042 285 0 FreeSans 272 0 0 0 X
 port 9 nsew
 << properties >>
 string FIXED_BBOX 0 0 1104 544
 string MASKHINTS_HVTP 0 250 1104 544
-string MASKHINTS_NPC 54 149 1050 353
+string MASKHINTS_NPC 55 149 1049 353
 string MASKHINTS_NSDM 0 -38 1104 203
 string MASKHINTS_PSDM 0 271 1104 582
 string MASKHINTS_STDCELL 0 0 1104 544

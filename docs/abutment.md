@@ -55,7 +55,7 @@ kit fill cells in every gap.
 A neighbour only ever abuts the lab: where taps leave no gap for lab, neighbour and lab, the two
 sides are placed apart (the kit's probe cells draw met5 past their edges and fail met5.2 beside
 each other across a narrow cell). A pair no gap between taps can hold side by side (ec_manch4_1
-and ec_xor3_ddom_1, 32 and 29 sites against a gap of 60), or a copy no offset of the checkerboard
+and ec_xor3_ddom_1, 32 and 30 sites against a gap of 60), or a copy no offset of the checkerboard
 lets stand over a copy, is recorded as `apart` in the report: a placer cannot make it either.
 
 Magic and KLayout must both be 0. The floor of the widest labs takes Magic about 130 s and

@@ -24,9 +24,9 @@ this folder; do not edit by hand.
 
 | pin | direction | use | LEF layers | cap tt (fF) |
 |---|---|---|---|---|
-| A0 | input | signal | li1, met1 | 5.74 |
-| A1 | input | signal | li1, met1 | 5.17 |
-| S | input | signal | li1, met1 | 3.83 |
+| A0 | input | signal | li1, met1 | 5.79 |
+| A1 | input | signal | li1, met1 | 5.21 |
+| S | input | signal | li1, met1 | 3.89 |
 | VGND | inout | ground | met1 | - |
 | VNB | inout | ground (pwell) | pwell | - |
 | VPB | inout | power (nwell) | nwell | - |
@@ -45,13 +45,13 @@ Measured by `ecdora check` (src/ecdora/bench.py: the cell driven by and loading 
 
 | figure | tt | ss | band (must stay in) |
 |---|---|---|---|
-| worst delay (ps) | 567.6 | 717.8 | +-15 % of each measured value: tt 482.5 .. 652.7; ss 610.1 .. 825.5 |
-| energy / vector (fJ) | 43.03 | 23.76 | +-15 % of each measured value: tt 36.6 .. 49.5; ss 20.2 .. 27.3 |
+| worst delay (ps) | 567.7 | 717.7 | +-15 % of each measured value: tt 482.6 .. 652.9; ss 610.0 .. 825.3 |
+| energy / vector (fJ) | 43.06 | 23.78 | +-15 % of each measured value: tt 36.6 .. 49.5; ss 20.2 .. 27.4 |
 | lowest high level (V) | 1.800 | 1.600 | >= 0.9 VDD: tt >= 1.620; ss >= 1.440 |
 | highest low level (V) | 0.0025 | 0.0016 | <= 0.1 VDD: tt <= 0.180; ss <= 0.160 |
-| delay A0->X (ps) | 567.6 | 717.8 | +-15 % |
-| delay A1->X (ps) | 272.0 | 419.9 | +-15 % |
-| delay S->X (ps) | 486.1 | 498.1 | +-15 % |
+| delay A0->X (ps) | 567.7 | 717.7 | +-15 % |
+| delay A1->X (ps) | 271.8 | 419.5 | +-15 % |
+| delay S->X (ps) | 486.1 | 498.6 | +-15 % |
 
 Corners: tt = tt models, 27 C, 1.8 V; ss = ss models, 100 C, 1.6 V.
 
@@ -72,6 +72,6 @@ NLDM tables from ngspice on the RC-extracted layout (`make views`), one timing a
 
 | arc | tt_025C_1v80 rise / fall (ps) | ss_100C_1v60 rise / fall (ps) |
 |---|---|---|
-| A0 -> X | 292 / 548 | 421 / 679 |
-| A1 -> X | 270 / 203 | 428 / 293 |
-| S -> X | 308 / 425 | 441 / 412 |
+| A0 -> X | 291 / 547 | 419 / 678 |
+| A1 -> X | 268 / 202 | 426 / 292 |
+| S -> X | 307 / 424 | 440 / 411 |

@@ -18,10 +18,10 @@ In Magic: the implants (nsdm, psdm, hvtp), the npc band and areaid.standardc are
 
 | pin | x (um) | y (um) |
 |---|---|---|
-| A0 | 0.235 | 2.085 |
-| A1 | 0.235 | 0.425 |
-| S | 0.285 | 1.580 |
-| X | 5.065 | 1.255 |
+| A0 | 0.295 | 2.085 |
+| A1 | 0.295 | 0.425 |
+| S | 0.345 | 1.580 |
+| X | 5.125 | 1.255 |
 
 - power labels: VGND and VPWR on met1 (68/5), VNB on pwell (64/59), VPB on nwell (64/5), as in the stub.
 
