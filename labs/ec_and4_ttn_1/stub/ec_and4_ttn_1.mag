@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797468415
+timestamp 1797495814
 << checkpaint >>
 rect -1298 -1308 2402 1852
 << nwell >>
@@ -121,7 +121,7 @@ port 11 nsew
 << properties >>
 string FIXED_BBOX 0 0 1104 544
 string MASKHINTS_HVTP 0 250 1104 544
-string MASKHINTS_NPC 54 149 1050 353
+string MASKHINTS_NPC 55 149 1049 353
 string MASKHINTS_NSDM 0 -38 1104 203
 string MASKHINTS_PSDM 0 271 1104 582
 string MASKHINTS_STDCELL 0 0 1104 544

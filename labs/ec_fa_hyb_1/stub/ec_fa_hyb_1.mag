@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797468416
+timestamp 1797495816
 << checkpaint >>
 rect -1298 -1308 3506 1852
 << nwell >>
@@ -190,7 +190,7 @@ port 10 nsew
 << properties >>
 string FIXED_BBOX 0 0 2208 544
 string MASKHINTS_HVTP 0 250 2208 544
-string MASKHINTS_NPC 54 149 2154 353
+string MASKHINTS_NPC 55 149 2153 353
 string MASKHINTS_NSDM 0 -38 2208 203
 string MASKHINTS_PSDM 0 271 2208 582
 string MASKHINTS_STDCELL 0 0 2208 544

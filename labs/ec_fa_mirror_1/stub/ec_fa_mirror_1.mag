@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797468416
+timestamp 1797495817
 << checkpaint >>
 rect -1298 -1308 3138 1852
 << nwell >>
@@ -166,7 +166,7 @@ port 10 nsew
 << properties >>
 string FIXED_BBOX 0 0 1840 544
 string MASKHINTS_HVTP 0 250 1840 544
-string MASKHINTS_NPC 54 149 1786 353
+string MASKHINTS_NPC 55 149 1785 353
 string MASKHINTS_NSDM 0 -38 1840 203
 string MASKHINTS_PSDM 0 271 1840 582
 string MASKHINTS_STDCELL 0 0 1840 544

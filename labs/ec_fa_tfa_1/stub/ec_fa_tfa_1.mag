@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797468416
+timestamp 1797495818
 << checkpaint >>
 rect -1298 -1308 3046 1852
 << nwell >>
@@ -160,7 +160,7 @@ port 10 nsew
 << properties >>
 string FIXED_BBOX 0 0 1748 544
 string MASKHINTS_HVTP 0 250 1748 544
-string MASKHINTS_NPC 54 149 1694 353
+string MASKHINTS_NPC 55 149 1693 353
 string MASKHINTS_NSDM 0 -38 1748 203
 string MASKHINTS_PSDM 0 271 1748 582
 string MASKHINTS_STDCELL 0 0 1748 544

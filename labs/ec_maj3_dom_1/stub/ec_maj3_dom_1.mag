@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797468417
+timestamp 1797495820
 << checkpaint >>
 rect -1298 -1308 2218 1852
 << nwell >>
@@ -108,7 +108,7 @@ port 10 nsew
 << properties >>
 string FIXED_BBOX 0 0 920 544
 string MASKHINTS_HVTP 0 250 920 544
-string MASKHINTS_NPC 54 149 866 353
+string MASKHINTS_NPC 55 149 865 353
 string MASKHINTS_NSDM 0 -38 920 203
 string MASKHINTS_PSDM 0 271 920 582
 string MASKHINTS_STDCELL 0 0 920 544

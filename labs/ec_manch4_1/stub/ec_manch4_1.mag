@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797468418
+timestamp 1797495822
 << checkpaint >>
 rect -1298 -1308 4242 1852
 << nwell >>
@@ -266,7 +266,7 @@ port 19 nsew
 << properties >>
 string FIXED_BBOX 0 0 2944 544
 string MASKHINTS_HVTP 0 250 2944 544
-string MASKHINTS_NPC 54 149 2890 353
+string MASKHINTS_NPC 55 149 2889 353
 string MASKHINTS_NSDM 0 -38 2944 203
 string MASKHINTS_PSDM 0 271 2944 582
 string MASKHINTS_STDCELL 0 0 2944 544

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797468419
+timestamp 1797495824
 << checkpaint >>
 rect -1298 -1308 2586 1852
 << nwell >>
@@ -145,7 +145,7 @@ port 15 nsew
 << properties >>
 string FIXED_BBOX 0 0 1288 544
 string MASKHINTS_HVTP 0 250 1288 544
-string MASKHINTS_NPC 54 149 1234 353
+string MASKHINTS_NPC 55 149 1233 353
 string MASKHINTS_NSDM 0 -38 1288 203
 string MASKHINTS_PSDM 0 271 1288 582
 string MASKHINTS_STDCELL 0 0 1288 544

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797468419
+timestamp 1797495825
 << checkpaint >>
 rect -1298 -1308 2954 1852
 << nwell >>
@@ -151,7 +151,7 @@ port 9 nsew
 << properties >>
 string FIXED_BBOX 0 0 1656 544
 string MASKHINTS_HVTP 0 250 1656 544
-string MASKHINTS_NPC 54 149 1602 353
+string MASKHINTS_NPC 55 149 1601 353
 string MASKHINTS_NSDM 0 -38 1656 203
 string MASKHINTS_PSDM 0 271 1656 582
 string MASKHINTS_STDCELL 0 0 1656 544

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797468420
+timestamp 1797495826
 << checkpaint >>
 rect -1298 -1308 2126 1852
 << nwell >>
@@ -94,7 +94,7 @@ port 8 nsew
 << properties >>
 string FIXED_BBOX 0 0 828 544
 string MASKHINTS_HVTP 0 250 828 544
-string MASKHINTS_NPC 54 149 774 353
+string MASKHINTS_NPC 55 149 773 353
 string MASKHINTS_NSDM 0 -38 828 203
 string MASKHINTS_PSDM 0 271 828 582
 string MASKHINTS_STDCELL 0 0 828 544

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797468420
+timestamp 1797495827
 << checkpaint >>
 rect -1298 -1308 4058 1852
 << nwell >>
@@ -238,7 +238,7 @@ port 14 nsew
 << properties >>
 string FIXED_BBOX 0 0 2760 544
 string MASKHINTS_HVTP 0 250 2760 544
-string MASKHINTS_NPC 54 149 2706 353
+string MASKHINTS_NPC 55 149 2705 353
 string MASKHINTS_NSDM 0 -38 2760 203
 string MASKHINTS_PSDM 0 271 2760 582
 string MASKHINTS_STDCELL 0 0 2760 544
