@@ -46,14 +46,19 @@ def test_check_cdl_catches_a_stale_cdl(tmp_path):
 
 
 def test_device_beyond_the_template_needs_its_reason():
-    """ec_or8_dfd_1 uses nfet_01v8_lvt and pfet_01v8, each named with its reason in lab.toml
-    [devices]; without them, or naming a device the template does not offer, it does not pass."""
+    """ec_or8_dfd_1 uses nfet_01v8_lvt, each such device named with its reason in lab.toml
+    [devices.<device>]; without them, with one device's reason missing, or naming a device the
+    template does not offer, it does not pass."""
     lab = load_lab("ec_or8_dfd_1")
+    lvt = "sky130_fd_pr__nfet_01v8_lvt"
     assert schematic.device_problems(lab) == []
     bare = Lab(lab.name, lab.folder, {k: v for k, v in lab.data.items() if k != "devices"})
     problems = schematic.device_problems(bare)
-    assert len(problems) == 2 and any("nfet_01v8_lvt" in p for p in problems) \
-        and any("sky130_fd_pr__pfet_01v8:" in p for p in problems), problems
-    odd = Lab(lab.name, lab.folder, {**lab.data, "devices": {**lab.data["devices"], "sky130_fd_pr__nfet_nokit": "x"}})
+    assert len(problems) == 1 and "nfet_01v8_lvt" in problems[0], problems
+    reasons = lab.data["devices"][lvt]
+    one = next(k for k in reasons if len(k.split()) == 1)
+    short = Lab(lab.name, lab.folder, {**lab.data, "devices": {lvt: {k: v for k, v in reasons.items() if k != one}}})
+    assert [p for p in schematic.device_problems(short) if one in p], schematic.device_problems(short)
+    odd = Lab(lab.name, lab.folder, {**lab.data, "devices": {**lab.data["devices"], "sky130_fd_pr__nfet_nokit": {"MN1": "x"}}})
     assert any("nfet_nokit" in p for p in schematic.device_problems(odd))
     assert all(schematic.device_problems(load_lab(n)) == [] for n in lab_names())

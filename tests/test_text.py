@@ -20,6 +20,7 @@ KINDS = {
         re.compile(r"\b00[0-9]_"),                                          # its prefix alone
         re.compile(r"\b(reference|ref\.|paper|seed)s?\s+\(?00[0-9]\b", _I),  # the word, then a number
         re.compile(r"[(\[]00[0-9][:\]]"),                                   # a number in brackets
+        re.compile(r"\bits\s+\[[0-9]+\]"),                                  # a paper's own reference number
         re.compile(r"shared/r[e]ferences|\b[a-z0-9]+(-[a-z0-9]+){2,}\.txt\b"),  # a paper's path or file
     ],
     "words of the specification": [
@@ -44,6 +45,7 @@ PLANTED = [
     ("paper cited by file name or number", "as " + "0" + "00_… cites"),
     ("paper cited by file name or number", "Refer" + "ence 0" + "04, section II"),
     ("paper cited by file name or number", "the hybrid adder (" + "0" + "00: Fig. 1)"),
+    ("paper cited by file name or number", "a domino paper, its " + "[30]"),
     ("paper cited by file name or number", "see ../shared/" + "references/gdi-full-" + "adder.txt"),
     ("paper cited by file name or number", "the text of " + "gdi-xor-" + "xnor-full" + "-adder.txt"),
     ("words of the specification", "the " + "bri" + "ef's 8T"),

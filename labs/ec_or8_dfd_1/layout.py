@@ -1,199 +1,204 @@
-"""Reference layout of ec_or8_dfd_1: diode-footed domino eight-input OR (16T), placed by hand.
+"""Reference layout of ec_or8_dfd_1: diode-footed domino eight-input OR, placed by hand.
 
-One nfet strip and one pfet strip (x before the offset DX); * marks lvt nfets, ! the standard pfets:
+One nfet strip in two pieces and one pfet strip (* marks lvt nfets):
 
-  nfet  NF [X*] F [A*] D [B*] F ... D [H*] F [FOOT] GND | NF [FOOT] D [FOOT] NF [FOOT] D [FOOT] NF [CLK] GND [DYN] X
-  pfet                                 VPWR [X, L 2.0, W 0.42] DYN [CLK] VPWR [DYN!] X [DYN!] VPWR [DYN!] X [DYN!] VPWR
+  nfet  GND [FOOT*] F [A*] D [B*] F ... D [H*] F [X*] NF | NF [FOOT] D [FOOT] NF ... NF [CLK] GND [DYN] X
+  pfet                                     VPWR [FOOT] . [X] DYN [CLK] VPWR [DYN] X [DYN] VPWR ... VPWR
 
-  - the diffusion is an Euler path in two pieces: the bypass MN13 (gate X) opens the strip from an NF contact, the
-    eight inputs share five F and four D contacts, the diode MN9 (gate FOOT) follows the last F
-    contact 0.565 from H (lvtn.3b) and ends the first piece on a VGND contact (it empties FOOT
-    while CLK is low); the second piece (from 0.27 on, difftap.3) holds the mirror's four fingers
-    (W 4 x 0.73, taller), the footer and the output nfet; lvtn covers MN13 and the inputs only (Cell.lvt_nfets);
-  - the CLK column is a full gate (footer, precharge); the keeper (W 0.42 on a narrowed strip,
-    L 2.0) lies above the mirror; the output pfet's four standard-Vt fingers (X, VPWR, X, VPWR contacts),
-    the first a full gate with the output nfet, the others joined to it by poly below the strip;
-    the hvtp band stops short of them (Cell.std_pfets).
+  - the first piece holds every lvt nfet: the diode MN9 (gate FOOT, L DIODE_L, its source on a VGND
+    contact at the left end), the eight inputs on five F and four D contacts, the bypass MN13 (gate X) ending on an NF
+    contact. It is lifted LIFT towards the middle of the row (Cell.strip/sd lift), so that its lvtn box
+    (Cell.lvt_nfets) keeps lvtn.2/2 from the VGND edge, and the hvtp band starts lvtn.9 above the box
+    (Cell.hvtp_from);
+  - the second piece (from 0.27 on, difftap.3) holds the mirror's fingers (W 0.73, a taller strip),
+    the footer and the output nfet; the pfet strip above it the keeper (FOOT-gated pfet at the VPWR
+    contact, X-gated pfet at the DYN contact, no contact between them), the precharge pfet and the
+    output pfet's fingers, the first a full gate with the output nfet, the others p only and taller
+    (W 0.955, over the empty corner right of the output nfet), joined by a DYN poly bar below them.
 
-Nets: FOOT on N1 over the F contacts, and by li1 from the last F contact to the poly pad of the diode
-gate, which a poly bar above the mirror's tall diffusion joins to the mirror gates. NF on N1 over the mirror's NF
-contacts, up at the last one to T2 and along it to the first contact (its li1 column, mcon at 1.2).
-DYN: li1 hop (0.765..0.935) over the input D contacts, met1 bridge (y 0.9) over the FOOT pad to a
-second hop over the mirror's D contacts, into the inverter's row-L pad and up the precharge/keeper
-drain column. X on T3 from the bypass pad (row H, right of the first contact) over the keeper pad,
-then up to X_JOG, above CLK's pin, to the X column at the right. Inputs: pads alternate rows M
-(1.28) and H at a 0.48 pitch, pin columns widened at the top over a site centre (H to the right,
-from its pad). CLK: row-H pad right of the CLK gate, widened over a site centre.
-Router access (OpenROAD's pin_access on the LEF): every input column rises above T3 to FLAG_TOP, and
-no met1 crosses CLK's pin: a pin under T3 (CLK, and H ending at y 1.75) got no access point.
+Nets: FOOT on N1 over the F contacts, up at the last one to T2 and along it to a poly pad on the FOOT
+bar that joins the mirror gates; a poly line rises from the bar into the keeper's FOOT gate; the
+diode's gate pad ties to the first F contact in li. NF: li from the bypass's contact to the mirror's first,
+N1 over the mirror's NF contacts (the last is the footer's drain). DYN: an li hop over the D contacts
+(high over the lifted piece, low over the mirror) into the inverter's row-L pad, and up the
+precharge/keeper drain column. X on T3 from the bypass pad to the keeper's X pad, up there to P1 and
+along P1 over the output's X contacts; the X pin is the first X column. Inputs: pads alternate rows H
+and ROW_M (above the high hop), li columns rising to FLAG_TOP with a flag over a site centre; CLK: a
+row-H pad right of its gate, with no met1 over it (router access).
 """
 
 from ecdora.config import template
 
-DX = 0.10          # whole-cell offset: puts a site centre inside the CLK pad's free span
+MIRROR = 4         # mirror fingers (W 0.73 each; an even number: NF contacts at both ends)
+OUT = 4            # output pfet fingers (the first W 0.58, the others W 0.955; an even number: VPWR at the end)
+DX = 0.22          # whole-cell offset: input columns within 0.07 of a site centre (their flags)
+LIFT = 0.135       # the lvt piece's lift: lvtn 0.19 above the VGND edge (template [edges])
+DIODE_L = 0.5      # the diode's gate length (README, "Devices")
 CONTACT = 0.215    # gate centre to diffusion-contact centre
-PITCH = 0.48       # input gates (row-H pad beside a row-M pad)
-FINGER = 0.43      # mirror gates
+PITCH = 0.48       # input gates (a row-H pad beside a row-M pad)
+FINGER = 0.43      # contact to contact across one gate
 MIRROR_TOP = 0.965  # the mirror's diffusion grows to W 0.73 (as ec_maj3_dom_2's output nfets)
 POLY_DIFF = 0.075   # poly to diffusion (poly.4)
-SD_EXT = 0.25       # diffusion beyond a gate (poly.7): the tall diffusion's steps
-LVT_STD = 0.565    # lvt gate to standard gate along the strip (Magic lvtn.3b: 0.415 edge to edge)
-DIFF_GAP = 0.27    # diffusion to diffusion (difftap.3): the break after the diode's VGND contact
+SD_EXT = 0.25       # diffusion beyond a gate (poly.7): the tall diffusion's step
+DIFF_GAP = 0.27    # diffusion to diffusion (difftap.3): the break between the pieces
 SD_END = 0.145     # contact centre to the end of its diffusion
 SITE = template()["row"]["site_um"]
-ROW_M = 1.28       # the middle pads, 0.025 above row M: their li1 clears the DYN hop by 0.18
-HOP = (0.765, 0.935)
-BRIDGE = 0.9       # DYN met1 bridge and its mcons
-NF_VIA = 1.2       # NF mcon on the first contact, below the bypass pad's li1 (row H)
-KEEPER_L = 2.0
+ROW_M = 1.40       # the middle input pads: their li clears the high DYN hop by 0.175
+DIODE_PAD = 1.10   # the diode's gate pad: its licon 0.225 above the lifted diffusion (licon.14)
+HOP_HI = (0.89, 1.06)    # DYN li over the lifted piece: 0.17 above its contacts' li
+HOP_LO = (0.765, 0.935)  # DYN li over the mirror
+FOOT_PAD = 1.30    # licon of the FOOT bar's pad; its mcon on T2 (1.255) inside the same li
 KEEPER_TOP = 2.325  # keeper strip W 0.42 (the pfet strip is W 0.58)
-X_JOG = 2.1        # X's met1 leaves T3 before CLK and runs at this height to the X column
-FLAG_TOP = 2.3     # input flags rise clear of T3 (X): room for a router mcon, met1 and via1
+P_TALL = 1.53      # the p-only output fingers grow to W 0.955: hvtp (from 1.35) encloses them by 0.18
+FLAG_TOP = 2.3     # input flags rise clear of T3: room for a router mcon, met1 and via1
+FLAG_BOTTOM = 1.915  # 0.17 above the row-H pads' li
 INPUTS = "ABCDEFGH"
 
 
 def create_layout(Cell, name):
-    c = Cell(name, sites=23)
-    y = c.plan["poly_rows"]
+    y = template()["layout"]["poly_rows"]
+    rules = template()["rules"]
+    ext = rules["poly_ext"]
+    ndiff = template()["layout"]["ndiff"]
+    lo, hi = ndiff[0] + LIFT, ndiff[1] + LIFT            # the lifted piece's diffusion
+
+    # ---- columns (x) --------------------------------------------------------------------------
+    eG = 0.30 + DX                                    # the diode's source: VGND
+    gD = eG + CONTACT - 0.075 + DIODE_L / 2           # diode MN9, gate FOOT (lvt, L DIODE_L)
+    e = [gD + DIODE_L / 2 - 0.075 + CONTACT]          # F D F D ... F: the input contacts
+    g = []
+    for k in range(8):
+        g.append(e[-1] + PITCH / 2)
+        e.append(g[-1] + PITCH / 2)
+    gB = e[8] + CONTACT                               # bypass MN13, gate X (lvt)
+    eN = gB + CONTACT                                 # its NF contact ends the first piece
+    step0 = eN + SD_END + DIFF_GAP                    # the second piece starts tall
+    c2 = [step0 + SD_END + k * FINGER for k in range(MIRROR + 1)]   # NF D NF ... NF
+    gm = [c + CONTACT for c in c2[:-1]]               # mirror gates
+    nfl = c2[-1]                                      # the last NF contact: the footer's drain
+    step1 = nfl - CONTACT + 0.075 + SD_EXT            # the tall diffusion ends here
+    gCLK = step1 + POLY_DIFF + 0.075                  # footer + precharge
+    eV = gCLK + 0.275                                 # GND / VPWR
+    gI = gCLK + 0.55                                  # output nfet + first output pfet (DYN)
+    eX = gI + CONTACT
+    tall = gI + 0.075 + POLY_DIFF                     # the tall fingers' diffusion starts clear of gI's poly
+    gp = [tall + SD_EXT + 0.075 + k * FINGER for k in range(OUT - 1)]   # output pfet fingers 2..OUT, p only
+    cp = [eX] + [x + CONTACT for x in gp]            # X VPWR X ... VPWR
+    gK2 = nfl - CONTACT                               # keeper: X gate at the DYN contact,
+    kpad = gK2 - 0.125                                # its pad, 0.17 of li from the DYN column
+    gK1 = kpad - 0.135 - 0.21 - 0.075                 # FOOT gate, rising from the FOOT bar,
+    eK = gK1 - CONTACT                                # VPWR contact
+    width_um = cp[-1] + SD_END + 0.135               # diff keeps difftap.3/2 from the right edge
+    c = Cell(name, sites=int(width_um / SITE + 1 - 1e-9))
     tr = c.plan["tracks"]
-    nbottom = c.plan["ndiff"][0] - c.rules["poly_ext"]
     pbottom, ptop = c.plan["pdiff"]
 
     def site_centre(x, right=False):
         return (int(x / SITE) + (1.5 if right else 0.5)) * SITE
 
-    # ---- columns (x) --------------------------------------------------------------------------
-    nf0 = 0.30 + DX                                   # NF, MN13's source
-    gX = nf0 + CONTACT                                # MN13, gate X (lvt)
-    e = [gX + 0.305]                                  # F D F D ... F: the input contacts
-    g = []
-    for k in range(8):
-        g.append(e[0] + PITCH / 2 + k * PITCH)
-        e.append(g[-1] + PITCH / 2)
-    gD = g[7] + LVT_STD                               # diode MN9, gate FOOT
-    eG = gD + CONTACT                                 # the diode's source: VGND, where the strip breaks
-    step0 = eG + SD_END + DIFF_GAP                    # the mirror's tall diffusion starts the second piece
-    nf0m = step0 + SD_END                             # first mirror contact
-    nf = [nf0m + k * 2 * FINGER for k in range(3)]    # NF contacts of the mirror
-    dm = [n + FINGER for n in nf[:2]]                 # its D contacts
-    gm = [nf[0] + CONTACT + k * FINGER for k in range(4)]         # mirror gates
-    step1 = nf[2] - CONTACT + 0.075 + SD_EXT          # the tall diffusion ends here
-    gCLK = step1 + POLY_DIFF + 0.075                  # footer + precharge
-    eV = gCLK + 0.275                                 # GND / VPWR
-    gI = gCLK + 0.55                                  # output nfet + first output pfet (DYN)
-    eX = gI + CONTACT                                 # X
-    gP = eX + CONTACT                                 # output pfet fingers 2..4, p only
-    eP = gP + CONTACT                                 # VPWR
-    gP2 = eP + CONTACT
-    eX2 = gP2 + CONTACT                               # X
-    gP3 = eX2 + CONTACT
-    eP2 = gP3 + CONTACT                               # VPWR
-    eK = nf[2] - 2 * (CONTACT - 0.075) - KEEPER_L     # keeper source (VPWR)
-    kx0, kx1 = eK + 0.14, nf[2] - 0.14                # keeper gate
-    kpad = nf[2] - 0.9
-
     # ---- diffusion, implants and gates -------------------------------------------------------------
-    c.strip("n", nf0 - SD_END, eG + SD_END)
+    c.strip("n", eG - SD_END, eN + SD_END, lift=LIFT)
     c.strip("n", step0, eX + SD_END)
     c.strip("n", step0, step1, inner=MIRROR_TOP)
-    c.rect("diff", eK - 0.145, pbottom, nf[2], KEEPER_TOP)
-    c.strip("p", nf[2], eP2 + 0.145)
-    c.lvt_nfets(gX - 0.075, g[7] + 0.075)
-    c.std_pfets(gI - 0.075, gP3 + 0.075)
-    rows = ["M", "H"] * 4
+    c.rect("diff", eK - SD_END, pbottom, nfl, KEEPER_TOP)
+    c.strip("p", nfl, cp[-1] + SD_END)
+    c.strip("p", tall, cp[-1] + SD_END, inner=P_TALL)
+    c.lvt_nfets(gD - DIODE_L / 2, gB + 0.075, bottom=lo, top=hi)
+    c.hvtp_from(hi + rules["vt_enc_gate"] + rules["lvtn_hvtp"])
+    rows = ["H", "M"] * 4
     ypad = {"H": y["H"], "M": ROW_M}
-    c.poly(gX - 0.075, nbottom, gX + 0.075, y["H"])
+    c.poly(gD - DIODE_L / 2, lo - ext, gD + DIODE_L / 2, DIODE_PAD)
     for x, row in zip(g, rows):
-        c.poly(x - 0.075, nbottom, x + 0.075, ypad[row])
-    c.poly(gD - 0.075, nbottom, gD + 0.075, y["L"])
+        c.poly(x - 0.075, lo - ext, x + 0.075, ypad[row])
+    c.poly(gB - 0.075, lo - ext, gB + 0.075, y["H"])
+    nbottom = ndiff[0] - ext
     bar = MIRROR_TOP + POLY_DIFF
     for x in gm:
         c.poly(x - 0.075, nbottom, x + 0.075, bar + 0.15)
-    c.poly(gD - 0.135, bar, gm[-1] + 0.075, bar + 0.15)   # FOOT bar from the pad's edge, 0.075 above the tall diffusion
+    c.poly(gm[0] - 0.075, bar, gm[-1] + 0.075, bar + 0.15)      # FOOT bar, 0.075 above the tall diffusion
+    c.poly(gK1 - 0.075, bar, gK1 + 0.075, KEEPER_TOP + ext)      # from the bar up into the keeper's FOOT gate
+    c.poly(gK2 - 0.075, y["H"], gK2 + 0.075, KEEPER_TOP + ext)   # the keeper's X gate, from its pad
     c.gate(gCLK)
     c.gate(gI)
-    for x in (gP, gP2, gP3):
-        c.poly(x - 0.075, pbottom - 0.225, x + 0.075, ptop + c.rules["poly_ext"])
-    c.poly(gI, pbottom - 0.225, gP3 + 0.075, pbottom - 0.075)     # DYN bar below the pfet strip
-    c.poly(kx0, pbottom - c.rules["poly_ext"], kx1, KEEPER_TOP + c.rules["poly_ext"])
-    c.poly(kpad - 0.135, y["H"], kpad + 0.135, pbottom)           # pad up into the keeper gate
+    for x in gp:
+        c.poly(x - 0.075, P_TALL - 0.225, x + 0.075, ptop + ext)
+    c.poly(gI, P_TALL - 0.225, gp[-1] + 0.075, P_TALL - 0.075)    # DYN bar below the tall fingers
 
-    # ---- pull-down contacts: F on N1, D up to the hop; NF on N1 and T2 -------------------------------
+    # ---- the lifted piece: F on N1, D up to the high hop, the diode's source on VGND ----------------
+    c.sd("n", eG, to="rail", lift=LIFT)
     for k, x in enumerate(e):
+        if k % 2 == 0:
+            c.sd("n", x, to="N1", lift=LIFT)
+        else:
+            c.sd("n", x, li_top=HOP_HI[1], lift=LIFT)
+    c.track("N1", e[0], e[8])
+    c.sd("n", eN, lift=LIFT)
+
+    # ---- the mirror piece: NF on N1, D up to the low hop ---------------------------------------------
+    for k, x in enumerate(c2):
         if k % 2 == 0:
             c.sd("n", x, to="N1")
         else:
-            c.sd("n", x, li_top=HOP[1])
-    c.track("N1", e[0], e[8])
-    c.li(e[1] - 0.085, HOP[0], e[7] + 0.185, HOP[1])              # DYN hop over the inputs
-    c.li(e[7] + 0.015, HOP[0], e[7] + 0.185, BRIDGE + 0.1)
-    c.via(e[7] + 0.1, BRIDGE)
-    c.met1_wire(e[7] + 0.1, BRIDGE, dm[0], BRIDGE)                  # DYN bridge over the FOOT pad
-    c.via(dm[0], BRIDGE)
-    c.li(dm[0] - 0.085, HOP[0], dm[0] + 0.085, BRIDGE + 0.1)
-    pI = gI - 0.125                                               # inverter's row-L pad
-    c.li(dm[0] - 0.085, HOP[0], pI + 0.085, HOP[1])               # DYN hop over the mirror
-    c.poly_contact(pI, "L", gate_x=gI, mcon=False)
-    for x in dm:
-        c.sd("n", x, li_top=HOP[1])
-    for x in nf:
-        c.sd("n", x, to="N1")
-    c.track("N1", nf[0], nf[2])
-    c.sd("n", nf0, li_top=NF_VIA + 0.085)
-    c.via(nf0, NF_VIA)
-    c.track("T2", nf0, nf[2])
-    c.met1_wire(nf[2], tr["N1"], nf[2], tr["T2"])
+            c.sd("n", x, li_top=HOP_LO[1])
+    c.track("N1", c2[0], nfl)
+    c.li(eN - 0.085, 0.415, c2[0] + 0.085, 0.585)                 # NF: the bypass's contact to the mirror's
 
-    # ---- FOOT: last F contact to the diode's pad ----------------------------------------------------
-    c.poly_contact(gD, "L", mcon=False)
-    c.li(e[8] - 0.085, HOP[0], gD, HOP[1])
-    c.li(e[8] - 0.085, c.plan["nlicon"][1], e[8] + 0.085, HOP[1])
+    # ---- DYN: the hop, the inverter's pad, the drain column ------------------------------------------
+    pI = gI - 0.125
+    step = (eN + 0.25, c2[0] - 0.03)                  # the hop steps down here, clear of the bypass's NF
+    c.li(e[1] - 0.085, HOP_HI[0], step[1], HOP_HI[1])  # contact li and of the FOOT pad's li
+    c.li(step[0], HOP_LO[0], pI + 0.085, HOP_LO[1])
+    c.li(step[0], HOP_LO[0], step[1], HOP_HI[1])
+    c.poly_contact(pI, "L", gate_x=gI, mcon=False)
+    c.sd("p", nfl, li_bottom=HOP_LO[0])
+
+    # ---- FOOT: the diode's pad, up at the last F contact, T2 to the bar's pad -----------------------
+    c.poly_contact(gD, DIODE_PAD, mcon=False)
+    c.li(gD - 0.085, DIODE_PAD - 0.165, e[0] + 0.085, DIODE_PAD + 0.085)
+    c.li(e[0] - 0.085, hi - 0.1, e[0] + 0.085, DIODE_PAD + 0.085)
+    c.met1_wire(e[8], tr["N1"], e[8], tr["T2"])
+    c.track("T2", e[8], gm[0])
+    c.poly_contact(gm[0], FOOT_PAD, mcon=False)
+    c.via(gm[0], tr["T2"])
+    c.li(gm[0] - 0.085, tr["T2"] - 0.085, gm[0] + 0.085, FOOT_PAD)
 
     # ---- footer, keeper, output stage ------------------------------------------------------------
     c.sd("n", eV, to="rail")
-    c.sd("n", eG, to="rail")                          # the diode's source
     c.sd("p", eV, to="rail")
     c.sd("p", eK, to="rail")
-    c.sd("p", eP, to="rail")
-    c.sd("p", eP2, to="rail")
-    c.sd("p", nf[2], li_bottom=HOP[0])                # DYN column from the hop to the pfet drain
     c.sd("n", eX)
-    c.sd("p", eX)
-    c.sd("p", eX2, li_bottom=1.4)
-    right = c.width - 0.085
-    c.li(eX - 0.085, 0.255, eX + 0.085, 2.25)
-    c.li(eX - 0.085, 0.255, right, 1.5)
-    c.pin("X", eX - 0.085, 0.255, right, 1.5)
+    for k, x in enumerate(cp):
+        if k % 2:
+            c.sd("p", x, to="rail")
+        else:
+            c.sd("p", x, li_bottom=0.255 if k == 0 else None)
+            c.via(x, tr["P1"])
 
-    # ---- X: T3 from the bypass pad over the keeper pad to the X column -----------------------------
-    xpad = nf0 + 0.28                                 # 0.21 of poly from A's pad
-    c.poly_contact(xpad, "H", gate_x=gX)
-    c.poly_contact(kpad, "H")
-    xj = (kpad + gCLK) / 2                            # between the keeper pad and CLK's pin
-    c.track("T3", xpad, xj)
-    c.met1_wire(xj, tr["T3"], xj, X_JOG)
-    c.met1_wire(xj, X_JOG, eX, X_JOG)                # above CLK's pin, clear of its access
-    c.via(eX, X_JOG)
+    # ---- X: T3 from the bypass pad to the keeper's pad, up to P1, along it over the X contacts ---------
+    xpB = gB + 0.06                                   # flush with the gate's left edge: clear of H's pad
+    c.poly_contact(xpB, "H", gate_x=gB)
+    c.poly_contact(kpad, "H", gate_x=gK2)
+    c.track("T3", xpB, kpad)
+    c.met1_wire(kpad, tr["T3"], kpad, tr["P1"])
+    c.track("P1", kpad, cp[-2])
+    sc = site_centre(eX) if site_centre(eX) >= eX else site_centre(eX, right=True)   # clear of the row-L pad
+    xpin = (min(eX, sc) - 0.085, 0.9, max(eX, sc) + 0.085, 1.3)
+    c.li(*xpin)
+    c.pin("X", *xpin)
 
     # ---- inputs: pads and pin columns -------------------------------------------------------------
     for x, row, pin in zip(g, rows, INPUTS):
         c.poly_contact(x, ypad[row], mcon=False)
-        if pin == "H":                               # left of the keeper's VPWR contact
-            sc = site_centre(x, right=True)
-            low = ypad[row] - 0.165
-        else:
-            sc = site_centre(x)
-            low = 1.9
-        top = FLAG_TOP
-        c.li(x - 0.085, ypad[row], x + 0.085, top)
-        flag = (min(x, sc) - 0.085, low, max(x, sc) + 0.085, top)
+        sc = site_centre(x)
+        c.li(x - 0.085, ypad[row], x + 0.085, FLAG_TOP)
+        flag = (min(x, sc) - 0.085, FLAG_BOTTOM, max(x, sc) + 0.085, FLAG_TOP)
         c.li(*flag)
         c.pin(pin, *flag)
 
     # ---- CLK: row-H pad right of the gate, widened over a site centre ------------------------------
     cx = gCLK + 0.13
     c.poly_contact(cx, "H", gate_x=gCLK, mcon=False)
-    sc = site_centre(cx)
+    sc = site_centre(cx, right=True)                 # the left one is within li.3 of the DYN column
     clk = (min(sc, cx) - 0.085, y["H"] - 0.165, max(sc, cx) + 0.085, y["H"] + 0.165)
     c.li(*clk)
     c.pin("CLK", *clk)

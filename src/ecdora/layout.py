@@ -44,7 +44,8 @@ class Cell:
         self.height = self.row["height_um"]
         self.gds = gdstk.Cell(name)
         self.npc_gaps: list[tuple[float, float]] = []
-        self.hvtp_gaps: list[tuple[float, float]] = []
+        self.hvtp_bottom = self.plan["hvtp"][0]
+        self._lvtn_tops: list[float] = []
         self._frame()
 
     # -- basic shapes -------------------------------------------------------------------------
@@ -96,13 +97,22 @@ class Cell:
         self.label("VPB", "nwell_label", x, h)
 
     # -- devices ------------------------------------------------------------------------------
-    def strip(self, kind: str, x0: float, x1: float, inner: float | None = None) -> None:
+    def strip(self, kind: str, x0: float, x1: float, inner: float | None = None, lift: float = 0.0) -> None:
         """A diffusion strip of the nfet ('n') or pfet ('p') row from x0 to x1; inner moves its
-        edge towards the middle of the row (a wider device)."""
-        y0, y1 = self.plan["ndiff" if kind == "n" else "pdiff"]
+        edge towards the middle of the row (a wider device); lift moves the whole strip that far
+        towards the middle of the row (same width: a device whose implant must keep clear of the
+        rail, as lvtn of the bottom edge, template [edges]), its contacts with it (sd lift)."""
+        y0, y1 = self._row(kind, "diff", lift)
         if inner is not None:
             y0, y1 = (y0, inner) if kind == "n" else (inner, y1)
         self.rect("diff", x0, y0, x1, y1)
+
+    def _row(self, kind: str, what: str, lift: float = 0.0) -> tuple[float, float]:
+        """The plan's y span of what ('diff' or 'licon') on strip kind, moved lift towards the middle."""
+        key = {("n", "diff"): "ndiff", ("p", "diff"): "pdiff", ("n", "licon"): "nlicon", ("p", "licon"): "plicon"}
+        y0, y1 = self.plan[key[kind, what]]
+        d = lift if kind == "n" else -lift
+        return y0 + d, y1 + d
 
     def gate(self, x: float, part: str = "np") -> None:
         """A poly gate line at x: 'np' crosses both strips (one net on the nfet and the pfet);
@@ -119,12 +129,13 @@ class Cell:
         self.poly(x - half, bottom, x + half, top)
 
     def sd(self, kind: str, x: float, to: str | None = None, li_top: float | None = None,
-           li_bottom: float | None = None, licons: int = 1) -> None:
+           li_bottom: float | None = None, licons: int = 1, lift: float = 0.0) -> None:
         """A source/drain contact at x on strip kind; to='rail' ties it to its supply rail,
         to='N1'/'P1' lands an mcon on that met1 track. li_top/li_bottom stretch its li1;
-        licons > 1 stacks more contacts towards the middle of the row (wider devices)."""
+        licons > 1 stacks more contacts towards the middle of the row (wider devices); lift as
+        the strip's (strip lift)."""
         c, enc = self.rules["licon"], self.rules["li_enc_licon"]
-        y0, y1 = self.plan["nlicon" if kind == "n" else "plicon"]
+        y0, y1 = self._row(kind, "licon", lift)
         step = 2 * c if kind == "n" else -2 * c
         for k in range(licons):
             self.box("licon1", x, (y0 + y1) / 2 + k * step, c, c)
@@ -202,46 +213,38 @@ class Cell:
         self.npc_gaps.append((x0, x1))
 
     # -- device flavours (threshold implants) ---------------------------------------------------
-    def lvt_nfets(self, x0: float, x1: float, top: float | None = None) -> None:
+    def lvt_nfets(self, x0: float, x1: float, top: float | None = None, bottom: float | None = None) -> None:
         """lvtn over the nfet gates whose poly lies within x0..x1 (their outer gate edges): the
-        nfets there extract as the kit's lvt nfet. top: the strip's inner edge if it was grown.
-        A standard-Vt gate on the same strip must stay 0.235 beyond the box (lvtn.3b; not checked here)."""
+        nfets there extract as the kit's lvt nfet. top, bottom: the strip's inner and outer edges
+        where it was grown (strip inner) or lifted (strip lift). A standard-Vt gate on the same
+        strip must stay 0.235 beyond the box (lvtn.3b; not checked here); the hvtp band must stay
+        lvtn.9 above the box (hvtp_from; checked when the cell is written)."""
         r, enc = self.rules, self.rules["vt_enc_gate"]
-        y0, y1 = self.plan["ndiff"][0] - enc, (top if top is not None else self.plan["ndiff"][1]) + enc
+        y0 = (bottom if bottom is not None else self.plan["ndiff"][0]) - enc
+        y1 = (top if top is not None else self.plan["ndiff"][1]) + enc
         x0, x1 = x0 - enc, x1 + enc
         if min(x1 - x0, y1 - y0) < r["vt_w"] - 1e-9 or (x1 - x0) * (y1 - y0) < r["vt_area"] - 1e-9:
             raise EcdoraError(f"{self.name}: lvtn box {x0:.3f}..{x1:.3f} is below lvtn.1a/lvtn.13")
-        if y1 + r["lvtn_hvtp"] > self.plan["hvtp"][0] + 1e-9:
-            raise EcdoraError(f"{self.name}: lvtn top {y1:.3f} is within lvtn.9 of the hvtp band")
+        self._lvtn_tops.append(y1)
         self.rect("lvtn", x0, y0, x1, y1)
 
-    def std_pfets(self, x0: float, x1: float) -> None:
-        """Keep the hvtp band off the pfet gates within x0..x1 (their outer gate edges), so that they
-        extract as the kit's standard-Vt pfet; the band is cut vt_enc_gate beyond them (hvtp.4)."""
-        enc = self.rules["vt_enc_gate"]
-        self.hvtp_gaps.append((x0 - enc, x1 + enc))
-
-    def _hvtp(self) -> None:
-        """Redraw the hvtp band without its gaps; a piece narrower than hvtp.1 at a cell edge is
-        dropped, which needs the gap's gates vt_enc_gate inside the edge (a neighbour's band)."""
-        if not self.hvtp_gaps:
-            return
-        r, (y0, y1) = self.rules, self.plan["hvtp"]
+    def hvtp_from(self, y: float) -> None:
+        """Start the hvtp band at y instead of the plan's bottom edge, across the whole width (it
+        still reaches the top edge everywhere): room for lvtn.9 above an lvtn box that a lifted or
+        grown nfet strip raised. Its gates must stay vt_enc_gate inside it (hvtp.3)."""
+        if y > self.plan["pdiff"][0] - self.rules["vt_enc_gate"] + 1e-9:
+            raise EcdoraError(f"{self.name}: hvtp from y {y:.3f} leaves the pfet gates (hvtp.3)")
         self.gds.remove(self._hvtp_band)
-        pieces, x = [], 0.0
-        for g0, g1 in sorted(self.hvtp_gaps):
-            pieces.append((x, g0))
-            x = max(x, g1)
-        pieces.append((x, self.width))
-        for g0, g1 in sorted(self.hvtp_gaps):
-            if g0 < -1e-9 or g1 > self.width + 1e-9:
-                raise EcdoraError(f"{self.name}: standard pfet gates within hvtp.4 of the cell edge")
-        for a, b in pieces:
-            if b - a < r["vt_w"] - 1e-9:
-                if a > 1e-9 and b < self.width - 1e-9 and b > a:
-                    raise EcdoraError(f"{self.name}: hvtp piece {a:.3f}..{b:.3f} is below hvtp.1")
-                continue
-            self.rect("hvtp", a, y0, b, y1)
+        self.rect("hvtp", 0, y, self.width, self.plan["hvtp"][1])
+        self._hvtp_band = self.gds.polygons[-1]
+        self.hvtp_bottom = y
+
+    def _check_vt(self) -> None:
+        """lvtn.9: every lvtn box keeps lvtn_hvtp below the hvtp band."""
+        for top in self._lvtn_tops:
+            if top + self.rules["lvtn_hvtp"] > self.hvtp_bottom + 1e-9:
+                raise EcdoraError(f"{self.name}: lvtn top {top:.3f} is within lvtn.9 of the hvtp band "
+                                  f"(from y {self.hvtp_bottom:.3f}; Cell.hvtp_from)")
 
     def _npc(self) -> None:
         """The npc band over the poly-contact rows, less the lab's gaps, a full npc.2 spacing short
@@ -259,7 +262,7 @@ class Cell:
 
     def write(self, path: Path) -> Path:
         self._npc()
-        self._hvtp()
+        self._check_vt()
         lib = gdstk.Library(unit=1e-6, precision=1e-9)
         lib.add(self.gds)
         path.parent.mkdir(parents=True, exist_ok=True)

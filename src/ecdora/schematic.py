@@ -64,22 +64,38 @@ def _body(text: str) -> list[str]:
 
 def device_problems(lab: Lab) -> list[str]:
     """Devices of the lab's CDL that the template does not give every lab: allowed only where the
-    lab's lab.toml [devices] names the kit device with its reason and the template lists it in
-    [devices] by_request."""
+    template lists the kit device in [devices] by_request and the lab's lab.toml names each such
+    device with its reason, alone or in a group: [devices.<kit device>] "MN1 MN2" = "reason"."""
     kit = template()["devices"]
     everyone = {kit["nfet"], kit["pfet"]}
     on_request = {kit[k] for k in kit["by_request"]}
     stated = lab.data.get("devices", {})
     problems = [f"lab.toml [devices] names {d}, which the template does not offer (by_request: "
                 f"{', '.join(sorted(on_request))})" for d in stated if d not in on_request]
+    cdl = devices(lab.cdl)
+    named: dict[str, set[str]] = {}
+    for kind, reasons in stated.items():
+        if not isinstance(reasons, dict):
+            problems.append(f"lab.toml [devices] {kind}: name its devices, each with a reason "
+                            f"([devices.{kind}] \"MN1 MN2\" = \"reason\")")
+            continue
+        ours = {d.name for d in cdl if d.type == kind}
+        for group, reason in reasons.items():
+            names = group.replace(",", " ").split()
+            if not str(reason).strip():
+                continue
+            named.setdefault(kind, set()).update(names)
+            stray = [n for n in names if n not in ours]
+            if stray:
+                problems.append(f"lab.toml [devices.{kind}] names {', '.join(stray)}, not a {kind} of the CDL")
     unstated: dict[str, list[str]] = {}
-    for d in devices(lab.cdl):
-        if d.type not in everyone and not stated.get(d.type, "").strip():
+    for d in cdl:
+        if d.type not in everyone and d.name not in named.get(d.type, set()):
             unstated.setdefault(d.type, []).append(d.name)
     for kind, names in unstated.items():
         problems.append(f"{', '.join(names)} {'is a' if len(names) == 1 else 'are'} {kind}: the template "
-                        f"gives every lab only {' and '.join(sorted(everyone))}; name it in lab.toml "
-                        "[devices] with the reason")
+                        f"gives every lab only {' and '.join(sorted(everyone))}; name {'it' if len(names) == 1 else 'each'} "
+                        f"in lab.toml [devices.{kind}] with the reason")
     return problems
 
 

@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797468419
+timestamp 1797495511
 << checkpaint >>
 rect -1298 -1308 3414 1852
 << nwell >>
@@ -33,16 +33,16 @@ rect 1811 527 1869 561
 rect 1903 527 1961 561
 rect 1995 527 2053 561
 rect 2087 527 2116 561
-rect 214 386 248 454
-rect 308 386 342 454
-rect 402 386 436 454
-rect 496 386 530 454
-rect 590 386 624 454
-rect 684 386 718 454
-rect 778 386 812 454
-rect 918 338 952 406
-rect 1585 283 1619 349
-rect 1884 141 1918 209
+rect 298 388 332 456
+rect 392 388 426 456
+rect 486 388 520 456
+rect 580 388 614 456
+rect 674 388 708 456
+rect 768 388 802 456
+rect 862 388 896 456
+rect 956 388 990 456
+rect 1658 283 1692 349
+rect 1768 186 1802 254
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -176,30 +176,30 @@ flabel pwell s 29 -17 63 17 0 FreeSans 1600 0 0 0 VNB
 port 4 nsew
 flabel nwell s 29 527 63 561 0 FreeSans 1344 0 0 0 VPB
 port 5 nsew
-flabel locali s 1585 283 1619 349 0 FreeSans 272 0 0 0 CLK
+flabel locali s 1658 283 1692 349 0 FreeSans 272 0 0 0 CLK
 port 6 nsew
-flabel locali s 214 386 248 454 0 FreeSans 272 0 0 0 A
+flabel locali s 298 388 332 456 0 FreeSans 272 0 0 0 A
 port 7 nsew
-flabel locali s 308 386 342 454 0 FreeSans 272 0 0 0 B
+flabel locali s 392 388 426 456 0 FreeSans 272 0 0 0 B
 port 8 nsew
-flabel locali s 402 386 436 454 0 FreeSans 272 0 0 0 C
+flabel locali s 486 388 520 456 0 FreeSans 272 0 0 0 C
 port 9 nsew
-flabel locali s 496 386 530 454 0 FreeSans 272 0 0 0 D
+flabel locali s 580 388 614 456 0 FreeSans 272 0 0 0 D
 port 10 nsew
-flabel locali s 590 386 624 454 0 FreeSans 272 0 0 0 E
+flabel locali s 674 388 708 456 0 FreeSans 272 0 0 0 E
 port 11 nsew
-flabel locali s 684 386 718 454 0 FreeSans 272 0 0 0 F
+flabel locali s 768 388 802 456 0 FreeSans 272 0 0 0 F
 port 12 nsew
-flabel locali s 778 386 812 454 0 FreeSans 272 0 0 0 G
+flabel locali s 862 388 896 456 0 FreeSans 272 0 0 0 G
 port 13 nsew
-flabel locali s 918 338 952 406 0 FreeSans 272 0 0 0 H
+flabel locali s 956 388 990 456 0 FreeSans 272 0 0 0 H
 port 14 nsew
-flabel locali s 1884 141 1918 209 0 FreeSans 272 0 0 0 X
+flabel locali s 1768 186 1802 254 0 FreeSans 272 0 0 0 X
 port 15 nsew
 << properties >>
 string FIXED_BBOX 0 0 2116 544
 string MASKHINTS_HVTP 0 250 2116 544
-string MASKHINTS_NPC 54 149 2062 353
+string MASKHINTS_NPC 55 149 2061 353
 string MASKHINTS_NSDM 0 -38 2116 203
 string MASKHINTS_PSDM 0 271 2116 582
 string MASKHINTS_STDCELL 0 0 2116 544

@@ -92,7 +92,7 @@ per clock cycle for domino cells), checked against each run's reports by `tests/
 | `ec_and4_ttn_1` | noise-tolerant footed domino AND4 | 12 | 415 | 688 | 16.7 | and4_1: 218 / 2.6 |
 | `ec_or8_dom_1` | footed domino OR8 (sensitizing vectors) | 14 | 339 | 689 | 55.1 | or4_1: 544 / 2.1 |
 | `ec_manch4_1` | 4-bit Manchester carry chain, domino (sensitizing vectors) | 32 | 988 | 1979 | 108.3 | maj3_1 per bit: 411 / 12.0 |
-| `ec_or8_dfd_1` | diode-footed domino OR8, lvt pull-down, 10 ns test clock | 23 | 587 | 1277 | 105.6 | or4_1: 544 / 2.1 |
+| `ec_or8_dfd_1` | diode-footed domino OR8, lvt pull-down, FOOT-gated keeper, 10 ns test clock | 23 | 507 | 1212 | 89.5 | or4_1: 544 / 2.1 |
 
 Comparisons: `reports/fa_comparison.md`, `reports/gdi_comparison.md` (`make reports`);
 temperatures: `reports/temps.md` (`make temps`). Each lab's README says which paper section its

@@ -33,9 +33,9 @@ shares: nfet strip, pfet strip, three poly-contact rows (L, M, H) with met1 trac
 met1 track over each strip.
 
 A lab uses `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8_hvt`. A device of the template's
-[devices] by_request (`nfet_01v8_lvt`, `pfet_01v8`) is allowed only where the lab's `lab.toml`
-[devices] names it with the reason; the schematic step refuses any other
-(`schematic.device_problems`).
+[devices] by_request (`nfet_01v8_lvt`) is allowed only where the lab's `lab.toml` names each such
+device with its reason, alone or in a group (`[devices.sky130_fd_pr__nfet_01v8_lvt]`
+`"MN1 MN2" = "reason"`); the schematic step refuses any other (`schematic.device_problems`).
 
 ## Models: only the devices used
 Every ngspice deck loads a copy of the corner's section of `libs.tech/combined/sky130.lib.spice`

@@ -6,7 +6,7 @@ Pins in the kit's and4 order with the clock first: `CLK A B C D VGND VNB VPB VPW
 ## The technique: what the literature gives and what is built here
 The reference paper *Design of two Low-Power full adder cells using GDI structure and hybrid CMOS
 logic style* cites the twin-transistor noise-tolerant dynamic circuit technique (Balamurugan &
-Shanbhag, IEEE JSSC 36(2), 2001, its [28]) only by title; the paper itself is not in the repository,
+Shanbhag, IEEE JSSC 36(2), 2001) in its references, by title only; the paper itself is not in the repository,
 so **its exact schematic could not be checked here**. What this lab takes from the noise-tolerance
 literature is the principle shared by that family of techniques (the mirror and twin-transistor
 circuits of Shanbhag's group): while the gate should hold, an extra transistor keeps an internal

@@ -6,7 +6,7 @@ Pins in the kit's order for a clocked cell (clock first, as `dfxtp`): CLK A B CI
 ## Function and clocking
 Issue 7 sets the semantics; none of the reference papers (the full-adder papers the adder labs cite)
 has a domino section (*Design of two Low-Power full adder cells using GDI structure and hybrid CMOS
-logic style* only cites a diode-footed domino paper, its [30]), so the schematic follows the
+logic style* only cites a diode-footed domino paper among its references), so the schematic follows the
 textbook footed domino gate:
 
 - CLK low, **precharge**: the pfet MP1 pulls the dynamic node DYN to VDD, the footer MN6 is off,

@@ -1,33 +1,33 @@
 # ec_or8_dfd_1: student handout
 
-Draw a **eight-input OR, diode-footed domino** in the style *diode-footed domino with clocked footer, current mirror, output-fed diode bypass and keeper (16T)* as one SKY130 standard cell named `ec_or8_dfd_1`, on the course template. Its transistor netlist is `labs/ec_or8_dfd_1/ec_or8_dfd_1.cdl` (schematic `ec_or8_dfd_1.sch`); your layout must match it device for device (LVS) and compute `X = A | B | C | D | E | F | G | H`.
+Draw a **eight-input OR, diode-footed domino** in the style *diode-footed domino with clocked footer, current mirror, output-fed diode bypass and FOOT-gated keeper (17T)* as one SKY130 standard cell named `ec_or8_dfd_1`, on the course template. Its transistor netlist is `labs/ec_or8_dfd_1/ec_or8_dfd_1.cdl` (schematic `ec_or8_dfd_1.sch`); your layout must match it device for device (LVS) and compute `X = A | B | C | D | E | F | G | H`.
 
 ## Start from the stub
 
 `labs/ec_or8_dfd_1/stub/ec_or8_dfd_1.mag` (Magic) is the empty template cell; `make stubs` also writes the same cell as GDS to `build/stubs/ec_or8_dfd_1.gds` for KLayout. It holds the frame only: met1 and li1 rails with their labels, nwell, nsdm/psdm/hvtp, npc band, areaid.standardc and a small li1 pin under each signal label. Add the devices and wiring; keep the frame and the pins where they are (you may grow a pin shape, not move it).
 
-In Magic: the implants (nsdm, psdm, hvtp), the npc band and areaid.standardc are not drawn layers in Magic; the .mag keeps them as mask hints (properties MASKHINTS_NSDM, MASKHINTS_STDCELL, ...), and Magic writes them into the GDS beside what it derives from your devices. Keep those properties and FIXED_BBOX. If you widen the cell, widen every one of them with `property <name> {x0 y0 x1 y1}` (Magic units: 0.005 um). Measured: the lab's reference layout read into Magic this way and handed in as .mag gets full marks. Draw the transistors with the standard-cell types `scnfet`, `nfetlvt`, `scpfet` and `scpfethvt`, as the kit's own .mag cells do (Magic locks these types: type `tech unlock *` once per session).
+In Magic: the implants (nsdm, psdm, hvtp), the npc band and areaid.standardc are not drawn layers in Magic; the .mag keeps them as mask hints (properties MASKHINTS_NSDM, MASKHINTS_STDCELL, ...), and Magic writes them into the GDS beside what it derives from your devices. Keep those properties and FIXED_BBOX. If you widen the cell, widen every one of them with `property <name> {x0 y0 x1 y1}` (Magic units: 0.005 um). Measured: the lab's reference layout read into Magic this way and handed in as .mag gets full marks. Draw the transistors with the standard-cell types `scnfet`, `nfetlvt` and `scpfethvt`, as the kit's own .mag cells do (Magic locks these types: type `tech unlock *` once per session).
 
 ## Template numbers (tech/template.toml)
 
 - row height 2.72 um (areaid.standardc 81/4 from y = 0 to 2.72); width a whole number of 0.46 um `unithd` sites, at most 23 sites (10.58 um); the stub is 23 sites (10.58 um), the width of the lab's reference layout.
 - met1 rails 0.48 um wide centred on y = 0 (VGND) and y = 2.72 (VPWR), across the full width; li1 rails 0.17 um under them.
 - nwell from y = 1.305 to 2.91; nsdm [-0.19, 1.015], psdm [1.355, 2.91], hvtp [1.25, 2.72].
-- devices: `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__nfet_01v8_lvt`, `sky130_fd_pr__pfet_01v8` and `sky130_fd_pr__pfet_01v8_hvt`, L = 0.15 um, nfet W >= 0.36 um (widths as in the CDL).
+- devices: `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__nfet_01v8_lvt` and `sky130_fd_pr__pfet_01v8_hvt`, L = 0.15 um, nfet W >= 0.36 um (widths as in the CDL).
 - signal pins on li1 (drawing 67/20, pin 67/16, label 67/5); the label of each pin must sit on a pin shape that covers the template position:
 
 | pin | x (um) | y (um) |
 |---|---|---|
-| CLK | 8.010 | 1.580 |
-| A | 1.155 | 2.100 |
-| B | 1.625 | 2.100 |
-| C | 2.095 | 2.100 |
-| D | 2.565 | 2.100 |
-| E | 3.035 | 2.100 |
-| F | 3.505 | 2.100 |
-| G | 3.975 | 2.100 |
-| H | 4.675 | 1.860 |
-| X | 9.505 | 0.875 |
+| CLK | 8.375 | 1.580 |
+| A | 1.575 | 2.110 |
+| B | 2.045 | 2.110 |
+| C | 2.515 | 2.110 |
+| D | 2.985 | 2.110 |
+| E | 3.455 | 2.110 |
+| F | 3.925 | 2.110 |
+| G | 4.395 | 2.110 |
+| H | 4.865 | 2.110 |
+| X | 8.925 | 1.100 |
 
 - power labels: VGND and VPWR on met1 (68/5), VNB on pwell (64/59), VPB on nwell (64/5), as in the stub.
 
