@@ -577,9 +577,9 @@ At tt models, 1.8 V, -40 C, 27 C, 125 C: each figure must stay in [min, max].
 
 | figure | min | max |
 |---|---|---|
-| worst_delay_ps | 364 | 972 |
-| energy_fj | 77 | 144 |
-| noise_margin_v | 0.923 | 1.67 |
+| worst_delay_ps | 308 | 904 |
+| energy_fj | 66.9 | 117 |
+| noise_margin_v | 0.876 | 1.63 |
 | voh_min_v | 1.62 | inf |
 | vol_max_v | -inf | 0.18 |
 | keeper_hold_v | 1.62 | inf |
