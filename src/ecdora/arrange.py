@@ -44,17 +44,11 @@ def _with_dependencies(lib: gdstk.Library, name: str, source: Path) -> dict[str,
 
 def _standardc_box(cell: gdstk.Cell, source: Path) -> tuple[float, float, float]:
     """(x0, y0, width) of the cell's areaid.standardc extent; the height must be one row."""
-    layer, datatype = _layer("areaid_sc")
-    polys = cell.get_polygons(layer=layer, datatype=datatype)
-    if not polys:
-        raise EcdoraError(f"cell '{cell.name}' in {source} has no areaid.standardc ({layer}/{datatype}) shape")
-    boxes = [p.bounding_box() for p in polys]
-    x0, y0 = min(b[0][0] for b in boxes), min(b[0][1] for b in boxes)
-    x1, y1 = max(b[1][0] for b in boxes), max(b[1][1] for b in boxes)
-    height = template()["row"]["height_um"]
-    if abs((y1 - y0) - height) > 1e-6:
-        raise EcdoraError(f"cell '{cell.name}' areaid.standardc is {y1 - y0:.3f} um high, the row is {height} um")
-    return x0, y0, x1 - x0
+    x0, y0, width, rows = edges.frame(cell, source)
+    if rows != 1:
+        raise EcdoraError(f"cell '{cell.name}' areaid.standardc is {rows} rows high, the row is "
+                          f"{template()['row']['height_um']} um")
+    return x0, y0, width
 
 
 def _row(top: gdstk.Cell, cells: list[tuple[gdstk.Cell, tuple[float, float, float]]], y: float, mirror: bool):
