@@ -102,17 +102,16 @@ def check(gds: Path, cell: str) -> list[str]:
                                     f"{ys.max():.3f}); {name} needs {r['setback']} um")
     for edge in ("top", "bottom"):
         for name, r in rules(edge).items():
-            for p in shapes(top, r["layer"], box):
-                (a0, b0), (a1, b1) = p.bounding_box()
-                gap = (y1 - b1) if edge == "top" else (b0 - y0)
-                if gap >= r["setback"] - EPS:
-                    continue
-                if gap > EPS:
-                    problems.append(f"{r['layer']} {gap:.3f} um from the {edge} edge (x {a0:.3f} to {a1:.3f}); "
-                                    f"{name}: it must reach the edge across the whole width or keep {r['setback']} um from it")
-                elif not (a0 <= x0 + EPS and a1 >= x1 - EPS):
-                    problems.append(f"{r['layer']} reaches the {edge} edge over x {a0:.3f} to {a1:.3f} only: a "
-                                    f"copy flipped about that rail meets its ends at some site offset ({name})")
+            d = r["setback"]
+            band = (gdstk.rectangle((x0, y1 - d), (x1, y1)) if edge == "top"
+                    else gdstk.rectangle((x0, y0), (x1, y0 + d)))
+            cover = gdstk.boolean(shapes(top, r["layer"], box), band, "and")
+            if cover and abs(sum(p.area() for p in cover) - band.area()) > EPS ** 2:
+                xs = [x for p in cover for x in p.points[:, 0]]
+                problems.append(f"{r['layer']} within {d} um of the {edge} edge over x {min(xs):.3f} to "
+                                f"{max(xs):.3f} only: {name}: it must cover that band across the whole width "
+                                f"(a copy flipped about the rail meets its ends at some site offset) or keep "
+                                f"{d} um from the edge")
     return problems
 
 

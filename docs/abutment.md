@@ -14,10 +14,10 @@ Magic's LU.2/LU.3 run on every arrangement and pass for the right reason.
 ## Edge rules and their margins
 `tech/template.toml` [edges] keys each rule by the SKY130 rule it protects. On the left and right
 edges our shapes keep a setback (npc 0.275, li1 0.085, met1 0.07, poly 0.105, diff 0.135, lvtn
-0.19 um; the full-width rails excepted); on the top and bottom edges a vt implant reaches the edge
-across the whole width (a band, as the kit's hvtp at the top) or keeps its setback (hvtp 0.38 from
-the top, lvtn 0.19 from the bottom), since a piece reaching the edge meets the ends of its mirror
-image at some site offset. `edges.check` reads these off the GDS before any DRC.
+0.19 um; the full-width rails excepted); within its setback of the top and bottom edges (hvtp
+0.38 from the top, lvtn 0.19 from the bottom) a vt implant covers the whole width (a band, as the
+kit's hvtp at the top) or nothing, since a piece or a cut there meets the ends of its mirror image
+at some site offset. `edges.check` reads these off the GDS before any DRC.
 
 `edges.margins` measures, from the kit GDS, how far the shapes of each rule's layers reach past
 (or stop short of) the cell edge in every cell with an `areaid.standardc`, the rails left out and
