@@ -54,7 +54,9 @@ kit fill cells in every gap.
   implant changes.
 A neighbour only ever abuts the lab: where taps leave no gap for lab, neighbour and lab, the two
 sides are placed apart (the kit's probe cells draw met5 past their edges and fail met5.2 beside
-each other across a narrow cell). A pair no gap between taps can hold side by side (ec_manch4_1
+each other across a narrow cell). For the same reason every one-row kit cell stands in row 0 and
+only labs in rows 1 and -1: a kit cell mirrored in row 1 stood over its upright copy and the two
+probe cells failed met5.1 and met5.2 across VPWR, a finding about the kit, not the lab. A pair no gap between taps can hold side by side (ec_manch4_1
 and ec_xor3_ddom_1, 32 and 30 sites against a gap of 60), or a copy no offset of the checkerboard
 lets stand over a copy, is recorded as `apart` in the report: a placer cannot make it either.
 
