@@ -25,9 +25,9 @@ def test_every_setback_covers_the_kit():
     assert "o32ai_2" in npc["because"] and npc["required"] > template()["edges"]["side"]["npc.2"]["spacing"]
 
 
-def _plant(rule: dict, edge: str, past: float, x0: float, y0: float, x1: float, y1: float):
-    """A rectangle of rule's first against layer reaching past the edge by past (negative: short
-    of it), away from the rails and the other edges."""
+def _plant(edge: str, past: float, x0: float, y0: float, x1: float, y1: float):
+    """A rectangle reaching past the edge (side, top, bottom) of the frame x0, y0, x1, y1 by past
+    (negative: short of it), away from the rails and the other edges."""
     if edge == "side":
         return (x1 - 0.3, y0 + 1.0), (x1 + past, y0 + 1.3)
     if edge == "top":
@@ -42,7 +42,7 @@ def _kit_with(tmp_path: Path, edge: str, name: str, past: float) -> Path:
     cell = next(c for c in lib.cells if c.name == "sky130_fd_sc_hd__inv_1")
     x0, y0, width, rows = edges.frame(cell)
     lay, dt = template()["layers"][rule["against"][0]]
-    a, b = _plant(rule, edge, past, x0, y0, x0 + width, y0 + rows * HEIGHT)
+    a, b = _plant(edge, past, x0, y0, x0 + width, y0 + rows * HEIGHT)
     cell.add(gdstk.rectangle(a, b, layer=lay, datatype=dt))
     out = tmp_path / f"{edge}_{name}_{past:+.4f}.gds"
     lib.write_gds(str(out))
@@ -80,7 +80,7 @@ def test_our_shape_one_step_inside_a_setback_is_found(edge, name, tmp_path):
     rule = edges.rules(edge)[name]
     width = 6 * template()["row"]["site_um"]
     for past, found in ((-rule["setback"], False), (-rule["setback"] + GRID, True)):
-        a, b = _plant(rule, edge, past, 0.0, 0.0, width, HEIGHT)
+        a, b = _plant(edge, past, 0.0, 0.0, width, HEIGHT)
         problems = edges.check(_cell_with(tmp_path, rule["layer"], a, b), "ec_edge_case")
         assert (len(problems) == 1 and name in problems[0]) if found else problems == [], (past, problems)
 

@@ -133,11 +133,9 @@ def _edge_profile(cell: gdstk.Cell, box: tuple, side: str, windows: dict[str, fl
     y1 = y0 + rows * template()["row"]["height_um"] + far
     out = []
     for key, depth in sorted(windows.items()):
-        layer, datatype = _layer(key)
-        merged = gdstk.boolean(cell.get_polygons(layer=layer, datatype=datatype), [], "or")
         clip = (gdstk.rectangle((x0 - far, y0 - far), (x0 + depth, y1)) if side == "left"
                 else gdstk.rectangle((x1 - depth, y0 - far), (x1 + far, y1)))
-        for p in gdstk.boolean(merged, clip, "and"):
+        for p in gdstk.boolean(edges.merged(cell, key), clip, "and"):
             out.append((key, tuple(sorted((round(x - x0 if side == "left" else x1 - x, 3), round(y - y0, 3))
                                           for x, y in p.points))))
     return rows, tuple(sorted(out))
@@ -309,8 +307,7 @@ def _site_shifts(item: _Item) -> list[int]:
     changes = {0, item.sites}
     top = item.y0 + item.rows * height
     for key in sorted(keys):
-        layer, datatype = _layer(key)
-        for p in gdstk.boolean(item.cell.get_polygons(layer=layer, datatype=datatype), [], "or"):
+        for p in edges.merged(item.cell, key):
             for x, y in p.points:
                 if min(abs(y - item.y0), abs(y - top)) < 0.5:
                     s = (x - item.x0) / site

@@ -7,9 +7,9 @@ from pathlib import Path
 
 import gdstk
 
-from . import cache
+from . import cache, edges
 from .arrange import build_arrangements
-from .config import EcdoraError, cores, kit_file, layer, template
+from .config import EcdoraError, cores, kit_file, template
 from .tools import magic_gds_read, run, run_magic
 
 _ITEM, _DONE = "ECDORA_DRC_ITEM", "ECDORA_DRC_DONE"
@@ -116,17 +116,11 @@ def npc_licon(gds: Path, cell: str) -> list[list[float]]:
     """Poly licons (licon1 on poly, off diff and tap) that npc does not enclose by [rules]
     npc_enc_poly_licon (SKY130 licon.15: the kit's KLayout deck does not check it, and Magic makes
     its own npc around poly contacts): their boxes (um)."""
-    lib = gdstk.read_gds(str(gds), unit=1e-6)
-    top = next((c for c in lib.cells if c.name == cell), None)
-    if top is None:
-        raise EcdoraError(f"cell '{cell}' is not in {gds}")
-
-    def shapes(key):
-        return top.get_polygons(layer=layer(key)[0], datatype=layer(key)[1])
-    poly_licons = gdstk.boolean(gdstk.boolean(shapes("licon1"), shapes("poly"), "and"),
-                                shapes("diff") + shapes("tap"), "not")
+    top = edges.read_cell(gds, cell)
+    poly_licons = gdstk.boolean(gdstk.boolean(edges.merged(top, "licon1"), edges.merged(top, "poly"), "and"),
+                                edges.merged(top, "diff") + edges.merged(top, "tap"), "not")
     enclosure = template()["rules"]["npc_enc_poly_licon"]
-    npc = shapes("npc")
+    npc = edges.merged(top, "npc")
     return [[round(v, 4) for v in (*p.bounding_box()[0], *p.bounding_box()[1])] for p in poly_licons
             if gdstk.boolean(gdstk.offset(p, enclosure, join="miter"), npc, "not")]
 
@@ -149,7 +143,7 @@ def check_abutment(cell_gds: Path, cell: str, workdir: Path, labs: dict[str, Pat
     """The cell's edges against the template's edge rules (edges.check, no DRC), then both tools on
     the abutment arrangement (arrange.build_abutment) beside every kit edge group and every other
     lab (labs: {name: GDS}; by default every lab's reference layout, built here)."""
-    from . import edges, layout
+    from . import layout
     from .arrange import build_abutment
     from .config import lab_names, load_lab
     if labs is None:

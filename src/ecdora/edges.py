@@ -54,19 +54,32 @@ def frame(cell: gdstk.Cell, source: Path | str = "") -> tuple[float, float, floa
     return x0, y0, x1 - x0, rows
 
 
+def read_cell(gds: Path, cell: str) -> gdstk.Cell:
+    """Cell cell of a GDS file, its subcells flattened into it on reading its shapes."""
+    top = next((c for c in gdstk.read_gds(str(gds), unit=1e-6).cells if c.name == cell), None)
+    if top is None:
+        raise EcdoraError(f"cell '{cell}' is not in {gds}")
+    return top
+
+
+def merged(cell: gdstk.Cell, key: str) -> list[gdstk.Polygon]:
+    """The cell's shapes of template layer key, merged."""
+    layer, datatype = _layer(key)
+    return gdstk.boolean(cell.get_polygons(layer=layer, datatype=datatype), [], "or")
+
+
 def shapes(cell: gdstk.Cell, key: str, box: tuple) -> list[gdstk.Polygon]:
     """The cell's shapes of layer key, merged, less the full-width rails along every row boundary
     (for the layers of [edges] rail_layers)."""
-    layer, datatype = _layer(key)
-    merged = gdstk.boolean(cell.get_polygons(layer=layer, datatype=datatype), [], "or")
-    if key not in template()["edges"]["rail_layers"] or not merged:
-        return merged
+    merged_ = merged(cell, key)
+    if key not in template()["edges"]["rail_layers"] or not merged_:
+        return merged_
     x0, y0, width, rows = box
     row = template()["row"]
     half = {"met1": row["rail_width_um"], "li1": template()["layout"]["li_rail"]}[key] / 2
     h = row["height_um"]
     rails = [gdstk.rectangle((x0 - 1, y0 + k * h - half), (x0 + width + 1, y0 + k * h + half)) for k in range(rows + 1)]
-    return gdstk.boolean(merged, rails, "not")
+    return gdstk.boolean(merged_, rails, "not")
 
 
 def reaches(cell: gdstk.Cell, key: str, box: tuple) -> dict[str, float]:
@@ -85,10 +98,7 @@ def reaches(cell: gdstk.Cell, key: str, box: tuple) -> dict[str, float]:
 
 def check(gds: Path, cell: str) -> list[str]:
     """Every place where cell breaks an [edges] rule, one line each (empty: the edges hold)."""
-    lib = gdstk.read_gds(str(gds), unit=1e-6)
-    top = next((c for c in lib.cells if c.name == cell), None)
-    if top is None:
-        raise EcdoraError(f"cell '{cell}' is not in {gds}")
+    top = read_cell(gds, cell)
     box = frame(top, gds)
     x0, y0, width, rows = box
     x1, y1 = x0 + width, y0 + rows * template()["row"]["height_um"]
