@@ -40,6 +40,11 @@ A dummy clock load that CTS adds leaves its output out of the instance; the bloc
 a left-out pin as open.
 
 ## Datasheet
-`datasheet.md` per lab from its report and Liberty; `make datasheets` also renders
-`build/<cell>/<cell>.png` with KLayout. `labs/<cell>/datasheet.toml` holds the lab's temperature
-bands, which `make temps` checks at -40, 27 and 125 C (tt, 1.80 V), one ngspice session per cell.
+`datasheet.md` per lab from its report and Liberty, one printed page by the measure of
+goals.toml `[cell_rows] datasheet_page` (each line prints as max(1, ceil(length / columns)) lines;
+their sum is at most `lines`); `ecdora datasheets` refuses a longer one. Its tables in full (the
+truth table, the delay of each bench and Liberty arc, each input's constraints) are in
+`datasheet_tables.md` beside it; the page keeps the truth table when it still fits. `make
+datasheets` also renders `build/<cell>/<cell>.png` with KLayout. `labs/<cell>/datasheet.toml`
+holds the lab's temperature bands, which `make temps` checks at -40, 27 and 125 C (tt, 1.80 V),
+one ngspice session per cell.
