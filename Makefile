@@ -15,7 +15,8 @@
 #                        (router DRC, Magic DRC, LVS, STA tt/ss, picture) into build/block/
 #   make temps [CELL=...] the signed-off labs at -40/27/125 C (tt, 1.80 V) against labs/<cell>/datasheet.toml
 #                        [temps] bands into build/temps/report.md and reports/temps.md (exit 1 out of band)
-#   make lclayout CELL=... run LibreCell lclayout (build/lcvenv) with tech/lclayout_sky130.py into build/<cell>/lclayout/
+#   make lclayout CELL=... run LibreCell lclayout (build/lcvenv) with tech/lclayout_sky130.py into build/<cell>/lclayout/,
+#                        record the run in labs/<cell>/lclayout.json (exit 1 without a GDS that signs off)
 #   make status          print the rows of goals.toml not yet met (from the tree, the last run, reports/bench.json)
 #   make bench [PART=--grading|--suite]
 #                        time every lab's grading and the CI suite (fresh clone, empty HOME) on 2 cores
@@ -26,6 +27,7 @@ PYTHON ?= python3
 VENV   := .venv
 BIN    := $(VENV)/bin
 STAMP  := $(VENV)/.installed
+LCSTAMP := build/lcvenv/.installed
 
 .PHONY: all check test labs reports clean grade stubs originality views datasheets block temps status bench lclayout
 
@@ -36,7 +38,7 @@ check: $(STAMP)
 	@test -n "$(CELL)" || { echo "make check: set CELL=<cell> (see 'make labs')"; exit 2; }
 	$(BIN)/ecdora check $(CELL)
 
-test: $(STAMP)
+test: $(STAMP) $(LCSTAMP)
 	$(BIN)/python -m pytest -q --durations=30 --junitxml=build/junit.xml
 
 grade: $(STAMP)
@@ -64,7 +66,7 @@ temps: $(STAMP)
 reports: $(STAMP)
 	$(BIN)/ecdora reports
 
-lclayout: $(STAMP)
+lclayout: $(STAMP) $(LCSTAMP)
 	@test -n "$(CELL)" || { echo "make lclayout: set CELL=<cell> (see 'make labs')"; exit 2; }
 	$(BIN)/ecdora lclayout $(CELL)
 
@@ -84,6 +86,10 @@ $(STAMP): pyproject.toml
 	$(BIN)/pip install --quiet --upgrade pip
 	$(BIN)/pip install --quiet -e .
 	touch $@
+
+# lclayout and its packages from PyPI, pinned in pyproject.toml's optional group lclayout
+$(LCSTAMP): pyproject.toml $(STAMP)
+	$(BIN)/ecdora lclayout --install
 
 clean:
 	rm -rf build

@@ -42,6 +42,7 @@ LAYERS = {k: tuple(v) for k, v in T["layers"].items()}
 HEIGHT = nm(ROW["height_um"])
 SITE = nm(ROW["site_um"])
 RAIL = nm(ROW["rail_width_um"])
+LI_RAIL = nm(T["layout"]["li_rail"])   # li1 strip under each met1 rail, as the hd cells
 
 db_unit = 1e-9
 unit_cell_width = 690          # gate pitch; 460 (one site) was unroutable
@@ -60,7 +61,7 @@ transistor_channel_width_sizing = 1
 minimum_gate_width_nfet = nm(T["devices"]["min_nfet_w_um"])
 minimum_gate_width_pfet = 420
 
-power_rail_width = RAIL
+power_rail_width = RAIL       # li1 rails holding the supplies' routing nodes; the writer cuts them to LI_RAIL
 power_layer = [l_metal1]       # li1 rails; the writer adds the met1 rails
 pin_layer = l_metal1           # template pin_layer = li1
 minimum_pin_width = 170
@@ -199,6 +200,25 @@ def _grow_min_area(region: db.Region, area: int, spacing: int) -> db.Region:
     return out.merged()
 
 
+def _narrow_rails(li: db.Region, width: int) -> db.Region:
+    """li1 rails cut from lclayout's RAIL to the hd cells' LI_RAIL strip (a wider one comes within
+    li.3 of a neighbour's li1), each wire that runs into a rail kept down to the strip."""
+    bands = db.Region()
+    for y in (0, HEIGHT):
+        bands.insert(db.Box(0, y - RAIL // 2, width, y + RAIL // 2))
+    inner = li - bands
+    out = inner.dup()
+    for y in (0, HEIGHT):
+        out.insert(db.Box(0, y - LI_RAIL // 2, width, y + LI_RAIL // 2))
+    for entry in (inner.sized(0, 1, 2) & bands).each():  # where a wire meets a rail band
+        b = entry.bbox()
+        if b.top <= HEIGHT // 2:
+            out.insert(db.Box(b.left, LI_RAIL // 2, b.right, RAIL // 2))
+        else:
+            out.insert(db.Box(b.left, HEIGHT - RAIL // 2, b.right, HEIGHT - LI_RAIL // 2))
+    return out.merged()
+
+
 def _enclose_licon(li: db.Region, licon: db.Region, ext: int = 80, spacing: int = 170) -> db.Region:
     """li.5: give each licon 0.08 of li1 on two opposite sides (vertically if there is room)."""
     out = li.dup()
@@ -237,9 +257,12 @@ class Sky130GdsWriter(Writer):
                 for t in [s for s in cell.shapes(li).each() if s.is_text()]:
                     cell.shapes(li).erase(t)
 
-        # Rails: li1 (lclayout's, extended) + met1 with an mcon every half site, pins on met1.
+        # Rails: li1 (lclayout's, narrowed and extended) + met1 with an mcon every half site, pins on met1.
+        li = cell.shapes(out.layer(*LAYERS["li1"]))
+        narrowed = _narrow_rails(db.Region(li).merged(), width)
+        li.clear()
+        li.insert(narrowed)
         for y in (0, h):
-            _box(out, cell, "li1", 0, y - RAIL // 2, width, y + RAIL // 2)
             _box(out, cell, "met1", 0, y - RAIL // 2, width, y + RAIL // 2)
             _box(out, cell, "met1_pin", 0, y - RAIL // 2, width, y + RAIL // 2)
             for x in range(SITE // 2, width, SITE):
@@ -267,8 +290,9 @@ class Sky130GdsWriter(Writer):
         _box(out, cell, "nsdm", 0, -190, width, nsdm_top)
         _box(out, cell, "psdm", 0, psdm_bot, width, nwell_hi)
         _box(out, cell, "hvtp", 0, 1250, width, h)
-        for name, text, y in (("nwell_label", "VPB", h), ("pwell_label", "VNB", 0)):   # body pins as the hd cells
-            cell.shapes(out.layer(*LAYERS[name])).insert(db.Text(text, width // 2, y))
+        for well, text, y in (("nwell", "VPB", h), ("pwell", "VNB", 0)):   # body pins as the hd cells
+            _box(out, cell, f"{well}_pin", width // 2 - 85, y - 85, width // 2 + 85, y + 85)
+            cell.shapes(out.layer(*LAYERS[f"{well}_label"])).insert(db.Text(text, width // 2, y))
         poly_licon = region("licon1") & region("poly")
         npc = poly_licon.sized(100).sized(135).sized(-135)   # npc.2 spacing 0.27 closed up
         cell.shapes(out.layer(*LAYERS["npc"])).insert(npc)

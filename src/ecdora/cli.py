@@ -79,8 +79,10 @@ def main(argv: list[str] | None = None) -> int:
     p_temps.add_argument("--out", default=None, metavar="DIR", help="work and report folder (default build/temps)")
     p_temps.add_argument("--jobs", type=int, default=None, help="parallel cells (default: the usable cores)")
     p_temps.add_argument("--reuse", action="store_true", help="use OUT/CELL/figures.json where present")
-    p_lc = sub.add_parser("lclayout", help="run LibreCell lclayout with tech/lclayout_sky130.py on labs/CELL/CELL.lclayout.sp")
-    p_lc.add_argument("cells", nargs="+", metavar="CELL")
+    p_lc = sub.add_parser("lclayout", help="run LibreCell lclayout with tech/lclayout_sky130.py on labs/CELL/CELL.lclayout.sp "
+                          "into labs/CELL/lclayout.json; exit 1 without a GDS that signs off")
+    p_lc.add_argument("cells", nargs="*", metavar="CELL")
+    p_lc.add_argument("--install", action="store_true", help="install lclayout into build/lcvenv from PyPI")
     sub.add_parser("status", help="print the rows of goals.toml that are not yet met")
     p_bench = sub.add_parser("bench", help="time grading and the CI suite on 2 cores into reports/bench.json and .md")
     p_bench.add_argument("cells", nargs="*", metavar="CELL", help="grade only these (default: every lab)")
@@ -89,15 +91,27 @@ def main(argv: list[str] | None = None) -> int:
     args = parser.parse_args(argv)
     try:
         if args.command == "lclayout":
-            from .lclayout_run import lclayout
-            for lab in [load_lab(n) for n in args.cells]:
-                out = lab.build / "lclayout"
-                out.mkdir(parents=True, exist_ok=True)
+            from . import lclayout_run
+            from .config import shown
+            if args.install:
+                print(shown(lclayout_run.install()))
+                return 0
+            if not args.cells:
+                raise EcdoraError("ecdora lclayout: name a CELL (see 'make labs')")
+            labs = [load_lab(n) for n in args.cells]
+            lclayout_run.require_installed()
+            pdk_root()
+            worst = 0
+            for lab in labs:
                 try:
-                    print(f"[{lab.name}] lclayout wrote {lclayout(lab.folder / f'{lab.name}.lclayout.sp', lab.name, out)}")
+                    rec = lclayout_run.record_lab(lab)
                 except EcdoraError as err:
-                    print(f"[{lab.name}] {err}")
-            return 0
+                    print(f"[{lab.name}] {err}", file=sys.stderr)
+                    worst = 2
+                    continue
+                print(f"[{lab.name}] {rec['finding']} ({shown(lclayout_run.record_path(lab))})")
+                worst = max(worst, 0 if rec["signed_off"] else 1)
+            return worst
         if args.command == "status":
             from .status import main_status
             return main_status()
