@@ -53,9 +53,10 @@ of L 0.15 never let the gate evaluate at ss 100 °C; L 0.25 gave 900 ps, and the
 template allows because every stack pad is on row M or H.
 
 ## Layout
-**lclayout** (10-minute cap) stopped after 2 s: it placed 8 columns and then failed "Net 'D'
-cannot be fully routed. A path is blocked by reserved nodes"; no GDS. The shipped layout is the
-hand layout `layout.py`, **12 sites** (5.52 µm, 15.01 µm²):
+**lclayout was tried first**: its run on `ec_and4_ttn_1.lclayout.sp` (`make lclayout
+CELL=ec_and4_ttn_1`) is recorded in [lclayout.json](lclayout.json), with what it placed, where it
+stopped and whether its GDS signs off.
+The shipped layout is the hand layout `layout.py`, **12 sites** (5.52 µm, 15.01 µm²):
 
 ```
 nfet  X [DYN] GND [CLK] F [D] N3 [C] N2 [B] N1 [A] DYN  |  N1 [DYN] VPWR

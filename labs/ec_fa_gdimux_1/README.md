@@ -71,11 +71,10 @@ input states, kit models:
 Every other internal node (OR, AND, NOR3, NAND3, SB) reaches both rails within 22 µV.
 
 ## Layout path
-**lclayout was tried** (0.0.18, `tech/lclayout_sky130.py`, on `ec_fa_gdimux_1.lclayout.sp`,
-2026-12-16, `make lclayout`, a 620 s cap): its placement search took 40 s and placed 19 columns
-(0.69 um pitch, 13.1 um, would be 29 sites against the hand layout's 24); its router was at
-iteration 776 of its 1000 when the cap stopped it; no GDS. As for the 24T TGA and the 28T mirror
-adder (see those READMEs), the shipped layout is our own generator.
+**lclayout was tried first**: its run on `ec_fa_gdimux_1.lclayout.sp` (`make lclayout
+CELL=ec_fa_gdimux_1`) is recorded in [lclayout.json](lclayout.json), with what it placed, where it
+stopped and whether its GDS signs off.
+As for the 24T TGA and the 28T mirror adder, the shipped layout is our own generator.
 
 **The shipped layout is the hand generator `layout.py`.** An earlier placement search (15 gate
 columns, best order 10.22 um) stopped at routing: in its orders NAND, NOR, NAND3, NOR3, COB, AND and

@@ -90,10 +90,9 @@ SKY130 forces the other 22:
 
 **Layout path.**
 
-*lclayout* was tried first (tech/lclayout_sky130.py, capped at 600 s). It found a placement in
-about 2 s: 20 transistor columns at its 0.69 µm gate pitch, about 13.8 µm or roughly 30 sites
-before routing. The router was still iterating (iteration ~420) when the cap ended it, and it wrote
-no GDS.
+**lclayout was tried first**: its run on `ec_fa_hyb_1.lclayout.sp` (`make lclayout
+CELL=ec_fa_hyb_1`) is recorded in [lclayout.json](lclayout.json), with what it placed, where it
+stopped and whether its GDS signs off.
 
 The shipped layout is drawn by hand in `layout.py`, whose docstring lists every chain and track:
 

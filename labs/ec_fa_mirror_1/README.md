@@ -44,10 +44,11 @@ y = 0 and 2.72; nwell 1.305–2.91; `areaid.standardc` over the cell; pins on li
 centres (A at x 0.69, B at 2.53, CIN at 4.83, COUT at 3.45, SUM at 8.97).
 
 ## Layout path
-lclayout was tried first on `ec_fa_mirror_1.lclayout.sp` (docs/lclayout.md): it placed
-16 columns (26 sites) in 1 s and then failed routing at its 1000-iteration limit after 10 min,
-writing no GDS. The shipped layout is our own generator `layout.py`,
-explicit placement and routing over the shared primitives in `src/ecdora/layout.py`:
+**lclayout was tried first**: its run on `ec_fa_mirror_1.lclayout.sp` (`make lclayout
+CELL=ec_fa_mirror_1`) is recorded in [lclayout.json](lclayout.json), with what it placed, where it
+stopped and whether its GDS signs off.
+The shipped layout is our own generator `layout.py`, explicit placement and routing over the
+shared primitives in `src/ecdora/layout.py`:
 
 ```
 chain 1  n2 [B] gnd [A] n2 [CIN] COB [A] n1 [B] gnd [COB] COUT   carry network + COUT inverter

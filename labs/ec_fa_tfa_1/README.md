@@ -58,11 +58,9 @@ N1 0.51, T1 0.93, T2 1.255, T3 1.58, P1 2.085. Column spacings (layout.py):
 - the gate where H and HN swap rows is 0.82 from the next gate.
 
 **Layout path.**
-- *lclayout first.* `build/lcvenv/bin/lclayout` (0.0.18) ran with `tech/lclayout_sky130.py` on
-  `ec_fa_tfa_1.lclayout.sp`. It found 2 placement candidates, and its first placement had 13
-  columns at the 0.69 µm gate pitch (≈ 9 µm, 20 sites). The router ran 1000 PathFinder
-  iterations without routing it ("Failed to route: reached maximum iterations") and exited with
-  "failed to create layout" after 7 min 58 s. No GDS was written, so nothing could be checked.
+- *lclayout first.* Its run on `ec_fa_tfa_1.lclayout.sp` (`make lclayout CELL=ec_fa_tfa_1`) is
+  recorded in [lclayout.json](lclayout.json), with what it placed, where it stopped and whether
+  its GDS signs off.
 - *Hand layout.* `layout.py` places three diffusion chains by hand:
   - K1: XOR, A inverter and H inverter. The nfet strip is continuous; the pfet strip breaks
     between A and AN.

@@ -69,10 +69,9 @@ column to a neighbouring gate's pad). Pins are li1 shapes spanning site centres:
 x 0.69, COUT at 5.29, CIN at 9.89, SUM at 10.81.
 
 ## Layout path
-**lclayout was tried first** (`ec_fa_tga_1.lclayout.sp`, 600 s cap, log in
-`build/ec_fa_tga_1/lclayout/`). It placed the cell in about 2 s: 16 columns at its 0.69 um pitch
-(12 transistor pairs and 4 empty columns), which is 11.04 um, or 24 sites. Its PathFinder router
-then ran 739 iterations without converging and was stopped at 600 s, with no GDS written.
+**lclayout was tried first**: its run on `ec_fa_tga_1.lclayout.sp` (`make lclayout
+CELL=ec_fa_tga_1`) is recorded in [lclayout.json](lclayout.json), with what it placed, where it
+stopped and whether its GDS signs off.
 
 **The shipped layout is the hand generator `layout.py`.** It has twelve shared (n+p) gate columns
 and no split gates. In each transmission-gate pair one column carries the nfet of one gate and

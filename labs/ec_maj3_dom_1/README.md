@@ -45,11 +45,11 @@ below shows it is still ample (DYN stays at 1.950 V of 1.95 V), and the precharg
 narrowed strip (W 0.42 as well).
 
 ## Layout
-**lclayout was tried first** (0.0.18, `tech/lclayout_sky130.py`, on `ec_maj3_dom_1.lclayout.sp`,
-2026-12-16, 2 cores): its EulerPlacer placed 7 columns in under a second (0.69 um pitch, 4.83 um,
-would be 11 sites) and its router then failed at its 1000-iteration limit after 4 min 10 s
-("Failed to route: reached maximum iterations"); no GDS. The shipped layout is the hand layout
-`layout.py`, 10 sites (4.60 um, 12.51 um², the same as the kit's maj3_1):
+**lclayout was tried first**: its run on `ec_maj3_dom_1.lclayout.sp` (`make lclayout
+CELL=ec_maj3_dom_1`) is recorded in [lclayout.json](lclayout.json), with what it placed, where it
+stopped and whether its GDS signs off.
+The shipped layout is the hand layout `layout.py`, 10 sites (4.60 um, 12.51 um², the same as the
+kit's maj3_1):
 
 ```
 nfet  n2 [B] F [A] n2 [CIN] DYN [A] n1 [B] F [CLK] GND ==== GND [DYN] X

@@ -43,12 +43,9 @@ DYN capacitance the hold is easier, not harder: test (a) holds DYN at 1.950 V of
 change the bigger node forces is the hold time that proves the keeper is needed (see (a) below).
 
 ## Layout
-**lclayout was tried first** (`ec_maj3_dom_2.lclayout.sp`, 600 s cap, log in
-`build/ec_maj3_dom_2/lclayout/`): it placed 8 columns in about 1 s (the two inverter fingers, CLK,
-keeper and the pull-down; 0.69 um pitch, 5.52 um = 12 sites) and stopped at once in routing with
-"Routing graph is not connected" (2.7 s in all, no GDS). The technology file allows nfets up to
-0.675 um and pfets up to 0.945 um; a scratch copy of the netlist with the output stage at
-0.65 / 0.94 um stopped with the same error after 2.5 s, so the widths are not the cause.
+**lclayout was tried first**: its run on `ec_maj3_dom_2.lclayout.sp` (`make lclayout
+CELL=ec_maj3_dom_2`) is recorded in [lclayout.json](lclayout.json), with what it placed, where it
+stopped and whether its GDS signs off.
 
 **Shipped: the hand layout `layout.py`**, 12 sites (5.52 um, 15.01 um²):
 

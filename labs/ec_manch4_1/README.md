@@ -45,10 +45,11 @@ keepers are long (L 0.35) so that four of them along a discharging chain do not 
 other sizes were not measured for this lab.
 
 ## Layout
-lclayout was tried (0.0.18, `tech/lclayout_sky130.py`, on `ec_manch4_1.lclayout.sp`, 2026-12-16,
-a 620 s cap): its transistor placement search for the 31 devices had not finished when the cap
-stopped it; no placement, no GDS (as for ec_or8_dfd_1's 15 devices). **Shipped: the hand layout `layout.py`**, 32 sites
-(14.72 um, 40.04 um²) of 64 allowed: a carry-in block, then one block per bit.
+**lclayout was tried first**: its run on `ec_manch4_1.lclayout.sp` (`make lclayout
+CELL=ec_manch4_1`) is recorded in [lclayout.json](lclayout.json), with what it placed, where it
+stopped and whether its GDS signs off.
+**Shipped: the hand layout `layout.py`**, 32 sites (14.72 um, 40.04 um²) of 64 allowed: a
+carry-in block, then one block per bit.
 
 ```
 nfet  GND [CLK] F0 [CIN] X0 | [P0] NC1 [G0] F1 [CLK] GND [NC1] C1 | NC1 [P1] NC2 [G1] F2 [CLK] GND [NC2] C2 | ...

@@ -59,9 +59,9 @@ centres (A0, A1 and S at x 0.23 — A0 on the pfet contact, A1 on the nfet conta
 pad — and X at 5.29). `[limits] max_sites = 18` (2 × the kit's 9).
 
 ## Layout path
-lclayout (0.0.18, `tech/lclayout_sky130.py`) on `ec_mux2_gdi_1.lclayout.sp`: it placed 7 columns
-(4.83 um, would be 11 sites) in about 1 s and failed routing at its 1000-iteration limit after
-3 min 19 s, writing no GDS (an earlier run with a 0.42 um restorer pfet: the same after 4 min 54 s).
+**lclayout was tried first**: its run on `ec_mux2_gdi_1.lclayout.sp` (`make lclayout
+CELL=ec_mux2_gdi_1`) is recorded in [lclayout.json](lclayout.json), with what it placed, where it
+stopped and whether its GDS signs off.
 The shipped layout is the hand generator `layout.py`:
 
 ```

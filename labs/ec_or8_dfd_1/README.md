@@ -127,6 +127,7 @@ Magic extracts 10 nfet_01v8_lvt, 6 nfet_01v8 and 7 pfet_01v8_hvt, as drawn; netg
 The kit's older KLayout implant lines (lvtn.1–4b, 9, 13; hvtp.1–5), run on their own, give 0 on the
 cell, the array and the abutment floor.
 
-LibreCell lclayout was tried on an earlier netlist of this lab (15 devices): its placement search had
-not finished at the 600 s cap; it was not run again on the present 23 devices. The shipped layout is
-`layout.py`.
+**lclayout was tried first**: its run on `ec_or8_dfd_1.lclayout.sp` (`make lclayout
+CELL=ec_or8_dfd_1`) is recorded in [lclayout.json](lclayout.json), with what it placed, where it
+stopped and whether its GDS signs off.
+The shipped layout is `layout.py`.

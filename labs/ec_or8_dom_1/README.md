@@ -51,10 +51,9 @@ discharging anyway. The large DYN capacitance (four shared drain contacts, keepe
 inverter) is what makes the noise and hold numbers above comfortable.
 
 ## Layout
-**lclayout was tried first** (`ec_or8_dom_1.lclayout.sp`, 600 s cap, log in
-`build/ec_or8_dom_1/lclayout/`): its placement search took 5 min 54 s and placed 10 columns (6.9 um
-at its 0.69 um pitch, 15 sites); its router then ran 216 iterations without converging and was
-stopped at the cap; no GDS.
+**lclayout was tried first**: its run on `ec_or8_dom_1.lclayout.sp` (`make lclayout
+CELL=ec_or8_dom_1`) is recorded in [lclayout.json](lclayout.json), with what it placed, where it
+stopped and whether its GDS signs off.
 
 **Shipped: the hand layout `layout.py`**, 14 sites (6.44 um, 17.52 um²):
 

@@ -53,11 +53,11 @@ transmission gates; pins on li1 over site centres (A at x 0.23, B at 0.69, C at 
 `[limits] max_sites = 36` (2 × the kit's 18).
 
 ## Layout path
-lclayout (0.0.18, `tech/lclayout_sky130.py`) on `ec_xnor3_hyb_1.lclayout.sp`: it placed 11
-columns (7.59 um, would be 17 sites) in about 2 s and was still routing (iteration 932) when the
-10-minute cap stopped it; no GDS (an earlier run with a 0.42 um restorer pfet failed at the
-1000-iteration limit after 8 min). The shipped layout is the hand generator `layout.py`; its A/B
-part is the `ec_xor2_gdi_1` layout, continued:
+**lclayout was tried first**: its run on `ec_xnor3_hyb_1.lclayout.sp` (`make lclayout
+CELL=ec_xnor3_hyb_1`) is recorded in [lclayout.json](lclayout.json), with what it placed, where it
+stopped and whether its GDS signs off.
+The shipped layout is the hand generator `layout.py`; its A/B part is the `ec_xor2_gdi_1` layout,
+continued:
 
 ```
 chain 1  A [B] XO (pfet) / A [B] XN (nfet)

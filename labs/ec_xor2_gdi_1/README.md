@@ -61,10 +61,10 @@ Row 2.72 um, site 0.46 um, width 9 sites (4.14 um, 11.26 um²); met1 rails 0.48 
 centres (A at x 0.23, B at 0.69, X at 3.91).
 
 ## Layout path
-lclayout (0.0.18, `tech/lclayout_sky130.py`) on `ec_xor2_gdi_1.lclayout.sp`: it placed 6 columns
-(4.14 um, would be 9 sites) in about 1 s and failed routing at its 1000-iteration limit after
-4 min 54 s, writing no GDS (an earlier run with a 0.42 um restorer pfet failed the same way after
-1 min 50 s). The shipped layout is the hand generator `layout.py`:
+**lclayout was tried first**: its run on `ec_xor2_gdi_1.lclayout.sp` (`make lclayout
+CELL=ec_xor2_gdi_1`) is recorded in [lclayout.json](lclayout.json), with what it placed, where it
+stopped and whether its GDS signs off.
+The shipped layout is the hand generator `layout.py`:
 
 ```
 chain 1  A [B] XO (pfet) / A [B] XN (nfet)                     GDI pair with A on diffusion

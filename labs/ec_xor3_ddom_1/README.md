@@ -67,10 +67,11 @@ How the sizes came from measurement:
   has fallen a threshold. The shipped layout measures 0.0040 V.
 
 ## Layout
-**lclayout** (tech/lclayout_sky130.py, 10-minute cap) was tried on the 20T netlist: it placed
-15 columns at its 0.69 µm pitch (≈10.4 µm, ~23 sites) in 2 s and its router was still at
-iteration 253 when the cap stopped it; no GDS. The shipped layout is the hand layout `layout.py`,
-**30 sites** (13.80 µm, 37.54 µm²); the docstring lists the chains and tracks:
+**lclayout was tried first**: its run on `ec_xor3_ddom_1.lclayout.sp` (`make lclayout
+CELL=ec_xor3_ddom_1`) is recorded in [lclayout.json](lclayout.json), with what it placed, where it
+stopped and whether its GDS signs off.
+The shipped layout is the hand layout `layout.py`, **30 sites** (13.80 µm, 37.54 µm²); the
+docstring lists the chains and tracks:
 
 ```
 nfet  NC0 [BN] NS0 [AN] DXN [A] NS1 [AN] DX [A] NS0 [B] NC1 [BN] NS1 [B] NC0 [CINN] F2 [CLK] GND [CLK] F1 [CIN] NC1 | GND [DX] X | XN [DXN] GND
