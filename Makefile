@@ -9,8 +9,10 @@
 #   make stubs [CELL=...] write labs/<cell>/stub/ (.mag, HANDOUT.md) and build/stubs/<cell>.gds
 #   make originality [CELL=...] XOR the labs' layouts against same-width kit cells (exit 1 on a copy)
 #   make views [CELL=...] write labs/<cell>/<cell>.lef, <cell>__tt_025C_1v80.lib, <cell>__ss_100C_1v60.lib
-#                        and datasheet.md for every signed-off lab (Liberty from ngspice: minutes per cell)
-#   make datasheets [CELL=...] labs/<cell>/datasheet.md and a KLayout picture build/<cell>/<cell>.png
+#                        and the datasheet for every lab (Liberty from ngspice: minutes per cell); exit 1
+#                        when a lab asked for (default: every lab) does not sign off
+#   make datasheets [CELL=...] labs/<cell>/datasheet.md (one printed page), datasheet_tables.md and a
+#                        KLayout picture build/<cell>/<cell>.png; exit 1 when a lab asked for has none
 #   make block           place and route the ready labs with ORFS (sky130hd) and sign the block off
 #                        (router DRC, Magic DRC, LVS, STA tt/ss, picture) into build/block/
 #   make temps [CELL=...] the signed-off labs at -40/27/125 C (tt, 1.80 V) against labs/<cell>/datasheet.toml

@@ -33,6 +33,7 @@ PARALLEL_LABS = int(os.environ.get("ECDORA_PARALLEL_LABS", "2"))
 _signoff_s: dict[str, float] = {}
 _outcomes: dict[str, str] = {}      # node id -> passed / failed / skipped, for the unmet list
 _signoff_wall = {"start": None, "end": None}
+_inputs = status.suite_inputs()     # the tree these outcomes are of, read before any test runs
 
 
 @pytest.fixture(scope="session")
@@ -79,12 +80,12 @@ def _print_unmet(tr) -> None:
     """The rows of goals.toml not yet met, from this run's outcomes and reports (`make status`
     prints the same from the files this writes)."""
     status.TESTS_FILE.parent.mkdir(parents=True, exist_ok=True)
-    status.TESTS_FILE.write_text(json.dumps(_outcomes, indent=0, sort_keys=True) + "\n")
-    rows = status.rows(status.Evidence.from_files(_outcomes))
-    lines = status.unmet_lines(rows)
-    tr.section(f"not yet met: {len(lines)} of {len(rows)} rows of goals.toml")
+    status.TESTS_FILE.write_text(json.dumps({"inputs_sha256": _inputs, "outcomes": _outcomes},
+                                            indent=0, sort_keys=True) + "\n")
+    head, *lines = status.summary(status.rows(status.Evidence.from_files(_outcomes)))
+    tr.section(head)
     for line in lines:
-        tr.write_line(line)
+        tr.write_line(line.strip())
 
 
 @pytest.hookimpl(trylast=True)     # after the slowest durations: the run ends with the unmet list

@@ -2,6 +2,8 @@
 (one shape moved, one netlist value, another corner) computes it again."""
 from __future__ import annotations
 
+import re
+import shutil
 from pathlib import Path
 
 import gdstk
@@ -102,3 +104,40 @@ def test_bench_reused_for_the_same_netlist_and_corner_only(cache_dir, tmp_path, 
     netlist.write_text(lab.cdl.read_text().replace("W=0.42", "W=0.43", 1))
     bench.run_bench(lab, netlist, lab.name, "tt", tmp_path / "tt3")
     assert runs == ["tt", "ss", "tt"]
+
+
+def test_key_holds_every_input(cache_dir, tmp_path, monkeypatch):
+    """A module of the package edited (tools.py, which every Magic and ngspice step runs through)
+    recomputes every cached step and makes the sign-off report stale; so does a width edited in the
+    schematic alone (the CDL unchanged), and another lab's generator (the abutment places it)."""
+    from ecdora import check
+    from ecdora.config import LABS, read_lab
+    package = tmp_path / "package"
+    shutil.copytree(cache.PACKAGE, package, ignore=shutil.ignore_patterns("__pycache__"))
+    monkeypatch.setattr(cache, "PACKAGE", package)
+    calls = []
+    assert cache.json_result("k", ("a",), lambda: calls.append(1) or 1) == 1
+    assert cache.json_result("k", ("a",), lambda: calls.append(2) or 2) == 1
+    labs = tmp_path / "labs"
+    for n in ("ec_xor2_gdi_1", "ec_mux2_gdi_1"):
+        shutil.copytree(LABS / n, labs / n)
+    lab = read_lab(labs / "ec_xor2_gdi_1")
+    gds = layout.build(lab, tmp_path / "xor2.gds")
+    before = check.signoff_inputs(lab, gds)
+    assert check.signoff_inputs(lab, gds) == before
+    tools = package / "tools.py"
+    tools.write_text(tools.read_text() + "\n# edited\n")
+    assert cache.json_result("k", ("a",), lambda: calls.append(3) or 3) == 3
+    assert calls == [1, 3]
+    after_code = check.signoff_inputs(lab, gds)
+    assert after_code != before
+    sch = lab.schematic
+    text = sch.read_text()
+    edited = re.sub(r"W=0\.42\b", "W=0.43", text, count=1)
+    assert edited != text
+    sch.write_text(edited)
+    after_sch = check.signoff_inputs(lab, gds)
+    assert after_sch != after_code
+    other = labs / "ec_mux2_gdi_1" / "layout.py"
+    other.write_text(other.read_text() + "\n# edited\n")
+    assert check.signoff_inputs(lab, gds) != after_sch

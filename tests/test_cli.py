@@ -4,6 +4,8 @@ from __future__ import annotations
 import shutil
 import subprocess
 
+import pytest
+
 import ecdora.config as config
 from ecdora.cli import main
 
@@ -49,3 +51,20 @@ def test_flow_home_unset(capsys, monkeypatch):
 def test_make_check_needs_cell():
     proc = subprocess.run(["make", "-s", "check"], cwd=config.ROOT, capture_output=True, text=True)
     assert proc.returncode != 0 and "CELL=" in proc.stdout + proc.stderr
+
+
+@pytest.mark.parametrize("command", ["views", "datasheets", "stub", "originality", "all"])
+def test_target_fails_when_a_lab_fails(command, capsys, tmp_path, monkeypatch):
+    """Each make target run over every lab (no CELL) exits non-zero when one lab has no reference
+    layout, and names it. (`make temps` and `make lclayout` have their own tests of this.)"""
+    from ecdora import cli, originality
+    lab = tmp_path / "ec_xor2_gdi_1"
+    shutil.copytree(config.LABS / "ec_xor2_gdi_1", lab)
+    (lab / "layout.py").unlink()
+    monkeypatch.setattr(config, "LABS", tmp_path)
+    for module in (config, cli, originality):
+        monkeypatch.setattr(module, "lab_names", lambda labs_dir=None: ["ec_xor2_gdi_1"])
+    code = main([command])
+    out = capsys.readouterr()
+    assert code != 0, out.out
+    assert "ec_xor2_gdi_1" in out.out + out.err

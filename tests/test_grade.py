@@ -228,11 +228,6 @@ CASES = [(lab, f) for lab in LABS for f in FAULTS
 
 # ---- fixtures ---------------------------------------------------------------------------------------
 
-# Full reference grades: every full-adder lab (its faults are graded against it) and one lab of each
-# other kind; each lab's own sign-off (tests/test_signoff.py) runs the same checks on every lab.
-OTHER_KINDS = ([n for n in LABS if n not in FA_LABS and "clock" not in load_lab(n).data][:1]
-               + [n for n in LABS if "clock" in load_lab(n).data][:1])
-FULL_MARKS_LABS = FA_LABS + OTHER_KINDS
 PARALLEL_GRADES = 2   # a grading leaves a core idle in its serial steps; two at a time fill it
 
 
@@ -290,11 +285,22 @@ def _job(item) -> tuple | None:
         return p["lab_name"], p["fault"].name, _fault_damage(p["fault"])
     if "make" in p:
         return p["lab_name"], p["fault"], p["make"]
+    if "as_mag" in p:
+        return p["as_mag"], "mag", _as_mag
     return None
 
 
 def _fault_damage(fault):
     return lambda lab, gds, out: _damaged(lab, gds, out, fault.edit)
+
+
+def _as_mag(lab, gds: Path, out: Path) -> Path:
+    """The reference converted to Magic (.mag via Magic's own GDS reader, the derived layers kept as
+    mask hints), alone in its hand-in folder: the conversion writes nothing beside it."""
+    src = out.parent / "hand_in"
+    mag = stub.gds_to_mag(gds, lab.name, src, out.parent / "convert")
+    assert sorted(p.name for p in src.iterdir()) == [mag.name]
+    return mag
 
 
 @pytest.fixture(scope="session")
@@ -307,7 +313,7 @@ def gradings(request, tmp_path_factory):
     g.pool.shutdown(cancel_futures=True)
 
 
-@pytest.fixture(params=FULL_MARKS_LABS)
+@pytest.fixture(params=LABS)
 def reference(request, gradings):
     return gradings.result(request.param)
 
@@ -372,24 +378,29 @@ def test_fault_loses_its_points(lab_name, fault, gradings):
         assert rows and "**wrong**" in rows[0], summary["lines"]["vectors_tt"]["detail"]
 
 
-CLOCKED = [n for n in OTHER_KINDS if "domino" in load_lab(n).data]
+DOMINO = [n for n in LABS if "domino" in load_lab(n).data]
 # a deleted device fails LVS too; its gate poly, left as a wire, may end too near the diffusion
 DOMINO_FAULTS = [("keeper_removed", domino.without_keeper, {"domino", "lvs"}, DRC | FUNCTION),
                  ("footer_contact_removed", domino.without_footer_contact, {"lvs"}, FUNCTION | {"domino"})]
 
 
-@pytest.mark.parametrize("lab_name", CLOCKED)
+@pytest.mark.parametrize("lab_name", DOMINO)
 @pytest.mark.parametrize("fault,make,must,may", DOMINO_FAULTS, ids=[f[0] for f in DOMINO_FAULTS])
 def test_domino_fault_loses_its_points(lab_name, fault, make, must, may, gradings):
-    """A clocked lab's reference with its keeper deleted loses the domino line (the hold fails at
-    125 C) and LVS; with its footer contact removed it loses LVS."""
+    """A domino lab's reference with its keeper deleted loses the domino line, because the keeper
+    hold fails at its hold corner (125 C), and LVS; with its footer contact removed it loses LVS."""
     lab, _, summary = gradings.result(lab_name, fault, make)
     lost = _lost(summary)
     reasons = {k: summary["lines"][k]["reason"] for k in lost}
     assert must <= lost <= must | may, reasons
     assert summary["score"] == G.max_points(lab) - sum(G.BY_KEY[k].points for k in lost)
     if fault == "keeper_removed":
-        assert "keeper_hold" in summary["lines"]["domino"]["reason"]
+        corner = domino.spec(lab)["hold_corner"]
+        assert template()["corners"][corner]["temp_c"] == 125, corner
+        line = summary["lines"]["domino"]
+        assert "keeper_hold" in line["reason"], line["reason"]
+        rows = [r for d in line["detail"] for r in d.splitlines() if r.startswith("| keeper_hold |")]
+        assert rows and rows[0].startswith(f"| keeper_hold | {corner} | **no** |"), line["detail"]
 
 
 def _top(lab, gds):
@@ -452,29 +463,23 @@ def test_bad_submissions_refused(reference_layout, tmp_path):
         assert "<failure" in junit, case
 
 
-# one combinational and one clocked lab, and ec_mux2_gdi_1, whose poly licon near the edge grew
-# Magic's npc (made from the contacts on writing) past the npc.2 setback
-MAG_LABS = sorted({*[n for n in LABS if "clock" not in load_lab(n).data][:1],
-                   *[n for n in LABS if "clock" in load_lab(n).data][:1], "ec_mux2_gdi_1"})
-
-
-@pytest.mark.parametrize("name", MAG_LABS)
-def test_reference_as_mag(name, gradings, tmp_path):
-    """The reference layout handed in as Magic (.mag via Magic's own GDS reader, with the derived
-    layers kept as mask hints) gets full marks; the conversion writes nothing beside the submission.
-    The .mag intake is the same for every lab: one combinational and one clocked lab are graded."""
-    lab, gds = gradings.layout(name)
-    src = tmp_path / "hand_in"
-    mag = stub.gds_to_mag(gds, lab.name, src, tmp_path / "convert")
-    before = sorted(p.name for p in src.iterdir())
-    summary = G.grade(lab, mag, tmp_path / "grades")
+@pytest.mark.parametrize("as_mag", LABS)
+def test_reference_as_mag(as_mag, gradings):
+    """The reference layout handed in as Magic (_as_mag) gets full marks, and grading writes nothing
+    beside the submission either; graded in the background pool with the other gradings."""
+    lab, mag, summary = gradings.result(as_mag, "mag", _as_mag)
     lost = _lost(summary)
     assert not lost, {k: summary["lines"][k]["reason"] for k in lost}
     assert summary["score"] == summary["max"] == G.max_points(lab)
-    assert sorted(p.name for p in src.iterdir()) == before == [mag.name]
+    assert mag.suffix == ".mag" and sorted(p.name for p in mag.parent.iterdir()) == [mag.name]
 
 
-@pytest.mark.parametrize("name", MAG_LABS)
+# the stub gradings: one combinational lab, one clocked lab and ec_mux2_gdi_1
+STUB_LABS = sorted({*[n for n in LABS if "clock" not in load_lab(n).data][:1],
+                    *[n for n in LABS if "clock" in load_lab(n).data][:1], "ec_mux2_gdi_1"})
+
+
+@pytest.mark.parametrize("name", STUB_LABS)
 def test_stub_gds_grades_template_only(name, gradings, tmp_path):
     """The empty stub (as GDS): every template line and every DRC line passes, LVS and vectors fail.
     The stub builder is the same for every lab (each lab's committed stub is read back in

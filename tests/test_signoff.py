@@ -7,6 +7,7 @@ import gdstk
 import pytest
 
 from ecdora import bench, drc, extract, layout, lvs
+from ecdora.characterize import asymmetric_pairs
 from ecdora.check import CORNERS, current_report
 from ecdora.config import Lab, lab_names, load_lab, template
 from ecdora.report import README, readme_lab_rows, readme_mismatches
@@ -32,23 +33,27 @@ def _copy(gds, cell, path, edit):
 # The full-adder labs get these same three faults, and an inner node cut, through the grader
 # (tests/test_grade.py FAULTS, which also checks the points lost); here the other labs get them.
 FAULT_LABS = [n for n in LABS if load_lab(n).data["cell"].get("function") != "full adder"]
+# labs with a pair of inputs whose exchange changes the function: a swap of the first such pair must
+# fail the vector check; on the other labs the first two inputs swapped must fail LVS
+ASYMMETRIC = [n for n in LABS if asymmetric_pairs(load_lab(n))]
+SYMMETRIC_FAULT_LABS = [n for n in FAULT_LABS if n not in ASYMMETRIC]
 
 
-def _signed(checked, name):
-    lab, report = checked(name)
-    return lab, report, lab.build / f"{lab.name}.gds"
+def _signed_labs(name: str, labs: list[str], doc: str):
+    """A module fixture `name` over labs: the lab checked end to end (build/<cell>/report.json),
+    its report and its GDS."""
+    @pytest.fixture(scope="module", params=labs, name=name)
+    def fixture(request, checked):
+        lab, report = checked(request.param)
+        return lab, report, lab.build / f"{lab.name}.gds"
+    fixture.__doc__ = doc
+    return fixture
 
 
-@pytest.fixture(scope="module", params=LABS)
-def signed(request, checked):
-    """The lab checked end to end (build/<cell>/report.json) and its GDS."""
-    return _signed(checked, request.param)
-
-
-@pytest.fixture(scope="module", params=FAULT_LABS)
-def faultable(request, checked):
-    """As signed, for the labs whose faults are made here rather than in the grader's tests."""
-    return _signed(checked, request.param)
+signed = _signed_labs("signed", LABS, "Every lab.")
+faultable = _signed_labs("faultable", FAULT_LABS, "The labs whose faults are made here, not in the grader's tests.")
+asymmetric = _signed_labs("asymmetric", ASYMMETRIC, "The labs with an asymmetric pair of inputs.")
+symmetric = _signed_labs("symmetric", SYMMETRIC_FAULT_LABS, "The faultable labs with no asymmetric pair of inputs.")
 
 
 def test_clean_cell_signs_off(signed):
@@ -102,30 +107,66 @@ def test_only_contact_removed_fails_lvs(faultable, tmp_path):
     assert not lvs.lvs(spice, lab.name, lab.cdl, tmp_path / "lvs")["match"]
 
 
-def test_two_inputs_swapped_fails(faultable, tmp_path):
-    """Swap the labels of the first two inputs: LVS or the vector check must fail. The vector check
-    runs the damaged copy as the DUT among clean copies, as a student's cell would sit in a row."""
-    lab, _, gds = faultable
-    a, b = lab.inputs[:2]
+def _swapped(lab, gds, pair, tmp_path):
+    """A copy of the layout, renamed <cell>_damaged, with the pin labels of pair exchanged."""
+    a, b = pair
     damaged_name = f"{lab.name}_damaged"
 
     def swap(cell):
-        for label in cell.labels:
-            if label.text in (a, b):
-                label.text = b if label.text == a else a
+        labels = [label for label in cell.labels if label.text in (a, b)]
+        assert {label.text for label in labels} == {a, b}, f"no pin label of {a} or {b}"
+        for label in labels:
+            label.text = b if label.text == a else a
         cell.name = damaged_name
 
-    damaged = _copy(gds, lab.name, tmp_path / f"{damaged_name}.gds", swap)
+    return damaged_name, _copy(gds, lab.name, tmp_path / f"{damaged_name}.gds", swap)
+
+
+def test_two_inputs_swapped_fails(symmetric, tmp_path):
+    """Swap the labels of the first two inputs of a lab whose inputs are interchangeable in its
+    function: the vectors cannot notice, LVS must fail."""
+    lab, _, gds = symmetric
+    damaged_name, damaged = _swapped(lab, gds, lab.inputs[:2], tmp_path)
     spice = extract.extract_lvs(damaged, damaged_name, tmp_path / "lvs")
     renamed = tmp_path / f"{lab.name}.lvs.spice"
     renamed.write_text(spice.read_text().replace(damaged_name, lab.name))
-    lvs_match = lvs.lvs(renamed, lab.name, lab.cdl, tmp_path / "lvs")["match"]
+    assert not lvs.lvs(renamed, lab.name, lab.cdl, tmp_path / "lvs")["match"]
+
+
+def test_asymmetric_inputs_swapped_fail(asymmetric, tmp_path):
+    """Swap the labels of the lab's first asymmetric pair of inputs (characterize.asymmetric_pairs):
+    the function changes, so the vector check must fail, not only LVS. It runs the damaged copy as
+    the DUT among clean copies, as a student's cell would sit in a row."""
+    lab, report, gds = asymmetric
+    assert report["sim"]["tt"]["pass"]
+    damaged_name, damaged = _swapped(lab, gds, asymmetric_pairs(lab)[0], tmp_path)
     clean_rc = extract.extract_rc(gds, lab.name, tmp_path / "rc_clean")
     damaged_rc = extract.extract_rc(damaged, damaged_name, tmp_path / "rc")
     netlist = tmp_path / "clean_and_damaged.spice"
     netlist.write_text(clean_rc.read_text() + "\n" + damaged_rc.read_text())
     sim = bench.run_bench(lab, netlist, lab.name, "tt", tmp_path / "bench", dut_subckt=damaged_name)
-    assert not (lvs_match and sim["pass"])
+    assert not sim["pass"], asymmetric_pairs(lab)[0]
+
+
+def test_asymmetric_pairs():
+    """Computed from the logic: none for a full adder (A, B, CIN interchangeable) or XOR2, every
+    pair with a role of its own for a mux, only the clock's pairs for the footed majority, the rails
+    of one input for the dual-rail XOR3; a one-sided function of XOR2's inputs has its pair."""
+    assert asymmetric_pairs(load_lab("ec_fa_mirror_1")) == []
+    xor2 = load_lab("ec_xor2_gdi_1")
+    assert asymmetric_pairs(xor2) == []
+    assert asymmetric_pairs(Lab(xor2.name, xor2.folder, {**xor2.data, "logic": {"X": "A & (1 - B)"}})) == [("A", "B")]
+    assert asymmetric_pairs(load_lab("ec_mux2_gdi_1")) == [("A0", "A1"), ("A0", "S"), ("A1", "S")]
+    assert asymmetric_pairs(load_lab("ec_maj3_dom_1")) == [("CLK", "A"), ("CLK", "B"), ("CLK", "CIN")]
+    xor3 = asymmetric_pairs(load_lab("ec_xor3_ddom_1"))
+    assert ("A", "AN") in xor3 and ("B", "BN") in xor3 and ("CIN", "CINN") in xor3
+    for name in LABS:
+        lab = load_lab(name)
+        pairs = asymmetric_pairs(lab)
+        if lab.data["cell"].get("function") == "full adder":
+            assert pairs == [], name
+        if "domino" in lab.data:
+            assert {(lab.clock, p) for p in lab.data_inputs} <= set(pairs), name
 
 
 def test_layout_is_on_template(signed):

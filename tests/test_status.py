@@ -1,14 +1,19 @@
-"""goals.toml and the unmet list (issue 14): every lab has every deliverable, a missing one is named
-with its lab and file, and each kind of row leaves the list only when its check holds."""
+"""goals.toml and the unmet list: every lab has every deliverable, a missing one is named with its
+lab and file, each kind of row leaves the list only when its check holds, a planted unmet item of
+each kind is printed, and a fresh clone meets only what its files prove."""
 from __future__ import annotations
 
 import json
+import os
+import re
 import shutil
+import subprocess
+import sys
 
 import pytest
 
 from ecdora import benchmark, status
-from ecdora.config import LABS, lab_names, read_lab
+from ecdora.config import LABS, ROOT, lab_names, read_lab
 
 
 @pytest.mark.parametrize("name", lab_names())
@@ -32,48 +37,72 @@ def lab_copy(tmp_path):
 
 @pytest.mark.parametrize("key", list(status.deliverables(read_lab(LABS / "ec_mux2_gdi_1"))))
 def test_missing_deliverable_is_named(lab_copy, key):
-    """Deleting each deliverable's file from a lab's copy (the specify block, the [lclayout] record
-    for the two that live inside a file) makes exactly that deliverable missing, with its lab and file."""
+    """Deleting each deliverable's file from a lab's copy (the specify block for the one that lives
+    inside a file) makes exactly that deliverable missing, with its lab and file."""
     lab = read_lab(lab_copy)
     assert status.missing_deliverables(lab) == {}
     paths = status.deliverables(lab)[key]
     if key == "verilog_specify":
         text = paths[0].read_text()
         paths[0].write_text(text[:text.index("specify")] + "endmodule\n")
-    elif key == "lclayout_record":
-        text = paths[0].read_text()
-        paths[0].write_text(text[:text.index("[lclayout]")])
     else:
         paths[-1].unlink()
     missing = status.missing_deliverables(read_lab(lab_copy))
     assert list(missing) == [key]
-    assert "ec_mux2_gdi_1" in missing[key] and (paths[-1].name in missing[key] or key == "lclayout_record")
+    assert "ec_mux2_gdi_1" in missing[key] and paths[-1].name in missing[key]
+
+
+def test_specify_arc_missing_from_the_liberty_is_named(lab_copy):
+    """A specify block with one path less than the Liberty's arcs is no longer the deliverable."""
+    v = status.deliverables(read_lab(lab_copy))["verilog_specify"][0]
+    text = v.read_text()
+    damaged = re.sub(r"^.*=>.*\n", "", text, count=1, flags=re.M)
+    assert damaged != text
+    v.write_text(damaged)
+    problem = status.deliverable_problem(read_lab(lab_copy), "verilog_specify")
+    assert "specify arcs differ" in problem and "1 missing" in problem, problem
 
 
 GOALS = {
     "cell_rows": {"deliverables": ["lef"], "signoff": ["lvs", "vectors", "grading_time", "block"],
-                  "grading_max_s": 60.0},
+                  "grading_max_s": 60.0,
+                  "tests": {"swap": {"what": "swap", "test": "tests/test_x.py::test_swap[{cell}]", "when": "asymmetric"},
+                            "keeper": {"what": "keeper", "test": "tests/test_x.py::test_keeper[{cell}]", "when": "domino"}}},
     "cell": [{"name": "ec_mux2_gdi_1", "phase": 1}, {"name": "ec_nokit_1", "phase": 2, "issue": 99}],
     "goal": [{"id": "speed", "what": "grading", "bench": "grading_max_s", "max": 60},
+             {"id": "suite", "what": "suite", "bench": "suite_min", "max": 60},
              {"id": "cells", "what": "cells", "figure": "signed_off_labs", "min": 1},
              {"id": "fault", "what": "a fault test", "test": "tests/test_x.py::test_fault[a-*]"}],
 }
+TESTS = {"tests/test_x.py::test_fault[a-1]": "passed", "tests/test_x.py::test_swap[ec_mux2_gdi_1]": "passed"}
 
 
-def _evidence(tmp_path, lab_copy, report=None, tests=None, grading=None, block=None):
+def _evidence(tmp_path, lab_copy, report=None, tests=None, grading=None, block=None, suite=30.0,
+              stale=()):
+    """Evidence on the lab copy; stale names what was made from other inputs: "report", "grading",
+    "suite", "block"."""
     build = tmp_path / "build"
     (build / "ec_mux2_gdi_1").mkdir(parents=True, exist_ok=True)
     path = build / "ec_mux2_gdi_1" / "report.json"
     path.unlink(missing_ok=True)
+    ev = status.Evidence(labs_dir=lab_copy.parent, build=build, tests=tests, root=tmp_path)
+    key = ev.signoff_key(read_lab(lab_copy))
     if report is not None:
-        path.write_text(json.dumps(report))
-    bench = None if grading is None else {"grading_s": {"ec_mux2_gdi_1": grading},
-                                          "figures": {"grading_max_s": grading}}
-    return status.Evidence(labs_dir=lab_copy.parent, build=build, tests=tests, bench=bench, block=block)
+        path.write_text(json.dumps({**report, "inputs_sha256": "other" if "report" in stale else key}))
+    ev.block = None if block is None else {
+        **block, "signoff_inputs": {"ec_mux2_gdi_1": "other" if "block" in stale else key}}
+    ev.bench = {"grading": {}, "figures": {"suite_min": suite},
+                "suite": {"commit": "abc1234", "inputs_sha256": "other" if "suite" in stale else status.suite_inputs(tmp_path)}}
+    if grading is not None:
+        inputs = "other" if "grading" in stale else status.grading_inputs("ec_mux2_gdi_1", tmp_path)
+        ev.bench["grading"]["ec_mux2_gdi_1"] = {"seconds": grading, "inputs_sha256": inputs}
+        ev.bench["figures"]["grading_max_s"] = grading
+    return ev
 
 
 GOOD = {"signed_off": True, "lvs": {"match": True}, "sim": {"tt": {"pass": True}, "ss": {"pass": True}},
         "drc": {"magic": 0, "klayout": 0}}
+GOOD_RUN = dict(report=GOOD, tests=TESTS, grading=60.0, block={"passed": True, "skipped": {}})
 
 
 def _unmet(ev) -> set[str]:
@@ -82,33 +111,107 @@ def _unmet(ev) -> set[str]:
 
 def test_rows_leave_the_list_only_when_their_check_holds(tmp_path, lab_copy):
     """All rows met on good evidence; each row back on the list on evidence just past its limit."""
-    good = dict(report=GOOD, tests={"tests/test_x.py::test_fault[a-1]": "passed"}, grading=60.0,
-                block={"passed": True, "skipped": {}})
+    good = GOOD_RUN
     assert _unmet(_evidence(tmp_path, lab_copy, **good)) == {"cell.ec_nokit_1"}
     cases = {
         "cell.ec_mux2_gdi_1.lvs": dict(report={**GOOD, "lvs": {"match": False}}),
         "cell.ec_mux2_gdi_1.vectors": dict(report={**GOOD, "sim": {"tt": {"pass": True}, "ss": {"pass": False}}}),
         "cell.ec_mux2_gdi_1.grading_time": dict(grading=60.1),
         "cell.ec_mux2_gdi_1.block": dict(block={"passed": True, "skipped": {"ec_mux2_gdi_1": "no LEF"}}),
-        "fault": dict(tests={"tests/test_x.py::test_fault[a-1]": "passed", "tests/test_x.py::test_fault[a-2]": "failed"}),
+        "cell.ec_mux2_gdi_1.swap": dict(tests={**TESTS, "tests/test_x.py::test_swap[ec_mux2_gdi_1]": "failed"}),
+        "fault": dict(tests={**TESTS, "tests/test_x.py::test_fault[a-2]": "failed"}),
+        "suite": dict(suite=60.1),
     }
     for row, damage in cases.items():
         unmet = _unmet(_evidence(tmp_path, lab_copy, **{**good, **damage}))
-        assert row in unmet, (row, unmet)
-    assert "speed" in _unmet(_evidence(tmp_path, lab_copy, **{**good, "grading": 60.1}))
+        assert unmet == {"cell.ec_nokit_1", row} | ({"speed"} if row.endswith("grading_time") else set()), (row, unmet)
+    # made from other inputs: the report (every sign-off row and the figure), the block, a timing
+    stale = {"report": {"cell.ec_mux2_gdi_1.lvs", "cell.ec_mux2_gdi_1.vectors", "cell.ec_mux2_gdi_1.block", "cells"},
+             "block": {"cell.ec_mux2_gdi_1.block"},
+             "grading": {"cell.ec_mux2_gdi_1.grading_time", "speed"},
+             "suite": {"suite"}}
+    for what, expected in stale.items():
+        unmet = _unmet(_evidence(tmp_path, lab_copy, **good, stale=(what,)))
+        assert unmet == {"cell.ec_nokit_1"} | expected, (what, unmet)
     # no test run, no matching test, no sign-off report: unmet, not silently met
     assert "fault" in _unmet(_evidence(tmp_path, lab_copy, **{**good, "tests": None}))
     assert "fault" in _unmet(_evidence(tmp_path, lab_copy, **{**good, "tests": {"tests/test_x.py::test_other": "passed"}}))
+    assert "cell.ec_mux2_gdi_1.swap" in _unmet(_evidence(tmp_path, lab_copy, **{**good, "tests": {}}))
     assert {"cells", "cell.ec_mux2_gdi_1.lvs"} <= _unmet(_evidence(tmp_path, lab_copy, **{**good, "report": None}))
     # a deliverable deleted from the copy
     (lab_copy / "ec_mux2_gdi_1.lef").unlink()
     assert "cell.ec_mux2_gdi_1.lef" in _unmet(_evidence(tmp_path, lab_copy, **good))
 
 
+def test_rows_per_lab_follow_the_lab(tmp_path, lab_copy):
+    """A per-lab test row applies by the lab's function: ec_mux2_gdi_1 has an asymmetric pair (its
+    select) and no [domino], so it has a swap row and no keeper row; a full adder has neither."""
+    ids = {r.id for r in status.rows(_evidence(tmp_path, lab_copy, **GOOD_RUN), GOALS)}
+    assert "cell.ec_mux2_gdi_1.swap" in ids and "cell.ec_mux2_gdi_1.keeper" not in ids
+    fa = lab_copy.parent / "ec_fa_mirror_1"
+    shutil.copytree(LABS / "ec_fa_mirror_1", fa)
+    goals = {**GOALS, "cell": GOALS["cell"] + [{"name": "ec_fa_mirror_1", "phase": 1}]}
+    ids = {r.id for r in status.rows(_evidence(tmp_path, lab_copy, **GOOD_RUN), goals)}
+    assert "cell.ec_fa_mirror_1.lvs" in ids
+    assert not {"cell.ec_fa_mirror_1.swap", "cell.ec_fa_mirror_1.keeper"} & ids
+
+
 def test_unlisted_lab_is_a_row(tmp_path, lab_copy):
     shutil.copytree(lab_copy, lab_copy.parent / "ec_nokit_2")
     ev = _evidence(tmp_path, lab_copy, report=GOOD)
     assert "cell.ec_nokit_2" in {r.id for r in status.rows(ev, GOALS) if not r.met}
+
+
+PLANTS = {   # kind: (damage to the good evidence or the lab copy, the words its printed line holds)
+    "file": ("lef", "cell.ec_mux2_gdi_1.lef: ec_mux2_gdi_1: lef: measured missing ec_mux2_gdi_1/ec_mux2_gdi_1.lef"),
+    "signoff": (dict(report={**GOOD, "lvs": {"match": False}}), "cell.ec_mux2_gdi_1.lvs: ec_mux2_gdi_1: lvs: measured LVS does not match"),
+    "fault": (dict(tests={**TESTS, "tests/test_x.py::test_fault[a-2]": "failed"}),
+              "fault: a fault test: measured 1 of 2 not passed (tests/test_x.py::test_fault[a-2])"),
+    "bench": (dict(stale=("suite",)), "suite: suite: measured 30 measured at abc1234, whose inputs are not the tree's now"),
+}
+
+
+@pytest.mark.parametrize("kind", PLANTS)
+def test_planted_unmet_item_is_printed(kind, tmp_path, lab_copy):
+    """One unmet item of each kind planted in good evidence: the printed list holds its line, and
+    only it besides the unbuilt cell."""
+    damage, words = PLANTS[kind]
+    if damage == "lef":
+        (lab_copy / "ec_mux2_gdi_1.lef").unlink()
+        damage = {}
+    printed = status.summary(status.rows(_evidence(tmp_path, lab_copy, **{**GOOD_RUN, **damage}), GOALS))
+    assert printed[0].startswith("not yet met: 2 of "), printed
+    assert any(words in line for line in printed[1:-1]), printed
+    assert printed[-1].startswith("met: ")
+
+
+def test_fresh_clone_meets_only_what_files_prove(tmp_path):
+    """`ecdora status` in a fresh clone of this tree before any run: no row is met by a run, only by
+    files in the tree and runs recorded at its inputs."""
+    clone = tmp_path / "clone"
+    subprocess.run(["git", "clone", "-q", str(ROOT), str(clone)], check=True)
+    for rel in status.SUITE_INPUTS:       # the tree as it is here, committed or not
+        src, dst = ROOT / rel, clone / rel
+        if src.is_dir():
+            shutil.rmtree(dst, ignore_errors=True)
+            shutil.copytree(src, dst, ignore=shutil.ignore_patterns("__pycache__"))
+        elif src.is_file():
+            shutil.copyfile(src, dst)
+    env = {**os.environ, "PYTHONPATH": str(clone / "src")}
+    env.pop("ECDORA_CACHE", None)
+    proc = subprocess.run([sys.executable, "-m", "ecdora.cli", "status"], cwd=clone, env=env,
+                          capture_output=True, text=True)
+    assert proc.returncode == 0, proc.stderr
+    m = re.search(r"^met: (\d+) \((\d+) by files in the tree, (\d+) by runs recorded at these inputs, "
+                  r"(\d+) by the last run of this tree\)$", proc.stdout, re.M)
+    assert m, proc.stdout[-2000:]
+    total, files, recorded, run = map(int, m.groups())
+    assert run == 0 and total == files + recorded, m.group(0)
+    # the deliverables of every lab are files: all met there
+    per_lab = len(status.load_goals()["cell_rows"]["deliverables"])
+    assert files >= per_lab * len(lab_names()), m.group(0)
+    unmet = re.search(r"^not yet met: (\d+) of (\d+) rows", proc.stdout, re.M)
+    assert int(unmet.group(2)) - int(unmet.group(1)) == total
 
 
 def test_bench_figures_and_suite_output():

@@ -1,5 +1,6 @@
-"""`ecdora temps`: one cell measured at -40/27/125 C against its [temps] bands; a clean run passes,
-and the same figures against a narrowed copy of its bands are flagged (exit 1, marked in the report)."""
+"""`ecdora temps`: every lab measured at -40/27/125 C against its [temps] bands in this run, each in
+band; the same figures against a narrowed copy of one cell's bands are flagged (exit 1, marked in the
+report)."""
 from __future__ import annotations
 
 import json
@@ -28,14 +29,30 @@ if CELL is None:
 
 @pytest.fixture(scope="module")
 def clean(tmp_path_factory):
-    """One real run of CELL (one ngspice session, three temperatures) with a copy of its bands."""
+    """One real `ecdora temps` of every lab (one ngspice session per cell, three temperatures),
+    as `make temps` runs it, with a copy of the labs' bands."""
     root = tmp_path_factory.mktemp("temps")
     bands = root / "bands"
-    (bands / CELL).mkdir(parents=True)
-    shutil.copy(temps.bands_file(CELL), bands / CELL / "datasheet.toml")
+    for n in lab_names():
+        (bands / n).mkdir(parents=True)
+        if temps.bands_file(n).is_file():
+            shutil.copy(temps.bands_file(n), bands / n / "datasheet.toml")
     out = root / "out"
-    rc = main(["temps", CELL, "--bands", str(bands), "--out", str(out)])
+    rc = main(["temps", "--bands", str(bands), "--out", str(out)])
     return rc, out, bands
+
+
+@pytest.mark.parametrize("name", lab_names())
+def test_cell_in_its_bands(name, clean):
+    """Each lab measured in this run lies in its datasheet's bands at every temperature."""
+    _, out, bands = clean
+    result = json.loads((out / name / "figures.json").read_text())
+    assert "skipped" not in result, result.get("skipped")
+    assert list(result["figures"]) == ["-40 C", "27 C", "125 C"]
+    b = temps.load_bands(name, bands)
+    assert b is not None, f"{name}: no [temps] bands in labs/{name}/datasheet.toml"
+    assert temps.judge(result, b) == []
+    assert f"| {name} | in band |" in (out / "report.md").read_text()
 
 
 def test_clean_run_passes(clean):

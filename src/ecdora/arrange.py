@@ -270,11 +270,11 @@ class _Floor:
         return x
 
     def cell(self, name: str) -> gdstk.Cell:
-        """The floor as one GDS cell: every row closed by a tap at the longest row's end, its taps
-        at their sites, fill in the gaps."""
+        """The floor as one GDS cell: every row closed by a tap at its own last cell (a row does
+        not run on as fill to the longest one), its taps at their sites, fill in the gaps."""
         rows = sorted(self.used)
-        end = max(b for r in rows for _, b in self.used[r])
         for r in rows:
+            end = max(b for _, b in self.used[r])
             for s in self.tap_sites(r, 0, end + 1):
                 self.put(self.tap, r, s, tap=True)
             if not self.tap_sites(r, end, end + 1):

@@ -279,10 +279,10 @@ def run_bench(lab: Lab, netlist: Path, subckt: str, corner: str, workdir: Path,
 
 
 def lab_parts(lab: Lab, netlist: Path) -> tuple:
-    """What a simulation of lab's netlist is computed from, apart from its settings: the lab's data
-    and Verilog model, the netlist, the template and the simulation code."""
+    """What a simulation of lab's netlist is computed from, apart from its settings and the code
+    (in every key): the lab's data and Verilog model, the netlist and the template."""
     return (lab.name, repr(lab.data), cache.source(lab.folder / f"{lab.name}.v"), cache.source(netlist),
-            cache.source(TEMPLATE_FILE), cache.source(Path(__file__)), cache.source(Path(__file__).with_name("tools.py")))
+            cache.source(TEMPLATE_FILE))
 
 
 def _run_bench(lab: Lab, netlist: Path, subckt: str, corner: str, workdir: Path, sim: Sim,

@@ -6,6 +6,9 @@ reports/bench.json and reports/bench.md (with the date, the commit and the cores
 - suite: `.ci/run` in a fresh `git clone` of HEAD with an empty HOME, pinned the same way (CI's
   wall time), with the suite's own per-file and per-lab times parsed from its output.
 
+Each figure keeps the sha256 of the inputs it was measured on (status.grading_inputs per lab,
+status.suite_inputs for the suite): the unmet list counts it only while they are unchanged.
+
 Each part keeps the other's figures from the existing report when it runs alone.
 """
 from __future__ import annotations
@@ -54,6 +57,7 @@ def time_grading(cells: list[str], cpus: list[int]) -> dict[str, dict]:
     report would put a whole sign-off into the grading's time)."""
     from .check import check, current_report
     from .config import load_lab
+    from .status import grading_inputs
     out = {}
     for cell in cells:
         lab = load_lab(cell)
@@ -65,7 +69,8 @@ def time_grading(cells: list[str], cpus: list[int]) -> dict[str, dict]:
         m = re.search(r": (\d+) / (\d+)", proc.stdout)
         if not m:
             raise EcdoraError(f"grading {cell} printed no score:\n{proc.stdout[-2000:]}{proc.stderr[-2000:]}")
-        out[cell] = {"seconds": round(secs, 1), "score": int(m.group(1)), "max": int(m.group(2))}
+        out[cell] = {"seconds": round(secs, 1), "score": int(m.group(1)), "max": int(m.group(2)),
+                     "inputs_sha256": grading_inputs(cell)}
         print(f"[bench] grading {cell}: {secs:.1f} s, {m.group(1)} / {m.group(2)}", flush=True)
     return out
 
@@ -158,7 +163,8 @@ def time_suite(cpus: list[int]) -> dict:
     with open(log, "w") as f:
         proc, secs = _pinned([str(clone / ".ci" / "run")], cpus, cwd=clone, env=env,
                              stdout=f, stderr=subprocess.STDOUT)
-    result = {"seconds": round(secs), "exit": proc.returncode,
+    from .status import suite_inputs
+    result = {"seconds": round(secs), "exit": proc.returncode, "inputs_sha256": suite_inputs(clone),
               "commit": subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=clone,
                                        capture_output=True, text=True).stdout.strip(),
               **parse_suite(log.read_text())}

@@ -629,7 +629,11 @@ def run_block(until: str = "all") -> dict:
     for target in ORFS_STAGES if until == "all" else ORFS_STAGES[:-1]:
         timed(f"orfs {target}", _orfs, target, config)
     report = {"top": TOP, "cores": cores(), "cells": [lab.name for lab in d.labs], "roles": d.roles,
-              "skipped": skipped, "instances": len(d.insts), "clock": d.clock, "period_ns": d.period_ns}
+              "skipped": skipped, "instances": len(d.insts), "clock": d.clock, "period_ns": d.period_ns,
+              # the sign-off each cell came from (the unmet list counts the block for a lab only
+              # while that lab's report is current)
+              "signoff_inputs": {lab.name: json.loads((lab.build / "report.json").read_text())["inputs_sha256"]
+                                 for lab in d.labs}}
     report["router_drc"] = router_drc(paths)
     final_v = paths["results"] / ("6_final.v" if until == "all" else "5_route.v")
     if until == "route":

@@ -2,7 +2,9 @@
 makes one per test session), extraction, DRC, bench and domino results are kept there under the
 sha256 of everything they are computed from (the layout's geometry, the netlist, the lab's data
 and model, the corner, the code of the step), so that the sign-off, the views, the grading of the
-reference layout and the block share one of each.  Without ECDORA_CACHE nothing is kept."""
+reference layout and the block share one of each.  Every key also holds every module of the
+package (package_digest), so an edit anywhere in the code is a new key.  Without ECDORA_CACHE
+nothing is kept."""
 from __future__ import annotations
 
 import hashlib
@@ -13,6 +15,7 @@ import uuid
 from pathlib import Path
 
 ENV = "ECDORA_CACHE"
+PACKAGE = Path(__file__).resolve().parent
 _GDS_DATED = (0x01, 0x05)      # BGNLIB, BGNSTR: their 12 two-byte dates change with every write
 
 
@@ -34,6 +37,29 @@ def gds_digest(path: Path) -> str:
 def source(path: Path) -> str:
     """A file's text as a key part (the code of a step, a lab's data)."""
     return Path(path).read_text() if Path(path).is_file() else f"<no {path}>"
+
+
+def package_digest(package: Path | None = None) -> str:
+    """sha256 of every module of the package (its .py files, by name and text)."""
+    h = hashlib.sha256()
+    for path in sorted(Path(package or PACKAGE).glob("*.py")):
+        h.update(path.name.encode() + b"\0" + path.read_bytes() + b"\0")
+    return h.hexdigest()
+
+
+def tree_digest(root: Path, paths: list[str]) -> str:
+    """sha256 of the files under root named by paths (files or folders, relative to root), by
+    relative name and content; caches, compiled files and missing paths count as absent."""
+    h = hashlib.sha256()
+    files = []
+    for rel in paths:
+        p = Path(root) / rel
+        files += [p] if p.is_file() else sorted(q for q in p.rglob("*") if q.is_file()) if p.is_dir() else []
+    for f in sorted(set(files)):
+        if "__pycache__" in f.parts or f.suffix == ".pyc":
+            continue
+        h.update(str(f.relative_to(root)).encode() + b"\0" + f.read_bytes() + b"\0")
+    return h.hexdigest()
 
 
 def key(*parts) -> str:
@@ -60,7 +86,7 @@ def json_result(kind: str, parts: tuple, compute):
     root = _root(kind)
     if root is None:
         return compute()
-    path = root / f"{key(kind, *parts)}.json"
+    path = root / f"{key(kind, package_digest(), *parts)}.json"
     if path.is_file():
         return json.loads(path.read_text())
     value = compute()
@@ -75,7 +101,7 @@ def file_results(kind: str, parts: tuple, outputs: list[Path], compute):
     root = _root(kind)
     if root is None:
         return compute()
-    folder = root / key(kind, *parts)
+    folder = root / key(kind, package_digest(), *parts)
     done = folder / "value.json"
     if done.is_file():
         for out in outputs:

@@ -12,7 +12,7 @@ import re
 
 from . import bench, cache, domino, drc, extract, layout, lvs, schematic
 from .arrange import kit_cell_gds
-from .config import TEMPLATE_FILE, EcdoraError, Lab, template
+from .config import TEMPLATE_FILE, EcdoraError, Lab, kit_file, lab_names, template
 
 CORNERS = tuple(template()["bench"]["signoff_corners"])
 
@@ -136,12 +136,16 @@ def reference_sim(lab: Lab) -> dict:
 
 def signoff_inputs(lab: Lab, gds: Path) -> str:
     """sha256 of everything a sign-off report is computed from: the layout's geometry, the lab's
-    data, CDL and Verilog model, the template and the package's code; a report whose key differs
-    is not reused (grading, the block)."""
-    code = sorted(Path(__file__).parent.glob("*.py"))
-    return cache.key(cache.gds_digest(gds), repr(lab.data), cache.source(lab.cdl),
+    data, schematic, CDL and Verilog model, the template, the package's code, the kit's GDS, and
+    the data and generator of every other lab (the abutment arrangement places their layouts);
+    a report whose key differs is not reused (grading, the block, the unmet list)."""
+    others = [p for n in lab_names(lab.folder.parent) if n != lab.name
+              for p in (lab.folder.parent / n / "lab.toml", lab.folder.parent / n / "layout.py")]
+    kit = kit_file("gds")
+    return cache.key(cache.gds_digest(gds), repr(lab.data), cache.source(lab.schematic), cache.source(lab.cdl),
                      cache.source(lab.folder / f"{lab.name}.v"), cache.source(TEMPLATE_FILE),
-                     *(cache.source(p) for p in code))
+                     cache.package_digest(), str(kit), kit.stat().st_size, kit.stat().st_mtime_ns,
+                     *(cache.source(p) for p in others))
 
 
 def current_report(lab: Lab) -> dict | None:

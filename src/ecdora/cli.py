@@ -63,7 +63,8 @@ def main(argv: list[str] | None = None) -> int:
     p_views = sub.add_parser("views", help="write LEF, Liberty (tt, ss) and datasheet.md into labs/CELL/")
     p_views.add_argument("cells", nargs="*", metavar="CELL")
     p_views.add_argument("--no-liberty", action="store_true", help="LEF and datasheet only")
-    p_sheets = sub.add_parser("datasheets", help="write labs/CELL/datasheet.md and build/CELL/CELL.png")
+    p_sheets = sub.add_parser("datasheets", help="write labs/CELL/datasheet.md (one page), datasheet_tables.md "
+                              "and build/CELL/CELL.png")
     p_sheets.add_argument("cells", nargs="*", metavar="CELL")
     p_spec = sub.add_parser("specify", help="rewrite the specify block of labs/CELL/CELL.v from lab.toml")
     p_spec.add_argument("cells", nargs="+", metavar="CELL")
@@ -153,22 +154,24 @@ def main(argv: list[str] | None = None) -> int:
             from .stub import write_stub
             if args.cells:
                 labs = [load_lab(n) for n in args.cells]
-            else:   # every lab that loads and has a reference layout; others are named and passed over
-                labs = []
+            else:   # every lab: one that does not load or has no reference layout fails the run
+                labs, failed = [], []
                 for n in lab_names():
                     try:
                         lab = load_lab(n)
                     except EcdoraError as err:
                         print(f"[{n}] no stub: {err}")
+                        failed.append(n)
                         continue
                     if (lab.folder / "layout.py").is_file():
                         labs.append(lab)
                     else:
                         print(f"[{n}] no stub: no layout.py (reference layout) yet")
+                        failed.append(n)
             for lab in labs:
                 for path in write_stub(lab):
                     print(path)
-            return 0
+            return 1 if not args.cells and failed else 0
         names = lab_names() if args.command == "all" else args.cells
         labs = [load_lab(n) for n in names]
         pdk_root()

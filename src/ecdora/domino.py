@@ -404,7 +404,7 @@ def run_tests(lab: Lab, netlist: Path, workdir: Path, subckt: str | None = None,
 
     overrides replace [domino] numbers (measurement sweeps; sign-off uses none). Kept once per run
     under its inputs (ecdora.cache)."""
-    parts = (*bench.lab_parts(lab, netlist), subckt, tests, repr(overrides), cache.source(Path(__file__)))
+    parts = (*bench.lab_parts(lab, netlist), subckt, tests, repr(overrides))
     return cache.json_result("domino", parts, lambda: _run_tests(lab, netlist, workdir, subckt, tests, overrides))
 
 

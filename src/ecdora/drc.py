@@ -40,8 +40,9 @@ puts "{done}\\t[drc listall count total]\\t[join [box values] {{ }}]"
 
 
 def _parts(gds: Path, top: str, rules: Path) -> tuple:
-    """What a DRC result is computed from: the geometry, the top cell, this code and the rule deck."""
-    return (cache.gds_digest(gds), top, cache.source(Path(__file__)), str(rules), cache.source(rules))
+    """What a DRC result is computed from, besides the code (in every key): the geometry, the top
+    cell and the rule deck."""
+    return (cache.gds_digest(gds), top, str(rules), cache.source(rules))
 
 
 def magic_drc(gds: Path, top: str, workdir: Path) -> dict:

@@ -46,7 +46,7 @@ def _magic(script: str, workdir: Path, name: str, gds: Path, cell: str, spice: P
 def _once(kind: str, gds: Path, cell: str, spice: Path, extract) -> Path:
     """extract() writes spice from gds, once per layout geometry and cell in a run (ecdora.cache)."""
     _check_gds(gds)                     # a missing or non-GDS file fails here, before any key is made
-    parts = (cache.gds_digest(gds), cell, cache.source(Path(__file__)), str(kit_file("magicrc")))
+    parts = (cache.gds_digest(gds), cell, str(kit_file("magicrc")), cache.source(kit_file("magicrc")))
     cache.file_results(kind, parts, [spice], lambda: extract() and None)
     return spice
 

@@ -176,16 +176,18 @@ def table(results: list[dict]) -> str:
 
 
 def main_originality(cells: list[str]) -> int:
-    """`ecdora originality [CELL...]`: build each lab (default: every lab with a layout.py), XOR,
-    print the table; 1 if any cell equals a kit cell."""
+    """`ecdora originality [CELL...]`: build each lab (default: every lab), XOR, print the table;
+    1 if any cell equals a kit cell or a lab has no reference layout to compare."""
     from .layout import build
     from . import config
-    names = cells or [n for n in lab_names() if (config.LABS / n / "layout.py").is_file()]
-    items = [(build(load_lab(n)), n) for n in names]
+    names = cells or lab_names()
+    unbuilt = [n for n in names if not (config.LABS / n / "layout.py").is_file()]
+    for n in unbuilt:
+        print(f"[{n}] no layout.py (reference layout) to compare")
+    items = [(build(load_lab(n)), n) for n in names if n not in unbuilt]
     results = originality_many(items)
     print(table(results))
     copies = [r["cell"] for r in results if r["equal_to"]]
     if copies:
         print(f"equal to a kit cell: {', '.join(copies)}")
-        return 1
-    return 0
+    return 1 if copies or unbuilt else 0

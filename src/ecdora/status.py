@@ -1,29 +1,49 @@
-"""What is not yet met: every row of goals.toml against what the tree, the last run and the
-benchmark report measured (`make status`; the end of `make test` prints the same list).
+"""What is not yet met: every row of goals.toml against what the tree holds and what a run of this
+code measured (`make status`; the end of `make test` prints the same list).
 
-Evidence, never typed by hand: the lab folders (deliverables), build/<cell>/report.json and
-build/block/report.json of the last sign-off, the test outcomes of the last `make test`
-(build/status/tests.json, written by tests/conftest.py) and reports/bench.json (`make bench`).
+A row is decided by one of three kinds of evidence, never by a typed flag:
+  file     a deliverable of a lab folder, read and checked in the tree (a specify block whose arcs
+           are the Liberty's, a datasheet that fits one page);
+  record   a run recorded in a committed file at the inputs it was made from (labs/<cell>/
+           lclayout.json, reports/bench.json): it counts only while those inputs are unchanged;
+  run      the last run of this code on this tree: the test outcomes of the last `make test`
+           (build/status/tests.json, written by tests/conftest.py) and the sign-off and block
+           reports (build/<cell>/report.json, build/block/report.json) whose inputs key is the
+           tree's now.
 """
 from __future__ import annotations
 
 import json
 import re
+import tempfile
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import cache
 from .config import BUILD, LABS, ROOT, EcdoraError, Lab, lab_names, read_lab, template
 
 GOALS_FILE = ROOT / "goals.toml"
 TESTS_FILE = BUILD / "status" / "tests.json"
 BENCH_FILE = ROOT / "reports" / "bench.json"
 BLOCK_REPORT = BUILD / "block" / "report.json"
+# what the test suite runs: a change here makes the last run's outcomes and the suite's bench time stale
+SUITE_INPUTS = ["src", "tests", "labs", "tech", "goals.toml", "Makefile", "pyproject.toml", ".ci"]
+KINDS = ("file", "record", "run")
+
+
+def suite_inputs(root: Path = ROOT) -> str:
+    return cache.tree_digest(root, SUITE_INPUTS)
+
+
+def grading_inputs(cell: str, root: Path = ROOT) -> str:
+    """What grading one lab's reference runs: the package, the template and the lab's folder."""
+    return cache.tree_digest(root, ["src", "tech", f"labs/{cell}", "pyproject.toml"])
 
 
 @dataclass
 class Row:
-    """One goal: met or not, with what was measured beside the goal."""
+    """One goal: met or not, with what was measured beside the goal and the kind of evidence."""
 
     id: str
     what: str
@@ -31,6 +51,7 @@ class Row:
     measured: str
     met: bool
     issue: int | None = None
+    kind: str = "run"
 
     def line(self) -> str:
         issue = f" (issue {self.issue})" if self.issue else ""
@@ -39,29 +60,61 @@ class Row:
 
 @dataclass
 class Evidence:
-    """What a status is computed from."""
+    """What a status is computed from. tests: {node id: outcome} of the last run, or None with
+    tests_why saying why there is none that counts."""
 
     labs_dir: Path = LABS
     build: Path = BUILD
-    tests: dict[str, str] | None = None      # node id -> passed / failed / skipped
+    tests: dict[str, str] | None = None
+    tests_why: str = "no test run recorded (build/status/tests.json: run `make test`)"
     bench: dict | None = None
     block: dict | None = None
+    root: Path = ROOT
     _reports: dict = field(default_factory=dict)
+    _digests: dict = field(default_factory=dict)
 
     @classmethod
     def from_files(cls, tests: dict[str, str] | None = None) -> "Evidence":
-        """The evidence of the last run: test outcomes from build/status/tests.json unless given."""
+        """The evidence of the last run: test outcomes from build/status/tests.json unless given
+        (those of another tree do not count)."""
+        why = Evidence.tests_why
         if tests is None and TESTS_FILE.is_file():
-            tests = json.loads(TESTS_FILE.read_text())
+            recorded = json.loads(TESTS_FILE.read_text())
+            if recorded.get("inputs_sha256") == suite_inputs():
+                tests = recorded["outcomes"]
+            else:
+                why = "the last test run was of another tree (build/status/tests.json: run `make test`)"
         bench = json.loads(BENCH_FILE.read_text()) if BENCH_FILE.is_file() else None
         block = json.loads(BLOCK_REPORT.read_text()) if BLOCK_REPORT.is_file() else None
-        return cls(tests=tests, bench=bench, block=block)
+        return cls(tests=tests, tests_why=why, bench=bench, block=block)
 
-    def report(self, cell: str) -> dict | None:
-        if cell not in self._reports:
-            path = self.build / cell / "report.json"
-            self._reports[cell] = json.loads(path.read_text()) if path.is_file() else None
-        return self._reports[cell]
+    def digest(self, name: str, make) -> str:
+        if name not in self._digests:
+            self._digests[name] = make()
+        return self._digests[name]
+
+    def report(self, lab: Lab) -> tuple[dict | None, str]:
+        """(build/<cell>/report.json, '') when it was made from the lab and code as they are now,
+        else (None, why not)."""
+        if lab.name not in self._reports:
+            path = self.build / lab.name / "report.json"
+            if not path.is_file():
+                self._reports[lab.name] = None, (f"no sign-off report (build/{lab.name}/report.json, "
+                                                 f"`make check CELL={lab.name}`)")
+            else:
+                report = json.loads(path.read_text())
+                current = report.get("inputs_sha256") == self.signoff_key(lab)
+                self._reports[lab.name] = (report, "") if current else (
+                    None, f"build/{lab.name}/report.json was made from other inputs (`make check CELL={lab.name}`)")
+        return self._reports[lab.name]
+
+    def signoff_key(self, lab: Lab) -> str:
+        from . import check, layout
+
+        def make():
+            with tempfile.TemporaryDirectory() as tmp:
+                return check.signoff_inputs(lab, layout.build(lab, Path(tmp) / f"{lab.name}.gds"))
+        return self.digest(f"signoff {lab.folder}", make)
 
 
 def load_goals(path: Path = GOALS_FILE) -> dict:
@@ -81,41 +134,67 @@ def deliverables(lab: Lab) -> dict[str, list[Path]]:
         "lef": [views.lef_path(lab)],
         "verilog_specify": [f / f"{n}.v"],
         "liberty": list(views.lib_paths(lab).values()),
-        "datasheet": [f / "datasheet.md"],
+        "datasheet": [f / "datasheet.md", f / "datasheet_tables.md"],
         "stub": [f / "stub" / f"{n}.mag"],
         "handout": [f / "stub" / "HANDOUT.md"],
-        "lclayout_record": [f / "lab.toml"],
+        "lclayout_record": [f / "lclayout.json"],
     }
 
 
 def deliverable_problem(lab: Lab, key: str) -> str:
-    """Why deliverable key of lab is not there ('' when it is)."""
+    """Why deliverable key of lab is not there or does not hold ('' when it does)."""
+    from . import views
     paths = deliverables(lab)[key]
     missing = [p for p in paths if not p.is_file()]
     if missing:
         return "missing " + ", ".join(str(p.relative_to(lab.folder.parent)) for p in missing)
-    if key == "verilog_specify" and "specify" not in paths[0].read_text():
-        return f"{lab.name}/{paths[0].name} has no specify block"
-    if key == "lclayout_record" and "result" not in lab.data.get("lclayout", {}):
-        return f"{lab.name}/lab.toml has no [lclayout] result"
+    if key == "verilog_specify":
+        arcs = views.verilog_arcs(paths[0].read_text())
+        if not arcs:
+            return f"{lab.name}/{paths[0].name} has no specify block"
+        for lib in deliverables(lab)["liberty"]:
+            if not lib.is_file():
+                return f"no Liberty to compare the specify arcs with ({lib.name})"
+            theirs = views.liberty_arcs(lib.read_text(), lab.name)
+            if theirs != arcs:
+                return (f"{lab.name}/{paths[0].name} specify arcs differ from {lib.name}: "
+                        f"{len(arcs - theirs)} not in the Liberty, {len(theirs - arcs)} missing")
+    if key == "datasheet":
+        return views.datasheet_page_problem(paths[0])
     return ""
 
 
 def missing_deliverables(lab: Lab) -> dict[str, str]:
-    """{deliverable: problem} for every deliverable of lab that is not there."""
+    """{deliverable: problem} for every deliverable of lab that is not there or does not hold."""
     return {k: p for k in deliverables(lab) if (p := deliverable_problem(lab, k))}
 
 
 # ---- figures of the tree and of the run's reports -------------------------------------------------
 
-def _signed_off_labs(ev: Evidence) -> list[str]:
-    return [n for n in lab_names(ev.labs_dir) if (r := ev.report(n)) and r.get("signed_off") is True]
+def _current_labs(ev: Evidence) -> list[tuple[Lab, dict]]:
+    """(lab, report) of every lab whose sign-off report is current and signed off."""
+    out = []
+    for n in lab_names(ev.labs_dir):
+        lab = read_lab(ev.labs_dir / n)
+        r, _ = ev.report(lab)
+        if r and r.get("signed_off") is True:
+            out.append((lab, r))
+    return out
+
+
+def _corners(ev: Evidence) -> list[str]:
+    """The corners at which every signed-off lab's vectors pass in its current report."""
+    signed = _current_labs(ev)
+    if not signed:
+        return []
+    sets = [{c for c, s in r.get("sim", {}).items() if s.get("pass")} for _, r in signed]
+    return sorted(set.intersection(*sets))
 
 
 FIGURES = {
-    "signed_off_labs": lambda ev: len(_signed_off_labs(ev)),
-    "signoff_corners": lambda ev: list(template()["bench"]["signoff_corners"]),
-    "lvt_labs": lambda ev: len([n for n in lab_names(ev.labs_dir) if read_lab(ev.labs_dir / n).data["cell"].get("pulldown") == "lvt"]),
+    "signed_off_labs": lambda ev: len(_current_labs(ev)),
+    "signoff_corners": _corners,
+    "lvt_labs": lambda ev: len([lab for lab, _ in _current_labs(ev) if lab.data["cell"].get("pulldown") == "lvt"]),
 }
 
 
@@ -135,7 +214,7 @@ def _compare(value, spec: dict) -> tuple[bool, str]:
 
 def _test_row(ev: Evidence, pattern: str) -> tuple[bool, str]:
     if ev.tests is None:
-        return False, "no test run recorded (build/status/tests.json: run `make test`)"
+        return False, ev.tests_why
     rx = re.compile(".*".join(map(re.escape, pattern.split("*"))) + r"\Z")    # only * is a wildcard
     hits = {k: v for k, v in ev.tests.items() if rx.match(k)}
     if not hits:
@@ -146,49 +225,78 @@ def _test_row(ev: Evidence, pattern: str) -> tuple[bool, str]:
     return True, f"{len(hits)} passed"
 
 
+def bench_figure(ev: Evidence, name: str) -> tuple[float | None, str]:
+    """(value, what was measured) of a reports/bench.json figure that counts: the grading times only
+    while every lab's grading inputs are those it was timed at, the suite's only while the suite's
+    inputs are (value None otherwise, with the commit it was measured at)."""
+    b = ev.bench
+    if not b or name not in b.get("figures", {}):
+        return None, "not measured (reports/bench.json, `make bench`)"
+    value = b["figures"][name]
+    where = f"{b.get('cores_used', '?')} of {b.get('machine_cores', '?')} cores"
+    if name == "grading_max_s":
+        stale = [n for n in lab_names(ev.labs_dir) if _grading_problem(ev, n)]
+        if stale:
+            return None, f"grading timed at {b.get('grading_commit', '?')}; since then the inputs of {', '.join(stale)} changed or were never timed"
+        return value, f"{value:g} (reports/bench.json, measured at {b.get('grading_commit', '?')}, {where})"
+    suite = b.get("suite", {})
+    if suite.get("inputs_sha256") != ev.digest("suite", lambda: suite_inputs(ev.root)):
+        return None, f"{value:g} measured at {suite.get('commit', '?')}, whose inputs are not the tree's now (`make bench`)"
+    return value, f"{value:g} (reports/bench.json, measured at {suite.get('commit', '?')} on these inputs, {where})"
+
+
+def _grading_problem(ev: Evidence, cell: str) -> str:
+    entry = (ev.bench or {}).get("grading", {}).get(cell)
+    if entry is None:
+        return "grading not timed (reports/bench.json, `make bench`)"
+    if entry.get("inputs_sha256") != ev.digest(f"grading {cell}", lambda: grading_inputs(cell, ev.root)):
+        return (f"grading timed at {(ev.bench or {}).get('grading_commit', '?')} on other inputs "
+                f"(`make bench PART=--grading`)")
+    return ""
+
+
 def goal_row(ev: Evidence, spec: dict) -> Row:
     issue = spec.get("issue")
     if "test" in spec:
         met, measured = _test_row(ev, spec["test"])
-        return Row(spec["id"], spec["what"], f"`{spec['test']}` passes", measured, met, issue)
+        return Row(spec["id"], spec["what"], f"`{spec['test']}` passes", measured, met, issue, "run")
     if "bench" in spec:
-        value = (ev.bench or {}).get("figures", {}).get(spec["bench"])
+        value, measured = bench_figure(ev, spec["bench"])
         met, goal = _compare(value, spec)
-        measured = "not measured (reports/bench.json, `make bench`)" if value is None else \
-            f"{value:g} ({spec['bench']}, reports/bench.json of {ev.bench.get('date', '?')}, " \
-            f"{ev.bench.get('cores_used', '?')} of {ev.bench.get('machine_cores', '?')} cores)"
-        return Row(spec["id"], spec["what"], goal, measured, met, issue)
+        return Row(spec["id"], spec["what"], goal, measured, met, issue, "record")
     if "figure" in spec:
         value = FIGURES[spec["figure"]](ev)
         met, goal = _compare(value, spec)
-        return Row(spec["id"], spec["what"], goal, str(value), met, issue)
+        return Row(spec["id"], spec["what"], goal, str(value), met, issue, "run")
     raise EcdoraError(f"goals.toml: row {spec.get('id')} names no test, bench or figure")
 
 
 # ---- cell rows ------------------------------------------------------------------------------------
 
 def _signoff_problem(ev: Evidence, lab: Lab, step: str, goals: dict) -> str:
-    """Why a sign-off step of lab does not hold in the evidence ('' when it does; None: n/a)."""
+    """Why a sign-off step of lab does not hold in the evidence ('' when it does)."""
     if step == "grading_time":
-        secs = (ev.bench or {}).get("grading_s", {}).get(lab.name)
-        limit = goals["cell_rows"]["grading_max_s"]
-        if secs is None:
-            return "grading not timed (reports/bench.json, `make bench`)"
+        problem = _grading_problem(ev, lab.name)
+        if problem:
+            return problem
+        secs, limit = ev.bench["grading"][lab.name]["seconds"], goals["cell_rows"]["grading_max_s"]
         return "" if secs <= limit else f"graded in {secs:.0f} s, more than {limit:g} s on 2 cores"
     if step == "lclayout_tried":
-        rec = lab.data.get("lclayout", {})
-        return "" if rec.get("tried") else f"lclayout not tried: {rec.get('result', 'no [lclayout] record')}"
+        from .lclayout_run import record_problem
+        return record_problem(lab)
+    r, why = ev.report(lab)
+    if r is None:
+        return why
     if step == "block":
         if ev.block is None:
             return "no block report (build/block/report.json, `make block`)"
         if lab.name in ev.block.get("skipped", {}):
             return f"left out of the block: {ev.block['skipped'][lab.name]}"
+        if ev.block.get("signoff_inputs", {}).get(lab.name) != r["inputs_sha256"]:
+            return "the block was made from another sign-off of this lab (`make block`)"
         if not ev.block.get("passed"):
             return "the block does not pass"
         return ""
-    r = ev.report(lab.name)
-    if r is None:
-        return f"no sign-off report (build/{lab.name}/report.json, `make check CELL={lab.name}`)"
     if step == "drc":
         bad = {k: v for k, v in r["drc"].get("arrangements", {}).items() if v["magic"] or v["klayout"]}
         outside = r["drc"].get("npc_licon", ["no licon.15 result"])
@@ -210,8 +318,6 @@ def _signoff_problem(ev: Evidence, lab: Lab, step: str, goals: dict) -> str:
         bad = [c for c in corners if not r.get("sim", {}).get(c, {}).get("pass")]
         return "" if not bad else f"vectors fail or not run at {', '.join(bad)}"
     if step == "domino":
-        if "domino" not in lab.data:
-            return ""
         d = r.get("domino")
         return "" if d and d.get("pass") else "domino tests fail or not run"
     if step == "signed_off":
@@ -219,26 +325,54 @@ def _signoff_problem(ev: Evidence, lab: Lab, step: str, goals: dict) -> str:
     raise EcdoraError(f"goals.toml: unknown sign-off step '{step}'")
 
 
+STEP_KINDS = {"lclayout_tried": "record", "grading_time": "record"}
+
+
+def applies(lab: Lab, when: str | None) -> bool:
+    """Whether a per-lab row with condition when holds for lab: every lab (None), a lab with
+    [domino] ("domino"), or one with a pair of inputs whose exchange changes its function
+    ("asymmetric")."""
+    if when is None:
+        return True
+    if when == "domino":
+        return "domino" in lab.data
+    if when == "asymmetric":
+        from .characterize import asymmetric_pairs
+        return bool(asymmetric_pairs(lab))
+    raise EcdoraError(f"goals.toml: unknown condition when = '{when}'")
+
+
 def cell_rows(ev: Evidence, goals: dict) -> list[Row]:
     rows = []
     keys = goals["cell_rows"]
+    tests = keys.get("tests", {})
     for cell in goals["cell"]:
         name, issue = cell["name"], cell.get("issue")
         folder = ev.labs_dir / name
-        steps = keys["deliverables"] + keys["signoff"]
+        steps = [k for k in keys["signoff"] if k != "domino"] + list(tests)
         if not (folder / "lab.toml").is_file():
             rows.append(Row(f"cell.{name}", f"{name} (phase {cell['phase']})", "built and signed off",
-                            f"not built: no labs/{name}/lab.toml ({len(steps)} rows)", False, issue))
+                            f"not built: no labs/{name}/lab.toml ({len(keys['deliverables']) + len(steps)} rows)",
+                            False, issue))
             continue
         lab = read_lab(folder)
         for key in keys["deliverables"]:
             problem = deliverable_problem(lab, key)
             rows.append(Row(f"cell.{name}.{key}", f"{name}: {key}", "present", problem or "present",
-                            not problem, issue))
+                            not problem, issue, "file"))
         for step in keys["signoff"]:
+            if step == "domino" and not applies(lab, "domino"):
+                continue
             problem = _signoff_problem(ev, lab, step, goals)
             rows.append(Row(f"cell.{name}.{step}", f"{name}: {step}", "holds", problem or "holds",
-                            not problem, issue))
+                            not problem, issue, STEP_KINDS.get(step, "run")))
+        for key, spec in tests.items():
+            if not applies(lab, spec.get("when")):
+                continue
+            pattern = spec["test"].format(cell=name)
+            met, measured = _test_row(ev, pattern)
+            rows.append(Row(f"cell.{name}.{key}", f"{name}: {spec['what']}", f"`{pattern}` passes",
+                            measured, met, issue, "run"))
     return rows
 
 
@@ -249,7 +383,7 @@ def rows(ev: Evidence | None = None, goals: dict | None = None) -> list[Row]:
     listed = {c["name"] for c in goals["cell"]}
     unlisted = sorted(set(lab_names(ev.labs_dir)) - listed)
     out = [Row(f"cell.{n}", f"{n}: a lab folder goals.toml does not list", "listed in goals.toml",
-               "not listed", False) for n in unlisted]
+               "not listed", False, kind="file") for n in unlisted]
     return out + cell_rows(ev, goals) + [goal_row(ev, g) for g in goals.get("goal", [])]
 
 
@@ -257,10 +391,21 @@ def unmet_lines(all_rows: list[Row]) -> list[str]:
     return [r.line() for r in all_rows if not r.met]
 
 
-def main_status() -> int:
-    all_rows = rows()
+def met_counts(all_rows: list[Row]) -> str:
+    """How many rows are met, by the kind of evidence that met them."""
+    met = [r for r in all_rows if r.met]
+    by = {k: sum(r.kind == k for r in met) for k in KINDS}
+    return (f"met: {len(met)} ({by['file']} by files in the tree, {by['record']} by runs recorded at "
+            f"these inputs, {by['run']} by the last run of this tree)")
+
+
+def summary(all_rows: list[Row]) -> list[str]:
+    """The unmet list as printed: a heading, one line per unmet row, the met counts."""
     lines = unmet_lines(all_rows)
-    print(f"not yet met: {len(lines)} of {len(all_rows)} rows of goals.toml")
-    for line in lines:
-        print(f"  {line}")
+    return ([f"not yet met: {len(lines)} of {len(all_rows)} rows of goals.toml"]
+            + [f"  {line}" for line in lines] + [met_counts(all_rows)])
+
+
+def main_status() -> int:
+    print("\n".join(summary(rows())))
     return 0

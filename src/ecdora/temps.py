@@ -172,15 +172,16 @@ class DominoTemps:
 # ---- measuring one cell ------------------------------------------------------------------------
 
 def signed_off(lab: Lab) -> tuple[bool, str]:
-    """(signs off, why not) from build/<cell>/report.json; runs the check when there is none."""
+    """(signs off, why not) from build/<cell>/report.json made from the lab and code as they are
+    now; runs the check when there is no such report."""
+    from .check import check, current_report
     path = lab.build / "report.json"
-    if not path.is_file():
-        if not (lab.folder / "layout.py").is_file():
-            return False, "no reference layout yet (labs/<cell>/layout.py)"
-        from .check import check
-        print(f"[{lab.name}] no report.json: running the check first", flush=True)
-        check(lab)
-    report = json.loads(path.read_text())
+    if not (lab.folder / "layout.py").is_file():
+        return False, "no reference layout yet (labs/<cell>/layout.py)"
+    report = current_report(lab)
+    if report is None:
+        print(f"[{lab.name}] no current report.json: running the check first", flush=True)
+        report = check(lab)
     if not report.get("signed_off"):
         return False, f"not signed off ({shown(path)})"
     if not (lab.build / f"{lab.name}.gds").is_file():

@@ -841,28 +841,31 @@ def make_views(lab: Lab, liberty: bool = True) -> dict:
     return out
 
 
-def _labs(cells: list[str]) -> tuple[list[Lab], bool]:
-    """The named labs, or every lab with a reference layout (others named and passed over)."""
+def _labs(cells: list[str]) -> tuple[list[Lab], list[str]]:
+    """The named labs, or every lab; and the names of those that do not load or have no
+    reference layout (each named here: the run then fails)."""
     from .config import lab_names, load_lab
     if cells:
-        return [load_lab(n) for n in cells], True
-    labs = []
+        return [load_lab(n) for n in cells], []
+    labs, failed = [], []
     for n in lab_names():
         try:
             lab = load_lab(n)
         except EcdoraError as err:
-            print(f"[{n}] passed over: {err}")
+            print(f"[{n}] fails: {err}")
+            failed.append(n)
             continue
         if (lab.folder / "layout.py").is_file():
             labs.append(lab)
         else:
-            print(f"[{n}] passed over: no layout.py (reference layout) yet")
-    return labs, False
+            print(f"[{n}] fails: no layout.py (reference layout) yet")
+            failed.append(n)
+    return labs, failed
 
 
 def main_views(cells: list[str], liberty: bool = True) -> int:
-    labs, named = _labs(cells)
-    failed = []
+    """Views of every lab asked for; 1 when any of them has none."""
+    labs, failed = _labs(cells)
     for lab in labs:
         print(f"[{lab.name}] views ...", flush=True)
         if signed_off_report(lab) is None:
@@ -875,12 +878,14 @@ def main_views(cells: list[str], liberty: bool = True) -> int:
             print(f"[{lab.name}] {Path(r['path']).relative_to(lab.folder.parent.parent)} "
                   f"({r['runtime_s']} s with {r['jobs']} jobs, ngspice CPU {r['cpu_s']} s)")
         print(f"[{lab.name}] {out['datasheet'].relative_to(lab.folder.parent.parent)}; total {out['runtime_s']} s")
-    return 1 if failed and named else 0
+    if failed:
+        print(f"no views: {', '.join(failed)}")
+    return 1 if failed else 0
 
 
 def main_datasheets(cells: list[str]) -> int:
-    labs, named = _labs(cells)
-    failed = []
+    """Datasheets of every lab asked for; 1 when any of them has none."""
+    labs, failed = _labs(cells)
     for lab in labs:
         report = signed_off_report(lab)
         if report is None:
@@ -889,7 +894,9 @@ def main_datasheets(cells: list[str]) -> int:
             continue
         path = write_datasheet(lab, report)
         print(f"[{lab.name}] {path}, {path.with_name(TABLES)} and {lab.build / (lab.name + '.png')}")
-    return 1 if failed and named else 0
+    if failed:
+        print(f"no datasheet: {', '.join(failed)}")
+    return 1 if failed else 0
 
 
 def main_specify(cells: list[str]) -> int:

@@ -65,7 +65,7 @@ positions, the grading command and the points.
 2. Draw `<cell>.sch` in xschem with the kit's symbols; `make check CELL=<cell>` then writes its CDL
    into `build/<cell>/` and tells you to copy it to `labs/<cell>/<cell>.cdl`.
 3. Write `<cell>.v` (the Verilog model; `.venv/bin/ecdora specify <cell>` writes its `specify` block) and
-   `<cell>.lclayout.sp`, and try `make lclayout CELL=<cell>`; record the result in `[lclayout]`.
+   `<cell>.lclayout.sp`, and run `make lclayout CELL=<cell>` (it records its run in `lclayout.json`).
 4. Write `layout.py` with `create_layout(Cell, name)` from the drawing primitives of
    `src/ecdora/layout.py` over `tech/template.toml`, or ship lclayout's result.
 5. `make check CELL=<cell>` until it signs off, then `make views CELL=<cell>` and
@@ -104,16 +104,19 @@ schematic follows and which path made its layout.
 make check CELL=<cell>    # one lab into build/<cell>/report.json and a short table
 make labs                 # list the labs
 make views [CELL=...]     # LEF, Liberty (tt, ss) and datasheet.md from our own ngspice runs
-make datasheets [CELL=...]  # datasheet.md and a KLayout picture build/<cell>/<cell>.png
+make datasheets [CELL=...]  # datasheet.md (one page), datasheet_tables.md, a picture build/<cell>/<cell>.png
 make temps [CELL=...]     # -40/27/125 C against labs/<cell>/datasheet.toml bands
 make block                # ORFS place and route of every lab, router and Magic DRC, LVS, STA
 make originality [CELL=...]  # XOR against same-width kit cells, as drawn and mirrored
 make reports              # reports/<name>.md for the labs that name a comparison
-make lclayout CELL=<cell> # LibreCell lclayout with tech/lclayout_sky130.py
+make lclayout CELL=<cell> # LibreCell lclayout with tech/lclayout_sky130.py, its run in labs/<cell>/lclayout.json
 make status               # the rows of goals.toml not yet met
 make bench [PART=--grading|--suite]  # grading and CI times on 2 cores
 make clean                # remove build/
 ```
+
+A target run without `CELL` works on every lab, and each exits non-zero when a lab it was asked
+for fails (does not load, has no reference layout, does not sign off).
 
 ## How each method works
 
@@ -130,13 +133,15 @@ make clean                # remove build/
 
 ## What is not yet met
 
-`goals.toml` is the specification as data, one row per cell, deliverable, sign-off step, figure,
-use case and grader fault. `make test` ends with the rows not yet met and `make status` prints the
-same from the last run ([docs/status.md](docs/status.md)). No release while it holds a row.
+`goals.toml` is the specification as data, one row per cell, deliverable, sign-off step, per-lab
+test, figure, use case and grader fault, each decided by a file of the tree, a run recorded at the
+tree's own inputs, or the last run of this tree. `make test` ends with the rows not yet met and
+`make status` prints the same from the last run ([docs/status.md](docs/status.md)). No release
+while it holds a row.
 
 ## Packages
 
 Python packages come from PyPI (`pyproject.toml`): gdstk, numpy, jinja2, pytest; LibreCell's
-`lclayout` in its own venv. The KLayout DRC deck runs in the `klayout` binary on PATH. Test inputs
-we write live in `tests/cases/`; kit files are read from `$PDK_ROOT` at run time and never copied.
-Everything built goes to the git-ignored `build/`.
+`lclayout` in `build/lcvenv` (`make test` installs it); the KLayout DRC deck runs in `klayout` on
+PATH. Test inputs we write live in `tests/cases/`; kit files are read from `$PDK_ROOT` at run time
+and never copied. Everything built goes to the git-ignored `build/`.

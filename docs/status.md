@@ -2,17 +2,26 @@
 
 `goals.toml` is the specification as data: every cell (phase 1 and phase 2), and for each lab
 every deliverable (schematic, CDL, lclayout netlist, generator, LEF, Verilog with specify, Liberty
-at every corner, datasheet, stub, handout, the [lclayout] record) and every sign-off step
-(lclayout tried, DRC, abutment, LVS, vectors at every sign-off corner, domino tests, signed off,
-placed in the block, graded in under 60 s); the library figures; the use cases; the named grader
-faults; the checks still to be built; and the speed goals. Each row names the check that decides
-it: a test of the suite, a figure of `reports/bench.json`, or a figure of the tree and of the run's
-reports (`src/ecdora/status.py`). A cell with no lab folder yet is one row standing for all of its
-rows.
+at every corner, datasheet, stub, handout, the lclayout run record), every sign-off step (lclayout
+run on the current netlist, DRC, abutment, LVS, vectors at every sign-off corner, domino tests,
+signed off, placed in the block, graded in under 60 s) and every per-lab test (Liberty current, in
+its temperature bands, full marks as GDS and as `.mag`, an asymmetric pair of inputs swapped, keeper
+and footer contact removed); the library figures; the use cases; the named grader faults; the
+checks of the views, the cache and the list itself; the checks still to be built; and the speed
+goals. A cell with no lab folder yet is one row standing for all of its rows.
 
-`make test` ends with the rows not met, each with what was measured beside its goal; `make status`
-prints the same from the last run's files (`build/<cell>/report.json`, `build/block/report.json`,
-`build/status/tests.json`) and `reports/bench.json`.
+Each row is decided by one kind of evidence (`src/ecdora/status.py`), never by a typed flag:
+
+| kind | evidence | counts while |
+|---|---|---|
+| file | a lab folder's deliverable, checked in the tree: the specify arcs are every Liberty file's, the datasheet fits one page (`[cell_rows] datasheet_page`) | the file holds |
+| record | a run recorded in a committed file: `labs/<cell>/lclayout.json` (`make lclayout`), `reports/bench.json` (`make bench`) | the inputs it was made from are unchanged (their sha256 is in the record) |
+| run | the last `make test` of this same tree (`build/status/tests.json`), and the sign-off and block reports whose inputs key is the tree's now | the tree is the one the run was of |
+
+A fresh clone before any run meets only the file rows and the records made at its own inputs
+(`tests/test_status.py` runs `ecdora status` in one). `make test` ends with the rows not met, each
+with what was measured beside its goal, and the met rows counted by kind; `make status` prints the
+same from the last run's files.
 
 Nothing vanishes: every test file runs every lab folder (a lab that cannot load is a collection
 error naming it), `tests/test_status.py` names the lab and the file of every missing deliverable,
