@@ -7,7 +7,7 @@ import gdstk
 import pytest
 
 from ecdora import bench, drc, extract, layout, lvs
-from ecdora.characterize import asymmetric_pairs
+from ecdora.status import asymmetric_pairs
 from ecdora.check import CORNERS, current_report
 from ecdora.config import Lab, lab_names, load_lab, template
 from ecdora.report import README, readme_lab_rows, readme_mismatches
@@ -134,7 +134,7 @@ def test_two_inputs_swapped_fails(symmetric, tmp_path):
 
 
 def test_asymmetric_inputs_swapped_fail(asymmetric, tmp_path):
-    """Swap the labels of the lab's first asymmetric pair of inputs (characterize.asymmetric_pairs):
+    """Swap the labels of the lab's first asymmetric pair of inputs (status.asymmetric_pairs):
     the function changes, so the vector check must fail, not only LVS. It runs the damaged copy as
     the DUT among clean copies, as a student's cell would sit in a row."""
     lab, report, gds = asymmetric
@@ -150,14 +150,16 @@ def test_asymmetric_inputs_swapped_fail(asymmetric, tmp_path):
 
 def test_asymmetric_pairs():
     """Computed from the logic: none for a full adder (A, B, CIN interchangeable) or XOR2, every
-    pair with a role of its own for a mux, only the clock's pairs for the footed majority, the rails
-    of one input for the dual-rail XOR3; a one-sided function of XOR2's inputs has its pair."""
+    pair with a role of its own for a mux, only the clock's pairs for the footed majority, none for
+    the AND4 whose clock is one more input of its AND, the rails of one input for the dual-rail
+    XOR3; a one-sided function of XOR2's inputs has its pair."""
     assert asymmetric_pairs(load_lab("ec_fa_mirror_1")) == []
     xor2 = load_lab("ec_xor2_gdi_1")
     assert asymmetric_pairs(xor2) == []
     assert asymmetric_pairs(Lab(xor2.name, xor2.folder, {**xor2.data, "logic": {"X": "A & (1 - B)"}})) == [("A", "B")]
     assert asymmetric_pairs(load_lab("ec_mux2_gdi_1")) == [("A0", "A1"), ("A0", "S"), ("A1", "S")]
     assert asymmetric_pairs(load_lab("ec_maj3_dom_1")) == [("CLK", "A"), ("CLK", "B"), ("CLK", "CIN")]
+    assert asymmetric_pairs(load_lab("ec_and4_ttn_1")) == []
     xor3 = asymmetric_pairs(load_lab("ec_xor3_ddom_1"))
     assert ("A", "AN") in xor3 and ("B", "BN") in xor3 and ("CIN", "CINN") in xor3
     for name in LABS:
@@ -165,8 +167,6 @@ def test_asymmetric_pairs():
         pairs = asymmetric_pairs(lab)
         if lab.data["cell"].get("function") == "full adder":
             assert pairs == [], name
-        if "domino" in lab.data:
-            assert {(lab.clock, p) for p in lab.data_inputs} <= set(pairs), name
 
 
 def test_layout_is_on_template(signed):

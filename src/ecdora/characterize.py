@@ -249,23 +249,6 @@ def arcs(lab: Lab) -> list[Arc]:
     return out
 
 
-def asymmetric_pairs(lab: Lab) -> list[tuple[str, str]]:
-    """The pairs of inputs, in lab order, whose exchange changes the cell's function: on some vector
-    the cell can be given (any; a clocked lab's valid codes, clocked_truth) the [logic] outputs
-    (truth_table) differ once the two inputs' values are exchanged. A clocked lab's clock with any
-    data input is such a pair whatever its logic: the clock alone precharges the cell."""
-    logic = truth_table(lab)
-    given = clocked_truth(lab) if lab.clock else logic
-    pins = lab.inputs
-    pairs = []
-    for i, j in itertools.combinations(range(len(pins)), 2):
-        def exchanged(v: tuple[int, ...]) -> tuple[int, ...]:
-            return tuple(v[j] if k == i else v[i] if k == j else b for k, b in enumerate(v))
-        if lab.clock in (pins[i], pins[j]) or any(logic[exchanged(v)] != logic[v] for v in given):
-            pairs.append((pins[i], pins[j]))
-    return pairs
-
-
 # ---------------------------------------------------------------------------------------------
 # Simulation
 # ---------------------------------------------------------------------------------------------

@@ -13,6 +13,7 @@ A row is decided by one of three kinds of evidence, never by a typed flag:
 """
 from __future__ import annotations
 
+import itertools
 import json
 import re
 import tempfile
@@ -152,9 +153,10 @@ def deliverable_problem(lab: Lab, key: str) -> str:
         arcs = views.verilog_arcs(paths[0].read_text())
         if not arcs:
             return f"{lab.name}/{paths[0].name} has no specify block"
-        for lib in deliverables(lab)["liberty"]:
-            if not lib.is_file():
-                return f"no Liberty to compare the specify arcs with ({lib.name})"
+        libs = [lib for lib in deliverables(lab)["liberty"] if lib.is_file()]   # a missing one is its own row
+        if not libs:
+            return "no Liberty to compare the specify arcs with"
+        for lib in libs:
             theirs = views.liberty_arcs(lib.read_text(), lab.name)
             if theirs != arcs:
                 return (f"{lab.name}/{paths[0].name} specify arcs differ from {lib.name}: "
@@ -328,6 +330,24 @@ def _signoff_problem(ev: Evidence, lab: Lab, step: str, goals: dict) -> str:
 STEP_KINDS = {"lclayout_tried": "record", "grading_time": "record"}
 
 
+def asymmetric_pairs(lab: Lab) -> list[tuple[str, str]]:
+    """The pairs of inputs, in lab order, whose exchange changes the cell's function: the outputs of
+    some input vector (truth_table; for a clocked lab clocked_truth, its clock one input among the
+    others, low giving the precharge value) differ once the two inputs' values are exchanged. A
+    clock in series with a data input whose low leaves the precharge value (CLK & A & B ...) is
+    no such pair: the two are exchanged without a vector noticing."""
+    from .characterize import clocked_truth, truth_table
+    table = clocked_truth(lab) if lab.clock else truth_table(lab)
+    pins = lab.inputs
+    pairs = []
+    for i, j in itertools.combinations(range(len(pins)), 2):
+        def exchanged(v: tuple[int, ...]) -> tuple[int, ...]:
+            return tuple(v[j] if k == i else v[i] if k == j else b for k, b in enumerate(v))
+        if any(exchanged(v) in table and table[exchanged(v)] != table[v] for v in table):
+            pairs.append((pins[i], pins[j]))
+    return pairs
+
+
 def applies(lab: Lab, when: str | None) -> bool:
     """Whether a per-lab row with condition when holds for lab: every lab (None), a lab with
     [domino] ("domino"), or one with a pair of inputs whose exchange changes its function
@@ -337,7 +357,6 @@ def applies(lab: Lab, when: str | None) -> bool:
     if when == "domino":
         return "domino" in lab.data
     if when == "asymmetric":
-        from .characterize import asymmetric_pairs
         return bool(asymmetric_pairs(lab))
     raise EcdoraError(f"goals.toml: unknown condition when = '{when}'")
 
