@@ -271,18 +271,20 @@ def readme_with_block(text: str, report: dict) -> str:
 
 def main_bench(grading: bool = True, suite: bool = True, cells: list[str] | None = None) -> int:
     cpus = pinned_cpus()
-    report = json.loads(REPORT_JSON.read_text()) if REPORT_JSON.is_file() else {}
-    today = time.strftime("%Y-%m-%d")
-    report.update(date=today, commit=_commit(), machine_cores=os.cpu_count(), cores_used=len(cpus))
+    today, commit = time.strftime("%Y-%m-%d"), _commit()
+    new = {}
     if grading:
-        names = cells or lab_names()
-        g = time_grading(names, cpus)
-        if cells:     # a partial run updates those cells only
-            g = {**report.get("grading", {}), **g}
-        report.update(grading=g, grading_s={c: v["seconds"] for c, v in g.items()},
-                      grading_date=today, grading_commit=report["commit"])
+        new["grading"] = time_grading(cells or lab_names(), cpus)
     if suite:
-        report.update(suite=time_suite(cpus), suite_date=today)
+        new.update(suite=time_suite(cpus), suite_date=today)
+    # read when writing: a part run at the same time as the other keeps the other's figures
+    report = json.loads(REPORT_JSON.read_text()) if REPORT_JSON.is_file() else {}
+    report.update(date=today, commit=commit, machine_cores=os.cpu_count(), cores_used=len(cpus))
+    if grading:
+        g = {**report.get("grading", {}), **new.pop("grading")} if cells else new.pop("grading")
+        report.update(grading=g, grading_s={c: v["seconds"] for c, v in g.items()},
+                      grading_date=today, grading_commit=commit)
+    report.update(new)
     report["figures"] = figures(report)
     REPORT_JSON.parent.mkdir(exist_ok=True)
     REPORT_JSON.write_text(json.dumps(report, indent=1, sort_keys=True) + "\n")
