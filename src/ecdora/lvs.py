@@ -1,6 +1,7 @@
 """Layout-versus-schematic with netgen and the kit's setup, and kit reference netlists."""
 from __future__ import annotations
 
+import itertools
 import json
 import re
 from pathlib import Path
@@ -65,8 +66,9 @@ def _summary(top: dict, text: str) -> str:
     if top.get("badelements"):
         parts.append(f"{len(top['badelements'])} unmatched device groups")
     pins = top.get("pins", [[], []])
-    if pins[0] != pins[1]:
-        parts.append(f"pins: layout {' '.join(pins[0])} / reference {' '.join(pins[1])}")
+    if pins[0] != pins[1]:   # netgen's order of the pairs follows the layout's labels: sorted here
+        pairs = sorted(itertools.zip_longest(*pins[:2], fillvalue="(none)"), key=lambda pair: pair[1])
+        parts.append(f"pins: layout {' '.join(a for a, _ in pairs)} / reference {' '.join(b for _, b in pairs)}")
     if PROPERTY_ERRORS in text:
         parts.append(f"{len(top.get('properties', [[]])[0])} device property mismatches")
     return "; ".join(parts) or ("match" if UNIQUE in text else "netgen found no unique match")

@@ -11,5 +11,5 @@ finding = "placed 1 column, routed in 1 iteration, its own LVS passed; GDS writt
 signed_off = false
 
 [no_body_pins]     # no pin shapes on the body labels: VNB and VPB are not pins of the layout
-finding = "placed 1 column, routed in 1 iteration, its own LVS passed; GDS written; DRC (Magic/KLayout) taps 0/0, array 0/0, licon.15 0; LVS pins: layout VGND VPWR Y A (no matching pin) (no matching pin) / reference VGND VPWR Y A VNB VPB"
+finding = "placed 1 column, routed in 1 iteration, its own LVS passed; GDS written; DRC (Magic/KLayout) taps 0/0, array 0/0, licon.15 0; LVS pins: layout A VGND (no matching pin) (no matching pin) VPWR Y / reference A VGND VNB VPB VPWR Y"
 signed_off = false
