@@ -21,7 +21,7 @@ schematic, a tool missing from PATH, `PDK_ROOT` or `FLOW_HOME` unset. Measured b
 (per lab and per test file in `reports/bench.md`):
 
 <!-- bench: written by `make bench` from reports/bench.json -->
-- Grading one submission on 2 of 8 cores (2026-12-17, commit d1708d4): every lab in 6.8 to 26.8 s, the slowest ec_or8_dfd_1.
+- Grading one submission on 2 of 8 cores (2026-12-17, commit c7676f0): every lab in 10.9 to 45.0 s, the slowest ec_or8_dfd_1.
 - `.ci/run` in a fresh clone with an empty HOME on 2 of 8 cores (2026-12-17, commit d1708d4): 22.3 min, 538 passed.
 - Modelled suite time (`reports/bench.md`): 15 labs, 2 corners 22 min; 40 labs, 2 corners 47 min; 40 labs, 3 corners 50 min.
 <!-- /bench -->

@@ -1,28 +1,28 @@
 # Benchmark (`make bench`)
 
-Written by `ecdora bench` on 2026-12-17, commit d1708d4, on 2 of this machine's 8 cores (taskset-style affinity). reports/bench.json holds the same figures; `make status` reads them.
+Written by `ecdora bench` on 2026-12-17, commit c7676f0, on 2 of this machine's 8 cores (taskset-style affinity). reports/bench.json holds the same figures; `make status` reads them.
 
 ## Grading one submission (the lab's reference layout), 2 cores
 
-Measured 2026-12-17, commit d1708d4.
+Measured 2026-12-17, commit c7676f0.
 
 | lab | seconds | score |
 |---|---|---|
-| ec_mux2_gdi_1 | 6.8 | 90 / 90 |
-| ec_xor2_gdi_1 | 7.2 | 90 / 90 |
-| ec_xnor3_hyb_1 | 7.3 | 90 / 90 |
-| ec_fa_tga_1 | 7.7 | 90 / 90 |
-| ec_fa_tfa_1 | 8.3 | 90 / 90 |
-| ec_fa_gdimux_1 | 8.8 | 90 / 90 |
-| ec_fa_mirror_1 | 8.8 | 90 / 90 |
-| ec_maj3_dom_2 | 8.8 | 100 / 100 |
-| ec_maj3_dom_1 | 9.3 | 100 / 100 |
-| ec_fa_hyb_1 | 9.8 | 90 / 90 |
-| ec_or8_dom_1 | 10.8 | 100 / 100 |
-| ec_and4_ttn_1 | 12.8 | 100 / 100 |
-| ec_xor3_ddom_1 | 21.3 | 100 / 100 |
-| ec_manch4_1 | 23.3 | 100 / 100 |
-| ec_or8_dfd_1 | 26.8 | 100 / 100 |
+| ec_mux2_gdi_1 | 10.9 | 90 / 90 |
+| ec_xor2_gdi_1 | 11.9 | 90 / 90 |
+| ec_xnor3_hyb_1 | 13.5 | 90 / 90 |
+| ec_fa_tga_1 | 14.0 | 90 / 90 |
+| ec_fa_tfa_1 | 15.4 | 90 / 90 |
+| ec_maj3_dom_1 | 15.9 | 100 / 100 |
+| ec_fa_mirror_1 | 17.0 | 90 / 90 |
+| ec_maj3_dom_2 | 17.9 | 100 / 100 |
+| ec_fa_gdimux_1 | 18.5 | 90 / 90 |
+| ec_fa_hyb_1 | 20.0 | 90 / 90 |
+| ec_and4_ttn_1 | 20.5 | 100 / 100 |
+| ec_or8_dom_1 | 20.5 | 100 / 100 |
+| ec_xor3_ddom_1 | 37.4 | 100 / 100 |
+| ec_manch4_1 | 42.0 | 100 / 100 |
+| ec_or8_dfd_1 | 45.0 | 100 / 100 |
 
 ## The CI suite (`.ci/run`, fresh clone, empty HOME), 2 cores
 
