@@ -10,6 +10,12 @@ and footer contact removed); the library figures; the use cases; the named grade
 checks of the views, the cache and the list itself; the checks still to be built; and the speed
 goals. A cell with no lab folder yet is one row standing for all of its rows.
 
+A per-lab test row applies to every lab, or only where its `when` holds: `domino` for a lab with
+`[domino]`, `asymmetric` for a lab with a pair of inputs whose exchange changes its function
+(`status.asymmetric_pairs`, from the truth table, a clocked lab's with its clock as one more input):
+a full adder has none, and neither has `ec_and4_ttn_1`, whose clock is one more input of its AND, so
+its clock and A swapped are caught by LVS alone; the swap row's test asserts that the vectors fail.
+
 Each row is decided by one kind of evidence (`src/ecdora/status.py`), never by a typed flag:
 
 | kind | evidence | counts while |
@@ -30,12 +36,13 @@ bands to judge it by, and the README's labs table is checked against the run's r
 (`tests/test_signoff.py`).
 
 ## `make bench`
-`make bench` times what no test may: `ecdora grade` of every lab's reference layout and `.ci/run`
-in a fresh clone with an empty HOME, each pinned to 2 of the CPUs the process may use. It writes
+`make bench` times what no test may: `ecdora grade` of every lab's reference layout and `.ci/run` in
+a fresh clone with an empty HOME, each pinned to 2 of the CPUs the process may use. It writes
 `reports/bench.json` and `reports/bench.md` with the date, the commit and the machine's cores, and
 the README's speed lines (`make bench PART=--grading` or `PART=--suite` runs one part and keeps the
-other's figures). From the suite's per-test times (`build/junit.xml`) it fits a model of the
-suite's wall time in the number of labs n and sign-off corners k:
+other's figures, read when the report is written, so the two parts may run at once). From the
+suite's per-test times (`build/junit.xml`) it fits a model of the suite's wall time in the number of
+labs n and sign-off corners k:
 wall = fixed + n x per-lab x (1 - f + f x k / 2), where the fixed part is the tests that name no
 lab, the per-lab part the mean of the tests that name one (and the block, which signs off and
 routes every lab), and f the share of a lab's sign-off stage seconds spent in its per-corner bench.
