@@ -558,9 +558,14 @@ def _truth_rows(lab: Lab) -> list[str]:
     return rows
 
 
+# the table point a datasheet quotes: the middle of the characteriser's slew and load indices
+SHEET_SLEW_NS, SHEET_LOAD_PF = ch.SLEWS_NS[len(ch.SLEWS_NS) // 2], ch.LOADS_PF[len(ch.LOADS_PF) // 2]
+SHEET_POINT = f"input slew {SHEET_SLEW_NS:.3g} ns, load {SHEET_LOAD_PF * 1000:.2g} fF"
+
+
 def _liberty_delays(lab: Lab, libs: dict) -> dict[tuple[str, str], dict[str, tuple | None]]:
     """{(output, input): {corner: (rise ps, fall ps) or None without an arc}}: the worst over the
-    arc's conditions at input slew 0.122 ns, load 8.8 fF; an edge the arc lacks is None."""
+    arc's conditions at SHEET_POINT; an edge the arc lacks is None."""
     data = {k: ch.lib_tables(ch.parse_liberty(Path(p).read_text()), lab.name) for k, p in libs.items()}
     out = {}
     for o in lab.outputs:
@@ -572,14 +577,14 @@ def _liberty_delays(lab: Lab, libs: dict) -> dict[tuple[str, str], dict[str, tup
                     row[k] = None
                     continue
                 first = next(e for e in ("cell_rise", "cell_fall") if e in ts[0])
-                i = int(np.argmin(np.abs(np.array(ts[0][first][0]) - 0.1225)))
-                j = int(np.argmin(np.abs(np.array(ts[0][first][1]) - 0.0088)))
+                i = int(np.argmin(np.abs(np.array(ts[0][first][0]) - SHEET_SLEW_NS)))
+                j = int(np.argmin(np.abs(np.array(ts[0][first][1]) - SHEET_LOAD_PF)))
                 row[k] = tuple(max(v[e][2][i][j] for v in ts if e in v) * 1000 if any(e in v for v in ts) else None
                                for e in ("cell_rise", "cell_fall"))
     return out
 
 
-def _ms(v: float | None) -> float | None:
+def _ns_as_ps(v: float | None) -> float | None:
     """A Liberty time in ns as ps."""
     return None if v is None else v * 1000
 
@@ -690,15 +695,15 @@ def _sheet_liberty(lab: Lab, libs: dict, columns: int) -> tuple[list[str], list[
     head = "|---|" + "---|" * len(libs)
     page = ["## Liberty"] + _wrap(
         "From the NLDM tables (ngspice on the RC-extracted layout, `make views`): the worst delay to each "
-        "output over its inputs (the worst in brackets) and side-input conditions (`when`) at input slew "
-        f"0.122 ns, load 8.8 fF; [each arc]({TABLES}#liberty-arcs):", columns) + [
+        "output over its inputs (the worst in brackets) and side-input conditions (`when`) at "
+        f"{SHEET_POINT}; [each arc]({TABLES}#liberty-arcs):", columns) + [
         "", "| output | " + " | ".join(f"{k} rise / fall (ps)" for k in libs) + " |", head]
     for out in lab.outputs:
         page.append(f"| {out} | " + " | ".join(" / ".join(
             _worst({p: (delays[(out, p)][k] or (None, None))[e] for p in lab.inputs}) for e in (0, 1))
             for k in libs) + " |")
     tables = ["## Liberty arcs",
-              "Worst delay over conditions (`when`) at input slew 0.122 ns, load 8.8 fF:", "",
+              f"Worst delay over conditions (`when`) at {SHEET_POINT}:", "",
               "| arc | " + " | ".join(f"{k} rise / fall (ps)" for k in libs) + " |", head]
     for out in lab.outputs:
         for pin in lab.inputs:
@@ -717,7 +722,7 @@ def _sheet_liberty(lab: Lab, libs: dict, columns: int) -> tuple[list[str], list[
             "", "| corner | " + " | ".join(f"{typ} ({edge})" for typ, edge in ch.CHECKS) + " |",
             "|---|" + "---|" * len(ch.CHECKS)]
         for k in libs:
-            page.append(f"| {k} | " + " | ".join(_worst({p: _ms(cons[k].get((p, lab.clock, typ, edge)))
+            page.append(f"| {k} | " + " | ".join(_worst({p: _ns_as_ps(cons[k].get((p, lab.clock, typ, edge)))
                                                            for p in lab.data_inputs}) for typ, edge in ch.CHECKS) + " |")
         tables += ["", "## Liberty constraints", *_wrap(clocked + ":", columns), "",
                    "| input | " + " | ".join(f"{k} {typ} ({edge})" for k in libs for typ, edge in ch.CHECKS) + " |",
@@ -725,7 +730,7 @@ def _sheet_liberty(lab: Lab, libs: dict, columns: int) -> tuple[list[str], list[
         for pin in lab.data_inputs:
             vals = [cons[k].get((pin, lab.clock, typ, edge)) for k in libs for typ, edge in ch.CHECKS]
             if any(v is not None for v in vals):
-                tables.append(f"| {pin} | " + " | ".join(_ps(_ms(v)) for v in vals) + " |")
+                tables.append(f"| {pin} | " + " | ".join(_ps(_ns_as_ps(v)) for v in vals) + " |")
     return page + [""], tables + [""]
 
 
