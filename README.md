@@ -22,8 +22,8 @@ schematic, a tool missing from PATH, `PDK_ROOT` or `FLOW_HOME` unset. Measured b
 
 <!-- bench: written by `make bench` from reports/bench.json -->
 - Grading one submission on 2 of 8 cores (2026-12-17, commit c7676f0): every lab in 10.9 to 45.0 s, the slowest ec_or8_dfd_1.
-- `.ci/run` in a fresh clone with an empty HOME on 2 of 8 cores (2026-12-17, commit c7676f0): 59.9 min, 688 passed.
-- Modelled suite time (`reports/bench.md`): 15 labs, 2 corners 59 min; 40 labs, 2 corners 141 min; 40 labs, 3 corners 151 min.
+- `.ci/run` in a fresh clone with an empty HOME on 2 of 8 cores (2026-12-17, commit 109a21c): 66.8 min, 688 passed.
+- Modelled suite time (`reports/bench.md`): 15 labs, 2 corners 66 min; 40 labs, 2 corners 157 min; 40 labs, 3 corners 169 min.
 <!-- /bench -->
 
 ## Grade a submission
