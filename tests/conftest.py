@@ -32,6 +32,7 @@ PARALLEL_LABS = int(os.environ.get("ECDORA_PARALLEL_LABS", "2"))
 
 _signoff_s: dict[str, float] = {}
 _outcomes: dict[str, str] = {}      # node id -> passed / failed / skipped, for the unmet list
+_reasons: dict[str, str] = {}       # node id -> the first line of why it did not pass
 _signoff_wall = {"start": None, "end": None}
 _inputs = status.suite_inputs()     # the tree these outcomes are of, read before any test runs
 
@@ -74,15 +75,19 @@ def pytest_runtest_logreport(report):
     if report.when == "call" or report.outcome != "passed":
         if _outcomes.get(report.nodeid, "passed") == "passed":
             _outcomes[report.nodeid] = report.outcome
+            if report.outcome != "passed":
+                crash = getattr(report.longrepr, "reprcrash", None)
+                text = crash.message if crash else str(report.longrepr)
+                _reasons[report.nodeid] = (text.strip().splitlines() or [""])[0][:300]
 
 
 def _print_unmet(tr) -> None:
     """The rows of goals.toml not yet met, from this run's outcomes and reports (`make status`
     prints the same from the files this writes)."""
     status.TESTS_FILE.parent.mkdir(parents=True, exist_ok=True)
-    status.TESTS_FILE.write_text(json.dumps({"inputs_sha256": _inputs, "outcomes": _outcomes},
+    status.TESTS_FILE.write_text(json.dumps({"inputs_sha256": _inputs, "outcomes": _outcomes, "reasons": _reasons},
                                             indent=0, sort_keys=True) + "\n")
-    head, *lines = status.summary(status.rows(status.Evidence.from_files(_outcomes)))
+    head, *lines = status.summary(status.rows(status.Evidence.from_files(_outcomes, _reasons)))
     tr.section(head)
     for line in lines:
         tr.write_line(line.strip())

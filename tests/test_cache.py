@@ -38,6 +38,56 @@ def test_gds_digest_ignores_dates_only(tmp_path):
     assert cache.gds_digest(_write(tmp_path / "c.gds", dx=0.001)) != cache.gds_digest(a)
 
 
+def test_gds_digest_without_labels_sees_geometry_only(tmp_path):
+    """labels=False: a label renamed or moved gives the same digest (DRC's key), one shape moved
+    another; with labels (extraction's key) the renamed label is another digest."""
+    def write(path, text="A", dx=0.0, at=(0.5, 0.5)):
+        cell = gdstk.Cell("C")
+        cell.add(gdstk.rectangle((0, 0), (1 + dx, 1), layer=67, datatype=20))
+        cell.add(gdstk.Label(text, at, layer=67, texttype=5))
+        lib = gdstk.Library(unit=1e-6, precision=1e-9)
+        lib.add(cell)
+        lib.write_gds(str(path))
+        return path
+    a, b, c = write(tmp_path / "a.gds"), write(tmp_path / "b.gds", "B", at=(0.2, 0.2)), write(tmp_path / "c.gds", dx=0.005)
+    assert cache.gds_digest(a, labels=False) == cache.gds_digest(b, labels=False)
+    assert cache.gds_digest(a) != cache.gds_digest(b)
+    assert cache.gds_digest(a, labels=False) != cache.gds_digest(c, labels=False)
+
+
+def test_netlist_digest_sorts_each_subcircuit(tmp_path):
+    """The same subcircuit with its lines in another order (and a continuation joined) is one
+    digest; one value changed, or a line moved into another subcircuit, is another."""
+    def write(name, text):
+        (tmp_path / name).write_text(text)
+        return tmp_path / name
+    a = write("a.spice", "* a\n.subckt X A Y\nR1 A n1 10\nC1 n1 0 1f\n.ends\n.subckt Z B\nR2 B 0 5\n.ends\n")
+    b = write("b.spice", ".subckt X A Y\nC1 n1\n+ 0 1f\nR1 A n1 10\n.ends\n.subckt Z B\nR2 B 0 5\n.ends\n")
+    c = write("c.spice", ".subckt X A Y\nR1 A n1 11\nC1 n1 0 1f\n.ends\n.subckt Z B\nR2 B 0 5\n.ends\n")
+    d = write("d.spice", ".subckt X A Y\nR1 A n1 10\n.ends\n.subckt Z B\nC1 n1 0 1f\nR2 B 0 5\n.ends\n")
+    assert cache.netlist_digest(a) == cache.netlist_digest(b)
+    assert len({cache.netlist_digest(p) for p in (a, c, d)}) == 3
+
+
+def test_reuse_only_takes_a_kept_result_or_raises(cache_dir):
+    """Inside reuse_only a kept result is returned and counted as a hit; a missing one raises
+    NotKept without computing; without a cache folder nothing is kept, so it always raises."""
+    calls = []
+    cache.json_result("k", ("a",), lambda: calls.append(1) or 1)
+    with cache.tracked() as counts, cache.reuse_only():
+        assert cache.json_result("k", ("a",), lambda: calls.append(2) or 2) == 1
+        with pytest.raises(cache.NotKept):
+            cache.json_result("k", ("b",), lambda: calls.append(3) or 3)
+    assert calls == [1] and counts == {"hits": 1, "misses": 1}
+    assert cache.json_result("k", ("b",), lambda: calls.append(4) or 4) == 4      # outside: computed
+
+
+def test_reuse_only_without_a_cache_raises(monkeypatch):
+    monkeypatch.delenv(cache.ENV, raising=False)
+    with cache.reuse_only(), pytest.raises(cache.NotKept):
+        cache.json_result("k", ("a",), lambda: 1)
+
+
 def test_json_result_once_per_key(cache_dir):
     calls = []
 

@@ -1,5 +1,7 @@
 """Domino labs (lab.toml [clock] and [domino]): the Verilog model, the domino tests on the
-extracted cell, and two faults made on copies of the layout (keeper deleted, footer contact removed)."""
+extracted cell, the sensitizing vectors and the release test's schematic fault. The keeper and
+footer-contact faults on copies of the layout are in the fault list (goals.toml [[fault]]), graded
+in tests/test_grade.py."""
 from __future__ import annotations
 
 import itertools
@@ -10,20 +12,12 @@ from pathlib import Path
 
 import pytest
 
-from ecdora import bench, domino, extract, layout, lvs
+from ecdora import bench, domino
 from ecdora.config import lab_names, load_lab
 from ecdora.tools import run
 
 DOMINO = [n for n in lab_names() if "domino" in load_lab(n).data]
 SENSITIZING = [n for n in DOMINO if load_lab(n).data.get("bench", {}).get("vectors") == "sensitizing"]
-
-
-@pytest.fixture(scope="module", params=DOMINO)
-def built(request, tmp_path_factory):
-    """The lab's reference layout in a work folder of its own."""
-    lab = load_lab(request.param)
-    work = tmp_path_factory.mktemp(lab.name)
-    return lab, layout.build(lab, work / f"{lab.name}.gds"), work
 
 
 def _model_run(lab, steps: list[dict[str, int]], workdir) -> list[dict[str, int]]:
@@ -64,23 +58,6 @@ def test_domino_tests_pass(name, checked):
     r = report["domino"]
     assert r["pass"], r["tests"]
     assert set(r["tests"]) == set(domino.TESTS)
-
-
-def test_keeper_removed_fails_hold(built):
-    """Without its keeper the dynamic node leaks away at the hold corner: test (a) must fail."""
-    lab, gds, work = built
-    damaged = domino.without_keeper(lab, gds, work / "nokeeper" / f"{lab.name}.gds")
-    netlist = extract.extract_rc(damaged, lab.name, work / "nokeeper" / "rc")
-    r = domino.run_tests(lab, netlist, work / "nokeeper" / "domino", tests=("keeper_hold",))
-    hold = r["tests"]["keeper_hold"]
-    assert not hold["pass"], hold
-
-
-def test_footer_contact_removed_fails_lvs(built):
-    lab, gds, work = built
-    damaged = domino.without_footer_contact(lab, gds, work / "nofooter" / f"{lab.name}.gds")
-    spice = extract.extract_lvs(damaged, lab.name, work / "nofooter" / "lvs")
-    assert not lvs.lvs(spice, lab.name, lab.cdl, work / "nofooter" / "lvs")["match"]
 
 
 def _terms(expr: str) -> list[str]:

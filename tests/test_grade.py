@@ -1,34 +1,32 @@
 """The grader on every lab: its reference layout gets full marks, damaged copies lose the right
 points and no others, bad files are refused with one reason.
 
-A fault is a small function edit(cell, lab) that damages the reference top cell in place, listed in
-FAULTS with the sheet lines it must lose and those it may also lose (checks that depend on them).
-Add a lab-specific fault by appending a Fault with labs=("<cell>",).
+The damaged copies are the fault list of goals.toml [[fault]] (path "grader") on every lab each
+applies to (status.fault_cases), made by tests/faults.py; each is graded with its may lines named,
+so the steps that feed only those lines reuse a result of the same input or are not run.
 """
 from __future__ import annotations
 
 import threading
 from concurrent.futures import Future, ThreadPoolExecutor
-from dataclasses import dataclass
 from pathlib import Path
 
 import gdstk
 import pytest
 
+import faults
 from ecdora import grade as G
-from ecdora import domino, layout, stub
+from ecdora import domino, layout, status, stub
 from ecdora.check import check, current_report
 from ecdora.config import lab_names, load_lab, template
-
-
 
 # every lab: one that fails to load (no schematic, say) is a collection error naming it, never
 # left out (tests/test_status.py names a missing generator or any other deliverable)
 LABS = lab_names()
-FA_LABS = [n for n in LABS if load_lab(n).data["cell"].get("function") == "full adder"]
 DRC = {"drc_magic_taps", "drc_klayout_taps", "drc_magic_array", "drc_klayout_array"}
-FUNCTION = {"vectors_tt", "vectors_ss", "swing", "delay", "energy"}   # a broken circuit may fail these
-ALL = {c.key for c in G.CHECKS}
+GOALS = status.load_goals()
+# (lab, fault) for every grader fault on every lab it applies to
+CASES = [(lab, f) for lab, f in status.fault_cases(GOALS) if f["path"] == "grader"]
 
 
 def _layer(key):
@@ -44,186 +42,8 @@ def _box(p):
     return x0, y0, x1, y1
 
 
-def _touch(a, b, eps=1e-6):
-    return a[0] <= b[2] + eps and b[0] <= a[2] + eps and a[1] <= b[3] + eps and b[1] <= a[3] + eps
-
-
-# ---- connectivity of a flat reference cell (rectangles), for choosing where to damage it -----------
-
-CONDUCTORS = ("poly", "licon1", "li1", "mcon", "met1")
-JOINS = {("poly", "poly"), ("li1", "li1"), ("met1", "met1"), ("licon1", "poly"), ("licon1", "li1"),
-         ("mcon", "li1"), ("mcon", "met1")}
-
-
-def nets(cell) -> tuple[list, list[int], dict[int, set[str]]]:
-    """(shapes [(layer key, polygon)], net id per shape, labels per net id)."""
-    shapes = [(k, p) for k in CONDUCTORS for p in _of(cell, k)]
-    boxes = [_box(p) for _, p in shapes]
-    parent = list(range(len(shapes)))
-
-    def find(i):
-        while parent[i] != i:
-            parent[i] = parent[parent[i]]
-            i = parent[i]
-        return i
-
-    for i in range(len(shapes)):
-        for j in range(i + 1, len(shapes)):
-            pair = (shapes[i][0], shapes[j][0])
-            if (pair in JOINS or pair[::-1] in JOINS) and _touch(boxes[i], boxes[j]):
-                parent[find(i)] = find(j)
-    ids = [find(i) for i in range(len(shapes))]
-    labels: dict[int, set[str]] = {}
-    for label in cell.labels:
-        key = {_layer("li1_label"): "li1", _layer("met1_label"): "met1"}.get((label.layer, label.texttype))
-        for (k, p), n in zip(shapes, ids):
-            if k == key and gdstk.inside([label.origin], p)[0]:
-                labels.setdefault(n, set()).add(label.text)
-    return shapes, ids, labels
-
-
-def _net_count(cell) -> int:
-    return len(set(nets(cell)[1]))
-
-
-# ---- faults ---------------------------------------------------------------------------------------
-
-def spacing_cut(cell, lab):
-    """A met1 box 0.07 um under the VPWR rail (met1.2 asks 0.14), clear of other met1 by more
-    than the rule (so the DRC lines fail and nothing else)."""
-    row = template()["row"]
-    y = row["height_um"] - row["rail_width_um"] / 2 - 0.07
-    met1 = [_box(p) for p in _of(cell, "met1")]
-    width = max(_box(p)[2] for p in _of(cell, "areaid_sc"))
-    for k in range(int(width / 0.05)):
-        x = 0.2 + 0.05 * k
-        box = (x, y - 0.3, x + 0.3, y)      # 0.09 um2: above the met1.6 area
-        halo = (box[0] - 0.15, box[1] - 0.15, box[2] + 0.15, box[3] - 0.01)
-        if x + 0.3 < width - 0.2 and not any(_touch(halo, b) for b in met1):
-            cell.add(gdstk.rectangle(box[:2], box[2:], *_layer("met1")))
-            return
-    pytest.fail("no room for a met1 box under the rail: the spacing-cut fault cannot be made")
-
-
-def only_contact_removed(cell, lab):
-    """Remove the licon of the leftmost source/drain region that has exactly one."""
-    diff = _of(cell, "diff")
-    regions = gdstk.boolean(diff, _of(cell, "poly"), "not")
-    licons = [p for p in _of(cell, "licon1") if any(all(gdstk.inside(p.points, d)) for d in diff)]
-    singles = []
-    for r in regions:
-        inside = [p for p in licons if all(gdstk.inside(p.points, r))]
-        if len(inside) == 1:
-            singles.append(inside[0])
-    assert singles, "no source/drain region with a single contact"
-    cell.remove(min(singles, key=lambda p: _box(p)[0]))
-
-
-def inputs_swapped(cell, lab):
-    """Swap the pin labels of the first two inputs."""
-    a, b = lab.inputs[:2]
-    for label in cell.labels:
-        if label.text in (a, b):
-            label.text = b if label.text == a else a
-
-
-def inner_node_cut(cell, lab):
-    """Cut a gap (the layer's spacing rule) into the longest met1 (else li1) wire of an unlabelled
-    net where the gap splits that net; the two ends stay long, so no width/area rule is broken."""
-    shapes, ids, labels = nets(cell)
-    before = _net_count(cell)
-    for key, gap in (("met1", 0.14), ("li1", 0.17)):
-        cands = [(p, n) for (k, p), n in zip(shapes, ids) if k == key and n not in labels]
-        for p, _ in sorted(cands, key=lambda c: -max(_box(c[0])[2] - _box(c[0])[0], _box(c[0])[3] - _box(c[0])[1])):
-            x0, y0, x1, y1 = _box(p)
-            horizontal = x1 - x0 >= y1 - y0
-            lo, hi = (x0, x1) if horizontal else (y0, y1)
-            others = [_box(q) for (k, q) in shapes if k == key and q is not p and _touch(_box(q), (x0, y0, x1, y1))]
-            covered = sorted((b[0], b[2]) if horizontal else (b[1], b[3]) for b in others)
-            # free stretches along the wire, away from every shape that lands on it
-            free, start = [], lo
-            for a, b in covered:
-                if a > start:
-                    free.append((start, a))
-                start = max(start, b)
-            if start < hi:
-                free.append((start, hi))
-            for a, b in sorted(free, key=lambda f: f[0] - f[1]):
-                if b - a < gap + 0.6:
-                    continue
-                m = round((a + b) / 2 / 0.005) * 0.005     # on the 5 nm grid
-                cut = [(x0, y0, m - gap / 2, y1), (m + gap / 2, y0, x1, y1)] if horizontal else \
-                      [(x0, y0, x1, m - gap / 2), (x0, m + gap / 2, x1, y1)]
-                cell.remove(p)
-                pieces = [gdstk.rectangle(c[:2], c[2:], *_layer(key)) for c in cut]
-                cell.add(*pieces)
-                if _net_count(cell) > before:
-                    return
-                cell.remove(*pieces)
-                cell.add(p)
-    pytest.fail("no internal wire whose cut splits its net")
-
-
-def cin_passing_nfet_deleted(cell, lab):
-    """ec_fa_hyb_1: delete MN11 (gate XN, between SUM' and CIN'), the one device that pulls SUM'
-    low at A = B = CIN = 1, where the SEMI XOR output floats and the SEMI XNOR output only reaches
-    VDD - Vt. MN11 has the cell's only nfet-only gate; its diffusion is removed between the
-    contacts either side (keeping their enclosure) and what is left narrower than difftap.1 goes
-    too, so the copy stays DRC clean."""
-    lay, rules = template()["layout"], template()["rules"]
-    strip_top = lay["poly_rows"]["L"]
-    bottom = lay["ndiff"][0] - rules["poly_ext"]
-    gates = [(x0 + x1) / 2 for x0, y0, x1, y1 in map(_box, _of(cell, "poly"))
-             if abs((x1 - x0) - rules["poly_w"]) < 1e-6 and abs(y0 - bottom) < 1e-6 and y1 < lay["poly_rows"]["M"]]
-    assert len(gates) == 1, f"expected one nfet-only gate, found {gates}"
-    x = gates[0]
-    diffs = [p for p in _of(cell, "diff") if _box(p)[3] <= strip_top]
-    contacts = [b for b in map(_box, _of(cell, "licon1")) if b[3] <= strip_top
-                and any(gdstk.inside([((b[0] + b[2]) / 2, (b[1] + b[3]) / 2)], d)[0] for d in diffs)]
-    left = max(b[2] for b in contacts if b[2] < x) + rules["diff_enc_licon"]
-    right = min(b[0] for b in contacts if b[0] > x) - rules["diff_enc_licon"]
-    window = gdstk.rectangle((left, -1), (right, strip_top))
-    hit = [p for p in diffs if gdstk.boolean(p, window, "and")]
-    cell.remove(*hit)
-    rest = gdstk.boolean(hit, window, "not")
-    half = rules["diff_w"] / 2 - 1e-4       # opening: slivers under difftap.1 go, wider shapes keep their corners
-    opened = gdstk.offset(gdstk.offset(rest, -half, join="miter"), half, join="miter", layer=_layer("diff")[0],
-                          datatype=_layer("diff")[1])
-    cell.add(*opened)
-
-
-def select_and_data_swapped(cell, lab):
-    """ec_mux2_gdi_1: exchange the S and A0 pin labels (S now sits on the A0 wiring)."""
-    swapped = [l for l in cell.labels if l.text in ("S", "A0")]
-    assert sorted({l.text for l in swapped}) == ["A0", "S"]
-    for label in swapped:
-        label.text = "A0" if label.text == "S" else "S"
-
-
-@dataclass(frozen=True)
-class Fault:
-    name: str
-    edit: object
-    must: frozenset
-    may: frozenset = frozenset()
-    labs: tuple = ()          # empty: every full-adder lab
-    wrong_vector: dict | None = None     # {input: level}: a vector the tt sheet must mark wrong
-
-
-FAULTS = [
-    Fault("spacing_cut", spacing_cut, frozenset(DRC)),
-    Fault("only_contact_removed", only_contact_removed, frozenset({"lvs"}), frozenset(FUNCTION)),
-    # the swapped labels sit at each other's template positions, so the pin line fails too
-    Fault("inputs_swapped", inputs_swapped, frozenset({"lvs", "pins"}), frozenset(FUNCTION)),
-    Fault("inner_node_cut", inner_node_cut, frozenset({"lvs"}), frozenset(FUNCTION)),
-    # the vector check must notice, not only LVS
-    Fault("cin_passing_nfet_deleted", cin_passing_nfet_deleted, frozenset({"lvs", "vectors_tt"}),
-          frozenset(FUNCTION), labs=("ec_fa_hyb_1",), wrong_vector={"A": 1, "B": 1, "CIN": 1}),
-    Fault("select_and_data_swapped", select_and_data_swapped,
-          frozenset({"lvs", "pins", "vectors_tt", "vectors_ss"}), frozenset(FUNCTION), labs=("ec_mux2_gdi_1",)),
-]
-CASES = [(lab, f) for lab in LABS for f in FAULTS
-         if (lab in f.labs if f.labs else lab in FA_LABS)]
+def _lines(fault: dict, key: str) -> frozenset[str]:
+    return status.fault_lines(GOALS, fault.get(key, []))
 
 
 # ---- fixtures ---------------------------------------------------------------------------------------
@@ -234,7 +54,7 @@ PARALLEL_GRADES = 2   # a grading leaves a core idle in its serial steps; two at
 class Gradings:
     """Reference layouts built once per lab, and gradings run PARALLEL_GRADES at a time in the
     background: every grading the session's selected tests ask for starts when the first of them
-    runs, and each test waits for its own."""
+    runs, the costliest first (_cost), and each test waits for its own."""
 
     def __init__(self, tmp_path_factory):
         self.tmp = tmp_path_factory
@@ -252,15 +72,16 @@ class Gradings:
                 self.layouts[name] = lab, layout.build(lab, self.tmp.mktemp(f"ref_{name}") / f"{name}.gds")
             return self.layouts[name]
 
-    def submit(self, name: str, case: str, damage=None) -> Future:
-        """Grade lab name's reference (damage None) or a copy made by damage(lab, gds, out)."""
+    def submit(self, name: str, case: str, damage=None, known_damage=frozenset()) -> Future:
+        """Grade lab name's reference (damage None) or a copy made by damage(lab, gds, out), whose
+        damage may change the sheet lines known_damage."""
         with self.lock:
             key = (name, case)
             if key not in self.jobs:
-                self.jobs[key] = self.pool.submit(self._grade, name, case, damage)
+                self.jobs[key] = self.pool.submit(self._grade, name, case, damage, known_damage)
             return self.jobs[key]
 
-    def _grade(self, name, case, damage):
+    def _grade(self, name, case, damage, known_damage):
         lab, gds = self.layout(name)
         with self.lock:     # the sheet's lab reference figures; made here once, not by two gradings at once
             lock = self.signoff.setdefault(name, threading.Lock())
@@ -269,29 +90,42 @@ class Gradings:
                 check(lab)
         folder = self.tmp.mktemp(f"{case}_{name}")
         sub = None if damage is None else damage(lab, gds, folder / f"{case}.gds")
-        return lab, sub, G.grade(lab, sub, folder / "grades")
+        return lab, sub, G.grade(lab, sub, folder / "grades", known_damage=known_damage)
 
-    def result(self, name: str, case: str = "reference", damage=None):
-        return self.submit(name, case, damage).result()
+    def result(self, name: str, case: str = "reference", damage=None, known_damage=frozenset()):
+        return self.submit(name, case, damage, known_damage).result()
 
 
 def _job(item) -> tuple | None:
-    """(lab, case, damage) of the grading a selected test of this file waits for, or None."""
+    """(lab, case, damage, known_damage) of the grading a selected test of this file waits for, or None."""
     p = getattr(item, "callspec", None)
     p = p.params if p else {}
     if "reference" in p:
-        return p["reference"], "reference", None
-    if "fault" in p and isinstance(p["fault"], Fault):
-        return p["lab_name"], p["fault"].name, _fault_damage(p["fault"])
-    if "make" in p:
-        return p["lab_name"], p["fault"], p["make"]
+        return p["reference"], "reference", None, frozenset()
+    if "fault" in p:
+        return p["lab_name"], p["fault"]["name"], _fault_damage(p["fault"]), _known(p["fault"])
     if "as_mag" in p:
-        return p["as_mag"], "mag", _as_mag
+        return p["as_mag"], "mag", _as_mag, frozenset()
     return None
 
 
+def _cost(job: tuple) -> int:
+    """A grading's rank by cost, costliest first: a .mag (graded in full, nothing reused), a copy
+    whose must lines run a bench or the domino tests, then the rest."""
+    lab, case, damage, known = job
+    if case == "mag":
+        return 0
+    fault = next((f for n, f in CASES if n == lab and f["name"] == case), None)
+    return 1 if fault and _lines(fault, "must") & (set(G.STEP_LINES["bench_tt"]) | {"vectors_ss", "domino"}) else 2
+
+
 def _fault_damage(fault):
-    return lambda lab, gds, out: _damaged(lab, gds, out, fault.edit)
+    return lambda lab, gds, out: faults.copy(lab, gds, out, faults.EDITS[fault["name"]])
+
+
+def _known(fault) -> frozenset[str]:
+    """The lines a fault's copy is graded with as its known damage: may, less what it must lose."""
+    return _lines(fault, "may") - _lines(fault, "must")
 
 
 def _as_mag(lab, gds: Path, out: Path) -> Path:
@@ -306,9 +140,9 @@ def _as_mag(lab, gds: Path, out: Path) -> Path:
 @pytest.fixture(scope="session")
 def gradings(request, tmp_path_factory):
     g = Gradings(tmp_path_factory)
-    for item in request.session.items:
-        if item.module.__name__ == __name__ and (job := _job(item)):
-            g.submit(*job)
+    jobs = [job for item in request.session.items if item.module.__name__ == __name__ and (job := _job(item))]
+    for job in sorted(jobs, key=_cost):
+        g.submit(*job)
     yield g
     g.pool.shutdown(cancel_futures=True)
 
@@ -323,16 +157,6 @@ def reference_layout(request, tmp_path_factory):
     """(lab, its reference layout GDS), built without grading it."""
     lab = load_lab(request.param)
     return lab, layout.build(lab, tmp_path_factory.mktemp(f"layout_{lab.name}") / f"{lab.name}.gds")
-
-
-def _damaged(lab, gds: Path, out: Path, edit) -> Path:
-    lib = gdstk.read_gds(str(gds), unit=1e-6)
-    top = next(c for c in lib.cells if c.name == lab.name)
-    edit(top, lab)
-    new = gdstk.Library(unit=1e-6, precision=1e-9)
-    new.add(top, *top.dependencies(True))
-    new.write_gds(str(out))
-    return out
 
 
 def _lost(summary) -> set[str]:
@@ -357,50 +181,41 @@ def test_reference_full_marks(reference):
     # progress: a line per finished step, as the steps finish
     steps = [line.split()[0] for line in summary["progress"]]
     assert {"lvs", "rc", "bench_tt", "bench_ss", "magic_taps", "klayout_array", "png_taps"} <= set(steps), steps
-    assert all(" done in " in line for line in summary["progress"]), summary["progress"]
+    assert all(" done in " in line or " reused in " in line for line in summary["progress"]), summary["progress"]
 
 
-@pytest.mark.parametrize("lab_name,fault", CASES, ids=[f"{l}-{f.name}" for l, f in CASES])
+@pytest.mark.parametrize("lab_name,fault", CASES, ids=[f"{l}-{f['name']}" for l, f in CASES])
 def test_fault_loses_its_points(lab_name, fault, gradings):
-    lab, _, summary = gradings.result(lab_name, fault.name, _fault_damage(fault))
+    """The damaged copy loses every must line and no line outside must and may; a line left unrun
+    is a may line; a DRC line lost lists the rule and where; a named vector is marked wrong; a named
+    domino test fails at its corner; a damaged copy gets no pictures."""
+    must, may = _lines(fault, "must"), _lines(fault, "may")
+    lab, _, summary = gradings.result(lab_name, fault["name"], _fault_damage(fault), _known(fault))
     lost = _lost(summary)
     reasons = {k: summary["lines"][k]["reason"] for k in lost}
-    assert fault.must <= lost, reasons
-    assert lost <= fault.must | fault.may, reasons
+    assert must <= lost, {"not lost": sorted(must - lost), **reasons}
+    assert lost <= must | may, {"lost beside": sorted(lost - must - may), **reasons}
+    unrun = {k for k, l in summary["lines"].items() if l["status"] == "not run"}
+    assert unrun <= may - must, unrun
     assert summary["score"] == G.max_points(lab) - sum(G.BY_KEY[k].points for k in lost)
-    if fault.must & DRC:
-        text = Path(summary["sheet"]).read_text()
+    sheet = Path(summary["sheet"])
+    assert not list(sheet.parent.glob("*.png")), "a damaged copy gets no pictures"
+    if must & DRC:
+        text = sheet.read_text()
         assert "met1.2" in text and " at (" in text      # rule and coordinates listed
-    if fault.wrong_vector:
-        levels = [str(fault.wrong_vector[p]) for p in lab.inputs]
+    if fault.get("wrong_vector"):
+        levels = [str(fault["wrong_vector"][p]) for p in lab.inputs]
         rows = [r for d in summary["lines"]["vectors_tt"]["detail"] for r in d.splitlines()
                 if r.startswith("| ") and r.split(" | ")[:len(levels)] == ["| " + levels[0]] + levels[1:]]
         assert rows and "**wrong**" in rows[0], summary["lines"]["vectors_tt"]["detail"]
-
-
-DOMINO = [n for n in LABS if "domino" in load_lab(n).data]
-# a deleted device fails LVS too; its gate poly, left as a wire, may end too near the diffusion
-DOMINO_FAULTS = [("keeper_removed", domino.without_keeper, {"domino", "lvs"}, DRC | FUNCTION),
-                 ("footer_contact_removed", domino.without_footer_contact, {"lvs"}, FUNCTION | {"domino"})]
-
-
-@pytest.mark.parametrize("lab_name", DOMINO)
-@pytest.mark.parametrize("fault,make,must,may", DOMINO_FAULTS, ids=[f[0] for f in DOMINO_FAULTS])
-def test_domino_fault_loses_its_points(lab_name, fault, make, must, may, gradings):
-    """A domino lab's reference with its keeper deleted loses the domino line, because the keeper
-    hold fails at its hold corner (125 C), and LVS; with its footer contact removed it loses LVS."""
-    lab, _, summary = gradings.result(lab_name, fault, make)
-    lost = _lost(summary)
-    reasons = {k: summary["lines"][k]["reason"] for k in lost}
-    assert must <= lost <= must | may, reasons
-    assert summary["score"] == G.max_points(lab) - sum(G.BY_KEY[k].points for k in lost)
-    if fault == "keeper_removed":
-        corner = domino.spec(lab)["hold_corner"]
-        assert template()["corners"][corner]["temp_c"] == 125, corner
+    if fault.get("domino_fails"):
+        test = fault["domino_fails"]["test"]
+        corner = domino.spec(lab)[domino.CORNER_KEY[test]]
+        assert template()["corners"][corner]["temp_c"] == fault["domino_fails"]["temp_c"], corner
         line = summary["lines"]["domino"]
-        assert "keeper_hold" in line["reason"], line["reason"]
-        rows = [r for d in line["detail"] for r in d.splitlines() if r.startswith("| keeper_hold |")]
-        assert rows and rows[0].startswith(f"| keeper_hold | {corner} | **no** |"), line["detail"]
+        assert test in line["reason"], line["reason"]
+        rows = [r for d in line["detail"] for r in d.splitlines() if r.startswith(f"| {test} |")]
+        assert rows and rows[0].startswith(f"| {test} | {corner} | **no** |"), line["detail"]
 
 
 def _top(lab, gds):

@@ -1,4 +1,6 @@
-"""The sign-off path on every lab: the clean cell passes, damaged copies made here fail the right check."""
+"""The sign-off path on every lab: the clean cell passes, its report is what the README says and is
+reused only for the same inputs. The damaged copies are the fault list (goals.toml [[fault]]),
+graded in tests/test_grade.py with the sign-off's own DRC, LVS and bench steps."""
 from __future__ import annotations
 
 import json
@@ -6,7 +8,7 @@ import json
 import gdstk
 import pytest
 
-from ecdora import bench, drc, extract, layout, lvs
+from ecdora import layout
 from ecdora.status import asymmetric_pairs
 from ecdora.check import CORNERS, current_report
 from ecdora.config import Lab, lab_names, load_lab, template
@@ -19,41 +21,11 @@ def _layer(key):
     return tuple(template()["layers"][key])
 
 
-def _copy(gds, cell, path, edit):
-    """Write a damaged copy of cell: edit(cell) changes it in place."""
-    lib = gdstk.read_gds(str(gds), unit=1e-6)
-    top = next(c for c in lib.cells if c.name == cell)
-    edit(top)
-    out = gdstk.Library(unit=1e-6, precision=1e-9)
-    out.add(top)
-    out.write_gds(str(path))
-    return path
-
-
-# The full-adder labs get these same three faults, and an inner node cut, through the grader
-# (tests/test_grade.py FAULTS, which also checks the points lost); here the other labs get them.
-FAULT_LABS = [n for n in LABS if load_lab(n).data["cell"].get("function") != "full adder"]
-# labs with a pair of inputs whose exchange changes the function: a swap of the first such pair must
-# fail the vector check; on the other labs the first two inputs swapped must fail LVS
-ASYMMETRIC = [n for n in LABS if asymmetric_pairs(load_lab(n))]
-SYMMETRIC_FAULT_LABS = [n for n in FAULT_LABS if n not in ASYMMETRIC]
-
-
-def _signed_labs(name: str, labs: list[str], doc: str):
-    """A module fixture `name` over labs: the lab checked end to end (build/<cell>/report.json),
-    its report and its GDS."""
-    @pytest.fixture(scope="module", params=labs, name=name)
-    def fixture(request, checked):
-        lab, report = checked(request.param)
-        return lab, report, lab.build / f"{lab.name}.gds"
-    fixture.__doc__ = doc
-    return fixture
-
-
-signed = _signed_labs("signed", LABS, "Every lab.")
-faultable = _signed_labs("faultable", FAULT_LABS, "The labs whose faults are made here, not in the grader's tests.")
-asymmetric = _signed_labs("asymmetric", ASYMMETRIC, "The labs with an asymmetric pair of inputs.")
-symmetric = _signed_labs("symmetric", SYMMETRIC_FAULT_LABS, "The faultable labs with no asymmetric pair of inputs.")
+@pytest.fixture(scope="module", params=LABS)
+def signed(request, checked):
+    """Every lab checked end to end (build/<cell>/report.json): (lab, its report, its GDS)."""
+    lab, report = checked(request.param)
+    return lab, report, lab.build / f"{lab.name}.gds"
 
 
 def test_clean_cell_signs_off(signed):
@@ -71,81 +43,6 @@ def test_clean_cell_signs_off(signed):
     assert report["reference"]["sim"]["tt"]["pass"]
     assert report["signed_off"]
     assert report["width_sites"] <= lab.data["limits"]["max_sites"]
-
-
-def test_spacing_cut_below_rule_fails_drc(faultable, tmp_path):
-    """A met1 box 0.07 um (rule m1.2: 0.14) under the top rail: both DRC tools must count it."""
-    lab, _, gds = faultable
-    y = template()["row"]["height_um"] - template()["row"]["rail_width_um"] / 2 - 0.07
-
-    def cut(cell):
-        lay, dt = _layer("met1")
-        x = template()["row"]["site_um"]
-        cell.add(gdstk.rectangle((x, y - 0.2), (x + 0.3, y), layer=lay, datatype=dt))
-
-    damaged = _copy(gds, lab.name, tmp_path / f"{lab.name}.gds", cut)
-    result = drc.check_drc(damaged, lab.name, tmp_path / "drc")
-    for arrangement in result["arrangements"].values():
-        assert arrangement["magic"]["errors"] > 0
-        assert arrangement["klayout"]["errors"] > 0
-
-
-def _only_contact_removed(cell):
-    """Delete the licon of a diffusion node that has a single one (first found, left to right)."""
-    licons = [p for p in cell.polygons if (p.layer, p.datatype) == _layer("licon1")]
-    diffs = [p for p in cell.polygons if (p.layer, p.datatype) == _layer("diff")]
-    on_diff = [p for p in licons
-               if any(all(gdstk.inside(p.points, d)) for d in diffs)]
-    assert on_diff
-    cell.remove(on_diff[0])
-
-
-def test_only_contact_removed_fails_lvs(faultable, tmp_path):
-    lab, _, gds = faultable
-    damaged = _copy(gds, lab.name, tmp_path / f"{lab.name}.gds", _only_contact_removed)
-    spice = extract.extract_lvs(damaged, lab.name, tmp_path / "lvs")
-    assert not lvs.lvs(spice, lab.name, lab.cdl, tmp_path / "lvs")["match"]
-
-
-def _swapped(lab, gds, pair, tmp_path):
-    """A copy of the layout, renamed <cell>_damaged, with the pin labels of pair exchanged."""
-    a, b = pair
-    damaged_name = f"{lab.name}_damaged"
-
-    def swap(cell):
-        labels = [label for label in cell.labels if label.text in (a, b)]
-        assert {label.text for label in labels} == {a, b}, f"no pin label of {a} or {b}"
-        for label in labels:
-            label.text = b if label.text == a else a
-        cell.name = damaged_name
-
-    return damaged_name, _copy(gds, lab.name, tmp_path / f"{damaged_name}.gds", swap)
-
-
-def test_two_inputs_swapped_fails(symmetric, tmp_path):
-    """Swap the labels of the first two inputs of a lab whose inputs are interchangeable in its
-    function: the vectors cannot notice, LVS must fail."""
-    lab, _, gds = symmetric
-    damaged_name, damaged = _swapped(lab, gds, lab.inputs[:2], tmp_path)
-    spice = extract.extract_lvs(damaged, damaged_name, tmp_path / "lvs")
-    renamed = tmp_path / f"{lab.name}.lvs.spice"
-    renamed.write_text(spice.read_text().replace(damaged_name, lab.name))
-    assert not lvs.lvs(renamed, lab.name, lab.cdl, tmp_path / "lvs")["match"]
-
-
-def test_asymmetric_inputs_swapped_fail(asymmetric, tmp_path):
-    """Swap the labels of the lab's first asymmetric pair of inputs (status.asymmetric_pairs):
-    the function changes, so the vector check must fail, not only LVS. It runs the damaged copy as
-    the DUT among clean copies, as a student's cell would sit in a row."""
-    lab, report, gds = asymmetric
-    assert report["sim"]["tt"]["pass"]
-    damaged_name, damaged = _swapped(lab, gds, asymmetric_pairs(lab)[0], tmp_path)
-    clean_rc = extract.extract_rc(gds, lab.name, tmp_path / "rc_clean")
-    damaged_rc = extract.extract_rc(damaged, damaged_name, tmp_path / "rc")
-    netlist = tmp_path / "clean_and_damaged.spice"
-    netlist.write_text(clean_rc.read_text() + "\n" + damaged_rc.read_text())
-    sim = bench.run_bench(lab, netlist, lab.name, "tt", tmp_path / "bench", dut_subckt=damaged_name)
-    assert not sim["pass"], asymmetric_pairs(lab)[0]
 
 
 def test_asymmetric_pairs():

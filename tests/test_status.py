@@ -13,7 +13,7 @@ import sys
 import pytest
 
 from ecdora import benchmark, status
-from ecdora.config import LABS, ROOT, lab_names, read_lab
+from ecdora.config import LABS, ROOT, EcdoraError, lab_names, read_lab
 
 
 @pytest.mark.parametrize("name", lab_names())
@@ -66,26 +66,33 @@ def test_specify_arc_missing_from_the_liberty_is_named(lab_copy):
 GOALS = {
     "cell_rows": {"deliverables": ["lef"], "signoff": ["lvs", "vectors", "grading_time", "block"],
                   "grading_max_s": 60.0,
-                  "tests": {"swap": {"what": "swap", "test": "tests/test_x.py::test_swap[{cell}]", "when": "asymmetric"},
-                            "keeper": {"what": "keeper", "test": "tests/test_x.py::test_keeper[{cell}]", "when": "domino"}}},
+                  "tests": {"current": {"what": "current", "test": "tests/test_x.py::test_current[{cell}]"}}},
+    "fault_lines": {"function": ["vectors_tt", "vectors_ss"]},
+    "fault": [{"name": "swap", "what": "swap", "path": "grader", "must": ["lvs", "vectors_tt"], "may": ["function"],
+               "when": "asymmetric", "not_applicable": "no asymmetric pair"},
+              {"name": "keeper", "what": "keeper", "path": "grader", "must": ["domino"], "when": "domino",
+               "not_applicable": "not a domino lab"},
+              {"name": "lef", "what": "lef", "path": "views", "test": "tests/test_x.py::test_lef[{cell}]"}],
     "cell": [{"name": "ec_mux2_gdi_1", "phase": 1}, {"name": "ec_nokit_1", "phase": 2, "issue": 99}],
     "goal": [{"id": "speed", "what": "grading", "bench": "grading_max_s", "max": 60},
              {"id": "suite", "what": "suite", "bench": "suite_min", "max": 60},
              {"id": "cells", "what": "cells", "figure": "signed_off_labs", "min": 1},
              {"id": "fault", "what": "a fault test", "test": "tests/test_x.py::test_fault[a-*]"}],
 }
-TESTS = {"tests/test_x.py::test_fault[a-1]": "passed", "tests/test_x.py::test_swap[ec_mux2_gdi_1]": "passed"}
+SWAP = "tests/test_grade.py::test_fault_loses_its_points[ec_mux2_gdi_1-swap]"
+TESTS = {"tests/test_x.py::test_fault[a-1]": "passed", "tests/test_x.py::test_current[ec_mux2_gdi_1]": "passed",
+         SWAP: "passed", "tests/test_x.py::test_lef[ec_mux2_gdi_1]": "passed"}
 
 
 def _evidence(tmp_path, lab_copy, report=None, tests=None, grading=None, block=None, suite=30.0,
-              stale=()):
+              stale=(), reasons=None):
     """Evidence on the lab copy; stale names what was made from other inputs: "report", "grading",
     "suite", "block"."""
     build = tmp_path / "build"
     (build / "ec_mux2_gdi_1").mkdir(parents=True, exist_ok=True)
     path = build / "ec_mux2_gdi_1" / "report.json"
     path.unlink(missing_ok=True)
-    ev = status.Evidence(labs_dir=lab_copy.parent, build=build, tests=tests, root=tmp_path)
+    ev = status.Evidence(labs_dir=lab_copy.parent, build=build, tests=tests, root=tmp_path, reasons=reasons or {})
     key = ev.signoff_key(read_lab(lab_copy))
     if report is not None:
         path.write_text(json.dumps({**report, "inputs_sha256": "other" if "report" in stale else key}))
@@ -118,7 +125,9 @@ def test_rows_leave_the_list_only_when_their_check_holds(tmp_path, lab_copy):
         "cell.ec_mux2_gdi_1.vectors": dict(report={**GOOD, "sim": {"tt": {"pass": True}, "ss": {"pass": False}}}),
         "cell.ec_mux2_gdi_1.grading_time": dict(grading=60.1),
         "cell.ec_mux2_gdi_1.block": dict(block={"passed": True, "skipped": {"ec_mux2_gdi_1": "no LEF"}}),
-        "cell.ec_mux2_gdi_1.swap": dict(tests={**TESTS, "tests/test_x.py::test_swap[ec_mux2_gdi_1]": "failed"}),
+        "cell.ec_mux2_gdi_1.current": dict(tests={**TESTS, "tests/test_x.py::test_current[ec_mux2_gdi_1]": "failed"}),
+        "cell.ec_mux2_gdi_1.fault.swap": dict(tests={**TESTS, SWAP: "failed"}),
+        "cell.ec_mux2_gdi_1.fault.lef": dict(tests={**TESTS, "tests/test_x.py::test_lef[ec_mux2_gdi_1]": "skipped"}),
         "fault": dict(tests={**TESTS, "tests/test_x.py::test_fault[a-2]": "failed"}),
         "suite": dict(suite=60.1),
     }
@@ -136,7 +145,8 @@ def test_rows_leave_the_list_only_when_their_check_holds(tmp_path, lab_copy):
     # no test run, no matching test, no sign-off report: unmet, not silently met
     assert "fault" in _unmet(_evidence(tmp_path, lab_copy, **{**good, "tests": None}))
     assert "fault" in _unmet(_evidence(tmp_path, lab_copy, **{**good, "tests": {"tests/test_x.py::test_other": "passed"}}))
-    assert "cell.ec_mux2_gdi_1.swap" in _unmet(_evidence(tmp_path, lab_copy, **{**good, "tests": {}}))
+    assert {"cell.ec_mux2_gdi_1.current", "cell.ec_mux2_gdi_1.fault.swap"} <= _unmet(
+        _evidence(tmp_path, lab_copy, **{**good, "tests": {}}))
     assert {"cells", "cell.ec_mux2_gdi_1.lvs"} <= _unmet(_evidence(tmp_path, lab_copy, **{**good, "report": None}))
     # a deliverable deleted from the copy
     (lab_copy / "ec_mux2_gdi_1.lef").unlink()
@@ -144,16 +154,60 @@ def test_rows_leave_the_list_only_when_their_check_holds(tmp_path, lab_copy):
 
 
 def test_rows_per_lab_follow_the_lab(tmp_path, lab_copy):
-    """A per-lab test row applies by the lab's function: ec_mux2_gdi_1 has an asymmetric pair (its
-    select) and no [domino], so it has a swap row and no keeper row; a full adder has neither."""
+    """A fault row applies by the lab's function: ec_mux2_gdi_1 has an asymmetric pair (its select)
+    and no [domino], so it has a swap row and no keeper row; a full adder has neither; a fault for
+    every lab (lef) is a row of both, and a lab added to the folder gets its rows with no code."""
     ids = {r.id for r in status.rows(_evidence(tmp_path, lab_copy, **GOOD_RUN), GOALS)}
-    assert "cell.ec_mux2_gdi_1.swap" in ids and "cell.ec_mux2_gdi_1.keeper" not in ids
+    assert {"cell.ec_mux2_gdi_1.fault.swap", "cell.ec_mux2_gdi_1.fault.lef"} <= ids
+    assert "cell.ec_mux2_gdi_1.fault.keeper" not in ids
     fa = lab_copy.parent / "ec_fa_mirror_1"
     shutil.copytree(LABS / "ec_fa_mirror_1", fa)
     goals = {**GOALS, "cell": GOALS["cell"] + [{"name": "ec_fa_mirror_1", "phase": 1}]}
     ids = {r.id for r in status.rows(_evidence(tmp_path, lab_copy, **GOOD_RUN), goals)}
-    assert "cell.ec_fa_mirror_1.lvs" in ids
-    assert not {"cell.ec_fa_mirror_1.swap", "cell.ec_fa_mirror_1.keeper"} & ids
+    assert {"cell.ec_fa_mirror_1.lvs", "cell.ec_fa_mirror_1.fault.lef"} <= ids
+    assert not {"cell.ec_fa_mirror_1.fault.swap", "cell.ec_fa_mirror_1.fault.keeper"} & ids
+    assert [(n, f["name"]) for n, f in status.fault_cases(goals, lab_copy.parent)] == [
+        ("ec_fa_mirror_1", "lef"), ("ec_mux2_gdi_1", "swap"), ("ec_mux2_gdi_1", "lef")]
+
+
+def test_fault_table_says_why_a_fault_does_not_apply(tmp_path, lab_copy):
+    """The table names the labs a fault runs on and why not elsewhere; a fault that does not apply
+    to a lab and says no why is refused, as is a sheet line that is not one."""
+    table = status.fault_table(GOALS, lab_copy.parent)
+    assert "| `swap` | swap | grader: `lvs`, `vectors_tt` | every lab |  |" in table, table
+    assert "| `keeper` | keeper | grader: `domino` | no lab yet | 1 labs: not a domino lab |" in table, table
+    assert "| `lef` | lef | views: `test_lef` | every lab |  |" in table, table
+    bad = {**GOALS, "fault": [{**GOALS["fault"][1], "not_applicable": ""}]}
+    with pytest.raises(EcdoraError, match="says no why"):
+        status.fault_table(bad, lab_copy.parent)
+    with pytest.raises(EcdoraError, match="neither a grade sheet line"):
+        status.fault_lines(GOALS, ["lvs", "vectors"])
+
+
+def test_fault_table_in_docs_is_current():
+    """docs/status.md holds the table of goals.toml's fault list as it is now."""
+    page = (ROOT / "docs" / "status.md").read_text()
+    head, tail = status.FAULT_TABLE
+    assert head in page and tail in page
+    written = page[page.index(head) + len(head):page.index(tail)].strip()
+    assert written == status.fault_table(), "docs/status.md's fault table is stale: .venv/bin/ecdora status --write-faults"
+
+
+def test_fault_list_is_whole():
+    """Every grader fault of goals.toml has an edit in tests/faults.py and must lose at least one
+    sheet line; every fault runs on at least one lab; must and may name real lines."""
+    import faults
+    goals = status.load_goals()
+    names = [f["name"] for f in goals["fault"]]
+    assert len(names) == len(set(names))
+    ran = {f["name"] for _, f in status.fault_cases(goals)}
+    assert ran == set(names), set(names) - ran
+    for f in goals["fault"]:
+        if f["path"] == "grader":
+            assert f["name"] in faults.EDITS, f["name"]
+            assert status.fault_lines(goals, f["must"]), f["name"]
+            status.fault_lines(goals, f.get("may", []))
+    assert set(faults.EDITS) == {f["name"] for f in goals["fault"] if f["path"] == "grader"}
 
 
 def test_unlisted_lab_is_a_row(tmp_path, lab_copy):
@@ -165,8 +219,9 @@ def test_unlisted_lab_is_a_row(tmp_path, lab_copy):
 PLANTS = {   # kind: (damage to the good evidence or the lab copy, the words its printed line holds)
     "file": ("lef", "cell.ec_mux2_gdi_1.lef: ec_mux2_gdi_1: lef: measured missing ec_mux2_gdi_1/ec_mux2_gdi_1.lef"),
     "signoff": (dict(report={**GOOD, "lvs": {"match": False}}), "cell.ec_mux2_gdi_1.lvs: ec_mux2_gdi_1: lvs: measured LVS does not match"),
-    "fault": (dict(tests={**TESTS, "tests/test_x.py::test_fault[a-2]": "failed"}),
-              "fault: a fault test: measured 1 of 2 not passed (tests/test_x.py::test_fault[a-2])"),
+    "fault": (dict(tests={**TESTS, SWAP: "failed"}, reasons={SWAP: "{'not lost': ['vectors_tt']}"}),
+              f"cell.ec_mux2_gdi_1.fault.swap: ec_mux2_gdi_1: fault swap caught: measured 1 of 1 not passed "
+              f"({SWAP}): {{'not lost': ['vectors_tt']}}"),
     "bench": (dict(stale=("suite",)), "suite: suite: measured 30 measured at abc1234, whose inputs are not the tree's now"),
 }
 
@@ -245,9 +300,15 @@ def test_suite_model_reproduces_its_run_and_scales(tmp_path):
     cases[3] = ("test_block_every_lab_placed_and_routed", 21)
     junit.write_text("<testsuites><testsuite>" + "".join(
         f'<testcase classname="tests.t" name="{n}" time="{t}"/>' for n, t in cases) + "</testsuite></testsuites>")
-    m = benchmark.suite_model(junit, tmp_path, labs, 2, 9.0, points=((3, 2), (6, 3)))
+    m = benchmark.suite_model(junit, tmp_path, labs, 2, 9.0, points=((3, 2), (6, 3)),
+                              classes={"ec_a_1": "domino", "ec_b_1": "other", "ec_c_1": "domino"})
     f = round((1 / 2 + 1 / 4 + 1 / 3) / 3, 3)
     assert (m["fixed_s"], m["per_lab_s"], m["corner_share"]) == (12 + 5 + 7, round(49 / 3, 1), f)
+    # per class: test_x and a third of the 9 s sign-off wall per lab
+    assert m["per_class_s"] == {"domino": {"labs": 2, "per_lab_s": round((10 + 3 + 0 + 3) / 2, 1)},
+                                "other": {"labs": 1, "per_lab_s": 33.0}}
+    assert [benchmark.lab_class(read_lab(LABS / n).data) for n in ("ec_fa_hyb_1", "ec_or8_dfd_1", "ec_xor2_gdi_1")] \
+        == ["full adder", "domino", "other"]
     assert m["predicted_min"]["3 labs, 2 corners"] == round(73 / 60, 3)          # the run itself
     assert m["predicted_min"]["6 labs, 3 corners"] == round((24 + 6 * 49 / 3 * (1 - f + f * 1.5)) / 60, 3)
 

@@ -342,18 +342,31 @@ def _point_arc(lab):
     return arcs[len(arcs) // 2], 3, 3
 
 
+@pytest.fixture(scope="module")
+def resimulated(prepared, tmp_path_factory):
+    """resimulated(name) -> {arc label: ch.check_point of the committed tt Liberty} for the middle
+    data arc and, of a clocked lab, its first clock arc, at the mid-table point: simulated once per
+    lab, for the re-simulation test and the halved-delay fault."""
+    done = {}
+
+    def get(name: str) -> dict:
+        if name not in done:
+            lab = load_lab(name)
+            arc, i, j = _point_arc(lab)
+            lib = views.lib_paths(lab)["tt_025C_1v80"]
+            work = tmp_path_factory.mktemp(f"point_{name}")
+            done[name] = {a.label: ch.check_point(lab, prepared(name)["rc"], lib, ch.corner("tt"), a, i, j, work / a.label)
+                          for a in [arc] + [a for a in ch.arcs(lab) if a.kind == "clock"][:1]}
+        return done[name]
+    return get
+
+
 @pytest.mark.parametrize("name", LIB_LABS)
-def test_resimulated_point_within_10_percent(name, prepared, tmp_path):
+def test_resimulated_point_within_10_percent(name, resimulated):
     """The mid-table point of one arc (of a clocked lab also its first clock arc) re-simulated with
     a 1 ps step."""
-    lab = load_lab(name)
-    prep = prepared(name)
-    arc, i, j = _point_arc(lab)
-    lib = views.lib_paths(lab)["tt_025C_1v80"]
-    more = [a for a in ch.arcs(lab) if a.kind == "clock"][:1]
-    for a in [arc] + more:
-        res = ch.check_point(lab, prep["rc"], lib, ch.corner("tt"), a, i, j, tmp_path / a.label)
-        assert res["ok"], (a.label, res)
+    for label, res in resimulated(name).items():
+        assert res["ok"], (label, res)
 
 
 @pytest.fixture(scope="module", params=CLOCKED_LIB_LABS)
@@ -388,10 +401,11 @@ def test_shifted_constraint_is_caught(constraint_check, tmp_path):
 
 
 @pytest.mark.parametrize("name", LIB_LABS)
-def test_halved_delay_is_caught(name, prepared, tmp_path):
-    """A Liberty copy with one cell_rise table halved fails the re-simulation check."""
+def test_halved_delay_is_caught(name, prepared, resimulated, tmp_path, monkeypatch):
+    """A Liberty copy with one cell_rise table halved fails the re-simulation check: its value at
+    the point re-simulated for test_resimulated_point_within_10_percent (that simulation, handed to
+    ch.check_point in place of running it again) is off by more than the check's 10 %."""
     lab = load_lab(name)
-    prep = prepared(name)
     arc, i, j = _point_arc(lab)
     lib = views.lib_paths(lab)["tt_025C_1v80"]
     text = lib.read_text()
@@ -406,8 +420,15 @@ def test_halved_delay_is_caught(name, prepared, tmp_path):
     halved = re.sub(r"[0-9.eE+-]+(?=[,\"])", lambda m: f"{float(m.group(0)) / 2:.6g}", text[vs:ve])
     damaged = tmp_path / lib.name
     damaged.write_text(text[:vs] + halved + text[ve:])
-    res = ch.check_point(lab, prep["rc"], damaged, ch.corner("tt"), arc, i, j, tmp_path / "point")
+    point = resimulated(name)[arc.label]
+
+    def simulated(lab_, netlist, arc_, c, workdir, slews, loads, s):     # the point already simulated
+        assert (arc_.label, slews, loads) == (arc.label, (point["slew_ns"],), (point["load_pf"],))
+        return ch.ArcResult(arc_, c.key, slews, loads, tables={k: [[f["sim_ns"]]] for k, f in point["figures"].items()})
+    monkeypatch.setattr(ch, "characterize_arc", simulated)
+    res = ch.check_point(lab, prepared(name)["rc"], damaged, ch.corner("tt"), arc, i, j, tmp_path / "point")
     assert not res["ok"]
+    assert abs(res["figures"]["cell_rise"]["lib_ns"] - point["figures"]["cell_rise"]["lib_ns"] / 2) < 1e-5
     assert res["figures"]["cell_rise"]["rel"] > 0.4, res
 
 

@@ -280,8 +280,9 @@ def run_bench(lab: Lab, netlist: Path, subckt: str, corner: str, workdir: Path,
 
 def lab_parts(lab: Lab, netlist: Path) -> tuple:
     """What a simulation of lab's netlist is computed from, apart from its settings and the code
-    (in every key): the lab's data and Verilog model, the netlist and the template."""
-    return (lab.name, repr(lab.data), cache.source(lab.folder / f"{lab.name}.v"), cache.source(netlist),
+    (in every key): the lab's data and Verilog model, the netlist (its lines, each subcircuit's
+    sorted: cache.netlist_digest) and the template."""
+    return (lab.name, repr(lab.data), cache.source(lab.folder / f"{lab.name}.v"), cache.netlist_digest(netlist),
             cache.source(TEMPLATE_FILE))
 
 

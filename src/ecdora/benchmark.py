@@ -98,12 +98,19 @@ def parse_suite(text: str) -> dict:
 # routes the block: the sign-off part grows with the labs, the routing is counted as fixed (ORFS's
 # stages on a block of tens of instances are dominated by their start-up, not by the instances)
 BLOCK_TEST = "test_block_every_lab_placed_and_routed"
-MODEL_POINTS = ((15, 2), (40, 2), (40, 3))
+MODEL_POINTS = ((15, 2), (40, 2), (40, 3), (50, 3))
 PER_CLASS = 3      # a test function run for this many labs or more runs for a class that grows
 
 
+def lab_class(data: dict) -> str:
+    """The class of a lab by its lab.toml data, for the per-class cost: domino, full adder, other."""
+    if "domino" in data:
+        return "domino"
+    return "full adder" if data.get("cell", {}).get("function") == "full adder" else "other"
+
+
 def suite_model(junit: Path, build: Path, labs: list[str], corners: int, signoff_wall_s: float = 0.0,
-                points=MODEL_POINTS) -> dict:
+                points=MODEL_POINTS, classes: dict[str, str] | None = None) -> dict:
     """A model of the suite's wall time from its own per-test times (JUnit) and the labs' sign-off
     stages: wall(n, k) = fixed + n * per_lab * (1 - f + f * k / corners), where per_lab is the
     mean time of the tests that run for a class of labs (a test function whose ids name
@@ -111,7 +118,8 @@ def suite_model(junit: Path, build: Path, labs: list[str], corners: int, signoff
     of the sign-off wall that the block's setup waits for; fixed is the rest, the tests that name
     no lab or a fixed sample of them (one lab's Liberty regenerated, one named fault); f is the
     share of a lab's sign-off stage seconds spent in its per-corner bench (report.json stages_s),
-    the part that grows with the corners."""
+    the part that grows with the corners. classes ({lab: class}, lab_class) gives the mean per
+    class of lab as well; the prediction keeps the measured mix of classes."""
     import xml.etree.ElementTree as ET
     cases = [(c.get("name", ""), float(c.get("time", 0))) for c in ET.parse(junit).getroot().iter("testcase")]
     by_length = sorted(labs, key=len, reverse=True)
@@ -142,8 +150,12 @@ def suite_model(junit: Path, build: Path, labs: list[str], corners: int, signoff
 
     def wall(n: int, k: int) -> float:
         return fixed + n * mean * (1 - f + f * k / corners)
+    by_class: dict[str, list[float]] = {}
+    for n in labs:
+        by_class.setdefault((classes or {}).get(n, "every lab"), []).append(per_lab[n])
     return {"fixed_s": round(fixed), "per_lab_s": round(mean, 1), "corner_share": round(f, 3),
             "measured_labs": len(labs), "measured_corners": corners,
+            "per_class_s": {c: {"labs": len(v), "per_lab_s": round(sum(v) / len(v), 1)} for c, v in sorted(by_class.items())},
             "per_lab_test_s": {n: round(v) for n, v in sorted(per_lab.items(), key=lambda kv: -kv[1])},
             "predicted_min": {f"{n} labs, {k} corners": round(wall(n, k) / 60, 3) for n, k in points}}
 
@@ -171,9 +183,12 @@ def time_suite(cpus: list[int]) -> dict:
     junit = clone / "build" / "junit.xml"
     if junit.is_file():
         shutil.copyfile(junit, WORK / "junit.xml")
+        from .config import read_lab
         names = sorted(p.parent.name for p in (clone / "labs").glob("*/lab.toml"))
         corners = len(template()["bench"]["signoff_corners"])
-        result["model"] = suite_model(junit, clone / "build", names, corners, result.get("signoff_wall_s", 0.0))
+        classes = {n: lab_class(read_lab(clone / "labs" / n).data) for n in names}
+        result["model"] = suite_model(junit, clone / "build", names, corners, result.get("signoff_wall_s", 0.0),
+                                      classes=classes)
     print(f"[bench] suite: {secs / 60:.1f} min, exit {proc.returncode}, {result['counts']}", flush=True)
     shutil.copyfile(log, WORK / "suite.log")
     if proc.returncode == 0:
@@ -190,7 +205,10 @@ def figures(report: dict) -> dict:
     if suite and suite.get("exit") == 0:
         out["suite_min"] = round(suite["seconds"] / 60, 1)
         if "model" in suite:
-            out["model_40_labs_3_corners_min"] = suite["model"]["predicted_min"]["40 labs, 3 corners"]
+            for n in (40, 50):
+                key = f"{n} labs, 3 corners"
+                if key in suite["model"]["predicted_min"]:
+                    out[f"model_{n}_labs_3_corners_min"] = suite["model"]["predicted_min"][key]
     return out
 
 
@@ -231,6 +249,9 @@ def markdown(report: dict) -> str:
                       "bench.", "",
                       "| labs, corners | predicted minutes |", "|---|---|"]
             lines += [f"| {k} | {v} |" for k, v in model["predicted_min"].items()]
+            if model.get("per_class_s"):
+                lines += ["", "| class of lab | labs | its tests' seconds per lab |", "|---|---|---|"]
+                lines += [f"| {c} | {v['labs']} | {v['per_lab_s']} |" for c, v in model["per_class_s"].items()]
             lines += ["", "| lab | its tests' seconds |", "|---|---|"]
             lines += [f"| {k} | {v} |" for k, v in model["per_lab_test_s"].items()]
         lines.append("")

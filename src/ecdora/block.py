@@ -28,7 +28,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import drc, extract, layout, lvs, views
+from . import cache, drc, extract, layout, lvs, views
 from .config import BUILD, EcdoraError, cores, Lab, lab_names, load_lab, flow_home, pdk_root, require_tool, shown, template
 
 BLOCK = BUILD / "block"
@@ -94,8 +94,15 @@ def router_access(lef: Path, cell: str, pins: list[str], work: Path) -> dict[str
     """{pin: whether OpenROAD's detailed router finds an access point}: the cell placed alone
     twice (R0 and MX, as on alternate rows) with the platform's tracks, and the router's own
     pin_access run on the connected pins; a pin it reports with no access point is left
-    unconnected and the run repeated, until the rest pass."""
+    unconnected and the run repeated, until the rest pass. Once per LEF, pins and platform in a
+    run (ecdora.cache): the block's readiness and its test share one result."""
     home = flow_home() / "platforms" / PLATFORM
+    parts = (cache.source(lef), cell, tuple(pins), str(home), cache.source(home / "lef" / "sky130_fd_sc_hd.tlef"),
+             cache.source(home / "make_tracks.tcl"))
+    return cache.json_result("router_access", parts, lambda: _router_access(lef, cell, pins, work, home))
+
+
+def _router_access(lef: Path, cell: str, pins: list[str], work: Path, home: Path) -> dict[str, bool]:
     w, _ = _lef_size(lef)
     row, site = template()["row"]["height_um"], template()["row"]["site_um"]
     m = (6 * site, row)

@@ -84,7 +84,9 @@ def main(argv: list[str] | None = None) -> int:
                           "into labs/CELL/lclayout.json; exit 1 without a GDS that signs off")
     p_lc.add_argument("cells", nargs="*", metavar="CELL")
     p_lc.add_argument("--install", action="store_true", help="install lclayout into build/lcvenv from PyPI")
-    sub.add_parser("status", help="print the rows of goals.toml that are not yet met")
+    p_status = sub.add_parser("status", help="print the rows of goals.toml that are not yet met")
+    p_status.add_argument("--write-faults", action="store_true",
+                          help="write the fault list's table into docs/status.md")
     p_bench = sub.add_parser("bench", help="time grading and the CI suite on 2 cores into reports/bench.json and .md")
     p_bench.add_argument("cells", nargs="*", metavar="CELL", help="grade only these (default: every lab)")
     p_bench.add_argument("--grading", action="store_true", help="time the grading only")
@@ -115,7 +117,7 @@ def main(argv: list[str] | None = None) -> int:
             return worst
         if args.command == "status":
             from .status import main_status
-            return main_status()
+            return main_status(write_faults=args.write_faults)
         if args.command == "bench":
             from .benchmark import main_bench
             both = not args.grading and not args.suite

@@ -55,12 +55,10 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import gdstk
 import numpy as np
 
 from . import bench, cache
 from .config import EcdoraError, Lab, template
-from .config import layer as _layer
 from .tools import run, spice_models
 
 TESTS = ("keeper_hold", "evaluate", "noise", "charge_share", "release")
@@ -440,57 +438,3 @@ def _run_tests(lab: Lab, netlist: Path, workdir: Path, subckt: str | None, tests
     results = {name: results[name] for name in tests}
     return {"pass": all(r["pass"] for r in results.values()), "dynamic_nodes": dyn, "node_outputs": dynmap,
             "tests": results, "runtime_s": round(time.monotonic() - start, 2)}
-
-
-# ---- faults made on a copy of the layout --------------------------------------------------------
-
-def _edit_copy(gds: Path, cell: str, out: Path, edit) -> Path:
-    lib = gdstk.read_gds(str(gds), unit=1e-6)
-    top = next(c for c in lib.cells if c.name == cell)
-    edit(top)
-    new = gdstk.Library(unit=1e-6, precision=1e-9)
-    new.add(top)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    new.write_gds(str(out))
-    return out
-
-
-def _inside(poly: gdstk.Polygon, box: list[float]) -> bool:
-    (x0, y0), (x1, y1) = poly.bounding_box()
-    return x0 >= box[0] - 1e-6 and y0 >= box[1] - 1e-6 and x1 <= box[2] + 1e-6 and y1 <= box[3] + 1e-6
-
-
-def without_keeper(lab: Lab, gds: Path, out: Path) -> Path:
-    """A copy of the layout with the keeper deleted: no diffusion and no licon in [domino] keeper_box
-    (its gate poly stays as a wire)."""
-    box = lab.data["domino"].get("keeper_box")
-    if box is None:
-        raise EcdoraError(f"lab {lab.name}: [domino] keeper_box is not stated")
-
-    def edit(cell):
-        cut = gdstk.rectangle(box[:2], box[2:])
-        diff = [p for p in cell.polygons if (p.layer, p.datatype) == _layer("diff")]
-        licon = [p for p in cell.polygons if (p.layer, p.datatype) == _layer("licon1") and _inside(p, box)]
-        if not any(gdstk.boolean(p, cut, "and") for p in diff):
-            raise EcdoraError(f"lab {lab.name}: keeper_box {box} holds no diffusion")
-        lay, dt = _layer("diff")
-        for p in diff + licon:
-            cell.remove(p)
-        for p in diff:
-            cell.add(*gdstk.boolean(p, cut, "not", layer=lay, datatype=dt))
-    return _edit_copy(gds, lab.name, out, edit)
-
-
-def without_footer_contact(lab: Lab, gds: Path, out: Path) -> Path:
-    """A copy of the layout without the licons in [domino] footer_contact_box."""
-    box = lab.data["domino"].get("footer_contact_box")
-    if box is None:
-        raise EcdoraError(f"lab {lab.name}: [domino] footer_contact_box is not stated")
-
-    def edit(cell):
-        licon = [p for p in cell.polygons if (p.layer, p.datatype) == _layer("licon1") and _inside(p, box)]
-        if not licon:
-            raise EcdoraError(f"lab {lab.name}: footer_contact_box {box} holds no licon")
-        for p in licon:
-            cell.remove(p)
-    return _edit_copy(gds, lab.name, out, edit)

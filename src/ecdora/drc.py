@@ -40,9 +40,9 @@ puts "{done}\\t[drc listall count total]\\t[join [box values] {{ }}]"
 
 
 def _parts(gds: Path, top: str, rules: Path) -> tuple:
-    """What a DRC result is computed from, besides the code (in every key): the geometry, the top
-    cell and the rule deck."""
-    return (cache.gds_digest(gds), top, str(rules), cache.source(rules))
+    """What a DRC result is computed from, besides the code (in every key): the geometry without
+    its labels (neither tool checks a label), the top cell and the rule deck."""
+    return (cache.gds_digest(gds, labels=False), top, str(rules), cache.source(rules))
 
 
 def magic_drc(gds: Path, top: str, workdir: Path) -> dict:

@@ -7,6 +7,11 @@ test's points and writes build/grades/<cell>/<name>.md, .json and (via --junitxm
 The tools run once per submission, in parallel, in the session fixture of grade_checks
 (`evaluate`): DRC with Magic and KLayout on the taps and array arrangements, LVS, RC extraction
 and the bench at tt and ss, the lab's reference figures, and the pictures with DRC markers.
+
+A student's submission is graded in full.  The test suite's damaged copies of a reference name the
+lines their damage may change (known_damage): the DRC, bench and domino steps that feed only such
+lines reuse a result kept in this run for the same input (ecdora.cache) or are not run, and those
+lines say `not run`; a damaged copy gets no pictures.
 """
 from __future__ import annotations
 
@@ -74,6 +79,12 @@ CHECKS = (
     Check("area", "Performance", "area within the band of the lab reference", 3, ("areaid",)),
 )
 BY_KEY = {c.key: c for c in CHECKS}
+# the costly steps and the sheet lines each one feeds: with every line it feeds in known_damage, a
+# step reuses a kept result or is not run
+STEP_LINES = {"magic_taps": ("drc_magic_taps",), "klayout_taps": ("drc_klayout_taps",),
+              "magic_array": ("drc_magic_array",), "klayout_array": ("drc_klayout_array",),
+              "bench_tt": ("vectors_tt", "swing", "delay", "energy"), "bench_ss": ("vectors_ss", "swing"),
+              "domino": ("domino",)}
 
 
 def max_points(lab: Lab) -> int:
@@ -374,24 +385,41 @@ class Outcome:
     error: str = ""
     internal: bool = False   # a grader fault, not the submission's
     seconds: float = 0.0     # wall time of the job (with its waits for upstream jobs)
+    how: str = "run"         # run, reused (every kept result it asked for was there) or not run
 
 
-def _attempt(fn, *args) -> Outcome:
+class _NotRun(Exception):
+    """An upstream step was not run (a damaged copy's known damage)."""
+
+
+def _attempt(fn, *args, reuse_only: bool = False) -> Outcome:
+    from . import cache
     start = time.monotonic()
-    try:
-        out = Outcome(True, fn(*args))
-    except (EcdoraError, Refused) as err:
-        out = Outcome(False, error=str(err))
-    except Exception as err:
-        out = Outcome(False, error=f"grader error: {type(err).__name__}: {err}\n{traceback.format_exc()}",
-                      internal=True)
+    with cache.tracked() as counts:
+        try:
+            if reuse_only:
+                with cache.reuse_only():
+                    out = Outcome(True, fn(*args))
+            else:
+                out = Outcome(True, fn(*args))
+        except (cache.NotKept, _NotRun) as err:
+            out = Outcome(False, error=f"not run on this damaged copy, which may change it: {err}", how="not run")
+        except (EcdoraError, Refused) as err:
+            out = Outcome(False, error=str(err))
+        except Exception as err:
+            out = Outcome(False, error=f"grader error: {type(err).__name__}: {err}\n{traceback.format_exc()}",
+                          internal=True)
+    if out.how == "run" and counts["hits"] and not counts["misses"]:
+        out.how = "reused"
     out.seconds = round(time.monotonic() - start, 2)
     return out
 
 
 def _value(job: Future) -> object:
-    """Result of an upstream job, or EcdoraError carrying its reason."""
+    """Result of an upstream job, or EcdoraError carrying its reason (_NotRun for one not run)."""
     out: Outcome = job.result()
+    if out.how == "not run":
+        raise _NotRun("an upstream step was not run")
     if not out.ok:
         raise EcdoraError(out.error.splitlines()[0])
     return out.value
@@ -417,8 +445,10 @@ def lab_reference(lab: Lab, work: Path) -> dict:
             "kit": {"cell": kit["cell"], "area_um2": round(kit_area, 4), "sim": kit["sim"]}}
 
 
-def evaluate(lab: Lab, submission: Path | None, work: Path) -> dict:
-    """Run every tool once on the submission, in parallel; {name: Outcome}, plus the intake."""
+def evaluate(lab: Lab, submission: Path | None, work: Path, known_damage: frozenset = frozenset(),
+             pictures: bool = True) -> dict:
+    """Run every tool once on the submission, in parallel; {name: Outcome}, plus the intake.
+    A step of STEP_LINES whose lines are all in known_damage only reuses a kept result."""
     from . import bench, domino, drc, extract, lvs, stub
     from .arrange import build_arrangements
 
@@ -435,15 +465,17 @@ def evaluate(lab: Lab, submission: Path | None, work: Path) -> dict:
 
     def report(key: str, job: Future) -> None:
         out: Outcome = job.result()
+        word = {"not run": "not run", "reused": "reused"}.get(out.how, "done" if out.ok else "failed")
         with lock, open(progress, "a") as f:
-            f.write(f"{key} {'done' if out.ok else 'failed'} in {out.seconds:.0f} s "
+            f.write(f"{key} {word} in {out.seconds:.0f} s "
                     f"({time.monotonic() - start:.0f} s since the start)\n")
 
     with ThreadPoolExecutor(16) as pool:
         jobs: dict[str, Future] = {}
 
         def sub(key, fn, *a):
-            jobs[key] = pool.submit(_attempt, fn, *a)
+            lines = STEP_LINES.get(key)
+            jobs[key] = pool.submit(_attempt, fn, *a, reuse_only=bool(lines) and set(lines) <= set(known_damage))
             jobs[key].add_done_callback(lambda job, k=key: report(k, job))
 
         sub("reference", lab_reference, lab, work)
@@ -464,7 +496,7 @@ def evaluate(lab: Lab, submission: Path | None, work: Path) -> dict:
             return stub.reference_pins(lab, ref)
         sub("ref_pins", ref_pins)
         sub("template", lambda: template_checks(lab, gds, _value(jobs["ref_pins"])))
-        for key in ("taps", "array"):
+        for key in ("taps", "array") if pictures else ():
             sub(f"png_{key}", lambda k=key: _picture(lab, jobs, k, gds, work))
         for k, j in jobs.items():
             res[k] = j.result()
@@ -526,7 +558,8 @@ def pytest_runtest_makereport(item, call):
             status, reason = "pass", ""
         else:
             internal = any(k == "internal" for k, _ in item.user_properties)
-            status = "error" if internal or rep.when == "setup" else "fail"
+            not_run = any(k == "not_run" for k, _ in item.user_properties)
+            status = "not run" if not_run else "error" if internal or rep.when == "setup" else "fail"
             reason = getattr(rep.longrepr, "reprcrash", None)
             reason = reason.message if reason else str(rep.longrepr)
             reason = reason.removeprefix("Failed: ")
@@ -549,7 +582,9 @@ def pytest_sessionfinish(session, exitstatus):
                "score": sum(l["points"] for l in lines.values()), "max": max_points(STATE["lab"]),
                "refused": STATE["evaluation"]["intake"].error if not STATE["evaluation"]["intake"].ok else None,
                "seconds": STATE["evaluation"].get("seconds"),
-               "stages_s": {k: v.seconds for k, v in STATE["evaluation"].items() if isinstance(v, Outcome)}}
+               "known_damage": sorted(STATE.get("known_damage", ())),
+               "stages_s": {k: v.seconds for k, v in STATE["evaluation"].items() if isinstance(v, Outcome)},
+               "stages_how": {k: v.how for k, v in STATE["evaluation"].items() if isinstance(v, Outcome)}}
     STATE["out_json"].write_text(json.dumps(summary, indent=2) + "\n")
 
 
@@ -570,6 +605,10 @@ def sheet(state: dict, lines: dict) -> str:
     if not intake_res.ok:
         out += [f"- **REFUSED: {intake_res.error}**", "",
                 "Nothing was graded. Fix the reason above and run the grader again.", ""]
+    if state.get("known_damage"):
+        out.append("- a damaged copy of the lab's reference: the lines its damage may change ("
+                   + ", ".join(sorted(state["known_damage"])) + ") reuse a result of the same input or are "
+                   "`not run`; no pictures")
     out += [f"- grading time: {ev.get('seconds', 0):.1f} s", "",
             "| # | section | check | points | result | reason |", "|---|---|---|---|---|---|"]
     for n, c in enumerate(CHECKS, 1):
@@ -594,10 +633,15 @@ def sheet(state: dict, lines: dict) -> str:
 # ---- running it -------------------------------------------------------------------------------
 
 def grade(lab: Lab, submission: Path | None = None, outdir: Path | None = None,
-          name: str | None = None, progress=lambda line: None) -> dict:
+          name: str | None = None, progress=lambda line: None, known_damage: frozenset = frozenset()) -> dict:
     """Grade submission (None: the lab's reference layout) into outdir (build/grades/<cell>/):
     <name>.md, <name>.xml (JUnit), <name>.json, <name>_taps.png, <name>_array.png; returns the summary
-    (with "progress": one line per finished step, each also handed to progress as it comes)."""
+    (with "progress": one line per finished step, each also handed to progress as it comes).
+    known_damage: for a damaged copy of the reference, the sheet lines its damage may change (see
+    the module's docstring); no pictures then."""
+    unknown = set(known_damage) - set(BY_KEY)
+    if unknown:
+        raise EcdoraError(f"known_damage names no sheet line: {', '.join(sorted(unknown))}")
     outdir = Path(outdir or BUILD / "grades" / lab.name).resolve()
     name = name or sheet_name(submission)
     work = outdir / f"{name}.work"
@@ -611,6 +655,7 @@ def grade(lab: Lab, submission: Path | None = None, outdir: Path | None = None,
            "ECDORA_GRADE_SUBMISSION": str(Path(submission).resolve()) if submission else "",
            "ECDORA_GRADE_OUT": str(outdir),
            "ECDORA_GRADE_NAME": name,
+           "ECDORA_GRADE_KNOWN_DAMAGE": ",".join(sorted(known_damage)),
            "PYTHONDONTWRITEBYTECODE": "1"}
     cmd = [sys.executable, "-m", "pytest", "-p", "ecdora.grade", "-p", "no:cacheprovider",
            "--pyargs", "ecdora.grade_checks", "-q", "--tb=no", "-rN", "--no-header",

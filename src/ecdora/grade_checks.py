@@ -2,7 +2,9 @@
 
 Run by ecdora.grade.grade() as `pytest -p ecdora.grade --pyargs ecdora.grade_checks` with the
 submission in environment variables: ECDORA_GRADE_CELL, ECDORA_GRADE_SUBMISSION (empty: the lab's
-reference layout), ECDORA_GRADE_OUT (sheet folder), ECDORA_GRADE_NAME (sheet name).
+reference layout), ECDORA_GRADE_OUT (sheet folder), ECDORA_GRADE_NAME (sheet name),
+ECDORA_GRADE_KNOWN_DAMAGE (a damaged copy's lines its damage may change, comma-separated; empty for
+a submission, which is graded in full).
 """
 from __future__ import annotations
 
@@ -25,10 +27,11 @@ def ev():
     out = Path(os.environ["ECDORA_GRADE_OUT"])
     name = os.environ["ECDORA_GRADE_NAME"]
     work = out / f"{name}.work"
+    damage = frozenset(k for k in os.environ.get("ECDORA_GRADE_KNOWN_DAMAGE", "").split(",") if k)
     G.STATE.update(lab=lab, source=sub or f"reference layout (labs/{lab.name}/layout.py)",
-                   out_md=out / f"{name}.md", out_json=out / f"{name}.json", pngs=[])
+                   out_md=out / f"{name}.md", out_json=out / f"{name}.json", pngs=[], known_damage=damage)
     G.STATE["evaluation"] = {"intake": G.Outcome(False, error="grading did not start")}
-    evaluation = G.evaluate(lab, Path(sub) if sub else None, work)
+    evaluation = G.evaluate(lab, Path(sub) if sub else None, work, damage, pictures=not damage)
     G.STATE["evaluation"] = evaluation
     for key in ("taps", "array"):
         png = evaluation.get(f"png_{key}")
@@ -45,6 +48,8 @@ def _need(ev, key, record_property):
         pytest.fail("not graded: the submission was refused", pytrace=False)
     res = ev[key]
     if not res.ok:
+        if res.how == "not run":
+            record_property("not_run", 1)
         if res.internal:
             record_property("internal", 1)
         pytest.fail(res.error, pytrace=False)
@@ -235,7 +240,7 @@ def test_swing(ev, record_property):
 # ---- performance --------------------------------------------------------------------------------
 
 def _bench_passed(ev, record_property):
-    if ev["intake"].ok and not ev["bench_tt"].ok:
+    if ev["intake"].ok and not ev["bench_tt"].ok and ev["bench_tt"].how != "not run":
         pytest.fail("not graded: the tt vector line failed", pytrace=False)
     r = _need(ev, "bench_tt", record_property)
     if not r["pass"]:

@@ -6,6 +6,7 @@ import json
 import re
 from pathlib import Path
 
+from . import cache
 from .config import EcdoraError, kit_file
 from .tools import run
 
@@ -75,8 +76,16 @@ def _summary(top: dict, text: str) -> str:
 
 
 def lvs(extracted_spice: Path, cell: str, reference_netlist: Path, workdir: Path) -> dict:
-    """netgen LVS of `cell`: {"match": unique match with equal pins and properties, "summary": text}."""
+    """netgen LVS of `cell`: {"match": unique match with equal pins and properties, "summary": text};
+    once per pair of netlists in a run (ecdora.cache), its report workdir/lvs_<cell>.out either way."""
     workdir = Path(workdir).resolve()
+    report = workdir / f"lvs_{cell}.out"
+    parts = (cache.source(extracted_spice), cell, cache.source(reference_netlist), cache.source(kit_file("netgen_setup")))
+    return cache.file_results("lvs", parts, [report, report.with_suffix(".json")],
+                              lambda: _lvs(extracted_spice, cell, reference_netlist, workdir))
+
+
+def _lvs(extracted_spice: Path, cell: str, reference_netlist: Path, workdir: Path) -> dict:
     workdir.mkdir(parents=True, exist_ok=True)
     report = workdir / f"lvs_{cell}.out"
     report_json = report.with_suffix(".json")

@@ -67,6 +67,7 @@ class Evidence:
     labs_dir: Path = LABS
     build: Path = BUILD
     tests: dict[str, str] | None = None
+    reasons: dict[str, str] = field(default_factory=dict)    # node id -> why it did not pass
     tests_why: str = "no test run recorded (build/status/tests.json: run `make test`)"
     bench: dict | None = None
     block: dict | None = None
@@ -75,19 +76,19 @@ class Evidence:
     _digests: dict = field(default_factory=dict)
 
     @classmethod
-    def from_files(cls, tests: dict[str, str] | None = None) -> "Evidence":
-        """The evidence of the last run: test outcomes from build/status/tests.json unless given
-        (those of another tree do not count)."""
+    def from_files(cls, tests: dict[str, str] | None = None, reasons: dict[str, str] | None = None) -> "Evidence":
+        """The evidence of the last run: test outcomes (and why each that did not pass failed)
+        from build/status/tests.json unless given (those of another tree do not count)."""
         why = Evidence.tests_why
         if tests is None and TESTS_FILE.is_file():
             recorded = json.loads(TESTS_FILE.read_text())
             if recorded.get("inputs_sha256") == suite_inputs():
-                tests = recorded["outcomes"]
+                tests, reasons = recorded["outcomes"], recorded.get("reasons", {})
             else:
                 why = "the last test run was of another tree (build/status/tests.json: run `make test`)"
         bench = json.loads(BENCH_FILE.read_text()) if BENCH_FILE.is_file() else None
         block = json.loads(BLOCK_REPORT.read_text()) if BLOCK_REPORT.is_file() else None
-        return cls(tests=tests, tests_why=why, bench=bench, block=block)
+        return cls(tests=tests, reasons=reasons or {}, tests_why=why, bench=bench, block=block)
 
     def digest(self, name: str, make) -> str:
         if name not in self._digests:
@@ -223,7 +224,9 @@ def _test_row(ev: Evidence, pattern: str) -> tuple[bool, str]:
         return False, "no such test in the last run"
     bad = sorted(k for k, v in hits.items() if v != "passed")
     if bad:
-        return False, f"{len(bad)} of {len(hits)} not passed ({bad[0]}{', ...' if len(bad) > 1 else ''})"
+        why = ev.reasons.get(bad[0])
+        return False, (f"{len(bad)} of {len(hits)} not passed ({bad[0]}{', ...' if len(bad) > 1 else ''})"
+                       + (f": {why}" if why else ""))
     return True, f"{len(hits)} passed"
 
 
@@ -361,6 +364,89 @@ def applies(lab: Lab, when: str | None) -> bool:
     raise EcdoraError(f"goals.toml: unknown condition when = '{when}'")
 
 
+# ---- the fault list -------------------------------------------------------------------------------
+
+GRADER_TEST = "tests/test_grade.py::test_fault_loses_its_points[{cell}-{fault}]"
+
+
+def fault_lines(goals: dict, names: list[str]) -> frozenset[str]:
+    """The grade sheet lines named by a fault's must or may: line keys and [fault_lines] groups."""
+    from .grade import BY_KEY
+    groups = goals.get("fault_lines", {})
+    out = set()
+    for n in names:
+        if n in groups:
+            out |= set(groups[n])
+        elif n in BY_KEY:
+            out.add(n)
+        else:
+            raise EcdoraError(f"goals.toml: fault line '{n}' is neither a grade sheet line nor a [fault_lines] group")
+    return frozenset(out)
+
+
+def fault_applies(lab: Lab, fault: dict) -> str:
+    """'' when fault applies to lab, else why not (the fault's not_applicable)."""
+    if "labs" in fault:
+        ok = lab.name in fault["labs"]
+    else:
+        ok = applies(lab, fault.get("when"))
+    if ok:
+        return ""
+    if not fault.get("not_applicable"):
+        raise EcdoraError(f"goals.toml: fault {fault['name']} does not apply to {lab.name} and says no why")
+    return fault["not_applicable"]
+
+
+def fault_test(fault: dict, cell: str) -> str:
+    """The node id that decides fault on cell."""
+    if fault["path"] == "grader":
+        return GRADER_TEST.format(cell=cell, fault=fault["name"])
+    if fault["path"] == "views":
+        return fault["test"].format(cell=cell)
+    raise EcdoraError(f"goals.toml: fault {fault['name']} has path '{fault['path']}' (grader or views)")
+
+
+def fault_cases(goals: dict | None = None, labs_dir: Path = LABS) -> list[tuple[str, dict]]:
+    """(lab, fault) for every fault of goals.toml on every lab it applies to, in lab order."""
+    goals = goals or load_goals()
+    return [(n, f) for n in lab_names(labs_dir) for f in goals.get("fault", [])
+            if not fault_applies(read_lab(labs_dir / n), f)]
+
+
+FAULT_TABLE = ("<!-- faults: written by `ecdora status --write-faults` from goals.toml [[fault]] and the labs -->",
+               "<!-- /faults -->")
+
+
+def fault_table(goals: dict | None = None, labs_dir: Path = LABS) -> str:
+    """The fault list as a Markdown table: what each fault is, where it is caught, the sheet lines
+    it must lose, the labs it runs on and, for the others, why not."""
+    goals = goals or load_goals()
+    names = lab_names(labs_dir)
+    labs = {n: read_lab(labs_dir / n) for n in names}
+    rows = ["| fault | what | caught by | runs on | does not apply |", "|---|---|---|---|---|"]
+    for f in goals.get("fault", []):
+        on = [n for n in names if not fault_applies(labs[n], f)]
+        off = [n for n in names if n not in on]
+        caught = (", ".join(f"`{k}`" for k in sorted(fault_lines(goals, f["must"]))) if f["path"] == "grader"
+                  else f"`{f['test'].split('::')[-1].split('[')[0]}`")
+        runs = "every lab" if not off else ", ".join(f"`{n}`" for n in on) or "no lab yet"
+        why = "" if not off else f"{len(off)} labs: {f['not_applicable']}"
+        rows.append(f"| `{f['name']}` | {f['what']} | {f['path']}: {caught} | {runs} | {why} |")
+    return "\n".join(rows)
+
+
+def write_fault_table(page: Path, goals: dict | None = None, labs_dir: Path = LABS) -> bool:
+    """Write fault_table into page between the FAULT_TABLE marks; whether the page changed."""
+    text = page.read_text()
+    head, tail = FAULT_TABLE
+    if head not in text or tail not in text:
+        raise EcdoraError(f"{page} has no {head} ... {tail} block")
+    new = text[:text.index(head) + len(head)] + "\n" + fault_table(goals, labs_dir) + "\n" + text[text.index(tail):]
+    if new != text:
+        page.write_text(new)
+    return new != text
+
+
 def cell_rows(ev: Evidence, goals: dict) -> list[Row]:
     rows = []
     keys = goals["cell_rows"]
@@ -392,6 +478,13 @@ def cell_rows(ev: Evidence, goals: dict) -> list[Row]:
             met, measured = _test_row(ev, pattern)
             rows.append(Row(f"cell.{name}.{key}", f"{name}: {spec['what']}", f"`{pattern}` passes",
                             measured, met, issue, "run"))
+        for fault in goals.get("fault", []):
+            if fault_applies(lab, fault):
+                continue
+            pattern = fault_test(fault, name)
+            met, measured = _test_row(ev, pattern)
+            rows.append(Row(f"cell.{name}.fault.{fault['name']}", f"{name}: fault {fault['name']} caught",
+                            f"`{pattern}` passes", measured, met, issue, "run"))
     return rows
 
 
@@ -425,6 +518,10 @@ def summary(all_rows: list[Row]) -> list[str]:
             + [f"  {line}" for line in lines] + [met_counts(all_rows)])
 
 
-def main_status() -> int:
+def main_status(write_faults: bool = False) -> int:
+    if write_faults:
+        page = ROOT / "docs" / "status.md"
+        print(f"{page.relative_to(ROOT)}: fault table {'written' if write_fault_table(page) else 'unchanged'}")
+        return 0
     print("\n".join(summary(rows())))
     return 0

@@ -10,11 +10,46 @@ and footer contact removed); the library figures; the use cases; the named grade
 checks of the views, the cache and the list itself; the checks still to be built; and the speed
 goals. A cell with no lab folder yet is one row standing for all of its rows.
 
-A per-lab test row applies to every lab, or only where its `when` holds: `domino` for a lab with
-`[domino]`, `asymmetric` for a lab with a pair of inputs whose exchange changes its function
-(`status.asymmetric_pairs`, from the truth table, a clocked lab's with its clock as one more input):
-a full adder has none, and neither has `ec_and4_ttn_1`, whose clock is one more input of its AND, so
-its clock and A swapped are caught by LVS alone; the swap row's test asserts that the vectors fail.
+## The fault list
+
+`goals.toml` `[[fault]]` is one fixed list of faults; each runs on a copy of every lab it applies to,
+and each (lab, fault) is a row of the unmet list (`cell.<lab>.fault.<name>`), so a lab added to
+`labs/` gets every fault without a line of test code. A fault applies to every lab, or only where
+its `when` holds: `domino` for a lab with `[domino]`, `asymmetric` for a lab with a pair of inputs
+whose exchange changes its function (`status.asymmetric_pairs`, from the truth table, a clocked
+lab's with its clock as one more input: a full adder has none, and neither has `ec_and4_ttn_1`,
+whose clock is one more input of its AND), or on the labs it names.
+
+A grader fault (`tests/faults.py` makes the copy) is graded with the sheet lines its damage may
+change named (`must` and `may`): it must lose every `must` line and no line outside `must` and
+`may`. The costly steps (Magic and KLayout DRC, the benches, the domino tests) that feed only `may`
+lines reuse a result computed in this run from the same input (DRC keyed on the geometry without
+its labels, the benches on the netlist with each subcircuit's lines sorted) or are not run; the
+sheet says `not run`, and the test asserts that every line not run is a `may` line. A damaged copy
+gets no pictures; a student's submission is graded in full. A views fault damages a copy of the
+committed LEF or Liberty and the views check must fail.
+
+The table (`.venv/bin/ecdora status --write-faults` writes it from `goals.toml` and the labs;
+`tests/test_status.py` checks that it is current):
+
+<!-- faults: written by `ecdora status --write-faults` from goals.toml [[fault]] and the labs -->
+| fault | what | caught by | runs on | does not apply |
+|---|---|---|---|---|
+| `spacing_cut` | a met1 box 0.07 um under the VPWR rail (met1.2 asks 0.14), clear of every other met1 | grader: `drc_klayout_array`, `drc_klayout_taps`, `drc_magic_array`, `drc_magic_taps` | every lab |  |
+| `only_contact_removed` | the licon of the leftmost source/drain region that has only one, removed | grader: `lvs` | every lab |  |
+| `inputs_swapped` | the pin labels of the first two inputs exchanged (each sits at the other's template position) | grader: `lvs`, `pins` | every lab |  |
+| `asymmetric_inputs_swapped` | the pin labels of the first pair of inputs whose exchange changes the function, exchanged: the vectors fail, not only LVS | grader: `lvs`, `pins`, `vectors_tt` | `ec_maj3_dom_1`, `ec_maj3_dom_2`, `ec_manch4_1`, `ec_mux2_gdi_1`, `ec_or8_dfd_1`, `ec_or8_dom_1`, `ec_xor3_ddom_1` | 8 labs: no pair of inputs whose exchange changes the function (inputs_swapped is caught by LVS and the pin line alone) |
+| `inner_node_cut` | the longest met1 (else li1) wire of an unlabelled net cut by the layer's spacing, splitting the net | grader: `lvs` | every lab |  |
+| `keeper_removed` | the keeper's diffusion and contacts removed ([domino] keeper_box): the hold test fails at 125 C | grader: `domino`, `lvs` | `ec_and4_ttn_1`, `ec_maj3_dom_1`, `ec_maj3_dom_2`, `ec_manch4_1`, `ec_or8_dfd_1`, `ec_or8_dom_1`, `ec_xor3_ddom_1` | 8 labs: no keeper: not a domino lab |
+| `footer_contact_removed` | the footer's contacts removed ([domino] footer_contact_box) | grader: `lvs` | `ec_and4_ttn_1`, `ec_maj3_dom_1`, `ec_maj3_dom_2`, `ec_manch4_1`, `ec_or8_dfd_1`, `ec_or8_dom_1`, `ec_xor3_ddom_1` | 8 labs: no footer: not a domino lab |
+| `cin_passing_nfet_deleted` | the hybrid adder's Cin-passing NMOS (MN11) deleted: the tt vectors lose A = B = CIN = 1 | grader: `lvs`, `vectors_tt` | `ec_fa_hyb_1` | 14 labs: names a device of ec_fa_hyb_1's schematic |
+| `select_and_data_swapped` | ec_mux2_gdi_1's S and A0 pin labels exchanged | grader: `lvs`, `pins`, `vectors_ss`, `vectors_tt` | `ec_mux2_gdi_1` | 14 labs: names the pins of ec_mux2_gdi_1 |
+| `lef_pin_moved` | one input's li1 RECT moved 0.5 um in a copy of the committed LEF: the LEF check names the pin | views: `test_moved_lef_pin_is_caught` | every lab |  |
+| `liberty_delay_halved` | one cell_rise table halved in a copy of the tt Liberty: the re-simulated point fails | views: `test_halved_delay_is_caught` | every lab |  |
+<!-- /faults -->
+
+A fault that a lab does not catch is a failing test: its row stays on the unmet list with the
+test's reason (the line that was not lost, or the line lost beside it).
 
 Each row is decided by one kind of evidence (`src/ecdora/status.py`), never by a typed flag:
 
