@@ -7,13 +7,14 @@ import shutil
 import threading
 import time
 from collections import defaultdict
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor
 
 import pytest
 
-from ecdora import cache, status
+from ecdora import cache, layout, schematic, status
+from ecdora import grade as G
 from ecdora.check import check
-from ecdora.config import BUILD, load_lab
+from ecdora.config import BUILD, lab_names, load_lab
 
 # one cache of extraction, DRC, bench and domino results per test session (ecdora.cache): the
 # sign-off, the views, the grading of reference layouts and the block share one of each; a child
@@ -37,10 +38,15 @@ _signoff_wall = {"start": None, "end": None}
 _inputs = status.suite_inputs()     # the tree these outcomes are of, read before any test runs
 
 
+def signoff_order(names: list[str]) -> list[str]:
+    """Labs in the order their sign-offs start: the most transistors (the longest sign-off) first."""
+    return sorted(names, key=lambda n: -schematic.transistor_count(load_lab(n).cdl))
+
+
 @pytest.fixture(scope="session")
 def checked():
     """checked(name) -> (lab, report): the lab's full sign-off (`ecdora check`), run once per test
-    session and shared by every test that needs it (sign-off, domino tests, block).
+    session and shared by every test that needs it (sign-off, grading, domino tests, block).
     checked.submit(name) starts it in the background (PARALLEL_LABS at a time)."""
     pool = ThreadPoolExecutor(PARALLEL_LABS)
     jobs = {}
@@ -68,6 +74,87 @@ def checked():
     get.submit = submit
     yield get
     pool.shutdown(cancel_futures=True)
+
+
+PARALLEL_GRADES = 2   # a grading leaves a core idle in its serial steps; two at a time fill it
+
+
+class Gradings:
+    """Reference layouts built once per lab, and gradings run PARALLEL_GRADES at a time in the
+    background: a lab's gradings are queued as soon as its sign-off (checked) is done, the
+    costliest first, and each test waits for its own."""
+
+    def __init__(self, tmp_path_factory, checked):
+        self.tmp, self.checked = tmp_path_factory, checked
+        self.pool = ThreadPoolExecutor(PARALLEL_GRADES)
+        self.lock = threading.Lock()
+        self.layouts: dict[str, tuple] = {}
+        self.jobs: dict[tuple[str, str], Future] = {}
+
+    def layout(self, name: str):
+        """(lab, its reference layout GDS)."""
+        with self.lock:
+            if name not in self.layouts:
+                lab = load_lab(name)
+                self.layouts[name] = lab, layout.build(lab, self.tmp.mktemp(f"ref_{name}") / f"{name}.gds")
+            return self.layouts[name]
+
+    def submit(self, name: str, case: str, damage=None, known_damage=frozenset()) -> Future:
+        """Grade lab name's reference (damage None) or a copy made by damage(lab, gds, out), whose
+        damage may change the sheet lines known_damage, once the lab's sign-off is done (the sheet's
+        lab reference figures)."""
+        with self.lock:
+            key = (name, case)
+            if key in self.jobs:
+                return self.jobs[key]
+            self.jobs[key] = done = Future()
+
+        def start(_signoff):
+            job = self.pool.submit(self._grade, name, case, damage, known_damage)
+            job.add_done_callback(lambda j: done.set_exception(j.exception()) if j.exception()
+                                  else done.set_result(j.result()))
+        self.checked.submit(name).add_done_callback(start)
+        return done
+
+    def _grade(self, name, case, damage, known_damage):
+        lab, gds = self.layout(name)
+        folder = self.tmp.mktemp(f"{case}_{name}")
+        sub = None if damage is None else damage(lab, gds, folder / f"{case}.gds")
+        return lab, sub, G.grade(lab, sub, folder / "grades", known_damage=known_damage)
+
+    def result(self, name: str, case: str = "reference", damage=None, known_damage=frozenset()):
+        return self.submit(name, case, damage, known_damage).result()
+
+
+@pytest.fixture(scope="session")
+def gradings(tmp_path_factory, checked):
+    """The session's Gradings (started by start_early with every grading the selected tests ask for)."""
+    g = Gradings(tmp_path_factory, checked)
+    yield g
+    g.pool.shutdown(cancel_futures=True)
+
+
+@pytest.fixture(scope="session", autouse=True)
+def start_early(request):
+    """At the start of the session, the work the selected tests will wait for, longest first: every
+    lab's sign-off (signoff_order) when a test needs one, and every grading a test module's
+    grading_jobs(items) names (each queued when its lab's sign-off is done)."""
+    items = [i for i in request.session.items if {"checked", "gradings"} & set(i.fixturenames)]
+    if not items:
+        return
+    names, need = lab_names(), set()
+    for item in items:        # the labs a test names in its id; one that names none needs every lab
+        named = [n for n in names if f"[{n}" in item.nodeid or f"-{n}" in item.nodeid]
+        need |= set(named or names)
+    checked = request.getfixturevalue("checked")
+    for name in signoff_order(sorted(need)):
+        checked.submit(name)
+    modules = {item.module for item in items if "gradings" in item.fixturenames}
+    if modules:
+        g = request.getfixturevalue("gradings")
+        for module in sorted(modules, key=lambda m: m.__name__):
+            for job in module.grading_jobs([i for i in items if i.module is module]):
+                g.submit(*job)
 
 
 def pytest_runtest_logreport(report):

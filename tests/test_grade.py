@@ -7,8 +7,6 @@ so the steps that feed only those lines reuse a result of the same input or are 
 """
 from __future__ import annotations
 
-import threading
-from concurrent.futures import Future, ThreadPoolExecutor
 from pathlib import Path
 
 import gdstk
@@ -17,7 +15,6 @@ import pytest
 import faults
 from ecdora import grade as G
 from ecdora import domino, layout, status, stub
-from ecdora.check import check, current_report
 from ecdora.config import lab_names, load_lab, template
 
 # every lab: one that fails to load (no schematic, say) is a collection error naming it, never
@@ -46,55 +43,7 @@ def _lines(fault: dict, key: str) -> frozenset[str]:
     return status.fault_lines(GOALS, fault.get(key, []))
 
 
-# ---- fixtures ---------------------------------------------------------------------------------------
-
-PARALLEL_GRADES = 2   # a grading leaves a core idle in its serial steps; two at a time fill it
-
-
-class Gradings:
-    """Reference layouts built once per lab, and gradings run PARALLEL_GRADES at a time in the
-    background: every grading the session's selected tests ask for starts when the first of them
-    runs, the costliest first (_cost), and each test waits for its own."""
-
-    def __init__(self, tmp_path_factory):
-        self.tmp = tmp_path_factory
-        self.pool = ThreadPoolExecutor(PARALLEL_GRADES)
-        self.lock = threading.Lock()
-        self.layouts: dict[str, tuple] = {}
-        self.jobs: dict[tuple[str, str], Future] = {}
-        self.signoff: dict[str, threading.Lock] = {}
-
-    def layout(self, name: str):
-        """(lab, its reference layout GDS)."""
-        with self.lock:
-            if name not in self.layouts:
-                lab = load_lab(name)
-                self.layouts[name] = lab, layout.build(lab, self.tmp.mktemp(f"ref_{name}") / f"{name}.gds")
-            return self.layouts[name]
-
-    def submit(self, name: str, case: str, damage=None, known_damage=frozenset()) -> Future:
-        """Grade lab name's reference (damage None) or a copy made by damage(lab, gds, out), whose
-        damage may change the sheet lines known_damage."""
-        with self.lock:
-            key = (name, case)
-            if key not in self.jobs:
-                self.jobs[key] = self.pool.submit(self._grade, name, case, damage, known_damage)
-            return self.jobs[key]
-
-    def _grade(self, name, case, damage, known_damage):
-        lab, gds = self.layout(name)
-        with self.lock:     # the sheet's lab reference figures; made here once, not by two gradings at once
-            lock = self.signoff.setdefault(name, threading.Lock())
-        with lock:
-            if current_report(lab) is None:
-                check(lab)
-        folder = self.tmp.mktemp(f"{case}_{name}")
-        sub = None if damage is None else damage(lab, gds, folder / f"{case}.gds")
-        return lab, sub, G.grade(lab, sub, folder / "grades", known_damage=known_damage)
-
-    def result(self, name: str, case: str = "reference", damage=None, known_damage=frozenset()):
-        return self.submit(name, case, damage, known_damage).result()
-
+# ---- the gradings this file waits for (started by conftest's start_early) -------------------------
 
 def _job(item) -> tuple | None:
     """(lab, case, damage, known_damage) of the grading a selected test of this file waits for, or None."""
@@ -137,14 +86,9 @@ def _as_mag(lab, gds: Path, out: Path) -> Path:
     return mag
 
 
-@pytest.fixture(scope="session")
-def gradings(request, tmp_path_factory):
-    g = Gradings(tmp_path_factory)
-    jobs = [job for item in request.session.items if item.module.__name__ == __name__ and (job := _job(item))]
-    for job in sorted(jobs, key=_cost):
-        g.submit(*job)
-    yield g
-    g.pool.shutdown(cancel_futures=True)
+def grading_jobs(items) -> list[tuple]:
+    """Every grading the selected items of this file wait for, the costliest first (_cost)."""
+    return sorted((job for item in items if (job := _job(item))), key=_cost)
 
 
 @pytest.fixture(params=LABS)
@@ -180,7 +124,7 @@ def test_reference_full_marks(reference):
     assert (sheet.parent / "reference_taps.png").stat().st_size > 1000
     # progress: a line per finished step, as the steps finish
     steps = [line.split()[0] for line in summary["progress"]]
-    assert {"lvs", "rc", "bench_tt", "bench_ss", "magic_taps", "klayout_array", "png_taps"} <= set(steps), steps
+    assert {"lvs", "rc", "bench_tt", "bench_ss", "magic_taps", "klayout_array", "pictures"} <= set(steps), steps
     assert all(" done in " in line or " reused in " in line for line in summary["progress"]), summary["progress"]
 
 

@@ -333,47 +333,52 @@ def _dut_origin(arrangement_gds: Path, cell: str) -> tuple[float, float]:
 
 _RENDER = r'''
 import json, pya
-spec = json.load(open(SPEC))
-lv = pya.LayoutView()
-lv.load_layout(spec["gds"], True)
-lv.load_layer_props(spec["lyp"])
-lv.max_hier()
-cv = lv.cellview(0)
-ly, top = cv.layout(), cv.cell
-for n, (tool, colour) in enumerate((("magic", 0xff2020), ("klayout", 0xffff00))):
-    li = ly.layer(1000 + n, 0)
-    for rule, (x0, y0, x1, y1) in spec[tool]:
-        top.shapes(li).insert(pya.DBox(x0 - 0.02, y0 - 0.02, x1 + 0.02, y1 + 0.02))
-    p = pya.LayerPropertiesNode()
-    p.source = "%d/0@1" % (1000 + n)
-    p.name = tool + " DRC"
-    p.fill_color = p.frame_color = colour
-    p.width = 3
-    p.dither_pattern = 1
-    lv.insert_layer(lv.end_layers(), p)
-lv.zoom_fit()
-lv.save_image(spec["png"], spec["w"], spec["h"])
+for spec in json.load(open(SPEC)):
+    lv = pya.LayoutView()
+    lv.load_layout(spec["gds"], True)
+    lv.load_layer_props(spec["lyp"])
+    lv.max_hier()
+    cv = lv.cellview(0)
+    ly, top = cv.layout(), cv.cell
+    for n, (tool, colour) in enumerate((("magic", 0xff2020), ("klayout", 0xffff00))):
+        li = ly.layer(1000 + n, 0)
+        for rule, (x0, y0, x1, y1) in spec[tool]:
+            top.shapes(li).insert(pya.DBox(x0 - 0.02, y0 - 0.02, x1 + 0.02, y1 + 0.02))
+        p = pya.LayerPropertiesNode()
+        p.source = "%d/0@1" % (1000 + n)
+        p.name = tool + " DRC"
+        p.fill_color = p.frame_color = colour
+        p.width = 3
+        p.dither_pattern = 1
+        lv.insert_layer(lv.end_layers(), p)
+    lv.zoom_fit()
+    lv.save_image(spec["png"], spec["w"], spec["h"])
 '''
 
 
-def render(gds: Path, magic: list, klayout: list, png: Path, workdir: Path) -> Path:
-    """Picture of gds with the DRC boxes (top-cell coordinates) drawn over it (KLayout -zz)."""
+def render(pictures: list[tuple[Path, list, list, Path]], workdir: Path) -> list[Path]:
+    """Pictures (gds, magic boxes, klayout boxes, png) of each gds with its DRC boxes (top-cell
+    coordinates) drawn over it, in one KLayout run (-zz)."""
     from .tools import run
     workdir.mkdir(parents=True, exist_ok=True)
-    bbox = gdstk.read_gds(str(gds), unit=1e-6).top_level()[0].bounding_box()
-    (x0, y0), (x1, y1) = bbox if bbox is not None else ((0, 0), (1, 1))
-    w = 1800
-    h = max(300, min(1800, int(w * (y1 - y0) / max(x1 - x0, 1e-3)) + 60))
-    spec = workdir / f"{png.stem}.json"
-    spec.write_text(json.dumps({"gds": str(Path(gds).resolve()), "png": str(Path(png).resolve()),
-                                "lyp": str(kit_file("klayout_drc").parents[1] / "tech" / "sky130A.lyp"),
-                                "magic": magic, "klayout": klayout, "w": w, "h": h}))
-    script = workdir / f"{png.stem}_render.py"
+    specs = []
+    for gds, magic, klayout, png in pictures:
+        bbox = gdstk.read_gds(str(gds), unit=1e-6).top_level()[0].bounding_box()
+        (x0, y0), (x1, y1) = bbox if bbox is not None else ((0, 0), (1, 1))
+        w = 1800
+        h = max(300, min(1800, int(w * (y1 - y0) / max(x1 - x0, 1e-3)) + 60))
+        specs.append({"gds": str(Path(gds).resolve()), "png": str(Path(png).resolve()),
+                      "lyp": str(kit_file("klayout_drc").parents[1] / "tech" / "sky130A.lyp"),
+                      "magic": magic, "klayout": klayout, "w": w, "h": h})
+    spec = workdir / "pictures.json"
+    spec.write_text(json.dumps(specs))
+    script = workdir / "render.py"
     script.write_text(f"SPEC = {str(spec)!r}\n" + _RENDER)
-    run(["klayout", "-zz", "-r", str(script)], workdir, workdir / f"{png.stem}.log")
-    if not Path(png).is_file():
-        raise EcdoraError(f"KLayout wrote no picture {png}")
-    return png
+    run(["klayout", "-zz", "-r", str(script)], workdir, workdir / "render.log")
+    missing = [p for *_, p in pictures if not Path(p).is_file()]
+    if missing:
+        raise EcdoraError(f"KLayout wrote no picture {missing[0]}")
+    return [p for *_, p in pictures]
 
 
 # ---- evaluation -------------------------------------------------------------------------------
@@ -496,8 +501,8 @@ def evaluate(lab: Lab, submission: Path | None, work: Path, known_damage: frozen
             return stub.reference_pins(lab, ref)
         sub("ref_pins", ref_pins)
         sub("template", lambda: template_checks(lab, gds, _value(jobs["ref_pins"])))
-        for key in ("taps", "array") if pictures else ():
-            sub(f"png_{key}", lambda k=key: _picture(lab, jobs, k, gds, work))
+        if pictures:
+            sub("pictures", _pictures, lab, jobs, gds, work)
         for k, j in jobs.items():
             res[k] = j.result()
     res["gds"] = str(gds)
@@ -511,19 +516,19 @@ def _klayout(drc_mod, gds: Path, top: str, workdir: Path) -> dict:
     return result
 
 
-def _picture(lab: Lab, jobs: dict, key: str, gds: Path, work: Path) -> Path:
-    """<png dir>/<name>_<key>.png: the arrangement with both tools' boxes; the bare cell if the
-    arrangement could not be made (taps only)."""
-    png = work / f"{key}.png"
+def _pictures(lab: Lab, jobs: dict, gds: Path, work: Path) -> dict[str, Path]:
+    """{"taps": work/taps.png, "array": work/array.png}: each arrangement with both tools' boxes,
+    in one KLayout run; the bare cell between taps if the arrangements could not be made."""
     arr = jobs["arrange"].result()
     if not arr.ok:
-        if key != "taps":
-            raise EcdoraError("no arrangement to draw")
-        return render(gds, [], [], png, work / "render")
-    mg, kl = jobs[f"magic_{key}"].result(), jobs[f"klayout_{key}"].result()
-    magic = [(r, b) for r, b in mg.value["items"]] if mg.ok else []
-    klay = [(i["rule"], i["top_box"]) for i in kl.value["items"] if i["top_box"]] if kl.ok else []
-    return render(arr.value[key], magic, klay, png, work / "render")
+        return {"taps": render([(gds, [], [], work / "taps.png")], work / "render")[0]}
+    pictures = []
+    for key in ("taps", "array"):
+        mg, kl = jobs[f"magic_{key}"].result(), jobs[f"klayout_{key}"].result()
+        magic = [(r, b) for r, b in mg.value["items"]] if mg.ok else []
+        klay = [(i["rule"], i["top_box"]) for i in kl.value["items"] if i["top_box"]] if kl.ok else []
+        pictures.append((arr.value[key], magic, klay, work / f"{key}.png"))
+    return dict(zip(("taps", "array"), render(pictures, work / "render")))
 
 
 # ---- the pytest plugin: points per test, and the sheet ----------------------------------------

@@ -33,12 +33,11 @@ def ev():
     G.STATE["evaluation"] = {"intake": G.Outcome(False, error="grading did not start")}
     evaluation = G.evaluate(lab, Path(sub) if sub else None, work, damage, pictures=not damage)
     G.STATE["evaluation"] = evaluation
-    for key in ("taps", "array"):
-        png = evaluation.get(f"png_{key}")
-        if png is not None and png.ok:
-            dest = out / f"{name}_{key}.png"
-            shutil.copyfile(png.value, dest)
-            G.STATE["pngs"].append(dest)
+    pictures = evaluation.get("pictures")
+    for key, png in (pictures.value if pictures is not None and pictures.ok else {}).items():
+        dest = out / f"{name}_{key}.png"
+        shutil.copyfile(png, dest)
+        G.STATE["pngs"].append(dest)
     return {"lab": lab, **evaluation}
 
 
