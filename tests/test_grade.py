@@ -210,16 +210,19 @@ def _bad_files(lab, gds, d: Path) -> dict[str, tuple[Path, str]]:
 
 
 def test_bad_submissions_refused(reference_layout, tmp_path):
+    """Each bad file is refused with its reason in this process, before any tool runs (no work
+    folder, no grading process): a sheet, a JSON summary and a JUnit file with every line lost."""
     lab, gds = reference_layout
     for case, (path, words) in _bad_files(lab, gds, tmp_path).items():
         summary = G.grade(lab, path, tmp_path / "grades", name=case)
         assert summary["refused"] and words in summary["refused"], (case, summary["refused"])
-        assert summary["score"] == 0, case
+        assert summary["score"] == 0 and summary["max"] == G.max_points(lab), case
+        assert not (tmp_path / "grades" / f"{case}.work").exists(), case
         sheet = Path(summary["sheet"]).read_text()
         assert "REFUSED" in sheet and "Traceback" not in sheet, case
-        assert "Traceback" not in (tmp_path / "grades" / f"{case}.work" / "pytest.log").read_text(), case
+        assert summary["lines"]["top_cell"]["reason"] == summary["refused"], case
         junit = Path(summary["junit"]).read_text()
-        assert "<failure" in junit, case
+        assert junit.count("<testcase") == len(G.CHECKS) and "<failure" in junit, case
 
 
 @pytest.mark.parametrize("as_mag", LABS)

@@ -142,13 +142,9 @@ def mag_to_gds(mag: Path, cell: str, out: Path, workdir: Path) -> Path:
     return out
 
 
-def intake(lab: Lab, submission: Path | None, work: Path) -> tuple[Path, dict]:
-    """The submission as a GDS holding one top cell lab.name; raises Refused with the reason."""
-    work.mkdir(parents=True, exist_ok=True)
-    if submission is None:
-        from . import layout
-        return layout.build(lab, work / "submission" / f"{lab.name}.gds"), {"source": "lab reference layout"}
-    path = Path(submission)
+def _screen_file(lab: Lab, path: Path) -> str:
+    """"gds" or "mag": what the file is; raises Refused for a missing, too large or unknown file
+    and a .mag not named after the lab."""
     if not path.is_file():
         raise Refused(f"no such file: {path}")
     size = path.stat().st_size
@@ -157,18 +153,48 @@ def intake(lab: Lab, submission: Path | None, work: Path) -> tuple[Path, dict]:
     with open(path, "rb") as f:
         head = f.read(8)
     if head.startswith(GDS_HEADER):
-        gds = path
-    elif head.startswith(MAGIC_HEADER) and path.suffix == ".mag":
+        return "gds"
+    if head.startswith(MAGIC_HEADER) and path.suffix == ".mag":
         if path.stem != lab.name:
             raise Refused(f"Magic names the cell after its file: the top cell would be '{path.stem}', "
                           f"expected '{lab.name}' (name the file {lab.name}.mag)")
-        gds = mag_to_gds(path, lab.name, work / "submission" / f"{lab.name}.gds", work / "submission")
+        return "mag"
+    raise Refused(f"{path.name} is neither a GDS-II file nor a Magic .mag file")
+
+
+def screen(lab: Lab, submission: Path) -> None:
+    """The refusals decided without a tool (Refused with the reason): those of the file, and of the
+    GDS for a GDS submission; a .mag's GDS is read after Magic converts it (intake)."""
+    path = Path(submission)
+    if _screen_file(lab, path) == "gds":
+        _screen_gds(lab, path, path.name)
+
+
+def intake(lab: Lab, submission: Path | None, work: Path) -> tuple[Path, dict]:
+    """The submission as a GDS holding one top cell lab.name; raises Refused with the reason."""
+    work.mkdir(parents=True, exist_ok=True)
+    if submission is None:
+        from . import layout
+        return layout.build(lab, work / "submission" / f"{lab.name}.gds"), {"source": "lab reference layout"}
+    path = Path(submission)
+    if _screen_file(lab, path) == "gds":
+        gds = path
     else:
-        raise Refused(f"{path.name} is neither a GDS-II file nor a Magic .mag file")
+        gds = mag_to_gds(path, lab.name, work / "submission" / f"{lab.name}.gds", work / "submission")
+    _screen_gds(lab, gds, path.name)
+    dest = work / "submission" / f"{lab.name}.gds"
+    if Path(gds).resolve() != dest.resolve():
+        dest.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(gds, dest)
+    return dest, {"source": str(path), "bytes": path.stat().st_size}
+
+
+def _screen_gds(lab: Lab, gds: Path, shown_name: str) -> None:
+    """Refused unless gds reads as one non-empty top cell lab.name of row height with every pin label."""
     try:
         lib = gdstk.read_gds(str(gds), unit=1e-6)
     except Exception as err:  # gdstk raises several kinds on a damaged stream
-        raise Refused(f"{path.name} is not a readable GDS-II file ({err})") from None
+        raise Refused(f"{shown_name} is not a readable GDS-II file ({err})") from None
     tops = lib.top_level()
     if not tops:
         raise Refused("the file holds no cell")
@@ -191,11 +217,6 @@ def intake(lab: Lab, submission: Path | None, work: Path) -> tuple[Path, dict]:
     missing = [p for p in lab.pins if p not in texts]
     if missing:
         raise Refused(f"missing pin label{'s' if len(missing) > 1 else ''}: {', '.join(missing)}")
-    dest = work / "submission" / f"{lab.name}.gds"
-    if Path(gds).resolve() != dest.resolve():
-        dest.parent.mkdir(parents=True, exist_ok=True)
-        shutil.copyfile(gds, dest)
-    return dest, {"source": str(path), "bytes": size}
 
 
 # ---- template ---------------------------------------------------------------------------------
@@ -652,9 +673,14 @@ def grade(lab: Lab, submission: Path | None = None, outdir: Path | None = None,
     work = outdir / f"{name}.work"
     if work.exists():
         shutil.rmtree(work)
-    work.mkdir(parents=True)
     for suffix in (".md", ".xml", ".json", "_taps.png", "_array.png"):
         (outdir / f"{name}{suffix}").unlink(missing_ok=True)
+    if submission is not None:
+        try:
+            screen(lab, Path(submission))
+        except Refused as err:      # decided here, in this process: no tool runs
+            return _refused(lab, Path(submission), outdir, name, str(err))
+    work.mkdir(parents=True)
     env = {**os.environ,
            "ECDORA_GRADE_CELL": lab.name,
            "ECDORA_GRADE_SUBMISSION": str(Path(submission).resolve()) if submission else "",
@@ -679,7 +705,7 @@ def grade(lab: Lab, submission: Path | None = None, outdir: Path | None = None,
             steps = lines
             if finished:
                 break
-            time.sleep(0.5)
+            time.sleep(0.1)
     summary_file = outdir / f"{name}.json"
     if not summary_file.is_file():
         raise EcdoraError(f"the grader did not finish; see {work / 'pytest.log'}")
@@ -688,6 +714,43 @@ def grade(lab: Lab, submission: Path | None = None, outdir: Path | None = None,
     summary["sheet"] = str(outdir / f"{name}.md")
     summary["junit"] = str(outdir / f"{name}.xml")
     return summary
+
+
+def _refused(lab: Lab, submission: Path, outdir: Path, name: str, reason: str) -> dict:
+    """The sheet, JSON summary and JUnit XML of a refused submission, as the graded run writes them:
+    every line 0 points, the top-cell line with the reason, the others not graded."""
+    lines = {}
+    for c in CHECKS:
+        if not c.applies(lab):
+            lines[c.key] = {"key": c.key, "section": c.section, "points": 0, "max": 0, "status": "n/a",
+                            "reason": "does not apply to this lab", "detail": []}
+        else:
+            why = reason if c.key == "top_cell" else "not graded: the submission was refused"
+            lines[c.key] = {"key": c.key, "section": c.section, "points": 0, "max": c.points, "status": "fail",
+                            "reason": why, "detail": []}
+    outdir.mkdir(parents=True, exist_ok=True)
+    state = {"lab": lab, "source": str(submission), "evaluation": {"intake": Outcome(False, error=reason)}}
+    (outdir / f"{name}.md").write_text(sheet(state, lines))
+    summary = {"cell": lab.name, "submission": str(submission), "lines": lines, "score": 0,
+               "max": max_points(lab), "refused": reason, "seconds": 0.0, "known_damage": [],
+               "stages_s": {}, "stages_how": {}}
+    (outdir / f"{name}.json").write_text(json.dumps(summary, indent=2) + "\n")
+    suite = ET.Element("testsuite", name=lab.name, tests=str(len(CHECKS)),
+                       failures=str(sum(l["status"] == "fail" for l in lines.values())), errors="0",
+                       skipped=str(sum(l["status"] == "n/a" for l in lines.values())))
+    for c in CHECKS:
+        case = ET.SubElement(suite, "testcase", classname="ecdora.grade_checks", name=f"test_{c.key}")
+        props = ET.SubElement(case, "properties")
+        ET.SubElement(props, "property", name="points", value="0")
+        ET.SubElement(props, "property", name="max_points", value=str(lines[c.key]["max"]))
+        if lines[c.key]["status"] == "n/a":
+            ET.SubElement(case, "skipped", message=lines[c.key]["reason"])
+        else:
+            ET.SubElement(case, "failure", message=lines[c.key]["reason"])
+    root = ET.Element("testsuites")
+    root.append(suite)
+    ET.ElementTree(root).write(outdir / f"{name}.xml", encoding="utf-8", xml_declaration=True)
+    return {**summary, "progress": [], "sheet": str(outdir / f"{name}.md"), "junit": str(outdir / f"{name}.xml")}
 
 
 def main_grade(cell: str, submission: str | None, outdir: str | None = None) -> int:

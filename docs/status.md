@@ -4,11 +4,11 @@
 every deliverable (schematic, CDL, lclayout netlist, generator, LEF, Verilog with specify, Liberty
 at every corner, datasheet, stub, handout, the lclayout run record), every sign-off step (lclayout
 run on the current netlist, DRC, abutment, LVS, vectors at every sign-off corner, domino tests,
-signed off, placed in the block, graded in under 60 s) and every per-lab test (Liberty current, in
-its temperature bands, full marks as GDS and as `.mag`, an asymmetric pair of inputs swapped, keeper
-and footer contact removed); the library figures; the use cases; the named grader faults; the
-checks of the views, the cache and the list itself; the checks still to be built; and the speed
-goals. A cell with no lab folder yet is one row standing for all of its rows.
+signed off, placed in the block, graded in under 60 s), every per-lab test (Liberty current, in
+its temperature bands, full marks as GDS and as `.mag`) and every fault of the fault list that
+applies to it; the library figures; the use cases; the checks of the views, the cache and the list
+itself; the checks still to be built; and the speed goals. A cell with no lab folder yet is one row
+standing for all of its rows.
 
 ## The fault list
 
@@ -25,9 +25,10 @@ change named (`must` and `may`): it must lose every `must` line and no line outs
 `may`. The costly steps (Magic and KLayout DRC, the benches, the domino tests) that feed only `may`
 lines reuse a result computed in this run from the same input (DRC keyed on the geometry without
 its labels, the benches on the netlist with each subcircuit's lines sorted) or are not run; the
-sheet says `not run`, and the test asserts that every line not run is a `may` line. A damaged copy
-gets no pictures; a student's submission is graded in full. A views fault damages a copy of the
-committed LEF or Liberty and the views check must fail.
+sheet says `not run`, and the test asserts that every line not run is a `may` line. So a copy
+with a contact removed is not checked for DRC and one with a spacing cut is not simulated: their
+`may` lines say so. A damaged copy gets no pictures; a student's submission is graded in full. A
+views fault damages a copy of the committed LEF or Liberty and the views check must fail.
 
 The table (`.venv/bin/ecdora status --write-faults` writes it from `goals.toml` and the labs;
 `tests/test_status.py` checks that it is current):

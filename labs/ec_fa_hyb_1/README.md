@@ -152,6 +152,7 @@ missing depletion restorer costs most. COUT arcs are 474–516 ps at tt (fa_1: 3
   abutting copies would put the middle one more than 15 um from a tap (LU.2/LU.3, 46 items), as
   they do for the kit's own 22-site fa_4; the array therefore places a kit tap between the second
   and third copy, as a placer's tapcell step would (`src/ecdora/arrange.py`).
-* Grader fault `cin_passing_nfet_deleted` (`tests/test_grade.py`): a copy with MN11's diffusion
-  removed between its contacts (DRC still clean) is graded; it loses LVS and the tt vector line
-  (A = B = CIN = 1 wrong) and may lose only the other function lines; the reference gets 100.
+* Grader fault `cin_passing_nfet_deleted` (goals.toml's fault list, `tests/test_grade.py`): a copy
+  with MN11's diffusion removed between its contacts (what is left narrower than difftap.1 goes
+  too) is graded; it loses LVS and the tt vector line (A = B = CIN = 1 wrong) and may lose only the
+  other function and DRC lines, which are not run on the copy; the reference gets full marks.

@@ -103,7 +103,7 @@ nfets on the 0.42 um strip cost more than the domino saves on a single gate.
 
 ## The domino numbers (lab.toml [domino], src/ecdora/domino.py; extracted netlist with R and C)
 Each test is one check that can fail; they run in `ecdora check` (report.json `domino`) and in
-`tests/test_domino.py` (about 19 s on 2 cores, the two faults included).
+`tests/test_domino.py`; the keeper and footer-contact faults are graded in `tests/test_grade.py`.
 
 | test | stated number | corner | measured | margin |
 |---|---|---|---|---|

@@ -91,6 +91,6 @@ second rail contact (0.48 um apart on rows M and L).
 | VOH min / VOL max tt | 1.7999 / 0.0025 V | 1.7999 / 0.0000 V |
 
 Magic DRC (full) and the KLayout deck: 0 and 0 between taps and in the abutment array; LVS:
-unique match. The grader fault `select_and_data_swapped` (`tests/test_grade.py`) swaps the S and
-A0 labels of a copy and grades it: it loses LVS, the pin-position line and the vectors at tt and
+unique match. The grader fault `select_and_data_swapped` (goals.toml's fault list, `tests/test_grade.py`)
+swaps the S and A0 labels of a copy and grades it: it loses LVS, the pin-position line and the vectors at tt and
 ss (the copy drives and loads itself in the cascade), and may lose only delay and energy.
