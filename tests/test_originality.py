@@ -9,7 +9,7 @@ import pytest
 
 import ecdora.config as config
 from ecdora.config import EcdoraError, lab_names, load_lab
-from ecdora.originality import LAYERS, originality
+from ecdora.originality import LAYERS, originality, originality_many
 
 
 KIT_CELL = "sky130_fd_sc_hd__fa_1"
@@ -33,10 +33,18 @@ def _kit_copy(tmp_path, name: str, mirror: bool = False, drop_layer=None):
     return path
 
 
-@pytest.mark.parametrize("cell", lab_names())
-def test_lab_is_original(cell):
+@pytest.fixture(scope="module")
+def every_lab(tmp_path_factory):
+    """{cell: originality result} of every lab's layout, all in one KLayout run (the kit read once)."""
     from ecdora.layout import build
-    r = originality(build(load_lab(cell)), cell)
+    work = tmp_path_factory.mktemp("labs")
+    items = [(build(load_lab(n), work / f"{n}.gds"), n) for n in lab_names()]
+    return {r["cell"]: r for r in originality_many(items)}
+
+
+@pytest.mark.parametrize("cell", lab_names())
+def test_lab_is_original(cell, every_lab):
+    r = every_lab[cell]
     assert r["kit_cells_compared"] > 0
     assert r["equal_to"] == [], f"{cell} equals {r['equal_to']}"
     assert sum(r["closest"]["xor_um2"].values()) > 0
