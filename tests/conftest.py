@@ -77,12 +77,13 @@ def checked():
 
 
 PARALLEL_GRADES = 2   # a grading leaves a core idle in its serial steps; two at a time fill it
+GRADE_NICENESS = 10   # gradings take the cores the sign-offs and the tests in file order leave idle
 
 
 class Gradings:
     """Reference layouts built once per lab, and gradings run PARALLEL_GRADES at a time in the
-    background: a lab's gradings are queued as soon as its sign-off (checked) is done, the
-    costliest first, and each test waits for its own."""
+    background at a lower priority: a lab's gradings are queued as soon as its sign-off (checked)
+    is done, the costliest first, and each test waits for its own."""
 
     def __init__(self, tmp_path_factory, checked):
         self.tmp, self.checked = tmp_path_factory, checked
@@ -120,7 +121,7 @@ class Gradings:
         lab, gds = self.layout(name)
         folder = self.tmp.mktemp(f"{case}_{name}")
         sub = None if damage is None else damage(lab, gds, folder / f"{case}.gds")
-        return lab, sub, G.grade(lab, sub, folder / "grades", known_damage=known_damage)
+        return lab, sub, G.grade(lab, sub, folder / "grades", known_damage=known_damage, niceness=GRADE_NICENESS)
 
     def result(self, name: str, case: str = "reference", damage=None, known_damage=frozenset()):
         return self.submit(name, case, damage, known_damage).result()

@@ -659,12 +659,14 @@ def sheet(state: dict, lines: dict) -> str:
 # ---- running it -------------------------------------------------------------------------------
 
 def grade(lab: Lab, submission: Path | None = None, outdir: Path | None = None,
-          name: str | None = None, progress=lambda line: None, known_damage: frozenset = frozenset()) -> dict:
+          name: str | None = None, progress=lambda line: None, known_damage: frozenset = frozenset(),
+          niceness: int = 0) -> dict:
     """Grade submission (None: the lab's reference layout) into outdir (build/grades/<cell>/):
     <name>.md, <name>.xml (JUnit), <name>.json, <name>_taps.png, <name>_array.png; returns the summary
     (with "progress": one line per finished step, each also handed to progress as it comes).
     known_damage: for a damaged copy of the reference, the sheet lines its damage may change (see
-    the module's docstring); no pictures then."""
+    the module's docstring); no pictures then. niceness: added to the grading process's (and its
+    tools') nice value, to grade in the background of other work."""
     unknown = set(known_damage) - set(BY_KEY)
     if unknown:
         raise EcdoraError(f"known_damage names no sheet line: {', '.join(sorted(unknown))}")
@@ -695,7 +697,8 @@ def grade(lab: Lab, submission: Path | None = None, outdir: Path | None = None,
            "-o", "junit_logging=no", "-o", "junit_family=xunit1"]
     steps: list[str] = []
     with open(work / "pytest.log", "w") as log:
-        proc = subprocess.Popen(cmd, cwd=work, env=env, stdout=log, stderr=subprocess.STDOUT)
+        proc = subprocess.Popen(cmd, cwd=work, env=env, stdout=log, stderr=subprocess.STDOUT,
+                                preexec_fn=(lambda: os.nice(niceness)) if niceness else None)
         while True:
             finished = proc.poll() is not None
             text = (work / PROGRESS).read_text() if (work / PROGRESS).is_file() else ""

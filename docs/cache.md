@@ -36,8 +36,9 @@ now (`check.current_report`); otherwise the sign-off runs again.
 At the start of `make test` (`tests/conftest.py`, `start_early`) every lab's sign-off is queued,
 the lab with the most transistors first, two labs at a time (`ECDORA_PARALLEL_LABS` changes it),
 and every grading the selected tests ask for is queued behind its lab's sign-off: as soon as a
-lab has signed off, its gradings run, two at a time, the costliest first (a `.mag`, graded in
-full; then the copies whose must lines run a bench or the domino tests; then the rest). The tests
-themselves run in file order and wait for their results, so the block's routing and the views'
-checks run while the gradings fill the other core. The run ends with the wall time of each test
+lab has signed off, its gradings run, two at a time and at a lower priority (nice 10), the costliest
+first (a `.mag`, graded in full; then the copies whose must lines run a bench or the domino tests;
+then the rest). The tests themselves run in file order and wait for their results, so the
+sign-offs, the block's routing and the views' checks keep their pace while the gradings take
+whatever core they leave idle. The run ends with the wall time of each test
 file and of each lab's sign-off, then with the list of what is not yet met.
