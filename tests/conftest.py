@@ -76,6 +76,28 @@ def checked():
     pool.shutdown(cancel_futures=True)
 
 
+def prefetch(request, tests: tuple[str, ...], param: str, compute, workers: int = 2):
+    """get(value) -> compute(value), for a module's one-core simulations: every value of param in
+    the selected tests named (in their order) starts now, workers at a time, so the tests that
+    follow wait for results made while the tests before them ran."""
+    pool = ThreadPoolExecutor(workers)
+    jobs: dict = {}
+    lock = threading.Lock()
+    for item in request.session.items:
+        if item.module is request.module and item.originalname in tests and param in item.callspec.params:
+            value = item.callspec.params[param]
+            if value not in jobs:
+                jobs[value] = pool.submit(compute, value)
+    request.addfinalizer(lambda: pool.shutdown(cancel_futures=True))
+
+    def get(value):
+        with lock:
+            if value not in jobs:
+                jobs[value] = pool.submit(compute, value)
+        return jobs[value].result()
+    return get
+
+
 PARALLEL_GRADES = 2   # a grading leaves a core idle in its serial steps; two at a time fill it
 GRADE_NICENESS = 10   # gradings take the cores the sign-offs and the tests in file order leave idle
 

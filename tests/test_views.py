@@ -10,12 +10,14 @@ import itertools
 import re
 import shutil
 import subprocess
+import threading
 from pathlib import Path
 
 import gdstk
 import pytest
 
 from ecdora import bench, characterize as ch, extract, views
+from conftest import prefetch
 from ecdora.config import LABS, Lab, flow_home, lab_names, load_lab, read_lab, template
 
 
@@ -207,12 +209,16 @@ def test_committed_liberty_is_regenerated_liberty(regenerated):
 
 @pytest.fixture(scope="module")
 def prepared(tmp_path_factory):
-    """prepared(name) -> views.prepare of the lab (layout, LVS and RC extraction), made once per lab."""
-    cache = {}
+    """prepared(name) -> views.prepare of the lab (layout, LVS and RC extraction), made once per lab
+    (the tests' worker threads may ask at once)."""
+    cache, locks, lock = {}, {}, threading.Lock()
 
     def get(name: str) -> dict:
-        if name not in cache:
-            cache[name] = views.prepare(load_lab(name), tmp_path_factory.mktemp(f"prep_{name}"))
+        with lock:
+            mine = locks.setdefault(name, threading.Lock())
+        with mine:
+            if name not in cache:
+                cache[name] = views.prepare(load_lab(name), tmp_path_factory.mktemp(f"prep_{name}"))
         return cache[name]
     return get
 
@@ -309,14 +315,29 @@ def test_clocked_arcs_follow_selection_and_rails(name):
             assert env[partner[a.pin]] == 0 and a.positive, a.label
 
 
+@pytest.fixture(scope="module", autouse=True)
+def _simulations(request):
+    """The one-core simulations of this file's later tests (leakage, the re-simulated points, the
+    constraints), started with its first test so that they run beside the tests before them."""
+    for name in ("leakage", "resimulated", "constraints"):
+        request.getfixturevalue(name)
+
+
+@pytest.fixture(scope="module")
+def leakage(request, prepared, tmp_path_factory):
+    """leakage(name) -> ch.leakage of the lab's every characterised vector at tt, two labs at a time
+    (started with the file's first test: _simulations)."""
+    def compute(name):
+        return ch.leakage(load_lab(name), prepared(name)["rc"], ch.corner("tt"), tmp_path_factory.mktemp(f"leak_{name}"))
+    return prefetch(request, ("test_leakage_keeps_the_model_state",), "name", compute)
+
+
 @pytest.mark.parametrize("name", CLOCKED_LIB_LABS)
-def test_leakage_keeps_the_model_state(name, tmp_path):
+def test_leakage_keeps_the_model_state(name, leakage):
     """Leakage of every characterised vector, each copy's outputs at the model's levels (a dynamic
     node held by its keeper has more than one operating point)."""
-    lab = load_lab(name)
-    prep = views.prepare(lab, tmp_path / "prep")
-    leak = ch.leakage(lab, prep["rc"], ch.corner("tt"), tmp_path / "leak")
-    assert set(leak) == ch.clocked_selection(lab) and all(v > 0 for v in leak.values())
+    leak = leakage(name)
+    assert set(leak) == ch.clocked_selection(load_lab(name)) and all(v > 0 for v in leak.values())
 
 
 @pytest.mark.parametrize("name, iterations, error", [
@@ -343,22 +364,19 @@ def _point_arc(lab):
 
 
 @pytest.fixture(scope="module")
-def resimulated(prepared, tmp_path_factory):
+def resimulated(request, prepared, tmp_path_factory):
     """resimulated(name) -> {arc label: ch.check_point of the committed tt Liberty} for the middle
     data arc and, of a clocked lab, its first clock arc, at the mid-table point: simulated once per
-    lab, for the re-simulation test and the halved-delay fault."""
-    done = {}
-
-    def get(name: str) -> dict:
-        if name not in done:
-            lab = load_lab(name)
-            arc, i, j = _point_arc(lab)
-            lib = views.lib_paths(lab)["tt_025C_1v80"]
-            work = tmp_path_factory.mktemp(f"point_{name}")
-            done[name] = {a.label: ch.check_point(lab, prepared(name)["rc"], lib, ch.corner("tt"), a, i, j, work / a.label)
-                          for a in [arc] + [a for a in ch.arcs(lab) if a.kind == "clock"][:1]}
-        return done[name]
-    return get
+    lab, two labs at a time (started with the file's first test: _simulations), for the
+    re-simulation test and the halved-delay fault."""
+    def compute(name: str) -> dict:
+        lab = load_lab(name)
+        arc, i, j = _point_arc(lab)
+        lib = views.lib_paths(lab)["tt_025C_1v80"]
+        work = tmp_path_factory.mktemp(f"point_{name}")
+        return {a.label: ch.check_point(lab, prepared(name)["rc"], lib, ch.corner("tt"), a, i, j, work / a.label)
+                for a in [arc] + [a for a in ch.arcs(lab) if a.kind == "clock"][:1]}
+    return prefetch(request, ("test_resimulated_point_within_10_percent", "test_halved_delay_is_caught"), "name", compute)
 
 
 @pytest.mark.parametrize("name", LIB_LABS)
@@ -369,26 +387,30 @@ def test_resimulated_point_within_10_percent(name, resimulated):
         assert res["ok"], (label, res)
 
 
-@pytest.fixture(scope="module", params=CLOCKED_LIB_LABS)
-def constraint_check(request, prepared, tmp_path_factory):
-    """A clocked lab's tt Liberty, its RC netlist and its first data input's re-measured constraints."""
-    lab = load_lab(request.param)
-    tmp = tmp_path_factory.mktemp(lab.name)
-    prep = prepared(lab.name)
-    lib = views.lib_paths(lab)["tt_025C_1v80"]
-    pin = lab.data_inputs[0]
-    res = ch.check_constraints(lab, prep["rc"], lib, ch.corner("tt"), pin, tmp / "cons")
-    return lab, lib, pin, res
+@pytest.fixture(scope="module")
+def constraints(request, prepared, tmp_path_factory):
+    """constraints(name) -> (lab, its tt Liberty, its first data input, that input's re-measured
+    constraints against the Liberty), two labs at a time (started with the file's first test:
+    _simulations)."""
+    def compute(name):
+        lab = load_lab(name)
+        lib = views.lib_paths(lab)["tt_025C_1v80"]
+        pin = lab.data_inputs[0]
+        tmp = tmp_path_factory.mktemp(f"cons_{name}")
+        return lab, lib, pin, ch.check_constraints(lab, prepared(name)["rc"], lib, ch.corner("tt"), pin, tmp / "cons")
+    return prefetch(request, ("test_resimulated_constraints_match", "test_shifted_constraint_is_caught"), "name", compute)
 
 
-def test_resimulated_constraints_match(constraint_check):
-    lab, lib, pin, res = constraint_check
+@pytest.mark.parametrize("name", CLOCKED_LIB_LABS)
+def test_resimulated_constraints_match(name, constraints):
+    lab, lib, pin, res = constraints(name)
     assert res["ok"] and len(res["figures"]) == len(ch.CHECKS), res
 
 
-def test_shifted_constraint_is_caught(constraint_check, tmp_path):
+@pytest.mark.parametrize("name", CLOCKED_LIB_LABS)
+def test_shifted_constraint_is_caught(name, constraints, tmp_path):
     """A Liberty copy with one setup value 0.1 ns earlier fails the constraint check."""
-    lab, lib, pin, res = constraint_check
+    lab, lib, pin, res = constraints(name)
     text = lib.read_text()
     start = text.index(f'pin ("{pin}")')
     m = re.compile(r'timing_type : "setup_rising";\s*fall_constraint \("scalar"\) \{\s*values \("([^"]+)"\)').search(text, start)
