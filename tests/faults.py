@@ -19,15 +19,18 @@ class CannotMake(EcdoraError):
     """The fault cannot be made on this lab's layout (the reason names what is missing)."""
 
 
-def _layer(key):
+def layer(key):
+    """(layer, datatype) of a template layer."""
     return tuple(template()["layers"][key])
 
 
-def _of(cell, key):
-    return [p for p in cell.polygons if (p.layer, p.datatype) == _layer(key)]
+def on_layer(cell, key):
+    """The polygons of cell on a template layer."""
+    return [p for p in cell.polygons if (p.layer, p.datatype) == layer(key)]
 
 
-def _box(p):
+def bbox(p):
+    """(x0, y0, x1, y1) of a polygon's bounding box."""
     (x0, y0), (x1, y1) = p.bounding_box()
     return x0, y0, x1, y1
 
@@ -37,7 +40,7 @@ def _touch(a, b, eps=1e-6):
 
 
 def _inside(poly, box, eps=1e-6):
-    x0, y0, x1, y1 = _box(poly)
+    x0, y0, x1, y1 = bbox(poly)
     return x0 >= box[0] - eps and y0 >= box[1] - eps and x1 <= box[2] + eps and y1 <= box[3] + eps
 
 
@@ -62,8 +65,8 @@ JOINS = {("poly", "poly"), ("li1", "li1"), ("met1", "met1"), ("licon1", "poly"),
 
 def nets(cell) -> tuple[list, list[int], dict[int, set[str]]]:
     """(shapes [(layer key, polygon)], net id per shape, labels per net id)."""
-    shapes = [(k, p) for k in CONDUCTORS for p in _of(cell, k)]
-    boxes = [_box(p) for _, p in shapes]
+    shapes = [(k, p) for k in CONDUCTORS for p in on_layer(cell, k)]
+    boxes = [bbox(p) for _, p in shapes]
     parent = list(range(len(shapes)))
 
     def find(i):
@@ -80,7 +83,7 @@ def nets(cell) -> tuple[list, list[int], dict[int, set[str]]]:
     ids = [find(i) for i in range(len(shapes))]
     labels: dict[int, set[str]] = {}
     for label in cell.labels:
-        key = {_layer("li1_label"): "li1", _layer("met1_label"): "met1"}.get((label.layer, label.texttype))
+        key = {layer("li1_label"): "li1", layer("met1_label"): "met1"}.get((label.layer, label.texttype))
         for (k, p), n in zip(shapes, ids):
             if k == key and gdstk.inside([label.origin], p)[0]:
                 labels.setdefault(n, set()).add(label.text)
@@ -98,23 +101,23 @@ def spacing_cut(cell, lab):
     than the rule (so the DRC lines fail and nothing else)."""
     row = template()["row"]
     y = row["height_um"] - row["rail_width_um"] / 2 - 0.07
-    met1 = [_box(p) for p in _of(cell, "met1")]
-    width = max(_box(p)[2] for p in _of(cell, "areaid_sc"))
+    met1 = [bbox(p) for p in on_layer(cell, "met1")]
+    width = max(bbox(p)[2] for p in on_layer(cell, "areaid_sc"))
     for k in range(int(width / 0.05)):
         x = 0.2 + 0.05 * k
         box = (x, y - 0.3, x + 0.3, y)      # 0.09 um2: above the met1.6 area
         halo = (box[0] - 0.15, box[1] - 0.15, box[2] + 0.15, box[3] - 0.01)
         if x + 0.3 < width - 0.2 and not any(_touch(halo, b) for b in met1):
-            cell.add(gdstk.rectangle(box[:2], box[2:], *_layer("met1")))
+            cell.add(gdstk.rectangle(box[:2], box[2:], *layer("met1")))
             return
     raise CannotMake("no room for a met1 box under the VPWR rail")
 
 
 def only_contact_removed(cell, lab):
     """Remove the licon of the leftmost source/drain region that has exactly one."""
-    diff = _of(cell, "diff")
-    regions = gdstk.boolean(diff, _of(cell, "poly"), "not")
-    licons = [p for p in _of(cell, "licon1") if any(all(gdstk.inside(p.points, d)) for d in diff)]
+    diff = on_layer(cell, "diff")
+    regions = gdstk.boolean(diff, on_layer(cell, "poly"), "not")
+    licons = [p for p in on_layer(cell, "licon1") if any(all(gdstk.inside(p.points, d)) for d in diff)]
     singles = []
     for r in regions:
         inside = [p for p in licons if all(gdstk.inside(p.points, r))]
@@ -122,7 +125,7 @@ def only_contact_removed(cell, lab):
             singles.append(inside[0])
     if not singles:
         raise CannotMake("no source/drain region with a single contact")
-    cell.remove(min(singles, key=lambda p: _box(p)[0]))
+    cell.remove(min(singles, key=lambda p: bbox(p)[0]))
 
 
 def _swap_labels(cell, a: str, b: str) -> None:
@@ -154,11 +157,11 @@ def inner_node_cut(cell, lab):
     before = _net_count(cell)
     for key, gap in (("met1", 0.14), ("li1", 0.17)):
         cands = [(p, n) for (k, p), n in zip(shapes, ids) if k == key and n not in labels]
-        for p, _ in sorted(cands, key=lambda c: -max(_box(c[0])[2] - _box(c[0])[0], _box(c[0])[3] - _box(c[0])[1])):
-            x0, y0, x1, y1 = _box(p)
+        for p, _ in sorted(cands, key=lambda c: -max(bbox(c[0])[2] - bbox(c[0])[0], bbox(c[0])[3] - bbox(c[0])[1])):
+            x0, y0, x1, y1 = bbox(p)
             horizontal = x1 - x0 >= y1 - y0
             lo, hi = (x0, x1) if horizontal else (y0, y1)
-            others = [_box(q) for (k, q) in shapes if k == key and q is not p and _touch(_box(q), (x0, y0, x1, y1))]
+            others = [bbox(q) for (k, q) in shapes if k == key and q is not p and _touch(bbox(q), (x0, y0, x1, y1))]
             covered = sorted((b[0], b[2]) if horizontal else (b[1], b[3]) for b in others)
             # free stretches along the wire, away from every shape that lands on it
             free, start = [], lo
@@ -175,7 +178,7 @@ def inner_node_cut(cell, lab):
                 cut = [(x0, y0, m - gap / 2, y1), (m + gap / 2, y0, x1, y1)] if horizontal else \
                       [(x0, y0, x1, m - gap / 2), (x0, m + gap / 2, x1, y1)]
                 cell.remove(p)
-                pieces = [gdstk.rectangle(c[:2], c[2:], *_layer(key)) for c in cut]
+                pieces = [gdstk.rectangle(c[:2], c[2:], *layer(key)) for c in cut]
                 cell.add(*pieces)
                 if _net_count(cell) > before:
                     return
@@ -191,14 +194,14 @@ def keeper_removed(cell, lab):
     if box is None:
         raise CannotMake(f"lab {lab.name}: [domino] keeper_box is not stated")
     cut = gdstk.rectangle(box[:2], box[2:])
-    diff = _of(cell, "diff")
-    licon = [p for p in _of(cell, "licon1") if _inside(p, box)]
+    diff = on_layer(cell, "diff")
+    licon = [p for p in on_layer(cell, "licon1") if _inside(p, box)]
     if not any(gdstk.boolean(p, cut, "and") for p in diff):
         raise CannotMake(f"lab {lab.name}: keeper_box {box} holds no diffusion")
     for p in diff + licon:
         cell.remove(p)
     for p in diff:
-        cell.add(*gdstk.boolean(p, cut, "not", layer=_layer("diff")[0], datatype=_layer("diff")[1]))
+        cell.add(*gdstk.boolean(p, cut, "not", layer=layer("diff")[0], datatype=layer("diff")[1]))
 
 
 def footer_contact_removed(cell, lab):
@@ -206,7 +209,7 @@ def footer_contact_removed(cell, lab):
     box = lab.data["domino"].get("footer_contact_box")
     if box is None:
         raise CannotMake(f"lab {lab.name}: [domino] footer_contact_box is not stated")
-    licon = [p for p in _of(cell, "licon1") if _inside(p, box)]
+    licon = [p for p in on_layer(cell, "licon1") if _inside(p, box)]
     if not licon:
         raise CannotMake(f"lab {lab.name}: footer_contact_box {box} holds no licon")
     cell.remove(*licon)
@@ -221,13 +224,13 @@ def cin_passing_nfet_deleted(cell, lab):
     lay, rules = template()["layout"], template()["rules"]
     strip_top = lay["poly_rows"]["L"]
     bottom = lay["ndiff"][0] - rules["poly_ext"]
-    gates = [(x0 + x1) / 2 for x0, y0, x1, y1 in map(_box, _of(cell, "poly"))
+    gates = [(x0 + x1) / 2 for x0, y0, x1, y1 in map(bbox, on_layer(cell, "poly"))
              if abs((x1 - x0) - rules["poly_w"]) < 1e-6 and abs(y0 - bottom) < 1e-6 and y1 < lay["poly_rows"]["M"]]
     if len(gates) != 1:
         raise CannotMake(f"expected one nfet-only gate, found {gates}")
     x = gates[0]
-    diffs = [p for p in _of(cell, "diff") if _box(p)[3] <= strip_top]
-    contacts = [b for b in map(_box, _of(cell, "licon1")) if b[3] <= strip_top
+    diffs = [p for p in on_layer(cell, "diff") if bbox(p)[3] <= strip_top]
+    contacts = [b for b in map(bbox, on_layer(cell, "licon1")) if b[3] <= strip_top
                 and any(gdstk.inside([((b[0] + b[2]) / 2, (b[1] + b[3]) / 2)], d)[0] for d in diffs)]
     left = max(b[2] for b in contacts if b[2] < x) + rules["diff_enc_licon"]
     right = min(b[0] for b in contacts if b[0] > x) - rules["diff_enc_licon"]
@@ -236,8 +239,8 @@ def cin_passing_nfet_deleted(cell, lab):
     cell.remove(*hit)
     rest = gdstk.boolean(hit, window, "not")
     half = rules["diff_w"] / 2 - 1e-4       # opening: slivers under difftap.1 go, wider shapes keep their corners
-    opened = gdstk.offset(gdstk.offset(rest, -half, join="miter"), half, join="miter", layer=_layer("diff")[0],
-                          datatype=_layer("diff")[1])
+    opened = gdstk.offset(gdstk.offset(rest, -half, join="miter"), half, join="miter", layer=layer("diff")[0],
+                          datatype=layer("diff")[1])
     cell.add(*opened)
 
 

@@ -26,19 +26,6 @@ GOALS = status.load_goals()
 CASES = [(lab, f) for lab, f in status.fault_cases(GOALS) if f["path"] == "grader"]
 
 
-def _layer(key):
-    return tuple(template()["layers"][key])
-
-
-def _of(cell, key):
-    return [p for p in cell.polygons if (p.layer, p.datatype) == _layer(key)]
-
-
-def _box(p):
-    (x0, y0), (x1, y1) = p.bounding_box()
-    return x0, y0, x1, y1
-
-
 def _lines(fault: dict, key: str) -> frozenset[str]:
     return status.fault_lines(GOALS, fault.get(key, []))
 
@@ -188,17 +175,17 @@ def _bad_files(lab, gds, d: Path) -> dict[str, tuple[Path, str]]:
         f.truncate(300 * 2**20)         # sparse: 300 MB
     out["huge"] = (huge, "limit")
     extra = gdstk.Cell("extra_top")
-    extra.add(gdstk.rectangle((0, 0), (1, 1), *_layer("met1")))
+    extra.add(gdstk.rectangle((0, 0), (1, 1), *faults.layer("met1")))
     out["two_tops"] = (_write(d / "two.gds", _top(lab, gds), extra), "several top cells")
     wrong = _top(lab, gds)
     wrong.name = "my_adder"
     out["wrong_name"] = (_write(d / "wrong.gds", wrong), "expected")
     out["empty"] = (_write(d / "empty.gds", gdstk.Cell(lab.name)), "empty")
     tall = _top(lab, gds)
-    area = _of(tall, "areaid_sc")
+    area = faults.on_layer(tall, "areaid_sc")
     tall.remove(*area)
-    x1 = max(_box(p)[2] for p in area)
-    tall.add(gdstk.rectangle((0, 0), (x1, 3.2), *_layer("areaid_sc")))
+    x1 = max(faults.bbox(p)[2] for p in area)
+    tall.add(gdstk.rectangle((0, 0), (x1, 3.2), *faults.layer("areaid_sc")))
     out["tall"] = (_write(d / "tall.gds", tall), "high")
     unlabelled = _top(lab, gds)
     unlabelled.remove(*[l for l in unlabelled.labels if l.text == lab.outputs[0]])

@@ -44,7 +44,8 @@ and area within 1.25 x the lab's reference layout, the kit cell shown beside). A
 graded out of 100, any other out of 90: a line that does not apply to a lab is n/a with no points.
 Each check loses only its own points, except where one check needs another's result (the handout
 says where). A file that cannot be graded (not GDS or Magic, too large, wrong or several top cells,
-no `areaid.standardc` of row height, a missing pin label) gets 0 points and one reason. Each lab's
+no `areaid.standardc` of row height, a missing pin label) gets 0 points and one reason at once,
+before any tool runs; a `.mag` that Magic cannot read is refused after Magic has tried. Each lab's
 `stub/HANDOUT.md` lists its lines and points.
 
 ## Hand out a stub
