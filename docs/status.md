@@ -82,5 +82,7 @@ labs n and sign-off corners k:
 wall = fixed + n x per-lab x (1 - f + f x k / 2), where the fixed part is the tests that name no
 lab, the per-lab part the mean of the tests that name one (and the block, which signs off and
 routes every lab), and f the share of a lab's sign-off stage seconds spent in its per-corner bench.
-`reports/bench.md` gives the model and its prediction for 40 labs at three corners, which
-`goals.toml` holds to 60 minutes.
+It also gives the per-lab part of each class of lab (full adder, domino, other: `benchmark.lab_class`);
+the prediction keeps the measured mix of classes. `reports/bench.md` gives the model and its
+predictions for 40 and 50 labs at three corners, which `goals.toml` holds to 60 minutes, and the
+suite's time, held to 60, 40 (with every fault of the list on every lab) and 30 minutes.
