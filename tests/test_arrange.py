@@ -39,16 +39,18 @@ def test_wide_cell_gets_a_tap_between_copies_and_passes_latchup(tmp_path):
 
 
 def _references(gds: Path, top: str) -> list[tuple]:
-    """(lowest row, left x, right x, cell name, mirrored about y) of every placed cell's
-    areaid.standardc, sorted."""
+    """(floor, lowest row in it, left x, right x, cell name, mirrored about y) of every cell placed on
+    each floor of the abutment top cell, from its areaid.standardc, sorted."""
     cell = next(c for c in gdstk.read_gds(str(gds)).cells if c.name == top)
     height, out = template()["row"]["height_um"], []
     lay, dt = template()["layers"]["areaid_sc"]
-    for r in cell.references:
-        boxes = [p.bounding_box() for p in r.get_polygons(layer=lay, datatype=dt)]
-        x0, y0 = min(b[0][0] for b in boxes), min(b[0][1] for b in boxes)
-        x1 = max(b[1][0] for b in boxes)
-        out.append((round(y0 / height), round(x0, 3), round(x1, 3), r.cell.name, abs(r.rotation - math.pi) < 1e-6))
+    for floor in cell.references:
+        for r in floor.cell.references:
+            boxes = [p.bounding_box() for p in r.get_polygons(layer=lay, datatype=dt)]
+            x0, y0 = min(b[0][0] for b in boxes), min(b[0][1] for b in boxes)
+            x1 = max(b[1][0] for b in boxes)
+            out.append((floor.cell.name, round(y0 / height), round(x0, 3), round(x1, 3), r.cell.name,
+                        abs(r.rotation - math.pi) < 1e-6))
     return sorted(out)
 
 
@@ -62,9 +64,11 @@ def maj3(tmp_path_factory):
 
 
 def test_floor_puts_the_cell_on_both_sides_of_every_kit_group(maj3):
-    """Every kit cell of kit_edge_groups stands in the floor upright and mirrored, with a copy of
-    the lab abutting it on the left and on the right, in one row (two-row cells: in each of their
-    rows); taps sit at the platform's checkerboard sites and close every row."""
+    """Every kit cell of kit_edge_groups stands in a floor upright and mirrored, with a copy of the
+    lab abutting it on the left and on the right, in one row (two-row cells: in each of their
+    rows); a one-row kit cell has a flipped copy of the lab over it (row 1) and under it (row -1);
+    no floor is longer than [edges] floor_segment_um by more than one neighbour with its taps; taps
+    sit at the platform's checkerboard sites and close every row of every floor."""
     lab, _, floor = maj3
     refs = _references(floor["gds"], floor["gds"].stem)
     groups = arrange.kit_edge_groups()
@@ -73,21 +77,28 @@ def test_floor_puts_the_cell_on_both_sides_of_every_kit_group(maj3):
     assert two_row and len(groups) > 10
     for name in groups:
         for mirrored in (False, True):
-            copies = [r for r in refs if r[3] == name and r[4] == mirrored]
+            copies = [r for r in refs if r[4] == name and r[5] == mirrored]
             assert copies, (name, mirrored)
             for row in ({2, 3} if name in two_row else {0}):
-                for side, mine, theirs in (("left", 1, 2), ("right", 2, 1)):
-                    assert any(o[0] == row and abs(o[theirs] - c[mine]) < 1e-3 and o[3] == lab.name
+                for side, mine, theirs in (("left", 2, 3), ("right", 3, 2)):
+                    assert any(o[0] == c[0] and o[1] == row and abs(o[theirs] - c[mine]) < 1e-3 and o[4] == lab.name
                                for c in copies for o in refs), (name, mirrored, row, side)
+            if name not in two_row:      # (a fill cell of a group also fills gaps: one copy of it will do)
+                for row in (1, -1):
+                    assert any(o[0] == c[0] and c[1] == 0 and o[1] == row and o[4] == lab.name and o[2] < c[3] and c[2] < o[3]
+                               for o in refs for c in copies), (name, mirrored, row)
     site, distance = template()["row"]["site_um"], template()["kit"]["tap_distance_um"]
-    taps = [r for r in refs if r[3] == template()["kit"]["tap"]]
-    ends = {row: max(r[2] for r in refs if r[0] == row) for row in {r[0] for r in refs}}
-    for row, end in ends.items():
-        expect = {round(round(((row % 2) * distance + 2 * distance * j) / site) * site, 3)
-                  for j in range(100) if ((row % 2) * distance + 2 * distance * j) < end - 1}
-        got = {r[1] for r in taps if r[0] == row}
-        assert expect <= got, (row, sorted(expect - got))
-        assert any(abs(r[2] - end) < 1e-3 for r in taps if r[0] == row), row
+    taps = [r for r in refs if r[4] == template()["kit"]["tap"]]
+    widest = max(r[3] - r[2] for r in refs if r[4] in groups)
+    for f in {r[0] for r in refs}:
+        ends = {row: max(r[3] for r in refs if r[:2] == (f, row)) for row in {r[1] for r in refs if r[0] == f}}
+        assert max(ends.values()) < template()["edges"]["floor_segment_um"] + 2 * widest + 4 * distance, (f, ends)
+        for row, end in ends.items():
+            expect = {round(round(((row % 2) * distance + 2 * distance * j) / site) * site, 3)
+                      for j in range(100) if ((row % 2) * distance + 2 * distance * j) < end - 1}
+            got = {r[2] for r in taps if r[:2] == (f, row)}
+            assert expect <= got, (f, row, sorted(expect - got))
+            assert any(abs(r[3] - end) < 1e-3 for r in taps if r[:2] == (f, row)), (f, row)
 
 
 def test_floor_tap_distance_is_the_platforms():
@@ -159,6 +170,7 @@ def test_abutment_catches_o32ai_2_beside_the_bare_npc_spacing(maj3, tmp_path, mo
     r = drc.check_abutment(gds, lab.name, tmp_path / "abut", labs={})
     assert "sky130_fd_sc_hd__o32ai_2" in r["kit_cells"]
     assert r["klayout_rules"].get("npc.2", 0) > 0, r
+    assert any(f.startswith("klayout npc.2 beside sky130_fd_sc_hd__o32ai_2 (") for f in r["findings"]), r["findings"]
 
 
 def planted_kit(tmp_path: Path, cell: str, key: str, box) -> Path:
@@ -185,3 +197,69 @@ def test_abutment_catches_a_kit_overhang_past_the_margin(maj3, tmp_path):
     r = drc.check_abutment(gds, lab.name, tmp_path / "abut", labs={}, kit_gds=kit)
     assert "sky130_fd_sc_hd__inv_1" in r["kit_cells"]
     assert r["klayout_rules"].get("npc.2", 0) > 0, r
+    assert any(f.startswith("klayout npc.2 beside sky130_fd_sc_hd__inv_1 (") for f in r["findings"]), r["findings"]
+
+
+def test_floor_labs_cover_every_lab_profile(tmp_path):
+    """The labs beside a floor's cell show every distinct edge profile of the labs, read by the kit
+    groups' rule: fewer than the labs, and a lab whose edge is drawn anew (npc 0.1 um past its left
+    edge) becomes one of them."""
+    from ecdora.config import lab_names
+    names = [n for n in lab_names() if n != "ec_maj3_dom_1"]
+    gds = {n: layout.build(load_lab(n), tmp_path / f"{n}.gds") for n in names}
+    groups = arrange.lab_edge_groups(gds)
+    assert 0 < len(groups) < len(names)
+    windows = edges.windows()
+    profiles = {n: {arrange._edge_profile(c, edges.frame(c), side, windows) for side in ("left", "right")}
+                for n in names for c in [edges.read_cell(gds[n], n)]}
+    assert set().union(*(profiles[n] for n in groups)) == set().union(*profiles.values())
+    planted = _planted_lab(tmp_path / "planted", "ec_xor2_gdi_1")
+    others = [n for n in groups if n != "ec_xor2_gdi_1"][:1]
+    assert "ec_xor2_gdi_1" in arrange.lab_edge_groups({**{n: gds[n] for n in others}, "ec_xor2_gdi_1": planted})
+
+
+def _planted_lab(folder: Path, name: str) -> Path:
+    """The lab's layout with npc drawn from 0.1 um past its left edge over its npc band."""
+    gds = layout.build(load_lab(name), folder / "ok" / f"{name}.gds")
+    lib = gdstk.read_gds(str(gds), unit=1e-6)
+    top = next(c for c in lib.cells if c.name == name)
+    y0, y1 = template()["layout"]["npc"]
+    top.add(gdstk.rectangle((-0.1, y0), (0.5, y1), *template()["layers"]["npc"]))
+    out = folder / f"{name}.gds"
+    lib.write_gds(str(out))
+    return out
+
+
+def test_abutment_catches_a_new_lab_edge_beside_another_lab(maj3, tmp_path):
+    """ec_xor2_gdi_1 with npc 0.1 um past its left edge is clean beside nothing else in the floor
+    but ec_maj3_dom_1's npc band, 0.275 um inside its edge: KLayout's npc.2 there, named beside
+    ec_xor2_gdi_1 in a floor of the labs; ec_maj3_dom_1's own edges stay clean."""
+    lab, gds, _ = maj3
+    planted = _planted_lab(tmp_path / "planted", "ec_xor2_gdi_1")
+    r = drc.check_abutment(gds, lab.name, tmp_path / "abut", labs={"ec_xor2_gdi_1": planted})
+    assert r["edges"] == [] and r["lab_cells"] == ["ec_xor2_gdi_1"]
+    assert r["klayout_rules"].get("npc.2", 0) > 0, r
+    assert any(f.startswith("klayout npc.2 beside ec_xor2_gdi_1 (") for f in r["findings"]), r["findings"]
+    assert all("beside ec_xor2_gdi_1" in f for f in r["findings"]), r["findings"]
+
+
+def test_abutment_catches_a_copy_over_a_copy_at_one_offset(tmp_path):
+    """ec_maj3_dom_1 with a 0.4 um square of lvtn at its bottom edge (x = 1.0): a copy flipped about
+    VGND one site along (either way) leaves 0.06 um between the two squares (lvtn.2 asks 0.38);
+    aligned they overlap, two or more sites along they stand 0.52 um or more apart. Among the copies
+    over copies KLayout finds lvtn.2 at that one offset only, and the finding names it; the edge
+    rule finds the square without DRC. (The square is also too near the cell's own transistors,
+    lvtn.3a/b, which Magic reports wherever the cell stands.)"""
+    lab = load_lab("ec_maj3_dom_1")
+    gds = layout.build(lab, tmp_path / "ok" / f"{lab.name}.gds")
+    lib = gdstk.read_gds(str(gds), unit=1e-6)
+    top = next(c for c in lib.cells if c.name == lab.name)
+    top.add(gdstk.rectangle((1.0, 0.0), (1.4, 0.4), *template()["layers"]["lvtn"]))
+    bad = tmp_path / "bad" / f"{lab.name}.gds"
+    bad.parent.mkdir()
+    lib.write_gds(str(bad))
+    r = drc.check_abutment(bad, lab.name, tmp_path / "abut", labs={})
+    assert any("lvtn.2" in e for e in r["edges"]), r["edges"]
+    offsets = {m.group(1) for f in r["findings"] if f.startswith("klayout lvtn.2 ")
+               and (m := re.search(r"a copy over a copy, (-?\d+) sites along", f))}
+    assert offsets == {"1", "-1"}, r["findings"]

@@ -152,21 +152,34 @@ def kit_edge_groups(kit_gds: Path | None = None) -> tuple[str, ...]:
 def _edge_groups(kit_gds: Path, windows: tuple) -> tuple[str, ...]:
     lib = _kit_library(kit_gds)
     layer, datatype = _layer("areaid_sc")
-    windows = dict(windows)
+    return _covering({c.name: (c, kit_gds) for c in lib.cells if c.get_polygons(layer=layer, datatype=datatype, depth=0)},
+                     dict(windows))
+
+
+def _covering(cells: dict[str, tuple[gdstk.Cell, Path]], windows: dict[str, float]) -> tuple[str, ...]:
+    """Cells that between them show every distinct left and right edge profile of cells ({name:
+    (cell, source)}), chosen greedily: the cell showing most profiles not yet shown, the narrowest
+    first."""
     profiles, widths = {}, {}
-    for c in lib.cells:
-        if not c.get_polygons(layer=layer, datatype=datatype, depth=0):
-            continue
-        box = edges.frame(c, kit_gds)
-        profiles[c.name] = {_edge_profile(c, box, side, windows) for side in ("left", "right")}
-        widths[c.name] = box[2]
-    todo = set().union(*profiles.values())
+    for name, (c, source) in cells.items():
+        box = edges.frame(c, source)
+        profiles[name] = {_edge_profile(c, box, side, windows) for side in ("left", "right")}
+        widths[name] = box[2]
+    todo = set().union(*profiles.values()) if profiles else set()
     chosen = []
     while todo:
         name = max(sorted(profiles), key=lambda n: (len(profiles[n] & todo), -widths[n]))
         chosen.append(name)
         todo -= profiles[name]
     return tuple(chosen)
+
+
+def lab_edge_groups(labs: dict[str, Path]) -> tuple[str, ...]:
+    """Labs ({name: GDS}) that between them show every distinct left and right edge profile of the
+    labs, read by the same rule as the kit's edge groups (_edge_profile over edges.windows(),
+    overhangs included): the labs a floor needs beside its cell."""
+    return _covering({n: (_with_dependencies(_read(p), n, p)[n], p) for n, p in sorted(labs.items())},
+                     edges.windows())
 
 
 @dataclass(frozen=True)
@@ -199,6 +212,7 @@ class _Floor:
         self.tap, self.fills = tap, sorted(fills, key=lambda f: -f.sites)
         self.used: dict[int, list[tuple[int, int]]] = defaultdict(list)
         self.placed: list[tuple[_Item, int, int, bool]] = []
+        self.notes: dict[int, str] = {}      # index in placed -> what the placement is for
         self.apart: set[str] = set()
 
     def tap_sites(self, row: int, x0: int, x1: int) -> list[int]:
@@ -269,10 +283,20 @@ class _Floor:
             x = self.put(dut, row, self.put(n, base, start, mirrored))
         return x
 
+    def copies_over(self, dut: _Item, row: int, end: int) -> None:
+        """Copies of dut along row from its last cell until row 0's cells up to site end are all
+        covered (each copy where the taps leave it room)."""
+        x = max((b for _, b in self.used.get(row, [])), default=0)
+        while x < end:
+            start = self.first_fit([(dut, row, 0)], x)
+            if start is None:
+                return
+            x = self.put(dut, row, start)
+
     def cell(self, name: str) -> gdstk.Cell:
         """The floor as one GDS cell: every row closed by a tap at its own last cell (a row does
         not run on as fill to the longest one), its taps at their sites, fill in the gaps."""
-        rows = sorted(self.used)
+        rows = sorted(r for r, spans in self.used.items() if spans)
         for r in rows:
             end = max(b for _, b in self.used[r])
             for s in self.tap_sites(r, 0, end + 1):
@@ -316,16 +340,34 @@ def _site_shifts(item: _Item) -> list[int]:
     return sorted({a - b for a in changes for b in changes if abs(a - b) < item.sites})
 
 
+def _chunks(units: list, length, limit: float) -> list[list]:
+    """units cut into runs whose length(unit) adds up to at most limit (at least one unit each)."""
+    out, run, total = [], [], 0.0
+    for u in units:
+        if run and total + length(u) > limit:
+            out.append(run)
+            run, total = [], 0.0
+        run.append(u)
+        total += length(u)
+    return out + ([run] if run else [])
+
+
 def build_abutment(cell_gds: Path, cell: str, workdir: Path, labs: dict[str, Path],
                    kit_gds: Path | None = None) -> dict:
-    """<cell>_abut.gds: the cell as a placer may surround it. Row 0 (N): the cell beside one kit
-    cell of every edge group (kit_edge_groups), each upright and mirrored, with a copy of the cell
-    on both sides; rows 1 and -1 (FS, sharing VPWR and VGND with row 0): the cell beside every
-    other lab of labs, upright and mirrored, over row 0; rows 2 and 3: the two-row kit cells with
-    the cell beside them in the lower row, then in the upper row; then a copy over a copy at every
-    offset of _site_shifts across both rails. Kit taps as the placer's tapcell puts them, kit fill
-    in the gaps. Returns {"gds": the file, "kit_cells": the kit cells beside it, "apart": what no gap
-    between taps holds, which a placer cannot make: two cells side by side, a copy over a copy}."""
+    """<cell>_abut.gds: the cell as a placer may surround it, as short floors (<cell>_abut_<k>) one
+    under the other ([edges] floor_segment_um long at most: Magic's time grows faster than a floor's
+    length). Floors of the kit: row 0 (N) the cell beside one kit cell of every edge group
+    (kit_edge_groups), each upright and mirrored, with a copy of the cell on both sides; rows 1 and
+    -1 (FS, sharing VPWR and VGND with row 0) copies of the cell over all of row 0, so that every
+    kit cell has the flipped lab over and under it. Floors of the labs: in rows 1 and -1 the cell
+    beside one other lab of every edge profile among labs (lab_edge_groups), upright and mirrored,
+    with copies of the cell under them in row 0. Floors of the two-row kit cells with the cell
+    beside them in the lower row, then in the upper row; then a copy over a copy, across both
+    rails, at every offset of _site_shifts. Kit taps as the placer's tapcell puts them, kit
+    fill in the gaps. Returns {"gds": the file, "kit_cells": the kit cells beside it, "lab_cells":
+    the labs beside it, "apart": what no gap between taps holds, which a placer cannot make (two
+    cells side by side, a copy over a copy), "placed": every cell placed as {"cell", "floor",
+    "box": (x0, y0, x1, y1) um in the top cell}}."""
     ours = _with_dependencies(_read(cell_gds), cell, cell_gds)
     kit_path = Path(kit_gds or kit_file("gds"))
     kit_lib = _kit_library(kit_path)
@@ -334,10 +376,11 @@ def build_abutment(cell_gds: Path, cell: str, workdir: Path, labs: dict[str, Pat
     kit_cells: dict[str, gdstk.Cell] = {}
     for name in (template()["kit"]["tap"], *fill_names, *groups):
         kit_cells.update(_with_dependencies(kit_lib, name, kit_path))
+    others_gds = {n: p for n, p in labs.items() if n != cell}
+    lab_groups = lab_edge_groups(others_gds)
     others: dict[str, gdstk.Cell] = {}
-    for name, path in labs.items():
-        if name != cell:
-            others.update(_with_dependencies(_read(path), name, path))
+    for name in lab_groups:
+        others.update(_with_dependencies(_read(others_gds[name]), name, others_gds[name]))
     clash = sorted((ours.keys() & kit_cells.keys()) | (ours.keys() & others.keys()) | (kit_cells.keys() & others.keys()))
     if clash:
         raise EcdoraError(f"cell names clash in the abutment arrangement: {', '.join(clash)}")
@@ -345,33 +388,88 @@ def build_abutment(cell_gds: Path, cell: str, workdir: Path, labs: dict[str, Pat
     if dut.rows != 1:
         raise EcdoraError(f"cell '{cell}' is {dut.rows} rows high; a lab is one row")
     kit = {n: _Item.of(kit_cells[n], kit_path) for n in groups}
-    floor = _Floor(_Item.of(kit_cells[template()["kit"]["tap"]], kit_path),
-                   [_Item.of(kit_cells[n], kit_path) for n in fill_names])
+    tap = _Item.of(kit_cells[template()["kit"]["tap"]], kit_path)
+    fills = [_Item.of(kit_cells[n], kit_path) for n in fill_names]
+    site, height = template()["row"]["site_um"], template()["row"]["height_um"]
+    limit = template()["edges"]["floor_segment_um"] / site
 
     def both_ways(cells: list[_Item]) -> list[tuple[_Item, bool]]:
         return [(c, False) for c in cells] + [(c, True) for c in cells]
-    one_row = [kit[n] for n in groups if kit[n].rows == 1]
-    two_row = [kit[n] for n in groups if kit[n].rows == 2]
-    floor.beside(dut, both_ways(one_row), 0)
-    lab_row = both_ways([_Item.of(others[n], labs[n]) for n in sorted(labs) if n != cell])
-    floor.beside(dut, lab_row, 1)
-    floor.beside(dut, lab_row, -1)
-    if two_row:
-        floor.beside(dut, both_ways(two_row), 3, floor.beside(dut, both_ways(two_row), 2))
-    x = max(b for r in (-1, 0, 1) for _, b in floor.used[r])
-    for shift in _site_shifts(dut):
-        lo = min(0, shift)
-        start = floor.first_fit([(dut, 0, -lo), (dut, 1, shift - lo), (dut, -1, shift - lo)], x)
-        if start is None:
-            floor.apart.add(f"{cell} over {cell}, {shift} sites along")
+    one_row = both_ways([kit[n] for n in groups if kit[n].rows == 1])
+    two_row = both_ways([kit[n] for n in groups if kit[n].rows == 2])
+    lab_row = both_ways([_Item.of(others[n], others_gds[n]) for n in lab_groups])
+    floors, apart = [], set()
+    def alone(rows: tuple[int, ...]):
+        """A neighbour's length in sites on a floor of its own (taps and gaps included), in rows."""
+        def length(unit) -> int:
+            trial, x = _Floor(tap, fills), 0
+            for row in rows:
+                x = trial.beside(dut, [unit], row, x if row == 3 else 0)
+            return x
+        return length
+    for chunk in _chunks(one_row, alone((0,)), limit):
+        floor = _Floor(tap, fills)
+        end = floor.beside(dut, chunk, 0)
+        for row in (1, -1):
+            floor.copies_over(dut, row, end)
+        floors.append(floor)
+    for chunk in _chunks(lab_row, alone((1,)), limit):
+        floor = _Floor(tap, fills)
+        end = max(floor.beside(dut, chunk, 1), floor.beside(dut, chunk, -1))
+        floor.copies_over(dut, 0, end)
+        floors.append(floor)
+    for chunk in _chunks(two_row, alone((2, 3)), limit):
+        floor = _Floor(tap, fills)
+        floor.beside(dut, chunk, 3, floor.beside(dut, chunk, 2))
+        floors.append(floor)
+    for chunk in _chunks(_site_shifts(dut), lambda shift: dut.sites + abs(shift), limit):
+        floor, x = _Floor(tap, fills), 0
+        for shift in chunk:
+            lo = min(0, shift)
+            start = floor.first_fit([(dut, 0, -lo), (dut, 1, shift - lo), (dut, -1, shift - lo)], x)
+            if start is None:
+                floor.apart.add(f"{cell} over {cell}, {shift} sites along")
+                continue
+            # the next shift starts past all three copies: no copy stands over another shift's
+            x = max(floor.put(dut, 0, start - lo), floor.put(dut, 1, start - lo + shift),
+                    floor.put(dut, -1, start - lo + shift))
+            for k in range(len(floor.placed) - 3, len(floor.placed)):
+                floor.notes[k] = f"a copy over a copy, {shift} sites along"
+        floors.append(floor)
+    top, placed = gdstk.Cell(f"{cell}_abut"), []
+    pitch = FLOOR_PITCH_ROWS * height
+    for k, floor in enumerate(floors):
+        apart |= floor.apart
+        if not any(floor.used.values()):
             continue
-        x = floor.put(dut, 0, start - lo)
-        floor.put(dut, 1, start - lo + shift)
-        floor.put(dut, -1, start - lo + shift)
-    top = floor.cell(f"{cell}_abut")
+        sub = floor.cell(f"{cell}_abut_{k}")
+        top.add(gdstk.Reference(sub, (0.0, -k * pitch)))
+        for i, (item, row, x, _) in enumerate(floor.placed):
+            placed.append({"cell": item.cell.name, "floor": sub.name, "note": floor.notes.get(i, ""),
+                           "box": (round(x * site, 3), round(row * height - k * pitch, 3),
+                                   round((x + item.sites) * site, 3), round((row + item.rows) * height - k * pitch, 3))})
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     lib.add(top, *top.dependencies(True))
     workdir.mkdir(parents=True, exist_ok=True)
     path = workdir / f"{top.name}.gds"
     lib.write_gds(str(path))
-    return {"gds": path, "kit_cells": list(groups), "apart": sorted(floor.apart)}
+    return {"gds": path, "kit_cells": list(groups), "lab_cells": list(lab_groups), "apart": sorted(apart),
+            "placed": placed}
+
+
+FLOOR_PITCH_ROWS = 8   # floors one under the other, rows -1 to 3 of each, three empty rows between
+
+
+def neighbours(placed: list[dict], box: tuple, cell: str, near: float = 0.5) -> tuple[str, str]:
+    """(floor, whom a DRC error at box stands beside) in the top cell of build_abutment: "beside"
+    the cells other than cell whose frame comes within near um of box (an error between two cells
+    lies at their common edge, a neighbour's overhang may stand inside cell's frame), or else what
+    the copies of cell there are placed for ("a copy over a copy, n sites along"), or "beside copies
+    of cell"."""
+    x0, y0, x1, y1 = box
+    hits = [p for p in placed if p["box"][0] - near <= x1 and x0 <= p["box"][2] + near
+            and p["box"][1] - near <= y1 and y0 <= p["box"][3] + near]
+    others = sorted({p["cell"] for p in hits if p["cell"] != cell})
+    notes = sorted({p["note"] for p in hits if p["cell"] == cell and p["note"]})
+    where = (f"beside {', '.join(others)}" if others else "; ".join(notes) if notes else f"beside copies of {cell}")
+    return (hits[0]["floor"] if hits else "outside every floor"), where

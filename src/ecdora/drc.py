@@ -1,6 +1,7 @@
 """Design-rule checks with Magic and KLayout on a GDS, counted over the whole flattened layout."""
 from __future__ import annotations
 
+import re
 import xml.etree.ElementTree as ET
 from collections import Counter
 from pathlib import Path
@@ -8,7 +9,7 @@ from pathlib import Path
 import gdstk
 
 from . import cache, edges
-from .arrange import build_arrangements
+from .arrange import build_arrangements, neighbours
 from .config import EcdoraError, cores, kit_file, template
 from .tools import magic_gds_read, run, run_magic
 
@@ -16,7 +17,8 @@ _ITEM, _DONE = "ECDORA_DRC_ITEM", "ECDORA_DRC_DONE"
 
 # Magic checks a subcell alone, out of its context (a cell without its taps shows nwell.4 and
 # LU.2/LU.3 inside the subcell, and those are not listed at the top), so the check runs on a
-# flattened copy: one cell, every shape in its real context, every error listed.
+# flattened copy: one cell, every shape in its real context, every error listed. Listing the
+# errors (`drc listall why`) checks the cell again, so it runs only when the count is above 0.
 _MAGIC_SCRIPT = """\
 drc style drc(full)
 {read}if {{[lsearch -exact [cellname list allcells] {{{top}}}] < 0}} {{
@@ -30,12 +32,15 @@ select top cell
 drc check
 drc catchup
 set scale [cif scale out]
-foreach {{rule boxes}} [drc listall why] {{
-    foreach b $boxes {{
-        puts "{item}\\t$rule\\t[join [lmap v $b {{expr {{$v * $scale}}}}] {{ }}]"
+set count [drc listall count total]
+if {{[string is integer -strict $count] && $count > 0}} {{
+    foreach {{rule boxes}} [drc listall why] {{
+        foreach b $boxes {{
+            puts "{item}\\t$rule\\t[join [lmap v $b {{expr {{$v * $scale}}}}] {{ }}]"
+        }}
     }}
 }}
-puts "{done}\\t[drc listall count total]\\t[join [box values] {{ }}]"
+puts "{done}\\t$count\\t[join [box values] {{ }}]"
 """
 
 
@@ -71,7 +76,9 @@ def _magic_drc(gds: Path, top: str, workdir: Path) -> dict:
             done = fields
     if done is None:
         raise EcdoraError(f"Magic DRC did not finish on {top}, see {log}")
-    count = int(done[1].strip() or 0)
+    if not done[1].strip().isdigit():
+        raise EcdoraError(f"Magic DRC gave no error count on {top} ('{done[1].strip()}'), see {log}")
+    count = int(done[1])
     x0, y0, x1, y1 = (int(v) for v in done[2].split())
     if x1 <= x0 or y1 <= y0:
         raise EcdoraError(f"Magic DRC: cell '{top}' is empty after reading {gds}, see {log}")
@@ -113,6 +120,48 @@ def _klayout_drc(gds: Path, top: str, workdir: Path) -> dict:
     return {"errors": sum(rules.values()), "rules": dict(rules)}
 
 
+_TRANS = {"r0": lambda x, y: (x, y), "r90": lambda x, y: (-y, x), "r180": lambda x, y: (-x, -y),
+          "r270": lambda x, y: (y, -x), "m0": lambda x, y: (x, -y), "m45": lambda x, y: (y, x),
+          "m90": lambda x, y: (-x, y), "m135": lambda x, y: (-y, -x)}
+
+
+def _trans(text: str):
+    """A KLayout simple transformation 'r0 *1 1.84,0' as a function of a point."""
+    m = re.match(r"\s*(\w+)\s+\*([\d.eE+-]+)\s+([-\d.eE+]+),([-\d.eE+]+)", text or "")
+    if not m or m.group(1) not in _TRANS:
+        return None
+    rot, mag, dx, dy = _TRANS[m.group(1)], float(m.group(2)), float(m.group(3)), float(m.group(4))
+    return lambda x, y: tuple(v * mag + d for v, d in zip(rot(x, y), (dx, dy)))
+
+
+def klayout_items(lyrdb: Path, top: str) -> list[dict]:
+    """Every item of a KLayout report: rule, cell, box in that cell, box in the top cell."""
+    root = ET.parse(lyrdb).getroot()
+    where = {}
+    for c in root.iter("cell"):
+        name = c.findtext("name")
+        refs = [r.findtext("trans") for r in c.iter("ref")]
+        if name:
+            where[name] = _trans(refs[0]) if refs else (lambda x, y: (x, y))
+    items = []
+    for item in root.iter("item"):
+        rule = item.findtext("category", "").strip("'")
+        cell = item.findtext("cell", top)
+        nums = [float(v) for value in item.iter("value")
+                for v in re.findall(r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?", (value.text or "").split(":", 1)[-1])]
+        pts = list(zip(nums[0::2], nums[1::2]))
+        if not pts:
+            continue
+        box = (min(p[0] for p in pts), min(p[1] for p in pts), max(p[0] for p in pts), max(p[1] for p in pts))
+        f = where.get(cell) if cell != top else (lambda x, y: (x, y))
+        top_box = None
+        if f is not None:
+            a, b = f(box[0], box[1]), f(box[2], box[3])
+            top_box = (min(a[0], b[0]), min(a[1], b[1]), max(a[0], b[0]), max(a[1], b[1]))
+        items.append({"rule": rule, "cell": cell, "box": box, "top_box": top_box})
+    return items
+
+
 def npc_licon(gds: Path, cell: str) -> list[list[float]]:
     """Poly licons (licon1 on poly, off diff and tap) that npc does not enclose by [rules]
     npc_enc_poly_licon (SKY130 licon.15: the kit's KLayout deck does not check it, and Magic makes
@@ -152,9 +201,29 @@ def check_abutment(cell_gds: Path, cell: str, workdir: Path, labs: dict[str, Pat
     floor = build_abutment(cell_gds, cell, workdir, {**labs, cell: cell_gds}, kit_gds)
     gds = floor["gds"]
     magic, klayout = magic_drc(gds, gds.stem, workdir / "magic"), klayout_drc(gds, gds.stem, workdir / "klayout")
+    boxes = [("magic", rule, tuple(b)) for rule, b in magic["items"]]
+    if klayout["errors"]:
+        boxes += [("klayout", i["rule"], i["top_box"])
+                  for i in klayout_items(workdir / "klayout" / f"{gds.stem}.lyrdb", gds.stem) if i["top_box"]]
     return {"edges": edges.check(cell_gds, cell), "magic": magic["errors"], "klayout": klayout["errors"],
             "magic_items": magic["items"][:50], "klayout_rules": klayout["rules"],
-            "labs": len([n for n in labs if n != cell]), "kit_cells": floor["kit_cells"], "apart": floor["apart"]}
+            "findings": findings(boxes, floor["placed"], cell)[:FINDINGS],
+            "labs": len([n for n in labs if n != cell]), "lab_cells": floor["lab_cells"],
+            "kit_cells": floor["kit_cells"], "floors": len({p["floor"] for p in floor["placed"]}),
+            "apart": floor["apart"]}
+
+
+FINDINGS = 50   # abutment findings kept in a report; the counts are always complete
+
+
+def findings(boxes: list[tuple[str, str, tuple]], placed: list[dict], cell: str) -> list[str]:
+    """'<tool> <rule> <where> (<floor>)' for each DRC error box (tool, rule, box in the floor's top
+    cell), where read from the cells the floor placed there (arrange.neighbours). Sorted, each once."""
+    out = set()
+    for tool, rule, box in boxes:
+        floor, where = neighbours(placed, box, cell)
+        out.add(f"{tool} {rule} {where} ({floor})")
+    return sorted(out)
 
 
 def abutment_clean(result: dict) -> bool:

@@ -304,48 +304,6 @@ def template_checks(lab: Lab, gds: Path, ref_pins: dict[str, tuple[float, float]
 
 # ---- DRC details ------------------------------------------------------------------------------
 
-_TRANS = {"r0": lambda x, y: (x, y), "r90": lambda x, y: (-y, x), "r180": lambda x, y: (-x, -y),
-          "r270": lambda x, y: (y, -x), "m0": lambda x, y: (x, -y), "m45": lambda x, y: (y, x),
-          "m90": lambda x, y: (-x, y), "m135": lambda x, y: (-y, -x)}
-
-
-def _trans(text: str):
-    """A KLayout simple transformation 'r0 *1 1.84,0' as a function of a point."""
-    m = re.match(r"\s*(\w+)\s+\*([\d.eE+-]+)\s+([-\d.eE+]+),([-\d.eE+]+)", text or "")
-    if not m or m.group(1) not in _TRANS:
-        return None
-    rot, mag, dx, dy = _TRANS[m.group(1)], float(m.group(2)), float(m.group(3)), float(m.group(4))
-    return lambda x, y: tuple(v * mag + d for v, d in zip(rot(x, y), (dx, dy)))
-
-
-def klayout_items(lyrdb: Path, top: str) -> list[dict]:
-    """Every item of a KLayout report: rule, cell, box in that cell, box in the top cell."""
-    root = ET.parse(lyrdb).getroot()
-    where = {}
-    for c in root.iter("cell"):
-        name = c.findtext("name")
-        refs = [r.findtext("trans") for r in c.iter("ref")]
-        if name:
-            where[name] = _trans(refs[0]) if refs else (lambda x, y: (x, y))
-    items = []
-    for item in root.iter("item"):
-        rule = item.findtext("category", "").strip("'")
-        cell = item.findtext("cell", top)
-        nums = [float(v) for value in item.iter("value")
-                for v in re.findall(r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?", (value.text or "").split(":", 1)[-1])]
-        pts = list(zip(nums[0::2], nums[1::2]))
-        if not pts:
-            continue
-        box = (min(p[0] for p in pts), min(p[1] for p in pts), max(p[0] for p in pts), max(p[1] for p in pts))
-        f = where.get(cell) if cell != top else (lambda x, y: (x, y))
-        top_box = None
-        if f is not None:
-            a, b = f(box[0], box[1]), f(box[2], box[3])
-            top_box = (min(a[0], b[0]), min(a[1], b[1]), max(a[0], b[0]), max(a[1], b[1]))
-        items.append({"rule": rule, "cell": cell, "box": box, "top_box": top_box})
-    return items
-
-
 def _dut_origin(arrangement_gds: Path, cell: str) -> tuple[float, float]:
     top = gdstk.read_gds(str(arrangement_gds), unit=1e-6).top_level()[0]
     ref = next(r for r in top.references if (r.cell.name if hasattr(r.cell, "name") else r.cell) == cell)
@@ -533,7 +491,7 @@ def evaluate(lab: Lab, submission: Path | None, work: Path, known_damage: frozen
 
 def _klayout(drc_mod, gds: Path, top: str, workdir: Path) -> dict:
     result = drc_mod.klayout_drc(gds, top, workdir)
-    result["items"] = klayout_items(workdir / f"{top}.lyrdb", top)
+    result["items"] = drc_mod.klayout_items(workdir / f"{top}.lyrdb", top)
     return result
 
 

@@ -313,8 +313,9 @@ def _signoff_problem(ev: Evidence, lab: Lab, step: str, goals: dict) -> str:
         if a is None:
             return "no abutment result in report.json"
         if a["edges"] or a["magic"] or a["klayout"]:
+            found = "; ".join(a.get("findings", [])[:3])
             return (f"edges: {'; '.join(a['edges']) or 'clean'}; Magic {a['magic']}, "
-                    f"KLayout {a['klayout']} {a['klayout_rules'] or ''}").strip()
+                    f"KLayout {a['klayout']} {a['klayout_rules'] or ''}" + (f"; {found}" if found else "")).strip()
         return ""
     if step == "lvs":
         return "" if r["lvs"]["match"] else "LVS does not match"
