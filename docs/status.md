@@ -84,5 +84,6 @@ lab, the per-lab part the mean of the tests that name one (and the block, which 
 routes every lab), and f the share of a lab's sign-off stage seconds spent in its per-corner bench.
 It also gives the per-lab part of each class of lab (full adder, domino, other: `benchmark.lab_class`);
 the prediction keeps the measured mix of classes. `reports/bench.md` gives the model and its
-predictions for 40 and 50 labs at three corners, which `goals.toml` holds to 60 minutes, and the
-suite's time, held to 60, 40 (with every fault of the list on every lab) and 30 minutes.
+predictions for 40 and 50 labs at three corners (`goals.toml` holds the one for 40 labs to 60
+minutes), and the suite's time, which it holds to 60, 40 (with every fault of the list on every
+lab) and 30 minutes.
