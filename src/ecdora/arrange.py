@@ -367,7 +367,7 @@ def build_abutment(cell_gds: Path, cell: str, workdir: Path, labs: dict[str, Pat
     fill in the gaps. Returns {"gds": the file, "kit_cells": the kit cells beside it, "lab_cells":
     the labs beside it, "apart": what no gap between taps holds, which a placer cannot make (two
     cells side by side, a copy over a copy), "placed": every cell placed as {"cell", "floor",
-    "box": (x0, y0, x1, y1) um in the top cell}}."""
+    "box": (x0, y0, x1, y1) um in the top cell, "note": what a copy of the cell is for, or ""}}."""
     ours = _with_dependencies(_read(cell_gds), cell, cell_gds)
     kit_path = Path(kit_gds or kit_file("gds"))
     kit_lib = _kit_library(kit_path)
@@ -399,12 +399,14 @@ def build_abutment(cell_gds: Path, cell: str, workdir: Path, labs: dict[str, Pat
     two_row = both_ways([kit[n] for n in groups if kit[n].rows == 2])
     lab_row = both_ways([_Item.of(others[n], others_gds[n]) for n in lab_groups])
     floors, apart = [], set()
+
     def alone(rows: tuple[int, ...]):
-        """A neighbour's length in sites on a floor of its own (taps and gaps included), in rows."""
+        """A neighbour's length in sites on a floor of its own (taps and gaps included), beside the
+        cell in each of rows, one after the other."""
         def length(unit) -> int:
             trial, x = _Floor(tap, fills), 0
             for row in rows:
-                x = trial.beside(dut, [unit], row, x if row == 3 else 0)
+                x = trial.beside(dut, [unit], row, x)
             return x
         return length
     for chunk in _chunks(one_row, alone((0,)), limit):
