@@ -82,7 +82,10 @@ Python): the 2,406 um floor in one piece took Magic 66.7 s (54.3 s without `list
 KLayout 9.9 s; the same cells cut into four pieces one under the other, 21.0 s without `listall
 why`. The floors as they are now (23 floors of about 150 um for ec_fa_gdimux_1) take Magic 22.7 s
 and KLayout 6.9 s; all 15 labs' abutment checks, four at a time on four cores, 104 s of wall and
-321 s of CPU (`drc.check_abutment` of every lab, the same day).
+321 s of CPU (`drc.check_abutment` of every lab, the same day). `make` in a fresh clone with an
+empty HOME, on 2 of 8 cores, both runs at the same time (2026-12-17): 882 s at 43bfa63 (one floor
+per lab, every other lab on it), 481 s at 6f2f588 (the floors as described here); every lab signs
+off in both.
 
 `tests/test_arrange.py` shows the check failing on npc at the cell edges, an lvtn edge 0.055 um
 above the rail, o32ai_2 beside npc kept only npc.2 from the edge (the template as it was) and
