@@ -2,18 +2,17 @@
 from __future__ import annotations
 
 import json
+import multiprocessing
 import os
 import shutil
 import threading
-import time
 from collections import defaultdict
 from concurrent.futures import Future, ThreadPoolExecutor
 
 import pytest
 
+import jobs
 from ecdora import cache, layout, schematic, status
-from ecdora import grade as G
-from ecdora.check import check
 from ecdora.config import BUILD, lab_names, load_lab
 
 # one cache of extraction, DRC, bench and domino results per test session (ecdora.cache): the
@@ -43,110 +42,126 @@ def signoff_order(names: list[str]) -> list[str]:
     return sorted(names, key=lambda n: -schematic.transistor_count(load_lab(n).cdl))
 
 
+class Workers:
+    """A pool of worker processes forked now, while the session's state is as it began (jobs), and
+    submit(fn, *args) -> a Future of fn(*args) run in one of them."""
+
+    def __init__(self, processes: int):
+        self.pool = multiprocessing.get_context("fork").Pool(processes)
+
+    def submit(self, fn, *args) -> Future:
+        done = Future()
+        self.pool.apply_async(fn, args, callback=done.set_result, error_callback=done.set_exception)
+        return done
+
+    def close(self):
+        self.pool.terminate()
+        self.pool.join()
+
+
 @pytest.fixture(scope="session")
 def checked():
     """checked(name) -> (lab, report): the lab's full sign-off (`ecdora check`), run once per test
-    session and shared by every test that needs it (sign-off, grading, domino tests, block).
-    checked.submit(name) starts it in the background (PARALLEL_LABS at a time)."""
-    pool = ThreadPoolExecutor(PARALLEL_LABS)
-    jobs = {}
+    session in a worker process (jobs.signoff) and shared by every test that needs it (sign-off,
+    grading, domino tests, block). checked.submit(name) starts it in the background
+    (PARALLEL_LABS at a time) and returns its Future."""
+    workers = Workers(PARALLEL_LABS)
+    futures: dict[str, Future] = {}
     lock = threading.Lock()
 
-    def run(name: str):
-        start = time.monotonic()
-        _signoff_wall["start"] = _signoff_wall["start"] or start
-        lab = load_lab(name)
-        try:
-            return lab, check(lab)
-        finally:
-            _signoff_s[name] = time.monotonic() - start
-            _signoff_wall["end"] = time.monotonic()
+    def record(name: str, job: Future) -> None:
+        if job.exception() is None:
+            _, start, end = job.result()
+            _signoff_s[name] = end - start
+            _signoff_wall["start"] = min(_signoff_wall["start"] or start, start)
+            _signoff_wall["end"] = max(_signoff_wall["end"] or end, end)
 
-    def submit(name: str):
+    def submit(name: str) -> Future:
         with lock:
-            if name not in jobs:
-                jobs[name] = pool.submit(run, name)
-            return jobs[name]
+            if name not in futures:
+                futures[name] = workers.submit(jobs.signoff, name)
+                futures[name].add_done_callback(lambda job, n=name: record(n, job))
+            return futures[name]
 
     def get(name: str):
-        return submit(name).result()
+        return load_lab(name), submit(name).result()[0]
 
     get.submit = submit
     yield get
-    pool.shutdown(cancel_futures=True)
+    workers.close()
 
 
 def prefetch(request, tests: tuple[str, ...], param: str, compute, workers: int = 2):
     """get(value) -> compute(value), for a module's one-core simulations: every value of param in
-    the selected tests named (in their order) starts now, workers at a time, so the tests that
-    follow wait for results made while the tests before them ran."""
+    the selected tests named (in their order) starts now, workers at a time in threads of this
+    process, so the tests that follow wait for results made while the tests before them ran.
+    get.wait() waits for every one started (before a test patches what they read)."""
     pool = ThreadPoolExecutor(workers)
-    jobs: dict = {}
+    jobs_: dict = {}
     lock = threading.Lock()
     for item in request.session.items:
         if item.module is request.module and item.originalname in tests and param in item.callspec.params:
             value = item.callspec.params[param]
-            if value not in jobs:
-                jobs[value] = pool.submit(compute, value)
+            if value not in jobs_:
+                jobs_[value] = pool.submit(compute, value)
     request.addfinalizer(lambda: pool.shutdown(cancel_futures=True))
 
     def get(value):
         with lock:
-            if value not in jobs:
-                jobs[value] = pool.submit(compute, value)
-        return jobs[value].result()
+            if value not in jobs_:
+                jobs_[value] = pool.submit(compute, value)
+        return jobs_[value].result()
+
+    def wait():
+        for job in list(jobs_.values()):
+            job.exception()
+    get.wait = wait
     return get
 
 
 PARALLEL_GRADES = 2   # a grading leaves a core idle in its serial steps; two at a time fill it
-GRADE_NICENESS = 10   # gradings take the cores the sign-offs and the tests in file order leave idle
 
 
 class Gradings:
-    """Reference layouts built once per lab, and gradings run PARALLEL_GRADES at a time in the
-    background at a lower priority: a lab's gradings are queued as soon as its sign-off (checked)
-    is done, the costliest first, and each test waits for its own."""
+    """Gradings run PARALLEL_GRADES at a time in worker processes (jobs.grading), at a lower
+    priority: a lab's gradings are queued as soon as its sign-off (checked) is done, the costliest
+    first, and each test waits for its own."""
 
     def __init__(self, tmp_path_factory, checked):
         self.tmp, self.checked = tmp_path_factory, checked
-        self.pool = ThreadPoolExecutor(PARALLEL_GRADES)
+        self.workers = Workers(PARALLEL_GRADES)
         self.lock = threading.Lock()
         self.layouts: dict[str, tuple] = {}
-        self.jobs: dict[tuple[str, str], Future] = {}
+        self.futures: dict[tuple[str, str], Future] = {}
 
     def layout(self, name: str):
-        """(lab, its reference layout GDS)."""
+        """(lab, its reference layout GDS), built in this process."""
         with self.lock:
             if name not in self.layouts:
                 lab = load_lab(name)
                 self.layouts[name] = lab, layout.build(lab, self.tmp.mktemp(f"ref_{name}") / f"{name}.gds")
             return self.layouts[name]
 
-    def submit(self, name: str, case: str, damage=None, known_damage=frozenset()) -> Future:
-        """Grade lab name's reference (damage None) or a copy made by damage(lab, gds, out), whose
-        damage may change the sheet lines known_damage, once the lab's sign-off is done (the sheet's
-        lab reference figures)."""
+    def submit(self, name: str, case: str = "reference", known_damage=frozenset()) -> Future:
+        """Grade lab name's reference (case "reference"), the reference as .mag (case "mag") or
+        the copy damaged by the fault named case, whose damage may change the sheet lines
+        known_damage, once the lab's sign-off is done (the sheet's lab reference figures)."""
         with self.lock:
             key = (name, case)
-            if key in self.jobs:
-                return self.jobs[key]
-            self.jobs[key] = done = Future()
+            if key in self.futures:
+                return self.futures[key]
+            self.futures[key] = done = Future()
+            folder = self.tmp.mktemp(f"{case}_{name}")
 
         def start(_signoff):
-            job = self.pool.submit(self._grade, name, case, damage, known_damage)
+            job = self.workers.submit(jobs.grading, name, case, frozenset(known_damage), folder)
             job.add_done_callback(lambda j: done.set_exception(j.exception()) if j.exception()
                                   else done.set_result(j.result()))
         self.checked.submit(name).add_done_callback(start)
         return done
 
-    def _grade(self, name, case, damage, known_damage):
-        lab, gds = self.layout(name)
-        folder = self.tmp.mktemp(f"{case}_{name}")
-        sub = None if damage is None else damage(lab, gds, folder / f"{case}.gds")
-        return lab, sub, G.grade(lab, sub, folder / "grades", known_damage=known_damage, niceness=GRADE_NICENESS)
-
-    def result(self, name: str, case: str = "reference", damage=None, known_damage=frozenset()):
-        return self.submit(name, case, damage, known_damage).result()
+    def result(self, name: str, case: str = "reference", known_damage=frozenset()):
+        return self.submit(name, case, known_damage).result()
 
 
 @pytest.fixture(scope="session")
@@ -154,14 +169,15 @@ def gradings(tmp_path_factory, checked):
     """The session's Gradings (started by start_early with every grading the selected tests ask for)."""
     g = Gradings(tmp_path_factory, checked)
     yield g
-    g.pool.shutdown(cancel_futures=True)
+    g.workers.close()
 
 
 @pytest.fixture(scope="session", autouse=True)
 def start_early(request):
     """At the start of the session, the work the selected tests will wait for, longest first: every
     lab's sign-off (signoff_order) when a test needs one, and every grading a test module's
-    grading_jobs(items) names (each queued when its lab's sign-off is done)."""
+    grading_jobs(items) names (each queued when its lab's sign-off is done). Both run in worker
+    processes forked here, before any test has patched anything."""
     items = [i for i in request.session.items if {"checked", "gradings"} & set(i.fixturenames)]
     if not items:
         return
@@ -170,14 +186,13 @@ def start_early(request):
         named = [n for n in names if f"[{n}" in item.nodeid or f"-{n}" in item.nodeid]
         need |= set(named or names)
     checked = request.getfixturevalue("checked")
+    modules = {item.module for item in items if "gradings" in item.fixturenames}
+    g = request.getfixturevalue("gradings") if modules else None
     for name in signoff_order(sorted(need)):
         checked.submit(name)
-    modules = {item.module for item in items if "gradings" in item.fixturenames}
-    if modules:
-        g = request.getfixturevalue("gradings")
-        for module in sorted(modules, key=lambda m: m.__name__):
-            for job in module.grading_jobs([i for i in items if i.module is module]):
-                g.submit(*job)
+    for module in sorted(modules, key=lambda m: m.__name__):
+        for job in module.grading_jobs([i for i in items if i.module is module]):
+            g.submit(*job)
 
 
 def pytest_runtest_logreport(report):

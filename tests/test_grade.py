@@ -33,44 +33,32 @@ def _lines(fault: dict, key: str) -> frozenset[str]:
 # ---- the gradings this file waits for (started by conftest's start_early) -------------------------
 
 def _job(item) -> tuple | None:
-    """(lab, case, damage, known_damage) of the grading a selected test of this file waits for, or None."""
+    """(lab, case, known_damage) of the grading a selected test of this file waits for (conftest's
+    Gradings.submit), or None."""
     p = getattr(item, "callspec", None)
     p = p.params if p else {}
     if "reference" in p:
-        return p["reference"], "reference", None, frozenset()
+        return p["reference"], "reference", frozenset()
     if "fault" in p:
-        return p["lab_name"], p["fault"]["name"], _fault_damage(p["fault"]), _known(p["fault"])
+        return p["lab_name"], p["fault"]["name"], _known(p["fault"])
     if "as_mag" in p:
-        return p["as_mag"], "mag", _as_mag, frozenset()
+        return p["as_mag"], "mag", frozenset()
     return None
 
 
 def _cost(job: tuple) -> int:
     """A grading's rank by cost, costliest first: a .mag (graded in full, nothing reused), a copy
     whose must lines run a bench or the domino tests, then the rest."""
-    lab, case, damage, known = job
+    lab, case, known = job
     if case == "mag":
         return 0
     fault = next((f for n, f in CASES if n == lab and f["name"] == case), None)
     return 1 if fault and _lines(fault, "must") & (set(G.STEP_LINES["bench_tt"]) | {"vectors_ss", "domino"}) else 2
 
 
-def _fault_damage(fault):
-    return lambda lab, gds, out: faults.copy(lab, gds, out, faults.EDITS[fault["name"]])
-
-
 def _known(fault) -> frozenset[str]:
     """The lines a fault's copy is graded with as its known damage: may, less what it must lose."""
     return _lines(fault, "may") - _lines(fault, "must")
-
-
-def _as_mag(lab, gds: Path, out: Path) -> Path:
-    """The reference converted to Magic (.mag via Magic's own GDS reader, the derived layers kept as
-    mask hints), alone in its hand-in folder: the conversion writes nothing beside it."""
-    src = out.parent / "hand_in"
-    mag = stub.gds_to_mag(gds, lab.name, src, out.parent / "convert")
-    assert sorted(p.name for p in src.iterdir()) == [mag.name]
-    return mag
 
 
 def grading_jobs(items) -> list[tuple]:
@@ -121,7 +109,7 @@ def test_fault_loses_its_points(lab_name, fault, gradings):
     is a may line; a DRC line lost lists the rule and where; a named vector is marked wrong; a named
     domino test fails at its corner; a damaged copy gets no pictures."""
     must, may = _lines(fault, "must"), _lines(fault, "may")
-    lab, _, summary = gradings.result(lab_name, fault["name"], _fault_damage(fault), _known(fault))
+    lab, _, summary = gradings.result(lab_name, fault["name"], _known(fault))
     lost = _lost(summary)
     reasons = {k: summary["lines"][k]["reason"] for k in lost}
     assert must <= lost, {"not lost": sorted(must - lost), **reasons}
@@ -214,9 +202,9 @@ def test_bad_submissions_refused(reference_layout, tmp_path):
 
 @pytest.mark.parametrize("as_mag", LABS)
 def test_reference_as_mag(as_mag, gradings):
-    """The reference layout handed in as Magic (_as_mag) gets full marks, and grading writes nothing
-    beside the submission either; graded in the background pool with the other gradings."""
-    lab, mag, summary = gradings.result(as_mag, "mag", _as_mag)
+    """The reference layout handed in as Magic (jobs.as_mag) gets full marks, and grading writes
+    nothing beside the submission either; graded in the background pool with the other gradings."""
+    lab, mag, summary = gradings.result(as_mag, "mag")
     lost = _lost(summary)
     assert not lost, {k: summary["lines"][k]["reason"] for k in lost}
     assert summary["score"] == summary["max"] == G.max_points(lab)

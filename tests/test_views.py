@@ -323,6 +323,14 @@ def _simulations(request):
         request.getfixturevalue(name)
 
 
+@pytest.fixture
+def settled(leakage, resimulated, constraints):
+    """The file's background simulations all done: a test that patches the characteriser waits for
+    them, so that none of them runs with its patch."""
+    for get in (leakage, resimulated, constraints):
+        get.wait()
+
+
 @pytest.fixture(scope="module")
 def leakage(request, prepared, tmp_path_factory):
     """leakage(name) -> ch.leakage of the lab's every characterised vector at tt, two labs at a time
@@ -343,7 +351,7 @@ def test_leakage_keeps_the_model_state(name, leakage):
 @pytest.mark.parametrize("name, iterations, error", [
     ("ec_xor3_ddom_1", ch.OP_ITERATIONS, "not at the model's level"),
     ("ec_and4_ttn_1", 100, "gmin or source stepping")])
-def test_leakage_without_history_is_caught(name, iterations, error, tmp_path, monkeypatch):
+def test_leakage_without_history_is_caught(name, iterations, error, tmp_path, monkeypatch, settled):
     """Seeded from precharge alone (the history's clock edge moved past its end), the operating
     point of ec_xor3_ddom_1 settles with a dynamic node near its output inverter's trip point (X
     about 1.4 V where the model says 0), and with ngspice's default 100 iterations that of
@@ -423,7 +431,7 @@ def test_shifted_constraint_is_caught(name, constraints, tmp_path):
 
 
 @pytest.mark.parametrize("name", LIB_LABS)
-def test_halved_delay_is_caught(name, prepared, resimulated, tmp_path, monkeypatch):
+def test_halved_delay_is_caught(name, prepared, resimulated, tmp_path, monkeypatch, settled):
     """A Liberty copy with one cell_rise table halved fails the re-simulation check: its value at
     the point re-simulated for test_resimulated_point_within_10_percent (that simulation, handed to
     ch.check_point in place of running it again) is off by more than the check's 10 %."""

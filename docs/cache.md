@@ -38,7 +38,12 @@ the lab with the most transistors first, two labs at a time (`ECDORA_PARALLEL_LA
 and every grading the selected tests ask for is queued behind its lab's sign-off: as soon as a
 lab has signed off, its gradings run, two at a time and at a lower priority (nice 10), the costliest
 first (a `.mag`, graded in full; then the copies whose must lines run a bench or the domino tests;
-then the rest). The tests themselves run in file order and wait for their results, so the
-sign-offs, the block's routing and the views' checks keep their pace while the gradings take
-whatever core they leave idle. The run ends with the wall time of each test
+then the rest). Both run in worker processes forked before the first test (`tests/jobs.py`): a
+test that patches the template, a module or an environment variable for a moment cannot reach a
+sign-off or a grading running beside it. The tests themselves run in file order and wait for
+their results, so the sign-offs, the block's routing and the views' checks keep their pace while
+the gradings take whatever core they leave idle. In `tests/test_views.py` the one-core
+simulations of the later tests (leakage, the re-simulated points, the constraints) start with
+the file's first test, two at a time in threads; a test that patches the characteriser waits
+for them first (`settled`). The run ends with the wall time of each test
 file and of each lab's sign-off, then with the list of what is not yet met.
