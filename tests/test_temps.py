@@ -84,8 +84,6 @@ def test_narrowed_band_is_flagged(clean, tmp_path):
     report = (out / "report.md").read_text()
     assert f"| {CELL} | **OUT OF BAND** |" in report
     assert re.search(rf"worst delay {worst:.1f} ps outside 0\.0 \.\. {0.95 * worst:.1f} ps", report), report
-    assert main(args + ["--report-only"]) == 0          # reports, does not fail
-    assert "**OUT OF BAND**" in (out / "report.md").read_text()
 
 
 def test_bands_rule_and_file(tmp_path):
@@ -130,15 +128,13 @@ def test_committed_bands_follow_the_rule():
 
 def test_skipped_or_unjudged_cell_fails_the_run(clean, tmp_path):
     """A cell that was skipped (here: its figures.json says it was not signed off) or has no bands
-    to be judged against makes `ecdora temps` exit 1, --report-only or not."""
+    to be judged against makes `ecdora temps` exit 1."""
     _, out, bands = clean
     skipped = tmp_path / "skipped"
     (skipped / CELL).mkdir(parents=True)
     (skipped / CELL / "figures.json").write_text(json.dumps({"cell": CELL, "skipped": "not signed off"}))
-    for extra in ([], ["--report-only"]):
-        assert main(["temps", CELL, "--bands", str(bands), "--out", str(skipped), "--reuse", *extra]) == 1
+    assert main(["temps", CELL, "--bands", str(bands), "--out", str(skipped), "--reuse"]) == 1
     nobands = tmp_path / "nobands"
     nobands.mkdir()
-    for extra in ([], ["--report-only"]):
-        assert main(["temps", CELL, "--bands", str(nobands), "--out", str(out), "--reuse", *extra]) == 1
+    assert main(["temps", CELL, "--bands", str(nobands), "--out", str(out), "--reuse"]) == 1
     assert main(["temps", CELL, "--bands", str(bands), "--out", str(out), "--reuse"]) == 0

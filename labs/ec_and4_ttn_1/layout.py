@@ -1,4 +1,5 @@
-"""Reference layout of ec_and4_ttn_1: noise-tolerant footed domino AND4, placed by hand.
+"""Reference layout of ec_and4_ttn_1: noise-tolerant footed domino AND4.
+Every coordinate is written out in this file; no placer or router made it.
 
 Two nfet pieces and two pfet pieces, left to right:
 

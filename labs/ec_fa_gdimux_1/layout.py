@@ -1,4 +1,5 @@
-"""Reference layout of ec_fa_gdimux_1: the 29T modified-GDI mux adder, placed and routed by hand.
+"""Reference layout of ec_fa_gdimux_1: the 29T modified-GDI mux adder.
+Every coordinate is written out in this file; no placer or router made it.
 
 Three diffusion pieces share the strips (left to right; [g] a gate, a bare name a contact,
 n/p the nfet and pfet strips, '|' a diffusion break, '.' no diffusion under a gate):

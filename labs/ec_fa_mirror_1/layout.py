@@ -1,4 +1,5 @@
-"""Reference layout of ec_fa_mirror_1: the 28T mirror adder, placed and routed by hand.
+"""Reference layout of ec_fa_mirror_1: the 28T mirror adder.
+Every coordinate is written out in this file; no placer or router made it.
 
 Three diffusion chains share one nfet strip and one pfet strip (x in um, left to right):
 

@@ -1,4 +1,5 @@
-"""Layout of ec_fa_tfa_1: the transmission-function adder (TFA) with output inverters, by hand.
+"""Layout of ec_fa_tfa_1: the transmission-function adder (TFA) with output inverters.
+Every coordinate is written out in this file; no placer or router made it.
 
 Nets: H = A xor B, HN = not H, AN = not A, SB = not SUM, CB = not COUT.
 Three diffusion chains share the nfet and pfet strips (left to right; [g] is a gate; a split

@@ -1,4 +1,5 @@
-"""Reference layout of ec_fa_tga_1: the 24T transmission-gate adder, placed and routed by hand.
+"""Reference layout of ec_fa_tga_1: the 24T transmission-gate adder.
+Every coordinate is written out in this file; no placer or router made it.
 
 Twelve shared (n+p) gate columns, left to right (x in um):
 

@@ -1,4 +1,5 @@
-"""Reference layout of ec_maj3_dom_1: footed domino majority gate with keeper, placed by hand.
+"""Reference layout of ec_maj3_dom_1: footed domino majority gate with keeper.
+Every coordinate is written out in this file; no placer or router made it.
 
 One nfet strip and one pfet strip (x in um before the offset DX, left to right):
 

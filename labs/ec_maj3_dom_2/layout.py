@@ -1,4 +1,5 @@
-"""Reference layout of ec_maj3_dom_2: footed domino majority gate, drive 2, placed by hand.
+"""Reference layout of ec_maj3_dom_2: footed domino majority gate, drive 2.
+Every coordinate is written out in this file; no placer or router made it.
 
 The pull-down and keeper are those of ec_maj3_dom_1, the precharge pfet has the full strip (W 0.58)
 and the output stage is a two-finger inverter on tall diffusion (nfets W 0.73, pfets W 1.00, two

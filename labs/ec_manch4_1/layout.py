@@ -1,4 +1,5 @@
-"""Reference layout of ec_manch4_1: four-bit Manchester carry chain in footed domino, by hand.
+"""Reference layout of ec_manch4_1: four-bit Manchester carry chain in footed domino.
+Every coordinate is written out in this file; no placer or router made it.
 
 A carry-in block, then one block per bit (k = 0..3), left to right:
 

@@ -1,4 +1,5 @@
-"""Reference layout of ec_mux2_gdi_1: dual-rail GDI mux, restorer and output inverter, by hand.
+"""Reference layout of ec_mux2_gdi_1: dual-rail GDI mux, restorer and output inverter.
+Every coordinate is written out in this file; no placer or router made it.
 
 Three diffusion chains on the nfet and pfet strips (x in um, left to right; [g] is a gate):
 

@@ -1,4 +1,5 @@
-"""Reference layout of ec_or8_dfd_1: diode-footed domino eight-input OR, placed by hand.
+"""Reference layout of ec_or8_dfd_1: diode-footed domino eight-input OR.
+Every coordinate is written out in this file; no placer or router made it.
 
 One nfet strip in two pieces and one pfet strip (* marks lvt nfets):
 

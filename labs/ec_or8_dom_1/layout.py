@@ -1,4 +1,5 @@
-"""Reference layout of ec_or8_dom_1: footed domino eight-input OR with keeper, placed by hand.
+"""Reference layout of ec_or8_dom_1: footed domino eight-input OR with keeper.
+Every coordinate is written out in this file; no placer or router made it.
 
 One nfet strip and one pfet strip (x in um before the offset DX):
 

@@ -1,4 +1,5 @@
-"""Reference layout of ec_xor2_gdi_1: GDI XOR/XNOR, restorer and output inverter, placed by hand.
+"""Reference layout of ec_xor2_gdi_1: GDI XOR/XNOR, restorer and output inverter.
+Every coordinate is written out in this file; no placer or router made it.
 
 Three diffusion chains on the nfet and pfet strips (x in um, left to right; [g] is a gate):
 

@@ -1,4 +1,5 @@
-"""Reference layout of ec_xor3_ddom_1: dual-rail footed domino XOR3 / XNOR3, placed by hand.
+"""Reference layout of ec_xor3_ddom_1: dual-rail footed domino XOR3 / XNOR3.
+Every coordinate is written out in this file; no placer or router made it.
 
 One nfet strip (three pieces) and two pfet pieces, left to right:
 

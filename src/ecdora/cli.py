@@ -75,7 +75,6 @@ def main(argv: list[str] | None = None) -> int:
                              "labs/CELL/datasheet.toml [temps] bands; exit 1 when a figure leaves its band")
     p_temps.add_argument("cells", nargs="*", metavar="CELL")
     p_temps.add_argument("--set-bands", action="store_true", help="write the [temps] bands from this measurement")
-    p_temps.add_argument("--report-only", action="store_true", help="exit 0 even when a cell leaves its band")
     p_temps.add_argument("--bands", default=None, metavar="DIR", help="read bands from DIR/CELL/datasheet.toml")
     p_temps.add_argument("--out", default=None, metavar="DIR", help="work and report folder (default build/temps)")
     p_temps.add_argument("--jobs", type=int, default=None, help="parallel cells (default: the usable cores)")
@@ -137,7 +136,7 @@ def main(argv: list[str] | None = None) -> int:
             from .temps import main_temps
             pdk_root()
             require_tool("ngspice")
-            return main_temps(args.cells, args.set_bands, args.report_only, args.bands, args.out,
+            return main_temps(args.cells, args.set_bands, args.bands, args.out,
                               args.jobs, args.reuse)
         if args.command == "block":
             from .block import main_block

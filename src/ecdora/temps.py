@@ -398,7 +398,7 @@ def _workers(n: int) -> int:
     return max(1, min(cores(), n))
 
 
-def main_temps(cells: list[str], set_bands: bool = False, report_only: bool = False,
+def main_temps(cells: list[str], set_bands: bool = False,
                bands_dir: str | None = None, out: str | None = None, jobs: int | None = None,
                reuse: bool = False) -> int:
     start = time.monotonic()
@@ -464,5 +464,5 @@ def main_temps(cells: list[str], set_bands: bool = False, report_only: bool = Fa
     print(f"temps: {len(verdicts)} cell(s) measured, {len(bad)} out of band, "
           f"{len(skipped)} skipped, {len(unjudged)} without bands; wall {wall:.0f} s")
     sys.stdout.flush()
-    # a skipped cell or one without bands was not judged: never a pass, --report-only or not
-    return 1 if skipped or unjudged or (bad and not report_only) else 0
+    # a skipped cell or one without bands was not judged: never a pass
+    return 1 if skipped or unjudged or bad else 0

@@ -144,5 +144,5 @@ while it holds a row.
 
 Python packages come from PyPI (`pyproject.toml`): gdstk, numpy, jinja2, pytest; LibreCell's
 `lclayout` in `build/lcvenv` (`make test` installs it); the KLayout DRC deck runs in `klayout` on
-PATH. Test inputs we write live in `tests/cases/`; kit files are read from `$PDK_ROOT` at run time
-and never copied. Everything built goes to the git-ignored `build/`.
+PATH. Test inputs written for this project live in `tests/cases/`; kit files are read from
+`$PDK_ROOT` at run time and never copied. Everything built goes to the git-ignored `build/`.

@@ -36,7 +36,7 @@ right edges, so that Magic's own npc, written when a `.mag` is read back, stays 
 seven areaid boxes, and the 9 `sky130_ef_sc_hd__` cells) as drawn, without cutting shapes at the
 cell edge, and compares what each draws near each side: within spacing - setback of every side
 rule (for npc: only what reaches more than 0.005 um past the edge) and within the [edges] window
-of the layers we draw up to the edge (implants 0.38 um, nwell 1.46 um). Cells with equal profiles
+of the layers the labs draw up to the edge (implants 0.38 um, nwell 1.46 um). Cells with equal profiles
 present the same edge to a cell that keeps the setbacks; one cell per profile is chosen, the
 fewest and narrowest. With the template as it is, 22 cells show all of the kit's edges.
 

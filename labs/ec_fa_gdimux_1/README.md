@@ -59,8 +59,8 @@ template's strip widths.
 keeps the template levels, 0.9 / 0.1 VDD.
 
 Some internal levels stay degraded. COB is driven high only through the nfet MN3, and MP3 is off at
-CIN = 1. I measured this at schematic level with ngspice DC operating points of the CDL, all eight
-input states, kit models:
+CIN = 1. Measured at schematic level with ngspice DC operating points of the CDL, all eight input
+states, kit models:
 
 | | tt 27 C 1.80 V | ss 100 C 1.60 V |
 |---|---|---|

@@ -94,7 +94,8 @@ SKY130 forces the other 22:
 CELL=ec_fa_hyb_1`) is recorded in [lclayout.json](lclayout.json), with what it placed, where it
 stopped and whether its GDS signs off.
 
-The shipped layout is drawn by hand in `layout.py`, whose docstring lists every chain and track:
+The shipped layout is drawn in `layout.py` (every coordinate written out); its docstring lists every
+chain and track:
 
 * The mirror carry with a hub, as in `ec_fa_mirror_1`. COB's nfet and pfet drains meet in an li1
   column inside the carry (its A gate sits 0.68 from the CIN gate, so the column clears both pads),

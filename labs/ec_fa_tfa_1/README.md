@@ -61,7 +61,7 @@ N1 0.51, T1 0.93, T2 1.255, T3 1.58, P1 2.085. Column spacings (layout.py):
 - *lclayout first.* Its run on `ec_fa_tfa_1.lclayout.sp` (`make lclayout CELL=ec_fa_tfa_1`) is
   recorded in [lclayout.json](lclayout.json), with what it placed, where it stopped and whether
   its GDS signs off.
-- *Hand layout.* `layout.py` places three diffusion chains by hand:
+- *Layout.* `layout.py` places three diffusion chains, every coordinate written out:
   - K1: XOR, A inverter and H inverter. The nfet strip is continuous; the pfet strip breaks
     between A and AN.
   - K2: the SB network.

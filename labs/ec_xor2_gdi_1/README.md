@@ -78,7 +78,7 @@ between chains 1 and 2 to T1, picks up chain 2's nfet XO contact and ends on the
 (row L). XN leaves chain 1's nfet on N1 to the XN column, then T3 to the output-inverter pad
 (row H). A runs on T2 to its pad (row M), B on T3 between its two row-H pads. No primitive was
 missing; pads that must overlap their gate (poly.2 notch) or avoid a neighbouring via (met1.2,
-mcon.2) are placed off the gate line by hand.
+mcon.2) are placed off the gate line in `layout.py`.
 
 What limits the width: the two diffusion breaks (0.72 um between chain 1 and 2 for the XO drop,
 0.56 um in the nfet strip) and the two pads squeezed between the XN and X columns (restorer
