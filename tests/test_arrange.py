@@ -263,3 +263,52 @@ def test_abutment_catches_a_copy_over_a_copy_at_one_offset(tmp_path):
     offsets = {m.group(1) for f in r["findings"] if f.startswith("klayout lvtn.2 ")
                and (m := re.search(r"a copy over a copy, (-?\d+) sites along", f))}
     assert offsets == {"1", "-1"}, r["findings"]
+
+
+def test_floor_chunks_hold_the_segment_exactly():
+    """Neighbours fill a floor up to floor_segment_um and no further: a run that adds up to the
+    limit stays one floor, the same run against a limit a hair shorter is cut; a neighbour longer
+    than the limit stands on a floor of its own."""
+    units = [3, 3, 4]
+    assert arrange._chunks(units, lambda u: u, 6.0) == [[3, 3], [4]]
+    assert arrange._chunks(units, lambda u: u, 5.99) == [[3], [3], [4]]
+    assert arrange._chunks(units, lambda u: u, 10.0) == [[3, 3, 4]]
+    assert arrange._chunks([9, 1], lambda u: u, 5.0) == [[9], [1]]
+
+
+def test_findings_name_the_neighbour_within_half_a_micron():
+    """An error box 0.5 um from a neighbour's frame names it, 0.51 um away it does not (the
+    cell's own copies then, or what they were placed for); outside every floor is said so."""
+    placed = [{"cell": "ec_x_1", "floor": "f_0", "note": "", "box": (0.0, 0.0, 4.6, 2.72)},
+              {"cell": "kit_n", "floor": "f_0", "note": "", "box": (4.6, 0.0, 6.0, 2.72)},
+              {"cell": "ec_x_1", "floor": "f_1", "note": "a copy over a copy, 2 sites along",
+               "box": (0.0, -21.76, 4.6, -19.04)}]
+    assert arrange.neighbours(placed, (4.0, 1.0, 4.1, 1.1), "ec_x_1") == ("f_0", "beside kit_n")
+    assert arrange.neighbours(placed, (4.0, 1.0, 4.09, 1.1), "ec_x_1") == ("f_0", "beside copies of ec_x_1")
+    assert arrange.neighbours(placed, (6.5, 1.0, 6.6, 1.1), "ec_x_1") == ("f_0", "beside kit_n")
+    assert arrange.neighbours(placed, (6.51, 1.0, 6.6, 1.1), "ec_x_1") == ("outside every floor", "beside copies of ec_x_1")
+    assert arrange.neighbours(placed, (1.0, -20.0, 1.1, -19.9), "ec_x_1") == ("f_1", "a copy over a copy, 2 sites along")
+
+
+def _bare(name: str, sites: int, extra=None) -> gdstk.Cell:
+    """A cell of its areaid frame alone, sites wide (extra: one more rectangle of a layer)."""
+    cell = gdstk.Cell(name)
+    width = sites * template()["row"]["site_um"]
+    cell.add(gdstk.rectangle((0, 0), (width, template()["row"]["height_um"]), *template()["layers"]["areaid_sc"]))
+    if extra:
+        key, box = extra
+        cell.add(gdstk.rectangle(box[:2], box[2:], *template()["layers"][key]))
+    return cell
+
+
+@pytest.mark.parametrize("order", ["narrow first", "wide first"])
+def test_edge_groups_keep_the_narrowest_of_equal_edges(order):
+    """Of two cells with equal edges the narrower shows them, whichever comes first; a cell with an
+    edge of its own (nwell at its left edge) is chosen beside it."""
+    narrow, wide = ("b_narrow", _bare("b_narrow", 2)), ("a_wide", _bare("a_wide", 3))
+    cells = dict([narrow, wide] if order == "narrow first" else [wide, narrow])
+    windows = edges.windows()
+    assert arrange._covering({n: (c, "") for n, c in cells.items()}, windows) == ("b_narrow",)
+    other = _bare("c_other", 4, ("nwell", (-0.19, 1.3, 1.0, 2.9)))
+    assert set(arrange._covering({**{n: (c, "") for n, c in cells.items()}, "c_other": (other, "")}, windows)) \
+        == {"b_narrow", "c_other"}

@@ -160,3 +160,35 @@ def test_npc_licon_finds_a_poly_licon_outside_npc(tmp_path):
         out = tmp_path / f"cut_{short}.gds"
         lib.write_gds(str(out))
         assert (npc_licon(out, lab.name) != []) == found, short
+
+
+# -- Magic's error count: listed only when above 0 --------------------------------------------------
+def _magic_out(monkeypatch, tmp_path, lines: list[str]):
+    """drc._magic_drc on a one-shape GDS with Magic's output replaced by lines (tab-separated)."""
+    import ecdora.drc as drc_mod
+    cell = gdstk.Cell("C")
+    cell.add(gdstk.rectangle((0, 0), (1, 1), *config.template()["layers"]["met1"]))
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    lib.add(cell)
+    lib.write_gds(str(tmp_path / "c.gds"))
+    monkeypatch.setattr(drc_mod, "run_magic", lambda script, cwd, name: "\n".join(lines) + "\n")
+    return drc_mod._magic_drc(tmp_path / "c.gds", "C", tmp_path / "work")
+
+
+def test_magic_count_zero_is_clean_and_one_is_listed(monkeypatch, tmp_path):
+    """A count of 0 with nothing listed is 0 errors; a count of 1 with its box listed is 1 error."""
+    done = "ECDORA_DRC_DONE\t{}\t0 0 200 200"
+    assert _magic_out(monkeypatch, tmp_path, [done.format(0)])["errors"] == 0
+    r = _magic_out(monkeypatch, tmp_path, ["ECDORA_DRC_ITEM\tm1.2\t0.0 0.0 0.1 0.1", done.format(1)])
+    assert r == {"errors": 1, "items": [("m1.2", (0.0, 0.0, 0.1, 0.1))]}
+
+
+@pytest.mark.parametrize("lines,words", [
+    (["ECDORA_DRC_DONE\t1\t0 0 200 200"], "listed none"),                      # counted, not listed
+    (["ECDORA_DRC_DONE\tabc\t0 0 200 200"], "no error count"),                 # garbled count
+    (["ECDORA_DRC_DONE\t\t0 0 200 200"], "no error count"),                    # count missing
+    (["nothing from Magic"], "did not finish"),                                 # no end line
+])
+def test_magic_count_garbled_or_missing_fails(monkeypatch, tmp_path, lines, words):
+    with pytest.raises(EcdoraError, match=words):
+        _magic_out(monkeypatch, tmp_path, lines)

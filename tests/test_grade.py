@@ -255,3 +255,34 @@ def test_cli_prints_a_refusal_as_one_reason(tmp_path, capsys):
     assert G.main_grade(LABS[0], str(notes), str(tmp_path / "grades")) == 2
     out = capsys.readouterr().out
     assert "REFUSED: notes.gds is neither a GDS" in out and "lost" not in out, out
+
+
+def test_a_step_reuses_only_when_every_line_it_feeds_is_known_damage():
+    """The tt bench feeds four lines: with all four named it only reuses, with one of them left out
+    it runs; a step of no line list (LVS) always runs."""
+    tt = set(G.STEP_LINES["bench_tt"])
+    assert G.reuse_only("bench_tt", tt) and G.reuse_only("bench_tt", tt | {"lvs"})
+    for line in tt:
+        assert not G.reuse_only("bench_tt", tt - {line}), line
+    assert not G.reuse_only("lvs", set(G.BY_KEY)) and not G.reuse_only("bench_tt", set())
+
+
+def test_known_damage_naming_no_line_is_refused(tmp_path):
+    """A damaged copy graded with a line name that is no sheet line: an error before anything runs."""
+    with pytest.raises(G.EcdoraError, match="names no sheet line: vectors"):
+        G.grade(load_lab(LABS[0]), None, tmp_path, known_damage=frozenset({"vectors", "lvs"}))
+    assert not list(tmp_path.iterdir())
+
+
+def test_size_limit_refuses_one_byte_past_it(tmp_path):
+    """A file one byte over MAX_BYTES is refused for its size, unread; one of exactly MAX_BYTES is
+    read (and refused here for what it holds, not for its size)."""
+    lab = load_lab(LABS[0])
+    for size, over in ((G.MAX_BYTES + 1, True), (G.MAX_BYTES, False)):
+        path = tmp_path / f"{size}.gds"
+        with open(path, "wb") as f:
+            f.write(G.GDS_HEADER)
+            f.truncate(size)
+        with pytest.raises(G.Refused) as err:
+            G.screen(lab, path)
+        assert ("the limit is" in str(err.value)) == over, (size, str(err.value))

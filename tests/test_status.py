@@ -321,3 +321,15 @@ def test_readme_speed_lines_are_the_bench_report():
     start = text.index(benchmark.README_MARKS[0])
     damaged = text[:start] + text[start:].replace(" min", "0 min", 1)
     assert benchmark.readme_with_block(damaged, report) != damaged
+
+
+def test_fault_list_garbled_is_refused(tmp_path):
+    """A fault whose path is neither grader nor views, and a page without the table's marks, are
+    errors, not a silent table or row."""
+    with pytest.raises(EcdoraError, match="grader or views"):
+        status.fault_test({**GOALS["fault"][0], "path": "elsewhere"}, "ec_mux2_gdi_1")
+    page = tmp_path / "status.md"
+    page.write_text("# no table here\n")
+    with pytest.raises(EcdoraError, match="no <!-- faults"):
+        status.write_fault_table(page)
+    assert page.read_text() == "# no table here\n"

@@ -87,6 +87,12 @@ STEP_LINES = {"magic_taps": ("drc_magic_taps",), "klayout_taps": ("drc_klayout_t
               "domino": ("domino",)}
 
 
+def reuse_only(step: str, known_damage) -> bool:
+    """Whether a step of the grading only reuses a kept result: a costly step (STEP_LINES) whose
+    every line is in known_damage."""
+    return step in STEP_LINES and set(STEP_LINES[step]) <= set(known_damage)
+
+
 def max_points(lab: Lab) -> int:
     """The most a submission of lab can score: the points of the lines that apply to it (a line
     that does not apply is n/a and carries no points; a domino lab's sheet totals 100)."""
@@ -458,8 +464,7 @@ def evaluate(lab: Lab, submission: Path | None, work: Path, known_damage: frozen
         jobs: dict[str, Future] = {}
 
         def sub(key, fn, *a):
-            lines = STEP_LINES.get(key)
-            jobs[key] = pool.submit(_attempt, fn, *a, reuse_only=bool(lines) and set(lines) <= set(known_damage))
+            jobs[key] = pool.submit(_attempt, fn, *a, reuse_only=reuse_only(key, known_damage))
             jobs[key].add_done_callback(lambda job, k=key: report(k, job))
 
         sub("reference", lab_reference, lab, work)

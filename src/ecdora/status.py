@@ -385,8 +385,8 @@ def fault_lines(goals: dict, names: list[str]) -> frozenset[str]:
     return frozenset(out)
 
 
-def fault_applies(lab: Lab, fault: dict) -> str:
-    """'' when fault applies to lab, else why not (the fault's not_applicable)."""
+def fault_excluded(lab: Lab, fault: dict) -> str:
+    """Why fault does not apply to lab (the fault's not_applicable), or '' when it does."""
     if "labs" in fault:
         ok = lab.name in fault["labs"]
     else:
@@ -411,7 +411,7 @@ def fault_cases(goals: dict | None = None, labs_dir: Path = LABS) -> list[tuple[
     """(lab, fault) for every fault of goals.toml on every lab it applies to, in lab order."""
     goals = goals or load_goals()
     return [(n, f) for n in lab_names(labs_dir) for f in goals.get("fault", [])
-            if not fault_applies(read_lab(labs_dir / n), f)]
+            if not fault_excluded(read_lab(labs_dir / n), f)]
 
 
 FAULT_TABLE = ("<!-- faults: written by `ecdora status --write-faults` from goals.toml [[fault]] and the labs -->",
@@ -426,7 +426,7 @@ def fault_table(goals: dict | None = None, labs_dir: Path = LABS) -> str:
     labs = {n: read_lab(labs_dir / n) for n in names}
     rows = ["| fault | what | caught by | runs on | does not apply |", "|---|---|---|---|---|"]
     for f in goals.get("fault", []):
-        on = [n for n in names if not fault_applies(labs[n], f)]
+        on = [n for n in names if not fault_excluded(labs[n], f)]
         off = [n for n in names if n not in on]
         caught = (", ".join(f"`{k}`" for k in sorted(fault_lines(goals, f["must"]))) if f["path"] == "grader"
                   else f"`{f['test'].split('::')[-1].split('[')[0]}`")
@@ -480,7 +480,7 @@ def cell_rows(ev: Evidence, goals: dict) -> list[Row]:
             rows.append(Row(f"cell.{name}.{key}", f"{name}: {spec['what']}", f"`{pattern}` passes",
                             measured, met, issue, "run"))
         for fault in goals.get("fault", []):
-            if fault_applies(lab, fault):
+            if fault_excluded(lab, fault):
                 continue
             pattern = fault_test(fault, name)
             met, measured = _test_row(ev, pattern)
