@@ -21,9 +21,9 @@ schematic, a tool missing from PATH, `PDK_ROOT` or `FLOW_HOME` unset. Measured b
 (per lab and per test file in `reports/bench.md`):
 
 <!-- bench: written by `make bench` from reports/bench.json -->
-- Grading one submission on 2 of 8 cores (2026-12-17, commit 181b48e): every lab in 7.5 to 29.7 s, the slowest ec_or8_dfd_1.
-- `.ci/run` in a fresh clone with an empty HOME on 2 of 8 cores (2026-12-17, commit 181b48e): 25.0 min, 701 passed.
-- Modelled suite time (`reports/bench.md`): 15 labs, 2 corners 24 min; 40 labs, 2 corners 49 min; 40 labs, 3 corners 52 min; 50 labs, 3 corners 62 min.
+- Grading one submission on 2 of 8 cores (2026-12-18, commit 98972a4): every lab in 7.9 to 32.1 s, the slowest ec_or8_dfd_1.
+- `.ci/run` in a fresh clone with an empty HOME on 2 of 8 cores (2026-12-18, commit 98972a4): 26.7 min, 714 passed.
+- Modelled suite time (`reports/bench.md`): 15 labs, 2 corners 26 min; 40 labs, 2 corners 53 min; 40 labs, 3 corners 56 min; 50 labs, 3 corners 68 min.
 <!-- /bench -->
 
 ## Grade a submission

@@ -1,104 +1,104 @@
 # Benchmark (`make bench`)
 
-Written by `ecdora bench` on 2026-12-17, commit 181b48e, on 2 of this machine's 8 cores (taskset-style affinity). reports/bench.json holds the same figures; `make status` reads them.
+Written by `ecdora bench` on 2026-12-18, commit 98972a4, on 2 of this machine's 8 cores (taskset-style affinity). reports/bench.json holds the same figures; `make status` reads them.
 
 ## Grading one submission (the lab's reference layout), 2 cores
 
-Measured 2026-12-17, commit 181b48e.
+Measured 2026-12-18, commit 98972a4.
 
 | lab | seconds | score |
 |---|---|---|
-| ec_xor2_gdi_1 | 7.5 | 90 / 90 |
-| ec_fa_tfa_1 | 8.2 | 90 / 90 |
-| ec_mux2_gdi_1 | 8.5 | 90 / 90 |
-| ec_xnor3_hyb_1 | 8.8 | 90 / 90 |
-| ec_fa_tga_1 | 8.9 | 90 / 90 |
-| ec_fa_mirror_1 | 9.2 | 90 / 90 |
-| ec_fa_gdimux_1 | 9.7 | 90 / 90 |
-| ec_fa_hyb_1 | 9.7 | 90 / 90 |
-| ec_maj3_dom_1 | 9.8 | 100 / 100 |
-| ec_maj3_dom_2 | 10.8 | 100 / 100 |
-| ec_or8_dom_1 | 12.9 | 100 / 100 |
-| ec_and4_ttn_1 | 14.4 | 100 / 100 |
-| ec_xor3_ddom_1 | 23.0 | 100 / 100 |
-| ec_manch4_1 | 27.4 | 100 / 100 |
-| ec_or8_dfd_1 | 29.7 | 100 / 100 |
+| ec_mux2_gdi_1 | 7.9 | 90 / 90 |
+| ec_xor2_gdi_1 | 8.5 | 90 / 90 |
+| ec_xnor3_hyb_1 | 8.6 | 90 / 90 |
+| ec_fa_tfa_1 | 9.3 | 90 / 90 |
+| ec_fa_mirror_1 | 9.6 | 90 / 90 |
+| ec_fa_gdimux_1 | 9.8 | 90 / 90 |
+| ec_fa_hyb_1 | 10.0 | 90 / 90 |
+| ec_fa_tga_1 | 10.0 | 90 / 90 |
+| ec_maj3_dom_1 | 10.5 | 100 / 100 |
+| ec_maj3_dom_2 | 11.5 | 100 / 100 |
+| ec_or8_dom_1 | 12.4 | 100 / 100 |
+| ec_and4_ttn_1 | 15.9 | 100 / 100 |
+| ec_xor3_ddom_1 | 28.0 | 100 / 100 |
+| ec_manch4_1 | 29.4 | 100 / 100 |
+| ec_or8_dfd_1 | 32.1 | 100 / 100 |
 
 ## The CI suite (`.ci/run`, fresh clone, empty HOME), 2 cores
 
-Measured 2026-12-17, commit 181b48e: 25.0 min, exit 0, 701 passed.
+Measured 2026-12-18, commit 98972a4: 26.7 min, exit 0, 714 passed.
 
 | test file | seconds |
 |---|---|
-| tests/test_block.py | 307 |
-| tests/test_grade.py | 279 |
+| tests/test_block.py | 330 |
+| tests/test_grade.py | 303 |
 | tests/test_views.py | 272 |
-| tests/test_arrange.py | 232 |
-| tests/test_temps.py | 208 |
-| tests/test_bench.py | 67 |
-| tests/test_lclayout.py | 25 |
-| tests/test_domino.py | 25 |
+| tests/test_temps.py | 240 |
+| tests/test_arrange.py | 199 |
+| tests/test_bench.py | 98 |
+| tests/test_lclayout.py | 28 |
+| tests/test_domino.py | 28 |
 | tests/test_drc_lvs.py | 19 |
-| tests/test_originality.py | 13 |
-| tests/test_models.py | 8 |
+| tests/test_originality.py | 17 |
+| tests/test_models.py | 10 |
 | tests/test_edges.py | 5 |
+| tests/test_status.py | 4 |
 | tests/test_cli.py | 2 |
-| tests/test_status.py | 2 |
 | tests/test_cache.py | 2 |
 | tests/test_text.py | 2 |
-| tests/test_datasheet.py | 0 |
 | tests/test_signoff.py | 0 |
+| tests/test_datasheet.py | 0 |
 | tests/test_schematic.py | 0 |
 
 | lab sign-off inside the suite | seconds |
 |---|---|
-| ec_xor3_ddom_1 | 116 |
-| ec_fa_tga_1 | 113 |
-| ec_manch4_1 | 100 |
-| ec_fa_hyb_1 | 92 |
-| ec_fa_mirror_1 | 73 |
-| ec_or8_dfd_1 | 71 |
-| ec_fa_gdimux_1 | 70 |
-| ec_xnor3_hyb_1 | 61 |
-| ec_fa_tfa_1 | 53 |
-| ec_or8_dom_1 | 47 |
-| ec_and4_ttn_1 | 37 |
-| ec_mux2_gdi_1 | 35 |
-| ec_maj3_dom_2 | 34 |
-| ec_maj3_dom_1 | 30 |
-| ec_xor2_gdi_1 | 18 |
+| ec_xor3_ddom_1 | 125 |
+| ec_manch4_1 | 118 |
+| ec_or8_dfd_1 | 106 |
+| ec_fa_tga_1 | 88 |
+| ec_fa_hyb_1 | 81 |
+| ec_fa_mirror_1 | 74 |
+| ec_fa_gdimux_1 | 74 |
+| ec_fa_tfa_1 | 61 |
+| ec_xnor3_hyb_1 | 59 |
+| ec_and4_ttn_1 | 38 |
+| ec_or8_dom_1 | 37 |
+| ec_maj3_dom_2 | 36 |
+| ec_maj3_dom_1 | 34 |
+| ec_mux2_gdi_1 | 32 |
+| ec_xor2_gdi_1 | 17 |
 
 ### Model of the suite's wall time
 
-wall(n labs, k corners) = 601 s + n x 57.8 s x (1 - 0.17 + 0.17 x k / 2), fit on this run (15 labs, 2 corners): the fixed part is the tests that name no lab or a fixed sample of labs, and the block's routing; the per-lab part the mean of the tests run for a class of labs (every lab, every full adder, every domino lab) and of the sign-off wall the block waits for; the corner share is the part of a lab's sign-off stage seconds spent in its per-corner bench.
+wall(n labs, k corners) = 595 s + n x 64.3 s x (1 - 0.165 + 0.165 x k / 2), fit on this run (15 labs, 2 corners): the fixed part is the tests that name no lab or a fixed sample of labs, and the block's routing; the per-lab part the mean of the tests run for a class of labs (every lab, every full adder, every domino lab) and of the sign-off wall the block waits for; the corner share is the part of a lab's sign-off stage seconds spent in its per-corner bench.
 
 | labs, corners | predicted minutes |
 |---|---|
-| 15 labs, 2 corners | 24.458 |
-| 40 labs, 2 corners | 48.539 |
-| 40 labs, 3 corners | 51.81 |
-| 50 labs, 3 corners | 62.26 |
+| 15 labs, 2 corners | 25.991 |
+| 40 labs, 2 corners | 52.782 |
+| 40 labs, 3 corners | 56.308 |
+| 50 labs, 3 corners | 67.906 |
 
 | class of lab | labs | its tests' seconds per lab |
 |---|---|---|
-| domino | 7 | 94.7 |
-| full adder | 5 | 26.0 |
-| other | 3 | 24.5 |
+| domino | 7 | 106.2 |
+| full adder | 5 | 26.4 |
+| other | 3 | 29.7 |
 
 | lab | its tests' seconds |
 |---|---|
-| ec_and4_ttn_1 | 457 |
-| ec_manch4_1 | 65 |
-| ec_maj3_dom_1 | 37 |
-| ec_xor2_gdi_1 | 35 |
-| ec_fa_mirror_1 | 32 |
+| ec_and4_ttn_1 | 510 |
+| ec_manch4_1 | 79 |
+| ec_maj3_dom_1 | 44 |
+| ec_xor2_gdi_1 | 41 |
+| ec_fa_gdimux_1 | 37 |
+| ec_or8_dfd_1 | 32 |
 | ec_xor3_ddom_1 | 31 |
-| ec_fa_gdimux_1 | 30 |
-| ec_or8_dfd_1 | 28 |
-| ec_or8_dom_1 | 25 |
-| ec_fa_hyb_1 | 23 |
+| ec_mux2_gdi_1 | 28 |
+| ec_or8_dom_1 | 27 |
+| ec_fa_hyb_1 | 26 |
+| ec_fa_mirror_1 | 24 |
 | ec_fa_tfa_1 | 23 |
-| ec_mux2_gdi_1 | 22 |
 | ec_fa_tga_1 | 22 |
-| ec_maj3_dom_2 | 20 |
-| ec_xnor3_hyb_1 | 16 |
+| ec_maj3_dom_2 | 21 |
+| ec_xnor3_hyb_1 | 20 |
