@@ -1,6 +1,9 @@
 # Ecdora: graded SKY130 standard-cell labs.
 #   make                 set up the venv, rebuild and sign off every lab, print the summary table
-#   make test            run the test suite (pytest)
+#   make test            compare every lab's drawn layout with its committed digest, then run the
+#                        test suite (pytest)
+#   make hashes [CELL=...] the same comparison alone; make hashes WRITE=1 CELL=... writes the digests
+#                        of labs signed off as they are (labs/<cell>/layout.sha256)
 #   make check CELL=...  rebuild and sign off one lab into build/<cell>/report.json
 #   make reports         write reports/<name>.md for the labs that name a comparison (lab.toml compare)
 #   make labs            list the labs
@@ -31,7 +34,7 @@ BIN    := $(VENV)/bin
 STAMP  := $(VENV)/.installed
 LCSTAMP := build/lcvenv/.installed
 
-.PHONY: all check test labs reports clean grade stubs originality views datasheets block temps status bench lclayout
+.PHONY: all check test hashes labs reports clean grade stubs originality views datasheets block temps status bench lclayout
 
 all: $(STAMP)
 	$(BIN)/ecdora all
@@ -41,7 +44,11 @@ check: $(STAMP)
 	$(BIN)/ecdora check $(CELL)
 
 test: $(STAMP) $(LCSTAMP)
+	@$(BIN)/ecdora hashes || { $(BIN)/ecdora status; exit 1; }
 	$(BIN)/python -m pytest -q --durations=30 --junitxml=build/junit.xml
+
+hashes: $(STAMP)
+	$(BIN)/ecdora hashes $(if $(WRITE),--write) $(CELL)
 
 grade: $(STAMP)
 	@test -n "$(CELL)" || { echo "make grade: set CELL=<cell> (see 'make labs') and SUBMISSION=<file.gds|file.mag>"; exit 2; }

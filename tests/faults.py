@@ -11,6 +11,7 @@ from pathlib import Path
 
 import gdstk
 
+from ecdora import layout
 from ecdora.config import EcdoraError, template
 from ecdora.status import asymmetric_pairs
 
@@ -187,17 +188,23 @@ def inner_node_cut(cell, lab):
     raise CannotMake("no internal wire whose cut splits its net")
 
 
-def keeper_removed(cell, lab):
-    """Delete the keeper: no diffusion and no licon in [domino] keeper_box (its gate poly stays as
-    a wire)."""
-    box = lab.data["domino"].get("keeper_box")
+def _mark(lab, name: str) -> tuple[float, float, float, float]:
+    """The box the lab's layout generator marks as name (Cell.mark; layout.draw(lab).marks)."""
+    box = layout.draw(lab).marks.get(name)
     if box is None:
-        raise CannotMake(f"lab {lab.name}: [domino] keeper_box is not stated")
+        raise CannotMake(f"lab {lab.name}: its layout generator marks no '{name}' (Cell.mark)")
+    return box
+
+
+def keeper_removed(cell, lab):
+    """Delete the keeper: no diffusion and no licon in the box the generator marks "keeper" (its
+    gate poly stays as a wire)."""
+    box = _mark(lab, "keeper")
     cut = gdstk.rectangle(box[:2], box[2:])
     diff = on_layer(cell, "diff")
     licon = [p for p in on_layer(cell, "licon1") if _inside(p, box)]
     if not any(gdstk.boolean(p, cut, "and") for p in diff):
-        raise CannotMake(f"lab {lab.name}: keeper_box {box} holds no diffusion")
+        raise CannotMake(f"lab {lab.name}: its 'keeper' mark {box} holds no diffusion")
     for p in diff + licon:
         cell.remove(p)
     for p in diff:
@@ -205,13 +212,11 @@ def keeper_removed(cell, lab):
 
 
 def footer_contact_removed(cell, lab):
-    """Remove the licons in [domino] footer_contact_box."""
-    box = lab.data["domino"].get("footer_contact_box")
-    if box is None:
-        raise CannotMake(f"lab {lab.name}: [domino] footer_contact_box is not stated")
+    """Remove the licons in the box the generator marks "footer_contact"."""
+    box = _mark(lab, "footer_contact")
     licon = [p for p in on_layer(cell, "licon1") if _inside(p, box)]
     if not licon:
-        raise CannotMake(f"lab {lab.name}: footer_contact_box {box} holds no licon")
+        raise CannotMake(f"lab {lab.name}: its 'footer_contact' mark {box} holds no licon")
     cell.remove(*licon)
 
 
@@ -223,22 +228,22 @@ def cin_passing_nfet_deleted(cell, lab):
     too, so the copy stays DRC clean."""
     lay, rules = template()["layout"], template()["rules"]
     strip_top = lay["poly_rows"]["L"]
-    bottom = lay["ndiff"][0] - rules["poly_ext"]
+    bottom = lay["ndiff"][0] - rules["poly.8"]
     gates = [(x0 + x1) / 2 for x0, y0, x1, y1 in map(bbox, on_layer(cell, "poly"))
-             if abs((x1 - x0) - rules["poly_w"]) < 1e-6 and abs(y0 - bottom) < 1e-6 and y1 < lay["poly_rows"]["M"]]
+             if abs((x1 - x0) - rules["poly.1a"]) < 1e-6 and abs(y0 - bottom) < 1e-6 and y1 < lay["poly_rows"]["M"]]
     if len(gates) != 1:
         raise CannotMake(f"expected one nfet-only gate, found {gates}")
     x = gates[0]
     diffs = [p for p in on_layer(cell, "diff") if bbox(p)[3] <= strip_top]
     contacts = [b for b in map(bbox, on_layer(cell, "licon1")) if b[3] <= strip_top
                 and any(gdstk.inside([((b[0] + b[2]) / 2, (b[1] + b[3]) / 2)], d)[0] for d in diffs)]
-    left = max(b[2] for b in contacts if b[2] < x) + rules["diff_enc_licon"]
-    right = min(b[0] for b in contacts if b[0] > x) - rules["diff_enc_licon"]
+    left = max(b[2] for b in contacts if b[2] < x) + rules["licon.5c"]
+    right = min(b[0] for b in contacts if b[0] > x) - rules["licon.5c"]
     window = gdstk.rectangle((left, -1), (right, strip_top))
     hit = [p for p in diffs if gdstk.boolean(p, window, "and")]
     cell.remove(*hit)
     rest = gdstk.boolean(hit, window, "not")
-    half = rules["diff_w"] / 2 - 1e-4       # opening: slivers under difftap.1 go, wider shapes keep their corners
+    half = rules["difftap.1"] / 2 - 1e-4       # opening: slivers under difftap.1 go, wider shapes keep their corners
     opened = gdstk.offset(gdstk.offset(rest, -half, join="miter"), half, join="miter", layer=layer("diff")[0],
                           datatype=layer("diff")[1])
     cell.add(*opened)

@@ -6,7 +6,7 @@ import pytest
 
 from ecdora import bench, config
 from ecdora.bench import gray_vectors, model_outputs, run_bench, subckt_ports
-from ecdora.config import LABS, EcdoraError, Lab, kit_file
+from ecdora.config import LABS, EcdoraError, kit_file, read_lab
 from ecdora.extract import extract_lvs, extract_rc
 
 KIT_FA = "sky130_fd_sc_hd__fa_1"
@@ -14,10 +14,8 @@ KIT_FA = "sky130_fd_sc_hd__fa_1"
 
 @pytest.fixture(scope="module")
 def lab():
-    # Built directly: load_lab also wants the lab's schematic, which the bench does not use.
-    folder = LABS / "ec_fa_mirror_1"
-    with open(folder / "lab.toml", "rb") as f:
-        return Lab("ec_fa_mirror_1", folder, tomllib.load(f))
+    # read_lab: load_lab also wants the lab's schematic, which the bench does not use
+    return read_lab(LABS / "ec_fa_mirror_1")
 
 
 @pytest.fixture(scope="module")

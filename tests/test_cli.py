@@ -22,11 +22,11 @@ def test_unknown_cell(capsys):
 
 
 def test_lab_without_schematic(capsys, tmp_path, monkeypatch):
-    lab = tmp_path / "ec_fa_mirror_1"
-    shutil.copytree(config.LABS / "ec_fa_mirror_1", lab)
-    (lab / "ec_fa_mirror_1.sch").unlink()
+    lab = tmp_path / "ec_fa_tfa_1"
+    shutil.copytree(config.LABS / "ec_fa_tfa_1", lab)
+    (lab / "ec_fa_tfa_1.sch").unlink()
     monkeypatch.setattr(config, "LABS", tmp_path)
-    code, err = _run(capsys, "check", "ec_fa_mirror_1")
+    code, err = _run(capsys, "check", "ec_fa_tfa_1")
     assert code == 2 and len(err) == 1 and "has no schematic" in err[0]
 
 

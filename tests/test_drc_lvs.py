@@ -143,7 +143,7 @@ def test_npc_licon_finds_a_poly_licon_outside_npc(tmp_path):
     lab = load_lab("ec_mux2_gdi_1")
     gds = layout.build(lab, tmp_path / f"{lab.name}.gds")
     assert npc_licon(gds, lab.name) == []
-    enclosure = template()["rules"]["npc_enc_poly_licon"]
+    enclosure = template()["rules"]["licon.15"]
     for short, found in ((0.0, False), (0.005, True)):
         lib = gdstk.read_gds(str(gds), unit=1e-6)
         top = next(c for c in lib.cells if c.name == lab.name)

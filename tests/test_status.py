@@ -160,14 +160,14 @@ def test_rows_per_lab_follow_the_lab(tmp_path, lab_copy):
     ids = {r.id for r in status.rows(_evidence(tmp_path, lab_copy, **GOOD_RUN), GOALS)}
     assert {"cell.ec_mux2_gdi_1.fault.swap", "cell.ec_mux2_gdi_1.fault.lef"} <= ids
     assert "cell.ec_mux2_gdi_1.fault.keeper" not in ids
-    fa = lab_copy.parent / "ec_fa_mirror_1"
-    shutil.copytree(LABS / "ec_fa_mirror_1", fa)
-    goals = {**GOALS, "cell": GOALS["cell"] + [{"name": "ec_fa_mirror_1", "phase": 1}]}
+    fa = lab_copy.parent / "ec_fa_tfa_1"
+    shutil.copytree(LABS / "ec_fa_tfa_1", fa)
+    goals = {**GOALS, "cell": GOALS["cell"] + [{"name": "ec_fa_tfa_1", "phase": 1}]}
     ids = {r.id for r in status.rows(_evidence(tmp_path, lab_copy, **GOOD_RUN), goals)}
-    assert {"cell.ec_fa_mirror_1.lvs", "cell.ec_fa_mirror_1.fault.lef"} <= ids
-    assert not {"cell.ec_fa_mirror_1.fault.swap", "cell.ec_fa_mirror_1.fault.keeper"} & ids
+    assert {"cell.ec_fa_tfa_1.lvs", "cell.ec_fa_tfa_1.fault.lef"} <= ids
+    assert not {"cell.ec_fa_tfa_1.fault.swap", "cell.ec_fa_tfa_1.fault.keeper"} & ids
     assert [(n, f["name"]) for n, f in status.fault_cases(goals, lab_copy.parent)] == [
-        ("ec_fa_mirror_1", "lef"), ("ec_mux2_gdi_1", "swap"), ("ec_mux2_gdi_1", "lef")]
+        ("ec_fa_tfa_1", "lef"), ("ec_mux2_gdi_1", "swap"), ("ec_mux2_gdi_1", "lef")]
 
 
 def test_fault_table_says_why_a_fault_does_not_apply(tmp_path, lab_copy):

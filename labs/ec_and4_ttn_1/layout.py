@@ -85,14 +85,17 @@ def create_layout(Cell, name):
     c.rect("diff", x["m0"] - 0.145, top - NARROW_W, x["e5"] + 0.145, top)   # keeper, W 0.42
 
     # ---- gates ----------------------------------------------------------------------------------
-    nb = ndiff[0] - c.rules["poly_ext"]
+    nb = ndiff[0] - c.rules["poly.8"]
     c.gate(x["g1"])
     c.gate(x["g2"])
     for g in ("g3", "g4", "g5"):
         c.poly(x[g] - 0.075, nb, x[g] + 0.075, y["M"])
     c.poly(x["g6"] - 0.075, nb, x["g6"] + 0.075, y["H"])
     c.gate(x["g7"], part="n")
-    c.poly(x["g7"] - 0.125, y["H"] - 0.165, x["g7"] + 0.125, top + c.rules["poly_ext"])
+    c.poly(x["g7"] - 0.125, y["H"] - 0.165, x["g7"] + 0.125, top + c.rules["poly.8"])
+    # the keeper for tests/faults.py: its channel (L 0.25) and 0.035 of diffusion either side,
+    # across its narrow strip
+    c.mark("keeper", x["g7"] - 0.16, top - NARROW_W, x["g7"] + 0.16, top)
 
     # ---- contacts -------------------------------------------------------------------------------
     c.sd("n", x["e0"])
@@ -102,6 +105,9 @@ def create_layout(Cell, name):
     c.pin("X", *xl)
     c.via(x["e0"], tr["T3"])
     c.sd("n", x["e1"], to="rail")                  # GND of the inverter and the footer
+    # the footer's (and inverter's) VGND contact for tests/faults.py: its licon
+    lc, nl = c.rules["licon.1"] / 2, c.plan["nlicon"]
+    c.mark("footer_contact", x["e1"] - lc, nl[0], x["e1"] + lc, nl[1])
     narrow_sd(x["e1"], "rail")                     # VPWR, licon on the pfet strip's step
     narrow_sd(x["pF"], "T1")                       # DYN: precharge drain
     c.sd("n", x["n1"], to="N1")                    # N1

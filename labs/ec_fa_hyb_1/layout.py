@@ -48,8 +48,8 @@ def create_layout(Cell, name):
     rows, tracks = c.plan["poly_rows"], c.plan["tracks"]
     L, M, H = rows["L"], rows["M"], rows["H"]
     n1, p1 = tracks["N1"], tracks["P1"]
-    pad_half = c.rules["licon"] / 2 + c.rules["poly_enc_licon"][1]
-    ptop = c.plan["pdiff"][1] + c.rules["poly_ext"]
+    pad_half = c.rules["licon.1"] / 2 + c.rules["licon.8a"]
+    ptop = c.plan["pdiff"][1] + c.rules["poly.8"]
 
     def column(x):
         """li column joining the n and p contacts at x."""
@@ -83,8 +83,8 @@ def create_layout(Cell, name):
     column(d6)
     # COUT reaches site 6 over its own gate, between the rail contacts' li at d5 (0.17 clear)
     cout_left = c.site_x(6) - 0.085
-    cout_y = (c.plan["nlicon"][1] + c.rules["li_enc_licon"] + 0.17,
-              c.plan["plicon"][0] - c.rules["li_enc_licon"] - 0.17)
+    cout_y = (c.plan["nlicon"][1] + c.rules["li.5"] + 0.17,
+              c.plan["plicon"][0] - c.rules["li.5"] - 0.17)
     c.li(cout_left, cout_y[0], d6 + 0.085, cout_y[1])
     c.pin("COUT", cout_left, cout_y[0], d6 + 0.085, cout_y[1])
     c.track("N1", d0, d2)

@@ -50,8 +50,8 @@ def create_layout(Cell, name):
     c = Cell(name, sites=19)
     y = c.plan["poly_rows"]
     tr = c.plan["tracks"]
-    half_li = c.rules["li_w"] / 2
-    pad_h = c.rules["licon"] / 2 + c.rules["li_enc_licon"]     # li of a poly pad, half height
+    half_li = c.rules["li.1"] / 2
+    pad_h = c.rules["licon.1"] / 2 + c.rules["li.5"]     # li of a poly pad, half height
 
     def column(x, *tracks):
         """n and p contacts at x joined by an li1 column, with vias onto the given tracks."""

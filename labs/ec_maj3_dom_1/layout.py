@@ -60,11 +60,14 @@ def create_layout(Cell, name):
     c.rect("diff", e5 - 0.145, top - NARROW_W, step, top)               # precharge + keeper, W 0.42
     c.rect("diff", step, c.plan["pdiff"][0], e8 + 0.145, top)           # inverter pfet, W 0.58
     for g in (gB2, gA2, gCIN, gA, gB):
-        nbottom = c.plan["ndiff"][0] - c.rules["poly_ext"]
+        nbottom = c.plan["ndiff"][0] - c.rules["poly.8"]
         c.poly(g - 0.075, nbottom, g + 0.075, y["H"] if g != gB else y["M"])
     c.gate(gCLK)
     c.gate(gI)
     c.gate(gK, part="p")
+    # the keeper for tests/faults.py: its channel and 0.065 of diffusion either side (clear of the
+    # contacts' licons), across the narrow strip
+    c.mark("keeper", gK - 0.14, top - NARROW_W, gK + 0.14, top)
 
     # ---- nfet contacts --------------------------------------------------------------------------
     hop = (0.765, 0.935)
@@ -74,6 +77,9 @@ def create_layout(Cell, name):
     c.sd("n", e1, to="N1")
     c.sd("n", e5, to="N1")
     c.track("N1", e1, e5)                                         # F
+    # the footer's drain contact (F) for tests/faults.py: its licon
+    lc, nl = c.rules["licon.1"] / 2, c.plan["nlicon"]
+    c.mark("footer_contact", e5 - lc, nl[0], e5 + lc, nl[1])
     c.sd("n", e4)                                                 # n1
     c.sd("n", e6, to="rail")
     c.sd("n", e7, to="rail")

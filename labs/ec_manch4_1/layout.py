@@ -74,7 +74,7 @@ def create_layout(Cell, name):
     ndiff, pdiff = c.plan["ndiff"], c.plan["pdiff"]
     top = pdiff[1]
     yn = top - NARROW_W / 2
-    nb = ndiff[0] - c.rules["poly_ext"]
+    nb = ndiff[0] - c.rules["poly.8"]
 
     def narrow_sd(xc, to):
         c.box("licon1", xc, yn, 0.17, 0.17)
@@ -90,6 +90,9 @@ def create_layout(Cell, name):
     c.gate(x["b1"])
     c.poly(x["b3"] - 0.075, nb, x["b3"] + 0.075, y["H"])
     c.sd("n", x["b0"], to="rail")                      # GND of footer 0
+    # the carry-in footer's VGND contact for tests/faults.py: its licon
+    lc, nl = c.rules["licon.1"] / 2, c.plan["nlicon"]
+    c.mark("footer_contact", x["b0"] - lc, nl[0], x["b0"] + lc, nl[1])
     narrow_sd(x["b0"], "rail")                         # VPWR
     narrow_sd(x["b2"], "T1")                           # X0 precharge drain
     c.poly_contact(x["b1"], "M")                       # CLK on T2
@@ -113,7 +116,9 @@ def create_layout(Cell, name):
         # gates
         c.poly(b["a1"] - 0.075, nb, b["a1"] + 0.075, y["H"])            # Pk
         c.gate(b["a3"], part="n")                                        # Gk
-        c.poly(b["a3"] - 0.175, y["H"] - 0.165, b["a3"] + 0.175, top + c.rules["poly_ext"])  # keeper
+        c.poly(b["a3"] - 0.175, y["H"] - 0.165, b["a3"] + 0.175, top + c.rules["poly.8"])  # keeper
+        if k == 0:      # NC1's keeper for tests/faults.py: its channel (L 0.35) and 0.025 either side
+            c.mark("keeper", b["a3"] - 0.2, top - NARROW_W, b["a3"] + 0.2, top)
         c.gate(b["a5"])                                                  # CLK
         c.gate(b["a7"])                                                  # inverter
         # contacts

@@ -59,7 +59,7 @@ INPUTS = "ABCDEFGH"
 def create_layout(Cell, name):
     y = template()["layout"]["poly_rows"]
     rules = template()["rules"]
-    ext = rules["poly_ext"]
+    ext = rules["poly.8"]
     ndiff = template()["layout"]["ndiff"]
     lo, hi = ndiff[0] + LIFT, ndiff[1] + LIFT            # the lifted piece's diffusion
 
@@ -105,7 +105,7 @@ def create_layout(Cell, name):
     c.strip("p", nfl, cp[-1] + SD_END)
     c.strip("p", tall, cp[-1] + SD_END, inner=P_TALL)
     c.lvt_nfets(gD - DIODE_L / 2, gB + 0.075, bottom=lo, top=hi)
-    c.hvtp_from(hi + rules["vt_enc_gate"] + rules["lvtn_hvtp"])
+    c.hvtp_from(hi + rules["lvtn.4b"] + rules["lvtn.9"])
     rows = ["H", "M"] * 4
     ypad = {"H": y["H"], "M": ROW_M}
     c.poly(gD - DIODE_L / 2, lo - ext, gD + DIODE_L / 2, DIODE_PAD)
@@ -119,6 +119,9 @@ def create_layout(Cell, name):
     c.poly(gm[0] - 0.075, bar, gm[-1] + 0.075, bar + 0.15)      # FOOT bar, 0.075 above the tall diffusion
     c.poly(gK1 - 0.075, bar, gK1 + 0.075, KEEPER_TOP + ext)      # from the bar up into the keeper's FOOT gate
     c.poly(gK2 - 0.075, y["H"], gK2 + 0.075, KEEPER_TOP + ext)   # the keeper's X gate, from its pad
+    # the keeper for tests/faults.py: its diffusion from the VPWR end (that licon included) over
+    # both gates to 0.02 past the X gate (the DYN contact keeps the diffusion it sits on)
+    c.mark("keeper", eK - SD_END, pbottom, gK2 + 0.075 + 0.02, KEEPER_TOP)
     c.gate(gCLK)
     c.gate(gI)
     for x in gp:
@@ -165,6 +168,9 @@ def create_layout(Cell, name):
 
     # ---- footer, keeper, output stage ------------------------------------------------------------
     c.sd("n", eV, to="rail")
+    # the footer's VGND contact for tests/faults.py: its licon
+    lc, nl = c.rules["licon.1"] / 2, c.plan["nlicon"]
+    c.mark("footer_contact", eV - lc, nl[0], eV + lc, nl[1])
     c.sd("p", eV, to="rail")
     c.sd("p", eK, to="rail")
     c.sd("n", eX)

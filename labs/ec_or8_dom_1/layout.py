@@ -62,11 +62,14 @@ def create_layout(Cell, name):
     c.strip("p", e[8] - 0.145, eX + 0.145)
     rows = ["H", "M"] * 4
     ypad = {"H": y["H"], "M": ROW_M}
-    nbottom = c.plan["ndiff"][0] - c.rules["poly_ext"]
+    nbottom = c.plan["ndiff"][0] - c.rules["poly.8"]
     for x, row in zip(g, rows):
         c.poly(x - 0.075, nbottom, x + 0.075, ypad[row])
     c.gate(gCLK)
     c.gate(gK, part="p")
+    # the keeper for tests/faults.py: its channel and 0.065 of diffusion either side (clear of the
+    # contacts' licons), across the pfet strip
+    c.mark("keeper", gK - 0.14, c.plan["pdiff"][0], gK + 0.14, c.plan["pdiff"][1])
     c.gate(gI)
 
     # ---- pull-down contacts: F on N1, DYN up to the hop -------------------------------------------
@@ -77,6 +80,9 @@ def create_layout(Cell, name):
         else:
             c.sd("n", x, li_top=hop[1])
     c.track("N1", e[0], e[8])
+    # the footer's drain contact (the last F) for tests/faults.py: its licon
+    lc, nl = c.rules["licon.1"] / 2, c.plan["nlicon"]
+    c.mark("footer_contact", e[8] - lc, nl[0], e[8] + lc, nl[1])
     c.li(e[1] - 0.085, hop[0], pI + 0.085, hop[1])   # DYN hop, into the inverter pad
     c.poly_contact(pI, "L", gate_x=gI, mcon=False)
 

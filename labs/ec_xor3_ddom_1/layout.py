@@ -130,7 +130,7 @@ def create_layout(Cell, name):
     c.rect("diff", step2, top - NARROW_W, x["q16"] + 0.145, top)
 
     # ---- gates ----------------------------------------------------------------------------------
-    nb = ndiff[0] - c.rules["poly_ext"]
+    nb = ndiff[0] - c.rules["poly.8"]
     for g in ("g2", "g4", "g5", "g7"):                     # A and B: up to their bars
         c.poly(x[g] - 0.075, nb, x[g] + 0.075, BAR_Y + 0.075)
     for a, b in (("g2", "g4"), ("g5", "g7")):
@@ -147,7 +147,10 @@ def create_layout(Cell, name):
     c.gate(x["h1"])
     pad_bottom = y["H"] - 0.165
     for k in ("kx", "k2"):                                   # keepers, L 0.25, p only
-        c.poly(x[k] - 0.125, pad_bottom, x[k] + 0.125, top + c.rules["poly_ext"])
+        c.poly(x[k] - 0.125, pad_bottom, x[k] + 0.125, top + c.rules["poly.8"])
+    # the X keeper for tests/faults.py: its channel (L 0.25) and 0.05 of diffusion either side,
+    # across its narrow strip
+    c.mark("keeper", x["kx"] - 0.175, top - NARROW_W, x["kx"] + 0.175, top)
 
     # ---- internal precharge patch above c5: NS0 [CLK] VPWR [CLK] NS1 ------------------------------
     pa, pv, pb, pn = x["c5"] + C, x["c5"] + 2 * C, x["c5"] + 3 * C, x["c5"] + 4 * C
@@ -225,6 +228,9 @@ def create_layout(Cell, name):
 
     # ---- clocked part: footers' source, precharge and keeper pfets -------------------------------
     c.sd("n", x["c10"], to="rail")                           # GND of both footers
+    # the footers' shared VGND contact for tests/faults.py: its licon
+    lc, nl = c.rules["licon.1"] / 2, c.plan["nlicon"]
+    c.mark("footer_contact", x["c10"] - lc, nl[0], x["c10"] + lc, nl[1])
 
     def narrow_sd(xc, to):
         yc = top - NARROW_W / 2

@@ -139,9 +139,8 @@ def _ready(name: str) -> tuple[Lab | None, str]:
         lab = load_lab(name)
     except EcdoraError as err:
         return None, str(err)
-    script = lab.folder / "layout.py"
-    if not script.is_file():
-        return None, "no layout.py"
+    if not lab.generator.is_file():
+        return None, f"no {shown(lab.generator)}"
     missing = [shown(p) for p in [views.lef_path(lab), *views.lib_paths(lab).values()] if not p.is_file()]
     if missing:
         return None, "no " + ", ".join(map(str, missing))

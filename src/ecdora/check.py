@@ -12,7 +12,7 @@ import re
 
 from . import bench, cache, domino, drc, extract, layout, lvs, schematic
 from .arrange import kit_cell_gds
-from .config import TEMPLATE_FILE, EcdoraError, Lab, kit_file, lab_names, template
+from .config import TEMPLATE_FILE, EcdoraError, Lab, kit_file, lab_names, read_lab, template
 
 CORNERS = tuple(template()["bench"]["signoff_corners"])
 
@@ -139,8 +139,7 @@ def signoff_inputs(lab: Lab, gds: Path) -> str:
     data, schematic, CDL and Verilog model, the template, the package's code, the kit's GDS, and
     the data and generator of every other lab (the abutment arrangement places their layouts);
     a report whose key differs is not reused (grading, the block, the unmet list)."""
-    others = [p for n in lab_names(lab.folder.parent) if n != lab.name
-              for p in (lab.folder.parent / n / "lab.toml", lab.folder.parent / n / "layout.py")]
+    others = [p for n in lab_names(lab.folder.parent) if n != lab.name for p in read_lab(lab.folder.parent / n).sources]
     kit = kit_file("gds")
     return cache.key(cache.gds_digest(gds), repr(lab.data), cache.source(lab.schematic), cache.source(lab.cdl),
                      cache.source(lab.folder / f"{lab.name}.v"), cache.source(TEMPLATE_FILE),
@@ -200,6 +199,7 @@ def check(lab: Lab, with_reference: bool = True) -> dict:
         "stages_s": stages,
         "total_s": round(time.monotonic() - start, 2),
         "inputs_sha256": signoff_inputs(lab, gds),
+        "geometry_sha256": layout.geometry_digest(gds, lab.name),
     }
     if dom is not None:
         report["domino"] = dom

@@ -83,6 +83,10 @@ def main(argv: list[str] | None = None) -> int:
                           "into labs/CELL/lclayout.json; exit 1 without a GDS that signs off")
     p_lc.add_argument("cells", nargs="*", metavar="CELL")
     p_lc.add_argument("--install", action="store_true", help="install lclayout into build/lcvenv from PyPI")
+    p_hashes = sub.add_parser("hashes", help="compare every lab's drawn geometry with labs/CELL/layout.sha256 "
+                              "(exit 1 naming the labs that moved); --write: from a current signed-off report")
+    p_hashes.add_argument("cells", nargs="*", metavar="CELL")
+    p_hashes.add_argument("--write", action="store_true")
     p_status = sub.add_parser("status", help="print the rows of goals.toml that are not yet met")
     p_status.add_argument("--write-faults", action="store_true",
                           help="write the fault list's table into docs/status.md")
@@ -114,6 +118,9 @@ def main(argv: list[str] | None = None) -> int:
                 print(f"[{lab.name}] {rec['finding']} ({shown(lclayout_run.record_path(lab))})")
                 worst = max(worst, 0 if rec["signed_off"] else 1)
             return worst
+        if args.command == "hashes":
+            from .hashes import main_hashes
+            return main_hashes(args.cells, args.write)
         if args.command == "status":
             from .status import main_status
             return main_status(write_faults=args.write_faults)
@@ -164,7 +171,7 @@ def main(argv: list[str] | None = None) -> int:
                         print(f"[{n}] no stub: {err}")
                         failed.append(n)
                         continue
-                    if (lab.folder / "layout.py").is_file():
+                    if lab.generator.is_file():
                         labs.append(lab)
                     else:
                         print(f"[{n}] no stub: no layout.py (reference layout) yet")

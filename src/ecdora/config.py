@@ -10,6 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 LABS = ROOT / "labs"
+FAMILIES = ROOT / "families"
 BUILD = ROOT / "build"
 TEMPLATE_FILE = ROOT / "tech" / "template.toml"
 
@@ -121,6 +122,29 @@ class Lab:
     def build(self) -> Path:
         return BUILD / self.name
 
+    @property
+    def family(self) -> Path | None:
+        """The family folder whose generator draws this lab at its drive (lab.toml [family]), or
+        None for a lab with its own layout.py."""
+        fam = self.data.get("family")
+        return self.folder.parent.parent / "families" / fam["name"] if fam else None
+
+    @property
+    def drive(self) -> int:
+        return int(self.data.get("family", {}).get("drive", 1))
+
+    @property
+    def generator(self) -> Path:
+        """The layout generator: the family's layout.py, else the lab's own."""
+        return (self.family or self.folder) / "layout.py"
+
+    @property
+    def sources(self) -> list[Path]:
+        """The files that describe the lab beside its views: lab.toml, its generator and, for a
+        family lab, the family's family.toml."""
+        own = [self.folder / "lab.toml", self.generator]
+        return own + ([self.family / "family.toml"] if self.family else [])
+
 
 def shown(path: Path) -> Path:
     """A path as the user should read it: relative to the repository when inside it."""
@@ -131,10 +155,37 @@ def lab_names(labs_dir: Path = LABS) -> list[str]:
     return sorted(p.parent.name for p in Path(labs_dir).glob("*/lab.toml"))
 
 
+def _merged(base: dict, over: dict) -> dict:
+    """base with over's tables merged in, table by table; over's values win."""
+    out = dict(base)
+    for k, v in over.items():
+        out[k] = _merged(out[k], v) if isinstance(v, dict) and isinstance(out.get(k), dict) else v
+    return out
+
+
+def lab_data(folder: Path) -> dict:
+    """A lab's lab.toml; a family lab's ([family] name) on top of the family's family.toml, whose
+    [family] table (drives, generator notes) stays the family's."""
+    with open(Path(folder) / "lab.toml", "rb") as f:
+        data = tomllib.load(f)
+    fam = data.get("family")
+    if fam is None:
+        return data
+    toml = Path(folder).parent.parent / "families" / str(fam.get("name")) / "family.toml"
+    if not toml.is_file():
+        raise EcdoraError(f"lab {Path(folder).name}: [family] name names no family ({shown(toml)} is missing)")
+    with open(toml, "rb") as f:
+        shared = tomllib.load(f)
+    drives = shared.get("family", {}).get("drives", [])
+    if fam.get("drive") not in drives:
+        raise EcdoraError(f"lab {Path(folder).name}: [family] drive {fam.get('drive')} is not one of {drives}")
+    shared.pop("family", None)
+    return _merged(shared, data)
+
+
 def read_lab(folder: Path) -> Lab:
     """A lab from its lab.toml alone (a missing schematic is then the finding, not an error)."""
-    with open(Path(folder) / "lab.toml", "rb") as f:
-        return Lab(Path(folder).name, Path(folder), tomllib.load(f))
+    return Lab(Path(folder).name, Path(folder), lab_data(folder))
 
 
 def layer(key: str) -> tuple[int, int]:
@@ -149,9 +200,7 @@ def load_lab(name: str) -> Lab:
     if not toml.is_file():
         known = ", ".join(lab_names()) or "none"
         raise EcdoraError(f"unknown cell '{name}': no labs/{name}/lab.toml (labs: {known})")
-    with open(toml, "rb") as f:
-        data = tomllib.load(f)
-    lab = Lab(name, folder, data)
+    lab = Lab(name, folder, lab_data(folder))
     if not lab.schematic.is_file():
         raise EcdoraError(f"lab {name} has no schematic: {shown(lab.schematic)} is missing")
     return lab

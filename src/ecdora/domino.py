@@ -17,8 +17,6 @@ A domino lab declares itself in lab.toml with [clock] pin = "CLK" and states its
     share_corner = "ff"
     share_previous = "all"   # optional (d): "all" pairs, or "ones": every pattern after all-ones
     period_ns = 2.5          # optional: the tests' clock period (default: [clock] period_ns)
-    keeper_box = [x0, y0, x1, y1]          # um in the lab's layout: the keeper device (fault test)
-    footer_contact_box = [x0, y0, x1, y1]  # um: the footer's contact(s) (fault test)
 
 (a) keeper_hold: precharge, then one evaluate phase of hold_ns with every data input at input_low:
     the dynamic node stays >= dyn_min and the outputs stay at or below the lab's low level.

@@ -164,12 +164,12 @@ def klayout_items(lyrdb: Path, top: str) -> list[dict]:
 
 def npc_licon(gds: Path, cell: str) -> list[list[float]]:
     """Poly licons (licon1 on poly, off diff and tap) that npc does not enclose by [rules]
-    npc_enc_poly_licon (SKY130 licon.15: the kit's KLayout deck does not check it, and Magic makes
+    licon.15 (the kit's KLayout deck does not check it, and Magic makes
     its own npc around poly contacts): their boxes (um)."""
     top = edges.read_cell(gds, cell)
     poly_licons = gdstk.boolean(gdstk.boolean(edges.merged(top, "licon1"), edges.merged(top, "poly"), "and"),
                                 edges.merged(top, "diff") + edges.merged(top, "tap"), "not")
-    enclosure = template()["rules"]["npc_enc_poly_licon"]
+    enclosure = template()["rules"]["licon.15"]
     npc = edges.merged(top, "npc")
     return [[round(v, 4) for v in (*p.bounding_box()[0], *p.bounding_box()[1])] for p in poly_licons
             if gdstk.boolean(gdstk.offset(p, enclosure, join="miter"), npc, "not")]

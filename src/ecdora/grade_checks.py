@@ -15,7 +15,7 @@ from pathlib import Path
 import pytest
 
 from ecdora import grade as G
-from ecdora.config import load_lab, template
+from ecdora.config import load_lab, shown, template
 
 LIST_MAX = 300   # DRC boxes listed per tool and arrangement; the count is always complete
 
@@ -28,7 +28,7 @@ def ev():
     name = os.environ["ECDORA_GRADE_NAME"]
     work = out / f"{name}.work"
     damage = frozenset(k for k in os.environ.get("ECDORA_GRADE_KNOWN_DAMAGE", "").split(",") if k)
-    G.STATE.update(lab=lab, source=sub or f"reference layout (labs/{lab.name}/layout.py)",
+    G.STATE.update(lab=lab, source=sub or f"reference layout ({shown(lab.generator)})",
                    out_md=out / f"{name}.md", out_json=out / f"{name}.json", pngs=[], known_damage=damage)
     G.STATE["evaluation"] = {"intake": G.Outcome(False, error="grading did not start")}
     evaluation = G.evaluate(lab, Path(sub) if sub else None, work, damage, pictures=not damage)

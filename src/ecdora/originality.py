@@ -181,7 +181,7 @@ def main_originality(cells: list[str]) -> int:
     from .layout import build
     from . import config
     names = cells or lab_names()
-    unbuilt = [n for n in names if not (config.LABS / n / "layout.py").is_file()]
+    unbuilt = [n for n in names if not config.read_lab(config.LABS / n).generator.is_file()]
     for n in unbuilt:
         print(f"[{n}] no layout.py (reference layout) to compare")
     items = [(build(load_lab(n)), n) for n in names if n not in unbuilt]

@@ -22,14 +22,14 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import cache
-from .config import BUILD, LABS, ROOT, EcdoraError, Lab, lab_names, read_lab, template
+from .config import BUILD, LABS, ROOT, EcdoraError, Lab, lab_names, read_lab, shown, template
 
 GOALS_FILE = ROOT / "goals.toml"
 TESTS_FILE = BUILD / "status" / "tests.json"
 BENCH_FILE = ROOT / "reports" / "bench.json"
 BLOCK_REPORT = BUILD / "block" / "report.json"
 # what the test suite runs: a change here makes the last run's outcomes and the suite's bench time stale
-SUITE_INPUTS = ["src", "tests", "labs", "tech", "goals.toml", "Makefile", "pyproject.toml", ".ci"]
+SUITE_INPUTS = ["src", "tests", "labs", "families", "tech", "goals.toml", "Makefile", "pyproject.toml", ".ci"]
 KINDS = ("file", "record", "run")
 
 
@@ -38,8 +38,11 @@ def suite_inputs(root: Path = ROOT) -> str:
 
 
 def grading_inputs(cell: str, root: Path = ROOT) -> str:
-    """What grading one lab's reference runs: the package, the template and the lab's folder."""
-    return cache.tree_digest(root, ["src", "tech", f"labs/{cell}", "pyproject.toml"])
+    """What grading one lab's reference runs: the package, the template, the lab's folder and its
+    family's."""
+    family = read_lab(root / "labs" / cell).family
+    return cache.tree_digest(root, ["src", "tech", f"labs/{cell}", "pyproject.toml"]
+                             + ([f"families/{family.name}"] if family else []))
 
 
 @dataclass
@@ -132,7 +135,8 @@ def deliverables(lab: Lab) -> dict[str, list[Path]]:
         "schematic": [f / f"{n}.sch"],
         "cdl": [f / f"{n}.cdl"],
         "lclayout_netlist": [f / f"{n}.lclayout.sp"],
-        "generator": [f / "layout.py"],
+        "generator": [lab.generator],
+        "layout_hash": [lab.folder / "layout.sha256"],
         "lef": [views.lef_path(lab)],
         "verilog_specify": [f / f"{n}.v"],
         "liberty": list(views.lib_paths(lab).values()),
@@ -149,7 +153,8 @@ def deliverable_problem(lab: Lab, key: str) -> str:
     paths = deliverables(lab)[key]
     missing = [p for p in paths if not p.is_file()]
     if missing:
-        return "missing " + ", ".join(str(p.relative_to(lab.folder.parent)) for p in missing)
+        return "missing " + ", ".join(str(p.relative_to(lab.folder.parent) if p.is_relative_to(lab.folder.parent)
+                                          else shown(p)) for p in missing)
     if key == "verilog_specify":
         arcs = views.verilog_arcs(paths[0].read_text())
         if not arcs:
@@ -198,7 +203,9 @@ FIGURES = {
     "signed_off_labs": lambda ev: len(_current_labs(ev)),
     "signoff_corners": _corners,
     "lvt_labs": lambda ev: len([lab for lab, _ in _current_labs(ev) if lab.data["cell"].get("pulldown") == "lvt"]),
+    "labs_own_generator": lambda ev: len([n for n in lab_names(ev.labs_dir) if not read_lab(ev.labs_dir / n).family]),
 }
+FILE_FIGURES = {"labs_own_generator"}     # decided by the tree's files, not by a run
 
 
 def _compare(value, spec: dict) -> tuple[bool, str]:
@@ -272,7 +279,8 @@ def goal_row(ev: Evidence, spec: dict) -> Row:
     if "figure" in spec:
         value = FIGURES[spec["figure"]](ev)
         met, goal = _compare(value, spec)
-        return Row(spec["id"], spec["what"], goal, str(value), met, issue, "run")
+        return Row(spec["id"], spec["what"], goal, str(value), met, issue,
+                   "file" if spec["figure"] in FILE_FIGURES else "run")
     raise EcdoraError(f"goals.toml: row {spec.get('id')} names no test, bench or figure")
 
 

@@ -21,7 +21,7 @@ LI_MIN_AREA = 0.0561        # li.6 (um2)
 
 
 def reference_gds(lab: Lab, workdir: Path) -> Path:
-    """The lab's reference layout, built fresh from its layout.py into workdir."""
+    """The lab's reference layout, built fresh by its generator into workdir."""
     return layout.build(lab, Path(workdir) / f"{lab.name}.gds")
 
 

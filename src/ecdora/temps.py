@@ -176,8 +176,8 @@ def signed_off(lab: Lab) -> tuple[bool, str]:
     now; runs the check when there is no such report."""
     from .check import check, current_report
     path = lab.build / "report.json"
-    if not (lab.folder / "layout.py").is_file():
-        return False, "no reference layout yet (labs/<cell>/layout.py)"
+    if not lab.generator.is_file():
+        return False, f"no reference layout yet ({shown(lab.generator)})"
     report = current_report(lab)
     if report is None:
         print(f"[{lab.name}] no current report.json: running the check first", flush=True)

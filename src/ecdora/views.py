@@ -860,7 +860,7 @@ def _labs(cells: list[str]) -> tuple[list[Lab], list[str]]:
             print(f"[{n}] fails: {err}")
             failed.append(n)
             continue
-        if (lab.folder / "layout.py").is_file():
+        if lab.generator.is_file():
             labs.append(lab)
         else:
             print(f"[{n}] fails: no layout.py (reference layout) yet")

@@ -62,15 +62,15 @@ positions, the grading command and the points.
 1. Make `labs/<cell>/` (name `ec_<function>_<style>_<drive>`) with `lab.toml`: `[cell]` (function,
    style, pins, inputs, outputs, the kit reference cell), `[logic]` (Python expressions of the
    outputs), `[limits]` (max_sites), `[swing]`, `[lclayout]`, and `[domino]`, `[clock]`, `[bench]`
-   or `[devices]` where they apply. Copy the shape of a lab of the same kind.
-2. Draw `<cell>.sch` in xschem with the kit's symbols; `make check CELL=<cell>` then writes its CDL
-   into `build/<cell>/` and tells you to copy it to `labs/<cell>/<cell>.cdl`.
+   or `[devices]` where they apply, copying a lab of the same kind.
+2. Draw `<cell>.sch` in xschem with the kit's symbols; `make check CELL=<cell>` writes its CDL into
+   `build/<cell>/` to copy to `labs/<cell>/<cell>.cdl`.
 3. Write `<cell>.v` (the Verilog model; `.venv/bin/ecdora specify <cell>` writes its `specify` block) and
    `<cell>.lclayout.sp`, and run `make lclayout CELL=<cell>` (it records its run in `lclayout.json`).
-4. Write `layout.py` with `create_layout(Cell, name)` from the drawing primitives of
-   `src/ecdora/layout.py` over `tech/template.toml`, or ship lclayout's result.
-5. `make check CELL=<cell>` until it signs off, then `make views CELL=<cell>` and
-   `make stubs CELL=<cell>`; add the cell to `goals.toml` and its row to the table below.
+4. Draw the layout through the vocabulary of `src/ecdora/layout.py` ([docs/vocabulary.md](docs/vocabulary.md));
+   a new drive of a family (`families/<family>/`) needs only `[family] name` and `drive`.
+5. `make check CELL=<cell>` until it signs off, then `make hashes WRITE=1`, `make views` and `make stubs`
+   (each with `CELL=<cell>`); add the cell to `goals.toml` and its row to the table below.
 
 ## Labs
 
@@ -79,7 +79,9 @@ per clock cycle for domino cells), checked against each run's reports by `tests/
 
 | lab | style | sites | tt ps | ss ps | tt fJ | kit reference (tt ps / fJ) |
 |---|---|---|---|---|---|---|
-| `ec_fa_mirror_1` | 28T mirror (C-CMOS) adder | 20 | 595 | 920 | 66.7 | fa_1: 672 / 62.0 |
+| `ec_fa_mirror_1` | 28T mirror (C-CMOS) adder | 19 | 596 | 921 | 66.3 | fa_1: 672 / 62.0 |
+| `ec_fa_mirror_2` | mirror adder, 2-finger output inverters (32T) | 22 | 638 | 1001 | 77.3 | fa_2: 638 / 75.1 |
+| `ec_fa_mirror_4` | mirror adder, 4-finger output inverters (40T) | 26 | 815 | 1284 | 95.7 | fa_4: 857 / 93.5 |
 | `ec_fa_tfa_1` | 16T transmission-function adder + output inverters | 19 | 699 | 1255 | 70.7 | fa_1 |
 | `ec_fa_hyb_1` | hybrid SEMI XOR/XNOR adder, static restoring SUM, static carry | 24 | 815 | 2077 | 73.7 | fa_1 |
 | `ec_fa_tga_1` | 20T transmission-gate adder + output inverters | 24 | 680 | 1050 | 79.4 | fa_1 |

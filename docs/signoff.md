@@ -1,12 +1,13 @@
 # Sign-off of one lab (`make check CELL=<cell>`)
 
-`src/ecdora/` holds one module per step; a lab is data (`labs/<cell>/lab.toml`) plus its sources.
+`src/ecdora/` holds one module per step; a lab is data (`labs/<cell>/lab.toml`, on top of its
+family's `families/<family>/family.toml` for a drive of a family) plus its sources.
 `make check` writes everything into `build/<cell>/` and ends with `report.json` and a short table.
 
 | step | module | what it checks |
 |---|---|---|
 | schematic | `schematic.py` | the committed CDL equals what `xschem -n -s -q -x` makes of the `.sch` now; only the template's devices, or those the lab's `[devices]` names with a reason |
-| layout | `layout.py` | runs the lab's `layout.py` (drawing primitives over the template) into `build/<cell>/<cell>.gds` |
+| layout | `layout.py`, `hashes.py` | runs the lab's generator (its own `layout.py`, or its family's at the lab's drive) into `build/<cell>/<cell>.gds`; the report keeps the geometry's digest, the one `make hashes WRITE=1` commits as `labs/<cell>/layout.sha256` and `make test` compares with every lab's drawing before any sign-off |
 | drc | `arrange.py`, `drc.py` | Magic `drc(full)` and the kit's KLayout deck (`feol`, `beol`, `offgrid` on) on the cell between two kit taps and in the abutment array; both must report 0; and licon.15 (npc around every poly licon), which neither tool checks (`drc.npc_licon`) ([abutment.md](abutment.md)) |
 | abutment | `edges.py`, `arrange.py`, `drc.py` | the cell's edges against `tech/template.toml` [edges], whose setbacks cover the kit's own overhangs, then both tools on a floor of rows with the platform's taps: the cell beside one kit cell of every edge group and every other lab, upright and mirrored, and under and over them across both rails ([abutment.md](abutment.md)) |
 | lvs | `extract.py`, `lvs.py` | Magic extraction against the lab CDL in netgen with the kit's setup: unique match, equal pins, no property errors |

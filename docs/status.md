@@ -39,12 +39,12 @@ The table (`.venv/bin/ecdora status --write-faults` writes it from `goals.toml` 
 | `spacing_cut` | a met1 box 0.07 um under the VPWR rail (met1.2 asks 0.14), clear of every other met1 | grader: `drc_klayout_array`, `drc_klayout_taps`, `drc_magic_array`, `drc_magic_taps` | every lab |  |
 | `only_contact_removed` | the licon of the leftmost source/drain region that has only one, removed | grader: `lvs` | every lab |  |
 | `inputs_swapped` | the pin labels of the first two inputs exchanged (each sits at the other's template position) | grader: `lvs`, `pins` | every lab |  |
-| `asymmetric_inputs_swapped` | the pin labels of the first pair of inputs whose exchange changes the function, exchanged: the vectors fail, not only LVS | grader: `lvs`, `pins`, `vectors_tt` | `ec_maj3_dom_1`, `ec_maj3_dom_2`, `ec_manch4_1`, `ec_mux2_gdi_1`, `ec_or8_dfd_1`, `ec_or8_dom_1`, `ec_xor3_ddom_1` | 8 labs: no pair of inputs whose exchange changes the function (inputs_swapped is caught by LVS and the pin line alone) |
+| `asymmetric_inputs_swapped` | the pin labels of the first pair of inputs whose exchange changes the function, exchanged: the vectors fail, not only LVS | grader: `lvs`, `pins`, `vectors_tt` | `ec_maj3_dom_1`, `ec_maj3_dom_2`, `ec_manch4_1`, `ec_mux2_gdi_1`, `ec_or8_dfd_1`, `ec_or8_dom_1`, `ec_xor3_ddom_1` | 10 labs: no pair of inputs whose exchange changes the function (inputs_swapped is caught by LVS and the pin line alone) |
 | `inner_node_cut` | the longest met1 (else li1) wire of an unlabelled net cut by the layer's spacing, splitting the net | grader: `lvs` | every lab |  |
-| `keeper_removed` | the keeper's diffusion and contacts removed ([domino] keeper_box): the hold test fails at 125 C | grader: `domino`, `lvs` | `ec_and4_ttn_1`, `ec_maj3_dom_1`, `ec_maj3_dom_2`, `ec_manch4_1`, `ec_or8_dfd_1`, `ec_or8_dom_1`, `ec_xor3_ddom_1` | 8 labs: no keeper: not a domino lab |
-| `footer_contact_removed` | the footer's contacts removed ([domino] footer_contact_box) | grader: `lvs` | `ec_and4_ttn_1`, `ec_maj3_dom_1`, `ec_maj3_dom_2`, `ec_manch4_1`, `ec_or8_dfd_1`, `ec_or8_dom_1`, `ec_xor3_ddom_1` | 8 labs: no footer: not a domino lab |
-| `cin_passing_nfet_deleted` | the hybrid adder's Cin-passing NMOS (MN11) deleted: the tt vectors lose A = B = CIN = 1 | grader: `lvs`, `vectors_tt` | `ec_fa_hyb_1` | 14 labs: names a device of ec_fa_hyb_1's schematic |
-| `select_and_data_swapped` | ec_mux2_gdi_1's S and A0 pin labels exchanged | grader: `lvs`, `pins`, `vectors_ss`, `vectors_tt` | `ec_mux2_gdi_1` | 14 labs: names the pins of ec_mux2_gdi_1 |
+| `keeper_removed` | the keeper's diffusion and contacts removed (the box its layout generator marks 'keeper'): the hold test fails at 125 C | grader: `domino`, `lvs` | `ec_and4_ttn_1`, `ec_maj3_dom_1`, `ec_maj3_dom_2`, `ec_manch4_1`, `ec_or8_dfd_1`, `ec_or8_dom_1`, `ec_xor3_ddom_1` | 10 labs: no keeper: not a domino lab |
+| `footer_contact_removed` | the footer's contacts removed (the box its layout generator marks 'footer_contact') | grader: `lvs` | `ec_and4_ttn_1`, `ec_maj3_dom_1`, `ec_maj3_dom_2`, `ec_manch4_1`, `ec_or8_dfd_1`, `ec_or8_dom_1`, `ec_xor3_ddom_1` | 10 labs: no footer: not a domino lab |
+| `cin_passing_nfet_deleted` | the hybrid adder's Cin-passing NMOS (MN11) deleted: the tt vectors lose A = B = CIN = 1 | grader: `lvs`, `vectors_tt` | `ec_fa_hyb_1` | 16 labs: names a device of ec_fa_hyb_1's schematic |
+| `select_and_data_swapped` | ec_mux2_gdi_1's S and A0 pin labels exchanged | grader: `lvs`, `pins`, `vectors_ss`, `vectors_tt` | `ec_mux2_gdi_1` | 16 labs: names the pins of ec_mux2_gdi_1 |
 | `lef_pin_moved` | one input's li1 RECT moved 0.5 um in a copy of the committed LEF: the LEF check names the pin | views: `test_moved_lef_pin_is_caught` | every lab |  |
 | `liberty_delay_halved` | one cell_rise table halved in a copy of the tt Liberty: the re-simulated point fails | views: `test_halved_delay_is_caught` | every lab |  |
 <!-- /faults -->

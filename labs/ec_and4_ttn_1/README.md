@@ -121,5 +121,6 @@ voltage and DYN loses nothing); the keeper matters against a DC level on the inp
 DYN holds up to 0.55 VDD and collapses from 0.6 VDD, the cell holds 1.944–1.947 V up to 0.7 VDD.
 0.65 VDD is stated (both sides ≥ 0.05 VDD away). (b) measured 558 ps (CLK→X); (d) measured 0.029 VDD —
 MN6 also precharges N1, which is why the plain cell shares 5× more.
-Faults (goals.toml's fault list, graded in tests/test_grade.py): the keeper deleted (`keeper_box`)
-fails (a); the VGND contact of the footer and inverter removed (`footer_contact_box`) fails LVS.
+Faults (goals.toml's fault list, graded in tests/test_grade.py): the keeper deleted (the box
+layout.py marks `keeper`) fails (a); the VGND contact of the footer and inverter removed (marked
+`footer_contact`) fails LVS.

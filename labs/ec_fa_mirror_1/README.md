@@ -39,44 +39,50 @@ inverter sits alone at the right edge, where its strips can grow towards the mid
 with the carry network and keeps the unit sizes.
 
 ## Template numbers used
-Row 2.72 um, site 0.46 um, width 20 sites (9.20 um, 25.02 um²); met1 rails 0.48 um centred on
+Row 2.72 um, site 0.46 um, width 19 sites (8.74 um, 23.77 um²); met1 rails 0.48 um centred on
 y = 0 and 2.72; nwell 1.305–2.91; `areaid.standardc` over the cell; pins on li1 spanning site
-centres (A at x 0.69, B at 2.53, CIN at 4.83, COUT at 3.45, SUM at 8.97).
+centres (B at x 2.53, COUT at 3.45, A at 5.75, CIN at 6.21, SUM at 8.51).
 
 ## Layout path
 **lclayout was tried first**: its run on `ec_fa_mirror_1.lclayout.sp` (`make lclayout
 CELL=ec_fa_mirror_1`) is recorded in [lclayout.json](lclayout.json), with what it placed, where it
 stopped and whether its GDS signs off.
-The shipped layout is our own generator `layout.py`, explicit placement and routing over the
-shared primitives in `src/ecdora/layout.py`:
+The shipped layout is drawn by the mirror adder family's generator,
+[`families/ec_fa_mirror/layout.py`](../../families/ec_fa_mirror/README.md), at drive 1: the same
+generator draws `ec_fa_mirror_2` and `ec_fa_mirror_4`, and it places every gate and contact through
+the drawing vocabulary of `src/ecdora/layout.py` (`Cell.pair` on the chain notation below), each
+distance the least the rules of `tech/template.toml` allow:
 
 ```
-chain 1  n2 [B] gnd [A] n2 [CIN] COB [A] n1 [B] gnd [COB] COUT   carry network + COUT inverter
-hub      poly bridge COB(inverter) -- COB(sum gate), reached from COB's li1 column on N1
-chain 2  SB [COB] n5 [CIN] gnd [B] n5 [A] gnd [CIN] n4 [B] n3 [A] SB   sum network
-chain 3  gnd [SB] SUM                                                  SUM inverter
+chain 1  n2 [B] VGND [A] n2 [CIN] COB [A] n1 [B] VGND [COB] COUT   carry network + COUT inverter
+hub      row-M poly contact: a poly bar joins the COUT inverter's gate and the sum network's COB gate
+chain 2  SB [COB] n5 [CIN] VGND [B] n5 [A] VGND [CIN] n4 [B] n3 [A] SB   sum network
+chain 3  VGND [SB] SUM                                                    SUM inverter
 ```
 
 A runs on met1 track T1 (poly contacts on row L), CIN on T2 (row M), B on T3 (row H). The local
 nets n2/p2, p5, COB and SB use the tracks N1 (over the nfets) and P1 (over the pfets); n5 hops over
 its ground contact on li1. COB's nfet and pfet drains meet in an li1 column between the CIN and A
 gates, so COB needs only N1 to reach the hub, and P1 stays free over the COUT column: a router
-reaches the li1-only COUT pin there through an mcon and a met1 pad (the first 19-site version had
-met1 on all five tracks over COUT, and OpenROAD stopped with DRT-0073, no access point). COB and SB reach the gates they drive through poly bridges in the gaps
-between chains, so no li1 column has to cross the poly-contact rows between two gates.
+reaches the li1-only COUT pin there through an mcon and a met1 pad. Each input pin is the li1 pad
+of one of its poly contacts, widened along its row to the nearest site centre.
 
-What limits the width: the two diffusion breaks (the COB hub and the SUM inverter), the 0.48 um
-pitch wherever a row-M pad neighbours a row-L or row-H pad, and the 0.68 um pitch around the COB
-column (20 sites; 19 without the router's access to COUT).
+What limits the width: the two diffusion breaks (the hub and the SUM inverter), the 0.48 um pad
+pitch wherever a row-M pad neighbours a row-L or row-H pad, the 0.68 um pitch around the COB column
+and the li1 room the n5 hop leaves the A gate beside it.
 
 ## Measured (build/ec_fa_mirror_1/report.json, cascaded bench, beside the kit's fa_1)
+Sign-off of the tree of 2026-12-18 (`ecdora check ec_fa_mirror_1`; the commit that adds the mirror
+family):
+
 | | ec_fa_mirror_1 | sky130_fd_sc_hd__fa_1 |
 |---|---|---|
-| width / area | 20 sites, 25.02 um² | 16 sites, 20.02 um² |
-| worst delay tt 27 C 1.80 V | 595 ps (CIN→SUM) | 672 ps (CIN→SUM) |
-| worst delay ss 100 C 1.60 V | 920 ps | 1101 ps |
-| energy per transition tt / ss | 66.7 / 52.4 fJ | 62.0 / 48.4 fJ |
+| width / area | 19 sites, 23.77 um² | 16 sites, 20.02 um² |
+| worst delay tt 27 C 1.80 V | 596 ps (CIN→SUM) | 672 ps (CIN→SUM) |
+| worst delay ss 100 C 1.60 V | 921 ps | 1101 ps |
+| energy per transition tt / ss | 66.3 / 52.0 fJ | 62.0 / 48.4 fJ |
 | lowest high / highest low, tt | 1.800 V / 0.00003 V | 1.800 V / 0.00003 V |
 
 Magic DRC (full) and the KLayout deck: 0 and 0 between taps and in the abutment array; LVS:
-unique match.
+unique match. The drawing before the family generator (20 sites, its own `layout.py`) measured
+595 ps and 66.7 fJ at tt.

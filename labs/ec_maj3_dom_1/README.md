@@ -121,6 +121,6 @@ sweep at 200 ps width (0.40, 0.45, 0.50 VDD: DYN 1.853, 1.769, 1.664 V) puts the
 0.46 VDD; 0.35 VDD is stated. (d) the worst droop over all (previous, pattern) pairs with inputs low
 in precharge is 0.083 VDD at both ss corners; 0.12 VDD is stated.
 
-Faults (tests/test_domino.py): deleting the keeper's channel from a copy of the layout
-(`keeper_box`) makes (a) fail at ff 125 C (DYN 1.561 V < 1.755 V); removing the footer's drain
-contact (`footer_contact_box`, on F) makes LVS fail.
+Faults (goals.toml's fault list, graded in tests/test_grade.py): deleting the keeper's channel from a copy of the layout (the box
+layout.py marks `keeper`) makes (a) fail at ff 125 C (DYN 1.561 V < 1.755 V); removing the footer's
+drain contact (marked `footer_contact`, on F) makes LVS fail.

@@ -110,7 +110,7 @@ still held exactly the 1.755 V limit (the bigger node leaks away more slowly), s
 4 us, where it falls to 1.510 V while the keeper holds 1.950 V. The inputs sit at the highest
 voltage the bench still reads as 0.
 
-Faults (goals.toml's fault list, graded in tests/test_grade.py): `keeper_box` [3.455, 1.895,
-3.735, 2.495] is the keeper's channel (deleting it makes (a) fail, 1.510 V); `footer_contact_box`
-[2.775, 0.30, 2.975, 0.54] is the footer's drain contact on F (removing it fails LVS). `ecdora
+Faults (goals.toml's fault list, graded in tests/test_grade.py): the box layout.py marks
+`keeper` is the keeper's channel (deleting it makes (a) fail, 1.510 V); the one it marks
+`footer_contact` is the footer's drain contact on F (removing it fails LVS). `ecdora
 check` signs off.

@@ -118,12 +118,11 @@ The tests run at a 8 ns clock (`[domino] period_ns`): 4 ns evaluate phases, so t
 
 | test | stated number | corner | measured | margin / how chosen |
 |---|---|---|---|---|
-| (a) keeper hold | NC1..NC4 ≥ 0.9 VDD (1.755 V) through a **2 us evaluate phase**, every input at 0.1 VDD (0.195 V) | ff 125 C 1.95 V | 1.950 V (all four nodes), outputs ≤ 21 mV | NC1's keeper removed (`keeper_box`): NC1 1.030 V, C1 0.098 V (fails) |
+| (a) keeper hold | NC1..NC4 ≥ 0.9 VDD (1.755 V) through a **2 us evaluate phase**, every input at 0.1 VDD (0.195 V) | ff 125 C 1.95 V | 1.950 V (all four nodes), outputs ≤ 21 mV | NC1's keeper removed (layout.py's `keeper` mark): NC1 1.030 V, C1 0.098 V (fails) |
 | (b) evaluate window | CLK→Ck and input→Ck **≤ 2600 ps** | ss −40 C 1.60 V | worst 2115 ps (P3→C4, P3 rising last, CIN = G0 = P1 = P2 = P3 = 1) | 23 %; the path is G0 through P1..P3 (2210 ps, CLK→C4, with the earlier 9-copy environment) |
 | (c) noise pulse | **0.35 VDD (0.68 V), 200 ps** at half height, 50 ps edges, on all nine inputs at once, mid-evaluate: outputs ≤ 0.1 VDD, nodes ≥ 0.9 VDD | ff 125 C 1.95 V | nodes ≥ 1.839 V, outputs ≤ 21 mV | sweep (earlier 9-copy environment, nodes then 1.839 V at 0.35 VDD as now): 0.375 / 0.40 / 0.45 / 0.50 VDD give 1.797 / 1.740 / 1.597 / 1.284 V (min node): the limit is about 0.39 VDD |
 | (d) charge sharing | droop ≤ **0.05 VDD (80 mV)**, `share_previous = "ones"` | ss −40 C 1.60 V | 15.6 mV (0.010 VDD) on NC4: after CIN = G0..G3 = 1, the pattern with G3 low (NC4 stays high while NC1..NC3 evaluate) | about five times the measured droop (the previous 0.15 VDD left the test without meaning); a run over all 138 valid patterns that evaluate an output to 0 was started and not finished in this session |
 
-Faults (tests/test_domino.py): `keeper_box` [2.79, 2.0, 3.19, 2.5] is NC1's keeper channel
-(deleting it makes (a) fail); `footer_contact_box` [0.235, 0.30, 0.445, 0.54] is the carry-in
-footer's VGND contact (removing it makes LVS fail); the reduced bench fails a schematic copy
-without G3's nfet.
+Faults (goals.toml's fault list, graded in tests/test_grade.py): the box layout.py marks `keeper` is NC1's keeper channel
+(deleting it makes (a) fail); the one it marks `footer_contact` is the carry-in footer's VGND
+contact (removing it makes LVS fail); the reduced bench fails a schematic copy without G3's nfet.

@@ -92,8 +92,8 @@ Domino tests (`src/ecdora/domino.py`, 20 ns test clock, lab.toml [domino]):
 
 The window: 7500 ps, 20 % over the measured worst; late inputs arrive period/8 into the 10 ns
 evaluate phase, so the 20 ns clock leaves 7.5 ns. Faults made on copies of the layout: without the
-keeper (`keeper_box`) the hold fails; without the footer's VGND contact (`footer_contact_box`) LVS
-fails.
+keeper (the box layout.py marks `keeper`: its diffusion over both gates and its VPWR licon) the
+hold fails; without the footer's VGND contact (marked `footer_contact`) LVS fails.
 
 What DFD buys, against `ec_or8_dom_1` measured the same way: pull-down leakage 13.8 nA against
 23.3 nA; the noise test passes up to 0.45 VDD (DYN min 1.792 V; 1.745 V at 0.50 VDD) where

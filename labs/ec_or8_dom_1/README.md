@@ -119,7 +119,7 @@ discharged) is the worst previous pattern; the full 512-cycle sequence gave the 
 is only slower. 0.02 VDD is stated instead of 0.12 VDD so that the test still means something for
 this cell.
 
-Faults (tests/test_domino.py): `keeper_box` [4.985, 1.895, 5.265, 2.495] is the keeper's channel
-(deleting it makes (a) fail); `footer_contact_box` [4.08, 0.30, 4.28, 0.54] is the footer's drain
-contact on FOOT, which is also the H input's source (removing it leaves H's nfet and the footer on
-an island of their own; LVS fails). `ecdora check` signs off in 37 s (the 256-code bench took 312 s).
+Faults (goals.toml's fault list, graded in tests/test_grade.py): the box layout.py marks `keeper` is the keeper's channel (deleting
+it makes (a) fail); the one it marks `footer_contact` is the footer's drain contact on FOOT, which
+is also the H input's source (removing it leaves H's nfet and the footer on an island of their own;
+LVS fails). `ecdora check` signs off in 37 s (the 256-code bench took 312 s).

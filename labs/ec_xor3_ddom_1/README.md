@@ -135,8 +135,9 @@ How each was chosen: (a) at the bench's 0.1 VDD even the keeper-less copy holds 
 hold is run with the rails at a DC-noise level, 0.2 VDD, where the keeper is what holds the node
 (keeper-less 0.26 V; 0.15 VDD: both hold). (b) 639 ps measured. (c) sweep at 200 ps: 0.4–0.6 VDD →
 1.905, 1.900, 1.896, 1.891, 1.849 V; 0.7 VDD → 1.507 V. (d) measured 0.0040 V.
-Faults (goals.toml's fault list, graded in tests/test_grade.py): the X keeper deleted (`keeper_box`)
-fails (a); the footers' shared VGND contact removed (`footer_contact_box`) fails LVS.
+Faults (goals.toml's fault list, graded in tests/test_grade.py): the X keeper deleted (the box
+layout.py marks `keeper`) fails (a); the footers' shared VGND contact removed (marked
+`footer_contact`) fails LVS.
 
 ## Views
 `ecdora views ec_xor3_ddom_1` writes the LEF and the tt Liberty (`ec_xor3_ddom_1__tt_025C_1v80.lib`,
