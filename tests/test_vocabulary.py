@@ -9,7 +9,7 @@ import pytest
 
 from ecdora import hashes, layout
 from ecdora.config import EcdoraError, Lab, lab_data, lab_names, load_lab, read_lab, template
-from ecdora.layout import Cell, Rules, output_stage, parse_chain
+from ecdora.layout import Cell, Rules, fingers, output_stage, parse_chain
 
 
 @pytest.mark.parametrize("cell", lab_names())
@@ -94,6 +94,26 @@ def test_chain_notation():
     for bad in ("VGND [A]", "[A] X", "VGND n1 [A] X", "VGND [] X", "VGND"):
         with pytest.raises(EcdoraError):
             parse_chain(bad)
+
+
+def test_fingers_alternate_their_contacts():
+    assert fingers(1, "A", "VGND", "Y") == "VGND [A] Y"
+    assert fingers(3, "A", "VGND", "Y") == "VGND [A] Y [A] VGND [A] Y"
+    with pytest.raises(EcdoraError):
+        fingers(0, "A", "VGND", "Y")
+
+
+def test_chain_on_one_strip():
+    """A single strip's chain: split gates, a pad only on the strip's own row, x of what it placed."""
+    c = Cell("t", sites=12)
+    r = c.rules
+    ch = c.chain("n", "VGND [A] n1 [B] X", 0.5, pads={"A": "L"})
+    assert [n for n, _ in ch.gates] == ["A", "B"] and [n for n, _ in ch.contacts] == ["VGND", "n1", "X"]
+    assert ch.gates[1][1] - ch.gates[0][1] == pytest.approx(max(2 * r.contact, r.pad_gate))
+    wide = Cell("t", sites=12).chain("p", fingers(2, "A", "VPWR", "Y"), 0.5, w=1.0)
+    assert wide.contact_x("Y") == [pytest.approx(0.5 + 2 * r.contact)]
+    with pytest.raises(EcdoraError, match="reaches row L only"):
+        Cell("t", sites=12).chain("n", "VGND [A] X", 0.5, pads={"A": "M"})
 
 
 def test_output_stage_ends_with_its_output():

@@ -32,10 +32,16 @@ runs on P1 to an li1 column (x_k) that drops it to N1; the a4 nfet contact joins
 Every pin has met1 of its own: A (T1), CIN (T3), COUT (T1), and pads on the B and SUM columns.
 """
 
+from ecdora.config import template
+from ecdora.layout import Rules
+
+R = Rules(template()["rules"])
 T1Y, T2Y, T3Y = 0.88, 1.255, 1.63
 N1Y, P1Y = 0.51, 2.085
 LI_LO, LI_HI = 0.34, 2.165   # li_wire ends of a full-height column (n contact .. p contact)
-H = 0.085                    # half an li1 / contact width
+H = R["li.1"] / 2            # half an li1 / contact width
+M1_HALF = R["met1.1"] / 2    # half a met1 wire
+LANDING_X = R["mcon.1"] / 2 + R["met1.5"]   # a via's met1 landing, half width
 
 # contact and gate centres (um)
 X = dict(
@@ -62,7 +68,7 @@ def create_layout(Cell, name):
             c.via(px, y)
 
     def hwire(y, x0, x1):
-        c.met1(min(x0, x1) - 0.145, y - 0.07, max(x0, x1) + 0.145, y + 0.07)
+        c.met1(min(x0, x1) - LANDING_X, y - M1_HALF, max(x0, x1) + LANDING_X, y + M1_HALF)
 
     def pad(px, row, y_mcon=None, li_to=None):
         """A poly pad at (px, row); mcon at y_mcon; li1 stretched to li_to."""
@@ -159,9 +165,9 @@ def create_layout(Cell, name):
     col(x["z2"], T2Y)                               # SUM, pin pad on T2
 
     # ---- met1 -------------------------------------------------------------------------------------
-    c.met1(x["a2"] - 0.145, N1Y - 0.07, XJ + 0.07, N1Y + 0.07)   # AND
-    c.met1(XJ - 0.07, N1Y - 0.07, XJ + 0.07, T2Y + 0.07)
-    c.met1(XJ - 0.07, T2Y - 0.07, x["y1"] + 0.145, T2Y + 0.07)
+    c.met1(x["a2"] - LANDING_X, N1Y - M1_HALF, XJ + M1_HALF, N1Y + M1_HALF)   # AND
+    c.met1(XJ - M1_HALF, N1Y - M1_HALF, XJ + M1_HALF, T2Y + M1_HALF)
+    c.met1(XJ - M1_HALF, T2Y - M1_HALF, x["y1"] + LANDING_X, T2Y + M1_HALF)
     hwire(N1Y, x["xk"], x["gX"])                    # OR
     hwire(P1Y, x["a2"], x["xk"])
     hwire(T1Y, x["c1"], x["c3"])                    # A

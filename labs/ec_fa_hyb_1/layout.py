@@ -26,17 +26,24 @@ Sizes: all W 0.42 / 0.58 except MN11 (W 0.53: its strip grows under the raised X
 SUM inverter pfet (W 1.00, strip grown down, npc kept off it; its pad sits in the gap before it).  24 sites: 16 gate columns, 3 diffusion breaks and 9 li columns that cross the middle.
 """
 
+from ecdora.config import template
+from ecdora.layout import Rules
+
+R = Rules(template()["rules"])
 PITCH_LH = 0.46   # neighbouring pads on rows L and H
-PITCH_M = 0.48    # a pad on row M beside one on L or H
-CONTACT = 0.215   # gate centre to diffusion-contact centre
-EDGE_LI = 0.34    # gate centre to an li column that passes its pad
+PITCH_M = R.pad_pitch    # a pad on row M beside one on L or H
+CONTACT = R.contact      # gate centre to diffusion-contact centre
+EDGE_LI = R.li_pass      # gate centre to an li column that passes its pad
 SUM_P_BOTTOM = 1.485  # SUM inverter pfet W 1.00 (its nfet stays W 0.42: a high trip point for
                       # the slow falling SUM' of state 111)
 MN11_TOP = 0.765      # MN11 (CB'-passing nfet) W 0.53: its strip stops 0.19 below the licon of...
 XN_PAD_Y = 1.04       # ...the XN pad, raised to 0.21 below the row-H pad of the same column
 END = 0.125       # contact centre to the end of its strip (licon 0.085 + diff enclosure 0.04)
-GAP = 0.52        # contact to contact across a diffusion break (END + 0.27 + END)
+GAP = 2 * END + R["difftap.3"]   # contact to contact across a diffusion break (END + 0.27 + END)
 CB_BAR_Y = 1.035  # the low CB poly bar: its pad stays 0.21 below the row-H pad of c3
+LI_HALF = R["li.1"] / 2                     # half an li1 width
+LICON_LI = R["licon.1"] / 2 + R["li.5"]     # a licon's centre to the end of its li1
+GATE_HALF = R["poly.1a"] / 2                # half a gate line (and of a poly bar)
 
 
 def mid(a, b):
@@ -82,18 +89,18 @@ def create_layout(Cell, name):
     contacts(d6)                              # COUT
     column(d6)
     # COUT reaches site 6 over its own gate, between the rail contacts' li at d5 (0.17 clear)
-    cout_left = c.site_x(6) - 0.085
-    cout_y = (c.plan["nlicon"][1] + c.rules["li.5"] + 0.17,
-              c.plan["plicon"][0] - c.rules["li.5"] - 0.17)
-    c.li(cout_left, cout_y[0], d6 + 0.085, cout_y[1])
-    c.pin("COUT", cout_left, cout_y[0], d6 + 0.085, cout_y[1])
+    cout_left = c.site_x(6) - LI_HALF
+    cout_y = (c.plan["nlicon"][1] + c.rules["li.5"] + c.rules["li.3"],
+              c.plan["plicon"][0] - c.rules["li.5"] - c.rules["li.3"])
+    c.li(cout_left, cout_y[0], d6 + LI_HALF, cout_y[1])
+    c.pin("COUT", cout_left, cout_y[0], d6 + LI_HALF, cout_y[1])
     c.track("N1", d0, d2)
     c.track("P1", d0, d2)
 
     # ---- hub: COB's n and p wires meet; the COUT gate comes in on a row-M poly bar ----------
     hub = d6 + EDGE_LI
     c.poly_contact(hub, "M", mcon=False)
-    c.poly(g6, M - 0.075, hub, M + 0.075)
+    c.poly(g6, M - GATE_HALF, hub, M + GATE_HALF)
     c.via(hub, n1)
     c.li_wire(hub, n1, hub, M)
 
@@ -102,7 +109,7 @@ def create_layout(Cell, name):
     cin1 = cb + CONTACT          # CIN of the CIN inverter
     rail = cin1 + CONTACT        # shared ground / supply contact
     cin2 = rail + CONTACT        # CIN of the restorer stack
-    cob = cin2 + 0.42            # COB of the restorer stack (r1/r2 between, no contact)
+    cob = cin2 + R.pad_gate            # COB of the restorer stack (r1/r2 between, no contact)
     sb = cob + EDGE_LI           # SB column
     c1 = sb + EDGE_LI            # split: XN (nfet) / B (pfet)
     c2 = c1 + PITCH_M + 0.11     # A, pfet only (its pad licon 0.19 from MN11's taller strip)
@@ -120,24 +127,24 @@ def create_layout(Cell, name):
         c.gate(g)
     c.gate(c1, "n")
     c.gate(c1, "p")
-    c.poly(c2 - 0.075, L - pad_half, c2 + 0.075, ptop)     # A: pfet gate down to its row-L pad
+    c.poly(c2 - GATE_HALF, L - pad_half, c2 + GATE_HALF, ptop)     # A: pfet gate down to its row-L pad
     c.gate(c3, "p")
 
     contacts(cb, p_to="P1")                    # CB
     column(cb)
     contacts(rail, "rail", "rail")
-    c.poly(cin1 - 0.075, M - pad_half, cin2 + 0.075, M + pad_half)  # one pad joins both CIN gates
+    c.poly(cin1 - GATE_HALF, M - pad_half, cin2 + GATE_HALF, M + pad_half)  # one pad joins both CIN gates
     c.poly_contact(rail, "M")
     c.via(cob, n1)                             # COB pad: li from N1 over its own gate
-    c.li(cob - 0.085, n1 - 0.085, cob + 0.085, L)
+    c.li(cob - LI_HALF, n1 - LI_HALF, cob + LI_HALF, L)
     c.poly_contact(cob, "L", mcon=False)
     c.track("N1", d3, cob)
     contacts(sb)                               # SB
     column(sb)
     c.rect("diff", c1 - 0.325, c.plan["ndiff"][0], c1 + 0.325, MN11_TOP)   # MN11 W 0.53
-    c.poly(c1 - 0.075, L, c1 + 0.075, XN_PAD_Y)
+    c.poly(c1 - GATE_HALF, L, c1 + GATE_HALF, XN_PAD_Y)
     c.poly_contact(c1, XN_PAD_Y, mcon=False)   # XN pad raised: li down over the nfet gate to N1
-    c.li(c1 - 0.085, n1 - 0.085, c1 + 0.085, XN_PAD_Y)
+    c.li(c1 - LI_HALF, n1 - LI_HALF, c1 + LI_HALF, XN_PAD_Y)
     c.via(c1, n1)
     c.poly_contact(c1 + 0.06, "H", gate_x=c1)  # B pad on T3, nudged clear of SB's T2 via
     c.poly_contact(c2, "L")                    # A pad on T1
@@ -145,9 +152,9 @@ def create_layout(Cell, name):
     column(cbx)
     c.track("P1", cb, cbx)
     c.poly_contact(cbx, CB_BAR_Y, mcon=False)
-    c.poly(cbx, CB_BAR_Y - 0.075, c4, CB_BAR_Y + 0.075)
+    c.poly(cbx, CB_BAR_Y - GATE_HALF, c4, CB_BAR_Y + GATE_HALF)
     c.poly_contact(c3, "H", mcon=False)        # X pad: li up over the pfet gate to P1
-    c.li(c3 - 0.085, H, c3 + 0.085, p1 + 0.085)
+    c.li(c3 - LI_HALF, H, c3 + LI_HALF, p1 + LI_HALF)
     c.via(c3, p1)
     contacts(sbx)                              # SB'
     column(sbx)
@@ -174,7 +181,7 @@ def create_layout(Cell, name):
 
     # ---- SUM inverter: nfet W 0.42, pfet W 1.00 (strip grown down) --------------------------------
     pad7 = ad + 0.40             # row-M pad in the gap: its T2 via clears the Ad column's T1 via
-    r0 = pad7 + 0.135 + 0.14 + END   # pad licon 0.19 from the strip (licon.14)
+    r0 = pad7 + R["licon.1"] / 2 + R["licon.14"] + END   # pad licon 0.19 from the strip (licon.14)
     g7 = r0 + CONTACT
     s1 = g7 + CONTACT
     c.strip("n", r0 - END, s1 + END)
@@ -187,8 +194,8 @@ def create_layout(Cell, name):
     c.sd("n", s1)
     c.sd("p", s1, licons=2)
     sum_right = c.width - 0.085
-    c.li(s1 - 0.085, 0.255, sum_right, 2.25)
-    c.pin("SUM", s1 - 0.085, 0.255, sum_right, 2.25)
+    c.li(s1 - LI_HALF, 0.255, sum_right, 2.25)
+    c.pin("SUM", s1 - LI_HALF, 0.255, sum_right, 2.25)
 
     # ---- SB: T2 from the SB column through SB' to the inverter pad ------------------------------
     c.via(sb, tracks["T2"])
@@ -204,12 +211,12 @@ def create_layout(Cell, name):
     c.track("T1", g2, ad)
     c.track("T2", g3, rail)
     c.track("T3", g1, c6 - 0.125)
-    c.li(0.605, L - 0.165, g2 + 0.085, L + 0.165)           # A pin reaches site 1
-    c.pin("A", 0.605, L - 0.165, g2 + 0.085, L + 0.165)
+    c.li(0.605, L - LICON_LI, g2 + LI_HALF, L + LICON_LI)           # A pin reaches site 1
+    c.pin("A", 0.605, L - LICON_LI, g2 + LI_HALF, L + LICON_LI)
     b_x = sorted((g5, c.site_x(5)))                         # B pin reaches site 5
-    c.li(b_x[0] - 0.085, H - 0.165, b_x[1] + 0.085, H + 0.165)
-    c.pin("B", b_x[0] - 0.085, H - 0.165, b_x[1] + 0.085, H + 0.165)
+    c.li(b_x[0] - LI_HALF, H - LICON_LI, b_x[1] + LI_HALF, H + LICON_LI)
+    c.pin("B", b_x[0] - LI_HALF, H - LICON_LI, b_x[1] + LI_HALF, H + LICON_LI)
     cin_x = sorted((rail, c.site_x(9)))                     # CIN pin reaches site 9
-    c.li(cin_x[0] - 0.085, M - 0.165, cin_x[1] + 0.085, M + 0.165)
-    c.pin("CIN", cin_x[0] - 0.085, M - 0.165, cin_x[1] + 0.085, M + 0.165)
+    c.li(cin_x[0] - LI_HALF, M - LICON_LI, cin_x[1] + LI_HALF, M + LICON_LI)
+    c.pin("CIN", cin_x[0] - LI_HALF, M - LICON_LI, cin_x[1] + LI_HALF, M + LICON_LI)
     return c

@@ -35,15 +35,19 @@ Width: 19 sites.  Twenty sites fail LU.2/LU.3 in the checker's array (tap, inv, 
 tap: the middle cell's diffusion ends up more than 15 um from a tap), so 19 is the real limit.
 """
 
-CONTACT = 0.215   # gate centre to diffusion-contact centre (contact li stays in its strip)
-EDGE_LI = 0.34    # gate centre to an li1 column / stub that passes its pads
+from ecdora.config import template
+from ecdora.layout import Rules
+
+R = Rules(template()["rules"])
+CONTACT = R.contact   # gate centre to diffusion-contact centre (contact li stays in its strip)
+EDGE_LI = R.li_pass   # gate centre to an li1 column / stub that passes its pads
 LH = 0.23         # gate to a rail contact when the gate's pad is on row L or H
 M2 = 0.24         # gate to a rail contact when the pad is on row M
 END = 0.125       # contact centre to the end of its strip (licon 0.085 + diff enclosure 0.04)
-BREAK = 0.52      # contact to contact across a diffusion break (END + 0.27 + END)
-T2_CLEAR = 0.43   # a T2 landing to a T1/T3 landing (met1 spacing between the landings)
-SWAP = 0.34       # the swapping gate's pfet pad, right of the gate
-SWAP_NEXT = 0.82  # the swapping gate to the next gate (its pad 0.21 from that gate's row-H pad)
+BREAK = 2 * END + R["difftap.3"]   # contact to contact across a diffusion break (END + 0.27 + END)
+T2_CLEAR = R["mcon.1"] + 2 * R["met1.5"] + R["met1.2"]   # a T2 landing to a T1/T3 landing (met1 spacing between the landings)
+SWAP = R.li_pass   # the swapping gate's pfet pad, right of the gate (its li1 beside the nfet pad's)
+SWAP_NEXT = SWAP + R.pad_pitch   # the swapping gate to the next gate (its pad 0.21 from that gate's row-H pad)
 
 
 def create_layout(Cell, name):
@@ -52,6 +56,8 @@ def create_layout(Cell, name):
     tr = c.plan["tracks"]
     half_li = c.rules["li.1"] / 2
     pad_h = c.rules["licon.1"] / 2 + c.rules["li.5"]     # li of a poly pad, half height
+    landing = (c.rules["mcon.1"] / 2 + c.rules["met1.5"],  # a via's met1, half width and half height
+               c.rules["mcon.1"] / 2 + c.rules["met1.4"])
 
     def column(x, *tracks):
         """n and p contacts at x joined by an li1 column, with vias onto the given tracks."""
@@ -163,9 +169,9 @@ def create_layout(Cell, name):
     # keep 0.14 from that landing, from N1 (CB) and from T2 (SB).
     ym = 0.835                     # mcon centre: pad 0.72..0.95 (N1 top 0.58, T2 bottom 1.185)
     xm = t2 + 0.09                 # mcon 0.06 inside the pad's left edge, 0.14 from the landing
-    c.li(t2 - half_li, ym - 0.085, xm + 0.085, ym + 0.085)
-    c.box("mcon", xm, ym, 0.17, 0.17)
-    c.met1(xm - 0.145, ym - 0.115, xm - 0.145 + 0.37, ym + 0.115)
+    c.li(t2 - half_li, ym - half_li, xm + half_li, ym + half_li)
+    c.box("mcon", xm, ym, c.rules["mcon.1"], c.rules["mcon.1"])
+    c.met1(xm - landing[0], ym - landing[1], xm - landing[0] + 0.37, ym + landing[1])
     c.gate(c2)
     pad(c2, "M")
     c.sd("n", e1, to="rail"); c.sd("p", e1, to="rail")
@@ -188,9 +194,9 @@ def create_layout(Cell, name):
         c.pin(net, x0, y0, x1, y1)
 
     site = c.site_x
-    pin("B", site(0) - 0.085, 0.255, u0 + half_li, 2.25)
-    pin("A", u5 - half_li, y["H"] - pad_h, site(5) + 0.085, y["H"] + pad_h)
-    pin("CIN", f2 - half_li, 0.255, site(11) + 0.085, 2.25)
-    pin("SUM", site(15) - 0.085, 0.255, t2 + half_li, c.plan["nlicon"][1] + 0.08)
-    pin("COUT", t3 - half_li, 0.255, site(18) + 0.085, 2.25)
+    pin("B", site(0) - half_li, 0.255, u0 + half_li, 2.25)
+    pin("A", u5 - half_li, y["H"] - pad_h, site(5) + half_li, y["H"] + pad_h)
+    pin("CIN", f2 - half_li, 0.255, site(11) + half_li, 2.25)
+    pin("SUM", site(15) - half_li, 0.255, t2 + half_li, c.plan["nlicon"][1] + c.rules["li.5"])
+    pin("COUT", t3 - half_li, 0.255, site(18) + half_li, 2.25)
     return c

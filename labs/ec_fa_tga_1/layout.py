@@ -43,7 +43,8 @@ LI_LO, LI_HI = 0.34, 2.165   # li_wire ends of a full-height column (n contact .
 
 def create_layout(Cell, name):
     c = Cell(name, sites=24)
-    h = 0.085
+    h = c.rules["li.1"] / 2                    # half an li1 width
+    m1_half = c.rules["met1.1"] / 2            # half a met1 wire
 
     def col(x):
         """Full-height li1 column joining the n and the p contact at x."""
@@ -52,7 +53,7 @@ def create_layout(Cell, name):
         c.li_wire(x, LI_LO, x, LI_HI)
 
     def hwire(y, x0, x1):
-        c.met1(x0, y - 0.07, x1, y + 0.07)
+        c.met1(x0, y - m1_half, x1, y + m1_half)
 
     def pad(x, row, gate_x=None, y_mcon=None):
         c.poly_contact(x, row, gate_x=gate_x, mcon=False)
@@ -67,9 +68,9 @@ def create_layout(Cell, name):
 
     # ---- diffusion strips (contact centre +- 0.145) --------------------------------------------
     for x0, x1 in ((0.30, 1.405), (1.965, 3.20), (3.885, 5.045), (5.605, 8.88), (9.44, 10.60)):
-        c.strip("n", x0 - 0.145, x1 + 0.145)
+        c.strip("n", x0 - c.rules.diff_end, x1 + c.rules.diff_end)
     for x0, x1 in ((0.30, 3.325), (3.885, 5.045), (5.605, 6.84), (7.52, 10.60)):
-        c.strip("p", x0 - 0.145, x1 + 0.145)
+        c.strip("p", x0 - c.rules.diff_end, x1 + c.rules.diff_end)
 
     # ---- rails ----------------------------------------------------------------------------------
     for x in (0.915, 4.565, 9.87):

@@ -21,10 +21,18 @@ right of the keeper pad.  CIN and CLK pads are li1 only.  Pins: B, CIN and A hav
 row H (no pfets over the pull-down), CLK widens along row M, X is the right-edge column.
 """
 
+from ecdora.config import template
+from ecdora.layout import Rules
+
+R = Rules(template()["rules"])
 DX = 0.04          # whole-cell offset: puts a site centre inside every pin's li1
-CONTACT = 0.215    # gate centre to diffusion-contact centre
-EDGE_LI = 0.34     # gate (pad) centre to an li1 column that crosses the middle
+CONTACT = R.contact    # gate centre to diffusion-contact centre
+EDGE_LI = R.li_pass    # gate (pad) centre to an li1 column that crosses the middle
 NARROW_W = 0.42    # precharge and keeper pfets: the strip's top 0.42 um, stepping to 0.58 after the keeper
+PITCH = R.pad_pitch                         # pads side by side on nearby rows
+LI_HALF = R["li.1"] / 2                     # half an li1 width
+LICON_LI = R["licon.1"] / 2 + R["li.5"]     # a licon's centre to the end of its li1
+GATE_HALF = R["poly.1a"] / 2                # half a gate line
 
 
 def create_layout(Cell, name):
@@ -42,11 +50,11 @@ def create_layout(Cell, name):
     pCIN = gCIN + 0.06             # its row-H pad, 0.48 from the A2 pad
     e3 = pCIN + EDGE_LI            # DYN column
     gA = e3 + EDGE_LI              # A (of A.B)
-    gB = gA + 0.48                 # B (row-M pad beside a row-H pad)
+    gB = gA + PITCH                 # B (row-M pad beside a row-H pad)
     e4 = (gA + gB) / 2             # n1
-    gCLK = gB + 0.48               # CLK: footer + precharge (row-M pads side by side)
+    gCLK = gB + PITCH               # CLK: footer + precharge (row-M pads side by side)
     e5 = (gB + gCLK) / 2           # F (nfet) / VPWR (pfet)
-    gK = gCLK + 0.48               # keeper, p-only (row-H pad beside CLK's row-M pad)
+    gK = gCLK + PITCH               # keeper, p-only (row-H pad beside CLK's row-M pad)
     e6 = (gCLK + gK) / 2           # GND (nfet) / DYN (pfet)
     gI = gK + 0.46                 # inverter gate
     e7 = (gK + gI) / 2             # GND / VPWR
@@ -54,14 +62,14 @@ def create_layout(Cell, name):
     pI = gI - 0.125                # inverter's row-L pad, clear of the X column
 
     # ---- diffusion and gates --------------------------------------------------------------------
-    c.strip("n", e0 - 0.145, e8 + 0.145)
+    c.strip("n", e0 - R.diff_end, e8 + R.diff_end)
     top = c.plan["pdiff"][1]
-    step = gK + 0.15                                                   # poly.4 from the keeper gate
-    c.rect("diff", e5 - 0.145, top - NARROW_W, step, top)               # precharge + keeper, W 0.42
-    c.rect("diff", step, c.plan["pdiff"][0], e8 + 0.145, top)           # inverter pfet, W 0.58
+    step = gK + GATE_HALF + R["poly.4"]                                # poly.4 from the keeper gate
+    c.rect("diff", e5 - R.diff_end, top - NARROW_W, step, top)               # precharge + keeper, W 0.42
+    c.rect("diff", step, c.plan["pdiff"][0], e8 + R.diff_end, top)           # inverter pfet, W 0.58
     for g in (gB2, gA2, gCIN, gA, gB):
         nbottom = c.plan["ndiff"][0] - c.rules["poly.8"]
-        c.poly(g - 0.075, nbottom, g + 0.075, y["H"] if g != gB else y["M"])
+        c.poly(g - GATE_HALF, nbottom, g + GATE_HALF, y["H"] if g != gB else y["M"])
     c.gate(gCLK)
     c.gate(gI)
     c.gate(gK, part="p")
@@ -73,7 +81,7 @@ def create_layout(Cell, name):
     hop = (0.765, 0.935)
     c.sd("n", e0, li_top=hop[1])
     c.sd("n", e2, li_top=hop[1])
-    c.li(e0 - 0.085, hop[0], e2 + 0.085, hop[1])                 # n2 hops over F
+    c.li(e0 - LI_HALF, hop[0], e2 + LI_HALF, hop[1])                 # n2 hops over F
     c.sd("n", e1, to="N1")
     c.sd("n", e5, to="N1")
     c.track("N1", e1, e5)                                         # F
@@ -88,14 +96,14 @@ def create_layout(Cell, name):
     def narrow_sd(x, to):
         """A contact on the narrow (W 0.42, top-aligned) part of the pfet strip."""
         yc = top - NARROW_W / 2
-        c.box("licon1", x, yc, 0.17, 0.17)
-        lo, hi = yc - 0.165, yc + 0.165
+        c.box("licon1", x, yc, R["licon.1"], R["licon.1"])
+        lo, hi = yc - LICON_LI, yc + LICON_LI
         if to == "rail":
             hi = c.height
         else:
-            lo = min(lo, tr["P1"] - 0.085)
+            lo = min(lo, tr["P1"] - LI_HALF)
             c.via(x, tr["P1"])
-        c.li(x - 0.085, lo, x + 0.085, hi)
+        c.li(x - LI_HALF, lo, x + LI_HALF, hi)
 
     narrow_sd(e5, "rail")
     narrow_sd(e6, "P1")                                           # DYN
@@ -103,7 +111,7 @@ def create_layout(Cell, name):
 
     # ---- DYN: column at e3, T1 to the inverter pad, P1 to the pfet drain ----------------------
     c.sd("n", e3)
-    c.li(e3 - 0.085, 0.255, e3 + 0.085, tr["P1"] + 0.085)
+    c.li(e3 - LI_HALF, 0.255, e3 + LI_HALF, tr["P1"] + LI_HALF)
     c.via(e3, tr["T1"])
     c.via(e3, tr["P1"])
     c.track("P1", e3, e6)
@@ -114,8 +122,8 @@ def create_layout(Cell, name):
     c.sd("n", e8)
     c.sd("p", e8)
     right = c.width - 0.085
-    c.li(e8 - 0.085, 0.255, right, 2.25)
-    c.pin("X", e8 - 0.085, 0.255, right, 2.25)
+    c.li(e8 - LI_HALF, 0.255, right, 2.25)
+    c.pin("X", e8 - LI_HALF, 0.255, right, 2.25)
     c.poly_contact(gK, "H")
     c.via(e8, tr["T3"])
     c.track("T3", gK, e8)
@@ -125,31 +133,31 @@ def create_layout(Cell, name):
     c.poly_contact(pA2, "H", gate_x=gA2)
     c.poly_contact(gA, "H")
     c.track("T3", pA2, gA)
-    a_flag = (gA - 0.085, 1.6, e5 - 0.085 - 0.17, 2.3)
+    a_flag = (gA - LI_HALF, 1.6, e5 - LI_HALF - R["li.3"], 2.3)
     c.li(*a_flag)
     c.pin("A", *a_flag)
 
     # ---- B on T2: the left pad drops from row H to T2 ----------------------------------------------
     pB2 = gB2 - 0.04               # 0.48 from the A2 pad
     c.poly_contact(pB2, "H", gate_x=gB2, mcon=False)
-    c.li(pB2 - 0.085, tr["T2"] - 0.085, pB2 + 0.085, 2.3)
+    c.li(pB2 - LI_HALF, tr["T2"] - LI_HALF, pB2 + LI_HALF, 2.3)
     c.via(pB2, tr["T2"])
     c.poly_contact(gB, "M")
     c.track("T2", pB2, gB)
-    b_flag = (0.085, 1.915, pB2 + 0.085, 2.3)
+    b_flag = (0.085, 1.915, pB2 + LI_HALF, 2.3)
     c.li(*b_flag)
     c.pin("B", *b_flag)
 
     # ---- CIN: row-H pad and a flag above the A2 pad --------------------------------------------
     c.poly_contact(pCIN, "H", gate_x=gCIN, mcon=False)
-    c.li(pCIN - 0.085, y["H"], pCIN + 0.085, 2.3)
-    cin_flag = (pB2 + 0.085 + 0.17, 1.915, pCIN + 0.085, 2.3)
+    c.li(pCIN - LI_HALF, y["H"], pCIN + LI_HALF, 2.3)
+    cin_flag = (pB2 + LI_HALF + R["li.3"], 1.915, pCIN + LI_HALF, 2.3)
     c.li(*cin_flag)
     c.pin("CIN", *cin_flag)
 
     # ---- CLK: row-M pad widened towards the B pad ------------------------------------------------
     c.poly_contact(gCLK, "M", mcon=False)
-    clk = (gB + 0.085 + 0.17, y["M"] - 0.085, gCLK + 0.085, y["M"] + 0.085)
+    clk = (gB + LI_HALF + R["li.3"], y["M"] - LI_HALF, gCLK + LI_HALF, y["M"] + LI_HALF)
     c.li(*clk)
     c.pin("CLK", *clk)
     return c

@@ -24,15 +24,19 @@ it), Pk, CIN and CLK with li1 flags above their pads, Ck flags into the break af
 """
 
 from ecdora.config import template
-from ecdora.layout import site_centre_in
+from ecdora.layout import Rules, site_centre_in
 
+R = Rules(template()["rules"])
 SITE = template()["row"]["site_um"]
-C = 0.215
-G = 0.34
+C = R.contact       # gate centre to contact centre
+G = R.li_pass       # gate (pad) centre to a contact whose li1 column passes the pad
 D = 0.395           # neighbouring-track landings, diagonally
 NARROW_W = 0.42
 WIDE_TOP = 0.875    # W 0.64 nfets
 FLAG_TOP = 1.94
+LI_HALF = R["li.1"] / 2                     # half an li1 width
+LICON_LI = R["licon.1"] / 2 + R["li.5"]     # a licon's centre to the end of its li1
+GATE_HALF = R["poly.1a"] / 2                # half a gate line
 
 
 def on_site(x, lo, hi):
@@ -55,7 +59,7 @@ def create_layout(Cell, name):
     a0 = x["b3"] + C                                   # X0
     for k in range(4):
         b = {"a0": a0}
-        b["a1"] = a0 + C if k else x["b3"] + 0.48      # Pk, pad row H (0.48 from CIN's row-H pad)
+        b["a1"] = a0 + C if k else x["b3"] + R.pad_pitch      # Pk, pad row H (0.48 from CIN's row-H pad)
         b["a2"] = b["a1"] + C                          # NC(k+1) / VPWR
         b["a3"] = on_site(b["a2"] + 0.385, 0, 0)       # Gk (pad row L on a site) / keeper
         b["a4"] = b["a3"] + G                          # F / NC(k+1) precharge drain
@@ -64,8 +68,8 @@ def create_layout(Cell, name):
         b["a7"] = b["a6"] + C                          # inverter (pad row L, 0.125 left)
         b["a8"] = on_site(b["a7"] + C, 0, 0.115)       # C(k+1)
         blocks.append(b)
-        a0 = b["a8"] + 0.56
-    sites = int(-(-(blocks[-1]["a8"] + 0.145 + 0.2) // SITE))
+        a0 = b["a8"] + R.strip_gap
+    sites = int(-(-(blocks[-1]["a8"] + R.diff_end + 0.2) // SITE))
 
     c = Cell(name, sites=sites)
     c.xplan = {**x, **{f"{key}_{k}": v for k, b in enumerate(blocks) for key, v in b.items()}}
@@ -77,18 +81,18 @@ def create_layout(Cell, name):
     nb = ndiff[0] - c.rules["poly.8"]
 
     def narrow_sd(xc, to):
-        c.box("licon1", xc, yn, 0.17, 0.17)
+        c.box("licon1", xc, yn, R["licon.1"], R["licon.1"])
         if to == "rail":
-            c.li(xc - 0.085, yn - 0.165, xc + 0.085, c.height)
+            c.li(xc - LI_HALF, yn - LICON_LI, xc + LI_HALF, c.height)
         else:
-            c.li_column(xc, tr[to] - 0.085, yn + 0.165, (tr[to],))
+            c.li_column(xc, tr[to] - LI_HALF, yn + LICON_LI, (tr[to],))
 
     # ---- carry-in block -------------------------------------------------------------------------
-    c.strip("n", x["b0"] - 0.145, blocks[0]["a8"] + 0.145)
-    c.rect("diff", x["b0"] - 0.145, ndiff[0], blocks[0]["a2"] + 0.11, WIDE_TOP)
-    c.rect("diff", x["b0"] - 0.145, top - NARROW_W, x["b2"] + 0.145, top)
+    c.strip("n", x["b0"] - R.diff_end, blocks[0]["a8"] + R.diff_end)
+    c.rect("diff", x["b0"] - R.diff_end, ndiff[0], blocks[0]["a2"] + 0.11, WIDE_TOP)
+    c.rect("diff", x["b0"] - R.diff_end, top - NARROW_W, x["b2"] + R.diff_end, top)
     c.gate(x["b1"])
-    c.poly(x["b3"] - 0.075, nb, x["b3"] + 0.075, y["H"])
+    c.poly(x["b3"] - GATE_HALF, nb, x["b3"] + GATE_HALF, y["H"])
     c.sd("n", x["b0"], to="rail")                      # GND of footer 0
     # the carry-in footer's VGND contact for tests/faults.py: its licon
     lc, nl = c.rules["licon.1"] / 2, c.plan["nlicon"]
@@ -96,11 +100,11 @@ def create_layout(Cell, name):
     narrow_sd(x["b0"], "rail")                         # VPWR
     narrow_sd(x["b2"], "T1")                           # X0 precharge drain
     c.poly_contact(x["b1"], "M")                       # CLK on T2
-    clk = (0.085, y["M"] + 0.165, x["b1"] + 0.14, FLAG_TOP)
+    clk = (0.085, y["M"] + LICON_LI, x["b1"] + 0.14, FLAG_TOP)
     c.li(*clk)
     c.pin("CLK", *clk)
     c.poly_contact(x["b3"], "H", mcon=False)           # CIN
-    cin = (x["b3"] - 0.085, y["H"] + 0.165, x["b3"] + 0.085, FLAG_TOP)
+    cin = (x["b3"] - LI_HALF, y["H"] + LICON_LI, x["b3"] + LI_HALF, FLAG_TOP)
     c.li(*cin)
     c.pin("CIN", *cin)
 
@@ -108,24 +112,24 @@ def create_layout(Cell, name):
     for k, b in enumerate(blocks):
         nc, cout = f"NC{k + 1}", f"C{k + 1}"
         if k:
-            c.strip("n", b["a0"] - 0.145, b["a8"] + 0.145)
-            c.rect("diff", b["a0"] - 0.145, ndiff[0], b["a2"] + 0.11, WIDE_TOP)
-        step = b["a5"] + 0.15
-        c.rect("diff", b["a2"] - 0.145, top - NARROW_W, step, top)      # keeper + precharge
-        c.rect("diff", step, pdiff[0], b["a8"] + 0.145, top)             # inverter pfet, W 0.58
+            c.strip("n", b["a0"] - R.diff_end, b["a8"] + R.diff_end)
+            c.rect("diff", b["a0"] - R.diff_end, ndiff[0], b["a2"] + 0.11, WIDE_TOP)
+        step = b["a5"] + GATE_HALF + R["poly.4"]      # poly.4 from the CLK gate
+        c.rect("diff", b["a2"] - R.diff_end, top - NARROW_W, step, top)      # keeper + precharge
+        c.rect("diff", step, pdiff[0], b["a8"] + R.diff_end, top)             # inverter pfet, W 0.58
         # gates
-        c.poly(b["a1"] - 0.075, nb, b["a1"] + 0.075, y["H"])            # Pk
+        c.poly(b["a1"] - GATE_HALF, nb, b["a1"] + GATE_HALF, y["H"])            # Pk
         c.gate(b["a3"], part="n")                                        # Gk
-        c.poly(b["a3"] - 0.175, y["H"] - 0.165, b["a3"] + 0.175, top + c.rules["poly.8"])  # keeper
+        c.poly(b["a3"] - 0.175, y["H"] - R.pad[1] / 2, b["a3"] + 0.175, top + c.rules["poly.8"])  # keeper
         if k == 0:      # NC1's keeper for tests/faults.py: its channel (L 0.35) and 0.025 either side
             c.mark("keeper", b["a3"] - 0.2, top - NARROW_W, b["a3"] + 0.2, top)
         c.gate(b["a5"])                                                  # CLK
         c.gate(b["a7"])                                                  # inverter
         # contacts
         c.sd("n", b["a0"])
-        c.li_column(b["a0"], 0.255, tr["T1"] + 0.085, (tr["T1"],))                   # X0 / NC(k)
+        c.li_column(b["a0"], 0.255, tr["T1"] + LI_HALF, (tr["T1"],))                   # X0 / NC(k)
         c.sd("n", b["a2"])
-        c.li_column(b["a2"], 0.255, tr["T1"] + 0.085, (tr["T1"],))                   # NC(k+1)
+        c.li_column(b["a2"], 0.255, tr["T1"] + LI_HALF, (tr["T1"],))                   # NC(k+1)
         narrow_sd(b["a2"], "rail")                                       # VPWR (keeper source)
         narrow_sd(b["a4"], "T1")                                         # NC(k+1): precharge/keeper drain
         c.sd("n", b["a6"], to="rail")
@@ -133,19 +137,19 @@ def create_layout(Cell, name):
         c.sd("n", b["a8"])
         c.sd("p", b["a8"])
         c.li_column(b["a8"], 0.255, 2.25, (tr["T3"],))                               # C(k+1)
-        flag = (b["a8"] - 0.085, 0.255, b["a8"] + 0.2, 2.25)
+        flag = (b["a8"] - LI_HALF, 0.255, b["a8"] + 0.2, 2.25)
         c.li(*flag)
         c.pin(cout, *flag)
         # pads
         c.poly_contact(b["a1"], "H", mcon=False)                         # Pk and its flag
         left = x["b3"] + 0.255 if k == 0 else b["a1"] - 0.405
         sc = site_centre_in(left, b["a1"] + 0.345)
-        pf = (max(left, min(sc - 0.1, b["a1"] - 0.085)), y["H"] + 0.165,
-              min(b["a1"] + 0.345, max(sc + 0.1, b["a1"] + 0.085)), FLAG_TOP)
+        pf = (max(left, min(sc - 0.1, b["a1"] - LI_HALF)), y["H"] + LICON_LI,
+              min(b["a1"] + 0.345, max(sc + 0.1, b["a1"] + LI_HALF)), FLAG_TOP)
         c.li(*pf)
         c.pin(f"P{k}", *pf)
         c.poly_contact(b["a3"], "L", mcon=False)                         # Gk, li1 down over its gate
-        gk = (b["a3"] - 0.085, 0.255, b["a3"] + 0.085, y["L"] + 0.165)  # (T1's met1 covers the pad)
+        gk = (b["a3"] - LI_HALF, 0.255, b["a3"] + LI_HALF, y["L"] + LICON_LI)  # (T1's met1 covers the pad)
         c.li(*gk)
         c.pin(f"G{k}", *gk)
         c.poly_contact(b["a3"], "H")                                     # keeper, C(k+1) on T3

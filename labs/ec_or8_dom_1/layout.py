@@ -24,14 +24,19 @@ CLK: row-M pad widened left over a site centre. X: the right-edge column.
 """
 
 from ecdora.config import template
+from ecdora.layout import Rules
 
+R = Rules(template()["rules"])
 DX = 0.09          # whole-cell offset: spreads the gates' offsets from the site centres to +-0.075
-CONTACT = 0.215    # gate centre to diffusion-contact centre
-EDGE_LI = 0.34     # pad centre to a neighbouring li1 column
-PITCH = 0.48       # row-H pad beside a row-M pad
+CONTACT = R.contact    # gate centre to diffusion-contact centre
+EDGE_LI = R.li_pass    # pad centre to a neighbouring li1 column
+PITCH = R.pad_pitch    # row-H pad beside a row-M pad
 SITE = template()["row"]["site_um"]
 ROW_M = 1.28       # the middle pads, 0.025 above row M: their li1 clears the DYN hop by 0.18
 INPUTS = "ABCDEFGH"
+GATE_HALF = R["poly.1a"] / 2                # half a gate line
+LI_HALF = R["li.1"] / 2                     # half an li1 width
+LICON_LI = R["licon.1"] / 2 + R["li.5"]     # a licon's centre to the end of its li1
 
 
 def create_layout(Cell, name):
@@ -58,13 +63,13 @@ def create_layout(Cell, name):
     eX = gI + CONTACT                                 # X
 
     # ---- diffusion and gates --------------------------------------------------------------------
-    c.strip("n", e[0] - 0.145, eX + 0.145)
-    c.strip("p", e[8] - 0.145, eX + 0.145)
+    c.strip("n", e[0] - R.diff_end, eX + R.diff_end)
+    c.strip("p", e[8] - R.diff_end, eX + R.diff_end)
     rows = ["H", "M"] * 4
     ypad = {"H": y["H"], "M": ROW_M}
     nbottom = c.plan["ndiff"][0] - c.rules["poly.8"]
     for x, row in zip(g, rows):
-        c.poly(x - 0.075, nbottom, x + 0.075, ypad[row])
+        c.poly(x - GATE_HALF, nbottom, x + GATE_HALF, ypad[row])
     c.gate(gCLK)
     c.gate(gK, part="p")
     # the keeper for tests/faults.py: its channel and 0.065 of diffusion either side (clear of the
@@ -83,7 +88,7 @@ def create_layout(Cell, name):
     # the footer's drain contact (the last F) for tests/faults.py: its licon
     lc, nl = c.rules["licon.1"] / 2, c.plan["nlicon"]
     c.mark("footer_contact", e[8] - lc, nl[0], e[8] + lc, nl[1])
-    c.li(e[1] - 0.085, hop[0], pI + 0.085, hop[1])   # DYN hop, into the inverter pad
+    c.li(e[1] - LI_HALF, hop[0], pI + LI_HALF, hop[1])   # DYN hop, into the inverter pad
     c.poly_contact(pI, "L", gate_x=gI, mcon=False)
 
     # ---- footer, keeper, inverter contacts -------------------------------------------------------
@@ -97,8 +102,8 @@ def create_layout(Cell, name):
     c.sd("n", eX)
     c.sd("p", eX)
     right = c.width - 0.085
-    c.li(eX - 0.085, 0.255, right, 2.25)
-    c.pin("X", eX - 0.085, 0.255, right, 2.25)
+    c.li(eX - LI_HALF, 0.255, right, 2.25)
+    c.pin("X", eX - LI_HALF, 0.255, right, 2.25)
     c.poly_contact(pK, "H", gate_x=gK)
     c.via(eX, tr["T3"])
     c.track("T3", pK, eX)
@@ -108,18 +113,18 @@ def create_layout(Cell, name):
         c.poly_contact(x, ypad[row], mcon=False)
         sc = site_centre(x)
         if pin == "H":                               # beside the precharge pfet's VPWR li1
-            top, low = 1.75, ypad[row] - 0.165
+            top, low = 1.75, ypad[row] - LICON_LI
         else:
             top, low = 2.3, 1.9
-        c.li(x - 0.085, ypad[row], x + 0.085, top)
-        flag = (min(x, sc) - 0.085, low, max(x, sc) + 0.085, top)
+        c.li(x - LI_HALF, ypad[row], x + LI_HALF, top)
+        flag = (min(x, sc) - LI_HALF, low, max(x, sc) + LI_HALF, top)
         c.li(*flag)
         c.pin(pin, *flag)
 
     # ---- CLK: row-M pad widened left over a site centre -----------------------------------------
     c.poly_contact(gCLK, ROW_M, mcon=False)
     sc = site_centre(gCLK)
-    clk = (min(sc, gCLK) - 0.085, ROW_M - 0.165, max(sc, gCLK) + 0.085, ROW_M + 0.165)
+    clk = (min(sc, gCLK) - LI_HALF, ROW_M - LICON_LI, max(sc, gCLK) + LI_HALF, ROW_M + LICON_LI)
     c.li(*clk)
     c.pin("CLK", *clk)
     return c

@@ -24,10 +24,12 @@ The transmission gates stand 0.51 from their contacts: their pads sit 0.17 eithe
 gate line, and each pad's li1 must clear the neighbouring columns.
 """
 
-CONTACT = 0.215   # gate centre to diffusion-contact centre
-EDGE_LI = 0.34    # li1 column to a neighbouring li1 pad, centre to centre
+from ecdora.config import template
+from ecdora.layout import Rules
+
+R = Rules(template()["rules"])
 TG_PAD = 0.17     # transmission-gate pads: nfet half left of the gate line, pfet half right
-TG_GAP = EDGE_LI + TG_PAD
+TG_GAP = R.li_pass + TG_PAD
 
 
 def create_layout(Cell, name):
@@ -37,40 +39,40 @@ def create_layout(Cell, name):
 
     # ---- x plan: A/B part -------------------------------------------------------------------
     a = 0.30                  # A column (chain 1 left end)
-    g_bc = a + CONTACT        # B (MP2 / MN3)
-    d = g_bc + CONTACT        # pfet XO / nfet XN (chain 1 right end)
+    g_bc = a + R.contact        # B (MP2 / MN3)
+    d = g_bc + R.contact        # pfet XO / nfet XN (chain 1 right end)
     drop = d + 0.34           # XO li1 drop from P1 to T1, in the gap between chains 1 and 2
     e = d + 0.72              # rails
-    g_a1 = e + CONTACT        # A (MP1 / MN1)
-    f = g_a1 + CONTACT        # AN column
-    g_ba = f + CONTACT        # B (MP3 / MN2)
-    g = g_ba + CONTACT        # pfet XN / nfet XO (the nfet strip ends here)
-    h = g + 0.56              # XN column (chain 3 starts on the nfet strip)
-    g_xo = h + CONTACT        # XO (MP4 / MN4)
-    pad_xo = h + EDGE_LI      # its pad, right of the XN column, row L
+    g_a1 = e + R.contact        # A (MP1 / MN1)
+    f = g_a1 + R.contact        # AN column
+    g_ba = f + R.contact        # B (MP3 / MN2)
+    g = g_ba + R.contact        # pfet XN / nfet XO (the nfet strip ends here)
+    h = g + R.strip_gap              # XN column (chain 3 starts on the nfet strip)
+    g_xo = h + R.contact        # XO (MP4 / MN4)
+    pad_xo = h + R.li_pass      # its pad, right of the XN column, row L
     g_xn = 3.63               # XN (MP5 / MN5): poly.2 from the XO pad
     i = (g_xo + g_xn) / 2     # rails
-    pad_xn = g_xo + 0.075 + 0.21 + 0.135   # its pad, clear of the XO gate line, row H
-    j = g_xn + CONTACT        # P column
+    pad_xn = g_xo + R.pad_gate   # its pad, clear of the XO gate line, row H
+    j = g_xn + R.contact        # P column
     # ---- x plan: C part -----------------------------------------------------------------------
     g_t1 = j + TG_GAP         # TG1: pfet C, nfet CN
     y = g_t1 + TG_GAP         # Y column
     g_t2 = y + TG_GAP         # TG2: pfet CN, nfet C
     k = g_t2 + TG_GAP + 0.1   # XN column (end of chains 2 and 3); met1.2 from TG2's T2 via
     g_c = 15.5 * site         # C (MP6 / MN6) on a site centre: the C column is the C pin
-    cn = g_c - EDGE_LI        # CN column (chain 4)
-    r = g_c + EDGE_LI         # rails
-    g_y = r + CONTACT         # Y (MP9 / MN9)
-    x = g_y + CONTACT         # X column
-    assert cn >= k + 0.56
+    cn = g_c - R.li_pass        # CN column (chain 4)
+    r = g_c + R.li_pass         # rails
+    g_y = r + R.contact         # Y (MP9 / MN9)
+    x = g_y + R.contact         # X column
+    assert cn >= k + R.strip_gap
 
     # ---- diffusion and gates ----------------------------------------------------------------
     for kind in "np":
-        c.strip(kind, a - 0.145, d + 0.145)              # chain 1
-        c.strip(kind, cn - 0.145, x + 0.145)             # chain 4
-    c.strip("p", e - 0.145, k + 0.145)                   # chain 2 pfets
-    c.strip("n", e - 0.145, g + 0.145)                   # chain 2 nfets
-    c.strip("n", h - 0.145, k + 0.145)                   # chain 3 nfets
+        c.strip(kind, a - R.diff_end, d + R.diff_end)              # chain 1
+        c.strip(kind, cn - R.diff_end, x + R.diff_end)             # chain 4
+    c.strip("p", e - R.diff_end, k + R.diff_end)                   # chain 2 pfets
+    c.strip("n", e - R.diff_end, g + R.diff_end)                   # chain 2 nfets
+    c.strip("n", h - R.diff_end, k + R.diff_end)                   # chain 3 nfets
     for gx in (g_bc, g_a1, g_ba, g_xo, g_xn, g_c, g_y):
         c.gate(gx)
     for gx in (g_t1, g_t2):
@@ -79,18 +81,18 @@ def create_layout(Cell, name):
     # ---- contacts: A/B part -------------------------------------------------------------------
     pin_x0 = 0.085
     c.sd("n", a); c.sd("p", a)
-    c.li(pin_x0, 0.255, a + 0.085, 2.255)                 # A column, also the A pin
-    c.pin("A", pin_x0, 0.255, a + 0.085, 2.255)
+    c.li(pin_x0, 0.255, a + R.li_half, 2.255)                 # A column, also the A pin
+    c.pin("A", pin_x0, 0.255, a + R.li_half, 2.255)
     c.sd("p", d)                                          # XO, on P1 a little left (mcon.2 to the drop)
-    c.li(d - 0.105, 1.915, d + 0.085, 2.255)
+    c.li(d - 0.105, 1.915, d + R.li_half, 2.255)
     c.via(d - 0.02, tr["P1"])
     c.sd("n", d, to="N1")                                # XN
     c.sd("n", e, to="rail"); c.sd("p", e, to="rail")
     c.sd("n", f); c.sd("p", f)
     c.li_wire(f, 0.42, f, 2.085)                          # AN column
     c.sd("p", g)                                          # XN
-    c.li(g - 0.085, 1.915, h + 0.085, 2.255)              # ... along the pfet strip to column h
-    c.sd("n", g, li_top=rows["L"] + 0.085)                # XO stub up to T1
+    c.li(g - R.li_half, 1.915, h + R.li_half, 2.255)              # ... along the pfet strip to column h
+    c.sd("n", g, li_top=rows["L"] + R.li_half)                # XO stub up to T1
     c.via(g, tr["T1"])
     c.sd("n", h, to="N1"); c.sd("p", h)
     c.li_wire(h, 0.42, h, 2.085)                          # XN column
@@ -100,7 +102,7 @@ def create_layout(Cell, name):
     c.li_wire(j, 0.42, j, 2.085)                          # P column
 
     # ---- XO: P1 from d to the drop, li1 down to T1, T1 to the nfet contact g and the XO4 pad --
-    c.met1(d - 0.02, tr["P1"] - 0.115, drop, tr["P1"] + 0.115)   # as tall as the two via landings
+    c.met1(d - 0.02, tr["P1"] - R.landing[1], drop, tr["P1"] + R.landing[1])   # as tall as the two via landings
     c.via(drop, tr["P1"])
     c.li_wire(drop, tr["T1"], drop, tr["P1"])
     c.via(drop, tr["T1"])
@@ -122,8 +124,8 @@ def create_layout(Cell, name):
     c.track("T2", a - 0.07, pad_a1)
     pad_bc = g_bc + 0.205                                 # overlaps its gate (poly.2)
     c.poly_contact(pad_bc, "H", gate_x=g_bc)
-    c.li(0.605, rows["H"] - 0.165, pad_bc + 0.085, rows["H"] + 0.165)   # B pin over the site-1 centre
-    c.pin("B", 0.605, rows["H"] - 0.165, pad_bc + 0.085, rows["H"] + 0.165)
+    c.li(0.605, rows["H"] - R.licon_li, pad_bc + R.li_half, rows["H"] + R.licon_li)   # B pin over the site-1 centre
+    c.pin("B", 0.605, rows["H"] - R.licon_li, pad_bc + R.li_half, rows["H"] + R.licon_li)
     pad_ba = g_ba + 0.205                                 # overlaps its gate (poly.2)
     c.poly_contact(pad_ba, "H", gate_x=g_ba)
     c.track("T3", pad_bc, pad_ba)
@@ -156,7 +158,7 @@ def create_layout(Cell, name):
     c.track("T2", n1, cn)
     c.poly_contact(g_c, "H", mcon=False)                  # C pad inside the C column
     c.li_wire(g_c, tr["N1"], g_c, tr["P1"])               # C column, also the C pin
-    c.pin("C", g_c - 0.085, rows["M"] - 0.165, g_c + 0.085, rows["M"] + 0.165)
+    c.pin("C", g_c - R.li_half, rows["M"] - 0.165, g_c + R.li_half, rows["M"] + 0.165)
     c.via(g_c, tr["N1"]); c.via(g_c, tr["P1"])
     c.track("N1", n2, g_c)
     c.track("P1", p1, g_c)
@@ -166,6 +168,6 @@ def create_layout(Cell, name):
     c.track("T1", y, pad_y)
     c.sd("n", x); c.sd("p", x)
     x_right = c.width - 0.085
-    c.li(x - 0.085, 0.255, x_right, 2.255)                # X column, also the X pin
-    c.pin("X", x - 0.085, 0.255, x_right, 2.255)
+    c.li(x - R.li_half, 0.255, x_right, 2.255)                # X column, also the X pin
+    c.pin("X", x - R.li_half, 0.255, x_right, 2.255)
     return c

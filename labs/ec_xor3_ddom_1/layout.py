@@ -32,12 +32,19 @@ them grows).
 """
 
 from ecdora.config import template
-from ecdora.layout import site_centre_in
+from ecdora.layout import Rules, site_centre_in
 
+R = Rules(template()["rules"])
 SITE = template()["row"]["site_um"]
-G = 0.34            # gate (pad) centre to a contact whose li1 column passes the pad
+G = R.li_pass       # gate (pad) centre to a contact whose li1 column passes the pad
 D = 0.395           # the same where mcon landings on neighbouring tracks meet diagonally
-C = 0.215           # gate centre to contact centre, minimum
+C = R.contact       # gate centre to contact centre, minimum
+LANDINGS = R["mcon.1"] + 2 * R["met1.5"] + R["met1.2"]   # mcons whose met1 landings stand side by side on one track
+END = R.diff_end                            # contact centre to the end of its strip
+LI_HALF = R["li.1"] / 2                     # half an li1 width
+LICON_LI = R["licon.1"] / 2 + R["li.5"]     # a licon's centre to the end of its li1
+GATE_HALF = R["poly.1a"] / 2                # half a gate line (and of a poly bar)
+M1_HALF = R["met1.1"] / 2                   # half a met1 wire
 NARROW_W = 0.42     # precharge and keeper pfets: the top 0.42 um of the pfet strip
 INV_W = 0.90        # output inverter pfets
 TREE_TOP = 0.885    # the tree's nfet strip grows to W 0.65 (no row-L pads above it)
@@ -73,7 +80,7 @@ def create_layout(Cell, name):
     x["g2"] = x["c2"] + G
     x["c3"] = x["g2"] + G
     x["g3"] = x["c3"] + D
-    x["c4"] = x["g3"] + 0.43
+    x["c4"] = x["g3"] + LANDINGS
     x["g4"] = on_site(x["c4"] + G, 0.0, 0.0)               # on a site: keeps B's pin landing clear of c7's
     x["c5"] = x["g4"] + G                                  # NS0, the precharge patch above it
     x["g5"] = x["c5"] + 1.16
@@ -100,7 +107,7 @@ def create_layout(Cell, name):
     x["o4"] = x["h1"] + C                                  # GND / VPWR
     x["k2"] = x["o4"] + 0.265                              # XN keeper (L 0.25), p only
     x["q16"] = x["k2"] + G                                 # its drain, DXN
-    width_um = x["q16"] + 0.145 + 0.2
+    width_um = x["q16"] + END + 0.2
     sites = int(-(-width_um // SITE))
 
     c = Cell(name, sites=sites)
@@ -112,40 +119,40 @@ def create_layout(Cell, name):
 
     def track(name_, x0, x1):
         yy = tr[name_]
-        c.met1(min(x0, x1), yy - 0.07, max(x0, x1), yy + 0.07)
+        c.met1(min(x0, x1), yy - M1_HALF, max(x0, x1), yy + M1_HALF)
 
     # ---- diffusion ----------------------------------------------------------------------------------
-    c.strip("n", x["c0"] - 0.145, x["c12"] + 0.145, inner=TREE_TOP)   # the tree, W 0.65
-    c.strip("n", x["o1"] - 0.145, x["o2"] + 0.145)
-    c.strip("n", x["o3"] - 0.145, x["o4"] + 0.145)
-    c.rect("diff", x["q9"] - 0.145, top - NARROW_W, x["q11"] + 0.145, top)   # precharge pfets
-    step1 = x["kx"] + 0.125 + 0.075                       # narrow -> full width after the keeper
-    c.rect("diff", x["qa"] - 0.145, top - NARROW_W, step1, top)
-    c.rect("diff", step1, pdiff[0], x["o2"] + 0.145, top)
-    step2 = x["h1"] + 0.15
-    c.rect("diff", x["o3"] - 0.145, pdiff[0], step2, top)
+    c.strip("n", x["c0"] - END, x["c12"] + END, inner=TREE_TOP)   # the tree, W 0.65
+    c.strip("n", x["o1"] - END, x["o2"] + END)
+    c.strip("n", x["o3"] - END, x["o4"] + END)
+    c.rect("diff", x["q9"] - END, top - NARROW_W, x["q11"] + END, top)   # precharge pfets
+    step1 = x["kx"] + 0.125 + R["poly.4"]                      # narrow -> full width after the keeper
+    c.rect("diff", x["qa"] - END, top - NARROW_W, step1, top)
+    c.rect("diff", step1, pdiff[0], x["o2"] + END, top)
+    step2 = x["h1"] + GATE_HALF + R["poly.4"]    # poly.4 from the inverter gate
+    c.rect("diff", x["o3"] - END, pdiff[0], step2, top)
     # the output inverters' pfets grow to W 0.90 towards the middle (clear of their pads)
-    c.rect("diff", x["kx"] + 0.32, top - INV_W, x["o2"] + 0.145, top)
-    c.rect("diff", x["o3"] - 0.145, top - INV_W, step2, top)
-    c.rect("diff", step2, top - NARROW_W, x["q16"] + 0.145, top)
+    c.rect("diff", x["kx"] + 0.32, top - INV_W, x["o2"] + END, top)
+    c.rect("diff", x["o3"] - END, top - INV_W, step2, top)
+    c.rect("diff", step2, top - NARROW_W, x["q16"] + END, top)
 
     # ---- gates ----------------------------------------------------------------------------------
     nb = ndiff[0] - c.rules["poly.8"]
     for g in ("g2", "g4", "g5", "g7"):                     # A and B: up to their bars
-        c.poly(x[g] - 0.075, nb, x[g] + 0.075, BAR_Y + 0.075)
+        c.poly(x[g] - GATE_HALF, nb, x[g] + GATE_HALF, BAR_Y + GATE_HALF)
     for a, b in (("g2", "g4"), ("g5", "g7")):
-        c.poly(x[a] - 0.075, BAR_Y - 0.075, x[b] + 0.075, BAR_Y + 0.075)
-    c.poly(x["g0"] - 0.075, nb, x["g0"] + 0.075, y["H"])     # BN (pad row H)
-    c.poly(x["g6"] - 0.075, nb, x["g6"] + 0.075, y["H"])
-    c.poly(x["g1"] - 0.075, nb, x["g1"] + 0.075, y["M"])     # AN (pad row M)
-    c.poly(x["g3"] - 0.075, nb, x["g3"] + 0.075, y["M"])
-    c.poly(x["g8"] - 0.075, nb, x["g8"] + 0.075, y["M"])    # CINN (pad row M)
-    c.poly(x["g11"] - 0.075, nb, x["g11"] + 0.075, y["M"])  # CIN (pad row M)
+        c.poly(x[a] - GATE_HALF, BAR_Y - GATE_HALF, x[b] + GATE_HALF, BAR_Y + GATE_HALF)
+    c.poly(x["g0"] - GATE_HALF, nb, x["g0"] + GATE_HALF, y["H"])     # BN (pad row H)
+    c.poly(x["g6"] - GATE_HALF, nb, x["g6"] + GATE_HALF, y["H"])
+    c.poly(x["g1"] - GATE_HALF, nb, x["g1"] + GATE_HALF, y["M"])     # AN (pad row M)
+    c.poly(x["g3"] - GATE_HALF, nb, x["g3"] + GATE_HALF, y["M"])
+    c.poly(x["g8"] - GATE_HALF, nb, x["g8"] + GATE_HALF, y["M"])    # CINN (pad row M)
+    c.poly(x["g11"] - GATE_HALF, nb, x["g11"] + GATE_HALF, y["M"])  # CIN (pad row M)
     c.gate(x["g9"])                                          # CLK: footer + precharge
     c.gate(x["g10"])
     c.gate(x["h0"])
     c.gate(x["h1"])
-    pad_bottom = y["H"] - 0.165
+    pad_bottom = y["H"] - R.pad[1] / 2
     for k in ("kx", "k2"):                                   # keepers, L 0.25, p only
         c.poly(x[k] - 0.125, pad_bottom, x[k] + 0.125, top + c.rules["poly.8"])
     # the X keeper for tests/faults.py: its channel (L 0.25) and 0.05 of diffusion either side,
@@ -155,37 +162,37 @@ def create_layout(Cell, name):
     # ---- internal precharge patch above c5: NS0 [CLK] VPWR [CLK] NS1 ------------------------------
     pa, pv, pb, pn = x["c5"] + C, x["c5"] + 2 * C, x["c5"] + 3 * C, x["c5"] + 4 * C
     patch = (1.905, 2.325)
-    c.rect("diff", x["c5"] - 0.145, patch[0], pn + 0.145, patch[1])
+    c.rect("diff", x["c5"] - END, patch[0], pn + END, patch[1])
     pyc = sum(patch) / 2
     for xc in (x["c5"], pv, pn):
-        c.box("licon1", xc, pyc, 0.17, 0.17)
+        c.box("licon1", xc, pyc, R["licon.1"], R["licon.1"])
     for g in (pa, pb):
-        c.poly(g - 0.075, patch[0] - 0.13, g + 0.075, CLK_Y + 0.075)
-    c.poly(pa - 0.075, CLK_Y - 0.075, x["g8"] + 0.075, CLK_Y + 0.075)      # CLK line
-    c.poly(x["g8"] - 0.075, CLK_BAR - 0.075, x["g8"] + 0.075, CLK_Y + 0.075)  # down to the bar
-    c.li(pv - 0.085, pyc - 0.165, pv + 0.085, c.height)                      # VPWR
-    c.li_column(pn, tr["T3"] - 0.085, pyc + 0.165, (tr["T3"],))                       # NS1
+        c.poly(g - GATE_HALF, patch[0] - c.rules["poly.8"], g + GATE_HALF, CLK_Y + GATE_HALF)
+    c.poly(pa - GATE_HALF, CLK_Y - GATE_HALF, x["g8"] + GATE_HALF, CLK_Y + GATE_HALF)      # CLK line
+    c.poly(x["g8"] - GATE_HALF, CLK_BAR - GATE_HALF, x["g8"] + GATE_HALF, CLK_Y + GATE_HALF)  # down to the bar
+    c.li(pv - LI_HALF, pyc - LICON_LI, pv + LI_HALF, c.height)                      # VPWR
+    c.li_column(pn, tr["T3"] - LI_HALF, pyc + LICON_LI, (tr["T3"],))                       # NS1
 
     # ---- tree contacts --------------------------------------------------------------------------
     c.sd("n", x["c1"], to="N1")                             # NS0
-    c.sd("n", x["c5"], to="N1", li_top=pyc + 0.165)        # NS0, up to the patch
+    c.sd("n", x["c5"], to="N1", li_top=pyc + LICON_LI)        # NS0, up to the patch
     track("N1", x["c1"], x["c5"])
     c.sd("n", x["c6"], to="N1")                             # NC1
     c.sd("n", x["c12"], to="N1")
     track("N1", x["c6"], x["c12"])
     for k in ("c0", "c8"):                                   # NC0 on U2
         c.sd("n", x[k])
-        c.li_column(x[k], 0.255, U2_MCON + 0.085)
+        c.li_column(x[k], 0.255, U2_MCON + LI_HALF)
         c.via(x[k], U2_MCON)
     track("U2", x["c0"], x["c8"])
     for k in ("c3", "c7"):                                   # NS1 on T3
         c.sd("n", x[k])
-        c.li_column(x[k], 0.255, tr["T3"] + 0.085, (tr["T3"],))
+        c.li_column(x[k], 0.255, tr["T3"] + LI_HALF, (tr["T3"],))
     track("T3", x["c3"], x["c7"])                           # (passes the patch's NS1 contact)
     c.sd("n", x["c2"])                                       # DXN on T1
-    c.li_column(x["c2"], 0.255, tr["T1"] + 0.085, (tr["T1"],))
+    c.li_column(x["c2"], 0.255, tr["T1"] + LI_HALF, (tr["T1"],))
     c.sd("n", x["c4"])                                       # DX on T2
-    c.li_column(x["c4"], 0.255, tr["T2"] + 0.085, (tr["T2"],))
+    c.li_column(x["c4"], 0.255, tr["T2"] + LI_HALF, (tr["T2"],))
 
     # ---- inputs ---------------------------------------------------------------------------------
     for g in ("g1", "g3"):                                   # AN, row M on T2
@@ -193,19 +200,19 @@ def create_layout(Cell, name):
     track("T2", x["g1"], x["g3"])
     for g in ("g0", "g6"):                                   # BN, row H with li1 up to U1
         c.poly_contact(x[g], "H", mcon=False)
-        c.li_column(x[g], y["H"], U1 + 0.085, (tr["U1"],))
+        c.li_column(x[g], y["H"], U1 + LI_HALF, (tr["U1"],))
     track("U1", x["g0"], x["g6"])
-    sc = site_centre_in(x["g1"] - 0.085, x["g1"] + 0.765)        # AN flag above its pad
-    an = (x["g1"] - 0.085, y["M"], max(x["g1"] + 0.085, sc + 0.085), 1.95)
+    sc = site_centre_in(x["g1"] - LI_HALF, x["g1"] + 0.765)        # AN flag above its pad
+    an = (x["g1"] - LI_HALF, y["M"], max(x["g1"] + LI_HALF, sc + LI_HALF), 1.95)
     c.li(*an)
     c.pin("AN", *an)
-    bn = (x["g0"] - 0.085, y["H"] - 0.165, x["g1"] - 0.255, U1 + 0.085)   # BN flag right of its column
+    bn = (x["g0"] - LI_HALF, y["H"] - LICON_LI, x["g1"] - 0.255, U1 + LI_HALF)   # BN flag right of its column
     c.li(*bn)
     c.pin("BN", *bn)
     # A: pad on row H of g2, where T3 is free (NS1 starts at c3); its li1 reaches left past a
     # site centre, so a router's mcon landing fits between T2 and U1 clear of c3's landing
     c.poly_contact(x["g2"], "H", mcon=False)
-    a_pin = (x["c2"] - 0.02, y["H"] - 0.165, x["g2"] + 0.085, y["H"] + 0.165)
+    a_pin = (x["c2"] - 0.02, y["H"] - LICON_LI, x["g2"] + LI_HALF, y["H"] + LICON_LI)
     site_centre_in(a_pin[0], a_pin[2])
     c.li(*a_pin)
     c.pin("A", *a_pin)
@@ -213,16 +220,17 @@ def create_layout(Cell, name):
     # them up to U2 / the rail there), room for a router's mcon landing
     for g, net in (("g7", "B"), ("g8", "CINN"), ("g11", "CIN")):
         c.poly_contact(x[g], "M", mcon=False)
-        flag = (x[g] - 0.085, y["M"] - 0.165, x[g] + 0.085, PIN_TOP)
+        flag = (x[g] - LI_HALF, y["M"] - LICON_LI, x[g] + LI_HALF, PIN_TOP)
         c.li(*flag)
         c.pin(net, *flag)
     # CLK: a poly bar above row H from the CINN column to the second CLK gate, 0.27 tall between
     # the two CLK gates, with its contact (rotated pad, own npc) there
-    c.poly(x["g8"] - 0.075, CLK_BAR - 0.075, x["g10"] + 0.075, CLK_BAR + 0.075)
-    c.poly(x["g9"] - 0.075, CLK_BAR - 0.135, x["g10"] + 0.075, CLK_BAR + 0.135)
-    c.box("licon1", x["c10"], CLK_BAR, 0.17, 0.17)
-    c.box("npc", x["c10"], CLK_BAR, 0.37, 0.37)
-    clk = (x["c10"] - 0.165, CLK_BAR - 0.085, x["c10"] + 0.165, CLK_BAR + 0.085)
+    c.poly(x["g8"] - GATE_HALF, CLK_BAR - GATE_HALF, x["g10"] + GATE_HALF, CLK_BAR + GATE_HALF)
+    c.poly(x["g9"] - GATE_HALF, CLK_BAR - R.pad[0] / 2, x["g10"] + GATE_HALF, CLK_BAR + R.pad[0] / 2)
+    c.box("licon1", x["c10"], CLK_BAR, R["licon.1"], R["licon.1"])
+    npc = R["licon.1"] + 2 * R["licon.15"]                  # npc around a poly licon (licon.15)
+    c.box("npc", x["c10"], CLK_BAR, npc, npc)
+    clk = (x["c10"] - LICON_LI, CLK_BAR - LI_HALF, x["c10"] + LICON_LI, CLK_BAR + LI_HALF)
     c.li(*clk)
     c.pin("CLK", *clk)
 
@@ -234,11 +242,11 @@ def create_layout(Cell, name):
 
     def narrow_sd(xc, to):
         yc = top - NARROW_W / 2
-        c.box("licon1", xc, yc, 0.17, 0.17)
+        c.box("licon1", xc, yc, R["licon.1"], R["licon.1"])
         if to == "rail":
-            c.li(xc - 0.085, yc - 0.165, xc + 0.085, c.height)
+            c.li(xc - LI_HALF, yc - LICON_LI, xc + LI_HALF, c.height)
         else:
-            c.li_column(xc, tr[to] - 0.085, yc + 0.165, (tr[to],))
+            c.li_column(xc, tr[to] - LI_HALF, yc + LICON_LI, (tr[to],))
 
     narrow_sd(x["q9"], "T1")                                 # DXN
     narrow_sd(x["c10"], "rail")                              # VPWR
@@ -256,8 +264,8 @@ def create_layout(Cell, name):
         c.sd("p", x[k])
         c.li_column(x[k], 0.255, 2.25, (tr["T3"],))
     track("T3", x["kx"], x["o2"])
-    x_flag = (x["o2"] - 0.085, 0.255, x["o2"] + 0.215, 2.25)
-    xn_flag = (x["o3"] - 0.215, 0.255, x["o3"] + 0.085, 2.25)
+    x_flag = (x["o2"] - LI_HALF, 0.255, x["o2"] + 0.215, 2.25)
+    xn_flag = (x["o3"] - 0.215, 0.255, x["o3"] + LI_HALF, 2.25)
     c.li(*x_flag)
     c.li(*xn_flag)
     c.pin("X", *x_flag)

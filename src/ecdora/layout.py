@@ -82,6 +82,21 @@ class Rules(dict):
         return 2 * self.diff_end + self["difftap.3"]
 
     @property
+    def li_half(self) -> float:
+        """Half an li1 wire: li.1 / 2."""
+        return self["li.1"] / 2
+
+    @property
+    def licon_li(self) -> float:
+        """A licon's centre to the end of the li1 over it: licon.1 / 2 + li.5."""
+        return self["licon.1"] / 2 + self["li.5"]
+
+    @property
+    def landing(self) -> tuple[float, float]:
+        """Half the met1 landing over an mcon, across and along: mcon.1 / 2 + met1.5, + met1.4."""
+        return self["mcon.1"] / 2 + self["met1.5"], self["mcon.1"] / 2 + self["met1.4"]
+
+    @property
     def licon_pitch(self) -> float:
         """Licons stacked across a wide device: licon.1 + licon.2."""
         return self["licon.1"] + self["licon.2"]
@@ -98,15 +113,21 @@ def parse_chain(spec: str) -> list[tuple[str, str]]:
     return items
 
 
-def output_stage(fingers: int, inp: str, out: str, rail: str) -> str:
-    """An inverter of fingers parallel devices on one strip, ending with its output contact at the
-    right: 1 "VGND [A] Y", 2 "Y [A] VGND [A] Y", 3 "VGND [A] Y [A] VGND [A] Y" ..."""
-    if fingers < 1:
-        raise EcdoraError(f"an output stage needs at least one finger, not {fingers}")
-    tokens = [out]
-    for k in range(fingers):
-        tokens[:0] = [rail if k % 2 == 0 else out, f"[{inp}]"]
+def fingers(k: int, gate: str, a: str, b: str) -> str:
+    """k devices of one gate in parallel on one strip, their contacts alternating from a at the
+    left: 1 "a [G] b", 2 "a [G] b [G] a", 3 "a [G] b [G] a [G] b" ..."""
+    if k < 1:
+        raise EcdoraError(f"a device needs at least one finger, not {k}")
+    tokens = [a]
+    for i in range(k):
+        tokens += [f"[{gate}]", b if i % 2 == 0 else a]
     return " ".join(tokens)
+
+
+def output_stage(k: int, inp: str, out: str, rail: str) -> str:
+    """An inverter of k fingers on one strip ending with its output contact at the right:
+    1 "VGND [A] Y", 2 "Y [A] VGND [A] Y", 3 "VGND [A] Y [A] VGND [A] Y" ..."""
+    return fingers(k, inp, rail, out) if k % 2 else fingers(k, inp, out, rail)
 
 
 class Chain:
@@ -345,6 +366,97 @@ class Cell:
         self.box("licon1", x, (y0 + y1) / 2, c, c)
         self.li(x - c / 2 - enc, 0.0, x + c / 2 + enc, y1)
 
+    def _place(self, items: list, x0: float, pads: dict, columns: set, hop: str | None,
+               space: dict) -> tuple[list[tuple[str, float]], list[float]]:
+        """Gates and contact x of a parsed chain from x0: each gate at the least pitch from the one
+        before (_pitch), a contact between two gates its least distance from each with the slack
+        shared, the end contacts beside their gate; space adds to the distance before gate k."""
+        r = self.rules
+        gates: list[tuple[str, float]] = []
+        sides: list[tuple[float, float]] = []
+        for j, (kind, net) in enumerate(items):
+            if kind != "g":
+                continue
+            if not gates:
+                first = items[j - 1][1]
+                x = x0 + (r.li_pass if first in columns and net in pads else r.contact)
+            else:
+                between = items[j - 1][1] if items[j - 1][0] == "c" else None
+                need, left, right = self._pitch(gates[-1], (net, 0.0), between, columns, pads, hop)
+                x = gates[-1][1] + need
+                sides.append((left, right))
+            gates.append((net, _snap(x + space.get(len(gates), 0.0))))
+        xs: list[float] = []
+        gx = [x for _, x in gates]
+        k = 0
+        for j, (kind, net) in enumerate(items):
+            if kind == "g":
+                k += 1
+                continue
+            if j == 0:
+                xs.append(x0)
+            elif j == len(items) - 1:
+                xs.append(_snap(gx[-1] + (r.li_pass if net in columns and items[j - 1][1] in pads else r.contact)))
+            else:
+                left, right = sides[k - 1]
+                slack = gx[k] - gx[k - 1] - left - right
+                xs.append(_snap(gx[k - 1] + left + slack / 2))
+        if hop:
+            ends = [x for (kind, net), x in zip([t for t in items if t[0] == "c"], xs) if net == hop]
+            inside = [net for net, x in gates if ends and ends[0] < x < ends[-1] and net in pads
+                      and self._under_hop(pads[net])]
+            if inside:
+                raise EcdoraError(f"{self.name}: the pads of {inside} on rows under the {hop} hop")
+        return gates, xs
+
+    def _contacts(self, kind: str, width: float | None, contacts: list[tuple[str, float]], lo: float, hi: float,
+                  tracks: dict, hop: str | None) -> None:
+        """One strip from lo to hi (grown to width) and its contacts: a rail net to its rail, a net
+        on the strip's own track (N1, P1) to that track, joined along it; hop as pair's."""
+        r = self.rules
+        rail, own = {"n": ("VGND", "N1"), "p": ("VPWR", "P1")}[kind]
+        inner = None
+        if width is not None:
+            y0, y1 = self._row(kind, "diff")
+            inner = y0 + width if kind == "n" else y1 - width
+        self.strip(kind, lo, hi, inner=inner)
+        licons = self.licons_for(kind, width) if width is not None else 1
+        under = self._hop_spans(contacts, hop) if kind == "n" else []
+        for net, x in contacts:
+            to = "rail" if net == rail else own if tracks.get(net) == own else None
+            if to == "rail" and any(a < x < b for a, b in under):
+                self._low_rail_contact(x)
+            else:
+                self.sd(kind, x, to=to, licons=licons, li_top=self._hop_top if kind == "n" and net == hop else None)
+        for net in sorted({net for net, _ in contacts if tracks.get(net) == own}):
+            at = [x for m, x in contacts if m == net]
+            if len(at) > 1:
+                self.track(own, min(at), max(at))
+        for a, b in under:
+            self.li(a - r["li.1"] / 2, self._hop_top - r["li.1"], b + r["li.1"] / 2, self._hop_top)
+
+    def chain(self, kind: str, spec: str, x0: float, w: float | None = None, pads: dict[str, str] | None = None,
+              tracks: dict[str, str] | None = None, space: dict[int, float] | None = None) -> Chain:
+        """One strip's device chain (kind 'n' or 'p'), e.g. chain("n", "VGND [A] n1 [B] X", x0), each
+        [gate] a split gate on that strip reaching its own poly-contact row (L for the nfets, H for
+        the pfets: Cell.gate part), placed and contacted as pair places them; pads may name only
+        that row. Returns the Chain."""
+        pads, tracks, space = pads or {}, tracks or {}, space or {}
+        own = {"n": "L", "p": "H"}[kind]
+        wrong = {net: row for net, row in pads.items() if row != own}
+        if wrong:
+            raise EcdoraError(f"{self.name}: a split {kind} gate reaches row {own} only, not {wrong}")
+        items = parse_chain(spec)
+        gates, xs = self._place(items, x0, pads, set(), None, space)
+        contacts = list(zip([net for k, net in items if k == "c"], xs))
+        lo, hi = xs[0] - self.rules.diff_end, xs[-1] + self.rules.diff_end
+        self._contacts(kind, w, contacts, lo, hi, tracks, None)
+        for net, x in gates:
+            self.gate(x, kind)
+            if net in pads:
+                self.poly_contact(x, own)
+        return Chain(gates, contacts, lo, hi)
+
     def pair(self, nspec: str, pspec: str, x0: float, pads: dict[str, str] | None = None,
              tracks: dict[str, str] | None = None, w: tuple[float | None, float | None] = (None, None),
              space: dict[int, float] | None = None, hop: str | None = None) -> Chain:
@@ -367,65 +479,14 @@ class Cell:
         n, p = parse_chain(nspec), parse_chain(pspec)
         if [(k, v if k == "g" else "") for k, v in n] != [(k, v if k == "g" else "") for k, v in p]:
             raise EcdoraError(f"chains '{nspec}' and '{pspec}' do not share their gates")
-        rails = {"n": "VGND", "p": "VPWR"}
-        columns = {a[1] for a, b in zip(n, p) if a[0] == "c" and a[1] == b[1] and a[1] not in rails.values()}
+        columns = {a[1] for a, b in zip(n, p) if a[0] == "c" and a[1] == b[1] and a[1] not in ("VGND", "VPWR")}
         r = self.rules
-        # gates first, each at the least pitch from the one before
-        gates: list[tuple[str, float]] = []
-        sides: list[tuple[float, float]] = []
-        for j, (kind, net) in enumerate(n):
-            if kind != "g":
-                continue
-            if not gates:
-                first = n[j - 1][1]
-                x = x0 + (r.li_pass if first in columns and net in pads else r.contact)
-            else:
-                between = n[j - 1][1] if n[j - 1][0] == "c" else None
-                need, left, right = self._pitch(gates[-1], (net, 0.0), between, columns, pads, hop)
-                x = gates[-1][1] + need
-                sides.append((left, right))
-            gates.append((net, _snap(x + space.get(len(gates), 0.0))))
-        # a contact between two gates keeps its least distance from each and shares the slack; the
-        # end contacts sit beside their gate
-        xs: list[float] = []
-        gx = [x for _, x in gates]
-        k = 0
-        for j, (kind, net) in enumerate(n):
-            if kind == "g":
-                k += 1
-                continue
-            if j == 0:
-                xs.append(x0)
-            elif j == len(n) - 1:
-                xs.append(_snap(gx[-1] + (r.li_pass if net in columns and n[j - 1][1] in pads else r.contact)))
-            else:
-                left, right = sides[k - 1]
-                slack = gx[k] - gx[k - 1] - left - right
-                xs.append(_snap(gx[k - 1] + left + slack / 2))
+        gates, xs = self._place(n, x0, pads, columns, hop, space)
         contacts_n = list(zip([net for kind, net in n if kind == "c"], xs))
         contacts_p = list(zip([net for kind, net in p if kind == "c"], xs))
         lo, hi = xs[0] - r.diff_end, xs[-1] + r.diff_end
-        own = {"n": "N1", "p": "P1"}
-        for kind, width, contacts in (("n", w[0], contacts_n), ("p", w[1], contacts_p)):
-            inner = None
-            if width is not None:
-                y0, y1 = self._row(kind, "diff")
-                inner = y0 + width if kind == "n" else y1 - width
-            self.strip(kind, lo, hi, inner=inner)
-            licons = self.licons_for(kind, width) if width is not None else 1
-            under = self._hop_spans(contacts, hop) if kind == "n" else []
-            for net, x in contacts:
-                to = "rail" if net == rails[kind] else tracks.get(net) if tracks.get(net) == own[kind] else None
-                if to == "rail" and any(a < x < b for a, b in under):
-                    self._low_rail_contact(x)
-                else:
-                    self.sd(kind, x, to=to, licons=licons, li_top=self._hop_top if kind == "n" and net == hop else None)
-            for net in sorted({net for net, _ in contacts if tracks.get(net) == own[kind]}):
-                at = [x for m, x in contacts if m == net]
-                if len(at) > 1:
-                    self.track(own[kind], min(at), max(at))
-            for a, b in under:
-                self.li(a - r["li.1"] / 2, self._hop_top - r["li.1"], b + r["li.1"] / 2, self._hop_top)
+        self._contacts("n", w[0], contacts_n, lo, hi, tracks, hop)
+        self._contacts("p", w[1], contacts_p, lo, hi, tracks, None)
         for net, x in contacts_n:
             if net in columns:
                 self.li_column(x, self.plan["nlicon"][0] - r["li.5"], self.plan["plicon"][1] + r["li.5"])
