@@ -16,6 +16,7 @@ Inputs run on met1 over their poly-contact rows: A on T1 (row L), CIN on T2 (row
 
 import math
 
+from ecdora.edges import setback
 from ecdora.layout import GRID, output_stage, site_centre_in
 
 PADS = {"A": "L", "CIN": "M", "B": "H"}
@@ -33,13 +34,13 @@ def stage(k, inp, out, rail, share):
 def create_layout(Cell, name, drive):
     c = Cell(name, sites=1)
     r, y, t = c.rules, c.plan["poly_rows"], c.plan["tracks"]
-    half_li, half_poly = r["li.1"] / 2, r["poly.1a"] / 2
+    half_li, half_poly = r.li_half, r["poly.1a"] / 2
 
     # ---- chain 1: carry network and the COUT inverter ----------------------------------------
     carry_n = "n2 [B] VGND [A] n2 [CIN] COB [A] n1 [B] VGND"
     carry_p = "p2 [B] VPWR [A] p2 [CIN] COB [A] p1 [B] VPWR"
     tracks1 = {"n2": "N1", "p2": "P1", "COB": "N1"}
-    x0 = r.strip_gap / 2
+    x0 = setback("diff") + r.diff_end                    # the first contact, its strip at the edge setback
     if drive % 2:
         ch1 = c.pair(carry_n + " " + stage(drive, "COB", "COUT", "VGND", True),
                      carry_p + " " + stage(drive, "COB", "COUT", "VPWR", True), x0, PADS, tracks1)
@@ -72,14 +73,14 @@ def create_layout(Cell, name, drive):
     # COUT: a pin over the hub, reaching a site centre before the SB column; met1 access on P1
     right = s0 - half_li - r["li.3"]
     top = c.plan["plicon"][1] + r["li.5"]
-    pin_bottom = y["H"] + r["licon.1"] / 2 + r["li.5"] + r["li.3"]     # above the hub's li1
+    pin_bottom = y["H"] + r.licon_li + r["li.3"]       # above the hub's li1
     pin_right = site_centre_in(last, right, half_li) + half_li
     c.li(last - half_li, pin_bottom, pin_right, top)
     c.pin("COUT", last - half_li, pin_bottom, pin_right, top)
     c.via(last, t["P1"])
-    land = r["mcon.1"] + 2 * r["met1.4"]
-    reach = max(r["mcon.1"] / 2 + r["met1.5"], math.ceil(r["met1.6"] / land / 2 / GRID) * GRID)   # met1.6
-    c.met1(last - reach, t["P1"] - land / 2, last + reach, t["P1"] + land / 2)
+    across, along = r.landing
+    reach = max(across, math.ceil(r["met1.6"] / (2 * along) / 2 / GRID) * GRID)   # met1.6 area
+    c.met1(last - reach, t["P1"] - along, last + reach, t["P1"] + along)
 
     # ---- chain 3: the SUM inverter at the right edge ----------------------------------------------
     sb = ch2.contact_x("SB")
@@ -91,15 +92,14 @@ def create_layout(Cell, name, drive):
     c.no_npc(ch3.x0 + r.diff_end - r["licon.1"] / 2 - r["licon.4"], ch3.x1 + r.strip_gap)
     c.poly_contact(pc, "M", mcon=False)
     c.poly(pc, y["M"] - half_poly, ch3.gate_x("SB")[-1], y["M"] + half_poly)
-    pad = r["licon.1"] / 2 + r["li.5"]
-    c.li(sb[-1] - half_li, y["M"] - pad, pc + half_li, y["M"] + pad)
+    c.li(sb[-1] - half_li, y["M"] - r.licon_li, pc + half_li, y["M"] + r.licon_li)
     sums = ch3.contact_x("SUM")
     c.fit(ch3.x1)
     n_top = c.plan["nlicon"][1] + (c.licons_for("n", SUM_W[0]) - 1) * r.licon_pitch + r["li.5"]
     p_bottom = c.plan["plicon"][0] - (c.licons_for("p", SUM_W[1]) - 1) * r.licon_pitch - r["li.5"]
     if len(sums) > 1:                                   # the SUM columns joined between the strips
         c.li(sums[0] - half_li, n_top + r["li.3"], sums[-1] + half_li, p_bottom - r["li.3"])
-    edge = c.width - half_li
+    edge = c.width - setback("li1")
     lo, hi = c.plan["nlicon"][0] - r["li.5"], top
     c.li(sums[-1] - half_li, lo, edge, hi)
     c.pin("SUM", sums[-1] - half_li, lo, edge, hi)

@@ -24,8 +24,13 @@ licon.11 and poly.2.
 
 - `parse_chain("VGND [A] n1 [B] X")`: a diffusion chain as the labs' docstrings write it: contacts
   at both ends, a gate in brackets between, two gates side by side for a series stack.
-- `output_stage(k, "A", "Y", "VGND")`: an inverter of k fingers ending with its output contact
-  (`VGND [A] Y`, `Y [A] VGND [A] Y`, ...): a drive strength is an argument.
+- `fingers(k, "A", "VGND", "Y")`: k parallel devices of one gate, their contacts alternating
+  (`VGND [A] Y [A] VGND ...`); `output_stage(k, "A", "Y", "VGND")`: an inverter of k fingers
+  ending with its output contact (`VGND [A] Y`, `Y [A] VGND [A] Y`, ...): a drive strength is an
+  argument.
+- `Cell.chain(kind, spec, x0, w, pads, tracks)`: one strip's chain (`chain("n", "VGND [A] n1 [B] X",
+  x0)`), its gates split gates reaching the strip's own poly-contact row; it returns the x of
+  every gate and contact it placed.
 - `Cell.pair(nspec, pspec, x0, pads, tracks, w, hop=...)`: an nfet chain and a pfet chain on one
   set of gate columns, each distance the least the rules allow given which gates carry a poly pad
   on which row, which contacts are columns (the same net on both strips, joined on li1), which
@@ -40,8 +45,9 @@ licon.11 and poly.2.
   tests that damage a copy; nothing is drawn.
 
 The labs drawn before the vocabulary keep their own `layout.py` over the older primitives
-(`strip`, `gate`, `sd`, `poly_contact`, ...), which read the same [rules]; `make status` counts
-them (`vocabulary.labs`) until each is drawn by a family generator. The mirror adder is the first
+(`strip`, `gate`, `sd`, `poly_contact`, ...); they name the rules and the distances above where
+they place by them, and write out the coordinates that are their own choices. `make status`
+counts them (`vocabulary.labs`) until each is drawn by a family generator. The mirror adder is the first
 family (`families/ec_fa_mirror/`: drives 1, 2 and 4).
 
 ## The layout regression
