@@ -154,6 +154,27 @@ def test_fit_takes_the_fewest_sites():
     assert c.sites == 5 and c.width == pytest.approx(5 * site)
 
 
+def test_grown_strip_keeps_its_implant_off_the_edges(tmp_path):
+    """A strip grown past the plan's nsdm band gets the nsdm Magic would draw (nsd.5a around it);
+    fit keeps that bump the [edges] window from the right edge (a tap's implant above the band),
+    and a bump within the window of the left edge is an error."""
+    from ecdora.edges import windows
+    c = Cell("t", sites=1)
+    ch = c.pair("VGND [A] Y", "VPWR [A] Y", 0.6, w=(0.73, None))
+    c.fit(ch.x1)
+    bump = [b for b in c._implant_bumps() if b[0] == "nsdm"]
+    assert len(bump) == 1 and bump[0][4] == pytest.approx(c.plan["ndiff"][0] + 0.73 + c.rules["nsd.5a"])
+    assert c.width - bump[0][3] >= windows()["nsdm"] - 1e-9
+    assert c.width - bump[0][3] < windows()["nsdm"] + c.row["site_um"]       # the fewest sites
+    near = Cell("t", sites=4)
+    near.pair("VGND [A] Y", "VPWR [A] Y", 0.3, w=(0.73, None))
+    with pytest.raises(EcdoraError, match="within .* of a side edge"):
+        near.write(tmp_path / "near.gds")
+    plain = Cell("t", sites=4)
+    plain.pair("VGND [A] Y", "VPWR [A] Y", 0.3, w=(0.6, None))      # its bump stays in the band
+    assert plain._implant_bumps() == []
+
+
 def test_pad_pin_needs_room():
     """A pad at x 0.6 on row L reaches the site centre 0.69 when the li1 to its right starts li.3
     past the pin (0.775 + 0.17); 5 nm nearer, and the other way blocked, there is no pin."""

@@ -157,6 +157,7 @@ class Cell:
         self.height = self.row["height_um"]
         self.gds = gdstk.Cell(name)
         self.npc_gaps: list[tuple[float, float]] = []
+        self._grown: list[tuple[str, float, float, float, float]] = []
         self.hvtp_bottom = self.plan["hvtp"][0]
         self._lvtn_tops: list[float] = []
         self.marks: dict[str, tuple[float, float, float, float]] = {}
@@ -196,9 +197,12 @@ class Cell:
     # -- the template frame -------------------------------------------------------------------
     def fit(self, right: float) -> None:
         """Make the cell the fewest whole sites that keep a drawing ending at x = right (its
-        rightmost diffusion) the [edges] setback from the right edge: a generator whose width
-        follows its drive draws first and fits after, then draws what reaches the right edge."""
-        sites = math.ceil((right + edges.setback("diff") - 1e-9) / self.row["site_um"])
+        rightmost diffusion) the [edges] setback from the right edge, and the implant over a grown
+        strip its window: a generator whose width follows its drive draws first and fits after,
+        then draws what reaches the right edge."""
+        right = max([right + edges.setback("diff")]
+                    + [x1 + edges.windows()[layer] for layer, _, _, x1, _ in self._implant_bumps()])
+        sites = math.ceil((right - 1e-9) / self.row["site_um"])
         if sites == self.sites:
             return
         self.gds.remove(*self._frame_items)
@@ -420,6 +424,8 @@ class Cell:
             y0, y1 = self._row(kind, "diff")
             inner = y0 + width if kind == "n" else y1 - width
         self.strip(kind, lo, hi, inner=inner)
+        if inner is not None:
+            self._grown.append((kind, lo, hi, *sorted((inner, self._row(kind, "diff")[0 if kind == "n" else 1]))))
         licons = self.licons_for(kind, width) if width is not None else 1
         under = self._hop_spans(contacts, hop) if kind == "n" else []
         for net, x in contacts:
@@ -605,8 +611,32 @@ class Cell:
         if x < end:
             self.rect("npc", x, y0, end, y1)
 
+    def _implant_bumps(self) -> list[tuple[str, float, float, float, float]]:
+        """(layer, x0, y0, x1, y1) of the nsdm (psdm) each strip the vocabulary grew out of the
+        plan's implant band needs: the strip and nsd.5a (psd.5a) around it, as Magic draws it from
+        the diffusion of a cell handed in as .mag."""
+        out = []
+        for kind, x0, x1, y0, y1 in self._grown:
+            layer, rule = ("nsdm", "nsd.5a") if kind == "n" else ("psdm", "psd.5a")
+            enc, (b0, b1) = self.rules[rule], self.plan[layer]
+            if y0 - enc < b0 - 1e-9 or y1 + enc > b1 + 1e-9:
+                out.append((layer, x0 - enc, min(y0 - enc, b0), x1 + enc, max(y1 + enc, b1)))
+        return out
+
+    def _implants(self) -> None:
+        """Draw the implant bumps; each must end the [edges] window of its layer from both side
+        edges, where a neighbour's implant (a tap's n-tap implant above the band) would come closer
+        than the rule (Cell.fit keeps the right one)."""
+        for layer, x0, y0, x1, y1 in self._implant_bumps():
+            window = edges.windows()[layer]
+            if x0 < window - 1e-9 or self.width - x1 < window - 1e-9:
+                raise EcdoraError(f"{self.name}: the {layer} over a grown strip ({x0:.3f}..{x1:.3f}) comes within "
+                                  f"{window} of a side edge")
+            self.rect(layer, x0, y0, x1, y1)
+
     def write(self, path: Path) -> Path:
         self._npc()
+        self._implants()
         self._check_vt()
         lib = gdstk.Library(unit=1e-6, precision=1e-9)
         lib.add(self.gds)

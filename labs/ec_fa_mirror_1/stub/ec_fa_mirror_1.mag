@@ -1,11 +1,11 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797556163
+timestamp 1797560726
 << checkpaint >>
-rect -1298 -1308 3046 1852
+rect -1298 -1308 3138 1852
 << nwell >>
-rect -38 261 1786 582
+rect -38 261 1878 582
 << pwell >>
 rect 29 -17 63 17
 << locali >>
@@ -28,12 +28,13 @@ rect 1351 527 1409 561
 rect 1443 527 1501 561
 rect 1535 527 1593 561
 rect 1627 527 1685 561
-rect 1719 527 1748 561
+rect 1719 527 1777 561
+rect 1811 527 1840 561
 rect 644 383 678 450
 rect 487 283 521 349
 rect 1119 153 1153 219
 rect 1213 218 1247 284
-rect 1673 216 1707 284
+rect 1719 216 1753 284
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -53,7 +54,8 @@ rect 1351 -17 1409 17
 rect 1443 -17 1501 17
 rect 1535 -17 1593 17
 rect 1627 -17 1685 17
-rect 1719 -17 1748 17
+rect 1719 -17 1777 17
+rect 1811 -17 1840 17
 << viali >>
 rect 29 527 63 561
 rect 121 527 155 561
@@ -74,6 +76,7 @@ rect 1409 527 1443 561
 rect 1501 527 1535 561
 rect 1593 527 1627 561
 rect 1685 527 1719 561
+rect 1777 527 1811 561
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -93,8 +96,9 @@ rect 1409 -17 1443 17
 rect 1501 -17 1535 17
 rect 1593 -17 1627 17
 rect 1685 -17 1719 17
+rect 1777 -17 1811 17
 << metal1 >>
-rect 0 561 1748 592
+rect 0 561 1840 592
 rect 0 527 29 561
 rect 63 527 121 561
 rect 155 527 213 561
@@ -114,9 +118,10 @@ rect 1351 527 1409 561
 rect 1443 527 1501 561
 rect 1535 527 1593 561
 rect 1627 527 1685 561
-rect 1719 527 1748 561
-rect 0 496 1748 527
-rect 0 17 1748 48
+rect 1719 527 1777 561
+rect 1811 527 1840 561
+rect 0 496 1840 527
+rect 0 17 1840 48
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -136,12 +141,13 @@ rect 1351 -17 1409 17
 rect 1443 -17 1501 17
 rect 1535 -17 1593 17
 rect 1627 -17 1685 17
-rect 1719 -17 1748 17
-rect 0 -48 1748 -17
+rect 1719 -17 1777 17
+rect 1811 -17 1840 17
+rect 0 -48 1840 -17
 << labels >>
-flabel metal1 s 0 -48 1748 48 0 FreeSans 224 0 0 0 VGND
+flabel metal1 s 0 -48 1840 48 0 FreeSans 224 0 0 0 VGND
 port 2 nsew
-flabel metal1 s 0 496 1748 592 0 FreeSans 224 0 0 0 VPWR
+flabel metal1 s 0 496 1840 592 0 FreeSans 224 0 0 0 VPWR
 port 3 nsew
 flabel pwell s 29 -17 63 17 0 FreeSans 1600 0 0 0 VNB
 port 4 nsew
@@ -155,13 +161,13 @@ flabel locali s 1213 218 1247 284 0 FreeSans 272 0 0 0 CIN
 port 8 nsew
 flabel locali s 644 383 678 450 0 FreeSans 272 0 0 0 COUT
 port 9 nsew
-flabel locali s 1673 216 1707 284 0 FreeSans 272 0 0 0 SUM
+flabel locali s 1719 216 1753 284 0 FreeSans 272 0 0 0 SUM
 port 10 nsew
 << properties >>
-string FIXED_BBOX 0 0 1748 544
-string MASKHINTS_HVTP 0 250 1748 544
-string MASKHINTS_NPC 55 149 1693 353
-string MASKHINTS_NSDM 0 -38 1748 203
-string MASKHINTS_PSDM 0 271 1748 582
-string MASKHINTS_STDCELL 0 0 1748 544
+string FIXED_BBOX 0 0 1840 544
+string MASKHINTS_HVTP 0 250 1840 544
+string MASKHINTS_NPC 55 149 1785 353
+string MASKHINTS_NSDM 0 -38 1840 203
+string MASKHINTS_PSDM 0 271 1840 582
+string MASKHINTS_STDCELL 0 0 1840 544
 << end >>

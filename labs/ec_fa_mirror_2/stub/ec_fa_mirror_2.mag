@@ -1,11 +1,11 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797556163
+timestamp 1797560727
 << checkpaint >>
-rect -1298 -1308 3322 1852
+rect -1298 -1308 3414 1852
 << nwell >>
-rect -38 261 2062 582
+rect -38 261 2154 582
 << pwell >>
 rect 29 -17 63 17
 << locali >>
@@ -31,12 +31,13 @@ rect 1627 527 1685 561
 rect 1719 527 1777 561
 rect 1811 527 1869 561
 rect 1903 527 1961 561
-rect 1995 527 2024 561
+rect 1995 527 2053 561
+rect 2087 527 2116 561
 rect 835 383 869 450
 rect 487 283 521 349
 rect 1310 153 1344 219
 rect 1404 218 1438 284
-rect 1953 216 1987 284
+rect 1999 216 2033 284
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -59,7 +60,8 @@ rect 1627 -17 1685 17
 rect 1719 -17 1777 17
 rect 1811 -17 1869 17
 rect 1903 -17 1961 17
-rect 1995 -17 2024 17
+rect 1995 -17 2053 17
+rect 2087 -17 2116 17
 << viali >>
 rect 29 527 63 561
 rect 121 527 155 561
@@ -83,6 +85,7 @@ rect 1685 527 1719 561
 rect 1777 527 1811 561
 rect 1869 527 1903 561
 rect 1961 527 1995 561
+rect 2053 527 2087 561
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -105,8 +108,9 @@ rect 1685 -17 1719 17
 rect 1777 -17 1811 17
 rect 1869 -17 1903 17
 rect 1961 -17 1995 17
+rect 2053 -17 2087 17
 << metal1 >>
-rect 0 561 2024 592
+rect 0 561 2116 592
 rect 0 527 29 561
 rect 63 527 121 561
 rect 155 527 213 561
@@ -129,9 +133,10 @@ rect 1627 527 1685 561
 rect 1719 527 1777 561
 rect 1811 527 1869 561
 rect 1903 527 1961 561
-rect 1995 527 2024 561
-rect 0 496 2024 527
-rect 0 17 2024 48
+rect 1995 527 2053 561
+rect 2087 527 2116 561
+rect 0 496 2116 527
+rect 0 17 2116 48
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -154,12 +159,13 @@ rect 1627 -17 1685 17
 rect 1719 -17 1777 17
 rect 1811 -17 1869 17
 rect 1903 -17 1961 17
-rect 1995 -17 2024 17
-rect 0 -48 2024 -17
+rect 1995 -17 2053 17
+rect 2087 -17 2116 17
+rect 0 -48 2116 -17
 << labels >>
-flabel metal1 s 0 -48 2024 48 0 FreeSans 224 0 0 0 VGND
+flabel metal1 s 0 -48 2116 48 0 FreeSans 224 0 0 0 VGND
 port 2 nsew
-flabel metal1 s 0 496 2024 592 0 FreeSans 224 0 0 0 VPWR
+flabel metal1 s 0 496 2116 592 0 FreeSans 224 0 0 0 VPWR
 port 3 nsew
 flabel pwell s 29 -17 63 17 0 FreeSans 1600 0 0 0 VNB
 port 4 nsew
@@ -173,13 +179,13 @@ flabel locali s 1404 218 1438 284 0 FreeSans 272 0 0 0 CIN
 port 8 nsew
 flabel locali s 835 383 869 450 0 FreeSans 272 0 0 0 COUT
 port 9 nsew
-flabel locali s 1953 216 1987 284 0 FreeSans 272 0 0 0 SUM
+flabel locali s 1999 216 2033 284 0 FreeSans 272 0 0 0 SUM
 port 10 nsew
 << properties >>
-string FIXED_BBOX 0 0 2024 544
-string MASKHINTS_HVTP 0 250 2024 544
-string MASKHINTS_NPC 55 149 1969 353
-string MASKHINTS_NSDM 0 -38 2024 203
-string MASKHINTS_PSDM 0 271 2024 582
-string MASKHINTS_STDCELL 0 0 2024 544
+string FIXED_BBOX 0 0 2116 544
+string MASKHINTS_HVTP 0 250 2116 544
+string MASKHINTS_NPC 55 149 2061 353
+string MASKHINTS_NSDM 0 -38 2116 203
+string MASKHINTS_PSDM 0 271 2116 582
+string MASKHINTS_STDCELL 0 0 2116 544
 << end >>

@@ -1,11 +1,11 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797556163
+timestamp 1797560727
 << checkpaint >>
-rect -1298 -1308 3690 1852
+rect -1298 -1308 3782 1852
 << nwell >>
-rect -38 261 2430 582
+rect -38 261 2522 582
 << pwell >>
 rect 29 -17 63 17
 << locali >>
@@ -35,12 +35,13 @@ rect 1995 527 2053 561
 rect 2087 527 2145 561
 rect 2179 527 2237 561
 rect 2271 527 2329 561
-rect 2363 527 2392 561
+rect 2363 527 2421 561
+rect 2455 527 2484 561
 rect 1013 383 1047 450
 rect 487 283 521 349
 rect 1488 153 1522 219
 rect 1582 218 1616 284
-rect 2309 216 2343 284
+rect 2355 216 2389 284
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -67,7 +68,8 @@ rect 1995 -17 2053 17
 rect 2087 -17 2145 17
 rect 2179 -17 2237 17
 rect 2271 -17 2329 17
-rect 2363 -17 2392 17
+rect 2363 -17 2421 17
+rect 2455 -17 2484 17
 << viali >>
 rect 29 527 63 561
 rect 121 527 155 561
@@ -95,6 +97,7 @@ rect 2053 527 2087 561
 rect 2145 527 2179 561
 rect 2237 527 2271 561
 rect 2329 527 2363 561
+rect 2421 527 2455 561
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -121,8 +124,9 @@ rect 2053 -17 2087 17
 rect 2145 -17 2179 17
 rect 2237 -17 2271 17
 rect 2329 -17 2363 17
+rect 2421 -17 2455 17
 << metal1 >>
-rect 0 561 2392 592
+rect 0 561 2484 592
 rect 0 527 29 561
 rect 63 527 121 561
 rect 155 527 213 561
@@ -149,9 +153,10 @@ rect 1995 527 2053 561
 rect 2087 527 2145 561
 rect 2179 527 2237 561
 rect 2271 527 2329 561
-rect 2363 527 2392 561
-rect 0 496 2392 527
-rect 0 17 2392 48
+rect 2363 527 2421 561
+rect 2455 527 2484 561
+rect 0 496 2484 527
+rect 0 17 2484 48
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -178,12 +183,13 @@ rect 1995 -17 2053 17
 rect 2087 -17 2145 17
 rect 2179 -17 2237 17
 rect 2271 -17 2329 17
-rect 2363 -17 2392 17
-rect 0 -48 2392 -17
+rect 2363 -17 2421 17
+rect 2455 -17 2484 17
+rect 0 -48 2484 -17
 << labels >>
-flabel metal1 s 0 -48 2392 48 0 FreeSans 224 0 0 0 VGND
+flabel metal1 s 0 -48 2484 48 0 FreeSans 224 0 0 0 VGND
 port 2 nsew
-flabel metal1 s 0 496 2392 592 0 FreeSans 224 0 0 0 VPWR
+flabel metal1 s 0 496 2484 592 0 FreeSans 224 0 0 0 VPWR
 port 3 nsew
 flabel pwell s 29 -17 63 17 0 FreeSans 1600 0 0 0 VNB
 port 4 nsew
@@ -197,13 +203,13 @@ flabel locali s 1582 218 1616 284 0 FreeSans 272 0 0 0 CIN
 port 8 nsew
 flabel locali s 1013 383 1047 450 0 FreeSans 272 0 0 0 COUT
 port 9 nsew
-flabel locali s 2309 216 2343 284 0 FreeSans 272 0 0 0 SUM
+flabel locali s 2355 216 2389 284 0 FreeSans 272 0 0 0 SUM
 port 10 nsew
 << properties >>
-string FIXED_BBOX 0 0 2392 544
-string MASKHINTS_HVTP 0 250 2392 544
-string MASKHINTS_NPC 55 149 2337 353
-string MASKHINTS_NSDM 0 -38 2392 203
-string MASKHINTS_PSDM 0 271 2392 582
-string MASKHINTS_STDCELL 0 0 2392 544
+string FIXED_BBOX 0 0 2484 544
+string MASKHINTS_HVTP 0 250 2484 544
+string MASKHINTS_NPC 55 149 2429 353
+string MASKHINTS_NSDM 0 -38 2484 203
+string MASKHINTS_PSDM 0 271 2484 582
+string MASKHINTS_STDCELL 0 0 2484 544
 << end >>

@@ -79,9 +79,9 @@ per clock cycle for domino cells), checked against each run's reports by `tests/
 
 | lab | style | sites | tt ps | ss ps | tt fJ | kit reference (tt ps / fJ) |
 |---|---|---|---|---|---|---|
-| `ec_fa_mirror_1` | 28T mirror (C-CMOS) adder | 19 | 596 | 921 | 66.3 | fa_1: 672 / 62.0 |
-| `ec_fa_mirror_2` | mirror adder, 2-finger output inverters (32T) | 22 | 638 | 1001 | 77.3 | fa_2: 638 / 75.1 |
-| `ec_fa_mirror_4` | mirror adder, 4-finger output inverters (40T) | 26 | 815 | 1284 | 95.7 | fa_4: 857 / 93.5 |
+| `ec_fa_mirror_1` | 28T mirror (C-CMOS) adder | 20 | 600 | 925 | 66.7 | fa_1: 672 / 62.0 |
+| `ec_fa_mirror_2` | mirror adder, 2-finger output inverters (32T) | 23 | 639 | 1003 | 77.8 | fa_2: 638 / 75.1 |
+| `ec_fa_mirror_4` | mirror adder, 4-finger output inverters (40T) | 27 | 816 | 1286 | 96.2 | fa_4: 857 / 93.5 |
 | `ec_fa_tfa_1` | 16T transmission-function adder + output inverters | 19 | 699 | 1255 | 70.7 | fa_1 |
 | `ec_fa_hyb_1` | hybrid SEMI XOR/XNOR adder, static restoring SUM, static carry | 24 | 815 | 2077 | 73.7 | fa_1 |
 | `ec_fa_tga_1` | 20T transmission-gate adder + output inverters | 24 | 680 | 1050 | 79.4 | fa_1 |

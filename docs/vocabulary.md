@@ -39,6 +39,11 @@ licon.11 and poly.2.
   the rest.
 - `Cell.fit(right)`: the fewest whole sites for a drawing ending at `right` (a generator whose
   width follows its drive draws first, then fits, then draws what reaches the right edge).
+- A strip grown out of the plan's implant band (the SUM inverter's nfets, W 0.73) gets the nsdm
+  Magic would draw around it from a `.mag` (nsd.5a, 0.125 um), and `fit` keeps that bump the
+  [edges] window (0.38 um) from the right edge: beside a kit tap, whose n-tap implant starts above
+  the band at the shared edge, a bump closer than that breaks the spacing rule (found grading
+  `ec_fa_mirror_1` handed in as `.mag`, which cost the SUM inverter's strip one site).
 - `Cell.pad_pin(net, xs, row)`: a pin made of the li1 pad of one of the net's poly contacts,
   widened along its row to the nearest site centre li.3 from every other li1 shape allows.
 - `Cell.mark(name, box)`: names a box of the drawing (a keeper's channel, a footer contact) for the

@@ -29,4 +29,5 @@ networks (MN1–MN12 / MP1–MP12) keep the drive-1 sizes: 24 + 4k devices.
   over its VGND contact on li1.
 - Chain 3, the SUM inverter's k fingers on strips grown to its widths at the right edge, its gates
   on a row-M poly bar fed from the last SB column; the cell is then fitted to whole sites
-  (`Cell.fit`) and the SUM pin reaches the right edge.
+  (`Cell.fit`, which keeps the nsdm over the grown nfet strip 0.38 um from the edge) and the SUM
+  pin reaches the right edge.

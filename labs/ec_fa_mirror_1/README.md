@@ -39,9 +39,9 @@ inverter sits alone at the right edge, where its strips can grow towards the mid
 with the carry network and keeps the unit sizes.
 
 ## Template numbers used
-Row 2.72 um, site 0.46 um, width 19 sites (8.74 um, 23.77 um²); met1 rails 0.48 um centred on
+Row 2.72 um, site 0.46 um, width 20 sites (9.20 um, 25.02 um²); met1 rails 0.48 um centred on
 y = 0 and 2.72; nwell 1.305–2.91; `areaid.standardc` over the cell; pins on li1 spanning site
-centres (B at x 2.53, COUT at 3.45, A at 5.75, CIN at 6.21, SUM at 8.51).
+centres (B at x 2.53, COUT at 3.45, A at 5.75, CIN at 6.21, SUM at 8.97).
 
 ## Layout path
 **lclayout was tried first**: its run on `ec_fa_mirror_1.lclayout.sp` (`make lclayout
@@ -68,8 +68,10 @@ reaches the li1-only COUT pin there through an mcon and a met1 pad. Each input p
 of one of its poly contacts, widened along its row to the nearest site centre.
 
 What limits the width: the two diffusion breaks (the hub and the SUM inverter), the 0.48 um pad
-pitch wherever a row-M pad neighbours a row-L or row-H pad, the 0.68 um pitch around the COB column
-and the li1 room the n5 hop leaves the A gate beside it.
+pitch wherever a row-M pad neighbours a row-L or row-H pad, the 0.68 um pitch around the COB column,
+the li1 room the n5 hop leaves the A gate beside it, and at the right edge the nsdm that Magic
+draws 0.125 um around the SUM inverter's wide nfets, which must stay 0.38 um from a tap's n-tap
+implant beside it (19 sites without it; the `.mag` hand-in found it).
 
 ## Measured (build/ec_fa_mirror_1/report.json, cascaded bench, beside the kit's fa_1)
 Sign-off of the tree of 2026-12-18 (`ecdora check ec_fa_mirror_1`; the commit that adds the mirror
@@ -77,10 +79,10 @@ family):
 
 | | ec_fa_mirror_1 | sky130_fd_sc_hd__fa_1 |
 |---|---|---|
-| width / area | 19 sites, 23.77 um² | 16 sites, 20.02 um² |
-| worst delay tt 27 C 1.80 V | 596 ps (CIN→SUM) | 672 ps (CIN→SUM) |
-| worst delay ss 100 C 1.60 V | 921 ps | 1101 ps |
-| energy per transition tt / ss | 66.3 / 52.0 fJ | 62.0 / 48.4 fJ |
+| width / area | 20 sites, 25.02 um² | 16 sites, 20.02 um² |
+| worst delay tt 27 C 1.80 V | 600 ps (CIN→SUM) | 672 ps (CIN→SUM) |
+| worst delay ss 100 C 1.60 V | 925 ps | 1101 ps |
+| energy per transition tt / ss | 66.7 / 52.4 fJ | 62.0 / 48.4 fJ |
 | lowest high / highest low, tt | 1.800 V / 0.00003 V | 1.800 V / 0.00003 V |
 
 Magic DRC (full) and the KLayout deck: 0 and 0 between taps and in the abutment array; LVS:

@@ -30,7 +30,7 @@ this folder; do not edit by hand. Every table in full: [datasheet_tables.md](dat
 Supply pins (inout): VGND ground on met1, VNB pwell, VPB nwell, VPWR power on met1.
 
 ## Size
-- width 8.74 um = 19 sites of 0.46 um (unithd), height 2.72 um; area 23.77 um^2, 28 transistors
+- width 9.20 um = 20 sites of 0.46 um (unithd), height 2.72 um; area 25.02 um^2, 28 transistors
 - layout picture: `build/ec_fa_mirror_1/ec_fa_mirror_1.png` (`make datasheets`)
 
 ## Cascaded bench (sign-off)
@@ -40,8 +40,8 @@ all input combinations in Gray order) at tt = tt models, 27 C, 1.8 V and ss = ss
 
 | figure | tt | ss | band tt | band ss | kit tt | kit ss |
 |---|---|---|---|---|---|---|
-| worst delay (ps) | 596.5 | 921.0 | 507.0 .. 685.9 | 782.9 .. 1059.2 | 672.3 | 1100.6 |
-| energy / vector (fJ) | 66.26 | 52.03 | 56.3 .. 76.2 | 44.2 .. 59.8 | 61.98 | 48.38 |
+| worst delay (ps) | 599.8 | 925.3 | 509.9 .. 689.8 | 786.5 .. 1064.1 | 672.3 | 1100.6 |
+| energy / vector (fJ) | 66.73 | 52.39 | 56.7 .. 76.7 | 44.5 .. 60.3 | 61.98 | 48.38 |
 | lowest high level (V) | 1.800 | 1.600 | >= 1.620 | >= 1.440 | 1.800 | 1.600 |
 | highest low level (V) | 0.0000 | 0.0000 | <= 0.180 | <= 0.160 | 0.0000 | 0.0000 |
 
@@ -62,4 +62,4 @@ output over its inputs (the worst in brackets) and side-input conditions (`when`
 | output | tt_025C_1v80 rise / fall (ps) | ss_100C_1v60 rise / fall (ps) |
 |---|---|---|
 | COUT | 308 (B) / 410 (B) | 480 (B) / 625 (B) |
-| SUM | 554 (B) / 511 (CIN) | 854 (B) / 790 (CIN) |
+| SUM | 556 (B) / 513 (CIN) | 858 (B) / 794 (CIN) |

@@ -20,12 +20,12 @@ Cascaded bench (sign-off), the delay of each arc:
 
 | figure | tt | ss | band (must stay in) |
 |---|---|---|---|
-| delay A->COUT (ps) | 450.1 | 698.8 | +-15 % |
-| delay A->SUM (ps) | 523.2 | 823.6 | +-15 % |
-| delay B->COUT (ps) | 447.1 | 692.8 | +-15 % |
-| delay B->SUM (ps) | 465.3 | 758.3 | +-15 % |
-| delay CIN->COUT (ps) | 440.2 | 692.4 | +-15 % |
-| delay CIN->SUM (ps) | 596.5 | 921.0 | +-15 % |
+| delay A->COUT (ps) | 451.4 | 700.6 | +-15 % |
+| delay A->SUM (ps) | 525.6 | 826.9 | +-15 % |
+| delay B->COUT (ps) | 447.8 | 694.5 | +-15 % |
+| delay B->SUM (ps) | 467.8 | 762.6 | +-15 % |
+| delay CIN->COUT (ps) | 441.1 | 693.4 | +-15 % |
+| delay CIN->SUM (ps) | 599.8 | 925.3 | +-15 % |
 
 ## Liberty arcs
 Worst delay over conditions (`when`) at input slew 0.122 ns, load 8.8 fF:
@@ -35,6 +35,6 @@ Worst delay over conditions (`when`) at input slew 0.122 ns, load 8.8 fF:
 | A -> COUT | 306 / 399 | 471 / 613 |
 | B -> COUT | 308 / 410 | 480 / 625 |
 | CIN -> COUT | 305 / 385 | 464 / 586 |
-| A -> SUM | 537 / 477 | 832 / 741 |
-| B -> SUM | 554 / 495 | 854 / 766 |
-| CIN -> SUM | 530 / 511 | 812 / 790 |
+| A -> SUM | 540 / 479 | 835 / 745 |
+| B -> SUM | 556 / 497 | 858 / 770 |
+| CIN -> SUM | 532 / 513 | 815 / 794 |

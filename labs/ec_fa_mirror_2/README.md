@@ -39,19 +39,19 @@ recorded in [lclayout.json](lclayout.json). The shipped layout is drawn by the f
 [`families/ec_fa_mirror/layout.py`](../../families/ec_fa_mirror/README.md) at drive 2 (`[family]
 drive` in `lab.toml`): the drive-1 chains, the COUT inverter in 2 fingers after the carry network
 on a strip of its own (an even drive starts it with a COUT contact),
-the SUM inverter in 2 fingers on wide strips at the right edge. Width 22 sites
-(10.12 um, 27.53 um²), the reference's and the lab's `[limits] max_sites`;
-pins on li1 spanning site centres (B at x 2.53, COUT at 4.37, A at 6.67, CIN at 7.13, SUM at 9.89).
+the SUM inverter in 2 fingers on wide strips at the right edge. Width 23 sites
+(10.58 um, 28.78 um²), the reference's and the lab's `[limits] max_sites`;
+pins on li1 spanning site centres (B at x 2.53, COUT at 4.37, A at 6.67, CIN at 7.13, SUM at 10.35).
 
 ## Measured (build/ec_fa_mirror_2/report.json, cascaded bench, beside the kit's fa_2)
 Sign-off of the tree of 2026-12-18 (`ecdora check ec_fa_mirror_2`; the commit that adds the mirror family):
 
 | | ec_fa_mirror_2 | sky130_fd_sc_hd__fa_2 |
 |---|---|---|
-| width / area | 22 sites, 27.53 um² | 18 sites, 22.52 um² |
-| worst delay tt 27 C 1.80 V | 638 ps (CIN→SUM) | 638 ps (CIN→SUM) |
-| worst delay ss 100 C 1.60 V | 1001 ps | 1002 ps |
-| energy per transition tt / ss | 77.4 / 60.7 fJ | 75.1 / 58.7 fJ |
+| width / area | 23 sites, 28.78 um² | 18 sites, 22.52 um² |
+| worst delay tt 27 C 1.80 V | 639 ps (CIN→SUM) | 638 ps (CIN→SUM) |
+| worst delay ss 100 C 1.60 V | 1003 ps | 1002 ps |
+| energy per transition tt / ss | 77.8 / 61.1 fJ | 75.1 / 58.7 fJ |
 
 Magic DRC (full) and the KLayout deck: 0 and 0 between taps and in the abutment array; LVS:
 unique match.

@@ -30,7 +30,7 @@ this folder; do not edit by hand. Every table in full: [datasheet_tables.md](dat
 Supply pins (inout): VGND ground on met1, VNB pwell, VPB nwell, VPWR power on met1.
 
 ## Size
-- width 10.12 um = 22 sites of 0.46 um (unithd), height 2.72 um; area 27.53 um^2, 32 transistors
+- width 10.58 um = 23 sites of 0.46 um (unithd), height 2.72 um; area 28.78 um^2, 32 transistors
 - layout picture: `build/ec_fa_mirror_2/ec_fa_mirror_2.png` (`make datasheets`)
 
 ## Cascaded bench (sign-off)
@@ -40,8 +40,8 @@ all input combinations in Gray order) at tt = tt models, 27 C, 1.8 V and ss = ss
 
 | figure | tt | ss | band tt | band ss | kit tt | kit ss |
 |---|---|---|---|---|---|---|
-| worst delay (ps) | 637.8 | 1000.8 | 542.1 .. 733.5 | 850.7 .. 1151.0 | 638.1 | 1001.9 |
-| energy / vector (fJ) | 77.35 | 60.73 | 65.8 .. 89.0 | 51.6 .. 69.8 | 75.06 | 58.74 |
+| worst delay (ps) | 639.4 | 1003.4 | 543.5 .. 735.3 | 852.9 .. 1154.0 | 638.1 | 1001.9 |
+| energy / vector (fJ) | 77.82 | 61.09 | 66.1 .. 89.5 | 51.9 .. 70.3 | 75.06 | 58.74 |
 | lowest high level (V) | 1.800 | 1.600 | >= 1.620 | >= 1.440 | 1.800 | 1.600 |
 | highest low level (V) | 0.0000 | 0.0001 | <= 0.180 | <= 0.160 | 0.0000 | 0.0000 |
 
@@ -62,4 +62,4 @@ output over its inputs (the worst in brackets) and side-input conditions (`when`
 | output | tt_025C_1v80 rise / fall (ps) | ss_100C_1v60 rise / fall (ps) |
 |---|---|---|
 | COUT | 274 (B) / 427 (B) | 433 (B) / 651 (B) |
-| SUM | 628 (B) / 586 (CIN) | 974 (B) / 910 (CIN) |
+| SUM | 630 (B) / 588 (CIN) | 976 (B) / 913 (CIN) |

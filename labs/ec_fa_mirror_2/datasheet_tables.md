@@ -20,12 +20,12 @@ Cascaded bench (sign-off), the delay of each arc:
 
 | figure | tt | ss | band (must stay in) |
 |---|---|---|---|
-| delay A->COUT (ps) | 350.4 | 554.7 | +-15 % |
-| delay A->SUM (ps) | 587.8 | 933.2 | +-15 % |
-| delay B->COUT (ps) | 347.2 | 551.1 | +-15 % |
-| delay B->SUM (ps) | 518.6 | 843.1 | +-15 % |
-| delay CIN->COUT (ps) | 441.9 | 695.0 | +-15 % |
-| delay CIN->SUM (ps) | 637.8 | 1000.8 | +-15 % |
+| delay A->COUT (ps) | 351.1 | 555.6 | +-15 % |
+| delay A->SUM (ps) | 589.8 | 936.0 | +-15 % |
+| delay B->COUT (ps) | 347.8 | 551.8 | +-15 % |
+| delay B->SUM (ps) | 520.3 | 845.6 | +-15 % |
+| delay CIN->COUT (ps) | 442.2 | 695.6 | +-15 % |
+| delay CIN->SUM (ps) | 639.4 | 1003.4 | +-15 % |
 
 ## Liberty arcs
 Worst delay over conditions (`when`) at input slew 0.122 ns, load 8.8 fF:
@@ -35,6 +35,6 @@ Worst delay over conditions (`when`) at input slew 0.122 ns, load 8.8 fF:
 | A -> COUT | 272 / 418 | 426 / 642 |
 | B -> COUT | 274 / 427 | 433 / 651 |
 | CIN -> COUT | 270 / 402 | 416 / 613 |
-| A -> SUM | 610 / 554 | 953 / 864 |
-| B -> SUM | 628 / 570 | 974 / 886 |
-| CIN -> SUM | 604 / 586 | 932 / 910 |
+| A -> SUM | 612 / 555 | 955 / 866 |
+| B -> SUM | 630 / 572 | 976 / 889 |
+| CIN -> SUM | 606 / 588 | 935 / 913 |

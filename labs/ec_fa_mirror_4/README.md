@@ -39,19 +39,19 @@ recorded in [lclayout.json](lclayout.json). The shipped layout is drawn by the f
 [`families/ec_fa_mirror/layout.py`](../../families/ec_fa_mirror/README.md) at drive 4 (`[family]
 drive` in `lab.toml`): the drive-1 chains, the COUT inverter in 4 fingers after the carry network
 on a strip of its own (an even drive starts it with a COUT contact),
-the SUM inverter in 4 fingers on wide strips at the right edge. Width 26 sites
-(11.96 um, 32.53 um²), the reference's and the lab's `[limits] max_sites`;
-pins on li1 spanning site centres (B at x 2.53, COUT at 5.29, A at 7.59, CIN at 8.05, SUM at 11.73).
+the SUM inverter in 4 fingers on wide strips at the right edge. Width 27 sites
+(12.42 um, 33.78 um²), the reference's and the lab's `[limits] max_sites`;
+pins on li1 spanning site centres (B at x 2.53, COUT at 5.29, A at 7.59, CIN at 8.05, SUM at 12.19).
 
 ## Measured (build/ec_fa_mirror_4/report.json, cascaded bench, beside the kit's fa_4)
 Sign-off of the tree of 2026-12-18 (`ecdora check ec_fa_mirror_4`; the commit that adds the mirror family):
 
 | | ec_fa_mirror_4 | sky130_fd_sc_hd__fa_4 |
 |---|---|---|
-| width / area | 26 sites, 32.53 um² | 22 sites, 27.53 um² |
-| worst delay tt 27 C 1.80 V | 815 ps (CIN→SUM) | 857 ps (CIN→SUM) |
-| worst delay ss 100 C 1.60 V | 1284 ps | 1351 ps |
-| energy per transition tt / ss | 95.7 / 74.7 fJ | 93.5 / 72.8 fJ |
+| width / area | 27 sites, 33.78 um² | 22 sites, 27.53 um² |
+| worst delay tt 27 C 1.80 V | 816 ps (CIN→SUM) | 857 ps (CIN→SUM) |
+| worst delay ss 100 C 1.60 V | 1286 ps | 1351 ps |
+| energy per transition tt / ss | 96.2 / 75.0 fJ | 93.5 / 72.8 fJ |
 
 Magic DRC (full) and the KLayout deck: 0 and 0 between taps and in the abutment array; LVS:
 unique match.

@@ -30,7 +30,7 @@ this folder; do not edit by hand. Every table in full: [datasheet_tables.md](dat
 Supply pins (inout): VGND ground on met1, VNB pwell, VPB nwell, VPWR power on met1.
 
 ## Size
-- width 11.96 um = 26 sites of 0.46 um (unithd), height 2.72 um; area 32.53 um^2, 40 transistors
+- width 12.42 um = 27 sites of 0.46 um (unithd), height 2.72 um; area 33.78 um^2, 40 transistors
 - layout picture: `build/ec_fa_mirror_4/ec_fa_mirror_4.png` (`make datasheets`)
 
 ## Cascaded bench (sign-off)
@@ -40,8 +40,8 @@ all input combinations in Gray order) at tt = tt models, 27 C, 1.8 V and ss = ss
 
 | figure | tt | ss | band tt | band ss | kit tt | kit ss |
 |---|---|---|---|---|---|---|
-| worst delay (ps) | 815.2 | 1284.1 | 692.9 .. 937.5 | 1091.5 .. 1476.7 | 856.8 | 1351.2 |
-| energy / vector (fJ) | 95.72 | 74.68 | 81.4 .. 110.1 | 63.5 .. 85.9 | 93.47 | 72.82 |
+| worst delay (ps) | 816.4 | 1285.6 | 693.9 .. 938.8 | 1092.8 .. 1478.5 | 856.8 | 1351.2 |
+| energy / vector (fJ) | 96.16 | 75.04 | 81.7 .. 110.6 | 63.8 .. 86.3 | 93.47 | 72.82 |
 | lowest high level (V) | 1.800 | 1.600 | >= 1.620 | >= 1.440 | 1.800 | 1.600 |
 | highest low level (V) | 0.0000 | 0.0007 | <= 0.180 | <= 0.160 | 0.0000 | 0.0001 |
 
@@ -62,4 +62,4 @@ output over its inputs (the worst in brackets) and side-input conditions (`when`
 | output | tt_025C_1v80 rise / fall (ps) | ss_100C_1v60 rise / fall (ps) |
 |---|---|---|
 | COUT | 274 (B) / 492 (B) | 444 (B) / 753 (B) |
-| SUM | 807 (B) / 755 (CIN) | 1251 (B) / 1181 (CIN) |
+| SUM | 808 (B) / 756 (CIN) | 1253 (B) / 1183 (CIN) |

@@ -20,12 +20,12 @@ Cascaded bench (sign-off), the delay of each arc:
 
 | figure | tt | ss | band (must stay in) |
 |---|---|---|---|
-| delay A->COUT (ps) | 314.1 | 514.3 | +-15 % |
-| delay A->SUM (ps) | 765.9 | 1213.1 | +-15 % |
-| delay B->COUT (ps) | 313.7 | 514.0 | +-15 % |
-| delay B->SUM (ps) | 677.4 | 1097.2 | +-15 % |
-| delay CIN->COUT (ps) | 510.9 | 803.7 | +-15 % |
-| delay CIN->SUM (ps) | 815.2 | 1284.1 | +-15 % |
+| delay A->COUT (ps) | 314.6 | 514.8 | +-15 % |
+| delay A->SUM (ps) | 767.2 | 1215.1 | +-15 % |
+| delay B->COUT (ps) | 313.9 | 514.4 | +-15 % |
+| delay B->SUM (ps) | 678.4 | 1098.7 | +-15 % |
+| delay CIN->COUT (ps) | 511.2 | 804.0 | +-15 % |
+| delay CIN->SUM (ps) | 816.4 | 1285.6 | +-15 % |
 
 ## Liberty arcs
 Worst delay over conditions (`when`) at input slew 0.122 ns, load 8.8 fF:
@@ -35,6 +35,6 @@ Worst delay over conditions (`when`) at input slew 0.122 ns, load 8.8 fF:
 | A -> COUT | 272 / 481 | 436 / 742 |
 | B -> COUT | 274 / 492 | 444 / 753 |
 | CIN -> COUT | 270 / 468 | 427 / 716 |
-| A -> SUM | 783 / 725 | 1229 / 1134 |
-| B -> SUM | 807 / 739 | 1251 / 1155 |
-| CIN -> SUM | 784 / 755 | 1214 / 1181 |
+| A -> SUM | 784 / 727 | 1231 / 1136 |
+| B -> SUM | 808 / 740 | 1253 / 1157 |
+| CIN -> SUM | 785 / 756 | 1216 / 1183 |

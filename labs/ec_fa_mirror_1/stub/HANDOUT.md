@@ -10,7 +10,7 @@ In Magic: the implants (nsdm, psdm, hvtp), the npc band and areaid.standardc are
 
 ## Template numbers (tech/template.toml)
 
-- row height 2.72 um (areaid.standardc 81/4 from y = 0 to 2.72); width a whole number of 0.46 um `unithd` sites, at most 20 sites (9.20 um); the stub is 19 sites (8.74 um), the width of the lab's reference layout.
+- row height 2.72 um (areaid.standardc 81/4 from y = 0 to 2.72); width a whole number of 0.46 um `unithd` sites, at most 20 sites (9.20 um); the stub is 20 sites (9.20 um), the width of the lab's reference layout.
 - met1 rails 0.48 um wide centred on y = 0 (VGND) and y = 2.72 (VPWR), across the full width; li1 rails 0.17 um under them.
 - nwell from y = 1.305 to 2.91; nsdm [-0.19, 1.015], psdm [1.355, 2.91], hvtp [1.25, 2.72].
 - devices: `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8_hvt`, L = 0.15 um, nfet W >= 0.36 um (widths as in the CDL).
@@ -22,7 +22,7 @@ In Magic: the implants (nsdm, psdm, hvtp), the npc band and areaid.standardc are
 | B | 2.520 | 1.580 |
 | CIN | 6.150 | 1.255 |
 | COUT | 3.305 | 2.080 |
-| SUM | 8.450 | 1.250 |
+| SUM | 8.680 | 1.250 |
 
 - power labels: VGND and VPWR on met1 (68/5), VNB on pwell (64/59), VPB on nwell (64/5), as in the stub.
 

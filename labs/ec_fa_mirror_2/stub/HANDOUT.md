@@ -10,7 +10,7 @@ In Magic: the implants (nsdm, psdm, hvtp), the npc band and areaid.standardc are
 
 ## Template numbers (tech/template.toml)
 
-- row height 2.72 um (areaid.standardc 81/4 from y = 0 to 2.72); width a whole number of 0.46 um `unithd` sites, at most 22 sites (10.12 um); the stub is 22 sites (10.12 um), the width of the lab's reference layout.
+- row height 2.72 um (areaid.standardc 81/4 from y = 0 to 2.72); width a whole number of 0.46 um `unithd` sites, at most 23 sites (10.58 um); the stub is 23 sites (10.58 um), the width of the lab's reference layout.
 - met1 rails 0.48 um wide centred on y = 0 (VGND) and y = 2.72 (VPWR), across the full width; li1 rails 0.17 um under them.
 - nwell from y = 1.305 to 2.91; nsdm [-0.19, 1.015], psdm [1.355, 2.91], hvtp [1.25, 2.72].
 - devices: `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8_hvt`, L = 0.15 um, nfet W >= 0.36 um (widths as in the CDL).
@@ -22,7 +22,7 @@ In Magic: the implants (nsdm, psdm, hvtp), the npc band and areaid.standardc are
 | B | 2.520 | 1.580 |
 | CIN | 7.105 | 1.255 |
 | COUT | 4.260 | 2.080 |
-| SUM | 9.850 | 1.250 |
+| SUM | 10.080 | 1.250 |
 
 - power labels: VGND and VPWR on met1 (68/5), VNB on pwell (64/59), VPB on nwell (64/5), as in the stub.
 
@@ -41,7 +41,7 @@ A `.mag` file must be named `ec_fa_mirror_2.mag` (Magic names the cell after the
 | Template: one top cell, named ec_fa_mirror_2 | 2 |
 | Template: areaid.standardc boundary present, from (0, 0) | 2 |
 | Template: cell height 2.72 um | 2 |
-| Template: width a whole number of 0.46 um sites, at most 22 | 2 |
+| Template: width a whole number of 0.46 um sites, at most 23 | 2 |
 | Template: met1 and li1 rails across the width, VGND/VPWR labels on them | 2 |
 | Template: signal pin labels on li1 pins at the template positions | 2 |
 | DRC: Magic drc(full), cell between taps | 6 |
