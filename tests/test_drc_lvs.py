@@ -99,7 +99,7 @@ def test_lvs_property_mismatch_is_no_match(fa1_gds, fa1_reference, tmp_path):
     ref = tmp_path / "w.spice"
     ref.write_text(fa1_reference.read_text().replace("w=1e+06u", "w=900000u"))
     result = lvs(extract_lvs(fa1_gds, FA, tmp_path), FA, ref, tmp_path)
-    assert not result["match"] and "property" in result["summary"]
+    assert not result["match"] and "2 devices with W or L beyond the kit's tolerance" in result["summary"], result
 
 
 def test_wrong_magicrc_fails_loudly(fa1_gds, tmp_path, monkeypatch):

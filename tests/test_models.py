@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from ecdora.config import kit_file
-from ecdora.tools import spice_models
+from ecdora.tools import SPICEINIT, spice_models
 
 INVERTER = """.subckt inv A Y VPWR VGND
 X1 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
@@ -19,7 +19,7 @@ X2 Y A VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
 
 def _run(folder: Path, lib_line: str, netlist: Path, extra: str = "") -> tuple[int, str, bytes]:
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "deck.sp").write_text("\n".join([
         "* inverter chain", lib_line, f'.include "{netlist}"', extra,
         "Vdd vdd 0 1.8", "Vin a 0 PULSE(0 1.8 0.1n 50p 50p 0.5n 1n)",

@@ -24,7 +24,7 @@ import numpy as np
 
 from . import cache
 from .config import TEMPLATE_FILE, EcdoraError, Lab, template
-from .tools import run, spice_models
+from .tools import ngspice, run, spice_models
 
 LOADS = 2
 GROUND_PINS = ("VGND", "VNB")
@@ -368,11 +368,10 @@ def _run_bench(lab: Lab, netlist: Path, subckt: str, corner: str, workdir: Path,
 
     runs = data_files(temps)
     deck, stop = _deck(lab, netlist, subckt, dut_subckt, corner_data, sim, vectors, env, runs, extra_control)
-    (workdir / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     (workdir / "bench.sp").write_text(deck)
     for _, name in runs:
         (workdir / name).unlink(missing_ok=True)
-    run(["ngspice", "-b", "bench.sp"], workdir, workdir / "ngspice.log", timeout=NGSPICE_TIMEOUT_S * len(runs))
+    ngspice(workdir, "bench.sp", workdir / "ngspice.log", timeout=NGSPICE_TIMEOUT_S * len(runs))
     results = {temp: _figures(workdir / name) for temp, name in runs}
     return results[None] if temps is None else {t: {**r, "temp_c": t} for t, r in results.items()}
 
@@ -583,11 +582,10 @@ def run_clocked_bench(lab: Lab, netlist: Path, subckt: str, corner: str, workdir
     probes = " ".join(f"v({p})" for p in data + lab.outputs) + " v(clkdut) i(vdut) i(vclkdut)"
     runs = data_files(temps)
     lines += control(sim, stop, probes, runs, extra_control)
-    (workdir / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     (workdir / "bench.sp").write_text("\n".join(lines) + "\n")
     for _, name in runs:
         (workdir / name).unlink(missing_ok=True)
-    run(["ngspice", "-b", "bench.sp"], workdir, workdir / "ngspice.log", timeout=NGSPICE_TIMEOUT_S * len(runs))
+    ngspice(workdir, "bench.sp", workdir / "ngspice.log", timeout=NGSPICE_TIMEOUT_S * len(runs))
 
     def _figures(data_file: Path) -> dict:
         """The figures of one transient run, from its data file."""

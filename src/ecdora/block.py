@@ -557,7 +557,7 @@ def run_lvs(d: Design, paths: dict[str, Path], gds: Path, work: Path) -> dict:
         raise EcdoraError(f"OpenROAD did not write the powered netlist, see {shown(work / 'write_powered.log')}")
     ref = reference_netlist(d, powered, work / f"{TOP}.ref.spice")
     layout_spice = extract.extract_lvs(gds, TOP, work / "extract")
-    result = lvs.lvs(layout_spice, TOP, ref, work / "netgen")
+    result = lvs.lvs(layout_spice, TOP, ref, work / "netgen", alone=False)   # the kit's CDL writes fingers as one device (m=)
     result["report"] = str(shown(work / "netgen" / f"lvs_{TOP}.out"))
     return result
 

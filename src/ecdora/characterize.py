@@ -58,7 +58,7 @@ from pathlib import Path
 import numpy as np
 
 from .config import EcdoraError, Lab, cores, template
-from .tools import run, spice_models
+from .tools import ngspice, spice_models
 
 GROUND_PINS = ("VGND", "VNB")
 SUPPLY_PINS = ("VPWR", "VPB")
@@ -450,12 +450,11 @@ def characterize_arc(lab: Lab, netlist: Path, arc: Arc, c: Corner, workdir: Path
     start = time.monotonic()
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     for attempt in range(3):
         for f in workdir.glob("s*.dat"):
             f.unlink()
         (workdir / "arc.sp").write_text(arc_deck(lab, netlist, arc, c, tuple(slews), tuple(loads), s))
-        run(["ngspice", "-b", "arc.sp"], workdir, workdir / "ngspice.log", timeout=3600)
+        ngspice(workdir, "arc.sp", workdir / "ngspice.log", timeout=3600)
         res = ArcResult(arc, c.name, tuple(slews), tuple(loads))
         res.tables = {k: [[0.0] * len(loads) for _ in slews] for k in arc.keys}
         caps = {"rise": [], "fall": []}
@@ -559,12 +558,11 @@ def constraint_arc(lab: Lab, netlist: Path, arc: Arc, c: Corner,
         raise EcdoraError(f"{lab.name} {arc.label}: constraints are for outputs that rise in evaluate")
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     from .bench import clock_period_ns
     span = OFFSET_RANGE_NS
     while True:
         (workdir / "constraints.sp").write_text(constraint_deck(lab, netlist, arc, c, span=span))
-        text = run(["ngspice", "-b", "constraints.sp"], workdir, workdir / "ngspice.log", timeout=3600)
+        text = ngspice(workdir, "constraints.sp", workdir / "ngspice.log", timeout=3600)
         out, unbracketed = {}, []
         for check, edge in CHECKS:
             m = re.search(rf"^ECDORA {check} (\S+) (\S+) (\S+) (\S+)\s*$", text, re.M)
@@ -622,7 +620,7 @@ def _run_op(workdir: Path, name: str, deck: str) -> str:
     """Run a leakage deck; an operating point that needed gmin or source stepping is an error when
     it must hold a state (ngspice drops the nodesets in those steps)."""
     (workdir / f"{name}.sp").write_text(deck)
-    out = run(["ngspice", "-b", f"{name}.sp"], workdir, workdir / f"{name}.log")
+    out = ngspice(workdir, f"{name}.sp", workdir / f"{name}.log")
     if ".nodeset" in deck and re.search(r"(?i)(gmin|source) stepping", out):
         raise EcdoraError(f"leakage: the operating point of {workdir / name}.sp needed gmin or source "
                           "stepping, which drops the nodesets that set the dynamic nodes' state")
@@ -652,7 +650,6 @@ def leakage(lab: Lab, netlist: Path, c: Corner, workdir: Path) -> dict[tuple[int
     must then be at the model's levels."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
     table = clocked_truth(lab) if lab.clock else None
     vecs = sorted(clocked_selection(lab)) if table else list(itertools.product((0, 1), repeat=len(lab.inputs)))
     nodesets: dict[str, float] = {}

@@ -57,7 +57,7 @@ import numpy as np
 
 from . import bench, cache
 from .config import EcdoraError, Lab, template
-from .tools import run, spice_models
+from .tools import ngspice, spice_models
 
 TESTS = ("keeper_hold", "evaluate", "noise", "charge_share", "release")
 CORNER_KEY = {"keeper_hold": "hold_corner", "evaluate": "eval_corner", "noise": "noise_corner",
@@ -205,11 +205,10 @@ class _Deck:
                  ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
                  f"tran {tmax_ps}p {self.stop:.6g} 0 {tmax_ps}p",
                  "wrdata domino.dat " + " ".join(f"v({p})" for p in probes), ".endc", ".end"]
-        (workdir / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
         (workdir / "domino.sp").write_text("\n".join(lines) + "\n")
         out = workdir / "domino.dat"
         out.unlink(missing_ok=True)
-        run(["ngspice", "-b", "domino.sp"], workdir, workdir / "ngspice.log")
+        ngspice(workdir, "domino.sp", workdir / "ngspice.log")
         if not out.is_file():
             raise EcdoraError(f"ngspice wrote no results; see {workdir / 'ngspice.log'}")
         arr = np.loadtxt(out, skiprows=1, ndmin=2)

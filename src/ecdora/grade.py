@@ -473,7 +473,8 @@ def evaluate(lab: Lab, submission: Path | None, work: Path, known_damage: frozen
             top = f"{lab.name}_{key}"
             sub(f"magic_{key}", lambda k=key, t=top: drc.magic_drc(_value(jobs["arrange"])[k], t, work / "drc" / k))
             sub(f"klayout_{key}", lambda k=key, t=top: _klayout(drc, _value(jobs["arrange"])[k], t, work / "drc" / k))
-        sub("lvs", lambda: lvs.lvs(extract.extract_lvs(gds, lab.name, work / "lvs"), lab.name, lab.cdl, work / "lvs"))
+        sub("lvs", lambda: lvs.lvs(extract.extract_lvs(gds, lab.name, work / "lvs"), lab.name, lab.cdl, work / "lvs",
+                                       lab.pins))
         sub("rc", extract.extract_rc, gds, lab.name, work / "rc")
         for c in corners:
             sub(f"bench_{c}", lambda c=c: bench.run_bench(lab, _value(jobs["rc"]), lab.name, c, work / "bench" / c))

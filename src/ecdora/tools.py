@@ -36,6 +36,18 @@ def run(cmd: list[str], cwd: Path, log: Path, timeout: float = 600) -> str:
     return out
 
 
+# Every ngspice run reads this .spiceinit from its working folder: HSPICE-compatible model reading,
+# no model check, and one thread, so that a run gives the same numbers alone or beside others.
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+
+def ngspice(cwd: Path, deck: str, log: Path, timeout: float = 600) -> str:
+    """Run ngspice in batch on the deck file cwd/deck with SPICEINIT; as run."""
+    cwd.mkdir(parents=True, exist_ok=True)
+    (cwd / ".spiceinit").write_text(SPICEINIT)
+    return run(["ngspice", "-b", deck], cwd, log, timeout)
+
+
 def run_magic(script: str, cwd: Path, name: str) -> str:
     """Run a Magic Tcl script in batch with the kit's rc; fail if no sky130A technology loaded."""
     rc = kit_file("magicrc")

@@ -7,7 +7,9 @@ our LEF and Liberty.
 
 Sign-off of the block, into `build/block/` and `build/block/report.json`:
 - the router's DRC, then Magic DRC on the merged GDS (our cells' GDS with the kit's);
-- netgen LVS of the Magic extraction against the powered netlist;
+- netgen LVS of the Magic extraction against the powered netlist, with the kit's setup as it is
+  (parallel transistors merged: the kit's CDL writes a cell's fingers as one device with `m=`);
+  our cells' transistors are compared one by one in their own sign-off;
 - OpenSTA at tt and ss; the block passes only with setup and hold slack of at least 0 at both
   corners;
 - a picture of the block.
@@ -15,4 +17,4 @@ Sign-off of the block, into `build/block/` and `build/block/report.json`:
 The block clock is 10 ns (`block.PERIOD_NS`, long enough for a 4-bit GDI-MUX ripple at ss). The
 data ports change and are sampled on the clock's falling (precharge) edge, so domino inputs settle
 during precharge. The block fails unless every lab is placed in it. ORFS's own `make lvs` does not
-run as installed; LVS runs with Magic and netgen as for the cells.
+run as installed; LVS runs with Magic and netgen.

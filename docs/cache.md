@@ -10,7 +10,7 @@ is a new key):
 |---|---|
 | extraction (LVS and RC) | the layout's geometry and labels, with the GDS dates left out |
 | Magic and KLayout DRC | the geometry without its labels (neither tool checks a label), the rule deck |
-| LVS | both netlists and the kit's netgen setup |
+| LVS | both netlists, the kit's netgen setup and what `lvs.SETUP_TCL` adds to it |
 | bench, domino tests | the netlist with each subcircuit's lines sorted, the lab's data and Verilog model, the corner, the template |
 | pin access | the LEF, the pins and the platform's technology LEF and tracks |
 

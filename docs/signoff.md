@@ -10,7 +10,7 @@ family's `families/<family>/family.toml` for a drive of a family) plus its sourc
 | layout | `layout.py`, `hashes.py` | runs the lab's generator (its own `layout.py`, or its family's at the lab's drive) into `build/<cell>/<cell>.gds`; the report keeps the geometry's digest, the one `make hashes WRITE=1` commits as `labs/<cell>/layout.sha256` and `make test` compares with every lab's drawing before any sign-off |
 | drc | `arrange.py`, `drc.py` | Magic `drc(full)` and the kit's KLayout deck (`feol`, `beol`, `offgrid` on) on the cell between two kit taps and in the abutment array; both must report 0; and licon.15 (npc around every poly licon), which neither tool checks (`drc.npc_licon`) ([abutment.md](abutment.md)) |
 | abutment | `edges.py`, `arrange.py`, `drc.py` | the cell's edges against `tech/template.toml` [edges], whose setbacks cover the kit's own overhangs, then both tools on a floor of rows with the platform's taps: the cell beside one kit cell of every edge group and every other lab, upright and mirrored, and under and over them across both rails ([abutment.md](abutment.md)) |
-| lvs | `extract.py`, `lvs.py` | Magic extraction against the lab CDL in netgen with the kit's setup: unique match, equal pins, no property errors |
+| lvs | `extract.py`, `lvs.py` | the CDL's `.subckt` line must list the lab's pins in `lab.toml`'s order (netgen pairs pins by name, so two swapped ports would match); Magic extraction against the lab CDL in netgen with the kit's setup, each transistor then compared alone (the kit's setup adds the widths of parallel transistors, so one of two twins could be off by twice its 1 % tolerance): unique match, equal pins, no property errors; the summary counts the transistors whose W or L differ beyond the tolerance and names one |
 | extract, bench | `extract.py`, `bench.py` | Magic extraction with R and C (extresist), then the cascaded ngspice bench at every sign-off corner ([bench.md](bench.md)) |
 | report | `check.py` | `build/<cell>/report.json`; the lab's kit reference cell is extracted from `$PDK_ROOT` and benched the same way beside ours |
 
