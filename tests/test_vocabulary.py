@@ -82,7 +82,7 @@ def test_derived_distances_follow_the_rules():
 def test_rule_names_are_the_kits():
     """Every [rules] key is a kit rule name: <layer>.<number><letters>."""
     import re
-    bad = [k for k in template()["rules"] if not re.fullmatch(r"(poly|difftap|licon|li|mcon|met1|lvtn|hvtp)\.\d+[a-z]?", k)]
+    bad = [k for k in template()["rules"] if not re.fullmatch(r"(poly|difftap|licon|li|mcon|met1|lvtn|hvtp|nsd|psd)\.\d+[a-z]?", k)]
     assert bad == []
 
 
