@@ -58,7 +58,7 @@ from pathlib import Path
 import numpy as np
 
 from .config import EcdoraError, Lab, cores, template
-from .tools import ngspice, spice_models
+from .tools import ngspice, spice_models, spice_number
 
 GROUND_PINS = ("VGND", "VNB")
 SUPPLY_PINS = ("VPWR", "VPB")
@@ -725,16 +725,6 @@ def setup_sha256(lab: Lab, c: Corner, slews=SLEWS_NS, loads=LOADS_PF) -> str:
     return h.hexdigest()
 
 
-_SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-
-
-def _spice_number(text: str) -> float:
-    m = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumkg])?", text.lower())
-    if not m:
-        raise EcdoraError(f"not a SPICE number: {text}")
-    return float(m.group(1)) * _SPICE_SCALE.get(m.group(2) or "", 1.0)
-
-
 @dataclass(frozen=True)
 class ExtractionSignature:
     """What a Liberty file was characterised from, comparable across extractions: Magic repeats a
@@ -770,7 +760,7 @@ def extraction_signature(netlist: Path) -> ExtractionSignature:
         if kind in sums:
             pair = sorted(w[1:3])
             weight = 1 + int(hashlib.sha256(" ".join(pair).encode()).hexdigest()[:8], 16) / 2**32
-            sums[kind] += weight * _spice_number(w[3])
+            sums[kind] += weight * spice_number(w[3])
             shape.append(" ".join([kind] + pair))
         else:
             shape.append(" ".join([kind] + w[1:]))

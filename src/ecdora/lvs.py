@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import cache
 from .config import EcdoraError, kit_file
-from .tools import run
+from .tools import run, spice_number
 
 UNIQUE = "Final result: Circuits match uniquely."
 PROPERTY_ERRORS = "Property errors were found."
@@ -119,17 +119,6 @@ def _ordered(extracted: Path, cell: str, pins: list[str], out: Path) -> Path:
     return out
 
 
-SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-
-
-def _number(text: str) -> float:
-    """A SPICE number with its scale suffix ('0.42', '420000u', '1e+06u')."""
-    m = re.fullmatch(r"([-+0-9.eE]+?)(meg|[fpnumkg])?[a-z]*", text.lower())
-    if m is None:
-        raise EcdoraError(f"not a SPICE number: {text}")
-    return float(m.group(1)) * SI.get(m.group(2) or "", 1.0)
-
-
 def _sizes(netlist: Path, cell: str) -> list[tuple[str, str, float, float]]:
     """(name, model, W, L) of every transistor in cell's subcircuit of a SPICE or CDL netlist."""
     out, inside = [], False
@@ -145,7 +134,7 @@ def _sizes(netlist: Path, cell: str) -> list[tuple[str, str, float, float]]:
             model = next((w for w in words[1:] if "fet_" in w), None)
             if model and "w" in params and "l" in params:
                 out.append((words[0][1:] if key[0] == "x" else words[0], model,
-                            _number(params["w"]), _number(params["l"])))
+                            spice_number(params["w"]), spice_number(params["l"])))
     return out
 
 

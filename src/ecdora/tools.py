@@ -36,6 +36,17 @@ def run(cmd: list[str], cwd: Path, log: Path, timeout: float = 600) -> str:
     return out
 
 
+SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text: str) -> float:
+    """A SPICE number with its scale suffix ('0.42', '420000u', '2.5f')."""
+    m = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumkg])?", text.lower())
+    if not m:
+        raise EcdoraError(f"not a SPICE number: {text}")
+    return float(m.group(1)) * SPICE_SCALE.get(m.group(2) or "", 1.0)
+
+
 # Every ngspice run reads this .spiceinit from its working folder: HSPICE-compatible model reading,
 # no model check, and one thread, so that a run gives the same numbers alone or beside others.
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
