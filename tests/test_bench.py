@@ -5,7 +5,8 @@ import tomllib
 import pytest
 
 from ecdora import bench, config
-from ecdora.bench import gray_vectors, model_outputs, run_bench, subckt_ports
+from ecdora.bench import gray_vectors, model_outputs, run_bench
+from ecdora.schematic import subckt_ports
 from ecdora.config import LABS, EcdoraError, kit_file, read_lab
 from ecdora.extract import extract_lvs, extract_rc
 

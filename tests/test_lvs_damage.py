@@ -17,6 +17,12 @@ from ecdora.config import EcdoraError, lab_names, load_lab
 from ecdora.tools import run
 
 
+# Damages LVS is known to let by, {lab: {case: why}}: each stays in as a listed miss (an expected
+# failure, which the unmet list prints with the lab and transistor); any other miss fails, and a
+# listed one that LVS now catches fails until it leaves the list. None is known.
+KNOWN_MISSES: dict[str, dict[str, str]] = {}
+
+
 def _scaled(text: str, device: str, key: str, factor: float) -> str:
     """The CDL with device's W or L (key) multiplied by factor."""
     out, hits = [], 0
@@ -75,9 +81,12 @@ def test_lvs_catches_a_size_just_past_tolerance(name, tmp_path):
                and not re.search(rf"\b1 device with W or L beyond the kit's tolerance, e\.g\. {device[c]}\b",
                                  got[c]["summary"])]
     assert len(refs) == 4 * schematic.transistor_count(lab.cdl)
-    if missed:
-        pytest.xfail(f"LVS lets by in {name}: " + ", ".join(missed))
     assert not unnamed, {c: got[c]["summary"] for c in unnamed[:3]}
+    known = KNOWN_MISSES.get(name, {})
+    assert not [c for c in missed if c not in known], f"LVS lets by in {name}: " + ", ".join(missed)
+    assert not [c for c in known if c not in missed], f"listed misses LVS now catches in {name}: {sorted(known)}"
+    if missed:     # only listed misses are left: the unmet list prints them
+        pytest.xfail(f"listed misses LVS lets by in {name}: " + "; ".join(f"{c} ({known[c]})" for c in missed))
 
 
 @pytest.mark.parametrize("name", lab_names())
@@ -132,7 +141,7 @@ def test_a_batch_that_does_not_run_fails(tmp_path):
     extracted = _extracted("ec_xor2_gdi_1", tmp_path)
     bad = tmp_path / "bad.spice"
     bad.write_text("* no subcircuit here\n")
-    with pytest.raises((EcdoraError, FileNotFoundError)):
+    with pytest.raises(EcdoraError, match="no netgen report"):
         _batch(extracted, "ec_xor2_gdi_1", {"bad": bad}, tmp_path / "netgen")
 
 
@@ -143,9 +152,9 @@ def test_views_follow_the_pin_order(name, tmp_path):
     from ecdora import views
     lab = load_lab(name)
     signals = [p for p in lab.pins if p not in ("VGND", "VNB", "VPB", "VPWR")]
-    assert lvs.subckt_ports(lab.cdl, name) == lab.pins
+    assert schematic.subckt_ports(lab.cdl, name) == lab.pins
     read = lvs._ordered(_extracted(name, tmp_path), name, lab.pins, tmp_path / "ordered.spice")
-    assert lvs.subckt_ports(read, name) == lab.pins
+    assert schematic.subckt_ports(read, name) == lab.pins
     lef = re.findall(r"^\s*PIN (\S+)", views.lef_path(lab).read_text(), re.M)
     assert [p for p in lef if p in signals] == signals
     for lib in views.lib_paths(lab).values():
@@ -165,5 +174,23 @@ def test_port_problem_names_what_differs(tmp_path):
     assert "not the lab's pins" in lvs.port_problem(ref(pins[1:]), "c", pins)
     assert "not the lab's pins" in lvs.port_problem(ref(pins + ["Y"]), "c", pins)
     assert "3 ports moved" in lvs.port_problem(ref(["B", "X", "VGND", "VNB", "VPB", "VPWR", "A"]), "c", pins)
-    with pytest.raises(EcdoraError, match="no subckt 'c'"):
+    with pytest.raises(EcdoraError, match="no subcircuit c in"):
         lvs.port_problem(ref(pins, cell="d"), "c", pins)
+
+
+def test_size_pairing_takes_the_nearest_in_either_order(tmp_path):
+    """Reference W 1.009 and 1.02 against layout W 1.0 and 1.019: the nearest pairing leaves no
+    difference (1.009 with 1.0, 1.02 with 1.019), whichever order either netlist lists them in;
+    pairing 1.009 with the farther 1.019 would leave 1.02 against 1.0, 2 % off. Layout 1.0 and 1.0
+    leave the reference's 1.02 named, in either order."""
+    def net(path, sizes):
+        cards = "".join(f"X{k} Y A VGND VNB sky130_fd_pr__nfet_01v8 w={w} l=0.15\n" for k, w in sizes)
+        path.write_text(f".subckt c A Y VGND VNB\n{cards}.ends\n")
+        return path
+    for ref_order in ([("M1", 1.009), ("M2", 1.02)], [("M2", 1.02), ("M1", 1.009)]):
+        for lay_order in ([("0", 1.0), ("1", 1.019)], [("1", 1.019), ("0", 1.0)]):
+            ref, lay = net(tmp_path / "r.spice", ref_order), net(tmp_path / "l.spice", lay_order)
+            assert lvs.size_differences(lay, ref, "c") == []
+        lay = net(tmp_path / "l.spice", [("0", 1.0), ("1", 1.0)])
+        diff = lvs.size_differences(lay, net(tmp_path / "r.spice", ref_order), "c")
+        assert len(diff) == 1 and diff[0].startswith("M2 (W 1.02"), diff

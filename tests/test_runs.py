@@ -39,6 +39,14 @@ def test_every_ngspice_run_has_one_thread(tmp_path):
     assert re.search(r"^ECDORA_THREADS 1\s*$", out, re.M), out[-500:]
 
 
+def test_a_spiceinit_without_one_thread_is_seen(tmp_path, monkeypatch):
+    """The deck that echoes num_threads tells a .spiceinit that leaves it out: no 1 printed."""
+    monkeypatch.setattr(tools, "SPICEINIT", "set ngbehavior=hsa\nset ng_nomodcheck\n")
+    (tmp_path / "t.sp").write_text("* threads\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho ECDORA_THREADS $num_threads\n.endc\n.end\n")
+    out = tools.ngspice(tmp_path, "t.sp", tmp_path / "t.log")
+    assert "ECDORA_THREADS" in out and not re.search(r"^ECDORA_THREADS 1\s*$", out, re.M)
+
+
 def test_an_own_ngspice_run_is_found():
     """The scan finds a module that starts ngspice itself or writes its own .spiceinit, and passes
     one that goes through tools.ngspice."""

@@ -166,10 +166,17 @@ def test_grown_strip_keeps_its_implant_off_the_edges(tmp_path):
     assert len(bump) == 1 and bump[0][4] == pytest.approx(c.plan["ndiff"][0] + 0.73 + c.rules["nsd.5a"])
     assert c.width - bump[0][3] >= windows()["nsdm"] - 1e-9
     assert c.width - bump[0][3] < windows()["nsdm"] + c.row["site_um"]       # the fewest sites
-    near = Cell("t", sites=4)
-    near.pair("VGND [A] Y", "VPWR [A] Y", 0.3, w=(0.73, None))
-    with pytest.raises(EcdoraError, match="within .* of a side edge"):
-        near.write(tmp_path / "near.gds")
+    # the bump's left end is the first contact - diff_end - nsd.5a: 0.65 puts it at the window
+    # (0.38) from the left edge, 0.645 one grid step inside it; a 6-site cell puts the right end
+    # at the window from the right edge (first contact 1.68), or one step inside it (1.685)
+    for x0, sites, ok in ((0.65, 4, True), (0.645, 4, False), (1.68, 6, True), (1.685, 6, False)):
+        cell = Cell("t", sites=sites)
+        cell.pair("VGND [A] Y", "VPWR [A] Y", x0, w=(0.73, None))
+        if ok:
+            cell.write(tmp_path / f"ok_{x0}.gds")
+        else:
+            with pytest.raises(EcdoraError, match="within 0.38 of a side edge"):
+                cell.write(tmp_path / f"near_{x0}.gds")
     plain = Cell("t", sites=4)
     plain.pair("VGND [A] Y", "VPWR [A] Y", 0.3, w=(0.6, None))      # its bump stays in the band
     assert plain._implant_bumps() == []

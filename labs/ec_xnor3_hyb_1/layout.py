@@ -1,5 +1,5 @@
 """Reference layout of ec_xnor3_hyb_1: GDI XOR/XNOR of A and B, restorer, P = A^B, two
-transmission gates selected by C, C inverter and output inverter, placed by hand.
+transmission gates selected by C, C inverter and output inverter; every coordinate is written out here.
 
 The A/B part is the ec_xor2_gdi_1 layout (x in um, left to right; [g] is a gate):
 

@@ -24,6 +24,7 @@ import numpy as np
 
 from . import cache
 from .config import TEMPLATE_FILE, EcdoraError, Lab, template
+from .schematic import subckt_ports
 from .tools import ngspice, run, spice_models
 
 LOADS = 2
@@ -76,16 +77,6 @@ def model_outputs(lab: Lab, vectors: list[tuple[int, ...]], workdir: Path) -> li
     if len(rows) != len(vectors) or any(v not in ("0", "1") for row in rows for v in row):
         raise EcdoraError(f"Verilog model {model.name} gave no clean 0/1 outputs; see {workdir / 'vvp.log'}")
     return [{o: int(v) for o, v in zip(lab.outputs, row)} for row in rows]
-
-
-def subckt_ports(netlist: Path, subckt: str) -> list[str]:
-    """Port names of a .subckt in a SPICE file (continuation lines joined)."""
-    text = Path(netlist).read_text().replace("\n+", " ")
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == subckt:
-            return [w for w in words[2:] if "=" not in w]
-    raise EcdoraError(f"no subcircuit {subckt} in {netlist}")
 
 
 @dataclass(frozen=True)

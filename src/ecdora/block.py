@@ -382,8 +382,8 @@ def _instances(netlist: str) -> dict[str, str]:
 
 
 def check_survival(d: Design, final_v: Path) -> dict:
-    """Every instance we wrote is in the flow's final netlist with its master, and no other
-    instance of our cells appeared."""
+    """Every instance of the generated block netlist is in the flow's final netlist with its
+    master, and no other instance of our cells appeared."""
     found = _instances(final_v.read_text())
     ours = {lab.name for lab in d.labs}
     lost = [i.name for i in d.insts if found.get(i.name) != i.master]

@@ -10,7 +10,6 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 LABS = ROOT / "labs"
-FAMILIES = ROOT / "families"
 BUILD = ROOT / "build"
 TEMPLATE_FILE = ROOT / "tech" / "template.toml"
 
@@ -127,7 +126,7 @@ class Lab:
         """The family folder whose generator draws this lab at its drive (lab.toml [family]), or
         None for a lab with its own layout.py."""
         fam = self.data.get("family")
-        return self.folder.parent.parent / "families" / fam["name"] if fam else None
+        return family_folder(self.folder, fam["name"]) if fam else None
 
     @property
     def drive(self) -> int:
@@ -155,6 +154,11 @@ def lab_names(labs_dir: Path = LABS) -> list[str]:
     return sorted(p.parent.name for p in Path(labs_dir).glob("*/lab.toml"))
 
 
+def family_folder(lab_folder: Path, name: str) -> Path:
+    """families/<name> beside the labs folder that holds lab_folder."""
+    return Path(lab_folder).parent.parent / "families" / str(name)
+
+
 def _merged(base: dict, over: dict) -> dict:
     """base with over's tables merged in, table by table; over's values win."""
     out = dict(base)
@@ -171,7 +175,7 @@ def lab_data(folder: Path) -> dict:
     fam = data.get("family")
     if fam is None:
         return data
-    toml = Path(folder).parent.parent / "families" / str(fam.get("name")) / "family.toml"
+    toml = family_folder(folder, fam.get("name")) / "family.toml"
     if not toml.is_file():
         raise EcdoraError(f"lab {Path(folder).name}: [family] name names no family ({shown(toml)} is missing)")
     with open(toml, "rb") as f:

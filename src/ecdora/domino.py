@@ -57,6 +57,7 @@ import numpy as np
 
 from . import bench, cache
 from .config import EcdoraError, Lab, template
+from .schematic import subckt_ports
 from .tools import ngspice, spice_models
 
 TESTS = ("keeper_hold", "evaluate", "noise", "charge_share", "release")
@@ -163,7 +164,7 @@ class _Deck:
         self.lab, self.netlist, self.subckt, self.corner = lab, Path(netlist), subckt, corner
         self.cd = template()["corners"][corner]
         self.vdd = self.cd["vdd_v"]
-        self.ports = bench.subckt_ports(netlist, subckt)
+        self.ports = subckt_ports(netlist, subckt)
         if sorted(self.ports) != sorted(lab.pins):
             raise EcdoraError(f"subcircuit {subckt} has ports {self.ports}, lab {lab.name} expects {lab.pins}")
         self.table = table

@@ -30,7 +30,7 @@ def setback(layer: str, edge: str = "side") -> float:
 def windows() -> dict[str, float]:
     """How far inside its edge a neighbour's shape of each layer can still meet one of ours: spacing
     - setback of every side rule (negative: only shapes reaching that far past the edge), and the
-    [edges] window of the layers we draw up to the edge."""
+    [edges] window of the layers drawn up to the edge."""
     out = dict(template()["edges"]["window"])
     for r in rules("side").values():
         for key in r["against"]:

@@ -8,14 +8,15 @@ from pathlib import Path
 
 from . import cache
 from .config import EcdoraError, kit_file
+from .schematic import subckt_ports
 from .tools import run, spice_number
 
 UNIQUE = "Final result: Circuits match uniquely."
 PROPERTY_ERRORS = "Property errors were found."
 # netgen runs with the kit's setup, then compares every transistor alone: the kit's setup merges
 # parallel transistors and compares the sum of their widths, so one of two identical twins could be
-# off by twice the tolerance and match; our schematics draw every finger as its own device, as
-# Magic extracts it.
+# off by twice the tolerance and match; the labs' schematics draw every finger as its own device,
+# as Magic extracts it.
 SETUP_TCL = """# the kit's netgen setup, then each transistor compared alone (ecdora.lvs)
 source {{{kit}}}
 foreach circuit {{1 2}} {{
@@ -82,15 +83,6 @@ def setup_file(workdir: Path) -> Path:
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(SETUP_TCL.format(kit=kit_file("netgen_setup")))
     return path
-
-
-def subckt_ports(netlist: Path, cell: str) -> list[str]:
-    """The ports of cell's .subckt line in a SPICE or CDL netlist, in order."""
-    for card in _cards(Path(netlist).read_text()):
-        words = card.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
-            return [w for w in words[2:] if "=" not in w]
-    raise EcdoraError(f"no subckt '{cell}' in {netlist}")
 
 
 def port_problem(reference: Path, cell: str, pins: list[str]) -> str:
@@ -221,8 +213,6 @@ def _lvs(extracted_spice: Path, cell: str, reference_netlist: Path, workdir: Pat
            str(setup_file(workdir) if alone else kit_file("netgen_setup")), str(report), "-json"]
     log = workdir / f"lvs_{cell}.log"
     run(cmd, workdir, log)
-    if not report.is_file() or not report_json.is_file():
-        raise EcdoraError(f"netgen LVS did not run for {cell}, see {log}")
     return verdict(report, cell, extracted_spice, reference)
 
 
@@ -230,6 +220,8 @@ def verdict(report: Path, cell: str, layout: Path, reference: Path) -> dict:
     """{"match", "summary"} of netgen's report (and its .json beside it) on cell, comparing the
     netlists layout and reference; an error when the report does not compare cell or has no final
     result."""
+    if not Path(report).is_file() or not Path(report).with_suffix(".json").is_file():
+        raise EcdoraError(f"no netgen report {report} (and its .json) for {cell}")
     text = Path(report).read_text()
     records = json.loads(Path(report).with_suffix(".json").read_text())
     top = next((r for r in records if r.get("name") == [cell, cell]), None)

@@ -37,7 +37,7 @@ def _row(name: str, style: str, devices, sites, area, sim: dict) -> str:
 
 
 def _ranking(labs: dict, reports: dict) -> list[str]:
-    """The paper's claimed ranking (lab.toml [paper]) beside what we measure."""
+    """The paper's claimed ranking (lab.toml [paper]) beside the measured one."""
     claimed = {n: labs[n].data["paper"] for n in reports if "paper" in labs[n].data}
     if len(claimed) < 2:
         return []
@@ -53,7 +53,7 @@ def _ranking(labs: dict, reports: dict) -> list[str]:
         theirs = sorted(claimed, key=lambda n: claimed[n][key])
         mine = sorted(claimed, key=lambda n: ours(reports[n]))
         names = lambda order: " < ".join(claimed[n]["design"] for n in order)
-        lines += ["", f"- By {label}, best first: the paper has {names(theirs)}; we measure {names(mine)}: "
+        lines += ["", f"- By {label}, best first: the paper has {names(theirs)}; SKY130 post-layout gives {names(mine)}: "
                   + ("SKY130 agrees." if theirs == mine else "SKY130 does not agree.")]
         for i, a in enumerate(theirs):
             for b in theirs[i + 1:]:

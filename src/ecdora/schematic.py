@@ -112,6 +112,16 @@ def check_cdl(lab: Lab, workdir: Path) -> None:
         raise EcdoraError(f"{_shown(lab.cdl)} differs from the schematic's netlist {fresh}")
 
 
+def subckt_ports(netlist: Path | str, subckt: str) -> list[str]:
+    """Port names of a .subckt in a SPICE or CDL file, in order (continuation lines joined)."""
+    text = Path(netlist).read_text().replace("\n+", " ")
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == subckt:
+            return [w for w in words[2:] if "=" not in w]
+    raise EcdoraError(f"no subcircuit {subckt} in {netlist}")
+
+
 def _si(value: str) -> float:
     """A SPICE number in um ('0.42', '0.42u')."""
     v = value.lower().rstrip("u")

@@ -25,10 +25,10 @@ Claims from Table 4 of "Design of two Low-Power full adder cells using GDI struc
 | ec_fa_hyb_1 | Proposed hybrid | 30.493 | 4.1114 | 815 | 60.1 |
 | ec_fa_mirror_1 | C-CMOS | 67.893 | 21.8609 | 600 | 40.0 |
 
-- By delay, best first: the paper has Proposed hybrid < GDI-MUX < C-CMOS; we measure C-CMOS < GDI-MUX < Proposed hybrid: SKY130 does not agree.
+- By delay, best first: the paper has Proposed hybrid < GDI-MUX < C-CMOS; SKY130 post-layout gives C-CMOS < GDI-MUX < Proposed hybrid: SKY130 does not agree.
   - The paper puts Proposed hybrid ahead of GDI-MUX; here GDI-MUX is ahead.
   - The paper puts Proposed hybrid ahead of C-CMOS; here C-CMOS is ahead.
   - The paper puts GDI-MUX ahead of C-CMOS; here C-CMOS is ahead.
 
-- By energy x delay (the paper's PDP), best first: the paper has GDI-MUX < Proposed hybrid < C-CMOS; we measure GDI-MUX < C-CMOS < Proposed hybrid: SKY130 does not agree.
+- By energy x delay (the paper's PDP), best first: the paper has GDI-MUX < Proposed hybrid < C-CMOS; SKY130 post-layout gives GDI-MUX < C-CMOS < Proposed hybrid: SKY130 does not agree.
   - The paper puts Proposed hybrid ahead of C-CMOS; here C-CMOS is ahead.

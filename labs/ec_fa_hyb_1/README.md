@@ -34,8 +34,8 @@ the text and from Tables 1 and 2:
    * A tri-state inverter of COB (`MP12`, `MP13`, `MN12`, `MN13`). It conducts only when COB = CIN,
      which happens in states 001 and 110, where the network's SUM′ is weak. It never fights the
      network.
-   * A CIN′-passing pfet pair gated by A and B (`MP15`, `MP16`), for state 000. I first tried a
-     28T version without this pair. It passes tt but fails ss in its own cascade: after 100 → 000,
+   * A CIN′-passing pfet pair gated by A and B (`MP15`, `MP16`), for state 000. A 28T version
+     without this pair was tried first; it passes tt but fails ss in its own cascade: after 100 → 000,
      SUM stays at 1.60 V. The reason is that the SEMI XOR's low level (about 0.7–0.9 V) barely
      turns on `MP11`.
 
