@@ -21,9 +21,9 @@ schematic, a tool missing from PATH, `PDK_ROOT` or `FLOW_HOME` unset. Measured b
 (per lab and per test file in `reports/bench.md`):
 
 <!-- bench: written by `make bench` from reports/bench.json -->
-- Grading one submission on 2 of 8 cores (2026-12-18, commit 1150d12): every lab in 10.2 to 44.2 s, the slowest ec_or8_dfd_1.
-- `.ci/run` in a fresh clone with an empty HOME on 2 of 8 cores (2026-12-18, commit 1150d12): 31.7 min, 864 passed.
-- Modelled suite time (`reports/bench.md`): 15 labs, 2 corners 29 min; 40 labs, 2 corners 59 min; 40 labs, 3 corners 64 min; 50 labs, 3 corners 77 min.
+- Grading one submission on 2 of 8 cores (2026-12-18, commit 0e239a4): every lab in 8.1 to 31.5 s, the slowest ec_or8_dfd_1.
+- `.ci/run` in a fresh clone with an empty HOME on 2 of 8 cores (2026-12-18, commit 0e239a4): 31.8 min, 866 passed.
+- Modelled suite time (`reports/bench.md`): 15 labs, 2 corners 29 min; 40 labs, 2 corners 60 min; 40 labs, 3 corners 64 min; 50 labs, 3 corners 77 min.
 <!-- /bench -->
 
 ## Grade a submission
